@@ -1,0 +1,55 @@
+# Maupil build and benches
+
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+CELLS := pfd cp_int cp_prop ring injector div bias buf
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+CONFIG := signoff/maupil.toml
+
+.PHONY: all netlists schematics setup test unit typical plots bringup clean
+all: netlists
+
+netlists: $(NETLISTS)
+
+# Netlist each leaf schematic as a subcircuit. xschem can exit 0 without a
+# netlist, so the rule checks for the closing .ends.
+build/netlist/%.spice: cells/%.sch
+	@mkdir -p build/netlist $(HOME)/.xschem
+	cd cells && xschem -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1' \
+		--rcfile $(XSCHEMRC) -o $(CURDIR)/build/netlist $*.sch > $(CURDIR)/build/netlist/$*.log 2>&1
+	@grep -q '^\.ends' $@ || { echo "xschem wrote no netlist for $*"; cat build/netlist/$*.log; exit 1; }
+
+# Write each leaf schematic from its script in tools/schematic
+schematics:
+	@for cell in $(CELLS); do python3 tools/schematic/$$cell.py || exit 1; done
+
+# Python packages of the benches, in a virtual environment of the build
+setup: $(VENV)/.done
+$(VENV)/.done: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q -r requirements.txt
+	touch $@
+
+# The whole sign-off run, then the unit tests
+test: setup netlists
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run $(CONFIG)
+	@echo "signoff/pending:"; cat signoff/pending
+	$(PYTHON) -m pytest -q tests
+
+unit: setup
+	$(PYTHON) -m pytest -q tests
+
+# The ring and the loop at the typical corner, with their plots
+typical plots: setup netlists
+	@mkdir -p doc/plots
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH MAUPIL_PLOTS=$(CURDIR)/doc/plots signoff sim $(CONFIG) ring --corner tt
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH MAUPIL_PLOTS=$(CURDIR)/doc/plots signoff sim $(CONFIG) loop --corner tt
+
+# The bring-up order at the typical corner, through the loop bench's cells
+bringup: setup netlists
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH MAUPIL_BRINGUP=1 signoff sim $(CONFIG) loop --corner tt
+
+clean:
+	rm -rf build

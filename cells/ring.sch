@@ -1,0 +1,628 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {Written by tools/schematic/ring.py. Change the script and rerun it.} -420 -650 0 0 0.2 0.2 {}
+C {devices/ipin.sym} -400 -600 0 0 {name=p1 lab=v_int}
+C {devices/ipin.sym} -400 -570 0 0 {name=p2 lab=v_prop}
+C {devices/iopin.sym} -400 -540 0 0 {name=p3 lab=i_min}
+C {devices/ipin.sym} -400 -510 0 0 {name=p4 lab=band3}
+C {devices/ipin.sym} -400 -480 0 0 {name=p5 lab=band2}
+C {devices/ipin.sym} -400 -450 0 0 {name=p6 lab=band1}
+C {devices/ipin.sym} -400 -420 0 0 {name=p7 lab=band0}
+C {devices/ipin.sym} -400 -390 0 0 {name=p8 lab=pulse}
+C {devices/opin.sym} -400 -360 0 0 {name=p9 lab=x0}
+C {devices/opin.sym} -400 -330 0 0 {name=p10 lab=x1}
+C {devices/opin.sym} -400 -300 0 0 {name=p11 lab=x2}
+C {devices/iopin.sym} -400 -270 0 0 {name=p12 lab=vdd}
+C {devices/iopin.sym} -400 -240 0 0 {name=p13 lab=vss}
+T {Current-starved three-stage ring} -400 -800 0 0 0.5 0.5 {}
+T {Replica V-to-I} -60 -740 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -600 0 0 {name=MPMIN l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=1.36p ad=1.36p ps=8.68u pd=8.68u
+}
+C {devices/lab_pin.sym} 20 -630 0 1 {name=l1 lab=vdd}
+C {devices/lab_pin.sym} -20 -600 0 0 {name=l2 lab=i_min}
+C {devices/lab_pin.sym} 20 -570 0 1 {name=l3 lab=i_min}
+C {devices/lab_pin.sym} 20 -600 0 1 {name=l4 lab=vdd}
+T {L=0.5u: 20 uA at about 0.6 V Vsg} -60 -550 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 -600 0 0 {name=MPMINM l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=1.36p ad=1.36p ps=8.68u pd=8.68u
+}
+C {devices/lab_pin.sym} 440 -630 0 1 {name=l5 lab=vdd}
+C {devices/lab_pin.sym} 400 -600 0 0 {name=l6 lab=i_min}
+C {devices/lab_pin.sym} 440 -570 0 1 {name=l7 lab=min_n}
+C {devices/lab_pin.sym} 440 -600 0 1 {name=l8 lab=vdd}
+T {1:1 copy of i_min} 360 -550 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 -600 0 0 {name=MNMIND l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.34p ad=0.34p ps=2.68u pd=2.68u
+}
+C {devices/lab_pin.sym} 860 -630 0 1 {name=l9 lab=min_n}
+C {devices/lab_pin.sym} 820 -600 0 0 {name=l10 lab=min_n}
+C {devices/lab_pin.sym} 860 -570 0 1 {name=l11 lab=vss}
+C {devices/lab_pin.sym} 860 -600 0 1 {name=l12 lab=vss}
+T {turns the floor into a sink} 780 -550 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1260 -600 0 0 {name=MNMIN l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.34p ad=0.34p ps=2.68u pd=2.68u
+}
+C {devices/lab_pin.sym} 1280 -630 0 1 {name=l13 lab=pg}
+C {devices/lab_pin.sym} 1240 -600 0 0 {name=l14 lab=min_n}
+C {devices/lab_pin.sym} 1280 -570 0 1 {name=l15 lab=vss}
+C {devices/lab_pin.sym} 1280 -600 0 1 {name=l16 lab=vss}
+T {W=1u: floor current into pg} 1200 -550 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1680 -600 0 0 {name=MNINT l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.34p ad=0.34p ps=2.68u pd=2.68u
+}
+C {devices/lab_pin.sym} 1700 -630 0 1 {name=l17 lab=pg}
+C {devices/lab_pin.sym} 1660 -600 0 0 {name=l18 lab=v_int}
+C {devices/lab_pin.sym} 1700 -570 0 1 {name=l19 lab=s_int}
+C {devices/lab_pin.sym} 1700 -600 0 1 {name=l20 lab=vss}
+T {W/L=1u/0.5u: sets K_int} 1620 -550 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1700 -440 0 0 {name=RINT w=0.5e-6 l=10e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1700 -470 0 1 {name=l21 lab=s_int}
+C {devices/lab_pin.sym} 1700 -410 0 1 {name=l22 lab=vss}
+T {20 sq: linearizes K_int} 1640 -390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 -600 0 0 {name=MNPROP l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.17p ad=0.17p ps=1.68u pd=1.68u
+}
+C {devices/lab_pin.sym} 2120 -630 0 1 {name=l23 lab=pg}
+C {devices/lab_pin.sym} 2080 -600 0 0 {name=l24 lab=v_prop}
+C {devices/lab_pin.sym} 2120 -570 0 1 {name=l25 lab=s_prop}
+C {devices/lab_pin.sym} 2120 -600 0 1 {name=l26 lab=vss}
+T {W/L=0.5u/0.5u: K_prop about 0.4 K_int} 2040 -550 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2120 -440 0 0 {name=RPROP w=0.5e-6 l=28e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 2120 -470 0 1 {name=l27 lab=s_prop}
+C {devices/lab_pin.sym} 2120 -410 0 1 {name=l28 lab=vss}
+T {56 sq: linearizes K_prop} 2060 -390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2520 -600 0 0 {name=MPD l=0.26u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.68p ad=0.68p ps=4.68u pd=4.68u
+}
+C {devices/lab_pin.sym} 2540 -630 0 1 {name=l29 lab=vdd}
+C {devices/lab_pin.sym} 2500 -600 0 0 {name=l30 lab=pg}
+C {devices/lab_pin.sym} 2540 -570 0 1 {name=l31 lab=pg}
+C {devices/lab_pin.sym} 2540 -600 0 1 {name=l32 lab=vdd}
+T {L=0.26u: flicker, sums the control current} 2460 -550 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2940 -600 0 0 {name=MPN l=0.26u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.68p ad=0.68p ps=4.68u pd=4.68u
+}
+C {devices/lab_pin.sym} 2960 -630 0 1 {name=l33 lab=vdd}
+C {devices/lab_pin.sym} 2920 -600 0 0 {name=l34 lab=pg}
+C {devices/lab_pin.sym} 2960 -570 0 1 {name=l35 lab=ng}
+C {devices/lab_pin.sym} 2960 -600 0 1 {name=l36 lab=vdd}
+T {1:1 copy to the NMOS reference} 2880 -550 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3360 -600 0 0 {name=MND l=0.26u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.34p ad=0.34p ps=2.68u pd=2.68u
+}
+C {devices/lab_pin.sym} 3380 -630 0 1 {name=l37 lab=ng}
+C {devices/lab_pin.sym} 3340 -600 0 0 {name=l38 lab=ng}
+C {devices/lab_pin.sym} 3380 -570 0 1 {name=l39 lab=vss}
+C {devices/lab_pin.sym} 3380 -600 0 1 {name=l40 lab=vss}
+T {L=0.26u: flicker, bottom reference} 3300 -550 0 0 0.2 0.2 {}
+T {Starved inverters} -60 -340 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -200 0 0 {name=MPS1 l=0.26u w=20u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=4.4p ad=3.8p ps=28.4u pd=23.8u
+}
+C {devices/lab_pin.sym} 20 -230 0 1 {name=l41 lab=vdd}
+C {devices/lab_pin.sym} -20 -200 0 0 {name=l42 lab=pg}
+C {devices/lab_pin.sym} 20 -170 0 1 {name=l43 lab=sp1}
+C {devices/lab_pin.sym} 20 -200 0 1 {name=l44 lab=vdd}
+T {10 x MPD, L=0.26u for flicker} -60 -150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 -200 0 0 {name=MPI1 l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=2.04p ad=1.14p ps=13.36u pd=6.76u
+}
+C {devices/lab_pin.sym} 440 -230 0 1 {name=l45 lab=sp1}
+C {devices/lab_pin.sym} 400 -200 0 0 {name=l46 lab=x0}
+C {devices/lab_pin.sym} 440 -170 0 1 {name=l47 lab=x1}
+C {devices/lab_pin.sym} 440 -200 0 1 {name=l48 lab=vdd}
+T {W=6u: stronger than MPS so the current sets the delay} 360 -150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 -200 0 0 {name=MNI1 l=0.13u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=1.02p ad=0.57p ps=7.36u pd=3.76u
+}
+C {devices/lab_pin.sym} 860 -230 0 1 {name=l49 lab=x1}
+C {devices/lab_pin.sym} 820 -200 0 0 {name=l50 lab=x0}
+C {devices/lab_pin.sym} 860 -170 0 1 {name=l51 lab=sn1}
+C {devices/lab_pin.sym} 860 -200 0 1 {name=l52 lab=vss}
+T {W=3u: stronger than MNS so the current sets the delay} 780 -150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1260 -200 0 0 {name=MNS1 l=0.26u w=10u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=2.2p ad=1.9p ps=16.4u pd=13.8u
+}
+C {devices/lab_pin.sym} 1280 -230 0 1 {name=l53 lab=sn1}
+C {devices/lab_pin.sym} 1240 -200 0 0 {name=l54 lab=ng}
+C {devices/lab_pin.sym} 1280 -170 0 1 {name=l55 lab=vss}
+C {devices/lab_pin.sym} 1280 -200 0 1 {name=l56 lab=vss}
+T {10 x MND, L=0.26u for flicker} 1200 -150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1680 -200 0 0 {name=MPS2 l=0.26u w=20u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=4.4p ad=3.8p ps=28.4u pd=23.8u
+}
+C {devices/lab_pin.sym} 1700 -230 0 1 {name=l57 lab=vdd}
+C {devices/lab_pin.sym} 1660 -200 0 0 {name=l58 lab=pg}
+C {devices/lab_pin.sym} 1700 -170 0 1 {name=l59 lab=sp2}
+C {devices/lab_pin.sym} 1700 -200 0 1 {name=l60 lab=vdd}
+T {10 x MPD, L=0.26u for flicker} 1620 -150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 -200 0 0 {name=MPI2 l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=2.04p ad=1.14p ps=13.36u pd=6.76u
+}
+C {devices/lab_pin.sym} 2120 -230 0 1 {name=l61 lab=sp2}
+C {devices/lab_pin.sym} 2080 -200 0 0 {name=l62 lab=x1}
+C {devices/lab_pin.sym} 2120 -170 0 1 {name=l63 lab=x2}
+C {devices/lab_pin.sym} 2120 -200 0 1 {name=l64 lab=vdd}
+T {W=6u: stronger than MPS so the current sets the delay} 2040 -150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2520 -200 0 0 {name=MNI2 l=0.13u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=1.02p ad=0.57p ps=7.36u pd=3.76u
+}
+C {devices/lab_pin.sym} 2540 -230 0 1 {name=l65 lab=x2}
+C {devices/lab_pin.sym} 2500 -200 0 0 {name=l66 lab=x1}
+C {devices/lab_pin.sym} 2540 -170 0 1 {name=l67 lab=sn2}
+C {devices/lab_pin.sym} 2540 -200 0 1 {name=l68 lab=vss}
+T {W=3u: stronger than MNS so the current sets the delay} 2460 -150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2940 -200 0 0 {name=MNS2 l=0.26u w=10u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=2.2p ad=1.9p ps=16.4u pd=13.8u
+}
+C {devices/lab_pin.sym} 2960 -230 0 1 {name=l69 lab=sn2}
+C {devices/lab_pin.sym} 2920 -200 0 0 {name=l70 lab=ng}
+C {devices/lab_pin.sym} 2960 -170 0 1 {name=l71 lab=vss}
+C {devices/lab_pin.sym} 2960 -200 0 1 {name=l72 lab=vss}
+T {10 x MND, L=0.26u for flicker} 2880 -150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3360 -200 0 0 {name=MPS3 l=0.26u w=20u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=4.4p ad=3.8p ps=28.4u pd=23.8u
+}
+C {devices/lab_pin.sym} 3380 -230 0 1 {name=l73 lab=vdd}
+C {devices/lab_pin.sym} 3340 -200 0 0 {name=l74 lab=pg}
+C {devices/lab_pin.sym} 3380 -170 0 1 {name=l75 lab=sp3}
+C {devices/lab_pin.sym} 3380 -200 0 1 {name=l76 lab=vdd}
+T {10 x MPD, L=0.26u for flicker} 3300 -150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3780 -200 0 0 {name=MPI3 l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=2.04p ad=1.14p ps=13.36u pd=6.76u
+}
+C {devices/lab_pin.sym} 3800 -230 0 1 {name=l77 lab=sp3}
+C {devices/lab_pin.sym} 3760 -200 0 0 {name=l78 lab=x2}
+C {devices/lab_pin.sym} 3800 -170 0 1 {name=l79 lab=x0}
+C {devices/lab_pin.sym} 3800 -200 0 1 {name=l80 lab=vdd}
+T {W=6u: stronger than MPS so the current sets the delay} 3720 -150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4200 -200 0 0 {name=MNI3 l=0.13u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=1.02p ad=0.57p ps=7.36u pd=3.76u
+}
+C {devices/lab_pin.sym} 4220 -230 0 1 {name=l81 lab=x0}
+C {devices/lab_pin.sym} 4180 -200 0 0 {name=l82 lab=x2}
+C {devices/lab_pin.sym} 4220 -170 0 1 {name=l83 lab=sn3}
+C {devices/lab_pin.sym} 4220 -200 0 1 {name=l84 lab=vss}
+T {W=3u: stronger than MNS so the current sets the delay} 4140 -150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4620 -200 0 0 {name=MNS3 l=0.26u w=10u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=2.2p ad=1.9p ps=16.4u pd=13.8u
+}
+C {devices/lab_pin.sym} 4640 -230 0 1 {name=l85 lab=sn3}
+C {devices/lab_pin.sym} 4600 -200 0 0 {name=l86 lab=ng}
+C {devices/lab_pin.sym} 4640 -170 0 1 {name=l87 lab=vss}
+C {devices/lab_pin.sym} 4640 -200 0 1 {name=l88 lab=vss}
+T {10 x MND, L=0.26u for flicker} 4560 -150 0 0 0.2 0.2 {}
+T {Band capacitors, code 0 is the fastest} -60 60 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cmim.sym} 0 200 0 0 {name=CB1 model=cap_cmim w=2.1e-6 l=2.1e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 0 170 0 1 {name=l89 lab=x0}
+C {devices/lab_pin.sym} 0 230 0 1 {name=l90 lab=x0_b0}
+T {unit 7.0 fF: code 0 to 1 step near 10%} -60 280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 160 200 0 0 {name=MNB00 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.17p ad=0.17p ps=1.68u pd=1.68u
+}
+C {devices/lab_pin.sym} 180 170 0 1 {name=l91 lab=x0_b0}
+C {devices/lab_pin.sym} 140 200 0 0 {name=l92 lab=band0}
+C {devices/lab_pin.sym} 180 230 0 1 {name=l93 lab=vss}
+C {devices/lab_pin.sym} 180 200 0 1 {name=l94 lab=vss}
+T {W=0.5u: R_on*C well below a stage delay} 100 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 380 200 0 0 {name=CB2 model=cap_cmim w=2.1e-6 l=2.1e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 380 170 0 1 {name=l95 lab=x0}
+C {devices/lab_pin.sym} 380 230 0 1 {name=l96 lab=x0_b1}
+C {sg13g2_pr/cap_cmim.sym} 500 200 0 0 {name=CB3 model=cap_cmim w=2.1e-6 l=2.1e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 500 170 0 1 {name=l97 lab=x0}
+C {devices/lab_pin.sym} 500 230 0 1 {name=l98 lab=x0_b1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 660 200 0 0 {name=MNB01 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.34p ad=0.34p ps=2.68u pd=2.68u
+}
+C {devices/lab_pin.sym} 680 170 0 1 {name=l99 lab=x0_b1}
+C {devices/lab_pin.sym} 640 200 0 0 {name=l100 lab=band1}
+C {devices/lab_pin.sym} 680 230 0 1 {name=l101 lab=vss}
+C {devices/lab_pin.sym} 680 200 0 1 {name=l102 lab=vss}
+T {W=1u: R_on*C well below a stage delay} 600 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 880 200 0 0 {name=CB4 model=cap_cmim w=2.1e-6 l=2.1e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 880 170 0 1 {name=l103 lab=x0}
+C {devices/lab_pin.sym} 880 230 0 1 {name=l104 lab=x0_b2}
+C {sg13g2_pr/cap_cmim.sym} 1000 200 0 0 {name=CB5 model=cap_cmim w=2.1e-6 l=2.1e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1000 170 0 1 {name=l105 lab=x0}
+C {devices/lab_pin.sym} 1000 230 0 1 {name=l106 lab=x0_b2}
+C {sg13g2_pr/cap_cmim.sym} 1120 200 0 0 {name=CB6 model=cap_cmim w=2.1e-6 l=2.1e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1120 170 0 1 {name=l107 lab=x0}
+C {devices/lab_pin.sym} 1120 230 0 1 {name=l108 lab=x0_b2}
+C {sg13g2_pr/cap_cmim.sym} 1240 200 0 0 {name=CB7 model=cap_cmim w=2.1e-6 l=2.1e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1240 170 0 1 {name=l109 lab=x0}
+C {devices/lab_pin.sym} 1240 230 0 1 {name=l110 lab=x0_b2}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 200 0 0 {name=MNB02 l=0.13u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.68p ad=0.38p ps=5.36u pd=2.76u
+}
+C {devices/lab_pin.sym} 1420 170 0 1 {name=l111 lab=x0_b2}
+C {devices/lab_pin.sym} 1380 200 0 0 {name=l112 lab=band2}
+C {devices/lab_pin.sym} 1420 230 0 1 {name=l113 lab=vss}
+C {devices/lab_pin.sym} 1420 200 0 1 {name=l114 lab=vss}
+T {W=2u: R_on*C well below a stage delay} 1340 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1620 200 0 0 {name=CB8 model=cap_cmim w=2.1e-6 l=2.1e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 170 0 1 {name=l115 lab=x0}
+C {devices/lab_pin.sym} 1620 230 0 1 {name=l116 lab=x0_b3}
+C {sg13g2_pr/cap_cmim.sym} 1740 200 0 0 {name=CB9 model=cap_cmim w=2.1e-6 l=2.1e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1740 170 0 1 {name=l117 lab=x0}
+C {devices/lab_pin.sym} 1740 230 0 1 {name=l118 lab=x0_b3}
+C {sg13g2_pr/cap_cmim.sym} 1860 200 0 0 {name=CB10 model=cap_cmim w=2.1e-6 l=2.1e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1860 170 0 1 {name=l119 lab=x0}
+C {devices/lab_pin.sym} 1860 230 0 1 {name=l120 lab=x0_b3}
+C {sg13g2_pr/cap_cmim.sym} 1980 200 0 0 {name=CB11 model=cap_cmim w=2.1e-6 l=2.1e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1980 170 0 1 {name=l121 lab=x0}
+C {devices/lab_pin.sym} 1980 230 0 1 {name=l122 lab=x0_b3}
+C {sg13g2_pr/cap_cmim.sym} 2100 200 0 0 {name=CB12 model=cap_cmim w=2.1e-6 l=2.1e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2100 170 0 1 {name=l123 lab=x0}
+C {devices/lab_pin.sym} 2100 230 0 1 {name=l124 lab=x0_b3}
+C {sg13g2_pr/cap_cmim.sym} 2220 200 0 0 {name=CB13 model=cap_cmim w=2.1e-6 l=2.1e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2220 170 0 1 {name=l125 lab=x0}
+C {devices/lab_pin.sym} 2220 230 0 1 {name=l126 lab=x0_b3}
+C {sg13g2_pr/cap_cmim.sym} 2340 200 0 0 {name=CB14 model=cap_cmim w=2.1e-6 l=2.1e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2340 170 0 1 {name=l127 lab=x0}
+C {devices/lab_pin.sym} 2340 230 0 1 {name=l128 lab=x0_b3}
+C {sg13g2_pr/cap_cmim.sym} 2460 200 0 0 {name=CB15 model=cap_cmim w=2.1e-6 l=2.1e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2460 170 0 1 {name=l129 lab=x0}
+C {devices/lab_pin.sym} 2460 230 0 1 {name=l130 lab=x0_b3}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2620 200 0 0 {name=MNB03 l=0.13u w=4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=1.06p ad=0.76p ps=8.12u pd=5.52u
+}
+C {devices/lab_pin.sym} 2640 170 0 1 {name=l131 lab=x0_b3}
+C {devices/lab_pin.sym} 2600 200 0 0 {name=l132 lab=band3}
+C {devices/lab_pin.sym} 2640 230 0 1 {name=l133 lab=vss}
+C {devices/lab_pin.sym} 2640 200 0 1 {name=l134 lab=vss}
+T {W=4u: R_on*C well below a stage delay} 2560 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 620 0 0 {name=CB16 model=cap_cmim w=2.1e-6 l=2.1e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 0 590 0 1 {name=l135 lab=x1}
+C {devices/lab_pin.sym} 0 650 0 1 {name=l136 lab=x1_b0}
+T {unit 7.0 fF: code 0 to 1 step near 10%} -60 700 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 160 620 0 0 {name=MNB10 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.17p ad=0.17p ps=1.68u pd=1.68u
+}
+C {devices/lab_pin.sym} 180 590 0 1 {name=l137 lab=x1_b0}
+C {devices/lab_pin.sym} 140 620 0 0 {name=l138 lab=band0}
+C {devices/lab_pin.sym} 180 650 0 1 {name=l139 lab=vss}
+C {devices/lab_pin.sym} 180 620 0 1 {name=l140 lab=vss}
+T {W=0.5u: R_on*C well below a stage delay} 100 670 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 380 620 0 0 {name=CB17 model=cap_cmim w=2.1e-6 l=2.1e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 380 590 0 1 {name=l141 lab=x1}
+C {devices/lab_pin.sym} 380 650 0 1 {name=l142 lab=x1_b1}
+C {sg13g2_pr/cap_cmim.sym} 500 620 0 0 {name=CB18 model=cap_cmim w=2.1e-6 l=2.1e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 500 590 0 1 {name=l143 lab=x1}
+C {devices/lab_pin.sym} 500 650 0 1 {name=l144 lab=x1_b1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 660 620 0 0 {name=MNB11 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.34p ad=0.34p ps=2.68u pd=2.68u
+}
+C {devices/lab_pin.sym} 680 590 0 1 {name=l145 lab=x1_b1}
+C {devices/lab_pin.sym} 640 620 0 0 {name=l146 lab=band1}
+C {devices/lab_pin.sym} 680 650 0 1 {name=l147 lab=vss}
+C {devices/lab_pin.sym} 680 620 0 1 {name=l148 lab=vss}
+T {W=1u: R_on*C well below a stage delay} 600 670 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 880 620 0 0 {name=CB19 model=cap_cmim w=2.1e-6 l=2.1e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 880 590 0 1 {name=l149 lab=x1}
+C {devices/lab_pin.sym} 880 650 0 1 {name=l150 lab=x1_b2}
+C {sg13g2_pr/cap_cmim.sym} 1000 620 0 0 {name=CB20 model=cap_cmim w=2.1e-6 l=2.1e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1000 590 0 1 {name=l151 lab=x1}
+C {devices/lab_pin.sym} 1000 650 0 1 {name=l152 lab=x1_b2}
+C {sg13g2_pr/cap_cmim.sym} 1120 620 0 0 {name=CB21 model=cap_cmim w=2.1e-6 l=2.1e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1120 590 0 1 {name=l153 lab=x1}
+C {devices/lab_pin.sym} 1120 650 0 1 {name=l154 lab=x1_b2}
+C {sg13g2_pr/cap_cmim.sym} 1240 620 0 0 {name=CB22 model=cap_cmim w=2.1e-6 l=2.1e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1240 590 0 1 {name=l155 lab=x1}
+C {devices/lab_pin.sym} 1240 650 0 1 {name=l156 lab=x1_b2}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 620 0 0 {name=MNB12 l=0.13u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.68p ad=0.38p ps=5.36u pd=2.76u
+}
+C {devices/lab_pin.sym} 1420 590 0 1 {name=l157 lab=x1_b2}
+C {devices/lab_pin.sym} 1380 620 0 0 {name=l158 lab=band2}
+C {devices/lab_pin.sym} 1420 650 0 1 {name=l159 lab=vss}
+C {devices/lab_pin.sym} 1420 620 0 1 {name=l160 lab=vss}
+T {W=2u: R_on*C well below a stage delay} 1340 670 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1620 620 0 0 {name=CB23 model=cap_cmim w=2.1e-6 l=2.1e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 590 0 1 {name=l161 lab=x1}
+C {devices/lab_pin.sym} 1620 650 0 1 {name=l162 lab=x1_b3}
+C {sg13g2_pr/cap_cmim.sym} 1740 620 0 0 {name=CB24 model=cap_cmim w=2.1e-6 l=2.1e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1740 590 0 1 {name=l163 lab=x1}
+C {devices/lab_pin.sym} 1740 650 0 1 {name=l164 lab=x1_b3}
+C {sg13g2_pr/cap_cmim.sym} 1860 620 0 0 {name=CB25 model=cap_cmim w=2.1e-6 l=2.1e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1860 590 0 1 {name=l165 lab=x1}
+C {devices/lab_pin.sym} 1860 650 0 1 {name=l166 lab=x1_b3}
+C {sg13g2_pr/cap_cmim.sym} 1980 620 0 0 {name=CB26 model=cap_cmim w=2.1e-6 l=2.1e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1980 590 0 1 {name=l167 lab=x1}
+C {devices/lab_pin.sym} 1980 650 0 1 {name=l168 lab=x1_b3}
+C {sg13g2_pr/cap_cmim.sym} 2100 620 0 0 {name=CB27 model=cap_cmim w=2.1e-6 l=2.1e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2100 590 0 1 {name=l169 lab=x1}
+C {devices/lab_pin.sym} 2100 650 0 1 {name=l170 lab=x1_b3}
+C {sg13g2_pr/cap_cmim.sym} 2220 620 0 0 {name=CB28 model=cap_cmim w=2.1e-6 l=2.1e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2220 590 0 1 {name=l171 lab=x1}
+C {devices/lab_pin.sym} 2220 650 0 1 {name=l172 lab=x1_b3}
+C {sg13g2_pr/cap_cmim.sym} 2340 620 0 0 {name=CB29 model=cap_cmim w=2.1e-6 l=2.1e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2340 590 0 1 {name=l173 lab=x1}
+C {devices/lab_pin.sym} 2340 650 0 1 {name=l174 lab=x1_b3}
+C {sg13g2_pr/cap_cmim.sym} 2460 620 0 0 {name=CB30 model=cap_cmim w=2.1e-6 l=2.1e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2460 590 0 1 {name=l175 lab=x1}
+C {devices/lab_pin.sym} 2460 650 0 1 {name=l176 lab=x1_b3}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2620 620 0 0 {name=MNB13 l=0.13u w=4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=1.06p ad=0.76p ps=8.12u pd=5.52u
+}
+C {devices/lab_pin.sym} 2640 590 0 1 {name=l177 lab=x1_b3}
+C {devices/lab_pin.sym} 2600 620 0 0 {name=l178 lab=band3}
+C {devices/lab_pin.sym} 2640 650 0 1 {name=l179 lab=vss}
+C {devices/lab_pin.sym} 2640 620 0 1 {name=l180 lab=vss}
+T {W=4u: R_on*C well below a stage delay} 2560 670 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 1040 0 0 {name=CB31 model=cap_cmim w=2.1e-6 l=2.1e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 0 1010 0 1 {name=l181 lab=x2}
+C {devices/lab_pin.sym} 0 1070 0 1 {name=l182 lab=x2_b0}
+T {unit 7.0 fF: code 0 to 1 step near 10%} -60 1120 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 160 1040 0 0 {name=MNB20 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.17p ad=0.17p ps=1.68u pd=1.68u
+}
+C {devices/lab_pin.sym} 180 1010 0 1 {name=l183 lab=x2_b0}
+C {devices/lab_pin.sym} 140 1040 0 0 {name=l184 lab=band0}
+C {devices/lab_pin.sym} 180 1070 0 1 {name=l185 lab=vss}
+C {devices/lab_pin.sym} 180 1040 0 1 {name=l186 lab=vss}
+T {W=0.5u: R_on*C well below a stage delay} 100 1090 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 380 1040 0 0 {name=CB32 model=cap_cmim w=2.1e-6 l=2.1e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 380 1010 0 1 {name=l187 lab=x2}
+C {devices/lab_pin.sym} 380 1070 0 1 {name=l188 lab=x2_b1}
+C {sg13g2_pr/cap_cmim.sym} 500 1040 0 0 {name=CB33 model=cap_cmim w=2.1e-6 l=2.1e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 500 1010 0 1 {name=l189 lab=x2}
+C {devices/lab_pin.sym} 500 1070 0 1 {name=l190 lab=x2_b1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 660 1040 0 0 {name=MNB21 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.34p ad=0.34p ps=2.68u pd=2.68u
+}
+C {devices/lab_pin.sym} 680 1010 0 1 {name=l191 lab=x2_b1}
+C {devices/lab_pin.sym} 640 1040 0 0 {name=l192 lab=band1}
+C {devices/lab_pin.sym} 680 1070 0 1 {name=l193 lab=vss}
+C {devices/lab_pin.sym} 680 1040 0 1 {name=l194 lab=vss}
+T {W=1u: R_on*C well below a stage delay} 600 1090 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 880 1040 0 0 {name=CB34 model=cap_cmim w=2.1e-6 l=2.1e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 880 1010 0 1 {name=l195 lab=x2}
+C {devices/lab_pin.sym} 880 1070 0 1 {name=l196 lab=x2_b2}
+C {sg13g2_pr/cap_cmim.sym} 1000 1040 0 0 {name=CB35 model=cap_cmim w=2.1e-6 l=2.1e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1000 1010 0 1 {name=l197 lab=x2}
+C {devices/lab_pin.sym} 1000 1070 0 1 {name=l198 lab=x2_b2}
+C {sg13g2_pr/cap_cmim.sym} 1120 1040 0 0 {name=CB36 model=cap_cmim w=2.1e-6 l=2.1e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1120 1010 0 1 {name=l199 lab=x2}
+C {devices/lab_pin.sym} 1120 1070 0 1 {name=l200 lab=x2_b2}
+C {sg13g2_pr/cap_cmim.sym} 1240 1040 0 0 {name=CB37 model=cap_cmim w=2.1e-6 l=2.1e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1240 1010 0 1 {name=l201 lab=x2}
+C {devices/lab_pin.sym} 1240 1070 0 1 {name=l202 lab=x2_b2}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1040 0 0 {name=MNB22 l=0.13u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.68p ad=0.38p ps=5.36u pd=2.76u
+}
+C {devices/lab_pin.sym} 1420 1010 0 1 {name=l203 lab=x2_b2}
+C {devices/lab_pin.sym} 1380 1040 0 0 {name=l204 lab=band2}
+C {devices/lab_pin.sym} 1420 1070 0 1 {name=l205 lab=vss}
+C {devices/lab_pin.sym} 1420 1040 0 1 {name=l206 lab=vss}
+T {W=2u: R_on*C well below a stage delay} 1340 1090 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1620 1040 0 0 {name=CB38 model=cap_cmim w=2.1e-6 l=2.1e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 1010 0 1 {name=l207 lab=x2}
+C {devices/lab_pin.sym} 1620 1070 0 1 {name=l208 lab=x2_b3}
+C {sg13g2_pr/cap_cmim.sym} 1740 1040 0 0 {name=CB39 model=cap_cmim w=2.1e-6 l=2.1e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1740 1010 0 1 {name=l209 lab=x2}
+C {devices/lab_pin.sym} 1740 1070 0 1 {name=l210 lab=x2_b3}
+C {sg13g2_pr/cap_cmim.sym} 1860 1040 0 0 {name=CB40 model=cap_cmim w=2.1e-6 l=2.1e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1860 1010 0 1 {name=l211 lab=x2}
+C {devices/lab_pin.sym} 1860 1070 0 1 {name=l212 lab=x2_b3}
+C {sg13g2_pr/cap_cmim.sym} 1980 1040 0 0 {name=CB41 model=cap_cmim w=2.1e-6 l=2.1e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1980 1010 0 1 {name=l213 lab=x2}
+C {devices/lab_pin.sym} 1980 1070 0 1 {name=l214 lab=x2_b3}
+C {sg13g2_pr/cap_cmim.sym} 2100 1040 0 0 {name=CB42 model=cap_cmim w=2.1e-6 l=2.1e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2100 1010 0 1 {name=l215 lab=x2}
+C {devices/lab_pin.sym} 2100 1070 0 1 {name=l216 lab=x2_b3}
+C {sg13g2_pr/cap_cmim.sym} 2220 1040 0 0 {name=CB43 model=cap_cmim w=2.1e-6 l=2.1e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2220 1010 0 1 {name=l217 lab=x2}
+C {devices/lab_pin.sym} 2220 1070 0 1 {name=l218 lab=x2_b3}
+C {sg13g2_pr/cap_cmim.sym} 2340 1040 0 0 {name=CB44 model=cap_cmim w=2.1e-6 l=2.1e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2340 1010 0 1 {name=l219 lab=x2}
+C {devices/lab_pin.sym} 2340 1070 0 1 {name=l220 lab=x2_b3}
+C {sg13g2_pr/cap_cmim.sym} 2460 1040 0 0 {name=CB45 model=cap_cmim w=2.1e-6 l=2.1e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2460 1010 0 1 {name=l221 lab=x2}
+C {devices/lab_pin.sym} 2460 1070 0 1 {name=l222 lab=x2_b3}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2620 1040 0 0 {name=MNB23 l=0.13u w=4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=1.06p ad=0.76p ps=8.12u pd=5.52u
+}
+C {devices/lab_pin.sym} 2640 1010 0 1 {name=l223 lab=x2_b3}
+C {devices/lab_pin.sym} 2600 1040 0 0 {name=l224 lab=band3}
+C {devices/lab_pin.sym} 2640 1070 0 1 {name=l225 lab=vss}
+C {devices/lab_pin.sym} 2640 1040 0 1 {name=l226 lab=vss}
+T {W=4u: R_on*C well below a stage delay} 2560 1090 0 0 0.2 0.2 {}
+T {Injection switch and load balance} -60 1520 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1660 0 0 {name=MNSW l=0.13u w=0.22u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.0748p ad=0.0748p ps=1.12u pd=1.12u
+}
+C {devices/lab_pin.sym} 20 1630 0 1 {name=l227 lab=x0}
+C {devices/lab_pin.sym} -20 1660 0 0 {name=l228 lab=pulse}
+C {devices/lab_pin.sym} 20 1690 0 1 {name=l229 lab=vss}
+C {devices/lab_pin.sym} 20 1660 0 1 {name=l230 lab=vss}
+T {W=0.22u: beta 0.2 to 0.5 at 800 MHz} -60 1710 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 1660 0 0 {name=MNSWD1 l=0.13u w=0.22u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.0748p ad=0.0748p ps=1.12u pd=1.12u
+}
+C {devices/lab_pin.sym} 440 1630 0 1 {name=l231 lab=x1}
+C {devices/lab_pin.sym} 400 1660 0 0 {name=l232 lab=vss}
+C {devices/lab_pin.sym} 440 1690 0 1 {name=l233 lab=vss}
+C {devices/lab_pin.sym} 440 1660 0 1 {name=l234 lab=vss}
+T {dummy of MNSW drain on x1} 360 1710 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 1660 0 0 {name=MNSWD2 l=0.13u w=0.22u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.0748p ad=0.0748p ps=1.12u pd=1.12u
+}
+C {devices/lab_pin.sym} 860 1630 0 1 {name=l235 lab=x2}
+C {devices/lab_pin.sym} 820 1660 0 0 {name=l236 lab=vss}
+C {devices/lab_pin.sym} 860 1690 0 1 {name=l237 lab=vss}
+C {devices/lab_pin.sym} 860 1660 0 1 {name=l238 lab=vss}
+T {dummy of MNSW drain on x2} 780 1710 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1260 1660 0 0 {name=MPLD0 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.408p ad=0.408p ps=3.08u pd=3.08u
+}
+C {devices/lab_pin.sym} 1280 1630 0 1 {name=l239 lab=vdd}
+C {devices/lab_pin.sym} 1240 1660 0 0 {name=l240 lab=x0}
+C {devices/lab_pin.sym} 1280 1690 0 1 {name=l241 lab=dum0}
+C {devices/lab_pin.sym} 1280 1660 0 1 {name=l242 lab=vdd}
+T {dummy of the buf input} 1200 1710 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1680 1660 0 0 {name=MNLD0 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.17p ad=0.17p ps=1.68u pd=1.68u
+}
+C {devices/lab_pin.sym} 1700 1630 0 1 {name=l243 lab=dum0}
+C {devices/lab_pin.sym} 1660 1660 0 0 {name=l244 lab=x0}
+C {devices/lab_pin.sym} 1700 1690 0 1 {name=l245 lab=vss}
+C {devices/lab_pin.sym} 1700 1660 0 1 {name=l246 lab=vss}
+T {dummy of the buf input} 1620 1710 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 1660 0 0 {name=MPLD2 l=0.13u w=0.42u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.1428p ad=0.1428p ps=1.52u pd=1.52u
+}
+C {devices/lab_pin.sym} 2120 1630 0 1 {name=l247 lab=vdd}
+C {devices/lab_pin.sym} 2080 1660 0 0 {name=l248 lab=x2}
+C {devices/lab_pin.sym} 2120 1690 0 1 {name=l249 lab=dum2}
+C {devices/lab_pin.sym} 2120 1660 0 1 {name=l250 lab=vdd}
+T {dummy of a dfrbp_1 D input} 2040 1710 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2520 1660 0 0 {name=MNLD2 l=0.13u w=0.42u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.1428p ad=0.1428p ps=1.52u pd=1.52u
+}
+C {devices/lab_pin.sym} 2540 1630 0 1 {name=l251 lab=dum2}
+C {devices/lab_pin.sym} 2500 1660 0 0 {name=l252 lab=x2}
+C {devices/lab_pin.sym} 2540 1690 0 1 {name=l253 lab=vss}
+C {devices/lab_pin.sym} 2540 1660 0 1 {name=l254 lab=vss}
+T {dummy of a dfrbp_1 D input} 2460 1710 0 0 0.2 0.2 {}
+T {Estimated wire loads} -60 1820 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cpara.sym} 0 1960 0 0 {name=CW1 model=cparasitic C=0.8f spiceprefix=X}
+C {devices/lab_pin.sym} 0 1930 0 1 {name=l255 lab=dum0}
+C {devices/lab_pin.sym} 0 1990 0 1 {name=l256 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 160 1960 0 0 {name=CW2 model=cparasitic C=0.8f spiceprefix=X}
+C {devices/lab_pin.sym} 160 1930 0 1 {name=l257 lab=dum2}
+C {devices/lab_pin.sym} 160 1990 0 1 {name=l258 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 320 1960 0 0 {name=CW3 model=cparasitic C=2.9f spiceprefix=X}
+C {devices/lab_pin.sym} 320 1930 0 1 {name=l259 lab=i_min}
+C {devices/lab_pin.sym} 320 1990 0 1 {name=l260 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 480 1960 0 0 {name=CW4 model=cparasitic C=2.2f spiceprefix=X}
+C {devices/lab_pin.sym} 480 1930 0 1 {name=l261 lab=min_n}
+C {devices/lab_pin.sym} 480 1990 0 1 {name=l262 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 640 1960 0 0 {name=CW5 model=cparasitic C=5.8f spiceprefix=X}
+C {devices/lab_pin.sym} 640 1930 0 1 {name=l263 lab=ng}
+C {devices/lab_pin.sym} 640 1990 0 1 {name=l264 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 800 1960 0 0 {name=CW6 model=cparasitic C=8.7f spiceprefix=X}
+C {devices/lab_pin.sym} 800 1930 0 1 {name=l265 lab=pg}
+C {devices/lab_pin.sym} 800 1990 0 1 {name=l266 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 960 1960 0 0 {name=CW7 model=cparasitic C=1.3f spiceprefix=X}
+C {devices/lab_pin.sym} 960 1930 0 1 {name=l267 lab=pulse}
+C {devices/lab_pin.sym} 960 1990 0 1 {name=l268 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1120 1960 0 0 {name=CW8 model=cparasitic C=1.1f spiceprefix=X}
+C {devices/lab_pin.sym} 1120 1930 0 1 {name=l269 lab=s_int}
+C {devices/lab_pin.sym} 1120 1990 0 1 {name=l270 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1280 1960 0 0 {name=CW9 model=cparasitic C=1.1f spiceprefix=X}
+C {devices/lab_pin.sym} 1280 1930 0 1 {name=l271 lab=s_prop}
+C {devices/lab_pin.sym} 1280 1990 0 1 {name=l272 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1440 1960 0 0 {name=CW10 model=cparasitic C=1.1f spiceprefix=X}
+C {devices/lab_pin.sym} 1440 1930 0 1 {name=l273 lab=sn1}
+C {devices/lab_pin.sym} 1440 1990 0 1 {name=l274 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1600 1960 0 0 {name=CW11 model=cparasitic C=1.1f spiceprefix=X}
+C {devices/lab_pin.sym} 1600 1930 0 1 {name=l275 lab=sn2}
+C {devices/lab_pin.sym} 1600 1990 0 1 {name=l276 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1760 1960 0 0 {name=CW12 model=cparasitic C=1.1f spiceprefix=X}
+C {devices/lab_pin.sym} 1760 1930 0 1 {name=l277 lab=sn3}
+C {devices/lab_pin.sym} 1760 1990 0 1 {name=l278 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1920 1960 0 0 {name=CW13 model=cparasitic C=1.1f spiceprefix=X}
+C {devices/lab_pin.sym} 1920 1930 0 1 {name=l279 lab=sp1}
+C {devices/lab_pin.sym} 1920 1990 0 1 {name=l280 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2080 1960 0 0 {name=CW14 model=cparasitic C=1.1f spiceprefix=X}
+C {devices/lab_pin.sym} 2080 1930 0 1 {name=l281 lab=sp2}
+C {devices/lab_pin.sym} 2080 1990 0 1 {name=l282 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2240 1960 0 0 {name=CW15 model=cparasitic C=1.1f spiceprefix=X}
+C {devices/lab_pin.sym} 2240 1930 0 1 {name=l283 lab=sp3}
+C {devices/lab_pin.sym} 2240 1990 0 1 {name=l284 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2400 1960 0 0 {name=CW16 model=cparasitic C=2.3f spiceprefix=X}
+C {devices/lab_pin.sym} 2400 1930 0 1 {name=l285 lab=v_int}
+C {devices/lab_pin.sym} 2400 1990 0 1 {name=l286 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2560 1960 0 0 {name=CW17 model=cparasitic C=2.3f spiceprefix=X}
+C {devices/lab_pin.sym} 2560 1930 0 1 {name=l287 lab=v_prop}
+C {devices/lab_pin.sym} 2560 1990 0 1 {name=l288 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2720 1960 0 0 {name=CW18 model=cparasitic C=11.1f spiceprefix=X}
+C {devices/lab_pin.sym} 2720 1930 0 1 {name=l289 lab=x0}
+C {devices/lab_pin.sym} 2720 1990 0 1 {name=l290 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2880 1960 0 0 {name=CW19 model=cparasitic C=1.2f spiceprefix=X}
+C {devices/lab_pin.sym} 2880 1930 0 1 {name=l291 lab=x0_b0}
+C {devices/lab_pin.sym} 2880 1990 0 1 {name=l292 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 3040 1960 0 0 {name=CW20 model=cparasitic C=1.6f spiceprefix=X}
+C {devices/lab_pin.sym} 3040 1930 0 1 {name=l293 lab=x0_b1}
+C {devices/lab_pin.sym} 3040 1990 0 1 {name=l294 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 3200 1960 0 0 {name=CW21 model=cparasitic C=2.5f spiceprefix=X}
+C {devices/lab_pin.sym} 3200 1930 0 1 {name=l295 lab=x0_b2}
+C {devices/lab_pin.sym} 3200 1990 0 1 {name=l296 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 3360 1960 0 0 {name=CW22 model=cparasitic C=4.3f spiceprefix=X}
+C {devices/lab_pin.sym} 3360 1930 0 1 {name=l297 lab=x0_b3}
+C {devices/lab_pin.sym} 3360 1990 0 1 {name=l298 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 3520 1960 0 0 {name=CW23 model=cparasitic C=11.1f spiceprefix=X}
+C {devices/lab_pin.sym} 3520 1930 0 1 {name=l299 lab=x1}
+C {devices/lab_pin.sym} 3520 1990 0 1 {name=l300 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 3680 1960 0 0 {name=CW24 model=cparasitic C=1.2f spiceprefix=X}
+C {devices/lab_pin.sym} 3680 1930 0 1 {name=l301 lab=x1_b0}
+C {devices/lab_pin.sym} 3680 1990 0 1 {name=l302 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 3840 1960 0 0 {name=CW25 model=cparasitic C=1.6f spiceprefix=X}
+C {devices/lab_pin.sym} 3840 1930 0 1 {name=l303 lab=x1_b1}
+C {devices/lab_pin.sym} 3840 1990 0 1 {name=l304 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 4000 1960 0 0 {name=CW26 model=cparasitic C=2.5f spiceprefix=X}
+C {devices/lab_pin.sym} 4000 1930 0 1 {name=l305 lab=x1_b2}
+C {devices/lab_pin.sym} 4000 1990 0 1 {name=l306 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 4160 1960 0 0 {name=CW27 model=cparasitic C=4.3f spiceprefix=X}
+C {devices/lab_pin.sym} 4160 1930 0 1 {name=l307 lab=x1_b3}
+C {devices/lab_pin.sym} 4160 1990 0 1 {name=l308 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 4320 1960 0 0 {name=CW28 model=cparasitic C=11.1f spiceprefix=X}
+C {devices/lab_pin.sym} 4320 1930 0 1 {name=l309 lab=x2}
+C {devices/lab_pin.sym} 4320 1990 0 1 {name=l310 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 4480 1960 0 0 {name=CW29 model=cparasitic C=1.2f spiceprefix=X}
+C {devices/lab_pin.sym} 4480 1930 0 1 {name=l311 lab=x2_b0}
+C {devices/lab_pin.sym} 4480 1990 0 1 {name=l312 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 4640 1960 0 0 {name=CW30 model=cparasitic C=1.6f spiceprefix=X}
+C {devices/lab_pin.sym} 4640 1930 0 1 {name=l313 lab=x2_b1}
+C {devices/lab_pin.sym} 4640 1990 0 1 {name=l314 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 4800 1960 0 0 {name=CW31 model=cparasitic C=2.5f spiceprefix=X}
+C {devices/lab_pin.sym} 4800 1930 0 1 {name=l315 lab=x2_b2}
+C {devices/lab_pin.sym} 4800 1990 0 1 {name=l316 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 4960 1960 0 0 {name=CW32 model=cparasitic C=4.3f spiceprefix=X}
+C {devices/lab_pin.sym} 4960 1930 0 1 {name=l317 lab=x2_b3}
+C {devices/lab_pin.sym} 4960 1990 0 1 {name=l318 lab=vss}

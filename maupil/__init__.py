@@ -1,0 +1,1 @@
+"""Maupil clock multiplier: bench and measurement code."""

@@ -1,0 +1,47 @@
+* Maupil analog core
+
+* Ring with its divider and output buffer
+.subckt maupil_osc v_int v_prop i_ring band3 band2 band1 band0 n3 n2 n1 n0 pulse x0 x1 clk_out fb vdd vss
+xring v_int v_prop i_ring band3 band2 band1 band0 pulse x0 x1 x2 vdd vss ring
+xdiv x2 n3 n2 n1 n0 fb vdd vss div
+xbuf x1 clk_out vdd vss buf
+
+* estimated routing, equal on the three ring nodes
+xw_pulse pulse vss cparasitic c=2f
+xw_x0 x0 vss cparasitic c=2f
+xw_x1 x1 vss cparasitic c=2f
+xw_x2 x2 vss cparasitic c=2f
+.ends maupil_osc
+
+* Whole analog core
+.subckt maupil_core ref clk_out fb late0 late1 n3 n2 n1 n0 band3 band2 band1 band0
++ trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 icp3 icp2 icp1 icp0 loop_en inj_en vdd vss
+
+* detector and pumps
+xpfd ref fb loop_en up upb dn dnb vdd vss pfd
+xcp_int up upb dn dnb loop_en i_int v_mid v_int vdd vss cp_int
+xcp_prop up upb dn dnb loop_en i_prop v_mid v_prop vdd vss cp_prop
+
+* references
+xbias icp3 icp2 icp1 icp0 i_int i_prop i_ring i_inj v_mid vdd vss bias
+
+* injection, oscillator and divider
+xinjector ref inj_en trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 i_inj x0 x1 pulse late0 late1
++ vdd vss injector
+xosc v_int v_prop i_ring band3 band2 band1 band0 n3 n2 n1 n0 pulse x0 x1 clk_out fb vdd vss maupil_osc
+
+* estimated routing between blocks
+xw_up up vss cparasitic c=3f
+xw_upb upb vss cparasitic c=3f
+xw_dn dn vss cparasitic c=3f
+xw_dnb dnb vss cparasitic c=3f
+xw_v_int v_int vss cparasitic c=4f
+xw_v_prop v_prop vss cparasitic c=4f
+xw_v_mid v_mid vss cparasitic c=6f
+xw_i_int i_int vss cparasitic c=4f
+xw_i_prop i_prop vss cparasitic c=4f
+xw_i_ring i_ring vss cparasitic c=4f
+xw_i_inj i_inj vss cparasitic c=4f
+xw_fb fb vss cparasitic c=4f
+xw_ref ref vss cparasitic c=4f
+.ends maupil_core
