@@ -574,6 +574,9 @@ def main():
     except (spice.SimulationError, measure.MeasureError) as error:
         raise SystemExit(f"{which} bench failed: {error}")
 
+    # Report the bench's ngspice CPU time for the README's table
+    print(f"cpu_s = {sum(corner.cpu.values()):.1f}")
+
 
 if __name__ == "__main__":
     main()
