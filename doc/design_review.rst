@@ -87,7 +87,7 @@ Second review
      - high
      - With injection on, each reference cycle removes β + K_p·T of the phase error, so the closed-loop bandwidth is near 5.5 MHz at β = 0.2 and 15 MHz at β = 0.5, above the 5 MHz limit, while a bandwidth computed without injection passes.
      - The model must compute the bandwidth rows with injection on, and β and the proportional gain must be budgeted together (β + K_p·T below about 0.25 at every corner and N). This conflicts with the planned β of 0.2 to 0.5 and reopens the loop design.
-     - The case holds. The loop bench's transistor run at tt removes 0.41 of the phase error each cycle (schematic), which gives about 8.6 MHz by g/(z - 1 + g). The model's bandwidth rows are not built yet, and the case stays open on the pending list.
+     - The case holds. The loop bench's transistor run at tt removes 0.39 of the phase error each cycle (schematic, CI run of commit fdae33d), which gives about 7.9 MHz by g/(z - 1 + g). The model's bandwidth rows are not built yet, and the case stays open on the pending list.
    * - R2.2
      - high
      - Tracking that reaches an end of the fine trim has no action, so a cold drift after a hot lock leaves the injected edge 130 ps early, or jumps it by 310 ps on a wrap, with STATUS still LOCKED.

@@ -17,27 +17,29 @@ This is the first landing: every analog block exists as first-cut transistors an
 
 ## Results
 
-Every figure below comes from the schematic with estimated wire loads, in the run named beside it, at the typical corner (tt, 1.2 V, 25 °C) unless the row says otherwise. Rows that the table marks unmet or not built stand in signoff/pending.
+Every figure below comes from the schematic with estimated wire loads, in the CI run of commit fdae33d (the whole `signoff run` on signoff/maupil.toml), at the corner that it names. tt is 1.2 V and 25 °C, and ss and ff are the corners of the specification. Rows that the table marks unmet or not built stand in signoff/pending.
 
 | row | limit | figure | run | from |
 |---|---|---|---|---|
-| output range, low end (range_low) | at most 600 MHz | 395.95 MHz at tt, 329.68 at ss, 509.3 at ff | ring bench | schematic |
-| output range, high end (range_high) | at least 1000 MHz | 1658.3 MHz at tt, 1188.0 at ss, 2301.5 at ff | ring bench | schematic |
+| output range, low end (range_low) | at most 600 MHz | 396.1 MHz at tt, 329.7 at ss, 509.3 at ff | ring bench | schematic |
+| output range, high end (range_high) | at least 1000 MHz | 1659.2 MHz at tt, 1188.0 at ss, 2301.5 at ff | ring bench | schematic |
 | band overlap (band_overlap) | at least 10% | 79.5% at tt, 59.3% at ss, 85.6% at ff | ring bench | schematic |
 | band width, own row (band_width) | at least 20% | 50.6% at tt, 26.4% at ss, 68.3% at ff | ring bench | schematic |
 | widest band step, own row (band_step) | at most 16% | 10.1% at tt, 10.5% at ss, 9.4% at ff | ring bench | schematic |
-| range with 15% to spare, own rows | at most 522 MHz, at least 1150 MHz | met at tt, ss and ff (figures above) | ring bench | schematic |
-| pump hold, own row (pump_hold) | at most 5 mV | 0.001 mV at tt, 0.002 at ss | pump bench | schematic |
-| lock on transistors (lock_typical) | 1 | 1 | loop bench, transistor run | schematic |
-| reference spur (reference_spur) | at most -30 dBc | -42.84 dBc | loop bench, transistor run | schematic |
-| power at 800 MHz (power) | at most 12 mW | 1.759 mW, without the logic | loop bench, transistor run | schematic |
-| share of the phase error removed a cycle | none | 0.409 | loop bench, transistor run | schematic |
-| static phase error at the detector | none | -19.0 ps (fb early) | loop bench, transistor run | schematic |
+| range with 15% to spare, own rows (range_margin_low, range_margin_high) | at most 522 MHz, at least 1150 MHz | met at tt, ss and ff (figures above) | ring bench | schematic |
+| pump hold, own row (pump_hold) | at most 5 mV | 0.001 mV at tt, 0.002 at ss, 0.001 at ff | pump bench | schematic |
+| lock on transistors at tt (lock_typical) | 1 | 1 | loop bench, transistor run | schematic |
+| lock on transistors at every corner (lock) | 1 | 1 at tt, 0 at ss (unmet), 1 at ff | loop bench, transistor run | schematic |
+| reference spur (reference_spur) | at most -30 dBc | -43.52 dBc at tt, -46.31 at ss, -43.60 at ff | loop bench, transistor run | schematic |
+| power at 800 MHz (power) | at most 12 mW at tt | 1.762 mW at tt without the logic (1.624 at ss, 2.050 at ff) | loop bench, transistor run | schematic |
+| share of the phase error removed a cycle | none | 0.386 at tt, 0.373 at ss, 0.381 at ff | loop bench, transistor run | schematic |
+| static phase error at the detector | none | -19.6 ps at tt, -48.7 at ss, -9.0 at ff (fb early) | loop bench, transistor run | schematic |
 | bandwidth, phase margin, lock time, jitter | spec rows | not built | model | model |
 | model against transistors (model_agreement) | at most 20% | not built | loop bench with the model | model |
-| duty cycle, static phase error with mismatch | spec rows | not built | duty and spe benches | schematic |
-| lock and spur at ss and ff (lock, reference_spur) | 1, -30 dBc | LOOP_CORNERS | loop bench | schematic |
+| duty cycle, static phase error with mismatch and at every corner | spec rows | not built | duty and spe benches | schematic |
 | logic, flow and bring-up rows | spec rows | not built | logic, flow, bringup | RTL |
+
+At ss the phase error settles near -48 ps, but its last ten cycles drift 2.6 ps from the ten before, against the 2 ps that the lock decision allows, so the row lock stays open. The share of the error removed a cycle puts the closed-loop bandwidth with injection near 7.9 MHz by g/(z - 1 + g), above the 5 MHz limit, so the loop gains and the injection strength are to be redesigned with the model.
 
 ## Requirements
 
@@ -107,13 +109,30 @@ The loop counts as locked when every one of the last 20 reference cycles holds e
 
 ## Bring-up
 
-The loop was first closed at tt on behavioural stand-ins of every block (behav/), and the blocks were then swapped to transistors one at a time while the loop kept locking. `make bringup` repeats the order with the settling-run deck.
+The loop was first closed at tt on behavioural stand-ins of every block (behav/), and the blocks were then swapped to transistors one at a time while the loop kept locking. `make bringup` repeats the order with the settling-run deck. Each step runs 300 reference cycles from a v_int 20 mV below the value that the fitted tuning table puts at 800 MHz, with the ring, the divider and the injector behavioural. A step counts as locked when the last 20 phase errors lie within 20 ps of their mean and the means of their two halves differ by at most 20 ps. The last step is the loop bench's transistor run, in which every block is on transistors.
 
-BRINGUP_TABLE
+The table gives the `make bringup` run at tt on the schematic, and the whole loop from the `make typical` run, both on the circuits of commit fdae33d.
+
+| step | blocks on transistors | locked | settled v_int (V) | last phase error (ps) | CPU s |
+|---|---|---|---|---|---|
+| behavioural | none | 1 | 0.6315 | -2 | 1.3 |
+| pfd | detector | 1 | 0.6315 | 0 | 146 |
+| pumps | detector, both pumps | 1 | 0.6317 | -6 | 209 |
+| bias | detector, both pumps, bias | 1 | 0.6302 | 24 | 474 |
+| whole loop (loop bench) | every block, injection on | 1 | 0.6374 at the end of the run | -19.6 | 962 |
 
 ## CPU time
 
-CPU_TABLE
+The whole CI run of commit fdae33d (`.ci/run` on a clean clone with an empty HOME, 8 cores) took 1816 s of wall time and 101 CPU-minutes. The table gives the ngspice CPU seconds of each bench in that run, one thread a run, as each bench prints them (cpu_s). Benches at different corners run in parallel.
+
+| bench | tt | ss | ff |
+|---|---|---|---|
+| ring | 393 | 360 | 425 |
+| pump | 12 | 12 | 15 |
+| loop, block runs and settling run | 456 | 445 | 574 |
+| loop, transistor run (60 reference cycles) | 1122 | 1019 | 1213 |
+
+The transistor run at ff took 1213 CPU s, 13 s over the 20 minutes allowed for one ngspice run. Cut to its first 50 cycles, the same run's phase errors at ff no longer pass the settling test, so the run can't simply be shortened with the present loop gains. This stands in signoff/pending until the loop gains are redesigned.
 
 ## Open items
 
