@@ -41,6 +41,10 @@ Every figure below comes from the schematic with estimated wire loads, in the CI
 
 At ss the phase error settles near -48 ps, but its last ten cycles drift 2.6 ps from the ten before, against the 2 ps that the lock decision allows, so the row lock stays open. The share of the error removed a cycle puts the closed-loop bandwidth with injection near 7.9 MHz by g/(z - 1 + g), above the 5 MHz limit, so the loop gains and the injection strength are to be redesigned with the model.
 
+The plots come from the `make typical` run at tt on the schematic, on the circuits of commit fdae33d: the tuning of every band against v_int, and the transistor loop's phase error and v_int after the 200 ps step with injection on.
+
+![Ring tuning at tt](doc/plots/tuning_tt.png) ![Lock transient at tt](doc/plots/lock_tt.png)
+
 ## Requirements
 
 Sign-off needs the `signoff` command on your PATH. It is the project's sign-off tool: only a run whose last line reads SIGNOFF PASS is signed off, and SIGNOFF OPEN means that every failure is on the pending list. The build also needs ngspice 45, xschem, make and Python 3.11 with venv, and the IHP SG13G2 PDK under `$PDK_ROOT` (default /opt/pdk). The Python packages (numpy, matplotlib, pytest) are installed into build/venv by the make targets.
