@@ -43,10 +43,12 @@ unit: setup
 
 # The ring and the loop at the typical corner, with their plots. The loop
 # prints no step_error_pct until the model is built, so signoff sim fails the
-# pending model_agreement row; the loop's own locked = 1 decides here.
+# pending model_agreement row; the loop's own locked = 1 decides here. The
+# committed plots are removed first, so the check shows this run made them.
 TYPICAL_LOG := build/typical/spec/loop/tt/command.log
 typical plots: setup netlists
 	@mkdir -p doc/plots
+	rm -f doc/plots/tuning_tt.png doc/plots/lock_tt.png
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH MAUPIL_PLOTS=$(CURDIR)/doc/plots signoff sim $(CONFIG) ring --corner tt
 	-PATH=$(CURDIR)/$(VENV)/bin:$$PATH MAUPIL_PLOTS=$(CURDIR)/doc/plots signoff sim $(CONFIG) loop --corner tt --out build/typical
 	@grep -q '^locked = 1$$' $(TYPICAL_LOG) || { echo "typical: the loop failed or did not lock"; exit 1; }
