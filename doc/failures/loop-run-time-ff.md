@@ -6,7 +6,7 @@ In the CI run of commit fdae33d, the loop bench's 60-cycle transistor run at ff 
 
 ## Cause
 
-The run needs 60 reference cycles because the integral path returns the step's charge on C_i with a tail of tens of cycles (see the note on the settling window). The phase errors of the same run at ff, cut to their first 50 cycles, still move by more than the lock decision's 2 ps between the two halves of the last 20.
+The run needs 60 reference cycles because the integral path returns the step's charge on C_i with a tail of tens of cycles (see the note on the settling window). The phase errors of the same run at ff, cut to their first 50 cycles, fail the lock decision: the means of the two halves of the last 20 differ by 2.3 ps, against 2 ps allowed.
 
 ## Fix
 
