@@ -8,7 +8,7 @@ CELLS := pfd cp_int cp_prop ring injector div bias buf
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG := signoff/maupil.toml
 
-.PHONY: all netlists schematics setup test unit typical plots bringup clean
+.PHONY: all netlists setup test unit typical plots bringup clean
 all: netlists
 
 netlists: $(NETLISTS)
@@ -20,10 +20,6 @@ build/netlist/%.spice: cells/%.sch
 	cd cells && xschem -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1' \
 		--rcfile $(XSCHEMRC) -o $(CURDIR)/build/netlist $*.sch > $(CURDIR)/build/netlist/$*.log 2>&1
 	@grep -q '^\.ends' $@ || { echo "xschem wrote no netlist for $*"; cat build/netlist/$*.log; exit 1; }
-
-# Write each leaf schematic from its script in tools/schematic
-schematics:
-	@for cell in $(CELLS); do python3 tools/schematic/$$cell.py || exit 1; done
 
 # Python packages of the benches, in a virtual environment of the build
 setup: $(VENV)/.done

@@ -4,7 +4,6 @@ K {}
 V {}
 S {}
 E {}
-T {Written by tools/schematic/buf.py. Change the script and rerun it.} -220 -300 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -200 -250 0 0 {name=p1 lab=in}
 C {devices/opin.sym} -120 -250 0 0 {name=p2 lab=out}
 C {devices/iopin.sym} -120 -220 0 0 {name=p3 lab=vdd}

@@ -4,7 +4,6 @@ K {}
 V {}
 S {}
 E {}
-T {Written by tools/schematic/cp_int.py. Change the script and rerun it.} -620 -950 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -600 -900 0 0 {name=p1 lab=up}
 C {devices/ipin.sym} -600 -870 0 0 {name=p2 lab=upb}
 C {devices/ipin.sym} -600 -840 0 0 {name=p3 lab=dn}

@@ -4,7 +4,6 @@ K {}
 V {}
 S {}
 E {}
-T {Written by tools/schematic/cp_prop.py. Change the script and rerun it.} -420 -90 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -400 -400 0 0 {name=p1 lab=up}
 C {devices/ipin.sym} -400 -370 0 0 {name=p2 lab=upb}
 C {devices/ipin.sym} -400 -340 0 0 {name=p3 lab=dn}

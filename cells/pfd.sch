@@ -4,7 +4,6 @@ K {}
 V {}
 S {}
 E {}
-T {Written by tools/schematic/pfd.py. Change the script and rerun it.} -420 -660 0 0 0.2 0.2 {}
 T {Tristate phase-frequency detector} -400 -700 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -400 -600 0 0 {name=p1 lab=ref}
 C {devices/ipin.sym} -400 -570 0 0 {name=p2 lab=fb}

@@ -4,7 +4,6 @@ K {}
 V {}
 S {}
 E {}
-T {Written by tools/schematic/ring.py. Change the script and rerun it.} -420 -650 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -400 -600 0 0 {name=p1 lab=v_int}
 C {devices/ipin.sym} -400 -570 0 0 {name=p2 lab=v_prop}
 C {devices/iopin.sym} -400 -540 0 0 {name=p3 lab=i_min}

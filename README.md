@@ -74,7 +74,7 @@ Run the tests, which are the whole sign-off run on signoff/maupil.toml followed 
 | bias | references | a constant-gm core with cascoded mirrors, icp-scaled outputs for both pumps (1 µA and 8 µA a unit), 20 µA for the ring and the injector, and v_mid from an rppd divider with 6.2 pF |
 | buf | output buffer | four tapered inverters from x1 into 200 fF |
 
-The schematics are in cells/, one xschem file a cell, each written by its script in tools/schematic/ and netlisted by make. spice/core.spice connects the cells, and behav/ holds the behavioural stand-ins. The benches are plain ngspice decks written and run by benches/bench.py, and maupil/ holds the measurement code.
+The schematics are in cells/, one xschem file a cell with the reason for each size beside its device, edited in xschem or as text and netlisted by make. spice/core.spice connects the cells, and behav/ holds the behavioural stand-ins. The benches are plain ngspice decks written and run by benches/bench.py, and maupil/ holds the measurement code.
 
 ### Ports
 
