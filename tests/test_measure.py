@@ -10,7 +10,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-import bench  # noqa: E402
+import loop  # noqa: E402
 from maupil import measure, spice  # noqa: E402
 
 CASES = ROOT / "tests/cases"
@@ -184,17 +184,17 @@ def test_band_overlap():
 def test_trim_choice_lands_early_by_the_target():
     period = 1.25e-9
     delays = {code: 0.4e-9 + 10e-12 * code for code in range(32)}
-    code, miss, signed = bench.choose_trim(delays, period, 0.72e-9)
+    code, miss, signed = loop.choose_trim(delays, period, 0.72e-9)
     assert code == 31
     assert signed == pytest.approx(0.0, abs=1e-15)
     reversed_delays = dict(reversed(list(delays.items())))
-    assert bench.choose_trim(reversed_delays, period, 0.72e-9)[0] == 31
-    assert bench.choose_trim(delays, period, 0.52e-9)[0] == 11
+    assert loop.choose_trim(reversed_delays, period, 0.72e-9)[0] == 31
+    assert loop.choose_trim(delays, period, 0.52e-9)[0] == 11
 
 
 def test_circular_mean_wraps():
-    assert bench.circular_mean([1.2e-9, 0.1e-9], 1.25e-9) == pytest.approx(0.025e-9, abs=1e-13)
-    assert bench.circular_mean([0.3e-9, 0.5e-9], 1.25e-9) == pytest.approx(0.4e-9, abs=1e-13)
+    assert loop.circular_mean([1.2e-9, 0.1e-9], 1.25e-9) == pytest.approx(0.025e-9, abs=1e-13)
+    assert loop.circular_mean([0.3e-9, 0.5e-9], 1.25e-9) == pytest.approx(0.4e-9, abs=1e-13)
 
 
 # Simulator output
@@ -248,7 +248,7 @@ def test_correction_per_cycle():
 def test_trim_table_adds_the_fine_steps():
     measured = {coarse << 5: 0.3e-9 + 0.25e-9 * coarse for coarse in range(8)}
     measured.update({1 << bit: 0.3e-9 + 10e-12 * (1 << bit) for bit in range(5)})
-    table = bench.trim_table(measured)
+    table = loop.trim_table(measured)
     assert len(table) == 256
     assert table[0] == pytest.approx(0.3e-9)
     assert table[3 << 5 | 21] == pytest.approx(0.3e-9 + 0.75e-9 + 210e-12)

@@ -1,0 +1,412 @@
+#!/usr/bin/env python3
+"""Maupil loop bench"""
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+from common import (BAND, DIVIDE, EDGE, PUMP, REF_HZ, TRIM, Corner, bits, code_sources,  # noqa: E402
+                    reference_source, say, step_source)
+from maupil import measure, spice  # noqa: E402
+
+RATIO = 8
+ICP = 8
+LOOP_STEP = 25e-12
+PHASE_STEP = 200e-12
+EARLY_TARGET = 10e-12
+SETTLING_CYCLES = 100
+SETTLING_CHECKS = 3
+TRANSISTOR_CYCLES = 48
+WINDOW = 16
+LOCK_SPREAD = 5e-12
+LOCK_DRIFT = 2e-12
+BRINGUP_OFFSET = 0.02
+BRINGUP_CYCLES = 300
+BRINGUP_WINDOW = 20
+BRINGUP_SPREAD = 20e-12
+TIMING_CYCLES = 6
+TUNING_SKIP = 3e-9
+
+
+def report(name, text):
+    say("loop", f"{name}: {text}")
+
+
+# Open-loop tuning
+
+def tuning(corner, points, first_file):
+    """Output frequency at each (band, v_int, v_prop) point, and the delay from the
+    last rising edge of x2 to each rising edge of fb."""
+    params = corner.includes()
+    params += [f".csparam vdd_level = {corner.vdd:g}", f".csparam points = {len(points)}",
+               f".csparam first_file = {first_file}"]
+    for index, (band, v_int, v_prop) in enumerate(points):
+        params += [f".csparam band_{index} = {band}", f".csparam v_int_{index} = {v_int:.6f}",
+                   f".csparam v_prop_{index} = {v_prop:.6f}"]
+    params += code_sources(DIVIDE, RATIO, corner.vdd) + code_sources(PUMP, ICP, corner.vdd)
+    corner.run("loop_tuning", f"tuning_{first_file}", params)
+
+    result, delays = [], []
+    half = corner.vdd / 2
+    for index in range(len(points)):
+        wave = spice.read_table(corner.folder / f"tuning_{first_file + index}.txt",
+                                ["time", "v(clk_out)", "v(fb)", "v(xosc.x2)"])
+        edges = measure.crossings(wave["time"], wave["v(clk_out)"], half, "rise")
+        result.append(measure.frequency(edges[edges > TUNING_SKIP]))
+        fb = measure.crossings(wave["time"], wave["v(fb)"], half, "rise")
+        x2 = measure.crossings(wave["time"], wave["v(xosc.x2)"], half, "rise")
+        fb = fb[fb > TUNING_SKIP]
+        before = np.searchsorted(x2, fb) - 1
+        delays.append(float(np.mean(fb - x2[before])) if fb.size and np.all(before >= 0) else float("nan"))
+    return np.array(result), np.array(delays)
+
+
+def pick_band(corner, target):
+    """Binary search over the band code at v_mid, then the nearer of the two codes
+    around the target, as the logic's band search does."""
+    measured = {}
+
+    def rate(band):
+        if band not in measured:
+            measured[band] = tuning(corner, [(band, corner.vdd / 2, corner.vdd / 2)], 1000 + 10 * band)[0][0]
+        return measured[band]
+
+    low, high = 0, 15
+    for _ in range(4):
+        middle = (low + high) // 2
+        if rate(middle) > target:
+            low = middle + 1
+        else:
+            high = middle
+    candidates = [band for band in (low - 1, low) if 0 <= band <= 15]
+    band = min(candidates, key=lambda code: abs(rate(code) - target))
+    report(corner.name, f"band {band} runs at {rate(band) / 1e6:.1f} MHz at v_mid")
+    return band
+
+
+def fit_oscillator(corner, band):
+    """Tuning of the chosen band against v_int, and the proportional gain."""
+    v_mid = corner.vdd / 2
+    controls = np.linspace(0.2, 1.0, 5)
+    step = 0.1
+    points = [(band, v, v_mid) for v in controls] + [(band, v_mid, v_mid - step), (band, v_mid, v_mid + step)]
+    freq, delays = tuning(corner, points, 2000)
+    curve = freq[:len(controls)]
+    delay = delays[int(np.argmin(np.abs(controls - v_mid)))]
+    if not np.isfinite(delay):
+        raise SystemExit("no divider edge in the tuning run at v_mid")
+    if np.any(np.diff(curve) <= 0):
+        raise SystemExit("the ring's tuning is not monotonic in v_int")
+    k_int = np.interp(v_mid, controls[:-1] + np.diff(controls) / 2, np.diff(curve) / np.diff(controls))
+    k_prop = (freq[-1] - freq[-2]) / (2 * step)
+    report(corner.name, f"K_int {k_int / 1e6:.0f} MHz/V, K_prop {k_prop / 1e6:.0f} MHz/V at v_mid, "
+           f"divider delay {1e12 * delay:.0f} ps from x2 rising")
+    return controls, curve, k_int, k_prop, delay
+
+
+# Settling run
+
+def settling_params(corner, band, fit, start, cycles, advance=0.0, behavioural=()):
+    """The core with the behavioural ring and divider in place of maupil_osc, and
+    the blocks named in behavioural replaced by their bring-up stand-ins. The
+    injector is always a stand-in here, because the behavioural ring takes no
+    pulse. Its measured correction, an advance a reference cycle, enters as the
+    matching rise of the ring's frequency."""
+    controls, curve, k_int, k_prop, delay = fit
+    vdd = corner.vdd
+    boosted = curve * (1 + advance * REF_HZ)
+    osc = spice.fill((ROOT / "behav/osc.spice").read_text(), kratio=f"{k_prop / k_int:.6f}", vmid=f"{vdd / 2:g}",
+                     control=" ".join(f"{v:.4f}" for v in controls),
+                     frequency=" ".join(f"{f:.6e}" for f in boosted), ratio=RATIO, high_cycles=RATIO // 2,
+                     delay=f"{delay:.4e}", vdd=f"{vdd:g}")
+    core = spice.without_subckts((ROOT / "spice/core.spice").read_text(), ["maupil_osc"]) + osc
+    stand_ins = ["injector", *behavioural]
+    cells = spice.without_subckts(corner.cells, stand_ins)
+    cells += "".join((ROOT / f"behav/{name}.spice").read_text() for name in stand_ins)
+    params = corner.includes(cells=cells, core=core)
+    params += reference_source(vdd, 1e-9)
+    params += code_sources(BAND, band, vdd) + code_sources(TRIM, 0, vdd) + code_sources(DIVIDE, RATIO, vdd)
+    params += code_sources(PUMP, ICP, vdd) + code_sources(["loop_en"], 1, vdd) + code_sources(["inj_en"], 0, vdd)
+    params += [f".param v_start = {start:.6f}", f".csparam stop_time = {cycles / REF_HZ:.6e}"]
+    return params
+
+
+def settle(corner, band, fit, advance):
+    """Settling run from the v_int that the fit puts at the target. Returns the
+    settled v_int and v_prop, and the drift of v_int over its last cycles."""
+    controls, curve = fit[0], fit[1]
+    start = float(np.interp(RATIO * REF_HZ / (1 + advance * REF_HZ), curve, controls))
+    corner.run("loop_settle", "settle", settling_params(corner, band, fit, start, SETTLING_CYCLES, advance))
+    wave = spice.read_table(corner.folder / "settle.txt", ["time", "v(xcore.v_int)", "v(xcore.v_prop)"])
+    time = wave["time"]
+    period = 1 / REF_HZ
+    ends = [time[-1] - k * 20 * period for k in range(SETTLING_CHECKS + 1)]
+    means = [measure.average(time, wave["v(xcore.v_int)"], start, stop) for stop, start in zip(ends, ends[1:])]
+    drift = max(means) - min(means)
+    report(corner.name, f"settle run v_int {means[0]:.4f} V, drift {1e3 * drift:.3f} mV over the last "
+           f"{SETTLING_CHECKS * 20} cycles")
+    v_prop = measure.average(time, wave["v(xcore.v_prop)"], time[-1] - period, time[-1])
+    return means[0], v_prop, drift
+
+
+# Open-loop timing
+
+def timing_params(corner, band, v_int, v_prop, schedule, inject_from):
+    """The ring, divider and injector at fixed controls, the reference running and
+    the trim stepped once a reference cycle a quarter period before the falling
+    edge. From cycle inject_from the injection is on and the ring is moved to its
+    slowest band, which only loads the pulse, so the run takes fewer time points."""
+    vdd = corner.vdd
+    period = 1 / REF_HZ
+    change = 1e-9 + inject_from * period - 3 * period / 4
+    params = corner.includes()
+    params += step_source("v_int", "v_int", v_int, 0.3, change)
+    params += [f".param v_prop_hold = {v_prop:.6f}"]
+    params += reference_source(vdd, 1e-9)
+    params += code_sources(DIVIDE, RATIO, vdd) + code_sources(PUMP, ICP, vdd)
+    for name, bit in zip(BAND, bits(band, 4)):
+        params += step_source(f"code_{name}", name, vdd * bit, vdd, change, 1000)
+    for position, name in enumerate(TRIM):
+        points = [f"0 {vdd * bits(schedule[0], 8)[position]:g}"]
+        for cycle, code in enumerate(schedule[1:], start=1):
+            at = 1e-9 + cycle * period - 3 * period / 4
+            points.append(f"{at:.6e} {vdd * bits(schedule[cycle - 1], 8)[position]:g}")
+            points.append(f"{at + EDGE:.6e} {vdd * bits(code, 8)[position]:g}")
+        params.append(f"vcode_{name} {name}_s 0 pwl({' '.join(points)})")
+        params.append(f"rcode_{name} {name}_s {name} 1000")
+    params += step_source("code_inj_en", "inj_en", 0, vdd, change, 1000)
+    params += [f".csparam stop_time = {1e-9 + len(schedule) * period:.6e}"]
+    return params
+
+
+def circular_mean(values, period):
+    angle = 2 * np.pi * np.asarray(values) / period
+    return (np.angle(np.mean(np.exp(1j * angle))) / (2 * np.pi) * period) % period
+
+
+def open_loop_timing(corner, band, v_int, v_prop):
+    """Ring and divider timing with injection off, then the injector delay for
+    each coarse code and for each fine bit alone."""
+    probes = [coarse << 5 for coarse in range(8)] + [1 << bit for bit in range(5)]
+    schedule = [0] * TIMING_CYCLES + probes
+    corner.run("loop_timing", "timing", timing_params(corner, band, v_int, v_prop, schedule, TIMING_CYCLES))
+    wave = spice.read_table(corner.folder / "timing.txt", ["time", "v(ref)", "v(fb)", "v(x0)", "v(pulse)"])
+    half = corner.vdd / 2
+    time = wave["time"]
+    period = 1 / REF_HZ
+    fb = measure.crossings(time, wave["v(fb)"], half, "rise")
+    x0 = measure.crossings(time, wave["v(x0)"], half, "fall")
+    ref = measure.crossings(time, wave["v(ref)"], half, "rise")
+    quiet = 1e-9 + TIMING_CYCLES * period - 3 * period / 4
+    x0_quiet = x0[(x0 > 2e-9) & (x0 < quiet)]
+    ring_period = 1 / measure.frequency(x0_quiet)
+    offsets = []
+    for edge in fb[(fb > 3e-9) & (fb < quiet - 2e-9)]:
+        following = x0_quiet[x0_quiet > edge]
+        if following.size:
+            offsets.append((following[0] - edge) % ring_period)
+    if len(offsets) < 2:
+        raise SystemExit("too few divider edges in the open-loop run")
+    x0_after_fb = circular_mean(offsets, ring_period)
+    report(corner.name, f"open loop {1e-6 / ring_period:.2f} MHz, first fb edge at {1e9 * fb[0]:.3f} ns, "
+           f"x0 falls {1e12 * x0_after_fb:.1f} ps after each fb edge (mod T)")
+    measured = injector_delays(time, wave, ref, half, TIMING_CYCLES, probes)
+    return fb, ring_period, x0_after_fb, trim_table(measured)
+
+
+def trim_table(measured):
+    """Delay of every trim code from the coarse codes and the lone fine bits, taking
+    the fine bits' steps as adding up."""
+    steps = [measured[1 << bit] - measured[0] for bit in range(5)]
+    return {coarse << 5 | fine: measured[coarse << 5] + sum(step for bit, step in enumerate(steps) if fine >> bit & 1)
+            for coarse in range(8) for fine in range(32)}
+
+
+def injector_delays(time, wave, ref, half, first_cycle, codes):
+    pulse = measure.crossings(time, wave["v(pulse)"], half, "rise")
+    delays = {}
+    for offset, code in enumerate(codes):
+        start = ref[first_cycle + offset]
+        found = pulse[(pulse > start) & (pulse < start + 1 / REF_HZ / 2)]
+        if found.size != 1:
+            raise SystemExit(f"trim code {code}: {found.size} pulses in its reference cycle")
+        delays[code] = found[0] - start
+    return delays
+
+
+def choose_trim(delays, ring_period, x0_after_fb):
+    """The code whose injected edge lands EARLY_TARGET before the ring's own x0
+    falling edge, taking fb aligned with ref at lock."""
+    best = None
+    for code, delay in delays.items():
+        lateness = (x0_after_fb - EARLY_TARGET - delay) % ring_period
+        error = min(lateness, ring_period - lateness)
+        signed = lateness if lateness <= ring_period / 2 else lateness - ring_period
+        if best is None or error < best[1]:
+            best = (code, error, signed)
+    return best
+
+
+# Whole transistor loop
+
+def run_logic(arguments):
+    """Run one entry of the logic bench's script and return its figures."""
+    done = subprocess.run([sys.executable, str(ROOT / "benches/logic.py"), *arguments], cwd=ROOT,
+                          capture_output=True, text=True)
+    if done.returncode != 0:
+        raise SystemExit(f"logic {' '.join(arguments)} failed:\n{done.stdout}{done.stderr}")
+    figures = {}
+    for line in done.stdout.splitlines():
+        name, equals, value = line.partition(" = ")
+        if equals:
+            figures[name.strip()] = value.strip()
+    return figures
+
+
+def windows(errors, sampling, size=WINDOW):
+    """Windows of size cycles, each starting at a sampling cycle."""
+    starts = [index for index in sampling if index + size <= len(errors)]
+    return [errors[start:start + size] for start in starts]
+
+
+def settled_by_windows(errors, sampling, spread=LOCK_SPREAD, drift=LOCK_DRIFT):
+    """True when the last two windows aligned with the sampling cycle agree in mean
+    within drift, and each error of the last window lies within spread of its mean
+    apart from the sampling cycle itself."""
+    found = windows(np.asarray(errors), sampling)
+    if len(found) < 2:
+        raise measure.MeasureError("fewer than two whole windows after the step")
+    last, before = found[-1], found[-2]
+    if abs(np.mean(last) - np.mean(before)) > drift:
+        return False
+    return bool(np.all(np.abs(last[1:] - np.mean(last)) <= spread))
+
+
+def loop_bench(corner):
+    target = RATIO * REF_HZ
+    band = pick_band(corner, target)
+    fit = fit_oscillator(corner, band)
+
+    # Settle on the behavioural ring and divider
+    v_int, v_prop, drift = settle(corner, band, fit, 0.0)
+    print(f"settle_v_int = {v_int:.4f}")
+    print(f"settle_drift_mv = {1e3 * drift:.3f}")
+
+    # Measure the ring, divider and injector timing at the settled controls
+    fb, ring_period, x0_after_fb, delays = open_loop_timing(corner, band, v_int, v_prop)
+    correction = (target - 1 / ring_period) / fit[2]
+    report(corner.name, f"transistor ring is {1e2 * (ring_period * target - 1):+.3f}% slow at the settled v_int, "
+           f"so v_int moves by {1e3 * correction:+.2f} mV")
+    v_int += correction
+    trim, _, signed = choose_trim(delays, ring_period, x0_after_fb)
+    report(corner.name, f"trim {trim >> 5}/{trim & 31}, injected edge {1e12 * (signed + EARLY_TARGET):.1f} ps "
+           "before the ring's own")
+    print(f"trim_code = {trim}")
+
+    # Run the whole loop on transistors from the settled state, reference early by PHASE_STEP
+    ref_delay = fb[0] - PHASE_STEP - EDGE / 2
+    if ref_delay < 0.2e-9:
+        raise SystemExit(f"first divider edge at {1e9 * fb[0]:.3f} ns leaves no room for the reference edge")
+    corner.run("loop_transistor", "loop", transistor_params(corner, band, trim, v_int, v_prop, ref_delay))
+    report_loop(corner)
+
+
+def transistor_params(corner, band, trim, v_int, v_prop, ref_delay):
+    params = corner.includes()
+    params += reference_source(corner.vdd, ref_delay)
+    params += [f".param v_int_start = {v_int:.6f}", f".param v_prop_start = {v_prop:.6f}",
+               f".csparam stop_time = {ref_delay + TRANSISTOR_CYCLES / REF_HZ:.6e}"]
+    return params
+
+
+def report_loop(corner):
+    names = ["time", "v(ref)", "v(fb)", "v(clk_out)", "i(vsupply)", "v(xcore.v_int)", "v(inj_en)"]
+    wave = spice.read_table(corner.folder / "loop.txt", names)
+    half = corner.vdd / 2
+    time = wave["time"]
+    ref = measure.crossings(time, wave["v(ref)"], half, "rise")
+    fb = measure.crossings(time, wave["v(fb)"], half, "rise")
+    out = measure.crossings(time, wave["v(clk_out)"], half, "rise")
+    errors = measure.phase_errors(ref, fb)
+    counts = measure.cycle_counts(ref, out)
+    report(corner.name, "phase error by cycle (ps): " + " ".join(f"{1e12 * e:.0f}" for e in errors))
+    report(corner.name, "output cycles by reference cycle: " + " ".join(str(c) for c in counts))
+    stop = ref[-1]
+    start = stop - 2 * WINDOW / REF_HZ
+    power = measure.mean_power(time, -wave["i(vsupply)"], corner.vdd, start, stop)
+    window = time <= stop
+    spur = measure.spur_dbc(time[window], wave["v(clk_out)"][window], REF_HZ, RATIO, 2 * WINDOW)
+    print(f"spur_dbc = {spur:.2f}")
+    print(f"power_mw = {1e3 * power:.3f}")
+    print(f"phase_error_first_ps = {1e12 * errors[0]:.1f}")
+    print(f"cpu_transistor_s = {corner.cpu['loop']:.1f}")
+    print(f"cpu_blocks_s = {sum(v for k, v in corner.cpu.items() if k != 'loop'):.1f}")
+    plots = os.environ.get("MAUPIL_PLOTS")
+    if plots:
+        plot_lock(Path(plots) / f"lock_{corner.name}.png", ref, errors, time, wave["v(xcore.v_int)"], corner.name)
+    return ref, errors, counts
+
+
+# Bring-up order
+
+def bringup_bench(corner):
+    """The bring-up order at one corner: the loop closed on behavioural stand-ins,
+    then the detector, the pumps and the bias swapped to transistors in turn."""
+    target = RATIO * REF_HZ
+    band = pick_band(corner, target)
+    fit = fit_oscillator(corner, band)
+    start = float(np.interp(target, fit[1], fit[0])) - BRINGUP_OFFSET
+    steps = [("behavioural", ["pfd", "cp_int", "cp_prop", "bias"]), ("pfd", ["cp_int", "cp_prop", "bias"]),
+             ("pumps", ["bias"]), ("bias", [])]
+    for name, stand_ins in steps:
+        corner.run("loop_settle", name, settling_params(corner, band, fit, start, BRINGUP_CYCLES, 0.0, stand_ins))
+        wave = spice.read_table(corner.folder / "settle.txt", ["time", "v(ref)", "v(fb)", "v(xcore.v_int)"])
+        half = corner.vdd / 2
+        ref = measure.crossings(wave["time"], wave["v(ref)"], half, "rise")
+        fb = measure.crossings(wave["time"], wave["v(fb)"], half, "rise")
+        errors = measure.phase_errors(ref, fb)
+        locked = measure.settled(errors, BRINGUP_WINDOW, BRINGUP_SPREAD, BRINGUP_SPREAD)
+        report(corner.name, f"{name}: v_int {start:.4f} to {wave['v(xcore.v_int)'][-1]:.4f} V, "
+               "last phase errors (ps) " + " ".join(f"{1e12 * e:.0f}" for e in errors[-5:]))
+        print(f"{name}_locked = {int(locked)}")
+        print(f"{name}_v_int = {wave['v(xcore.v_int)'][-1]:.4f}")
+
+
+# Plots
+
+def plot_lock(path, ref, errors, time, v_int, name):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(5, 4.2), dpi=100, sharex=True)
+    top.plot(1e9 * ref, 1e12 * errors, marker=".")
+    top.set_ylabel("fb - ref (ps)")
+    top.set_title(f"Transistor loop, 200 ps step, injection on, schematic, {name}", fontsize=9)
+    bottom.plot(1e9 * time, v_int, linewidth=0.8)
+    bottom.set_ylabel("v_int (V)")
+    bottom.set_xlabel("time (ns)")
+    figure.tight_layout()
+    figure.savefig(path)
+
+
+def main():
+    which = "bringup" if os.environ.get("MAUPIL_BRINGUP") == "1" else "loop"
+    corner = Corner("loop")
+    try:
+        {"loop": loop_bench, "bringup": bringup_bench}[which](corner)
+    except (spice.SimulationError, measure.MeasureError) as error:
+        raise SystemExit(f"{which} bench failed: {error}")
+
+    # Report the bench's ngspice CPU time for the README's table
+    print(f"cpu_s = {sum(corner.cpu.values()):.1f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,56 @@
+// Maupil logic in the transistor loop
+`timescale 1ps / 1ps
+
+module loop_logic #(
+    parameter logic [3:0] BAND = 4'd8,
+    parameter logic [7:0] TRIM = 8'h80,
+    parameter logic [3:0] ICP = 4'd8,
+    parameter logic [3:0] DIV = 4'd8
+) (
+    input  logic clk,
+    input  logic fb,
+    input  logic late0,
+    input  logic late1,
+    output logic band3, band2, band1, band0,
+    output logic trim7, trim6, trim5, trim4, trim3, trim2, trim1, trim0,
+    output logic icp3, icp2, icp1, icp0,
+    output logic n3, n2, n1, n0,
+    output logic loop_en,
+    output logic inj_en
+);
+
+    // Start in manual mode with injection allowed and tracking on, every code
+    // loaded by reset, so loop_en is high before the first reference edge
+    localparam logic [7:0] MANUAL_TRACKING = 8'h1c;
+
+    logic       rst_n = 1'b0;
+    logic [7:0] rdata;
+
+    initial #1 rst_n = 1'b1;
+
+    maupil_logic #(
+        .CTRL_RESET(MANUAL_TRACKING),
+        .DIV_RESET(DIV),
+        .BAND_RESET(BAND),
+        .TRIM_RESET(TRIM),
+        .ICP_RESET(ICP)
+    ) logic_core (
+        .clk,
+        .rst_n,
+        .fb,
+        .late0,
+        .late1,
+        .sel(1'b0),
+        .wr(1'b0),
+        .addr(4'd0),
+        .wdata(8'd0),
+        .rdata,
+        .band({band3, band2, band1, band0}),
+        .trim({trim7, trim6, trim5, trim4, trim3, trim2, trim1, trim0}),
+        .icp({icp3, icp2, icp1, icp0}),
+        .n({n3, n2, n1, n0}),
+        .loop_en,
+        .inj_en
+    );
+
+endmodule

@@ -1,0 +1,55 @@
+* Maupil loop bench, whole transistor loop with the logic in manual mode
+.include loop_transistor_params.spice
+
+* supply, output load and the core
+vsupply vdd 0 {vdd}
+xload clk_out 0 cparasitic c=200f
+xcore ref clk_out fb late0 late1 n3 n2 n1 n0 band3 band2 band1 band0
++ trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 icp3 icp2 icp1 icp0 loop_en inj_en vdd 0 maupil_core
+
+* the logic, clocked by ref, its codes driven through 1 kOhm with real edges
+asense [ref fb late0 late1] [ref_d fb_d late0_d late1_d] sense
+.model sense adc_bridge(in_low = {vdd / 2} in_high = {vdd / 2})
+alogic [ref_d fb_d late0_d late1_d]
++ [band3_d band2_d band1_d band0_d trim7_d trim6_d trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d
++ icp3_d icp2_d icp1_d icp0_d n3_d n2_d n1_d n0_d loop_en_d inj_en_d] logic
+adrive [band3_d band2_d band1_d band0_d trim7_d trim6_d trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d
++ icp3_d icp2_d icp1_d icp0_d n3_d n2_d n1_d n0_d loop_en_d inj_en_d]
++ [band3_s band2_s band1_s band0_s trim7_s trim6_s trim5_s trim4_s trim3_s trim2_s trim1_s trim0_s
++ icp3_s icp2_s icp1_s icp0_s n3_s n2_s n1_s n0_s loop_en_s inj_en_s] drive
+.model drive dac_bridge(out_low = 0 out_high = {vdd} t_rise = 50p t_fall = 50p)
+rcode_band3 band3_s band3 1k
+rcode_band2 band2_s band2 1k
+rcode_band1 band1_s band1 1k
+rcode_band0 band0_s band0 1k
+rcode_trim7 trim7_s trim7 1k
+rcode_trim6 trim6_s trim6 1k
+rcode_trim5 trim5_s trim5 1k
+rcode_trim4 trim4_s trim4 1k
+rcode_trim3 trim3_s trim3 1k
+rcode_trim2 trim2_s trim2 1k
+rcode_trim1 trim1_s trim1 1k
+rcode_trim0 trim0_s trim0 1k
+rcode_icp3 icp3_s icp3 1k
+rcode_icp2 icp2_s icp2 1k
+rcode_icp1 icp1_s icp1 1k
+rcode_icp0 icp0_s icp0 1k
+rcode_n3 n3_s n3 1k
+rcode_n2 n2_s n2 1k
+rcode_n1 n1_s n1 1k
+rcode_n0 n0_s n0 1k
+rcode_loop_en loop_en_s loop_en 1k
+rcode_inj_en inj_en_s inj_en 1k
+
+.ic v(xcore.v_int)={v_int_start} v(xcore.v_prop)={v_prop_start} v(xcore.x0)=0 v(fb)={vdd}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+option gminsteps=20 noopiter
+tran 5p $&stop_time 0 25p
+wrdata loop.txt v(ref) v(fb) v(clk_out) i(vsupply) v(xcore.v_int) v(xcore.v_prop) v(xcore.pulse) v(loop_en) v(inj_en) v(trim0) v(trim5) v(band0)
+.endc
+.end

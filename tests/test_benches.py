@@ -1,0 +1,79 @@
+"""Figures of the ring and loop benches against known answers"""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+import loop  # noqa: E402
+import ring  # noqa: E402
+from maupil import measure  # noqa: E402
+
+
+# Ring bench
+
+def band_table():
+    low = np.array([1000.0 * 0.9 ** band for band in range(16)])
+    return np.column_stack([low, 1.5 * low])
+
+
+def test_ring_figures_of_a_known_table():
+    freq = band_table()
+    found = ring.figures(freq, np.array([1100.0, 1000.0]))
+    assert found["f_min_mhz"] == pytest.approx(1000.0 * 0.9 ** 15)
+    assert found["f_max_mhz"] == pytest.approx(1500.0)
+    assert found["band_width_min_pct"] == pytest.approx(50.0)
+    assert found["code0_step_pct"] == pytest.approx(10.0)
+
+
+def test_ring_step_takes_band_zero_over_band_one():
+    # A slower band 0 gives a negative step, so a swapped pair shows
+    found = ring.figures(band_table(), np.array([1000.0, 1100.0]))
+    assert found["code0_step_pct"] == pytest.approx(100 * (1000 / 1100 - 1))
+
+
+def test_ring_narrowest_band_in_either_order():
+    freq = band_table()
+    freq[3, 1] = 1.2 * freq[3, 0]
+    assert ring.figures(freq, np.array([1.0, 1.0]))["band_width_min_pct"] == pytest.approx(20.0)
+    flipped = freq[::-1].copy()
+    assert ring.figures(flipped, np.array([1.0, 1.0]))["band_width_min_pct"] == pytest.approx(20.0)
+
+
+# Loop bench settling on windows aligned with the sampling cycle
+
+def test_windows_start_at_sampling_cycles():
+    errors = np.arange(50.0)
+    found = loop.windows(errors, [2, 18, 34])
+    assert [window[0] for window in found] == [2.0, 18.0, 34.0]
+    assert len(loop.windows(errors[:49], [2, 18, 34])) == 2
+    assert all(len(window) == 16 for window in found)
+
+
+def test_settled_when_the_last_two_windows_agree():
+    errors = np.full(48, -20e-12)
+    errors[16] = errors[32] = -26e-12
+    assert loop.settled_by_windows(errors, [0, 16, 32])
+
+
+def test_not_settled_when_the_windows_drift_either_way():
+    for sign in (1, -1):
+        errors = np.full(48, -20e-12)
+        errors[32:] += sign * 3e-12
+        assert not loop.settled_by_windows(errors, [0, 16, 32])
+
+
+def test_not_settled_when_an_error_strays_inside_the_last_window():
+    errors = np.full(48, -20e-12)
+    errors[40] += 8e-12
+    assert not loop.settled_by_windows(errors, [0, 16, 32])
+
+
+def test_settled_needs_two_whole_windows():
+    with pytest.raises(measure.MeasureError):
+        loop.settled_by_windows(np.zeros(30), [0, 16])
