@@ -61,3 +61,16 @@ bringup: setup netlists
 
 clean:
 	rm -rf build
+
+# Lint and synthesis of the logic, both failing on a warning or a latch
+RTL := $(sort $(wildcard rtl/*.sv))
+.PHONY: lint synth
+lint:
+	verilator --lint-only -Wall --top-module maupil_logic $(RTL)
+
+# ABC's own note on combinational networks is not a Yosys warning, so it is left out
+synth:
+	@mkdir -p build/synth
+	yosys -q -l build/synth/yosys.log -p 'read_slang $(RTL) --top maupil_logic; synth -top maupil_logic; check -assert; select -assert-none t:$$dlatch t:$$adlatch t:$$_DLATCH* t:$$_SR*; tee -o build/synth/stat.txt stat'
+	@! grep -iE '^warning|[^C]: warning|[1-9][0-9]* warnings' build/synth/yosys.log | grep -v '^ABC:' || { echo "synth: warnings above"; exit 1; }
+	@echo "synth: no warning and no latch"
