@@ -1,0 +1,397 @@
+"""Maupil loop model"""
+
+import json
+from dataclasses import asdict, dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+BANDS = 16
+TRIM_CODES = 256
+FINE_CODES = 32
+
+# Ring taps in ring cycles after the rising edge of x2, for three equal stages
+X0_FALL = 1 / 6
+X1_RISE = 2 / 6
+X0_RISE = 4 / 6
+X1_FALL = 5 / 6
+
+
+@dataclass
+class Params:
+    corner: str
+    f_ref: float
+    v_points: list
+    band_freq: list
+    k_prop_ratio: float
+    i_int_unit: float
+    i_prop_unit: float
+    c_int: float
+    r_prop: float
+    c_prop: float
+    v_mid: float
+    detector_offset: float
+    divider_delay: float
+    injector_delay: list
+    beta_curve: list
+    sampler_offset: float
+
+    def __post_init__(self):
+        self.check()
+
+    def check(self):
+        """Refuse a parameter set that the plant can't run on."""
+        problems = []
+        v_points = np.asarray(self.v_points, dtype=float)
+        band_freq = np.asarray(self.band_freq, dtype=float)
+        if v_points.ndim != 1 or v_points.size < 2 or np.any(np.diff(v_points) <= 0):
+            problems.append("v_points must be two or more ascending voltages")
+        elif band_freq.shape != (BANDS, v_points.size):
+            problems.append(f"band_freq must be {BANDS} rows of {v_points.size} frequencies")
+        elif np.any(band_freq <= 0) or np.any(np.diff(band_freq, axis=1) <= 0):
+            problems.append("every band must rise in frequency with v_int")
+        if len(self.injector_delay) != TRIM_CODES:
+            problems.append(f"injector_delay must hold {TRIM_CODES} codes")
+        curve = np.asarray(self.beta_curve, dtype=float)
+        if curve.ndim != 2 or curve.shape[1] != 2 or curve.shape[0] < 2 or np.any(np.diff(curve[:, 0]) <= 0):
+            problems.append("beta_curve must be [error, correction] pairs with ascending errors")
+        for name in ("f_ref", "k_prop_ratio", "i_int_unit", "i_prop_unit", "c_int", "r_prop", "c_prop", "v_mid"):
+            value = getattr(self, name)
+            if not (np.isfinite(value) and value > 0):
+                problems.append(f"{name} must be a positive number, not {value!r}")
+        numbers = [self.detector_offset, self.divider_delay, self.sampler_offset, *self.injector_delay]
+        if not np.all(np.isfinite(np.asarray(numbers, dtype=float))):
+            problems.append("a delay or offset is not a number")
+        if problems:
+            raise ValueError("; ".join(problems))
+
+    def save(self, path):
+        Path(path).write_text(json.dumps(asdict(self), indent=1) + "\n")
+
+    @classmethod
+    def load(cls, path) -> "Params":
+        data = json.loads(Path(path).read_text())
+        names = set(cls.__dataclass_fields__)
+        if set(data) != names:
+            missing = sorted(names - set(data))
+            extra = sorted(set(data) - names)
+            raise ValueError(f"{path}: missing {missing}, unknown {extra}")
+        return cls(**data)
+
+    @classmethod
+    def typical(cls) -> "Params":
+        """tt figures from the schematic runs, until the model bench measures them."""
+        band_freq_mhz = [
+            [1102.1, 1391.6, 1659.2], [996.8, 1263.9, 1511.3], [900.0, 1144.5, 1371.7], [827.4, 1054.6, 1266.0],
+            [749.4, 956.9, 1150.4], [698.0, 892.4, 1074.0], [648.3, 830.0, 999.7], [609.2, 780.7, 941.0],
+            [561.6, 720.2, 868.5], [532.0, 682.6, 823.7], [502.7, 645.2, 779.0], [478.8, 614.8, 742.5],
+            [451.4, 579.9, 700.6], [432.0, 555.2, 670.9], [412.4, 530.1, 640.9], [396.1, 509.4, 615.9]]
+        injector_delay = [0.61e-9 + (code >> 5) * 0.25e-9 + (code & 31) * 10.6e-12 for code in range(TRIM_CODES)]
+        errors = [-400e-12, -100e-12, 0.0, 100e-12, 400e-12]
+        beta_curve = [[error, (0.2 if error > 0 else 0.02) * error] for error in errors]
+        return cls(corner="tt", f_ref=100e6, v_points=[0.3, 0.6, 0.9],
+                   band_freq=[[value * 1e6 for value in row] for row in band_freq_mhz],
+                   k_prop_ratio=0.44, i_int_unit=1e-6, i_prop_unit=8e-6, c_int=20e-12, r_prop=4e3, c_prop=3e-12,
+                   v_mid=0.6, detector_offset=-20e-12, divider_delay=349e-12, injector_delay=injector_delay,
+                   beta_curve=beta_curve, sampler_offset=5e-12)
+
+    # Derived figures
+
+    def frequency(self, band, v_control):
+        """Ring frequency of a band at a control voltage (v_int plus the folded v_prop)."""
+        return Tuning(self).frequency(band, v_control)
+
+    def gain(self, band, v_control):
+        """Ring gain dF/dv_int in Hz/V."""
+        return Tuning(self).gain(band, v_control)
+
+    def correction(self, error):
+        """Advance of the ring's edge for a static error, from the measured one-sided curve."""
+        curve = np.asarray(self.beta_curve, dtype=float)
+        return float(np.interp(error, curve[:, 0], curve[:, 1]))
+
+
+class Tuning:
+    """Each band's frequency against its control voltage, as a smooth fit of the table.
+
+    Beyond the measured points the fit goes on along its end slope, so the gain
+    stays finite when the integral path rails.
+    """
+
+    def __init__(self, params):
+        self.v = np.asarray(params.v_points, dtype=float)
+        self.table = np.asarray(params.band_freq, dtype=float)
+        self.centre = float(params.v_mid)
+        degree = min(self.v.size - 1, 3)
+        fits = [np.polynomial.Polynomial.fit(self.v - self.centre, row, degree).convert() for row in self.table]
+        self.coefficients = [[float(value) for value in fit.coef[::-1]] for fit in fits]
+        self.low = float(self.v[0] - self.centre)
+        self.high = float(self.v[-1] - self.centre)
+        self.ends = [(self._poly(band, self.low), self._slope(band, self.low),
+                      self._poly(band, self.high), self._slope(band, self.high)) for band in range(len(fits))]
+        self.floor = 0.05 * float(self.table.min())
+
+    def _poly(self, band, x):
+        value = 0.0
+        for coefficient in self.coefficients[band]:
+            value = value * x + coefficient
+        return value
+
+    def _slope(self, band, x):
+        coefficients = self.coefficients[band]
+        order = len(coefficients) - 1
+        value = 0.0
+        for power, coefficient in zip(range(order, 0, -1), coefficients[:-1]):
+            value = value * x + power * coefficient
+        return value
+
+    def frequency(self, band, v_control):
+        x = v_control - self.centre
+        if x < self.low:
+            f_low, slope_low, _, _ = self.ends[band]
+            value = f_low + slope_low * (x - self.low)
+        elif x > self.high:
+            _, _, f_high, slope_high = self.ends[band]
+            value = f_high + slope_high * (x - self.high)
+        else:
+            value = self._poly(band, x)
+        return value if value > self.floor else self.floor
+
+    def gain(self, band, v_control):
+        x = min(max(float(v_control) - self.centre, self.low), self.high)
+        return self._slope(band, x)
+
+
+@dataclass
+class Cycle:
+    fb_edges: list
+    sample_time: float
+    late0: int
+    late1: int
+    phase_error: float
+    static_error: float
+    v_int: float
+
+
+class Plant:
+    """The analog loop around the logic, stepped once a reference cycle.
+
+    Time runs in events inside each reference cycle: the reference edge, the
+    detector seeing each fb edge, the injected edge and the samplers. Between
+    events the pump currents are constant, so v_int ramps and the proportional
+    filter relaxes exactly, and the ring's phase is integrated in substeps.
+    """
+
+    SUBSTEP = 200e-12
+    APERTURE = 1e-12
+    EPSILON = 1e-16
+
+    def __init__(self, params: Params, seed: int = 1):
+        self.params = params
+        self.tuning = Tuning(params)
+        self.period = 1 / params.f_ref
+        self.tau = params.r_prop * params.c_prop
+        self.rng = np.random.default_rng(seed)
+
+        # Knobs
+        self.delay_drift = 0.0
+        self.frequency_error = None
+        self.ring_scale = 1.0
+        self.edge_pin = None
+        self.detector_extra = 0.0
+
+        # Loop state
+        self.v_int = params.v_mid
+        self.v_filter = 0.0
+        self.phase = float(self.rng.uniform(0, 1))
+        self.count = 0
+        self.up = False
+        self.down = False
+        self.pending = []
+        self.carried = []
+        self.last_fb = None
+        self.running_trim = None
+        self.cycles = 0
+
+    # Ring frequency at given control voltages
+    def _frequency(self, band, n, v_int, v_filter):
+        if self.frequency_error is not None:
+            return n * self.params.f_ref * (1 + self.frequency_error)
+        v_control = v_int + self.params.k_prop_ratio * v_filter
+        return self.ring_scale * self.tuning.frequency(band, v_control)
+
+    def _rails(self, value):
+        return min(max(value, 0.0), 2 * self.params.v_mid)
+
+    def _currents(self, icp):
+        drive = int(self.up) - int(self.down)
+        return drive * icp * self.params.i_int_unit, drive * icp * self.params.i_prop_unit
+
+    def _detector(self, which):
+        """Set up or dn; both set means the reset clears them together."""
+        if which == "ref":
+            self.up = True
+        else:
+            self.down = True
+        if self.up and self.down:
+            self.up = self.down = False
+
+    def _advance(self, start, stop, band, icp, n, loop_en, fb_edges):
+        """Integrate the ring and the filters from start towards stop with constant pump
+        currents, stopping early at a detector edge that an x2 edge has just scheduled."""
+        params = self.params
+        fb_delay = params.divider_delay + self.delay_drift
+        seen_delay = fb_delay - params.detector_offset - self.detector_extra
+        step = min(self.SUBSTEP, max(seen_delay, 1e-12))
+        i_int, i_prop = self._currents(icp) if loop_en else (0.0, 0.0)
+        t = start
+        while True:
+            end = min([stop] + self.pending)
+            h = min(step, end - t)
+            if h <= self.EPSILON:
+                return max(t, end)
+            v0, c0 = self.v_int, self.v_filter
+            if loop_en:
+                target = i_prop * params.r_prop
+                v1 = self._rails(v0 + i_int * h / params.c_int)
+                vm = self._rails(v0 + i_int * h / 2 / params.c_int)
+                c1 = target + (c0 - target) * np.exp(-h / self.tau)
+                cm = target + (c0 - target) * np.exp(-h / 2 / self.tau)
+            else:
+                v1 = vm = params.v_mid
+                c1 = cm = 0.0
+            f0 = self._frequency(band, n, v0, c0)
+            fm = self._frequency(band, n, vm, cm)
+            f1 = self._frequency(band, n, v1, c1)
+            gained = h / 6 * (f0 + 4 * fm + f1)
+
+            # Place an x2 rising edge inside the substep
+            if self.phase + gained >= 1:
+                need = 1 - self.phase
+                slope = (f1 - f0) / h
+                if abs(slope) * h < 1e-9 * f0:
+                    s = need / f0
+                else:
+                    s = (-f0 + np.sqrt(max(f0 * f0 + 2 * slope * need, 0.0))) / slope
+                self._x2_edge(t + min(max(s, 0.0), h), n, fb_delay, seen_delay, loop_en, fb_edges)
+            self.phase = (self.phase + gained) % 1.0
+            self.v_int, self.v_filter = v1, c1
+            t += h
+
+    def _x2_edge(self, time, n, fb_delay, seen_delay, loop_en, fb_edges):
+        """Count an x2 rising edge in the divider; the n-th makes an fb edge."""
+        self.count += 1
+        if self.count >= n:
+            self.count = 0
+            edge = time + max(fb_delay, 0.0)
+            fb_edges.append(edge)
+            if loop_en:
+                self.pending.append(time + max(seen_delay, 0.0))
+
+    def _edge_offset(self, frequency):
+        """Time from now to the ring's nearest own x0 falling edge."""
+        ahead = (X0_FALL - self.phase + 0.5) % 1.0 - 0.5
+        return ahead / frequency
+
+    def _level(self, phase):
+        x0 = int(phase >= X0_RISE or phase < X0_FALL)
+        x1 = int(X1_RISE <= phase < X1_FALL)
+        return x0, x1
+
+    def cycle(self, band: int, trim: int, icp: int, n: int, loop_en: int, inj_en: int) -> Cycle:
+        params = self.params
+        if not (0 <= band < BANDS and 0 <= trim < TRIM_CODES and 0 <= icp < 16 and n >= 1):
+            raise ValueError(f"code out of range: band {band}, trim {trim}, icp {icp}, n {n}")
+        period = self.period
+        fb_edges = self.carried
+        self.carried = []
+
+        # Hold the loop with loop_en low
+        if not loop_en:
+            self.v_int = params.v_mid
+            self.v_filter = 0.0
+            self.up = self.down = False
+            self.pending = []
+
+        # Reference edge at the start of the cycle
+        if loop_en:
+            self._detector("ref")
+
+        inject_at = min(max(params.injector_delay[trim] + self.delay_drift, 0.0), period * 0.999)
+        sample_at = min(max(inject_at + params.sampler_offset, 0.0), period * 0.9995)
+        if inj_en or self.running_trim is None:
+            self.running_trim = trim
+        marks = [[inject_at, "inject"], [sample_at, "sample"]]
+        static_error = float("nan")
+        late0 = late1 = 0
+        t = 0.0
+        while t < period - self.EPSILON:
+            target = min([period] + self.pending + [mark[0] for mark in marks])
+            t = self._advance(t, target, band, icp, n, loop_en, fb_edges)
+
+            # Take every event that falls now
+            for time in [time for time in self.pending if time <= t + self.EPSILON]:
+                self.pending.remove(time)
+                self._detector("fb")
+            for mark in [mark for mark in marks if mark[0] <= t + self.EPSILON]:
+                marks.remove(mark)
+                if mark[1] == "inject":
+                    static_error = self._inject(band, n, inject_at, inj_en, fb_edges)
+                else:
+                    late0, late1 = self._sample(band, n)
+
+        # Carry later edges into the next cycle
+        self.pending = [time - period for time in self.pending]
+        self.carried = [edge - period for edge in fb_edges if edge >= period]
+        edges = [edge for edge in fb_edges if edge < period]
+        phase_error = self._phase_error(edges, period)
+        self.cycles += 1
+        return Cycle(fb_edges=edges, sample_time=sample_at, late0=late0, late1=late1, phase_error=phase_error,
+                     static_error=static_error, v_int=self.v_int)
+
+    def _inject(self, band, n, inject_at, inj_en, fb_edges):
+        params = self.params
+        frequency = self._frequency(band, n, self.v_int, self.v_filter)
+        static_error = self._edge_offset(frequency)
+        if self.edge_pin is not None:
+            # Put the ring's own edge where the pin holds it against the running code
+            running_at = params.injector_delay[self.running_trim] + self.delay_drift
+            wanted = running_at + self.edge_pin - inject_at
+            self.phase = (X0_FALL - wanted * frequency) % 1.0
+            return wanted
+        if inj_en and self.frequency_error is None:
+            shift = params.correction(static_error) * frequency
+            # The pull-down only moves the edge ahead; a retard never undoes an x2 edge
+            moved = max(self.phase + shift, 0.0)
+            if moved >= 1:
+                fb_delay = params.divider_delay + self.delay_drift
+                seen_delay = fb_delay - params.detector_offset - self.detector_extra
+                self._x2_edge(inject_at, n, fb_delay, seen_delay, True, fb_edges)
+            self.phase = moved % 1.0
+        return static_error
+
+    def _sample(self, band, n):
+        """Both samplers at the injected edge's replica, metastable within the aperture."""
+        frequency = self._frequency(band, n, self.v_int, self.v_filter)
+        x0, x1 = self._level(self.phase)
+        for edge in (X0_FALL, X1_RISE, X0_RISE, X1_FALL):
+            distance = ((self.phase - edge + 0.5) % 1.0 - 0.5) / frequency
+            if abs(distance) < self.APERTURE:
+                settled = self.rng.uniform(-self.APERTURE, self.APERTURE) < distance
+                before, after = self._level((edge - 1e-9) % 1.0), self._level(edge)
+                x0, x1 = after if settled else before
+        return x0, x1
+
+    def _phase_error(self, fb_edges, period):
+        """fb minus ref at the fb edge nearest this cycle's reference edge."""
+        candidates = []
+        if self.last_fb is not None:
+            candidates.append(self.last_fb)
+        candidates += fb_edges
+        if fb_edges:
+            self.last_fb = fb_edges[-1] - period
+        elif self.last_fb is not None:
+            self.last_fb -= period
+        if not candidates:
+            return float("nan")
+        return float(min(candidates, key=abs))
