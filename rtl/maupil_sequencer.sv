@@ -479,11 +479,15 @@ module maupil_sequencer #(
                                     track_count <= '0;
                                     near_votes <= '0;
                                     far_votes <= '0;
+                                    // Probe the neighbouring coarse unit as soon as the fine
+                                    // code reaches an end, so the hand-over is ready before the
+                                    // edge leaves the fine range
                                     if (near_later && far_later) begin
                                         if (run_fine < FINE_TOP) begin
                                             run_trim <= run_trim + 8'd1;
                                             trim_q <= run_trim + 8'd1;
-                                        end else if (run_coarse != 3'd7) begin
+                                        end
+                                        if (run_fine >= FINE_TOP - 5'd1 && run_coarse != 3'd7) begin
                                             probing <= 1'b1;
                                             probe_coarse <= run_coarse + 3'd1;
                                         end
@@ -491,7 +495,8 @@ module maupil_sequencer #(
                                         if (run_fine > 5'd0) begin
                                             run_trim <= run_trim - 8'd1;
                                             trim_q <= run_trim - 8'd1;
-                                        end else if (run_coarse != 3'd0) begin
+                                        end
+                                        if (run_fine <= 5'd1 && run_coarse != 3'd0) begin
                                             probing <= 1'b1;
                                             probe_coarse <= run_coarse - 3'd1;
                                         end

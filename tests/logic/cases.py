@@ -1,0 +1,357 @@
+"""Logic bench cases"""
+
+import copy
+import dataclasses
+import json
+import os
+from pathlib import Path
+
+import cocotb
+
+from harness import (ADDR_BAND, ADDR_CTRL, ADDR_DIV, ADDR_ICP, ADDR_STATUS, ADDR_TRIM, BAND, BIAS,
+                     COARSE, COUNT_LOCK, CTRL_ALLOW_INJ, CTRL_MANUAL, CTRL_START, CTRL_TRACK, FAIL,
+                     LOCKED, MANUAL, PAIR, STATUS_ERR, STATUS_LOST, Harness, check, fine_step,
+                     nearest_band)
+from maupil.model import Params, Plant
+
+PS = 1e-12
+STATIC_LIMIT = 40 * PS
+RAMP = 54 * PS
+RAMP_CYCLES = 20000
+
+
+def output_folder():
+    return Path(os.environ.get("MAUPIL_LOGIC_OUT", "."))
+
+
+def scaled(**changes):
+    return dataclasses.replace(Params.typical(), **changes)
+
+
+async def locked_bench(dut, params=None, ratio=8, knobs=None, limit=8000):
+    bench = Harness(dut, params)
+    for name, value in (knobs or {}).items():
+        setattr(bench.plant, name, value)
+    await bench.reset()
+    if ratio != 8:
+        await bench.write(ADDR_DIV, ratio)
+    index = await bench.until_locked(limit)
+    first = bench.records[index]
+    dut._log.info(f"locked at {index * 0.01:.2f} us: band {first.band}, trim {first.trim:#04x}, "
+                  f"static error {first.cycle.static_error / PS:.1f} ps")
+    return bench, index
+
+
+def band_at_close(bench):
+    for record in bench.records:
+        if record.state == COUNT_LOCK:
+            return record.band
+    raise AssertionError("the loop was never closed")
+
+
+def check_band_search(bench, ratio, scale=1.0):
+    """The search held loop_en low and ended on the band nearest the target."""
+    opened = [record for record in bench.records if record.state in (BAND, PAIR)]
+    check(opened and all(record.loop_en == 0 for record in opened), "loop_en was high during band search")
+    chosen = band_at_close(bench)
+    best, distances = nearest_band(bench.params, ratio, scale)
+    tolerance = 2 / 128 * ratio * bench.params.f_ref
+    check(distances[chosen] <= distances[best] + tolerance,
+          f"band {chosen} kept, band {best} is nearer the target")
+    return chosen
+
+
+def check_static(records, what):
+    errors = [record.cycle.static_error for record in records]
+    check(errors, f"{what}: no injected cycle")
+    worst = max(errors, key=abs)
+    check(abs(worst) <= STATIC_LIMIT, f"{what}: static error reached {worst / PS:.1f} ps")
+    return min(errors), max(errors)
+
+
+def check_no_lost(bench, index, what):
+    check(all(not record.lost and record.state == LOCKED for record in bench.since(index)),
+          f"{what}: lost set or LOCKED left")
+
+
+def running_trims(records):
+    return [record.trim for record in records if record.inj_en]
+
+
+@cocotb.test()
+async def dr1_live_offset(dut):
+    """A large detector offset while the band search runs; loop_en must hold the detector."""
+    bench, index = await locked_bench(dut, knobs={"detector_extra": 300 * PS})
+    check_band_search(bench, 8)
+    await bench.run(500)
+    check_no_lost(bench, index, "after lock")
+
+
+@cocotb.test()
+async def dr2_between_bands(dut):
+    """N = 10 puts the target between bands 3 and 4; the nearer one must be kept."""
+    bench, index = await locked_bench(dut, ratio=10)
+    chosen = check_band_search(bench, 10)
+    best, _ = nearest_band(bench.params, 10)
+    check(chosen == best, f"band {chosen} kept, {best} expected")
+
+
+@cocotb.test()
+async def dr3_beyond_mid_code0(dut):
+    """A slow ring reaches 1 GHz only at band 0 with v_int above v_mid."""
+    bench, index = await locked_bench(dut, ratio=10, knobs={"ring_scale": 0.68})
+    record = bench.records[index]
+    check(record.band == 0, f"band {record.band}, expected 0")
+    check(record.cycle.v_int > bench.params.v_mid, "v_int did not go above v_mid")
+    check(not record.cal_fail, "cal_fail set")
+
+
+@cocotb.test()
+async def dr3_beyond_mid_code15(dut):
+    """A fast ring reaches 600 MHz only at band 15 with v_int below v_mid."""
+    bench, index = await locked_bench(dut, ratio=6, knobs={"ring_scale": 1.25})
+    record = bench.records[index]
+    check(record.band == 15, f"band {record.band}, expected 15")
+    check(record.cycle.v_int < bench.params.v_mid, "v_int did not go below v_mid")
+    check(not record.cal_fail, "cal_fail set")
+
+
+@cocotb.test()
+async def dr4_rising_edge_start(dut):
+    """Trim code 0 sits just ahead of the rising edge of x0; the trim must end on the falling edge."""
+    params = Params.typical()
+    period = 1 / (8 * params.f_ref)
+    plant = Plant(params)
+    for _ in range(3000):
+        cycle = plant.cycle(7, 0, 8, 8, 1, 0)
+    target = -period / 2 + 30 * PS
+    extra = (target - cycle.static_error) % period
+    if extra > 300 * PS:
+        extra -= period
+    dut._log.info(f"detector offset {extra / PS:.0f} ps puts code 0 {target / PS:.0f} ps from the falling edge")
+
+    bench, index = await locked_bench(dut, knobs={"detector_extra": extra})
+    start = next(record for record in bench.records if record.state == COARSE)
+    check(abs(start.cycle.static_error - target) < 60 * PS,
+          f"the search started {start.cycle.static_error / PS:.0f} ps from the falling edge, "
+          f"not near the rising edge")
+    first = bench.records[index].cycle.static_error
+    check(0 <= first <= STATIC_LIMIT, f"trim ended {first / PS:.1f} ps from the falling edge")
+
+
+@cocotb.test()
+async def dr5_slowest_loop(dut):
+    """Pumps at a third of typical; the trim must lie within one step of the settled optimum."""
+    params = scaled(i_prop_unit=Params.typical().i_prop_unit / 3, i_int_unit=Params.typical().i_int_unit / 3)
+    bench, index = await locked_bench(dut, params=params)
+    record = bench.records[index]
+    settled = copy.deepcopy(bench.plant)
+    for _ in range(20000):
+        cycle = settled.cycle(record.band, record.trim, record.icp, record.n, 1, 0)
+    step = fine_step(params, record.trim >> 5)
+    offset = cycle.static_error - params.sampler_offset
+    dut._log.info(f"settled edge {offset / step:.2f} steps after code {record.trim:#04x}; "
+                  f"the optimum is 1 to 2 steps")
+    check(0 < offset <= 3 * step, f"settled edge {offset / step:.2f} steps after the trim, optimum 1 to 2")
+
+
+@cocotb.test()
+async def dr6_fb_near_ref(dut):
+    """fb within 0.5 ns of the rising edge of ref for 1000 windows, with no false lost."""
+    bench, index = await locked_bench(dut)
+    await bench.run(16000)
+    span = bench.since(index)
+    worst = max(abs(record.cycle.phase_error) for record in span)
+    dut._log.info(f"fb at most {worst / PS:.0f} ps from ref over {len(span)} cycles")
+    check(worst < 0.5e-9, f"fb moved {worst / PS:.0f} ps from ref, so the case did not hold")
+    check_no_lost(bench, index, "fb near ref")
+
+
+@cocotb.test()
+async def dr7_delay_ramp(dut):
+    """A 54 ps ramp of the divider and injector delays; tracking holds the static error."""
+    bench, index = await locked_bench(dut)
+    await bench.run(1000)
+    for step in range(RAMP_CYCLES):
+        bench.plant.delay_drift = RAMP * step / RAMP_CYCLES
+        await bench.cycle()
+    await bench.run(3000)
+    low, high = check_static(bench.injected(index), "ramp")
+    trims = running_trims(bench.since(index))
+    dut._log.info(f"static error {low / PS:.1f} to {high / PS:.1f} ps, trim {trims[0]:#04x} to {trims[-1]:#04x}")
+    check_no_lost(bench, index, "ramp")
+
+
+@cocotb.test()
+async def r22_dr13_fine_ends(dut):
+    """Drift past one end of the fine trim and back past the other, with injection on."""
+    bench, index = await locked_bench(dut)
+    trim = bench.records[index].trim
+    start = trim >> 5
+
+    # Drift towards the nearer end first; a later delay makes the ring's edge early
+    rate = RAMP / RAMP_CYCLES
+    if (trim & 31) >= 16:
+        rate = -rate
+
+    async def drift_until(rate, coarse_wanted, limit):
+        for _ in range(limit):
+            bench.plant.delay_drift += rate
+            record = await bench.cycle()
+            if record.inj_en and record.trim >> 5 == coarse_wanted:
+                return True
+        return False
+
+    beyond = start - 1 if rate > 0 else start + 1
+    check(await drift_until(rate, beyond, 60000), "no hand-over at the first end of the fine trim")
+    await bench.run(2000)
+    check(await drift_until(-rate, start, 60000), "no hand-over at the second end of the fine trim")
+    await bench.run(3000)
+    if os.environ.get("MAUPIL_LOGIC_DUMP"):
+        with open(output_folder() / "fine_ends.txt", "w") as dump:
+            for r in bench.since(index):
+                dump.write(f"{r.index} {r.state} {r.trim} {r.inj_en} {r.cycle.static_error / PS:.2f} "
+                           f"{int(r.lost)}\n")
+    low, high = check_static(bench.injected(index), "fine ends")
+    dut._log.info(f"static error {low / PS:.1f} to {high / PS:.1f} ps over both hand-overs")
+    check_no_lost(bench, index, "fine ends")
+
+
+@cocotb.test()
+async def r23_frequency_error(dut):
+    """Frequency errors of 0.5% and 2% of both signs after lock must set lost."""
+    bench = Harness(dut)
+    await bench.reset()
+    missed = []
+    for error in (0.005, -0.005, 0.02, -0.02):
+        index = await bench.until_locked(10000)
+        await bench.run(200)
+        bench.plant.frequency_error = error
+        start = bench.index
+        try:
+            await bench.run_until(lambda record: record.lost, 2000, "lost")
+            dut._log.info(f"error {error:+.1%}: lost after {(bench.index - start) * 0.01:.2f} us")
+        except AssertionError:
+            missed.append(f"{error:+.1%}")
+        bench.plant.frequency_error = None
+        await bench.write(ADDR_STATUS, STATUS_LOST)
+    check(not missed, f"lost not set for {', '.join(missed)}")
+
+
+@cocotb.test()
+async def r24_one_sided(dut):
+    """Tracking keeps the injected edge ahead of the ring's own edge while the delays drift."""
+    bench, index = await locked_bench(dut)
+    ramp = 8000
+    for step in range(ramp):
+        bench.plant.delay_drift = 20 * PS * step / ramp
+        await bench.cycle()
+    await bench.run(2000)
+    errors = [record.cycle.static_error for record in bench.injected(index)]
+    early = sum(error > 0 for error in errors) / len(errors)
+    dut._log.info(f"injected edge early in {early:.1%} of cycles, least {min(errors) / PS:.1f} ps")
+    check(min(errors) > 0, f"injected edge after the ring's own edge by {-min(errors) / PS:.1f} ps")
+
+
+@cocotb.test()
+async def dr16_edge_between(dut):
+    """A ring edge pinned between the two sampling points holds the code for 10 000 cycles."""
+    bench, index = await locked_bench(dut)
+    await bench.run(600)
+    trim = bench.records[-1].trim if bench.records[-1].inj_en else bench.records[-2].trim
+    step = fine_step(bench.params, trim >> 5)
+    bench.plant.edge_pin = 1.5 * step + bench.params.sampler_offset
+    start = bench.index
+    await bench.run(10000)
+    trims = set(running_trims(bench.since(start)))
+    check(trims == {trim}, f"code moved from {trim:#04x} to {sorted(trims)}")
+
+
+@cocotb.test()
+async def cannot_calibrate(dut):
+    """A ring that can't reach the target ends in cal_fail without a hang."""
+    bench = Harness(dut)
+    bench.plant.ring_scale = 0.3
+    await bench.reset()
+    flagged = 0
+    try:
+        await bench.run_until(lambda record: record.cal_fail, 8000, "cal_fail")
+        status = await bench.read(ADDR_STATUS)
+        flagged = int(bool(status & 0x40))
+        await bench.run(500)
+        span = bench.records[-500:]
+        check(all(record.state == FAIL and record.inj_en == 0 for record in span),
+              "FAIL not held with injection off")
+    finally:
+        (output_folder() / "cal_fail.json").write_text(json.dumps({"cal_fail_flagged": flagged}))
+    check(flagged, "STATUS.cal_fail not read back as set")
+
+
+@cocotb.test()
+async def bad_writes(dut):
+    """N = 0, 5, 11 and 15 set ERR and are not taken."""
+    bench = Harness(dut)
+    await bench.reset()
+    for value in (0, 5, 11, 15):
+        await bench.write(ADDR_DIV, value)
+        status = await bench.read(ADDR_STATUS)
+        taken = await bench.read(ADDR_DIV)
+        check(status & STATUS_ERR, f"N = {value} did not set ERR")
+        check(taken == 8 and bench.records[-1].n == 8, f"N = {value} was taken")
+        check(bench.state() == BIAS, f"N = {value} restarted the sequence")
+        await bench.write(ADDR_STATUS, STATUS_ERR)
+        status = await bench.read(ADDR_STATUS)
+        check(not status & STATUS_ERR, "ERR not cleared")
+
+
+@cocotb.test()
+async def div_write_mid_search(dut):
+    """A DIV write in the middle of band search restarts it at the new N."""
+    bench = Harness(dut)
+    await bench.reset()
+    await bench.run_until(lambda record: record.state == BAND and record.band == 4, 400, "band search")
+    await bench.write(ADDR_DIV, 9)
+    await bench.run(1)
+    restarted = int(dut.sequencer.bit_index.value) == 3 and int(dut.sequencer.timer.value) < 3
+    check(bench.state() == BAND and int(dut.band.value) == 8 and restarted, "band search not restarted")
+    check(int(dut.n.value) == 9 and int(dut.icp.value) == 9, "N or ICP not taken")
+    index = await bench.until_locked()
+    check_band_search(bench, 9)
+    check(bench.records[index].n == 9, "locked at the wrong N")
+
+
+@cocotb.test()
+async def manual_mode(dut):
+    """BAND, TRIM and ICP as written, loop closed, inj_en from allow_inj, tracking and loss if track."""
+    bench, index = await locked_bench(dut)
+    record = bench.records[index]
+    band, trim = record.band, record.trim
+    await bench.write(ADDR_BAND, band)
+    await bench.write(ADDR_TRIM, trim)
+    await bench.write(ADDR_ICP, 5)
+    await bench.write(ADDR_CTRL, CTRL_START | CTRL_MANUAL | CTRL_ALLOW_INJ)
+    await bench.run(64)
+    span = bench.records[-60:]
+    check(all(r.state == MANUAL and r.band == band and r.trim == trim and r.icp == 5 and r.loop_en
+              and r.inj_en for r in span), "manual codes not held with injection on")
+    check(await bench.read(ADDR_ICP) == 5, "ICP not read back")
+
+    await bench.write(ADDR_CTRL, CTRL_START | CTRL_MANUAL)
+    await bench.run(80)
+    check(all(not r.inj_en and r.loop_en for r in bench.records[-60:]), "inj_en did not follow allow_inj")
+
+    await bench.write(ADDR_CTRL, CTRL_START | CTRL_MANUAL | CTRL_ALLOW_INJ | CTRL_TRACK)
+    await bench.run(1200)
+    span = bench.records[-1024:]
+    skipped = sum(not r.inj_en for r in span)
+    check(skipped == 64, f"{skipped} sampling cycles in 1024, 64 expected")
+    check(not any(r.lost for r in span), "lost set in lock")
+
+    bench.plant.frequency_error = 0.02
+    await bench.run_until(lambda r: r.lost, 600, "lost in manual mode")
+    check(bench.state() == MANUAL, "manual mode left on lost")
+
+    await bench.write(ADDR_CTRL, CTRL_START | CTRL_MANUAL | CTRL_ALLOW_INJ)
+    await bench.write(ADDR_STATUS, STATUS_LOST)
+    await bench.run(1000)
+    check(not any(r.lost for r in bench.records[-990:]), "lost set with track off")
