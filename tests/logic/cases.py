@@ -157,13 +157,24 @@ async def dr5_slowest_loop(dut):
 
 @cocotb.test()
 async def dr6_fb_near_ref(dut):
-    """fb within 0.5 ns of the rising edge of ref for 1000 windows, with no false lost."""
-    bench, index = await locked_bench(dut)
-    await bench.run(16000)
-    span = bench.since(index)
-    worst = max(abs(record.cycle.phase_error) for record in span)
-    dut._log.info(f"fb at most {worst / PS:.0f} ps from ref over {len(span)} cycles")
-    check(worst < 0.5e-9, f"fb moved {worst / PS:.0f} ps from ref, so the case did not hold")
+    """fb within 0.5 ns of the rising edge of ref for 1000 windows: every window counts 16, no false lost."""
+    bench = Harness(dut)
+
+    # Spread fb over both sides of the reference edge from reset on
+    bench.fb_jitter = 450 * PS
+    await bench.reset()
+    index = await bench.until_locked()
+    bench.fb_worst = 0.0
+    counts = []
+    while len(counts) < 1000:
+        await bench.cycle()
+        if int(dut.monitor.window_done.value):
+            counts.append(int(dut.monitor.window_count.value))
+    wrong = sum(count != 16 for count in counts)
+    dut._log.info(f"locked at {index * 0.01:.2f} us; fb at most {bench.fb_worst / PS:.0f} ps from ref; "
+                  f"{wrong} of {len(counts)} windows off 16")
+    check(bench.fb_worst < 0.5e-9, f"fb moved {bench.fb_worst / PS:.0f} ps from ref, so the case did not hold")
+    check(wrong == 0, f"{wrong} of {len(counts)} windows did not count 16")
     check_no_lost(bench, index, "fb near ref")
 
 

@@ -2,6 +2,7 @@
 
 import math
 
+import numpy as np
 from cocotb.triggers import Timer
 
 from maupil.model import Params, Plant
@@ -77,6 +78,12 @@ class Harness:
         self.read_value = None
         self.log = log or dut._log
 
+        # Bench-side fb jitter, uniform within +-fb_jitter s, carried over the cycle end
+        self.fb_jitter = 0.0
+        self.fb_carried = []
+        self.fb_worst = 0.0
+        self.jitter_rng = np.random.default_rng(seed)
+
     # Reset with the bus idle
     async def reset(self, cycles=3):
         dut = self.dut
@@ -121,7 +128,7 @@ class Harness:
 
         # Schedule the edges inside the cycle
         events = [(0, "clk", 1), (FALL_PS, "clk", 0), (FALL_PS, "bus", None)]
-        edges = sorted(min(max(int(round(edge * 1e12)), 0), PERIOD_PS - 2) for edge in result.fb_edges)
+        edges = sorted(min(max(int(round(edge * 1e12)), 0), PERIOD_PS - 2) for edge in self._fb_edges(result))
         for position, edge in enumerate(edges):
             following = edges[position + 1] if position + 1 < len(edges) else PERIOD_PS
             fall = min(edge + FB_HIGH_PS, (edge + following) // 2, PERIOD_PS - 1)
@@ -147,6 +154,23 @@ class Harness:
         await Timer(PERIOD_PS - now, unit="ps")
         self.index += 1
         return self.records[-1] if self.keep else None
+
+    def _fb_edges(self, result):
+        """The plant's fb edges, moved by the bench's jitter where it is set."""
+        if not self.fb_jitter and not self.fb_carried:
+            return result.fb_edges
+        period = PERIOD_PS * 1e-12
+        edges = self.fb_carried
+        self.fb_carried = []
+        for edge in result.fb_edges:
+            moved = max(edge + self.jitter_rng.uniform(-self.fb_jitter, self.fb_jitter), 0.0)
+            if moved >= period:
+                self.fb_carried.append(moved - period)
+            else:
+                edges.append(moved)
+        for edge in edges:
+            self.fb_worst = max(self.fb_worst, min(edge, period - edge))
+        return edges
 
     def _drive_bus(self):
         dut = self.dut
