@@ -35,6 +35,8 @@ class Params:
     injector_delay: list
     beta_curve: list
     sampler_offset: float
+    r_mid: float = 0.0
+    c_mid: float = 0.0
 
     def __post_init__(self):
         self.check()
@@ -59,6 +61,8 @@ class Params:
             value = getattr(self, name)
             if not (np.isfinite(value) and value > 0):
                 problems.append(f"{name} must be a positive number, not {value!r}")
+        if self.r_mid < 0 or self.c_mid < 0 or (self.r_mid > 0) != (self.c_mid > 0):
+            problems.append("r_mid and c_mid must both be positive, or both zero for a stiff v_mid")
         numbers = [self.detector_offset, self.divider_delay, self.sampler_offset, *self.injector_delay]
         if not np.all(np.isfinite(np.asarray(numbers, dtype=float))):
             problems.append("a delay or offset is not a number")
@@ -72,8 +76,9 @@ class Params:
     def load(cls, path) -> "Params":
         data = json.loads(Path(path).read_text())
         names = set(cls.__dataclass_fields__)
-        if set(data) != names:
-            missing = sorted(names - set(data))
+        optional = {"r_mid", "c_mid"}
+        if not names - optional <= set(data) <= names:
+            missing = sorted(names - optional - set(data))
             extra = sorted(set(data) - names)
             raise ValueError(f"{path}: missing {missing}, unknown {extra}")
         return cls(**data)
@@ -93,7 +98,7 @@ class Params:
                    band_freq=[[value * 1e6 for value in row] for row in band_freq_mhz],
                    k_prop_ratio=0.44, i_int_unit=1e-6, i_prop_unit=8e-6, c_int=20e-12, r_prop=4e3, c_prop=3e-12,
                    v_mid=0.6, detector_offset=-20e-12, divider_delay=349e-12, injector_delay=injector_delay,
-                   beta_curve=beta_curve, sampler_offset=5e-12)
+                   beta_curve=beta_curve, sampler_offset=5e-12, r_mid=16e3, c_mid=6.1e-12)
 
     # Derived figures
 
@@ -162,6 +167,13 @@ class Tuning:
         return self._slope(band, x)
 
 
+def _relax(value, target, time, tau):
+    """An RC node driven towards target; a zero time constant leaves it at zero."""
+    if tau <= 0:
+        return 0.0
+    return target + (value - target) * np.exp(-time / tau)
+
+
 @dataclass
 class Cycle:
     fb_edges: list
@@ -191,6 +203,7 @@ class Plant:
         self.tuning = Tuning(params)
         self.period = 1 / params.f_ref
         self.tau = params.r_prop * params.c_prop
+        self.tau_mid = params.r_mid * params.c_mid
         self.rng = np.random.default_rng(seed)
 
         # Knobs
@@ -203,6 +216,7 @@ class Plant:
         # Loop state
         self.v_int = params.v_mid
         self.v_filter = 0.0
+        self.v_shift = 0.0
         self.phase = float(self.rng.uniform(0, 1))
         self.count = 0
         self.up = False
@@ -212,6 +226,13 @@ class Plant:
         self.last_fb = None
         self.running_trim = None
         self.cycles = 0
+        self.shortening = 0.0
+
+    def step_reference(self, step):
+        """Bring the next reference edge step seconds early, so fb minus ref rises by step."""
+        if not 0 <= step < 0.5 * self.period:
+            raise ValueError(f"reference step {step!r} must lie in [0, T/2)")
+        self.shortening += step
 
     # Ring frequency at given control voltages
     def _frequency(self, band, n, v_int, v_filter):
@@ -250,19 +271,20 @@ class Plant:
             h = min(step, end - t)
             if h <= self.EPSILON:
                 return max(t, end)
-            v0, c0 = self.v_int, self.v_filter
+            v0, c0, m0 = self.v_int, self.v_filter, self.v_shift
             if loop_en:
-                target = i_prop * params.r_prop
                 v1 = self._rails(v0 + i_int * h / params.c_int)
                 vm = self._rails(v0 + i_int * h / 2 / params.c_int)
-                c1 = target + (c0 - target) * np.exp(-h / self.tau)
-                cm = target + (c0 - target) * np.exp(-h / 2 / self.tau)
+                c1 = _relax(c0, i_prop * params.r_prop, h, self.tau)
+                cm = _relax(c0, i_prop * params.r_prop, h / 2, self.tau)
+                m1 = _relax(m0, i_prop * params.r_mid, h, self.tau_mid)
+                mm = _relax(m0, i_prop * params.r_mid, h / 2, self.tau_mid)
             else:
                 v1 = vm = params.v_mid
-                c1 = cm = 0.0
-            f0 = self._frequency(band, n, v0, c0)
-            fm = self._frequency(band, n, vm, cm)
-            f1 = self._frequency(band, n, v1, c1)
+                c1 = cm = m1 = mm = 0.0
+            f0 = self._frequency(band, n, v0, c0 + m0)
+            fm = self._frequency(band, n, vm, cm + mm)
+            f1 = self._frequency(band, n, v1, c1 + m1)
             gained = h / 6 * (f0 + 4 * fm + f1)
 
             # Place an x2 rising edge inside the substep
@@ -275,7 +297,7 @@ class Plant:
                     s = (-f0 + np.sqrt(max(f0 * f0 + 2 * slope * need, 0.0))) / slope
                 self._x2_edge(t + min(max(s, 0.0), h), n, fb_delay, seen_delay, loop_en, fb_edges)
             self.phase = (self.phase + gained) % 1.0
-            self.v_int, self.v_filter = v1, c1
+            self.v_int, self.v_filter, self.v_shift = v1, c1, m1
             t += h
 
     def _x2_edge(self, time, n, fb_delay, seen_delay, loop_en, fb_edges):
@@ -302,7 +324,9 @@ class Plant:
         params = self.params
         if not (0 <= band < BANDS and 0 <= trim < TRIM_CODES and 0 <= icp < 16 and n >= 1):
             raise ValueError(f"code out of range: band {band}, trim {trim}, icp {icp}, n {n}")
-        period = self.period
+        # A reference step shortens the cycle that ends in the step
+        period = self.period - self.shortening
+        self.shortening = 0.0
         fb_edges = self.carried
         self.carried = []
 
@@ -310,6 +334,7 @@ class Plant:
         if not loop_en:
             self.v_int = params.v_mid
             self.v_filter = 0.0
+            self.v_shift = 0.0
             self.up = self.down = False
             self.pending = []
 
@@ -317,8 +342,8 @@ class Plant:
         if loop_en:
             self._detector("ref")
 
-        inject_at = min(max(params.injector_delay[trim] + self.delay_drift, 0.0), period * 0.999)
-        sample_at = min(max(inject_at + params.sampler_offset, 0.0), period * 0.9995)
+        inject_at = min(max(params.injector_delay[trim] + self.delay_drift, 0.0), 0.999 * self.period)
+        sample_at = min(max(inject_at + params.sampler_offset, 0.0), 0.9995 * self.period)
         if inj_en or self.running_trim is None:
             self.running_trim = trim
         marks = [[inject_at, "inject"], [sample_at, "sample"]]
@@ -351,7 +376,7 @@ class Plant:
 
     def _inject(self, band, n, inject_at, inj_en, fb_edges):
         params = self.params
-        frequency = self._frequency(band, n, self.v_int, self.v_filter)
+        frequency = self._frequency(band, n, self.v_int, self.v_filter + self.v_shift)
         static_error = self._edge_offset(frequency)
         if self.edge_pin is not None:
             # Put the ring's own edge where the pin holds it against the running code
@@ -372,7 +397,7 @@ class Plant:
 
     def _sample(self, band, n):
         """Both samplers at the injected edge's replica, metastable within the aperture."""
-        frequency = self._frequency(band, n, self.v_int, self.v_filter)
+        frequency = self._frequency(band, n, self.v_int, self.v_filter + self.v_shift)
         x0, x1 = self._level(self.phase)
         for edge in (X0_FALL, X1_RISE, X0_RISE, X1_FALL):
             distance = ((self.phase - edge + 0.5) % 1.0 - 0.5) / frequency
@@ -395,3 +420,188 @@ class Plant:
         if not candidates:
             return float("nan")
         return float(min(candidates, key=abs))
+
+
+# Sampled loop analysis
+
+RATIOS = (6, 7, 8, 9, 10)
+EARLY_TARGET = 10e-12
+BANDWIDTH_LIMITS = (0.7e6, 5e6)
+PHASE_MARGIN_LIMIT = 45.0
+
+# Pump units for each N, taken by the logic as its ICP table
+ICP_TABLE = {6: 8, 7: 8, 8: 8, 9: 8, 10: 8}
+
+
+def pick_band(params, n):
+    """The band whose frequency at v_mid lies nearest n times the reference, as the band search ends."""
+    target = n * params.f_ref
+    tuning = Tuning(params)
+    return min(range(BANDS), key=lambda band: abs(tuning.frequency(band, params.v_mid) - target))
+
+
+def lock_voltage(params, band, n):
+    """v_int at which the band runs at n times the reference, with v_prop at v_mid."""
+    tuning = Tuning(params)
+    target = n * params.f_ref
+    low, high = 0.0, 2 * params.v_mid
+    if not tuning.frequency(band, low) <= target <= tuning.frequency(band, high):
+        raise ValueError(f"band {band} can't reach {target / 1e6:.0f} MHz within the rails")
+    for _ in range(60):
+        middle = (low + high) / 2
+        if tuning.frequency(band, middle) < target:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
+
+
+def beta_slope(params, error=EARLY_TARGET):
+    """Small-signal slope of the measured correction at a static error."""
+    curve = np.asarray(params.beta_curve, dtype=float)
+    index = int(np.clip(np.searchsorted(curve[:, 0], error, side="right") - 1, 0, len(curve) - 2))
+    (e0, c0), (e1, c1) = curve[index], curve[index + 1]
+    return float((c1 - c0) / (e1 - e0))
+
+
+@dataclass
+class LoopGains:
+    kp_t: float
+    ki_t: float
+    beta: float
+    decay: float
+    km_t: float
+    decay_mid: float
+    v_lock: float
+    gain: float
+
+
+def loop_gains(params, band, icp, n, inj_en):
+    """Shares of the phase error that each path removes a cycle at the band's lock point."""
+    f_out = n * params.f_ref
+    period = 1 / params.f_ref
+    v_lock = lock_voltage(params, band, n)
+    k_int = Tuning(params).gain(band, v_lock)
+    kp_t = params.k_prop_ratio * k_int * icp * params.i_prop_unit * params.r_prop / f_out
+    ki_t = k_int * icp * params.i_int_unit * period / (params.c_int * f_out)
+    beta = beta_slope(params) if inj_en else 0.0
+    decay = float(np.exp(-period / (params.r_prop * params.c_prop)))
+    km_t = kp_t * params.r_mid / params.r_prop
+    decay_mid = float(np.exp(-period / (params.r_mid * params.c_mid))) if params.r_mid > 0 else 0.0
+    return LoopGains(kp_t, ki_t, beta, decay, km_t, decay_mid, v_lock, k_int)
+
+
+def _loop_polynomials(gains):
+    """Numerator and denominator of L(z) = C(z) / (z - 1), with C(z) the correction a cycle:
+    the pull-down, the proportional filter and the v_mid node relaxing, and the integral path."""
+    a, b = gains.decay, gains.decay_mid
+    one = np.array([1.0, -1.0])
+    pole_a, pole_b, z = np.array([1.0, -a]), np.array([1.0, -b]), np.array([1.0, 0.0])
+    common = np.polymul(np.polymul(pole_a, pole_b), one)
+    terms = [gains.beta * common,
+             gains.kp_t * (1 - a) * np.polymul(z, np.polymul(pole_b, one)),
+             gains.km_t * (1 - b) * np.polymul(z, np.polymul(pole_a, one)),
+             gains.ki_t * np.polymul(z, np.polymul(pole_a, pole_b))]
+    numerator = np.zeros(1)
+    for term in terms:
+        numerator = np.polyadd(numerator, term)
+    return numerator, np.polymul(common, one)
+
+
+def open_loop(gains, f_ref):
+    """L(z) as a discrete transfer function of the control package."""
+    import control
+    numerator, denominator = _loop_polynomials(gains)
+    return control.tf(numerator, denominator, 1 / f_ref)
+
+
+def loop_figures(params, band, icp, n, inj_en):
+    """Closed-loop -3 dB bandwidth (Hz) and open-loop phase margin (degrees); an unstable loop has no margin."""
+    gains = loop_gains(params, band, icp, n, inj_en)
+    numerator, denominator = _loop_polynomials(gains)
+    period = 1 / params.f_ref
+    omega = np.linspace(1e-4, np.pi, 20000) / period
+    z = np.exp(1j * omega * period)
+    loop = np.polyval(numerator, z) / np.polyval(denominator, z)
+    closed = np.abs(loop / (1 + loop))
+    inside = np.nonzero(closed >= 1 / np.sqrt(2))[0]
+    bandwidth = omega[inside[-1]] / (2 * np.pi) if inside.size else 0.0
+
+    # Phase margin at every unity-gain crossing, keeping the worst
+    magnitude = np.abs(loop)
+    crossings = np.nonzero((magnitude[:-1] >= 1) & (magnitude[1:] < 1))[0]
+    if crossings.size == 0:
+        raise ValueError("the open loop never crosses unity gain")
+    margins = [180 + np.degrees(np.angle(loop[index])) for index in crossings]
+    poles = np.abs(np.roots(np.polyadd(denominator, numerator)))
+    if np.any(poles >= 1):
+        return bandwidth, 0.0
+    return bandwidth, float(min(margins))
+
+
+def loop_summary(params, table=None):
+    """Bandwidth and phase margin at every N in both modes, with the worst of each."""
+    table = ICP_TABLE if table is None else table
+    rows = []
+    for n in RATIOS:
+        band = pick_band(params, n)
+        for inj_en in (0, 1):
+            bandwidth, margin = loop_figures(params, band, table[n], n, inj_en)
+            gains = loop_gains(params, band, table[n], n, inj_en)
+            rows.append(dict(n=n, band=band, icp=table[n], inj_en=inj_en, bandwidth=bandwidth, margin=margin,
+                             kp_t=gains.kp_t, ki_t=gains.ki_t, beta=gains.beta, gain=gains.gain))
+    return dict(rows=rows, bw_min=min(row["bandwidth"] for row in rows),
+                bw_max=max(row["bandwidth"] for row in rows), pm_min=min(row["margin"] for row in rows))
+
+
+def icp_score(figures):
+    """Worst distance from the rows, in decades of bandwidth and in 45ths of margin."""
+    low, high = BANDWIDTH_LIMITS
+    scores = []
+    for bandwidth, margin in figures:
+        scores.append(np.log10(max(bandwidth, 1.0) / low))
+        scores.append(np.log10(high / max(bandwidth, 1.0)))
+        scores.append((margin - PHASE_MARGIN_LIMIT) / PHASE_MARGIN_LIMIT)
+    return min(scores)
+
+
+def design_icp(corners):
+    """The icp code for each N that keeps every corner's figures farthest inside the rows."""
+    table = {}
+    for n in RATIOS:
+        best = None
+        for icp in range(1, 16):
+            figures = []
+            for params in corners:
+                band = pick_band(params, n)
+                figures += [loop_figures(params, band, icp, n, inj_en) for inj_en in (0, 1)]
+            score = icp_score(figures)
+            if best is None or score > best[1]:
+                best = (icp, score)
+        table[n] = best[0]
+    return table
+
+
+def step_response(params, band, icp, n, inj_en, step_s, cycles, settle=600):
+    """Phase errors (fb minus ref), one a cycle, after the reference edge comes step_s early.
+
+    The plant starts at the lock voltage, settles with injection off, takes the
+    trim code whose injected edge lies nearest EARLY_TARGET before the ring's own
+    edge, settles again in the mode asked for, then takes the step.
+    """
+    plant = Plant(params)
+    plant.v_int = lock_voltage(params, band, n)
+    trim = 0
+    for _ in range(settle):
+        cycle = plant.cycle(band, trim, icp, n, 1, 0)
+    own_edge = params.injector_delay[trim] + cycle.static_error
+    delays = np.asarray(params.injector_delay)
+    lateness = own_edge - delays
+    period = 1 / (n * params.f_ref)
+    lateness = (lateness + period / 2) % period - period / 2
+    trim = int(np.argmin(np.abs(lateness - EARLY_TARGET)))
+    for _ in range(settle):
+        plant.cycle(band, trim, icp, n, 1, inj_en)
+    plant.step_reference(step_s)
+    plant.cycle(band, trim, icp, n, 1, inj_en)
+    return [plant.cycle(band, trim, icp, n, 1, inj_en).phase_error for _ in range(cycles)]

@@ -102,7 +102,7 @@ def test_samplers_read_the_ring_edge():
 def test_lock_from_a_small_offset():
     params = Params.typical()
     plant = Plant(params)
-    cycles, _ = run(plant, 500)
+    cycles, _ = run(plant, 1500)
     errors = np.array([cycle.phase_error for cycle in cycles])
     print(f"settled at {errors[-1] * 1e12:.2f} ps, v_int {cycles[-1].v_int:.4f} V")
     assert np.all(np.abs(errors[-50:] - params.detector_offset) < 0.5e-12)
@@ -166,7 +166,7 @@ def test_detector_extra_moves_the_lock_point():
     params = Params.typical()
     plant = Plant(params)
     plant.detector_extra = 12e-12
-    cycles, _ = run(plant, 500)
+    cycles, _ = run(plant, 1500)
     assert cycles[-1].phase_error == pytest.approx(params.detector_offset + 12e-12, abs=0.5e-12)
 
 
