@@ -516,26 +516,42 @@ def open_loop(gains, f_ref):
 
 
 def loop_figures(params, band, icp, n, inj_en):
-    """Closed-loop -3 dB bandwidth (Hz) and open-loop phase margin (degrees); an unstable loop has no margin."""
-    gains = loop_gains(params, band, icp, n, inj_en)
+    """Closed-loop -3 dB bandwidth (Hz) and open-loop phase margin (degrees) at a band and icp."""
+    return gain_figures(loop_gains(params, band, icp, n, inj_en), params.f_ref)
+
+
+def gain_figures(gains, f_ref):
+    """Bandwidth and phase margin of the sampled loop; an unstable loop has no margin."""
     numerator, denominator = _loop_polynomials(gains)
-    period = 1 / params.f_ref
-    omega = np.linspace(1e-4, np.pi, 20000) / period
+    period = 1 / f_ref
+    omega = np.linspace(1e-4, np.pi, 5000) / period
     z = np.exp(1j * omega * period)
     loop = np.polyval(numerator, z) / np.polyval(denominator, z)
     closed = np.abs(loop / (1 + loop))
     inside = np.nonzero(closed >= 1 / np.sqrt(2))[0]
-    bandwidth = omega[inside[-1]] / (2 * np.pi) if inside.size else 0.0
+    if inside.size == 0:
+        bandwidth = 0.0
+    elif inside[-1] == omega.size - 1:
+        bandwidth = omega[-1] / (2 * np.pi)
+    else:
+        index = inside[-1]
+        share = (closed[index] - 1 / np.sqrt(2)) / (closed[index] - closed[index + 1])
+        bandwidth = (omega[index] + share * (omega[index + 1] - omega[index])) / (2 * np.pi)
 
     # Phase margin at every unity-gain crossing, keeping the worst
     magnitude = np.abs(loop)
     crossings = np.nonzero((magnitude[:-1] >= 1) & (magnitude[1:] < 1))[0]
     if crossings.size == 0:
-        raise ValueError("the open loop never crosses unity gain")
-    margins = [180 + np.degrees(np.angle(loop[index])) for index in crossings]
-    poles = np.abs(np.roots(np.polyadd(denominator, numerator)))
-    if np.any(poles >= 1):
         return bandwidth, 0.0
+    margins = []
+    for index in crossings:
+        share = (magnitude[index] - 1) / (magnitude[index] - magnitude[index + 1])
+        margins.append(180 + np.degrees(np.angle(loop[index]) + share * np.angle(loop[index + 1] / loop[index])))
+    # Poles that the numerator cancels (an idle path) are not the loop's own
+    scale = np.max(np.abs(numerator))
+    for pole in np.roots(np.polyadd(denominator, numerator)):
+        if abs(pole) >= 1 - 1e-9 and abs(np.polyval(numerator, pole)) > 1e-9 * scale:
+            return bandwidth, 0.0
     return bandwidth, float(min(margins))
 
 

@@ -10,6 +10,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+from maupil import model  # noqa: E402
 from maupil.model import Params, Plant  # noqa: E402
 
 PERIOD = 10e-9
@@ -191,3 +192,142 @@ def test_bad_codes_fail():
         plant.cycle(16, 0, 8, 8, 1, 0)
     with pytest.raises(ValueError):
         plant.cycle(0, 256, 8, 8, 1, 0)
+
+
+# Sampled loop
+
+def pure_gains(beta=0.0, kp_t=0.0, ki_t=0.0, decay=0.0):
+    return model.LoopGains(kp_t=kp_t, ki_t=ki_t, beta=beta, decay=decay, km_t=0.0, decay_mid=0.0, v_lock=0.6,
+                           gain=5e8)
+
+
+def test_injection_alone_gives_the_first_order_bandwidth():
+    for g in (0.12, 0.25):
+        cosine = (1 + (1 - g) ** 2 - 2 * g ** 2) / (2 * (1 - g))
+        expected = np.arccos(cosine) / (2 * np.pi) * 100e6
+        crossing = np.arccos(1 - g ** 2 / 2)
+        bandwidth, margin = model.gain_figures(pure_gains(beta=g), 100e6)
+        print(f"g = {g}: {bandwidth / 1e6:.3f} MHz, {margin:.1f} deg")
+        assert bandwidth == pytest.approx(expected, rel=2e-3)
+        assert margin == pytest.approx(90 - np.degrees(crossing) / 2, abs=0.1)
+
+
+def test_weak_proportional_path_rings():
+    _, weak = model.gain_figures(pure_gains(kp_t=0.01, ki_t=0.0035), 100e6)
+    _, strong = model.gain_figures(pure_gains(kp_t=0.07, ki_t=0.003), 100e6)
+    print(f"margin {weak:.1f} deg at K_p*T 0.01, {strong:.1f} deg at 0.07")
+    assert weak < 15 < 45 < strong
+
+
+def test_unstable_loop_has_no_margin():
+    assert model.gain_figures(pure_gains(beta=2.5), 100e6)[1] == 0.0
+    assert model.gain_figures(pure_gains(ki_t=0.05), 100e6)[1] == 0.0
+
+
+def test_band_search_picks_the_nearest_band():
+    params = Params.typical()
+    assert [model.pick_band(params, n) for n in model.RATIOS] == [11, 9, 7, 5, 4]
+
+
+def test_summary_takes_the_worst_over_n():
+    params = Params.typical()
+    table = dict(model.ICP_TABLE)
+    table[8] = 2
+    summary = model.loop_summary(params, table)
+    bandwidths = [row["bandwidth"] for row in summary["rows"]]
+    assert summary["bw_min"] == min(bandwidths) < summary["bw_max"] == max(bandwidths)
+    weak = [row for row in summary["rows"] if row["n"] == 8 and row["inj_en"] == 0][0]
+    assert summary["bw_min"] == weak["bandwidth"]
+
+
+def test_icp_design_ignores_the_order_of_corners():
+    fast = Params.typical()
+    slow = Params(**{**fast.__dict__, "corner": "slow", "i_int_unit": 0.6e-6, "i_prop_unit": 4.8e-6})
+    assert model.design_icp([fast, slow]) == model.design_icp([slow, fast])
+    assert model.design_icp([slow])[8] > model.design_icp([fast])[8]
+
+
+def test_step_response_starts_at_the_step():
+    params = Params.typical()
+    errors = model.step_response(params, 7, 8, 8, 1, 200e-12, 40)
+    print("step response (ps): " + " ".join(f"{1e12 * error:.0f}" for error in errors))
+    assert errors[0] == pytest.approx(200e-12 + params.detector_offset, abs=10e-12)
+    assert abs(errors[-1] - params.detector_offset) < 5e-12
+
+
+# Model bench measurements
+
+def bench_module():
+    sys.path.insert(0, str(ROOT / "benches"))
+    import importlib
+    return importlib.import_module("model")
+
+
+def test_filter_split_recovers_both_nodes():
+    bench = bench_module()
+    omega = 2 * np.pi * 10e6
+    filter_impedance = 1 / (1 / 4e3 + 1j * omega * 3e-12)
+    mid_impedance = 1 / (1 / 16e3 + 1j * omega * 6.1e-12)
+    current = 1 / (filter_impedance + mid_impedance)
+    values = bench.split_filter(current, mid_impedance * current, omega)
+    assert values == pytest.approx((4e3, 3e-12, 16e3, 6.1e-12), rel=1e-9)
+    with pytest.raises(ValueError):
+        bench.split_filter(-current, mid_impedance * current, omega)
+
+
+def test_lock_point_from_charges():
+    bench = bench_module()
+    offsets = [-50e-12, -30e-12, -10e-12, 10e-12]
+    charges = [11e-6 * (offset + 5.7e-12) for offset in offsets]
+    zero, slope = bench.lock_point(offsets, charges, 8e-6)
+    assert zero == pytest.approx(-5.7e-12, abs=1e-15)
+    assert slope == pytest.approx(11e-6)
+    assert bench.lock_point(offsets[::-1], charges[::-1], 8e-6)[0] == pytest.approx(zero)
+    with pytest.raises(ValueError):
+        bench.lock_point(offsets, [-charge for charge in charges], 8e-6)
+    with pytest.raises(ValueError):
+        bench.lock_point(offsets, charges, 30e-6)
+    with pytest.raises(ValueError):
+        bench.lock_point(offsets, charges[:3], 8e-6)
+
+
+def test_trim_table_adds_the_fine_bits():
+    bench = bench_module()
+    coarse = [0.6e-9 + 0.25e-9 * code for code in range(8)]
+    fine = [10e-12 * (1 << bit) for bit in range(5)]
+    table = bench.trim_table(coarse, fine)
+    assert table[0] == pytest.approx(0.6e-9)
+    assert table[3 << 5 | 21] == pytest.approx(0.6e-9 + 0.75e-9 + 210e-12)
+    with pytest.raises(ValueError):
+        bench.trim_table(coarse[::-1], fine)
+    with pytest.raises(ValueError):
+        bench.trim_table(coarse, fine[:4])
+
+
+def test_window_rates_and_divider_delay():
+    bench = bench_module()
+    windows = [(0, 0.6, 0.6, 1e-9, 10e-9), (1, 0.6, 0.6, 1e-9, 10e-9)]
+    edges = np.concatenate([np.arange(0, 10e-9, 1 / 800e6), 10e-9 + np.arange(0, 10e-9, 1 / 600e6)])
+    rates = bench.window_rates(edges, [0.0, 10e-9], windows)
+    assert rates == pytest.approx([800e6, 600e6], rel=1e-9)
+    with pytest.raises(ValueError):
+        bench.window_rates(edges[:3], [0.0, 10e-9], windows)
+    x2 = np.arange(0, 20e-9, 1.25e-9)
+    delays = bench.divider_delays(x2, x2[[2, 10]] + 350e-12)
+    assert delays == pytest.approx([350e-12, 350e-12])
+
+
+def test_one_frequency_table_is_read_and_garbled_fails(tmp_path):
+    bench = bench_module()
+    good = tmp_path / "ac.txt"
+    good.write_text(" frequency real(i(vv_int)) frequency imag(i(vv_int))\n 1e7 -2.5e-6 1e7 -1.25e-3\n")
+    row = bench.read_ac(good, ["real(i(vv_int))", "imag(i(vv_int))"])
+    assert row["imag(i(vv_int))"] == pytest.approx(-1.25e-3)
+    bad = tmp_path / "bad.txt"
+    bad.write_text(" frequency real(i(vv_int))\n 1e7 nonsense\n")
+    with pytest.raises(RuntimeError):
+        bench.read_ac(bad, ["real(i(vv_int))"])
+    with pytest.raises(RuntimeError):
+        bench.read_ac(good, ["real(i(vv_prop))"])
+    with pytest.raises(RuntimeError):
+        bench.read_ac(tmp_path / "missing.txt", ["real(i(vv_int))"])

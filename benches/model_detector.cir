@@ -1,0 +1,39 @@
+* Maupil model bench, detector and pump lock point
+* ref and fb are clocks through a source resistance; the parameter file moves
+* the fb edge against ref from cycle to cycle. v_int and v_prop are held at
+* their lock voltages, so the charge a cycle is read from the current of their
+* sources.
+.include model_detector_params.spice
+
+vsupply vdd 0 {vdd}
+
+* detector, both pumps and the bias
+xpfd ref fb loop_en up upb dn dnb vdd 0 pfd
+xcp_int up upb dn dnb loop_en i_int v_mid v_int vdd 0 cp_int
+xcp_prop up upb dn dnb loop_en i_prop v_mid v_prop vdd 0 cp_prop
+xbias icp3 icp2 icp1 icp0 i_int i_prop i_ring i_inj v_mid vdd 0 bias
+rring vdd i_ring 20k
+rinj vdd i_inj 20k
+
+* estimated routing
+xw_up up 0 cparasitic c=3f
+xw_upb upb 0 cparasitic c=3f
+xw_dn dn 0 cparasitic c=3f
+xw_dnb dnb 0 cparasitic c=3f
+xw_fb fb 0 cparasitic c=4f
+xw_ref ref 0 cparasitic c=4f
+
+* held filter nodes
+vv_int v_int 0 dc {v_hold}
+vv_prop v_prop 0 dc {v_hold_prop}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+option gminsteps=20 noopiter
+tran 2p $&stop 0 $&step_max
+wrdata model_detector.txt v(ref) v(fb) i(vv_int) i(vv_prop)
+.endc
+.end
