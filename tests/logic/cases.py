@@ -12,7 +12,7 @@ from harness import (ADDR_BAND, ADDR_CTRL, ADDR_DIV, ADDR_ICP, ADDR_STATUS, ADDR
                      COARSE, COUNT_LOCK, CTRL_ALLOW_INJ, CTRL_MANUAL, CTRL_START, CTRL_TRACK, FAIL,
                      LOCKED, MANUAL, PAIR, STATUS_ERR, STATUS_LOST, Harness, check, fine_step,
                      nearest_band)
-from maupil.model import Params, Plant
+from maupil.model import ICP_TABLE, Params, Plant
 
 PS = 1e-12
 STATIC_LIMIT = 40 * PS
@@ -325,7 +325,7 @@ async def div_write_mid_search(dut):
     await bench.run(1)
     restarted = int(dut.sequencer.bit_index.value) == 3 and int(dut.sequencer.timer.value) < 3
     check(bench.state() == BAND and int(dut.band.value) == 8 and restarted, "band search not restarted")
-    check(int(dut.n.value) == 9 and int(dut.icp.value) == 9, "N or ICP not taken")
+    check(int(dut.n.value) == 9 and int(dut.icp.value) == ICP_TABLE[9], "N or ICP not taken")
     index = await bench.until_locked()
     check_band_search(bench, 9)
     check(bench.records[index].n == 9, "locked at the wrong N")
