@@ -51,7 +51,7 @@ module maupil_fb_counter (
         for (int i = 0; i < 8; i++) count_sync[i] = ^(gray_sync >> i);
     end
 
-    // edges since the previous reference cycle
+    // difference successive counts
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             count_last <= '0;

@@ -290,7 +290,7 @@ module maupil_sequencer #(
                     end
 
                     BAND: begin
-                        // binary search over the band against 32 edges in 32 cycles
+                        // search the band code against 32 edges in 32 cycles
                         timer <= timer + 12'd1;
                         if (timer >= SEARCH_WAIT) edge_count <= count_total;
                         if (timer == BAND_END) begin
@@ -330,7 +330,7 @@ module maupil_sequencer #(
                     end
 
                     COUNT_LOCK: begin
-                        // eight windows in a row with exactly 16 edges
+                        // wait for eight windows in a row with exactly 16 edges
                         timer <= timer + 12'd1;
                         if (window_done) good_windows <= window_exact ? good_windows + 4'd1 : 4'd0;
                         if (window_exact && good_windows == 4'd7) begin
@@ -359,7 +359,7 @@ module maupil_sequencer #(
                     end
 
                     COARSE, FINE, VERIFY: begin
-                        // majority of 16 samples at the trim code held
+                        // take a majority of 16 samples at the trim code held
                         if (timer < SAMPLE_WAIT) begin
                             timer <= timer + 12'd1;
                         end else if (quiet == 8'd0) begin
@@ -441,7 +441,8 @@ module maupil_sequencer #(
                             trim_q <= manual_trim;
                             probing <= 1'b0;
                         end else if (tracking && phase == 4'd14) begin
-                            // set up the sampling cycle with the switch off and the trim later
+                            // The injector retimes trim and inj_en on the falling edge of ref, so the
+                            // codes set here apply to the cycle at phase 0, read back at phase 1
                             trim_q <= sample_code;
                             inj_q <= 1'b0;
                             sampled <= 1'b1;
@@ -470,7 +471,7 @@ module maupil_sequencer #(
                                     end
                                 end
                             end else begin
-                                // one and two steps later in turn, move when both agree
+                                // sample one and two steps later in turn, move when both agree
                                 far_sel <= !far_sel;
                                 if (far_sel) far_votes <= far_total;
                                 else near_votes <= near_total;
