@@ -10,4 +10,4 @@ The sequencer started its search of the neighbouring coarse unit only when track
 
 ## Fix
 
-The neighbour is searched as soon as tracking moves the fine code onto an end (from 28 to 29, or from 1 to 0), so the hand-over is ready before the edge leaves the fine range. The case's drift was also set to the rate of the DR7 ramp (54 ps over 20 000 cycles). With both changes, the static error stays between 5.8 and 35.8 ps over both hand-overs (same bench, model plant).
+The neighbour is searched as soon as tracking moves the fine code onto an end (from 28 to 29, or from 1 to 0), so the hand-over is ready before the edge leaves the fine range. With that change alone the case holds the static error between 8.8 and 38.4 ps at the original drift of 0.5 ps per 100 cycles. The case now drifts at the rate of the DR7 ramp (54 ps over 20 000 cycles), still far faster than a warm-up, and holds it between 5.8 and 35.8 ps over both hand-overs (same bench, model plant).
