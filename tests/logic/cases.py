@@ -299,6 +299,34 @@ async def cannot_calibrate(dut):
 
 
 @cocotb.test()
+async def trim_out_of_reach(dut):
+    """An injector whose whole range misses the falling edge of x0: cal_fail, loop locked, injection off."""
+    typical = Params.typical()
+    delays = [typical.injector_delay[code & 31] for code in range(256)]
+    params = scaled(injector_delay=delays)
+    period = 1 / (8 * params.f_ref)
+    plant = Plant(params)
+    for _ in range(3000):
+        cycle = plant.cycle(7, 0, 8, 8, 1, 0)
+    target = 500 * PS
+    extra = (target - cycle.static_error) % period
+    if extra > 300 * PS:
+        extra -= period
+    bench = Harness(dut, params)
+    bench.plant.detector_extra = extra
+    await bench.reset()
+    await bench.run_until(lambda record: record.cal_fail, 8000, "cal_fail")
+    await bench.run(1000)
+    span = bench.records[-1000:]
+    check(all(record.state == FAIL and record.loop_en and not record.inj_en for record in span),
+          "FAIL not held with the loop closed and injection off")
+    check(all(record.lock and not record.lost for record in span), "count lock not kept")
+    searched = [record for record in bench.records if record.state == COARSE]
+    check(searched and abs(searched[0].cycle.static_error - target) < 60 * PS,
+          "the edge was not placed outside the trim range")
+
+
+@cocotb.test()
 async def bad_writes(dut):
     """N = 0, 5, 11 and 15 set ERR and are not taken."""
     bench = Harness(dut)
