@@ -116,6 +116,24 @@ module reset_tb;
         drive_inputs(1'b1, 1'b1);
         check_cycles(4);
 
+        // start the preset from reset with fb locked 2 ns after ref; lost must stay clear
+        drive_inputs(1'b0, 1'b0);
+        @(negedge clk) rst_n = 1'b0;
+        fork
+            forever begin
+                @(posedge clk);
+                #2 fb = 1'b1;
+                #5 fb = 1'b0;
+            end
+        join_none
+        #12 rst_n = 1'b1;
+        repeat (200) @(posedge clk);
+        if (manual_mode.regs.lost_sticky !== 1'b0) begin
+            preset_mismatches++;
+            $display("preset start set lost");
+        end
+        disable fork;
+
         for (int i = 0; i < 2; i++)
             for (int j = 0; j < 7; j++)
                 if (unknown[i][j] != 0) $display("unknown %s.%s", instances[i], names[j]);

@@ -21,6 +21,7 @@ module maupil_lock_monitor (
     logic signed [8:0] accumulated_next;
     logic window_off;
     logic drift_off;
+    logic filling;
 
     // count fb edges in windows of 16 reference cycles
     always_ff @(posedge clk or negedge rst_n) begin
@@ -50,15 +51,22 @@ module maupil_lock_monitor (
     assign window_off = difference >= 9'sd2 || difference <= -9'sd2;
     assign drift_off = accumulated_next >= 9'sd2 || accumulated_next <= -9'sd2;
 
+    // The counter's pipeline is three cycles deep, so the window in progress at reset
+    // or at arming counts short: skip it rather than call it lost
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             accumulated <= '0;
             lost <= 1'b0;
+            filling <= 1'b1;
         end else if (arm || !watch) begin
             accumulated <= '0;
             lost <= 1'b0;
+            filling <= 1'b1;
         end else if (window_done) begin
-            if (window_off || drift_off) begin
+            filling <= 1'b0;
+            if (filling) begin
+                lost <= 1'b0;
+            end else if (window_off || drift_off) begin
                 accumulated <= '0;
                 lost <= 1'b1;
             end else begin
