@@ -1,0 +1,333 @@
+"""Loop model against cases with known answers"""
+
+import json
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from maupil import model  # noqa: E402
+from maupil.model import Params, Plant  # noqa: E402
+
+PERIOD = 10e-9
+
+
+def run(plant, cycles, band=7, trim=56, icp=8, n=8, loop_en=1, inj_en=0):
+    """Step the plant, returning its cycles and the fb edges in absolute time."""
+    results, edges = [], []
+    for k in range(cycles):
+        cycle = plant.cycle(band, trim, icp, n, loop_en, inj_en)
+        results.append(cycle)
+        edges += [k * PERIOD + edge for edge in cycle.fb_edges]
+    return results, np.array(edges)
+
+
+def rate(edges):
+    return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+def exact_ring(params, band=7, n=8):
+    """A plant whose band runs at exactly n times the reference at v_mid."""
+    plant = Plant(params)
+    plant.ring_scale = n * params.f_ref / params.frequency(band, params.v_mid)
+    return plant
+
+
+def code_for_error(params, plant, error, band=7):
+    """The trim code whose injected edge sits nearest error before the ring's own edge."""
+    cycle = plant.cycle(band, 0, 8, 8, 0, 0)
+    own_edge = params.injector_delay[0] + cycle.static_error
+    return int(np.argmin(np.abs(own_edge - np.asarray(params.injector_delay) - error)))
+
+
+# Parameters
+
+def test_typical_parameters_match_the_schematic_table():
+    params = Params.typical()
+    assert params.band_freq[0][-1] == pytest.approx(1659.2e6)
+    assert params.band_freq[15][0] == pytest.approx(396.1e6)
+    assert params.injector_delay[1 << 5] - params.injector_delay[0] == pytest.approx(0.25e-9)
+    assert params.injector_delay[1] - params.injector_delay[0] == pytest.approx(10.6e-12)
+    assert params.correction(100e-12) == pytest.approx(20e-12)
+    assert params.correction(-100e-12) == pytest.approx(-2e-12)
+
+
+def test_parameters_survive_a_round_trip(tmp_path):
+    params = Params.typical()
+    params.save(tmp_path / "params.json")
+    assert Params.load(tmp_path / "params.json") == params
+
+
+def test_garbled_parameters_fail(tmp_path):
+    data = json.loads(json.dumps(Params.typical().__dict__))
+    data["band_freq"] = data["band_freq"][:15]
+    with pytest.raises(ValueError):
+        Params(**data)
+    del data["band_freq"]
+    (tmp_path / "short.json").write_text(json.dumps(data))
+    with pytest.raises(ValueError):
+        Params.load(tmp_path / "short.json")
+    (tmp_path / "broken.json").write_text("{\"corner\": ")
+    with pytest.raises(ValueError):
+        Params.load(tmp_path / "broken.json")
+
+
+# Open loop
+
+def test_free_running_fb_rate():
+    params = Params.typical()
+    for band, n in ((3, 8), (12, 6)):
+        print(f"free-running band {band} over {n}")
+        cycles, edges = run(Plant(params), 120, band=band, n=n, loop_en=0)
+        assert rate(edges) == pytest.approx(params.band_freq[band][1] / n, rel=2e-4)
+        assert all(cycle.v_int == params.v_mid for cycle in cycles)
+
+
+def test_samplers_read_the_ring_edge():
+    params = Params.typical()
+    for error, expected in ((50e-12, (1, 0)), (-50e-12, (0, 0)), (-400e-12, (0, 1))):
+        plant = exact_ring(params)
+        code = code_for_error(params, plant, error)
+        cycle = plant.cycle(7, code, 8, 8, 0, 0)
+        print(f"static error {cycle.static_error * 1e12:.1f} ps reads {cycle.late0}{cycle.late1}")
+        assert cycle.static_error == pytest.approx(error, abs=6e-12)
+        assert (cycle.late0, cycle.late1) == expected
+
+
+# Closed loop
+
+def test_lock_from_a_small_offset():
+    params = Params.typical()
+    plant = Plant(params)
+    cycles, _ = run(plant, 1500)
+    errors = np.array([cycle.phase_error for cycle in cycles])
+    print(f"settled at {errors[-1] * 1e12:.2f} ps, v_int {cycles[-1].v_int:.4f} V")
+    assert np.all(np.abs(errors[-50:] - params.detector_offset) < 0.5e-12)
+    assert all(len(cycle.fb_edges) == 1 for cycle in cycles[-50:])
+    assert params.frequency(7, cycles[-1].v_int) == pytest.approx(800e6, rel=2e-3)
+
+
+def test_late_edge_advanced_and_early_edge_barely_moved():
+    params = Params.typical()
+    for error, share in ((60e-12, 0.2), (-60e-12, 0.02)):
+        plant = exact_ring(params)
+        code = code_for_error(params, plant, error)
+        before = plant.cycle(7, code, 8, 8, 0, 1).static_error
+        after = plant.cycle(7, code, 8, 8, 0, 0).static_error
+        print(f"static error {before * 1e12:.1f} ps becomes {after * 1e12:.1f} ps")
+        assert after == pytest.approx(before * (1 - share), abs=0.2e-12)
+
+
+def test_step_response_settles_faster_with_injection():
+    params = Params.typical()
+    plain, injected = exact_ring(params), exact_ring(params)
+    code = code_for_error(params, injected, 40e-12)
+    late = [injected.cycle(7, code, 8, 8, 0, 1).static_error for _ in range(30)]
+    alone = [plain.cycle(7, code, 8, 8, 0, 0).static_error for _ in range(30)]
+    print(f"after 30 cycles {late[-1] * 1e12:.2f} ps with injection, {alone[-1] * 1e12:.2f} ps without")
+    assert abs(late[-1]) < 0.01 * abs(late[0])
+    assert alone[-1] == pytest.approx(alone[0], abs=0.1e-12)
+
+
+# Knobs
+
+def test_frequency_error_sets_the_fb_rate():
+    params = Params.typical()
+    plant = Plant(params)
+    plant.frequency_error = 0.01
+    _, edges = run(plant, 200)
+    assert rate(edges) == pytest.approx(101e6, rel=1e-5)
+
+
+def test_ring_scale_scales_the_ring():
+    params = Params.typical()
+    plant = Plant(params)
+    plant.ring_scale = 1.05
+    _, edges = run(plant, 120, loop_en=0)
+    assert rate(edges) == pytest.approx(1.05 * params.band_freq[7][1] / 8, rel=2e-4)
+
+
+def test_delay_drift_moves_fb_and_the_samplers():
+    params = Params.typical()
+    still, drifted = exact_ring(params), exact_ring(params)
+    drifted.delay_drift = 20e-12
+    for _ in range(3):
+        a = still.cycle(7, 56, 8, 8, 0, 0)
+        b = drifted.cycle(7, 56, 8, 8, 0, 0)
+    assert b.fb_edges[0] - a.fb_edges[0] == pytest.approx(20e-12, abs=0.1e-12)
+    assert b.sample_time - a.sample_time == pytest.approx(20e-12, abs=1e-15)
+    assert b.static_error - a.static_error == pytest.approx(-20e-12, abs=0.1e-12)
+
+
+def test_detector_extra_moves_the_lock_point():
+    params = Params.typical()
+    plant = Plant(params)
+    plant.detector_extra = 12e-12
+    cycles, _ = run(plant, 1500)
+    assert cycles[-1].phase_error == pytest.approx(params.detector_offset + 12e-12, abs=0.5e-12)
+
+
+def test_edge_pin_holds_the_ring_edge():
+    params = Params.typical()
+    for pin, late0 in ((8e-12, 1), (2e-12, 0)):
+        plant = Plant(params)
+        plant.edge_pin = pin
+        cycles, _ = run(plant, 300, inj_en=1, trim=60)
+        assert cycles[-1].static_error == pytest.approx(pin, abs=1e-15)
+        assert cycles[-1].late0 == late0
+
+        # A sampling cycle two fine steps later reads the pinned edge as passed
+        sampling = plant.cycle(7, 62, 8, 8, 1, 0)
+        assert sampling.static_error == pytest.approx(pin - 2 * 10.6e-12, abs=1e-15)
+        assert sampling.late0 == 0
+
+
+def test_bad_codes_fail():
+    plant = Plant(Params.typical())
+    with pytest.raises(ValueError):
+        plant.cycle(16, 0, 8, 8, 1, 0)
+    with pytest.raises(ValueError):
+        plant.cycle(0, 256, 8, 8, 1, 0)
+
+
+# Sampled loop
+
+def pure_gains(beta=0.0, kp_t=0.0, ki_t=0.0, decay=0.0):
+    return model.LoopGains(kp_t=kp_t, ki_t=ki_t, beta=beta, decay=decay, km_t=0.0, decay_mid=0.0, v_lock=0.6,
+                           gain=5e8)
+
+
+def test_injection_alone_gives_the_first_order_bandwidth():
+    for g in (0.12, 0.25):
+        cosine = (1 + (1 - g) ** 2 - 2 * g ** 2) / (2 * (1 - g))
+        expected = np.arccos(cosine) / (2 * np.pi) * 100e6
+        crossing = np.arccos(1 - g ** 2 / 2)
+        bandwidth, margin = model.gain_figures(pure_gains(beta=g), 100e6)
+        print(f"g = {g}: {bandwidth / 1e6:.3f} MHz, {margin:.1f} deg")
+        assert bandwidth == pytest.approx(expected, rel=2e-3)
+        assert margin == pytest.approx(90 - np.degrees(crossing) / 2, abs=0.1)
+
+
+def test_weak_proportional_path_rings():
+    _, weak = model.gain_figures(pure_gains(kp_t=0.01, ki_t=0.0035), 100e6)
+    _, strong = model.gain_figures(pure_gains(kp_t=0.07, ki_t=0.003), 100e6)
+    print(f"margin {weak:.1f} deg at K_p*T 0.01, {strong:.1f} deg at 0.07")
+    assert weak < 15 < 45 < strong
+
+
+def test_unstable_loop_has_no_margin():
+    assert model.gain_figures(pure_gains(beta=2.5), 100e6)[1] == 0.0
+    assert model.gain_figures(pure_gains(ki_t=0.05), 100e6)[1] == 0.0
+
+
+def test_band_search_picks_the_nearest_band():
+    params = Params.typical()
+    assert [model.pick_band(params, n) for n in model.RATIOS] == [11, 9, 7, 5, 4]
+
+
+def test_summary_takes_the_worst_over_n():
+    params = Params.typical()
+    table = dict(model.ICP_TABLE)
+    table[8] = 2
+    summary = model.loop_summary(params, table)
+    bandwidths = [row["bandwidth"] for row in summary["rows"]]
+    assert summary["bw_min"] == min(bandwidths) < summary["bw_max"] == max(bandwidths)
+    weak = [row for row in summary["rows"] if row["n"] == 8 and row["inj_en"] == 0][0]
+    assert summary["bw_min"] == weak["bandwidth"]
+
+
+def test_icp_design_ignores_the_order_of_corners():
+    fast = Params.typical()
+    slow = Params(**{**fast.__dict__, "corner": "slow", "i_int_unit": 0.6e-6, "i_prop_unit": 4.8e-6})
+    assert model.design_icp([fast, slow]) == model.design_icp([slow, fast])
+    assert model.design_icp([slow])[8] > model.design_icp([fast])[8]
+
+
+def test_step_response_starts_at_the_step():
+    params = Params.typical()
+    errors = model.step_response(params, 7, 8, 8, 1, 200e-12, 40)
+    print("step response (ps): " + " ".join(f"{1e12 * error:.0f}" for error in errors))
+    assert errors[0] == pytest.approx(200e-12 + params.detector_offset, abs=10e-12)
+    assert abs(errors[-1] - params.detector_offset) < 5e-12
+
+
+# Model bench measurements
+
+def bench_module():
+    sys.path.insert(0, str(ROOT / "benches"))
+    import importlib
+    return importlib.import_module("model")
+
+
+def test_filter_split_recovers_both_nodes():
+    bench = bench_module()
+    omega = 2 * np.pi * 10e6
+    filter_impedance = 1 / (1 / 4e3 + 1j * omega * 3e-12)
+    mid_impedance = 1 / (1 / 16e3 + 1j * omega * 6.1e-12)
+    current = 1 / (filter_impedance + mid_impedance)
+    values = bench.split_filter(current, mid_impedance * current, omega)
+    assert values == pytest.approx((4e3, 3e-12, 16e3, 6.1e-12), rel=1e-9)
+    with pytest.raises(ValueError):
+        bench.split_filter(-current, mid_impedance * current, omega)
+
+
+def test_lock_point_from_charges():
+    bench = bench_module()
+    offsets = [-50e-12, -30e-12, -10e-12, 10e-12]
+    charges = [11e-6 * (offset + 5.7e-12) for offset in offsets]
+    zero, slope = bench.lock_point(offsets, charges, 8e-6)
+    assert zero == pytest.approx(-5.7e-12, abs=1e-15)
+    assert slope == pytest.approx(11e-6)
+    assert bench.lock_point(offsets[::-1], charges[::-1], 8e-6)[0] == pytest.approx(zero)
+    with pytest.raises(ValueError):
+        bench.lock_point(offsets, [-charge for charge in charges], 8e-6)
+    with pytest.raises(ValueError):
+        bench.lock_point(offsets, charges, 30e-6)
+    with pytest.raises(ValueError):
+        bench.lock_point(offsets, charges[:3], 8e-6)
+
+
+def test_trim_table_adds_the_fine_bits():
+    bench = bench_module()
+    coarse = [0.6e-9 + 0.25e-9 * code for code in range(8)]
+    fine = [10e-12 * (1 << bit) for bit in range(5)]
+    table = bench.trim_table(coarse, fine)
+    assert table[0] == pytest.approx(0.6e-9)
+    assert table[3 << 5 | 21] == pytest.approx(0.6e-9 + 0.75e-9 + 210e-12)
+    with pytest.raises(ValueError):
+        bench.trim_table(coarse[::-1], fine)
+    with pytest.raises(ValueError):
+        bench.trim_table(coarse, fine[:4])
+
+
+def test_window_rates_and_divider_delay():
+    bench = bench_module()
+    windows = [(0, 0.6, 0.6, 1e-9, 10e-9), (1, 0.6, 0.6, 1e-9, 10e-9)]
+    edges = np.concatenate([np.arange(0, 10e-9, 1 / 800e6), 10e-9 + np.arange(0, 10e-9, 1 / 600e6)])
+    rates = bench.window_rates(edges, [0.0, 10e-9], windows)
+    assert rates == pytest.approx([800e6, 600e6], rel=1e-9)
+    with pytest.raises(ValueError):
+        bench.window_rates(edges[:3], [0.0, 10e-9], windows)
+    x2 = np.arange(0, 20e-9, 1.25e-9)
+    delays = bench.divider_delays(x2, x2[[2, 10]] + 350e-12)
+    assert delays == pytest.approx([350e-12, 350e-12])
+
+
+def test_one_frequency_table_is_read_and_garbled_fails(tmp_path):
+    bench = bench_module()
+    good = tmp_path / "ac.txt"
+    good.write_text(" frequency real(i(vv_int)) frequency imag(i(vv_int))\n 1e7 -2.5e-6 1e7 -1.25e-3\n")
+    row = bench.read_ac(good, ["real(i(vv_int))", "imag(i(vv_int))"])
+    assert row["imag(i(vv_int))"] == pytest.approx(-1.25e-3)
+    bad = tmp_path / "bad.txt"
+    bad.write_text(" frequency real(i(vv_int))\n 1e7 nonsense\n")
+    with pytest.raises(RuntimeError):
+        bench.read_ac(bad, ["real(i(vv_int))"])
+    with pytest.raises(RuntimeError):
+        bench.read_ac(good, ["real(i(vv_prop))"])
+    with pytest.raises(RuntimeError):
+        bench.read_ac(tmp_path / "missing.txt", ["real(i(vv_int))"])
