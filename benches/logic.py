@@ -150,6 +150,11 @@ def main():
         figures = entry("search", arguments.params, ratios)
         print(f"after_trim_ps = {worst(figure['after_trim_ps'] for figure in figures):.2f}")
         print(f"before_trim_ps = {worst(figure['before_trim_ps'] for figure in figures):.2f}")
+
+        # Give the codes that a single search ends on, for the loop bench's start
+        if len(figures) == 1:
+            print(f"band_code = {figures[0]['band']}")
+            print(f"trim_code = {figures[0]['trim']}")
     print(f"cpu_s = {cpu_seconds():.1f}")
 
 

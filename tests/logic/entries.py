@@ -46,4 +46,4 @@ async def search(dut):
     before = settled[-1].cycle.static_error
     after = bench.records[index].cycle.static_error
     write(folder, "search", {"locked": 1, "before_trim_ps": before * 1e12, "after_trim_ps": after * 1e12,
-                             "trim": bench.records[index].trim})
+                             "band": bench.records[index].band, "trim": bench.records[index].trim})
