@@ -29,7 +29,7 @@ $(VENV)/.done: requirements.txt
 	touch $@
 
 # The whole sign-off run, then the unit tests
-test: setup netlists
+test: setup netlists lint synth
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run $(CONFIG)
 	@echo "signoff/pending:"; cat signoff/pending
 	$(PYTHON) -m pytest -q tests
