@@ -16,82 +16,82 @@ C {devices/iopin.sym} -400 -160 0 0 {name=p9 lab=vdd}
 C {devices/iopin.sym} -400 -130 0 0 {name=p10 lab=vss}
 T {Proportional charge pump and filter} -400 -480 0 0 0.4 0.4 {}
 T {Bias mirrors} 0 -70 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MPD l=2u w=96u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MPD l=2u w=384u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=21.84p ad=18.24p ps=123.6u pd=99.04u
+as=76.56p ad=72.96p ps=420.8u pd=396.2u
 }
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=vdd}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=i_bias}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l3 lab=i_bias}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=vdd}
-T {W=96u L=2u: Vsg 0.52 V at 64 uA, 0.60 V at 120 uA, low Vdsat for v_prop 0.9 V} 80 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=MPU l=2u w=96u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X
+T {W=384u L=2u: twice MPU, so each pump leg carries half of i_bias (4 uA a unit)} 80 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=MPU l=2u w=192u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=21.84p ad=18.24p ps=123.6u pd=99.04u
+as=40.08p ad=36.48p ps=222.7u pd=198.1u
 }
 C {devices/lab_pin.sym} 620 -30 0 1 {name=l5 lab=vdd}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l6 lab=i_bias}
 C {devices/lab_pin.sym} 620 30 0 1 {name=l7 lab=up_src}
 C {devices/lab_pin.sym} 620 0 0 1 {name=l8 lab=vdd}
-T {copy of MPD: UP source} 680 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=MPR l=2u w=96u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X
+T {UP source, half of MPD. W/L=96: Vdsat under 0.15 V at ss, icp 15} 680 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=MPR l=2u w=192u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=21.84p ad=18.24p ps=123.6u pd=99.04u
+as=40.08p ad=36.48p ps=222.7u pd=198.1u
 }
 C {devices/lab_pin.sym} 1220 -30 0 1 {name=l9 lab=vdd}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l10 lab=i_bias}
 C {devices/lab_pin.sym} 1220 30 0 1 {name=l11 lab=dn_gate}
 C {devices/lab_pin.sym} 1220 0 0 1 {name=l12 lab=vdd}
-T {copy of MPD: feeds the DN diode} 1280 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 0 0 0 {name=MND l=4u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X
+T {copy of MPU: feeds the DN diode} 1280 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 0 0 0 {name=MND l=4u w=96u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=7.28p ad=6.08p ps=43.64u pd=35.04u
+as=20.64p ad=18.24p ps=117.2u pd=100.6u
 }
 C {devices/lab_pin.sym} 1820 -30 0 1 {name=l13 lab=dn_gate}
 C {devices/lab_pin.sym} 1780 0 0 0 {name=l14 lab=dn_gate}
 C {devices/lab_pin.sym} 1820 30 0 1 {name=l15 lab=vss}
 C {devices/lab_pin.sym} 1820 0 0 1 {name=l16 lab=vss}
-T {W=32u L=4u: Vgs 0.43 V, L=4u against DIBL} 1880 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 160 0 0 {name=MNS l=4u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X
+T {W=96u L=4u: Vdsat about 0.12 V at 60 uA, L=4u against DIBL} 1880 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 160 0 0 {name=MNS l=4u w=96u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=7.28p ad=6.08p ps=43.64u pd=35.04u
+as=20.64p ad=18.24p ps=117.2u pd=100.6u
 }
 C {devices/lab_pin.sym} 20 130 0 1 {name=l17 lab=dn_src}
 C {devices/lab_pin.sym} -20 160 0 0 {name=l18 lab=dn_gate}
 C {devices/lab_pin.sym} 20 190 0 1 {name=l19 lab=vss}
 C {devices/lab_pin.sym} 20 160 0 1 {name=l20 lab=vss}
-T {copy of MND: DN sink} 80 150 0 0 0.2 0.2 {}
+T {copy of MND: DN sink, its drain held by the cascode switch} 80 150 0 0 0.2 0.2 {}
 T {Steering} 0 390 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 460 0 0 {name=MPSP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 460 0 0 {name=MPSP l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.68p ad=0.68p ps=4.68u pd=4.68u
+as=2.04p ad=1.14p ps=13.36u pd=6.76u
 }
 C {devices/lab_pin.sym} 20 430 0 1 {name=l21 lab=up_src}
 C {devices/lab_pin.sym} -20 460 0 0 {name=l22 lab=up_prop_b}
 C {devices/lab_pin.sym} 20 490 0 1 {name=l23 lab=v_prop}
 C {devices/lab_pin.sym} 20 460 0 1 {name=l24 lab=vdd}
-T {W=2u: 0.1 V drop at v_prop 0.9 V, MPU stays saturated} 80 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 460 0 0 {name=MPSD l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+T {W=6u: cascode on v_cp, saturated down to 0.1 V across it} 80 450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 460 0 0 {name=MPSD l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.68p ad=0.68p ps=4.68u pd=4.68u
+as=2.04p ad=1.14p ps=13.36u pd=6.76u
 }
 C {devices/lab_pin.sym} 620 430 0 1 {name=l25 lab=up_src}
 C {devices/lab_pin.sym} 580 460 0 0 {name=l26 lab=up_dump_b}
 C {devices/lab_pin.sym} 620 490 0 1 {name=l27 lab=dump}
 C {devices/lab_pin.sym} 620 460 0 1 {name=l28 lab=vdd}
 T {same as MPSP so up_src sees one load} 680 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 460 0 0 {name=MNSP l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 460 0 0 {name=MNSP l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.34p ad=0.34p ps=2.68u pd=2.68u
+as=1.02p ad=1.02p ps=6.68u pd=6.68u
 }
 C {devices/lab_pin.sym} 1220 430 0 1 {name=l29 lab=v_prop}
 C {devices/lab_pin.sym} 1180 460 0 0 {name=l30 lab=dn_prop}
 C {devices/lab_pin.sym} 1220 490 0 1 {name=l31 lab=dn_src}
 C {devices/lab_pin.sym} 1220 460 0 1 {name=l32 lab=vss}
-T {W=1u: 80 mV drop at v_prop 0.3 V, centers the UP/DN match with MPSP} 1280 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 460 0 0 {name=MNSD l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+T {W=3u: cascode on v_cn, saturated down to 0.1 V across it} 1280 450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 460 0 0 {name=MNSD l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.34p ad=0.34p ps=2.68u pd=2.68u
+as=1.02p ad=1.02p ps=6.68u pd=6.68u
 }
 C {devices/lab_pin.sym} 1820 430 0 1 {name=l33 lab=dump}
 C {devices/lab_pin.sym} 1780 460 0 0 {name=l34 lab=dn_dump}
@@ -134,7 +134,7 @@ as=0.374p ad=0.374p ps=2.88u pd=2.88u
 }
 C {devices/lab_pin.sym} 1820 730 0 1 {name=l49 lab=nand_up}
 C {devices/lab_pin.sym} 1780 760 0 0 {name=l50 lab=loop_en}
-C {devices/lab_pin.sym} 1820 790 0 1 {name=l51 lab=vss}
+C {devices/lab_pin.sym} 1820 790 0 1 {name=l51 lab=v_cp}
 C {devices/lab_pin.sym} 1820 760 0 1 {name=l52 lab=vss}
 T {stack partner of MNA1} 1880 750 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 920 0 0 {name=MPA1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
@@ -161,7 +161,7 @@ as=0.102p ad=0.102p ps=1.28u pd=1.28u
 }
 C {devices/lab_pin.sym} 1220 890 0 1 {name=l61 lab=up_dump_b}
 C {devices/lab_pin.sym} 1180 920 0 0 {name=l62 lab=upb}
-C {devices/lab_pin.sym} 1220 950 0 1 {name=l63 lab=vss}
+C {devices/lab_pin.sym} 1220 950 0 1 {name=l63 lab=v_cp}
 C {devices/lab_pin.sym} 1220 920 0 1 {name=l64 lab=vss}
 T {upb input 1.6u total, same as up} 1280 910 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 920 0 0 {name=MNB2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
@@ -170,7 +170,7 @@ as=0.102p ad=0.102p ps=1.28u pd=1.28u
 }
 C {devices/lab_pin.sym} 1820 890 0 1 {name=l65 lab=up_dump_b}
 C {devices/lab_pin.sym} 1780 920 0 0 {name=l66 lab=loop_en_b}
-C {devices/lab_pin.sym} 1820 950 0 1 {name=l67 lab=vss}
+C {devices/lab_pin.sym} 1820 950 0 1 {name=l67 lab=v_cp}
 C {devices/lab_pin.sym} 1820 920 0 1 {name=l68 lab=vss}
 T {matches MNB1} 1880 910 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1080 0 0 {name=MPB1 l=0.13u w=1.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
@@ -213,7 +213,7 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 0 1240 0 0 {name=MPC1 l=0.13u w=1u ng=1 m=1 model
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 }
-C {devices/lab_pin.sym} 20 1210 0 1 {name=l85 lab=vdd}
+C {devices/lab_pin.sym} 20 1210 0 1 {name=l85 lab=v_cn}
 C {devices/lab_pin.sym} -20 1240 0 0 {name=l86 lab=dn}
 C {devices/lab_pin.sym} 20 1270 0 1 {name=l87 lab=dn_dump}
 C {devices/lab_pin.sym} 20 1240 0 1 {name=l88 lab=vdd}
@@ -222,7 +222,7 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 600 1240 0 0 {name=MPC2 l=0.13u w=1u ng=1 m=1 mod
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 }
-C {devices/lab_pin.sym} 620 1210 0 1 {name=l89 lab=vdd}
+C {devices/lab_pin.sym} 620 1210 0 1 {name=l89 lab=v_cn}
 C {devices/lab_pin.sym} 580 1240 0 0 {name=l90 lab=loop_en}
 C {devices/lab_pin.sym} 620 1270 0 1 {name=l91 lab=dn_dump}
 C {devices/lab_pin.sym} 620 1240 0 1 {name=l92 lab=vdd}
@@ -249,7 +249,7 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 0 1400 0 0 {name=MPF1 l=0.13u w=1.3u ng=1 m=1 mod
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.442p ad=0.442p ps=3.28u pd=3.28u
 }
-C {devices/lab_pin.sym} 20 1370 0 1 {name=l101 lab=vdd}
+C {devices/lab_pin.sym} 20 1370 0 1 {name=l101 lab=v_cn}
 C {devices/lab_pin.sym} -20 1400 0 0 {name=l102 lab=loop_en_b}
 C {devices/lab_pin.sym} 20 1430 0 1 {name=l103 lab=nor_dn}
 C {devices/lab_pin.sym} 20 1400 0 1 {name=l104 lab=vdd}
@@ -283,17 +283,17 @@ C {devices/lab_pin.sym} 620 1730 0 1 {name=l115 lab=v_prop}
 C {devices/lab_pin.sym} 620 1700 0 1 {name=l116 lab=vdd}
 T {min size: carries only leakage} 680 1690 0 0 0.2 0.2 {}
 T {Dump follower} 0 1930 0 0 0.3 0.3 {}
-T {The dump node follows v_mid, not v_prop. C_p slows v_prop to icp x 8 uA / 3 pF, so at lock it stays within
+T {The dump node follows v_mid, not v_prop. C_p slows v_prop to icp x 4 uA / 1.5 pF, so at lock it stays within
 a fraction of a mV of v_mid, and a single-pair follower could not cover v_prop from 0.3 to 0.9 V.} 600 1920 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 2000 0 0 {name=MNT l=4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2000 0 0 {name=MNT l=4u w=12u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.36p ad=1.36p ps=8.68u pd=8.68u
+as=4.08p ad=4.08p ps=24.68u pd=24.68u
 }
 C {devices/lab_pin.sym} 20 1970 0 1 {name=l117 lab=ota_tail}
 C {devices/lab_pin.sym} -20 2000 0 0 {name=l118 lab=dn_gate}
 C {devices/lab_pin.sym} 20 2030 0 1 {name=l119 lab=vss}
 C {devices/lab_pin.sym} 20 2000 0 1 {name=l120 lab=vss}
-T {one finger of MND: 8 uA tail} 80 1990 0 0 0.2 0.2 {}
+T {1/8 of MND: 4 uA tail at icp 8} 80 1990 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 2000 0 0 {name=MNI1 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -331,14 +331,14 @@ C {devices/lab_pin.sym} 20 2190 0 1 {name=l135 lab=dump}
 C {devices/lab_pin.sym} 20 2160 0 1 {name=l136 lab=vdd}
 T {copy of MPL1} 80 2150 0 0 0.2 0.2 {}
 T {Filter} 0 2390 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 0 2460 0 0 {name=RP w=1e-6 l=15.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 2460 0 0 {name=RP w=1e-6 l=30.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 0 2430 0 1 {name=l137 lab=v_prop}
 C {devices/lab_pin.sym} 0 2490 0 1 {name=l138 lab=v_mid}
-T {W=1u L=15.2u: 4.0 kohm} 40 2450 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 600 2460 0 0 {name=CP model=cap_cmim w=44.7e-6 l=44.7e-6 m=1 spiceprefix=X}
+T {W=1u L=30.4u: 8.0 kohm, R_p for K_p T with 4 uA a unit} 40 2450 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 600 2460 0 0 {name=CP model=cap_cmim w=31.6e-6 l=31.6e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 600 2430 0 1 {name=l139 lab=v_prop}
 C {devices/lab_pin.sym} 600 2490 0 1 {name=l140 lab=v_mid}
-T {44.7u square: 3.0 pF, pole 13 MHz} 640 2450 0 0 0.2 0.2 {}
+T {31.6u square: 1.5 pF, pole 13 MHz as before} 640 2450 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1200 2460 0 0 {name=CD model=cap_cmim w=18.2e-6 l=18.2e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1200 2430 0 1 {name=l141 lab=dump}
 C {devices/lab_pin.sym} 1200 2490 0 1 {name=l142 lab=vss}
@@ -416,3 +416,79 @@ C {devices/lab_pin.sym} 1500 3010 0 1 {name=l188 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 1750 2980 0 0 {name=CW24 model=cparasitic C=1.7f spiceprefix=X}
 C {devices/lab_pin.sym} 1750 2950 0 1 {name=l189 lab=ota_load}
 C {devices/lab_pin.sym} 1750 3010 0 1 {name=l190 lab=vss}
+T {Cascode gate levels of the switches} 0 2900 0 0 0.3 0.3 {}
+T {The switches' on-level is v_cn or v_cp instead of a rail, so each switch works as a cascode and its source or sink sees the same drain voltage from v_prop 0.3 V to 0.9 V.} 0 2930 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 3000 0 0 {name=MPCN l=2u w=24u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=8.16p ad=4.56p ps=49.36u pd=24.76u
+}
+C {devices/lab_pin.sym} 20 2970 0 1 {name=lcMPCNd lab=vdd}
+C {devices/lab_pin.sym} -20 3000 0 0 {name=lcMPCNg lab=i_bias}
+C {devices/lab_pin.sym} 20 3030 0 1 {name=lcMPCNs lab=v_cn}
+C {devices/lab_pin.sym} 20 3000 0 1 {name=lcMPCNb lab=vdd}
+T {1/16 of MPD: v_cn leg current} 80 2990 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 3000 0 0 {name=MNCR l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.136p ad=0.136p ps=1.48u pd=1.48u
+}
+C {devices/lab_pin.sym} 620 2970 0 1 {name=lcMNCRd lab=v_cn}
+C {devices/lab_pin.sym} 580 3000 0 0 {name=lcMNCRg lab=v_cn}
+C {devices/lab_pin.sym} 620 3030 0 1 {name=lcMNCRs lab=cn_low}
+C {devices/lab_pin.sym} 620 3000 0 1 {name=lcMNCRb lab=vss}
+T {MNSP at its current density: one switch Vgs} 680 2990 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 3000 0 0 {name=MNCL l=4u w=48u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=11.52p ad=9.12p ps=66.88u pd=50.28u
+}
+C {devices/lab_pin.sym} 1220 2970 0 1 {name=lcMNCLd lab=cn_low}
+C {devices/lab_pin.sym} 1180 3000 0 0 {name=lcMNCLg lab=cn_low}
+C {devices/lab_pin.sym} 1220 3030 0 1 {name=lcMNCLs lab=vss}
+C {devices/lab_pin.sym} 1220 3000 0 1 {name=lcMNCLb lab=vss}
+T {half the W/L of MNS at 1/8 its current: Vth + Vov/2 under the switch} 1280 2990 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 3000 0 0 {name=MNCP l=4u w=12u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=4.08p ad=4.08p ps=24.68u pd=24.68u
+}
+C {devices/lab_pin.sym} 1820 2970 0 1 {name=lcMNCPd lab=v_cp}
+C {devices/lab_pin.sym} 1780 3000 0 0 {name=lcMNCPg lab=dn_gate}
+C {devices/lab_pin.sym} 1820 3030 0 1 {name=lcMNCPs lab=vss}
+C {devices/lab_pin.sym} 1820 3000 0 1 {name=lcMNCPb lab=vss}
+T {1/8 of MND: v_cp leg current} 1880 2990 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 3300 0 0 {name=MPCR l=0.13u w=0.75u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.255p ad=0.255p ps=2.18u pd=2.18u
+}
+C {devices/lab_pin.sym} 20 3270 0 1 {name=lcMPCRd lab=cp_high}
+C {devices/lab_pin.sym} -20 3300 0 0 {name=lcMPCRg lab=v_cp}
+C {devices/lab_pin.sym} 20 3330 0 1 {name=lcMPCRs lab=v_cp}
+C {devices/lab_pin.sym} 20 3300 0 1 {name=lcMPCRb lab=vdd}
+T {MPSP at its current density: one switch Vsg} 80 3290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 3300 0 0 {name=MPCL l=2u w=96u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=21.84p ad=18.24p ps=123.6u pd=99.04u
+}
+C {devices/lab_pin.sym} 620 3270 0 1 {name=lcMPCLd lab=vdd}
+C {devices/lab_pin.sym} 580 3300 0 0 {name=lcMPCLg lab=cp_high}
+C {devices/lab_pin.sym} 620 3330 0 1 {name=lcMPCLs lab=cp_high}
+C {devices/lab_pin.sym} 620 3300 0 1 {name=lcMPCLb lab=vdd}
+T {half the W/L of MPU at 1/8 its current: Vth + Vov/2 above the switch} 680 3290 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1200 3300 0 0 {name=CCN model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1200 3270 0 1 {name=lccn1 lab=v_cn}
+C {devices/lab_pin.sym} 1200 3330 0 1 {name=lccn2 lab=vss}
+T {1 pF: holds v_cn through the drivers' switching charge} 1260 3290 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1800 3300 0 0 {name=CCP model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1800 3270 0 1 {name=lccp1 lab=vdd}
+C {devices/lab_pin.sym} 1800 3330 0 1 {name=lccp2 lab=v_cp}
+T {1 pF: holds v_cp through the drivers' switching charge} 1860 3290 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2400 3300 0 0 {name=CW30 model=cparasitic C=3.5f spiceprefix=X}
+C {devices/lab_pin.sym} 2400 3270 0 1 {name=lcw30a lab=v_cn}
+C {devices/lab_pin.sym} 2400 3330 0 1 {name=lcw30b lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2560 3300 0 0 {name=CW31 model=cparasitic C=3.5f spiceprefix=X}
+C {devices/lab_pin.sym} 2560 3270 0 1 {name=lcw31a lab=v_cp}
+C {devices/lab_pin.sym} 2560 3330 0 1 {name=lcw31b lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2720 3300 0 0 {name=CW32 model=cparasitic C=1.2f spiceprefix=X}
+C {devices/lab_pin.sym} 2720 3270 0 1 {name=lcw32a lab=cn_low}
+C {devices/lab_pin.sym} 2720 3330 0 1 {name=lcw32b lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2880 3300 0 0 {name=CW33 model=cparasitic C=1.2f spiceprefix=X}
+C {devices/lab_pin.sym} 2880 3270 0 1 {name=lcw33a lab=cp_high}
+C {devices/lab_pin.sym} 2880 3330 0 1 {name=lcw33b lab=vss}
