@@ -96,8 +96,8 @@ TRIM = ["trim7", "trim6", "trim5", "trim4", "trim3", "trim2", "trim1", "trim0"]
 DIVIDE = ["n3", "n2", "n1", "n0"]
 PUMP = ["icp3", "icp2", "icp1", "icp0"]
 
-OSC = "xosc v_int v_prop i_ring band3 band2 band1 band0 n3 n2 n1 n0 pulse x0 x1 clk_out fb vdd 0 maupil_osc"
-INJECTOR = ("xinjector ref inj_en trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 i_inj x0 x1 pulse late0 late1 "
+OSC = "xosc v_int v_prop i_ring band3 band2 band1 band0 n3 n2 n1 n0 pulse x0 x1 n_starve clk_out fb vdd 0 maupil_osc"
+INJECTOR = ("xinjector ref inj_en trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 i_inj n_starve x0 x1 pulse late0 late1 "
             "vdd 0 injector")
 # The ring's loads from the injector when it is off: the two sampler flops on x0
 # and x1, and the pulse driver holding the pull-down gate low.
@@ -205,7 +205,7 @@ def pump_bench(corner):
     lines += [BIAS,
               "xcp_int up upb dn dnb loop_en i_int v_mid v_int vdd 0 cp_int",
               "xcp_prop up upb dn dnb loop_en i_prop v_mid v_prop vdd 0 cp_prop",
-              "xring v_int v_prop i_ring band3 band2 band1 band0 pulse x0 x1 x2 vdd 0 ring",
+              "xring v_int v_prop i_ring band3 band2 band1 band0 pulse x0 x1 x2 n_starve vdd 0 ring",
               "xw_pulse pulse 0 cparasitic c=2f",
               "rpulse pulse 0 1k",
               "xbuf x1 clk_out vdd 0 buf",

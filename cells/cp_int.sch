@@ -437,7 +437,19 @@ C {devices/lab_pin.sym} 1680 1930 0 1 {name=l194 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 1800 1900 0 0 {name=Cint16 model=cap_cmim w=28.8u l=28.8u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1800 1870 0 1 {name=l195 lab=v_int}
 C {devices/lab_pin.sym} 1800 1930 0 1 {name=l196 lab=vss}
-T {C_i: 16 units of 1.25 pF, 20 pF in all} -80 1790 0 0 0.4 0.4 {}
+C {sg13g2_pr/cap_cmim.sym} 0 2100 0 0 {name=Cint17 model=cap_cmim w=28.8u l=28.8u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 0 2070 0 1 {name=lci17a lab=v_int}
+C {devices/lab_pin.sym} 0 2130 0 1 {name=lci17b lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 120 2100 0 0 {name=Cint18 model=cap_cmim w=28.8u l=28.8u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 120 2070 0 1 {name=lci18a lab=v_int}
+C {devices/lab_pin.sym} 120 2130 0 1 {name=lci18b lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 240 2100 0 0 {name=Cint19 model=cap_cmim w=28.8u l=28.8u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 240 2070 0 1 {name=lci19a lab=v_int}
+C {devices/lab_pin.sym} 240 2130 0 1 {name=lci19b lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 360 2100 0 0 {name=Cint20 model=cap_cmim w=28.8u l=28.8u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 360 2070 0 1 {name=lci20a lab=v_int}
+C {devices/lab_pin.sym} 360 2130 0 1 {name=lci20b lab=vss}
+T {C_i: 20 units of 1.25 pF, 25 pF in all, for K_I T near 0.003} -80 1790 0 0 0.4 0.4 {}
 C {sg13g2_pr/cap_cmim.sym} 1920 1900 0 0 {name=Cdump model=cap_cmim w=18u l=18u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1920 1870 0 1 {name=l197 lab=dump}
 C {devices/lab_pin.sym} 1920 1930 0 1 {name=l198 lab=vss}

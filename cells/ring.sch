@@ -15,6 +15,7 @@ C {devices/ipin.sym} -400 -390 0 0 {name=p8 lab=pulse}
 C {devices/opin.sym} -400 -360 0 0 {name=p9 lab=x0}
 C {devices/opin.sym} -400 -330 0 0 {name=p10 lab=x1}
 C {devices/opin.sym} -400 -300 0 0 {name=p11 lab=x2}
+C {devices/opin.sym} -400 -285 0 0 {name=p14 lab=n_starve}
 C {devices/iopin.sym} -400 -270 0 0 {name=p12 lab=vdd}
 C {devices/iopin.sym} -400 -240 0 0 {name=p13 lab=vss}
 T {Current-starved three-stage ring} -400 -800 0 0 0.5 0.5 {}
@@ -96,15 +97,15 @@ as=0.68p ad=0.68p ps=4.68u pd=4.68u
 }
 C {devices/lab_pin.sym} 2960 -630 0 1 {name=l33 lab=vdd}
 C {devices/lab_pin.sym} 2920 -600 0 0 {name=l34 lab=pg}
-C {devices/lab_pin.sym} 2960 -570 0 1 {name=l35 lab=ng}
+C {devices/lab_pin.sym} 2960 -570 0 1 {name=l35 lab=n_starve}
 C {devices/lab_pin.sym} 2960 -600 0 1 {name=l36 lab=vdd}
 T {1:1 copy to the NMOS reference} 2880 -550 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3360 -600 0 0 {name=MND l=0.26u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 }
-C {devices/lab_pin.sym} 3380 -630 0 1 {name=l37 lab=ng}
-C {devices/lab_pin.sym} 3340 -600 0 0 {name=l38 lab=ng}
+C {devices/lab_pin.sym} 3380 -630 0 1 {name=l37 lab=n_starve}
+C {devices/lab_pin.sym} 3340 -600 0 0 {name=l38 lab=n_starve}
 C {devices/lab_pin.sym} 3380 -570 0 1 {name=l39 lab=vss}
 C {devices/lab_pin.sym} 3380 -600 0 1 {name=l40 lab=vss}
 T {L=0.26u: flicker, bottom reference} 3300 -550 0 0 0.2 0.2 {}
@@ -141,7 +142,7 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps
 as=2.2p ad=1.9p ps=16.4u pd=13.8u
 }
 C {devices/lab_pin.sym} 1280 -230 0 1 {name=l53 lab=sn1}
-C {devices/lab_pin.sym} 1240 -200 0 0 {name=l54 lab=ng}
+C {devices/lab_pin.sym} 1240 -200 0 0 {name=l54 lab=n_starve}
 C {devices/lab_pin.sym} 1280 -170 0 1 {name=l55 lab=vss}
 C {devices/lab_pin.sym} 1280 -200 0 1 {name=l56 lab=vss}
 T {10 x MND, L=0.26u for flicker} 1200 -150 0 0 0.2 0.2 {}
@@ -177,7 +178,7 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps
 as=2.2p ad=1.9p ps=16.4u pd=13.8u
 }
 C {devices/lab_pin.sym} 2960 -230 0 1 {name=l69 lab=sn2}
-C {devices/lab_pin.sym} 2920 -200 0 0 {name=l70 lab=ng}
+C {devices/lab_pin.sym} 2920 -200 0 0 {name=l70 lab=n_starve}
 C {devices/lab_pin.sym} 2960 -170 0 1 {name=l71 lab=vss}
 C {devices/lab_pin.sym} 2960 -200 0 1 {name=l72 lab=vss}
 T {10 x MND, L=0.26u for flicker} 2880 -150 0 0 0.2 0.2 {}
@@ -213,7 +214,7 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps
 as=2.2p ad=1.9p ps=16.4u pd=13.8u
 }
 C {devices/lab_pin.sym} 4640 -230 0 1 {name=l85 lab=sn3}
-C {devices/lab_pin.sym} 4600 -200 0 0 {name=l86 lab=ng}
+C {devices/lab_pin.sym} 4600 -200 0 0 {name=l86 lab=n_starve}
 C {devices/lab_pin.sym} 4640 -170 0 1 {name=l87 lab=vss}
 C {devices/lab_pin.sym} 4640 -200 0 1 {name=l88 lab=vss}
 T {10 x MND, L=0.26u for flicker} 4560 -150 0 0 0.2 0.2 {}
@@ -465,27 +466,39 @@ C {devices/lab_pin.sym} 2640 1070 0 1 {name=l225 lab=vss}
 C {devices/lab_pin.sym} 2640 1040 0 1 {name=l226 lab=vss}
 T {W=4u: R_on*C well below a stage delay} 2560 1090 0 0 0.2 0.2 {}
 T {Injection switch and load balance} -60 1520 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1660 0 0 {name=MNSW l=0.13u w=0.22u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1660 0 0 {name=MNSW l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.0748p ad=0.0748p ps=1.12u pd=1.12u
+as=0.34p ad=0.34p ps=2.68u pd=2.68u
 }
 C {devices/lab_pin.sym} 20 1630 0 1 {name=l227 lab=x0}
 C {devices/lab_pin.sym} -20 1660 0 0 {name=l228 lab=pulse}
-C {devices/lab_pin.sym} 20 1690 0 1 {name=l229 lab=vss}
+C {devices/lab_pin.sym} 20 1690 0 1 {name=l229 lab=sw_s}
 C {devices/lab_pin.sym} 20 1660 0 1 {name=l230 lab=vss}
-T {W=0.22u: beta 0.2 to 0.5 at 800 MHz} -60 1710 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 1660 0 0 {name=MNSWD1 l=0.13u w=0.22u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+T {W=1u: on-resistance well below the limiter's} -60 1710 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1800 0 0 {name=MNLIM l=0.26u w=0.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.0748p ad=0.0748p ps=1.12u pd=1.12u
+as=0.255p ad=0.255p ps=2.18u pd=2.18u
+}
+C {devices/lab_pin.sym} 20 1770 0 1 {name=l900 lab=sw_s}
+C {devices/lab_pin.sym} -20 1800 0 0 {name=l901 lab=n_starve}
+C {devices/lab_pin.sym} 20 1830 0 1 {name=l902 lab=vss}
+C {devices/lab_pin.sym} 20 1800 0 1 {name=l903 lab=vss}
+T {limiter, W=0.75u L=0.26u, 0.075 of MNS: sinks that share of the stage current, which sets beta near 0.075} -60 1850 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 5120 1960 0 0 {name=CW33 model=cparasitic C=0.8f spiceprefix=X}
+C {devices/lab_pin.sym} 5120 1930 0 1 {name=l904 lab=sw_s}
+C {devices/lab_pin.sym} 5120 1990 0 1 {name=l905 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 1660 0 0 {name=MNSWD1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.34p ad=0.34p ps=2.68u pd=2.68u
 }
 C {devices/lab_pin.sym} 440 1630 0 1 {name=l231 lab=x1}
 C {devices/lab_pin.sym} 400 1660 0 0 {name=l232 lab=vss}
 C {devices/lab_pin.sym} 440 1690 0 1 {name=l233 lab=vss}
 C {devices/lab_pin.sym} 440 1660 0 1 {name=l234 lab=vss}
 T {dummy of MNSW drain on x1} 360 1710 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 1660 0 0 {name=MNSWD2 l=0.13u w=0.22u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 1660 0 0 {name=MNSWD2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.0748p ad=0.0748p ps=1.12u pd=1.12u
+as=0.34p ad=0.34p ps=2.68u pd=2.68u
 }
 C {devices/lab_pin.sym} 860 1630 0 1 {name=l235 lab=x2}
 C {devices/lab_pin.sym} 820 1660 0 0 {name=l236 lab=vss}
@@ -542,7 +555,7 @@ C {sg13g2_pr/cap_cpara.sym} 480 1960 0 0 {name=CW4 model=cparasitic C=2.2f spice
 C {devices/lab_pin.sym} 480 1930 0 1 {name=l261 lab=min_n}
 C {devices/lab_pin.sym} 480 1990 0 1 {name=l262 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 640 1960 0 0 {name=CW5 model=cparasitic C=5.8f spiceprefix=X}
-C {devices/lab_pin.sym} 640 1930 0 1 {name=l263 lab=ng}
+C {devices/lab_pin.sym} 640 1930 0 1 {name=l263 lab=n_starve}
 C {devices/lab_pin.sym} 640 1990 0 1 {name=l264 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 800 1960 0 0 {name=CW6 model=cparasitic C=8.7f spiceprefix=X}
 C {devices/lab_pin.sym} 800 1930 0 1 {name=l265 lab=pg}

@@ -1,8 +1,8 @@
 * Maupil analog core
 
 * Ring with its divider and output buffer
-.subckt maupil_osc v_int v_prop i_ring band3 band2 band1 band0 n3 n2 n1 n0 pulse x0 x1 clk_out fb vdd vss
-xring v_int v_prop i_ring band3 band2 band1 band0 pulse x0 x1 x2 vdd vss ring
+.subckt maupil_osc v_int v_prop i_ring band3 band2 band1 band0 n3 n2 n1 n0 pulse x0 x1 n_starve clk_out fb vdd vss
+xring v_int v_prop i_ring band3 band2 band1 band0 pulse x0 x1 x2 n_starve vdd vss ring
 xdiv x2 n3 n2 n1 n0 fb vdd vss div
 xbuf x1 clk_out vdd vss buf
 
@@ -11,6 +11,7 @@ xw_pulse pulse vss cparasitic c=2f
 xw_x0 x0 vss cparasitic c=2f
 xw_x1 x1 vss cparasitic c=2f
 xw_x2 x2 vss cparasitic c=2f
+xw_n_starve n_starve vss cparasitic c=3f
 .ends maupil_osc
 
 * Whole analog core
@@ -26,9 +27,10 @@ xcp_prop up upb dn dnb loop_en i_prop v_mid v_prop vdd vss cp_prop
 xbias icp3 icp2 icp1 icp0 i_int i_prop i_ring i_inj v_mid vdd vss bias
 
 * injection, oscillator and divider
-xinjector ref inj_en trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 i_inj x0 x1 pulse late0 late1
-+ vdd vss injector
-xosc v_int v_prop i_ring band3 band2 band1 band0 n3 n2 n1 n0 pulse x0 x1 clk_out fb vdd vss maupil_osc
+xinjector ref inj_en trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 i_inj n_starve x0 x1 pulse
++ late0 late1 vdd vss injector
+xosc v_int v_prop i_ring band3 band2 band1 band0 n3 n2 n1 n0 pulse x0 x1 n_starve clk_out fb vdd vss
++ maupil_osc
 
 * estimated routing between blocks
 xw_up up vss cparasitic c=3f

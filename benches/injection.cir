@@ -1,0 +1,37 @@
+* Maupil injection bench
+.include injection_params.spice
+
+vsupply vdd 0 {vdd}
+xload clk_out 0 cparasitic c=200f
+
+* oscillator, injector and references
+xosc v_int v_prop i_ring band3 band2 band1 band0 n3 n2 n1 n0 pulse_ring x0 x1 n_starve clk_out fb vdd 0
++ maupil_osc
+xinjector ref inj_en trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 i_inj n_starve x0 x1 pulse late0 late1
++ vdd 0 injector
+xbias icp3 icp2 icp1 icp0 i_int i_prop i_ring i_inj v_mid vdd 0 bias
+
+* pulse to the switch, opened for the free-running runs
+rlink pulse pulse_ring {link_ohms}
+rhold pulse_ring 0 {hold_ohms}
+
+* controls held by sources
+vv_int v_int 0 dc {control_int}
+vv_prop v_prop 0 dc {control_prop}
+
+* reference through 200 Ohm
+vref ref_s 0 pulse(0 {vdd} {ref_delay} 50p 50p {ref_period / 2 - 50p} {ref_period})
+rref ref_s ref 200
+
+.ic v(x0)=0 v(fb)={vdd}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+option gminsteps=20 noopiter
+run
+wrdata injection.txt v(ref) v(pulse) v(x0)
+.endc
+.end
