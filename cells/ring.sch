@@ -475,15 +475,15 @@ C {devices/lab_pin.sym} -20 1660 0 0 {name=l228 lab=pulse}
 C {devices/lab_pin.sym} 20 1690 0 1 {name=l229 lab=sw_s}
 C {devices/lab_pin.sym} 20 1660 0 1 {name=l230 lab=vss}
 T {W=1u: on-resistance well below the limiter's} -60 1710 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1800 0 0 {name=MNLIM l=0.26u w=0.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1800 0 0 {name=MNLIM l=0.26u w=0.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.255p ad=0.255p ps=2.18u pd=2.18u
+as=0.238p ad=0.238p ps=2.08u pd=2.08u
 }
 C {devices/lab_pin.sym} 20 1770 0 1 {name=l900 lab=sw_s}
 C {devices/lab_pin.sym} -20 1800 0 0 {name=l901 lab=n_starve}
 C {devices/lab_pin.sym} 20 1830 0 1 {name=l902 lab=vss}
 C {devices/lab_pin.sym} 20 1800 0 1 {name=l903 lab=vss}
-T {limiter, W=0.75u L=0.26u, 0.075 of MNS: sinks that share of the stage current, which sets beta near 0.075} -60 1850 0 0 0.2 0.2 {}
+T {limiter, W=0.7u L=0.26u, 0.07 of MNS: sinks that share of the stage current, which sets beta near 0.09} -60 1850 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 5120 1960 0 0 {name=CW33 model=cparasitic C=0.8f spiceprefix=X}
 C {devices/lab_pin.sym} 5120 1930 0 1 {name=l904 lab=sw_s}
 C {devices/lab_pin.sym} 5120 1990 0 1 {name=l905 lab=vss}

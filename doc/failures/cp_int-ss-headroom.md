@@ -11,3 +11,7 @@ At v_int = 0.9 V only 0.24 V is left for the UP source and its switch, and the 0
 ## Fix
 
 The PMOS copies were widened to 32u/4u (ng = 8), the four steering switches to 1u, and the DN self-cascode to 4u/4u under 32u/1u (see cp_int-dn-drift.md). The worst error over 0.3 V to 0.9 V is now 2.5 % at tt, 3.5 % at ss and 2.7 % at ff.
+
+## At icp = 15
+
+The pump bench's sweep at icp = 15 (about 18 uA) found 12.5 % of UP/DN error at ss with those sizes, because the 32u/4u copies and the 4u/4u self-cascode bottom again ran out of Vds at the ends of the range. The PMOS copies are now 128u/4u, the DN self-cascode 8u/4u under 64u/2u, and the tail of the NMOS-input follower 8u/4u to keep its current. The worst error of cp_int over 0.3 V to 0.9 V at icp = 8 and 15 is 3.4 % at tt, 3.9 % at ss and 4.0 % at ff (pump bench, schematic).
