@@ -25,8 +25,8 @@ CODE_OHMS = 1000
 EDGE = 50e-12
 START = 1e-9
 BAND_SETTLE = 1.2e-9
-CONTROL_SETTLE = 3e-9
-PERIODS = 3
+CONTROL_SETTLE = 2.5e-9
+PERIODS = 2
 PROP_STEP = 0.1
 DETECTOR_OFFSETS = (-50e-12, -30e-12, -10e-12, 10e-12)
 DETECTOR_STEP = 10e-12
@@ -369,13 +369,15 @@ def trim_table(coarse, fine):
 
 # Injection strength
 
-def injection_curve(corner):
-    """The one-sided correction measured on transistors, or the typed stand-in until that bench lands."""
+def injection_curve(corner, band):
+    """The one-sided correction measured on transistors in the N = 8 band, or the typed
+    stand-in until that bench lands."""
     source = ROOT / "benches/injection.py"
     if source.is_file():
         from injection import beta_curve
-        curve = [[float(error), float(correction)] for error, correction in beta_curve(corner)]
-        say(f"{corner.name}: beta curve measured by benches/injection.py, {len(curve)} points")
+        curve = [[float(error), float(correction)] for error, correction in beta_curve(corner, band)]
+        say(f"{corner.name}: beta curve measured by benches/injection.py in band {band}, {len(curve)} points: "
+            + " ".join(f"{error * 1e12:+.0f}:{correction * 1e12:+.1f}" for error, correction in curve) + " ps")
         return curve, True
     say(f"{corner.name}: benches/injection.py is missing, so beta is the typed tt stand-in "
         "(0.2 of a late error, 0.02 of an early one)")
@@ -408,10 +410,11 @@ def main():
         tuning = ring(corner, held["v_mid"])
         picked = tuning.pop("picked")
         draft = model.Params(**{**typical.__dict__, **tuning, "v_mid": held["v_mid"]})
-        v_lock = model.lock_voltage(draft, model.pick_band(draft, RATIO), RATIO)
+        centre = model.pick_band(draft, RATIO)
+        v_lock = model.lock_voltage(draft, centre, RATIO)
         offset, units = detector(corner, v_lock, held["v_mid"], (held["i_int_unit"], held["i_prop_unit"]))
         delays = injector(corner, held["v_mid"])
-        curve, _ = injection_curve(corner)
+        curve, _ = injection_curve(corner, centre)
     except (spice.SimulationError, measure.MeasureError, ValueError) as error:
         raise SystemExit(f"model bench failed: {error}")
 

@@ -21,7 +21,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=12
 option gminsteps=20 noopiter
-tran 5p $&stop 0 25p
+tran 5p $&stop 0 40p
 wrdata model_injector.txt v(ref) v(pulse)
 .endc
 .end

@@ -190,8 +190,12 @@ class Plant:
 
     Time runs in events inside each reference cycle: the reference edge, the
     detector seeing each fb edge, the injected edge and the samplers. Between
-    events the pump currents are constant, so v_int ramps and the proportional
-    filter relaxes exactly, and the ring's phase is integrated in substeps.
+    events the pump currents are constant, so v_int ramps, R_p with C_p and the
+    v_mid node relax exactly, and the ring's phase is integrated in substeps.
+    The ring sees v_prop against ground, so a shift of v_mid moves it as well.
+
+    With edge_pin set, the running code is the trim of the last cycle with
+    inj_en high, or the first trim seen if there was none.
     """
 
     SUBSTEP = 200e-12
@@ -429,8 +433,10 @@ EARLY_TARGET = 10e-12
 BANDWIDTH_LIMITS = (0.7e6, 5e6)
 PHASE_MARGIN_LIMIT = 45.0
 
-# Pump units for each N, taken by the logic as its ICP table
-ICP_TABLE = {6: 8, 7: 8, 8: 8, 9: 8, 10: 8}
+# Pump units for each N, taken by the logic as its ICP table. The lowest code
+# serves every N, because the v_mid node adds a slow proportional term that
+# would otherwise take the bandwidth over 5 MHz and the margin below 45 deg.
+ICP_TABLE = {6: 1, 7: 1, 8: 1, 9: 1, 10: 1}
 
 
 def pick_band(params, n):

@@ -231,8 +231,8 @@ def test_band_search_picks_the_nearest_band():
 
 def test_summary_takes_the_worst_over_n():
     params = Params.typical()
-    table = dict(model.ICP_TABLE)
-    table[8] = 2
+    table = {n: 4 for n in model.RATIOS}
+    table[8] = 1
     summary = model.loop_summary(params, table)
     bandwidths = [row["bandwidth"] for row in summary["rows"]]
     assert summary["bw_min"] == min(bandwidths) < summary["bw_max"] == max(bandwidths)
