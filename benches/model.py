@@ -323,7 +323,7 @@ def lock_point(offsets, charges, current):
 
 # Injector
 
-def injector(corner, v_mid):
+def injector(corner):
     """Delay from ref rising to the injected edge for every trim code, from each coarse code
     and each lone fine bit, with the fine bits taken as adding up."""
     vdd = corner.vdd
@@ -332,9 +332,7 @@ def injector(corner, v_mid):
     schedule = [0] + probes
     times = [0.0] + [START + cycle * period - 3 * period / 4 for cycle in range(1, len(schedule))]
     sources = reference(vdd) + stepped_code(TRIM, schedule, times, vdd)
-    sources += static_code(BAND, 15, vdd) + static_code(DIVIDE, RATIO, vdd) + static_code(PUMP, ICP, vdd)
-    sources += static_code(["inj_en"], 1, vdd)
-    sources += ["vv_int v_int 0 dc 0.3", f"vv_prop v_prop 0 dc {v_mid:.6g}"]
+    sources += static_code(PUMP, ICP, vdd) + static_code(["inj_en"], 1, vdd)
     stop = START + len(schedule) * period
     run_deck(corner, "model_injector", dict(stop=stop), sources)
     wave = spice.read_table(corner.folder / "model_injector.txt", ["time", "v(ref)", "v(pulse)"])
@@ -413,7 +411,7 @@ def main():
         centre = model.pick_band(draft, RATIO)
         v_lock = model.lock_voltage(draft, centre, RATIO)
         offset, units = detector(corner, v_lock, held["v_mid"], (held["i_int_unit"], held["i_prop_unit"]))
-        delays = injector(corner, held["v_mid"])
+        delays = injector(corner)
         curve, _ = injection_curve(corner, centre)
     except (spice.SimulationError, measure.MeasureError, ValueError) as error:
         raise SystemExit(f"model bench failed: {error}")
