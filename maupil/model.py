@@ -1,14 +1,13 @@
 """Maupil loop model"""
 
 import json
-from dataclasses import asdict, dataclass, field
+from dataclasses import asdict, dataclass
 from pathlib import Path
 
 import numpy as np
 
 BANDS = 16
 TRIM_CODES = 256
-FINE_CODES = 32
 
 # Ring taps in ring cycles after the rising edge of x2, for three equal stages
 X0_FALL = 1 / 6
