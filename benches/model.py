@@ -51,9 +51,10 @@ def parameter_file(corner, name, params, sources):
     (corner.folder / f"{name}_params.spice").write_text("\n".join(lines + sources) + "\n")
 
 
-def run_deck(corner, name, params, sources):
+def run_deck(corner, name, params, sources, title=None):
+    """Copy a deck beside its parameter file and run it, under its own name unless a title is given."""
     parameter_file(corner, name, params, sources)
-    corner.run((ROOT / f"benches/{name}.cir").read_text(), name)
+    corner.run((ROOT / f"benches/{name}.cir").read_text(), title or name)
 
 
 def static_code(names, value, vdd):
@@ -180,10 +181,10 @@ def ring_windows(corner, name, windows):
     sources += stepped("v_prop", "v_prop", [window[2] for window in windows], times)
     sources += static_code(DIVIDE, RATIO, vdd) + static_code(PUMP, ICP, vdd)
     stop = starts[-1] + windows[-1][4]
-    run_deck(corner, "model_ring", dict(stop=stop), sources)
+    run_deck(corner, "model_ring", dict(stop=stop), sources, name)
 
     # Keep each run's table and parameters, since both runs share the deck
-    for suffix in (".txt", "_params.spice", ".log"):
+    for suffix in (".txt", "_params.spice"):
         (corner.folder / f"model_ring{suffix}").replace(corner.folder / f"{name}{suffix}")
     wave = spice.read_table(corner.folder / f"{name}.txt", ["time", "v(clk_out)", "v(fb)", "v(xosc.x2)"])
     half = vdd / 2
