@@ -301,6 +301,9 @@ def detector(corner, v_int, v_prop, static):
         say(f"{corner.name}: {('integral', 'proportional')[path]} charge " + " ".join(f"{q * 1e15:.3f}" for q in charges)
             + " fC at fb - ref " + " ".join(f"{offset * 1e12:.0f}" for offset in DETECTOR_OFFSETS) + " ps")
         zero, slope = lock_point(DETECTOR_OFFSETS, charges, ICP * static[path])
+        if slope < 0.5 * ICP * static[path]:
+            say(f"{corner.name}: the {('integral', 'proportional')[path]} pump moves only {slope / (ICP * static[path]):.2f} "
+                "of its held current in pulse mode")
         slopes.append(slope / ICP)
         if path == 0:
             offset = zero
@@ -310,21 +313,22 @@ def detector(corner, v_int, v_prop, static):
 
 
 def lock_point(offsets, charges, current):
-    """fb - ref at which no net charge moves, and the charge's slope, which must be about
-    the pump's held current with a late fb pumping charge in."""
+    """fb - ref at which no net charge moves, and the charge's slope. A late fb must pump
+    charge in, at no more than twice the pump's held current; a pump that switches
+    slowly may give far less in pulse mode, and that is its measured gain."""
     offsets = np.asarray(offsets, dtype=float)
     charges = np.asarray(charges, dtype=float)
     if offsets.size < 2 or offsets.shape != charges.shape or not np.all(np.isfinite(charges)):
         raise measure.MeasureError("the lock point needs two or more finite charges, one for each offset")
     slope, intercept = np.polyfit(offsets, charges, 1)
-    if not 0.5 < slope / current < 2:
+    if not 0.02 < slope / current < 2:
         raise measure.MeasureError(f"charge slope {slope:.3e} A does not match the pump's own {current:.3e} A")
     return -intercept / slope, slope
 
 
 # Injector
 
-def injector(corner):
+def injector(corner, v_mid):
     """Delay from ref rising to the injected edge for every trim code, from each coarse code
     and each lone fine bit, with the fine bits taken as adding up."""
     vdd = corner.vdd
@@ -333,7 +337,9 @@ def injector(corner):
     schedule = [0] + probes
     times = [0.0] + [START + cycle * period - 3 * period / 4 for cycle in range(1, len(schedule))]
     sources = reference(vdd) + stepped_code(TRIM, schedule, times, vdd)
-    sources += static_code(PUMP, ICP, vdd) + static_code(["inj_en"], 1, vdd)
+    sources += static_code(BAND, 15, vdd) + static_code(DIVIDE, RATIO, vdd) + static_code(PUMP, ICP, vdd)
+    sources += static_code(["inj_en"], 1, vdd)
+    sources += [f"vv_int v_int 0 dc {v_mid:.6g}", f"vv_prop v_prop 0 dc {v_mid:.6g}"]
     stop = START + len(schedule) * period
     run_deck(corner, "model_injector", dict(stop=stop), sources)
     wave = spice.read_table(corner.folder / "model_injector.txt", ["time", "v(ref)", "v(pulse)"])
@@ -374,7 +380,13 @@ def injection_curve(corner, band):
     source = ROOT / "benches/injection.py"
     if source.is_file():
         from injection import beta_curve
+
+        # Count the injection bench's ngspice runs in this bench's CPU time
+        before = os.times()
         curve = [[float(error), float(correction)] for error, correction in beta_curve(corner, band)]
+        after = os.times()
+        corner.cpu["beta_curve"] = (after.children_user - before.children_user
+                                    + after.children_system - before.children_system)
         say(f"{corner.name}: beta curve measured by benches/injection.py in band {band}, {len(curve)} points: "
             + " ".join(f"{error * 1e12:+.0f}:{correction * 1e12:+.1f}" for error, correction in curve) + " ps")
         return curve, True
@@ -412,7 +424,7 @@ def main():
         centre = model.pick_band(draft, RATIO)
         v_lock = model.lock_voltage(draft, centre, RATIO)
         offset, units = detector(corner, v_lock, held["v_mid"], (held["i_int_unit"], held["i_prop_unit"]))
-        delays = injector(corner)
+        delays = injector(corner, held["v_mid"])
         curve, _ = injection_curve(corner, centre)
     except (spice.SimulationError, measure.MeasureError, ValueError) as error:
         raise SystemExit(f"model bench failed: {error}")

@@ -286,7 +286,9 @@ def test_lock_point_from_charges():
     with pytest.raises(ValueError):
         bench.lock_point(offsets, [-charge for charge in charges], 8e-6)
     with pytest.raises(ValueError):
-        bench.lock_point(offsets, charges, 30e-6)
+        bench.lock_point(offsets, charges, 5e-6)
+    with pytest.raises(ValueError):
+        bench.lock_point(offsets, charges, 1e-3)
     with pytest.raises(ValueError):
         bench.lock_point(offsets, charges[:3], 8e-6)
 
