@@ -28,7 +28,7 @@ BAND_SETTLE = 1.2e-9
 CONTROL_SETTLE = 2.5e-9
 PERIODS = 2
 PROP_STEP = 0.1
-DETECTOR_OFFSETS = (-50e-12, -30e-12, -10e-12, 10e-12)
+DETECTOR_OFFSETS = (-60e-12, -30e-12, 0.0, 30e-12, 60e-12)
 DETECTOR_STEP = 10e-12
 AC_HZ = 10e6
 PUMP_PHASE = 20e-9
@@ -301,9 +301,12 @@ def detector(corner, v_int, v_prop, static):
         say(f"{corner.name}: {('integral', 'proportional')[path]} charge " + " ".join(f"{q * 1e15:.3f}" for q in charges)
             + " fC at fb - ref " + " ".join(f"{offset * 1e12:.0f}" for offset in DETECTOR_OFFSETS) + " ps")
         zero, slope = lock_point(DETECTOR_OFFSETS, charges, ICP * static[path])
-        if slope < 0.5 * ICP * static[path]:
-            say(f"{corner.name}: the {('integral', 'proportional')[path]} pump moves only {slope / (ICP * static[path]):.2f} "
-                "of its held current in pulse mode")
+        early, late = side_slopes(DETECTOR_OFFSETS, charges)
+        say(f"{corner.name}: {('integral', 'proportional')[path]} pump in pulse mode {early * 1e6:.2f} uA with fb early, "
+            f"{late * 1e6:.2f} uA with fb late, against {ICP * static[path] * 1e6:.2f} uA held")
+        if not 0.5 < early / late < 2:
+            say(f"{corner.name}: the {('integral', 'proportional')[path]} pump is lopsided in pulse mode; the model "
+                "takes the slope of a line through all points")
         slopes.append(slope / ICP)
         if path == 0:
             offset = zero
@@ -324,6 +327,16 @@ def lock_point(offsets, charges, current):
     if not 0.02 < slope / current < 2:
         raise measure.MeasureError(f"charge slope {slope:.3e} A does not match the pump's own {current:.3e} A")
     return -intercept / slope, slope
+
+
+def side_slopes(offsets, charges):
+    """Charge slopes through the points at and below zero, and at and above zero."""
+    offsets = np.asarray(offsets, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    early, late = offsets <= 0, offsets >= 0
+    if early.sum() < 2 or late.sum() < 2:
+        raise measure.MeasureError("each side of zero needs two offsets")
+    return np.polyfit(offsets[early], charges[early], 1)[0], np.polyfit(offsets[late], charges[late], 1)[0]
 
 
 # Injector

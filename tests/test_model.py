@@ -333,3 +333,14 @@ def test_one_frequency_table_is_read_and_garbled_fails(tmp_path):
         bench.read_ac(good, ["real(i(vv_prop))"])
     with pytest.raises(RuntimeError):
         bench.read_ac(tmp_path / "missing.txt", ["real(i(vv_int))"])
+
+
+def test_side_slopes_find_a_lopsided_pump():
+    bench = bench_module()
+    offsets = [-60e-12, -30e-12, 0.0, 30e-12, 60e-12]
+    charges = [(2e-6 if offset < 0 else 30e-6) * offset for offset in offsets]
+    early, late = bench.side_slopes(offsets, charges)
+    assert early == pytest.approx(2e-6) and late == pytest.approx(30e-6)
+    assert bench.side_slopes(offsets[::-1], charges[::-1]) == pytest.approx((early, late))
+    with pytest.raises(ValueError):
+        bench.side_slopes(offsets[2:], charges[2:])
