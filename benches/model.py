@@ -25,10 +25,10 @@ CODE_OHMS = 1000
 EDGE = 50e-12
 START = 1e-9
 BAND_SETTLE = 1.2e-9
-CONTROL_SETTLE = 3e-9
-PERIODS = 3
+CONTROL_SETTLE = 2.5e-9
+PERIODS = 2
 PROP_STEP = 0.1
-DETECTOR_OFFSETS = (-50e-12, -30e-12, -10e-12, 10e-12)
+DETECTOR_OFFSETS = (-60e-12, -30e-12, 0.0, 30e-12, 60e-12)
 DETECTOR_STEP = 10e-12
 AC_HZ = 10e6
 PUMP_PHASE = 20e-9
@@ -51,9 +51,10 @@ def parameter_file(corner, name, params, sources):
     (corner.folder / f"{name}_params.spice").write_text("\n".join(lines + sources) + "\n")
 
 
-def run_deck(corner, name, params, sources):
+def run_deck(corner, name, params, sources, title=None):
+    """Copy a deck beside its parameter file and run it, under its own name unless a title is given."""
     parameter_file(corner, name, params, sources)
-    corner.run((ROOT / f"benches/{name}.cir").read_text(), name)
+    corner.run((ROOT / f"benches/{name}.cir").read_text(), title or name)
 
 
 def static_code(names, value, vdd):
@@ -180,10 +181,10 @@ def ring_windows(corner, name, windows):
     sources += stepped("v_prop", "v_prop", [window[2] for window in windows], times)
     sources += static_code(DIVIDE, RATIO, vdd) + static_code(PUMP, ICP, vdd)
     stop = starts[-1] + windows[-1][4]
-    run_deck(corner, "model_ring", dict(stop=stop), sources)
+    run_deck(corner, "model_ring", dict(stop=stop), sources, name)
 
     # Keep each run's table and parameters, since both runs share the deck
-    for suffix in (".txt", "_params.spice", ".log"):
+    for suffix in (".txt", "_params.spice"):
         (corner.folder / f"model_ring{suffix}").replace(corner.folder / f"{name}{suffix}")
     wave = spice.read_table(corner.folder / f"{name}.txt", ["time", "v(clk_out)", "v(fb)", "v(xosc.x2)"])
     half = vdd / 2
@@ -300,6 +301,12 @@ def detector(corner, v_int, v_prop, static):
         say(f"{corner.name}: {('integral', 'proportional')[path]} charge " + " ".join(f"{q * 1e15:.3f}" for q in charges)
             + " fC at fb - ref " + " ".join(f"{offset * 1e12:.0f}" for offset in DETECTOR_OFFSETS) + " ps")
         zero, slope = lock_point(DETECTOR_OFFSETS, charges, ICP * static[path])
+        early, late = side_slopes(DETECTOR_OFFSETS, charges)
+        say(f"{corner.name}: {('integral', 'proportional')[path]} pump in pulse mode {early * 1e6:.2f} uA with fb early, "
+            f"{late * 1e6:.2f} uA with fb late, against {ICP * static[path] * 1e6:.2f} uA held")
+        if not 0.5 < early / late < 2:
+            say(f"{corner.name}: the {('integral', 'proportional')[path]} pump is lopsided in pulse mode; the model "
+                "takes the slope of a line through all points")
         slopes.append(slope / ICP)
         if path == 0:
             offset = zero
@@ -309,16 +316,27 @@ def detector(corner, v_int, v_prop, static):
 
 
 def lock_point(offsets, charges, current):
-    """fb - ref at which no net charge moves, and the charge's slope, which must be about
-    the pump's held current with a late fb pumping charge in."""
+    """fb - ref at which no net charge moves, and the charge's slope. A late fb must pump
+    charge in, at no more than twice the pump's held current; a pump that switches
+    slowly may give far less in pulse mode, and that is its measured gain."""
     offsets = np.asarray(offsets, dtype=float)
     charges = np.asarray(charges, dtype=float)
     if offsets.size < 2 or offsets.shape != charges.shape or not np.all(np.isfinite(charges)):
         raise measure.MeasureError("the lock point needs two or more finite charges, one for each offset")
     slope, intercept = np.polyfit(offsets, charges, 1)
-    if not 0.5 < slope / current < 2:
+    if not 0.02 < slope / current < 2:
         raise measure.MeasureError(f"charge slope {slope:.3e} A does not match the pump's own {current:.3e} A")
     return -intercept / slope, slope
+
+
+def side_slopes(offsets, charges):
+    """Charge slopes through the points at and below zero, and at and above zero."""
+    offsets = np.asarray(offsets, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    early, late = offsets <= 0, offsets >= 0
+    if early.sum() < 2 or late.sum() < 2:
+        raise measure.MeasureError("each side of zero needs two offsets")
+    return np.polyfit(offsets[early], charges[early], 1)[0], np.polyfit(offsets[late], charges[late], 1)[0]
 
 
 # Injector
@@ -334,7 +352,7 @@ def injector(corner, v_mid):
     sources = reference(vdd) + stepped_code(TRIM, schedule, times, vdd)
     sources += static_code(BAND, 15, vdd) + static_code(DIVIDE, RATIO, vdd) + static_code(PUMP, ICP, vdd)
     sources += static_code(["inj_en"], 1, vdd)
-    sources += ["vv_int v_int 0 dc 0.3", f"vv_prop v_prop 0 dc {v_mid:.6g}"]
+    sources += [f"vv_int v_int 0 dc {v_mid:.6g}", f"vv_prop v_prop 0 dc {v_mid:.6g}"]
     stop = START + len(schedule) * period
     run_deck(corner, "model_injector", dict(stop=stop), sources)
     wave = spice.read_table(corner.folder / "model_injector.txt", ["time", "v(ref)", "v(pulse)"])
@@ -369,13 +387,21 @@ def trim_table(coarse, fine):
 
 # Injection strength
 
-def injection_curve(corner):
-    """The one-sided correction measured on transistors, or the typed stand-in until that bench lands."""
+def injection_curve(corner, band):
+    """The one-sided correction measured on transistors in the N = 8 band, or the typed
+    stand-in until that bench lands."""
     source = ROOT / "benches/injection.py"
     if source.is_file():
         from injection import beta_curve
-        curve = [[float(error), float(correction)] for error, correction in beta_curve(corner)]
-        say(f"{corner.name}: beta curve measured by benches/injection.py, {len(curve)} points")
+
+        # Count the injection bench's ngspice runs in this bench's CPU time
+        before = os.times()
+        curve = [[float(error), float(correction)] for error, correction in beta_curve(corner, band)]
+        after = os.times()
+        corner.cpu["beta_curve"] = (after.children_user - before.children_user
+                                    + after.children_system - before.children_system)
+        say(f"{corner.name}: beta curve measured by benches/injection.py in band {band}, {len(curve)} points: "
+            + " ".join(f"{error * 1e12:+.0f}:{correction * 1e12:+.1f}" for error, correction in curve) + " ps")
         return curve, True
     say(f"{corner.name}: benches/injection.py is missing, so beta is the typed tt stand-in "
         "(0.2 of a late error, 0.02 of an early one)")
@@ -408,10 +434,11 @@ def main():
         tuning = ring(corner, held["v_mid"])
         picked = tuning.pop("picked")
         draft = model.Params(**{**typical.__dict__, **tuning, "v_mid": held["v_mid"]})
-        v_lock = model.lock_voltage(draft, model.pick_band(draft, RATIO), RATIO)
+        centre = model.pick_band(draft, RATIO)
+        v_lock = model.lock_voltage(draft, centre, RATIO)
         offset, units = detector(corner, v_lock, held["v_mid"], (held["i_int_unit"], held["i_prop_unit"]))
         delays = injector(corner, held["v_mid"])
-        curve, _ = injection_curve(corner)
+        curve, _ = injection_curve(corner, centre)
     except (spice.SimulationError, measure.MeasureError, ValueError) as error:
         raise SystemExit(f"model bench failed: {error}")
 

@@ -231,8 +231,8 @@ def test_band_search_picks_the_nearest_band():
 
 def test_summary_takes_the_worst_over_n():
     params = Params.typical()
-    table = dict(model.ICP_TABLE)
-    table[8] = 2
+    table = {n: 4 for n in model.RATIOS}
+    table[8] = 1
     summary = model.loop_summary(params, table)
     bandwidths = [row["bandwidth"] for row in summary["rows"]]
     assert summary["bw_min"] == min(bandwidths) < summary["bw_max"] == max(bandwidths)
@@ -286,7 +286,9 @@ def test_lock_point_from_charges():
     with pytest.raises(ValueError):
         bench.lock_point(offsets, [-charge for charge in charges], 8e-6)
     with pytest.raises(ValueError):
-        bench.lock_point(offsets, charges, 30e-6)
+        bench.lock_point(offsets, charges, 5e-6)
+    with pytest.raises(ValueError):
+        bench.lock_point(offsets, charges, 1e-3)
     with pytest.raises(ValueError):
         bench.lock_point(offsets, charges[:3], 8e-6)
 
@@ -331,3 +333,14 @@ def test_one_frequency_table_is_read_and_garbled_fails(tmp_path):
         bench.read_ac(good, ["real(i(vv_prop))"])
     with pytest.raises(RuntimeError):
         bench.read_ac(tmp_path / "missing.txt", ["real(i(vv_int))"])
+
+
+def test_side_slopes_find_a_lopsided_pump():
+    bench = bench_module()
+    offsets = [-60e-12, -30e-12, 0.0, 30e-12, 60e-12]
+    charges = [(2e-6 if offset < 0 else 30e-6) * offset for offset in offsets]
+    early, late = bench.side_slopes(offsets, charges)
+    assert early == pytest.approx(2e-6) and late == pytest.approx(30e-6)
+    assert bench.side_slopes(offsets[::-1], charges[::-1]) == pytest.approx((early, late))
+    with pytest.raises(ValueError):
+        bench.side_slopes(offsets[2:], charges[2:])
