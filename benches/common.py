@@ -43,9 +43,11 @@ class Corner:
         self.cells = self.netlist.read_text()
         self.cpu = {}
 
-    def run(self, deck, name, params):
-        """Write the parameter file, copy the deck from benches/ beside it and run it."""
-        (self.folder / f"{deck}_params.spice").write_text("\n".join(params) + "\n")
+    def run(self, deck, name, params=None):
+        """Write the parameter file, unless the caller has, then copy the deck from
+        benches/ beside it and run it."""
+        if params is not None:
+            (self.folder / f"{deck}_params.spice").write_text("\n".join(params) + "\n")
         say(self.bench, f"{self.name}: running {name}")
         log, cpu = spice.run((ROOT / "benches" / f"{deck}.cir").read_text(), self.folder, name)
         self.cpu[name] = self.cpu.get(name, 0.0) + cpu

@@ -12,9 +12,10 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
+import model as model_bench  # noqa: E402
 from common import (BAND, DIVIDE, EDGE, PUMP, REF_HZ, TRIM, Corner, bits, code_sources,  # noqa: E402
                     reference_source, say, step_source)
-from maupil import measure, spice  # noqa: E402
+from maupil import measure, model, spice  # noqa: E402
 
 RATIO = 8
 ICP = 8
@@ -113,7 +114,7 @@ def fit_oscillator(corner, band):
 
 # Settling run
 
-def settling_params(corner, band, fit, start, cycles, advance=0.0, behavioural=()):
+def settling_params(corner, band, fit, start, cycles, icp, advance=0.0, behavioural=()):
     """The core with the behavioural ring and divider in place of maupil_osc, and
     the blocks named in behavioural replaced by their bring-up stand-ins. The
     injector is always a stand-in here, because the behavioural ring takes no
@@ -133,17 +134,17 @@ def settling_params(corner, band, fit, start, cycles, advance=0.0, behavioural=(
     params = corner.includes(cells=cells, core=core)
     params += reference_source(vdd, 1e-9)
     params += code_sources(BAND, band, vdd) + code_sources(TRIM, 0, vdd) + code_sources(DIVIDE, RATIO, vdd)
-    params += code_sources(PUMP, ICP, vdd) + code_sources(["loop_en"], 1, vdd) + code_sources(["inj_en"], 0, vdd)
+    params += code_sources(PUMP, icp, vdd) + code_sources(["loop_en"], 1, vdd) + code_sources(["inj_en"], 0, vdd)
     params += [f".param v_start = {start:.6f}", f".csparam stop_time = {cycles / REF_HZ:.6e}"]
     return params
 
 
-def settle(corner, band, fit, advance):
+def settle(corner, band, fit, advance, icp):
     """Settling run from the v_int that the fit puts at the target. Returns the
     settled v_int and v_prop, and the drift of v_int over its last cycles."""
     controls, curve = fit[0], fit[1]
     start = float(np.interp(RATIO * REF_HZ / (1 + advance * REF_HZ), curve, controls))
-    corner.run("loop_settle", "settle", settling_params(corner, band, fit, start, SETTLING_CYCLES, advance))
+    corner.run("loop_settle", "settle", settling_params(corner, band, fit, start, SETTLING_CYCLES, icp, advance))
     wave = spice.read_table(corner.folder / "settle.txt", ["time", "v(xcore.v_int)", "v(xcore.v_prop)"])
     time = wave["time"]
     period = 1 / REF_HZ
@@ -153,7 +154,13 @@ def settle(corner, band, fit, advance):
     report(corner.name, f"settle run v_int {means[0]:.4f} V, drift {1e3 * drift:.3f} mV over the last "
            f"{SETTLING_CHECKS * 20} cycles")
     v_prop = measure.average(time, wave["v(xcore.v_prop)"], time[-1] - period, time[-1])
-    return means[0], v_prop, drift
+    wave = spice.read_table(corner.folder / "settle.txt", ["time", "v(ref)", "v(fb)"])
+    half = corner.vdd / 2
+    errors = measure.phase_errors(measure.crossings(time, wave["v(ref)"], half, "rise"),
+                                  measure.crossings(time, wave["v(fb)"], half, "rise"))
+    lock_point = float(np.mean(errors[-20:]))
+    report(corner.name, f"settle run lock point {1e12 * lock_point:.1f} ps (fb minus ref)")
+    return means[0], v_prop, drift, lock_point
 
 
 # Open-loop timing
@@ -256,18 +263,63 @@ def choose_trim(delays, ring_period, x0_after_fb):
 
 # Whole transistor loop
 
-def run_logic(arguments):
+def run_logic(arguments, folder):
     """Run one entry of the logic bench's script and return its figures."""
     done = subprocess.run([sys.executable, str(ROOT / "benches/logic.py"), *arguments], cwd=ROOT,
                           capture_output=True, text=True)
+    (Path(folder) / f"logic_{arguments[0]}.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0:
-        raise SystemExit(f"logic {' '.join(arguments)} failed:\n{done.stdout}{done.stderr}")
+        raise SystemExit(f"logic {arguments[0]} exited {done.returncode}; see {folder}/logic_{arguments[0]}.log")
     figures = {}
     for line in done.stdout.splitlines():
         name, equals, value = line.partition(" = ")
         if equals:
-            figures[name.strip()] = value.strip()
+            figures[name.strip()] = float(value)
     return figures
+
+
+def logic_trim(corner, params, band, lock_point, x0_after_fb, ring_period, delays):
+    """The trim that the logic's own search reaches on this corner's tables, at the
+    loop's own lock point and with the injector delays measured at the settled
+    controls."""
+    own = model.Params(**{**params.__dict__, "detector_offset": lock_point,
+                          "injector_delay": [delays[code] for code in range(256)]})
+    path = corner.folder / "loop_params.json"
+    own.save(path)
+    found = run_logic(["search", str(path)], corner.folder)
+    for name in ("trim_code", "band_code", "after_trim_ps"):
+        if name not in found:
+            raise SystemExit(f"the logic's search printed no {name}")
+    if int(found["band_code"]) != band:
+        raise SystemExit(f"the logic's search picked band {int(found['band_code'])}, the loop bench band {band}")
+    trim = int(found["trim_code"])
+    lateness = (x0_after_fb + lock_point - delays[trim]) % ring_period
+    signed = lateness if lateness <= ring_period / 2 else lateness - ring_period
+    report(corner.name, f"logic's trim {trim >> 5}/{trim & 31}: injected edge {1e12 * signed:.1f} ps before "
+           f"the ring's own by the open-loop tables, {found['after_trim_ps']:.1f} ps by the logic bench")
+    return trim
+
+
+def compile_logic(corner, band, trim, icp):
+    """The logic with its reset values loaded, compiled for d_cosim."""
+    target = corner.folder / "loop_logic.vvp"
+    sources = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv")) + [str(ROOT / "benches/loop_logic.sv")]
+    overrides = [f"-Ploop_logic.BAND={band}", f"-Ploop_logic.TRIM={trim}", f"-Ploop_logic.ICP={icp}",
+                 f"-Ploop_logic.DIV={RATIO}"]
+    done = subprocess.run(["iverilog", "-g2012", "-s", "loop_logic", "-o", str(target), *overrides, *sources],
+                          capture_output=True, text=True)
+    if done.returncode != 0:
+        raise SystemExit(f"iverilog failed on the logic:\n{done.stdout}{done.stderr}")
+    return target
+
+
+def transistor_params(corner, logic, v_int, v_prop, ref_delay):
+    params = corner.includes()
+    params += reference_source(corner.vdd, ref_delay)
+    params += [f".param v_int_start = {v_int:.6f}", f".param v_prop_start = {v_prop:.6f}",
+               f".model logic d_cosim simulation=\"ivlng\" sim_args=[\"{logic}\"]",
+               f".csparam stop_time = {ref_delay + TRANSISTOR_CYCLES / REF_HZ:.6e}"]
+    return params
 
 
 def windows(errors, sampling, size=WINDOW):
@@ -289,69 +341,105 @@ def settled_by_windows(errors, sampling, spread=LOCK_SPREAD, drift=LOCK_DRIFT):
     return bool(np.all(np.abs(last[1:] - np.mean(last)) <= spread))
 
 
+def skipped_pulses(ref, pulse_edges):
+    """Reference cycles with no injection pulse: the logic's sampling cycles."""
+    skipped = []
+    for index, (start, stop) in enumerate(zip(ref, ref[1:])):
+        if not np.any((pulse_edges > start) & (pulse_edges < stop)):
+            skipped.append(index)
+    return skipped
+
+
+def step_error_pct(transistor, modelled, step, settled):
+    """Largest difference of the two phase-error sequences after the step, each taken
+    from its own settled value, as a share of the step."""
+    count = min(len(transistor), len(modelled))
+    if count < WINDOW:
+        raise measure.MeasureError(f"only {count} cycles to compare with the model")
+    ours = np.asarray(transistor[:count]) - settled
+    theirs = np.asarray(modelled[:count]) - modelled[count - 1]
+    return 100 * float(np.max(np.abs(ours - theirs))) / abs(step)
+
+
 def loop_bench(corner):
     target = RATIO * REF_HZ
+
+    # Measure the blocks and the model's parameters at this corner
+    params, _ = model_bench.measure_params(corner)
+    icp = model.ICP_TABLE[RATIO]
     band = pick_band(corner, target)
     fit = fit_oscillator(corner, band)
 
-    # Settle on the behavioural ring and divider
-    v_int, v_prop, drift = settle(corner, band, fit, 0.0)
+    # Settle on the behavioural ring and divider, with the injection's advance a cycle
+    advance = float(params.correction(EARLY_TARGET))
+    report(corner.name, f"injection advances the ring {1e12 * advance:.2f} ps a cycle at the early target")
+    v_int, v_prop, drift, lock_point = settle(corner, band, fit, advance, icp)
     print(f"settle_v_int = {v_int:.4f}")
     print(f"settle_drift_mv = {1e3 * drift:.3f}")
 
     # Measure the ring, divider and injector timing at the settled controls
     fb, ring_period, x0_after_fb, delays = open_loop_timing(corner, band, v_int, v_prop)
-    correction = (target - 1 / ring_period) / fit[2]
-    report(corner.name, f"transistor ring is {1e2 * (ring_period * target - 1):+.3f}% slow at the settled v_int, "
-           f"so v_int moves by {1e3 * correction:+.2f} mV")
+    free_running = target / (1 + advance * REF_HZ)
+    correction = (free_running - 1 / ring_period) / fit[2]
+    report(corner.name, f"transistor ring runs {1e-6 / ring_period:.2f} MHz at the settled v_int against "
+           f"{free_running / 1e6:.2f} MHz wanted, so v_int moves by {1e3 * correction:+.2f} mV")
     v_int += correction
-    trim, _, signed = choose_trim(delays, ring_period, x0_after_fb)
-    report(corner.name, f"trim {trim >> 5}/{trim & 31}, injected edge {1e12 * (signed + EARLY_TARGET):.1f} ps "
-           "before the ring's own")
+    trim = logic_trim(corner, params, band, lock_point, x0_after_fb, ring_period, delays)
     print(f"trim_code = {trim}")
 
     # Run the whole loop on transistors from the settled state, reference early by PHASE_STEP
-    ref_delay = fb[0] - PHASE_STEP - EDGE / 2
+    ref_delay = fb[0] - lock_point - PHASE_STEP - EDGE / 2
     if ref_delay < 0.2e-9:
         raise SystemExit(f"first divider edge at {1e9 * fb[0]:.3f} ns leaves no room for the reference edge")
-    corner.run("loop_transistor", "loop", transistor_params(corner, band, trim, v_int, v_prop, ref_delay))
-    report_loop(corner)
+    logic = compile_logic(corner, band, trim, icp)
+    corner.run("loop_transistor", "loop", transistor_params(corner, logic, v_int, v_prop, ref_delay))
+    errors = report_loop(corner)
 
-
-def transistor_params(corner, band, trim, v_int, v_prop, ref_delay):
-    params = corner.includes()
-    params += reference_source(corner.vdd, ref_delay)
-    params += [f".param v_int_start = {v_int:.6f}", f".param v_prop_start = {v_prop:.6f}",
-               f".csparam stop_time = {ref_delay + TRANSISTOR_CYCLES / REF_HZ:.6e}"]
-    return params
+    # Compare the step response with the model from the same start
+    modelled = model.step_response(params, band, icp, RATIO, 1, PHASE_STEP, len(errors))
+    settled = float(np.mean(errors[-WINDOW:]))
+    print(f"step_error_pct = {step_error_pct(errors, modelled, PHASE_STEP, settled):.2f}")
 
 
 def report_loop(corner):
-    names = ["time", "v(ref)", "v(fb)", "v(clk_out)", "i(vsupply)", "v(xcore.v_int)", "v(inj_en)"]
+    names = ["time", "v(ref)", "v(fb)", "v(clk_out)", "i(vsupply)", "v(xcore.v_int)", "v(xcore.pulse)",
+             "v(loop_en)", "v(inj_en)"]
     wave = spice.read_table(corner.folder / "loop.txt", names)
     half = corner.vdd / 2
     time = wave["time"]
     ref = measure.crossings(time, wave["v(ref)"], half, "rise")
     fb = measure.crossings(time, wave["v(fb)"], half, "rise")
     out = measure.crossings(time, wave["v(clk_out)"], half, "rise")
+    pulses = measure.crossings(time, wave["v(xcore.pulse)"], half, "rise")
     errors = measure.phase_errors(ref, fb)
     counts = measure.cycle_counts(ref, out)
+    sampling = skipped_pulses(ref, pulses)
     report(corner.name, "phase error by cycle (ps): " + " ".join(f"{1e12 * e:.0f}" for e in errors))
     report(corner.name, "output cycles by reference cycle: " + " ".join(str(c) for c in counts))
-    stop = ref[-1]
-    start = stop - 2 * WINDOW / REF_HZ
-    power = measure.mean_power(time, -wave["i(vsupply)"], corner.vdd, start, stop)
+    report(corner.name, "cycles without a pulse: " + " ".join(str(index) for index in sampling))
+    report(corner.name, f"loop_en {wave['v(loop_en)'][1]:.2f} V and inj_en {wave['v(inj_en)'][1]:.2f} V "
+           "at the first time point after start")
+
+    # Judge lock on the last two windows aligned with the sampling cycle
+    found = windows(np.asarray(counts), sampling)
+    counted = len(found) >= 2 and all(np.all(window == RATIO) for window in found[-2:])
+    locked = counted and settled_by_windows(errors, sampling)
+    starts = [index for index in sampling if index + WINDOW <= len(errors)]
+    first, stop = ref[starts[-2]], ref[starts[-1] + WINDOW]
+    power = measure.mean_power(time, -wave["i(vsupply)"], corner.vdd, first, stop)
     window = time <= stop
     spur = measure.spur_dbc(time[window], wave["v(clk_out)"][window], REF_HZ, RATIO, 2 * WINDOW)
+    print(f"locked = {int(locked)}")
     print(f"spur_dbc = {spur:.2f}")
     print(f"power_mw = {1e3 * power:.3f}")
     print(f"phase_error_first_ps = {1e12 * errors[0]:.1f}")
+    print(f"phase_error_final_ps = {1e12 * np.mean(errors[-WINDOW:]):.1f}")
     print(f"cpu_transistor_s = {corner.cpu['loop']:.1f}")
     print(f"cpu_blocks_s = {sum(v for k, v in corner.cpu.items() if k != 'loop'):.1f}")
     plots = os.environ.get("MAUPIL_PLOTS")
     if plots:
         plot_lock(Path(plots) / f"lock_{corner.name}.png", ref, errors, time, wave["v(xcore.v_int)"], corner.name)
-    return ref, errors, counts
+    return errors
 
 
 # Bring-up order
@@ -366,7 +454,7 @@ def bringup_bench(corner):
     steps = [("behavioural", ["pfd", "cp_int", "cp_prop", "bias"]), ("pfd", ["cp_int", "cp_prop", "bias"]),
              ("pumps", ["bias"]), ("bias", [])]
     for name, stand_ins in steps:
-        corner.run("loop_settle", name, settling_params(corner, band, fit, start, BRINGUP_CYCLES, 0.0, stand_ins))
+        corner.run("loop_settle", name, settling_params(corner, band, fit, start, BRINGUP_CYCLES, ICP, 0.0, stand_ins))
         wave = spice.read_table(corner.folder / "settle.txt", ["time", "v(ref)", "v(fb)", "v(xcore.v_int)"])
         half = corner.vdd / 2
         ref = measure.crossings(wave["time"], wave["v(ref)"], half, "rise")

@@ -23,10 +23,14 @@ module loop_logic #(
     // loaded by reset, so loop_en is high before the first reference edge
     localparam logic [7:0] MANUAL_TRACKING = 8'h1c;
 
-    logic       rst_n = 1'b0;
+    logic       rst_n;
     logic [7:0] rdata;
 
-    initial #1 rst_n = 1'b1;
+    // Reset from an unknown level, so the flops see a falling edge
+    initial begin
+        rst_n = 1'b0;
+        #1 rst_n = 1'b1;
+    end
 
     maupil_logic #(
         .CTRL_RESET(MANUAL_TRACKING),

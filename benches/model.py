@@ -15,7 +15,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 from maupil import measure, spice  # noqa: E402
 from maupil import model  # noqa: E402
-from bench import BAND, DIVIDE, PUMP, TRIM, Corner, bits  # noqa: E402
+from common import BAND, DIVIDE, PUMP, TRIM, Corner, bits  # noqa: E402
 
 REF_HZ = 100e6
 RATIO = 8
@@ -54,7 +54,7 @@ def parameter_file(corner, name, params, sources):
 def run_deck(corner, name, params, sources, title=None):
     """Copy a deck beside its parameter file and run it, under its own name unless a title is given."""
     parameter_file(corner, name, params, sources)
-    corner.run((ROOT / f"benches/{name}.cir").read_text(), title or name)
+    corner.run(name, title or name)
 
 
 def static_code(names, value, vdd):
@@ -425,9 +425,8 @@ def lock_time(path):
     raise SystemExit("model bench failed: the logic's lock run printed no lock_us")
 
 
-def main():
-    corner = Corner()
-    started = time.process_time()
+def measure_params(corner):
+    """The corner's loop parameters from its block runs, saved beside the runs."""
     typical = model.Params.typical()
     try:
         held = pumps(corner)
@@ -451,8 +450,11 @@ def main():
     say(f"{corner.name}: parameters in {path}; bands swept " + " ".join(str(band) for band in picked)
         + f", the others scaled from the typical table at v_mid; the sampler offset is the typed stand-in "
         f"({typical.sampler_offset * 1e12:.0f} ps)")
+    return params, path
 
-    # Sampled loop at every N in both modes
+
+def report(corner, params, path):
+    """The sampled loop at every N in both modes, and the lock time from the logic."""
     summary = model.loop_summary(params)
     for row in summary["rows"]:
         say(f"{corner.name}: N {row['n']:2d} band {row['band']:2d} icp {row['icp']:2d} injection {row['inj_en']}: "
@@ -465,11 +467,16 @@ def main():
     print(f"bw_max_mhz = {summary['bw_max'] / 1e6:.3f}")
     print(f"pm_min_deg = {summary['pm_min']:.2f}")
     say("jitter_ps is not printed: the impulse sensitivity and .noise runs are not built yet")
+    print(f"lock_us = {lock_time(path):.2f}")
+
+
+def main():
+    corner = Corner("model")
+    started = time.process_time()
+    params, path = measure_params(corner)
     print(f"cpu_s = {sum(corner.cpu.values()):.1f}", flush=True)
     say(f"python took {time.process_time() - started:.1f} CPU seconds")
-
-    # Lock time from the logic's RTL around the plant
-    print(f"lock_us = {lock_time(path):.2f}")
+    report(corner, params, path)
 
 
 if __name__ == "__main__":

@@ -4,7 +4,7 @@
 * supply, output load and the oscillator
 vsupply vdd 0 {vdd}
 xload clk_out 0 cparasitic c=200f
-xosc v_int v_prop i_ring band3 band2 band1 band0 n3 n2 n1 n0 pulse x0 x1 clk_out fb vdd 0 maupil_osc
+xosc v_int v_prop i_ring band3 band2 band1 band0 n3 n2 n1 n0 pulse x0 x1 n_starve clk_out fb vdd 0 maupil_osc
 xbias icp3 icp2 icp1 icp0 i_int i_prop i_ring i_inj v_mid vdd 0 bias
 
 * the injector's loads on the ring when it is off

@@ -77,3 +77,35 @@ def test_not_settled_when_an_error_strays_inside_the_last_window():
 def test_settled_needs_two_whole_windows():
     with pytest.raises(measure.MeasureError):
         loop.settled_by_windows(np.zeros(30), [0, 16])
+
+
+# Sampling cycles and the model comparison
+
+def test_cycles_without_a_pulse_are_found():
+    ref = np.arange(10) * 10e-9
+    pulses = np.array([k * 10e-9 + 1e-9 for k in range(9) if k not in (2, 6)])
+    assert loop.skipped_pulses(ref, pulses) == [2, 6]
+
+
+def test_step_error_of_matching_responses_is_small():
+    response = 200e-12 * 0.8 ** np.arange(40)
+    assert loop.step_error_pct(response - 20e-12, response, 200e-12, -20e-12) == pytest.approx(0, abs=0.1)
+
+
+def test_step_error_catches_a_slower_model_either_way():
+    fast = 200e-12 * 0.6 ** np.arange(40)
+    slow = 200e-12 * 0.8 ** np.arange(40)
+    expected = 100 * np.max(np.abs(fast - slow)) / 200e-12
+    assert loop.step_error_pct(fast, slow, 200e-12, 0.0) == pytest.approx(expected, rel=1e-3)
+    assert loop.step_error_pct(slow, fast, 200e-12, 0.0) == pytest.approx(expected, rel=1e-3)
+    assert expected > 10
+
+
+def test_step_error_catches_a_sign_error():
+    response = 200e-12 * 0.8 ** np.arange(40)
+    assert loop.step_error_pct(response, -response, 200e-12, 0.0) == pytest.approx(200, rel=1e-3)
+
+
+def test_step_error_needs_a_window_of_cycles():
+    with pytest.raises(measure.MeasureError):
+        loop.step_error_pct(np.zeros(10), np.zeros(10), 200e-12, 0.0)
