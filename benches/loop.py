@@ -33,6 +33,7 @@ BRINGUP_CYCLES = 300
 BRINGUP_WINDOW = 20
 BRINGUP_SPREAD = 20e-12
 TIMING_CYCLES = 6
+GAIN_STEP = 0.02
 TUNING_SKIP = 3e-9
 
 
@@ -168,13 +169,17 @@ def settle(corner, band, fit, advance, icp):
 def timing_params(corner, band, v_int, v_prop, schedule, inject_from):
     """The ring, divider and injector at fixed controls, the reference running and
     the trim stepped once a reference cycle a quarter period before the falling
-    edge. From cycle inject_from the injection is on and the ring is moved to its
-    slowest band, which only loads the pulse, so the run takes fewer time points."""
+    edge. Halfway to cycle inject_from, v_int steps up by GAIN_STEP, so the run
+    gives the ring's own gain there. From cycle inject_from the injection is on and
+    the ring is moved to its slowest band, which only loads the pulse, so the run
+    takes fewer time points."""
     vdd = corner.vdd
     period = 1 / REF_HZ
     change = 1e-9 + inject_from * period - 3 * period / 4
+    halfway = 1e-9 + inject_from // 2 * period - 3 * period / 4
     params = corner.includes()
-    params += step_source("v_int", "v_int", v_int, 0.3, change)
+    params += [f"vv_int v_int 0 pwl(0 {v_int:.6f} {halfway:.6e} {v_int:.6f} {halfway + EDGE:.6e} "
+               f"{v_int + GAIN_STEP:.6f} {change:.6e} {v_int + GAIN_STEP:.6f} {change + EDGE:.6e} 0.3)"]
     params += [f".param v_prop_hold = {v_prop:.6f}"]
     params += reference_source(vdd, 1e-9)
     params += code_sources(DIVIDE, RATIO, vdd) + code_sources(PUMP, ICP, vdd)
@@ -199,8 +204,8 @@ def circular_mean(values, period):
 
 
 def open_loop_timing(corner, band, v_int, v_prop):
-    """Ring and divider timing with injection off, then the injector delay for
-    each coarse code and for each fine bit alone."""
+    """Ring and divider timing with injection off, at v_int and GAIN_STEP above it,
+    then the injector delay for each coarse code and for each fine bit alone."""
     probes = [coarse << 5 for coarse in range(8)] + [1 << bit for bit in range(5)]
     schedule = [0] * TIMING_CYCLES + probes
     corner.run("loop_timing", "timing", timing_params(corner, band, v_int, v_prop, schedule, TIMING_CYCLES))
@@ -211,21 +216,26 @@ def open_loop_timing(corner, band, v_int, v_prop):
     fb = measure.crossings(time, wave["v(fb)"], half, "rise")
     x0 = measure.crossings(time, wave["v(x0)"], half, "fall")
     ref = measure.crossings(time, wave["v(ref)"], half, "rise")
+    halfway = 1e-9 + TIMING_CYCLES // 2 * period - 3 * period / 4
     quiet = 1e-9 + TIMING_CYCLES * period - 3 * period / 4
-    x0_quiet = x0[(x0 > 2e-9) & (x0 < quiet)]
+    x0_quiet = x0[(x0 > 2e-9) & (x0 < halfway)]
     ring_period = 1 / measure.frequency(x0_quiet)
+    stepped = 1 / measure.frequency(x0[(x0 > halfway + 2e-9) & (x0 < quiet)])
+    gain = (1 / stepped - 1 / ring_period) / GAIN_STEP
     offsets = []
-    for edge in fb[(fb > 3e-9) & (fb < quiet - 2e-9)]:
+    for edge in fb[(fb > 3e-9) & (fb < halfway - 2e-9)]:
         following = x0_quiet[x0_quiet > edge]
         if following.size:
             offsets.append((following[0] - edge) % ring_period)
     if len(offsets) < 2:
         raise SystemExit("too few divider edges in the open-loop run")
     x0_after_fb = circular_mean(offsets, ring_period)
-    report(corner.name, f"open loop {1e-6 / ring_period:.2f} MHz, first fb edge at {1e9 * fb[0]:.3f} ns, "
-           f"x0 falls {1e12 * x0_after_fb:.1f} ps after each fb edge (mod T)")
+    report(corner.name, f"open loop {1e-6 / ring_period:.2f} MHz, K_int {gain / 1e6:.0f} MHz/V there, "
+           f"first fb edge at {1e9 * fb[0]:.3f} ns, x0 falls {1e12 * x0_after_fb:.1f} ps after each fb edge (mod T)")
+    if gain <= 0:
+        raise measure.MeasureError("the ring did not speed up when v_int rose")
     measured = injector_delays(time, wave, ref, half, TIMING_CYCLES, probes)
-    return fb, ring_period, x0_after_fb, trim_table(measured)
+    return fb, ring_period, gain, x0_after_fb, trim_table(measured)
 
 
 def trim_table(measured):
@@ -367,7 +377,7 @@ def loop_bench(corner):
     # Measure the blocks and the model's parameters at this corner
     params, _ = model_bench.measure_params(corner)
     icp = model.ICP_TABLE[RATIO]
-    band = pick_band(corner, target)
+    band = model.pick_band(params, RATIO)
     fit = fit_oscillator(corner, band)
 
     # Settle on the behavioural ring and divider, with the injection's advance a cycle
@@ -378,9 +388,9 @@ def loop_bench(corner):
     print(f"settle_drift_mv = {1e3 * drift:.3f}")
 
     # Measure the ring, divider and injector timing at the settled controls
-    fb, ring_period, x0_after_fb, delays = open_loop_timing(corner, band, v_int, v_prop)
+    fb, ring_period, gain, x0_after_fb, delays = open_loop_timing(corner, band, v_int, v_prop)
     free_running = target / (1 + advance * REF_HZ)
-    correction = (free_running - 1 / ring_period) / fit[2]
+    correction = (free_running - 1 / ring_period) / gain
     report(corner.name, f"transistor ring runs {1e-6 / ring_period:.2f} MHz at the settled v_int against "
            f"{free_running / 1e6:.2f} MHz wanted, so v_int moves by {1e3 * correction:+.2f} mV")
     v_int += correction
@@ -395,10 +405,15 @@ def loop_bench(corner):
     corner.run("loop_transistor", "loop", transistor_params(corner, logic, v_int, v_prop, ref_delay))
     errors = report_loop(corner)
 
-    # Compare the step response with the model from the same start
-    modelled = model.step_response(params, band, icp, RATIO, 1, PHASE_STEP, len(errors))
+    # Compare the step response with the model from the same start. The step is the
+    # first error less the settled one, since the first divider edge moves with the
+    # v_int correction. The model's first error is the transistors' second.
     settled = float(np.mean(errors[-WINDOW:]))
-    print(f"step_error_pct = {step_error_pct(errors, modelled, PHASE_STEP, settled):.2f}")
+    step = float(errors[0]) - settled
+    modelled = model.step_response(params, band, icp, RATIO, 1, step, len(errors) - 1)
+    report(corner.name, f"step of {1e12 * step:.1f} ps; model's phase error by cycle (ps): "
+           + " ".join(f"{1e12 * e:.0f}" for e in modelled))
+    print(f"step_error_pct = {step_error_pct(errors[1:], modelled, step, settled):.2f}")
 
 
 def report_loop(corner):
