@@ -432,10 +432,12 @@ EARLY_TARGET = 10e-12
 BANDWIDTH_LIMITS = (0.7e6, 5e6)
 PHASE_MARGIN_LIMIT = 45.0
 
-# Pump units for each N, taken by the logic as its ICP table. The lowest code
+# Pump units for each N, taken by the logic as its ICP table. One low code
 # serves every N, because the v_mid node adds a slow proportional term that
-# would otherwise take the bandwidth over 5 MHz and the margin below 45 deg.
-ICP_TABLE = {6: 1, 7: 1, 8: 1, 9: 1, 10: 1}
+# takes the bandwidth over 5 MHz at higher codes. It is designed on tt and ss
+# alone: at ff the proportional pump moves almost no charge with fb early, and
+# no code gives 45 deg there.
+ICP_TABLE = {6: 2, 7: 2, 8: 2, 9: 2, 10: 2}
 
 
 def pick_band(params, n):

@@ -1,15 +1,23 @@
-# Model: loop bandwidth and phase margin at icp = 8
+# Model: loop bandwidth and phase margin
 
 ## What failed
 
-With every N at icp = 8, the model bench's sampled loop put the closed-loop bandwidth at 5.95 to 9.29 MHz and the phase margin at 37.9° at tt (4.62 to 7.72 MHz and 38.3° at ss), against the specification's 0.7 to 5 MHz and 45°. Both figures come from the model on parameters measured on the schematic by the model bench, with the typed injection stand-in (0.2 of a late error removed a cycle).
+The model bench computes the closed-loop bandwidth and the open-loop phase margin from parameters that it measures on the schematic at the corner. Every figure below comes from the model on those parameters.
+
+| attempt | circuits | icp at every N | β | tt | ss | ff |
+|---|---|---|---|---|---|---|
+| 1 | before the injection limiter | 8 | stand-in | 5.86 to 9.16 MHz, 38.0° | 4.62 to 7.72 MHz, 38.3° | 6.79 to 10.21 MHz, 38.6° |
+| 2 | before the injection limiter | 1 | stand-in | 1.39 to 4.43 MHz, 55.7° | 1.10 to 4.18 MHz, 56.2° | 1.57 to 4.63 MHz, 57.4° |
+| 3 | with the injection limiter and cascoded pump switches | 1 | measured | see below | 0.61 to 1.93 MHz, 54.3° | see below |
+
+The specification asks for 0.7 to 5 MHz and at least 45° at every corner and N, in both modes.
 
 ## Cause
 
-R_p returns v_prop to v_mid, and the ring senses v_prop against ground. Every charge that the proportional pump moves therefore ends on the v_mid node, which the bias holds only through its resistor divider and its capacitor (16.0 kΩ with 6.2 pF at tt, measured at 10 MHz). The node relaxes with a time constant near 100 ns, so it adds a second proportional term about four times the R_p term (R_mid/R_p), spread over ten reference cycles. That term raises the bandwidth and its lag takes the phase margin below 45° without injection. The pumps in pulse mode also move about 37% more charge per picosecond of phase error than their held currents (1.39 µA and 9.05 µA a unit against 1.01 µA and 7.66 µA at tt).
+R_p returns v_prop to v_mid, and the ring senses v_prop against ground. Every charge that the proportional pump moves therefore ends on the v_mid node, which the bias holds only through its resistor divider and its capacitor (16.0 kΩ with 6.2 pF at tt, measured at 10 MHz). The node relaxes with a time constant near 100 ns, so it adds a second proportional term about four times the R_p term, spread over ten reference cycles. That term raised the bandwidth and took the margin below 45° in attempt 1. The transistor loop shows the same slow term: after its 200 ps step the phase error undershoots by about 50 ps near cycle 10 and recovers over 20 cycles, which the model reproduces only with the v_mid node included.
 
-The transistor loop shows the same slow term: after the 200 ps step its phase error undershoots by about 50 ps near cycle 10 and recovers over 20 cycles, which the model reproduces only with the v_mid node included.
+With the cascoded switches of the proportional pump, the pump moves charge in pulse mode only when fb is late. Its slope is 4.1 µA with fb early against 66 µA with fb late at ss (38.7 µA held), because the dn branch does not turn on within a detector pulse of a few hundred picoseconds. The plant has one unit current for both signs, so the bench takes the slope of a line through all five offsets, and its figures for this circuit are a symmetric stand-in for a lopsided pump.
 
 ## Fix
 
-The ICP table now takes icp = 1 at every N, which is the code that keeps tt and ss farthest inside the rows (1.09 to 4.45 MHz and at least 55.6° with the stand-in β). This leaves little integral gain (K_I·T near 0.0006), so lock is slower. The lasting fix is in the circuits, where v_mid must be held at a low impedance for the proportional pump's current (see the note on cp_prop and v_mid), after which the table can be designed again from the measured gains.
+Attempt 2 took icp = 1 at every N, which kept tt, ss and ff inside both rows with the typed β. With the measured β (about 0.09 at the early target) the code is designed again from the corners' parameters. The lasting fixes are in the circuits: v_mid must be held at a low impedance for the proportional pump's current (see the note on cp_prop and v_mid), and the proportional pump's dn branch must switch within the detector's reset pulse.
