@@ -8,9 +8,10 @@ The model bench computes the closed-loop bandwidth and the open-loop phase margi
 |---|---|---|---|---|---|---|
 | 1 | before the injection limiter | 8 | stand-in | 5.86 to 9.16 MHz, 38.0° | 4.62 to 7.72 MHz, 38.3° | 6.79 to 10.21 MHz, 38.6° |
 | 2 | before the injection limiter | 1 | stand-in | 1.39 to 4.43 MHz, 55.7° | 1.10 to 4.18 MHz, 56.2° | 1.57 to 4.63 MHz, 57.4° |
-| 3 | with the injection limiter and cascoded pump switches | 1 | measured | see below | 0.61 to 1.93 MHz, 54.3° | see below |
+| 3 | with the injection limiter and cascoded pump switches | 1 | measured | 0.89 to 2.17 MHz, 56.8° | 0.61 to 1.93 MHz, 54.3° | 0.62 to 1.71 MHz, 19.9° |
+| 4 | with the injection limiter and cascoded pump switches | 2 | measured | 1.57 to 2.75 MHz, 55.4° | 1.07 to 2.34 MHz, 54.9° | 0.93 to 1.98 MHz, 26.4° |
 
-The specification asks for 0.7 to 5 MHz and at least 45° at every corner and N, in both modes.
+The specification asks for 0.7 to 5 MHz and at least 45° at every corner and N, in both modes. Attempt 4 is the model on the parameters that the bench wrote in attempt 3, with the table of attempt 4. At ff no code reaches 45°: the best margin is 36.6° at icp = 12 to 15, where tt's bandwidth reaches 7.3 to 8.5 MHz.
 
 ## Cause
 
@@ -20,4 +21,4 @@ With the cascoded switches of the proportional pump, the pump moves charge in pu
 
 ## Fix
 
-Attempt 2 took icp = 1 at every N, which kept tt, ss and ff inside both rows with the typed β. With the measured β (about 0.09 at the early target) the code is designed again from the corners' parameters. The lasting fixes are in the circuits: v_mid must be held at a low impedance for the proportional pump's current (see the note on cp_prop and v_mid), and the proportional pump's dn branch must switch within the detector's reset pulse.
+Attempt 2 took icp = 1 at every N, which kept tt, ss and ff inside both rows with the typed β. With the measured β (0.085 to 0.090 at the early target) the table now takes icp = 2 at every N, designed on tt and ss, where the proportional pump still works with fb early. The phase margin at ff stays unmet until the circuit is mended. The lasting fixes are in the circuits: v_mid must be held at a low impedance for the proportional pump's current (see the note on cp_prop and v_mid), and the proportional pump's dn branch must switch within the detector's reset pulse.
