@@ -93,6 +93,16 @@ def pick_band(corner, target):
     return band
 
 
+def measured_oscillator(params, band):
+    """The chosen band's tuning, gains and divider delay from the model's block runs."""
+    controls = np.asarray(params.v_points, dtype=float)
+    curve = np.asarray(params.band_freq[band], dtype=float)
+    if np.any(np.diff(curve) <= 0):
+        raise SystemExit("the ring's tuning is not monotonic in v_int")
+    k_int = float(params.gain(band, params.v_mid))
+    return controls, curve, k_int, params.k_prop_ratio * k_int, params.divider_delay
+
+
 def fit_oscillator(corner, band):
     """Tuning of the chosen band against v_int, and the proportional gain."""
     v_mid = corner.vdd / 2
@@ -360,6 +370,26 @@ def skipped_pulses(ref, pulse_edges):
     return skipped
 
 
+def own_edge_errors(ref, pulse_edges, x0_falls, sampling):
+    """Static phase error in each sampling cycle, where the switch is held off: the
+    ring's own x0 falling edge less the injected edge that the cycle before puts
+    one reference period later."""
+    period = float(np.median(np.diff(ref)))
+    errors = []
+    for index in sampling:
+        if index < 1 or index + 1 >= len(ref):
+            continue
+        before = pulse_edges[(pulse_edges > ref[index - 1]) & (pulse_edges < ref[index])]
+        if before.size != 1:
+            continue
+        expected = before[0] + period
+        nearest = x0_falls[np.argmin(np.abs(x0_falls - expected))]
+        errors.append(float(nearest - expected))
+    if not errors:
+        raise measure.MeasureError("no sampling cycle with a pulse in the cycle before")
+    return errors
+
+
 def step_error_pct(transistor, modelled, step, settled):
     """Largest difference of the two phase-error sequences after the step, each taken
     from its own settled value, as a share of the step."""
@@ -378,7 +408,7 @@ def loop_bench(corner):
     params, _ = model_bench.measure_params(corner)
     icp = model.ICP_TABLE[RATIO]
     band = model.pick_band(params, RATIO)
-    fit = fit_oscillator(corner, band)
+    fit = measured_oscillator(params, band)
 
     # Settle on the behavioural ring and divider, with the injection's advance a cycle
     advance = float(params.correction(EARLY_TARGET))
@@ -418,7 +448,7 @@ def loop_bench(corner):
 
 def report_loop(corner):
     names = ["time", "v(ref)", "v(fb)", "v(clk_out)", "i(vsupply)", "v(xcore.v_int)", "v(xcore.pulse)",
-             "v(loop_en)", "v(inj_en)"]
+             "v(xcore.x0)", "v(loop_en)", "v(inj_en)"]
     wave = spice.read_table(corner.folder / "loop.txt", names)
     half = corner.vdd / 2
     time = wave["time"]
@@ -434,6 +464,10 @@ def report_loop(corner):
     report(corner.name, "cycles without a pulse: " + " ".join(str(index) for index in sampling))
     report(corner.name, f"loop_en {wave['v(loop_en)'][1]:.2f} V and inj_en {wave['v(inj_en)'][1]:.2f} V "
            "at the first time point after start")
+    x0_falls = measure.crossings(time, wave["v(xcore.x0)"], half, "fall")
+    static = own_edge_errors(ref, pulses, x0_falls, sampling)
+    report(corner.name, "ring's own edge after the injected one in the sampling cycles (ps): "
+           + " ".join(f"{1e12 * e:.1f}" for e in static))
 
     # Judge lock on the last two windows aligned with the sampling cycle
     found = windows(np.asarray(counts), sampling)
@@ -449,6 +483,7 @@ def report_loop(corner):
     print(f"power_mw = {1e3 * power:.3f}")
     print(f"phase_error_first_ps = {1e12 * errors[0]:.1f}")
     print(f"phase_error_final_ps = {1e12 * np.mean(errors[-WINDOW:]):.1f}")
+    print(f"static_error_ps = {1e12 * static[-1]:.1f}")
     print(f"cpu_transistor_s = {corner.cpu['loop']:.1f}")
     print(f"cpu_blocks_s = {sum(v for k, v in corner.cpu.items() if k != 'loop'):.1f}")
     plots = os.environ.get("MAUPIL_PLOTS")

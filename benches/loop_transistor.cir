@@ -51,6 +51,6 @@ set wr_vecnames
 option numdgt=12
 option gminsteps=20 noopiter
 tran 5p $&stop_time 0 25p
-wrdata loop.txt v(ref) v(fb) v(clk_out) i(vsupply) v(xcore.v_int) v(xcore.v_prop) v(xcore.pulse) v(loop_en) v(inj_en) v(trim0) v(trim5) v(band0)
+wrdata loop.txt v(ref) v(fb) v(clk_out) i(vsupply) v(xcore.v_int) v(xcore.v_prop) v(xcore.pulse) v(xcore.x0) v(loop_en) v(inj_en) v(trim0) v(trim5) v(band0)
 .endc
 .end

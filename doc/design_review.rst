@@ -103,3 +103,43 @@ Second review
      - Tracking samples with the switch on settle at the samplers' threshold rather than the early target, where the pull-down can no longer correct, while the model applies β to both signs.
      - Take tracking samples with the switch off and the trim moved later by the early offset, and give the model the correction measured for both signs of phase error.
      - The case holds for the correction's sign. On the ring's own design runs at tt, a pulse 30 ps before the ring's edge removed 0.40 of it (band 7), and a pulse 30 ps after it advanced the ring by a further 5.7 ps. The logic change and the model's two-sided correction are not built yet.
+
+Third review
+------------
+
+After the first transistor loop, the revised plan (injection budget, tracking, loss of lock, manual mode, the logic in the transistor run, CPU budget) was read once more with the specification, the limits, the plan and the measured results.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 28 28
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - DR12
+     - high
+     - With K_p·T near 0.01 and K_I·T = 0.0035 the loop without injection (count lock, SETTLE, trim search) has 6° of phase margin and settles half a band step only after 22.6 µs.
+     - K_p·T at least 0.07 at the weakest corner, K_I·T below 0.7·(K_p·T)², β of 0.05 to 0.1. R_p is 8 kΩ with 4 µA a unit and C_i 25 pF, and the pull-down has a limiter on the ring's NMOS starving bias.
+     - Model bench rows bandwidth_low, bandwidth_high and phase_margin, the worst of both modes over N = 6 to 10 at every corner, and lock_time from the logic's RTL around the model.
+   * - DR13
+     - high
+     - Turning injection off at a fine-trim end releases the integral path's offset and swings the edge by +51 and -22 ps while the search decides.
+     - Injection stays on and the trim hands over to the neighbouring coarse unit in one update, with the neighbour probed in the sampling cycles as the fine code nears an end. No trim decision in the first 200 cycles after injection is turned off.
+     - Logic-bench case r22_dr13_fine_ends (drift past both fine ends, static error held within ±40 ps). The injection bench applies trim changes (0 to 255, 63 to 64, 32 to 31) after the falling edge of ref and counts no runt or double pulse at tt, ss and ff.
+   * - DR14
+     - high
+     - The RTL leaves reset with loop_en low, so a manual-mode start loses the settled state in the transistor run.
+     - The d_cosim wrapper of the loop bench (benches/loop_logic.sv) loads CTRL, DIV, BAND, TRIM and ICP by reset, so loop_en is high before the first reference edge. The loss monitor skips the window in progress at reset, so a preset start sets no false lost.
+     - The loop bench's log gives loop_en and inj_en at the first time point, and the reset test checks the preset start.
+   * - DR15
+     - medium
+     - The CPU budget was spent by three benches, and 10-cycle halves with a sampling cycle never pass a 2 ps settle test.
+     - Settling is judged on windows of 16 cycles that start at a sampling cycle (the cycle without a pulse). The mismatch benches are short open-loop decks.
+     - The loop bench's lock decision, and the CPU time of every bench in the README.
+   * - DR16
+     - medium
+     - Tracking by one step every 16 samples has no dead band, so the code toggles every 256 cycles.
+     - Sampling cycles alternate one and two fine steps later, and the trim moves only when both agree.
+     - Logic-bench case dr16_edge_between (code held for 10 000 cycles). The jitter estimate is not built, so the skipped reset and the trim moves are not yet counted in a jitter figure.

@@ -109,3 +109,18 @@ def test_step_error_catches_a_sign_error():
 def test_step_error_needs_a_window_of_cycles():
     with pytest.raises(measure.MeasureError):
         loop.step_error_pct(np.zeros(10), np.zeros(10), 200e-12, 0.0)
+
+
+def test_own_edge_error_in_a_sampling_cycle():
+    ref = np.arange(6) * 10e-9
+    pulses = np.array([k * 10e-9 + 1.0e-9 for k in range(6) if k != 3])
+    # The ring's own edge comes 15 ps after where the pulse would have been
+    falls = np.array([3 * 10e-9 + 1.0e-9 + 15e-12, 3 * 10e-9 + 2.25e-9])
+    assert loop.own_edge_errors(ref, pulses, falls, [3]) == [pytest.approx(15e-12, abs=1e-15)]
+    early = np.array([3 * 10e-9 + 1.0e-9 - 20e-12])
+    assert loop.own_edge_errors(ref, pulses, early, [3]) == [pytest.approx(-20e-12, abs=1e-15)]
+
+
+def test_own_edge_error_needs_a_pulse_before():
+    with pytest.raises(measure.MeasureError):
+        loop.own_edge_errors(np.arange(6) * 10e-9, np.array([]), np.array([1e-9]), [3])
