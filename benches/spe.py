@@ -1,0 +1,396 @@
+#!/usr/bin/env python3
+"""Maupil static phase error bench"""
+
+import json
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from maupil import measure, spice  # noqa: E402
+
+RATIO = 8
+ICP = 8
+REF_HZ = 100e6
+EDGE = 50e-12
+CODE_OHMS = 1000
+MAX_STEP = 25e-12
+REF_LOAD = 0.1e-9
+
+# Detector sweep, fb minus ref
+OFFSET_FIRST = -120e-12
+OFFSET_STEP = 20e-12
+DETECTOR_CYCLES = 10
+DETECTOR_SKIP = 1
+DETECTOR_STEP = 20e-12
+
+# Free ring and injector table
+SETTLED = 1.2e-9
+PROBE = 4.6e-9
+TABLE_FIRST = 1e-9
+TABLE_STEP = 100e-12
+COARSE = [coarse << 5 for coarse in range(8)]
+FINE = [1 << bit for bit in range(5)]
+TABLE_CODES = COARSE + FINE
+
+# Sampler walk: the reference runs slow, so the injected edge moves later against
+# the ring by WALK_OFFSET of a reference period each cycle. The walk starts a
+# little above the decision point that a coarse walk found on nominal devices
+# (own x0 edge minus injected edge), because the samplers decide long before the
+# injected edge: at tt, late0 still read 1 at -99 ps and 0 at -135 ps.
+WALK_CODE = 0
+WALK_OFFSET = 5e-4
+WALK_START = {"tt": -95e-12, "ss": -95e-12, "ff": -95e-12}
+WALK_CYCLES = 9
+WALK_AIM = 2.2e-9
+
+# Band at v_mid nearest 800 MHz (loop bench band search, CI run of fdae33d)
+BANDS = {"tt": 7, "ss": 3, "ff": 13}
+
+FILES = ("spe_circuit.cir", "spe_free.cir", "spe_walk.cir", "spe_detector.cir")
+
+
+def say(text):
+    print(f"[spe] {text}", flush=True)
+
+
+def bits(value, width):
+    return [(value >> bit) & 1 for bit in reversed(range(width))]
+
+
+def code_sources(name, value, width, vdd):
+    """Static code inputs, each from a source through a resistance."""
+    lines = []
+    for position, bit in zip(range(width - 1, -1, -1), bits(value, width)):
+        node = f"{name}{position}" if width > 1 else name
+        lines.append(f"vcode_{node} {node}_s 0 dc {vdd * bit:g}")
+        lines.append(f"rcode_{node} {node}_s {node} {CODE_OHMS}")
+    return lines
+
+
+def trim_sources(schedule, first, period, vdd):
+    """Trim inputs stepped a quarter period after each reference rising edge, so the
+    flops take the next code on the falling edge. Every level is scaled by the
+    table parameter, so the other runs keep code 0."""
+    lines = []
+    for position in range(7, -1, -1):
+        level = [(code >> position) & 1 for code in schedule]
+        points = [f"0 {{table * {vdd * level[0]:g}}}"]
+        for cycle in range(1, len(schedule)):
+            at = first + (cycle - 1) * period + period / 4
+            points.append(f"{at:.6e} {{table * {vdd * level[cycle - 1]:g}}}")
+            points.append(f"{at + EDGE:.6e} {{table * {vdd * level[cycle]:g}}}")
+        lines.append(f"vcode_trim{position} trim{position}_s 0 pwl({' '.join(points)})")
+        lines.append(f"rcode_trim{position} trim{position}_s trim{position} {CODE_OHMS}")
+    return lines
+
+
+# Measurements
+
+def cycle_charges(time, current, centres, period):
+    """Charge of each cycle, integrated over one period centred on each reference edge."""
+    time = np.asarray(time, dtype=float)
+    current = np.asarray(current, dtype=float)
+    charges = []
+    for centre in centres:
+        start, stop = centre - period / 2, centre + period / 2
+        if start < time[0] or stop > time[-1]:
+            raise measure.MeasureError(f"cycle at {centre:.4e} s runs past the waveform")
+        grid = np.linspace(start, stop, 20001)
+        charges.append(float(np.trapezoid(np.interp(grid, time, current), grid)))
+    return np.array(charges)
+
+
+def balance_offset(offsets, charges):
+    """Offset at which the net charge changes sign, linear between the two
+    neighbouring points; the charge must rise with the offset."""
+    offsets = np.asarray(offsets, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    if offsets.size < 2 or offsets.shape != charges.shape:
+        raise measure.MeasureError("need two or more offsets with a charge each")
+    if np.any(np.diff(offsets) <= 0):
+        raise measure.MeasureError("offsets must ascend")
+    crossings = np.nonzero((charges[:-1] < 0) & (charges[1:] >= 0))[0]
+    if crossings.size != 1:
+        raise measure.MeasureError(f"net charge changes sign {crossings.size} times from below; no single balance point")
+    k = crossings[0]
+    return float(offsets[k] - charges[k] * (offsets[k + 1] - offsets[k]) / (charges[k + 1] - charges[k]))
+
+
+def trim_table(measured):
+    """Delay of every trim code from the coarse codes and the lone fine bits, taking
+    the fine bits' steps as adding up."""
+    missing = [code for code in TABLE_CODES if code not in measured]
+    if missing:
+        raise measure.MeasureError(f"no delay for trim codes {missing}")
+    steps = [measured[1 << bit] - measured[0] for bit in range(5)]
+    return [measured[code & 0xE0] + sum(step for bit, step in enumerate(steps) if code >> bit & 1)
+            for code in range(256)]
+
+
+def pulse_delays(ref, pulse, codes, half_period):
+    """Delay from each reference rising edge to the one pulse that follows it
+    within half a period."""
+    ref = np.asarray(ref, dtype=float)
+    pulse = np.asarray(pulse, dtype=float)
+    if ref.size < len(codes):
+        raise measure.MeasureError(f"{ref.size} reference edges for {len(codes)} codes")
+    delays = {}
+    for edge, code in zip(ref, codes):
+        found = pulse[(pulse > edge) & (pulse < edge + half_period)]
+        if found.size != 1:
+            raise measure.MeasureError(f"trim code {code}: {found.size} pulses in its reference cycle")
+        delays[code] = float(found[0] - edge)
+    return delays
+
+
+def decision_point(errors, late):
+    """Ring edge position (own x0 falling edge minus injected edge) at which late0
+    turns from 1 to 0, midway between the last 1 and the first 0. The errors must
+    fall from cycle to cycle, and late0 must flip once."""
+    errors = np.asarray(errors, dtype=float)
+    late = np.asarray(late, dtype=int)
+    if errors.size < 2 or errors.shape != late.shape:
+        raise measure.MeasureError("need two or more cycles with a sample each")
+    if np.any(np.diff(errors) >= 0):
+        raise measure.MeasureError("the ring edge must move earlier against the injected edge each cycle")
+    flips = np.nonzero(np.diff(late) != 0)[0]
+    if flips.size != 1 or late[flips[0]] != 1:
+        raise measure.MeasureError(f"late0 reads {''.join(map(str, late))}; it must go from 1 to 0 once")
+    k = flips[0]
+    return float((errors[k] + errors[k + 1]) / 2)
+
+
+def edge_to_edge(starts, ends):
+    """For each end edge, the time since the latest start edge before it."""
+    starts = np.asarray(starts, dtype=float)
+    ends = np.asarray(ends, dtype=float)
+    before = np.searchsorted(starts, ends) - 1
+    keep = before >= 0
+    if not np.any(keep):
+        raise measure.MeasureError("no start edge before any end edge")
+    return ends[keep] - starts[before[keep]]
+
+
+# Runs
+
+class Sample:
+    """One corner or mismatch sample as signoff gives it."""
+
+    def __init__(self):
+        try:
+            self.header = Path(os.environ["SIGNOFF_HEADER"])
+            self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
+            self.folder = Path(os.environ["SIGNOFF_DIR"])
+            self.vdd = float(os.environ["SIGNOFF_VDD"])
+            self.corner = os.environ["SIGNOFF_CORNER"]
+            self.process = os.environ.get("SIGNOFF_PROCESS", self.corner)
+        except (KeyError, ValueError) as error:
+            raise SystemExit(f"spe bench needs the signoff environment: {error}")
+        for path in (self.header, self.netlist):
+            if not path.is_file():
+                raise SystemExit(f"{path} is missing")
+        self.cpu = 0.0
+        for name in FILES:
+            shutil.copyfile(ROOT / "benches" / name, self.folder / name)
+
+    def includes(self):
+        return [f".include {self.header}", f".include {self.netlist}", f".include {ROOT / 'spice/core.spice'}"]
+
+    def run(self, deck, params_name, params):
+        (self.folder / params_name).write_text("\n".join(params) + "\n")
+        name = deck.removesuffix(".cir")
+        _, cpu = spice.run((self.folder / deck).read_text(), self.folder, name)
+        self.cpu += cpu
+        say(f"{self.corner}: {name} took {cpu:.1f} CPU seconds")
+
+
+def half_level(sample):
+    return sample.vdd / 2
+
+
+def detector(sample):
+    vdd = sample.vdd
+    period = 1 / REF_HZ
+    stop = 2e-9 + (DETECTOR_CYCLES + 0.6) * period
+    params = sample.includes()
+    params += [f".param edge={EDGE:g} ref_first=2e-9 ref_period={period:g} v_hold={vdd / 2:g}",
+               f".param offset_first={OFFSET_FIRST:g} offset_step={OFFSET_STEP:g}",
+               f".csparam detector_stop={stop:.6e} detector_step={DETECTOR_STEP:g}"]
+    params += code_sources("icp", ICP, 4, vdd) + code_sources("loop_en", 1, 1, vdd)
+    sample.run("spe_detector.cir", "spe_detector_params.cir", params)
+    wave = spice.read_table(sample.folder / "detector.txt", ["time", "v(ref)", "v(fb)", "i(vhold)"])
+    half = half_level(sample)
+    ref = measure.crossings(wave["time"], wave["v(ref)"], half, "rise")
+    fb = measure.crossings(wave["time"], wave["v(fb)"], half, "rise")
+    if ref.size < DETECTOR_CYCLES or fb.size < DETECTOR_CYCLES:
+        raise measure.MeasureError("too few detector cycles")
+    ref, fb = ref[DETECTOR_SKIP:DETECTOR_CYCLES], fb[DETECTOR_SKIP:DETECTOR_CYCLES]
+    offsets = fb - ref
+    charges = cycle_charges(wave["time"], wave["i(vhold)"], ref, period)
+    say(f"{sample.corner}: detector charge (fC) by offset (ps): "
+        + " ".join(f"{1e12 * o:.0f}:{1e15 * q:.2f}" for o, q in zip(offsets, charges)))
+    return balance_offset(offsets, charges)
+
+
+def ring_params(sample, band, inj_en, ref_first, ref_period, extra):
+    vdd = sample.vdd
+    params = sample.includes()
+    params += [f".param edge={EDGE:g} v_control={vdd / 2:g} ref_load={REF_LOAD:g} table=0",
+               f".param ref_first={ref_first:.6e} ref_period={ref_period:.6e}", *extra]
+    for position, bit in zip(range(3, -1, -1), bits(band, 4)):
+        params.append(f"vcode_band{position} band{position}_s 0 dc {{table > 0.5 ? {vdd:g} : {vdd * bit:g}}}")
+        params.append(f"rcode_band{position} band{position}_s band{position} {CODE_OHMS}")
+    params += code_sources("n", RATIO, 4, vdd) + code_sources("icp", ICP, 4, vdd)
+    params += code_sources("inj_en", inj_en, 1, vdd)
+    params += trim_sources([WALK_CODE] + TABLE_CODES, TABLE_FIRST, 1 / REF_HZ, vdd)
+    return params
+
+
+def free_and_table(sample, band):
+    period = 1 / REF_HZ
+    table_stop = TABLE_FIRST + (len(TABLE_CODES) + 0.6) * period
+    extra = [f".csparam free_stop={PROBE + 1.2e-9:.6e} max_step={MAX_STEP:g} table_first={TABLE_FIRST:.6e}",
+             f".csparam table_stop={table_stop:.6e} table_step={TABLE_STEP:g}"]
+    sample.run("spe_free.cir", "spe_params.cir", ring_params(sample, band, 1, PROBE, period, extra))
+    half = half_level(sample)
+
+    # Free ring and the probe edge's delay at the walk code
+    wave = spice.read_table(sample.folder / "free.txt", ["time", "v(ref)", "v(pulse)", "v(x0)"])
+    ref = measure.crossings(wave["time"], wave["v(ref)"], half, "rise")
+    pulse = measure.crossings(wave["time"], wave["v(pulse)"], half, "rise")
+    x0 = measure.crossings(wave["time"], wave["v(x0)"], half, "fall")
+    probe = ref[ref > PROBE]
+    ring = x0[(x0 > SETTLED) & (x0 < PROBE)]
+    if probe.size == 0 or ring.size < 2:
+        raise measure.MeasureError("the free run lacks its probe edge or two ring edges")
+    lag = probe[0] - PROBE
+    after = pulse[pulse > probe[0]]
+    if after.size == 0:
+        raise measure.MeasureError("no pulse after the probe edge")
+    walk_delay = after[0] - probe[0]
+    ring_period = float(np.mean(np.diff(ring)))
+
+    # One code a reference cycle; the first cycle repeats the walk code
+    wave = spice.read_table(sample.folder / "table.txt", ["time", "v(ref)", "v(pulse)"])
+    ref = measure.crossings(wave["time"], wave["v(ref)"], half, "rise")
+    pulse = measure.crossings(wave["time"], wave["v(pulse)"], half, "rise")
+    ref = ref[ref > TABLE_FIRST - 0.2e-9]
+    measured = pulse_delays(ref[1:], pulse, TABLE_CODES, period / 2)
+    say(f"{sample.corner}: injector delay (ps) by code: "
+        + " ".join(f"{code}:{1e12 * delay:.1f}" for code, delay in measured.items()))
+    return x0, ring_period, lag, walk_delay, trim_table(measured)
+
+
+def walk(sample, band, x0, ring_period, lag, walk_delay):
+    """The ring runs free with the switch off while the reference, slow by
+    WALK_OFFSET, moves the injected edge later each cycle."""
+    own = x0[x0 > WALK_AIM]
+    if own.size == 0:
+        raise measure.MeasureError("no free ring edge to aim the walk at")
+    ref_period = RATIO * ring_period * (1 + WALK_OFFSET)
+    start = WALK_START.get(sample.process, WALK_START["tt"])
+    first = own[0] - start - walk_delay - lag
+    stop = first + (WALK_CYCLES - 0.4) * ref_period
+    extra = [f".csparam walk_stop={stop:.6e} max_step={MAX_STEP:g}"]
+    sample.run("spe_walk.cir", "spe_params.cir", ring_params(sample, band, 0, first, ref_period, extra))
+    names = ["time", "v(ref)", "v(x0)", "v(xosc.x2)", "v(fb)", "v(late0)"]
+    wave = spice.read_table(sample.folder / "walk.txt", names)
+    half = half_level(sample)
+    time = wave["time"]
+    ref = measure.crossings(time, wave["v(ref)"], half, "rise")
+    ref = ref[ref > first - EDGE]
+    x0 = measure.crossings(time, wave["v(x0)"], half, "fall")
+    errors, late = [], []
+    for edge in ref:
+        injected = edge + walk_delay
+        nearest = x0[np.argmin(np.abs(x0 - injected))]
+        read_at = edge + ref_period / 2
+        if read_at > time[-1]:
+            break
+        errors.append(nearest - injected)
+        late.append(int(np.interp(read_at, time, wave["v(late0)"]) > half))
+    say(f"{sample.corner}: walk, own edge minus injected edge (ps) and late0: "
+        + " ".join(f"{1e12 * e:.1f}:{bit}" for e, bit in zip(errors, late)))
+    sampler = decision_point(errors, late)
+
+    # Divider delay from the ring's own edges
+    fb = measure.crossings(time, wave["v(fb)"], half, "rise")
+    x2 = measure.crossings(time, wave["v(xosc.x2)"], half, "rise")
+    fb = fb[fb > SETTLED + ring_period]
+    from_x2 = float(np.mean(edge_to_edge(x2, fb)))
+    from_x0 = float(np.mean(edge_to_edge(x0, fb)))
+    return sampler, from_x2, from_x0
+
+
+def search(sample, params):
+    """The logic's own search against the measured tables, through its bench."""
+    script = ROOT / "benches/logic.py"
+    if not script.is_file():
+        raise SystemExit("spe bench: benches/logic.py is missing, so there is no after-trim figure")
+    done = subprocess.run([sys.executable, str(script), "search", str(params)], capture_output=True, text=True)
+    (sample.folder / "search.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        raise SystemExit(f"spe bench: the logic's search failed; see {sample.folder / 'search.log'}")
+    figures = {}
+    for line in done.stdout.splitlines():
+        name, _, value = line.partition(" = ")
+        if name in ("after_trim_ps", "before_trim_ps", "cpu_s"):
+            figures[name] = float(value)
+    if "after_trim_ps" not in figures or "before_trim_ps" not in figures:
+        raise SystemExit("spe bench: the logic's search printed no after_trim_ps or before_trim_ps")
+    return figures
+
+
+def main():
+    sample = Sample()
+    band = BANDS.get(sample.process, BANDS["tt"])
+    try:
+        offset = detector(sample)
+        print(f"detector_offset_ps = {1e12 * offset:.2f}")
+        x0, ring_period, lag, walk_delay, delays = free_and_table(sample, band)
+        print(f"ring_mhz = {1e-6 / ring_period:.2f}")
+        print(f"injector_code0_ps = {1e12 * delays[0]:.1f}")
+        print(f"injector_fine_step_ps = {1e12 * (delays[31] - delays[0]) / 31:.2f}")
+        print(f"injector_coarse_step_ps = {1e12 * (delays[224] - delays[0]) / 7:.1f}")
+        sampler, from_x2, from_x0 = walk(sample, band, x0, ring_period, lag, walk_delay)
+        print(f"sampler_offset_ps = {1e12 * sampler:.2f}")
+        print(f"divider_delay_ps = {1e12 * from_x2:.1f}")
+        print(f"x0_to_fb_ps = {1e12 * from_x0:.1f}")
+    except (spice.SimulationError, measure.MeasureError) as error:
+        raise SystemExit(f"spe bench failed: {error}")
+    print(f"cpu_s = {sample.cpu:.1f}")
+
+    # Keep the measured tables, then hand them to the logic's search through the
+    # model's parameter file
+    measured = {"corner": sample.corner, "detector_offset": offset, "divider_delay": from_x2,
+                "injector_delay": delays, "sampler_offset": sampler}
+    (sample.folder / "measured.json").write_text(json.dumps(measured, indent=1) + "\n")
+    try:
+        from maupil.model import Params
+    except ImportError:
+        raise SystemExit("spe bench: maupil.model is missing, so the logic's search can't run")
+    params = Params.typical()
+    for name, value in measured.items():
+        setattr(params, name, value)
+    try:
+        params.check()
+    except ValueError as error:
+        raise SystemExit(f"spe bench: the measured tables make no parameter set: {error}")
+    path = sample.folder / "params.json"
+    params.save(path)
+    figures = search(sample, path)
+    print(f"after_trim_ps = {figures['after_trim_ps']:.2f}")
+    print(f"before_trim_ps = {figures['before_trim_ps']:.2f}")
+    if "cpu_s" in figures:
+        print(f"logic_cpu_s = {figures['cpu_s']:.1f}")
+
+
+if __name__ == "__main__":
+    main()

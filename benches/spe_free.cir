@@ -1,0 +1,25 @@
+* Maupil static phase error bench, free ring and injector delays
+.include spe_circuit.cir
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+* Source stepping alone finds the operating point; gmin stepping fails on the references.
+option gminsteps=0 noopiter
+
+* free ring with one late reference edge
+tran 5p $&free_stop 0 $&max_step
+wrdata free.txt v(ref) v(pulse) v(x0)
+
+* one trim code a reference cycle, ring starved
+alterparam table = 1
+alterparam ref_first = $&table_first
+* Reset drops the options, so set them again.
+reset
+option gminsteps=0 noopiter
+tran 5p $&table_stop 0 $&table_step
+wrdata table.txt v(ref) v(pulse)
+.endc
+.end

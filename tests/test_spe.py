@@ -1,0 +1,135 @@
+"""Static phase error bench measurements"""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+import spe  # noqa: E402
+from maupil import measure  # noqa: E402
+
+PS = 1e-12
+
+
+# Detector and pump balance
+
+def test_charge_of_a_steady_current():
+    print("spe: 2 uA for one 10 ns cycle is 20 fC")
+    time = np.linspace(0, 40e-9, 4001)
+    current = np.full_like(time, 2e-6)
+    charges = spe.cycle_charges(time, current, [10e-9, 20e-9], 10e-9)
+    assert charges == pytest.approx([20e-15, 20e-15], rel=1e-6)
+
+
+def test_charge_keeps_its_sign():
+    print("spe: a sinking pump gives a negative charge")
+    time = np.linspace(0, 20e-9, 2001)
+    current = np.where((time > 9.9e-9) & (time < 10.1e-9), -5e-6, 0.0)
+    assert spe.cycle_charges(time, current, [10e-9], 10e-9)[0] == pytest.approx(-1e-15, rel=0.02)
+
+
+def test_cycle_past_the_wave_fails():
+    print("spe: a cycle outside the wave is refused")
+    time = np.linspace(0, 10e-9, 101)
+    with pytest.raises(measure.MeasureError):
+        spe.cycle_charges(time, np.zeros_like(time), [9e-9], 10e-9)
+
+
+def test_balance_offset_on_a_line():
+    print("spe: charge zero at fb 7 ps late")
+    offsets = np.arange(-60, 61, 20) * PS
+    charges = 8e-6 * (offsets - 7 * PS)
+    assert spe.balance_offset(offsets, charges) == pytest.approx(7 * PS, abs=0.01 * PS)
+
+
+def test_balance_offset_with_unequal_slopes():
+    print("spe: up and dn currents unequal, zero on the dn side")
+    offsets = np.arange(-60, 61, 20) * PS
+    charges = np.where(offsets > 0, 9e-6 * offsets, 6e-6 * offsets) + 9e-6 * 20 * PS - 6e-6 * 20 * PS
+    expected = -10 * PS
+    assert spe.balance_offset(offsets, charges) == pytest.approx(expected, abs=0.01 * PS)
+
+
+def test_balance_offset_needs_one_crossing():
+    print("spe: no crossing, a falling crossing or two crossings are refused")
+    offsets = np.arange(-40, 41, 20) * PS
+    for charges in ([1, 2, 3, 4, 5], [2, 1, -1, -2, -3], [-1, 1, -1, 1, 2]):
+        with pytest.raises(measure.MeasureError):
+            spe.balance_offset(offsets, np.asarray(charges, dtype=float) * 1e-15)
+
+
+# Injector table
+
+def test_trim_table_adds_fine_bits():
+    print("spe: code 37 is coarse 1 with fine bits 0 and 2")
+    measured = {coarse << 5: 600 * PS + coarse * 250 * PS for coarse in range(8)}
+    measured.update({1 << bit: 600 * PS + (10 << bit) * PS for bit in range(5)})
+    measured[0] = 600 * PS
+    table = spe.trim_table(measured)
+    assert len(table) == 256
+    assert table[37] == pytest.approx(600 * PS + 250 * PS + 10 * PS + 40 * PS)
+    assert table[255] == pytest.approx(600 * PS + 7 * 250 * PS + 310 * PS)
+
+
+def test_trim_table_missing_code_fails():
+    print("spe: a missing coarse code is refused")
+    measured = {code: 600 * PS for code in spe.TABLE_CODES if code != 96}
+    with pytest.raises(measure.MeasureError):
+        spe.trim_table(measured)
+
+
+def test_pulse_delays():
+    print("spe: one pulse after each reference edge")
+    ref = np.array([1, 11, 21]) * 1e-9
+    pulse = ref + np.array([600, 850, 610]) * PS
+    delays = spe.pulse_delays(ref, pulse, [0, 32, 1], 5e-9)
+    assert delays == pytest.approx({0: 600 * PS, 32: 850 * PS, 1: 610 * PS})
+
+
+def test_pulse_delays_missing_or_double_pulse_fails():
+    print("spe: a missing or a double pulse is refused")
+    ref = np.array([1, 11]) * 1e-9
+    with pytest.raises(measure.MeasureError):
+        spe.pulse_delays(ref, ref[:1] + 600 * PS, [0, 32], 5e-9)
+    with pytest.raises(measure.MeasureError):
+        spe.pulse_delays(ref, np.sort(np.concatenate([ref, ref + 100 * PS]) + 600 * PS), [0, 32], 5e-9)
+
+
+# Sampler walk
+
+def test_decision_point_midway():
+    print("spe: late0 turns to 0 between 10 and 5 ps")
+    errors = np.array([20, 15, 10, 5, 0, -5]) * PS
+    assert spe.decision_point(errors, [1, 1, 1, 0, 0, 0]) == pytest.approx(7.5 * PS)
+
+
+def test_decision_point_below_zero():
+    print("spe: a decision point after the injected edge keeps its sign")
+    errors = np.array([0, -5, -10, -15]) * PS
+    assert spe.decision_point(errors, [1, 1, 0, 0]) == pytest.approx(-7.5 * PS)
+
+
+def test_decision_point_refuses_bad_walks():
+    print("spe: no flip, a rising flip and a walk the wrong way are refused")
+    errors = np.array([20, 15, 10, 5]) * PS
+    for late in ([1, 1, 1, 1], [0, 0, 1, 1], [1, 0, 1, 0]):
+        with pytest.raises(measure.MeasureError):
+            spe.decision_point(errors, late)
+    with pytest.raises(measure.MeasureError):
+        spe.decision_point(errors[::-1], [1, 1, 0, 0])
+
+
+# Divider delay
+
+def test_edge_to_edge():
+    print("spe: fb 350 ps after the latest x2 edge")
+    x2 = np.arange(0, 20) * 1.25e-9
+    fb = x2[[3, 11]] + 350 * PS
+    assert spe.edge_to_edge(x2, fb) == pytest.approx([350 * PS, 350 * PS])
+    with pytest.raises(measure.MeasureError):
+        spe.edge_to_edge([5e-9], [1e-9])
