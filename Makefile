@@ -61,3 +61,13 @@ bringup: setup netlists
 
 clean:
 	rm -rf build
+
+# The 16 mismatch samples of the duty and static phase error benches at ss and
+# ff, outside CI. signoff runs a row's samples at the corners that --corner
+# names, with the corner's mismatch libraries. The rows judge tt alone, so read
+# the figures in each sample's command.log.
+.PHONY: mismatch-corners
+MISMATCH_CORNERS := build/mismatch_corners
+mismatch-corners: setup netlists
+	-PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim $(CONFIG) duty spe --corner ss,ff -j 2 --out $(MISMATCH_CORNERS)
+	@grep -H '^\(min_pct\|max_pct\|after_trim_ps\|before_trim_ps\|cpu_s\) = ' $(MISMATCH_CORNERS)/spec/*/*/command.log
