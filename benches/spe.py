@@ -39,6 +39,9 @@ COARSE = [coarse << 5 for coarse in range(8)]
 FINE = [1 << bit for bit in range(5)]
 TABLE_CODES = COARSE + FINE
 
+# The table opens and closes on the walk code, which shows the delay's drift over the run
+SCHEDULE = [0] + TABLE_CODES + [0]
+
 # Sampler walk: the reference runs slow, so the injected edge moves later against
 # the ring by WALK_OFFSET of a reference period each cycle. The walk starts a
 # little above the decision point that a coarse walk found on nominal devices
@@ -249,13 +252,13 @@ def ring_params(sample, band, inj_en, ref_first, ref_period, extra):
         params.append(f"rcode_band{position} band{position}_s band{position} {CODE_OHMS}")
     params += code_sources("n", RATIO, 4, vdd) + code_sources("icp", ICP, 4, vdd)
     params += code_sources("inj_en", inj_en, 1, vdd)
-    params += trim_sources([WALK_CODE] + TABLE_CODES, TABLE_FIRST, 1 / REF_HZ, vdd)
+    params += trim_sources(SCHEDULE, TABLE_FIRST, 1 / REF_HZ, vdd)
     return params
 
 
 def free_and_table(sample, band):
     period = 1 / REF_HZ
-    table_stop = TABLE_FIRST + (len(TABLE_CODES) + 0.6) * period
+    table_stop = TABLE_FIRST + (len(SCHEDULE) - 0.4) * period
     extra = [f".csparam free_stop={PROBE + 1.2e-9:.6e} max_step={MAX_STEP:g} table_first={TABLE_FIRST:.6e}",
              f".csparam table_stop={table_stop:.6e} table_step={TABLE_STEP:g}"]
     sample.run("spe_free.cir", "spe_params.cir", ring_params(sample, band, 1, PROBE, period, extra))
@@ -277,18 +280,28 @@ def free_and_table(sample, band):
     walk_delay = after[0] - probe[0]
     ring_period = float(np.mean(np.diff(ring)))
 
-    # One code a reference cycle; the first cycle repeats the walk code
-    wave = spice.read_table(sample.folder / "table.txt", ["time", "v(ref)", "v(pulse)"])
+    # One code a reference cycle, the walk code first and last
+    wave = spice.read_table(sample.folder / "table.txt", ["time", "v(ref)", "v(pulse)", "v(xinjector.edge)"])
     ref = measure.crossings(wave["time"], wave["v(ref)"], half, "rise")
     pulse = measure.crossings(wave["time"], wave["v(pulse)"], half, "rise")
+    edge = measure.crossings(wave["time"], wave["v(xinjector.edge)"], half, "rise")
     ref = ref[ref > TABLE_FIRST - 0.2e-9]
-    measured = pulse_delays(ref[1:], pulse, TABLE_CODES, period / 2)
+    if ref.size < len(SCHEDULE):
+        raise measure.MeasureError(f"{ref.size} reference edges in the table run for {len(SCHEDULE)} codes")
+    measured = pulse_delays(ref[1:-1], pulse, TABLE_CODES, period / 2)
+    ends = pulse_delays(ref[[0, len(SCHEDULE) - 1]], pulse, [0, 1], period / 2)
+    drift = ends[1] - ends[0]
+
+    # Time from the delay line's edge to the pulse at the walk code, which the
+    # walk needs because its switch is off and no pulse is cut there
+    cutter = edge_to_edge(edge, pulse[(pulse > ref[1]) & (pulse < ref[1] + period / 2)])[0]
     say(f"{sample.corner}: injector delay (ps) by code: "
-        + " ".join(f"{code}:{1e12 * delay:.1f}" for code, delay in measured.items()))
-    return x0, ring_period, lag, walk_delay, trim_table(measured)
+        + " ".join(f"{code}:{1e12 * delay:.1f}" for code, delay in measured.items())
+        + f"; walk code {1e12 * ends[0]:.1f} first and {1e12 * ends[1]:.1f} last; edge to pulse {1e12 * cutter:.1f}")
+    return x0, ring_period, lag, walk_delay, trim_table(measured), drift, cutter
 
 
-def walk(sample, band, x0, ring_period, lag, walk_delay):
+def walk(sample, band, x0, ring_period, lag, walk_delay, cutter):
     """The ring runs free with the switch off while the reference, slow by
     WALK_OFFSET, moves the injected edge later each cycle."""
     own = x0[x0 > WALK_AIM]
@@ -300,25 +313,30 @@ def walk(sample, band, x0, ring_period, lag, walk_delay):
     stop = first + (WALK_CYCLES - 0.4) * ref_period
     extra = [f".csparam walk_stop={stop:.6e} max_step={MAX_STEP:g}"]
     sample.run("spe_walk.cir", "spe_params.cir", ring_params(sample, band, 0, first, ref_period, extra))
-    names = ["time", "v(ref)", "v(x0)", "v(xosc.x2)", "v(fb)", "v(late0)"]
+    names = ["time", "v(ref)", "v(x0)", "v(xosc.x2)", "v(fb)", "v(late0)", "v(xinjector.edge)"]
     wave = spice.read_table(sample.folder / "walk.txt", names)
     half = half_level(sample)
     time = wave["time"]
     ref = measure.crossings(time, wave["v(ref)"], half, "rise")
     ref = ref[ref > first - EDGE]
     x0 = measure.crossings(time, wave["v(x0)"], half, "fall")
+    lines = measure.crossings(time, wave["v(xinjector.edge)"], half, "rise")
     errors, late = [], []
     for edge in ref:
-        injected = edge + walk_delay
-        nearest = x0[np.argmin(np.abs(x0 - injected))]
         read_at = edge + ref_period / 2
         if read_at > time[-1]:
             break
+        found = lines[(lines > edge) & (lines < read_at)]
+        if found.size != 1:
+            raise measure.MeasureError(f"{found.size} delay line edges in the walk cycle at {edge:.4e} s")
+        injected = found[0] + cutter
+        nearest = x0[np.argmin(np.abs(x0 - injected))]
         errors.append(nearest - injected)
         late.append(int(np.interp(read_at, time, wave["v(late0)"]) > half))
     say(f"{sample.corner}: walk, own edge minus injected edge (ps) and late0: "
         + " ".join(f"{1e12 * e:.1f}:{bit}" for e, bit in zip(errors, late)))
     sampler = decision_point(errors, late)
+    print(f"walk_step_ps = {1e12 * float(np.mean(np.diff(errors))):.2f}")
 
     # Divider delay from the ring's own edges
     fb = measure.crossings(time, wave["v(fb)"], half, "rise")
@@ -354,12 +372,13 @@ def main():
     try:
         offset = detector(sample)
         print(f"detector_offset_ps = {1e12 * offset:.2f}")
-        x0, ring_period, lag, walk_delay, delays = free_and_table(sample, band)
+        x0, ring_period, lag, walk_delay, delays, drift, cutter = free_and_table(sample, band)
         print(f"ring_mhz = {1e-6 / ring_period:.2f}")
         print(f"injector_code0_ps = {1e12 * delays[0]:.1f}")
         print(f"injector_fine_step_ps = {1e12 * (delays[31] - delays[0]) / 31:.2f}")
         print(f"injector_coarse_step_ps = {1e12 * (delays[224] - delays[0]) / 7:.1f}")
-        sampler, from_x2, from_x0 = walk(sample, band, x0, ring_period, lag, walk_delay)
+        print(f"injector_drift_ps = {1e12 * drift:.1f}")
+        sampler, from_x2, from_x0 = walk(sample, band, x0, ring_period, lag, walk_delay, cutter)
         print(f"sampler_offset_ps = {1e12 * sampler:.2f}")
         print(f"divider_delay_ps = {1e12 * from_x2:.1f}")
         print(f"x0_to_fb_ps = {1e12 * from_x0:.1f}")

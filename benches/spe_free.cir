@@ -20,6 +20,6 @@ alterparam ref_first = $&table_first
 reset
 option gminsteps=0 noopiter
 tran 5p $&table_stop 0 $&table_step
-wrdata table.txt v(ref) v(pulse)
+wrdata table.txt v(ref) v(pulse) v(xinjector.edge)
 .endc
 .end
