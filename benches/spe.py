@@ -288,16 +288,21 @@ def free_and_table(sample, band):
     ref = ref[ref > TABLE_FIRST - 0.2e-9]
     if ref.size < len(SCHEDULE):
         raise measure.MeasureError(f"{ref.size} reference edges in the table run for {len(SCHEDULE)} codes")
-    measured = pulse_delays(ref[1:-1], pulse, TABLE_CODES, period / 2)
-    ends = pulse_delays(ref[[0, len(SCHEDULE) - 1]], pulse, [0, 1], period / 2)
+    # Take each code's delay at the delay line's edge, and add the cutter's mean
+    # delay to the pulse: the pulse edge alone moves by a few ps with the level
+    # of x0 under the switch, which the starved ring leaves to chance. The walk
+    # needs the cutter's delay too, because its switch is off and no pulse is cut.
+    cycles = range(len(SCHEDULE))
+    pulses = pulse_delays(ref, pulse, cycles, period / 2)
+    lines = pulse_delays(ref, edge, cycles, period / 2)
+    cutter = float(np.mean([pulses[cycle] - lines[cycle] for cycle in cycles]))
+    measured = {code: lines[cycle] + cutter for cycle, code in enumerate(SCHEDULE) if 0 < cycle < len(SCHEDULE) - 1}
+    ends = (lines[0], lines[len(SCHEDULE) - 1])
     drift = ends[1] - ends[0]
-
-    # Time from the delay line's edge to the pulse at the walk code, which the
-    # walk needs because its switch is off and no pulse is cut there
-    cutter = edge_to_edge(edge, pulse[(pulse > ref[1]) & (pulse < ref[1] + period / 2)])[0]
     say(f"{sample.corner}: injector delay (ps) by code: "
         + " ".join(f"{code}:{1e12 * delay:.1f}" for code, delay in measured.items())
-        + f"; walk code {1e12 * ends[0]:.1f} first and {1e12 * ends[1]:.1f} last; edge to pulse {1e12 * cutter:.1f}")
+        + f"; walk code at the line {1e12 * ends[0]:.1f} first and {1e12 * ends[1]:.1f} last;"
+        + f" line to pulse {1e12 * cutter:.1f} mean")
     return x0, ring_period, lag, walk_delay, trim_table(measured), drift, cutter
 
 
