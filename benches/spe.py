@@ -32,7 +32,8 @@ DETECTOR_STEP = 20e-12
 
 # Free ring and injector table
 SETTLED = 1.2e-9
-PROBE = 4.6e-9
+PROBE = 7e-9
+RING_SETTLE = 4.2e-9
 TABLE_FIRST = 1e-9
 TABLE_STEP = 50e-12
 COARSE = [coarse << 5 for coarse in range(8)]
@@ -46,10 +47,12 @@ SCHEDULE = [0] + TABLE_CODES + [0]
 # the ring by WALK_OFFSET of a reference period each cycle. The walk starts a
 # little above the decision point that a coarse walk found on nominal devices
 # (own x0 edge minus injected edge), because the samplers decide long before the
-# injected edge: at tt, late0 still read 1 at -99 ps and 0 at -135 ps.
+# injected edge: late0 still read 1 at -99 ps and 0 at -135 ps at tt, and 1 at
+# -71 ps and 0 at -96 ps at ss. The ring takes some 4 ns to settle from its start
+# at ss, so its period for the walk is taken after RING_SETTLE.
 WALK_CODE = 0
 WALK_OFFSET = 5e-4
-WALK_START = {"tt": -95e-12, "ss": -95e-12, "ff": -95e-12}
+WALK_START = {"tt": -95e-12, "ss": -65e-12, "ff": -95e-12}
 WALK_CYCLES = 9
 WALK_AIM = 2.2e-9
 
@@ -156,13 +159,16 @@ def pulse_delays(ref, pulse, codes, half_period):
 def decision_point(errors, late):
     """Ring edge position (own x0 falling edge minus injected edge) at which late0
     turns from 1 to 0, midway between the last 1 and the first 0. The errors must
-    fall from cycle to cycle, and late0 must flip once."""
+    move the same way every cycle, and late0 must flip once, reading 1 on the
+    late side."""
     errors = np.asarray(errors, dtype=float)
     late = np.asarray(late, dtype=int)
     if errors.size < 2 or errors.shape != late.shape:
         raise measure.MeasureError("need two or more cycles with a sample each")
+    if np.all(np.diff(errors) > 0):
+        errors, late = errors[::-1], late[::-1]
     if np.any(np.diff(errors) >= 0):
-        raise measure.MeasureError("the ring edge must move earlier against the injected edge each cycle")
+        raise measure.MeasureError("the ring edge must move the same way against the injected edge each cycle")
     flips = np.nonzero(np.diff(late) != 0)[0]
     if flips.size != 1 or late[flips[0]] != 1:
         raise measure.MeasureError(f"late0 reads {''.join(map(str, late))}; it must go from 1 to 0 once")
@@ -270,7 +276,7 @@ def free_and_table(sample, band):
     pulse = measure.crossings(wave["time"], wave["v(pulse)"], half, "rise")
     x0 = measure.crossings(wave["time"], wave["v(x0)"], half, "fall")
     probe = ref[ref > PROBE]
-    ring = x0[(x0 > SETTLED) & (x0 < PROBE)]
+    ring = x0[(x0 > RING_SETTLE) & (x0 < PROBE)]
     if probe.size == 0 or ring.size < 2:
         raise measure.MeasureError("the free run lacks its probe edge or two ring edges")
     lag = probe[0] - PROBE

@@ -114,14 +114,22 @@ def test_decision_point_below_zero():
     assert spe.decision_point(errors, [1, 1, 0, 0]) == pytest.approx(-7.5 * PS)
 
 
+def test_decision_point_walking_later():
+    print("spe: a walk towards later ring edges gives the same point")
+    errors = np.array([-5, 0, 5, 10, 15, 20]) * PS
+    assert spe.decision_point(errors, [0, 0, 0, 1, 1, 1]) == pytest.approx(7.5 * PS)
+
+
 def test_decision_point_refuses_bad_walks():
-    print("spe: no flip, a rising flip and a walk the wrong way are refused")
+    print("spe: no flip, a flip the wrong way and a walk that turns back are refused")
     errors = np.array([20, 15, 10, 5]) * PS
     for late in ([1, 1, 1, 1], [0, 0, 1, 1], [1, 0, 1, 0]):
         with pytest.raises(measure.MeasureError):
             spe.decision_point(errors, late)
     with pytest.raises(measure.MeasureError):
         spe.decision_point(errors[::-1], [1, 1, 0, 0])
+    with pytest.raises(measure.MeasureError):
+        spe.decision_point(np.array([20, 15, 18, 5]) * PS, [1, 1, 0, 0])
 
 
 # Divider delay
