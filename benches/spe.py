@@ -44,15 +44,17 @@ TABLE_CODES = COARSE + FINE
 SCHEDULE = [0] + TABLE_CODES + [0]
 
 # Sampler walk: the reference runs slow, so the injected edge moves later against
-# the ring by WALK_OFFSET of a reference period each cycle. The walk starts a
-# little above the decision point that a coarse walk found on nominal devices
-# (own x0 edge minus injected edge), because the samplers decide long before the
-# injected edge: late0 still read 1 at -99 ps and 0 at -135 ps at tt, and 1 at
-# -71 ps and 0 at -96 ps at ss. The ring takes some 4 ns to settle from its start
-# at ss, so its period for the walk is taken after RING_SETTLE.
+# the ring by about WALK_OFFSET of a reference period each cycle. The ring's rate
+# in the walk differs from the free run's by up to 0.04% (ff), so an offset of
+# 0.05% could stall the walk; 0.1% keeps it moving. The walk starts a little above
+# the decision point that a coarse walk found on nominal devices, because the
+# samplers decide long before the injected edge: late0 read 1 at -99 ps and 0 at
+# -135 ps at tt, 1 at -71 ps and 0 at -96 ps at ss, and 1 at -96 ps and 0 at
+# -98 ps at ff. The ring takes some 4 ns to settle from its start at ss, so its
+# period is taken after RING_SETTLE.
 WALK_CODE = 0
-WALK_OFFSET = 5e-4
-WALK_START = {"tt": -95e-12, "ss": -65e-12, "ff": -95e-12}
+WALK_OFFSET = 1e-3
+WALK_START = {"tt": -95e-12, "ss": -60e-12, "ff": -75e-12}
 WALK_CYCLES = 9
 WALK_AIM = 2.2e-9
 
@@ -157,23 +159,21 @@ def pulse_delays(ref, pulse, codes, half_period):
 
 
 def decision_point(errors, late):
-    """Ring edge position (own x0 falling edge minus injected edge) at which late0
-    turns from 1 to 0, midway between the last 1 and the first 0. The errors must
-    move the same way every cycle, and late0 must flip once, reading 1 on the
-    late side."""
+    """Ring edge position (own x0 falling edge minus injected edge) that parts the
+    samples reading late0 = 1 (later ring edges) from those reading 0, midway in
+    the gap between them. Both readings must occur, and no 0 may lie above a 1."""
     errors = np.asarray(errors, dtype=float)
     late = np.asarray(late, dtype=int)
     if errors.size < 2 or errors.shape != late.shape:
         raise measure.MeasureError("need two or more cycles with a sample each")
-    if np.all(np.diff(errors) > 0):
-        errors, late = errors[::-1], late[::-1]
-    if np.any(np.diff(errors) >= 0):
-        raise measure.MeasureError("the ring edge must move the same way against the injected edge each cycle")
-    flips = np.nonzero(np.diff(late) != 0)[0]
-    if flips.size != 1 or late[flips[0]] != 1:
-        raise measure.MeasureError(f"late0 reads {''.join(map(str, late))}; it must go from 1 to 0 once")
-    k = flips[0]
-    return float((errors[k] + errors[k + 1]) / 2)
+    if not np.all((late == 0) | (late == 1)):
+        raise measure.MeasureError("late0 must read 0 or 1")
+    ones, zeros = errors[late == 1], errors[late == 0]
+    if ones.size == 0 or zeros.size == 0:
+        raise measure.MeasureError(f"late0 reads {''.join(map(str, late))}; the walk missed the decision point")
+    if zeros.max() >= ones.min():
+        raise measure.MeasureError("late0 reads 0 for a ring edge later than one that reads 1")
+    return float((zeros.max() + ones.min()) / 2)
 
 
 def edge_to_edge(starts, ends):

@@ -120,16 +120,18 @@ def test_decision_point_walking_later():
     assert spe.decision_point(errors, [0, 0, 0, 1, 1, 1]) == pytest.approx(7.5 * PS)
 
 
+def test_decision_point_from_an_uneven_walk():
+    print("spe: a walk that wavers still parts the readings")
+    errors = np.array([-98.1, -95.7, -98.4, -100.0, -99.5]) * PS
+    assert spe.decision_point(errors, [1, 1, 0, 0, 0]) == pytest.approx(-97.25 * PS)
+
+
 def test_decision_point_refuses_bad_walks():
-    print("spe: no flip, a flip the wrong way and a walk that turns back are refused")
+    print("spe: no flip, a 0 above a 1 and a garbled reading are refused")
     errors = np.array([20, 15, 10, 5]) * PS
-    for late in ([1, 1, 1, 1], [0, 0, 1, 1], [1, 0, 1, 0]):
+    for late in ([1, 1, 1, 1], [0, 0, 0, 0], [0, 0, 1, 1], [1, 0, 1, 0], [1, 2, 0, 0]):
         with pytest.raises(measure.MeasureError):
             spe.decision_point(errors, late)
-    with pytest.raises(measure.MeasureError):
-        spe.decision_point(errors[::-1], [1, 1, 0, 0])
-    with pytest.raises(measure.MeasureError):
-        spe.decision_point(np.array([20, 15, 18, 5]) * PS, [1, 1, 0, 0])
 
 
 # Divider delay
