@@ -44,17 +44,18 @@ TABLE_CODES = COARSE + FINE
 SCHEDULE = [0] + TABLE_CODES + [0]
 
 # Sampler walk: the reference runs slow, so the injected edge moves later against
-# the ring by about WALK_OFFSET of a reference period each cycle. The ring's rate
-# in the walk differs from the free run's by up to 0.04% (ff), so an offset of
-# 0.05% could stall the walk; 0.1% keeps it moving. The walk starts a little above
-# the decision point that a coarse walk found on nominal devices, because the
-# samplers decide long before the injected edge: late0 read 1 at -99 ps and 0 at
-# -135 ps at tt, 1 at -71 ps and 0 at -96 ps at ss, and 1 at -96 ps and 0 at
-# -98 ps at ff. The ring takes some 4 ns to settle from its start at ss, so its
-# period is taken after RING_SETTLE.
+# the ring by about WALK_OFFSET of a reference period each cycle. The ring runs up
+# to 0.1% slower in the walk than in the free run, because the reference and the
+# injector's delay line load the shared bias in the walk only, so an offset of
+# 0.05% can stall the walk; 0.2% keeps it moving by 10 to 20 ps a cycle. The walk
+# starts above the decision point that a coarse walk found on nominal devices,
+# because the samplers decide long before the injected edge: late0 read 1 at
+# -99 ps and 0 at -135 ps at tt, 1 at -71 ps and 0 at -96 ps at ss, and 1 at
+# -96 ps and 0 at -98 ps at ff. The ring takes some 4 ns to settle from its start
+# at ss, so its period is taken after RING_SETTLE.
 WALK_CODE = 0
-WALK_OFFSET = 1e-3
-WALK_START = {"tt": -95e-12, "ss": -60e-12, "ff": -75e-12}
+WALK_OFFSET = 2e-3
+WALK_START = {"tt": -85e-12, "ss": -50e-12, "ff": -62e-12}
 WALK_CYCLES = 9
 WALK_AIM = 2.2e-9
 
