@@ -6,8 +6,10 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-* Source stepping alone finds the operating point; gmin stepping fails on the references.
-option gminsteps=0 noopiter
+* A short gmin stepping ahead of source stepping finds the operating point of
+* every mismatch sample seen so far; source stepping alone falls back to a
+* transient operating point that can run for many minutes.
+option gminsteps=5 noopiter
 
 * injected edge before the ring's own edge
 tran 5p $&stop_time 0 $&max_step
@@ -17,7 +19,7 @@ wrdata late.txt v(ref) v(pulse) v(x0) v(clk_out)
 alterparam ref_first = $&early_first
 * Reset drops the options, so set them again.
 reset
-option gminsteps=0 noopiter
+option gminsteps=5 noopiter
 tran 5p $&stop_time 0 $&max_step
 wrdata early.txt v(ref) v(pulse) v(x0) v(clk_out)
 .endc

@@ -6,8 +6,10 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-* Source stepping alone finds the operating point; gmin stepping fails on the references.
-option gminsteps=0 noopiter
+* A short gmin stepping ahead of source stepping finds the operating point of
+* every mismatch sample seen so far; source stepping alone falls back to a
+* transient operating point that can run for many minutes.
+option gminsteps=5 noopiter
 
 * free ring with one late reference edge
 tran 5p $&free_stop 0 $&max_step
@@ -18,7 +20,7 @@ alterparam table = 1
 alterparam ref_first = $&table_first
 * Reset drops the options, so set them again.
 reset
-option gminsteps=0 noopiter
+option gminsteps=5 noopiter
 tran 5p $&table_stop 0 $&table_step
 wrdata table.txt v(ref) v(pulse) v(xinjector.edge)
 .endc
