@@ -6,9 +6,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-* A short gmin stepping ahead of source stepping finds the operating point of
-* every mismatch sample seen so far; source stepping alone falls back to a
-* transient operating point that can run for many minutes.
+* A short gmin stepping ahead of source stepping found the operating point of
+* mismatch samples where source stepping alone fell back to a transient
+* operating point that ran for many minutes.
 option gminsteps=5 noopiter
 
 * injected edge before the ring's own edge
