@@ -347,8 +347,8 @@ def walk(sample, band, x0, ring_period, lag, walk_delay, cutter):
         late.append(int(np.interp(read_at, time, wave["v(late0)"]) > half))
     say(f"{sample.corner}: walk, own edge minus injected edge (ps) and late0: "
         + " ".join(f"{1e12 * e:.1f}:{bit}" for e, bit in zip(errors, late)))
-    sampler = decision_point(errors, late)
     print(f"walk_step_ps = {1e12 * float(np.mean(np.diff(errors))):.2f}")
+    sampler = decision_point(errors, late)
 
     # Divider delay from the ring's own edges
     fb = measure.crossings(time, wave["v(fb)"], half, "rise")
