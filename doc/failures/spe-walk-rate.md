@@ -1,0 +1,13 @@
+# spe bench: sampler walk stalled at 0.05%
+
+## What failed
+
+The walk set the reference 0.05% slow against the free ring's rate, which should move the injected edge 5 ps later against the ring's own x0 edge each reference cycle. On nominal devices (spe bench, schematic) the walk moved 30 ps a cycle the wrong way at ss and about 0.7 ps a cycle at ff, where it also wavered by 2 ps, so the decision point could not be bracketed.
+
+## Cause
+
+At ss the ring's period was taken from its first cycles, which are 0.35% short while its bias settles from the start of the run. At ff, with the period taken after the ring settled, the ring still ran 0.04% slower in the walk than in the free run, because the reference and the injector's delay line load the shared bias in the walk only. The ring's period also moves by about 1.5 ps from cycle to cycle under that load.
+
+## Fix
+
+The ring's period is taken after 4.2 ns, the reference runs 0.1% slow (about 10 ps a cycle), and the decision point is taken as the gap between the samples that read late0 = 1 and those that read 0, so the walk no longer has to move evenly. Every run prints the step it reached (walk_step_ps).
