@@ -2,7 +2,7 @@
 
 ## What failed
 
-Each sample of the duty and spe benches should take about 90 CPU seconds, since CI runs 19 samples of each. The duty bench took 79 to 115 s a sample at tt before the operating point change below, and the spe bench 277 s (tt, schematic, one ngspice thread, with other jobs on the machine).
+Each sample of the duty and spe benches should take about 90 CPU seconds, since CI runs 19 samples of each. In the tt mismatch runs (schematic, one ngspice thread, other jobs on the machine) the duty bench took 84 to 150 s a sample (116 s on nominal devices) and the spe bench 174 to 300 s.
 
 ## Cause
 

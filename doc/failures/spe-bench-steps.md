@@ -10,4 +10,4 @@ The detector's charge comes from the pumps' short pulses and the charge that the
 
 ## Fix
 
-The detector run steps at 20 ps at most, which gives a straight line from -100 to +60 ps at tt, ss and ff. The table run steps at 50 ps at most. Both cost CPU time (see the note on the mismatch benches' CPU time).
+The detector run steps at 20 ps at most, which gives a straight line from -100 to +60 ps at tt, ss and ff. The table run steps at 50 ps at most. Both cost CPU time (see the note on the mismatch benches' CPU time). Note that the 100 ps step also spoiled the delays that it did catch: at tt it gave fine bit 0 a step of -1.5 ps and spread the edge-to-pulse delay from 78 to 110 ps, where the 50 ps step gives 10 to 18 ps and 80 to 92 ps.

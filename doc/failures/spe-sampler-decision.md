@@ -1,8 +1,17 @@
-# Injector: samplers decide 120 ps before the injected edge
+# Injector: samplers decide 100 to 130 ps before the injected edge
 
 ## What failed
 
-The spe bench lets the ring's own x0 falling edge walk past the injected edge with the switch off. On nominal devices at tt (spe bench, schematic, run of commit 1d0fb1c at tt), late0 still reads 1 with the ring's edge 116 ps before the injected edge and 0 at 124 ps before it, so the samplers' decision point lies at -120 ps (own x0 edge minus injected edge). The trim search aims the injected edge at that point less one fine step, so the static phase error after trim comes out near -105 ps, against ±40 ps.
+The spe bench lets the ring's own x0 falling edge walk past the injected edge with the switch off and reads late0 each reference cycle. The samplers' decision point (own x0 edge minus injected edge at which late0 turns from 1 to 0) came out as follows (spe bench, schematic, tt mismatch run begun on commit 3955383):
+
+| run | decision point |
+|---|---|
+| tt, samples 1 to 13 | -131.3 to -102.5 ps |
+| tt, nominal, walk deck of commit e8b12cd run by hand with the reference 0.3% slow | between -135 and -99 ps |
+| ss, nominal, walk of commit 0785a07 | between -96 and -71 ps |
+| ff, nominal, walk of commit f180632 | between -98 and -96 ps |
+
+The trim search aims the injected edge at that point less one fine step. The logic's own search (benches/logic.py search, not yet part of this branch), run outside the bench on the tables of tt samples 1 to 13, gives a static phase error after trim of -137.6 to -87.6 ps, against the specification's ±40 ps.
 
 ## Cause
 
@@ -10,4 +19,4 @@ The samplers are sg13g2_dfrbp_1 flops with x0 on D. The master latch's keeper ho
 
 ## Fix
 
-Open. The samplers need a sharp copy of x0 (an inverter pair with its trip point at vdd/2, loading x0 no more than the flop does now) or a clock that is earlier by the measured offset at every corner. The spe bench keeps the walk and starts it at -95 ps, just above the nominal decision point, so it still measures the offset with mismatch. The walk must start from the new point once the samplers are changed.
+Open. The samplers need a sharp copy of x0 (an inverter pair with its trip point at vdd/2, loading x0 no more than the flop does now) or a clock that is earlier by the measured offset at every corner. The spe bench starts its walk 35 ps above the nominal decision point of each corner, so it still measures the offset under mismatch. The starts must move once the samplers are changed.
