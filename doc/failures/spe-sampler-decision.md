@@ -6,12 +6,13 @@ The spe bench lets the ring's own x0 falling edge walk past the injected edge wi
 
 | run | decision point |
 |---|---|
-| tt, samples 1 to 13 | -131.3 to -102.5 ps |
+| tt, samples 1 to 16 | -131.3 to -102.5 ps |
+| ff, nominal, commit 36cc63a | -86.8 ps |
 | tt, nominal, walk deck of commit e8b12cd run by hand with the reference 0.3% slow | between -135 and -99 ps |
 | ss, nominal, walk of commit 0785a07 | between -96 and -71 ps |
 | ff, nominal, walk of commit f180632 | between -98 and -96 ps |
 
-The trim search aims the injected edge at that point less one fine step. The logic's own search (benches/logic.py search, not yet part of this branch), run outside the bench on the tables of tt samples 1 to 13, gives a static phase error after trim of -137.6 to -87.6 ps, against the specification's ±40 ps.
+The trim search aims the injected edge at that point less one fine step. The logic's own search (benches/logic.py search, not yet part of this branch), run outside the bench on the measured tables, gives a static phase error after trim of -137.6 to -87.6 ps over tt samples 1 to 16 and -78.0 ps at ff, against the specification's ±40 ps.
 
 ## Cause
 
