@@ -6,6 +6,7 @@ The spe bench lets the ring's own x0 falling edge walk past the injected edge wi
 
 | run | decision point |
 |---|---|
+| tt, nominal | -109.1 ps |
 | tt, samples 1 to 16 | -131.3 to -102.5 ps |
 | ff, nominal, commit 36cc63a | -86.8 ps |
 | tt, nominal, walk deck of commit e8b12cd run by hand with the reference 0.3% slow | between -135 and -99 ps |
