@@ -74,3 +74,13 @@ synth:
 	yosys -q -l build/synth/yosys.log -p 'read_slang $(RTL) --top maupil_logic; synth -top maupil_logic; check -assert; select -assert-none t:$$dlatch t:$$adlatch t:$$_DLATCH* t:$$_SR*; tee -o build/synth/stat.txt stat'
 	@! grep -iE '^warning|[^C]: warning|[1-9][0-9]* warnings' build/synth/yosys.log | grep -v '^ABC:' || { echo "synth: warnings above"; exit 1; }
 	@echo "synth: no warning and no latch"
+
+# The 16 mismatch samples of the duty and static phase error benches at ss and
+# ff, outside CI. signoff runs a row's samples at the corners that --corner
+# names, with the corner's mismatch libraries. The rows judge tt alone, so read
+# the figures in each sample's command.log.
+.PHONY: mismatch-corners
+MISMATCH_CORNERS := build/mismatch_corners
+mismatch-corners: setup netlists
+	-PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim $(CONFIG) duty spe --corner ss,ff -j 2 --out $(MISMATCH_CORNERS)
+	@grep -H '^\(min_pct\|max_pct\|after_trim_ps\|before_trim_ps\|cpu_s\) = ' $(MISMATCH_CORNERS)/spec/*/*/command.log
