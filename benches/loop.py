@@ -20,14 +20,14 @@ from maupil import measure, model, spice  # noqa: E402
 RATIO = 8
 ICP = 8
 LOOP_STEP = 25e-12
-PHASE_STEP = 200e-12
+PHASE_STEP = 50e-12
 EARLY_TARGET = 10e-12
 SETTLING_CYCLES = 100
 SETTLING_CHECKS = 3
-TRANSISTOR_CYCLES = 48
+TRANSISTOR_CYCLES = 17
 WINDOW = 16
-LOCK_SPREAD = 5e-12
-LOCK_DRIFT = 2e-12
+SETTLE_DRIFT = 0.5e-3
+TAIL = 8
 BRINGUP_OFFSET = 0.02
 BRINGUP_CYCLES = 300
 BRINGUP_WINDOW = 20
@@ -268,19 +268,6 @@ def injector_delays(time, wave, ref, half, first_cycle, codes):
     return delays
 
 
-def choose_trim(delays, ring_period, x0_after_fb):
-    """The code whose injected edge lands EARLY_TARGET before the ring's own x0
-    falling edge, taking fb aligned with ref at lock."""
-    best = None
-    for code, delay in delays.items():
-        lateness = (x0_after_fb - EARLY_TARGET - delay) % ring_period
-        error = min(lateness, ring_period - lateness)
-        signed = lateness if lateness <= ring_period / 2 else lateness - ring_period
-        if best is None or error < best[1]:
-            best = (code, error, signed)
-    return best
-
-
 # Whole transistor loop
 
 def run_logic(arguments, folder):
@@ -342,25 +329,6 @@ def transistor_params(corner, logic, v_int, v_prop, ref_delay):
     return params
 
 
-def windows(errors, sampling, size=WINDOW):
-    """Windows of size cycles, each starting at a sampling cycle."""
-    starts = [index for index in sampling if index + size <= len(errors)]
-    return [errors[start:start + size] for start in starts]
-
-
-def settled_by_windows(errors, sampling, spread=LOCK_SPREAD, drift=LOCK_DRIFT):
-    """True when the last two windows aligned with the sampling cycle agree in mean
-    within drift, and each error of the last window lies within spread of its mean
-    apart from the sampling cycle itself."""
-    found = windows(np.asarray(errors), sampling)
-    if len(found) < 2:
-        raise measure.MeasureError("fewer than two whole windows after the step")
-    last, before = found[-1], found[-2]
-    if abs(np.mean(last) - np.mean(before)) > drift:
-        return False
-    return bool(np.all(np.abs(last[1:] - np.mean(last)) <= spread))
-
-
 def skipped_pulses(ref, pulse_edges):
     """Reference cycles with no injection pulse: the logic's sampling cycles."""
     skipped = []
@@ -390,15 +358,27 @@ def own_edge_errors(ref, pulse_edges, x0_falls, sampling):
     return errors
 
 
-def step_error_pct(transistor, modelled, step, settled):
+def step_error_pct(transistor, modelled, step):
     """Largest difference of the two phase-error sequences after the step, each taken
-    from its own settled value, as a share of the step."""
+    from its own lock point, as a share of the step."""
     count = min(len(transistor), len(modelled))
-    if count < WINDOW:
+    if count < TAIL:
         raise measure.MeasureError(f"only {count} cycles to compare with the model")
-    ours = np.asarray(transistor[:count]) - settled
-    theirs = np.asarray(modelled[:count]) - modelled[count - 1]
-    return 100 * float(np.max(np.abs(ours - theirs))) / abs(step)
+    difference = np.asarray(transistor[:count]) - np.asarray(modelled[:count])
+    return 100 * float(np.max(np.abs(difference))) / abs(step)
+
+
+def corrected(errors, lock_point, counts, ratio):
+    """The two-run form's transistor check: every cycle holds ratio output cycles,
+    the first correction moves the error towards the lock point, and the last error
+    is within half the first one's distance from it."""
+    offsets = np.asarray(errors) - lock_point
+    if len(offsets) < 2:
+        raise measure.MeasureError("fewer than two phase errors")
+    counted = bool(np.all(np.asarray(counts) == ratio))
+    right_sign = np.sign(offsets[1] - offsets[0]) == -np.sign(offsets[0])
+    shrunk = abs(offsets[-1]) <= 0.5 * abs(offsets[0])
+    return counted and bool(right_sign) and bool(shrunk)
 
 
 def loop_bench(corner):
@@ -433,17 +413,23 @@ def loop_bench(corner):
         raise SystemExit(f"first divider edge at {1e9 * fb[0]:.3f} ns leaves no room for the reference edge")
     logic = compile_logic(corner, band, trim, icp)
     corner.run("loop_transistor", "loop", transistor_params(corner, logic, v_int, v_prop, ref_delay))
-    errors = report_loop(corner)
+    errors, counts = report_loop(corner)
+
+    # Judge lock by the two runs: the settling run settled, and the transistors
+    # hold the count and correct the step with the right sign
+    locked = drift <= SETTLE_DRIFT and corrected(errors, lock_point, counts, RATIO)
+    print(f"locked = {int(locked)}")
 
     # Compare the step response with the model from the same start. The step is the
-    # first error less the settled one, since the first divider edge moves with the
+    # first error less the lock point, since the first divider edge moves with the
     # v_int correction. The model's first error is the transistors' second.
-    settled = float(np.mean(errors[-WINDOW:]))
-    step = float(errors[0]) - settled
-    modelled = model.step_response(params, band, icp, RATIO, 1, step, len(errors) - 1)
+    step = float(errors[0]) - lock_point
+    modelled = np.asarray(model.step_response(params, band, icp, RATIO, 1, step, len(errors) - 1))
+    resting = model.step_response(params, band, icp, RATIO, 1, 0.0, 1)[0]
     report(corner.name, f"step of {1e12 * step:.1f} ps; model's phase error by cycle (ps): "
            + " ".join(f"{1e12 * e:.0f}" for e in modelled))
-    print(f"step_error_pct = {step_error_pct(errors[1:], modelled, step, settled):.2f}")
+    ours = np.asarray(errors[1:]) - lock_point
+    print(f"step_error_pct = {step_error_pct(ours, modelled - resting, step):.2f}")
 
 
 def report_loop(corner):
@@ -469,27 +455,23 @@ def report_loop(corner):
     report(corner.name, "ring's own edge after the injected one in the sampling cycles (ps): "
            + " ".join(f"{1e12 * e:.1f}" for e in static))
 
-    # Judge lock on the last two windows aligned with the sampling cycle
-    found = windows(np.asarray(counts), sampling)
-    counted = len(found) >= 2 and all(np.all(window == RATIO) for window in found[-2:])
-    locked = counted and settled_by_windows(errors, sampling)
-    starts = [index for index in sampling if index + WINDOW <= len(errors)]
-    first, stop = ref[starts[-2]], ref[starts[-1] + WINDOW]
-    power = measure.mean_power(time, -wave["i(vsupply)"], corner.vdd, first, stop)
+    # Spur and power over the last TAIL cycles
+    stop = ref[-1]
+    start = stop - TAIL / REF_HZ
+    power = measure.mean_power(time, -wave["i(vsupply)"], corner.vdd, start, stop)
     window = time <= stop
-    spur = measure.spur_dbc(time[window], wave["v(clk_out)"][window], REF_HZ, RATIO, 2 * WINDOW)
-    print(f"locked = {int(locked)}")
+    spur = measure.spur_dbc(time[window], wave["v(clk_out)"][window], REF_HZ, RATIO, TAIL)
     print(f"spur_dbc = {spur:.2f}")
     print(f"power_mw = {1e3 * power:.3f}")
     print(f"phase_error_first_ps = {1e12 * errors[0]:.1f}")
-    print(f"phase_error_final_ps = {1e12 * np.mean(errors[-WINDOW:]):.1f}")
+    print(f"phase_error_final_ps = {1e12 * errors[-1]:.1f}")
     print(f"static_error_ps = {1e12 * static[-1]:.1f}")
     print(f"cpu_transistor_s = {corner.cpu['loop']:.1f}")
     print(f"cpu_blocks_s = {sum(v for k, v in corner.cpu.items() if k != 'loop'):.1f}")
     plots = os.environ.get("MAUPIL_PLOTS")
     if plots:
         plot_lock(Path(plots) / f"lock_{corner.name}.png", ref, errors, time, wave["v(xcore.v_int)"], corner.name)
-    return errors
+    return errors, counts
 
 
 # Bring-up order

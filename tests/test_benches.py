@@ -45,38 +45,27 @@ def test_ring_narrowest_band_in_either_order():
     assert ring.figures(flipped, np.array([1.0, 1.0]))["band_width_min_pct"] == pytest.approx(20.0)
 
 
-# Loop bench settling on windows aligned with the sampling cycle
+# Loop bench, the two-run form's transistor check
 
-def test_windows_start_at_sampling_cycles():
-    errors = np.arange(50.0)
-    found = loop.windows(errors, [2, 18, 34])
-    assert [window[0] for window in found] == [2.0, 18.0, 34.0]
-    assert len(loop.windows(errors[:49], [2, 18, 34])) == 2
-    assert all(len(window) == 16 for window in found)
-
-
-def test_settled_when_the_last_two_windows_agree():
-    errors = np.full(48, -20e-12)
-    errors[16] = errors[32] = -26e-12
-    assert loop.settled_by_windows(errors, [0, 16, 32])
-
-
-def test_not_settled_when_the_windows_drift_either_way():
+def test_corrected_when_the_step_shrinks_either_way():
     for sign in (1, -1):
-        errors = np.full(48, -20e-12)
-        errors[32:] += sign * 3e-12
-        assert not loop.settled_by_windows(errors, [0, 16, 32])
+        errors = -20e-12 + sign * 50e-12 * 0.8 ** np.arange(12)
+        assert loop.corrected(errors, -20e-12, [8] * 12, 8)
 
 
-def test_not_settled_when_an_error_strays_inside_the_last_window():
-    errors = np.full(48, -20e-12)
-    errors[40] += 8e-12
-    assert not loop.settled_by_windows(errors, [0, 16, 32])
+def test_not_corrected_with_the_wrong_sign():
+    errors = -20e-12 + 50e-12 * 1.1 ** np.arange(12)
+    assert not loop.corrected(errors, -20e-12, [8] * 12, 8)
 
 
-def test_settled_needs_two_whole_windows():
-    with pytest.raises(measure.MeasureError):
-        loop.settled_by_windows(np.zeros(30), [0, 16])
+def test_not_corrected_when_the_step_hardly_shrinks():
+    errors = -20e-12 + 50e-12 * 0.98 ** np.arange(12)
+    assert not loop.corrected(errors, -20e-12, [8] * 12, 8)
+
+
+def test_not_corrected_with_a_slipped_cycle():
+    errors = -20e-12 + 50e-12 * 0.8 ** np.arange(12)
+    assert not loop.corrected(errors, -20e-12, [8] * 6 + [9] + [8] * 5, 8)
 
 
 # Sampling cycles and the model comparison
@@ -87,28 +76,28 @@ def test_cycles_without_a_pulse_are_found():
     assert loop.skipped_pulses(ref, pulses) == [2, 6]
 
 
-def test_step_error_of_matching_responses_is_small():
-    response = 200e-12 * 0.8 ** np.arange(40)
-    assert loop.step_error_pct(response - 20e-12, response, 200e-12, -20e-12) == pytest.approx(0, abs=0.1)
+def test_step_error_of_matching_responses_is_zero():
+    response = 50e-12 * 0.8 ** np.arange(16)
+    assert loop.step_error_pct(response, response, 50e-12) == pytest.approx(0, abs=1e-9)
 
 
 def test_step_error_catches_a_slower_model_either_way():
-    fast = 200e-12 * 0.6 ** np.arange(40)
-    slow = 200e-12 * 0.8 ** np.arange(40)
-    expected = 100 * np.max(np.abs(fast - slow)) / 200e-12
-    assert loop.step_error_pct(fast, slow, 200e-12, 0.0) == pytest.approx(expected, rel=1e-3)
-    assert loop.step_error_pct(slow, fast, 200e-12, 0.0) == pytest.approx(expected, rel=1e-3)
+    fast = 50e-12 * 0.6 ** np.arange(16)
+    slow = 50e-12 * 0.8 ** np.arange(16)
+    expected = 100 * np.max(np.abs(fast - slow)) / 50e-12
+    assert loop.step_error_pct(fast, slow, 50e-12) == pytest.approx(expected, rel=1e-6)
+    assert loop.step_error_pct(slow, fast, 50e-12) == pytest.approx(expected, rel=1e-6)
     assert expected > 10
 
 
 def test_step_error_catches_a_sign_error():
-    response = 200e-12 * 0.8 ** np.arange(40)
-    assert loop.step_error_pct(response, -response, 200e-12, 0.0) == pytest.approx(200, rel=1e-3)
+    response = 50e-12 * 0.8 ** np.arange(16)
+    assert loop.step_error_pct(response, -response, 50e-12) == pytest.approx(200, rel=1e-6)
 
 
-def test_step_error_needs_a_window_of_cycles():
+def test_step_error_needs_enough_cycles():
     with pytest.raises(measure.MeasureError):
-        loop.step_error_pct(np.zeros(10), np.zeros(10), 200e-12, 0.0)
+        loop.step_error_pct(np.zeros(5), np.zeros(5), 50e-12)
 
 
 def test_own_edge_error_in_a_sampling_cycle():

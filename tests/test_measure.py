@@ -181,17 +181,6 @@ def test_band_overlap():
 
 # Trim choice
 
-def test_trim_choice_lands_early_by_the_target():
-    period = 1.25e-9
-    delays = {code: 0.4e-9 + 10e-12 * code for code in range(32)}
-    code, miss, signed = loop.choose_trim(delays, period, 0.72e-9)
-    assert code == 31
-    assert signed == pytest.approx(0.0, abs=1e-15)
-    reversed_delays = dict(reversed(list(delays.items())))
-    assert loop.choose_trim(reversed_delays, period, 0.72e-9)[0] == 31
-    assert loop.choose_trim(delays, period, 0.52e-9)[0] == 11
-
-
 def test_circular_mean_wraps():
     assert loop.circular_mean([1.2e-9, 0.1e-9], 1.25e-9) == pytest.approx(0.025e-9, abs=1e-13)
     assert loop.circular_mean([0.3e-9, 0.5e-9], 1.25e-9) == pytest.approx(0.4e-9, abs=1e-13)
