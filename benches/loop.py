@@ -289,8 +289,7 @@ def logic_trim(corner, params, band, lock_point, x0_after_fb, ring_period, delay
     """The trim that the logic's own search reaches on this corner's tables, at the
     loop's own lock point and with the injector delays measured at the settled
     controls."""
-    own = model.Params(**{**params.__dict__, "detector_offset": lock_point,
-                          "injector_delay": [delays[code] for code in range(256)]})
+    own = model.Params(**{**params.__dict__, "detector_offset": lock_point})
     path = corner.folder / "loop_params.json"
     own.save(path)
     found = run_logic(["search", str(path)], corner.folder)
@@ -384,8 +383,9 @@ def corrected(errors, lock_point, counts, ratio):
 def loop_bench(corner):
     target = RATIO * REF_HZ
 
-    # Measure the blocks and the model's parameters at this corner
-    params, _ = model_bench.measure_params(corner)
+    # Measure the blocks and the model's parameters at this corner. The injector's
+    # delays come from the timing run below, so the model's own run of it is left out.
+    params, path = model_bench.measure_params(corner, model.Params.typical().injector_delay)
     icp = model.ICP_TABLE[RATIO]
     band = model.pick_band(params, RATIO)
     fit = measured_oscillator(params, band)
@@ -404,6 +404,8 @@ def loop_bench(corner):
     report(corner.name, f"transistor ring runs {1e-6 / ring_period:.2f} MHz at the settled v_int against "
            f"{free_running / 1e6:.2f} MHz wanted, so v_int moves by {1e3 * correction:+.2f} mV")
     v_int += correction
+    params = model.Params(**{**params.__dict__, "injector_delay": [delays[code] for code in range(256)]})
+    params.save(path)
     trim = logic_trim(corner, params, band, lock_point, x0_after_fb, ring_period, delays)
     print(f"trim_code = {trim}")
 

@@ -425,8 +425,9 @@ def lock_time(path):
     raise SystemExit("model bench failed: the logic's lock run printed no lock_us")
 
 
-def measure_params(corner):
-    """The corner's loop parameters from its block runs, saved beside the runs."""
+def measure_params(corner, injector_delay=None):
+    """The corner's loop parameters from its block runs, saved beside the runs. A
+    caller that measures the injector's delays itself gives them, to save that run."""
     typical = model.Params.typical()
     try:
         held = pumps(corner)
@@ -436,7 +437,7 @@ def measure_params(corner):
         centre = model.pick_band(draft, RATIO)
         v_lock = model.lock_voltage(draft, centre, RATIO)
         offset, units = detector(corner, v_lock, held["v_mid"], (held["i_int_unit"], held["i_prop_unit"]))
-        delays = injector(corner, held["v_mid"])
+        delays = injector(corner, held["v_mid"]) if injector_delay is None else list(injector_delay)
         curve, _ = injection_curve(corner, centre)
     except (spice.SimulationError, measure.MeasureError, ValueError) as error:
         raise SystemExit(f"model bench failed: {error}")
