@@ -28,6 +28,7 @@ TRANSISTOR_CYCLES = 17
 WINDOW = 16
 SETTLE_DRIFT = 0.5e-3
 TAIL = 8
+START_RUN = 15e-9
 BRINGUP_OFFSET = 0.02
 BRINGUP_CYCLES = 300
 BRINGUP_WINDOW = 20
@@ -319,13 +320,24 @@ def compile_logic(corner, band, trim, icp):
     return target
 
 
-def transistor_params(corner, logic, v_int, v_prop, ref_delay):
+def transistor_params(corner, logic, v_int, v_prop, ref_delay, stop):
     params = corner.includes()
     params += reference_source(corner.vdd, ref_delay)
     params += [f".param v_int_start = {v_int:.6f}", f".param v_prop_start = {v_prop:.6f}",
-               f".model logic d_cosim simulation=\"ivlng\" sim_args=[\"{logic}\"]",
-               f".csparam stop_time = {ref_delay + TRANSISTOR_CYCLES / REF_HZ:.6e}"]
+               f".model logic d_cosim simulation=\"ivlng\" sim_args=[\"{logic}\"] delay=1e-12",
+               f".csparam stop_time = {stop:.6e}"]
     return params
+
+
+def first_divider_edge(corner, logic, v_int, v_prop):
+    """The first fb edge of the transistor deck's own start, with the reference held
+    off, since the divider starts from the codes of the deck's operating point."""
+    corner.run("loop_transistor", "loop_start", transistor_params(corner, logic, v_int, v_prop, 1e-6, START_RUN))
+    wave = spice.read_table(corner.folder / "loop.txt", ["time", "v(fb)"])
+    edges = measure.crossings(wave["time"], wave["v(fb)"], corner.vdd / 2, "rise")
+    if not edges.size:
+        raise measure.MeasureError("no fb edge in the start run")
+    return float(edges[0])
 
 
 def skipped_pulses(ref, pulse_edges):
@@ -398,7 +410,7 @@ def loop_bench(corner):
     print(f"settle_drift_mv = {1e3 * drift:.3f}")
 
     # Measure the ring, divider and injector timing at the settled controls
-    fb, ring_period, gain, x0_after_fb, delays = open_loop_timing(corner, band, v_int, v_prop)
+    _, ring_period, gain, x0_after_fb, delays = open_loop_timing(corner, band, v_int, v_prop)
     free_running = target / (1 + advance * REF_HZ)
     correction = (free_running - 1 / ring_period) / gain
     report(corner.name, f"transistor ring runs {1e-6 / ring_period:.2f} MHz at the settled v_int against "
@@ -410,11 +422,13 @@ def loop_bench(corner):
     print(f"trim_code = {trim}")
 
     # Run the whole loop on transistors from the settled state, reference early by PHASE_STEP
-    ref_delay = fb[0] - lock_point - PHASE_STEP - EDGE / 2
-    if ref_delay < 0.2e-9:
-        raise SystemExit(f"first divider edge at {1e9 * fb[0]:.3f} ns leaves no room for the reference edge")
     logic = compile_logic(corner, band, trim, icp)
-    corner.run("loop_transistor", "loop", transistor_params(corner, logic, v_int, v_prop, ref_delay))
+    first = first_divider_edge(corner, logic, v_int, v_prop)
+    ref_delay = first - lock_point - PHASE_STEP - EDGE / 2
+    if ref_delay < 0.2e-9:
+        raise SystemExit(f"first divider edge at {1e9 * first:.3f} ns leaves no room for the reference edge")
+    stop = ref_delay + TRANSISTOR_CYCLES / REF_HZ
+    corner.run("loop_transistor", "loop", transistor_params(corner, logic, v_int, v_prop, ref_delay, stop))
     errors, counts = report_loop(corner)
 
     # Judge lock by the two runs: the settling run settled, and the transistors
@@ -469,7 +483,7 @@ def report_loop(corner):
     print(f"phase_error_final_ps = {1e12 * errors[-1]:.1f}")
     print(f"static_error_ps = {1e12 * static[-1]:.1f}")
     print(f"cpu_transistor_s = {corner.cpu['loop']:.1f}")
-    print(f"cpu_blocks_s = {sum(v for k, v in corner.cpu.items() if k != 'loop'):.1f}")
+    print(f"cpu_blocks_s = {sum(value for name, value in corner.cpu.items() if name != 'loop'):.1f}")
     plots = os.environ.get("MAUPIL_PLOTS")
     if plots:
         plot_lock(Path(plots) / f"lock_{corner.name}.png", ref, errors, time, wave["v(xcore.v_int)"], corner.name)

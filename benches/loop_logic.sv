@@ -7,6 +7,7 @@ module loop_logic #(
     parameter logic [3:0] ICP = 4'd8,
     parameter logic [3:0] DIV = 4'd8
 ) (
+    input  logic start,
     input  logic clk,
     input  logic fb,
     input  logic late0,
@@ -20,11 +21,16 @@ module loop_logic #(
 );
 
     // Start in manual mode with injection allowed and tracking on, every code
-    // loaded by reset, so loop_en is high before the first reference edge
+    // loaded by reset. d_cosim passes an output to the circuit only when it
+    // changes, so every output is held low until the bench steps start at 1 ps,
+    // and the loaded codes reach the core before the first reference edge.
     localparam logic [7:0] MANUAL_TRACKING = 8'h1c;
 
     logic       rst_n;
     logic [7:0] rdata;
+    logic [3:0] band, icp, n;
+    logic [7:0] trim;
+    logic       loop, inject;
 
     // Reset from an unknown level, so the flops see a falling edge
     initial begin
@@ -49,12 +55,19 @@ module loop_logic #(
         .addr(4'd0),
         .wdata(8'd0),
         .rdata,
-        .band({band3, band2, band1, band0}),
-        .trim({trim7, trim6, trim5, trim4, trim3, trim2, trim1, trim0}),
-        .icp({icp3, icp2, icp1, icp0}),
-        .n({n3, n2, n1, n0}),
-        .loop_en,
-        .inj_en
+        .band,
+        .trim,
+        .icp,
+        .n,
+        .loop_en(loop),
+        .inj_en(inject)
     );
+
+    assign {band3, band2, band1, band0} = start ? band : 4'd0;
+    assign {trim7, trim6, trim5, trim4, trim3, trim2, trim1, trim0} = start ? trim : 8'd0;
+    assign {icp3, icp2, icp1, icp0} = start ? icp : 4'd0;
+    assign {n3, n2, n1, n0} = start ? n : 4'd0;
+    assign loop_en = start & loop;
+    assign inj_en = start & inject;
 
 endmodule

@@ -8,10 +8,11 @@ xcore ref clk_out fb late0 late1 n3 n2 n1 n0 band3 band2 band1 band0
 + trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 icp3 icp2 icp1 icp0 loop_en inj_en vdd 0 maupil_core
 
 * the logic, clocked by ref, its codes driven through 1 kOhm with real edges
-asense [ref fb late0 late1] [ref_d fb_d late0_d late1_d] sense
+vstart start 0 pwl(0 0 1p 0 2p {vdd})
+asense [start ref fb late0 late1] [start_d ref_d fb_d late0_d late1_d] sense
 * bridge delay of 1 ps, so the reset codes reach the core within the first edge time
 .model sense adc_bridge(in_low = {vdd / 2} in_high = {vdd / 2} rise_delay = 1p fall_delay = 1p)
-alogic [ref_d fb_d late0_d late1_d]
+alogic [start_d ref_d fb_d late0_d late1_d]
 + [band3_d band2_d band1_d band0_d trim7_d trim6_d trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d
 + icp3_d icp2_d icp1_d icp0_d n3_d n2_d n1_d n0_d loop_en_d inj_en_d] logic
 adrive [band3_d band2_d band1_d band0_d trim7_d trim6_d trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d
