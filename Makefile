@@ -84,3 +84,12 @@ MISMATCH_CORNERS := build/mismatch_corners
 mismatch-corners: setup netlists
 	-PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim $(CONFIG) duty spe --corner ss,ff -j 2 --out $(MISMATCH_CORNERS)
 	@grep -H '^\(min_pct\|max_pct\|after_trim_ps\|before_trim_ps\|cpu_s\) = ' $(MISMATCH_CORNERS)/spec/*/*/command.log
+
+# Each block's shortest bench at the corner crossings that the supply,
+# temperature and passive ranges allow, outside CI. signoff's verdict on the
+# crossing rows is printed, and the figures are in each run's command.log.
+CROSSINGS := ss_cold,ff_hot_low,ss_passives_fast,ff_passives_slow
+.PHONY: crossings
+crossings: setup netlists
+	-PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim benches/crossings.toml ring pump --corner $(CROSSINGS) -j 2 --out build/crossings
+	@grep -H '^[a-z_]* = ' build/crossings/spec/*/*/command.log
