@@ -2,18 +2,32 @@
 .include pump_params.spice
 
 vsupply vdd 0 {vdd}
+vsupply_ring vdd_ring 0 {vdd}
 .csparam supply={vdd}
 
 * references, both pumps and the ring as their load
 xbias icp3 icp2 icp1 icp0 i_int i_prop i_ring i_inj v_mid vdd 0 bias
 xcp_int up upb dn dnb loop_en i_int v_mid v_int vdd 0 cp_int
 xcp_prop up upb dn dnb loop_en i_prop v_mid v_prop vdd 0 cp_prop
-xring v_int v_prop i_ring band3 band2 band1 band0 pulse x0 x1 x2 n_starve vdd 0 ring
+xring v_int v_prop i_ring band3 band2 band1 band0 pulse x0 x1 x2 n_starve vdd_ring 0 ring
 xw_pulse pulse 0 cparasitic c=2f
 rpulse pulse 0 1k
-xbuf x1 clk_out vdd 0 buf
+xbuf x1 clk_out vdd_ring 0 buf
 xload clk_out 0 cparasitic c=200f
 xw_x2 x2 0 cparasitic c=3f
+
+* detector for the pulse run, cut off from the pump inputs until then
+xpfd ref fb loop_en pfd_up pfd_upb pfd_dn pfd_dnb vdd 0 pfd
+rlink_up pfd_up up 1e12
+rlink_upb pfd_upb upb 1e12
+rlink_dn pfd_dn dn 1e12
+rlink_dnb pfd_dnb dnb 1e12
+xw_up up 0 cparasitic c=3f
+xw_upb upb 0 cparasitic c=3f
+xw_dn dn 0 cparasitic c=3f
+xw_dnb dnb 0 cparasitic c=3f
+xw_ref ref 0 cparasitic c=4f
+xw_fb fb 0 cparasitic c=4f
 
 * outputs forced through sensing sources, left open for the hold test
 vforce force 0 dc 0.6
@@ -108,6 +122,36 @@ alter vcode_up dc = supply
 alter vcode_upb dc = 0
 dc vforce 0.3 0.9 0.05
 wrdata pump_8_up.txt i(vsense_int) i(vsense_prop)
+destroy all
+
+* hand the pump inputs to the detector, icp = 8
+alter vcode_up dc = 0
+alter vcode_upb dc = supply
+alter rcode_up = 1e12
+alter rcode_upb = 1e12
+alter rcode_dn = 1e12
+alter rcode_dnb = 1e12
+alter rlink_up = 1m
+alter rlink_upb = 1m
+alter rlink_dn = 1m
+alter rlink_dnb = 1m
+
+* Stop the ring for the pulse run to save time. The forced outputs don't see it.
+alter vsupply_ring dc = 0
+
+* Read v_mid with the outputs open, because R_p loads it while v_prop is forced.
+alter rforce_int = 1e12
+alter rforce_prop = 1e12
+op
+let held = v(v_mid)
+alter vforce dc = held
+alter rforce_int = 1m
+alter rforce_prop = 1m
+destroy all
+
+* hold both outputs at v_mid and step fb against ref
+tran 2p $&pulse_stop 0 $&pulse_step
+wrdata pump_pulse.txt v(ref) v(fb) i(vsense_int) i(vsense_prop) v(v_mid) v(force)
 destroy all
 .endc
 .end

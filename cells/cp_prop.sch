@@ -99,8 +99,9 @@ C {devices/lab_pin.sym} 1820 490 0 1 {name=l35 lab=dn_src}
 C {devices/lab_pin.sym} 1820 460 0 1 {name=l36 lab=vss}
 T {same as MNSP} 1880 450 0 0 0.2 0.2 {}
 T {Switch gating} 0 690 0 0 0.3 0.3 {}
-T {The up NAND is skewed (N 1.1u, P 0.5u) because MPSP conducts only while its gate is below about 0.4 V.
-The dn NAND keeps even sizes. Both give 13.5 fC per 200 ps pulse.} 600 680 0 0 0.2 0.2 {}
+T {Full-swing gates: up_on and dn_on are high while a pulse is on and loop_en is high, up_off and dn_off are their
+complements. Each gate is skewed so that a switch turns on through a fast edge and its partner turns off through a
+slow one. The source and the sink then always have a path, and no charge builds up on up_src or dn_src.} 600 680 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 760 0 0 {name=MNE l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -119,128 +120,128 @@ C {devices/lab_pin.sym} 580 760 0 0 {name=l42 lab=loop_en}
 C {devices/lab_pin.sym} 620 790 0 1 {name=l43 lab=loop_en_b}
 C {devices/lab_pin.sym} 620 760 0 1 {name=l44 lab=vdd}
 T {min inverter, static} 680 750 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 760 0 0 {name=MNA1 l=0.13u w=1.1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 760 0 0 {name=MNA1 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.374p ad=0.374p ps=2.88u pd=2.88u
+as=0.136p ad=0.136p ps=1.48u pd=1.48u
 }
-C {devices/lab_pin.sym} 1220 730 0 1 {name=l45 lab=up_prop_b}
+C {devices/lab_pin.sym} 1220 730 0 1 {name=l45 lab=up_off}
 C {devices/lab_pin.sym} 1180 760 0 0 {name=l46 lab=up}
 C {devices/lab_pin.sym} 1220 790 0 1 {name=l47 lab=nand_up}
 C {devices/lab_pin.sym} 1220 760 0 1 {name=l48 lab=vss}
-T {W=1.1u: fast fall opens MPSP early, up input 1.6u total} 1280 750 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 760 0 0 {name=MNA2 l=0.13u w=1.1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+T {W=0.4u: slow fall, MPSD turns off after MPSP is on; up input 2.4u} 1280 750 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 760 0 0 {name=MNA2 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.374p ad=0.374p ps=2.88u pd=2.88u
+as=0.136p ad=0.136p ps=1.48u pd=1.48u
 }
 C {devices/lab_pin.sym} 1820 730 0 1 {name=l49 lab=nand_up}
 C {devices/lab_pin.sym} 1780 760 0 0 {name=l50 lab=loop_en}
-C {devices/lab_pin.sym} 1820 790 0 1 {name=l51 lab=v_cp}
+C {devices/lab_pin.sym} 1820 790 0 1 {name=l51 lab=vss}
 C {devices/lab_pin.sym} 1820 760 0 1 {name=l52 lab=vss}
 T {stack partner of MNA1} 1880 750 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 920 0 0 {name=MPA1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 920 0 0 {name=MPA1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.17p ad=0.17p ps=1.68u pd=1.68u
+as=0.68p ad=0.68p ps=4.68u pd=4.68u
 }
 C {devices/lab_pin.sym} 20 890 0 1 {name=l53 lab=vdd}
 C {devices/lab_pin.sym} -20 920 0 0 {name=l54 lab=up}
-C {devices/lab_pin.sym} 20 950 0 1 {name=l55 lab=up_prop_b}
+C {devices/lab_pin.sym} 20 950 0 1 {name=l55 lab=up_off}
 C {devices/lab_pin.sym} 20 920 0 1 {name=l56 lab=vdd}
-T {W=0.5u: slow rise, UP charge per pulse equals DN} 80 910 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 920 0 0 {name=MPA2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+T {W=2u: fast rise, MPSD is on before MPSP turns off} 80 910 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 920 0 0 {name=MPA2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.17p ad=0.17p ps=1.68u pd=1.68u
+as=0.68p ad=0.68p ps=4.68u pd=4.68u
 }
 C {devices/lab_pin.sym} 620 890 0 1 {name=l57 lab=vdd}
 C {devices/lab_pin.sym} 580 920 0 0 {name=l58 lab=loop_en}
-C {devices/lab_pin.sym} 620 950 0 1 {name=l59 lab=up_prop_b}
+C {devices/lab_pin.sym} 620 950 0 1 {name=l59 lab=up_off}
 C {devices/lab_pin.sym} 620 920 0 1 {name=l60 lab=vdd}
 T {matches MPA1} 680 910 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 920 0 0 {name=MNB1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 }
-C {devices/lab_pin.sym} 1220 890 0 1 {name=l61 lab=up_dump_b}
+C {devices/lab_pin.sym} 1220 890 0 1 {name=l61 lab=up_on}
 C {devices/lab_pin.sym} 1180 920 0 0 {name=l62 lab=upb}
-C {devices/lab_pin.sym} 1220 950 0 1 {name=l63 lab=v_cp}
+C {devices/lab_pin.sym} 1220 950 0 1 {name=l63 lab=vss}
 C {devices/lab_pin.sym} 1220 920 0 1 {name=l64 lab=vss}
-T {upb input 1.6u total, same as up} 1280 910 0 0 0.2 0.2 {}
+T {W=0.3u: slow fall, MPSP turns off after MPSD is on; upb input 5.3u} 1280 910 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 920 0 0 {name=MNB2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 }
-C {devices/lab_pin.sym} 1820 890 0 1 {name=l65 lab=up_dump_b}
+C {devices/lab_pin.sym} 1820 890 0 1 {name=l65 lab=up_on}
 C {devices/lab_pin.sym} 1780 920 0 0 {name=l66 lab=loop_en_b}
-C {devices/lab_pin.sym} 1820 950 0 1 {name=l67 lab=v_cp}
+C {devices/lab_pin.sym} 1820 950 0 1 {name=l67 lab=vss}
 C {devices/lab_pin.sym} 1820 920 0 1 {name=l68 lab=vss}
 T {matches MNB1} 1880 910 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1080 0 0 {name=MPB1 l=0.13u w=1.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1080 0 0 {name=MPB1 l=0.13u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.442p ad=0.442p ps=3.28u pd=3.28u
+as=1.7p ad=1.7p ps=10.68u pd=10.68u
 }
 C {devices/lab_pin.sym} 20 1050 0 1 {name=l69 lab=vdd}
 C {devices/lab_pin.sym} -20 1080 0 0 {name=l70 lab=loop_en_b}
 C {devices/lab_pin.sym} 20 1110 0 1 {name=l71 lab=nor_up}
 C {devices/lab_pin.sym} 20 1080 0 1 {name=l72 lab=vdd}
 T {stack partner of MPB2} 80 1070 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 1080 0 0 {name=MPB2 l=0.13u w=1.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 1080 0 0 {name=MPB2 l=0.13u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.442p ad=0.442p ps=3.28u pd=3.28u
+as=1.7p ad=1.7p ps=10.68u pd=10.68u
 }
 C {devices/lab_pin.sym} 620 1050 0 1 {name=l73 lab=nor_up}
 C {devices/lab_pin.sym} 580 1080 0 0 {name=l74 lab=upb}
-C {devices/lab_pin.sym} 620 1110 0 1 {name=l75 lab=up_dump_b}
+C {devices/lab_pin.sym} 620 1110 0 1 {name=l75 lab=up_on}
 C {devices/lab_pin.sym} 620 1080 0 1 {name=l76 lab=vdd}
-T {W=1.3u: series pull-up as fast as the NAND} 680 1070 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1080 0 0 {name=MNC1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+T {W=5u: fast series rise, MPSP turns on early} 680 1070 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1080 0 0 {name=MNC1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.204p ad=0.204p ps=1.88u pd=1.88u
+as=0.68p ad=0.68p ps=4.68u pd=4.68u
 }
-C {devices/lab_pin.sym} 1220 1050 0 1 {name=l77 lab=dn_dump}
+C {devices/lab_pin.sym} 1220 1050 0 1 {name=l77 lab=dn_off}
 C {devices/lab_pin.sym} 1180 1080 0 0 {name=l78 lab=dn}
 C {devices/lab_pin.sym} 1220 1110 0 1 {name=l79 lab=nand_dn}
 C {devices/lab_pin.sym} 1220 1080 0 1 {name=l80 lab=vss}
-T {dn input 1.6u total} 1280 1070 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1080 0 0 {name=MNC2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+T {W=2u: fast series fall, MNSP turns on early; dn input 2.5u} 1280 1070 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1080 0 0 {name=MNC2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.204p ad=0.204p ps=1.88u pd=1.88u
+as=0.68p ad=0.68p ps=4.68u pd=4.68u
 }
 C {devices/lab_pin.sym} 1820 1050 0 1 {name=l81 lab=nand_dn}
 C {devices/lab_pin.sym} 1780 1080 0 0 {name=l82 lab=loop_en}
 C {devices/lab_pin.sym} 1820 1110 0 1 {name=l83 lab=vss}
 C {devices/lab_pin.sym} 1820 1080 0 1 {name=l84 lab=vss}
 T {stack partner of MNC1} 1880 1070 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1240 0 0 {name=MPC1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1240 0 0 {name=MPC1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.34p ad=0.34p ps=2.68u pd=2.68u
+as=0.17p ad=0.17p ps=1.68u pd=1.68u
 }
-C {devices/lab_pin.sym} 20 1210 0 1 {name=l85 lab=v_cn}
+C {devices/lab_pin.sym} 20 1210 0 1 {name=l85 lab=vdd}
 C {devices/lab_pin.sym} -20 1240 0 0 {name=l86 lab=dn}
-C {devices/lab_pin.sym} 20 1270 0 1 {name=l87 lab=dn_dump}
+C {devices/lab_pin.sym} 20 1270 0 1 {name=l87 lab=dn_off}
 C {devices/lab_pin.sym} 20 1240 0 1 {name=l88 lab=vdd}
-T {dn input 1.6u total} 80 1230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 1240 0 0 {name=MPC2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+T {W=0.5u: slow rise, MNSP turns off after MNSD is on} 80 1230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 1240 0 0 {name=MPC2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.34p ad=0.34p ps=2.68u pd=2.68u
+as=0.17p ad=0.17p ps=1.68u pd=1.68u
 }
-C {devices/lab_pin.sym} 620 1210 0 1 {name=l89 lab=v_cn}
+C {devices/lab_pin.sym} 620 1210 0 1 {name=l89 lab=vdd}
 C {devices/lab_pin.sym} 580 1240 0 0 {name=l90 lab=loop_en}
-C {devices/lab_pin.sym} 620 1270 0 1 {name=l91 lab=dn_dump}
+C {devices/lab_pin.sym} 620 1270 0 1 {name=l91 lab=dn_off}
 C {devices/lab_pin.sym} 620 1240 0 1 {name=l92 lab=vdd}
 T {matches MPC1} 680 1230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1240 0 0 {name=MNF1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1240 0 0 {name=MNF1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.102p ad=0.102p ps=1.28u pd=1.28u
+as=0.34p ad=0.34p ps=2.68u pd=2.68u
 }
-C {devices/lab_pin.sym} 1220 1210 0 1 {name=l93 lab=dn_prop}
+C {devices/lab_pin.sym} 1220 1210 0 1 {name=l93 lab=dn_on}
 C {devices/lab_pin.sym} 1180 1240 0 0 {name=l94 lab=dnb}
 C {devices/lab_pin.sym} 1220 1270 0 1 {name=l95 lab=vss}
 C {devices/lab_pin.sym} 1220 1240 0 1 {name=l96 lab=vss}
-T {dnb input 1.6u total, same as dn} 1280 1230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1240 0 0 {name=MNF2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+T {W=1u: fast fall, MNSD is on before MNSP turns off; dnb input 2.3u} 1280 1230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1240 0 0 {name=MNF2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.102p ad=0.102p ps=1.28u pd=1.28u
+as=0.34p ad=0.34p ps=2.68u pd=2.68u
 }
-C {devices/lab_pin.sym} 1820 1210 0 1 {name=l97 lab=dn_prop}
+C {devices/lab_pin.sym} 1820 1210 0 1 {name=l97 lab=dn_on}
 C {devices/lab_pin.sym} 1780 1240 0 0 {name=l98 lab=loop_en_b}
 C {devices/lab_pin.sym} 1820 1270 0 1 {name=l99 lab=vss}
 C {devices/lab_pin.sym} 1820 1240 0 1 {name=l100 lab=vss}
@@ -249,7 +250,7 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 0 1400 0 0 {name=MPF1 l=0.13u w=1.3u ng=1 m=1 mod
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.442p ad=0.442p ps=3.28u pd=3.28u
 }
-C {devices/lab_pin.sym} 20 1370 0 1 {name=l101 lab=v_cn}
+C {devices/lab_pin.sym} 20 1370 0 1 {name=l101 lab=vdd}
 C {devices/lab_pin.sym} -20 1400 0 0 {name=l102 lab=loop_en_b}
 C {devices/lab_pin.sym} 20 1430 0 1 {name=l103 lab=nor_dn}
 C {devices/lab_pin.sym} 20 1400 0 1 {name=l104 lab=vdd}
@@ -260,9 +261,9 @@ as=0.442p ad=0.442p ps=3.28u pd=3.28u
 }
 C {devices/lab_pin.sym} 620 1370 0 1 {name=l105 lab=nor_dn}
 C {devices/lab_pin.sym} 580 1400 0 0 {name=l106 lab=dnb}
-C {devices/lab_pin.sym} 620 1430 0 1 {name=l107 lab=dn_prop}
+C {devices/lab_pin.sym} 620 1430 0 1 {name=l107 lab=dn_on}
 C {devices/lab_pin.sym} 620 1400 0 1 {name=l108 lab=vdd}
-T {W=1.3u: series pull-up as fast as the NAND} 680 1390 0 0 0.2 0.2 {}
+T {W=1.3u: slow series rise, MNSD turns off after MNSP is on} 680 1390 0 0 0.2 0.2 {}
 T {Hold gate} 0 1630 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1700 0 0 {name=MNH l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -492,3 +493,91 @@ C {devices/lab_pin.sym} 2720 3330 0 1 {name=lcw32b lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 2880 3300 0 0 {name=CW33 model=cparasitic C=1.2f spiceprefix=X}
 C {devices/lab_pin.sym} 2880 3270 0 1 {name=lcw33a lab=cp_high}
 C {devices/lab_pin.sym} 2880 3330 0 1 {name=lcw33b lab=vss}
+T {Switch drivers} 0 3500 0 0 0.3 0.3 {}
+T {Each switch gate is driven by its own inverter between the rail and v_cp or v_cn, fed from the full-swing gates above.
+The switch conducts only in the last 0.1 V of the swing, so the pulls towards v_cp and v_cn are wide enough to
+finish that swing well inside the 150 ps reset pulse.} 0 3530 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 3700 0 0 {name=MNUP l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=2.72p ad=1.52p ps=17.36u pd=8.76u
+}
+C {devices/lab_pin.sym} 20 3670 0 1 {name=ld1 lab=up_prop_b}
+C {devices/lab_pin.sym} -20 3700 0 0 {name=ld2 lab=up_on}
+C {devices/lab_pin.sym} 20 3730 0 1 {name=ld3 lab=v_cp}
+C {devices/lab_pin.sym} 20 3700 0 1 {name=ld4 lab=vss}
+T {W=8u: pulls MPSP's gate to v_cp inside the reset pulse} 80 3690 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 3700 0 0 {name=MPUP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.68p ad=0.68p ps=4.68u pd=4.68u
+}
+C {devices/lab_pin.sym} 620 3670 0 1 {name=ld5 lab=vdd}
+C {devices/lab_pin.sym} 580 3700 0 0 {name=ld6 lab=up_on}
+C {devices/lab_pin.sym} 620 3730 0 1 {name=ld7 lab=up_prop_b}
+C {devices/lab_pin.sym} 620 3700 0 1 {name=ld8 lab=vdd}
+T {W=2u: a quarter of MNUP, enough to turn MPSP off} 680 3690 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 3700 0 0 {name=MNUD l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=2.72p ad=1.52p ps=17.36u pd=8.76u
+}
+C {devices/lab_pin.sym} 1220 3670 0 1 {name=ld9 lab=up_dump_b}
+C {devices/lab_pin.sym} 1180 3700 0 0 {name=ld10 lab=up_off}
+C {devices/lab_pin.sym} 1220 3730 0 1 {name=ld11 lab=v_cp}
+C {devices/lab_pin.sym} 1220 3700 0 1 {name=ld12 lab=vss}
+T {same as MNUP, for MPSD} 1280 3690 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 3700 0 0 {name=MPUD l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.68p ad=0.68p ps=4.68u pd=4.68u
+}
+C {devices/lab_pin.sym} 1820 3670 0 1 {name=ld13 lab=vdd}
+C {devices/lab_pin.sym} 1780 3700 0 0 {name=ld14 lab=up_off}
+C {devices/lab_pin.sym} 1820 3730 0 1 {name=ld15 lab=up_dump_b}
+C {devices/lab_pin.sym} 1820 3700 0 1 {name=ld16 lab=vdd}
+T {same as MPUP} 1880 3690 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 3900 0 0 {name=MPDP l=0.13u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=5.3p ad=3.8p ps=32.12u pd=21.52u
+}
+C {devices/lab_pin.sym} 20 3870 0 1 {name=ld17 lab=v_cn}
+C {devices/lab_pin.sym} -20 3900 0 0 {name=ld18 lab=dn_off}
+C {devices/lab_pin.sym} 20 3930 0 1 {name=ld19 lab=dn_prop}
+C {devices/lab_pin.sym} 20 3900 0 1 {name=ld20 lab=v_cn}
+T {W=20u, own well at v_cn: only 0.7 V of drive} 80 3890 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 3900 0 0 {name=MNDP l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.34p ad=0.34p ps=2.68u pd=2.68u
+}
+C {devices/lab_pin.sym} 620 3870 0 1 {name=ld21 lab=dn_prop}
+C {devices/lab_pin.sym} 580 3900 0 0 {name=ld22 lab=dn_off}
+C {devices/lab_pin.sym} 620 3930 0 1 {name=ld23 lab=vss}
+C {devices/lab_pin.sym} 620 3900 0 1 {name=ld24 lab=vss}
+T {W=1u: enough to turn MNSP off} 680 3890 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 3900 0 0 {name=MPDD l=0.13u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=5.3p ad=3.8p ps=32.12u pd=21.52u
+}
+C {devices/lab_pin.sym} 1220 3870 0 1 {name=ld25 lab=v_cn}
+C {devices/lab_pin.sym} 1180 3900 0 0 {name=ld26 lab=dn_on}
+C {devices/lab_pin.sym} 1220 3930 0 1 {name=ld27 lab=dn_dump}
+C {devices/lab_pin.sym} 1220 3900 0 1 {name=ld28 lab=v_cn}
+T {same as MPDP, for MNSD} 1280 3890 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 3900 0 0 {name=MNDD l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.34p ad=0.34p ps=2.68u pd=2.68u
+}
+C {devices/lab_pin.sym} 1820 3870 0 1 {name=ld29 lab=dn_dump}
+C {devices/lab_pin.sym} 1780 3900 0 0 {name=ld30 lab=dn_on}
+C {devices/lab_pin.sym} 1820 3930 0 1 {name=ld31 lab=vss}
+C {devices/lab_pin.sym} 1820 3900 0 1 {name=ld32 lab=vss}
+T {same as MNDP} 1880 3890 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 0 4100 0 0 {name=CW34 model=cparasitic C=1.0f spiceprefix=X}
+C {devices/lab_pin.sym} 0 4070 0 1 {name=ldw1 lab=up_on}
+C {devices/lab_pin.sym} 0 4130 0 1 {name=ldw2 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 250 4100 0 0 {name=CW35 model=cparasitic C=1.0f spiceprefix=X}
+C {devices/lab_pin.sym} 250 4070 0 1 {name=ldw3 lab=up_off}
+C {devices/lab_pin.sym} 250 4130 0 1 {name=ldw4 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 500 4100 0 0 {name=CW36 model=cparasitic C=1.0f spiceprefix=X}
+C {devices/lab_pin.sym} 500 4070 0 1 {name=ldw5 lab=dn_on}
+C {devices/lab_pin.sym} 500 4130 0 1 {name=ldw6 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 750 4100 0 0 {name=CW37 model=cparasitic C=1.0f spiceprefix=X}
+C {devices/lab_pin.sym} 750 4070 0 1 {name=ldw7 lab=dn_off}
+C {devices/lab_pin.sym} 750 4130 0 1 {name=ldw8 lab=vss}
