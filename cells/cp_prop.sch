@@ -497,15 +497,15 @@ T {Switch drivers} 0 3500 0 0 0.3 0.3 {}
 T {Each switch gate is driven by its own inverter between the rail and v_cp or v_cn, fed from the full-swing gates above.
 The switch conducts only in the last 0.1 V of the swing, so the pulls towards v_cp and v_cn are wide enough to
 finish that swing well inside the 150 ps reset pulse.} 0 3530 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 3700 0 0 {name=MNUP l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 3700 0 0 {name=MNUP l=0.13u w=7u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=2.72p ad=1.52p ps=17.36u pd=8.76u
+as=2.38p ad=1.33p ps=15.36u pd=7.76u
 }
 C {devices/lab_pin.sym} 20 3670 0 1 {name=ld1 lab=up_prop_b}
 C {devices/lab_pin.sym} -20 3700 0 0 {name=ld2 lab=up_on}
 C {devices/lab_pin.sym} 20 3730 0 1 {name=ld3 lab=v_cp}
 C {devices/lab_pin.sym} 20 3700 0 1 {name=ld4 lab=vss}
-T {W=8u: pulls MPSP's gate to v_cp inside the reset pulse} 80 3690 0 0 0.2 0.2 {}
+T {W=7u: pulls MPSP's gate to v_cp inside the reset pulse} 80 3690 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 3700 0 0 {name=MPUP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -515,9 +515,9 @@ C {devices/lab_pin.sym} 580 3700 0 0 {name=ld6 lab=up_on}
 C {devices/lab_pin.sym} 620 3730 0 1 {name=ld7 lab=up_prop_b}
 C {devices/lab_pin.sym} 620 3700 0 1 {name=ld8 lab=vdd}
 T {W=2u: a quarter of MNUP, enough to turn MPSP off} 680 3690 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 3700 0 0 {name=MNUD l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 3700 0 0 {name=MNUD l=0.13u w=7u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=2.72p ad=1.52p ps=17.36u pd=8.76u
+as=2.38p ad=1.33p ps=15.36u pd=7.76u
 }
 C {devices/lab_pin.sym} 1220 3670 0 1 {name=ld9 lab=up_dump_b}
 C {devices/lab_pin.sym} 1180 3700 0 0 {name=ld10 lab=up_off}
@@ -533,15 +533,16 @@ C {devices/lab_pin.sym} 1780 3700 0 0 {name=ld14 lab=up_off}
 C {devices/lab_pin.sym} 1820 3730 0 1 {name=ld15 lab=up_dump_b}
 C {devices/lab_pin.sym} 1820 3700 0 1 {name=ld16 lab=vdd}
 T {same as MPUP} 1880 3690 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 3900 0 0 {name=MPDP l=0.13u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 3900 0 0 {name=MPDP l=0.13u w=19u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=5.3p ad=3.8p ps=32.12u pd=21.52u
+as=5.035p ad=3.61p ps=30.62u pd=20.52u
 }
 C {devices/lab_pin.sym} 20 3870 0 1 {name=ld17 lab=v_cn}
 C {devices/lab_pin.sym} -20 3900 0 0 {name=ld18 lab=dn_off}
 C {devices/lab_pin.sym} 20 3930 0 1 {name=ld19 lab=dn_prop}
 C {devices/lab_pin.sym} 20 3900 0 1 {name=ld20 lab=v_cn}
-T {W=20u, own well at v_cn: only 0.7 V of drive} 80 3890 0 0 0.2 0.2 {}
+T {W=19u, own well at v_cn: only 0.7 V of drive. Wider draws more charge from v_cn than its leg
+replaces, and the dn charge then falls} 80 3890 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 3900 0 0 {name=MNDP l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -551,9 +552,9 @@ C {devices/lab_pin.sym} 580 3900 0 0 {name=ld22 lab=dn_off}
 C {devices/lab_pin.sym} 620 3930 0 1 {name=ld23 lab=vss}
 C {devices/lab_pin.sym} 620 3900 0 1 {name=ld24 lab=vss}
 T {W=1u: enough to turn MNSP off} 680 3890 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 3900 0 0 {name=MPDD l=0.13u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 3900 0 0 {name=MPDD l=0.13u w=19u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=5.3p ad=3.8p ps=32.12u pd=21.52u
+as=5.035p ad=3.61p ps=30.62u pd=20.52u
 }
 C {devices/lab_pin.sym} 1220 3870 0 1 {name=ld25 lab=v_cn}
 C {devices/lab_pin.sym} 1180 3900 0 0 {name=ld26 lab=dn_on}

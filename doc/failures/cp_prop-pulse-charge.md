@@ -11,3 +11,5 @@ The PMOS switch MPSP has its source at about 0.85 V, so it conducts only while i
 ## Fix
 
 The up NAND is skewed to N 1.1u and P 0.5u (the input load on up stays 1.6u). Charge per pulse is now 13.50 fC (UP) against 13.55 fC (DN) for 200 ps and 67.1 fC against 67.0 fC for 1 ns. The lock offset fell to -0.02 mV and the ripple to 0.22 mV peak to peak.
+
+The skewed up NAND was removed with the switch drivers of cp_prop-pulse-balance.md, and the charge of short pulses is now checked by the pump bench's pulse run.

@@ -10,4 +10,6 @@ R_p returns v_prop to v_mid, so every net pumped charge ends up in the v_mid sou
 
 ## Fix
 
-This is not fixed inside cp_prop. You must give v_mid a low impedance for DC currents up to icp x 8 uA (a buffer in bias, or a loop that limits long pulses during acquisition), or accept a weaker proportional path during acquisition. Every other user of v_mid (cp_int) sees the shift as well.
+The v_mid divider in bias (RT and RB) is now rppd at w = 2u and l = 7.7u, about 1 kohm each, so v_mid has a Thevenin resistance of about 500 ohm instead of 16 kohm. With the 6.2 pF on v_mid, the time constant falls from about 100 ns to 3 ns, and a net proportional current moves v_mid by 1/16 of what it moves v_prop through R_p (8 kohm). These are calculated from the drawn values, not measured. The divider draws about 600 uA, or 0.72 mW at 1.2 V, well inside the power budget.
+
+A larger current is the plain way to a low impedance here. A buffer would save most of the 0.72 mW, but it needs its own stability check against the 6.2 pF and the pumps' pulse currents.
