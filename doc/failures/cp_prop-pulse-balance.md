@@ -32,4 +32,4 @@ Note that the balance moves by several percent for a 1u change in any of the dri
 
 ## Still open
 
-The integral pump has plain switches and was not changed. Its slopes differ by 15.2 % at tt, 10.8 % at ss and 17.9 % at ff, with fb early the larger (same runs), so the pump_pulse_balance row, which takes the worse of both pumps, is still missed. With the driver of attempt 2 it was 12.3 % at tt, 9.7 % at ss and 13.8 % at ff (runs build/sim_v5tt, build/sim_v4 and build/sim_v5ff). In the reduced deck it was 4.4 % at tt with the original cp_prop and 25 % with the new one, and still 25 % when each pump had its own pfd. The load on the pfd outputs is therefore not the cause. How cp_prop reaches the integral pump's charge (v_mid is shared, and in that deck it is still the 16 kohm divider) is not found yet. Two skews of its up gating were tried in the reduced deck (the NAND pull-down 1.4u with the NOR pull-up 0.5u, and the reverse), and both made it worse at ff. Its charge steps are only 0.2 fC for 20 ps, so the figure also moves by about two points with the simulator's step.
+The integral pump has plain switches and was not changed. Its slopes differ by 15.2 % at tt, 10.8 % at ss and 17.9 % at ff, with fb early the larger (same runs), so the pump_pulse_balance row, which takes the worse of both pumps, is still missed. With the driver of attempt 2 it was 12.3 % at tt, 9.7 % at ss and 13.8 % at ff (runs build/sim_v5tt, build/sim_v4 and build/sim_v5ff). In the reduced deck it was 4.4 % at tt with the original cp_prop and 25 % with the new one, and still 25 % when each pump had its own pfd. The load on the pfd outputs is therefore not the cause. With v_mid held by an ideal source it falls to 13.2 %, and an ideal bias current for cp_int changes nothing further. The 16 kohm v_mid of that deck accounts for the rest, and the new divider removes it. About 13 % at tt is therefore the integral pump's own, from its plain switches, and it needs the same kind of driver change as cp_prop. Two skews of its up gating were tried in the reduced deck (the NAND pull-down 1.4u with the NOR pull-up 0.5u, and the reverse), and both made it worse at ff. Its charge steps are only 0.2 fC for 20 ps, so the figure also moves by about two points with the simulator's step.
