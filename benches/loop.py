@@ -177,7 +177,7 @@ def settle(corner, band, fit, advance, icp):
 
 # Open-loop timing
 
-def timing_params(corner, band, v_int, v_prop, schedule, inject_from):
+def timing_params(corner, band, icp, v_int, v_prop, schedule, inject_from):
     """The ring, divider and injector at fixed controls, the reference running and
     the trim stepped once a reference cycle a quarter period before the falling
     edge. Halfway to cycle inject_from, v_int steps up by GAIN_STEP, so the run
@@ -193,7 +193,7 @@ def timing_params(corner, band, v_int, v_prop, schedule, inject_from):
                f"{v_int + GAIN_STEP:.6f} {change:.6e} {v_int + GAIN_STEP:.6f} {change + EDGE:.6e} 0.3)"]
     params += [f".param v_prop_hold = {v_prop:.6f}"]
     params += reference_source(vdd, 1e-9)
-    params += code_sources(DIVIDE, RATIO, vdd) + code_sources(PUMP, ICP, vdd)
+    params += code_sources(DIVIDE, RATIO, vdd) + code_sources(PUMP, icp, vdd)
     for name, bit in zip(BAND, bits(band, 4)):
         params += step_source(f"code_{name}", name, vdd * bit, vdd, change, 1000)
     for position, name in enumerate(TRIM):
@@ -214,12 +214,12 @@ def circular_mean(values, period):
     return (np.angle(np.mean(np.exp(1j * angle))) / (2 * np.pi) * period) % period
 
 
-def open_loop_timing(corner, band, v_int, v_prop):
+def open_loop_timing(corner, band, icp, v_int, v_prop):
     """Ring and divider timing with injection off, at v_int and GAIN_STEP above it,
     then the injector delay for each coarse code and for each fine bit alone."""
     probes = [coarse << 5 for coarse in range(8)] + [1 << bit for bit in range(5)]
     schedule = [0] * TIMING_CYCLES + probes
-    corner.run("loop_timing", "timing", timing_params(corner, band, v_int, v_prop, schedule, TIMING_CYCLES))
+    corner.run("loop_timing", "timing", timing_params(corner, band, icp, v_int, v_prop, schedule, TIMING_CYCLES))
     wave = spice.read_table(corner.folder / "timing.txt", ["time", "v(ref)", "v(fb)", "v(x0)", "v(pulse)"])
     half = corner.vdd / 2
     time = wave["time"]
@@ -320,19 +320,31 @@ def compile_logic(corner, band, trim, icp):
     return target
 
 
-def transistor_params(corner, logic, v_int, v_prop, ref_delay, stop):
+def preset_codes(codes, vdd):
+    """Initial levels of the code nets, both sides of their resistors. The bias
+    mirrors settle for some 100 ns after a change of icp, so the operating point
+    must see the codes that the logic loads rather than the bridges' zeros."""
+    levels = []
+    for names, value in codes:
+        for name, bit in zip(names, bits(value, len(names))):
+            levels += [f"v({name})={vdd * bit:g}", f"v({name}_s)={vdd * bit:g}"]
+    return [".ic " + " ".join(levels)]
+
+
+def transistor_params(corner, logic, codes, v_int, v_prop, ref_delay, stop):
     params = corner.includes()
     params += reference_source(corner.vdd, ref_delay)
+    params += preset_codes(codes, corner.vdd)
     params += [f".param v_int_start = {v_int:.6f}", f".param v_prop_start = {v_prop:.6f}",
                f".model logic d_cosim simulation=\"ivlng\" sim_args=[\"{logic}\"] delay=1e-12",
                f".csparam stop_time = {stop:.6e}"]
     return params
 
 
-def first_divider_edge(corner, logic, v_int, v_prop):
+def first_divider_edge(corner, logic, codes, v_int, v_prop):
     """The first fb edge of the transistor deck's own start, with the reference held
     off, since the divider starts from the codes of the deck's operating point."""
-    corner.run("loop_transistor", "loop_start", transistor_params(corner, logic, v_int, v_prop, 1e-6, START_RUN))
+    corner.run("loop_transistor", "loop_start", transistor_params(corner, logic, codes, v_int, v_prop, 1e-6, START_RUN))
     wave = spice.read_table(corner.folder / "loop.txt", ["time", "v(fb)"])
     edges = measure.crossings(wave["time"], wave["v(fb)"], corner.vdd / 2, "rise")
     if not edges.size:
@@ -410,7 +422,7 @@ def loop_bench(corner):
     print(f"settle_drift_mv = {1e3 * drift:.3f}")
 
     # Measure the ring, divider and injector timing at the settled controls
-    _, ring_period, gain, x0_after_fb, delays = open_loop_timing(corner, band, v_int, v_prop)
+    _, ring_period, gain, x0_after_fb, delays = open_loop_timing(corner, band, icp, v_int, v_prop)
     free_running = target / (1 + advance * REF_HZ)
     correction = (free_running - 1 / ring_period) / gain
     report(corner.name, f"transistor ring runs {1e-6 / ring_period:.2f} MHz at the settled v_int against "
@@ -423,12 +435,13 @@ def loop_bench(corner):
 
     # Run the whole loop on transistors from the settled state, reference early by PHASE_STEP
     logic = compile_logic(corner, band, trim, icp)
-    first = first_divider_edge(corner, logic, v_int, v_prop)
+    codes = [(BAND, band), (TRIM, trim), (PUMP, icp), (DIVIDE, RATIO), (["loop_en"], 1), (["inj_en"], 1)]
+    first = first_divider_edge(corner, logic, codes, v_int, v_prop)
     ref_delay = first - lock_point - PHASE_STEP - EDGE / 2
     if ref_delay < 0.2e-9:
         raise SystemExit(f"first divider edge at {1e9 * first:.3f} ns leaves no room for the reference edge")
     stop = ref_delay + TRANSISTOR_CYCLES / REF_HZ
-    corner.run("loop_transistor", "loop", transistor_params(corner, logic, v_int, v_prop, ref_delay, stop))
+    corner.run("loop_transistor", "loop", transistor_params(corner, logic, codes, v_int, v_prop, ref_delay, stop))
     errors, counts = report_loop(corner)
 
     # Judge lock by the two runs: the settling run settled, and the transistors

@@ -432,12 +432,12 @@ EARLY_TARGET = 10e-12
 BANDWIDTH_LIMITS = (0.7e6, 5e6)
 PHASE_MARGIN_LIMIT = 45.0
 
-# Pump units for each N, taken by the logic as its ICP table. One low code
-# serves every N, because the v_mid node adds a slow proportional term that
-# takes the bandwidth over 5 MHz at higher codes. It is designed on tt and ss
-# alone: at ff the proportional pump moves almost no charge with fb early, and
-# no code gives 45 deg there.
-ICP_TABLE = {6: 2, 7: 2, 8: 2, 9: 2, 10: 2}
+# Pump units for each N, taken by the logic as its ICP table. The measured gain
+# K_int scales with the band's frequency, so K_p*T is nearly flat over N and one
+# code serves every N. Code 10 is the highest that keeps the bandwidth inside
+# 5 MHz at every corner with margin, which puts K_p*T nearest its 0.07 target at
+# the weakest corner (0.066 at ss) on the model bench's parameters.
+ICP_TABLE = {6: 10, 7: 10, 8: 10, 9: 10, 10: 10}
 
 
 def pick_band(params, n):

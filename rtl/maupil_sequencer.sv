@@ -55,7 +55,7 @@ module maupil_sequencer #(
     localparam logic [3:0] MANUAL = 4'd11;
 
     // Pump units by N from 6 to 10, lowest N in the lowest nibble
-    localparam logic [19:0] ICP_TABLE = {4'd8, 4'd8, 4'd8, 4'd8, 4'd8};
+    localparam logic [19:0] ICP_TABLE = {4'd10, 4'd10, 4'd10, 4'd10, 4'd10};
 
     localparam logic [11:0] SEARCH_WAIT = 12'd8;
     localparam logic [11:0] BAND_END = SEARCH_WAIT + 12'd31;

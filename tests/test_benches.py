@@ -113,3 +113,11 @@ def test_own_edge_error_in_a_sampling_cycle():
 def test_own_edge_error_needs_a_pulse_before():
     with pytest.raises(measure.MeasureError):
         loop.own_edge_errors(np.arange(6) * 10e-9, np.array([]), np.array([1e-9]), [3])
+
+
+def test_preset_codes_put_each_bit_on_both_sides():
+    line = loop.preset_codes([(["band1", "band0"], 2), (["loop_en"], 1)], 1.2)[0]
+    assert line.startswith(".ic ")
+    assert "v(band1)=1.2" in line and "v(band1_s)=1.2" in line
+    assert "v(band0)=0" in line and "v(band0_s)=0" in line
+    assert "v(loop_en)=1.2" in line
