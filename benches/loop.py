@@ -288,9 +288,12 @@ def run_logic(arguments, folder):
 
 def logic_trim(corner, params, band, lock_point, x0_after_fb, ring_period, delays):
     """The trim that the logic's own search reaches on this corner's tables, at the
-    loop's own lock point and with the injector delays measured at the settled
-    controls."""
-    own = model.Params(**{**params.__dict__, "detector_offset": lock_point})
+    loop's own lock point, with the injector delays and the ring's edge measured at
+    the settled controls."""
+    # Take the divider delay that puts the plant's ring edge where the timing run
+    # found it, since the plant places x0's falling edge T/6 after x2 rises
+    divider_delay = (ring_period / 6 - x0_after_fb) % ring_period
+    own = model.Params(**{**params.__dict__, "detector_offset": lock_point, "divider_delay": divider_delay})
     path = corner.folder / "loop_params.json"
     own.save(path)
     found = run_logic(["search", str(path)], corner.folder)

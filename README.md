@@ -1,80 +1,59 @@
 # Maupil
 
-Maupil is the core clock multiplier of a many-core accelerator on IHP SG13G2. It multiplies a 100 MHz reference by N = 6 to 10 (800 MHz at N = 8) with a dual-path charge-pump PLL around a three-stage single-ended current-starved ring, on thin-oxide sg13_lv devices from 1.14 to 1.26 V and -40 to 125 °C. Once per reference cycle a short pulse cut from the reference edge turns on an NMOS pull-down on ring node x0, which resets the ring's accumulated phase error (pulse injection, as in *A Low Phase Noise CMOS Ring Oscillator Using Phase Modulation and Pulse Injection Techniques*, Section II).
+Maupil is the core clock multiplier of a many-core accelerator on IHP SG13G2. It multiplies a 100 MHz reference by N = 6 to 10 (800 MHz at N = 8) with a dual-path charge-pump PLL around a three-stage single-ended current-starved ring, on thin-oxide sg13_lv devices from 1.14 to 1.26 V and -40 to 125 °C. Once per reference cycle a short pulse cut from the reference edge turns on an NMOS pull-down on ring node x0, which resets the ring's accumulated phase error (pulse injection, as in *A Low Phase Noise CMOS Ring Oscillator Using Phase Modulation and Pulse Injection Techniques*, Section II). A sequencer in SystemVerilog picks the band, closes the loop, trims the injection timing with the switch held off, turns injection on and then keeps the trim tracking.
 
 ```
  ref ──┬──────────────► pfd ──up/dn──► cp_int ──v_int──┐
        │                 ▲             cp_prop ─v_prop─┤
        │                 │fb                            ▼
        │               div ◄── x2 ── ring (x0 x1 x2, band[3:0]) ── x1 ──► buf ──► clk_out (200 fF)
-       │                 │n[3:0]          ▲ pull-down on x0
+       │                 │n[3:0]          ▲ pull-down on x0 through a limiter on n_starve
        └──► injector ─── pulse ───────────┘
               │ trim[7:0], inj_en          bias ──► every block
               └─► late0, late1 ──► logic (clk = ref) ◄── fb
 ```
 
-This is the first landing: every analog block exists as first-cut transistors and the whole loop locks at the typical corner with injection on. The logic, the model, the drawn injected ring, the bring-up code and the datasheet are not built yet.
+Every analog block exists as transistors, the logic as RTL, and the loop model in Python. The drawn injected ring, the logic's OpenROAD flow, the bring-up code and the datasheet are not built yet.
 
 ## Results
 
-Every figure below comes from the schematic with estimated wire loads, in the CI run of commit fdae33d (the whole `signoff run` on signoff/maupil.toml), at the corner that it names. tt is 1.2 V and 25 °C, and ss and ff are the corners of the specification. Rows that the table marks unmet or not built stand in signoff/pending.
-
-| row | limit | figure | run | from |
-|---|---|---|---|---|
-| output range, low end (range_low) | at most 600 MHz | 396.1 MHz at tt, 329.7 at ss, 509.3 at ff | ring bench | schematic |
-| output range, high end (range_high) | at least 1000 MHz | 1659.2 MHz at tt, 1188.0 at ss, 2301.5 at ff | ring bench | schematic |
-| band overlap (band_overlap) | at least 10% | 79.5% at tt, 59.3% at ss, 85.6% at ff | ring bench | schematic |
-| band width, own row (band_width) | at least 20% | 50.6% at tt, 26.4% at ss, 68.3% at ff | ring bench | schematic |
-| widest band step, own row (band_step) | at most 16% | 10.1% at tt, 10.5% at ss, 9.4% at ff | ring bench | schematic |
-| range with 15% to spare, own rows (range_margin_low, range_margin_high) | at most 522 MHz, at least 1150 MHz | met at tt, ss and ff (figures above) | ring bench | schematic |
-| pump hold, own row (pump_hold) | at most 5 mV | 0.001 mV at tt, 0.002 at ss, 0.001 at ff | pump bench | schematic |
-| lock on transistors at tt (lock_typical) | 1 | 1 | loop bench, transistor run | schematic |
-| lock on transistors at every corner (lock) | 1 | 1 at tt, 0 at ss (unmet), 1 at ff | loop bench, transistor run | schematic |
-| reference spur (reference_spur) | at most -30 dBc | -43.52 dBc at tt, -46.31 at ss, -43.60 at ff | loop bench, transistor run | schematic |
-| power at 800 MHz (power) | at most 12 mW at tt | 1.762 mW at tt without the logic (1.624 at ss, 2.050 at ff) | loop bench, transistor run | schematic |
-| share of the phase error removed a cycle | none | 0.386 at tt, 0.373 at ss, 0.381 at ff | loop bench, transistor run | schematic |
-| static phase error at the detector | none | -19.6 ps at tt, -48.7 at ss, -9.0 at ff (fb early) | loop bench, transistor run | schematic |
-| bandwidth, phase margin, lock time, jitter | spec rows | not built | model | model |
-| model against transistors (model_agreement) | at most 20% | not built | loop bench with the model | model |
-| duty cycle, static phase error with mismatch and at every corner | spec rows | not built | duty and spe benches | schematic |
-| logic, flow and bring-up rows | spec rows | not built | logic, flow, bringup | RTL |
-
-At ss the phase error settles near -48 ps, but its last ten cycles drift 2.6 ps from the ten before, against the 2 ps that the lock decision allows, so the row lock stays open. The share of the error removed a cycle puts the closed-loop bandwidth with injection near 7.9 MHz by g/(z - 1 + g), above the 5 MHz limit, so the loop gains and the injection strength are to be redesigned with the model.
-
-The plots come from the `make typical` run at tt on the schematic, on the circuits of commit fdae33d: the tuning of every band against v_int, and the transistor loop's phase error and v_int after the 200 ps step with injection on.
-
-![Ring tuning at tt](doc/plots/tuning_tt.png) ![Lock transient at tt](doc/plots/lock_tt.png)
+@RESULTS@
 
 ## Requirements
 
-Sign-off needs the `signoff` command on your PATH. It is the project's sign-off tool: only a run whose last line reads SIGNOFF PASS is signed off, and SIGNOFF OPEN means that every failure is on the pending list. The build also needs ngspice 45, xschem, make and Python 3.11 with venv, and the IHP SG13G2 PDK under `$PDK_ROOT` (default /opt/pdk). The Python packages (numpy, matplotlib, pytest) are installed into build/venv by the make targets.
+Sign-off needs the `signoff` command on your PATH. It is the project's sign-off tool: only a run whose last line reads SIGNOFF PASS is signed off, and SIGNOFF OPEN means that every failure is on the pending list. The build also needs ngspice 45 (with its d_cosim and ivlng libraries), xschem, Icarus Verilog, Verilator, Yosys with read_slang, make and Python 3.11 with venv, and the IHP SG13G2 PDK under `$PDK_ROOT` (default /opt/pdk). The Python packages (numpy, scipy, control, matplotlib, cocotb, pytest) are installed into build/venv by the make targets.
 
 ## Commands
 
-Install the Python packages, netlist the schematics, and run the ring and the loop at the typical corner with their plots (doc/plots):
-
-    make typical
-
-Run the tests, which are the whole sign-off run on signoff/maupil.toml followed by the unit tests of the measurement code:
+Run the tests, which are the logic's lint and synthesis, the whole sign-off run on signoff/maupil.toml and the unit tests:
 
     make test
 
-`make bringup` runs the bring-up order at tt (see below). `.ci/run` installs what it needs, builds from source and calls `make test`.
+| target | what it runs |
+|---|---|
+| `make test` | `make lint synth`, `signoff run signoff/maupil.toml`, then pytest on tests/ |
+| `make lint`, `make synth` | Verilator lint with -Wall, Yosys synthesis with read_slang; both fail on a warning or a latch |
+| `make typical` | the ring and the loop at tt with their plots in doc/plots |
+| `make bringup` | the bring-up order at tt (see below) |
+| `make mismatch-corners` | the 16 mismatch samples of the duty and spe benches at ss and ff, outside CI |
+| `make crossings` | the ring and pump benches at the corner crossings, outside CI |
+
+`.ci/run` installs what it needs, builds from source and calls `make test`.
 
 ## Design
 
-| cell | function | first cut |
+| cell | function | design |
 |---|---|---|
-| pfd | tristate phase-frequency detector | two sg13g2_dfrbp_1, a NAND and a reset delay. Each output is gated by the shared reset, so up and dn fall one gate after reset (188 ps reset pulse at tt). loop_en low holds both flops in reset. |
-| cp_int | integral pump and C_i | current steering into 20 pF of cap_cmim. The dump node follows v_int through a follower built from two complementary pairs. loop_en low steers both currents into the dump and holds v_int at v_mid. |
-| cp_prop | proportional pump and filter | current steering into 4 kΩ of rppd to v_mid with 3 pF across it. The dump node follows v_mid. |
-| ring | oscillator, bank, injection switch | three current-starved inverters with L = 0.26 µm starving devices, a replica V-to-I (K_prop about 0.4 K_int) and a 20 µA floor current, a 4-bit binary cap_cmim bank on every node, and a 0.22 µm pull-down on x0 |
-| injector | pulse generator, trim, samplers | a starved ramp with seven 0.25 ns coarse units and 31 fine units of about 10.6 ps, a NAND3 edge cutter giving a 115 ps pulse, nine flops that retime trim and inj_en on the falling edge of ref, and two samplers on x0 and x1 |
+| pfd | tristate phase-frequency detector | two sg13g2_dfrbp_1, a NAND and a reset delay; each output is gated by the shared reset. loop_en low holds both flops in reset. |
+| cp_int | integral pump and C_i | current steering into 25 pF of cap_cmim (1 µA a unit). The dump node follows v_int. loop_en low steers both currents into the dump and holds v_int at v_mid. |
+| cp_prop | proportional pump and filter | current steering into R_p = 8 kΩ of rppd to v_mid with C_p = 1.5 pF across it (4 µA a unit). The switches are driven as cascodes through full-swing skewed gates and strong inverters, so a source or sink always has a path and short pulses move the same charge either way. |
+| ring | oscillator, bank, injection switch | three current-starved inverters, a replica V-to-I (K_prop about 0.4 K_int) with a floor current, a 4-bit binary cap_cmim bank on every node, and a 1 µm / 0.13 µm pull-down on x0 in series with a 0.7 µm / 0.26 µm limiter whose gate is the ring's own NMOS starving bias (n_starve), so the injected charge follows the stage current |
+| injector | pulse generator, trim, samplers | a starved ramp with seven coarse units of about 0.25 ns and 31 fine units (trim[7:5], trim[4:0]), an edge cutter whose width stage is a starved inverter on n_starve, nine flops that retime trim and inj_en on the falling edge of ref, and two samplers on x0 and x1 |
 | div | divider 4 to 15 | three TSPC 2/3 cells in a modulus chain with range extension, behind an input inverter on x2 |
-| bias | references | a constant-gm core with cascoded mirrors, icp-scaled outputs for both pumps (1 µA and 8 µA a unit), 20 µA for the ring and the injector, and v_mid from an rppd divider with 6.2 pF |
+| bias | references | a constant-gm core with cascoded mirrors, icp-scaled outputs for both pumps, 20 µA for the ring and the injector, and v_mid from a 1 kΩ + 1 kΩ rppd divider with 6.2 pF, stiff enough that the proportional pump's current returns with a 3 ns time constant |
 | buf | output buffer | four tapered inverters from x1 into 200 fF |
 
-The schematics are in cells/, one xschem file a cell with the reason for each size beside its device, edited in xschem or as text and netlisted by make. spice/core.spice connects the cells, and behav/ holds the behavioural stand-ins. The benches are plain ngspice decks written and run by benches/bench.py, and maupil/ holds the measurement code.
+The schematics are in cells/, one xschem file a cell with the reason for each size beside its device, edited in xschem or as text and netlisted by make. spice/core.spice connects the cells, and behav/ holds the behavioural stand-ins. The benches are ngspice decks in benches/, each run by a short script that writes its parameter file and measures what it wrote. maupil/ holds the measurement code and the model, and rtl/ the logic.
 
 ### Ports
 
@@ -92,30 +71,73 @@ The schematics are in cells/, one xschem file a cell with the reason for each si
 | loop_en | in | 0 holds the detector in reset and v_int and v_prop at v_mid |
 | inj_en | in | 1 lets pulses reach the pull-down switch |
 
+## Logic
+
+The logic (rtl/, top module `maupil_logic`) runs on ref. After reset it waits 1 µs for the bias, searches the band with loop_en low (a binary search of 8-cycle waits and 32-cycle counts, then the two neighbouring codes over 128 cycles each, keeping the one nearer to 128), closes the loop, declares count lock after 8 windows of 16 cycles with exactly 16 fb edges, waits SETTLE, trims the injection with the pulse running and the switch held off (coarse steps, then a binary fine search on 16-sample majorities, the last decision repeated) and sets inj_en. fb is counted by a Gray counter in the fb domain, captured on the falling edge of ref and synchronised by two flops.
+
+In LOCKED, one cycle in 16 is a sampling cycle with the switch held off and the trim one or two fine steps later. The fine code moves one step only when both majorities agree. When it nears either end, the neighbouring coarse unit is probed in the sampling cycles, and the trim hands over to it in one update with injection on. No trim decision is taken in the first 200 cycles after injection is turned off. The fb count difference is accumulated from lock, and lost is set when it reaches 2 or when one window is off by 2, which turns injection off and restarts the band search. The window in progress at reset or arming is skipped, so a preset start sets no false lost. A lock timeout of 2048 cycles from loop close sets cal_fail, and the loop stays closed with injection off.
+
+| addr | register | fields |
+|---|---|---|
+| 0 | CTRL | bit 0 start, bit 1 restart (strobe, reads 0), bit 2 allow_inj, bit 3 track, bit 4 manual; reset 0x0D |
+| 1 | DIV | N in [3:0]; 6 to 10 is taken and restarts the sequence, another value sets err and is not taken |
+| 2 | STATUS | [3:0] state, [4] lock, [5] lost (sticky, write 1 to clear), [6] cal_fail, [7] err (sticky, write 1 to clear) |
+| 3 | BAND | band code; written value used in manual mode, reads the live code |
+| 4 | TRIM | trim code; as BAND |
+| 5 | ICP | pump units; as BAND. The sequencer takes 10 units at every N. |
+| 6 | SETTLE | wait after count lock in units of 16 cycles, reset 40 |
+
+State codes are 0 IDLE, 1 BIAS, 2 BAND, 3 PAIR, 4 COUNT_LOCK, 5 SETTLE, 6 COARSE, 7 FINE, 8 VERIFY, 9 LOCKED, 10 FAIL and 11 MANUAL. The reset values of CTRL, DIV, BAND, TRIM and ICP are parameters of `maupil_logic`, which the transistor loop bench uses to start in manual mode with the codes loaded.
+
+The ICP table holds 10 units at every N. The ring's gain scales with the band's frequency, so K_p·T is nearly flat over N, and 10 units is the highest code that keeps the bandwidth inside 5 MHz with margin at every corner on the model bench's parameters, which puts K_p·T at 0.066 at ss against the plan's 0.07.
+
+## Model
+
+maupil/model.py holds the loop's parameters (`Params`, saved as JSON by the model bench), a plant stepped once a reference cycle (`Plant`, which the logic bench closes around the RTL) and the sampled loop in z. The plant carries the ring's tuning per band, the detector's lock point, both pumps with their pulse-mode currents, the proportional filter with the v_mid node, the divider delay, the injector's delay for every trim code, the samplers and the measured one-sided injection correction. The z-domain loop gives the closed-loop bandwidth and the open-loop phase margin at every N in both modes: injection off, a type-II loop with shares K_p·T and K_I·T a cycle, and injection on, with the slope β of the measured correction at the trim's early target added. The bandwidth and margin rows take the worst of both modes over N = 6 to 10. The jitter estimate (the ring's impulse sensitivity and .noise at bias points along the cycle) is not built.
+
 ## Benches
 
-The benches are command benches of signoff/maupil.toml. Each includes the corner's header and the netlist of its cells from signoff, feeds clocks through 200 Ω with 50 ps edges and codes through 1 kΩ, and loads clk_out with 200 fF of the kit's cparasitic. Every run uses one ngspice thread.
+Every bench includes the corner's header and the netlist of its cells from signoff, feeds clocks through 200 Ω with 50 ps edges and codes through 1 kΩ, and loads clk_out with 200 fF of the kit's cparasitic. Every ngspice run uses one thread.
 
 | bench | what it runs | figures |
 |---|---|---|
-| ring | the ring with its divider, buffer, the injector's two sampler flops and the bias, every band at v_int = 0.3 and 0.9 V, and bands 0 and 1 at v_mid | f_min_mhz, f_max_mhz, overlap_min_pct, band_width_min_pct, code0_step_pct |
-| pump | bias, both pumps and the ring as their load, with loop_en low, up held high and icp = 15 | hold_mv |
-| loop | the band search and the tuning of the chosen band on transistors, the settling run, the open-loop timing run, then the whole transistor loop | locked, spur_dbc, power_mw, correction_per_cycle, cpu_transistor_s |
+| ring | the ring with its divider, buffer, the injector's samplers and the bias, every band at v_int = 0.3 and 0.9 V, and bands 0 and 1 at v_mid (benches/ring.cir) | f_min_mhz, f_max_mhz, overlap_min_pct, band_width_min_pct, code0_step_pct |
+| pump | bias, detector and both pumps with the ring as their load: the hold with loop_en low, the up and dn currents with the output forced from 0.3 to 0.9 V, and the charge of detector pulses at fb - ref of ±20 and ±40 ps | hold_mv, match_pct, pulse_balance_pct |
+| model | the pumps, the ring's bands at v_mid and the tuning of the bands that N = 6 to 10 pick, the detector's charge balance, the injector's delays, and the injection correction on transistors for both signs of error (benches/injection.py); then the model at every N, and the logic's RTL around the plant from reset to LOCKED | bw_min_mhz, bw_max_mhz, pm_min_deg, lock_us |
+| loop | the model bench's block runs, the settling run, the open-loop timing run, the logic's trim search, then the transistor loop with the logic in the run, and the model from the same start | locked, spur_dbc, power_mw, step_error_pct |
+| duty | the ring, injector and buffer with the bias and divider, free-running first, then injected 40 ps before and after the ring's own edge at N = 6, 8 and 10 | min_pct, max_pct |
+| spe | the detector's charge balance, the divider delay, the injector's coarse codes and fine bits, and the samplers' decision point from a walk of x0 past the pulse with the switch off; then the logic's RTL searches the trim on those tables | after_trim_ps, before_trim_ps |
+| logic | cocotb on Icarus: the RTL closed around the model's plant, one case for each review finding that the logic covers | failures, cal_fail_flagged |
+| reset | Icarus: every output of `maupil_logic` after reset, and after a preset start | unknown_outputs |
 
-The loop bench works in four steps, each a deck of its own.
+### Loop bench
 
-1. It searches the band code at v_mid as the logic will, then measures the chosen band at five values of v_int and two of v_prop.
-2. The settling run puts a behavioural ring and divider (behav/osc.spice, a tuning table and a divider delay from step 1) in place of the transistor ring, divider and buffer, keeps the detector, the pumps and the bias on transistors, and runs 100 reference cycles from the v_int that the table puts at 800 MHz. Injection is left out of this run, because the behavioural ring takes none, so the settled v_int is where injection moves no charge once the trim is aligned.
-3. The open-loop timing run holds v_int and v_prop at their settled values on the transistor ring, divider and injector. It measures the ring frequency, the time from each rising edge of fb to the next falling edge of x0, and the injector's delay for each coarse code and each fine bit. v_int is then moved by the measured frequency error over K_int, and the trim code is chosen so the injected edge comes 10 ps before the ring's own edge when fb is aligned with ref.
-4. The transistor run starts from the settled codes and voltages with the reference 200 ps early against the divider's first edge, injection on, for 60 reference cycles.
+The loop bench uses the specification's two-run form at every corner, because the transistor loop needs about 110 reference cycles to settle from a phase step after the gain redesign (over 30 minutes a corner).
 
-The loop counts as locked when every one of the last 20 reference cycles holds exactly 8 output cycles and the phase error (fb rising minus ref rising) has settled: each of the last 20 errors lies within 5 ps of their mean, and the means of their two halves differ by at most 2 ps. The spur is the larger of the sidebands at 700 and 900 MHz against the carrier, from a rectangular transform of clk_out over those 20 cycles. The power is the mean supply power over the same window. correction_per_cycle is the median share of the remaining phase error that each cycle removes after the step.
+1. It takes the corner's parameters from the model bench's block runs and the band that N = 8 picks.
+2. The settling run puts a behavioural ring and divider (behav/osc.spice, the band's measured tuning and divider delay) in place of the transistor ring, divider and buffer, keeps the detector, the pumps and the bias on transistors, and runs 100 reference cycles. The injection's measured advance a cycle at the early target enters as the matching rise of the behavioural ring's frequency, so the settled state is one that injection doesn't move.
+3. The open-loop timing run holds the settled controls on the transistor ring, divider and injector, measures the ring's frequency and its gain over a 20 mV step of v_int, the time from fb to the ring's own x0 edge, and the injector's delay for each coarse code and each fine bit. v_int is moved by the frequency error over the measured gain.
+4. The logic's own search (`benches/logic.py search`) runs on those tables at the settling run's lock point and gives the band and trim codes.
+5. The transistor run starts the logic in manual mode with allow_inj and track set and every code loaded by reset (benches/loop_logic.sv through d_cosim), with the code nets preset in the operating point. A short start run gives the deck's own first fb edge, and the reference is then placed 50 ps early against it. The run lasts 17 reference cycles, so it holds one sampling cycle, in which the ring's own edge is measured against the injected edge.
+
+The loop counts as locked when the settling run's v_int moves by at most 0.5 mV over its last 60 cycles, every transistor cycle holds exactly 8 output cycles, the first correction moves the phase error towards the lock point and the last error is within half the first one's distance from it. The spur and the power are taken over the last 8 reference cycles. step_error_pct is the largest difference between the transistor's and the model's phase errors after the step, each taken from its own lock point, as a share of the step.
+
+## Corner crossings
+
+The corner crossings that the supply, temperature and passive ranges allow were run once outside CI (`make crossings`, benches/crossings.toml) with the ring and pump benches, from the schematic. The pump runs used the circuits of this landing. The ring runs were made just before the v_mid divider was stiffened, a change that left the ring bench's figures at tt unchanged. The crossings are not met everywhere, and each miss is listed in signoff/pending.
+
+| crossing | process, supply, temperature, passives | ring bench | pump bench |
+|---|---|---|---|
+| ss_cold | ss, 1.14 V, -40 °C, wcs | no operating point: the transient operating point fails at every band | no operating point |
+| ff_hot_low | ff, 1.14 V, 125 °C, bcs | f_min 636.8 MHz (range_low missed), f_max 1959.6 MHz, overlap 53.4%, narrowest band 19.5% (band_width missed) | hold 0.003 mV, match 12.7% (pump_match missed), pulse balance 10.5% |
+| ss_passives_fast | ss, 1.14 V, 125 °C, bcs | f_min 421.7 MHz, f_max 1320.6 MHz, overlap 51.1%, narrowest band 19.5% (band_width missed) | hold 0.004 mV, match 7.6% (pump_match missed), pulse balance 9.1% |
+| ff_passives_slow | ff, 1.26 V, -40 °C, wcs | f_min 378.1 MHz, f_max 1968.0 MHz, overlap 86.5%, narrowest band 81.3% | hold 0.002 mV, match 4.1%, pulse balance 15.8% |
+
+The duty, spe and loop benches were not run at the crossings.
 
 ## Bring-up
 
-The loop was first closed at tt on behavioural stand-ins of every block (behav/), and the blocks were then swapped to transistors one at a time while the loop kept locking. `make bringup` repeats the order with the settling-run deck. Each step runs 300 reference cycles from a v_int 20 mV below the value that the fitted tuning table puts at 800 MHz, with the ring, the divider and the injector behavioural. A step counts as locked when the last 20 phase errors lie within 20 ps of their mean and the means of their two halves differ by at most 20 ps. The last step is the loop bench's transistor run, in which every block is on transistors.
-
-The table gives the `make bringup` run at tt on the schematic, and the whole loop from the `make typical` run, both on the circuits of commit fdae33d.
+The loop was first closed at tt on behavioural stand-ins of every block (behav/), and the blocks were then swapped to transistors one at a time while the loop kept locking. `make bringup` repeats the order with the settling-run deck. The table gives the `make bringup` run at tt on the schematic, on the circuits of commit fdae33d, before the gain redesign; it was not repeated on the present circuits.
 
 | step | blocks on transistors | locked | settled v_int (V) | last phase error (ps) | CPU s |
 |---|---|---|---|---|---|
@@ -123,20 +145,10 @@ The table gives the `make bringup` run at tt on the schematic, and the whole loo
 | pfd | detector | 1 | 0.6315 | 0 | 146 |
 | pumps | detector, both pumps | 1 | 0.6317 | -6 | 209 |
 | bias | detector, both pumps, bias | 1 | 0.6302 | 24 | 474 |
-| whole loop (loop bench) | every block, injection on | 1 | 0.6374 at the end of the run | -19.6 | 962 |
 
 ## CPU time
 
-The whole CI run of commit fdae33d (`.ci/run` on a clean clone with an empty HOME, 8 cores) took 1816 s of wall time and 101 CPU-minutes. The table gives the ngspice CPU seconds of each bench in that run, one thread a run, as each bench prints them (cpu_s). Benches at different corners run in parallel.
-
-| bench | tt | ss | ff |
-|---|---|---|---|
-| ring | 393 | 360 | 425 |
-| pump | 12 | 12 | 15 |
-| loop, block runs and settling run | 456 | 445 | 574 |
-| loop, transistor run (60 reference cycles) | 1122 | 1019 | 1213 |
-
-The transistor run at ff took 1213 CPU s, 13 s over the 20 minutes allowed for one ngspice run. Cut to its first 50 cycles, the same run's phase errors at ff no longer pass the settling test, so the run can't simply be shortened with the present loop gains. This stands in signoff/pending until the loop gains are redesigned.
+@CPU@
 
 ## Open items
 
