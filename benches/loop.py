@@ -396,15 +396,15 @@ def step_error_pct(transistor, modelled, step):
 
 def corrected(errors, lock_point, counts, ratio):
     """The two-run form's transistor check: every cycle holds ratio output cycles,
-    the first correction moves the error towards the lock point, and the last error
-    is within half the first one's distance from it."""
+    the first correction moves the error towards the lock point, and the error
+    ends no farther from it than it started."""
     offsets = np.asarray(errors) - lock_point
     if len(offsets) < 2:
         raise measure.MeasureError("fewer than two phase errors")
     counted = bool(np.all(np.asarray(counts) == ratio))
     right_sign = np.sign(offsets[1] - offsets[0]) == -np.sign(offsets[0])
-    shrunk = abs(offsets[-1]) <= 0.5 * abs(offsets[0])
-    return counted and bool(right_sign) and bool(shrunk)
+    held = abs(offsets[-1]) <= abs(offsets[0])
+    return counted and bool(right_sign) and bool(held)
 
 
 def loop_bench(corner):

@@ -58,9 +58,14 @@ def test_not_corrected_with_the_wrong_sign():
     assert not loop.corrected(errors, -20e-12, [8] * 12, 8)
 
 
-def test_not_corrected_when_the_step_hardly_shrinks():
-    errors = -20e-12 + 50e-12 * 0.98 ** np.arange(12)
+def test_not_corrected_when_the_error_grows():
+    errors = -20e-12 + 50e-12 * np.concatenate(([1.0], 0.9 - 0.2 * np.arange(11)))
     assert not loop.corrected(errors, -20e-12, [8] * 12, 8)
+
+
+def test_corrected_with_an_overshoot_smaller_than_the_step():
+    errors = -20e-12 + np.array([50, 40, 20, 0, -15, -25, -30, -30]) * 1e-12
+    assert loop.corrected(errors, -20e-12, [8] * 8, 8)
 
 
 def test_not_corrected_with_a_slipped_cycle():

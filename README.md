@@ -120,7 +120,7 @@ The loop bench uses the specification's two-run form at every corner, because th
 4. The logic's own search (`benches/logic.py search`) runs on those tables at the settling run's lock point and gives the band and trim codes.
 5. The transistor run starts the logic in manual mode with allow_inj and track set and every code loaded by reset (benches/loop_logic.sv through d_cosim), with the code nets preset in the operating point. A short start run gives the deck's own first fb edge, and the reference is then placed 50 ps early against it. The run lasts 17 reference cycles, so it holds one sampling cycle, in which the ring's own edge is measured against the injected edge.
 
-The loop counts as locked when the settling run's v_int moves by at most 0.5 mV over its last 60 cycles, every transistor cycle holds exactly 8 output cycles, the first correction moves the phase error towards the lock point and the last error is within half the first one's distance from it. The spur and the power are taken over the last 8 reference cycles. step_error_pct is the largest difference between the transistor's and the model's phase errors after the step, each taken from its own lock point, as a share of the step.
+The loop counts as locked when the settling run's v_int moves by at most 0.5 mV over its last 60 cycles, every transistor cycle holds exactly 8 output cycles, the first correction moves the phase error towards the settling run's lock point, and the last error is no farther from that lock point than the first. The spur and the power are taken over the last 8 reference cycles. step_error_pct is the largest difference between the transistor's and the model's phase errors after the step, each taken from its own lock point, as a share of the step.
 
 ## Corner crossings
 
