@@ -19,6 +19,10 @@ Every analog block exists as transistors, the logic as RTL, and the loop model i
 
 @RESULTS@
 
+The plots come from the `make typical` run at tt on the schematic, on the circuits of commit fdae33d, before the gain redesign, and were not made again for this landing: the tuning of every band against v_int, and the first transistor loop's phase error and v_int after a 200 ps step with injection on. The plot of phase noise by source waits for the jitter estimate.
+
+![Ring tuning at tt](doc/plots/tuning_tt.png) ![Lock transient at tt](doc/plots/lock_tt.png)
+
 ## Requirements
 
 Sign-off needs the `signoff` command on your PATH. It is the project's sign-off tool: only a run whose last line reads SIGNOFF PASS is signed off, and SIGNOFF OPEN means that every failure is on the pending list. The build also needs ngspice 45 (with its d_cosim and ivlng libraries), xschem, Icarus Verilog, Verilator, Yosys with read_slang, make and Python 3.11 with venv, and the IHP SG13G2 PDK under `$PDK_ROOT` (default /opt/pdk). The Python packages (numpy, scipy, control, matplotlib, cocotb, pytest) are installed into build/venv by the make targets.

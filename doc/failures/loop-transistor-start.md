@@ -11,3 +11,7 @@ Four loop bench runs at tt (schematic) failed to start the transistor loop where
 ## Fix
 
 The wrapper (benches/loop_logic.sv) holds every output low until a start input steps at 1 ps, and d_cosim takes a 1 ps delay, so the loaded codes reach the core within the first 50 ps. The code nets are preset in the operating point, a short start run of the same deck gives its own first fb edge, and the timing run uses the loop's icp. The plant for the logic's search takes the divider delay that puts its ring edge where the timing run found it.
+
+## Still open at ff
+
+With the plant given the measured ring edge, the search at ff chose trim 3/9 instead of 3/10. In that run the transistor ring's x0 edge sat about 450 ps from where the open-loop timing run had put it against fb, so the first injected edge landed mid-cycle and the phase error jumped from +44 to -413 ps (static error -280 ps), then recovered over the run. The run with 3/10 had held the count and corrected the step. The cause, a divider or start state at ff that differs between the timing deck and the transistor deck, is not found yet, and row lock stays open at ff.
