@@ -17,7 +17,40 @@ Every analog block exists as transistors, the logic as RTL, and the loop model i
 
 ## Results
 
-@RESULTS@
+Every figure below comes from the CI run of commit ebf7670 (the whole `signoff run` on signoff/maupil.toml, on the schematic with estimated wire loads), at the corner that it names; tt is 1.2 V and 25 °C, and ss and ff are the corners of the specification. A row that is not met or not built stands in signoff/pending with its reason.
+
+| row | limit | figure | run | from |
+|---|---|---|---|---|
+| output range, low end (range_low) | at most 600 MHz | 393.9 at tt, 328.0 at ss, 506.3 at ff | ring bench | schematic |
+| output range, high end (range_high) | at least 1000 MHz | 1636.9 at tt, 1172.1 at ss, 2270.4 at ff | ring bench | schematic |
+| band overlap (band_overlap) | at least 10% | 79.8 at tt, 59.8 at ss, 85.8 at ff | ring bench | schematic |
+| narrowest band, own row (band_width) | at least 20% | 50.7 at tt, 26.5 at ss, 68.4 at ff | ring bench | schematic |
+| widest band step, own row (band_step) | at most 16% | 10.0 at tt, 10.4 at ss, 9.3 at ff | ring bench | schematic |
+| range with 15% to spare, own rows (range_margin_low, range_margin_high) | at most 522 MHz, at least 1150 MHz | met wherever range_low and range_high are (figures above) | ring bench | schematic |
+| pump hold, own row (pump_hold) | at most 5 mV | 0.002 at tt, 0.004 at ss, 0.002 at ff | pump bench | schematic |
+| pump up/dn match over 0.3 to 0.9 V, own row (pump_match) | at most 5% | 3.36 at tt, 4.69 at ss, 3.97 at ff | pump bench | schematic |
+| pump pulse-mode balance, own row (pump_pulse_balance) | at most 10% | 15.2 at tt, 10.8 at ss, 17.9 at ff | pump bench | schematic |
+| bandwidth, least over N and both modes (bandwidth_low) | at least 0.7 MHz | 2.59 at tt, 1.84 at ss, 2.65 at ff | model bench | model |
+| bandwidth, greatest over N and both modes (bandwidth_high) | at most 5 MHz | 4.17 at tt, 3.54 at ss, 4.24 at ff | model bench | model |
+| phase margin, least over N and both modes (phase_margin) | at least 45° | 61.8 at tt, 60.4 at ss, 59.2 at ff | model bench | model |
+| lock time, greatest over N (lock_time) | at most 40 µs | 15.61 at tt, 15.26 at ss, 16.47 at ff | model bench, the logic's RTL around the plant | model |
+| jitter (jitter) | at most 8 ps rms | not built | model bench | model |
+| lock at tt (lock_typical) and at every corner (lock) | 1 | 1 at tt, 1 at ss, 0 at ff | loop bench, two-run form | schematic |
+| reference spur (reference_spur) | at most -30 dBc | -44.7 at tt, -45.6 at ss, -32.2 at ff | loop bench, last 8 transistor cycles | schematic |
+| power at 800 MHz (power) | at most 12 mW at tt | 2.41 at tt, 2.14 at ss, 2.86 at ff, without the logic | loop bench, last 8 transistor cycles | schematic |
+| model against transistors (model_agreement) | at most 20% | 54 at tt, 69 at ss, 1348 at ff | loop bench | schematic and model |
+| ring's own edge after the injected one in the sampling cycle | none | -2.5 at tt, -14.7 at ss, -279.6 at ff | loop bench, transistor cycles | schematic |
+| duty cycle, shortest (duty_low) | at least 45% | 47.97 to 50.43 over 16 of 16 samples at tt | duty bench, mismatch | schematic |
+| duty cycle, longest (duty_high) | at most 55% | 48.51 to 51.26 over 16 of 16 samples at tt | duty bench, mismatch | schematic |
+| duty cycle, nominal devices (duty_low_corners, duty_high_corners) | 45 to 55% | 49.24 at tt, 49.09 at ss, 49.18 at ff (shortest); 49.80 at tt, 49.61 at ss, 49.70 at ff (longest) | duty bench | schematic |
+| static phase error after trim (static_phase_error) | within ±40 ps | -114.8 to -80.6 over 16 of 16 samples at tt | spe bench, mismatch, the logic's search | schematic |
+| static phase error after trim, nominal devices (static_phase_error_corners) | within ±40 ps | -104.8 at tt, none at ss, -82.7 at ff | spe bench, the logic's search | schematic |
+| static phase error before trim, nominal devices | reported only | -506.7 at tt, none at ss, -167.7 at ff | spe bench | schematic |
+| logic bench failures (logic_bench) | 0 | 0 | logic bench | RTL around the model |
+| calibration failure flagged (calibration_failure_case) | 1 | 1 | logic bench | RTL around the model |
+| unknown outputs after reset (reset_unknowns) | 0 | 0 | reset test | RTL |
+
+The model's figures come from the model on parameters that the model bench measured on the schematic at the same corner. With R_p ten times longer, as the planted fault draws it, the model on the parameters of an earlier model bench run at tt gives 7.1 to 8.0 MHz, which the bandwidth_high row catches. At ff the transistor cycles start with the ring's edge about 450 ps from where the timing run put it, so lock, the static error and the model comparison miss there (doc/failures/loop-transistor-start.md). The spe bench at ss printed nothing, because its sampler walk missed the decision point.
 
 The plots come from the `make typical` run at tt on the schematic, on the circuits of commit fdae33d, before the gain redesign, and were not made again for this landing: the tuning of every band against v_int, and the first transistor loop's phase error and v_int after a 200 ps step with injection on. The plot of phase noise by source waits for the jitter estimate.
 
@@ -152,7 +185,21 @@ The loop was first closed at tt on behavioural stand-ins of every block (behav/)
 
 ## CPU time
 
-@CPU@
+The table gives the ngspice CPU seconds of each bench in the CI run of commit ebf7670 (`.ci/run` on a clean clone with an empty HOME, 8 cores), one thread a run, as each bench prints them (cpu_s). The loop bench's figure includes its own copy of the model bench's block runs, and the logic bench's is the Icarus run. Benches at different corners and samples run in parallel.
+
+| bench | tt | ss | ff | mismatch samples at tt |
+|---|---|---|---|---|
+| ring | 430 | 385 | 442 |  |
+| pump | 64 | 64 | 74 |  |
+| model | 674 | 596 | 669 |  |
+| loop | 1512 | 1308 | 1620 |  |
+| loop, transistor runs (start and 17 cycles) | 594 | 456 | 676 |  |
+| duty | 144 | 122 | 113 | 88 to 163 a sample, 1962 for 16 |
+| spe | 280 |  | 263 | 286 to 321 a sample, 4860 for 16 |
+| logic | 146 |  |  |  |
+| reset | 0 |  |  |  |
+
+Together with the two planted faults (the logic bench once, and the model bench at every corner), the benches take about 4.9 CPU-hours, over the 3.5 CPU-hours that CI is allowed. The longest single ngspice run is the loop bench's transistor run at ff, about 10 minutes. @WALL@
 
 ## Open items
 
