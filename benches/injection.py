@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Maupil injection bench"""
 
-import os
 import shutil
 import sys
 from pathlib import Path
@@ -10,15 +9,15 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
 
+from common import BAND, CODE_OHMS, DIVIDE, EDGE, PUMP, TRIM, Corner, bits  # noqa: E402
 from maupil import measure, spice  # noqa: E402
 
 DECK = ROOT / "benches/injection.cir"
 TARGET_HZ = 800e6
 RATIO = 8
 ICP = 8
-CODE_OHMS = 1000
-EDGE = 50e-12
 REF_PERIOD = 10e-9
 REF_DELAY = 1e-9
 STEP = 25e-12
@@ -37,31 +36,10 @@ RING_CYCLES_PER_PULSE = 6
 SKIP_EDGES = 2
 LATE_WINDOW = (0.0, 80e-12)
 EARLY_WINDOW = (-80e-12, 0.0)
-BAND = ["band3", "band2", "band1", "band0"]
-TRIM = ["trim7", "trim6", "trim5", "trim4", "trim3", "trim2", "trim1", "trim0"]
-DIVIDE = ["n3", "n2", "n1", "n0"]
-PUMP = ["icp3", "icp2", "icp1", "icp0"]
 
 
 def say(text):
     print(f"[injection] {text}", flush=True)
-
-
-class Corner:
-    """The corner that signoff gives a command bench."""
-
-    def __init__(self):
-        try:
-            self.header = Path(os.environ["SIGNOFF_HEADER"])
-            self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
-            self.folder = Path(os.environ["SIGNOFF_DIR"])
-            self.vdd = float(os.environ["SIGNOFF_VDD"])
-            self.name = os.environ.get("SIGNOFF_CORNER", "corner")
-        except (KeyError, ValueError) as error:
-            raise SystemExit(f"injection bench needs the signoff environment: {error}")
-        for path in (self.header, self.netlist):
-            if not path.is_file():
-                raise SystemExit(f"{path} is missing")
 
 
 # Measurements
@@ -147,10 +125,6 @@ def code_lines(names, values, vdd):
         lines.append(f"vcode_{name} {name}_s 0 dc {vdd * value:g}")
         lines.append(f"rcode_{name} {name}_s {name} {CODE_OHMS}")
     return lines
-
-
-def bits(value, width):
-    return [(value >> bit) & 1 for bit in reversed(range(width))]
 
 
 def trim_lines(schedule, vdd, ref_delay, ref_period):
@@ -303,7 +277,7 @@ def beta_curve(corner, band=None):
 
 
 def main():
-    corner = Corner()
+    corner = Corner("injection")
     bench = Bench(corner)
     try:
         band, rate = bench.pick_band()
