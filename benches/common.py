@@ -7,7 +7,9 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from maupil import spice  # noqa: E402
+import numpy as np  # noqa: E402
+
+from maupil import measure, spice  # noqa: E402
 
 REF_HZ = 100e6
 EDGE = 50e-12
@@ -18,6 +20,15 @@ BAND = ["band3", "band2", "band1", "band0"]
 TRIM = ["trim7", "trim6", "trim5", "trim4", "trim3", "trim2", "trim1", "trim0"]
 DIVIDE = ["n3", "n2", "n1", "n0"]
 PUMP = ["icp3", "icp2", "icp1", "icp0"]
+
+# Open-loop tuning points: each starts from its own operating point, skips its
+# first ring periods and averages three or more, with 50 time steps a period.
+TUNING_RATIO = 8
+TUNING_ICP = 8
+TUNING_SKIP = 0.3e-9
+TUNING_SKIP_PERIODS = 1.5
+TUNING_PERIODS = 3.3
+TUNING_STEPS = 50
 
 
 def say(bench, text):
@@ -34,6 +45,7 @@ class Corner:
             self.folder = Path(os.environ["SIGNOFF_DIR"])
             self.vdd = float(os.environ["SIGNOFF_VDD"])
             self.name = os.environ.get("SIGNOFF_CORNER", "corner")
+            self.process = os.environ.get("SIGNOFF_PROCESS", self.name)
         except (KeyError, ValueError) as error:
             raise SystemExit(f"{bench} bench needs the signoff environment: {error}")
         for path in (self.header, self.netlist):
@@ -98,3 +110,55 @@ def step_source(name, node, before, after, at, resistance=None):
     if resistance is not None:
         lines.append(f"r{name} {end} {node} {resistance}")
     return lines
+
+
+class TuningPoint:
+    """One open-loop point of the tuning deck, timed from a guess of its frequency.
+    The point runs long enough for the guess times slow, with the time step of the
+    guess times fast."""
+
+    def __init__(self, band, v_int, v_prop, guess, slow=0.8, fast=1.2, periods=TUNING_PERIODS):
+        if not guess > 0 or not 0 < slow <= 1 <= fast:
+            raise ValueError(f"band {band}: bad frequency guess {guess} or margins {slow}, {fast}")
+        self.band, self.v_int, self.v_prop = int(band), float(v_int), float(v_prop)
+        self.settle = TUNING_SKIP + TUNING_SKIP_PERIODS / guess
+        self.stop = self.settle + periods / (slow * guess)
+        self.step = 1 / (TUNING_STEPS * fast * guess)
+
+    def window(self):
+        return (self.band, self.v_int, self.v_prop, self.settle, self.stop)
+
+
+def window_rates(edges, starts, windows):
+    """Mean rate of the edges in each window of (band, v_int, v_prop, settle, length)
+    after its settling time."""
+    rates = []
+    for start, (band, v_int, v_prop, settle, length) in zip(starts, windows):
+        inside = edges[(edges > start + settle) & (edges < start + length)]
+        if inside.size < 3:
+            raise measure.MeasureError(f"band {band} at v_int {v_int:.3f} V: {inside.size} edges in its window")
+        rates.append(measure.frequency(inside))
+    return np.array(rates)
+
+
+def run_tuning(corner, name, points, first_file=1000):
+    """Run the tuning deck once over the points, the divider at N = 8 and the pumps'
+    bias at icp = 8, and return each point's output frequency and wave."""
+    params = corner.includes()
+    params += [f".csparam vdd_level = {corner.vdd:g}", f".csparam points = {len(points)}",
+               f".csparam first_file = {first_file}", ".csparam timed = 1"]
+    for index, point in enumerate(points):
+        params += [f".csparam band_{index} = {point.band}", f".csparam v_int_{index} = {point.v_int:.6f}",
+                   f".csparam v_prop_{index} = {point.v_prop:.6f}", f".csparam stop_{index} = {point.stop:.6e}",
+                   f".csparam step_{index} = {point.step:.6e}"]
+    params += code_sources(DIVIDE, TUNING_RATIO, corner.vdd) + code_sources(PUMP, TUNING_ICP, corner.vdd)
+    corner.run("loop_tuning", name, params)
+
+    rates, waves = [], []
+    for index, point in enumerate(points):
+        wave = spice.read_table(corner.folder / f"tuning_{first_file + index}.txt",
+                                ["time", "v(clk_out)", "v(fb)", "v(xosc.x2)"])
+        edges = measure.crossings(wave["time"], wave["v(clk_out)"], corner.vdd / 2, "rise")
+        rates.append(float(window_rates(edges, [0.0], [point.window()])[0]))
+        waves.append(wave)
+    return np.array(rates), waves

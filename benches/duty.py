@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Maupil duty cycle bench"""
 
-import os
 import shutil
 import sys
 from pathlib import Path
@@ -10,18 +9,18 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
 
+from common import BAND, DIVIDE, EDGE, PUMP, REF_HZ, TRIM, Corner, code_sources  # noqa: E402
 from maupil import measure, spice  # noqa: E402
 
 RATIOS = (6, 8, 10)
 ERROR = 40e-12
-EDGE = 50e-12
-CODE_OHMS = 1000
 MAX_STEP = 25e-12
 REF_LOAD = 0.1e-9
 SETTLED = 1.2e-9
-AIM = 2.2e-9
-PROBE = 5.4e-9
+AIM = 2.0e-9
+PROBE_AFTER = 1.2e-9
 EARLIEST_REF = 1.0e-9
 PLACEMENT = 8e-12
 MATCH = 1e-12
@@ -32,25 +31,15 @@ CYCLES_AFTER = 2.5
 # even band 15 runs near 730 MHz at v_mid, so N = 6 there runs above 600 MHz.
 BANDS = {"tt": {6: 11, 8: 7, 10: 4}, "ss": {6: 7, 8: 3, 10: 1}, "ff": {6: 15, 8: 13, 10: 8}}
 
-FILES = ("duty_circuit.cir", "duty_free.cir", "duty.cir")
-
 
 def say(text):
     print(f"[duty] {text}", flush=True)
 
 
-def bits(value, width):
-    return [(value >> bit) & 1 for bit in reversed(range(width))]
-
-
-def code_sources(name, value, width, vdd):
-    """Static code inputs, each from a source through a resistance."""
-    lines = []
-    for position, bit in zip(range(width - 1, -1, -1), bits(value, width)):
-        node = f"{name}{position}" if width > 1 else name
-        lines.append(f"vcode_{node} {node}_s 0 dc {vdd * bit:g}")
-        lines.append(f"rcode_{node} {node}_s {node} {CODE_OHMS}")
-    return lines
+def probe_time(ratio):
+    """Time of the free run's reference edge: one ring period after AIM, for a ring
+    as slow as 0.7 of N x 100 MHz, so the ring's own edge comes before it."""
+    return AIM + 1 / (0.7 * ratio * REF_HZ)
 
 
 def cycle_duties(rises, falls):
@@ -82,44 +71,25 @@ def reference_start(own_edge, error, delay, lag):
     return own_edge - error - delay - lag
 
 
-class Sample:
-    """One corner or mismatch sample as signoff gives it."""
-
-    def __init__(self):
-        try:
-            self.header = Path(os.environ["SIGNOFF_HEADER"])
-            self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
-            self.folder = Path(os.environ["SIGNOFF_DIR"])
-            self.vdd = float(os.environ["SIGNOFF_VDD"])
-            self.corner = os.environ["SIGNOFF_CORNER"]
-            self.process = os.environ.get("SIGNOFF_PROCESS", self.corner)
-        except (KeyError, ValueError) as error:
-            raise SystemExit(f"duty bench needs the signoff environment: {error}")
-        for path in (self.header, self.netlist):
-            if not path.is_file():
-                raise SystemExit(f"{path} is missing")
-        self.cpu = 0.0
-
-    def run(self, folder, deck, params):
-        folder.mkdir(parents=True, exist_ok=True)
-        for name in FILES:
-            shutil.copyfile(ROOT / "benches" / name, folder / name)
-        (folder / "duty_params.cir").write_text("\n".join(params) + "\n")
-        name = deck.removesuffix(".cir")
-        _, cpu = spice.run((folder / deck).read_text(), folder, name)
-        self.cpu += cpu
-        say(f"{folder.name}: {name} took {cpu:.1f} CPU seconds")
+def run(corner, ratio, deck, params, waves):
+    """Write the parameter file beside the circuit, run one deck and keep its waves
+    under the ratio's name."""
+    shutil.copyfile(ROOT / "benches/duty_circuit.cir", corner.folder / "duty_circuit.cir")
+    (corner.folder / "duty_params.spice").write_text("\n".join(params) + "\n")
+    corner.run(deck, f"n{ratio}_{deck}")
+    for name in waves:
+        (corner.folder / f"{name}.txt").replace(corner.folder / f"n{ratio}_{name}.txt")
 
 
-def parameters(sample, band, ratio, ref_first, ref_period, stop, early_first=0.0):
-    vdd = sample.vdd
-    lines = [f".include {sample.header}", f".include {sample.netlist}", f".include {ROOT / 'spice/core.spice'}",
+def parameters(corner, band, ratio, ref_first, ref_period, stop, early_first=0.0):
+    vdd = corner.vdd
+    lines = [f".include {corner.header}", f".include {corner.netlist}", f".include {ROOT / 'spice/core.spice'}",
              f".param edge={EDGE:g} v_control={vdd / 2:g} ref_load={REF_LOAD:g}",
              f".param ref_first={ref_first:.6e} ref_period={ref_period:.6e}",
              f".csparam stop_time={stop:.6e} max_step={MAX_STEP:g} early_first={early_first:.6e}"]
-    lines += code_sources("band", band, 4, vdd) + code_sources("n", ratio, 4, vdd)
-    lines += code_sources("trim", 0, 8, vdd) + code_sources("icp", 8, 4, vdd)
-    lines += code_sources("inj_en", 1, 1, vdd)
+    lines += code_sources(BAND, band, vdd) + code_sources(DIVIDE, ratio, vdd)
+    lines += code_sources(TRIM, 0, vdd) + code_sources(PUMP, 8, vdd)
+    lines += code_sources(["inj_en"], 1, vdd)
     return lines
 
 
@@ -134,63 +104,65 @@ def read(path, half):
             "stop": time[-1]}
 
 
-def one_ratio(sample, ratio):
-    band = BANDS.get(sample.process, BANDS["tt"])[ratio]
-    folder = sample.folder / f"n{ratio}"
-    half = sample.vdd / 2
+def one_ratio(corner, ratio):
+    band = BANDS.get(corner.process, BANDS["tt"])[ratio]
+    label = f"n{ratio}"
+    half = corner.vdd / 2
 
     # Run the ring free, with one late reference edge for the injector delay
-    sample.run(folder, "duty_free.cir", parameters(sample, band, ratio, PROBE, 10e-9, PROBE + 1.2e-9))
-    free = read(folder / "free.txt", half)
-    ring = free["x0"][(free["x0"] > SETTLED) & (free["x0"] < PROBE)]
+    probe_at = probe_time(ratio)
+    run(corner, ratio, "duty_free", parameters(corner, band, ratio, probe_at, 10e-9, probe_at + PROBE_AFTER), ["free"])
+    free = read(corner.folder / f"{label}_free.txt", half)
+    ring = free["x0"][(free["x0"] > SETTLED) & (free["x0"] < probe_at)]
     if ring.size < 2:
         raise measure.MeasureError("fewer than two ring edges in the free run")
     period = float(np.mean(np.diff(ring)))
-    probe = free["ref"][free["ref"] > PROBE]
+    probe = free["ref"][free["ref"] > probe_at]
     if probe.size == 0:
         raise measure.MeasureError("no reference edge in the free run")
-    lag = probe[0] - PROBE
+    lag = probe[0] - probe_at
     delay = first_after(free["pulse"], probe[0]) - probe[0]
     own = first_after(ring, AIM)
-    say(f"{folder.name}: band {band}, ring {1e-6 / period:.1f} MHz, injector delay {1e12 * delay:.1f} ps, "
+    say(f"{label}: band {band}, ring {1e-6 / period:.1f} MHz, injector delay {1e12 * delay:.1f} ps, "
         f"own x0 edge at {1e9 * own:.4f} ns")
     late_first = reference_start(own, ERROR, delay, lag)
     early_first = reference_start(own, -ERROR, delay, lag)
-    if late_first < EARLIEST_REF or own > PROBE:
+    if late_first < EARLIEST_REF or own > probe_at:
         raise measure.MeasureError(f"own edge at {own:.4e} s leaves no room for the reference edge")
 
     # Inject once before and once after that edge, the reference at the ring's rate over N
     stop = own + CYCLES_AFTER * period
-    sample.run(folder, "duty.cir", parameters(sample, band, ratio, late_first, ratio * period, stop, early_first))
+    run(corner, ratio, "duty", parameters(corner, band, ratio, late_first, ratio * period, stop, early_first),
+        ["late", "early"])
     shares = []
     results = {}
     for name, error in (("late", ERROR), ("early", -ERROR)):
-        run = read(folder / f"{name}.txt", half)
-        pulse = first_after(run["pulse"], SETTLED)
+        injected = read(corner.folder / f"{label}_{name}.txt", half)
+        pulse = first_after(injected["pulse"], SETTLED)
         placed = own - pulse
         if abs(placed - error) > PLACEMENT:
             raise measure.MeasureError(f"N = {ratio} {name}: injected edge {1e12 * placed:.1f} ps from the ring's own")
 
         # The run must repeat the free ring up to the reference edge
-        before = run["x0"][run["x0"] < pulse]
+        before = injected["x0"][injected["x0"] < pulse]
         reference = free["x0"][:before.size]
         if before.size == 0 or np.max(np.abs(before - reference)) > MATCH:
             raise measure.MeasureError(f"N = {ratio} {name}: ring edges differ from the free run before injection")
-        rises = run["rise"][run["rise"] > SETTLED]
-        duties = 100 * cycle_duties(rises, run["fall"])
+        rises = injected["rise"][injected["rise"] > SETTLED]
+        duties = 100 * cycle_duties(rises, injected["fall"])
         shares.extend(duties)
         results[name] = (placed, duties)
-        say(f"{folder.name}: {name}, injected edge {1e12 * placed:+.1f} ps from the ring's own, duty "
+        say(f"{label}: {name}, injected edge {1e12 * placed:+.1f} ps from the ring's own, duty "
             + " ".join(f"{value:.2f}" for value in duties) + " %")
     return period, results, shares
 
 
 def main():
-    sample = Sample()
+    corner = Corner("duty")
     every = []
     try:
         for ratio in RATIOS:
-            period, results, shares = one_ratio(sample, ratio)
+            period, results, shares = one_ratio(corner, ratio)
             every.extend(shares)
             print(f"ring_n{ratio}_mhz = {1e-6 / period:.2f}")
             for name, (placed, duties) in results.items():
@@ -201,7 +173,7 @@ def main():
         print(f"max_pct = {measure.worst(every, 'max'):.3f}")
     except (spice.SimulationError, measure.MeasureError) as error:
         raise SystemExit(f"duty bench failed: {error}")
-    print(f"cpu_s = {sample.cpu:.1f}")
+    print(f"cpu_s = {sum(corner.cpu.values()):.1f}")
 
 
 if __name__ == "__main__":

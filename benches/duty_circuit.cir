@@ -1,5 +1,5 @@
 * Maupil duty cycle bench circuit
-.include duty_params.cir
+.include duty_params.spice
 
 vsupply vdd 0 {vdd}
 

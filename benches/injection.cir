@@ -30,7 +30,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-option gminsteps=20 noopiter
+* gmin stepping fails here at every corner, so go straight to source stepping
+option gminsteps=0 noopiter
 run
 wrdata injection.txt v(ref) v(pulse) v(x0)
 .endc

@@ -31,7 +31,7 @@ BASE_TRIM = 0
 CHANGE_AFTER_FALL = 100e-12
 FIRST_ERROR = -70e-12
 ERROR_STEP = 30e-12
-PULSES = 10
+PULSES = 7
 RING_CYCLES_PER_PULSE = 6
 SKIP_EDGES = 2
 LATE_WINDOW = (0.0, 80e-12)
@@ -117,6 +117,41 @@ def bad_cycles(counts):
     return sum(1 for low, high in counts if low != 1 or high != 1)
 
 
+def probe_delays(ref_rises, pulses, schedule, ref_period):
+    """Delay from each reference edge to its pulse, by the code of its cycle. The
+    first cycle only retimes the enable and is left out."""
+    ref_rises = np.asarray(ref_rises, dtype=float)
+    pulses = np.asarray(pulses, dtype=float)
+    if ref_rises.size < len(schedule):
+        raise measure.MeasureError(f"{ref_rises.size} reference edges, {len(schedule)} expected")
+    delays = {}
+    for cycle in range(1, len(schedule)):
+        found = pulses[(pulses > ref_rises[cycle]) & (pulses < ref_rises[cycle] + ref_period / 2)]
+        if found.size != 1:
+            raise measure.MeasureError(f"trim code {schedule[cycle]}: {found.size} pulses in its reference cycle")
+        delays[schedule[cycle]] = float(found[0] - ref_rises[cycle])
+    return delays
+
+
+def free_falls(falls, pulses, skip=SETTLE):
+    """The ring's falling edges after skip and half a period ahead of the first pulse."""
+    falls = np.asarray(falls, dtype=float)
+    pulses = np.asarray(pulses, dtype=float)
+    if pulses.size == 0:
+        raise measure.MeasureError("no injected pulse")
+    early = falls[(falls > skip) & (falls < pulses[0])]
+    if early.size < 3:
+        raise measure.MeasureError(f"{early.size} ring edges ahead of the first pulse")
+    period = float(np.mean(np.diff(early)))
+    return early[early < pulses[0] - period / 2]
+
+
+def next_edge(falls, period, after):
+    """The first edge after a time, from the phase of like edges a period apart."""
+    phase = ring_phase(falls, period)
+    return after + (phase - after) % period
+
+
 # Decks
 
 def code_lines(names, values, vdd):
@@ -127,13 +162,13 @@ def code_lines(names, values, vdd):
     return lines
 
 
-def trim_lines(schedule, vdd, ref_delay, ref_period):
-    """Trim codes, each changed a little after the falling edge of ref ahead of its cycle."""
+def trim_lines(schedule, vdd, ref_delay, ref_period, change=CHANGE_AFTER_FALL):
+    """Trim codes, each changed at change after the falling edge of ref ahead of its cycle."""
     lines = []
     for position, name in enumerate(TRIM):
         points = [f"0 {vdd * bits(schedule[0], 8)[position]:g}"]
         for cycle in range(1, len(schedule)):
-            at = ref_delay + (cycle - 0.5) * ref_period + CHANGE_AFTER_FALL
+            at = ref_delay + (cycle - 0.5) * ref_period + change
             points.append(f"{at:.6e} {vdd * bits(schedule[cycle - 1], 8)[position]:g}")
             points.append(f"{at + EDGE:.6e} {vdd * bits(schedule[cycle], 8)[position]:g}")
         lines.append(f"vcode_{name} {name}_s 0 pwl({' '.join(points)})")
@@ -142,7 +177,8 @@ def trim_lines(schedule, vdd, ref_delay, ref_period):
 
 
 def run_deck(corner, name, band, control_int=None, control_prop=None, inject=False, enable=False,
-             schedule=(BASE_TRIM,), ref_delay=REF_DELAY, ref_period=REF_PERIOD, stop=FREE_STOP):
+             schedule=(BASE_TRIM,), ref_delay=REF_DELAY, ref_period=REF_PERIOD, stop=FREE_STOP,
+             change=CHANGE_AFTER_FALL):
     """Write the parameter file, run the deck once and read its waves."""
     vdd = corner.vdd
     v_mid = vdd / 2
@@ -159,7 +195,7 @@ def run_deck(corner, name, band, control_int=None, control_prop=None, inject=Fal
              f".param ref_delay={ref_delay:.6e} ref_period={ref_period:.6e}"]
     lines += code_lines(BAND, bits(band, 4), vdd) + code_lines(DIVIDE, bits(RATIO, 4), vdd)
     lines += code_lines(PUMP, bits(ICP, 4), vdd) + code_lines(["inj_en"], [int(enable)], vdd)
-    lines += trim_lines(list(schedule), vdd, ref_delay, ref_period)
+    lines += trim_lines(list(schedule), vdd, ref_delay, ref_period, change)
     lines += [f".tran 5p {stop:.6e} 0 {STEP:g}"]
     (folder / "injection_params.spice").write_text("\n".join(lines) + "\n")
     shutil.copyfile(DECK, folder / "injection.cir")
@@ -248,12 +284,25 @@ class Bench:
         width = ends[0] - last[0]
         return period, falls, delay, width, bad_cycles(counts)
 
+    def trim_delays(self, band, probes):
+        """Injected ring with the trim stepped once a reference cycle: the delay from
+        ref rising to the pulse at each probed code, and the ring's own falling edges
+        of x0 ahead of the first pulse."""
+        vdd = self.corner.vdd
+        schedule = (BASE_TRIM, *probes)
+        stop = REF_DELAY + len(schedule) * REF_PERIOD
+        wave = self.run("trims", band=band, inject=True, enable=True, schedule=schedule, stop=stop,
+                        change=-REF_PERIOD / 4)
+        ref_rises = measure.crossings(wave["time"], wave["v(ref)"], vdd / 2, "rise")
+        pulses = measure.crossings(wave["time"], wave["v(pulse)"], vdd / 2, "rise")
+        return probe_delays(ref_rises, pulses, schedule, REF_PERIOD), free_falls(self.falls(wave), pulses)
+
     def sweep(self, band, period, falls, delay):
         """Pulses placed so the ring's error starts near FIRST_ERROR and grows by
         about ERROR_STEP a pulse, less each pulse's own correction."""
         ref_period = RING_CYCLES_PER_PULSE * period - ERROR_STEP
         # The first reference edge only retimes the enable and makes no pulse
-        own = falls[falls > 4e-9 + ref_period][0]
+        own = next_edge(falls, period, 4e-9 + ref_period)
         first_pulse = own - FIRST_ERROR
         ref_delay = first_pulse - delay - ref_period
         stop = first_pulse + (PULSES - 1) * ref_period + (RING_CYCLES_PER_PULSE - 0.5) * period
@@ -265,14 +314,12 @@ class Bench:
         return injection_pairs(self.falls(wave), pulses, period)
 
 
-def beta_curve(corner, band=None):
-    """Correction against the ring's error for one injected pulse at the corner, on
-    transistors, in the band nearest 800 MHz at v_mid unless one is given:
-    [[error_s, correction_s], ...], sorted by error."""
-    bench = Bench(corner)
-    if band is None:
-        band, _ = bench.pick_band()
-    period, falls, delay, _, _ = bench.retiming(band)
+def beta_curve(bench, band, falls, delay):
+    """Correction against the ring's error for one injected pulse, on transistors,
+    from the free ring's falling edges of x0 and the injector's delay at the base
+    code: [[error_s, correction_s], ...], sorted by error."""
+    falls = np.asarray(falls, dtype=float)
+    period = 1 / measure.frequency(falls)
     return sorted(bench.sweep(band, period, falls, delay))
 
 

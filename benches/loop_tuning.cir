@@ -1,4 +1,7 @@
-* Maupil loop bench, open-loop tuning points
+* Maupil open-loop tuning points
+* A parameter file that sets timed = 1 gives each point its own stop time and
+* time step; without it a point runs 12 ns, or 20 ns in the slow half of the bank.
+.csparam timed = 0
 .include loop_tuning_params.spice
 
 * supply, output load and the oscillator
@@ -31,9 +34,10 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-* go to source stepping early, because the references and the pump followers
-* make the direct and gmin-stepped operating points slow to converge
-option gminsteps=20 noopiter
+* go straight to source stepping, because the references and the pump followers
+* make the direct and gmin-stepped operating points slow to converge, and gmin
+* stepping fails here at every corner
+option gminsteps=0 noopiter
 
 let point = 0
 while point < points
@@ -51,12 +55,18 @@ while point < points
   let control = v_prop_$&point
   alter vv_prop dc = $&control
 
-  * give the slow half of the bank time for enough cycles at the slow corner
-  if band < 8
-    tran 5p 12n 0 12p
+  * stop time and time step of the point
+  if timed > 0
+    let stop = stop_$&point
+    let step = step_$&point
   else
-    tran 5p 20n 0 12p
+    let stop = 12e-9
+    if band > 7
+      let stop = 20e-9
+    end
+    let step = 12e-12
   end
+  tran 5p $&stop 0 $&step
   let name = point + first_file
   set file = tuning_{$&name}.txt
   wrdata $file v(clk_out) v(fb) v(xosc.x2)

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Maupil model bench"""
 
-import os
 import subprocess
 import sys
 import time
@@ -13,21 +12,29 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
+import common  # noqa: E402
+import injection  # noqa: E402
 from maupil import measure, spice  # noqa: E402
 from maupil import model  # noqa: E402
-from common import BAND, DIVIDE, PUMP, TRIM, Corner, bits  # noqa: E402
+from common import (CODE_OHMS, EDGE, PUMP, REF_HZ, SOURCE_OHMS, Corner, TuningPoint, code_sources,  # noqa: E402
+                    reference_source, run_tuning, window_rates)
 
-REF_HZ = 100e6
 RATIO = 8
 ICP = 8
-SOURCE_OHMS = 200
-CODE_OHMS = 1000
-EDGE = 50e-12
 START = 1e-9
-BAND_SETTLE = 1.2e-9
-CONTROL_SETTLE = 2.5e-9
-PERIODS = 2
 PROP_STEP = 0.1
+PROP_PERIODS = 10
+V_POINTS = (0.3, 0.45, None, 0.75, 0.9)
+PROBE_BAND = 8
+
+# Margins on the frequency guesses: the typical table alone, then scaled by the
+# probe band at v_mid, then its shape along v_int (0.92 to 1.10 at ss and ff)
+WIDE = dict(slow=0.6, fast=1.5)
+AT_MID = dict(slow=0.9, fast=1.1)
+ALONG = dict(slow=0.85, fast=1.15)
+# Trim codes whose delays are run: coarse codes 0, 3 and 7, and every fine bit at once
+COARSE_PROBES = (0, 3, 7)
+FINE_PROBE = 31
 DETECTOR_OFFSETS = (-60e-12, -30e-12, 0.0, 30e-12, 60e-12)
 DETECTOR_STEP = 10e-12
 AC_HZ = 10e6
@@ -36,7 +43,7 @@ LOGIC = ROOT / "benches/logic.py"
 
 
 def say(text):
-    print(f"[model] {text}", flush=True)
+    common.say("model", text)
 
 
 # Parameter files and runs
@@ -57,13 +64,6 @@ def run_deck(corner, name, params, sources, title=None):
     corner.run(name, title or name)
 
 
-def static_code(names, value, vdd):
-    lines = []
-    for name, bit in zip(names, bits(value, len(names))):
-        lines += [f"vcode_{name} {name}_s 0 dc {vdd * bit:g}", f"rcode_{name} {name}_s {name} {CODE_OHMS}"]
-    return lines
-
-
 def stepped(name, node, levels, times, resistance=None):
     """A source holding levels[k] from times[k], with real edges."""
     points = [f"0 {levels[0]:.6g}"]
@@ -77,27 +77,13 @@ def stepped(name, node, levels, times, resistance=None):
     return lines
 
 
-def stepped_code(names, codes, times, vdd):
-    lines = []
-    for position, name in enumerate(names):
-        levels = [vdd * bits(code, len(names))[position] for code in codes]
-        lines += stepped(f"code_{name}", name, levels, times, CODE_OHMS)
-    return lines
-
-
-def reference(vdd, delay=START):
-    period = 1 / REF_HZ
-    return [f"vref ref_s 0 pulse(0 {vdd:g} {delay:.6e} {EDGE:g} {EDGE:g} {period / 2 - EDGE:.6e} {period:.6e})",
-            f"rref ref_s ref {SOURCE_OHMS}"]
-
-
 # Pumps
 
 def pumps(corner):
     """Unit currents of both pumps at icp = ICP, the filter admittances at AC_HZ and v_mid."""
     vdd = corner.vdd
     times = [0.0, PUMP_PHASE, 2 * PUMP_PHASE]
-    sources = static_code(PUMP, ICP, vdd) + static_code(["loop_en"], 1, vdd)
+    sources = code_sources(PUMP, ICP, vdd) + code_sources(["loop_en"], 1, vdd)
     for name, levels in (("up", (0, 1, 0)), ("dn", (0, 0, 1))):
         sources += stepped(f"code_{name}", name, [vdd * level for level in levels], times, CODE_OHMS)
         sources += stepped(f"code_{name}b", f"{name}b", [vdd * (1 - level) for level in levels], times, CODE_OHMS)
@@ -170,41 +156,6 @@ def read_ac(path, names):
 
 # Ring
 
-def ring_windows(corner, name, windows):
-    """Output frequency in each window of (band, v_int, v_prop, settle, length), and the
-    delays from x2 rising to each fb edge."""
-    vdd = corner.vdd
-    starts = list(START + np.concatenate(([0.0], np.cumsum([window[4] for window in windows])[:-1])))
-    times = [0.0] + starts[1:]
-    sources = stepped_code(BAND, [window[0] for window in windows], times, vdd)
-    sources += stepped("v_int", "v_int", [window[1] for window in windows], times)
-    sources += stepped("v_prop", "v_prop", [window[2] for window in windows], times)
-    sources += static_code(DIVIDE, RATIO, vdd) + static_code(PUMP, ICP, vdd)
-    stop = starts[-1] + windows[-1][4]
-    run_deck(corner, "model_ring", dict(stop=stop), sources, name)
-
-    # Keep each run's table and parameters, since both runs share the deck
-    for suffix in (".txt", "_params.spice"):
-        (corner.folder / f"model_ring{suffix}").replace(corner.folder / f"{name}{suffix}")
-    wave = spice.read_table(corner.folder / f"{name}.txt", ["time", "v(clk_out)", "v(fb)", "v(xosc.x2)"])
-    half = vdd / 2
-    out = measure.crossings(wave["time"], wave["v(clk_out)"], half, "rise")
-    x2 = measure.crossings(wave["time"], wave["v(xosc.x2)"], half, "rise")
-    fb = measure.crossings(wave["time"], wave["v(fb)"], half, "rise")
-    return window_rates(out, starts, windows), divider_delays(x2, fb[fb > START + BAND_SETTLE])
-
-
-def window_rates(edges, starts, windows):
-    """Mean rate of the edges in each window after its settling time."""
-    rates = []
-    for start, (band, v_int, v_prop, settle, length) in zip(starts, windows):
-        inside = edges[(edges > start + settle) & (edges < start + length)]
-        if inside.size < 3:
-            raise measure.MeasureError(f"band {band} at v_int {v_int:.3f} V: {inside.size} edges in its window")
-        rates.append(measure.frequency(inside))
-    return np.array(rates)
-
-
 def divider_delays(x2, fb):
     """Time from the last rising edge of x2 to each fb edge, where that edge lies within a ring period."""
     delays = []
@@ -215,55 +166,71 @@ def divider_delays(x2, fb):
     return np.array(delays)
 
 
-def window_length(frequency, settle):
-    return settle + (PERIODS + 1.3) / frequency
+def point_delays(corner, points, waves):
+    """Divider delays in every point's wave after its settling time."""
+    half = corner.vdd / 2
+    delays = []
+    for point, wave in zip(points, waves):
+        x2 = measure.crossings(wave["time"], wave["v(xosc.x2)"], half, "rise")
+        fb = measure.crossings(wave["time"], wave["v(fb)"], half, "rise")
+        delays.extend(divider_delays(x2, fb[fb > point.settle]))
+    return delays
 
 
 def ring(corner, v_mid):
-    """Every band at v_mid, then the bands that the search picks at N = 6 to 10 along v_int,
-    and the proportional input of the N = 8 band."""
+    """Every band at v_mid, then the bands that the search picks at N = 6 to 10 along
+    v_int, and the proportional input of the N = 8 band."""
     typical = model.Params.typical()
-    guess = [typical.frequency(band, typical.v_mid) for band in range(model.BANDS)]
-    windows = [(band, v_mid, v_mid, BAND_SETTLE, window_length(0.8 * guess[band], BAND_SETTLE))
-               for band in range(model.BANDS)]
-    at_mid, delays = ring_windows(corner, "model_ring_mid", windows)
+
+    # Scale the typical table by one band, then run every band at v_mid
+    probe, _ = run_tuning(corner, "model_ring_probe", [TuningPoint(PROBE_BAND, v_mid, v_mid,
+                                                                   typical.frequency(PROBE_BAND, v_mid), **WIDE)], 1000)
+    scale = probe[0] / typical.frequency(PROBE_BAND, v_mid)
+    points = [TuningPoint(band, v_mid, v_mid, scale * typical.frequency(band, v_mid), **AT_MID)
+              for band in range(model.BANDS)]
+    at_mid, waves = run_tuning(corner, "model_ring_mid", points, 1100)
     for band in range(model.BANDS):
         say(f"{corner.name}: band {band:2d} runs at {at_mid[band] / 1e6:7.1f} MHz at v_mid")
-    if delays.size < 3:
-        raise measure.MeasureError("fewer than three divider edges in the band run")
-    divider_delay = float(np.median(delays))
+    delays = point_delays(corner, points, waves)
 
-    # Bands that the search picks, along v_int up and down in turn, so that each
-    # window starts one small step from the last and the V-to-I settles in time
+    # Bands that the search picks, along v_int, and the proportional input of the
+    # N = 8 band. The divider's first fb edge comes about eight periods after the
+    # start, so only these two points run long enough to give the divider delay.
     picked = sorted({min(range(model.BANDS), key=lambda band: abs(at_mid[band] - n * REF_HZ)) for n in model.RATIOS})
-    v_points = [0.3, 0.45, v_mid, 0.75, 0.9]
-    windows = []
-    for order, band in enumerate(picked):
-        for v in (v_points if order % 2 == 0 else v_points[::-1]):
-            windows.append((band, v, v_mid, CONTROL_SETTLE, window_length(0.7 * at_mid[band], CONTROL_SETTLE)))
+    v_points = [v_mid if v is None else v for v in V_POINTS]
     centre = min(range(model.BANDS), key=lambda band: abs(at_mid[band] - RATIO * REF_HZ))
-    for sign, settle in ((-1, 2 * CONTROL_SETTLE), (1, CONTROL_SETTLE)):
-        windows.append((centre, v_mid, v_mid + sign * PROP_STEP, settle, window_length(0.8 * at_mid[centre], settle)))
-    measured, _ = ring_windows(corner, "model_ring_tuning", windows)
-    swept = {window[:3]: value for window, value in zip(windows, measured)}
+    points = []
+    for band in picked:
+        share = at_mid[band] / typical.frequency(band, v_mid)
+        points += [TuningPoint(band, v, v_mid, share * typical.frequency(band, v), **ALONG)
+                   for v in v_points if v != v_mid]
+    points += [TuningPoint(centre, v_mid, v_mid + sign * PROP_STEP, at_mid[centre], periods=PROP_PERIODS, **AT_MID)
+               for sign in (-1, 1)]
+    measured, waves = run_tuning(corner, "model_ring_tuning", points, 1200)
+    delays += point_delays(corner, points, waves)
+    if len(delays) < 2:
+        raise measure.MeasureError(f"{len(delays)} divider edges in the tuning runs, two or more needed")
+    divider_delay = float(np.median(delays))
+    swept = {(point.band, point.v_int): value for point, value in zip(points, measured) if point.v_prop == v_mid}
+    swept.update({(band, v_mid): at_mid[band] for band in picked})
 
     # Fill the table, scaling the schematic's typical curve for bands not swept
     table = []
     for band in range(model.BANDS):
         if band in picked:
-            row = [swept[band, v, v_mid] for v in v_points]
+            row = [swept[band, v] for v in v_points]
             say(f"{corner.name}: band {band:2d} " + " ".join(f"{value / 1e6:7.1f}" for value in row) + " MHz at "
                 + " ".join(f"{v:.3f}" for v in v_points) + " V")
         else:
-            scale = at_mid[band] / typical.frequency(band, v_mid)
-            row = [scale * typical.frequency(band, v) for v in v_points]
+            share = at_mid[band] / typical.frequency(band, v_mid)
+            row = [share * typical.frequency(band, v) for v in v_points]
         table.append([float(value) for value in row])
     tuning = model.Tuning(model.Params(**{**typical.__dict__, "v_points": v_points, "band_freq": table,
                                           "v_mid": v_mid}))
     k_int = tuning.gain(centre, v_mid)
     k_prop = (measured[-1] - measured[-2]) / (2 * PROP_STEP)
     say(f"{corner.name}: band {centre}: K_int {k_int / 1e6:.0f} MHz/V, K_prop {k_prop / 1e6:.0f} MHz/V at v_mid, "
-        f"divider delay {divider_delay * 1e12:.1f} ps from x2 rising")
+        f"divider delay {divider_delay * 1e12:.1f} ps from x2 rising, median of {len(delays)}")
     return dict(v_points=v_points, band_freq=table, k_prop_ratio=k_prop / k_int, divider_delay=divider_delay,
                 picked=picked)
 
@@ -281,8 +248,8 @@ def detector(corner, v_int, v_prop, static):
         rise = START + cycle * period + offset
         fall = rise + period / 2
         points += [f"{rise:.6e} 0", f"{rise + EDGE:.6e} {vdd:g}", f"{fall:.6e} {vdd:g}", f"{fall + EDGE:.6e} 0"]
-    sources = reference(vdd) + [f"vfb fb_s 0 pwl(0 0 {' '.join(points)})", f"rfb fb_s fb {SOURCE_OHMS}"]
-    sources += static_code(PUMP, ICP, vdd) + static_code(["loop_en"], 1, vdd)
+    sources = reference_source(vdd, START) + [f"vfb fb_s 0 pwl(0 0 {' '.join(points)})", f"rfb fb_s fb {SOURCE_OHMS}"]
+    sources += code_sources(PUMP, ICP, vdd) + code_sources(["loop_en"], 1, vdd)
     stop = START + len(schedule) * period
     run_deck(corner, "model_detector", dict(stop=stop, v_hold=v_int, v_hold_prop=v_prop, step_max=DETECTOR_STEP),
              sources)
@@ -341,38 +308,27 @@ def side_slopes(offsets, charges):
 
 # Injector
 
-def injector(corner, v_mid):
-    """Delay from ref rising to the injected edge for every trim code, from each coarse code
-    and each lone fine bit, with the fine bits taken as adding up."""
-    vdd = corner.vdd
-    period = 1 / REF_HZ
-    probes = [coarse << 5 for coarse in range(8)] + [1 << bit for bit in range(5)]
-    schedule = [0] + probes
-    times = [0.0] + [START + cycle * period - 3 * period / 4 for cycle in range(1, len(schedule))]
-    sources = reference(vdd) + stepped_code(TRIM, schedule, times, vdd)
-    sources += static_code(BAND, 15, vdd) + static_code(DIVIDE, RATIO, vdd) + static_code(PUMP, ICP, vdd)
-    sources += static_code(["inj_en"], 1, vdd)
-    sources += [f"vv_int v_int 0 dc {v_mid:.6g}", f"vv_prop v_prop 0 dc {v_mid:.6g}"]
-    stop = START + len(schedule) * period
-    run_deck(corner, "model_injector", dict(stop=stop), sources)
-    wave = spice.read_table(corner.folder / "model_injector.txt", ["time", "v(ref)", "v(pulse)"])
-    ref = measure.crossings(wave["time"], wave["v(ref)"], vdd / 2, "rise")
-    pulse = measure.crossings(wave["time"], wave["v(pulse)"], vdd / 2, "rise")
-    delays = {}
-    for cycle, code in enumerate(schedule):
-        if cycle == 0:
-            continue
-        found = pulse[(pulse > ref[cycle]) & (pulse < ref[cycle] + period / 2)]
-        if found.size != 1:
-            raise measure.MeasureError(f"trim code {code}: {found.size} pulses in its reference cycle")
-        delays[code] = float(found[0] - ref[cycle])
-    coarse = [delays[code << 5] for code in range(8)]
-    fine = [delays[1 << bit] - delays[0] for bit in range(5)]
-    table = trim_table(coarse, fine)
-    say(f"{corner.name}: injector base {coarse[0] * 1e9:.3f} ns, coarse steps "
-        + " ".join(f"{step * 1e12:.0f}" for step in np.diff(coarse)) + " ps, fine bits "
-        + " ".join(f"{step * 1e12:.1f}" for step in fine) + " ps")
-    return table
+def injector(bench, band, probes):
+    """Delays of the probed trim codes in the injected ring, and the ring's own
+    falling edges ahead of the first pulse."""
+    delays, falls = bench.trim_delays(band, probes)
+    say(f"{bench.corner.name}: injector delay " + " ".join(f"{code}:{delay * 1e9:.4f}" for code, delay in delays.items())
+        + f" ns by trim code in band {band}")
+    return delays, falls
+
+
+def probe_table(delays):
+    """Delay of every trim code from the coarse probes, fitted by a parabola, and the
+    fine probe, split over the five fine bits in binary weights."""
+    codes = [code << 5 for code in COARSE_PROBES]
+    missing = [code for code in codes + [FINE_PROBE] if code not in delays]
+    if missing:
+        raise measure.MeasureError("no delay for trim code " + ", ".join(str(code) for code in missing))
+    fit = np.polyfit(COARSE_PROBES, [delays[code] for code in codes], min(2, len(codes) - 1))
+    coarse = [float(np.polyval(fit, code)) for code in range(8)]
+    span = delays[FINE_PROBE] - delays[0]
+    fine = [span * (1 << bit) / 31 for bit in range(5)]
+    return trim_table(coarse, fine), coarse, fine
 
 
 def trim_table(coarse, fine):
@@ -387,25 +343,12 @@ def trim_table(coarse, fine):
 
 # Injection strength
 
-def injection_curve(corner, band):
-    """The one-sided correction measured on transistors in the N = 8 band, or the typed
-    stand-in until that bench lands."""
-    source = ROOT / "benches/injection.py"
-    if source.is_file():
-        from injection import beta_curve
-
-        # Count the injection bench's ngspice runs in this bench's CPU time
-        before = os.times()
-        curve = [[float(error), float(correction)] for error, correction in beta_curve(corner, band)]
-        after = os.times()
-        corner.cpu["beta_curve"] = (after.children_user - before.children_user
-                                    + after.children_system - before.children_system)
-        say(f"{corner.name}: beta curve measured by benches/injection.py in band {band}, {len(curve)} points: "
-            + " ".join(f"{error * 1e12:+.0f}:{correction * 1e12:+.1f}" for error, correction in curve) + " ps")
-        return curve, True
-    say(f"{corner.name}: benches/injection.py is missing, so beta is the typed tt stand-in "
-        "(0.2 of a late error, 0.02 of an early one)")
-    return model.Params.typical().beta_curve, False
+def injection_curve(bench, band, falls, delay):
+    """The one-sided correction measured on transistors in the N = 8 band."""
+    curve = [[float(error), float(correction)] for error, correction in injection.beta_curve(bench, band, falls, delay)]
+    say(f"{bench.corner.name}: beta curve in band {band}, {len(curve)} points: "
+        + " ".join(f"{error * 1e12:+.0f}:{correction * 1e12:+.1f}" for error, correction in curve) + " ps")
+    return curve
 
 
 # Lock time from the logic
@@ -427,7 +370,8 @@ def lock_time(path):
 
 def measure_params(corner, injector_delay=None):
     """The corner's loop parameters from its block runs, saved beside the runs. A
-    caller that measures the injector's delays itself gives them, to save that run."""
+    caller that measures the injector's delays itself gives them, and the injector
+    run then takes the base code alone."""
     typical = model.Params.typical()
     try:
         held = pumps(corner)
@@ -437,8 +381,20 @@ def measure_params(corner, injector_delay=None):
         centre = model.pick_band(draft, RATIO)
         v_lock = model.lock_voltage(draft, centre, RATIO)
         offset, units = detector(corner, v_lock, held["v_mid"], (held["i_int_unit"], held["i_prop_unit"]))
-        delays = injector(corner, held["v_mid"]) if injector_delay is None else list(injector_delay)
-        curve, _ = injection_curve(corner, centre)
+
+        # Run the injector's delays and the correction in the N = 8 band
+        bench = injection.Bench(corner)
+        probes = [code << 5 for code in COARSE_PROBES] + [FINE_PROBE] if injector_delay is None else [0]
+        measured, falls = injector(bench, centre, probes)
+        if injector_delay is None:
+            delays, coarse, fine = probe_table(measured)
+            say(f"{corner.name}: injector base {coarse[0] * 1e9:.3f} ns, coarse steps "
+                + " ".join(f"{step * 1e12:.0f}" for step in np.diff(coarse)) + " ps, fine bits "
+                + " ".join(f"{step * 1e12:.1f}" for step in fine) + " ps")
+        else:
+            delays = list(injector_delay)
+        curve = injection_curve(bench, centre, falls, measured[0])
+        corner.cpu.update({f"injection_{name}": cpu for name, cpu in bench.cpu.items()})
     except (spice.SimulationError, measure.MeasureError, ValueError) as error:
         raise SystemExit(f"model bench failed: {error}")
 

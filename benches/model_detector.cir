@@ -32,7 +32,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-option gminsteps=20 noopiter
+* gmin stepping fails here at every corner, so go straight to source stepping
+option gminsteps=0 noopiter
 tran 2p $&stop 0 $&step_max
 wrdata model_detector.txt v(ref) v(fb) i(vv_int) i(vv_prop)
 .endc

@@ -11,19 +11,20 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from common import Corner, say  # noqa: E402
-from maupil import measure, spice  # noqa: E402
+from common import Corner, TuningPoint, run_tuning, say  # noqa: E402
+from maupil import measure, model, spice  # noqa: E402
 
 CONTROLS = (0.3, 0.9)
-SKIP = 3e-9
-FIRST_FILE = 1000
+
+# Margins on the typical table until bands 0 and 1 have scaled it to the corner
+WIDE = dict(slow=0.6, fast=1.5)
+SCALED = dict(slow=0.75, fast=1.25)
 
 
-def read_point(folder, index, vdd):
-    """Output frequency of one tuning point."""
-    wave = spice.read_table(folder / f"ring_{FIRST_FILE + index}.txt", ["time", "v(clk_out)"])
-    edges = measure.crossings(wave["time"], wave["v(clk_out)"], vdd / 2, "rise")
-    return measure.frequency(edges[edges > SKIP])
+def band_points(typical, scale, v_mid):
+    """Every band at both ends of v_int, in the order that the table is filled."""
+    return [TuningPoint(band, control, v_mid, scale * typical.frequency(band, control), **SCALED)
+            for band in range(16) for control in CONTROLS]
 
 
 def figures(freq, steps):
@@ -54,20 +55,26 @@ def plot_tuning(path, freq, name):
 def main():
     corner = Corner("ring")
 
-    # Run every band at both ends of v_int, and bands 0 and 1 at v_mid
-    params = corner.includes() + [f".csparam vdd_level = {corner.vdd:g}"]
+    # Run bands 0 and 1 at v_mid, then every band at both ends of v_int with the
+    # typical table scaled by what those two gave
+    typical = model.Params.typical()
+    v_mid = corner.vdd / 2
     try:
-        corner.run("ring", "ring", params)
-        measured = np.array([read_point(corner.folder, index, corner.vdd) for index in range(34)]) / 1e6
-    except (spice.SimulationError, measure.MeasureError) as error:
+        points = [TuningPoint(band, v_mid, v_mid, typical.frequency(band, v_mid), **WIDE) for band in (0, 1)]
+        steps, _ = run_tuning(corner, "ring_mid", points, 1000)
+        scale = float(np.mean([steps[band] / typical.frequency(band, v_mid) for band in (0, 1)]))
+        say("ring", f"{corner.name}: bands 0 and 1 run at {scale:.3f} of the typical table at v_mid")
+        ends, _ = run_tuning(corner, "ring_ends", band_points(typical, scale, v_mid), 2000)
+    except (spice.SimulationError, measure.MeasureError, ValueError) as error:
         raise SystemExit(f"ring bench failed: {error}")
-    freq = measured[:32].reshape(16, 2)
+    steps = steps / 1e6
+    freq = ends.reshape(16, 2) / 1e6
     for band in range(16):
         say("ring", f"{corner.name}: band {band:2d} {freq[band, 0]:7.1f} {freq[band, 1]:7.1f} MHz")
 
-    for name, value in figures(freq, measured[32:]).items():
+    for name, value in figures(freq, steps).items():
         print(f"{name} = {value:.2f}")
-    print(f"cpu_s = {corner.cpu['ring']:.1f}")
+    print(f"cpu_s = {sum(corner.cpu.values()):.1f}")
 
     plots = os.environ.get("MAUPIL_PLOTS")
     if plots:

@@ -10,7 +10,9 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
+import common  # noqa: E402
 import loop  # noqa: E402
+import model as model_bench  # noqa: E402
 import ring  # noqa: E402
 from maupil import measure  # noqa: E402
 
@@ -126,3 +128,50 @@ def test_preset_codes_put_each_bit_on_both_sides():
     assert "v(band1)=1.2" in line and "v(band1_s)=1.2" in line
     assert "v(band0)=0" in line and "v(band0_s)=0" in line
     assert "v(loop_en)=1.2" in line
+
+
+# Open-loop tuning points
+
+def test_tuning_point_times_its_window_from_the_guess():
+    print("tuning: a point's settling, stop and step from its frequency guess")
+    point = common.TuningPoint(3, 0.3, 0.6, 1e9, slow=0.75, fast=1.25)
+    assert point.settle == pytest.approx(0.3e-9 + 1.5e-9)
+    assert point.stop == pytest.approx(point.settle + 3.3e-9 / 0.75)
+    assert point.step == pytest.approx(1 / (50 * 1.25e9))
+    slower = common.TuningPoint(3, 0.3, 0.6, 0.5e9, slow=0.75, fast=1.25)
+    assert slower.stop - slower.settle == pytest.approx(2 * (point.stop - point.settle))
+    with pytest.raises(ValueError):
+        common.TuningPoint(3, 0.3, 0.6, 0.0)
+    with pytest.raises(ValueError):
+        common.TuningPoint(3, 0.3, 0.6, 1e9, slow=1.2)
+
+
+def test_window_rate_of_a_point():
+    print("tuning: the rate after the settling time, and too few edges")
+    point = common.TuningPoint(0, 0.6, 0.6, 800e6)
+    edges = np.concatenate([[0.1e-9, 0.9e-9], 1.4e-9 + np.arange(12) / 800e6])
+    assert common.window_rates(edges, [0.0], [point.window()])[0] == pytest.approx(800e6, rel=1e-9)
+    with pytest.raises(measure.MeasureError):
+        common.window_rates(edges[:4], [0.0], [point.window()])
+
+
+# Injector delay table of the model bench
+
+def test_probe_table_from_three_coarse_codes_and_the_fine_span():
+    print("model: trim table from coarse codes 0, 3 and 7 and code 31")
+    coarse = [0.6e-9 + 0.25e-9 * code + 2e-12 * code ** 2 for code in range(8)]
+    delays = {0: coarse[0], 96: coarse[3], 224: coarse[7], 31: coarse[0] + 31 * 10.5e-12}
+    table, fitted, fine = model_bench.probe_table(delays)
+    assert fitted == pytest.approx(coarse, abs=1e-15)
+    assert fine == pytest.approx([10.5e-12 * (1 << bit) for bit in range(5)])
+    assert table[5 << 5 | 9] == pytest.approx(coarse[5] + 9 * 10.5e-12)
+    assert model_bench.probe_table(dict(reversed(list(delays.items()))))[0] == pytest.approx(table)
+
+
+def test_probe_table_refuses_a_missing_code_or_a_falling_delay():
+    print("model: a missing probe or a delay that falls with the code is refused")
+    delays = {0: 0.6e-9, 96: 1.35e-9, 224: 2.38e-9, 31: 0.93e-9}
+    with pytest.raises(measure.MeasureError):
+        model_bench.probe_table({code: delay for code, delay in delays.items() if code != 96})
+    with pytest.raises(measure.MeasureError):
+        model_bench.probe_table({**delays, 31: 0.5e-9})

@@ -103,3 +103,9 @@ def test_missing_wave_fails(tmp_path):
     print("duty: a missing wave file is refused")
     with pytest.raises(spice.SimulationError):
         duty.read(tmp_path / "late.txt", 0.6)
+
+
+def test_probe_comes_a_slow_period_after_the_aim():
+    print("duty: the free run's reference edge lies a slow ring period after the aim")
+    assert duty.probe_time(8) == pytest.approx(duty.AIM + 1 / (0.7 * 800e6))
+    assert duty.probe_time(6) > duty.probe_time(10)

@@ -95,3 +95,44 @@ def test_runt_and_double_pulses_are_counted():
     assert counts == [(1, 1), (1, 0), (2, 2)]
     assert injection.bad_cycles(counts) == 2
     assert injection.bad_cycles(counts[:1]) == 0
+
+
+# Delay probes and the free ring ahead of the first pulse
+
+def test_probe_delays_by_code():
+    print("injection: delays of the probed codes, first cycle left out")
+    ref = 1e-9 + 10e-9 * np.arange(4)
+    pulses = np.array([ref[1] + 0.6e-9, ref[2] + 1.35e-9, ref[3] + 2.38e-9])
+    delays = injection.probe_delays(ref, pulses, (0, 0, 96, 224), 10e-9)
+    assert delays == pytest.approx({0: 0.6e-9, 96: 1.35e-9, 224: 2.38e-9}, abs=1e-15)
+
+
+def test_probe_delays_refuse_a_missing_or_double_pulse():
+    print("injection: a cycle without its one pulse is refused")
+    ref = 1e-9 + 10e-9 * np.arange(3)
+    with pytest.raises(measure.MeasureError):
+        injection.probe_delays(ref, np.array([ref[1] + 0.6e-9]), (0, 0, 31), 10e-9)
+    with pytest.raises(measure.MeasureError):
+        injection.probe_delays(ref, np.array([ref[1] + 0.6e-9, ref[1] + 0.9e-9, ref[2] + 0.6e-9]), (0, 0, 31), 10e-9)
+    with pytest.raises(measure.MeasureError):
+        injection.probe_delays(ref[:2], np.array([ref[1] + 0.6e-9]), (0, 0, 31), 10e-9)
+
+
+def test_free_falls_stop_half_a_period_ahead_of_the_pulse():
+    print("injection: ring edges before the first pulse")
+    falls = 0.2e-9 + PERIOD * np.arange(12)
+    pulse = falls[9] - 0.3e-9
+    early = injection.free_falls(falls, [pulse, pulse + 10e-9])
+    assert early[0] > injection.SETTLE
+    assert early[-1] == pytest.approx(falls[8])
+    with pytest.raises(measure.MeasureError):
+        injection.free_falls(falls, [])
+    with pytest.raises(measure.MeasureError):
+        injection.free_falls(falls, [falls[2]])
+
+
+def test_next_edge_from_the_phase():
+    print("injection: the next ring edge after a time, from earlier edges")
+    falls = 0.3e-9 + PERIOD * np.arange(4)
+    assert injection.next_edge(falls, PERIOD, 11.0e-9) == pytest.approx(0.3e-9 + 9 * PERIOD)
+    assert injection.next_edge(falls, PERIOD, 0.3e-9 + 9 * PERIOD + 1e-12) == pytest.approx(0.3e-9 + 10 * PERIOD)

@@ -1,29 +1,0 @@
-* Maupil model bench, injector delay by trim code
-* The ring runs in its slowest band at v_mid as the pulse's load and as the
-* source of n_starve, which sets the pulse width. The parameter file steps the
-* trim code once a reference cycle, a quarter period before the falling edge of
-* ref that retimes it.
-.include model_injector_params.spice
-
-vsupply vdd 0 {vdd}
-xload clk_out 0 cparasitic c=200f
-
-* ring with its divider and buffer, the injector and the bias
-xosc v_int v_prop i_ring band3 band2 band1 band0 n3 n2 n1 n0 pulse x0 x1 n_starve clk_out fb vdd 0 maupil_osc
-xinjector ref inj_en trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 i_inj n_starve x0 x1 pulse late0 late1 vdd 0
-+ injector
-xbias icp3 icp2 icp1 icp0 i_int i_prop i_ring i_inj v_mid vdd 0 bias
-xw_ref ref 0 cparasitic c=4f
-
-.ic v(x0)=0 v(fb)={vdd}
-
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-option numdgt=12
-option gminsteps=20 noopiter
-tran 5p $&stop 0 20p
-wrdata model_injector.txt v(ref) v(pulse)
-.endc
-.end
