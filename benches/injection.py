@@ -286,8 +286,8 @@ class Bench:
 
     def trim_delays(self, band, probes):
         """Injected ring with the trim stepped once a reference cycle: the delay from
-        ref rising to the pulse at each probed code, and the ring's own falling edges
-        of x0 ahead of the first pulse."""
+        ref rising to the pulse at each probed code, the ring's own falling edges of
+        x0 ahead of the first pulse, and the lag of ref behind its source."""
         vdd = self.corner.vdd
         schedule = (BASE_TRIM, *probes)
         stop = REF_DELAY + len(schedule) * REF_PERIOD
@@ -295,7 +295,10 @@ class Bench:
                         change=-REF_PERIOD / 4)
         ref_rises = measure.crossings(wave["time"], wave["v(ref)"], vdd / 2, "rise")
         pulses = measure.crossings(wave["time"], wave["v(pulse)"], vdd / 2, "rise")
-        return probe_delays(ref_rises, pulses, schedule, REF_PERIOD), free_falls(self.falls(wave), pulses)
+        if ref_rises.size < 2:
+            raise measure.MeasureError("fewer than two reference edges in the trim run")
+        lag = float(ref_rises[1] - (REF_DELAY + REF_PERIOD))
+        return probe_delays(ref_rises, pulses, schedule, REF_PERIOD), free_falls(self.falls(wave), pulses), lag
 
     def sweep(self, band, period, falls, delay):
         """Pulses placed so the ring's error starts near FIRST_ERROR and grows by
@@ -316,8 +319,9 @@ class Bench:
 
 def beta_curve(bench, band, falls, delay):
     """Correction against the ring's error for one injected pulse, on transistors,
-    from the free ring's falling edges of x0 and the injector's delay at the base
-    code: [[error_s, correction_s], ...], sorted by error."""
+    from the free ring's falling edges of x0 and the delay from the reference
+    source to the pulse at the base code: [[error_s, correction_s], ...], sorted by
+    error."""
     falls = np.asarray(falls, dtype=float)
     period = 1 / measure.frequency(falls)
     return sorted(bench.sweep(band, period, falls, delay))

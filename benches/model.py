@@ -309,12 +309,12 @@ def side_slopes(offsets, charges):
 # Injector
 
 def injector(bench, band, probes):
-    """Delays of the probed trim codes in the injected ring, and the ring's own
-    falling edges ahead of the first pulse."""
-    delays, falls = bench.trim_delays(band, probes)
+    """Delays of the probed trim codes in the injected ring, the ring's own falling
+    edges ahead of the first pulse, and the lag of ref behind its source."""
+    delays, falls, lag = bench.trim_delays(band, probes)
     say(f"{bench.corner.name}: injector delay " + " ".join(f"{code}:{delay * 1e9:.4f}" for code, delay in delays.items())
-        + f" ns by trim code in band {band}")
-    return delays, falls
+        + f" ns by trim code in band {band}, ref {lag * 1e12:.1f} ps behind its source")
+    return delays, falls, lag
 
 
 def probe_table(delays):
@@ -385,7 +385,7 @@ def measure_params(corner, injector_delay=None):
         # Run the injector's delays and the correction in the N = 8 band
         bench = injection.Bench(corner)
         probes = [code << 5 for code in COARSE_PROBES] + [FINE_PROBE] if injector_delay is None else [0]
-        measured, falls = injector(bench, centre, probes)
+        measured, falls, lag = injector(bench, centre, probes)
         if injector_delay is None:
             delays, coarse, fine = probe_table(measured)
             say(f"{corner.name}: injector base {coarse[0] * 1e9:.3f} ns, coarse steps "
@@ -393,7 +393,7 @@ def measure_params(corner, injector_delay=None):
                 + " ".join(f"{step * 1e12:.1f}" for step in fine) + " ps")
         else:
             delays = list(injector_delay)
-        curve = injection_curve(bench, centre, falls, measured[0])
+        curve = injection_curve(bench, centre, falls, measured[0] + lag)
         corner.cpu.update({f"injection_{name}": cpu for name, cpu in bench.cpu.items()})
     except (spice.SimulationError, measure.MeasureError, ValueError) as error:
         raise SystemExit(f"model bench failed: {error}")
