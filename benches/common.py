@@ -113,9 +113,8 @@ def step_source(name, node, before, after, at, resistance=None):
 
 
 class TuningPoint:
-    """One open-loop point of the tuning deck, timed from a guess of its frequency.
-    The point runs long enough for the guess times slow, with the time step of the
-    guess times fast."""
+    """One open-loop point of the tuning deck. It runs long enough for a ring at slow
+    times the guessed frequency, with the time step of a ring at fast times it."""
 
     def __init__(self, band, v_int, v_prop, guess, slow=0.8, fast=1.2, periods=TUNING_PERIODS):
         if not guess > 0 or not 0 < slow <= 1 <= fast:
