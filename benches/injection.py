@@ -146,6 +146,20 @@ def free_falls(falls, pulses, skip=SETTLE):
     return early[early < pulses[0] - period / 2]
 
 
+def sweep_period(falls, pulses, period, skip=SKIP_EDGES):
+    """Mean period of the ring's edges between pulses, from the first pulse on,
+    leaving out the first skip edges after each pulse."""
+    falls = np.asarray(falls, dtype=float)
+    bounds = np.append(np.asarray(pulses, dtype=float), np.inf)
+    steps = []
+    for start, stop in zip(bounds[:-1], bounds[1:]):
+        group = falls[(falls > start + (skip - 0.5) * period) & (falls < stop - period / 2)]
+        steps.extend(np.diff(group))
+    if len(steps) < 3:
+        raise measure.MeasureError(f"{len(steps)} ring periods clear of the pulses, three or more needed")
+    return float(np.mean(steps))
+
+
 def next_edge(falls, period, after):
     """The first edge after a time, from the phase of like edges a period apart."""
     phase = ring_phase(falls, period)
@@ -314,7 +328,11 @@ class Bench:
         pulses = measure.crossings(wave["time"], wave["v(pulse)"], self.corner.vdd / 2, "rise")
         if pulses.size != PULSES:
             raise measure.MeasureError(f"{pulses.size} injected pulses in the sweep, {PULSES} expected")
-        return injection_pairs(self.falls(wave), pulses, period)
+
+        # Take the ring's period from the sweep itself, because it still drifts by
+        # about 0.1% in the first 10 ns of a run, which would offset every correction
+        falls = self.falls(wave)
+        return injection_pairs(falls, pulses, sweep_period(falls, pulses, period))
 
 
 def beta_curve(bench, band, falls, delay):

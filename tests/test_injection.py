@@ -136,3 +136,12 @@ def test_next_edge_from_the_phase():
     falls = 0.3e-9 + PERIOD * np.arange(4)
     assert injection.next_edge(falls, PERIOD, 11.0e-9) == pytest.approx(0.3e-9 + 9 * PERIOD)
     assert injection.next_edge(falls, PERIOD, 0.3e-9 + 9 * PERIOD + 1e-12) == pytest.approx(0.3e-9 + 10 * PERIOD)
+
+
+def test_sweep_period_ignores_the_phase_steps():
+    print("injection: the ring's period between pulses, whatever the corrections")
+    falls, pulses = ring_with_pulses([-40e-12, 30e-12, 60e-12], [1e-12, 6e-12, 9e-12])
+    assert injection.sweep_period(falls, pulses, 1.1 * PERIOD) == pytest.approx(PERIOD, rel=1e-9)
+    assert injection.sweep_period(falls, pulses, 0.9 * PERIOD) == pytest.approx(PERIOD, rel=1e-9)
+    with pytest.raises(measure.MeasureError):
+        injection.sweep_period(falls[:6], pulses, PERIOD)
