@@ -37,9 +37,10 @@ def say(text):
 
 
 def probe_time(ratio):
-    """Time of the free run's reference edge: one ring period after AIM, for a ring
-    as slow as 0.7 of N x 100 MHz, so the ring's own edge comes before it."""
-    return AIM + 1 / (0.7 * ratio * REF_HZ)
+    """Time of the free run's reference edge, late enough for the ring's own edge
+    after AIM and for two whole periods after SETTLED, for a ring as slow as 0.7
+    and 0.8 of N x 100 MHz."""
+    return max(AIM + 1 / (0.7 * ratio * REF_HZ), SETTLED + 2 / (0.8 * ratio * REF_HZ))
 
 
 def cycle_duties(rises, falls):

@@ -105,7 +105,11 @@ def test_missing_wave_fails(tmp_path):
         duty.read(tmp_path / "late.txt", 0.6)
 
 
-def test_probe_comes_a_slow_period_after_the_aim():
-    print("duty: the free run's reference edge lies a slow ring period after the aim")
-    assert duty.probe_time(8) == pytest.approx(duty.AIM + 1 / (0.7 * 800e6))
-    assert duty.probe_time(6) > duty.probe_time(10)
+def test_probe_leaves_room_for_the_own_edge_and_two_periods():
+    print("duty: the free run's reference edge leaves a slow period after the aim and two after settling")
+    for ratio in (6, 8, 10):
+        probe = duty.probe_time(ratio)
+        assert probe >= duty.AIM + 1 / (0.7 * ratio * 100e6) - 1e-15
+        assert probe >= duty.SETTLED + 2 / (0.8 * ratio * 100e6) - 1e-15
+    assert duty.probe_time(6) == pytest.approx(duty.SETTLED + 2 / (0.8 * 600e6))
+    assert duty.probe_time(6) > duty.probe_time(8) > duty.probe_time(10)
