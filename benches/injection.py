@@ -329,8 +329,9 @@ class Bench:
         if pulses.size != PULSES:
             raise measure.MeasureError(f"{pulses.size} injected pulses in the sweep, {PULSES} expected")
 
-        # Take the ring's period from the sweep itself, because it still drifts by
-        # about 0.1% in the first 10 ns of a run, which would offset every correction
+        # Take the ring's period from the sweep itself. The reference edges move it
+        # by a few tenths of a picosecond, and an error of that size offsets every
+        # correction by a picosecond or two.
         falls = self.falls(wave)
         return injection_pairs(falls, pulses, sweep_period(falls, pulses, period))
 
