@@ -12,12 +12,15 @@ The duty bench runs, for each of N = 6, 8 and 10, a free run and one injected ru
 
 ## Attempts
 
-1. The free run's reference edge now comes one slow ring period (0.7 of N x 100 MHz) after the aim point rather than at a fixed 5.4 ns, and the aim point moved from 2.2 to 2.0 ns. The free run shrinks from 6.6 ns to 4.6 to 5.6 ns, and each injected run by 0.2 ns. The table below gives the result.
+1. The free run's reference edge now comes as soon as the ring's own edge after the aim point and two whole periods after settling allow (for a ring at 0.7 and 0.8 of N x 100 MHz), rather than at a fixed 5.4 ns, and the aim point moved from 2.2 to 2.0 ns. The free run now stops at 4.9 ns at N = 10 and 5.5 ns at N = 8 instead of 6.6 ns, and is unchanged at N = 6. A first try placed the edge one slow period after the aim point alone, and at N = 6 it left a single ring edge after settling in sample 1, so that run failed. The figures moved by at most 0.1 percentage point. The table gives the CPU time, which varies by up to 30% with the load on the machine.
 
-| run (schematic) | before (CI run of ebf7670) | after |
+| run (schematic, ngspice CPU s) | CI run of ebf7670 | `signoff sim` of commit 7b58b74 |
 |---|---|---|
-| duty, tt, nominal devices | 143.5 s | see the report of this branch's runs |
-| duty, 16 samples at tt | 1962 s | see the report of this branch's runs |
+| tt, nominal devices | 143.5 | 123.1 |
+| ss, nominal devices | 121.6 | 111.0 |
+| ff, nominal devices | 112.7 | 118.3 |
+| 16 samples at tt, sum | 1962 | 1751 |
+| 16 samples at tt, range | 88 to 163 | 81 to 145 |
 
 ## Fix
 
