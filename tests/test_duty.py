@@ -103,3 +103,13 @@ def test_missing_wave_fails(tmp_path):
     print("duty: a missing wave file is refused")
     with pytest.raises(spice.SimulationError):
         duty.read(tmp_path / "late.txt", 0.6)
+
+
+def test_probe_leaves_room_for_the_own_edge_and_two_periods():
+    print("duty: the free run's reference edge leaves a slow period after the aim and two after settling")
+    for ratio in (6, 8, 10):
+        probe = duty.probe_time(ratio)
+        assert probe >= duty.AIM + 1 / (0.7 * ratio * 100e6) - 1e-15
+        assert probe >= duty.SETTLED + 2 / (0.8 * ratio * 100e6) - 1e-15
+    assert duty.probe_time(6) == pytest.approx(duty.SETTLED + 2 / (0.8 * 600e6))
+    assert duty.probe_time(6) > duty.probe_time(8) > duty.probe_time(10)
