@@ -38,6 +38,9 @@ option numdgt=12
 * make the direct and gmin-stepped operating points slow to converge, and gmin
 * stepping fails here at every corner
 option gminsteps=0 noopiter
+* A 1 pS shunt on every node lets the solver find the operating point at ss
+* and -40 C, where the off devices' leakage alone does not tie their nodes
+option rshunt=1e12
 
 let point = 0
 while point < points

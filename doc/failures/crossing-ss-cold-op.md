@@ -1,0 +1,13 @@
+# Ring and pump benches: no operating point at ss, 1.14 V and -40 °C
+
+## What failed
+
+At the corner crossing ss, 1.14 V, -40 °C with the passives at wcs (`make crossings`, schematic), the ring and pump benches stopped before their first point: gmin stepping, source stepping and the transient operating point all failed, and the rppd resistors of the ring's control path reported NaN on their thermal nodes. The same deck converges at ss from 27 °C up, and at ff at -40 °C.
+
+## Cause
+
+Not proven, but the likely cause is that the sg13_lv devices are OSDI (PSP) models, which here seem to put no gmin across their junctions, so a node that reaches the rest of the circuit only through transistors that are off and through capacitors (the bank switches' inner nodes, the limiter stack of the pull-down) is tied to it by leakage alone. At ss and -40 °C that leakage is too small for the matrix to be solved. A 1 pS shunt on every node is enough for the solver to find the operating point, which supports that cause.
+
+## Fix
+
+The tuning deck, which the ring bench runs, and the pump deck add `option rshunt=1e12`, a 1 pS conductance from every node to ground (1 pA at 1 V, against bias currents of microamps). With it, the ring deck at that crossing converges and gives 211.8 to 1135.3 MHz over the 16 bands, every band at least 86% wide and the code-0 step 11.0% (the deck of commit 1987347 run by hand with the option added, schematic). The top of the range is 1.3% short of the project's own 15% margin row (1150 MHz) there, while the specification's 1000 MHz is met.
