@@ -467,7 +467,8 @@ def report(corner, params, path):
     print(f"bw_min_mhz = {summary['bw_min'] / 1e6:.3f}")
     print(f"bw_max_mhz = {summary['bw_max'] / 1e6:.3f}")
     print(f"pm_min_deg = {summary['pm_min']:.2f}")
-    say("jitter_ps is not printed: the impulse sensitivity and .noise runs are not built yet")
+    from jitter import jitter_ps
+    print(f"jitter_ps = {jitter_ps(corner, params):.3f}", flush=True)
     print(f"lock_us = {lock_time(path):.2f}")
 
 

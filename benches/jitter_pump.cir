@@ -1,0 +1,47 @@
+* Maupil jitter bench, pump, injector bias and ring bias noise at lock
+* Both pumps are held on, as in the detector's reset overlap at lock, with v_int
+* and v_prop held by sources whose currents are read through noiseless sensors.
+* The injector's bias current is held at v_inj the same way. The ring's starving
+* bias is read at n_starve and referred to v_int. The parameter file holds the
+* corner, the cells, the codes, v_int, v_prop and v_inj.
+.include jitter_pump_params.spice
+
+vsupply vdd 0 {vdd}
+
+* bias and both pumps
+xbias icp3 icp2 icp1 icp0 i_int i_prop i_ring i_inj v_mid vdd 0 bias
+xcp_int up upb dn dnb loop_en i_int v_mid v_int vdd 0 cp_int
+xcp_prop up upb dn dnb loop_en i_prop v_mid v_prop vdd 0 cp_prop
+xring v_int v_prop i_ring band3 band2 band1 band0 pulse x0 x1 x2 n_starve vdd 0 ring
+rpulse pulse 0 1k
+
+* held nodes and their sensors
+vv_int v_int 0 dc {v_int} ac 1
+vv_prop v_prop 0 dc {v_prop}
+vv_inj i_inj 0 dc {v_inj}
+hsense_int sense_int 0 vv_int 1
+hsense_prop sense_prop 0 vv_prop 1
+hsense_inj sense_inj 0 vv_inj 1
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+option gminsteps=20 noopiter
+op
+wrdata jitter_pump_op.txt i(vv_int) i(vv_prop) i(vv_inj)
+noise v(sense_int) vv_int dec 8 1k 1g
+setplot noise1
+wrdata jitter_pump_int.txt onoise_spectrum
+noise v(sense_prop) vv_int dec 8 1k 1g
+setplot noise3
+wrdata jitter_pump_prop.txt onoise_spectrum
+noise v(sense_inj) vv_int dec 8 1k 1g
+setplot noise5
+wrdata jitter_pump_inj.txt onoise_spectrum
+noise v(n_starve) vv_int dec 8 1k 1g 1
+setplot noise7
+wrdata jitter_pump_bias.txt inoise_spectrum onoise_spectrum onoise_n.xring.xmpd.nsg13_lv_pmos onoise_n.xring.xmpn.nsg13_lv_pmos onoise_n.xring.xmnd.nsg13_lv_nmos onoise_n.xring.xmnint.nsg13_lv_nmos onoise_n.xring.xmnmin.nsg13_lv_nmos onoise_n.xring.xmnmind.nsg13_lv_nmos onoise_n.xring.xmpmin.nsg13_lv_pmos onoise_n.xring.xmpminm.nsg13_lv_pmos onoise_n.xring.xmnprop.nsg13_lv_nmos
+.endc
+.end
