@@ -242,6 +242,10 @@ def estimate(corner, params, spend=None):
     # Bias: the starving chain's noise, referred to v_int, moves every stage at once
     paths, gains = noise.transfers(params, band, icp, RATIO, f)
     bias_free = noise.control_timing(f, *pumps["bias"], gains.gain, f0)
+    bias_1mhz = float(noise.phase_noise_dbc(1e6, noise.control_timing(1e6, *pumps["bias"], gains.gain, f0), f0))
+    say(f"{corner.name}: bias noise {np.sqrt(pumps['bias'][1]) * 1e9:.0f} nV/rtHz white and "
+        f"{np.sqrt(pumps['bias'][0] / 1e6 + pumps['bias'][1]) * 1e9:.0f} nV/rtHz at 1 MHz referred to v_int, through "
+        f"K_int {gains.gain / 1e6:.0f} MHz/V: {bias_1mhz:.1f} dBc/Hz at 1 MHz free running")
 
     # Pumps: noise in the reset overlap, referred through each path's own current
     t_ref = 1 / params.f_ref
@@ -292,7 +296,7 @@ def estimate(corner, params, spend=None):
         say(f"{corner.name}:   {name:18s} {value * 1e12:6.3f}")
     say(f"{corner.name}:   {'root sum square':18s} {total * 1e12:6.3f}")
 
-    record = dict(corner=corner.name, f0=f0, frequency=list(f), free={"ring": list(ring_free)},
+    record = dict(corner=corner.name, f0=f0, frequency=list(f), free={"ring": list(ring_free), "bias": list(bias_free)},
                   spectra={name: list(value) for name, value in spectra.items()},
                   table={name: value for name, value in table.items()}, total=total,
                   phase_noise_1mhz=at_1mhz, flicker_corner=corner_hz, gamma_rms=gamma_rms, gamma_dc=gamma_dc,
