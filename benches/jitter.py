@@ -96,7 +96,7 @@ def kicks(corner, params, band, v_lock):
     say(f"{corner.name}: ring period {fitted * 1e12:.2f} ps in band {band} at v_int {v_lock:.4f} V, "
         f"fit residual {residual * 1e15:.1f} fs over {rise.size + fall.size} edges")
 
-    # Held levels along one clean cycle before the first kick
+    # Take the held levels along one clean cycle before the first kick
     before = every[every < times[0]]
     if before.size < 2:
         raise measure.MeasureError("no whole cycle before the first kick")
@@ -214,7 +214,7 @@ def trim_moves(step, sigma):
 
 # Estimate
 
-def estimate(corner, params, spend=None):
+def estimate(corner, params):
     band, v_lock = lock_point(params)
     icp = model.ICP_TABLE[RATIO]
     f0 = RATIO * params.f_ref
@@ -223,7 +223,7 @@ def estimate(corner, params, spend=None):
     held = node_noise(corner, params, band, v_lock, kicked["levels"])
     pumps = pump_noise(corner, params, band, v_lock)
 
-    # Ring: folds, spectrum and corner
+    # Fold the ring's noise. The three stages are alike, so x0's folds count three times.
     q_max = held["capacitance"] * corner.vdd
     gamma = noise.isf(kicked["advances"], kicked["signs"] * KICK_CHARGE, kicked["period"], q_max)
     grid = noise.periodic(kicked["phases"], gamma)
@@ -239,7 +239,7 @@ def estimate(corner, params, spend=None):
     say(f"{corner.name}: ring phase noise {at_1mhz:.1f} dBc/Hz at 1 MHz from {f0 / 1e6:.0f} MHz, "
         f"1/f^3 corner {corner_hz / 1e3:.0f} kHz")
 
-    # Bias: the starving chain's noise, referred to v_int, moves every stage at once
+    # Refer the starving chain's noise to v_int, since it moves every stage at once
     paths, gains = noise.transfers(params, band, icp, RATIO, f)
     bias_free = noise.control_timing(f, *pumps["bias"], gains.gain, f0)
     bias_1mhz = float(noise.phase_noise_dbc(1e6, noise.control_timing(1e6, *pumps["bias"], gains.gain, f0), f0))
@@ -247,20 +247,20 @@ def estimate(corner, params, spend=None):
         f"{np.sqrt(pumps['bias'][0] / 1e6 + pumps['bias'][1]) * 1e9:.0f} nV/rtHz at 1 MHz referred to v_int, through "
         f"K_int {gains.gain / 1e6:.0f} MHz/V: {bias_1mhz:.1f} dBc/Hz at 1 MHz free running")
 
-    # Pumps: noise in the reset overlap, referred through each path's own current
+    # Refer each pump's noise in the reset overlap through its own current
     t_ref = 1 / params.f_ref
     i_int = icp * params.i_int_unit
     i_prop = icp * params.i_prop_unit
     pump_int = noise.window_timing(f, *pumps["int"], PFD_WIDTH, i_int, params.f_ref)
     pump_prop = noise.window_timing(f, *pumps["prop"], PFD_WIDTH, i_prop, params.f_ref)
 
-    # Injector: its ramp current's relative noise over the delay to the injected edge
+    # Take the ramp current's relative noise over the delay to the injected edge
     trim = lock_trim(params, band, RATIO)
     ramp = params.injector_delay[trim]
     relative = np.array(pumps["inj"]) * INJECTOR_MIRROR_FACTOR / pumps["inj_current"] ** 2
     injector = (relative[1] * ramp * t_ref + relative[0] / f * ramp ** 2)
 
-    # Divider and detector: ring-stage transitions, white per edge and flicker
+    # Count the divider and detector as ring-stage transitions
     stage_variance = STAGES * white_fold * (1 / f0) / 2 / (2 * STAGES)
     stage_flicker = STAGES * flicker_fold ** 2 / (2 * STAGES) / f0 ** 2
     divider_transitions = int(np.ceil(params.divider_delay / (1 / f0 / (2 * STAGES))))
@@ -269,7 +269,7 @@ def estimate(corner, params, spend=None):
     detector = noise.edge_timing(f, PFD_TRANSITIONS * stage_variance, PFD_TRANSITIONS * stage_flicker,
                                  params.f_ref)
 
-    # Through the sampled loop with injection on
+    # Fold every source through the sampled loop with injection on
     g = gains.beta + gains.kp_t
     spectra = {"ring": paths["ring"] * ring_free,
                "bias": paths["ring"] * bias_free,

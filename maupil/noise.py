@@ -45,7 +45,7 @@ def kick_advances(rise, fall, kicks, period, settle=1.2):
             rows.append(row)
             times.append(time)
 
-    # Each kick needs a settled edge of both trains before the next one
+    # Require a settled edge of both trains after each kick
     for edges in (rise, fall):
         if not np.any(edges < kicks[0]):
             raise MeasureError("no edge before the first kick")

@@ -29,7 +29,7 @@ def main():
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    # Draw each source as it reaches the output, and the free-running ring
+    # Draw each source as it reaches the output, and the free-running ring and bias
     def dbc(timing):
         return 10 * np.log10(np.maximum((2 * np.pi * f0) ** 2 * timing / 2, 1e-30))
 
