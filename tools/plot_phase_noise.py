@@ -34,7 +34,7 @@ def main():
         return 10 * np.log10(np.maximum((2 * np.pi * f0) ** 2 * timing / 2, 1e-30))
 
     print(f"plotting {len(spectra)} sources from {source}")
-    figure, axes = plt.subplots(figsize=(6.4, 4.2), dpi=100)
+    figure, axes = plt.subplots(figsize=(8.4, 4.2), dpi=90)
     axes.semilogx(frequency, dbc(sum(spectra.values())), color="0.7", linewidth=4,
                   label=f"sum ({total * 1e12:.2f} ps rms with skipped reset and trim)")
     for (name, timing), style in zip(free.items(), ("k--", "k:")):
@@ -48,7 +48,7 @@ def main():
     axes.set_title(f"Phase noise at {f0 / 1e6:.0f} MHz, {record['corner']}, model estimate, "
                    f"run {Path(record['folder']).parents[2].name}", fontsize=9)
     axes.grid(True, which="both", linewidth=0.3)
-    axes.legend(fontsize=7, loc="upper right")
+    axes.legend(fontsize=7, loc="upper left", bbox_to_anchor=(1.01, 1.0))
     figure.tight_layout()
     figure.savefig(target)
     print(f"wrote {target}")
