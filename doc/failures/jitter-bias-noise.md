@@ -21,7 +21,7 @@ The ring itself is close to its budget. Its stage devices give -99.8, -97.1 and 
 
 ## Cause
 
-The noise of the bias chain that sets the starving current reaches all three stages at once, so it acts as noise on v_int. Referred to v_int it is 90 nV/√Hz white and about 290 nV/√Hz at 1 MHz at tt, and with K_int of 735 MHz/V that gives -76.3 dBc/Hz at 1 MHz, 23 dB above the ring's own devices. The loop with g of 0.16 to 0.19 takes away only part of it below a few MHz. Most of the 24 ps lies between 100 kHz and 10 MHz (14.5 ps from 0.1 to 1 MHz and 18.3 ps from 1 to 10 MHz at tt).
+The noise of the bias chain that sets the starving current reaches all three stages at once, so it acts as noise on v_int. Referred to v_int it is 90 nV/√Hz white and about 290 nV/√Hz at 1 MHz at tt, and with K_int of 735 MHz/V that gives -76.3 dBc/Hz at 1 MHz, 23 dB above the ring's own devices. The same figure is -78.8 dBc/Hz at ss and -77.4 dBc/Hz at ff. The loop with g of 0.16 to 0.19 takes away only part of it below a few MHz. Most of the 24 ps lies between 100 kHz and 10 MHz (14.5 ps from 0.1 to 1 MHz and 18.3 ps from 1 to 10 MHz at tt).
 
 At n_starve, three small short devices give most of that noise at every corner (shares at 100 kHz, tt): the mirror device MPN (2u/0.26u) 29%, the diode MPD (2u/0.26u) 25% and the diode MND (1u/0.26u) 18%. The heads (20u/0.26u) copy MPD by 10 and the feet (10u/0.26u) copy MND by 10, and the V-to-I (MNINT with a 5.2 kΩ RINT) has a transconductance of roughly 0.1 mS by hand estimate, so the diodes' flicker and white noise refer to v_int with little attenuation. The bias block's i_ring reference and the V-to-I make up most of the rest.
 
