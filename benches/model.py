@@ -432,9 +432,9 @@ def main():
     corner = Corner("model")
     started = time.process_time()
     params, path = measure_params(corner)
+    report(corner, params, path)
     print(f"cpu_s = {sum(corner.cpu.values()):.1f}", flush=True)
     say(f"python took {time.process_time() - started:.1f} CPU seconds")
-    report(corner, params, path)
 
 
 if __name__ == "__main__":
