@@ -24,7 +24,7 @@ CYCLES = 1
 START = 3e-9
 EDGE = 50e-12
 SOURCE_OHMS = 200
-PULSE_STEP = 20e-12
+PULSE_STEP = 5e-12
 
 
 def say(text):
