@@ -225,15 +225,15 @@ C {devices/lab_pin.sym} 2960 630 0 1 {name=l91 lab=vss}
 C {devices/lab_pin.sym} 2960 600 0 1 {name=l92 lab=vss}
 T {keeps the dump switch on while disabled} 2860 650 0 0 0.2 0.2 {}
 T {Switch drive, dn pair} -80 790 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 900 0 0 {name=Mdnb_nor_pb l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 900 0 0 {name=Mdnb_nor_pb l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.34p ad=0.34p ps=2.68u pd=2.68u
+as=1.02p ad=1.02p ps=6.68u pd=6.68u
 }
 C {devices/lab_pin.sym} 20 870 0 1 {name=l93 lab=vdd}
 C {devices/lab_pin.sym} -20 900 0 0 {name=l94 lab=loop_en_b}
 C {devices/lab_pin.sym} 20 930 0 1 {name=l95 lab=dnb_stack}
 C {devices/lab_pin.sym} 20 900 0 1 {name=l96 lab=vdd}
-T {nor2 pull-up stack} -80 950 0 0 0.2 0.2 {}
+T {W=3u, static on loop_en_b: stiff dnb_stack, so dn_from_int rises fast. No extra load on dnb} -80 950 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 420 900 0 0 {name=Mdnb_nor_pa l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -454,6 +454,15 @@ C {sg13g2_pr/cap_cmim.sym} 1920 1900 0 0 {name=Cdump model=cap_cmim w=18u l=18u 
 C {devices/lab_pin.sym} 1920 1870 0 1 {name=l197 lab=dump}
 C {devices/lab_pin.sym} 1920 1930 0 1 {name=l198 lab=vss}
 T {0.49 pF: holds dump within 30 mV through a 1 ns pulse, follower compensation} 1880 1950 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 600 2100 0 0 {name=Cup_source model=cap_cmim w=18u l=18u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 600 2070 0 1 {name=lcus1 lab=up_source}
+C {devices/lab_pin.sym} 600 2130 0 1 {name=lcus2 lab=vdd}
+T {0.49 pF: steadies up_source while the switches change over. Its recovery would otherwise
+reach v_int in proportion to the pulse width, which raised the pulse-mode slopes} 560 2150 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1200 2100 0 0 {name=Cdn_sink model=cap_cmim w=18u l=18u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1200 2070 0 1 {name=lcds1 lab=dn_sink}
+C {devices/lab_pin.sym} 1200 2130 0 1 {name=lcds2 lab=vss}
+T {0.49 pF: the same for dn_sink} 1160 2150 0 0 0.2 0.2 {}
 T {Wire load estimates} -80 2390 0 0 0.4 0.4 {}
 C {sg13g2_pr/cap_cpara.sym} 0 2500 0 0 {name=Cw1 model=cparasitic C=6.1f spiceprefix=X}
 C {devices/lab_pin.sym} 0 2470 0 1 {name=l199 lab=bias_n}
