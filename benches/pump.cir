@@ -16,8 +16,9 @@ xbuf x1 clk_out vdd_ring 0 buf
 xload clk_out 0 cparasitic c=200f
 xw_x2 x2 0 cparasitic c=3f
 
-* detector for the pulse run, cut off from the pump inputs until then
-xpfd ref fb loop_en pfd_up pfd_upb pfd_dn pfd_dnb vdd 0 pfd
+* detector for the pulse run, cut off from the pump inputs until then. It has its own
+* enable, low at the operating point, because it can otherwise start with dn high.
+xpfd ref fb pfd_en pfd_up pfd_upb pfd_dn pfd_dnb vdd 0 pfd
 rlink_up pfd_up up 1e12
 rlink_upb pfd_upb upb 1e12
 rlink_dn pfd_dn dn 1e12

@@ -21,9 +21,11 @@ HOLD_WINDOW = 20e-9
 REF_HZ = 100e6
 OFFSETS = (-40e-12, -20e-12, 0.0, 20e-12, 40e-12)
 CYCLES = 1
+SETTLING = 2
 START = 3e-9
 EDGE = 50e-12
 SOURCE_OHMS = 200
+PFD_RELEASE = 1e-9
 PULSE_STEP = 5e-12
 
 
@@ -72,9 +74,9 @@ def hold_offsets(time, v_int, v_prop, v_mid, window=HOLD_WINDOW):
     return [float(np.max(np.abs(np.asarray(node)[last] - np.asarray(v_mid)[last]))) for node in (v_int, v_prop)]
 
 
-def pulse_schedule(offsets=OFFSETS, cycles=CYCLES):
-    """fb - ref for every reference cycle: one settling cycle, then each offset in turn."""
-    return [offsets[0]] + [offset for offset in offsets for _ in range(cycles)]
+def pulse_schedule(offsets=OFFSETS, cycles=CYCLES, settling=SETTLING):
+    """fb - ref for every reference cycle: the settling cycles, then each offset in turn."""
+    return [offsets[0]] * settling + [offset for offset in offsets for _ in range(cycles)]
 
 
 def pulse_sources(vdd, schedule, period=1 / REF_HZ):
@@ -90,6 +92,12 @@ def pulse_sources(vdd, schedule, period=1 / REF_HZ):
             f"rfb fb_s fb {SOURCE_OHMS}"]
 
 
+def pfd_enable(vdd, release=PFD_RELEASE):
+    """Detector enable, low at the operating point and high from release on."""
+    return [f"vpfd_en pfd_en_s 0 pwl(0 0 {release:.6e} 0 {release + EDGE:.6e} {vdd:g})",
+            f"rpfd_en pfd_en_s pfd_en {SOURCE_OHMS}"]
+
+
 def cycle_charges(time, current, ref_edges, period=1 / REF_HZ):
     """Charge a pump delivers into its held output in each reference cycle. The sensing
     source sinks what the pump sources, so the charge is minus its integral."""
@@ -100,15 +108,15 @@ def cycle_charges(time, current, ref_edges, period=1 / REF_HZ):
     return np.array(charges)
 
 
-def offset_charges(charges, schedule, offsets=OFFSETS):
-    """Mean charge a cycle at each offset, leaving out the settling cycle."""
+def offset_charges(charges, schedule, offsets=OFFSETS, settling=SETTLING):
+    """Mean charge a cycle at each offset, leaving out the settling cycles."""
     charges = np.asarray(charges, dtype=float)
     schedule = np.asarray(schedule, dtype=float)
     if charges.size != schedule.size:
         raise measure.MeasureError(f"{charges.size} cycle charges for a schedule of {schedule.size}")
     if not np.all(np.isfinite(charges)):
         raise measure.MeasureError("a cycle charge is not a number")
-    kept = np.arange(schedule.size) > 0
+    kept = np.arange(schedule.size) >= settling
     return np.array([charges[kept & (schedule == offset)].mean() for offset in offsets])
 
 
@@ -150,7 +158,7 @@ def main():
     period = 1 / REF_HZ
     lines = ["* pump bench parameters", f".include {header}", f".include {netlist}",
              f".csparam pulse_stop={START + (len(schedule) - 0.2) * period:.6e}",
-             f".csparam pulse_step={PULSE_STEP:g}", *pulse_sources(vdd, schedule)]
+             f".csparam pulse_step={PULSE_STEP:g}", *pulse_sources(vdd, schedule), *pfd_enable(vdd)]
     (folder / "pump_params.spice").write_text("\n".join(lines) + "\n")
     shutil.copyfile(DECK, folder / "pump.cir")
 

@@ -82,8 +82,13 @@ def test_garbled_sweep_table_fails():
 
 
 def test_pulse_schedule_settles_on_the_first_offset():
-    schedule = pump.pulse_schedule((-20e-12, 0.0, 20e-12), cycles=2)
+    schedule = pump.pulse_schedule((-20e-12, 0.0, 20e-12), cycles=2, settling=1)
     assert schedule == [-20e-12, -20e-12, -20e-12, 0.0, 0.0, 20e-12, 20e-12]
+
+
+def test_pulse_schedule_settles_for_two_cycles_by_default():
+    schedule = pump.pulse_schedule((40e-12, -40e-12), cycles=1)
+    assert schedule == [40e-12, 40e-12, 40e-12, -40e-12]
 
 
 def test_fb_source_moves_by_the_offset():
@@ -91,6 +96,15 @@ def test_fb_source_moves_by_the_offset():
     assert lines[2].startswith("vfb fb_s 0 pwl(")
     times = [float(word) for word in lines[2].split("pwl(")[1].rstrip(")").split()[0::2]]
     assert times[5] - times[1] == pytest.approx(1 / pump.REF_HZ + 40e-12)
+
+
+def test_pfd_enable_is_low_until_the_release():
+    lines = pump.pfd_enable(1.14, release=1e-9)
+    assert lines[0].startswith("vpfd_en pfd_en_s 0 pwl(")
+    values = [float(word) for word in lines[0].split("pwl(")[1].rstrip(")").split()]
+    assert values[0:4] == [0.0, 0.0, 1e-9, 0.0]
+    assert values[-1] == pytest.approx(1.14)
+    assert 1e-9 < values[-2] < pump.START
 
 
 def test_cycle_charge_of_a_known_pulse():
@@ -103,17 +117,24 @@ def test_cycle_charge_of_a_known_pulse():
 
 
 def test_offset_charges_leave_out_the_settling_cycle():
-    schedule = pump.pulse_schedule((-20e-12, 20e-12), cycles=2)
+    schedule = pump.pulse_schedule((-20e-12, 20e-12), cycles=2, settling=1)
     charges = [9.0, 1.0, 3.0, 5.0, 7.0]
-    assert pump.offset_charges(charges, schedule, (-20e-12, 20e-12)) == pytest.approx([2.0, 6.0])
+    assert pump.offset_charges(charges, schedule, (-20e-12, 20e-12), settling=1) == pytest.approx([2.0, 6.0])
+
+
+def test_offset_charges_leave_out_every_settling_cycle():
+    schedule = pump.pulse_schedule((20e-12, -20e-12), cycles=1)
+    charges = [-40.0, 9.0, 1.0, 3.0]
+    assert pump.offset_charges(charges, schedule, (20e-12, -20e-12)) == pytest.approx([1.0, 3.0])
+    assert pump.offset_charges(charges, schedule, (-20e-12, 20e-12)) == pytest.approx([3.0, 1.0])
 
 
 def test_offset_charges_reject_short_and_nan_input():
     schedule = pump.pulse_schedule((-20e-12, 20e-12), cycles=1)
     with pytest.raises(measure.MeasureError):
-        pump.offset_charges([1.0, 2.0], schedule, (-20e-12, 20e-12))
+        pump.offset_charges([1.0, 2.0, 3.0], schedule, (-20e-12, 20e-12))
     with pytest.raises(measure.MeasureError):
-        pump.offset_charges([1.0, np.nan, 2.0], schedule, (-20e-12, 20e-12))
+        pump.offset_charges([1.0, 2.0, np.nan, 2.0], schedule, (-20e-12, 20e-12))
 
 
 def test_side_slopes_split_at_zero():

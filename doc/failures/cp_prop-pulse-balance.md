@@ -30,6 +30,17 @@ The pulse-mode slope is 7 % to 14 % below the held current, because part of each
 
 Note that the balance moves by several percent for a 1u change in any of the driver widths, so it should be checked again with mismatch.
 
-## Still open
+## Later change
 
-The integral pump has plain switches and was not changed. Its slopes differ by 15.2 % at tt, 10.8 % at ss and 17.9 % at ff, with fb early the larger (same runs), so the pump_pulse_balance row, which takes the worse of both pumps, is still missed. With the driver of attempt 2 it was 12.3 % at tt, 9.7 % at ss and 13.8 % at ff (runs build/sim_v5tt, build/sim_v4 and build/sim_v5ff). In the reduced deck it was 4.4 % at tt with the original cp_prop and 25 % with the new one, and still 25 % when each pump had its own pfd. The load on the pfd outputs is therefore not the cause. With v_mid held by an ideal source it falls to 13.2 %, and an ideal bias current for cp_int changes nothing further. The 16 kohm v_mid of that deck accounts for the rest, and the new divider removes it. About 13 % at tt is therefore the integral pump's own, from its plain switches, and it needs the same kind of driver change as cp_prop. Two skews of its up gating were tried in the reduced deck (the NAND pull-down 1.4u with the NOR pull-up 0.5u, and the reverse), and both made it worse at ff. Its charge steps are only 0.2 fC for 20 ps, so the figure also moves by about two points with the simulator's step.
+The integral pump's own fix is in cp_int-pulse-balance.md. The pump bench's pulse run now takes steps of at most 5 ps and starts the detector from reset, which moved cp_prop's balance to 4.7 % at tt, 2.2 % at ss and 8.9 % at ff (runs build/sim_pump_tt, build/sim_pump_ss and build/sim_pump_ff, schematic).
+
+cp_prop's charge a pulse depends on the pulses before it, because v_cn and v_cp are held by 4 uA legs and 1 pF and settle over tens of nanoseconds. At ff the pulse run found these balances for cp_prop (pump bench, schematic):
+
+| schedule | run | cp_prop | cp_int |
+|---|---|---|---|
+| two settling cycles, one cycle at each offset (the bench) | build/sim_pump_ff | 8.9 % | 5.7 % |
+| five settling cycles, one cycle at each offset | build/sim_settle5_ff | 16.7 % | 5.6 % |
+| two settling cycles, four cycles at each offset | build/sim_cyc4_ff | 20.0 % | 5.5 % |
+| each offset for one cycle between cycles at zero offset | build/sim_inter_ff | 8.6 % | 5.5 % |
+
+At lock the offset stays near zero and each cycle differs little from the last, so the last row is the closest to the loop's use and agrees with the bench. An offset held for several cycles, as while the loop settles, gives cp_prop about twice that imbalance at ff. This is left open. Stiffer cascode levels (a larger leg current or capacitor) would be the next step.
