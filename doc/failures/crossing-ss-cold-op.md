@@ -11,3 +11,5 @@ Not proven, but the likely cause is that the sg13_lv devices are OSDI (PSP) mode
 ## Fix
 
 The tuning deck, which the ring bench runs, and the pump deck add `option rshunt=1e12`, a 1 pS conductance from every node to ground (1 pA at 1 V, against bias currents of microamps). With it, the ring deck at that crossing converges and gives 211.8 to 1135.3 MHz over the 16 bands, every band at least 86% wide and the code-0 step 11.0% (the deck of commit 1987347 run by hand with the option added, schematic). The top of the range is 1.3% short of the project's own 15% margin row (1150 MHz) there, while the specification's 1000 MHz is met.
+
+The pump deck with the same option gets further at that crossing (run of commit 9679c00 with the option added, schematic): its held-offset transient and the first DC sweeps at icp = 15 run, but a later DC sweep of the forced output finds no solution and every analysis after it fails, so the pump bench prints nothing there. That is still open.
