@@ -15,6 +15,9 @@ sys.path.insert(0, str(ROOT))
 
 from maupil import measure, spice  # noqa: E402
 
+sys.path.insert(0, str(ROOT / "benches"))
+from common import Corner  # noqa: E402
+
 RATIO = 8
 ICP = 8
 REF_HZ = 100e6
@@ -24,45 +27,54 @@ MAX_STEP = 25e-12
 REF_LOAD = 0.1e-9
 
 # Detector sweep, fb minus ref
-OFFSET_FIRST = -120e-12
+OFFSET_FIRST = -80e-12
 OFFSET_STEP = 20e-12
-DETECTOR_CYCLES = 10
+DETECTOR_CYCLES = 7
 DETECTOR_SKIP = 1
 DETECTOR_STEP = 20e-12
 
 # Free ring and injector table
 SETTLED = 1.2e-9
-PROBE = 7e-9
-RING_SETTLE = 4.2e-9
+PROBE = 3.6e-9
 TABLE_FIRST = 1e-9
 TABLE_STEP = 50e-12
 COARSE = [coarse << 5 for coarse in range(8)]
 FINE = [1 << bit for bit in range(5)]
 TABLE_CODES = COARSE + FINE
 
-# The table opens and closes on the walk code, which shows the delay's drift over the run
-SCHEDULE = [0] + TABLE_CODES + [0]
+# The table closes on the walk code, so code 0 measured first and last shows the
+# delay's drift over the run
+SCHEDULE = TABLE_CODES + [0]
 
-# Sampler walk: the reference runs slow, so the injected edge moves later against
-# the ring by about WALK_OFFSET of a reference period each cycle. The ring runs up
-# to 0.1% slower in the walk than in the free run, because the reference and the
-# injector's delay line load the shared bias in the walk only, so an offset of
-# 0.05% can stall the walk; 0.2% keeps it moving by 10 to 20 ps a cycle. The walk
-# starts above the decision point that a coarse walk found on nominal devices,
-# because the samplers decide long before the injected edge: late0 read 1 at
-# -99 ps and 0 at -135 ps at tt, 1 at -71 ps and 0 at -96 ps at ss, and 1 at
-# -96 ps and 0 at -98 ps at ff. The ring takes some 4 ns to settle from its start
-# at ss, so its period is taken after RING_SETTLE.
-WALK_CODE = 0
+# The table's reference is high long enough for the latest pulse at ss (code 224,
+# about 3 ns). It stays low for 3.6 ns, because at ss the coarse ramp takes some
+# 2 ns to reset with five or more coarse units switched in, and a 1.6 ns low time
+# cut the delays of codes 160 to 224 by up to 550 ps. A table cycle then takes
+# 7 ns instead of the 10 ns of the running reference.
+TABLE_PERIOD = 7e-9
+TABLE_HIGH = 3.4e-9
+
+# Sampler walk: the reference runs at a quarter of the divided rate and slow by
+# WALK_OFFSET, so the injected edge moves later against the ring by about 10 ps
+# a cycle. The reference and the injector's delay line load the shared bias and
+# slow the ring by up to 0.2%, so the free run measures the ring's period over one
+# whole reference cycle with the reference already running at the walk's rate.
+# The walk is aimed at the first ring edge after WALK_AIM, which the free run
+# makes before its reference starts at PROBE. It starts WALK_START above the
+# injected edge, since the samplers decide within about 15 ps of it at tt, ss and
+# ff, and walks down past it.
+WALK_RATIO = 4
 WALK_OFFSET = 2e-3
-WALK_START = {"tt": -85e-12, "ss": -50e-12, "ff": -62e-12}
-WALK_CYCLES = 9
+WALK_GUESS = 1.3e-9
+WALK_START = 30e-12
+WALK_CYCLES = 8
 WALK_AIM = 2.2e-9
+LOADED_CYCLES = 1
 
 # Band at v_mid nearest 800 MHz (loop bench band search, CI run of fdae33d)
 BANDS = {"tt": 7, "ss": 3, "ff": 13}
 
-FILES = ("spe_circuit.cir", "spe_free.cir", "spe_walk.cir", "spe_detector.cir")
+FILES = ("spe_circuit.cir",)
 
 
 def say(text):
@@ -143,16 +155,16 @@ def trim_table(measured):
             for code in range(256)]
 
 
-def pulse_delays(ref, pulse, codes, half_period):
+def pulse_delays(ref, pulse, codes, window):
     """Delay from each reference rising edge to the one pulse that follows it
-    within half a period."""
+    within the window."""
     ref = np.asarray(ref, dtype=float)
     pulse = np.asarray(pulse, dtype=float)
     if ref.size < len(codes):
         raise measure.MeasureError(f"{ref.size} reference edges for {len(codes)} codes")
     delays = {}
     for edge, code in zip(ref, codes):
-        found = pulse[(pulse > edge) & (pulse < edge + half_period)]
+        found = pulse[(pulse > edge) & (pulse < edge + window)]
         if found.size != 1:
             raise measure.MeasureError(f"trim code {code}: {found.size} pulses in its reference cycle")
         delays[code] = float(found[0] - edge)
@@ -188,55 +200,44 @@ def edge_to_edge(starts, ends):
     return ends[keep] - starts[before[keep]]
 
 
+def mean_period(edges, start, stop):
+    """Mean spacing of the edges between start and stop; two or more are needed."""
+    edges = np.asarray(edges, dtype=float)
+    inside = edges[(edges >= start) & (edges < stop)]
+    if inside.size < 2:
+        raise measure.MeasureError(f"{inside.size} edges between {start:.4e} and {stop:.4e} s")
+    steps = np.diff(inside)
+    if np.any(steps <= 0):
+        raise measure.MeasureError("edges must ascend")
+    return float(np.mean(steps))
+
+
 # Runs
 
-class Sample:
-    """One corner or mismatch sample as signoff gives it."""
-
-    def __init__(self):
-        try:
-            self.header = Path(os.environ["SIGNOFF_HEADER"])
-            self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
-            self.folder = Path(os.environ["SIGNOFF_DIR"])
-            self.vdd = float(os.environ["SIGNOFF_VDD"])
-            self.corner = os.environ["SIGNOFF_CORNER"]
-            self.process = os.environ.get("SIGNOFF_PROCESS", self.corner)
-        except (KeyError, ValueError) as error:
-            raise SystemExit(f"spe bench needs the signoff environment: {error}")
-        for path in (self.header, self.netlist):
-            if not path.is_file():
-                raise SystemExit(f"{path} is missing")
-        self.cpu = 0.0
-        for name in FILES:
-            shutil.copyfile(ROOT / "benches" / name, self.folder / name)
-
-    def includes(self):
-        return [f".include {self.header}", f".include {self.netlist}", f".include {ROOT / 'spice/core.spice'}"]
-
-    def run(self, deck, params_name, params):
-        (self.folder / params_name).write_text("\n".join(params) + "\n")
-        name = deck.removesuffix(".cir")
-        _, cpu = spice.run((self.folder / deck).read_text(), self.folder, name)
-        self.cpu += cpu
-        say(f"{self.corner}: {name} took {cpu:.1f} CPU seconds")
+def half_level(corner):
+    return corner.vdd / 2
 
 
-def half_level(sample):
-    return sample.vdd / 2
+def process(corner):
+    return os.environ.get("SIGNOFF_PROCESS", corner.name)
 
 
-def detector(sample):
-    vdd = sample.vdd
+def run(corner, deck, params):
+    corner.run(deck, deck, params)
+
+
+def detector(corner):
+    vdd = corner.vdd
     period = 1 / REF_HZ
     stop = 2e-9 + (DETECTOR_CYCLES + 0.6) * period
-    params = sample.includes()
+    params = corner.includes()
     params += [f".param edge={EDGE:g} ref_first=2e-9 ref_period={period:g} v_hold={vdd / 2:g}",
                f".param offset_first={OFFSET_FIRST:g} offset_step={OFFSET_STEP:g}",
                f".csparam detector_stop={stop:.6e} detector_step={DETECTOR_STEP:g}"]
     params += code_sources("icp", ICP, 4, vdd) + code_sources("loop_en", 1, 1, vdd)
-    sample.run("spe_detector.cir", "spe_detector_params.cir", params)
-    wave = spice.read_table(sample.folder / "detector.txt", ["time", "v(ref)", "v(fb)", "i(vhold)"])
-    half = half_level(sample)
+    run(corner, "spe_detector", params)
+    wave = spice.read_table(corner.folder / "detector.txt", ["time", "v(ref)", "v(fb)", "i(vhold)"])
+    half = half_level(corner)
     ref = measure.crossings(wave["time"], wave["v(ref)"], half, "rise")
     fb = measure.crossings(wave["time"], wave["v(fb)"], half, "rise")
     if ref.size < DETECTOR_CYCLES or fb.size < DETECTOR_CYCLES:
@@ -244,51 +245,40 @@ def detector(sample):
     ref, fb = ref[DETECTOR_SKIP:DETECTOR_CYCLES], fb[DETECTOR_SKIP:DETECTOR_CYCLES]
     offsets = fb - ref
     charges = cycle_charges(wave["time"], wave["i(vhold)"], ref, period)
-    say(f"{sample.corner}: detector charge (fC) by offset (ps): "
+    say(f"{corner.name}: detector charge (fC) by offset (ps): "
         + " ".join(f"{1e12 * o:.0f}:{1e15 * q:.2f}" for o, q in zip(offsets, charges)))
     return balance_offset(offsets, charges)
 
 
-def ring_params(sample, band, inj_en, ref_first, ref_period, extra):
-    vdd = sample.vdd
-    params = sample.includes()
+def ring_params(corner, band, ref_first, ref_period, extra):
+    """Parameters of the ring deck. The switch is on (inj_en) only in the table run."""
+    vdd = corner.vdd
+    params = corner.includes()
     params += [f".param edge={EDGE:g} v_control={vdd / 2:g} ref_load={REF_LOAD:g} table=0",
-               f".param ref_first={ref_first:.6e} ref_period={ref_period:.6e}", *extra]
+               f".param ref_first={ref_first:.6e} ref_period={ref_period:.6e} ref_high={ref_period / 2 - EDGE:.6e}",
+               *extra]
     for position, bit in zip(range(3, -1, -1), bits(band, 4)):
         params.append(f"vcode_band{position} band{position}_s 0 dc {{table > 0.5 ? {vdd:g} : {vdd * bit:g}}}")
         params.append(f"rcode_band{position} band{position}_s band{position} {CODE_OHMS}")
     params += code_sources("n", RATIO, 4, vdd) + code_sources("icp", ICP, 4, vdd)
-    params += code_sources("inj_en", inj_en, 1, vdd)
-    params += trim_sources(SCHEDULE, TABLE_FIRST, 1 / REF_HZ, vdd)
+    params.append(f"vcode_inj_en inj_en_s 0 dc {{table * {vdd:g}}}")
+    params.append(f"rcode_inj_en inj_en_s inj_en {CODE_OHMS}")
+    params += trim_sources(SCHEDULE, TABLE_FIRST, TABLE_PERIOD, vdd)
     return params
 
 
-def free_and_table(sample, band):
-    period = 1 / REF_HZ
-    table_stop = TABLE_FIRST + (len(SCHEDULE) - 0.4) * period
-    extra = [f".csparam free_stop={PROBE + 1.2e-9:.6e} max_step={MAX_STEP:g} table_first={TABLE_FIRST:.6e}",
-             f".csparam table_stop={table_stop:.6e} table_step={TABLE_STEP:g}"]
-    sample.run("spe_free.cir", "spe_params.cir", ring_params(sample, band, 1, PROBE, period, extra))
-    half = half_level(sample)
+def free_and_table(corner, band):
+    walk_period = WALK_RATIO * WALK_GUESS * (1 + WALK_OFFSET)
+    free_stop = PROBE + (LOADED_CYCLES + 1.2) * walk_period
+    table_stop = TABLE_FIRST + (len(SCHEDULE) - 0.2) * TABLE_PERIOD
+    extra = [f".csparam free_stop={free_stop:.6e} max_step={MAX_STEP:g} table_first={TABLE_FIRST:.6e}",
+             f".csparam table_stop={table_stop:.6e} table_step={TABLE_STEP:g}",
+             f".csparam table_period={TABLE_PERIOD:.6e} table_high={TABLE_HIGH - EDGE:.6e}"]
+    run(corner, "spe_free", ring_params(corner, band, PROBE, walk_period, extra))
+    half = half_level(corner)
 
-    # Free ring and the probe edge's delay at the walk code
-    wave = spice.read_table(sample.folder / "free.txt", ["time", "v(ref)", "v(pulse)", "v(x0)"])
-    ref = measure.crossings(wave["time"], wave["v(ref)"], half, "rise")
-    pulse = measure.crossings(wave["time"], wave["v(pulse)"], half, "rise")
-    x0 = measure.crossings(wave["time"], wave["v(x0)"], half, "fall")
-    probe = ref[ref > PROBE]
-    ring = x0[(x0 > RING_SETTLE) & (x0 < PROBE)]
-    if probe.size == 0 or ring.size < 2:
-        raise measure.MeasureError("the free run lacks its probe edge or two ring edges")
-    lag = probe[0] - PROBE
-    after = pulse[pulse > probe[0]]
-    if after.size == 0:
-        raise measure.MeasureError("no pulse after the probe edge")
-    walk_delay = after[0] - probe[0]
-    ring_period = float(np.mean(np.diff(ring)))
-
-    # One code a reference cycle, the walk code first and last
-    wave = spice.read_table(sample.folder / "table.txt", ["time", "v(ref)", "v(pulse)", "v(xinjector.edge)"])
+    # One code a reference cycle, the walk code last
+    wave = spice.read_table(corner.folder / "table.txt", ["time", "v(ref)", "v(pulse)", "v(xinjector.edge)"])
     ref = measure.crossings(wave["time"], wave["v(ref)"], half, "rise")
     pulse = measure.crossings(wave["time"], wave["v(pulse)"], half, "rise")
     edge = measure.crossings(wave["time"], wave["v(xinjector.edge)"], half, "rise")
@@ -300,34 +290,47 @@ def free_and_table(sample, band):
     # of x0 under the switch, which the starved ring leaves to chance. The walk
     # needs the cutter's delay too, because its switch is off and no pulse is cut.
     cycles = range(len(SCHEDULE))
-    pulses = pulse_delays(ref, pulse, cycles, period / 2)
-    lines = pulse_delays(ref, edge, cycles, period / 2)
+    pulses = pulse_delays(ref, pulse, cycles, TABLE_HIGH)
+    lines = pulse_delays(ref, edge, cycles, TABLE_HIGH)
     cutter = float(np.mean([pulses[cycle] - lines[cycle] for cycle in cycles]))
-    measured = {code: lines[cycle] + cutter for cycle, code in enumerate(SCHEDULE) if 0 < cycle < len(SCHEDULE) - 1}
-    ends = (lines[0], lines[len(SCHEDULE) - 1])
-    drift = ends[1] - ends[0]
-    say(f"{sample.corner}: injector delay (ps) by code: "
+    measured = {code: lines[cycle] + cutter for cycle, code in enumerate(SCHEDULE[:-1])}
+    drift = lines[len(SCHEDULE) - 1] - lines[0]
+    say(f"{corner.name}: injector delay (ps) by code: "
         + " ".join(f"{code}:{1e12 * delay:.1f}" for code, delay in measured.items())
-        + f"; walk code at the line {1e12 * ends[0]:.1f} first and {1e12 * ends[1]:.1f} last;"
+        + f"; walk code at the line {1e12 * lines[len(SCHEDULE) - 1]:.1f} last;"
         + f" line to pulse {1e12 * cutter:.1f} mean")
-    return x0, ring_period, lag, walk_delay, trim_table(measured), drift, cutter
+
+    # Free ring, then the reference at the walk's rate from PROBE on
+    wave = spice.read_table(corner.folder / "free.txt", ["time", "v(ref)", "v(x0)", "v(xinjector.edge)"])
+    ref = measure.crossings(wave["time"], wave["v(ref)"], half, "rise")
+    line = measure.crossings(wave["time"], wave["v(xinjector.edge)"], half, "rise")
+    x0 = measure.crossings(wave["time"], wave["v(x0)"], half, "fall")
+    probe = ref[ref > PROBE - EDGE]
+    if probe.size == 0:
+        raise measure.MeasureError("the free run lacks its probe edge")
+    lag = probe[0] - PROBE
+    after = line[line > probe[0]]
+    if after.size == 0:
+        raise measure.MeasureError("no delay line edge after the probe edge")
+    walk_delay = after[0] - probe[0] + cutter
+    loaded = mean_period(x0, PROBE + 0.9 * walk_period, PROBE + (LOADED_CYCLES + 1.1) * walk_period)
+    return x0, loaded, lag, walk_delay, trim_table(measured), drift, cutter
 
 
-def walk(sample, band, x0, ring_period, lag, walk_delay, cutter):
+def walk(corner, band, x0, ring_period, lag, walk_delay, cutter):
     """The ring runs free with the switch off while the reference, slow by
     WALK_OFFSET, moves the injected edge later each cycle."""
-    own = x0[x0 > WALK_AIM]
+    own = x0[(x0 > WALK_AIM) & (x0 < PROBE)]
     if own.size == 0:
         raise measure.MeasureError("no free ring edge to aim the walk at")
-    ref_period = RATIO * ring_period * (1 + WALK_OFFSET)
-    start = WALK_START.get(sample.process, WALK_START["tt"])
-    first = own[0] - start - walk_delay - lag
+    ref_period = WALK_RATIO * ring_period * (1 + WALK_OFFSET)
+    first = own[0] - WALK_START - walk_delay - lag
     stop = first + (WALK_CYCLES - 0.4) * ref_period
     extra = [f".csparam walk_stop={stop:.6e} max_step={MAX_STEP:g}"]
-    sample.run("spe_walk.cir", "spe_params.cir", ring_params(sample, band, 0, first, ref_period, extra))
+    run(corner, "spe_walk", ring_params(corner, band, first, ref_period, extra))
     names = ["time", "v(ref)", "v(x0)", "v(xosc.x2)", "v(fb)", "v(late0)", "v(xinjector.edge)"]
-    wave = spice.read_table(sample.folder / "walk.txt", names)
-    half = half_level(sample)
+    wave = spice.read_table(corner.folder / "walk.txt", names)
+    half = half_level(corner)
     time = wave["time"]
     ref = measure.crossings(time, wave["v(ref)"], half, "rise")
     ref = ref[ref > first - EDGE]
@@ -345,7 +348,7 @@ def walk(sample, band, x0, ring_period, lag, walk_delay, cutter):
         nearest = x0[np.argmin(np.abs(x0 - injected))]
         errors.append(nearest - injected)
         late.append(int(np.interp(read_at, time, wave["v(late0)"]) > half))
-    say(f"{sample.corner}: walk, own edge minus injected edge (ps) and late0: "
+    say(f"{corner.name}: walk, own edge minus injected edge (ps) and late0: "
         + " ".join(f"{1e12 * e:.1f}:{bit}" for e, bit in zip(errors, late)))
     print(f"walk_step_ps = {1e12 * float(np.mean(np.diff(errors))):.2f}")
     sampler = decision_point(errors, late)
@@ -359,15 +362,15 @@ def walk(sample, band, x0, ring_period, lag, walk_delay, cutter):
     return sampler, from_x2, from_x0
 
 
-def search(sample, params):
+def search(corner, params):
     """The logic's own search against the measured tables, through its bench."""
     script = ROOT / "benches/logic.py"
     if not script.is_file():
         raise SystemExit("spe bench: benches/logic.py is missing, so there is no after-trim figure")
     done = subprocess.run([sys.executable, str(script), "search", str(params)], capture_output=True, text=True)
-    (sample.folder / "search.log").write_text(done.stdout + done.stderr)
+    (corner.folder / "search.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0:
-        raise SystemExit(f"spe bench: the logic's search failed; see {sample.folder / 'search.log'}")
+        raise SystemExit(f"spe bench: the logic's search failed; see {corner.folder / 'search.log'}")
     figures = {}
     for line in done.stdout.splitlines():
         name, _, value = line.partition(" = ")
@@ -379,30 +382,32 @@ def search(sample, params):
 
 
 def main():
-    sample = Sample()
-    band = BANDS.get(sample.process, BANDS["tt"])
+    corner = Corner("spe")
+    for name in FILES:
+        shutil.copyfile(ROOT / "benches" / name, corner.folder / name)
+    band = BANDS.get(process(corner), BANDS["tt"])
     try:
-        offset = detector(sample)
+        offset = detector(corner)
         print(f"detector_offset_ps = {1e12 * offset:.2f}")
-        x0, ring_period, lag, walk_delay, delays, drift, cutter = free_and_table(sample, band)
+        x0, ring_period, lag, walk_delay, delays, drift, cutter = free_and_table(corner, band)
         print(f"ring_mhz = {1e-6 / ring_period:.2f}")
         print(f"injector_code0_ps = {1e12 * delays[0]:.1f}")
         print(f"injector_fine_step_ps = {1e12 * (delays[31] - delays[0]) / 31:.2f}")
         print(f"injector_coarse_step_ps = {1e12 * (delays[224] - delays[0]) / 7:.1f}")
         print(f"injector_drift_ps = {1e12 * drift:.1f}")
-        sampler, from_x2, from_x0 = walk(sample, band, x0, ring_period, lag, walk_delay, cutter)
+        sampler, from_x2, from_x0 = walk(corner, band, x0, ring_period, lag, walk_delay, cutter)
         print(f"sampler_offset_ps = {1e12 * sampler:.2f}")
         print(f"divider_delay_ps = {1e12 * from_x2:.1f}")
         print(f"x0_to_fb_ps = {1e12 * from_x0:.1f}")
     except (spice.SimulationError, measure.MeasureError) as error:
         raise SystemExit(f"spe bench failed: {error}")
-    print(f"cpu_s = {sample.cpu:.1f}")
+    print(f"cpu_s = {sum(corner.cpu.values()):.1f}")
 
     # Keep the measured tables, then hand them to the logic's search through the
     # model's parameter file
-    measured = {"corner": sample.corner, "detector_offset": offset, "divider_delay": from_x2,
+    measured = {"corner": corner.name, "detector_offset": offset, "divider_delay": from_x2,
                 "injector_delay": delays, "sampler_offset": sampler}
-    (sample.folder / "measured.json").write_text(json.dumps(measured, indent=1) + "\n")
+    (corner.folder / "measured.json").write_text(json.dumps(measured, indent=1) + "\n")
     try:
         from maupil.model import Params
     except ImportError:
@@ -414,9 +419,9 @@ def main():
         params.check()
     except ValueError as error:
         raise SystemExit(f"spe bench: the measured tables make no parameter set: {error}")
-    path = sample.folder / "params.json"
+    path = corner.folder / "params.json"
     params.save(path)
-    figures = search(sample, path)
+    figures = search(corner, path)
     print(f"after_trim_ps = {figures['after_trim_ps']:.2f}")
     print(f"before_trim_ps = {figures['before_trim_ps']:.2f}")
     if "cpu_s" in figures:

@@ -1,6 +1,4 @@
 * Maupil static phase error bench, ring and injector circuit
-.include spe_params.cir
-
 vsupply vdd 0 {vdd}
 
 * ring with divider and buffer, injector, references
@@ -22,7 +20,7 @@ vv_prop v_prop 0 dc {table > 0.5 ? 0 : v_control}
 * A short first reference pulse lets the injector's flops take inj_en and trim
 * on its falling edge. The operating point fails with the reference high.
 vref_load ref_s ref_m pwl(0 0 {ref_load} 0 {ref_load + edge} {vdd} {ref_load + 0.5n} {vdd} {ref_load + 0.5n + edge} 0)
-vref ref_m 0 pulse(0 {vdd} {ref_first} {edge} {edge} {ref_period / 2 - edge} {ref_period})
+vref ref_m 0 pulse(0 {vdd} {ref_first} {edge} {edge} {ref_high} {ref_period})
 rref ref_s ref 200
 
 .ic v(x0)=0 v(fb)={vdd}

@@ -1,5 +1,5 @@
 * Maupil static phase error bench, detector and pump charge balance
-.include spe_detector_params.cir
+.include spe_detector_params.spice
 
 vsupply vdd 0 {vdd}
 

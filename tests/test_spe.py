@@ -143,3 +143,26 @@ def test_edge_to_edge():
     assert spe.edge_to_edge(x2, fb) == pytest.approx([350 * PS, 350 * PS])
     with pytest.raises(measure.MeasureError):
         spe.edge_to_edge([5e-9], [1e-9])
+
+
+# Ring period under the walk's load
+
+def test_mean_period_in_window():
+    print("spe: edges 1.3 ns apart inside the window, others ignored")
+    edges = np.concatenate([np.arange(0, 10) * 1.25e-9, 20e-9 + np.arange(0, 9) * 1.3e-9])
+    assert spe.mean_period(edges, 20e-9, 31e-9) == pytest.approx(1.3e-9, rel=1e-9)
+
+
+def test_mean_period_of_unequal_cycles():
+    print("spe: 1.2 and 1.4 ns cycles average to 1.3 ns in either order")
+    for steps in ([1.2e-9, 1.4e-9] * 3, [1.4e-9, 1.2e-9] * 3):
+        edges = np.concatenate([[0.0], np.cumsum(steps)])
+        assert spe.mean_period(edges, 0, 10e-9) == pytest.approx(1.3e-9, rel=1e-9)
+
+
+def test_mean_period_refuses_bad_edges():
+    print("spe: one edge in the window or edges out of order are refused")
+    with pytest.raises(measure.MeasureError):
+        spe.mean_period([1e-9, 5e-9], 0, 2e-9)
+    with pytest.raises(measure.MeasureError):
+        spe.mean_period([1e-9, 3e-9, 2e-9], 0, 4e-9)
