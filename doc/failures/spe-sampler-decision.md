@@ -1,4 +1,4 @@
-# Injector: samplers decide 100 to 130 ps before the injected edge
+# Injector: samplers decided 100 to 130 ps before the injected edge
 
 ## What failed
 
@@ -13,12 +13,39 @@ The spe bench lets the ring's own x0 falling edge walk past the injected edge wi
 | ss, nominal, walk of commit 0785a07 | between -96 and -71 ps |
 | ff, nominal, walk of commit f180632 | between -98 and -96 ps |
 
-The trim search aims the injected edge at that point less one fine step. The logic's own search (benches/logic.py search, not yet part of this branch), run outside the bench on the measured tables, gives a static phase error after trim of -137.6 to -87.6 ps over tt samples 1 to 16 and -78.0 ps at ff, against the specification's ±40 ps.
+The trim search aims the injected edge at that point less one fine step. The logic's own search (benches/logic.py search), run on the measured tables, gave a static phase error after trim of -137.6 to -87.6 ps over tt samples 1 to 16 and -78.0 ps at ff, against the specification's ±40 ps.
 
 ## Cause
 
-The samplers are sg13g2_dfrbp_1 flops with x0 on D. The master latch's keeper holds the flop's internal input node until x0 falls below about 0.25 V, and the starved ring's x0 takes about 300 ps to fall. The flop therefore reads x0 as high until well after x0 crosses vdd/2, and the 50 ps of clock delay added in the sampler-setup fix does not cover it. That fix was judged on a pulse edge, which pulls x0 down far faster than the ring does.
+The samplers were sg13g2_dfrbp_1 flops with x0 on D. The flop's input stage (a NAND of D and RESET_B with a 0.42 µm PMOS against two 0.42 µm NMOS in series) switches near 0.25 V, and the starved ring's x0 takes about 300 ps to fall. The flop therefore read x0 as high until well after x0 crossed vdd/2, and the 50 ps of clock delay added in the sampler-setup fix did not cover it. That fix was judged on a pulse edge, which pulls x0 down far faster than the ring does. A walk with the x0 sampler's inner nodes probed (tt, schematic) showed the input stage's output rising only once x0 was below 0.35 V, 120 ps after x0 crossed vdd/2.
+
+## Attempt one
+
+The spe bench's walk was started 35 ps above the nominal decision point of each corner, so that it still measured the offset under mismatch. The samplers were left unchanged, and the rows stayed unmet.
+
+## Attempt two
+
+Each ring node now reaches its flop through two inverters (MPX0A/MNX0A at 0.48/0.36 µm, then MPX0B/MNX0B at 0.3/0.22 µm, the same on x1). Their trip points sit at vdd/2 within 15 mV at tt, ss and ff (DC sweep of the devices alone), and the first stage puts 0.84 µm of gate on x0, as the flop's D did. The pair is slow on the ring's edge, because its first stage has little current near its trip point: x0 crossing vdd/2 to the sharp copy crossing it takes 128 ps at tt, 165 ps at ss and 95 ps at ff. The sampler clock is delayed by four inverters ahead of the old skewed pair. The first two copy the sharpening stages, so the delay follows theirs across corners, and the last two cover the flop's setup on the sharp edge.
+
+The stages were sized in a testbench of the injector alone, with x0 replayed from the ring's recorded edge at each corner (build/bed, not kept). A walk downwards from late0 = 1 gave these decision points for the first sizing (MPCK2 at 0.3 µm):
+
+| corner | sampler clock after injected edge | decision point |
+|---|---|---|
+| tt | 214.6 ps | between -0.2 and -10.1 ps |
+| ss | 310.2 ps | between -3.2 and -12.3 ps |
+| ff | 148.5 ps | between -4.2 and -14.2 ps |
+
+In the spe bench (schematic, commit 97077dd, old walk at an eighth of the ring rate) the decision points were +6.8 ps at tt and +2.9 ps at ff, with after_trim_ps 19.3 and 14.5. MPCK2 was then widened to 0.4 µm, which moves the clock 10 ps earlier at tt. The spe bench on commit 27cb8f6 (schematic, nominal devices) gives:
+
+| corner | decision point | after_trim_ps | before_trim_ps |
+|---|---|---|---|
+| ss | -0.5 ps | 18.8 | 239.3 |
+| ff | -3.1 ps | 9.8 | -170.1 |
+
+The tt figures and the 16 samples are in the table below.
+
+Note that the decision point depends on the flop's last reading (see injector-sampler-memory.md). Every figure above comes from a walk that starts at late0 = 1 and walks down.
 
 ## Fix
 
-Open. The samplers need a sharp copy of x0 (an inverter pair with its trip point at vdd/2, loading x0 no more than the flop does now) or a clock that is earlier by the measured offset at every corner. The spe bench starts its walk 35 ps above the nominal decision point of each corner, so it still measures the offset under mismatch. The starts must move once the samplers are changed.
+Attempt two, above. Neither the injector's pull-down path nor its β is changed.
