@@ -19,7 +19,7 @@ The bench now simulates less time for the same figures:
 | table | 15 cycles of 10 ns | 14 cycles of 7 ns (high 3.4 ns, low 3.6 ns) |
 | walk | 9 cycles of 10.4 ns, 10 to 18 ps a cycle | 8 cycles of 5.2 ns, 9 to 12 ps a cycle |
 
-Over tt samples 1 to 6 (spe bench, schematic, commit 27cb8f6) the detector took 19 s, the free ring and table 88 s and the walk 53 s on average, so 147 to 170 s a sample. At ss and ff on nominal devices the bench took 155 and 183 s. This is still above 130 s.
+Over tt samples 1 to 16 (spe bench, schematic, commit 27cb8f6, run with a second bench beside it on a loaded machine) the detector took 24 s, the free ring and table 105 s and the walk 60 s on average, so 147 to 219 s a sample and 3031 s for the 16. The first six samples, run while the machine was less loaded, took 147 to 170 s. At tt, ss and ff on nominal devices the bench took 205, 155 and 183 s. This is still above 130 s.
 
 The shorter table cycle moves some coarse delays against the 10 ns cycle of the running reference: at tt codes 128 to 224 came out 7 to 16 ps longer (commit 27cb8f6 against the tt run of commit 3955383), at ss within 5 ps. Note that the after-trim figure does not depend on it, because the logic's search places the injected edge from the same table. A low time of 1.6 ns was tried first and cut the delays of codes 160 to 224 by up to 550 ps at ss, because the coarse ramp did not reset.
 

@@ -35,17 +35,19 @@ The stages were sized in a testbench of the injector alone, with x0 replayed fro
 | ss | 310.2 ps | between -3.2 and -12.3 ps |
 | ff | 148.5 ps | between -4.2 and -14.2 ps |
 
-In the spe bench (schematic, commit 97077dd, old walk at an eighth of the ring rate) the decision points were +6.8 ps at tt and +2.9 ps at ff, with after_trim_ps 19.3 and 14.5. MPCK2 was then widened to 0.4 µm, which moves the clock 10 ps earlier at tt. The spe bench on commit 27cb8f6 (schematic, nominal devices) gives:
+In the spe bench (schematic, commit 97077dd with the old walk started 35 ps above the injected edge) the decision points were +6.8 ps at tt and +2.9 ps at ff, with after_trim_ps 19.3 and 14.5. MPCK2 was then widened to 0.4 µm, which moves the clock 10 ps earlier at tt. The spe bench on commit 27cb8f6 (schematic, nominal devices) gives:
 
-| corner | decision point | after_trim_ps | before_trim_ps |
+| run | decision point | after_trim_ps | before_trim_ps |
 |---|---|---|---|
-| ss | -0.5 ps | 18.8 | 239.3 |
-| ff | -3.1 ps | 9.8 | -170.1 |
+| tt, nominal | -5.9 ps | 6.2 | -513.8 |
+| ss, nominal | -0.5 ps | 18.8 | 239.3 |
+| ff, nominal | -3.1 ps | 9.8 | -170.1 |
+| tt, samples 1 to 16 | -19.4 to +3.7 ps (sigma 6.2 ps) | -4.8 to 21.1 (sigma 6.5) | -611.4 to -418.5 |
 
-The tt figures and the 16 samples are in the table below.
+Both rows, static_phase_error and static_phase_error_corners, are met on the schematic.
 
 Note that the decision point depends on the flop's last reading (see injector-sampler-memory.md). Every figure above comes from a walk that starts at late0 = 1 and walks down.
 
 ## Fix
 
-Attempt two, above. Neither the injector's pull-down path nor its β is changed.
+Attempt two, above. Neither the injector's pull-down path nor its β is changed. The samplers still repeat their last reading near the decision point, which is open (injector-sampler-memory.md).
