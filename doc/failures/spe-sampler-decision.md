@@ -44,7 +44,7 @@ In the spe bench (schematic, commit 97077dd with the old walk started 35 ps abov
 | ff, nominal | -3.1 ps | 9.8 | -170.1 |
 | tt, samples 1 to 16 | -19.4 to +3.7 ps (sigma 6.2 ps) | -4.8 to 21.1 (sigma 6.5) | -611.4 to -418.5 |
 
-Both rows, static_phase_error and static_phase_error_corners, are met on the schematic.
+Both rows, static_phase_error and static_phase_error_corners, are met on the schematic. The sharpened samplers load x0 as the flop did, and the duty bench at tt (schematic, commit 6b22421) stays within 47.98 to 51.24% over the nominal run and 15 samples. Sample 14 lost its operating point there (injector-duty-operating-point.md).
 
 Note that the decision point depends on the flop's last reading (see injector-sampler-memory.md). Every figure above comes from a walk that starts at late0 = 1 and walks down.
 
