@@ -6,10 +6,10 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-* A short gmin stepping ahead of source stepping found the operating point of
+* Ten gmin steps ahead of source stepping find the operating point of
 * mismatch samples where source stepping alone fell back to a transient
 * operating point that ran for many minutes.
-option gminsteps=5 noopiter
+option gminsteps=10 noopiter
 tran 5p $&stop_time 0 $&max_step
 wrdata free.txt v(ref) v(pulse) v(x0) v(clk_out)
 .endc

@@ -10,4 +10,4 @@ The injector's new inverters on x0, x1 and the sampler clock add nodes to the op
 
 ## Fix
 
-Open, because the fix is in the duty decks. With `option gminsteps=10 noopiter` in benches/duty_free.cir and benches/duty.cir, sample 14 ran through and gave min_pct 49.69% and max_pct 50.36% (duty bench script run by hand with sample 14's header and netlist, schematic, 88.5 CPU s).
+The duty decks now take ten gmin steps. With `option gminsteps=10 noopiter` in benches/duty_free.cir and benches/duty.cir, sample 14 ran through and gave min_pct 49.69% and max_pct 50.36% (duty bench script run by hand with sample 14's header and netlist, schematic, 88.5 CPU s). The whole duty bench was not rerun on this change outside CI.
