@@ -47,68 +47,86 @@ C {devices/lab_pin.sym} 820 -600 0 0 {name=l10 lab=min_n}
 C {devices/lab_pin.sym} 860 -570 0 1 {name=l11 lab=vss}
 C {devices/lab_pin.sym} 860 -600 0 1 {name=l12 lab=vss}
 T {turns the floor into a sink} 780 -550 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1260 -600 0 0 {name=MNMIN l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 1260 -600 0 0 {name=MNMIN l=0.5u w=20u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.34p ad=0.34p ps=2.68u pd=2.68u
+as=4.1p ad=3.8p ps=30.2u pd=27.6u
 }
 C {devices/lab_pin.sym} 1280 -630 0 1 {name=l13 lab=pg}
-C {devices/lab_pin.sym} 1240 -600 0 0 {name=l14 lab=min_n}
+C {devices/lab_pin.sym} 1240 -600 0 0 {name=l14 lab=min_f}
 C {devices/lab_pin.sym} 1280 -570 0 1 {name=l15 lab=vss}
 C {devices/lab_pin.sym} 1280 -600 0 1 {name=l16 lab=vss}
-T {W=1u: floor current into pg} 1200 -550 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1680 -600 0 0 {name=MNINT l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+T {W=20u: 20 x MNMIND, floor current into pg} 1200 -550 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1280 -860 0 0 {name=RMINF w=0.5e-6 l=40e-6 model=rhigh body=vss spiceprefix=X b=1 m=1}
+C {devices/lab_pin.sym} 1280 -890 0 1 {name=l906 lab=min_n}
+C {devices/lab_pin.sym} 1280 -830 0 1 {name=l907 lab=min_f}
+C {sg13g2_pr/cap_cmim.sym} 1440 -860 0 0 {name=CMINF0 model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1440 -890 0 1 {name=l908 lab=min_f}
+C {devices/lab_pin.sym} 1440 -830 0 1 {name=l909 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1560 -860 0 0 {name=CMINF1 model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1560 -890 0 1 {name=l910 lab=min_f}
+C {devices/lab_pin.sym} 1560 -830 0 1 {name=l911 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1680 -860 0 0 {name=CMINF2 model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1680 -890 0 1 {name=l912 lab=min_f}
+C {devices/lab_pin.sym} 1680 -830 0 1 {name=l913 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1800 -860 0 0 {name=CMINF3 model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1800 -890 0 1 {name=l914 lab=min_f}
+C {devices/lab_pin.sym} 1800 -830 0 1 {name=l915 lab=vss}
+T {floor filter, 0.25 MOhm and 5.4 pF, pole near 120 kHz: keeps the bias core's noise off pg.
+The floor is a fixed current outside the tuning path. Time constant about 1.3 us at power-up.} 1200 -780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1680 -600 0 0 {name=MNINT l=0.5u w=20u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.34p ad=0.34p ps=2.68u pd=2.68u
+as=4.1p ad=3.8p ps=30.2u pd=27.6u
 }
 C {devices/lab_pin.sym} 1700 -630 0 1 {name=l17 lab=pg}
 C {devices/lab_pin.sym} 1660 -600 0 0 {name=l18 lab=v_int}
 C {devices/lab_pin.sym} 1700 -570 0 1 {name=l19 lab=s_int}
 C {devices/lab_pin.sym} 1700 -600 0 1 {name=l20 lab=vss}
-T {W/L=1u/0.5u: sets K_int} 1620 -550 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1700 -440 0 0 {name=RINT w=0.5e-6 l=10e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {W/L=20u/0.5u: sets K_int, 20 x the unit V-to-I so that the chain carries twice the stage current} 1620 -550 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1700 -440 0 0 {name=RINT w=10e-6 l=10e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1700 -470 0 1 {name=l21 lab=s_int}
 C {devices/lab_pin.sym} 1700 -410 0 1 {name=l22 lab=vss}
-T {20 sq: linearizes K_int} 1640 -390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 -600 0 0 {name=MNPROP l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+T {1 sq, unit/20: linearizes K_int} 1640 -390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 -600 0 0 {name=MNPROP l=0.5u w=10u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.17p ad=0.17p ps=1.68u pd=1.68u
+as=2.05p ad=1.9p ps=19.2u pd=17.6u
 }
 C {devices/lab_pin.sym} 2120 -630 0 1 {name=l23 lab=pg}
 C {devices/lab_pin.sym} 2080 -600 0 0 {name=l24 lab=v_prop}
 C {devices/lab_pin.sym} 2120 -570 0 1 {name=l25 lab=s_prop}
 C {devices/lab_pin.sym} 2120 -600 0 1 {name=l26 lab=vss}
-T {W/L=0.5u/0.5u: K_prop about 0.4 K_int} 2040 -550 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2120 -440 0 0 {name=RPROP w=0.5e-6 l=28e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {W/L=10u/0.5u: K_prop about 0.4 K_int} 2040 -550 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2120 -440 0 0 {name=RPROP w=10e-6 l=28e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 2120 -470 0 1 {name=l27 lab=s_prop}
 C {devices/lab_pin.sym} 2120 -410 0 1 {name=l28 lab=vss}
-T {56 sq: linearizes K_prop} 2060 -390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2520 -600 0 0 {name=MPD l=0.26u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+T {2.8 sq, unit/20: linearizes K_prop} 2060 -390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2520 -600 0 0 {name=MPD l=0.26u w=40u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.68p ad=0.68p ps=4.68u pd=4.68u
+as=8.2p ad=7.6p ps=52.2u pd=47.6u
 }
 C {devices/lab_pin.sym} 2540 -630 0 1 {name=l29 lab=vdd}
 C {devices/lab_pin.sym} 2500 -600 0 0 {name=l30 lab=pg}
 C {devices/lab_pin.sym} 2540 -570 0 1 {name=l31 lab=pg}
 C {devices/lab_pin.sym} 2540 -600 0 1 {name=l32 lab=vdd}
-T {L=0.26u: flicker, sums the control current} 2460 -550 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2940 -600 0 0 {name=MPN l=0.26u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+T {W=40u, 2 x MPS: sums the control current. Twice the stage current
+in the diodes refers 13 dB less of their noise to v_int than the 1:10 copy did.} 2460 -550 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2940 -600 0 0 {name=MPN l=0.26u w=40u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.68p ad=0.68p ps=4.68u pd=4.68u
+as=8.2p ad=7.6p ps=52.2u pd=47.6u
 }
 C {devices/lab_pin.sym} 2960 -630 0 1 {name=l33 lab=vdd}
 C {devices/lab_pin.sym} 2920 -600 0 0 {name=l34 lab=pg}
 C {devices/lab_pin.sym} 2960 -570 0 1 {name=l35 lab=n_starve}
 C {devices/lab_pin.sym} 2960 -600 0 1 {name=l36 lab=vdd}
 T {1:1 copy to the NMOS reference} 2880 -550 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3360 -600 0 0 {name=MND l=0.26u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 3360 -600 0 0 {name=MND l=0.26u w=20u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.34p ad=0.34p ps=2.68u pd=2.68u
+as=4.1p ad=3.8p ps=30.2u pd=27.6u
 }
 C {devices/lab_pin.sym} 3380 -630 0 1 {name=l37 lab=n_starve}
 C {devices/lab_pin.sym} 3340 -600 0 0 {name=l38 lab=n_starve}
 C {devices/lab_pin.sym} 3380 -570 0 1 {name=l39 lab=vss}
 C {devices/lab_pin.sym} 3380 -600 0 1 {name=l40 lab=vss}
-T {L=0.26u: flicker, bottom reference} 3300 -550 0 0 0.2 0.2 {}
+T {W=20u, 2 x MNS: bottom reference, same finger as MNS so n_starve keeps its level} 3300 -550 0 0 0.2 0.2 {}
 T {Starved inverters} -60 -340 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -200 0 0 {name=MPS1 l=0.26u w=20u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -118,7 +136,7 @@ C {devices/lab_pin.sym} 20 -230 0 1 {name=l41 lab=vdd}
 C {devices/lab_pin.sym} -20 -200 0 0 {name=l42 lab=pg}
 C {devices/lab_pin.sym} 20 -170 0 1 {name=l43 lab=sp1}
 C {devices/lab_pin.sym} 20 -200 0 1 {name=l44 lab=vdd}
-T {10 x MPD, L=0.26u for flicker} -60 -150 0 0 0.2 0.2 {}
+T {MPD/2, L=0.26u for flicker} -60 -150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 420 -200 0 0 {name=MPI1 l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=2.04p ad=1.14p ps=13.36u pd=6.76u
@@ -145,7 +163,7 @@ C {devices/lab_pin.sym} 1280 -230 0 1 {name=l53 lab=sn1}
 C {devices/lab_pin.sym} 1240 -200 0 0 {name=l54 lab=n_starve}
 C {devices/lab_pin.sym} 1280 -170 0 1 {name=l55 lab=vss}
 C {devices/lab_pin.sym} 1280 -200 0 1 {name=l56 lab=vss}
-T {10 x MND, L=0.26u for flicker} 1200 -150 0 0 0.2 0.2 {}
+T {MND/2, L=0.26u for flicker} 1200 -150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1680 -200 0 0 {name=MPS2 l=0.26u w=20u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=4.4p ad=3.8p ps=28.4u pd=23.8u
@@ -154,7 +172,7 @@ C {devices/lab_pin.sym} 1700 -230 0 1 {name=l57 lab=vdd}
 C {devices/lab_pin.sym} 1660 -200 0 0 {name=l58 lab=pg}
 C {devices/lab_pin.sym} 1700 -170 0 1 {name=l59 lab=sp2}
 C {devices/lab_pin.sym} 1700 -200 0 1 {name=l60 lab=vdd}
-T {10 x MPD, L=0.26u for flicker} 1620 -150 0 0 0.2 0.2 {}
+T {MPD/2, L=0.26u for flicker} 1620 -150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2100 -200 0 0 {name=MPI2 l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=2.04p ad=1.14p ps=13.36u pd=6.76u
@@ -181,7 +199,7 @@ C {devices/lab_pin.sym} 2960 -230 0 1 {name=l69 lab=sn2}
 C {devices/lab_pin.sym} 2920 -200 0 0 {name=l70 lab=n_starve}
 C {devices/lab_pin.sym} 2960 -170 0 1 {name=l71 lab=vss}
 C {devices/lab_pin.sym} 2960 -200 0 1 {name=l72 lab=vss}
-T {10 x MND, L=0.26u for flicker} 2880 -150 0 0 0.2 0.2 {}
+T {MND/2, L=0.26u for flicker} 2880 -150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3360 -200 0 0 {name=MPS3 l=0.26u w=20u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=4.4p ad=3.8p ps=28.4u pd=23.8u
@@ -190,7 +208,7 @@ C {devices/lab_pin.sym} 3380 -230 0 1 {name=l73 lab=vdd}
 C {devices/lab_pin.sym} 3340 -200 0 0 {name=l74 lab=pg}
 C {devices/lab_pin.sym} 3380 -170 0 1 {name=l75 lab=sp3}
 C {devices/lab_pin.sym} 3380 -200 0 1 {name=l76 lab=vdd}
-T {10 x MPD, L=0.26u for flicker} 3300 -150 0 0 0.2 0.2 {}
+T {MPD/2, L=0.26u for flicker} 3300 -150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3780 -200 0 0 {name=MPI3 l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=2.04p ad=1.14p ps=13.36u pd=6.76u
@@ -217,7 +235,7 @@ C {devices/lab_pin.sym} 4640 -230 0 1 {name=l85 lab=sn3}
 C {devices/lab_pin.sym} 4600 -200 0 0 {name=l86 lab=n_starve}
 C {devices/lab_pin.sym} 4640 -170 0 1 {name=l87 lab=vss}
 C {devices/lab_pin.sym} 4640 -200 0 1 {name=l88 lab=vss}
-T {10 x MND, L=0.26u for flicker} 4560 -150 0 0 0.2 0.2 {}
+T {MND/2, L=0.26u for flicker} 4560 -150 0 0 0.2 0.2 {}
 T {Band capacitors, code 0 is the fastest} -60 60 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 0 200 0 0 {name=CB1 model=cap_cmim w=2.1e-6 l=2.1e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 170 0 1 {name=l89 lab=x0}
@@ -487,6 +505,9 @@ T {limiter, W=0.7u L=0.26u, 0.07 of MNS: sinks that share of the stage current, 
 C {sg13g2_pr/cap_cpara.sym} 5120 1960 0 0 {name=CW33 model=cparasitic C=0.8f spiceprefix=X}
 C {devices/lab_pin.sym} 5120 1930 0 1 {name=l904 lab=sw_s}
 C {devices/lab_pin.sym} 5120 1990 0 1 {name=l905 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 5280 1960 0 0 {name=CW34 model=cparasitic C=3f spiceprefix=X}
+C {devices/lab_pin.sym} 5280 1930 0 1 {name=l916 lab=min_f}
+C {devices/lab_pin.sym} 5280 1990 0 1 {name=l917 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 420 1660 0 0 {name=MNSWD1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -554,19 +575,19 @@ C {devices/lab_pin.sym} 320 1990 0 1 {name=l260 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 480 1960 0 0 {name=CW4 model=cparasitic C=2.2f spiceprefix=X}
 C {devices/lab_pin.sym} 480 1930 0 1 {name=l261 lab=min_n}
 C {devices/lab_pin.sym} 480 1990 0 1 {name=l262 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 640 1960 0 0 {name=CW5 model=cparasitic C=5.8f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 640 1960 0 0 {name=CW5 model=cparasitic C=7.5f spiceprefix=X}
 C {devices/lab_pin.sym} 640 1930 0 1 {name=l263 lab=n_starve}
 C {devices/lab_pin.sym} 640 1990 0 1 {name=l264 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 800 1960 0 0 {name=CW6 model=cparasitic C=8.7f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 800 1960 0 0 {name=CW6 model=cparasitic C=11f spiceprefix=X}
 C {devices/lab_pin.sym} 800 1930 0 1 {name=l265 lab=pg}
 C {devices/lab_pin.sym} 800 1990 0 1 {name=l266 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 960 1960 0 0 {name=CW7 model=cparasitic C=1.3f spiceprefix=X}
 C {devices/lab_pin.sym} 960 1930 0 1 {name=l267 lab=pulse}
 C {devices/lab_pin.sym} 960 1990 0 1 {name=l268 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1120 1960 0 0 {name=CW8 model=cparasitic C=1.1f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1120 1960 0 0 {name=CW8 model=cparasitic C=2.5f spiceprefix=X}
 C {devices/lab_pin.sym} 1120 1930 0 1 {name=l269 lab=s_int}
 C {devices/lab_pin.sym} 1120 1990 0 1 {name=l270 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1280 1960 0 0 {name=CW9 model=cparasitic C=1.1f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1280 1960 0 0 {name=CW9 model=cparasitic C=2.5f spiceprefix=X}
 C {devices/lab_pin.sym} 1280 1930 0 1 {name=l271 lab=s_prop}
 C {devices/lab_pin.sym} 1280 1990 0 1 {name=l272 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 1440 1960 0 0 {name=CW10 model=cparasitic C=1.1f spiceprefix=X}
