@@ -36,3 +36,66 @@ The fix is in the ring cell's bias and is not made here. These are the options, 
 - Filter pg and n_starve with a capacitor at each diode node. With gm near 0.2 mS, 20 pF puts the pole near 1.6 MHz, which removes the upper half of the band that matters.
 
 About 10 dB less bias noise referred to v_int would bring the total under 8 ps at every corner with the other sources as they are. The ring's corner at ss (415 kHz) then also wants twice the minimum length in the inverters, as the flicker rule for rings advises.
+
+## Attempt two: twice the stage current in the chain, and a filtered floor
+
+The starving chain now carries twice the stage current instead of a tenth of it, and the floor current is filtered before it reaches pg. Every device of the chain was scaled by 20 with its finger kept, so the current into pg and the level of n_starve follow v_int exactly as before and the injector's width stage and limiter see the same n_starve. The gain in noise comes from the current: at a fixed current density the noise current of a mirror device grows with the square root of its current while the signal current grows in proportion, so twenty times the current refers 13 dB less of the chain's own noise to v_int.
+
+| device | attempt one | attempt two | note |
+|---|---|---|---|
+| MPD, pg diode | 2u/0.26u | 40u/0.26u, ng=20 | twice a head (MPS 20u/0.26u) |
+| MPN, copy to n_starve | 2u/0.26u | 40u/0.26u, ng=20 | |
+| MND, n_starve diode | 1u/0.26u | 20u/0.26u, ng=20 | twice a foot (MNS 10u/0.26u) |
+| MNINT with RINT | 1u/0.5u, 20 sq of rppd | 20u/0.5u, ng=20, 1 sq of rppd | same K_int |
+| MNPROP with RPROP | 0.5u/0.5u, 56 sq | 10u/0.5u, ng=20, 2.8 sq | same K_prop |
+| MNMIN, floor into pg | 1u/0.5u on min_n | 20u/0.5u, ng=20, on min_f | |
+| RMINF, floor filter | none | rhigh 0.5u/40u, one bend, about 0.25 MΩ | |
+| CMINF0 to CMINF3 | none | four cap_cmim of 30u by 30u, 5.4 pF | pole near 120 kHz |
+
+Scaling the chain alone took only 3.4 dB off the bias jitter, because the floor then set the noise. The floor is i_ring from the bias cell, and the bias core's devices (M3, M4, M1) with the floor mirror gave about 40% of the noise at n_starve at 1 MHz. The floor is a fixed current outside the tuning path, so the RC filter on MNMIN's gate takes that share away above about 120 kHz without a pole between v_int or v_prop and the stages. A larger resistor with a smaller capacitor filtered worse, because the resistor's own noise then reached pg. In a small-signal check of the chain outside the benches (schematic), the current of a head copy falls by 3 dB at 1.8 GHz and that of a foot copy at 1.6 GHz at tt (1.6 and 1.4 GHz at ss), against 170 and 143 MHz before, because the larger diodes have more transconductance for the gate load of the three stages.
+
+The estimate now meets the specification's 8 ps at every corner. The figures below are model estimates from simulated sensitivities and schematic device noise, from `signoff sim signoff/maupil.toml model --corner CORNER --out build/sim_model_CORNER` on this design.
+
+| source, ps rms | tt | ss | ff |
+|---|---|---|---|
+| ring stage devices | 2.39 | 3.15 | 1.87 |
+| ring bias (starving chain) | 6.08 | 5.04 | 5.83 |
+| injector delay line | 1.10 | 0.71 | 0.69 |
+| integral pump | 0.28 | 0.20 | 0.33 |
+| proportional pump | 0.32 | 0.22 | 0.32 |
+| divider | 0.06 | 0.07 | 0.05 |
+| detector | 0.08 | 0.08 | 0.07 |
+| skipped reset | 0.99 | 0.86 | 0.93 |
+| trim moves | 0.00 | 0.00 | 0.00 |
+| root sum square | 6.72 | 6.05 | 6.25 |
+
+Referred to v_int the bias noise is 70 nV/√Hz at 1 MHz at tt (13 nV/√Hz white), 96 at ss and 58 at ff, which gives -88.8, -91.3 and -89.0 dBc/Hz at 1 MHz free running. The chain's diodes MPN, MPD and MND again give most of it above 1 MHz. The stretch row (6 ps) is still missed at every corner, by the ring's own devices and the chain together.
+
+The other rows of the same runs still hold (model, schematic):
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| bw_min_mhz | 2.63 | 2.12 | 2.69 |
+| bw_max_mhz | 3.74 | 3.53 | 3.91 |
+| pm_min_deg | 62.5 | 63.0 | 59.5 |
+| lock_us | 15.45 | 15.26 | 16.59 |
+| beta at N = 8 | 0.058 | 0.077 | 0.060 |
+| K_int at N = 8, MHz/V | 733 | 401 | 870 |
+
+β fell from 0.085 to 0.058 at tt, although n_starve sits at the same level. The likely cause is that n_starve is now a much stiffer node, so the pulse no longer lifts it through the limiter's and the width stage's gate overlap. It still lies inside the plan's 0.05 to 0.1 at every corner, with g from 0.16 to 0.17.
+
+The ring bench (`signoff sim signoff/maupil.toml ring --corner CORNER --out build/sim_ring_CORNER`, schematic) keeps every range and band row:
+
+| figure | limit | tt | ss | ff |
+|---|---|---|---|---|
+| f_min_mhz | at most 600, and 522 with margin | 386.4 | 324.1 | 496.5 |
+| f_max_mhz | at least 1000, and 1150 with margin | 1626.6 | 1167.1 | 2254.3 |
+| band_width_min_pct | at least 20 | 50.7 | 26.6 | 67.9 |
+| code0_step_pct | at most 16 | 10.1 | 10.5 | 9.4 |
+| overlap_min_pct | | 79.5 | 59.9 | 85.5 |
+
+The ring runs about 1% slower than before (f_max at ss 1167 MHz against 1174 MHz), which leaves 1.5% to the 1150 MHz margin row at ss.
+
+The chain costs power. A transient of the ring alone in band 6 at tt, v_int 0.573 V, drew 2.2 mW against 0.46 mW before (a check outside the benches, schematic). The loop's power row is measured by the loop bench, which was not run for this change.
+
+Note that the floor filter has a time constant of about 1.3 µs, so after power-up the floor current takes some 6 µs to settle within 1%. The sequencer waits 100 reference cycles (1 µs) for the bias before band search, and that wait should be raised to about 600 cycles so that the band search counts a settled ring. The model does not simulate bias start-up, so lock_us above does not include it.
