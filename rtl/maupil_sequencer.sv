@@ -6,7 +6,8 @@ module maupil_sequencer #(
     parameter logic [3:0] BAND_RESET = 4'd8,
     parameter logic [7:0] TRIM_RESET = 8'h80,
     parameter logic [3:0] ICP_RESET = 4'd8,
-    parameter logic [11:0] BIAS_CYCLES = 12'd100,
+    // The ring's floor filter needs about 6 us to settle within 1% after power-up
+    parameter logic [11:0] BIAS_CYCLES = 12'd600,
     parameter logic [11:0] LOCK_TIMEOUT = 12'd2048
 ) (
     input  logic       clk,

@@ -348,7 +348,8 @@ async def div_write_mid_search(dut):
     """A DIV write in the middle of band search restarts it at the new N."""
     bench = Harness(dut)
     await bench.reset()
-    await bench.run_until(lambda record: record.state == BAND and record.band == 4, 400, "band search")
+    # Allow the 600-cycle bias wait, then the first steps of the search
+    await bench.run_until(lambda record: record.state == BAND and record.band == 4, 900, "band search")
     await bench.write(ADDR_DIV, 9)
     await bench.run(1)
     restarted = int(dut.sequencer.bit_index.value) == 3 and int(dut.sequencer.timer.value) < 3

@@ -110,7 +110,7 @@ The schematics are in cells/, one xschem file a cell with the reason for each si
 
 ## Logic
 
-The logic (rtl/, top module `maupil_logic`) runs on ref. After reset it waits 1 µs for the bias, searches the band with loop_en low (a binary search of 8-cycle waits and 32-cycle counts, then the two neighbouring codes over 128 cycles each, keeping the one nearer to 128), closes the loop, declares count lock after 8 windows of 16 cycles with exactly 16 fb edges, waits SETTLE, trims the injection with the pulse running and the switch held off (coarse steps, then a binary fine search on 16-sample majorities, the last decision repeated) and sets inj_en. fb is counted by a Gray counter in the fb domain, captured on the falling edge of ref and synchronised by two flops.
+The logic (rtl/, top module `maupil_logic`) runs on ref. After reset it waits 6 µs for the bias (the ring's floor filter), searches the band with loop_en low (a binary search of 8-cycle waits and 32-cycle counts, then the two neighbouring codes over 128 cycles each, keeping the one nearer to 128), closes the loop, declares count lock after 8 windows of 16 cycles with exactly 16 fb edges, waits SETTLE, trims the injection with the pulse running and the switch held off (coarse steps, then a binary fine search on 16-sample majorities, the last decision repeated) and sets inj_en. fb is counted by a Gray counter in the fb domain, captured on the falling edge of ref and synchronised by two flops.
 
 In LOCKED, one cycle in 16 is a sampling cycle with the switch held off and the trim one or two fine steps later. The fine code moves one step only when both majorities agree. When it nears either end, the neighbouring coarse unit is probed in the sampling cycles, and the trim hands over to it in one update with injection on. No trim decision is taken in the first 200 cycles after injection is turned off. The fb count difference is accumulated from lock, and lost is set when it reaches 2 or when one window is off by 2, which turns injection off and restarts the band search. The window in progress at reset or arming is skipped, so a preset start sets no false lost. A lock timeout of 2048 cycles from loop close sets cal_fail, and the loop stays closed with injection off.
 
