@@ -28,7 +28,6 @@ TRANSISTOR_CYCLES = 17
 WINDOW = 16
 SETTLE_DRIFT = 0.5e-3
 TAIL = 8
-START_RUN = 15e-9
 BRINGUP_OFFSET = 0.02
 BRINGUP_CYCLES = 300
 BRINGUP_WINDOW = 20
@@ -307,7 +306,7 @@ def logic_trim(corner, params, band, lock_point, x0_after_fb, ring_period, delay
     signed = lateness if lateness <= ring_period / 2 else lateness - ring_period
     report(corner.name, f"logic's trim {trim >> 5}/{trim & 31}: injected edge {1e12 * signed:.1f} ps before "
            f"the ring's own by the open-loop tables, {found['after_trim_ps']:.1f} ps by the logic bench")
-    return trim
+    return trim, signed, own
 
 
 def compile_logic(corner, band, trim, icp):
@@ -342,17 +341,6 @@ def transistor_params(corner, logic, codes, v_int, v_prop, ref_delay, stop):
                f".model logic d_cosim simulation=\"ivlng\" sim_args=[\"{logic}\"] delay=1e-12",
                f".csparam stop_time = {stop:.6e}"]
     return params
-
-
-def first_divider_edge(corner, logic, codes, v_int, v_prop):
-    """The first fb edge of the transistor deck's own start, with the reference held
-    off, since the divider starts from the codes of the deck's operating point."""
-    corner.run("loop_transistor", "loop_start", transistor_params(corner, logic, codes, v_int, v_prop, 1e-6, START_RUN))
-    wave = spice.read_table(corner.folder / "loop.txt", ["time", "v(fb)"])
-    edges = measure.crossings(wave["time"], wave["v(fb)"], corner.vdd / 2, "rise")
-    if not edges.size:
-        raise measure.MeasureError("no fb edge in the start run")
-    return float(edges[0])
 
 
 def skipped_pulses(ref, pulse_edges):
@@ -425,43 +413,61 @@ def loop_bench(corner):
     print(f"settle_drift_mv = {1e3 * drift:.3f}")
 
     # Measure the ring, divider and injector timing at the settled controls
-    _, ring_period, gain, x0_after_fb, delays = open_loop_timing(corner, band, icp, v_int, v_prop)
-    free_running = target / (1 + advance * REF_HZ)
-    correction = (free_running - 1 / ring_period) / gain
-    report(corner.name, f"transistor ring runs {1e-6 / ring_period:.2f} MHz at the settled v_int against "
-           f"{free_running / 1e6:.2f} MHz wanted, so v_int moves by {1e3 * correction:+.2f} mV")
-    v_int += correction
+    fb, ring_period, gain, x0_after_fb, delays = open_loop_timing(corner, band, icp, v_int, v_prop)
     params = model.Params(**{**params.__dict__, "injector_delay": [delays[code] for code in range(256)]})
     params.save(path)
-    trim = logic_trim(corner, params, band, lock_point, x0_after_fb, ring_period, delays)
+    trim, static, own = logic_trim(corner, params, band, lock_point, x0_after_fb, ring_period, delays)
     print(f"trim_code = {trim}")
+
+    # Set v_int so the ring runs slow by the advance that the trim's static error gives,
+    # since the integral path holds exactly that offset once the loop has settled
+    advance = float(params.correction(static))
+    free_running = target / (1 + advance * REF_HZ)
+    correction = (free_running - 1 / ring_period) / gain
+    report(corner.name, f"injection advances the ring {1e12 * advance:.2f} ps a cycle at the trim's "
+           f"{1e12 * static:.1f} ps; transistor ring runs {1e-6 / ring_period:.2f} MHz at the settled v_int "
+           f"against {free_running / 1e6:.2f} MHz wanted, so v_int moves by {1e3 * correction:+.2f} mV")
+    v_int += correction
+
+    # The timing deck starts the ring and divider from the same state, so its first
+    # fb edge, scaled to the corrected frequency, is where the transistor deck's falls
+    first = float(fb[0]) / (free_running * ring_period)
+    ref_delay = first - lock_point - PHASE_STEP - EDGE / 2
+    if ref_delay < 0.2e-9:
+        raise SystemExit(f"first divider edge at {1e9 * first:.3f} ns leaves no room for the reference edge")
+    report(corner.name, f"first fb edge expected at {1e9 * first:.3f} ns")
 
     # Run the whole loop on transistors from the settled state, reference early by PHASE_STEP
     logic = compile_logic(corner, band, trim, icp)
     codes = [(BAND, band), (TRIM, trim), (PUMP, icp), (DIVIDE, RATIO), (["loop_en"], 1), (["inj_en"], 1)]
-    first = first_divider_edge(corner, logic, codes, v_int, v_prop)
-    ref_delay = first - lock_point - PHASE_STEP - EDGE / 2
-    if ref_delay < 0.2e-9:
-        raise SystemExit(f"first divider edge at {1e9 * first:.3f} ns leaves no room for the reference edge")
     stop = ref_delay + TRANSISTOR_CYCLES / REF_HZ
     corner.run("loop_transistor", "loop", transistor_params(corner, logic, codes, v_int, v_prop, ref_delay, stop))
-    errors, counts = report_loop(corner)
+    errors, counts, sampling = report_loop(corner)
 
     # Judge lock by the two runs: the settling run settled, and the transistors
     # hold the count and correct the step with the right sign
     locked = drift <= SETTLE_DRIFT and corrected(errors, lock_point, counts, RATIO)
     print(f"locked = {int(locked)}")
+    compare_model(corner, own, band, icp, trim, errors, lock_point, sampling)
 
-    # Compare the step response with the model from the same start. The step is the
-    # first error less the lock point, since the first divider edge moves with the
-    # v_int correction. The model's first error is the transistors' second.
-    step = float(errors[0]) - lock_point
-    modelled = np.asarray(model.step_response(params, band, icp, RATIO, 1, step, len(errors) - 1))
-    resting = model.step_response(params, band, icp, RATIO, 1, 0.0, 1)[0]
-    report(corner.name, f"step of {1e12 * step:.1f} ps; model's phase error by cycle (ps): "
-           + " ".join(f"{1e12 * e:.0f}" for e in modelled))
-    ours = np.asarray(errors[1:]) - lock_point
-    print(f"step_error_pct = {step_error_pct(ours, modelled - resting, step):.2f}")
+
+def compare_model(corner, params, band, icp, trim, errors, lock_point, sampling):
+    """The model from the transistor run's own start: the same trim, step and
+    cycles without a pulse, and the frequency error that its first cycle shows.
+    Both sequences are taken from their own lock points, cycle for cycle."""
+    ours = np.asarray(errors) - lock_point
+    step = float(ours[0])
+    if not 0 < step < 0.5 / (RATIO * REF_HZ):
+        raise measure.MeasureError(f"first phase error {1e12 * step:.1f} ps from the lock point is no step")
+    shape = dict(trim=trim, held_off=sampling)
+    resting = model.step_response(params, band, icp, RATIO, 1, 0.0, 1, trim=trim)[0]
+    offset = model.start_offset(params, band, icp, RATIO, step, float(ours[1] - ours[0]), **shape)
+    modelled = np.asarray(model.step_response(params, band, icp, RATIO, 1, step, len(ours), offset=offset,
+                                              **shape)) - resting
+    report(corner.name, f"step of {1e12 * step:.1f} ps, start {1e6 * offset:+.0f} ppm from the first cycle; "
+           "model's phase error by cycle (ps): " + " ".join(f"{1e12 * e:.0f}" for e in modelled))
+    print(f"start_offset_ppm = {1e6 * offset:.0f}")
+    print(f"step_error_pct = {step_error_pct(ours, modelled, step):.2f}")
 
 
 def report_loop(corner):
@@ -503,7 +509,7 @@ def report_loop(corner):
     plots = os.environ.get("MAUPIL_PLOTS")
     if plots:
         plot_lock(Path(plots) / f"lock_{corner.name}.png", ref, errors, time, wave["v(xcore.v_int)"], corner.name)
-    return errors, counts
+    return errors, counts, sampling
 
 
 # Bring-up order

@@ -45,6 +45,11 @@ rcode_inj_en inj_en_s inj_en 1k
 
 .ic v(xcore.v_int)={v_int_start} v(xcore.v_prop)={v_prop_start} v(xcore.x0)=0 v(fb)={vdd}
 
+* Clear both detector flops, Q being net5 in the kit's cell. The operating point
+* can leave one set (up at ff), and it would then pump from 0 to the first fb edge.
+* fb is high at the start, so the dn flop's slave follows its master (net4).
+.ic v(xcore.xpfd.xup.net5)=0 v(xcore.xpfd.xdn.net5)=0 v(xcore.xpfd.xdn.net4)=0
+
 .control
 set num_threads=1
 set wr_singlescale

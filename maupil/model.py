@@ -605,26 +605,52 @@ def design_icp(corners):
     return table
 
 
-def step_response(params, band, icp, n, inj_en, step_s, cycles, settle=600):
+def step_response(params, band, icp, n, inj_en, step_s, cycles, settle=600, trim=None, held_off=(), offset=0.0):
     """Phase errors (fb minus ref), one a cycle, after the reference edge comes step_s early.
 
     The plant starts at the lock voltage, settles with injection off, takes the
-    trim code whose injected edge lies nearest EARLY_TARGET before the ring's own
-    edge, settles again in the mode asked for, then takes the step.
+    given trim or else the code whose injected edge lies nearest EARLY_TARGET
+    before the ring's own edge, settles again in the mode asked for, then takes
+    the step. The cycles counted from the step in held_off run with the pull-down
+    held off, as the logic's sampling cycles do. offset is the ring's frequency
+    error at the step as a share of N times the reference, put on v_int through
+    the band's gain, for a start that is not settled.
     """
     plant = Plant(params)
     plant.v_int = lock_voltage(params, band, n)
-    trim = 0
+    running = 0 if trim is None else trim
     for _ in range(settle):
-        cycle = plant.cycle(band, trim, icp, n, 1, 0)
-    own_edge = params.injector_delay[trim] + cycle.static_error
-    delays = np.asarray(params.injector_delay)
-    lateness = own_edge - delays
-    period = 1 / (n * params.f_ref)
-    lateness = (lateness + period / 2) % period - period / 2
-    trim = int(np.argmin(np.abs(lateness - EARLY_TARGET)))
+        cycle = plant.cycle(band, running, icp, n, 1, 0)
+    if trim is None:
+        own_edge = params.injector_delay[running] + cycle.static_error
+        lateness = own_edge - np.asarray(params.injector_delay)
+        period = 1 / (n * params.f_ref)
+        lateness = (lateness + period / 2) % period - period / 2
+        running = int(np.argmin(np.abs(lateness - EARLY_TARGET)))
     for _ in range(settle):
-        plant.cycle(band, trim, icp, n, 1, inj_en)
+        plant.cycle(band, running, icp, n, 1, inj_en)
+
+    # Step the reference, then move v_int for the start's frequency error from
+    # the early edge on
     plant.step_reference(step_s)
-    plant.cycle(band, trim, icp, n, 1, inj_en)
-    return [plant.cycle(band, trim, icp, n, 1, inj_en).phase_error for _ in range(cycles)]
+    plant.cycle(band, running, icp, n, 1, inj_en)
+    if offset:
+        plant.v_int += offset * n * params.f_ref / plant.tuning.gain(band, plant.v_int)
+    held = set(held_off)
+    return [plant.cycle(band, running, icp, n, 1, 0 if index in held else inj_en).phase_error
+            for index in range(cycles)]
+
+
+def start_offset(params, band, icp, n, step_s, first_change, trim=None, held_off=(), probe=1e-3):
+    """The frequency error at the step (as step_response takes it) that gives the
+    first cycle's change of phase error, first_change, found from two runs since
+    the change is linear in a small offset."""
+    def change(offset):
+        errors = step_response(params, band, icp, n, 1, step_s, 2, trim=trim, held_off=held_off, offset=offset)
+        return errors[1] - errors[0]
+
+    base = change(0.0)
+    slope = (change(probe) - base) / probe
+    if not np.isfinite(slope) or abs(slope) < 1e-15:
+        raise ValueError("the first cycle's change does not follow the ring's frequency")
+    return (first_change - base) / slope
