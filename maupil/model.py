@@ -641,14 +641,17 @@ def step_response(params, band, icp, n, inj_en, step_s, cycles, settle=600, trim
             for index in range(cycles)]
 
 
-def start_offset(params, band, icp, n, step_s, first_change, trim=None, held_off=(), probe=1e-3):
+def start_offset(params, band, icp, n, step_s, first_change, trim=None, held_off=(), settle=600, probe=1e-3):
     """The frequency error at the step (as step_response takes it) that gives the
     first cycle's change of phase error, first_change, found from two runs since
     the change is linear in a small offset."""
     def change(offset):
-        errors = step_response(params, band, icp, n, 1, step_s, 2, trim=trim, held_off=held_off, offset=offset)
+        errors = step_response(params, band, icp, n, 1, step_s, 2, settle=settle, trim=trim, held_off=held_off,
+                               offset=offset)
         return errors[1] - errors[0]
 
+    if not np.isfinite(first_change):
+        raise ValueError(f"first cycle's change {first_change!r} is not a number")
     base = change(0.0)
     slope = (change(probe) - base) / probe
     if not np.isfinite(slope) or abs(slope) < 1e-15:

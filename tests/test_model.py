@@ -255,6 +255,44 @@ def test_step_response_starts_at_the_step():
     assert abs(errors[-1] - params.detector_offset) < 5e-12
 
 
+def test_step_response_start_offset_moves_fb_by_the_share():
+    params = Params.typical()
+    errors = model.step_response(params, 7, 8, 8, 0, 0.0, 2, settle=300, offset=1e-3)
+    change = errors[1] - errors[0]
+    print(f"0.1% fast ring: fb moves {change * 1e12:.2f} ps in the first cycle")
+    assert change == pytest.approx(-1e-3 * PERIOD, abs=2e-12)
+
+
+def test_step_response_held_off_cycles_correct_less():
+    params = Params.typical()
+    plain = model.step_response(params, 7, 8, 8, 1, 100e-12, 5, settle=300)
+    held = model.step_response(params, 7, 8, 8, 1, 100e-12, 5, settle=300, held_off=(0, 1, 2))
+    print("step response (ps) " + " ".join(f"{1e12 * e:.1f}" for e in plain)
+          + ", pulse held off in cycles 0 to 2 " + " ".join(f"{1e12 * e:.1f}" for e in held))
+    assert held[0] == pytest.approx(plain[0], abs=0.5e-12)
+    assert held[3] > plain[3] + 5e-12
+
+
+def test_step_response_refuses_a_trim_out_of_range():
+    with pytest.raises(ValueError):
+        model.step_response(Params.typical(), 7, 8, 8, 1, 50e-12, 3, settle=10, trim=256)
+
+
+@pytest.mark.parametrize("offset", [0.4e-3, -0.4e-3])
+def test_start_offset_recovers_the_frequency_error(offset):
+    params = Params.typical()
+    shape = dict(settle=300, held_off=(0,))
+    errors = model.step_response(params, 7, 8, 8, 1, 60e-12, 2, offset=offset, **shape)
+    found = model.start_offset(params, 7, 8, 8, 60e-12, errors[1] - errors[0], **shape)
+    print(f"start offset {1e6 * offset:+.0f} ppm, found {1e6 * found:+.1f} ppm")
+    assert found == pytest.approx(offset, rel=0.05)
+
+
+def test_start_offset_needs_a_number():
+    with pytest.raises(ValueError):
+        model.start_offset(Params.typical(), 7, 8, 8, 60e-12, float("nan"))
+
+
 # Model bench measurements
 
 def bench_module():

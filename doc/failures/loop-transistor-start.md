@@ -12,6 +12,14 @@ Four loop bench runs at tt (schematic) failed to start the transistor loop where
 
 The wrapper (benches/loop_logic.sv) holds every output low until a start input steps at 1 ps, and d_cosim takes a 1 ps delay, so the loaded codes reach the core within the first 50 ps. The code nets are preset in the operating point, a short start run of the same deck gives its own first fb edge, and the timing run uses the loop's icp. The plant for the logic's search takes the divider delay that puts its ring edge where the timing run found it.
 
-## Still open at ff
+## The miss at ff
 
-With the plant given the measured ring edge, the search at ff chose trim 3/9 instead of 3/10. In that run the transistor ring's x0 edge sat about 450 ps from where the open-loop timing run had put it against fb, so the first injected edge landed mid-cycle and the phase error jumped from +44 to -413 ps (static error -280 ps), then recovered over the run. The run with 3/10 had held the count and corrected the step. The cause, a divider or start state at ff that differs between the timing deck and the transistor deck, is not found yet, and row lock stays open at ff.
+With the plant given the measured ring edge, the search at ff chose trim 3/9 instead of 3/10. In that run (CI run of ebf7670, schematic) the first phase error was +44 ps as intended, but the second was -413 ps, the first reference cycle held 9 output cycles, and the error recovered only to -276 ps by the end (static error -280 ps), so row lock missed. The ring's x0 edge sat about 450 ps from where the open-loop timing run had put it against fb.
+
+### Cause
+
+The detector's up flop came out of the operating point set at ff. Both flops of the PFD (sg13g2_dfrbp_1) are bistable at the operating point, which the loop deck solves with loop_en high and no clock edge, so either state is a solution, and at ff the solver picked up = 1. The proportional pump then drove v_prop from 0.629 V to 0.805 V and v_int up by 4 mV before the first fb edge at 10.5 ns reset the detector, and the ring's period fell from 1259 ps to 1168 ps over those 10 ns. The short start run had the same fault, so its first fb edge was right but the ring behind it was running 7% fast. The timing deck has no detector and was not affected. A rerun of the same deck and files with ref held off (ff, schematic) confirmed it: with the flops cleared, up stayed low, v_prop held 0.630 V and the ring's period held 1249 to 1250 ps.
+
+### Fix
+
+The transistor deck clears both detector flops in its `.ic` (Q is node net5 in the kit's cell, and the dn flop's master, net4, too, since fb is high at the start and its slave follows the master). In the chip the logic holds loop_en low at power-up, which keeps the detector in reset, so the cleared state is the one the loop closes from. With the start fixed, the first fb edge of the transistor deck falls within 2 to 4 ps of the timing run's first edge scaled to the corrected frequency (CI run of ebf7670 at tt and ss, and the rerun at ff), so the start run was dropped and the bench takes the reference's delay from the timing run.
