@@ -352,10 +352,25 @@ def preset_codes(codes, vdd):
     return [".ic " + " ".join(levels)]
 
 
+def preset_retimers(trim, vdd):
+    """The injector's retiming flops holding inj_en high and the trim, as in a loop
+    that has run. ref_clk is high before the first reference edge, so each flop's
+    slave follows its master, and Q is node net5 of the kit's cell (the master's
+    output is net4, the feedback nodes net6 and net2). Left to the operating
+    point, inj_en came out low, and the first cycle had no pulse."""
+    levels = []
+    for flop, bit in [("xr8", 1)] + [(f"xr{position}", value) for position, value in zip(range(7, -1, -1), bits(trim, 8))]:
+        node = f"v(xcore.xinjector.{flop}"
+        high, low = f"{vdd * bit:g}", f"{vdd * (1 - bit):g}"
+        levels += [f"{node}.net4)={high}", f"{node}.net5)={high}", f"{node}.net6)={low}", f"{node}.net2)={low}"]
+    return [".ic " + " ".join(levels)]
+
+
 def transistor_params(corner, logic, codes, v_int, v_prop, ref_delay, stop):
     params = corner.includes()
     params += reference_source(corner.vdd, ref_delay)
     params += preset_codes(codes, corner.vdd)
+    params += preset_retimers(dict((tuple(names), value) for names, value in codes)[tuple(TRIM)], corner.vdd)
     params += [f".param v_int_start = {v_int:.6f}", f".param v_prop_start = {v_prop:.6f}",
                f".model logic d_cosim simulation=\"ivlng\" sim_args=[\"{logic}\"] delay=1e-12",
                f".csparam stop_time = {stop:.6e}"]
