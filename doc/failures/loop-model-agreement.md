@@ -10,4 +10,24 @@ Not settled yet. The undershoot holds for the whole run, as a frequency residue 
 
 ## Fix
 
-Open. The next step is to start the model from the transistor run's own state (its first errors give the frequency residue) and to settle the behavioural run with the correction at the static error that the trim gives rather than at the early target.
+### Attempt one
+
+The model was started settled with its own trim at the early target and given the same step. See above.
+
+### Attempt two
+
+The model now starts from the transistor run's own state. It runs with the logic's trim and the parameters that the logic's search was given, with the pulse held off in the same cycles as the transistor run, and with the ring's frequency error at the step that reproduces the transistor run's first change of phase error (`model.start_offset`, from two runs of the model since that change is linear in a small error). Both sequences are compared cycle for cycle from the first error, each from its own lock point. Before, the transistor's second error was set against the model's first. In the transistor deck, v_int was set for the injection's advance at the static error that the trim gives by the open-loop tables, rather than at the early target.
+
+| corner | step (ps) | start offset (ppm) | step_error_pct | last error from the lock point (ps) |
+|---|---|---|---|---|
+| tt | 48.3 | +529 | 21.5 | -13.5 |
+| ss | 46.5 | +293 | 3.5 | -13.4 |
+| ff | 43.3 | +555 | 8.9 | -24.9 |
+
+These come from the loop bench on commit 9b91ccd (schematic and model). At tt the model still falls faster in cycles 2 to 5 and ends 6 to 10 ps below the transistors.
+
+The runs showed where the start offset comes from. With the reference held off, the loop deck's ring ran 1500 ppm (tt) and 1150 ppm (ff) faster than the timing run's rate predicted for the corrected v_int. Each reference edge also slows the ring for about 3 ns, some 2 ps a period, through the injector's shared starving bias. The timing run's rate includes that slowing, and the held-off rate does not. The transistor run's own sampling-cycle error (+8.5 ps at -17 ps from the lock point at tt, -15.4 ps at -25 ps at ff) puts the static error at lock within 2 ps of the logic's figure (26.4 ps at tt, 12.5 ps at ff), where the tables gave 38.3 and 20.7 ps.
+
+### Attempt three
+
+v_int is set for the advance at the logic's static error. A short start run of the transistor deck with the reference held off then gives the ring's rate there, and v_int moves again so that it matches the timing run's rate away from the reference edges, scaled by the first correction. The injector's retiming flops are preset, so the first cycle has its pulse (see loop-transistor-start.md).

@@ -23,3 +23,12 @@ The detector's up flop came out of the operating point set at ff. Both flops of 
 ### Fix
 
 The transistor deck clears both detector flops in its `.ic` (Q is node net5 in the kit's cell, and the dn flop's master, net4, too, since fb is high at the start and its slave follows the master). In the chip the logic holds loop_en low at power-up, which keeps the detector in reset, so the cleared state is the one the loop closes from. With the start fixed, the first fb edge of the transistor deck falls within 2 to 4 ps of the timing run's first edge scaled to the corrected frequency (CI run of ebf7670 at tt and ss, and the rerun at ff), so the start run was dropped and the bench takes the reference's delay from the timing run.
+
+With the flops cleared, the run at ff on commit 9b91ccd held 8 output cycles in every reference cycle, and the phase error fell from +41 ps to -27 ps over the 17 cycles, so lock was met there. The spur was -49.3 dBc (loop bench, ff, schematic).
+
+## The first cycle without a pulse
+
+In the same set of runs (commit 9b91ccd) lock missed at ss, because the error rose from +45 ps to +46 ps in the first cycle. The first cycle had no injection pulse at every corner. The injector retimes inj_en and the trim on the falling edge of ref, and the reference starts low, so the retiming flops keep the states that the operating point gave them, and inj_en came out low. The ring, whose v_int is set for the injection's advance a cycle, then fell behind by that advance (6.9 ps at ss), more than the proportional path recovered from the 46 ps step.
+
+The transistor deck now presets the injector's nine retiming flops to inj_en high and the loaded trim, as in a loop that has run. A short run at ff confirmed the pulse in the first cycle and the flops' states.
+
