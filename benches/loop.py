@@ -28,9 +28,6 @@ TRANSISTOR_CYCLES = 17
 WINDOW = 16
 SETTLE_DRIFT = 0.5e-3
 TAIL = 8
-START_RUN = 12.5e-9
-START_SKIP = 4e-9
-QUIET_AFTER = 4e-9
 BRINGUP_OFFSET = 0.02
 BRINGUP_CYCLES = 300
 BRINGUP_WINDOW = 20
@@ -243,28 +240,13 @@ def open_loop_timing(corner, band, icp, v_int, v_prop):
     if len(offsets) < 2:
         raise SystemExit("too few divider edges in the open-loop run")
     x0_after_fb = circular_mean(offsets, ring_period)
-    quiet_rate = quiet_frequency(x0_quiet, ref)
     report(corner.name, f"open loop {1e-6 / ring_period:.2f} MHz, K_int {gain / 1e6:.0f} MHz/V there, "
            f"first fb edge at {1e9 * fb[0]:.3f} ns, x0 falls {1e12 * x0_after_fb:.1f} ps after each fb edge (mod T)")
     if gain <= 0:
         raise measure.MeasureError("the ring did not speed up when v_int rose")
     measured = injector_delays(time, wave, ref, half, TIMING_CYCLES, probes)
-    return fb, ring_period, quiet_rate, gain, x0_after_fb, trim_table(measured)
+    return fb, ring_period, gain, x0_after_fb, trim_table(measured)
 
-
-def quiet_frequency(falls, ref):
-    """The ring's rate from the x0 periods that start QUIET_AFTER or more after a
-    reference edge. Each reference edge slows the ring for some 3 ns through the
-    injector's shared starving bias, so this is the rate to hold against a run
-    with the reference held off."""
-    periods = []
-    for start, stop in zip(falls, falls[1:]):
-        last = ref[ref <= start]
-        if last.size and start - last[-1] >= QUIET_AFTER and not np.any((ref > start) & (ref < stop)):
-            periods.append(stop - start)
-    if len(periods) < 4:
-        raise measure.MeasureError(f"only {len(periods)} quiet ring periods in the open-loop run")
-    return 1 / float(np.mean(periods))
 
 
 def trim_table(measured):
@@ -377,24 +359,6 @@ def transistor_params(corner, logic, codes, v_int, v_prop, ref_delay, stop):
     return params
 
 
-def deck_start(corner, logic, codes, v_int, v_prop):
-    """The first fb edge and the ring's rate in the transistor deck's own start, with
-    the reference held off. The timing deck holds v_prop with a source and lacks the
-    detector and pumps, and its rate differs from this deck's by some 0.05 to 0.1%,
-    which the loop would carry as a phase drift for the whole run."""
-    corner.run("loop_transistor", "loop_start", transistor_params(corner, logic, codes, v_int, v_prop, 1e-6, START_RUN))
-    wave = spice.read_table(corner.folder / "loop.txt", ["time", "v(fb)", "v(xcore.x0)"])
-    half = corner.vdd / 2
-    fb = measure.crossings(wave["time"], wave["v(fb)"], half, "rise")
-    falls = measure.crossings(wave["time"], wave["v(xcore.x0)"], half, "fall")
-    if not fb.size:
-        raise measure.MeasureError("no fb edge in the start run")
-    falls = falls[(falls > START_SKIP) & (falls < fb[0])]
-    if falls.size < 4:
-        raise measure.MeasureError(f"only {falls.size} x0 edges before the first fb edge in the start run")
-    return float(fb[0]), float(measure.frequency(falls))
-
-
 def skipped_pulses(ref, pulse_edges):
     """Reference cycles with no injection pulse: the logic's sampling cycles."""
     skipped = []
@@ -465,7 +429,7 @@ def loop_bench(corner):
     print(f"settle_drift_mv = {1e3 * drift:.3f}")
 
     # Measure the ring, divider and injector timing at the settled controls
-    fb, ring_period, quiet_rate, gain, x0_after_fb, delays = open_loop_timing(corner, band, icp, v_int, v_prop)
+    fb, ring_period, gain, x0_after_fb, delays = open_loop_timing(corner, band, icp, v_int, v_prop)
     params = model.Params(**{**params.__dict__, "injector_delay": [delays[code] for code in range(256)]})
     params.save(path)
     trim, static, own = logic_trim(corner, params, band, lock_point, x0_after_fb, ring_period, delays)
@@ -481,17 +445,12 @@ def loop_bench(corner):
            f"against {free_running / 1e6:.2f} MHz wanted, so v_int moves by {1e3 * correction:+.2f} mV")
     v_int += correction
 
-    # Correct v_int again by the loop deck's own rate with the reference held off,
-    # against the timing run's rate away from the reference edges, scaled as above
+    # The timing deck starts the ring and divider from the same state, so its first
+    # fb edge, scaled to the corrected frequency, is where the transistor deck's falls
     logic = compile_logic(corner, band, trim, icp)
     codes = [(BAND, band), (TRIM, trim), (PUMP, icp), (DIVIDE, RATIO), (["loop_en"], 1), (["inj_en"], 1)]
-    first, rate = deck_start(corner, logic, codes, v_int, v_prop)
-    wanted = quiet_rate * free_running * ring_period
-    v_int += (wanted - rate) / gain
-    first *= rate / wanted
-    report(corner.name, f"loop deck's ring runs {rate / 1e6:.3f} MHz with the reference held off against "
-           f"{wanted / 1e6:.3f} MHz by the timing run, so v_int moves by {1e3 * (wanted - rate) / gain:+.2f} mV "
-           f"more; first fb edge expected at {1e9 * first:.3f} ns")
+    first = float(fb[0]) / (free_running * ring_period)
+    report(corner.name, f"first fb edge expected at {1e9 * first:.3f} ns")
     ref_delay = first - lock_point - PHASE_STEP - EDGE / 2
     if ref_delay < 0.2e-9:
         raise SystemExit(f"first divider edge at {1e9 * first:.3f} ns leaves no room for the reference edge")
