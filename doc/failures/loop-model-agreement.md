@@ -31,3 +31,24 @@ The runs showed where the start offset comes from. With the reference held off, 
 ### Attempt three
 
 v_int is set for the advance at the logic's static error. A short start run of the transistor deck with the reference held off then gives the ring's rate there, and v_int moves again so that it matches the timing run's rate away from the reference edges, scaled by the first correction. The injector's retiming flops are preset, so the first cycle has its pulse (see loop-transistor-start.md).
+
+A first run at tt without the preset (commit ff68305) showed that the held-off rate overcorrects. The start offset went from +529 to -348 ppm, step_error_pct fell to 15.8%, but the first cycle, still without its pulse, moved the error away from the lock point, so lock missed there. With the preset (commit 741b49c) the results are these.
+
+| corner | step (ps) | start offset (ppm) | step_error_pct | last error from the lock point (ps) | locked |
+|---|---|---|---|---|---|
+| tt | 46.3 | -454 | 7.2 | +22.9 | 1 |
+| ss | 47.1 | -1320 | 13.8 | +81.2 | 0 |
+| ff | 46.3 | +104 | 3.9 | -5.8 | 1 |
+
+These come from the loop bench on commit 741b49c (schematic and model). The model followed the transistors within 14% of the step at every corner. At ss, though, the held-off rate moved v_int down by 3.6 mV, the ring started 1320 ppm slow, and the error grew from +46 ps to +80 ps, so lock missed. The held-off rate overcorrects by a share that differs from corner to corner (about 0.4 of the correction at tt, 0.8 at ss, none at ff), so it was dropped again.
+
+### Final form
+
+The bench keeps the retiming preset and the advance at the logic's static error, sets v_int from the timing run's rate alone, and takes the first fb edge from the timing run (commit 23efc63).
+
+| corner | step (ps) | start offset (ppm) | step_error_pct | last error from the lock point (ps) | locked |
+|---|---|---|---|---|---|
+| tt | FINAL_TT |
+| ss | 46.4 | +482 | 9.2 | -17.6 | 1 |
+
+ff was not rerun in this form. The start offset comes from the loop deck's ring running faster than the timing deck's at the same controls, which is not understood yet.

@@ -32,3 +32,5 @@ In the same set of runs (commit 9b91ccd) lock missed at ss, because the error ro
 
 The transistor deck now presets the injector's nine retiming flops to inj_en high and the loaded trim, as in a loop that has run. A short run at ff confirmed the pulse in the first cycle and the flops' states.
 
+With both presets (commit 741b49c), every corner's first cycle has its pulse and every cycle 8 output cycles. The first correction moved the error towards the lock point at ff (+44 to +36 ps) and tt (+44 to +41 ps). At ss the error rose from +46 to +52 ps, because that run's v_int left the ring 1320 ppm slow (see loop-model-agreement.md). In the final form (commit 23efc63) the ss run's first correction took the error from +45 to +34 ps and lock was met there.
+
