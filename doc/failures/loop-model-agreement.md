@@ -48,7 +48,7 @@ The bench keeps the retiming preset and the advance at the logic's static error,
 
 | corner | step (ps) | start offset (ppm) | step_error_pct | last error from the lock point (ps) | locked |
 |---|---|---|---|---|---|
-| tt | FINAL_TT |
+| tt | 48.3 | +458 | 6.8 | -18.0 | 1 |
 | ss | 46.4 | +482 | 9.2 | -17.6 | 1 |
 
 ff was not rerun in this form. The start offset comes from the loop deck's ring running faster than the timing deck's at the same controls, which is not understood yet.
