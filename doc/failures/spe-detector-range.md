@@ -1,0 +1,13 @@
+# spe bench: detector sweep too narrow for mismatch at ss
+
+## What failed
+
+`make mismatch-corners` on commit e0d7149 (the 16 samples of the duty and spe benches at ss and ff, schematic) gave no spe figure for samples 8, 9, 13 and 15 at ss and sample 8 at ff. Each stopped with "net charge changes sign 0 times": at ss sample 8 the integral pump's charge a cycle ran from -1.57 fC at fb - ref = -60 ps to -0.35 fC at +40 ps, so its balance point lay near +70 ps, beyond the sweep.
+
+## Cause
+
+The sweep had been cut from -100 to +60 ps to -60 to +40 ps to save CPU time, and mismatch in the detector and the integral pump moves the balance point further than that at ss.
+
+## Fix
+
+The sweep now reads -60 to +120 ps in 30 ps steps, one cycle more than before. The charge is close to linear in the offset (0.012 fC a ps at ss sample 8), so the coarser step costs little accuracy. The 16 samples at ss and ff were not run again on this change.
