@@ -82,10 +82,10 @@ Run the tests, which are the logic's lint and synthesis, the whole sign-off run 
 | cell | function | design |
 |---|---|---|
 | pfd | tristate phase-frequency detector | two sg13g2_dfrbp_1, a NAND and a reset delay; each output is gated by the shared reset. loop_en low holds both flops in reset. |
-| cp_int | integral pump and C_i | current steering into 25 pF of cap_cmim (1 µA a unit). The dump node follows v_int. loop_en low steers both currents into the dump and holds v_int at v_mid. |
+| cp_int | integral pump and C_i | current steering into 25 pF of cap_cmim (1 µA a unit). The dump node follows v_int. loop_en low steers both currents into the dump and holds v_int at v_mid. The source and sink nodes carry 0.49 pF each, so the dump switch's hand-over doesn't pull them, and short pulses move the same charge either way. |
 | cp_prop | proportional pump and filter | current steering into R_p = 8 kΩ of rppd to v_mid with C_p = 1.5 pF across it (4 µA a unit). The switches are driven as cascodes through full-swing skewed gates and strong inverters, so a source or sink always has a path and short pulses move the same charge either way. |
-| ring | oscillator, bank, injection switch | three current-starved inverters, a replica V-to-I (K_prop about 0.4 K_int) with a floor current, a 4-bit binary cap_cmim bank on every node, and a 1 µm / 0.13 µm pull-down on x0 in series with a 0.7 µm / 0.26 µm limiter whose gate is the ring's own NMOS starving bias (n_starve), so the injected charge follows the stage current |
-| injector | pulse generator, trim, samplers | a starved ramp with seven coarse units of about 0.25 ns and 31 fine units (trim[7:5], trim[4:0]), an edge cutter whose width stage is a starved inverter on n_starve, nine flops that retime trim and inj_en on the falling edge of ref, and two samplers on x0 and x1 |
+| ring | oscillator, bank, injection switch | three current-starved inverters, a replica V-to-I (K_prop about 0.4 K_int) whose starving chain carries twice the stage current, so its own noise reaches v_int 13 dB lower, with a floor current filtered at about 120 kHz (0.25 MΩ of rhigh and 5.4 pF), a 4-bit binary cap_cmim bank on every node, and a 1 µm / 0.13 µm pull-down on x0 in series with a 0.7 µm / 0.26 µm limiter whose gate is the ring's own NMOS starving bias (n_starve), so the injected charge follows the stage current |
+| injector | pulse generator, trim, samplers | a starved ramp with seven coarse units of about 0.25 ns and 31 fine units (trim[7:5], trim[4:0]), an edge cutter whose width stage is a starved inverter on n_starve, nine flops that retime trim and inj_en on the falling edge of ref, and two samplers that read sharpened copies of x0 and x1 (two inverters each, trip point at vdd/2) on a clock delayed by a copy of those inverters |
 | div | divider 4 to 15 | three TSPC 2/3 cells in a modulus chain with range extension, behind an input inverter on x2 |
 | bias | references | a constant-gm core with cascoded mirrors, icp-scaled outputs for both pumps, 20 µA for the ring and the injector, and v_mid from a 1 kΩ + 1 kΩ rppd divider with 6.2 pF, stiff enough that the proportional pump's current returns with a 3 ns time constant |
 | buf | output buffer | four tapered inverters from x1 into 200 fF |
@@ -130,7 +130,7 @@ The ICP table holds 10 units at every N. The ring's gain scales with the band's 
 
 ## Model
 
-maupil/model.py holds the loop's parameters (`Params`, saved as JSON by the model bench), a plant stepped once a reference cycle (`Plant`, which the logic bench closes around the RTL) and the sampled loop in z. The plant carries the ring's tuning per band, the detector's lock point, both pumps with their pulse-mode currents, the proportional filter with the v_mid node, the divider delay, the injector's delay for every trim code, the samplers and the measured one-sided injection correction. The z-domain loop gives the closed-loop bandwidth and the open-loop phase margin at every N in both modes: injection off, a type-II loop with shares K_p·T and K_I·T a cycle, and injection on, with the slope β of the measured correction at the trim's early target added. The bandwidth and margin rows take the worst of both modes over N = 6 to 10. The jitter estimate (the ring's impulse sensitivity and .noise at bias points along the cycle) is not built.
+maupil/model.py holds the loop's parameters (`Params`, saved as JSON by the model bench), a plant stepped once a reference cycle (`Plant`, which the logic bench closes around the RTL) and the sampled loop in z. The plant carries the ring's tuning per band, the detector's lock point, both pumps with their pulse-mode currents, the proportional filter with the v_mid node, the divider delay, the injector's delay for every trim code, the samplers and the measured one-sided injection correction. The z-domain loop gives the closed-loop bandwidth and the open-loop phase margin at every N in both modes: injection off, a type-II loop with shares K_p·T and K_I·T a cycle, and injection on, with the slope β of the measured correction at the trim's early target added. The bandwidth and margin rows take the worst of both modes over N = 6 to 10. maupil/noise.py holds the jitter estimate. The ring's impulse sensitivity comes from 20 charge kicks of 2 fC on x0 in one transient, and its device noise from .noise at frozen points along the cycle. The starving chain's noise is referred to v_int, and the pumps' output noise and the bias come from their own .noise runs. The divider and the detector are counted as ring-stage transitions, and the injector's delay line, the skipped reset of the sampling cycle and the trim moves are estimated from the measured bias noise and the loop model. The bench's log marks each of these as an estimate. Each source is folded through its own transfer in the sampled loop with injection on and integrated from 10 kHz to 50 MHz.
 
 ## Benches
 
@@ -138,9 +138,9 @@ Every bench includes the corner's header and the netlist of its cells from signo
 
 | bench | what it runs | figures |
 |---|---|---|
-| ring | the ring with its divider, buffer, the injector's samplers and the bias, every band at v_int = 0.3 and 0.9 V, and bands 0 and 1 at v_mid (benches/ring.cir) | f_min_mhz, f_max_mhz, overlap_min_pct, band_width_min_pct, code0_step_pct |
-| pump | bias, detector and both pumps with the ring as their load: the hold with loop_en low, the up and dn currents with the output forced from 0.3 to 0.9 V, and the charge of detector pulses at fb - ref of ±20 and ±40 ps | hold_mv, match_pct, pulse_balance_pct |
-| model | the pumps, the ring's bands at v_mid and the tuning of the bands that N = 6 to 10 pick, the detector's charge balance, the injector's delays, and the injection correction on transistors for both signs of error (benches/injection.py); then the model at every N, and the logic's RTL around the plant from reset to LOCKED | bw_min_mhz, bw_max_mhz, pm_min_deg, lock_us |
+| ring | the ring with its divider, buffer, the injector's samplers and the bias, every band at v_int = 0.3 and 0.9 V, and bands 0 and 1 at v_mid (benches/loop_tuning.cir, each point from its own operating point and timed from a guess of its frequency) | f_min_mhz, f_max_mhz, overlap_min_pct, band_width_min_pct, code0_step_pct |
+| pump | bias, detector and both pumps with the ring as their load: the hold with loop_en low, the up and dn currents with the output forced from 0.3 to 0.9 V, and the charge of detector pulses at fb - ref of ±20 and ±40 ps, with the detector started from reset and steps of at most 5 ps | hold_mv, match_pct, pulse_balance_pct |
+| model | the pumps, the ring's bands at v_mid and the tuning of the bands that N = 6 to 10 pick, the detector's charge balance, the injector's delays at coarse codes 0, 3 and 7 and fine code 31 with the rest fitted, and the injection correction on transistors at 7 errors of both signs (benches/injection.py); then the model at every N, the logic's RTL around the plant from reset to LOCKED, and the jitter estimate (benches/jitter.py) | bw_min_mhz, bw_max_mhz, pm_min_deg, lock_us, jitter_ps |
 | loop | the model bench's block runs, the settling run, the open-loop timing run, the logic's trim search, then the transistor loop with the logic in the run, and the model from the same start | locked, spur_dbc, power_mw, step_error_pct |
 | duty | the ring, injector and buffer with the bias and divider, free-running first, then injected 40 ps before and after the ring's own edge at N = 6, 8 and 10 | min_pct, max_pct |
 | spe | the detector's charge balance, the divider delay, the injector's coarse codes and fine bits, and the samplers' decision point from a walk of x0 past the pulse with the switch off; then the logic's RTL searches the trim on those tables | after_trim_ps, before_trim_ps |
@@ -155,9 +155,9 @@ The loop bench uses the specification's two-run form at every corner, because th
 2. The settling run puts a behavioural ring and divider (behav/osc.spice, the band's measured tuning and divider delay) in place of the transistor ring, divider and buffer, keeps the detector, the pumps and the bias on transistors, and runs 100 reference cycles. The injection's measured advance a cycle at the early target enters as the matching rise of the behavioural ring's frequency, so the settled state is one that injection doesn't move.
 3. The open-loop timing run holds the settled controls on the transistor ring, divider and injector, measures the ring's frequency and its gain over a 20 mV step of v_int, the time from fb to the ring's own x0 edge, and the injector's delay for each coarse code and each fine bit. v_int is moved by the frequency error over the measured gain.
 4. The logic's own search (`benches/logic.py search`) runs on those tables at the settling run's lock point and gives the band and trim codes.
-5. The transistor run starts the logic in manual mode with allow_inj and track set and every code loaded by reset (benches/loop_logic.sv through d_cosim), with the code nets preset in the operating point. A short start run gives the deck's own first fb edge, and the reference is then placed 50 ps early against it. The run lasts 17 reference cycles, so it holds one sampling cycle, in which the ring's own edge is measured against the injected edge.
+5. The transistor run starts the logic in manual mode with allow_inj and track set and every code loaded by reset (benches/loop_logic.sv through d_cosim), with the code nets preset in the operating point, both detector flops cleared and the injector's retiming flops preset to inj_en high and the loaded trim, so the first cycle has its pulse. v_int is set for the injection's advance at the logic's static error, and the reference is placed 50 ps early against the timing run's first fb edge. The run lasts 17 reference cycles, so it holds one sampling cycle, in which the ring's own edge is measured against the injected edge.
 
-The loop counts as locked when the settling run's v_int moves by at most 0.5 mV over its last 60 cycles, every transistor cycle holds exactly 8 output cycles, the first correction moves the phase error towards the settling run's lock point, and the last error is no farther from that lock point than the first. The spur and the power are taken over the last 8 reference cycles. step_error_pct is the largest difference between the transistor's and the model's phase errors after the step, each taken from its own lock point, as a share of the step.
+The loop counts as locked when the settling run's v_int moves by at most 0.5 mV over its last 60 cycles, every transistor cycle holds exactly 8 output cycles, the first correction moves the phase error towards the settling run's lock point, and the last error is no farther from that lock point than the first. The spur and the power are taken over the last 8 reference cycles. The model then runs from the same start (the logic's trim, the same held-off cycles and the same step, with its start frequency error fitted from the first transistor cycle), and step_error_pct is the largest difference between the two phase-error sequences, cycle for cycle, as a share of the step.
 
 ## Corner crossings
 
