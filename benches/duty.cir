@@ -8,8 +8,10 @@ set wr_vecnames
 option numdgt=12
 * Ten gmin steps ahead of source stepping find the operating point of
 * mismatch samples where source stepping alone fell back to a transient
-* operating point that ran for many minutes.
+* operating point that ran for many minutes. The 1 pS shunt on every node
+* found it for a sample where they did not.
 option gminsteps=10 noopiter
+option rshunt=1e12
 
 * injected edge before the ring's own edge
 tran 5p $&stop_time 0 $&max_step
@@ -20,6 +22,7 @@ alterparam ref_first = $&early_first
 * Reset drops the options, so set them again.
 reset
 option gminsteps=10 noopiter
+option rshunt=1e12
 tran 5p $&stop_time 0 $&max_step
 wrdata early.txt v(ref) v(pulse) v(x0) v(clk_out)
 .endc

@@ -8,8 +8,10 @@ set wr_vecnames
 option numdgt=12
 * Ten gmin steps ahead of source stepping find the operating point of
 * mismatch samples where source stepping alone fell back to a transient
-* operating point that ran for many minutes.
+* operating point that ran for many minutes. The 1 pS shunt on every node
+* found it for a sample where they did not.
 option gminsteps=10 noopiter
+option rshunt=1e12
 tran 5p $&stop_time 0 $&max_step
 wrdata free.txt v(ref) v(pulse) v(x0) v(clk_out)
 .endc

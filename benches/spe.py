@@ -27,11 +27,11 @@ MAX_STEP = 25e-12
 REF_LOAD = 0.1e-9
 
 # Detector sweep, fb minus ref. Mismatch puts the balance point as far as
-# +70 ps at ss, and the charge is close to linear in the offset, so the sweep
-# reads -60 to +120 ps in 30 ps steps.
-OFFSET_FIRST = -90e-12
+# 70 ps either side, and the charge is close to linear in the offset, so the
+# sweep reads -120 to +120 ps in 30 ps steps.
+OFFSET_FIRST = -150e-12
 OFFSET_STEP = 30e-12
-DETECTOR_CYCLES = 8
+DETECTOR_CYCLES = 10
 DETECTOR_SKIP = 1
 DETECTOR_STEP = 20e-12
 

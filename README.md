@@ -174,14 +174,14 @@ The duty, spe and loop benches were not run at the crossings.
 
 ## Bring-up
 
-The loop was first closed at tt on behavioural stand-ins of every block (behav/), and the blocks were then swapped to transistors one at a time while the loop kept locking. `make bringup` repeats the order with the settling-run deck. The table gives the `make bringup` run at tt on the schematic, on the circuits of commit fdae33d, before the gain redesign; it was not repeated on the present circuits.
+The loop was first closed at tt on behavioural stand-ins of every block (behav/), and the blocks were then swapped to transistors one at a time while the loop kept locking. `make bringup` repeats the order with the settling-run deck. The table gives the `make bringup` run at tt on the schematic, on the circuits of commit 24b5c4d, which took 1158 CPU seconds in all.
 
 | step | blocks on transistors | locked | settled v_int (V) | last phase error (ps) | CPU s |
 |---|---|---|---|---|---|
-| behavioural | none | 1 | 0.6315 | -2 | 1.3 |
-| pfd | detector | 1 | 0.6315 | 0 | 146 |
-| pumps | detector, both pumps | 1 | 0.6317 | -6 | 209 |
-| bias | detector, both pumps, bias | 1 | 0.6302 | 24 | 474 |
+| behavioural | none | 1 | 0.5816 | 0 | 1.4 |
+| pfd | detector | 1 | 0.5816 | 0 | 193 |
+| pumps | detector, both pumps | 1 | 0.5820 | 4 | 351 |
+| bias | detector, both pumps, bias | 1 | 0.5820 | 3 | 485 |
 
 ## CPU time
 

@@ -10,4 +10,4 @@ The sweep had been cut from -100 to +60 ps to -60 to +40 ps to save CPU time, an
 
 ## Fix
 
-The sweep now reads -60 to +120 ps in 30 ps steps, one cycle more than before. The charge is close to linear in the offset (0.012 fC a ps at ss sample 8), so the coarser step costs little accuracy. The 16 samples at ss and ff were not run again on this change.
+The sweep was first widened to -60 to +120 ps in 30 ps steps. In the CI run of commit b066829, tt sample 13 then put its balance below the sweep (0.05 fC at -60 ps, 0.47 fC at 0), near -66 ps, so the sweep now reads -120 to +120 ps in 30 ps steps, three cycles more than the cut sweep. The charge is close to linear in the offset (0.012 fC a ps at ss sample 8), so the coarser step costs little accuracy. The 16 samples at ss and ff were not run again on this change.
