@@ -142,4 +142,4 @@ After the first transistor loop, the revised plan (injection budget, tracking, l
      - medium
      - Tracking by one step every 16 samples has no dead band, so the code toggles every 256 cycles.
      - Sampling cycles alternate one and two fine steps later, and the trim moves only when both agree.
-     - Logic-bench case dr16_edge_between (code held for 10 000 cycles). The jitter estimate is not built, so the skipped reset and the trim moves are not yet counted in a jitter figure.
+     - Logic-bench case dr16_edge_between (code held for 10 000 cycles). The model bench's jitter estimate counts the skipped reset of the sampling cycle and the trim moves (about 1 ps and under 0.01 ps rms at tt in the CI run of commit 9d3a4a9, model).

@@ -13,48 +13,48 @@ Maupil is the core clock multiplier of a many-core accelerator on IHP SG13G2. It
               └─► late0, late1 ──► logic (clk = ref) ◄── fb
 ```
 
-Every analog block exists as transistors, the logic as RTL, and the loop model in Python. The drawn injected ring, the logic's OpenROAD flow, the bring-up code and the datasheet are not built yet.
+Every analog block exists as transistors, the logic as RTL, and the loop model in Python. The CI run of commit 9d3a4a9 ends SIGNOFF OPEN: every row of the specification that is built is met at tt, ss and ff, and the open rows are the logic's OpenROAD flow and the C bring-up code, which are not built yet. The drawn injected ring and the datasheet are not built either.
 
 ## Results
 
-Every figure below comes from the CI run of commit ebf7670 (the whole `signoff run` on signoff/maupil.toml, on the schematic with estimated wire loads), at the corner that it names; tt is 1.2 V and 25 °C, and ss and ff are the corners of the specification. A row that is not met or not built stands in signoff/pending with its reason.
+Every figure below comes from the CI run of commit 9d3a4a9 (the whole `signoff run` on signoff/maupil.toml, on the schematic with estimated wire loads), at the corner that it names; tt is 1.2 V and 25 °C, and ss and ff are the corners of the specification. A row that is not met or not built stands in signoff/pending with its reason.
 
 | row | limit | figure | run | from |
 |---|---|---|---|---|
-| output range, low end (range_low) | at most 600 MHz | 393.9 at tt, 328.0 at ss, 506.3 at ff | ring bench | schematic |
-| output range, high end (range_high) | at least 1000 MHz | 1636.9 at tt, 1172.1 at ss, 2270.4 at ff | ring bench | schematic |
-| band overlap (band_overlap) | at least 10% | 79.8 at tt, 59.8 at ss, 85.8 at ff | ring bench | schematic |
-| narrowest band, own row (band_width) | at least 20% | 50.7 at tt, 26.5 at ss, 68.4 at ff | ring bench | schematic |
-| widest band step, own row (band_step) | at most 16% | 10.0 at tt, 10.4 at ss, 9.3 at ff | ring bench | schematic |
+| output range, low end (range_low) | at most 600 MHz | 386.0 at tt, 323.8 at ss, 496.2 at ff | ring bench | schematic |
+| output range, high end (range_high) | at least 1000 MHz | 1630.8 at tt, 1169.6 at ss, 2262.9 at ff | ring bench | schematic |
+| band overlap (band_overlap) | at least 10% | 79.4 at tt, 59.8 at ss, 85.3 at ff | ring bench | schematic |
+| narrowest band, own row (band_width) | at least 20% | 50.7 at tt, 26.7 at ss, 67.8 at ff | ring bench | schematic |
+| widest band step, own row (band_step) | at most 16% | 10.2 at tt, 10.5 at ss, 9.5 at ff | ring bench | schematic |
 | range with 15% to spare, own rows (range_margin_low, range_margin_high) | at most 522 MHz, at least 1150 MHz | met wherever range_low and range_high are (figures above) | ring bench | schematic |
-| pump hold, own row (pump_hold) | at most 5 mV | 0.002 at tt, 0.004 at ss, 0.002 at ff | pump bench | schematic |
+| pump hold, own row (pump_hold) | at most 5 mV | 0.010 at tt, 0.010 at ss, 0.014 at ff | pump bench | schematic |
 | pump up/dn match over 0.3 to 0.9 V, own row (pump_match) | at most 5% | 3.36 at tt, 4.69 at ss, 3.97 at ff | pump bench | schematic |
-| pump pulse-mode balance, own row (pump_pulse_balance) | at most 10% | 15.2 at tt, 10.8 at ss, 17.9 at ff | pump bench | schematic |
-| bandwidth, least over N and both modes (bandwidth_low) | at least 0.7 MHz | 2.59 at tt, 1.84 at ss, 2.65 at ff | model bench | model |
-| bandwidth, greatest over N and both modes (bandwidth_high) | at most 5 MHz | 4.17 at tt, 3.54 at ss, 4.24 at ff | model bench | model |
-| phase margin, least over N and both modes (phase_margin) | at least 45° | 61.8 at tt, 60.4 at ss, 59.2 at ff | model bench | model |
-| lock time, greatest over N (lock_time) | at most 40 µs | 15.61 at tt, 15.26 at ss, 16.47 at ff | model bench, the logic's RTL around the plant | model |
-| jitter (jitter) | at most 8 ps rms | not built | model bench | model |
-| lock at tt (lock_typical) and at every corner (lock) | 1 | 1 at tt, 1 at ss, 0 at ff | loop bench, two-run form | schematic |
-| reference spur (reference_spur) | at most -30 dBc | -44.7 at tt, -45.6 at ss, -32.2 at ff | loop bench, last 8 transistor cycles | schematic |
-| power at 800 MHz (power) | at most 12 mW at tt | 2.41 at tt, 2.14 at ss, 2.86 at ff, without the logic | loop bench, last 8 transistor cycles | schematic |
-| model against transistors (model_agreement) | at most 20% | 54 at tt, 69 at ss, 1348 at ff | loop bench | schematic and model |
-| ring's own edge after the injected one in the sampling cycle | none | -2.5 at tt, -14.7 at ss, -279.6 at ff | loop bench, transistor cycles | schematic |
-| duty cycle, shortest (duty_low) | at least 45% | 47.97 to 50.43 over 16 of 16 samples at tt | duty bench, mismatch | schematic |
-| duty cycle, longest (duty_high) | at most 55% | 48.51 to 51.26 over 16 of 16 samples at tt | duty bench, mismatch | schematic |
-| duty cycle, nominal devices (duty_low_corners, duty_high_corners) | 45 to 55% | 49.24 at tt, 49.09 at ss, 49.18 at ff (shortest); 49.80 at tt, 49.61 at ss, 49.70 at ff (longest) | duty bench | schematic |
-| static phase error after trim (static_phase_error) | within ±40 ps | -114.8 to -80.6 over 16 of 16 samples at tt | spe bench, mismatch, the logic's search | schematic |
-| static phase error after trim, nominal devices (static_phase_error_corners) | within ±40 ps | -104.8 at tt, none at ss, -82.7 at ff | spe bench, the logic's search | schematic |
-| static phase error before trim, nominal devices | reported only | -506.7 at tt, none at ss, -167.7 at ff | spe bench | schematic |
+| pump pulse-mode balance, own row (pump_pulse_balance) | at most 10% | 4.73 at tt, 3.18 at ss, 8.89 at ff | pump bench | schematic |
+| bandwidth, least over N and both modes (bandwidth_low) | at least 0.7 MHz | 2.56 at tt, 2.05 at ss, 2.61 at ff | model bench | model |
+| bandwidth, greatest over N and both modes (bandwidth_high) | at most 5 MHz | 3.64 at tt, 3.46 at ss, 3.73 at ff | model bench | model |
+| phase margin, least over N and both modes (phase_margin) | at least 45° | 64.5 at tt, 65.1 at ss, 61.4 at ff | model bench | model |
+| lock time, greatest over N (lock_time) | at most 40 µs | 20.41 at tt, 20.35 at ss, 21.43 at ff | model bench, the logic's RTL around the plant | model |
+| jitter, 10 kHz to 50 MHz at 800 MHz (jitter) | at most 8 ps rms | 6.87 at tt, 6.37 at ss, 6.48 at ff; the 6 ps stretch row is missed | model bench, estimate from simulated sensitivities and device noise | model |
+| lock at tt (lock_typical) and at every corner (lock) | 1 | 1 at tt, 1 at ss, 1 at ff | loop bench, two-run form | schematic |
+| reference spur (reference_spur) | at most -30 dBc | -51.1 at tt, -49.8 at ss, -53.2 at ff | loop bench, last 8 transistor cycles | schematic |
+| power at 800 MHz (power) | at most 12 mW at tt | 4.23 at tt, 3.82 at ss, 5.29 at ff, without the logic | loop bench, last 8 transistor cycles | schematic |
+| model against transistors (model_agreement) | at most 20% | 13.0 at tt, 8.6 at ss, 5.9 at ff | loop bench | schematic and model |
+| ring's own edge after the injected one in the sampling cycle | none | 2.3 at tt, 6.6 at ss, 5.4 at ff | loop bench, transistor cycles | schematic |
+| duty cycle, shortest (duty_low) | at least 45% | 48.19 to 51.10 over 16 of 16 samples at tt | duty bench, mismatch | schematic |
+| duty cycle, longest (duty_high) | at most 55% | 48.62 to 51.78 over 16 of 16 samples at tt | duty bench, mismatch | schematic |
+| duty cycle, nominal devices (duty_low_corners, duty_high_corners) | 45 to 55% | 49.32 at tt, 49.12 at ss, 49.29 at ff (shortest); 49.72 at tt, 49.55 at ss, 49.73 at ff (longest) | duty bench | schematic |
+| static phase error after trim (static_phase_error) | within ±40 ps | -15.2 to 14.0 over 16 of 16 samples at tt | spe bench, mismatch, the logic's search | schematic |
+| static phase error after trim, nominal devices (static_phase_error_corners) | within ±40 ps | -5.7 at tt, 20.1 at ss, -0.6 at ff | spe bench, the logic's search | schematic |
+| static phase error before trim, nominal devices | reported only | -502.6 at tt, 240.9 at ss, -169.2 at ff | spe bench | schematic |
 | logic bench failures (logic_bench) | 0 | 0 | logic bench | RTL around the model |
 | calibration failure flagged (calibration_failure_case) | 1 | 1 | logic bench | RTL around the model |
 | unknown outputs after reset (reset_unknowns) | 0 | 0 | reset test | RTL |
 
-The model's figures come from the model on parameters that the model bench measured on the schematic at the same corner. With R_p ten times longer, as the planted fault tests/faults/cp_prop_rp_long.patch draws it, the model on the parameters of an earlier model bench run at tt gives 7.1 to 8.0 MHz. As a [[fault]] in the CI run it was not caught, because the patch changes the schematic while signoff simulates the netlist that make wrote before the run, so it is not listed as a fault yet (see signoff/pending). At ff the transistor cycles start with the ring's edge about 450 ps from where the timing run put it, so lock, the static error and the model comparison miss there (doc/failures/loop-transistor-start.md). The spe bench at ss printed nothing, because its sampler walk missed the decision point.
+The model's figures come from the model on parameters that the model bench measured on the schematic at the same corner. The jitter figure is an estimate: the ring's impulse sensitivity and device noise, the starving chain's and the pumps' noise are simulated, and the rest is estimated from them (see Model). Both planted circuit and logic faults of signoff/maupil.toml are caught in that run: R_p drawn ten times too long (tests/faults/cp_prop_rp_long.patch, the copy's netlists written again after the patch) fails bandwidth_high, and the count difference cleared in every window fails logic_bench.
 
-The plots come from the `make typical` run at tt on the schematic, on the circuits of commit fdae33d, before the gain redesign, and were not made again for this landing: the tuning of every band against v_int, and the first transistor loop's phase error and v_int after a 200 ps step with injection on. The plot of phase noise by source waits for the jitter estimate.
+The tuning and lock plots come from the `make typical` run at tt on the schematic, on the circuits of commit 24b5c4d, which are those of the CI run. The lock plot was drawn again by the loop bench's own plot function from that run's waveform after its title was corrected to the 50 ps step. The phase noise plot shows each source at 800 MHz at tt, the worst corner for jitter, drawn by tools/plot_phase_noise.py from the CI run's model bench record (jitter_tt.json).
 
-![Ring tuning at tt](doc/plots/tuning_tt.png) ![Lock transient at tt](doc/plots/lock_tt.png)
+![Ring tuning at tt](doc/plots/tuning_tt.png) ![Lock transient at tt](doc/plots/lock_tt.png) ![Phase noise by source at tt](doc/plots/phase_noise.png)
 
 ## Requirements
 
@@ -161,16 +161,18 @@ The loop counts as locked when the settling run's v_int moves by at most 0.5 mV 
 
 ## Corner crossings
 
-The corner crossings that the supply, temperature and passive ranges allow were run once outside CI (`make crossings`, benches/crossings.toml) with the ring and pump benches, from the schematic. The pump runs used the circuits of this landing. The ring runs were made just before the v_mid divider was stiffened, a change that left the ring bench's figures at tt unchanged. The crossings are not met everywhere, and each miss is listed in signoff/pending.
+The corner crossings that the supply, temperature and passive ranges allow were run once outside CI (`make crossings`, benches/crossings.toml) with the ring and pump benches, from the schematic. The ring runs used the circuits of commit 9d3a4a9. The pump runs used the integral pump of this landing on the commit before the ring's starving chain was changed, which the pump bench doesn't simulate apart from the ring as a load. The tuning and pump decks take a 1 pS shunt on every node, without which no operating point was found at ss and -40 °C (doc/failures/crossing-ss-cold-op.md). The crossings are not met everywhere, and each miss is listed in signoff/pending.
 
 | crossing | process, supply, temperature, passives | ring bench | pump bench |
 |---|---|---|---|
-| ss_cold | ss, 1.14 V, -40 °C, wcs | no operating point: the transient operating point fails at every band | no operating point |
-| ff_hot_low | ff, 1.14 V, 125 °C, bcs | f_min 636.8 MHz (range_low missed), f_max 1959.6 MHz, overlap 53.4%, narrowest band 19.5% (band_width missed) | hold 0.003 mV, match 12.7% (pump_match missed), pulse balance 10.5% |
-| ss_passives_fast | ss, 1.14 V, 125 °C, bcs | f_min 421.7 MHz, f_max 1320.6 MHz, overlap 51.1%, narrowest band 19.5% (band_width missed) | hold 0.004 mV, match 7.6% (pump_match missed), pulse balance 9.1% |
-| ff_passives_slow | ff, 1.26 V, -40 °C, wcs | f_min 378.1 MHz, f_max 1968.0 MHz, overlap 86.5%, narrowest band 81.3% | hold 0.002 mV, match 4.1%, pulse balance 15.8% |
+| ss_cold | ss, 1.14 V, -40 °C, wcs | f_min 205.3 MHz, f_max 1123.9 MHz (1000 met, the own 1150 margin missed), overlap 86.9%, narrowest band 86.7% | stops: a DC sweep of the forced output finds no solution |
+| ff_hot_low | ff, 1.14 V, 125 °C, bcs | f_min 631.6 MHz (range_low missed), f_max 1963.9 MHz, overlap 53.1%, narrowest band 19.6% (band_width missed) | hold 0.003 mV, match 12.7% (pump_match missed), pulse balance 3.7% |
+| ss_passives_fast | ss, 1.14 V, 125 °C, bcs | f_min 417.5 MHz, f_max 1318.8 MHz, overlap 51.2%, narrowest band 19.7% (band_width missed) | hold 0.004 mV, match 7.6% (pump_match missed), pulse balance 3.2% |
+| ff_passives_slow | ff, 1.26 V, -40 °C, wcs | f_min 369.8 MHz, f_max 1957.7 MHz, overlap 86.0%, narrowest band 80.4% | not run again after the integral pump's change (match 4.1% and pulse balance 15.8% before it) |
 
 The duty, spe and loop benches were not run at the crossings.
+
+The 16 mismatch samples of the duty and spe benches were run at ss and ff outside CI (`make mismatch-corners`, schematic, commit e0d7149, before the starving chain's change). The duty cycle stayed between 47.77% and 51.59% over the 32 samples. The spe bench gave after_trim_ps from -13.1 to 43.3 ps over 27 samples, with ss sample 10 at 43.3 ps beyond the 40 ps that the tt row allows, and no figure for five samples whose detector balance lay beyond the sweep then in use. The sweep was widened after that run (doc/failures/spe-detector-range.md), and the 32 samples were not run again.
 
 ## Bring-up
 
@@ -185,21 +187,21 @@ The loop was first closed at tt on behavioural stand-ins of every block (behav/)
 
 ## CPU time
 
-The table gives the ngspice CPU seconds of each bench in the CI run of commit ebf7670 (`.ci/run` on a clean clone with an empty HOME, 8 cores), one thread a run, as each bench prints them (cpu_s). The loop bench's figure includes its own copy of the model bench's block runs, and the logic bench's is the Icarus run. Benches at different corners and samples run in parallel.
+The table gives the CPU seconds of each bench in the CI run of commit 9d3a4a9 (`.ci/run` on a clean clone with an empty HOME, 8 cores), one thread a run, as each bench prints them (cpu_s: ngspice's CPU time, and Icarus for the logic bench). Benches at different corners and samples run in parallel.
 
 | bench | tt | ss | ff | mismatch samples at tt |
 |---|---|---|---|---|
-| ring | 430 | 385 | 442 |  |
-| pump | 64 | 64 | 74 |  |
-| model | 674 | 596 | 669 |  |
-| loop | 1512 | 1308 | 1620 |  |
-| loop, transistor runs (start and 17 cycles) | 594 | 456 | 676 |  |
-| duty | 144 | 122 | 113 | 88 to 163 a sample, 1962 for 16 |
-| spe | 280 |  | 263 | 286 to 321 a sample, 4860 for 16 |
-| logic | 146 |  |  |  |
+| ring | 110 | 127 | 129 |  |
+| pump | 149 | 145 | 158 |  |
+| model (block runs, jitter runs and the logic's lock run) | 361 | 344 | 373 |  |
+| loop | 991 | 878 | 1152 |  |
+| loop, transistor runs | 453 | 363 | 589 |  |
+| duty | 118 | 124 | 136 | 82 to 110 a sample, 1452 for 16 |
+| spe | 226 | 222 | 238 | 137 to 199 a sample, 2613 for 16 |
+| logic | 179 |  |  |  |
 | reset | 0 |  |  |  |
 
-Together with the two planted faults of that run (the logic bench once, and the model bench at every corner), the benches took about 4.9 CPU-hours, over the 3.5 CPU-hours that CI is allowed. The longest single ngspice run is the loop bench's transistor run at ff, about 10 minutes. The CI run of commit ebf7670 took about 47 minutes of wall time on 8 cores and ended SIGNOFF FAIL, only because the planted R_p fault was not caught: every specification row that failed was on the pending list (SIGNOFF OPEN for the specification) and the logic fault was caught. That [[fault]] entry was then taken out and listed in signoff/pending, and the whole CI run was not repeated after that change.
+The benches of the specification took 10,224 CPU seconds. The two planted faults add the logic bench once and the model bench at every corner, about 1,260 CPU seconds more, so the whole run is about 3.2 CPU-hours as the benches count them, within the 3.5 allowed. That count leaves out make, xschem, lint and synthesis, which take seconds. The longest single ngspice run is the loop bench's transistor run at ff, about 10 minutes. The specification part of `signoff run` took 1332 s of wall time on 8 cores and the two faults 462 s, and the whole CI run 1848 s (about 31 minutes). The ring bench's crossing runs (`make crossings`, four runs on four cores) ran beside the last eight minutes of that CI run, during its faults.
 
 ## Open items
 

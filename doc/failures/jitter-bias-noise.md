@@ -99,3 +99,5 @@ The ring runs about 1% slower than before (f_max at ss 1167 MHz against 1174 MHz
 The chain costs power. A transient of the ring alone in band 6 at tt, v_int 0.573 V, drew 2.2 mW against 0.46 mW before (a check outside the benches, schematic). The loop's power row is measured by the loop bench, which was not run for this change.
 
 Note that the floor filter has a time constant of about 1.3 µs, so after power-up the floor current takes some 6 µs to settle within 1%. The sequencer waits 100 reference cycles (1 µs) for the bias before band search, and that wait should be raised to about 600 cycles so that the band search counts a settled ring. The model does not simulate bias start-up, so lock_us above does not include it.
+
+In the CI run of commit 9d3a4a9 the model bench gave 6.87, 6.37 and 6.48 ps at tt, ss and ff (model, estimate), and the loop bench measured 4.23 mW at tt for the whole loop without the logic (schematic), against 2.41 mW before the chain's change and the 12 mW limit. The sequencer now waits 600 reference cycles for the bias, so lock_us rose by 5 µs to 20.4 to 21.4 µs.

@@ -52,3 +52,5 @@ The bench keeps the retiming preset and the advance at the logic's static error,
 | ss | 46.4 | +482 | 9.2 | -17.6 | 1 |
 
 ff was not rerun in this form. The start offset comes from the loop deck's ring running faster than the timing deck's at the same controls, which is not understood yet.
+
+In the CI run of commit 9d3a4a9 (final form, schematic and model, with the quieter starving chain) step_error_pct was 13.0 at tt, 8.6 at ss and 5.9 at ff, with start offsets of +421, +407 and +234 ppm. The row is met at every corner. The start offset itself is still not understood.

@@ -34,3 +34,5 @@ The transistor deck now presets the injector's nine retiming flops to inj_en hig
 
 With both presets (commit 741b49c), every corner's first cycle has its pulse and every cycle 8 output cycles. The first correction moved the error towards the lock point at ff (+44 to +36 ps) and tt (+44 to +41 ps). At ss the error rose from +46 to +52 ps, because that run's v_int left the ring 1320 ppm slow (see loop-model-agreement.md). In the final form (commit 23efc63) the ss run's first correction took the error from +45 to +34 ps and lock was met there.
 
+
+The CI run of commit 9d3a4a9 (schematic, with the quieter starving chain) locked at tt, ss and ff, with the ring's own edge 2.3, 6.6 and 5.4 ps after the injected one in the sampling cycle.
