@@ -26,10 +26,6 @@ KICK_SETTLE = 1.2
 FIT_START = 2.5e-9
 STEPS_PER_CYCLE = 200
 POINTS = 12
-STAGE_DEVICES = ("xmpi3.nsg13_lv_pmos", "xmni3.nsg13_lv_nmos", "xmps3.nsg13_lv_pmos", "xmns3.nsg13_lv_nmos")
-BIAS_DEVICES = tuple(f"onoise_n.xring.{device}" for device in (
-    "xmpd.nsg13_lv_pmos", "xmpn.nsg13_lv_pmos", "xmnd.nsg13_lv_nmos", "xmnint.nsg13_lv_nmos", "xmnmin.nsg13_lv_nmos",
-    "xmnmind.nsg13_lv_nmos", "xmpmin.nsg13_lv_pmos", "xmpminm.nsg13_lv_pmos", "xmnprop.nsg13_lv_nmos"))
 FREQUENCIES = np.logspace(3, np.log10(50e6), 301)
 
 # Estimates that no run of this bench measures. The detector's reset overlap is
@@ -110,23 +106,24 @@ def kicks(corner, params, band, v_lock):
 # Device noise at frozen points
 
 def node_noise(corner, params, band, v_lock, levels):
+    """Noise current into x0 at each held point, with pg and n_starve held, so only the
+    stage devices and x0's own loads count. No device is read by name."""
     vdd = corner.vdd
     sources = code_sources(BAND, band, vdd) + code_sources(PUMP, model.ICP_TABLE[RATIO], vdd)
-    values = dict(v_int=v_lock, v_prop=params.v_mid)
+    values = dict(v_int=v_lock, v_prop=params.v_mid, points=len(levels))
     for index, (x2, x0) in enumerate(levels, start=1):
         values[f"x2_{index}"] = float(x2)
         values[f"x0_{index}"] = float(x0)
     write_params(corner, "jitter_noise", values, sources)
     corner.run("jitter_noise", "jitter_noise")
 
-    names = {index: [f"onoise_n.xring_{index}.{device}" for device in STAGE_DEVICES]
-             for index in range(1, POINTS + 1)}
-    table = noise.read_noise(corner.folder / "jitter_noise.txt",
-                             ["frequency"] + [name for group in names.values() for name in group])
+    held = noise.read_noise(corner.folder / "jitter_noise_bias.txt", ["v(pg_free)", "v(n_starve_free)"], rows=1)
+    say(f"{corner.name}: noise points hold pg at {held['v(pg_free)'][0]:.4f} V and n_starve at "
+        f"{held['v(n_starve_free)'][0]:.4f} V")
     stage = {"white": [], "flicker": []}
-    for index, group in names.items():
-        density = np.sqrt(sum(table[name] ** 2 for name in group))
-        flicker, white = noise.split_noise(table["frequency"], density)
+    for index in range(1, len(levels) + 1):
+        table = noise.read_noise(corner.folder / f"jitter_noise_{index}.txt")
+        flicker, white = noise.split_noise(table["frequency"], table["onoise_spectrum"])
         stage["flicker"].append(flicker)
         stage["white"].append(white)
     probe = noise.read_noise(corner.folder / "jitter_noise_c.txt",
@@ -152,17 +149,8 @@ def pump_noise(corner, params, band, v_lock):
     for name in ("int", "prop", "inj"):
         table = noise.read_noise(corner.folder / f"jitter_pump_{name}.txt")
         result[name] = noise.split_noise(table["frequency"], table["onoise_spectrum"])
-    table = noise.read_noise(corner.folder / "jitter_pump_bias.txt",
-                             ["frequency", "inoise_spectrum", "onoise_spectrum", *BIAS_DEVICES])
+    table = noise.read_noise(corner.folder / "jitter_pump_bias.txt", ["frequency", "inoise_spectrum"])
     result["bias"] = noise.split_noise(table["frequency"], table["inoise_spectrum"])
-
-    # Name the bias chain's largest shares at n_starve
-    for at in (100e3, 10e6):
-        index = int(np.argmin(np.abs(table["frequency"] - at)))
-        total = table["onoise_spectrum"][index] ** 2
-        shares = sorted(((table[name][index] ** 2 / total, name.split(".")[2]) for name in BIAS_DEVICES), reverse=True)
-        say(f"{corner.name}: bias noise at n_starve at {at / 1e6:g} MHz, largest shares "
-            + ", ".join(f"{device} {share * 100:.0f}%" for share, device in shares[:4]))
     result["inj_current"] = abs(float(held["i(vv_inj)"][0]))
     result["held"] = [float(held[name][0]) for name in ("i(vv_int)", "i(vv_prop)")]
     if result["inj_current"] <= 0:

@@ -12,7 +12,7 @@ vsupply vdd 0 {vdd}
 xbias icp3 icp2 icp1 icp0 i_int i_prop i_ring i_inj v_mid vdd 0 bias
 xcp_int up upb dn dnb loop_en i_int v_mid v_int vdd 0 cp_int
 xcp_prop up upb dn dnb loop_en i_prop v_mid v_prop vdd 0 cp_prop
-xring v_int v_prop i_ring band3 band2 band1 band0 pulse x0 x1 x2 n_starve vdd 0 ring
+xring v_int v_prop i_ring band3 band2 band1 band0 pulse x0 x1 x2 n_starve pg vdd 0 ring
 rpulse pulse 0 1k
 
 * held nodes and their sensors
@@ -40,8 +40,8 @@ wrdata jitter_pump_prop.txt onoise_spectrum
 noise v(sense_inj) vv_int dec 8 1k 1g
 setplot noise5
 wrdata jitter_pump_inj.txt onoise_spectrum
-noise v(n_starve) vv_int dec 8 1k 1g 1
+noise v(n_starve) vv_int dec 8 1k 1g
 setplot noise7
-wrdata jitter_pump_bias.txt inoise_spectrum onoise_spectrum onoise_n.xring.xmpd.nsg13_lv_pmos onoise_n.xring.xmpn.nsg13_lv_pmos onoise_n.xring.xmnd.nsg13_lv_nmos onoise_n.xring.xmnint.nsg13_lv_nmos onoise_n.xring.xmnmin.nsg13_lv_nmos onoise_n.xring.xmnmind.nsg13_lv_nmos onoise_n.xring.xmpmin.nsg13_lv_pmos onoise_n.xring.xmpminm.nsg13_lv_pmos onoise_n.xring.xmnprop.nsg13_lv_nmos
+wrdata jitter_pump_bias.txt inoise_spectrum onoise_spectrum
 .endc
 .end

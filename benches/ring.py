@@ -11,20 +11,149 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from common import Corner, TuningPoint, run_tuning, say  # noqa: E402
+from common import DIVIDE, PUMP, TUNING_ICP, TUNING_RATIO, Corner, TuningPoint, code_sources, say  # noqa: E402
 from maupil import measure, model, spice  # noqa: E402
 
 CONTROLS = (0.3, 0.9)
+BANDS = 16
+END_BANDS = (0, BANDS - 1)
+RETRIES = 2
+FAILED = "failed"
 
-# Margins on the typical table until bands 0 and 1 have scaled it to the corner
-WIDE = dict(slow=0.6, fast=1.5)
-SCALED = dict(slow=0.75, fast=1.25)
+# Probe points: coarse steps over a wide window, only to time the fine points.
+# The low end of v_int moves furthest from the typical table over supply and
+# temperature, so it gets the widest margin.
+PROBE = {0.3: dict(slow=0.3, fast=1.5, periods=2.2, skip=0.8, steps=10, edges=2),
+         0.9: dict(slow=0.5, fast=1.5, periods=2.2, skip=0.8, steps=10, edges=2)}
+
+# Fine points, timed from the probe. A window of 3.1 guessed periods at the slow
+# margin holds at least three edges. 30 steps a period read the frequency within
+# 0.4% of 50 steps a period, on every band alike.
+FINE = dict(slow=0.93, fast=1.07, periods=3.1, skip=1.0, steps=28, edges=3)
+MID = dict(slow=0.8, fast=1.25, periods=3.1, skip=1.0, steps=28, edges=3)
+
+# Longest time step. At ss and -40 C a slow band at 0.3 V stopped with a time step
+# too small at 340 ps (a band's point run after the others, not alone).
+LONGEST_STEP = 150e-12
 
 
-def band_points(typical, scale, v_mid):
-    """Every band at both ends of v_int, in the order that the table is filled."""
-    return [TuningPoint(band, control, v_mid, scale * typical.frequency(band, control), **SCALED)
-            for band in range(16) for control in CONTROLS]
+class RingPoint(TuningPoint):
+    """A tuning point with the ring bench's own periods and time steps. The settling
+    time is taken at the slow margin, so a probe far off its guess still settles."""
+
+    def __init__(self, band, v_int, v_prop, guess, slow, fast, periods, skip, steps, edges):
+        super().__init__(band, v_int, v_prop, guess, slow=slow, fast=fast, periods=periods)
+        self.margins = dict(slow=slow, fast=fast, periods=periods, skip=skip, steps=steps, edges=edges)
+        self.guess, self.edges = guess, edges
+        self.settle = 0.3e-9 + skip / (slow * guess)
+        self.stop = self.settle + periods / (slow * guess)
+        self.step = min(1 / (steps * fast * guess), LONGEST_STEP)
+
+    def slower(self):
+        """The same point guessed at its slow margin, for a run that found too few edges."""
+        return RingPoint(self.band, self.v_int, self.v_prop, self.guess * self.margins["slow"], **self.margins)
+
+
+def run_points(corner, name, points, first_file):
+    """Run the tuning deck over the points (N = 8, icp = 8) and return each point's
+    output rate, None where its window holds fewer edges than the point needs, or
+    FAILED where ngspice stopped inside the point."""
+    params = corner.includes()
+    params += [f".csparam vdd_level = {corner.vdd:g}", f".csparam points = {len(points)}",
+               f".csparam first_file = {first_file}", ".csparam timed = 1"]
+    for index, point in enumerate(points):
+        params += [f".csparam band_{index} = {point.band}", f".csparam v_int_{index} = {point.v_int:.6f}",
+                   f".csparam v_prop_{index} = {point.v_prop:.6f}", f".csparam stop_{index} = {point.stop:.6e}",
+                   f".csparam step_{index} = {point.step:.6e}"]
+    params += code_sources(DIVIDE, TUNING_RATIO, corner.vdd) + code_sources(PUMP, TUNING_ICP, corner.vdd)
+
+    # A failed run still counts its CPU time, and its whole points still count.
+    # Old waves are removed first, so a point that wrote nothing can't read one.
+    for index in range(len(points)):
+        (corner.folder / f"tuning_{first_file + index}.txt").unlink(missing_ok=True)
+    before = os.times()
+    try:
+        corner.run("loop_tuning", name, params)
+    except spice.SimulationError as error:
+        after = os.times()
+        corner.cpu[name] = (after.children_user - before.children_user) + (after.children_system
+                                                                            - before.children_system)
+        say("ring", f"{corner.name}: {name} stopped early, see {corner.folder / (name + '.log')}; its whole "
+            f"points are kept")
+
+    rates = []
+    for index, point in enumerate(points):
+        try:
+            wave = spice.read_table(corner.folder / f"tuning_{first_file + index}.txt", ["time", "v(clk_out)"])
+        except spice.SimulationError:
+            rates.append(FAILED)
+            continue
+        if wave["time"][-1] < point.stop * 0.999:
+            rates.append(FAILED)
+            continue
+        edges = measure.crossings(wave["time"], wave["v(clk_out)"], corner.vdd / 2, "rise")
+        inside = edges[(edges > point.settle) & (edges < point.stop)]
+        rates.append(window_rate(inside, point.edges))
+    return rates
+
+
+def window_rate(edges, least):
+    """Mean rate of like edges in a window, or None below the least count. A probe
+    takes two edges, since it only times the fine points."""
+    edges = np.asarray(edges, dtype=float)
+    if least < 2:
+        raise ValueError("a rate needs two or more edges")
+    if edges.size < least:
+        return None
+    return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+def measure_points(corner, name, points, first_file):
+    """Rates of every point. A point with too few edges runs again at its slow margin,
+    and a point inside which ngspice stopped runs again as it was, in a new run."""
+    rates = [None] * len(points)
+    pending = list(range(len(points)))
+    for attempt in range(RETRIES + 1):
+        found = run_points(corner, f"{name}_{attempt}" if attempt else name, [points[i] for i in pending],
+                           first_file + 100 * attempt)
+        for index, rate in zip(pending, found):
+            rates[index] = rate
+        pending = [index for index in pending if rates[index] is None or rates[index] is FAILED]
+        if not pending:
+            return np.array(rates)
+        for index in pending:
+            point = points[index]
+            if rates[index] is FAILED:
+                say("ring", f"{corner.name}: band {point.band} at v_int {point.v_int:.3f} V stopped, "
+                    f"running it again")
+            else:
+                say("ring", f"{corner.name}: band {point.band} at v_int {point.v_int:.3f} V held too few "
+                    f"edges, running it again slower")
+                points[index] = point.slower()
+    point = points[pending[0]]
+    raise measure.MeasureError(f"band {point.band} at v_int {point.v_int:.3f} V: no rate after {RETRIES} "
+                               f"more runs")
+
+
+def interpolate_band(ends, band):
+    """A band's frequency guess from bands 0 and 15, with the period linear in the code."""
+    low, high = (1 / value for value in ends)
+    return 1 / (low + (high - low) * band / (BANDS - 1))
+
+
+def probe_points(typical, v_mid):
+    return [RingPoint(band, control, v_mid, typical.frequency(band, control), **PROBE[control])
+            for band in END_BANDS for control in CONTROLS]
+
+
+def fine_points(probed, v_mid):
+    """Every band at both ends of v_int, then bands 0 and 1 at v_mid."""
+    ends = {control: (probed[(0, control)], probed[(BANDS - 1, control)]) for control in CONTROLS}
+    points = [RingPoint(band, control, v_mid, interpolate_band(ends[control], band), **FINE)
+              for band in range(BANDS) for control in CONTROLS]
+    middle = tuple(np.mean([ends[control][index] for control in CONTROLS]) for index in (0, 1))
+    points += [RingPoint(band, v_mid, v_mid, interpolate_band(middle, band), **MID) for band in (0, 1)]
+    return points
 
 
 def figures(freq, steps):
@@ -54,23 +183,26 @@ def plot_tuning(path, freq, name):
 
 def main():
     corner = Corner("ring")
-
-    # Run bands 0 and 1 at v_mid, then every band at both ends of v_int with the
-    # typical table scaled by what those two gave
     typical = model.Params.typical()
     v_mid = corner.vdd / 2
+
+    # Probe bands 0 and 15 at both ends, then run every band at both ends and
+    # bands 0 and 1 at v_mid, each timed from the probe
     try:
-        points = [TuningPoint(band, v_mid, v_mid, typical.frequency(band, v_mid), **WIDE) for band in (0, 1)]
-        steps, _ = run_tuning(corner, "ring_mid", points, 1000)
-        scale = float(np.mean([steps[band] / typical.frequency(band, v_mid) for band in (0, 1)]))
-        say("ring", f"{corner.name}: bands 0 and 1 run at {scale:.3f} of the typical table at v_mid")
-        ends, _ = run_tuning(corner, "ring_ends", band_points(typical, scale, v_mid), 2000)
+        probes = probe_points(typical, v_mid)
+        rates = measure_points(corner, "ring_probe", probes, 1000)
+        probed = {(point.band, point.v_int): rate for point, rate in zip(probes, rates)}
+        for (band, control), rate in probed.items():
+            say("ring", f"{corner.name}: probe of band {band} at v_int {control:.1f} V gives {rate / 1e6:.0f} MHz")
+        fine = fine_points(probed, v_mid)
+        rates = measure_points(corner, "ring_fine", fine, 2000)
     except (spice.SimulationError, measure.MeasureError, ValueError) as error:
         raise SystemExit(f"ring bench failed: {error}")
-    steps = steps / 1e6
-    freq = ends.reshape(16, 2) / 1e6
-    for band in range(16):
+    freq = rates[:2 * BANDS].reshape(BANDS, 2) / 1e6
+    steps = rates[2 * BANDS:] / 1e6
+    for band in range(BANDS):
         say("ring", f"{corner.name}: band {band:2d} {freq[band, 0]:7.1f} {freq[band, 1]:7.1f} MHz")
+    say("ring", f"{corner.name}: bands 0 and 1 at v_mid {steps[0]:.1f} and {steps[1]:.1f} MHz")
 
     for name, value in figures(freq, steps).items():
         print(f"{name} = {value:.2f}")

@@ -16,6 +16,7 @@ C {devices/opin.sym} -400 -360 0 0 {name=p9 lab=x0}
 C {devices/opin.sym} -400 -330 0 0 {name=p10 lab=x1}
 C {devices/opin.sym} -400 -300 0 0 {name=p11 lab=x2}
 C {devices/opin.sym} -400 -285 0 0 {name=p14 lab=n_starve}
+C {devices/opin.sym} -400 -278 0 0 {name=p15 lab=pg}
 C {devices/iopin.sym} -400 -270 0 0 {name=p12 lab=vdd}
 C {devices/iopin.sym} -400 -240 0 0 {name=p13 lab=vss}
 T {Current-starved three-stage ring} -400 -800 0 0 0.5 0.5 {}
@@ -47,15 +48,15 @@ C {devices/lab_pin.sym} 820 -600 0 0 {name=l10 lab=min_n}
 C {devices/lab_pin.sym} 860 -570 0 1 {name=l11 lab=vss}
 C {devices/lab_pin.sym} 860 -600 0 1 {name=l12 lab=vss}
 T {turns the floor into a sink} 780 -550 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1260 -600 0 0 {name=MNMIN l=0.5u w=20u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 1260 -600 0 0 {name=MNMIN l=0.5u w=4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=4.1p ad=3.8p ps=30.2u pd=27.6u
+as=1.06p ad=0.76p ps=8.12u pd=5.52u
 }
 C {devices/lab_pin.sym} 1280 -630 0 1 {name=l13 lab=pg}
 C {devices/lab_pin.sym} 1240 -600 0 0 {name=l14 lab=min_f}
 C {devices/lab_pin.sym} 1280 -570 0 1 {name=l15 lab=vss}
 C {devices/lab_pin.sym} 1280 -600 0 1 {name=l16 lab=vss}
-T {W=20u: 20 x MNMIND, floor current into pg} 1200 -550 0 0 0.2 0.2 {}
+T {W=4u: 4 x MNMIND, only the floor that start-up needs, so the V-to-I sets the bottom of every band} 1200 -550 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 1280 -860 0 0 {name=RMINF w=0.5e-6 l=40e-6 model=rhigh body=vss spiceprefix=X b=1 m=1}
 C {devices/lab_pin.sym} 1280 -890 0 1 {name=l906 lab=min_n}
 C {devices/lab_pin.sym} 1280 -830 0 1 {name=l907 lab=min_f}
@@ -73,19 +74,19 @@ C {devices/lab_pin.sym} 1800 -890 0 1 {name=l914 lab=min_f}
 C {devices/lab_pin.sym} 1800 -830 0 1 {name=l915 lab=vss}
 T {floor filter, 0.25 MOhm and 5.4 pF, pole near 120 kHz: keeps the bias core's noise off pg.
 The floor is a fixed current outside the tuning path. Time constant about 1.3 us at power-up.} 1200 -780 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1680 -600 0 0 {name=MNINT l=0.5u w=20u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 1680 -600 0 0 {name=MNINT l=0.5u w=30u ng=30 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=4.1p ad=3.8p ps=30.2u pd=27.6u
+as=6.0p ad=5.7p ps=43.9u pd=41.4u
 }
 C {devices/lab_pin.sym} 1700 -630 0 1 {name=l17 lab=pg}
 C {devices/lab_pin.sym} 1660 -600 0 0 {name=l18 lab=v_int}
 C {devices/lab_pin.sym} 1700 -570 0 1 {name=l19 lab=s_int}
 C {devices/lab_pin.sym} 1700 -600 0 1 {name=l20 lab=vss}
-T {W/L=20u/0.5u: sets K_int, 20 x the unit V-to-I so that the chain carries twice the stage current} 1620 -550 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1700 -440 0 0 {name=RINT w=10e-6 l=10e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {W/L=30u/0.5u: sets K_int, 30 x the unit V-to-I, so the top of band 0 at ss, 1.14 V, -40 C keeps its current without the floor} 1620 -550 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1700 -440 0 0 {name=RINT w=15e-6 l=10e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1700 -470 0 1 {name=l21 lab=s_int}
 C {devices/lab_pin.sym} 1700 -410 0 1 {name=l22 lab=vss}
-T {1 sq, unit/20: linearizes K_int} 1640 -390 0 0 0.2 0.2 {}
+T {2/3 sq, unit/30: linearizes K_int} 1640 -390 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 -600 0 0 {name=MNPROP l=0.5u w=10u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=2.05p ad=1.9p ps=19.2u pd=17.6u

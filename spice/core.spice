@@ -2,7 +2,7 @@
 
 * Ring with its divider and output buffer
 .subckt maupil_osc v_int v_prop i_ring band3 band2 band1 band0 n3 n2 n1 n0 pulse x0 x1 n_starve clk_out fb vdd vss
-xring v_int v_prop i_ring band3 band2 band1 band0 pulse x0 x1 x2 n_starve vdd vss ring
+xring v_int v_prop i_ring band3 band2 band1 band0 pulse x0 x1 x2 n_starve pg vdd vss ring
 xdiv x2 n3 n2 n1 n0 fb vdd vss div
 xbuf x1 clk_out vdd vss buf
 
