@@ -32,6 +32,9 @@ PROBE_BAND = 8
 WIDE = dict(slow=0.6, fast=1.5)
 AT_MID = dict(slow=0.9, fast=1.1)
 ALONG = dict(slow=0.85, fast=1.15)
+# Below v_mid the ring's floor no longer holds the frequency up, so the typical
+# table's low end can be twice the measured frequency there
+BELOW = dict(slow=0.35, fast=1.15)
 # Trim codes whose delays are run: coarse codes 0, 3 and 7, and every fine bit at once
 COARSE_PROBES = (0, 3, 7)
 FINE_PROBE = 31
@@ -202,7 +205,7 @@ def ring(corner, v_mid):
     points = []
     for band in picked:
         share = at_mid[band] / typical.frequency(band, v_mid)
-        points += [TuningPoint(band, v, v_mid, share * typical.frequency(band, v), **ALONG)
+        points += [TuningPoint(band, v, v_mid, share * typical.frequency(band, v), **(BELOW if v < v_mid else ALONG))
                    for v in v_points if v != v_mid]
     points += [TuningPoint(centre, v_mid, v_mid + sign * PROP_STEP, at_mid[centre], periods=PROP_PERIODS, **AT_MID)
                for sign in (-1, 1)]
