@@ -25,6 +25,9 @@ KICK_START = 4e-9
 KICK_SETTLE = 1.2
 FIT_START = 2.5e-9
 STEPS_PER_CYCLE = 200
+# A kick that lands on x0's own transition can push it back across vdd/2 for a
+# few ps; crossings closer than this share of a period are such glitches
+GLITCH = 0.1
 POINTS = 12
 FREQUENCIES = np.logspace(3, np.log10(50e6), 301)
 
@@ -85,6 +88,7 @@ def kicks(corner, params, band, v_lock):
     t, x0, x2 = wave["time"], wave["v(x0)"], wave["v(xosc.x2)"]
     every = measure.crossings(t, x0, vdd / 2, "rise")
     fall = measure.crossings(t, x0, vdd / 2, "fall")
+    every, fall = noise.debounced(every, fall, GLITCH * period)
     rise, fall = every[every > FIT_START], fall[fall > FIT_START]
     phases, advances, fitted, residual = noise.kick_advances(rise, fall, times, period, KICK_SETTLE)
     signs = np.where(np.arange(KICKS) % 2 == 0, 1.0, -1.0)

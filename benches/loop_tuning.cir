@@ -37,7 +37,7 @@ option numdgt=12
 * go straight to source stepping, because the references and the pump followers
 * make the direct and gmin-stepped operating points slow to converge, and gmin
 * stepping fails here at every corner
-option gminsteps=0 noopiter itl1=300 itl2=300
+option gminsteps=0 noopiter itl1=1000 itl2=1000
 * A 1 pS shunt on every node lets the solver find the operating point at ss
 * and -40 C, where the off devices' leakage alone does not tie their nodes
 option rshunt=1e12

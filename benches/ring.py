@@ -26,11 +26,11 @@ FAILED = "failed"
 PROBE = {0.3: dict(slow=0.3, fast=1.5, periods=2.2, skip=0.8, steps=10, edges=2),
          0.9: dict(slow=0.5, fast=1.5, periods=2.2, skip=0.8, steps=10, edges=2)}
 
-# Fine points, timed from the probe. A window of 3.1 guessed periods at the slow
-# margin holds at least three edges. 30 steps a period read the frequency within
-# 0.4% of 50 steps a period, on every band alike.
-FINE = dict(slow=0.93, fast=1.07, periods=3.1, skip=1.0, steps=28, edges=3)
-MID = dict(slow=0.8, fast=1.25, periods=3.1, skip=1.0, steps=28, edges=3)
+# Fine points, timed from the probe. A window of 2.2 guessed periods at the slow
+# margin holds two or more edges of each sense. 30 steps a period read the
+# frequency within 0.4% of 50 steps a period, on every band alike.
+FINE = dict(slow=0.93, fast=1.07, periods=2.2, skip=1.0, steps=28, edges=2)
+MID = dict(slow=0.8, fast=1.25, periods=2.2, skip=1.0, steps=28, edges=2)
 
 # Longest time step. At ss and -40 C a slow band at 0.3 V stopped with a time step
 # too small at 340 ps (a band's point run after the others, not alone).
@@ -91,21 +91,23 @@ def run_points(corner, name, points, first_file):
         if wave["time"][-1] < point.stop * 0.999:
             rates.append(FAILED)
             continue
-        edges = measure.crossings(wave["time"], wave["v(clk_out)"], corner.vdd / 2, "rise")
-        inside = edges[(edges > point.settle) & (edges < point.stop)]
+        trains = [measure.crossings(wave["time"], wave["v(clk_out)"], corner.vdd / 2, sense)
+                  for sense in ("rise", "fall")]
+        inside = [edges[(edges > point.settle) & (edges < point.stop)] for edges in trains]
         rates.append(window_rate(inside, point.edges))
     return rates
 
 
-def window_rate(edges, least):
-    """Mean rate of like edges in a window, or None below the least count. A probe
-    takes two edges, since it only times the fine points."""
-    edges = np.asarray(edges, dtype=float)
+def window_rate(trains, least):
+    """Mean rate of the rising and the falling edges in a window together, or None
+    when either holds fewer than least edges."""
     if least < 2:
-        raise ValueError("a rate needs two or more edges")
-    if edges.size < least:
+        raise ValueError("a rate needs two or more edges of each sense")
+    trains = [np.asarray(edges, dtype=float) for edges in trains]
+    if any(edges.size < least for edges in trains):
         return None
-    return (edges.size - 1) / (edges[-1] - edges[0])
+    periods = sum(edges.size - 1 for edges in trains)
+    return periods / sum(edges[-1] - edges[0] for edges in trains)
 
 
 def measure_points(corner, name, points, first_file):

@@ -48,15 +48,15 @@ C {devices/lab_pin.sym} 820 -600 0 0 {name=l10 lab=min_n}
 C {devices/lab_pin.sym} 860 -570 0 1 {name=l11 lab=vss}
 C {devices/lab_pin.sym} 860 -600 0 1 {name=l12 lab=vss}
 T {turns the floor into a sink} 780 -550 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1260 -600 0 0 {name=MNMIN l=0.5u w=4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 1260 -600 0 0 {name=MNMIN l=0.5u w=3u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.06p ad=0.76p ps=8.12u pd=5.52u
+as=0.75p ad=0.76p ps=5.5u pd=5.5u
 }
 C {devices/lab_pin.sym} 1280 -630 0 1 {name=l13 lab=pg}
 C {devices/lab_pin.sym} 1240 -600 0 0 {name=l14 lab=min_f}
 C {devices/lab_pin.sym} 1280 -570 0 1 {name=l15 lab=vss}
 C {devices/lab_pin.sym} 1280 -600 0 1 {name=l16 lab=vss}
-T {W=4u: 4 x MNMIND, only the floor that start-up needs, so the V-to-I sets the bottom of every band} 1200 -550 0 0 0.2 0.2 {}
+T {W=3u: 3 x MNMIND, only the floor that start-up needs, so the V-to-I sets the bottom of every band} 1200 -550 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 1280 -860 0 0 {name=RMINF w=0.5e-6 l=40e-6 model=rhigh body=vss spiceprefix=X b=1 m=1}
 C {devices/lab_pin.sym} 1280 -890 0 1 {name=l906 lab=min_n}
 C {devices/lab_pin.sym} 1280 -830 0 1 {name=l907 lab=min_f}
@@ -87,57 +87,58 @@ C {sg13g2_pr/rppd.sym} 1700 -440 0 0 {name=RINT w=15e-6 l=10e-6 model=rppd body=
 C {devices/lab_pin.sym} 1700 -470 0 1 {name=l21 lab=s_int}
 C {devices/lab_pin.sym} 1700 -410 0 1 {name=l22 lab=vss}
 T {2/3 sq, unit/30: linearizes K_int} 1640 -390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 -600 0 0 {name=MNPROP l=0.5u w=10u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 -600 0 0 {name=MNPROP l=0.5u w=7u ng=14 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=2.05p ad=1.9p ps=19.2u pd=17.6u
+as=1.49p ad=1.33p ps=14.0u pd=12.3u
 }
 C {devices/lab_pin.sym} 2120 -630 0 1 {name=l23 lab=pg}
 C {devices/lab_pin.sym} 2080 -600 0 0 {name=l24 lab=v_prop}
 C {devices/lab_pin.sym} 2120 -570 0 1 {name=l25 lab=s_prop}
 C {devices/lab_pin.sym} 2120 -600 0 1 {name=l26 lab=vss}
-T {W/L=10u/0.5u: K_prop about 0.4 K_int} 2040 -550 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2120 -440 0 0 {name=RPROP w=10e-6 l=28e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {W/L=7u/0.5u: K_prop about 0.3 K_int, so K_p*T stays near 0.1 without the floor's current} 2040 -550 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2120 -440 0 0 {name=RPROP w=10e-6 l=40e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 2120 -470 0 1 {name=l27 lab=s_prop}
 C {devices/lab_pin.sym} 2120 -410 0 1 {name=l28 lab=vss}
-T {2.8 sq, unit/20: linearizes K_prop} 2060 -390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2520 -600 0 0 {name=MPD l=0.26u w=40u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X
+T {4 sq, unit/14: linearizes K_prop} 2060 -390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2520 -600 0 0 {name=MPD l=0.78u w=120u ng=60 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=8.2p ad=7.6p ps=52.2u pd=47.6u
+as=23.2p ad=22.8p ps=147u pd=143u
 }
 C {devices/lab_pin.sym} 2540 -630 0 1 {name=l29 lab=vdd}
 C {devices/lab_pin.sym} 2500 -600 0 0 {name=l30 lab=pg}
 C {devices/lab_pin.sym} 2540 -570 0 1 {name=l31 lab=pg}
 C {devices/lab_pin.sym} 2540 -600 0 1 {name=l32 lab=vdd}
-T {W=40u, 2 x MPS: sums the control current. Twice the stage current
-in the diodes refers 13 dB less of their noise to v_int than the 1:10 copy did.} 2460 -550 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2940 -600 0 0 {name=MPN l=0.26u w=40u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X
+T {W/L=120u/0.78u, 2 x MPS: sums the control current. Its noise reaches all three
+stages at once, so it has three times the heads' old length and nine times their area.} 2460 -550 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2940 -600 0 0 {name=MPN l=0.78u w=360u ng=180 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=8.2p ad=7.6p ps=52.2u pd=47.6u
+as=68.2p ad=68.4p ps=432u pd=428u
 }
 C {devices/lab_pin.sym} 2960 -630 0 1 {name=l33 lab=vdd}
 C {devices/lab_pin.sym} 2920 -600 0 0 {name=l34 lab=pg}
 C {devices/lab_pin.sym} 2960 -570 0 1 {name=l35 lab=n_starve}
 C {devices/lab_pin.sym} 2960 -600 0 1 {name=l36 lab=vdd}
-T {1:1 copy to the NMOS reference} 2880 -550 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3360 -600 0 0 {name=MND l=0.26u w=20u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X
+T {3 x MPD: the n_starve branch carries three times pg's current, which takes MND's noise down by 3} 2880 -550 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3360 -600 0 0 {name=MND l=0.26u w=60u ng=60 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=4.1p ad=3.8p ps=30.2u pd=27.6u
+as=11.6p ad=11.4p ps=85.1u pd=82.8u
 }
 C {devices/lab_pin.sym} 3380 -630 0 1 {name=l37 lab=n_starve}
 C {devices/lab_pin.sym} 3340 -600 0 0 {name=l38 lab=n_starve}
 C {devices/lab_pin.sym} 3380 -570 0 1 {name=l39 lab=vss}
 C {devices/lab_pin.sym} 3380 -600 0 1 {name=l40 lab=vss}
-T {W=20u, 2 x MNS: bottom reference, same finger as MNS so n_starve keeps its level} 3300 -550 0 0 0.2 0.2 {}
+T {W=60u, 6 x MNS at 3 x pg's current, same finger as MNS so n_starve keeps its level.
+L stays 0.26u because the limiter and the injector's width stage copy n_starve at 0.26u.} 3300 -550 0 0 0.2 0.2 {}
 T {Starved inverters} -60 -340 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -200 0 0 {name=MPS1 l=0.26u w=20u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -200 0 0 {name=MPS1 l=0.78u w=60u ng=30 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=4.4p ad=3.8p ps=28.4u pd=23.8u
+as=11.7p ad=11.4p ps=75.7u pd=71.4u
 }
 C {devices/lab_pin.sym} 20 -230 0 1 {name=l41 lab=vdd}
 C {devices/lab_pin.sym} -20 -200 0 0 {name=l42 lab=pg}
 C {devices/lab_pin.sym} 20 -170 0 1 {name=l43 lab=sp1}
 C {devices/lab_pin.sym} 20 -200 0 1 {name=l44 lab=vdd}
-T {MPD/2, L=0.26u for flicker} -60 -150 0 0 0.2 0.2 {}
+T {MPD/2, L=0.78u to match MPD and for flicker} -60 -150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 420 -200 0 0 {name=MPI1 l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=2.04p ad=1.14p ps=13.36u pd=6.76u
@@ -165,15 +166,15 @@ C {devices/lab_pin.sym} 1240 -200 0 0 {name=l54 lab=n_starve}
 C {devices/lab_pin.sym} 1280 -170 0 1 {name=l55 lab=vss}
 C {devices/lab_pin.sym} 1280 -200 0 1 {name=l56 lab=vss}
 T {MND/2, L=0.26u for flicker} 1200 -150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1680 -200 0 0 {name=MPS2 l=0.26u w=20u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 1680 -200 0 0 {name=MPS2 l=0.78u w=60u ng=30 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=4.4p ad=3.8p ps=28.4u pd=23.8u
+as=11.7p ad=11.4p ps=75.7u pd=71.4u
 }
 C {devices/lab_pin.sym} 1700 -230 0 1 {name=l57 lab=vdd}
 C {devices/lab_pin.sym} 1660 -200 0 0 {name=l58 lab=pg}
 C {devices/lab_pin.sym} 1700 -170 0 1 {name=l59 lab=sp2}
 C {devices/lab_pin.sym} 1700 -200 0 1 {name=l60 lab=vdd}
-T {MPD/2, L=0.26u for flicker} 1620 -150 0 0 0.2 0.2 {}
+T {MPD/2, L=0.78u to match MPD and for flicker} 1620 -150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2100 -200 0 0 {name=MPI2 l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=2.04p ad=1.14p ps=13.36u pd=6.76u
@@ -201,15 +202,15 @@ C {devices/lab_pin.sym} 2920 -200 0 0 {name=l70 lab=n_starve}
 C {devices/lab_pin.sym} 2960 -170 0 1 {name=l71 lab=vss}
 C {devices/lab_pin.sym} 2960 -200 0 1 {name=l72 lab=vss}
 T {MND/2, L=0.26u for flicker} 2880 -150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3360 -200 0 0 {name=MPS3 l=0.26u w=20u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 3360 -200 0 0 {name=MPS3 l=0.78u w=60u ng=30 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=4.4p ad=3.8p ps=28.4u pd=23.8u
+as=11.7p ad=11.4p ps=75.7u pd=71.4u
 }
 C {devices/lab_pin.sym} 3380 -230 0 1 {name=l73 lab=vdd}
 C {devices/lab_pin.sym} 3340 -200 0 0 {name=l74 lab=pg}
 C {devices/lab_pin.sym} 3380 -170 0 1 {name=l75 lab=sp3}
 C {devices/lab_pin.sym} 3380 -200 0 1 {name=l76 lab=vdd}
-T {MPD/2, L=0.26u for flicker} 3300 -150 0 0 0.2 0.2 {}
+T {MPD/2, L=0.78u to match MPD and for flicker} 3300 -150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3780 -200 0 0 {name=MPI3 l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=2.04p ad=1.14p ps=13.36u pd=6.76u

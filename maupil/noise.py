@@ -14,6 +14,28 @@ JITTER_BAND = (10e3, 50e6)
 
 # Impulse sensitivity
 
+def debounced(rise, fall, least):
+    """Rising and falling crossings without glitches. Two neighbouring crossings of
+    opposite sense closer than least are dropped together, so a kick that pushes a
+    node back across the level in mid-transition leaves only its final crossing."""
+    rise, fall = (np.asarray(values, dtype=float) for values in (rise, fall))
+    if rise.ndim != 1 or fall.ndim != 1:
+        raise MeasureError("debouncing needs one-dimensional crossing times")
+    if not (np.all(np.isfinite(rise)) and np.all(np.isfinite(fall))):
+        raise MeasureError("debouncing got a time that is not a number")
+    if not least > 0:
+        raise MeasureError("debouncing needs a positive spacing")
+    events = sorted([(time, 1) for time in rise] + [(time, -1) for time in fall])
+    kept = []
+    for time, sense in events:
+        if kept and kept[-1][1] != sense and time - kept[-1][0] < least:
+            kept.pop()
+            continue
+        kept.append((time, sense))
+    return (np.array([time for time, sense in kept if sense > 0]),
+            np.array([time for time, sense in kept if sense < 0]))
+
+
 def kick_advances(rise, fall, kicks, period, settle=1.2):
     """Advance of the ring's edges caused by each kick, and each kick's phase after x0 rising.
 

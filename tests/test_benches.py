@@ -47,6 +47,34 @@ def test_ring_narrowest_band_in_either_order():
     assert ring.figures(flipped, np.array([1.0, 1.0]))["band_width_min_pct"] == pytest.approx(20.0)
 
 
+def test_ring_window_rate_from_both_senses():
+    print("ring: the rate of rising and falling edges together")
+    period = 1 / 800e6
+    rise = 2e-9 + period * np.arange(3)
+    fall = rise + 0.4 * period
+    assert ring.window_rate([rise, fall], 2) == pytest.approx(800e6, rel=1e-12)
+    assert ring.window_rate([rise[:2], fall[:2]], 2) == pytest.approx(800e6, rel=1e-12)
+    assert ring.window_rate([2 * rise, 2 * fall], 2) == pytest.approx(400e6, rel=1e-12)
+
+
+def test_ring_window_rate_needs_edges_of_each_sense():
+    period = 1 / 800e6
+    rise = period * np.arange(3)
+    assert ring.window_rate([rise, rise[:1] + period / 2], 2) is None
+    assert ring.window_rate([rise[:1], rise + period / 2], 2) is None
+    assert ring.window_rate([np.array([]), np.array([])], 2) is None
+    with pytest.raises(ValueError):
+        ring.window_rate([rise, rise], 1)
+
+
+def test_ring_point_runs_slower_at_its_margin():
+    point = ring.RingPoint(15, 0.3, 0.6, 400e6, **ring.FINE)
+    slower = point.slower()
+    assert slower.guess == pytest.approx(400e6 * ring.FINE["slow"])
+    assert slower.stop > point.stop
+    assert point.step <= ring.LONGEST_STEP and slower.step <= ring.LONGEST_STEP
+
+
 # Loop bench, the two-run form's transistor check
 
 def test_corrected_when_the_step_shrinks_either_way():

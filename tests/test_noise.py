@@ -93,6 +93,35 @@ def test_kick_reader_refuses_garbled_times():
         noise.kick_advances(rise, fall, kicks, PERIOD)
 
 
+def test_debounce_keeps_the_final_crossing_of_a_glitch():
+    print("debouncing a fall that a kick pushed back across the level")
+    rise = np.array([0.0, 1.0, 2.0, 2.52]) * PERIOD
+    fall = np.array([0.5, 1.5, 2.5, 2.53]) * PERIOD
+    clean_rise, clean_fall = noise.debounced(rise, fall, 0.1 * PERIOD)
+    assert np.allclose(clean_rise, np.array([0.0, 1.0, 2.0]) * PERIOD)
+    assert np.allclose(clean_fall, np.array([0.5, 1.5, 2.53]) * PERIOD)
+
+
+def test_debounce_keeps_the_final_crossing_of_a_rising_glitch():
+    rise = np.array([0.0, 1.0, 1.02]) * PERIOD
+    fall = np.array([0.5, 1.01, 1.5]) * PERIOD
+    clean_rise, clean_fall = noise.debounced(rise, fall, 0.1 * PERIOD)
+    assert np.allclose(clean_rise, np.array([0.0, 1.02]) * PERIOD)
+    assert np.allclose(clean_fall, np.array([0.5, 1.5]) * PERIOD)
+
+
+def test_debounce_leaves_clean_edges_and_refuses_garbled_times():
+    rise = np.arange(6) * PERIOD
+    fall = rise + PERIOD / 2
+    clean_rise, clean_fall = noise.debounced(rise, fall, 0.1 * PERIOD)
+    assert np.array_equal(clean_rise, rise) and np.array_equal(clean_fall, fall)
+    fall[2] = np.nan
+    with pytest.raises(MeasureError):
+        noise.debounced(rise, fall, 0.1 * PERIOD)
+    with pytest.raises(MeasureError):
+        noise.debounced(rise, rise + PERIOD / 2, 0.0)
+
+
 def test_cycle_folds_on_known_shapes():
     phases = (np.arange(16) + 0.5) / 16
     sensitivity = np.full(16, 2.0)
