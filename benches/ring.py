@@ -27,8 +27,8 @@ PROBE = {0.3: dict(slow=0.3, fast=1.5, periods=2.2, skip=0.8, steps=10, edges=2)
          0.9: dict(slow=0.5, fast=1.5, periods=2.2, skip=0.8, steps=10, edges=2)}
 
 # Fine points, timed from the probe. A window of 2.2 guessed periods at the slow
-# margin holds two or more edges of each sense. 30 steps a period read the
-# frequency within 0.4% of 50 steps a period, on every band alike.
+# margin holds two or more edges of each sense. 28 steps a guessed period read
+# bands 0 and 1 0.35% slower than 45 steps did at ff, 1.26 V and 125 C.
 FINE = dict(slow=0.93, fast=1.07, periods=2.2, skip=1.0, steps=28, edges=2)
 MID = dict(slow=0.8, fast=1.25, periods=2.2, skip=1.0, steps=28, edges=2)
 
@@ -74,7 +74,7 @@ def run_points(corner, name, points, first_file):
     before = os.times()
     try:
         corner.run("loop_tuning", name, params)
-    except spice.SimulationError as error:
+    except spice.SimulationError:
         after = os.times()
         corner.cpu[name] = (after.children_user - before.children_user) + (after.children_system
                                                                             - before.children_system)

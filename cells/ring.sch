@@ -48,15 +48,16 @@ C {devices/lab_pin.sym} 820 -600 0 0 {name=l10 lab=min_n}
 C {devices/lab_pin.sym} 860 -570 0 1 {name=l11 lab=vss}
 C {devices/lab_pin.sym} 860 -600 0 1 {name=l12 lab=vss}
 T {turns the floor into a sink} 780 -550 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1260 -600 0 0 {name=MNMIN l=0.5u w=3u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 1260 -600 0 0 {name=MNMIN l=0.5u w=5u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.75p ad=0.76p ps=5.5u pd=5.5u
+as=1.1p ad=1.14p ps=8.2u pd=8.3u
 }
 C {devices/lab_pin.sym} 1280 -630 0 1 {name=l13 lab=pg}
 C {devices/lab_pin.sym} 1240 -600 0 0 {name=l14 lab=min_f}
 C {devices/lab_pin.sym} 1280 -570 0 1 {name=l15 lab=vss}
 C {devices/lab_pin.sym} 1280 -600 0 1 {name=l16 lab=vss}
-T {W=3u: 3 x MNMIND, only the floor that start-up needs, so the V-to-I sets the bottom of every band} 1200 -550 0 0 0.2 0.2 {}
+T {W=5u: 5 x MNMIND, a quarter of the old floor, so the V-to-I sets the bottom of every band.
+It holds the current at lock that RINT's extra 0.13 sq takes away.} 1200 -550 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 1280 -860 0 0 {name=RMINF w=0.5e-6 l=40e-6 model=rhigh body=vss spiceprefix=X b=1 m=1}
 C {devices/lab_pin.sym} 1280 -890 0 1 {name=l906 lab=min_n}
 C {devices/lab_pin.sym} 1280 -830 0 1 {name=l907 lab=min_f}
@@ -83,10 +84,10 @@ C {devices/lab_pin.sym} 1660 -600 0 0 {name=l18 lab=v_int}
 C {devices/lab_pin.sym} 1700 -570 0 1 {name=l19 lab=s_int}
 C {devices/lab_pin.sym} 1700 -600 0 1 {name=l20 lab=vss}
 T {W/L=30u/0.5u: sets K_int, 30 x the unit V-to-I, so the top of band 0 at ss, 1.14 V, -40 C keeps its current without the floor} 1620 -550 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1700 -440 0 0 {name=RINT w=15e-6 l=10e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1700 -440 0 0 {name=RINT w=12.5e-6 l=10e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1700 -470 0 1 {name=l21 lab=s_int}
 C {devices/lab_pin.sym} 1700 -410 0 1 {name=l22 lab=vss}
-T {2/3 sq, unit/30: linearizes K_int} 1640 -390 0 0 0.2 0.2 {}
+T {0.8 sq: linearizes K_int, and holds it a tenth below 2/3 sq for the integral path's phase margin at ff} 1640 -390 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 -600 0 0 {name=MNPROP l=0.5u w=7u ng=14 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.49p ad=1.33p ps=14.0u pd=12.3u

@@ -101,3 +101,56 @@ The chain costs power. A transient of the ring alone in band 6 at tt, v_int 0.57
 Note that the floor filter has a time constant of about 1.3 µs, so after power-up the floor current takes some 6 µs to settle within 1%. The sequencer waits 100 reference cycles (1 µs) for the bias before band search, and that wait should be raised to about 600 cycles so that the band search counts a settled ring. The model does not simulate bias start-up, so lock_us above does not include it.
 
 In the CI run of commit 9d3a4a9 the model bench gave 6.87, 6.37 and 6.48 ps at tt, ss and ff (model, estimate), and the loop bench measured 4.23 mW at tt for the whole loop without the logic (schematic), against 2.41 mW before the chain's change and the 12 mW limit. The sequencer now waits 600 reference cycles for the bias, so lock_us rose by 5 µs to 20.4 to 21.4 µs.
+
+## Attempt three: a longer, larger starving chain, counted once
+
+The estimate of the CI run of commit 9d3a4a9 (6.87 ps at tt) still missed the 6 ps stretch row, with 6.2 ps from the starving chain. An operating point at tt with v_int = 0.55 V (a check outside the benches, schematic, with each device's share of the noise at n_starve read by name) gave MPN 37%, MPD 32% and MND 25% of the noise at 1.1 MHz, and the V-to-I, the floor and the bias the rest.
+
+The chain's PMOS side now has three times the length and width, so the flicker of MPD and MPN falls with the area while the heads keep their mirror ratio, because they share the new length. The n_starve branch carries three times pg's current, with MND three times as wide at its old length. MND keeps 0.26 µm because the limiter and the injector's width stage copy n_starve at that length: a trial with MND at 1 µm left the feet 0.02 to 0.29 of pg's current instead of 0.5 (operating point, ss, 1.14 V, -40 °C and tt).
+
+| device | attempt two | attempt three |
+|---|---|---|
+| MPD, pg diode | 40u/0.26u, ng=20 | 120u/0.78u, ng=60 |
+| MPN, copy to n_starve | 40u/0.26u, ng=20 | 360u/0.78u, ng=180 |
+| MND, n_starve diode | 20u/0.26u, ng=20 | 60u/0.26u, ng=60 |
+| MPS1 to MPS3, heads | 20u/0.26u, ng=10 | 60u/0.78u, ng=30 |
+
+The head and foot copies stay within 0.46 to 0.54 of pg's current from v_int = 0.3 to 0.9 V at tt, at ff, 1.26 V, 125 °C and at ss, 1.14 V, -40 °C (operating point, schematic). The chain's pole, taken as the -3 dB point from v_int to pg and to n_starve, lies at 57 MHz at ss, 1.14 V, -40 °C and v_int = 0.3 V, and between 70 and 205 MHz at tt and at ff, 1.26 V, 125 °C over v_int = 0.3 to 0.9 V (AC analysis of the bias and the ring at rest, a check outside the benches), at least ten times the loop bandwidth. The floor cut and the new V-to-I of doc/failures/ring-range-supply-temp.md come with this change.
+
+The noise decks no longer read any device by name, so they run on a drawn, extracted ring as they are. The ring's node noise now comes from a copy whose pg and n_starve are held at the levels of a free copy, one noise analysis a point of the cycle, and the whole noise current into x0 counts. The starving chain is counted once, as before, from the noise at n_starve in the pump and bias run, referred to v_int. That referral treats MPN's and MND's noise as if it moved the heads as well, which overstates their share.
+
+The first model run on the new ring gave 150.8 ps at tt (build/sim_m2_tt, model), because one charge kick landed on x0's own falling edge and pushed it back across vdd/2 for 11 ps. The extra crossings shifted the edge count and gave that kick an ISF of 302. The kick reader now drops neighbouring crossings of opposite sense closer than a tenth of a period (maupil/noise.py, debounced), which leaves the final crossing of such a glitch.
+
+The estimate now meets the stretch row at tt. The figures are model estimates from simulated sensitivities and schematic device noise, from `signoff sim signoff/maupil.toml model --corner tt --out build/sim_c2_tt` on commit a82891d's circuits.
+
+| source, ps rms | tt |
+|---|---|
+| ring stage devices | 2.743 |
+| ring bias (starving chain) | 2.779 |
+| injector delay line | 0.672 |
+| integral pump | 0.416 |
+| proportional pump | 0.306 |
+| divider | 0.077 |
+| detector | 0.109 |
+| skipped reset | 1.475 |
+| trim moves | 0.000 |
+| root sum square | 4.262 |
+
+The ring's stage devices give -97.7 dBc/Hz at 1 MHz with the 1/f³ corner at 258 kHz. The chain refers 16 nV/√Hz at 1 MHz to v_int (6 nV/√Hz white), which through K_int of 1569 MHz/V gives -95.2 dBc/Hz at 1 MHz free running. The chain's share (2.8 ps) is still above the 1 ps that the budget gives it. The next step would be the n_starve side, which can't take a longer MND without a new bias for the limiter and the injector's width stage.
+
+With RINT at 0.8 square and the floor at 5 units (attempt 4 of doc/failures/ring-loop-gain.md), the model bench gave the figures below (`signoff sim signoff/maupil.toml model --corner CORNER --out build/sim_g_model_CORNER`, model estimates from simulated sensitivities and schematic device noise). The stretch row (6 ps) is met at every corner.
+
+| source, ps rms | tt | ss | ff |
+|---|---|---|---|
+| ring stage devices | 2.705 | 3.513 | 2.147 |
+| ring bias (starving chain) | 2.980 | 2.902 | 2.731 |
+| injector delay line | 0.686 | 1.199 | 0.810 |
+| integral pump | 0.390 | 0.317 | 0.437 |
+| proportional pump | 0.303 | 0.276 | 0.270 |
+| divider | 0.074 | 0.117 | 0.054 |
+| detector | 0.104 | 0.135 | 0.077 |
+| skipped reset | 1.480 | 1.319 | 1.248 |
+| trim moves | 0.000 | 0.000 | 0.000 |
+| root sum square | 4.373 | 4.914 | 3.815 |
+
+The stage devices give -97.6, -95.5 and -100.2 dBc/Hz at 1 MHz (tt, ss, ff) with the 1/f³ corner at 335, 140 and 198 kHz. The chain refers 19, 24 and 17 nV/√Hz at 1 MHz to v_int, which gives -94.4, -94.6 and -95.5 dBc/Hz at 1 MHz free running. The chain's share stays near 3 ps against the 1 ps of the budget, and the stage devices at ss now set the worst corner. The loop's power was not measured on this ring: the n_starve branch now carries three times pg's current, about 1.3 mA more than before at tt and 800 MHz by hand estimate, against the 4.23 mW that the loop bench measured before and the 12 mW limit.
