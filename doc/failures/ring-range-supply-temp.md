@@ -60,3 +60,24 @@ The ring bench at all 12 points on this ring (`signoff sim signoff/maupil.toml r
 | ff | 125 °C | 1.26 V | 433.56 MHz | 2660.8 MHz | 66.1% | 82.7% | 9.3% | 77.6 |
 
 Every ring row holds at every point. This ring misses phase_margin at ff on the model bench (doc/failures/ring-loop-gain.md).
+
+## Attempt 4: RINT at 0.8 square, floor of five units (commit f059d09)
+
+The model's phase margin at ff fell below 45° on attempt 3, so the V-to-I's transconductance was lowered by a tenth (RINT from 2/3 to 0.8 square) and the floor raised to 5 units to hold the current at lock (doc/failures/ring-loop-gain.md). The range rows hold at every point on this ring (ring bench, schematic, runs in build/sim_g_* and build/sim_h_*):
+
+| corner | temp | vdd | f_min | f_max | narrowest band | overlap | code-0 step | CPU s |
+|---|---|---|---|---|---|---|---|---|
+| tt | -40 °C | 1.14 V | 156.12 MHz | 1710.0 MHz | 206.4% | 93.3% | 11.5% | 145.4 |
+| tt | -40 °C | 1.26 V | 184.27 MHz | 2079.0 MHz | 193.0% | 92.1% | 11.4% | 82.3 |
+| tt | 125 °C | 1.14 V | 298.23 MHz | 1713.8 MHz | 66.6% | 82.0% | 10.8% | 74.0 |
+| tt | 125 °C | 1.26 V | 323.37 MHz | 2033.7 MHz | 70.6% | 82.2% | 10.7% | 70.1 |
+| ss | -40 °C | 1.14 V | 95.67 MHz | 1295.9 MHz | 282.0% | 94.6% | 12.8% | 154.1 |
+| ss | -40 °C | 1.26 V | 118.49 MHz | 1588.1 MHz | 256.7% | 93.9% | 12.6% | 83.5 |
+| ss | 125 °C | 1.14 V | 189.90 MHz | 1289.0 MHz | 90.9% | 85.6% | 11.9% | 69.1 |
+| ss | 125 °C | 1.26 V | 212.02 MHz | 1552.0 MHz | 93.8% | 85.6% | 11.8% | 71.8 |
+| ff | -40 °C | 1.14 V | 262.73 MHz | 2274.0 MHz | 146.2% | 91.4% | 10.5% | 77.7 |
+| ff | -40 °C | 1.26 V | 295.87 MHz | 2735.2 MHz | 141.9% | 90.4% | 10.1% | 72.7 |
+| ff | 125 °C | 1.14 V | 460.75 MHz | 2261.2 MHz | 50.2% | 79.0% | 9.5% | 66.3 |
+| ff | 125 °C | 1.26 V | 494.16 MHz | 2644.3 MHz | 53.5% | 79.1% | 9.2% | 77.4 |
+
+The bottom at ff, 1.26 V and 125 °C is 5% inside range_margin_low, and the top at ss, 1.14 V and -40 °C 12.7% above range_margin_high. Band 15 still starts at v_int = 0.3 V at the cold slow points (95.7 MHz at ss, 1.14 V, -40 °C). The bench took 87 CPU seconds a point on average, 66 to 154.
