@@ -22,7 +22,7 @@ The tuning deck now allows 1000 iterations in each source step (itl1 and itl2), 
 
 ## Accuracy of the short windows
 
-The ring bench now takes each point's rate from both edge senses of clk_out over 2.2 guessed periods, one period after the point starts, with 28 steps a guessed period and a probe of bands 0 and 15 to time the rest. It took 67 to 158 CPU seconds a point, 91 on average over the 12 supply and temperature points (ring bench, schematic, commit a82891d), against 126 to 148 before on this machine. Two effects bound its accuracy, both measured at ff, 1.26 V and 125 °C on the ring of commit 3aed192 (schematic, runs of the tuning deck outside the bench):
+The ring bench now takes each point's rate from both edge senses of clk_out over 2.2 guessed periods, one period after the point starts, with 28 steps a guessed period and a probe of bands 0 and 15 to time the rest. It took 67 to 158 CPU seconds a point, 91 on average over the 12 supply and temperature points (ring bench, schematic, commit a82891d), against 130 and 148 at the two worst points before, on this machine. Two effects bound its accuracy, both measured at ff, 1.26 V and 125 °C on the ring of commit 3aed192 (schematic, runs of the tuning deck outside the bench):
 
 - 28 steps a guessed period read bands 0 and 1 at both ends of v_int 0.35% slower than 45 steps did.
 - Band 0 at v_int = 0.3 V is still settling after the first period: in a 40 ns run its period lengthened from 845 to 856 ps, and at 0.9 V from 452 to 456 ps, so band 0 reads up to 1% fast at 0.3 V and 0.4% fast at 0.9 V. Band 15 was settled within the first period.
