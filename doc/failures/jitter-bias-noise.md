@@ -115,7 +115,7 @@ The chain's PMOS side now has three times the length and width, so the flicker o
 | MND, n_starve diode | 20u/0.26u, ng=20 | 60u/0.26u, ng=60 |
 | MPS1 to MPS3, heads | 20u/0.26u, ng=10 | 60u/0.78u, ng=30 |
 
-The head and foot copies stay within 0.46 to 0.54 of pg's current from v_int = 0.3 to 0.9 V at tt, at ff, 1.26 V, 125 °C and at ss, 1.14 V, -40 °C (operating point of the ring of commit a82891d, schematic). The chain's pole, taken as the -3 dB point from v_int to pg and to n_starve, lies at 57 MHz at ss, 1.14 V, -40 °C and v_int = 0.3 V, and between 70 and 205 MHz at tt and at ff, 1.26 V, 125 °C over v_int = 0.3 to 0.9 V (AC analysis of the bias and the ring of commit a82891d at rest, a check outside the benches), at least ten times the loop bandwidth. The floor cut and the new V-to-I of doc/failures/ring-range-supply-temp.md come with this change.
+The head and foot copies stay within 0.46 to 0.54 of pg's current from v_int = 0.3 to 0.9 V at tt, at ff, 1.26 V, 125 °C and at ss, 1.14 V, -40 °C (operating point of the ring of attempt 2 in doc/failures/ring-range-supply-temp.md, which has the same chain, schematic). The chain's pole, taken as the -3 dB point from v_int to pg and to n_starve, lies at 57 MHz at ss, 1.14 V, -40 °C and v_int = 0.3 V, and between 70 and 205 MHz at tt and at ff, 1.26 V, 125 °C over v_int = 0.3 to 0.9 V (AC analysis of the bias and the ring of commit a82891d at rest, a check outside the benches), at least ten times the loop bandwidth. The floor cut and the new V-to-I of doc/failures/ring-range-supply-temp.md come with this change.
 
 The noise decks no longer read any device by name, so they run on a drawn, extracted ring as they are. The ring's node noise now comes from a copy whose pg and n_starve are held at the levels of a free copy, one noise analysis a point of the cycle, and the whole noise current into x0 counts. The starving chain is counted once, as before, from the noise at n_starve in the pump and bias run, referred to v_int. That referral treats MPN's and MND's noise as if it moved the heads as well, which overstates their share.
 
