@@ -153,4 +153,4 @@ With RINT at 0.8 square and the floor at 5 units (attempt 4 of doc/failures/ring
 | trim moves | 0.000 | 0.000 | 0.000 |
 | root sum square | 4.373 | 4.914 | 3.815 |
 
-The stage devices give -97.6, -95.5 and -100.2 dBc/Hz at 1 MHz (tt, ss, ff) with the 1/f³ corner at 335, 140 and 198 kHz. The chain refers 19, 24 and 17 nV/√Hz at 1 MHz to v_int, which gives -94.4, -94.6 and -95.5 dBc/Hz at 1 MHz free running. The chain's share stays near 3 ps against the 1 ps of the budget, and the stage devices at ss now set the worst corner. The loop's power was not measured on this ring: the n_starve branch now carries three times pg's current, about 1.3 mA more than before at tt and 800 MHz by hand estimate, against the 4.23 mW that the loop bench measured before and the 12 mW limit.
+The stage devices give -97.6, -95.5 and -100.2 dBc/Hz at 1 MHz (tt, ss, ff) with the 1/f³ corner at 335, 140 and 198 kHz. The chain refers 19, 24 and 17 nV/√Hz at 1 MHz to v_int, which gives -94.4, -94.6 and -95.5 dBc/Hz at 1 MHz free running. The chain's share stays near 3 ps against the 1 ps of the budget, and the stage devices at ss now set the worst corner. The n_starve branch now carries three times pg's current. The loop bench at tt on this ring (`signoff sim signoff/maupil.toml loop --corner tt --out build/sim_k_loop_tt`, schematic, commit 662be00's circuits) measured 5.2 mW for the whole loop without the logic, against 4.23 mW before and the 12 mW limit. The same run locked (two-run form), with a reference spur of -46.4 dBc and a model agreement of 14.2%.
