@@ -135,6 +135,7 @@ def main():
     parser.add_argument("entry", nargs="?", choices=["lock", "search"])
     parser.add_argument("params", nargs="?")
     parser.add_argument("--n", action="store_true", help="search at N = 6 and 10 as well")
+    parser.add_argument("--ratio", type=int, default=8, choices=range(6, 11), help="N of a single search")
     parser.add_argument("--case", help="run this case alone, while designing")
     arguments = parser.parse_args()
     if arguments.entry is None:
@@ -146,7 +147,7 @@ def main():
         figures = entry("lock", arguments.params, range(6, 11))
         print(f"lock_us = {max(figure['lock_us'] for figure in figures):.3f}")
     else:
-        ratios = [6, 8, 10] if arguments.n else [8]
+        ratios = [6, 8, 10] if arguments.n else [arguments.ratio]
         figures = entry("search", arguments.params, ratios)
         print(f"after_trim_ps = {worst(figure['after_trim_ps'] for figure in figures):.2f}")
         print(f"before_trim_ps = {worst(figure['before_trim_ps'] for figure in figures):.2f}")
