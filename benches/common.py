@@ -9,7 +9,7 @@ sys.path.insert(0, str(ROOT))
 
 import numpy as np  # noqa: E402
 
-from maupil import measure, spice  # noqa: E402
+from maupil import measure, model, spice  # noqa: E402
 
 REF_HZ = 100e6
 EDGE = 50e-12
@@ -29,6 +29,12 @@ TUNING_SKIP = 0.3e-9
 TUNING_SKIP_PERIODS = 1.5
 TUNING_PERIODS = 3.3
 TUNING_STEPS = 50
+
+# Band search on the measured tuning: a probe band scales the typical table,
+# then the bands around each target run with tighter margins
+WIDE = dict(slow=0.6, fast=1.5)
+AT_MID = dict(slow=0.9, fast=1.1)
+SEARCH_ROUNDS = 4
 
 
 def say(bench, text):
@@ -77,6 +83,16 @@ class Corner:
                 path.write_text(text)
                 lines.append(f".include {path}")
         return lines
+
+
+def parameter_file(corner, name, params, sources):
+    """The run's parameter file: corner, cells, values and sources, beside the deck."""
+    lines = [f"* {name} parameters", f".include {corner.header}", f".include {corner.netlist}",
+             f".include {ROOT / 'spice/core.spice'}"]
+    for key, value in params.items():
+        lines.append(f".param {key}={value:.9g}")
+        lines.append(f".csparam {key}={value:.9g}")
+    (corner.folder / f"{name}_params.spice").write_text("\n".join(lines + sources) + "\n")
 
 
 def bits(value, width):
@@ -161,3 +177,62 @@ def run_tuning(corner, name, points, first_file=1000):
         rates.append(float(window_rates(edges, [0.0], [point.window()])[0]))
         waves.append(wave)
     return np.array(rates), waves
+
+
+def nearest_band(rates, target):
+    """The measured band whose rate lies nearest the target, as the band search ends,
+    and the neighbour on the target's side that must still be run before that is
+    sure, or None. Rates must fall as the code rises."""
+    codes = sorted(rates)
+    values = np.array([rates[code] for code in codes], dtype=float)
+    if not codes or not np.all(np.isfinite(values)) or np.any(values <= 0):
+        raise measure.MeasureError("the band search needs one or more positive rates")
+    if codes[0] < 0 or codes[-1] >= model.BANDS:
+        raise measure.MeasureError(f"band codes run from 0 to {model.BANDS - 1}, not {codes}")
+    if np.any(np.diff(values) >= 0):
+        raise measure.MeasureError("the band rates do not fall as the code rises")
+    best = min(codes, key=lambda code: abs(rates[code] - target))
+    side = best + 1 if rates[best] > target else best - 1
+    if 0 <= side < model.BANDS and side not in rates:
+        return best, side
+    return best, None
+
+
+def pick_bands(corner, name, ratios, first_file=1000):
+    """Band nearest N x REF_HZ at v_mid for each ratio, from the ring's own tuning,
+    and the rates that were run by band."""
+    typical = model.Params.typical()
+    v_mid = corner.vdd / 2
+    targets = {ratio: ratio * REF_HZ for ratio in ratios}
+    middle = sorted(ratios)[len(ratios) // 2]
+    wanted, rates, scale, margins = {model.pick_band(typical, middle)}, {}, 1.0, WIDE
+    for round_index in range(SEARCH_ROUNDS):
+        codes = sorted(wanted)
+        points = [TuningPoint(band, v_mid, v_mid, scale * typical.frequency(band, v_mid), **margins) for band in codes]
+        measured, _ = run_tuning(corner, f"{name}_{round_index}", points, first_file + 100 * round_index)
+        rates.update(zip(codes, (float(rate) for rate in measured)))
+        scale = float(np.median([rates[band] / typical.frequency(band, v_mid) for band in rates]))
+        margins = AT_MID
+
+        # Run both bands around each target's guess first, then any neighbour still open
+        wanted = set()
+        for target in targets.values():
+            if round_index == 0:
+                guess = min(range(model.BANDS), key=lambda band: abs(scale * typical.frequency(band, v_mid) - target))
+                step = 1 if scale * typical.frequency(guess, v_mid) > target else -1
+                wanted |= {band for band in (guess, guess + step) if 0 <= band < model.BANDS}
+            _, missing = nearest_band(rates, target)
+            if missing is not None:
+                wanted.add(missing)
+        wanted -= set(rates)
+        if not wanted:
+            break
+    else:
+        raise measure.MeasureError(f"band search still open after {SEARCH_ROUNDS} tuning runs")
+    picks = {}
+    for ratio, target in targets.items():
+        band, missing = nearest_band(rates, target)
+        if missing is not None:
+            raise measure.MeasureError(f"band search for N = {ratio} still needs band {missing}")
+        picks[ratio] = band
+    return picks, rates

@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from common import BAND, DIVIDE, EDGE, PUMP, REF_HZ, TRIM, Corner, code_sources  # noqa: E402
+from common import BAND, DIVIDE, EDGE, PUMP, TRIM, Corner, code_sources, pick_bands  # noqa: E402
 from maupil import measure, spice  # noqa: E402
 
 RATIOS = (6, 8, 10)
@@ -26,21 +26,24 @@ PLACEMENT = 8e-12
 MATCH = 1e-12
 CYCLES_AFTER = 2.5
 
-# Band at v_mid nearest N x 100 MHz, from the ring bench (f at 0.3 and 0.9 V)
-# and the loop bench's band search at v_mid, schematic, CI run of fdae33d. At ff
-# even band 15 runs near 730 MHz at v_mid, so N = 6 there runs above 600 MHz.
-BANDS = {"tt": {6: 11, 8: 7, 10: 4}, "ss": {6: 7, 8: 3, 10: 1}, "ff": {6: 15, 8: 13, 10: 8}}
+# The injector's delay line and the reference load the shared bias in the duty
+# decks only, which slows the ring by some tenths of a percent against its tuning
+# run, so the probe is timed for a ring at 0.95 of the tuned rate.
+SLOW = 0.95
 
 
 def say(text):
     print(f"[duty] {text}", flush=True)
 
 
-def probe_time(ratio):
+def probe_time(frequency):
     """Time of the free run's reference edge, late enough for the ring's own edge
-    after AIM and for two whole periods after SETTLED, for a ring as slow as 0.7
-    and 0.8 of N x 100 MHz."""
-    return max(AIM + 1 / (0.7 * ratio * REF_HZ), SETTLED + 2 / (0.8 * ratio * REF_HZ))
+    after AIM and for two whole periods after SETTLED, for a ring at SLOW times
+    its measured rate."""
+    if not frequency > 0:
+        raise measure.MeasureError(f"no probe time for a ring at {frequency} Hz")
+    period = 1 / (SLOW * frequency)
+    return max(AIM + period, SETTLED + 2 * period)
 
 
 def cycle_duties(rises, falls):
@@ -105,13 +108,12 @@ def read(path, half):
             "stop": time[-1]}
 
 
-def one_ratio(corner, ratio):
-    band = BANDS.get(corner.process, BANDS["tt"])[ratio]
+def one_ratio(corner, ratio, band, rate):
     label = f"n{ratio}"
     half = corner.vdd / 2
 
     # Run the ring free, with one late reference edge for the injector delay
-    probe_at = probe_time(ratio)
+    probe_at = probe_time(rate)
     run(corner, ratio, "duty_free", parameters(corner, band, ratio, probe_at, 10e-9, probe_at + PROBE_AFTER), ["free"])
     free = read(corner.folder / f"{label}_free.txt", half)
     ring = free["x0"][(free["x0"] > SETTLED) & (free["x0"] < probe_at)]
@@ -162,8 +164,13 @@ def main():
     corner = Corner("duty")
     every = []
     try:
+        # Pick each ratio's band from the ring's own tuning at v_mid
+        bands, rates = pick_bands(corner, "duty_tuning", RATIOS)
         for ratio in RATIOS:
-            period, results, shares = one_ratio(corner, ratio)
+            band = bands[ratio]
+            say(f"n{ratio}: band {band} runs at {rates[band] / 1e6:.1f} MHz at v_mid in the tuning run")
+            print(f"band_n{ratio} = {band}")
+            period, results, shares = one_ratio(corner, ratio, band, rates[band])
             every.extend(shares)
             print(f"ring_n{ratio}_mhz = {1e-6 / period:.2f}")
             for name, (placed, duties) in results.items():

@@ -13,8 +13,8 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import model as model_bench  # noqa: E402
-from common import (BAND, DIVIDE, EDGE, PUMP, REF_HZ, TRIM, Corner, bits, code_sources,  # noqa: E402
-                    reference_source, say, step_source)
+from common import (BAND, DIVIDE, EDGE, PUMP, REF_HZ, TRIM, WIDE, Corner, TuningPoint, bits,  # noqa: E402
+                    code_sources, pick_bands, reference_source, run_tuning, say, step_source)
 from maupil import measure, model, spice  # noqa: E402
 
 RATIO = 8
@@ -34,7 +34,6 @@ BRINGUP_WINDOW = 20
 BRINGUP_SPREAD = 20e-12
 TIMING_CYCLES = 6
 GAIN_STEP = 0.02
-TUNING_SKIP = 3e-9
 
 
 def report(name, text):
@@ -43,54 +42,12 @@ def report(name, text):
 
 # Open-loop tuning
 
-def tuning(corner, points, first_file):
-    """Output frequency at each (band, v_int, v_prop) point, and the delay from the
-    last rising edge of x2 to each rising edge of fb."""
-    params = corner.includes()
-    params += [f".csparam vdd_level = {corner.vdd:g}", f".csparam points = {len(points)}",
-               f".csparam first_file = {first_file}"]
-    for index, (band, v_int, v_prop) in enumerate(points):
-        params += [f".csparam band_{index} = {band}", f".csparam v_int_{index} = {v_int:.6f}",
-                   f".csparam v_prop_{index} = {v_prop:.6f}"]
-    params += code_sources(DIVIDE, RATIO, corner.vdd) + code_sources(PUMP, ICP, corner.vdd)
-    corner.run("loop_tuning", f"tuning_{first_file}", params)
-
-    result, delays = [], []
-    half = corner.vdd / 2
-    for index in range(len(points)):
-        wave = spice.read_table(corner.folder / f"tuning_{first_file + index}.txt",
-                                ["time", "v(clk_out)", "v(fb)", "v(xosc.x2)"])
-        edges = measure.crossings(wave["time"], wave["v(clk_out)"], half, "rise")
-        result.append(measure.frequency(edges[edges > TUNING_SKIP]))
-        fb = measure.crossings(wave["time"], wave["v(fb)"], half, "rise")
-        x2 = measure.crossings(wave["time"], wave["v(xosc.x2)"], half, "rise")
-        fb = fb[fb > TUNING_SKIP]
-        before = np.searchsorted(x2, fb) - 1
-        delays.append(float(np.mean(fb - x2[before])) if fb.size and np.all(before >= 0) else float("nan"))
-    return np.array(result), np.array(delays)
-
-
-def pick_band(corner, target):
-    """Binary search over the band code at v_mid, then the nearer of the two codes
-    around the target, as the logic's band search does."""
-    measured = {}
-
-    def rate(band):
-        if band not in measured:
-            measured[band] = tuning(corner, [(band, corner.vdd / 2, corner.vdd / 2)], 1000 + 10 * band)[0][0]
-        return measured[band]
-
-    low, high = 0, 15
-    for _ in range(4):
-        middle = (low + high) // 2
-        if rate(middle) > target:
-            low = middle + 1
-        else:
-            high = middle
-    candidates = [band for band in (low - 1, low) if 0 <= band <= 15]
-    band = min(candidates, key=lambda code: abs(rate(code) - target))
-    report(corner.name, f"band {band} runs at {rate(band) / 1e6:.1f} MHz at v_mid")
-    return band
+def pick_band(corner, ratio):
+    """The band nearest the target at v_mid, as the logic's band search ends."""
+    bands, rates = pick_bands(corner, "bringup_band", [ratio])
+    band = bands[ratio]
+    report(corner.name, f"band {band} runs at {rates[band] / 1e6:.1f} MHz at v_mid")
+    return band, rates[band]
 
 
 def measured_oscillator(params, band):
@@ -103,17 +60,22 @@ def measured_oscillator(params, band):
     return controls, curve, k_int, params.k_prop_ratio * k_int, params.divider_delay
 
 
-def fit_oscillator(corner, band):
+def fit_oscillator(corner, band, rate):
     """Tuning of the chosen band against v_int, and the proportional gain."""
+    typical = model.Params.typical()
     v_mid = corner.vdd / 2
+    scale = rate / typical.frequency(band, v_mid)
     controls = np.linspace(0.2, 1.0, 5)
     step = 0.1
-    points = [(band, v, v_mid) for v in controls] + [(band, v_mid, v_mid - step), (band, v_mid, v_mid + step)]
-    freq, delays = tuning(corner, points, 2000)
+    points = [TuningPoint(band, v, v_mid, scale * typical.frequency(band, v), **WIDE) for v in controls]
+    points += [TuningPoint(band, v_mid, v_mid + sign * step, rate, periods=model_bench.PROP_PERIODS, **WIDE)
+               for sign in (-1, 1)]
+    freq, waves = run_tuning(corner, "bringup_fit", points, 2000)
     curve = freq[:len(controls)]
-    delay = delays[int(np.argmin(np.abs(controls - v_mid)))]
-    if not np.isfinite(delay):
-        raise SystemExit("no divider edge in the tuning run at v_mid")
+    delays = model_bench.point_delays(corner, points, waves)
+    if not delays:
+        raise SystemExit("no divider edge in the tuning runs")
+    delay = float(np.median(delays))
     if np.any(np.diff(curve) <= 0):
         raise SystemExit("the ring's tuning is not monotonic in v_int")
     k_int = np.interp(v_mid, controls[:-1] + np.diff(controls) / 2, np.diff(curve) / np.diff(controls))
@@ -125,7 +87,7 @@ def fit_oscillator(corner, band):
 
 # Settling run
 
-def settling_params(corner, band, fit, start, cycles, icp, advance=0.0, behavioural=()):
+def settling_params(corner, band, fit, start, cycles, icp, ratio, advance=0.0, behavioural=()):
     """The core with the behavioural ring and divider in place of maupil_osc, and
     the blocks named in behavioural replaced by their bring-up stand-ins. The
     injector is always a stand-in here, because the behavioural ring takes no
@@ -136,7 +98,7 @@ def settling_params(corner, band, fit, start, cycles, icp, advance=0.0, behaviou
     boosted = curve * (1 + advance * REF_HZ)
     osc = spice.fill((ROOT / "behav/osc.spice").read_text(), kratio=f"{k_prop / k_int:.6f}", vmid=f"{vdd / 2:g}",
                      control=" ".join(f"{v:.4f}" for v in controls),
-                     frequency=" ".join(f"{f:.6e}" for f in boosted), ratio=RATIO, high_cycles=RATIO // 2,
+                     frequency=" ".join(f"{f:.6e}" for f in boosted), ratio=ratio, high_cycles=ratio // 2,
                      delay=f"{delay:.4e}", vdd=f"{vdd:g}")
     core = spice.without_subckts((ROOT / "spice/core.spice").read_text(), ["maupil_osc"]) + osc
     stand_ins = ["injector", *behavioural]
@@ -144,18 +106,18 @@ def settling_params(corner, band, fit, start, cycles, icp, advance=0.0, behaviou
     cells += "".join((ROOT / f"behav/{name}.spice").read_text() for name in stand_ins)
     params = corner.includes(cells=cells, core=core)
     params += reference_source(vdd, 1e-9)
-    params += code_sources(BAND, band, vdd) + code_sources(TRIM, 0, vdd) + code_sources(DIVIDE, RATIO, vdd)
+    params += code_sources(BAND, band, vdd) + code_sources(TRIM, 0, vdd) + code_sources(DIVIDE, ratio, vdd)
     params += code_sources(PUMP, icp, vdd) + code_sources(["loop_en"], 1, vdd) + code_sources(["inj_en"], 0, vdd)
     params += [f".param v_start = {start:.6f}", f".csparam stop_time = {cycles / REF_HZ:.6e}"]
     return params
 
 
-def settle(corner, band, fit, advance, icp):
+def settle(corner, band, fit, advance, icp, ratio):
     """Settling run from the v_int that the fit puts at the target. Returns the
     settled v_int and v_prop, and the drift of v_int over its last cycles."""
     controls, curve = fit[0], fit[1]
-    start = float(np.interp(RATIO * REF_HZ / (1 + advance * REF_HZ), curve, controls))
-    corner.run("loop_settle", "settle", settling_params(corner, band, fit, start, SETTLING_CYCLES, icp, advance))
+    start = float(np.interp(ratio * REF_HZ / (1 + advance * REF_HZ), curve, controls))
+    corner.run("loop_settle", "settle", settling_params(corner, band, fit, start, SETTLING_CYCLES, icp, ratio, advance))
     wave = spice.read_table(corner.folder / "settle.txt", ["time", "v(xcore.v_int)", "v(xcore.v_prop)"])
     time = wave["time"]
     period = 1 / REF_HZ
@@ -176,7 +138,7 @@ def settle(corner, band, fit, advance, icp):
 
 # Open-loop timing
 
-def timing_params(corner, band, icp, v_int, v_prop, schedule, inject_from):
+def timing_params(corner, band, icp, ratio, v_int, v_prop, schedule, inject_from):
     """The ring, divider and injector at fixed controls, the reference running and
     the trim stepped once a reference cycle a quarter period before the falling
     edge. Halfway to cycle inject_from, v_int steps up by GAIN_STEP, so the run
@@ -192,7 +154,7 @@ def timing_params(corner, band, icp, v_int, v_prop, schedule, inject_from):
                f"{v_int + GAIN_STEP:.6f} {change:.6e} {v_int + GAIN_STEP:.6f} {change + EDGE:.6e} 0.3)"]
     params += [f".param v_prop_hold = {v_prop:.6f}"]
     params += reference_source(vdd, 1e-9)
-    params += code_sources(DIVIDE, RATIO, vdd) + code_sources(PUMP, icp, vdd)
+    params += code_sources(DIVIDE, ratio, vdd) + code_sources(PUMP, icp, vdd)
     for name, bit in zip(BAND, bits(band, 4)):
         params += step_source(f"code_{name}", name, vdd * bit, vdd, change, 1000)
     for position, name in enumerate(TRIM):
@@ -213,12 +175,12 @@ def circular_mean(values, period):
     return (np.angle(np.mean(np.exp(1j * angle))) / (2 * np.pi) * period) % period
 
 
-def open_loop_timing(corner, band, icp, v_int, v_prop):
+def open_loop_timing(corner, band, icp, ratio, v_int, v_prop):
     """Ring and divider timing with injection off, at v_int and GAIN_STEP above it,
     then the injector delay for each coarse code and for each fine bit alone."""
     probes = [coarse << 5 for coarse in range(8)] + [1 << bit for bit in range(5)]
     schedule = [0] * TIMING_CYCLES + probes
-    corner.run("loop_timing", "timing", timing_params(corner, band, icp, v_int, v_prop, schedule, TIMING_CYCLES))
+    corner.run("loop_timing", "timing", timing_params(corner, band, icp, ratio, v_int, v_prop, schedule, TIMING_CYCLES))
     wave = spice.read_table(corner.folder / "timing.txt", ["time", "v(ref)", "v(fb)", "v(x0)", "v(pulse)"])
     half = corner.vdd / 2
     time = wave["time"]
@@ -286,7 +248,7 @@ def run_logic(arguments, folder):
     return figures
 
 
-def logic_trim(corner, params, band, lock_point, x0_after_fb, ring_period, delays):
+def logic_trim(corner, params, band, ratio, lock_point, x0_after_fb, ring_period, delays):
     """The trim that the logic's own search reaches on this corner's tables, at the
     loop's own lock point, with the injector delays and the ring's edge measured at
     the settled controls."""
@@ -296,7 +258,7 @@ def logic_trim(corner, params, band, lock_point, x0_after_fb, ring_period, delay
     own = model.Params(**{**params.__dict__, "detector_offset": lock_point, "divider_delay": divider_delay})
     path = corner.folder / "loop_params.json"
     own.save(path)
-    found = run_logic(["search", str(path)], corner.folder)
+    found = run_logic(["search", str(path), "--ratio", str(ratio)], corner.folder)
     for name in ("trim_code", "band_code", "after_trim_ps"):
         if name not in found:
             raise SystemExit(f"the logic's search printed no {name}")
@@ -310,12 +272,12 @@ def logic_trim(corner, params, band, lock_point, x0_after_fb, ring_period, delay
     return trim, 1e-12 * found["after_trim_ps"], own
 
 
-def compile_logic(corner, band, trim, icp):
+def compile_logic(corner, band, trim, icp, ratio):
     """The logic with its reset values loaded, compiled for d_cosim."""
     target = corner.folder / "loop_logic.vvp"
     sources = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv")) + [str(ROOT / "benches/loop_logic.sv")]
     overrides = [f"-Ploop_logic.BAND={band}", f"-Ploop_logic.TRIM={trim}", f"-Ploop_logic.ICP={icp}",
-                 f"-Ploop_logic.DIV={RATIO}"]
+                 f"-Ploop_logic.DIV={ratio}"]
     done = subprocess.run(["iverilog", "-g2012", "-s", "loop_logic", "-o", str(target), *overrides, *sources],
                           capture_output=True, text=True)
     if done.returncode != 0:
@@ -411,28 +373,28 @@ def corrected(errors, lock_point, counts, ratio):
     return counted and bool(right_sign) and bool(held)
 
 
-def loop_bench(corner):
-    target = RATIO * REF_HZ
+def loop_bench(corner, ratio):
+    target = ratio * REF_HZ
 
     # Measure the blocks and the model's parameters at this corner. The injector's
     # delays come from the timing run below, so the model's own run of it is left out.
-    params, path = model_bench.measure_params(corner, model.Params.typical().injector_delay)
-    icp = model.ICP_TABLE[RATIO]
-    band = model.pick_band(params, RATIO)
+    params, path = model_bench.measure_params(corner, model.Params.typical().injector_delay, ratio)
+    icp = model.ICP_TABLE[ratio]
+    band = model.pick_band(params, ratio)
     fit = measured_oscillator(params, band)
 
     # Settle on the behavioural ring and divider, with the injection's advance a cycle
     advance = float(params.correction(EARLY_TARGET))
     report(corner.name, f"injection advances the ring {1e12 * advance:.2f} ps a cycle at the early target")
-    v_int, v_prop, drift, lock_point = settle(corner, band, fit, advance, icp)
+    v_int, v_prop, drift, lock_point = settle(corner, band, fit, advance, icp, ratio)
     print(f"settle_v_int = {v_int:.4f}")
     print(f"settle_drift_mv = {1e3 * drift:.3f}")
 
     # Measure the ring, divider and injector timing at the settled controls
-    fb, ring_period, gain, x0_after_fb, delays = open_loop_timing(corner, band, icp, v_int, v_prop)
+    fb, ring_period, gain, x0_after_fb, delays = open_loop_timing(corner, band, icp, ratio, v_int, v_prop)
     params = model.Params(**{**params.__dict__, "injector_delay": [delays[code] for code in range(256)]})
     params.save(path)
-    trim, static, own = logic_trim(corner, params, band, lock_point, x0_after_fb, ring_period, delays)
+    trim, static, own = logic_trim(corner, params, band, ratio, lock_point, x0_after_fb, ring_period, delays)
     print(f"trim_code = {trim}")
 
     # Set v_int so the ring runs slow by the advance that the trim's static error gives,
@@ -447,8 +409,8 @@ def loop_bench(corner):
 
     # The timing deck starts the ring and divider from the same state, so its first
     # fb edge, scaled to the corrected frequency, is where the transistor deck's falls
-    logic = compile_logic(corner, band, trim, icp)
-    codes = [(BAND, band), (TRIM, trim), (PUMP, icp), (DIVIDE, RATIO), (["loop_en"], 1), (["inj_en"], 1)]
+    logic = compile_logic(corner, band, trim, icp, ratio)
+    codes = [(BAND, band), (TRIM, trim), (PUMP, icp), (DIVIDE, ratio), (["loop_en"], 1), (["inj_en"], 1)]
     first = float(fb[0]) / (free_running * ring_period)
     report(corner.name, f"first fb edge expected at {1e9 * first:.3f} ns")
     ref_delay = first - lock_point - PHASE_STEP - EDGE / 2
@@ -458,27 +420,27 @@ def loop_bench(corner):
     # Run the whole loop on transistors from the settled state, reference early by PHASE_STEP
     stop = ref_delay + TRANSISTOR_CYCLES / REF_HZ
     corner.run("loop_transistor", "loop", transistor_params(corner, logic, codes, v_int, v_prop, ref_delay, stop))
-    errors, counts, sampling = report_loop(corner)
+    errors, counts, sampling = report_loop(corner, ratio)
 
     # Judge lock by the two runs: the settling run settled, and the transistors
     # hold the count and correct the step with the right sign
-    locked = drift <= SETTLE_DRIFT and corrected(errors, lock_point, counts, RATIO)
+    locked = drift <= SETTLE_DRIFT and corrected(errors, lock_point, counts, ratio)
     print(f"locked = {int(locked)}")
-    compare_model(corner, own, band, icp, trim, errors, lock_point, sampling)
+    compare_model(corner, own, band, icp, ratio, trim, errors, lock_point, sampling)
 
 
-def compare_model(corner, params, band, icp, trim, errors, lock_point, sampling):
+def compare_model(corner, params, band, icp, ratio, trim, errors, lock_point, sampling):
     """The model from the transistor run's own start: the same trim, step and
     cycles without a pulse, and the frequency error that its first cycle shows.
     Both sequences are taken from their own lock points, cycle for cycle."""
     ours = np.asarray(errors) - lock_point
     step = float(ours[0])
-    if not 0 < step < 0.5 / (RATIO * REF_HZ):
+    if not 0 < step < 0.5 / (ratio * REF_HZ):
         raise measure.MeasureError(f"first phase error {1e12 * step:.1f} ps from the lock point is no step")
     shape = dict(trim=trim, held_off=sampling)
-    resting = model.step_response(params, band, icp, RATIO, 1, 0.0, 1, trim=trim)[0]
-    offset = model.start_offset(params, band, icp, RATIO, step, float(ours[1] - ours[0]), **shape)
-    modelled = np.asarray(model.step_response(params, band, icp, RATIO, 1, step, len(ours), offset=offset,
+    resting = model.step_response(params, band, icp, ratio, 1, 0.0, 1, trim=trim)[0]
+    offset = model.start_offset(params, band, icp, ratio, step, float(ours[1] - ours[0]), **shape)
+    modelled = np.asarray(model.step_response(params, band, icp, ratio, 1, step, len(ours), offset=offset,
                                               **shape)) - resting
     report(corner.name, f"step of {1e12 * step:.1f} ps, start {1e6 * offset:+.0f} ppm from the first cycle; "
            "model's phase error by cycle (ps): " + " ".join(f"{1e12 * e:.0f}" for e in modelled))
@@ -486,7 +448,7 @@ def compare_model(corner, params, band, icp, trim, errors, lock_point, sampling)
     print(f"step_error_pct = {step_error_pct(ours, modelled, step):.2f}")
 
 
-def report_loop(corner):
+def report_loop(corner, ratio):
     names = ["time", "v(ref)", "v(fb)", "v(clk_out)", "i(vsupply)", "v(xcore.v_int)", "v(xcore.pulse)",
              "v(xcore.x0)", "v(loop_en)", "v(inj_en)"]
     wave = spice.read_table(corner.folder / "loop.txt", names)
@@ -514,7 +476,7 @@ def report_loop(corner):
     start = stop - TAIL / REF_HZ
     power = measure.mean_power(time, -wave["i(vsupply)"], corner.vdd, start, stop)
     window = time <= stop
-    spur = measure.spur_dbc(time[window], wave["v(clk_out)"][window], REF_HZ, RATIO, TAIL)
+    spur = measure.spur_dbc(time[window], wave["v(clk_out)"][window], REF_HZ, ratio, TAIL)
     print(f"spur_dbc = {spur:.2f}")
     print(f"power_mw = {1e3 * power:.3f}")
     print(f"phase_error_first_ps = {1e12 * errors[0]:.1f}")
@@ -530,17 +492,17 @@ def report_loop(corner):
 
 # Bring-up order
 
-def bringup_bench(corner):
+def bringup_bench(corner, ratio):
     """The bring-up order at one corner: the loop closed on behavioural stand-ins,
     then the detector, the pumps and the bias swapped to transistors in turn."""
-    target = RATIO * REF_HZ
-    band = pick_band(corner, target)
-    fit = fit_oscillator(corner, band)
+    target = ratio * REF_HZ
+    band, rate = pick_band(corner, ratio)
+    fit = fit_oscillator(corner, band, rate)
     start = float(np.interp(target, fit[1], fit[0])) - BRINGUP_OFFSET
     steps = [("behavioural", ["pfd", "cp_int", "cp_prop", "bias"]), ("pfd", ["cp_int", "cp_prop", "bias"]),
              ("pumps", ["bias"]), ("bias", [])]
     for name, stand_ins in steps:
-        corner.run("loop_settle", name, settling_params(corner, band, fit, start, BRINGUP_CYCLES, ICP, 0.0, stand_ins))
+        corner.run("loop_settle", name, settling_params(corner, band, fit, start, BRINGUP_CYCLES, ICP, ratio, 0.0, stand_ins))
         wave = spice.read_table(corner.folder / "settle.txt", ["time", "v(ref)", "v(fb)", "v(xcore.v_int)"])
         half = corner.vdd / 2
         ref = measure.crossings(wave["time"], wave["v(ref)"], half, "rise")
@@ -573,8 +535,15 @@ def plot_lock(path, ref, errors, time, v_int, name):
 def main():
     which = "bringup" if os.environ.get("MAUPIL_BRINGUP") == "1" else "loop"
     corner = Corner("loop")
+
+    # Take N from the environment for a run by hand; CI runs the default
+    text = os.environ.get("MAUPIL_RATIO", str(RATIO))
+    if not text.isdigit() or int(text) not in model.RATIOS:
+        raise SystemExit(f"MAUPIL_RATIO must be one of {', '.join(map(str, model.RATIOS))}, not {text!r}")
+    ratio = int(text)
+    report(corner.name, f"N = {ratio}")
     try:
-        {"loop": loop_bench, "bringup": bringup_bench}[which](corner)
+        {"loop": loop_bench, "bringup": bringup_bench}[which](corner, ratio)
     except (spice.SimulationError, measure.MeasureError) as error:
         raise SystemExit(f"{which} bench failed: {error}")
 

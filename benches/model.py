@@ -16,8 +16,9 @@ import common  # noqa: E402
 import injection  # noqa: E402
 from maupil import measure, spice  # noqa: E402
 from maupil import model  # noqa: E402
-from common import (CODE_OHMS, EDGE, PUMP, REF_HZ, SOURCE_OHMS, Corner, TuningPoint, code_sources,  # noqa: E402
-                    reference_source, run_tuning, window_rates)
+import spe  # noqa: E402
+from common import (AT_MID, CODE_OHMS, EDGE, PUMP, REF_HZ, SOURCE_OHMS, WIDE, Corner, TuningPoint,  # noqa: E402
+                    code_sources, parameter_file, reference_source, run_tuning, window_rates)
 
 RATIO = 8
 ICP = 8
@@ -27,10 +28,8 @@ PROP_PERIODS = 10
 V_POINTS = (0.3, 0.45, None, 0.75, 0.9)
 PROBE_BAND = 8
 
-# Margins on the frequency guesses: the typical table alone, then scaled by the
-# probe band at v_mid, then its shape along v_int (0.92 to 1.10 at ss and ff)
-WIDE = dict(slow=0.6, fast=1.5)
-AT_MID = dict(slow=0.9, fast=1.1)
+# Margin on the frequency guesses along v_int (0.92 to 1.10 of the scaled
+# typical shape at ss and ff)
 ALONG = dict(slow=0.85, fast=1.15)
 # Trim codes whose delays are run: coarse codes 0, 3 and 7, and every fine bit at once
 COARSE_PROBES = (0, 3, 7)
@@ -47,16 +46,6 @@ def say(text):
 
 
 # Parameter files and runs
-
-def parameter_file(corner, name, params, sources):
-    """The run's parameter file: corner, cells, values and sources, beside the deck."""
-    lines = [f"* {name} parameters", f".include {corner.header}", f".include {corner.netlist}",
-             f".include {ROOT / 'spice/core.spice'}"]
-    for key, value in params.items():
-        lines.append(f".param {key}={value:.9g}")
-        lines.append(f".csparam {key}={value:.9g}")
-    (corner.folder / f"{name}_params.spice").write_text("\n".join(lines + sources) + "\n")
-
 
 def run_deck(corner, name, params, sources, title=None):
     """Copy a deck beside its parameter file and run it, under its own name unless a title is given."""
@@ -177,9 +166,9 @@ def point_delays(corner, points, waves):
     return delays
 
 
-def ring(corner, v_mid):
+def ring(corner, v_mid, ratio=RATIO):
     """Every band at v_mid, then the bands that the search picks at N = 6 to 10 along
-    v_int, and the proportional input of the N = 8 band."""
+    v_int, and the proportional input of the band that the ratio picks."""
     typical = model.Params.typical()
 
     # Scale the typical table by one band, then run every band at v_mid
@@ -194,11 +183,11 @@ def ring(corner, v_mid):
     delays = point_delays(corner, points, waves)
 
     # Bands that the search picks, along v_int, and the proportional input of the
-    # N = 8 band. The divider's first fb edge comes about eight periods after the
+    # ratio's band. The divider's first fb edge comes about eight periods after the
     # start, so only these two points run long enough to give the divider delay.
     picked = sorted({min(range(model.BANDS), key=lambda band: abs(at_mid[band] - n * REF_HZ)) for n in model.RATIOS})
     v_points = [v_mid if v is None else v for v in V_POINTS]
-    centre = min(range(model.BANDS), key=lambda band: abs(at_mid[band] - RATIO * REF_HZ))
+    centre = min(range(model.BANDS), key=lambda band: abs(at_mid[band] - ratio * REF_HZ))
     points = []
     for band in picked:
         share = at_mid[band] / typical.frequency(band, v_mid)
@@ -368,21 +357,22 @@ def lock_time(path):
     raise SystemExit("model bench failed: the logic's lock run printed no lock_us")
 
 
-def measure_params(corner, injector_delay=None):
+def measure_params(corner, injector_delay=None, ratio=RATIO):
     """The corner's loop parameters from its block runs, saved beside the runs. A
     caller that measures the injector's delays itself gives them, and the injector
-    run then takes the base code alone."""
+    run then takes the base code alone. The injector, the correction and the
+    samplers run in the band that the ratio picks."""
     typical = model.Params.typical()
     try:
         held = pumps(corner)
-        tuning = ring(corner, held["v_mid"])
+        tuning = ring(corner, held["v_mid"], ratio)
         picked = tuning.pop("picked")
         draft = model.Params(**{**typical.__dict__, **tuning, "v_mid": held["v_mid"]})
-        centre = model.pick_band(draft, RATIO)
-        v_lock = model.lock_voltage(draft, centre, RATIO)
+        centre = model.pick_band(draft, ratio)
+        v_lock = model.lock_voltage(draft, centre, ratio)
         offset, units = detector(corner, v_lock, held["v_mid"], (held["i_int_unit"], held["i_prop_unit"]))
 
-        # Run the injector's delays and the correction in the N = 8 band
+        # Run the injector's delays and the correction in the picked band
         bench = injection.Bench(corner)
         probes = [code << 5 for code in COARSE_PROBES] + [FINE_PROBE] if injector_delay is None else [0]
         measured, falls, lag = injector(bench, centre, probes)
@@ -395,18 +385,22 @@ def measure_params(corner, injector_delay=None):
             delays = list(injector_delay)
         curve = injection_curve(bench, centre, falls, measured[0] + lag)
         corner.cpu.update({f"injection_{name}": cpu for name, cpu in bench.cpu.items()})
+
+        # Take the samplers' decision point from the spe bench's walk in the same band
+        sampler = spe.sampler_offset(corner, centre, draft.frequency(centre, held["v_mid"]))
     except (spice.SimulationError, measure.MeasureError, ValueError) as error:
         raise SystemExit(f"model bench failed: {error}")
 
     # Write the corner's parameters, with the pumps' pulse-mode units
     held.update(i_int_unit=units[0], i_prop_unit=units[1])
     params = model.Params(corner=corner.name, f_ref=REF_HZ, **tuning, **held, detector_offset=offset,
-                          injector_delay=delays, beta_curve=curve, sampler_offset=typical.sampler_offset)
+                          injector_delay=delays, beta_curve=curve, sampler_offset=sampler)
     path = corner.folder / f"params_{corner.name}.json"
     params.save(path)
     say(f"{corner.name}: parameters in {path}; bands swept " + " ".join(str(band) for band in picked)
-        + f", the others scaled from the typical table at v_mid; the sampler offset is the typed stand-in "
-        f"({typical.sampler_offset * 1e12:.0f} ps)")
+        + f", the others scaled from the typical table at v_mid; sampler decision point {sampler * 1e12:.2f} ps "
+        f"in band {centre}")
+    print(f"sampler_offset_ps = {sampler * 1e12:.2f}")
     return params, path
 
 

@@ -2,27 +2,24 @@
 """Maupil static phase error bench"""
 
 import json
-import os
 import shutil
 import subprocess
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
 
 from maupil import measure, spice  # noqa: E402
-
-sys.path.insert(0, str(ROOT / "benches"))
-from common import Corner  # noqa: E402
+from common import CODE_OHMS, DIVIDE, EDGE, PUMP, REF_HZ, Corner, bits, code_sources, pick_bands  # noqa: E402
+from pump import cycle_charges  # noqa: E402
 
 RATIO = 8
 ICP = 8
-REF_HZ = 100e6
-EDGE = 50e-12
-CODE_OHMS = 1000
 MAX_STEP = 25e-12
 REF_LOAD = 0.1e-9
 
@@ -37,7 +34,6 @@ DETECTOR_STEP = 20e-12
 
 # Free ring and injector table
 SETTLED = 1.2e-9
-PROBE = 3.6e-9
 TABLE_FIRST = 1e-9
 TABLE_STEP = 50e-12
 COARSE = [coarse << 5 for coarse in range(8)]
@@ -61,40 +57,26 @@ TABLE_HIGH = 3.4e-9
 # a cycle. The reference and the injector's delay line load the shared bias and
 # slow the ring by up to 0.2%, so the free run measures the ring's period over one
 # whole reference cycle with the reference already running at the walk's rate.
-# The walk is aimed at the first ring edge after WALK_AIM, which the free run
-# makes before its reference starts at PROBE. It starts WALK_START above the
-# injected edge, since the samplers decide within about 15 ps of it at tt, ss and
-# ff, and walks down past it.
+# The walk is aimed at the first ring edge after the aim point, which the free
+# run makes before its reference starts at the probe point; both are set from
+# the ring's tuned period after SETTLED. It starts WALK_START above the injected
+# edge, since the samplers decide within about 15 ps of it at tt, ss and ff, and
+# walks down past it.
 WALK_RATIO = 4
 WALK_OFFSET = 2e-3
-WALK_GUESS = 1.3e-9
 WALK_START = 30e-12
 WALK_CYCLES = 8
-WALK_AIM = 2.2e-9
+AIM_PERIODS = 0.8
+PROBE_PERIODS = 1.1
 LOADED_CYCLES = 1
 
-# Band at v_mid nearest 800 MHz (loop bench band search, CI run of fdae33d)
-BANDS = {"tt": 7, "ss": 3, "ff": 13}
-
-FILES = ("spe_circuit.cir",)
-
+# The model bench takes the decision point alone, so its table run holds the
+# walk code twice, for the delay line to pulse delay
+SAMPLER_SCHEDULE = (0, 0)
+WALK_SCHEDULE = (0,)
 
 def say(text):
     print(f"[spe] {text}", flush=True)
-
-
-def bits(value, width):
-    return [(value >> bit) & 1 for bit in reversed(range(width))]
-
-
-def code_sources(name, value, width, vdd):
-    """Static code inputs, each from a source through a resistance."""
-    lines = []
-    for position, bit in zip(range(width - 1, -1, -1), bits(value, width)):
-        node = f"{name}{position}" if width > 1 else name
-        lines.append(f"vcode_{node} {node}_s 0 dc {vdd * bit:g}")
-        lines.append(f"rcode_{node} {node}_s {node} {CODE_OHMS}")
-    return lines
 
 
 def trim_sources(schedule, first, period, vdd):
@@ -116,18 +98,11 @@ def trim_sources(schedule, first, period, vdd):
 
 # Measurements
 
-def cycle_charges(time, current, centres, period):
-    """Charge of each cycle, integrated over one period centred on each reference edge."""
-    time = np.asarray(time, dtype=float)
-    current = np.asarray(current, dtype=float)
-    charges = []
-    for centre in centres:
-        start, stop = centre - period / 2, centre + period / 2
-        if start < time[0] or stop > time[-1]:
-            raise measure.MeasureError(f"cycle at {centre:.4e} s runs past the waveform")
-        grid = np.linspace(start, stop, 20001)
-        charges.append(float(np.trapezoid(np.interp(grid, time, current), grid)))
-    return np.array(charges)
+def held_charges(time, current, ref, period):
+    """Charge into v_int in each cycle, from the current of the source that holds it.
+    That source takes the pump's charge in at its plus node, where the pump bench's
+    sensing source gives it out, so the pump bench's sign turns."""
+    return -cycle_charges(time, current, ref, period)
 
 
 def balance_offset(offsets, charges):
@@ -216,16 +191,29 @@ def mean_period(edges, start, stop):
 
 # Runs
 
-def half_level(corner):
-    return corner.vdd / 2
+@dataclass
+class FreeRing:
+    """The free run's ring and the table run's injector, as the walk takes them."""
+    x0: np.ndarray
+    period: float
+    lag: float
+    walk_delay: float
+    cutter: float
+    lines: list
+    aim: float
+    probe: float
 
 
-def process(corner):
-    return os.environ.get("SIGNOFF_PROCESS", corner.name)
+def probe_points(rate):
+    """Aim and probe times of the free run for a ring at the tuned rate."""
+    if not rate > 0:
+        raise measure.MeasureError(f"no probe point for a ring at {rate} Hz")
+    aim = SETTLED + AIM_PERIODS / rate
+    return aim, aim + PROBE_PERIODS / rate
 
 
-def run(corner, deck, params):
-    corner.run(deck, deck, params)
+def copy_circuit(corner):
+    shutil.copyfile(ROOT / "benches/spe_circuit.cir", corner.folder / "spe_circuit.cir")
 
 
 def detector(corner):
@@ -236,23 +224,24 @@ def detector(corner):
     params += [f".param edge={EDGE:g} ref_first=2e-9 ref_period={period:g} v_hold={vdd / 2:g}",
                f".param offset_first={OFFSET_FIRST:g} offset_step={OFFSET_STEP:g}",
                f".csparam detector_stop={stop:.6e} detector_step={DETECTOR_STEP:g}"]
-    params += code_sources("icp", ICP, 4, vdd) + code_sources("loop_en", 1, 1, vdd)
-    run(corner, "spe_detector", params)
+    params += code_sources(PUMP, ICP, vdd) + code_sources(["loop_en"], 1, vdd)
+    corner.run("spe_detector", "spe_detector", params)
     wave = spice.read_table(corner.folder / "detector.txt", ["time", "v(ref)", "v(fb)", "i(vhold)"])
-    half = half_level(corner)
+    half = corner.vdd / 2
     ref = measure.crossings(wave["time"], wave["v(ref)"], half, "rise")
     fb = measure.crossings(wave["time"], wave["v(fb)"], half, "rise")
     if ref.size < DETECTOR_CYCLES or fb.size < DETECTOR_CYCLES:
         raise measure.MeasureError("too few detector cycles")
     ref, fb = ref[DETECTOR_SKIP:DETECTOR_CYCLES], fb[DETECTOR_SKIP:DETECTOR_CYCLES]
     offsets = fb - ref
-    charges = cycle_charges(wave["time"], wave["i(vhold)"], ref, period)
+
+    charges = held_charges(wave["time"], wave["i(vhold)"], ref, period)
     say(f"{corner.name}: detector charge (fC) by offset (ps): "
         + " ".join(f"{1e12 * o:.0f}:{1e15 * q:.2f}" for o, q in zip(offsets, charges)))
     return balance_offset(offsets, charges)
 
 
-def ring_params(corner, band, ref_first, ref_period, extra):
+def ring_params(corner, band, ref_first, ref_period, schedule, extra):
     """Parameters of the ring deck. The switch is on (inj_en) only in the table run."""
     vdd = corner.vdd
     params = corner.includes()
@@ -262,77 +251,91 @@ def ring_params(corner, band, ref_first, ref_period, extra):
     for position, bit in zip(range(3, -1, -1), bits(band, 4)):
         params.append(f"vcode_band{position} band{position}_s 0 dc {{table > 0.5 ? {vdd:g} : {vdd * bit:g}}}")
         params.append(f"rcode_band{position} band{position}_s band{position} {CODE_OHMS}")
-    params += code_sources("n", RATIO, 4, vdd) + code_sources("icp", ICP, 4, vdd)
+    params += code_sources(DIVIDE, RATIO, vdd) + code_sources(PUMP, ICP, vdd)
     params.append(f"vcode_inj_en inj_en_s 0 dc {{table * {vdd:g}}}")
     params.append(f"rcode_inj_en inj_en_s inj_en {CODE_OHMS}")
-    params += trim_sources(SCHEDULE, TABLE_FIRST, TABLE_PERIOD, vdd)
+    params += trim_sources(schedule, TABLE_FIRST, TABLE_PERIOD, vdd)
     return params
 
 
-def free_and_table(corner, band):
-    walk_period = WALK_RATIO * WALK_GUESS * (1 + WALK_OFFSET)
-    free_stop = PROBE + (LOADED_CYCLES + 1.2) * walk_period
-    table_stop = TABLE_FIRST + (len(SCHEDULE) - 0.2) * TABLE_PERIOD
+def free_and_table(corner, band, rate, schedule=SCHEDULE):
+    """The free ring with the reference at the walk's rate from the probe point on,
+    then one trim code of the schedule a reference cycle with the ring starved."""
+    aim, probe_at = probe_points(rate)
+    walk_period = WALK_RATIO / rate * (1 + WALK_OFFSET)
+    free_stop = probe_at + (LOADED_CYCLES + 1.2) * walk_period
+    table_stop = TABLE_FIRST + (len(schedule) - 0.2) * TABLE_PERIOD
     extra = [f".csparam free_stop={free_stop:.6e} max_step={MAX_STEP:g} table_first={TABLE_FIRST:.6e}",
              f".csparam table_stop={table_stop:.6e} table_step={TABLE_STEP:g}",
              f".csparam table_period={TABLE_PERIOD:.6e} table_high={TABLE_HIGH - EDGE:.6e}"]
-    run(corner, "spe_free", ring_params(corner, band, PROBE, walk_period, extra))
-    half = half_level(corner)
+    copy_circuit(corner)
+    corner.run("spe_free", "spe_free", ring_params(corner, band, probe_at, walk_period, schedule, extra))
+    half = corner.vdd / 2
 
-    # One code a reference cycle, the walk code last
+    # One code a reference cycle
     wave = spice.read_table(corner.folder / "table.txt", ["time", "v(ref)", "v(pulse)", "v(xinjector.edge)"])
     ref = measure.crossings(wave["time"], wave["v(ref)"], half, "rise")
     pulse = measure.crossings(wave["time"], wave["v(pulse)"], half, "rise")
     edge = measure.crossings(wave["time"], wave["v(xinjector.edge)"], half, "rise")
     ref = ref[ref > TABLE_FIRST - 0.2e-9]
-    if ref.size < len(SCHEDULE):
-        raise measure.MeasureError(f"{ref.size} reference edges in the table run for {len(SCHEDULE)} codes")
+    if ref.size < len(schedule):
+        raise measure.MeasureError(f"{ref.size} reference edges in the table run for {len(schedule)} codes")
     # Take each code's delay at the delay line's edge, and add the cutter's mean
     # delay to the pulse: the pulse edge alone moves by a few ps with the level
     # of x0 under the switch, which the starved ring leaves to chance. The walk
     # needs the cutter's delay too, because its switch is off and no pulse is cut.
-    cycles = range(len(SCHEDULE))
+    cycles = range(len(schedule))
     pulses = pulse_delays(ref, pulse, cycles, TABLE_HIGH)
     lines = pulse_delays(ref, edge, cycles, TABLE_HIGH)
     cutter = float(np.mean([pulses[cycle] - lines[cycle] for cycle in cycles]))
-    measured = {code: lines[cycle] + cutter for cycle, code in enumerate(SCHEDULE[:-1])}
-    drift = lines[len(SCHEDULE) - 1] - lines[0]
-    say(f"{corner.name}: injector delay (ps) by code: "
-        + " ".join(f"{code}:{1e12 * delay:.1f}" for code, delay in measured.items())
-        + f"; walk code at the line {1e12 * lines[len(SCHEDULE) - 1]:.1f} last;"
-        + f" line to pulse {1e12 * cutter:.1f} mean")
 
-    # Free ring, then the reference at the walk's rate from PROBE on
+    # Free ring, then the reference at the walk's rate from the probe point on
     wave = spice.read_table(corner.folder / "free.txt", ["time", "v(ref)", "v(x0)", "v(xinjector.edge)"])
     ref = measure.crossings(wave["time"], wave["v(ref)"], half, "rise")
     line = measure.crossings(wave["time"], wave["v(xinjector.edge)"], half, "rise")
     x0 = measure.crossings(wave["time"], wave["v(x0)"], half, "fall")
-    probe = ref[ref > PROBE - EDGE]
+    probe = ref[ref > probe_at - EDGE]
     if probe.size == 0:
         raise measure.MeasureError("the free run lacks its probe edge")
-    lag = probe[0] - PROBE
+    lag = probe[0] - probe_at
     after = line[line > probe[0]]
     if after.size == 0:
         raise measure.MeasureError("no delay line edge after the probe edge")
     walk_delay = after[0] - probe[0] + cutter
-    loaded = mean_period(x0, PROBE + 0.9 * walk_period, PROBE + (LOADED_CYCLES + 1.1) * walk_period)
-    return x0, loaded, lag, walk_delay, trim_table(measured), drift, cutter
+    loaded = mean_period(x0, probe_at + 0.9 * walk_period, probe_at + (LOADED_CYCLES + 1.1) * walk_period)
+    return FreeRing(x0=x0, period=loaded, lag=lag, walk_delay=walk_delay, cutter=cutter,
+                    lines=[lines[cycle] for cycle in cycles], aim=aim, probe=probe_at)
 
 
-def walk(corner, band, x0, ring_period, lag, walk_delay, cutter):
+def injector_table(corner, free):
+    """Delay of every trim code from the table run of SCHEDULE, and the delay line's
+    drift from the first cycle to the last, which repeats the walk code."""
+    measured = {code: free.lines[cycle] + free.cutter for cycle, code in enumerate(SCHEDULE[:-1])}
+    drift = free.lines[-1] - free.lines[0]
+    say(f"{corner.name}: injector delay (ps) by code: "
+        + " ".join(f"{code}:{1e12 * delay:.1f}" for code, delay in measured.items())
+        + f"; walk code at the line {1e12 * free.lines[-1]:.1f} last;"
+        + f" line to pulse {1e12 * free.cutter:.1f} mean")
+    return trim_table(measured), drift
+
+
+def walk(corner, band, free):
     """The ring runs free with the switch off while the reference, slow by
-    WALK_OFFSET, moves the injected edge later each cycle."""
-    own = x0[(x0 > WALK_AIM) & (x0 < PROBE)]
+    WALK_OFFSET, moves the injected edge later each cycle. Returns the samplers'
+    decision point, the walk's mean step and the divider delay from x2 and x0."""
+    x0, ring_period = free.x0, free.period
+    own = x0[(x0 > free.aim) & (x0 < free.probe)]
     if own.size == 0:
         raise measure.MeasureError("no free ring edge to aim the walk at")
     ref_period = WALK_RATIO * ring_period * (1 + WALK_OFFSET)
-    first = own[0] - WALK_START - walk_delay - lag
+    first = own[0] - WALK_START - free.walk_delay - free.lag
     stop = first + (WALK_CYCLES - 0.4) * ref_period
     extra = [f".csparam walk_stop={stop:.6e} max_step={MAX_STEP:g}"]
-    run(corner, "spe_walk", ring_params(corner, band, first, ref_period, extra))
+    copy_circuit(corner)
+    corner.run("spe_walk", "spe_walk", ring_params(corner, band, first, ref_period, WALK_SCHEDULE, extra))
     names = ["time", "v(ref)", "v(x0)", "v(xosc.x2)", "v(fb)", "v(late0)", "v(xinjector.edge)"]
     wave = spice.read_table(corner.folder / "walk.txt", names)
-    half = half_level(corner)
+    half = corner.vdd / 2
     time = wave["time"]
     ref = measure.crossings(time, wave["v(ref)"], half, "rise")
     ref = ref[ref > first - EDGE]
@@ -346,13 +349,15 @@ def walk(corner, band, x0, ring_period, lag, walk_delay, cutter):
         found = lines[(lines > edge) & (lines < read_at)]
         if found.size != 1:
             raise measure.MeasureError(f"{found.size} delay line edges in the walk cycle at {edge:.4e} s")
-        injected = found[0] + cutter
+        injected = found[0] + free.cutter
         nearest = x0[np.argmin(np.abs(x0 - injected))]
         errors.append(nearest - injected)
         late.append(int(np.interp(read_at, time, wave["v(late0)"]) > half))
     say(f"{corner.name}: walk, own edge minus injected edge (ps) and late0: "
         + " ".join(f"{1e12 * e:.1f}:{bit}" for e, bit in zip(errors, late)))
-    print(f"walk_step_ps = {1e12 * float(np.mean(np.diff(errors))):.2f}")
+    if len(errors) < 2:
+        raise measure.MeasureError(f"{len(errors)} walk cycles read")
+    step = float(np.mean(np.diff(errors)))
     sampler = decision_point(errors, late)
 
     # Divider delay from the ring's own edges
@@ -361,7 +366,17 @@ def walk(corner, band, x0, ring_period, lag, walk_delay, cutter):
     fb = fb[fb > SETTLED + ring_period]
     from_x2 = float(np.mean(edge_to_edge(x2, fb)))
     from_x0 = float(np.mean(edge_to_edge(x0, fb)))
-    return sampler, from_x2, from_x0
+    return sampler, step, from_x2, from_x0
+
+
+def sampler_offset(corner, band, rate):
+    """The samplers' decision point alone, for the model bench: a free run with a
+    short table for the cutter's delay, then the walk."""
+    free = free_and_table(corner, band, rate, SAMPLER_SCHEDULE)
+    sampler, step, _, _ = walk(corner, band, free)
+    say(f"{corner.name}: sampler decision point {1e12 * sampler:.2f} ps, walk step {1e12 * step:.2f} ps, "
+        f"line to pulse {1e12 * free.cutter:.1f} ps")
+    return sampler
 
 
 def search(corner, params):
@@ -385,19 +400,24 @@ def search(corner, params):
 
 def main():
     corner = Corner("spe")
-    for name in FILES:
-        shutil.copyfile(ROOT / "benches" / name, corner.folder / name)
-    band = BANDS.get(process(corner), BANDS["tt"])
     try:
+        # Pick the band from the ring's own tuning at v_mid
+        bands, rates = pick_bands(corner, "spe_tuning", [RATIO])
+        band = bands[RATIO]
+        say(f"{corner.name}: band {band} runs at {rates[band] / 1e6:.1f} MHz at v_mid in the tuning run")
+        print(f"band = {band}")
+
         offset = detector(corner)
         print(f"detector_offset_ps = {1e12 * offset:.2f}")
-        x0, ring_period, lag, walk_delay, delays, drift, cutter = free_and_table(corner, band)
-        print(f"ring_mhz = {1e-6 / ring_period:.2f}")
+        free = free_and_table(corner, band, rates[band])
+        delays, drift = injector_table(corner, free)
+        print(f"ring_mhz = {1e-6 / free.period:.2f}")
         print(f"injector_code0_ps = {1e12 * delays[0]:.1f}")
         print(f"injector_fine_step_ps = {1e12 * (delays[31] - delays[0]) / 31:.2f}")
         print(f"injector_coarse_step_ps = {1e12 * (delays[224] - delays[0]) / 7:.1f}")
         print(f"injector_drift_ps = {1e12 * drift:.1f}")
-        sampler, from_x2, from_x0 = walk(corner, band, x0, ring_period, lag, walk_delay, cutter)
+        sampler, step, from_x2, from_x0 = walk(corner, band, free)
+        print(f"walk_step_ps = {1e12 * step:.2f}")
         print(f"sampler_offset_ps = {1e12 * sampler:.2f}")
         print(f"divider_delay_ps = {1e12 * from_x2:.1f}")
         print(f"x0_to_fb_ps = {1e12 * from_x0:.1f}")

@@ -175,3 +175,36 @@ def test_probe_table_refuses_a_missing_code_or_a_falling_delay():
         model_bench.probe_table({code: delay for code, delay in delays.items() if code != 96})
     with pytest.raises(measure.MeasureError):
         model_bench.probe_table({**delays, 31: 0.5e-9})
+
+
+# Band search on the measured tuning
+
+def falling_rates(codes):
+    return {code: 1200e6 * 0.94 ** code for code in codes}
+
+
+def test_nearest_band_with_both_neighbours_run():
+    print("band search: the nearest band is sure once the neighbour on the target's side is run")
+    rates = falling_rates(range(16))
+    target = 800e6
+    expected = min(range(16), key=lambda code: abs(rates[code] - target))
+    assert common.nearest_band(rates, target) == (expected, None)
+    assert common.nearest_band({code: rates[code] for code in (expected - 1, expected, expected + 1)}, target) \
+        == (expected, None)
+
+
+def test_nearest_band_asks_for_the_neighbour_on_the_target_side():
+    print("band search: a slower target asks for the next code, a faster one for the one before")
+    rates = falling_rates([5])
+    assert common.nearest_band(rates, 0.9 * rates[5]) == (5, 6)
+    assert common.nearest_band(rates, 1.1 * rates[5]) == (5, 4)
+    assert common.nearest_band(falling_rates([0]), 2e9) == (0, None)
+    assert common.nearest_band(falling_rates([15]), 1e6) == (15, None)
+
+
+def test_nearest_band_refuses_rates_that_rise_or_are_missing():
+    print("band search: rates rising with the code, no rates or a garbled rate are refused")
+    rising = {code: 500e6 * 1.06 ** code for code in (4, 5, 6)}
+    for rates in (rising, {}, {4: float("nan"), 5: 700e6}, {16: 700e6}):
+        with pytest.raises(measure.MeasureError):
+            common.nearest_band(rates, 800e6)

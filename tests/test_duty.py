@@ -107,9 +107,21 @@ def test_missing_wave_fails(tmp_path):
 
 def test_probe_leaves_room_for_the_own_edge_and_two_periods():
     print("duty: the free run's reference edge leaves a slow period after the aim and two after settling")
-    for ratio in (6, 8, 10):
-        probe = duty.probe_time(ratio)
-        assert probe >= duty.AIM + 1 / (0.7 * ratio * 100e6) - 1e-15
-        assert probe >= duty.SETTLED + 2 / (0.8 * ratio * 100e6) - 1e-15
-    assert duty.probe_time(6) == pytest.approx(duty.SETTLED + 2 / (0.8 * 600e6))
-    assert duty.probe_time(6) > duty.probe_time(8) > duty.probe_time(10)
+    for frequency in (600e6, 800e6, 1000e6):
+        probe = duty.probe_time(frequency)
+        assert probe >= duty.AIM + 1 / (duty.SLOW * frequency) - 1e-15
+        assert probe >= duty.SETTLED + 2 / (duty.SLOW * frequency) - 1e-15
+    assert duty.probe_time(800e6) == pytest.approx(1.2e-9 + 2 / (0.95 * 800e6))
+    assert duty.probe_time(600e6) > duty.probe_time(800e6) > duty.probe_time(1000e6)
+
+
+def test_probe_of_a_ring_at_half_the_rate_comes_later():
+    print("duty: a ring at half the rate puts the probe two fast periods later")
+    assert duty.probe_time(400e6) - duty.probe_time(800e6) == pytest.approx(2 / (0.95 * 800e6))
+
+
+def test_probe_without_a_rate_fails():
+    print("duty: no rate or a negative rate is refused")
+    for frequency in (0.0, -800e6, float("nan")):
+        with pytest.raises(measure.MeasureError):
+            duty.probe_time(frequency)

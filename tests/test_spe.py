@@ -19,10 +19,10 @@ PS = 1e-12
 # Detector and pump balance
 
 def test_charge_of_a_steady_current():
-    print("spe: 2 uA for one 10 ns cycle is 20 fC")
+    print("spe: 2 uA into the holding source for one 10 ns cycle is 20 fC")
     time = np.linspace(0, 40e-9, 4001)
     current = np.full_like(time, 2e-6)
-    charges = spe.cycle_charges(time, current, [10e-9, 20e-9], 10e-9)
+    charges = spe.held_charges(time, current, [10e-9, 20e-9], 10e-9)
     assert charges == pytest.approx([20e-15, 20e-15], rel=1e-6)
 
 
@@ -30,14 +30,14 @@ def test_charge_keeps_its_sign():
     print("spe: a sinking pump gives a negative charge")
     time = np.linspace(0, 20e-9, 2001)
     current = np.where((time > 9.9e-9) & (time < 10.1e-9), -5e-6, 0.0)
-    assert spe.cycle_charges(time, current, [10e-9], 10e-9)[0] == pytest.approx(-1e-15, rel=0.02)
+    assert spe.held_charges(time, current, [10e-9], 10e-9)[0] == pytest.approx(-1e-15, rel=0.02)
 
 
 def test_cycle_past_the_wave_fails():
     print("spe: a cycle outside the wave is refused")
     time = np.linspace(0, 10e-9, 101)
     with pytest.raises(measure.MeasureError):
-        spe.cycle_charges(time, np.zeros_like(time), [9e-9], 10e-9)
+        spe.held_charges(time, np.zeros_like(time), [9e-9], 10e-9)
 
 
 def test_balance_offset_on_a_line():
@@ -166,3 +166,22 @@ def test_mean_period_refuses_bad_edges():
         spe.mean_period([1e-9, 5e-9], 0, 2e-9)
     with pytest.raises(measure.MeasureError):
         spe.mean_period([1e-9, 3e-9, 2e-9], 0, 4e-9)
+
+
+# Probe points of the free run
+
+def test_probe_points_follow_the_tuned_period():
+    print("spe: aim and probe scale with the period after the settling time")
+    aim, probe = spe.probe_points(800e6)
+    assert aim == pytest.approx(spe.SETTLED + 0.8 * 1.25e-9)
+    assert probe == pytest.approx(aim + 1.1 * 1.25e-9)
+    slow_aim, slow_probe = spe.probe_points(400e6)
+    assert slow_aim - spe.SETTLED == pytest.approx(2 * (aim - spe.SETTLED))
+    assert slow_probe - slow_aim == pytest.approx(2 * (probe - aim))
+
+
+def test_probe_points_refuse_a_missing_rate():
+    print("spe: no rate or a negative rate is refused")
+    for rate in (0.0, -800e6, float("nan")):
+        with pytest.raises(measure.MeasureError):
+            spe.probe_points(rate)
