@@ -13,7 +13,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 from maupil import measure, model, noise, spice  # noqa: E402
-from common import BAND, DIVIDE, PUMP, Corner, code_sources, say as common_say  # noqa: E402
+from common import BAND, DIVIDE, PUMP, Corner, code_sources, parameter_file, say as common_say  # noqa: E402
 
 RATIO = 8
 STAGES = 3
@@ -47,15 +47,6 @@ def say(text):
     common_say("jitter", text)
 
 
-def write_params(corner, name, params, sources):
-    lines = [f"* {name} parameters", f".include {corner.header}", f".include {corner.netlist}",
-             f".include {ROOT / 'spice/core.spice'}"]
-    for key, value in params.items():
-        lines.append(f".param {key}={value:.9g}")
-        lines.append(f".csparam {key}={value:.9g}")
-    (corner.folder / f"{name}_params.spice").write_text("\n".join(lines + sources) + "\n")
-
-
 def lock_point(params):
     band = model.pick_band(params, RATIO)
     return band, model.lock_voltage(params, band, RATIO)
@@ -82,7 +73,7 @@ def kicks(corner, params, band, v_lock):
     sources += code_sources(PUMP, model.ICP_TABLE[RATIO], vdd)
     sources += [f"vv_int v_int 0 dc {v_lock:.6g}", f"vv_prop v_prop 0 dc {params.v_mid:.6g}",
                 kick_source(times, KICK_CHARGE, KICK_WIDTH)]
-    write_params(corner, "jitter_kick", dict(stop=stop, step=period / STEPS_PER_CYCLE), sources)
+    parameter_file(corner, "jitter_kick", dict(stop=stop, step=period / STEPS_PER_CYCLE), sources)
     corner.run("jitter_kick", "jitter_kick")
 
     wave = spice.read_table(corner.folder / "jitter_kick.txt", ["time", "v(x0)", "v(xosc.x2)"])
@@ -116,7 +107,7 @@ def node_noise(corner, params, band, v_lock, levels):
     for index, (x2, x0) in enumerate(levels, start=1):
         values[f"x2_{index}"] = float(x2)
         values[f"x0_{index}"] = float(x0)
-    write_params(corner, "jitter_noise", values, sources)
+    parameter_file(corner, "jitter_noise", values, sources)
     corner.run("jitter_noise", "jitter_noise")
 
     names = {index: [f"onoise_n.xring_{index}.{device}" for device in STAGE_DEVICES]
@@ -145,7 +136,7 @@ def pump_noise(corner, params, band, v_lock):
     sources = code_sources(PUMP, model.ICP_TABLE[RATIO], vdd) + code_sources(BAND, band, vdd)
     for name, level in (("up", 1), ("upb", 0), ("dn", 1), ("dnb", 0), ("loop_en", 1)):
         sources += [f"vcode_{name} {name}_s 0 dc {vdd * level:g}", f"rcode_{name} {name}_s {name} 1000"]
-    write_params(corner, "jitter_pump", dict(v_int=v_lock, v_prop=params.v_mid, v_inj=vdd / 2), sources)
+    parameter_file(corner, "jitter_pump", dict(v_int=v_lock, v_prop=params.v_mid, v_inj=vdd / 2), sources)
     corner.run("jitter_pump", "jitter_pump")
     held = noise.read_noise(corner.folder / "jitter_pump_op.txt", ["i(vv_int)", "i(vv_prop)", "i(vv_inj)"], rows=1)
     result = {}
