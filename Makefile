@@ -83,7 +83,7 @@ synth:
 MISMATCH_CORNERS := build/mismatch_corners
 mismatch-corners: setup netlists
 	-PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim $(CONFIG) duty spe --corner ss,ff -j 2 --out $(MISMATCH_CORNERS)
-	@grep -H '^\(min_pct\|max_pct\|after_trim_ps\|before_trim_ps\|cpu_s\) = ' $(MISMATCH_CORNERS)/spec/*/*/command.log
+	@grep -H '^\(band\|band_n[0-9]*\|min_pct\|max_pct\|sampler_offset_ps\|after_trim_ps\|before_trim_ps\|cpu_s\) = ' $(MISMATCH_CORNERS)/spec/*/*/command.log
 
 # Each block's shortest bench at the corner crossings that the supply,
 # temperature and passive ranges allow, outside CI. signoff's verdict on the

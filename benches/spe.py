@@ -25,10 +25,11 @@ REF_LOAD = 0.1e-9
 
 # Detector sweep, fb minus ref. Mismatch puts the balance point as far as
 # 70 ps either side, and the charge is close to linear in the offset, so the
-# sweep reads -120 to +120 ps in 30 ps steps.
-OFFSET_FIRST = -150e-12
-OFFSET_STEP = 30e-12
-DETECTOR_CYCLES = 10
+# sweep reads -120 to +120 ps in 40 ps steps. Interpolating three tt runs' 30 ps
+# sweeps over 60 ps spans instead moved the balance by 1.6 ps at most.
+OFFSET_FIRST = -160e-12
+OFFSET_STEP = 40e-12
+DETECTOR_CYCLES = 8
 DETECTOR_SKIP = 1
 DETECTOR_STEP = 20e-12
 
