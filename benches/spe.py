@@ -53,7 +53,7 @@ SCHEDULE = TABLE_CODES + [0]
 TABLE_PERIOD = 7e-9
 TABLE_HIGH = 3.4e-9
 
-# Sampler walk: the reference runs at a quarter of the divided rate and slow by
+# Sampler walk: the reference runs at a third of the ring's rate and slow by
 # WALK_OFFSET, so the injected edge moves later against the ring by about 10 ps
 # a cycle. The reference and the injector's delay line load the shared bias and
 # slow the ring by up to 0.2%, so the free run measures the ring's period over one
@@ -63,8 +63,8 @@ TABLE_HIGH = 3.4e-9
 # the ring's tuned period after SETTLED. It starts WALK_START above the injected
 # edge, since the samplers decide within about 15 ps of it at tt, ss and ff, and
 # walks down past it.
-WALK_RATIO = 4
-WALK_OFFSET = 2e-3
+WALK_RATIO = 3
+WALK_OFFSET = 2.7e-3
 WALK_START = 30e-12
 WALK_CYCLES = 8
 AIM_PERIODS = 0.8
