@@ -208,3 +208,23 @@ def test_nearest_band_refuses_rates_that_rise_or_are_missing():
     for rates in (rising, {}, {4: float("nan"), 5: 700e6}, {16: 700e6}):
         with pytest.raises(measure.MeasureError):
             common.nearest_band(rates, 800e6)
+
+
+# Shared parameter file
+
+class FakeCorner:
+    def __init__(self, folder):
+        self.header = folder / "header.spice"
+        self.netlist = folder / "cells.spice"
+        self.folder = folder
+
+
+def test_parameter_file_lists_includes_values_and_sources(tmp_path):
+    print("parameter file: includes first, each value as .param and .csparam, then the sources")
+    common.parameter_file(FakeCorner(tmp_path), "deck", {"stop": 2.5e-9, "v_hold": 0.6}, ["vx x 0 dc 1"])
+    lines = (tmp_path / "deck_params.spice").read_text().splitlines()
+    assert lines[0] == "* deck parameters"
+    assert lines[1:3] == [f".include {tmp_path / 'header.spice'}", f".include {tmp_path / 'cells.spice'}"]
+    assert lines[3].endswith("spice/core.spice")
+    assert lines[4:8] == [".param stop=2.5e-09", ".csparam stop=2.5e-09", ".param v_hold=0.6", ".csparam v_hold=0.6"]
+    assert lines[8:] == ["vx x 0 dc 1"]
