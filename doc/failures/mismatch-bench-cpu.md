@@ -22,6 +22,24 @@ The duty bench runs, for each of N = 6, 8 and 10, a free run and one injected ru
 | 16 samples at tt, sum | 1962 | 1751 |
 | 16 samples at tt, range | 88 to 163 | 81 to 145 |
 
+2. The operating points and deck loads were measured on the duty bench's own decks (decks of commit f88e2ca, tt and its samples, schematic, one ngspice thread): loading a deck takes 2.6 s, its operating point 4.8 s (the ten gmin steps fail in 1.8 s, then source stepping succeeds) and a reset 1.65 s. That is about 60 of the duty bench's 110 s. These ways to cut it were tried and dropped:
+
+   | tried | result |
+   |---|---|
+   | source stepping alone, without the gmin steps | 1.8 s less for each operating point, and all 48 operating points of tt samples 1 to 16 at N = 6, 8 and 10 converged, but source stepping failed at ss sample 6 and ff sample 16 at N = 10 (ff then stopped in a failed transient operating point), where the gmin steps ahead of it succeed |
+   | four gmin steps instead of ten | both of those operating points converged, but five steps had already failed for two tt samples before the 1 pS shunts were added, and the saving is about 1 s an operating point, so ten were kept |
+   | the free run's 553 node voltages as .nodeset for the later runs, without noopiter | Newton still failed and fell back to gmin and source stepping, and the run took 28 s instead of 14.5 s |
+   | one deck for the three free runs and one for the six injected runs | not built, since the reset that each N then needs costs 1.65 of the 2.6 s that a load costs |
+
+3. The spe bench's steps were tried larger. A 40 ps step in the detector run took it from 35 to 20.5 s, but moved the balance from -15.17 to -17.20 ps and single charges by up to 0.1 fC (tt sample 1). A 40 ps step in the walk changed the ring's period against the free run's, so the walk moved 3 to 5 ps a cycle instead of 10 and never reached the decision point. Both were dropped. Table cycles timed for each code (1.9 ns high and 2 ns low for codes without a coarse unit, 2 ns low after up to four units) cut the table run by 30%, but moved the delays against the 7 ns cycles at tt on nominal devices by +19.5 ps at code 160, +9.9 ps at code 128 and -2.6 to -7.1 ps at code 0 and the fine bits (an uncommitted change on commit 1a81c17, against the run of commit 5280166), so that was dropped too.
+
+4. Kept: the spe detector sweeps -120 to +120 ps in 40 ps steps, two cycles fewer (22.2 s against 27.2 s); the walk runs its reference at a third of the ring's rate, 0.27% slow, which keeps the 10 ps step (9.26 ps at tt) and takes the walk from 61.6 to 47.6 s and the free run 3 ns shorter; the duty bench times its probe from the ring's tuned rate at 0.95 rather than from 0.7 and 0.8 of the target. The band search that both benches now run on their own tuning (doc/failures/duty-spe-fixed-bands.md) costs about 11 s in the spe bench and 26 s in the duty bench, nearly all of it operating points, and eats the gain.
+
+   | bench at tt, nominal devices (schematic, `signoff sim`, one thread, ngspice CPU s) | commit f88e2ca | commit bd9857b |
+   |---|---|---|
+   | duty | 110.3 (free runs 36.6, injected runs 73.7) | 129.3 (band search 26.6, free runs 30.3, injected runs 72.5) |
+   | spe | 187.9 (detector 27.2, free and table 99.1, walk 61.6) | 178.9 (band search 10.6, detector 22.2, free and table 98.5, walk 47.6) |
+
 ## Fix
 
-Open. A larger cut needs fewer simulated nanoseconds: the ring's first 2 ns are simulated three times for each N (free, late and early), and only one injected reference cycle can be run for each sign of the error. Ways to shorten the spe bench are a stopped ring during the table run and a walk that stops once late0 has flipped.
+Open. The duty bench spends over half of its time loading decks and finding operating points, and a larger cut needs fewer of them: one operating point for the free and both injected runs of each N, found once with gmin and source stepping and carried into the later runs. The spe bench's table run (about 80 s) needs shorter cycles whose delays are shown to match the 10 ns cycle's.
