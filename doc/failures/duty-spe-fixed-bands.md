@@ -10,4 +10,12 @@ The codes were chosen once from a loop bench band search and never followed the 
 
 ## Fix
 
-Each bench picks its bands from its own tuning run at v_mid (common.pick_bands on common.run_tuning), by the rule that the logic's band search ends on: the band whose rate lies nearest N x 100 MHz. A probe band scales the typical table, the two bands around each target are run next, and any neighbour on the target's side that is still open is run after them, so the pick equals the nearest of all 16 bands for a bank whose rate falls with the code. Every probe time is set from the tuned rate. At tt on nominal devices the duty bench now runs bands 11, 6 and 3 at 598.7, 807.6 and 1026.1 MHz, and the spe bench band 6 at 805.9 MHz (schematic, commit 5280166). The band search costs 11 to 13 CPU seconds in the spe bench and about 26 in the duty bench at tt.
+Each bench picks its bands from its own tuning run at v_mid (common.pick_bands on common.run_tuning), by the rule that the logic's band search ends on: the band whose rate lies nearest N x 100 MHz. A probe band scales the typical table, the two bands around each target are run next, and any neighbour on the target's side that is still open is run after them, so the pick equals the nearest of all 16 bands for a bank whose rate falls with the code. Every probe time is set from the tuned rate. The picks on nominal devices (schematic) are:
+
+| corner | duty, N = 6, 8, 10 | spe, N = 8 | commit |
+|---|---|---|---|
+| tt | bands 11, 6 and 3 at 598.7, 807.6 and 1026.1 MHz | band 6 at 806.0 MHz | bd9857b |
+| ss | not run | band 3 at 772.5 MHz | bd9857b |
+| ff | bands 15, 12 and 8 at 707.0, 801.9 and 988.4 MHz | band 12 | bd9857b |
+
+The MHz are the duty bench's free runs and the spe bench's ring under the walk's load. At ff even band 15 runs above 600 MHz, so N = 6 runs there. The band search costs 11 CPU seconds in the spe bench and about 26 in the duty bench at tt, where two tuning runs suffice, and 20 and 25 s at ff, where it takes three.
