@@ -40,7 +40,7 @@ The duty bench runs, for each of N = 6, 8 and 10, a free run and one injected ru
    | duty | 110.3 (free runs 36.6, injected runs 73.7) | 129.3 (band search 26.6, free runs 30.3, injected runs 72.5) |
    | spe | 187.9 (detector 27.2, free and table 99.1, walk 61.6) | 178.9 (band search 10.6, detector 22.2, free and table 98.5, walk 47.6) |
    | duty, tt samples 1 and 2 | 134.4 and 106.2 | 131.2 and 125.1 |
-   | spe, tt sample 1 and 2 | 206.6 and not run | 181.2 and 160.2 |
+   | spe, tt samples 1 and 2 | 206.6 and not run | 181.2 and 160.2 |
 
    The duty bench at tt on nominal devices took 121.9 s in a second run of commit bd9857b, so the runs vary by some 6% with the other jobs on the machine.
 
