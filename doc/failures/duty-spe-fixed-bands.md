@@ -15,7 +15,7 @@ Each bench picks its bands from its own tuning run at v_mid (common.pick_bands o
 | corner | duty, N = 6, 8, 10 | spe, N = 8 | commit |
 |---|---|---|---|
 | tt | bands 11, 6 and 3 at 598.7, 807.6 and 1026.1 MHz | band 6 at 806.0 MHz | bd9857b |
-| ss | not run | band 3 at 772.5 MHz | bd9857b |
+| ss | bands 6, 3 and 0 at 606.3, 776.4 and 1035.1 MHz | band 3 at 772.5 MHz | bd9857b |
 | ff | bands 15, 12 and 8 at 707.0, 801.9 and 988.4 MHz | band 12 | bd9857b |
 
-The MHz are the duty bench's free runs and the spe bench's ring under the walk's load. At ff even band 15 runs above 600 MHz, so N = 6 runs there. The band search costs 11 CPU seconds in the spe bench and about 26 in the duty bench at tt, where two tuning runs suffice, and 20 and 25 s at ff, where it takes three.
+The MHz are the duty bench's free runs and the spe bench's ring under the walk's load. At ff even band 15 runs above 600 MHz, so N = 6 runs there. The band search costs 11 CPU seconds in the spe bench and about 26 in the duty bench at tt, where two tuning runs suffice, and 20 and 25 s at ff, where it takes three (16.5 s in the duty bench at ss).
