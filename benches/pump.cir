@@ -31,6 +31,7 @@ xw_ref ref 0 cparasitic c=4f
 xw_fb fb 0 cparasitic c=4f
 
 * outputs forced through sensing sources, left open for the hold test
+* and while v_mid is read
 vforce force 0 dc 0.6
 vsense_int force sense_int dc 0
 rforce_int sense_int v_int 1e12
@@ -86,51 +87,15 @@ tran 20p 100n 0 50p
 wrdata pump_hold.txt v(v_int) v(v_prop) v(v_mid)
 destroy all
 
-* force both outputs and close the loop enable
-alter rforce_int = 1m
-alter rforce_prop = 1m
-alter vcode_loop_en dc = supply
-
-* sweep idle, up and dn at icp = 15
-alter vcode_up dc = 0
-alter vcode_upb dc = supply
-dc vforce 0.3 0.9 0.05
-wrdata pump_15_idle.txt i(vsense_int) i(vsense_prop)
-destroy all
-alter vcode_up dc = supply
-alter vcode_upb dc = 0
-dc vforce 0.3 0.9 0.05
-wrdata pump_15_up.txt i(vsense_int) i(vsense_prop)
-destroy all
-alter vcode_up dc = 0
-alter vcode_upb dc = supply
-alter vcode_dn dc = supply
-alter vcode_dnb dc = 0
-dc vforce 0.3 0.9 0.05
-wrdata pump_15_dn.txt i(vsense_int) i(vsense_prop)
-destroy all
-
-* the same at the default icp = 8
+* close the loop enable at icp = 8
 alter vcode_icp2 dc = 0
 alter vcode_icp1 dc = 0
 alter vcode_icp0 dc = 0
-dc vforce 0.3 0.9 0.05
-wrdata pump_8_dn.txt i(vsense_int) i(vsense_prop)
-destroy all
-alter vcode_dn dc = 0
-alter vcode_dnb dc = supply
-dc vforce 0.3 0.9 0.05
-wrdata pump_8_idle.txt i(vsense_int) i(vsense_prop)
-destroy all
-alter vcode_up dc = supply
-alter vcode_upb dc = 0
-dc vforce 0.3 0.9 0.05
-wrdata pump_8_up.txt i(vsense_int) i(vsense_prop)
-destroy all
-
-* hand the pump inputs to the detector, icp = 8
 alter vcode_up dc = 0
 alter vcode_upb dc = supply
+alter vcode_loop_en dc = supply
+
+* hand the pump inputs to the detector
 alter rcode_up = 1e12
 alter rcode_upb = 1e12
 alter rcode_dn = 1e12
@@ -144,8 +109,6 @@ alter rlink_dnb = 1m
 alter vsupply_ring dc = 0
 
 * Read v_mid with the outputs open, because R_p loads it while v_prop is forced.
-alter rforce_int = 1e12
-alter rforce_prop = 1e12
 op
 let held = v(v_mid)
 alter vforce dc = held

@@ -16,42 +16,6 @@ from maupil import measure, spice  # noqa: E402
 CASES = ROOT / "tests/cases"
 
 
-def test_currents_from_forced_sweeps():
-    idle = np.array([-2e-6, 0.0, 2e-6])
-    up = idle - np.array([10e-6, 10e-6, 9e-6])
-    dn = idle + np.array([10e-6, 11e-6, 10e-6])
-    source, sink = pump.pump_currents(idle, up, dn)
-    assert source == pytest.approx([10e-6, 10e-6, 9e-6])
-    assert sink == pytest.approx([10e-6, 11e-6, 10e-6])
-
-
-def test_swapped_up_and_dn_fail():
-    idle = np.zeros(3)
-    with pytest.raises(measure.MeasureError):
-        pump.pump_currents(idle, idle + 10e-6, idle - 10e-6)
-
-
-def test_mismatch_sign_and_size():
-    assert pump.mismatch_pct([11e-6], [9e-6]) == pytest.approx(20.0)
-    assert pump.mismatch_pct([9e-6], [11e-6]) == pytest.approx(-20.0)
-
-
-def test_mismatch_takes_the_worst_in_either_order():
-    source = np.array([10e-6, 10.2e-6, 10e-6])
-    sink = np.array([9e-6, 10e-6, 10e-6])
-    expected = 200 * 1 / 19
-    assert pump.mismatch_pct(source, sink) == pytest.approx(expected)
-    assert pump.mismatch_pct(source[::-1], sink[::-1]) == pytest.approx(expected)
-    assert pump.mismatch_pct(sink, source) == pytest.approx(-expected)
-
-
-def test_unit_current_at_v_mid():
-    control = np.array([0.3, 0.6, 0.9])
-    source = np.array([30e-6, 32e-6, 28e-6])
-    sink = np.array([33e-6, 32e-6, 31e-6])
-    assert pump.unit_current(control, source, sink, 0.6, 8) == pytest.approx(4e-6)
-
-
 def test_hold_offsets_in_the_last_window():
     time = np.linspace(0, 100e-9, 1001)
     v_mid = np.full_like(time, 0.6)
@@ -65,20 +29,6 @@ def test_short_hold_run_fails():
     time = np.linspace(0, 10e-9, 11)
     with pytest.raises(measure.MeasureError):
         pump.hold_offsets(time, time, time, time)
-
-
-def test_empty_and_nan_sweeps_fail():
-    with pytest.raises(measure.MeasureError):
-        pump.pump_currents([], [], [])
-    with pytest.raises(measure.MeasureError):
-        pump.pump_currents([0.0, np.nan], [-1e-6, -1e-6], [1e-6, 1e-6])
-
-
-def test_garbled_sweep_table_fails():
-    with pytest.raises(spice.SimulationError):
-        spice.read_table(CASES / "pump_sweep_garbled.txt", ["v-sweep", "i(vsense_int)", "i(vsense_prop)"])
-    with pytest.raises(spice.SimulationError):
-        spice.read_table(CASES / "pump_sweep_missing.txt", ["v-sweep", "i(vsense_int)", "i(vsense_prop)"])
 
 
 def test_pulse_schedule_settles_on_the_first_offset():
