@@ -91,5 +91,5 @@ mismatch-corners: setup netlists
 CROSSINGS := ss_cold,ff_hot_low,ss_passives_fast,ff_passives_slow
 .PHONY: crossings
 crossings: setup netlists
-	-PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim benches/crossings.toml ring pump --corner $(CROSSINGS) -j 2 --out build/crossings
+	-PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim benches/crossings.toml ring pump pump_dc --corner $(CROSSINGS) -j 2 --out build/crossings
 	@grep -H '^[a-z_]* = ' build/crossings/spec/*/*/command.log
