@@ -71,10 +71,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-option gminsteps=20 noopiter
-* A 1 pS shunt on every node lets the solver find the operating point at ss
-* and -40 C, where the off devices' leakage alone does not tie their nodes
-option rshunt=1e12
+* Leave gmin stepping at ngspice's own dynamic form, which adds its conductance
+* on every node. The spice3 form that gminsteps > 1 selects steps the device gmin,
+* which the OSDI models ignore, so at ss and -40 C source stepping alone was left.
 
 * hold with loop_en low, up held high, icp = 15
 alter vcode_icp3 dc = supply

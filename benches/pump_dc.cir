@@ -53,8 +53,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-option gminsteps=20 noopiter
-option rshunt=1e12
+* ngspice's own dynamic gmin stepping, because the OSDI models ignore device gmin
 
 * idle, up and dn at icp = 15
 dc vforce 0.3 0.9 0.025
