@@ -53,7 +53,10 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-* ngspice's own dynamic gmin stepping, because the OSDI models ignore device gmin
+* Keep ngspice's own dynamic gmin stepping, because the OSDI models ignore the
+* device gmin that gminsteps > 1 steps. The 1 pS shunt on every node ties the
+* nodes that only off devices reach, without which ss at -40 C can stall.
+option rshunt=1e12
 
 * idle, up and dn at icp = 15
 dc vforce 0.3 0.9 0.025
