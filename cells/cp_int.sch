@@ -33,15 +33,25 @@ C {devices/lab_pin.sym} 400 0 0 0 {name=l6 lab=i_bias}
 C {devices/lab_pin.sym} 440 30 0 1 {name=l7 lab=up_source}
 C {devices/lab_pin.sym} 440 0 0 1 {name=l8 lab=vdd}
 T {UP source, 1:1. W=128u: stays saturated at v_int 0.9 V (ss)} 340 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 840 0 0 0 {name=Mref l=4u w=128u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 840 0 0 0 {name=Mref l=4u w=124.8u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=26.72p ad=24.32p ps=150.7u pd=134.1u
+as=26.05p ad=23.71p ps=147.1u pd=130.9u
 }
 C {devices/lab_pin.sym} 860 -30 0 1 {name=l9 lab=vdd}
 C {devices/lab_pin.sym} 820 0 0 0 {name=l10 lab=i_bias}
-C {devices/lab_pin.sym} 860 30 0 1 {name=l11 lab=bias_n}
+C {devices/lab_pin.sym} 860 30 0 1 {name=l11 lab=ref_drain}
 C {devices/lab_pin.sym} 860 0 0 1 {name=l12 lab=vdd}
-T {1:1 copy into the NMOS diode} 760 50 0 0 0.2 0.2 {}
+T {Mup less 2.5%, into the NMOS diode: cancels the DN copy's gain at mid-range} 760 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3780 0 0 0 {name=Mref_stack l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=1.36p ad=1.36p ps=8.68u pd=8.68u
+}
+C {devices/lab_pin.sym} 3800 -30 0 1 {name=lrs1 lab=ref_drain}
+C {devices/lab_pin.sym} 3760 0 0 0 {name=lrs2 lab=ref_drain}
+C {devices/lab_pin.sym} 3800 30 0 1 {name=lrs3 lab=bias_n}
+C {devices/lab_pin.sym} 3800 0 0 1 {name=lrs4 lab=vss}
+T {NMOS diode on the NMOS diode: lifts Mref's drain toward Mup's. W=4u keeps Mref
+saturated at ss, 1.14 V and -40 C} 3700 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1260 0 0 0 {name=Mtail_p l=4u w=128u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=26.72p ad=24.32p ps=150.7u pd=134.1u
@@ -51,64 +61,64 @@ C {devices/lab_pin.sym} 1240 0 0 0 {name=l14 lab=i_bias}
 C {devices/lab_pin.sym} 1280 30 0 1 {name=l15 lab=ota_p_tail}
 C {devices/lab_pin.sym} 1280 0 0 1 {name=l16 lab=vdd}
 T {1:1 copy, tail of the PMOS-input follower} 1180 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1680 0 0 0 {name=Mdiode_lo l=4u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 1680 0 0 0 {name=Mdiode_lo l=4u w=32u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=2.72p ad=2.72p ps=16.68u pd=16.68u
+as=8.48p ad=6.08p ps=50.12u pd=33.52u
 }
 C {devices/lab_pin.sym} 1700 -30 0 1 {name=l17 lab=bias_n_mid}
 C {devices/lab_pin.sym} 1660 0 0 0 {name=l18 lab=bias_n}
 C {devices/lab_pin.sym} 1700 30 0 1 {name=l19 lab=vss}
 C {devices/lab_pin.sym} 1700 0 0 1 {name=l20 lab=vss}
-T {NMOS diode, lower half, W=8u: 0.3 V left for DN at ss. Matches Mdn_lo} 1600 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 0 0 0 {name=Mdiode_hi l=2u w=64u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X
+T {NMOS diode, lower half, W=32u: DN stays saturated at v_int 0.3 V with 25 uA (icp 15, 125 C). Matches Mdn_lo} 1600 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 0 0 0 {name=Mdiode_hi l=2u w=256u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=14.56p ad=12.16p ps=83.64u pd=67.04u
+as=51.04p ad=48.64p ps=284.8u pd=268.2u
 }
 C {devices/lab_pin.sym} 2120 -30 0 1 {name=l21 lab=bias_n}
 C {devices/lab_pin.sym} 2080 0 0 0 {name=l22 lab=bias_n}
 C {devices/lab_pin.sym} 2120 30 0 1 {name=l23 lab=bias_n_mid}
 C {devices/lab_pin.sym} 2120 0 0 1 {name=l24 lab=vss}
 T {upper half, 16x the W/L: self-cascode} 2020 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2520 0 0 0 {name=Mdn_lo l=4u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 2520 0 0 0 {name=Mdn_lo l=4u w=32u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=2.72p ad=2.72p ps=16.68u pd=16.68u
+as=8.48p ad=6.08p ps=50.12u pd=33.52u
 }
 C {devices/lab_pin.sym} 2540 -30 0 1 {name=l25 lab=dn_mid}
 C {devices/lab_pin.sym} 2500 0 0 0 {name=l26 lab=bias_n}
 C {devices/lab_pin.sym} 2540 30 0 1 {name=l27 lab=vss}
 C {devices/lab_pin.sym} 2540 0 0 1 {name=l28 lab=vss}
 T {DN sink, 1:1. A plain NMOS copy drifts 11% over 0.3-0.9 V} 2440 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2940 0 0 0 {name=Mdn_hi l=2u w=64u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 2940 0 0 0 {name=Mdn_hi l=2u w=256u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=14.56p ad=12.16p ps=83.64u pd=67.04u
+as=51.04p ad=48.64p ps=284.8u pd=268.2u
 }
 C {devices/lab_pin.sym} 2960 -30 0 1 {name=l29 lab=dn_sink}
 C {devices/lab_pin.sym} 2920 0 0 0 {name=l30 lab=bias_n}
 C {devices/lab_pin.sym} 2960 30 0 1 {name=l31 lab=dn_mid}
 C {devices/lab_pin.sym} 2960 0 0 1 {name=l32 lab=vss}
-T {self-cascode top, L=2u: DN within 4% of UP over 0.3-0.9 V at every corner} 2860 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3360 0 0 0 {name=Mtail_n l=4u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+T {self-cascode top, L=2u, 16x the W/L of Mdn_lo}  2860 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3360 0 0 0 {name=Mtail_n l=4u w=32u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=2.72p ad=2.72p ps=16.68u pd=16.68u
+as=8.48p ad=6.08p ps=50.12u pd=33.52u
 }
 C {devices/lab_pin.sym} 3380 -30 0 1 {name=l33 lab=ota_n_tail}
 C {devices/lab_pin.sym} 3340 0 0 0 {name=l34 lab=bias_n}
 C {devices/lab_pin.sym} 3380 30 0 1 {name=l35 lab=vss}
 C {devices/lab_pin.sym} 3380 0 0 1 {name=l36 lab=vss}
-T {single 8u/4u, as Mdiode_lo: needs less Vds than a self-cascode} 3280 50 0 0 0.2 0.2 {}
+T {single 32u/4u, as Mdiode_lo: needs less Vds than a self-cascode} 3280 50 0 0 0.2 0.2 {}
 T {Steering switches} -80 190 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 300 0 0 {name=Mup_int l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 300 0 0 {name=Mup_int l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.34p ad=0.34p ps=2.68u pd=2.68u
+as=0.68p ad=0.68p ps=4.68u pd=4.68u
 }
 C {devices/lab_pin.sym} 20 270 0 1 {name=l37 lab=up_source}
 C {devices/lab_pin.sym} -20 300 0 0 {name=l38 lab=up_to_int_b}
 C {devices/lab_pin.sym} 20 330 0 1 {name=l39 lab=v_int}
 C {devices/lab_pin.sym} 20 300 0 1 {name=l40 lab=vdd}
-T {W=1u: 0.1 V drop at 9 uA, keeps UP saturated at ss} -80 350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 420 300 0 0 {name=Mup_dump l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+T {W=2u: under 0.1 V drop at 25 uA, keeps UP saturated at v_int 0.9 V} -80 350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 300 0 0 {name=Mup_dump l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.34p ad=0.34p ps=2.68u pd=2.68u
+as=0.68p ad=0.68p ps=4.68u pd=4.68u
 }
 C {devices/lab_pin.sym} 440 270 0 1 {name=l41 lab=up_source}
 C {devices/lab_pin.sym} 400 300 0 0 {name=l42 lab=up_to_dump_b}
@@ -548,3 +558,6 @@ C {devices/lab_pin.sym} 320 2850 0 1 {name=l252 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 480 2820 0 0 {name=Cw28 model=cparasitic C=29.3f spiceprefix=X}
 C {devices/lab_pin.sym} 480 2790 0 1 {name=l253 lab=vdd}
 C {devices/lab_pin.sym} 480 2850 0 1 {name=l254 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 640 2820 0 0 {name=Cw29 model=cparasitic C=1.6f spiceprefix=X}
+C {devices/lab_pin.sym} 640 2790 0 1 {name=lcw29a lab=ref_drain}
+C {devices/lab_pin.sym} 640 2850 0 1 {name=lcw29b lab=vss}
