@@ -34,28 +34,27 @@ C {devices/lab_pin.sym} 580 0 0 0 {name=l6 lab=i_bias}
 C {devices/lab_pin.sym} 620 30 0 1 {name=l7 lab=up_src}
 C {devices/lab_pin.sym} 620 0 0 1 {name=l8 lab=vdd}
 T {UP source, half of MPD. W/L=96: Vdsat under 0.15 V at ss, icp 15} 680 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=MPR l=2u w=186.4u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=MPR l=2u w=192u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=38.91p ad=35.42p ps=216.4u pd=192.5u
+as=40.08p ad=36.48p ps=222.7u pd=198.1u
 }
 C {devices/lab_pin.sym} 1220 -30 0 1 {name=l9 lab=vdd}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l10 lab=i_bias}
 C {devices/lab_pin.sym} 1220 30 0 1 {name=l11 lab=dn_gate}
 C {devices/lab_pin.sym} 1220 0 0 1 {name=l12 lab=vdd}
-T {MPU less 3%: feeds the DN diode. Its drain sits about 0.5 V lower than MPU's,
-which gains L=2u about 3% at mid-range}  1280 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 0 0 0 {name=MND l=4u w=192u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X
+T {copy of MPU: feeds the DN diode} 1280 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 0 0 0 {name=MND l=4u w=96u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=38.88p ad=36.48p ps=217.7u pd=201.1u
+as=20.64p ad=18.24p ps=117.2u pd=100.6u
 }
 C {devices/lab_pin.sym} 1820 -30 0 1 {name=l13 lab=dn_gate}
 C {devices/lab_pin.sym} 1780 0 0 0 {name=l14 lab=dn_gate}
 C {devices/lab_pin.sym} 1820 30 0 1 {name=l15 lab=vss}
 C {devices/lab_pin.sym} 1820 0 0 1 {name=l16 lab=vss}
-T {W=192u L=4u: saturated at 0.15 V with 100 uA (icp 15, ff, 125 C), L=4u against DIBL} 1880 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 160 0 0 {name=MNS l=4u w=192u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X
+T {W=96u L=4u: Vdsat about 0.12 V at 60 uA, L=4u against DIBL} 1880 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 160 0 0 {name=MNS l=4u w=96u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=38.88p ad=36.48p ps=217.7u pd=201.1u
+as=20.64p ad=18.24p ps=117.2u pd=100.6u
 }
 C {devices/lab_pin.sym} 20 130 0 1 {name=l17 lab=dn_src}
 C {devices/lab_pin.sym} -20 160 0 0 {name=l18 lab=dn_gate}
@@ -71,7 +70,7 @@ C {devices/lab_pin.sym} 20 430 0 1 {name=l21 lab=up_src}
 C {devices/lab_pin.sym} -20 460 0 0 {name=l22 lab=up_prop_b}
 C {devices/lab_pin.sym} 20 490 0 1 {name=l23 lab=v_prop}
 C {devices/lab_pin.sym} 20 460 0 1 {name=l24 lab=vdd}
-T {W=6u: cascode on v_cp, saturated down to 0.1 V across it}  80 450 0 0 0.2 0.2 {}
+T {W=6u: cascode on v_cp, saturated down to 0.1 V across it} 80 450 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 460 0 0 {name=MPSD l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=2.04p ad=1.14p ps=13.36u pd=6.76u
@@ -287,9 +286,9 @@ T {min size: carries only leakage} 680 1690 0 0 0.2 0.2 {}
 T {Dump follower} 0 1930 0 0 0.3 0.3 {}
 T {The dump node follows v_mid, not v_prop. C_p slows v_prop to icp x 4 uA / 1.5 pF, so at lock it stays within
 a fraction of a mV of v_mid, and a single-pair follower could not cover v_prop from 0.3 to 0.9 V.} 600 1920 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 2000 0 0 {name=MNT l=4u w=24u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2000 0 0 {name=MNT l=4u w=12u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=8.16p ad=4.56p ps=49.36u pd=24.76u
+as=4.08p ad=4.08p ps=24.68u pd=24.68u
 }
 C {devices/lab_pin.sym} 20 1970 0 1 {name=l117 lab=ota_tail}
 C {devices/lab_pin.sym} -20 2000 0 0 {name=l118 lab=dn_gate}
@@ -438,19 +437,18 @@ C {devices/lab_pin.sym} 580 3000 0 0 {name=lcMNCRg lab=v_cn}
 C {devices/lab_pin.sym} 620 3030 0 1 {name=lcMNCRs lab=cn_low}
 C {devices/lab_pin.sym} 620 3000 0 1 {name=lcMNCRb lab=vss}
 T {MNSP at its current density: one switch Vgs} 680 2990 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 3000 0 0 {name=MNCL l=4u w=24u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 3000 0 0 {name=MNCL l=4u w=48u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=6.36p ad=4.56p ps=38.12u pd=25.52u
+as=11.52p ad=9.12p ps=66.88u pd=50.28u
 }
 C {devices/lab_pin.sym} 1220 2970 0 1 {name=lcMNCLd lab=cn_low}
 C {devices/lab_pin.sym} 1180 3000 0 0 {name=lcMNCLg lab=cn_low}
 C {devices/lab_pin.sym} 1220 3030 0 1 {name=lcMNCLs lab=vss}
 C {devices/lab_pin.sym} 1220 3000 0 1 {name=lcMNCLb lab=vss}
-T {1/8 the W/L of MNS at 1/8 its current: dn_src sits at MND's own Vgs, so MNS
-copies MND at its drain voltage and the switch opens fully at v_prop 0.3 V} 1280 2990 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 3000 0 0 {name=MNCP l=4u w=24u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
+T {half the W/L of MNS at 1/8 its current: Vth + Vov/2 under the switch} 1280 2990 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 3000 0 0 {name=MNCP l=4u w=12u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=8.16p ad=4.56p ps=49.36u pd=24.76u
+as=4.08p ad=4.08p ps=24.68u pd=24.68u
 }
 C {devices/lab_pin.sym} 1820 2970 0 1 {name=lcMNCPd lab=v_cp}
 C {devices/lab_pin.sym} 1780 3000 0 0 {name=lcMNCPg lab=dn_gate}
@@ -466,15 +464,15 @@ C {devices/lab_pin.sym} -20 3300 0 0 {name=lcMPCRg lab=v_cp}
 C {devices/lab_pin.sym} 20 3330 0 1 {name=lcMPCRs lab=v_cp}
 C {devices/lab_pin.sym} 20 3300 0 1 {name=lcMPCRb lab=vdd}
 T {MPSP at its current density: one switch Vsg} 80 3290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 3300 0 0 {name=MPCL l=2u w=24u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 3300 0 0 {name=MPCL l=2u w=96u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=8.16p ad=4.56p ps=49.36u pd=24.76u
+as=21.84p ad=18.24p ps=123.6u pd=99.04u
 }
 C {devices/lab_pin.sym} 620 3270 0 1 {name=lcMPCLd lab=vdd}
 C {devices/lab_pin.sym} 580 3300 0 0 {name=lcMPCLg lab=cp_high}
 C {devices/lab_pin.sym} 620 3330 0 1 {name=lcMPCLs lab=cp_high}
 C {devices/lab_pin.sym} 620 3300 0 1 {name=lcMPCLb lab=vdd}
-T {1/8 the W/L of MPU at 1/8 its current: up_src sits at MPD's own Vsg below vdd} 680 3290 0 0 0.2 0.2 {}
+T {half the W/L of MPU at 1/8 its current: Vth + Vov/2 above the switch} 680 3290 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1200 3300 0 0 {name=CCN model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1200 3270 0 1 {name=lccn1 lab=v_cn}
 C {devices/lab_pin.sym} 1200 3330 0 1 {name=lccn2 lab=vss}
