@@ -34,15 +34,16 @@ C {devices/lab_pin.sym} 580 0 0 0 {name=l6 lab=i_bias}
 C {devices/lab_pin.sym} 620 30 0 1 {name=l7 lab=up_src}
 C {devices/lab_pin.sym} 620 0 0 1 {name=l8 lab=vdd}
 T {UP source, half of MPD. W/L=96: Vdsat under 0.15 V at ss, icp 15} 680 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=MPR l=2u w=192u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=MPR l=2u w=186.4u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=40.08p ad=36.48p ps=222.7u pd=198.1u
+as=38.91p ad=35.42p ps=216.4u pd=192.5u
 }
 C {devices/lab_pin.sym} 1220 -30 0 1 {name=l9 lab=vdd}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l10 lab=i_bias}
 C {devices/lab_pin.sym} 1220 30 0 1 {name=l11 lab=dn_gate}
 C {devices/lab_pin.sym} 1220 0 0 1 {name=l12 lab=vdd}
-T {copy of MPU: feeds the DN diode} 1280 -10 0 0 0.2 0.2 {}
+T {MPU less 3%: feeds the DN diode. Its drain sits about 0.5 V lower than MPU's,
+which gains this L=2u device about 3%} 1280 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 0 0 0 {name=MND l=4u w=96u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=20.64p ad=18.24p ps=117.2u pd=100.6u
@@ -437,15 +438,16 @@ C {devices/lab_pin.sym} 580 3000 0 0 {name=lcMNCRg lab=v_cn}
 C {devices/lab_pin.sym} 620 3030 0 1 {name=lcMNCRs lab=cn_low}
 C {devices/lab_pin.sym} 620 3000 0 1 {name=lcMNCRb lab=vss}
 T {MNSP at its current density: one switch Vgs} 680 2990 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 3000 0 0 {name=MNCL l=4u w=48u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 3000 0 0 {name=MNCL l=4u w=12u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=11.52p ad=9.12p ps=66.88u pd=50.28u
+as=4.08p ad=2.28p ps=25.36u pd=12.76u
 }
 C {devices/lab_pin.sym} 1220 2970 0 1 {name=lcMNCLd lab=cn_low}
 C {devices/lab_pin.sym} 1180 3000 0 0 {name=lcMNCLg lab=cn_low}
 C {devices/lab_pin.sym} 1220 3030 0 1 {name=lcMNCLs lab=vss}
 C {devices/lab_pin.sym} 1220 3000 0 1 {name=lcMNCLb lab=vss}
-T {half the W/L of MNS at 1/8 its current: Vth + Vov/2 under the switch} 1280 2990 0 0 0.2 0.2 {}
+T {1/8 the W/L of MNS at 1/8 its current: dn_src sits at MND's own Vgs, so MNS
+copies MND at its own drain voltage, and the switch opens fully at v_prop 0.3 V} 1280 2990 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 3000 0 0 {name=MNCP l=4u w=12u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=4.08p ad=4.08p ps=24.68u pd=24.68u
@@ -464,15 +466,16 @@ C {devices/lab_pin.sym} -20 3300 0 0 {name=lcMPCRg lab=v_cp}
 C {devices/lab_pin.sym} 20 3330 0 1 {name=lcMPCRs lab=v_cp}
 C {devices/lab_pin.sym} 20 3300 0 1 {name=lcMPCRb lab=vdd}
 T {MPSP at its current density: one switch Vsg} 80 3290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 3300 0 0 {name=MPCL l=2u w=96u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 3300 0 0 {name=MPCL l=2u w=24u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=21.84p ad=18.24p ps=123.6u pd=99.04u
+as=8.16p ad=4.56p ps=49.36u pd=24.76u
 }
 C {devices/lab_pin.sym} 620 3270 0 1 {name=lcMPCLd lab=vdd}
 C {devices/lab_pin.sym} 580 3300 0 0 {name=lcMPCLg lab=cp_high}
 C {devices/lab_pin.sym} 620 3330 0 1 {name=lcMPCLs lab=cp_high}
 C {devices/lab_pin.sym} 620 3300 0 1 {name=lcMPCLb lab=vdd}
-T {half the W/L of MPU at 1/8 its current: Vth + Vov/2 above the switch} 680 3290 0 0 0.2 0.2 {}
+T {1/8 the W/L of MPU at 1/8 its current: up_src sits at MPD's own Vsg below vdd,
+which leaves MPU saturated at v_prop 0.9 V with 100 uA (icp 15, ff, 125 C)} 680 3290 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1200 3300 0 0 {name=CCN model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1200 3270 0 1 {name=lccn1 lab=v_cn}
 C {devices/lab_pin.sym} 1200 3330 0 1 {name=lccn2 lab=vss}
@@ -533,15 +536,15 @@ C {devices/lab_pin.sym} 1780 3700 0 0 {name=ld14 lab=up_off}
 C {devices/lab_pin.sym} 1820 3730 0 1 {name=ld15 lab=up_dump_b}
 C {devices/lab_pin.sym} 1820 3700 0 1 {name=ld16 lab=vdd}
 T {same as MPUP} 1880 3690 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 3900 0 0 {name=MPDP l=0.13u w=19u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 3900 0 0 {name=MPDP l=0.13u w=18u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=5.035p ad=3.61p ps=30.62u pd=20.52u
+as=4.77p ad=3.42p ps=29.12u pd=19.52u
 }
 C {devices/lab_pin.sym} 20 3870 0 1 {name=ld17 lab=v_cn}
 C {devices/lab_pin.sym} -20 3900 0 0 {name=ld18 lab=dn_off}
 C {devices/lab_pin.sym} 20 3930 0 1 {name=ld19 lab=dn_prop}
 C {devices/lab_pin.sym} 20 3900 0 1 {name=ld20 lab=v_cn}
-T {W=19u, own well at v_cn: only 0.7 V of drive. Wider draws more charge from v_cn than its leg
+T {W=18u, own well at v_cn: under 0.8 V of drive. Wider draws more charge from v_cn than its leg
 replaces, and the dn charge then falls} 80 3890 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 3900 0 0 {name=MNDP l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -552,9 +555,9 @@ C {devices/lab_pin.sym} 580 3900 0 0 {name=ld22 lab=dn_off}
 C {devices/lab_pin.sym} 620 3930 0 1 {name=ld23 lab=vss}
 C {devices/lab_pin.sym} 620 3900 0 1 {name=ld24 lab=vss}
 T {W=1u: enough to turn MNSP off} 680 3890 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 3900 0 0 {name=MPDD l=0.13u w=19u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 3900 0 0 {name=MPDD l=0.13u w=18u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=5.035p ad=3.61p ps=30.62u pd=20.52u
+as=4.77p ad=3.42p ps=29.12u pd=19.52u
 }
 C {devices/lab_pin.sym} 1220 3870 0 1 {name=ld25 lab=v_cn}
 C {devices/lab_pin.sym} 1180 3900 0 0 {name=ld26 lab=dn_on}
