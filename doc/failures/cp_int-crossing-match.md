@@ -24,3 +24,7 @@ Neither miss comes from the switch drive, so the pulse-balance fix does not mend
 ## Still open
 
 Both are left unmet. cp_int needs either a bias current that tracks the resistor corner less, or about 40 % more width in Mup and in the DN self-cascode (more gate load on i_bias and bias_n). cp_prop needs a longer or wider cascode switch, which would upset its tuned pulse balance, so it is left to a change of cp_prop.
+
+## Later
+
+cp_int's DN self-cascode and UP switches were widened (commit cc18ada, see pump-match-supply-temperature.md), which mends its part of both crossings. cp_prop's part is still open there.
