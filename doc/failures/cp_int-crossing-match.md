@@ -27,4 +27,4 @@ Both are left unmet. cp_int needs either a bias current that tracks the resistor
 
 ## Later
 
-cp_int's DN self-cascode and UP switches were widened (commit cc18ada, see pump-match-supply-temperature.md), which mends its part of both crossings. cp_prop's part is still open there.
+cp_int's DN self-cascode and UP switches were widened (commit cc18ada), and cp_prop's cascode levels were set at its diodes' own Vgs (commit e62af0d). The match is now 4.35 % at ff_hot_low and 4.95 % at ss_passives_fast (pump_dc bench, schematic, run build/cross_dc5). pump-match-supply-temperature.md has the attempts and the figures at every point.

@@ -36,3 +36,7 @@ The worst mismatch over 0.3 V to 0.9 V, at icp = 8 and 15 (pump bench, schematic
 | ff | -4.0 % | -2.7 % | 4.0 % |
 
 The charge of short UP and DN pulses (cp_prop-pulse-charge.md) has not been measured again with the cascode drive.
+
+## Later
+
+At 125 °C the match was missed again once the row ran over supply and temperature (12.7 % at ff, 1.14 V). The cascode levels now sit at the diodes' own Vgs (pump-match-supply-temperature.md).

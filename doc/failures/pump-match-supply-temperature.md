@@ -29,7 +29,7 @@ The self-cascode is 32u/4u under 256u/2u, the UP switches are 2u, Mref's drain i
 
 cp_prop was then returned to its sizes before attempt 1 (commit 70e1757), which keep the pulse balance (8.7 % at ff, run build/sim_ff3).
 
-4. From those sizes, only the cascode levels are retargeted: MNCL at 12u/4u and MPCL at 24u/2u (1/8 of the W/L of MNS and MPU at 1/8 of their current, so dn_src and up_src sit at the diodes' own Vgs), and MPR 3 % narrower than MPU. The pulse balance of cp_prop was 10.2 % at tt and 3.7 % at ff (runs build/sim_tt4 and build/sim_ff4). With the NMOS switch drivers MPDP and MPDD narrowed from 19u to 18u, because the higher v_cn gives them more drive, it is 2.2 % at tt, 9.2 % at ss and 4.5 % at ff (runs build/sim_tt5, build/sim_ss5 and build/sim_ff5), and the match is met at every point (table below). The balance at ss is close to its 10 %.
+4. From those sizes, only the cascode levels are retargeted: MNCL at 12u/4u and MPCL at 24u/2u (1/8 of the W/L of MNS and MPU at 1/8 of their current, so dn_src and up_src sit at the diodes' own Vgs), and MPR 3 % narrower than MPU. The pulse balance of cp_prop was 10.2 % at tt and 3.7 % at ff (runs build/sim_tt4 and build/sim_ff4, netlists of that change before commit). With the NMOS switch drivers MPDP and MPDD narrowed from 19u to 18u, because the higher v_cn gives them more drive, it is 2.2 % at tt, 9.2 % at ss and 4.5 % at ff (runs build/sim_tt5, build/sim_ss5 and build/sim_ff5), and the match is met at every point (table below). The balance at ss is close to its 10 %.
 
 ## Result
 
