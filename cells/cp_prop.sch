@@ -536,15 +536,15 @@ C {devices/lab_pin.sym} 1780 3700 0 0 {name=ld14 lab=up_off}
 C {devices/lab_pin.sym} 1820 3730 0 1 {name=ld15 lab=up_dump_b}
 C {devices/lab_pin.sym} 1820 3700 0 1 {name=ld16 lab=vdd}
 T {same as MPUP} 1880 3690 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 3900 0 0 {name=MPDP l=0.13u w=18u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 3900 0 0 {name=MPDP l=0.13u w=18.5u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=4.77p ad=3.42p ps=29.12u pd=19.52u
+as=4.903p ad=3.515p ps=29.87u pd=20.02u
 }
 C {devices/lab_pin.sym} 20 3870 0 1 {name=ld17 lab=v_cn}
 C {devices/lab_pin.sym} -20 3900 0 0 {name=ld18 lab=dn_off}
 C {devices/lab_pin.sym} 20 3930 0 1 {name=ld19 lab=dn_prop}
 C {devices/lab_pin.sym} 20 3900 0 1 {name=ld20 lab=v_cn}
-T {W=18u, own well at v_cn: under 0.8 V of drive. Wider draws more charge from v_cn than its leg
+T {W=18.5u, own well at v_cn: under 0.8 V of drive. Wider draws more charge from v_cn than its leg
 replaces, and the dn charge then falls} 80 3890 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 3900 0 0 {name=MNDP l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -555,9 +555,9 @@ C {devices/lab_pin.sym} 580 3900 0 0 {name=ld22 lab=dn_off}
 C {devices/lab_pin.sym} 620 3930 0 1 {name=ld23 lab=vss}
 C {devices/lab_pin.sym} 620 3900 0 1 {name=ld24 lab=vss}
 T {W=1u: enough to turn MNSP off} 680 3890 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 3900 0 0 {name=MPDD l=0.13u w=18u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 3900 0 0 {name=MPDD l=0.13u w=18.5u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=4.77p ad=3.42p ps=29.12u pd=19.52u
+as=4.903p ad=3.515p ps=29.87u pd=20.02u
 }
 C {devices/lab_pin.sym} 1220 3870 0 1 {name=ld25 lab=v_cn}
 C {devices/lab_pin.sym} 1180 3900 0 0 {name=ld26 lab=dn_on}
