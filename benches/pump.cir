@@ -74,6 +74,8 @@ option numdgt=12
 * Leave gmin stepping at ngspice's own dynamic form, which adds its conductance
 * on every node. The spice3 form that gminsteps > 1 selects steps the device gmin,
 * which the OSDI models ignore, so at ss and -40 C source stepping alone was left.
+* The 1 pS shunt on every node ties the nodes that only off devices reach.
+option rshunt=1e12
 
 * hold with loop_en low, up held high, icp = 15
 alter vcode_icp3 dc = supply

@@ -19,3 +19,8 @@ The pump deck with the same option gets further at that crossing (run of commit 
 The pump deck set `option gminsteps=20`, which selects ngspice's spice3 gmin stepping. That form steps the device gmin, which the OSDI transistor models ignore, so it failed in every analysis below about 50 °C (nine times in the pump bench at tt) and left source stepping alone to find the operating point. At ss, 1.14 V and -40 °C source stepping failed too, and the transient operating point that followed ended in NaN on every node. ngspice's default dynamic gmin stepping adds its conductance on every node diagonal and converges there in every analysis.
 
 The pump deck and the new match deck (benches/pump_dc.cir) therefore leave gmin stepping at its default (commit b3d2765). The pump deck then runs at that crossing without the 1 pS shunt: hold 0.007 mV, pulse balance 11.0 % (cp_prop, against 10 %), run build/sim_sscold2 on the pumps of commit e29123b, schematic. The match deck keeps the shunt, since without it ss at -40 °C and 1.26 V stalled in its operating point (commit 243a53a). The ring's tuning deck and the duty, injection and jitter decks still select spice3 gmin stepping.
+
+## With the pumps of commit 332c173
+
+With cp_int and cp_prop changed for the match over supply and temperature (pump-match-supply-temperature.md), the pump deck without the shunt failed again at that crossing, in the operating point of its hold run (run build/cross_pump7a). With the shunt restored, the hold run and the v_mid operating point pass, but the pulse run's transient stops with a time step too small at node ref (run build/cross_pump8, commit of this note). The same deck gives every figure at ss (run build/sim_ss8, pulse balance 7.5 %), and the match deck gives 4.24 % at that crossing (run build/cross_dc5). The pulse run at ss, 1.14 V and -40 °C is still open.
+

@@ -29,11 +29,20 @@ The self-cascode is 32u/4u under 256u/2u, the UP switches are 2u, Mref's drain i
 
 cp_prop was then returned to its sizes before attempt 1 (commit 70e1757), which keep the pulse balance (8.7 % at ff, run build/sim_ff3).
 
-4. From those sizes, only the cascode levels are retargeted: MNCL at 12u/4u and MPCL at 24u/2u (1/8 of the W/L of MNS and MPU at 1/8 of their current, so dn_src and up_src sit at the diodes' own Vgs), and MPR 3 % narrower than MPU. The pulse balance of cp_prop was 10.2 % at tt and 3.7 % at ff (runs build/sim_tt4 and build/sim_ff4, netlists of that change before commit). With the NMOS switch drivers MPDP and MPDD narrowed from 19u to 18u, because the higher v_cn gives them more drive, it is 2.2 % at tt, 9.2 % at ss and 4.5 % at ff (runs build/sim_tt5, build/sim_ss5 and build/sim_ff5), and the match is met at every point (table below). The balance at ss is close to its 10 %.
+4. From those sizes, only the cascode levels are retargeted: MNCL at 12u/4u and MPCL at 24u/2u (1/8 of the W/L of MNS and MPU at 1/8 of their current, so dn_src and up_src sit at the diodes' own Vgs), and MPR 3 % narrower than MPU. The pulse balance of cp_prop was 10.2 % at tt and 3.7 % at ff (runs build/sim_tt4 and build/sim_ff4, netlists of that change before commit). With the NMOS switch drivers MPDP and MPDD narrowed from 19u to 18u, because the higher v_cn gives them more drive, it is 2.2 % at tt, 9.2 % at ss and 4.5 % at ff (runs build/sim_tt5, build/sim_ss5 and build/sim_ff5), and the match is met at every point (table below). The balance at ss was close to its 10 %, and at the ss_passives_fast crossing it was 14.4 % (run build/cross_pump5). At 18.5u the drivers give the balances below (commit 332c173).
+
+| corner | run | cp_prop | cp_int | hold |
+|---|---|---|---|---|
+| tt | build/sim_tt6 | 5.8 % | 1.2 % | 0.010 mV |
+| ss | build/sim_ss6 | 7.5 % | 1.1 % | 0.010 mV |
+| ff | build/sim_ff6 | 0.8 % | 0.1 % | 0.014 mV |
+| ss_passives_fast | build/cross_pump6 | 10.5 % | 0.9 % | 0.012 mV |
+
+The ss_passives_fast crossing misses the 10 % of pump_pulse_balance by 0.5 point, with DN pulses the larger. It is outside CI and is left open.
 
 ## Result
 
-Worst match of each pump over icp = 8 and 15 and v = 0.3 to 0.9 V (pump_dc bench, schematic, runs build/dc_final5 and build/cross_dc5, commit e62af0d):
+Worst match of each pump over icp = 8 and 15 and v = 0.3 to 0.9 V (pump_dc bench, schematic, runs build/dc_final7 and build/cross_dc7, commit 332c173):
 
 | point | cp_int | cp_prop | match_pct |
 |---|---|---|---|
