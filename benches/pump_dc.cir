@@ -8,7 +8,7 @@ vsupply vdd 0 {vdd}
 xbias icp3 icp2 icp1 icp0 i_int i_prop i_ring i_inj v_mid vdd 0 bias
 xcp_int up upb dn dnb loop_en i_int v_mid v_int vdd 0 cp_int
 xcp_prop up upb dn dnb loop_en i_prop v_mid v_prop vdd 0 cp_prop
-xring v_int v_prop i_ring band3 band2 band1 band0 pulse x0 x1 x2 n_starve vdd 0 ring
+xring v_int v_prop i_ring band3 band2 band1 band0 pulse x0 x1 x2 n_starve pg vdd 0 ring
 xw_pulse pulse 0 cparasitic c=2f
 rpulse pulse 0 1k
 xbuf x1 clk_out vdd 0 buf
