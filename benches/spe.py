@@ -41,11 +41,13 @@ PROBE = 3.6e-9
 TABLE_FIRST = 1e-9
 TABLE_STEP = 50e-12
 COARSE = [coarse << 5 for coarse in range(8)]
-FINE = [1 << bit for bit in range(5)]
-TABLE_CODES = COARSE + FINE
+FINE = [1 << bit for bit in range(5)] + [31]
 
-# The table closes on the walk code, so code 0 measured first and last shows the
-# delay's drift over the run
+# Each code is measured in the first cycle after it is taken, and that cycle runs a
+# few ps long after coarse units have been switched out, so the fine bits come
+# first and every code follows a smaller one. The table closes on the walk code,
+# so code 0 measured first and last shows the delay's drift over the run.
+TABLE_CODES = [0] + FINE + COARSE[1:]
 SCHEDULE = TABLE_CODES + [0]
 
 # The table's reference is high long enough for the latest pulse at ss (code 224,
@@ -147,14 +149,28 @@ def balance_offset(offsets, charges):
 
 
 def trim_table(measured):
-    """Delay of every trim code from the coarse codes and the lone fine bits, taking
-    the fine bits' steps as adding up."""
+    """Delay of every trim code from the coarse codes and the fine codes measured at
+    coarse code 0. The fine units are equal and hang on the coarse ramp, so a fine
+    code's delay follows the count of units switched in, which is the code itself.
+    It is interpolated between the counts measured, and the ramp's curvature makes
+    that nearer the truth than adding up the lone bits."""
     missing = [code for code in TABLE_CODES if code not in measured]
     if missing:
         raise measure.MeasureError(f"no delay for trim codes {missing}")
-    steps = [measured[1 << bit] - measured[0] for bit in range(5)]
-    return [measured[code & 0xE0] + sum(step for bit, step in enumerate(steps) if code >> bit & 1)
-            for code in range(256)]
+    counts = [0] + FINE
+    fine = [measured[count] - measured[0] for count in counts]
+    if np.any(np.diff(fine) <= 0):
+        raise measure.MeasureError("the fine delay does not rise with the code")
+    return [measured[code & 0xE0] + float(np.interp(code & 31, counts, fine)) for code in range(256)]
+
+
+def fine_coarse_ratio(delays):
+    """Fine range at coarse code 0 over the largest coarse step, from the trim table."""
+    from maupil.model import fine_coarse_ratio as least_ratio
+    try:
+        return least_ratio({code: delays[code] for code in COARSE + [31]})[0]
+    except ValueError as error:
+        raise measure.MeasureError(str(error)) from None
 
 
 def pulse_delays(ref, pulse, codes, window):
@@ -396,6 +412,7 @@ def main():
         print(f"injector_code0_ps = {1e12 * delays[0]:.1f}")
         print(f"injector_fine_step_ps = {1e12 * (delays[31] - delays[0]) / 31:.2f}")
         print(f"injector_coarse_step_ps = {1e12 * (delays[224] - delays[0]) / 7:.1f}")
+        print(f"injector_fine_coarse_ratio = {fine_coarse_ratio(delays):.3f}")
         print(f"injector_drift_ps = {1e12 * drift:.1f}")
         sampler, from_x2, from_x0 = walk(corner, band, x0, ring_period, lag, walk_delay, cutter)
         print(f"sampler_offset_ps = {1e12 * sampler:.2f}")

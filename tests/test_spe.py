@@ -68,7 +68,7 @@ def test_balance_offset_needs_one_crossing():
 def test_trim_table_adds_fine_bits():
     print("spe: code 37 is coarse 1 with fine bits 0 and 2")
     measured = {coarse << 5: 600 * PS + coarse * 250 * PS for coarse in range(8)}
-    measured.update({1 << bit: 600 * PS + (10 << bit) * PS for bit in range(5)})
+    measured.update({count: 600 * PS + 10 * count * PS for count in spe.FINE})
     measured[0] = 600 * PS
     table = spe.trim_table(measured)
     assert len(table) == 256
@@ -76,11 +76,37 @@ def test_trim_table_adds_fine_bits():
     assert table[255] == pytest.approx(600 * PS + 7 * 250 * PS + 310 * PS)
 
 
+def test_trim_table_follows_a_curved_fine_delay():
+    print("spe: a fine delay of 10 ps a unit plus 0.1 ps a unit squared")
+    measured = {coarse << 5: 600 * PS + coarse * 250 * PS for coarse in range(8)}
+    curve = {count: (10 * count + 0.1 * count ** 2) * PS for count in [0] + spe.FINE}
+    measured.update({count: 600 * PS + delay for count, delay in curve.items()})
+    table = spe.trim_table(measured)
+    assert table[31] - table[0] == pytest.approx(curve[31])
+    assert table[16] - table[15] > table[2] - table[1]
+    assert table[15] - table[0] == pytest.approx(172.5 * PS, abs=2 * PS)
+    measured[8] = measured[16] + PS
+    with pytest.raises(measure.MeasureError):
+        spe.trim_table(measured)
+
+
 def test_trim_table_missing_code_fails():
     print("spe: a missing coarse code is refused")
     measured = {code: 600 * PS for code in spe.TABLE_CODES if code != 96}
     with pytest.raises(measure.MeasureError):
         spe.trim_table(measured)
+
+
+def test_fine_coarse_ratio_of_the_table():
+    print("spe: 310 ps of fine range over a largest coarse step of 280 ps")
+    measured = {coarse << 5: 600 * PS + coarse * 250 * PS for coarse in range(8)}
+    measured[224] += 30 * PS
+    measured.update({count: 600 * PS + 10 * count * PS for count in spe.FINE})
+    table = spe.trim_table(measured)
+    assert spe.fine_coarse_ratio(table) == pytest.approx(310 / 280)
+    table[31] = table[0] - PS
+    with pytest.raises(measure.MeasureError):
+        spe.fine_coarse_ratio(table)
 
 
 def test_pulse_delays():
