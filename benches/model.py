@@ -38,6 +38,9 @@ BELOW = dict(slow=0.35, fast=1.15)
 # Trim codes whose delays are run: coarse codes 0, 3 and 7, and every fine bit at once
 COARSE_PROBES = (0, 3, 7)
 FINE_PROBE = 31
+# Every coarse code and the fine range at both ends, for the fine-to-coarse ratio.
+# They run in rising order, so no code follows one with more coarse units switched in.
+RATIO_PROBES = tuple(sorted({code << 5 for code in range(8)} | {31, 255}))
 DETECTOR_OFFSETS = (-60e-12, -30e-12, 0.0, 30e-12, 60e-12)
 DETECTOR_STEP = 10e-12
 AC_HZ = 10e6
@@ -344,6 +347,14 @@ def trim_table(coarse, fine):
             for code in range(256)]
 
 
+def fine_coarse(corner, measured):
+    """Print the least fine range over the largest coarse step, all of them measured."""
+    ratio, steps, tops = model.fine_coarse_ratio(measured)
+    say(f"{corner.name}: coarse steps " + " ".join(f"{step * 1e12:.1f}" for step in steps) + " ps, fine range "
+        + " ".join(f"{tops[code] * 1e12:.1f} ps at coarse code {code}" for code in sorted(tops)))
+    print(f"fine_coarse_ratio_min = {ratio:.3f}", flush=True)
+
+
 # Injection strength
 
 def injection_curve(bench, band, falls, delay):
@@ -387,9 +398,10 @@ def measure_params(corner, injector_delay=None):
 
         # Run the injector's delays and the correction in the N = 8 band
         bench = injection.Bench(corner)
-        probes = [code << 5 for code in COARSE_PROBES] + [FINE_PROBE] if injector_delay is None else [0]
+        probes = list(RATIO_PROBES) if injector_delay is None else [0]
         measured, falls, lag = injector(bench, centre, probes)
         if injector_delay is None:
+            fine_coarse(corner, measured)
             delays, coarse, fine = probe_table(measured)
             say(f"{corner.name}: injector base {coarse[0] * 1e9:.3f} ns, coarse steps "
                 + " ".join(f"{step * 1e12:.0f}" for step in np.diff(coarse)) + " ps, fine bits "

@@ -440,6 +440,30 @@ PHASE_MARGIN_LIMIT = 45.0
 ICP_TABLE = {6: 10, 7: 10, 8: 10, 9: 10, 10: 10}
 
 
+def fine_coarse_ratio(delays):
+    """Least ratio of the fine range to a coarse step, from delays by trim code.
+
+    delays must hold every coarse code (c << 5) and the top fine code (c << 5 | 31)
+    of one or more coarse codes. Each of the seven coarse steps is judged against
+    the least fine range measured, so the figure is the least fine range over the
+    largest step. Returns the ratio, the steps and the fine ranges by coarse code.
+    """
+    coarse = [code << 5 for code in range(8)]
+    missing = [code for code in coarse if code not in delays]
+    if missing:
+        raise ValueError(f"no delay for coarse codes {missing}")
+    tops = {code >> 5: delays[code] - delays[code & 0xE0] for code in delays if code & 31 == 31}
+    if not tops:
+        raise ValueError("no fine range: a code ending in fine code 31 is needed")
+    values = [delays[code] for code in coarse] + list(tops.values())
+    if not np.all(np.isfinite(np.asarray(values, dtype=float))):
+        raise ValueError("a delay is not a number")
+    steps = np.diff([delays[code] for code in coarse])
+    if np.any(steps <= 0) or min(tops.values()) <= 0:
+        raise ValueError("the injector's delay does not rise with the trim code")
+    return float(min(tops.values()) / steps.max()), [float(step) for step in steps], tops
+
+
 def pick_band(params, n):
     """The band whose frequency at v_mid lies nearest n times the reference, as the band search ends."""
     target = n * params.f_ref

@@ -382,3 +382,47 @@ def test_side_slopes_find_a_lopsided_pump():
     assert bench.side_slopes(offsets[::-1], charges[::-1]) == pytest.approx((early, late))
     with pytest.raises(ValueError):
         bench.side_slopes(offsets[2:], charges[2:])
+
+
+# Fine range against the coarse step
+
+def ratio_delays(steps, tops):
+    delays, total = {}, 0.6e-9
+    for code in range(8):
+        delays[code << 5] = total
+        if code < 7:
+            total += steps[code]
+    for code, span in tops.items():
+        delays[code << 5 | 31] = delays[code << 5] + span
+    return delays
+
+
+def test_fine_coarse_ratio_takes_the_least_range_over_the_largest_step():
+    print("model: fine range 300 ps against a largest coarse step of 260 ps")
+    steps = [250e-12] * 7
+    steps[4] = 260e-12
+    ratio, measured, tops = model.fine_coarse_ratio(ratio_delays(steps, {0: 300e-12, 7: 330e-12}))
+    assert ratio == pytest.approx(300 / 260)
+    assert measured == pytest.approx(steps)
+    assert tops[7] == pytest.approx(330e-12)
+
+    # Either end may hold the shorter range, and any step may be the largest
+    swapped = model.fine_coarse_ratio(ratio_delays(steps[::-1], {0: 330e-12, 7: 300e-12}))[0]
+    assert swapped == pytest.approx(300 / 260)
+    halved = model.fine_coarse_ratio(ratio_delays(steps, {0: 150e-12, 7: 330e-12}))[0]
+    assert halved == pytest.approx(150 / 260)
+
+
+def test_fine_coarse_ratio_refuses_missing_or_garbled_delays():
+    print("model: a missing coarse code, no fine range, a gap or a falling delay is refused")
+    good = ratio_delays([250e-12] * 7, {0: 300e-12})
+    with pytest.raises(ValueError):
+        model.fine_coarse_ratio({code: delay for code, delay in good.items() if code != 96})
+    with pytest.raises(ValueError):
+        model.fine_coarse_ratio({code: delay for code, delay in good.items() if code != 31})
+    with pytest.raises(ValueError):
+        model.fine_coarse_ratio({**good, 160: float("nan")})
+    with pytest.raises(ValueError):
+        model.fine_coarse_ratio({**good, 64: good[32] - 1e-12})
+    with pytest.raises(ValueError):
+        model.fine_coarse_ratio({**good, 31: good[0] - 1e-12})
