@@ -43,12 +43,13 @@ TABLE_STEP = 50e-12
 COARSE = [coarse << 5 for coarse in range(8)]
 FINE = [1 << bit for bit in range(5)] + [31]
 
-# Each code is measured in the first cycle after it is taken, and that cycle runs a
-# few ps long after coarse units have been switched out, so the fine bits come
-# first and every code follows a smaller one. The table closes on the walk code,
-# so code 0 measured first and last shows the delay's drift over the run.
+# Each code is held for two cycles and read in the second, because the first cycle
+# of the run and the first after a code change ran up to 16 ps off the delay of
+# later cycles at tt. The table closes on the walk code, so code 0 read early and
+# last shows the delay's drift over the run.
 TABLE_CODES = [0] + FINE + COARSE[1:]
-SCHEDULE = TABLE_CODES + [0]
+HOLD = 2
+SCHEDULE = [code for code in TABLE_CODES for _ in range(HOLD)] + [0]
 
 # The table's reference is high long enough for the latest pulse at ss (code 224,
 # about 3 ns). It stays low for 3.6 ns, because at ss the coarse ramp takes some
@@ -311,8 +312,8 @@ def free_and_table(corner, band):
     pulses = pulse_delays(ref, pulse, cycles, TABLE_HIGH)
     lines = pulse_delays(ref, edge, cycles, TABLE_HIGH)
     cutter = float(np.mean([pulses[cycle] - lines[cycle] for cycle in cycles]))
-    measured = {code: lines[cycle] + cutter for cycle, code in enumerate(SCHEDULE[:-1])}
-    drift = lines[len(SCHEDULE) - 1] - lines[0]
+    measured = {code: lines[HOLD * index + HOLD - 1] + cutter for index, code in enumerate(TABLE_CODES)}
+    drift = lines[len(SCHEDULE) - 1] - lines[HOLD - 1]
     say(f"{corner.name}: injector delay (ps) by code: "
         + " ".join(f"{code}:{1e12 * delay:.1f}" for code, delay in measured.items())
         + f"; walk code at the line {1e12 * lines[len(SCHEDULE) - 1]:.1f} last;"
