@@ -99,6 +99,7 @@ module maupil_sequencer #(
     logic [9:0]  edge_count;
     logic [9:0]  first_count;
     logic        second;
+    logic        top_ahead;
     logic [2:0]  bit_index;
     logic [3:0]  pair_low;
     logic [3:0]  good_windows;
@@ -203,6 +204,7 @@ module maupil_sequencer #(
             edge_count <= '0;
             first_count <= '0;
             second <= 1'b0;
+            top_ahead <= 1'b0;
             bit_index <= 3'd3;
             pair_low <= '0;
             good_windows <= '0;
@@ -351,6 +353,7 @@ module maupil_sequencer #(
                             state_q <= COARSE;
                             coarse <= '0;
                             second <= 1'b0;
+                            top_ahead <= 1'b0;
                             trim_q <= 8'd0;
                             timer <= '0;
                             votes <= '0;
@@ -382,6 +385,14 @@ module maupil_sequencer #(
                                         fine_acc <= '0;
                                         bit_index <= 3'd4;
                                         trim_q <= {coarse, 5'b10000};
+                                    end else if (top_ahead) begin
+                                        // The edge lies in a gap between the last unit's top fine
+                                        // code and this unit's first, so search the last unit
+                                        state_q <= FINE;
+                                        coarse <= coarse - 3'd1;
+                                        fine_acc <= '0;
+                                        bit_index <= 3'd4;
+                                        trim_q <= {coarse - 3'd1, 5'b10000};
                                     end else if (coarse == 3'd7) begin
                                         state_q <= FAIL;
                                         fail_q <= 1'b1;
@@ -389,6 +400,7 @@ module maupil_sequencer #(
                                     end else begin
                                         coarse <= coarse + 3'd1;
                                         second <= 1'b0;
+                                        top_ahead <= second;
                                         trim_q <= {coarse + 3'd1, 5'd0};
                                     end
                                 end
@@ -409,7 +421,7 @@ module maupil_sequencer #(
                                     if (!second && majority) begin
                                         second <= 1'b1;
                                         trim_q <= {coarse, fine_acc == 5'd31 ? 5'd31 : fine_acc + 5'd1};
-                                    end else if ((second && !majority) || reruns == 2'd3) begin
+                                    end else if ((second && (!majority || fine_acc == 5'd31)) || reruns == 2'd3) begin
                                         state_q <= LOCKED;
                                         run_trim <= {coarse, early_code(fine_acc)};
                                         trim_q <= {coarse, early_code(fine_acc)};
@@ -465,8 +477,12 @@ module maupil_sequencer #(
                                     probe_acc <= probe_kept;
                                     if (probe_bit == 3'd0) begin
                                         probing <= 1'b0;
-                                        run_trim <= {probe_coarse, early_code(probe_kept)};
-                                        trim_q <= {probe_coarse, early_code(probe_kept)};
+                                        // Keep the code when the unit above holds no code ahead
+                                        // of the edge, which then lies in a gap above this unit
+                                        if (probe_kept != 5'd0 || probe_coarse < run_coarse) begin
+                                            run_trim <= {probe_coarse, early_code(probe_kept)};
+                                            trim_q <= {probe_coarse, early_code(probe_kept)};
+                                        end
                                     end else begin
                                         probe_bit <= probe_bit - 3'd1;
                                     end

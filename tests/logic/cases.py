@@ -395,3 +395,41 @@ async def manual_mode(dut):
     await bench.write(ADDR_STATUS, STATUS_LOST)
     await bench.run(1000)
     check(not any(r.lost for r in bench.records[-990:]), "lost set with track off")
+
+
+@cocotb.test()
+async def dr19_edge_in_coarse_gap(dut):
+    """A fine range of 0.9 coarse steps, as the first injector had at ff, with the ring's edge in the
+    gap after coarse unit 1: the trim must end early of the edge by less than the limit, without cal_fail."""
+    step, fine = 247 * PS, 7.2 * PS
+    delays = [0.46e-9 + (code >> 5) * step + (code & 31) * fine for code in range(256)]
+    params = scaled(injector_delay=delays)
+    period = 1 / (8 * params.f_ref)
+    plant = Plant(params)
+    for _ in range(3000):
+        cycle = plant.cycle(7, 0, 8, 8, 1, 0)
+    gap = (delays[1 << 5 | 31], delays[2 << 5])
+    target = (gap[0] + gap[1]) / 2 - delays[0]
+    extra = (target - cycle.static_error) % period
+    if extra > 300 * PS:
+        extra -= period
+    dut._log.info(f"gap from {gap[0] / PS:.0f} to {gap[1] / PS:.0f} ps, ring edge {target / PS:.0f} ps after code 0")
+
+    bench = Harness(dut, params)
+    bench.plant.detector_extra = extra
+    await bench.reset()
+    record = await bench.run_until(lambda r: (r.state == LOCKED and r.inj_en) or r.cal_fail, 8000,
+                                   "LOCKED or cal_fail")
+    searched = [r for r in bench.records if r.state == COARSE]
+    check(searched and abs(searched[0].cycle.static_error - target) < 30 * PS,
+          "the edge was not placed in the gap")
+    check(not record.cal_fail, "cal_fail set with the edge in the gap")
+    first = record.cycle.static_error
+    dut._log.info(f"trim {record.trim:#04x}, static error {first / PS:.1f} ps")
+    check(0 <= first <= STATIC_LIMIT, f"trim ended {first / PS:.1f} ps from the falling edge")
+
+    # Tracking with the edge held in the gap
+    await bench.run(6000)
+    low, high = check_static(bench.injected(record.index), "edge in the gap")
+    dut._log.info(f"static error {low / PS:.1f} to {high / PS:.1f} ps while tracking")
+    check_no_lost(bench, record.index, "edge in the gap")
