@@ -76,8 +76,10 @@ WALK_CYCLES = 8
 WALK_AIM = 2.2e-9
 LOADED_CYCLES = 1
 
-# Band at v_mid nearest 800 MHz (loop bench band search, CI run of fdae33d)
-BANDS = {"tt": 7, "ss": 3, "ff": 13}
+# Band at v_mid nearest 800 MHz (model bench on the ring with the cut floor, commit 5241f0d).
+# The samplers read the ring's own slope, so a band far from 800 MHz moves their
+# decision point: band 7 at tt runs at 666 MHz there and put it 18 ps earlier.
+BANDS = {"tt": 4, "ss": 1, "ff": 11}
 
 FILES = ("spe_circuit.cir",)
 
