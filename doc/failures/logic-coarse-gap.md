@@ -2,7 +2,7 @@
 
 ## What failed
 
-Where the fine range is shorter than a coarse step, the ring's edge can fall after the top fine code of one coarse unit and before the first code of the next. The logic-bench case dr19_edge_in_coarse_gap puts it there, with the first injector's figures at ff (fine step 7.2 ps, coarse step 247 ps, a 24 ps gap after coarse unit 1). The search read fine code 31 of unit 1 ahead of the edge and fine code 0 of unit 2 past it, went on through the later units and ended in FAIL with cal_fail set and injection off (logic bench, RTL of commit 884a754).
+Where the fine range is shorter than a coarse step, the ring's edge can fall after the top fine code of one coarse unit and before the first code of the next. The logic-bench case dr19_edge_in_coarse_gap puts it there, with the first injector's figures at ff (fine step 7.2 ps, coarse step 247 ps, a 24 ps gap after coarse unit 1). The search read fine code 31 of unit 1 ahead of the edge and fine code 0 of unit 2 past it, went on through the later units and ended in FAIL with cal_fail set and injection off (logic bench, RTL of commit e9b5abb).
 
 ## Cause
 
