@@ -32,3 +32,20 @@ The model bench's figure (fine_coarse_ratio_min) on the committed circuit, on th
 | tt | 1.621 | 241.7 to 247.5 ps | 401.2 and 411.7 ps |
 | ss | 1.477 | 296.2 to 317.7 ps | 492.0 and 469.1 ps |
 | ff | 1.553 | 196.9 to 222.6 ps | 345.8 and 391.2 ps |
+
+## Over supply and temperature
+
+The model bench ran at the four points of ss and ff outside CI (`signoff sim signoff/maupil.toml model --corner ss --at vdd=1.14,1.26 --at temp=-40,125`, and the same for ff, commit 5241f0d, schematic). The ss corner is 125 °C and 1.14 V and the ff corner -40 °C and 1.26 V, so two points repeat the corners' own runs. At ss and -40 °C the model bench stopped before its injector run, in decks of other blocks: at 1.14 V the pump run found a singular matrix at a bias device (xbias.xmrc), and at 1.26 V the detector run found no operating point. The testbench of the injector and bias alone (above) gives those two points instead, with every coarse code and codes 31 and 255 run.
+
+| point | figure | run |
+|---|---|---|
+| ss, 125 °C, 1.14 V | 1.477 | model bench |
+| ss, 125 °C, 1.26 V | 1.537 | model bench |
+| ss, -40 °C, 1.14 V | 1.281 (coarse steps 438 to 456 ps, fine range 584 ps at coarse code 0 and 693 ps at 7) | injector and bias alone (build/bed, not kept) |
+| ss, -40 °C, 1.26 V | 1.339 (coarse steps 384 to 433 ps, fine range 580 ps at coarse code 0 and 692 ps at 7) | injector and bias alone (build/bed, not kept) |
+| ff, -40 °C, 1.14 V | 1.603 | model bench |
+| ff, -40 °C, 1.26 V | 1.553 | model bench |
+| ff, 125 °C, 1.14 V | 1.665 | model bench |
+| ff, 125 °C, 1.26 V | 1.712 | model bench |
+
+The row is met at every point run. The least ratio is at ss and -40 °C, where the fine switches have least drive and the fine range at coarse code 0 is the shortest.
