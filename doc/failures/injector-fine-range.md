@@ -41,8 +41,8 @@ The model bench ran at the four points of ss and ff outside CI (`signoff sim sig
 |---|---|---|
 | ss, 125 °C, 1.14 V | 1.477 | model bench |
 | ss, 125 °C, 1.26 V | 1.537 | model bench |
-| ss, -40 °C, 1.14 V | 1.281 (coarse steps 438 to 456 ps, fine range 584 ps at coarse code 0 and 693 ps at 7) | injector and bias alone (build/bed, not kept) |
-| ss, -40 °C, 1.26 V | 1.339 (coarse steps 384 to 433 ps, fine range 580 ps at coarse code 0 and 692 ps at 7) | injector and bias alone (build/bed, not kept) |
+| ss, -40 °C, 1.14 V | 1.281 (coarse steps 438 to 456 ps, fine range 584 ps at coarse code 0 and 693 ps at 7) | injector and bias alone (build/bed, not kept, netlist of 5241f0d) |
+| ss, -40 °C, 1.26 V | 1.339 (coarse steps 384 to 433 ps, fine range 580 ps at coarse code 0 and 692 ps at 7) | injector and bias alone (build/bed, not kept, netlist of 5241f0d) |
 | ff, -40 °C, 1.14 V | 1.603 | model bench |
 | ff, -40 °C, 1.26 V | 1.553 | model bench |
 | ff, 125 °C, 1.14 V | 1.665 | model bench |
