@@ -81,8 +81,9 @@ synth:
 # the figures in each sample's command.log.
 .PHONY: mismatch-corners
 MISMATCH_CORNERS := build/mismatch_corners
+MISMATCH_JOBS ?= 2
 mismatch-corners: setup netlists
-	-PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim $(CONFIG) duty spe --corner ss,ff -j 2 --out $(MISMATCH_CORNERS)
+	-PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim $(CONFIG) duty spe --corner ss,ff -j $(MISMATCH_JOBS) --out $(MISMATCH_CORNERS)
 	@grep -H '^\(band\|band_n[0-9]*\|min_pct\|max_pct\|sampler_offset_ps\|after_trim_ps\|before_trim_ps\|cpu_s\) = ' $(MISMATCH_CORNERS)/spec/*/*/command.log
 
 # Each block's shortest bench at the corner crossings that the supply,

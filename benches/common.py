@@ -156,9 +156,9 @@ def window_rates(edges, starts, windows):
     return np.array(rates)
 
 
-def run_tuning(corner, name, points, first_file=1000):
-    """Run the tuning deck once over the points, the divider at N = 8 and the pumps'
-    bias at icp = 8, and return each point's output frequency and wave."""
+def tuning_params(corner, points, first_file):
+    """Parameter lines of the tuning deck for the points, the divider at N = 8 and
+    the pumps' bias at icp = 8."""
     params = corner.includes()
     params += [f".csparam vdd_level = {corner.vdd:g}", f".csparam points = {len(points)}",
                f".csparam first_file = {first_file}", ".csparam timed = 1"]
@@ -167,6 +167,13 @@ def run_tuning(corner, name, points, first_file=1000):
                    f".csparam v_prop_{index} = {point.v_prop:.6f}", f".csparam stop_{index} = {point.stop:.6e}",
                    f".csparam step_{index} = {point.step:.6e}"]
     params += code_sources(DIVIDE, TUNING_RATIO, corner.vdd) + code_sources(PUMP, TUNING_ICP, corner.vdd)
+    return params
+
+
+def run_tuning(corner, name, points, first_file=1000):
+    """Run the tuning deck once over the points, the divider at N = 8 and the pumps'
+    bias at icp = 8, and return each point's output frequency and wave."""
+    params = tuning_params(corner, points, first_file)
     corner.run("loop_tuning", name, params)
 
     rates, waves = [], []

@@ -1,8 +1,6 @@
 #!/usr/bin/env python3
 """Maupil pump match bench"""
 
-import os
-import shutil
 import sys
 from pathlib import Path
 
@@ -13,7 +11,9 @@ sys.path.insert(0, str(ROOT))
 
 from maupil import measure, spice  # noqa: E402
 
-DECK = ROOT / "benches/pump_dc.cir"
+sys.path.insert(0, str(ROOT / "benches"))
+from common import Corner  # noqa: E402
+
 CODES = (8, 15)
 PUMPS = ("int", "prop")
 STATES = ("idle", "up", "dn")
@@ -100,32 +100,17 @@ def match_figures(folder, v_mid):
 
 
 def main():
-    try:
-        header = Path(os.environ["SIGNOFF_HEADER"])
-        netlist = Path(os.environ["SIGNOFF_NETLIST"])
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except (KeyError, ValueError) as error:
-        raise SystemExit(f"pump_dc bench needs the signoff environment: {error}")
-    for path in (header, netlist):
-        if not path.is_file():
-            raise SystemExit(f"{path} is missing")
-
-    # Write the parameters and copy the deck
-    folder.mkdir(parents=True, exist_ok=True)
-    lines = ["* pump match bench parameters", f".include {header}", f".include {netlist}"]
-    (folder / "pump_dc_params.spice").write_text("\n".join(lines) + "\n")
-    shutil.copyfile(DECK, folder / "pump_dc.cir")
+    corner = Corner("pump_dc")
+    folder = corner.folder
     for code in CODES:
         for state in STATES:
             (folder / f"pump_dc_{code}_{state}.txt").unlink(missing_ok=True)
 
     # Run the forced sweeps and take the match
-    say("running pump_dc.cir")
+    params = ["* pump match bench parameters", f".include {corner.header}", f".include {corner.netlist}"]
     try:
-        _, cpu = spice.run((folder / "pump_dc.cir").read_text(), folder, "pump_dc")
-        say(f"pump_dc.cir took {cpu:.1f} CPU seconds")
-        worst, units = match_figures(folder, vdd / 2)
+        corner.run("pump_dc", "pump_dc", params)
+        worst, units = match_figures(folder, corner.vdd / 2)
     except (spice.SimulationError, measure.MeasureError) as error:
         raise SystemExit(f"pump_dc bench failed: {error}")
 
@@ -134,7 +119,7 @@ def main():
     print(f"match_pct = {max(abs(error) for error in worst.values()):.3f}")
     print(f"i_int_unit_ua = {1e6 * units['int']:.4f}")
     print(f"i_prop_unit_ua = {1e6 * units['prop']:.4f}")
-    print(f"cpu_s = {cpu:.1f}")
+    print(f"cpu_s = {sum(corner.cpu.values()):.1f}")
 
 
 if __name__ == "__main__":

@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from common import DIVIDE, PUMP, TUNING_ICP, TUNING_RATIO, Corner, TuningPoint, code_sources, say  # noqa: E402
+from common import Corner, TuningPoint, say, tuning_params  # noqa: E402
 from maupil import measure, model, spice  # noqa: E402
 
 CONTROLS = (0.3, 0.9)
@@ -58,14 +58,7 @@ def run_points(corner, name, points, first_file):
     """Run the tuning deck over the points (N = 8, icp = 8) and return each point's
     output rate, None where its window holds fewer edges than the point needs, or
     FAILED where ngspice stopped inside the point."""
-    params = corner.includes()
-    params += [f".csparam vdd_level = {corner.vdd:g}", f".csparam points = {len(points)}",
-               f".csparam first_file = {first_file}", ".csparam timed = 1"]
-    for index, point in enumerate(points):
-        params += [f".csparam band_{index} = {point.band}", f".csparam v_int_{index} = {point.v_int:.6f}",
-                   f".csparam v_prop_{index} = {point.v_prop:.6f}", f".csparam stop_{index} = {point.stop:.6e}",
-                   f".csparam step_{index} = {point.step:.6e}"]
-    params += code_sources(DIVIDE, TUNING_RATIO, corner.vdd) + code_sources(PUMP, TUNING_ICP, corner.vdd)
+    params = tuning_params(corner, points, first_file)
 
     # A failed run still counts its CPU time, and its whole points still count.
     # Old waves are removed first, so a point that wrote nothing can't read one.

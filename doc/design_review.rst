@@ -143,3 +143,53 @@ After the first transistor loop, the revised plan (injection budget, tracking, l
      - Tracking by one step every 16 samples has no dead band, so the code toggles every 256 cycles.
      - Sampling cycles alternate one and two fine steps later, and the trim moves only when both agree.
      - Logic-bench case dr16_edge_between (code held for 10 000 cycles). The model bench's jitter estimate counts the skipped reset of the sampling cycle and the trim moves (about 1 ps and under 0.01 ps rms at tt in the CI run of commit 9d3a4a9, model).
+
+Fourth review
+-------------
+
+The landing that met every built row at tt, ss and ff was read once more against the whole supply and temperature range, with mismatch at ss and with the drawn ring in view. The range rows and the pump match now hold at -40 and 125 °C and at 1.14 and 1.26 V at every corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 28 28
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - DR17
+     - high
+     - Over supply and temperature the ring gave f_min 696.0 MHz at ff, 1.26 V and 125 °C and f_max 1123.9 MHz at ss, 1.14 V and -40 °C. The floor current, which follows the constant-gm bias, carried most of the ring's current at the bottom of every band (669 of 950 µA into pg at ff, 1.26 V, 125 °C and v_int = 0.3 V).
+     - The floor is cut from 20 to 5 units of i_min, so the V-to-I sets the bottom of every band, and the V-to-I is 1.5 times stronger so that the top at ss, 1.14 V and -40 °C stays above 1150 MHz. The slowest band needed no more capacitance.
+     - Rows range_low, range_high and band_overlap, and the ring's own rows band_width, band_step, range_margin_low and range_margin_high, at -40 and 125 °C and 1.14 and 1.26 V at every corner (ring bench, schematic). range_high_drawn on the extraction is not built yet.
+   * - DR18
+     - high
+     - The jitter estimate of 6.9 ps at tt held 6.2 ps from the ring's starving chain, and the noise decks read the bare ring's devices by name.
+     - The chain's PMOS side has three times the length and area, and the n_starve branch three times pg's current. The noise deck holds pg and n_starve of one ring copy at a free copy's levels and reads the whole noise current into x0, and the chain is counted once from n_starve, with no device read by name.
+     - Rows jitter and jitter_stretch (model bench, every corner, estimate). The chain still gives about 3 ps of the estimate rather than 1 ps; a quieter n_starve needs its own bias for the limiter and the injector's width stage (doc/failures/jitter-bias-noise.md).
+   * - DR19
+     - high
+     - At ff the fine trim spanned 223 ps against coarse steps of 219 to 247 ps, so an injected edge could fall between two coarse units.
+     - The fine units hang on the coarse ramp, so both share one current and one trip point and their ratio is set by capacitors. The logic takes the lower coarse unit's top fine codes when the edge falls in a gap.
+     - Row fine_coarse_ratio (model bench, every corner, least fine range over every coarse step, at least 1.15). The four supply and temperature points of ss and ff were run outside CI (doc/failures/injector-fine-range.md). Logic-bench case dr19_coarse_gap.
+   * - DR20
+     - medium
+     - The duty and spe benches held band codes from earlier schematic runs, which a changed or extracted ring would run below the target frequency.
+     - Each bench picks its band from its own tuning run with the logic's nearest-band rule and times its probes from the tuned period. The loop bench takes N as one parameter that its runs and the logic's search follow.
+     - Rows duty_low, duty_high, static_phase_error and their corner rows (schematic). The same benches on the extraction follow with the drawn ring.
+   * - DR21
+     - high
+     - The static phase error after trim was 20.1 ps at ss against -5.7 ps at tt, and 3 of 16 mismatch samples at ss passed 40 ps.
+     - The sampler clock's replica stage is widened so that it no longer runs late of the sharpened data path, the fine step no longer grows with the slow process, and the spe table reads each code in its second cycle. The spe bench walks in the band nearest 800 MHz, because the decision point follows the slope of the ring's edge.
+     - Row static_phase_error_corners (spe bench, every corner) and static_phase_error (16 samples at tt). make mismatch-corners at ss and ff, recorded in the README.
+   * - DR22
+     - medium
+     - cp_prop's up and dn currents differed by 12.7% at ff, 1.14 V and 125 °C and cp_int's by 7.6% at ss with fast passives, and at ss, 1.14 V and -40 °C the pump bench found no DC solution.
+     - cp_prop's cascode levels sit at the diodes' own gate voltage and cp_int's dn copy and up switches have the headroom for 25 µA at 125 °C. The pump decks use ngspice's own gmin stepping, because the stepping they had asked for is ignored by the kit's compiled models and left source stepping alone at ss and -40 °C.
+     - Row pump_match on the pump DC bench at -40 and 125 °C and 1.14 and 1.26 V at every corner. The crossings with the passives against the transistors were run outside CI (make crossings).
+   * - DR23
+     - medium
+     - A whole CI run took 47 minutes on another machine of the same kind, and the range over supply and temperature adds nine ring runs.
+     - The ring bench times its points from a probe of bands 0 and 15 and reads the rate over fewer periods, the spe detector sweep and walk are shorter, and the pump match is a DC bench of a few CPU seconds a point.
+     - The README's table of CPU time per bench, and the whole run's wall, user and system time.

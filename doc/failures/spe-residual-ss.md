@@ -30,3 +30,7 @@ The search ends one fine step earlier than the last code whose sample reads the 
 The figures are after_trim_ps of the spe bench with nominal devices on the schematic (`signoff sim signoff/maupil.toml spe --corner X --samples 0`). Attempt 3 shows that the decision point follows the slope of the ring's own edge: in a band that runs at 666 MHz it came 18 ps earlier than at 800 MHz, so the bench must walk in the band nearest 800 MHz, and the residual will move with N. The fine step at ss is still 16 ps, because the coarse ramp's bias current is about 20% lower at ss than at tt and the fine range is now a share of the coarse step. The wider clock stage takes the decision about 11 ps earlier at tt and 16 ps earlier at ss, so the windows at tt, ss and ff now lie near -6 to +7 ps, -6 to +10 ps and -8 to +3 ps.
 
 The 16 mismatch samples were not run on the final circuits, neither at ss nor at tt. Samples 1 to 3 at tt alone were run (spe bench, commit ab7bbf2, schematic): after trim 7.4, -1.7 and -17.8 ps, with decision points of -13.7, -21.2 and -41.1 ps. The row static_phase_error over all 16 samples has not been run since the change, and sample 3 shows that the decision point can move more than 20 ps with mismatch.
+
+## On the final ring
+
+Attempt 4 ran on the ring of commit 79fc92f. On the final ring (larger starving heads, the chain at 0.78 µm) with the final injector and pumps, the spe bench gave after_trim_ps -19.29 ps at tt, -12.93 ps at ss and -11.86 ps at ff, with the samplers' decision point at -36.55, -33.06 and -28.17 ps and the bench's own bands 6, 2 and 13 (`signoff sim signoff/maupil.toml spe --corner tt,ss,ff --samples 0`, run build/pre, commit 6e78513 merged with the ring, pump and bench changes, schematic). The spread between the corners is 7.4 ps, against 30 ps before, and every corner is within the ±40 ps row, but tt lies 4.3 ps outside the ±15 ps wanted for the nominal residual. The decision point follows the slope of the ring's own falling edge at x0, which the final ring's starving heads made slower, so the samplers now decide some 15 ps earlier at every corner. A later sampler clock by that amount (a load on the replica's output, taken alike at every corner) is the next step; it was not tried here.
