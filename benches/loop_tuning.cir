@@ -33,17 +33,21 @@ rcode_band0 band0_s band0 1k
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-option numdgt=12
-* go straight to source stepping, because the references and the pump followers
-* make the direct and gmin-stepped operating points slow to converge, and gmin
-* stepping fails here at every corner
-option gminsteps=0 noopiter itl1=1000 itl2=1000
-* A 1 pS shunt on every node lets the solver find the operating point at ss
-* and -40 C, where the off devices' leakage alone does not tie their nodes
-option rshunt=1e12
-
 let point = 0
 while point < points
+  * Start every point from a freshly parsed circuit. A point searched from the
+  * last point's state can stall in the transient operating point (seen at ff
+  * with mismatch), and reset drops the options, so they are set here.
+  reset
+  * go straight to source stepping, because the references and the pump followers
+  * make the direct and gmin-stepped operating points slow to converge, and gmin
+  * stepping fails here at every corner
+  option gminsteps=0 noopiter itl1=1000 itl2=1000
+  * A 1 pS shunt on every node lets the solver find the operating point at ss
+  * and -40 C, where the off devices' leakage alone does not tie their nodes
+  option rshunt=1e12
+  option numdgt=12
+
   let band = band_$&point
   let bit3 = floor(band / 8)
   let bit2 = floor(band / 4) - 2 * bit3

@@ -471,20 +471,9 @@ C {devices/lab_pin.sym} 240 2330 0 1 {name=lci23b lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 360 2300 0 0 {name=Cint24 model=cap_cmim w=28.8u l=28.8u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 360 2270 0 1 {name=lci24a lab=v_int}
 C {devices/lab_pin.sym} 360 2330 0 1 {name=lci24b lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 480 2300 0 0 {name=Cint25 model=cap_cmim w=28.8u l=28.8u m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 480 2270 0 1 {name=lci25a lab=v_int}
-C {devices/lab_pin.sym} 480 2330 0 1 {name=lci25b lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 600 2300 0 0 {name=Cint26 model=cap_cmim w=28.8u l=28.8u m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 600 2270 0 1 {name=lci26a lab=v_int}
-C {devices/lab_pin.sym} 600 2330 0 1 {name=lci26b lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 720 2300 0 0 {name=Cint27 model=cap_cmim w=28.8u l=28.8u m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 720 2270 0 1 {name=lci27a lab=v_int}
-C {devices/lab_pin.sym} 720 2330 0 1 {name=lci27b lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 840 2300 0 0 {name=Cint28 model=cap_cmim w=28.8u l=28.8u m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 840 2270 0 1 {name=lci28a lab=v_int}
-C {devices/lab_pin.sym} 840 2330 0 1 {name=lci28b lab=vss}
-T {C_i: 28 units of 1.25 pF, 35 pF in all. K_I T stays below about (K_p T)^2 at ff, N = 10,
-where the proportional pump's pulse-mode current is lowest, so the loop without injection keeps 45 deg} -80 1790 0 0 0.4 0.4 {}
+T {C_i: 24 units of 1.25 pF, 30 pF in all. K_I T stays near (K_p T)^2 at ff, N = 10, where the
+proportional pump's pulse-mode current is lowest, so the loop without injection keeps 45 deg;
+more C_i moves the model away from the transistors at ss} -80 1790 0 0 0.4 0.4 {}
 C {sg13g2_pr/cap_cmim.sym} 1920 1900 0 0 {name=Cdump model=cap_cmim w=18u l=18u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1920 1870 0 1 {name=l197 lab=dump}
 C {devices/lab_pin.sym} 1920 1930 0 1 {name=l198 lab=vss}

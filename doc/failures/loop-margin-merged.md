@@ -8,13 +8,17 @@ With the final ring, injector and pumps together, the model bench gave pm_min_de
 
 At ff the worst margin is in the mode without injection at N = 10, with K_p·T 0.074 and K_I·T 0.0079. The proportional pump's pulse-mode current fell by about 6% with the pump changes for the match over supply and temperature, so K_I·T rose to 1.44 times (K_p·T)², well past the 0.7 that the plan allows. At ss the widest bandwidth is with injection on at N = 7 (β 0.085, K_p·T 0.124), where the integral path adds to g.
 
-## Fix
+## Attempt 1: 35 pF
 
-C_i goes from 20 to 28 units of 1.25 pF (35 pF), which lowers K_I·T by 0.71 at every corner and leaves K_p·T and β as they are. The model on the measured parameters of run build/pre, with C_i scaled alone, gave 50.7° at ff and 4.85 MHz at ss. The model bench on the changed schematic then gave:
+C_i went from 20 to 28 units of 1.25 pF (35 pF), which lowers K_I·T by 0.71 at every corner and leaves K_p·T and β as they are. The model on the measured parameters of run build/pre, with C_i scaled alone, gave 50.7° at ff and 4.85 MHz at ss. The model bench on the changed schematic then gave:
 
 | corner | bw_min_mhz | bw_max_mhz | pm_min_deg |
 |---|---|---|---|
 | ss | 2.975 | 4.846 | 63.33 |
 | ff | 2.432 | 3.844 | 50.73 |
 
-(run build/pre2, schematic and model). C_i takes 8,300 µm² more of cap_cmim.
+(run build/pre2, schematic and model). The loop bench at ss on that schematic then gave step_error_pct 20.89 against the 20% of model_agreement (locked, spur -55.41 dBc, run build/pre3), where it had given 18.21 with 25 pF (run build/pre). The weaker integral path moves the transistor loop further from the model at ss over its 17 cycles.
+
+## Attempt 2: 30 pF
+
+C_i is 24 units of 1.25 pF (30 pF). The model on the parameters of run build/pre, with C_i scaled alone, gives 47.8° at ff and 4.93 MHz at ss.
