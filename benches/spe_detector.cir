@@ -38,10 +38,10 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-* A short gmin stepping ahead of source stepping found the operating point of
-* mismatch samples where source stepping alone fell back to a transient
-* operating point that ran for many minutes.
-option gminsteps=5 noopiter
+* Leave gmin stepping at ngspice's dynamic default. A set gminsteps selects the
+* older form, which the compiled transistor models ignore, and at ff with
+* mismatch the transient operating point that followed it failed.
+option noopiter
 tran 5p $&detector_stop 0 $&detector_step
 wrdata detector.txt v(ref) v(fb) i(vhold)
 .endc

@@ -26,11 +26,11 @@ C {devices/lab_pin.sym} 20 30 0 1 {name=l5 lab=n1}
 C {devices/lab_pin.sym} -20 60 0 0 {name=l6 lab=in}
 C {devices/lab_pin.sym} 20 90 0 1 {name=l7 lab=vss}
 C {devices/lab_pin.sym} 20 60 0 1 {name=l8 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -40 0 0 {name=MP2 l=0.13u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -40 0 0 {name=MP2 l=0.13u w=3.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.7p ad=1.7p ps=10.68u pd=10.68u
+as=1.19p ad=1.19p ps=7.68u pd=7.68u
 }
-T {W=5u: P/N 2.8 nulls duty change} 340 -140 0 0 0.2 0.2 {}
+T {W=3.5u: P/N 1.9 centres the duty cycle, since the ring's starving heads give x1 a longer high time} 340 -140 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 420 -70 0 1 {name=l9 lab=vdd}
 C {devices/lab_pin.sym} 380 -40 0 0 {name=l10 lab=n1}
 C {devices/lab_pin.sym} 420 -10 0 1 {name=l11 lab=n2}

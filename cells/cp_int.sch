@@ -465,13 +465,7 @@ C {devices/lab_pin.sym} 0 2330 0 1 {name=lci21b lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 120 2300 0 0 {name=Cint22 model=cap_cmim w=28.8u l=28.8u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 120 2270 0 1 {name=lci22a lab=v_int}
 C {devices/lab_pin.sym} 120 2330 0 1 {name=lci22b lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 240 2300 0 0 {name=Cint23 model=cap_cmim w=28.8u l=28.8u m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 240 2270 0 1 {name=lci23a lab=v_int}
-C {devices/lab_pin.sym} 240 2330 0 1 {name=lci23b lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 360 2300 0 0 {name=Cint24 model=cap_cmim w=28.8u l=28.8u m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 360 2270 0 1 {name=lci24a lab=v_int}
-C {devices/lab_pin.sym} 360 2330 0 1 {name=lci24b lab=vss}
-T {C_i: 24 units of 1.25 pF, 30 pF in all. K_I T stays near (K_p T)^2 at ff, N = 10, where the
+T {C_i: 22 units of 1.25 pF, 27.5 pF in all. K_I T stays near (K_p T)^2 at ff, N = 10, where the
 proportional pump's pulse-mode current is lowest, so the loop without injection keeps 45 deg;
 more C_i moves the model away from the transistors at ss} -80 1790 0 0 0.4 0.4 {}
 C {sg13g2_pr/cap_cmim.sym} 1920 1900 0 0 {name=Cdump model=cap_cmim w=18u l=18u m=1 spiceprefix=X}

@@ -82,10 +82,10 @@ Run the tests, which are the logic's lint and synthesis, the whole sign-off run 
 | cell | function | design |
 |---|---|---|
 | pfd | tristate phase-frequency detector | two sg13g2_dfrbp_1, a NAND and a reset delay; each output is gated by the shared reset. loop_en low holds both flops in reset. |
-| cp_int | integral pump and C_i | current steering into 25 pF of cap_cmim (1 µA a unit). The dump node follows v_int. loop_en low steers both currents into the dump and holds v_int at v_mid. The source and sink nodes carry 0.49 pF each, so the dump switch's hand-over doesn't pull them, and short pulses move the same charge either way. |
-| cp_prop | proportional pump and filter | current steering into R_p = 8 kΩ of rppd to v_mid with C_p = 1.5 pF across it (4 µA a unit). The switches are driven as cascodes through full-swing skewed gates and strong inverters, so a source or sink always has a path and short pulses move the same charge either way. |
-| ring | oscillator, bank, injection switch | three current-starved inverters, a replica V-to-I (K_prop about 0.4 K_int) whose starving chain carries twice the stage current, so its own noise reaches v_int 13 dB lower, with a floor current filtered at about 120 kHz (0.25 MΩ of rhigh and 5.4 pF), a 4-bit binary cap_cmim bank on every node, and a 1 µm / 0.13 µm pull-down on x0 in series with a 0.7 µm / 0.26 µm limiter whose gate is the ring's own NMOS starving bias (n_starve), so the injected charge follows the stage current |
-| injector | pulse generator, trim, samplers | a starved ramp with seven coarse units of about 0.25 ns and 31 fine units (trim[7:5], trim[4:0]), an edge cutter whose width stage is a starved inverter on n_starve, nine flops that retime trim and inj_en on the falling edge of ref, and two samplers that read sharpened copies of x0 and x1 (two inverters each, trip point at vdd/2) on a clock delayed by a copy of those inverters |
+| cp_int | integral pump and C_i | current steering into 30 pF of cap_cmim (1 µA a unit). The dump node follows v_int. loop_en low steers both currents into the dump and holds v_int at v_mid. The source and sink nodes carry 0.49 pF each, so the dump switch's hand-over doesn't pull them, and short pulses move the same charge either way. The dn copy and the up switches have the headroom for 25 µA at 125 °C, so the up and dn currents match within 5% from 0.3 to 0.9 V over the whole supply and temperature range. |
+| cp_prop | proportional pump and filter | current steering into R_p = 8 kΩ of rppd to v_mid with C_p = 1.5 pF across it (4 µA a unit). The switches are driven as cascodes through full-swing skewed gates and strong inverters, so a source or sink always has a path and short pulses move the same charge either way. The cascode levels sit at the diodes' own gate voltage, which keeps both current sources in saturation at 125 °C and 1.14 V. |
+| ring | oscillator, bank, injection switch | three current-starved inverters and a replica V-to-I (MNINT 30 µm / 0.5 µm on 0.8 square of rppd, MNPROP 7 µm / 0.5 µm on 4 squares). The floor current that lets the ring start is 5 units of i_min, filtered at about 120 kHz (0.25 MΩ of rhigh and 5.4 pF), so the V-to-I sets the bottom of every band and the range no longer follows the constant-gm bias. The starving chain's PMOS side is 0.78 µm long (MPD 120 µm, MPN 360 µm, heads 60 µm) and the n_starve branch carries three times pg's current, which keeps the chain's flicker noise low. A 4-bit binary cap_cmim bank sits on every node, and a 1 µm / 0.13 µm pull-down on x0 is in series with a 0.7 µm / 0.26 µm limiter whose gate is the ring's own NMOS starving bias (n_starve), so the injected charge follows the stage current. pg and n_starve are ports, so the noise bench can hold them. |
+| injector | pulse generator, trim, samplers | a starved ramp with seven coarse units of about 0.25 ns (trim[7:5]) and 31 fine units (trim[4:0]) that hang on the same ramp, so the fine range is a fixed share of the coarse step (at least 1.15 times it) at every corner. The ramp's comparator trips near 0.45 V, so the fine switches keep their drive at ss, -40 °C and 1.14 V. An edge cutter whose width stage is a starved inverter on n_starve follows, with nine flops that retime trim and inj_en on the falling edge of ref, and two samplers that read sharpened copies of x0 and x1 (two inverters each, trip point at vdd/2) on a clock delayed by a copy of those inverters |
 | div | divider 4 to 15 | three TSPC 2/3 cells in a modulus chain with range extension, behind an input inverter on x2 |
 | bias | references | a constant-gm core with cascoded mirrors, icp-scaled outputs for both pumps, 20 µA for the ring and the injector, and v_mid from a 1 kΩ + 1 kΩ rppd divider with 6.2 pF, stiff enough that the proportional pump's current returns with a 3 ns time constant |
 | buf | output buffer | four tapered inverters from x1 into 200 fF |
@@ -110,7 +110,7 @@ The schematics are in cells/, one xschem file a cell with the reason for each si
 
 ## Logic
 
-The logic (rtl/, top module `maupil_logic`) runs on ref. After reset it waits 6 µs for the bias (the ring's floor filter), searches the band with loop_en low (a binary search of 8-cycle waits and 32-cycle counts, then the two neighbouring codes over 128 cycles each, keeping the one nearer to 128), closes the loop, declares count lock after 8 windows of 16 cycles with exactly 16 fb edges, waits SETTLE, trims the injection with the pulse running and the switch held off (coarse steps, then a binary fine search on 16-sample majorities, the last decision repeated) and sets inj_en. fb is counted by a Gray counter in the fb domain, captured on the falling edge of ref and synchronised by two flops.
+The logic (rtl/, top module `maupil_logic`) runs on ref. After reset it waits 6 µs for the bias (the ring's floor filter), searches the band with loop_en low (a binary search of 8-cycle waits and 32-cycle counts, then the two neighbouring codes over 128 cycles each, keeping the one nearer to 128), closes the loop, declares count lock after 8 windows of 16 cycles with exactly 16 fb edges, waits SETTLE, trims the injection with the pulse running and the switch held off (coarse steps, then a binary fine search on 16-sample majorities, the last decision repeated) and sets inj_en. When the ring's edge falls in a gap between two coarse units, the search takes the top fine codes of the lower unit rather than ending in cal_fail. fb is counted by a Gray counter in the fb domain, captured on the falling edge of ref and synchronised by two flops.
 
 In LOCKED, one cycle in 16 is a sampling cycle with the switch held off and the trim one or two fine steps later. The fine code moves one step only when both majorities agree. When it nears either end, the neighbouring coarse unit is probed in the sampling cycles, and the trim hands over to it in one update with injection on. No trim decision is taken in the first 200 cycles after injection is turned off. The fb count difference is accumulated from lock, and lost is set when it reaches 2 or when one window is off by 2, which turns injection off and restarts the band search. The window in progress at reset or arming is skipped, so a preset start sets no false lost. A lock timeout of 2048 cycles from loop close sets cal_fail, and the loop stays closed with injection off.
 
@@ -130,7 +130,7 @@ The ICP table holds 10 units at every N. The ring's gain scales with the band's 
 
 ## Model
 
-maupil/model.py holds the loop's parameters (`Params`, saved as JSON by the model bench), a plant stepped once a reference cycle (`Plant`, which the logic bench closes around the RTL) and the sampled loop in z. The plant carries the ring's tuning per band, the detector's lock point, both pumps with their pulse-mode currents, the proportional filter with the v_mid node, the divider delay, the injector's delay for every trim code, the samplers and the measured one-sided injection correction. The z-domain loop gives the closed-loop bandwidth and the open-loop phase margin at every N in both modes: injection off, a type-II loop with shares K_p·T and K_I·T a cycle, and injection on, with the slope β of the measured correction at the trim's early target added. The bandwidth and margin rows take the worst of both modes over N = 6 to 10. maupil/noise.py holds the jitter estimate. The ring's impulse sensitivity comes from 20 charge kicks of 2 fC on x0 in one transient, and its device noise from .noise at frozen points along the cycle. The starving chain's noise is referred to v_int, and the pumps' output noise and the bias come from their own .noise runs. The divider and the detector are counted as ring-stage transitions, and the injector's delay line, the skipped reset of the sampling cycle and the trim moves are estimated from the measured bias noise and the loop model. The bench's log marks each of these as an estimate. Each source is folded through its own transfer in the sampled loop with injection on and integrated from 10 kHz to 50 MHz.
+maupil/model.py holds the loop's parameters (`Params`, saved as JSON by the model bench), a plant stepped once a reference cycle (`Plant`, which the logic bench closes around the RTL) and the sampled loop in z. The plant carries the ring's tuning per band, the detector's lock point, both pumps with their pulse-mode currents, the proportional filter with the v_mid node, the divider delay, the injector's delay for every trim code, the samplers at the decision point that the model bench measures with the spe bench's walk in the band that N = 8 picks, and the measured one-sided injection correction. The z-domain loop gives the closed-loop bandwidth and the open-loop phase margin at every N in both modes: injection off, a type-II loop with shares K_p·T and K_I·T a cycle, and injection on, with the slope β of the measured correction at the trim's early target added. The bandwidth and margin rows take the worst of both modes over N = 6 to 10. maupil/noise.py holds the jitter estimate. The ring's impulse sensitivity comes from 20 charge kicks of 2 fC on x0 in one transient, and its device noise from .noise at frozen points along the cycle, with pg and n_starve of that ring held at a free copy's levels, so the stage noise leaves the starving chain out and no device is read by name. The starving chain's noise is counted once, from n_starve, and the pumps' output noise and the bias come from their own .noise runs. The divider and the detector are counted as ring-stage transitions, and the injector's delay line, the skipped reset of the sampling cycle and the trim moves are estimated from the measured bias noise and the loop model. The bench's log marks each of these as an estimate. Each source is folded through its own transfer in the sampled loop with injection on and integrated from 10 kHz to 50 MHz.
 
 ## Benches
 
@@ -138,12 +138,13 @@ Every bench includes the corner's header and the netlist of its cells from signo
 
 | bench | what it runs | figures |
 |---|---|---|
-| ring | the ring with its divider, buffer, the injector's samplers and the bias, every band at v_int = 0.3 and 0.9 V, and bands 0 and 1 at v_mid (benches/loop_tuning.cir, each point from its own operating point and timed from a guess of its frequency) | f_min_mhz, f_max_mhz, overlap_min_pct, band_width_min_pct, code0_step_pct |
-| pump | bias, detector and both pumps with the ring as their load: the hold with loop_en low, the up and dn currents with the output forced from 0.3 to 0.9 V, and the charge of detector pulses at fb - ref of ±20 and ±40 ps, with the detector started from reset and steps of at most 5 ps | hold_mv, match_pct, pulse_balance_pct |
-| model | the pumps, the ring's bands at v_mid and the tuning of the bands that N = 6 to 10 pick, the detector's charge balance, the injector's delays at coarse codes 0, 3 and 7 and fine code 31 with the rest fitted, and the injection correction on transistors at 7 errors of both signs (benches/injection.py); then the model at every N, the logic's RTL around the plant from reset to LOCKED, and the jitter estimate (benches/jitter.py) | bw_min_mhz, bw_max_mhz, pm_min_deg, lock_us, jitter_ps |
+| ring | the ring with its divider, buffer, the injector's samplers and the bias, at -40 and 125 °C and 1.14 and 1.26 V at every corner: a probe of bands 0 and 15 times the points, then bands 0 and 1 at v_mid and every band at v_int = 0.3 and 0.9 V (benches/loop_tuning.cir, each point from its own operating point, its rate read from both edge senses over about two periods at 28 steps a period) | f_min_mhz, f_max_mhz, overlap_min_pct, band_width_min_pct, code0_step_pct |
+| pump | bias, detector and both pumps with the ring as their load: the hold with loop_en low, and the charge of detector pulses at fb - ref of ±20 and ±40 ps, with the detector started from reset and steps of at most 5 ps | hold_mv, pulse_balance_pct |
+| pump_dc | bias, both pumps, the ring and the buffer, at -40 and 125 °C and 1.14 and 1.26 V at every corner: DC sweeps of both forced outputs from 0.3 to 0.9 V in 25 mV steps, idle, with up held and with dn held, at icp = 8 and 15 | match_pct |
+| model | the pumps, the ring's bands at v_mid and the tuning of the bands that N = 6 to 10 pick, the detector's charge balance, the injector's delay at every coarse code and at fine codes 31 and 255, the samplers' decision point in the band that N = 8 picks (the spe bench's own free run and walk), and the injection correction on transistors at 7 errors of both signs (benches/injection.py); then the model at every N, the logic's RTL around the plant from reset to LOCKED, and the jitter estimate (benches/jitter.py) | bw_min_mhz, bw_max_mhz, pm_min_deg, lock_us, jitter_ps, fine_coarse_ratio_min |
 | loop | the model bench's block runs, the settling run, the open-loop timing run, the logic's trim search, then the transistor loop with the logic in the run, and the model from the same start | locked, spur_dbc, power_mw, step_error_pct |
-| duty | the ring, injector and buffer with the bias and divider, free-running first, then injected 40 ps before and after the ring's own edge at N = 6, 8 and 10 | min_pct, max_pct |
-| spe | the detector's charge balance, the divider delay, the injector's coarse codes and fine bits, and the samplers' decision point from a walk of x0 past the pulse with the switch off; then the logic's RTL searches the trim on those tables | after_trim_ps, before_trim_ps |
+| duty | the ring, injector and buffer with the bias and divider, in the bands that its own tuning run picks for N = 6, 8 and 10 (the logic's nearest-band rule), free-running first, then injected 40 ps before and after the ring's own edge, with every probe timed from the tuned period | min_pct, max_pct |
+| spe | the band that its own tuning run picks for N = 8, the detector's charge balance, the divider delay, the injector's coarse codes and fine bits (each code held two cycles and read in the second), and the samplers' decision point from a walk of x0 past the pulse with the switch off; then the logic's RTL searches the trim on those tables | after_trim_ps, before_trim_ps |
 | logic | cocotb on Icarus: the RTL closed around the model's plant, one case for each review finding that the logic covers | failures, cal_fail_flagged |
 | reset | Icarus: every output of `maupil_logic` after reset, and after a preset start | unknown_outputs |
 
@@ -151,7 +152,7 @@ Every bench includes the corner's header and the netlist of its cells from signo
 
 The loop bench uses the specification's two-run form at every corner, because the transistor loop needs about 110 reference cycles to settle from a phase step after the gain redesign (over 30 minutes a corner).
 
-1. It takes the corner's parameters from the model bench's block runs and the band that N = 8 picks.
+1. It takes the corner's parameters from the model bench's block runs and the band that N picks. N is one parameter of the bench (8 in CI), which every run and the logic's search follow.
 2. The settling run puts a behavioural ring and divider (behav/osc.spice, the band's measured tuning and divider delay) in place of the transistor ring, divider and buffer, keeps the detector, the pumps and the bias on transistors, and runs 100 reference cycles. The injection's measured advance a cycle at the early target enters as the matching rise of the behavioural ring's frequency, so the settled state is one that injection doesn't move.
 3. The open-loop timing run holds the settled controls on the transistor ring, divider and injector, measures the ring's frequency and its gain over a 20 mV step of v_int, the time from fb to the ring's own x0 edge, and the injector's delay for each coarse code and each fine bit. v_int is moved by the frequency error over the measured gain.
 4. The logic's own search (`benches/logic.py search`) runs on those tables at the settling run's lock point and gives the band and trim codes.
@@ -161,14 +162,14 @@ The loop counts as locked when the settling run's v_int moves by at most 0.5 mV 
 
 ## Corner crossings
 
-The corner crossings that the supply, temperature and passive ranges allow were run once outside CI (`make crossings`, benches/crossings.toml) with the ring and pump benches, from the schematic. The ring runs used the circuits of commit 9d3a4a9. The pump runs used the integral pump of this landing on the commit before the ring's starving chain was changed, which the pump bench doesn't simulate apart from the ring as a load. The tuning and pump decks take a 1 pS shunt on every node, without which no operating point was found at ss and -40 °C (doc/failures/crossing-ss-cold-op.md). The crossings are not met everywhere, and each miss is listed in signoff/pending.
+The range rows and the pump match run in CI at -40 and 125 °C and at 1.14 and 1.26 V at every corner. The crossings of the passives against the transistors, and the pump bench's hold and pulse balance beyond the corners, were run once outside CI (`make crossings`, benches/crossings.toml) with the ring, pump and pump_dc benches, from the schematic, on the ring, injector and pumps of this landing before C_i was enlarged, which none of these benches sees (they hold or force the pump outputs). The crossings are not met everywhere, and each miss is listed in signoff/pending.
 
-| crossing | process, supply, temperature, passives | ring bench | pump bench |
-|---|---|---|---|
-| ss_cold | ss, 1.14 V, -40 °C, wcs | f_min 205.3 MHz, f_max 1123.9 MHz (1000 met, the own 1150 margin missed), overlap 86.9%, narrowest band 86.7% | stops: a DC sweep of the forced output finds no solution |
-| ff_hot_low | ff, 1.14 V, 125 °C, bcs | f_min 631.6 MHz (range_low missed), f_max 1963.9 MHz, overlap 53.1%, narrowest band 19.6% (band_width missed) | hold 0.003 mV, match 12.7% (pump_match missed), pulse balance 3.7% |
-| ss_passives_fast | ss, 1.14 V, 125 °C, bcs | f_min 417.5 MHz, f_max 1318.8 MHz, overlap 51.2%, narrowest band 19.7% (band_width missed) | hold 0.004 mV, match 7.6% (pump_match missed), pulse balance 3.2% |
-| ff_passives_slow | ff, 1.26 V, -40 °C, wcs | f_min 369.8 MHz, f_max 1957.7 MHz, overlap 86.0%, narrowest band 80.4% | not run again after the integral pump's change (match 4.1% and pulse balance 15.8% before it) |
+| crossing | process, supply, temperature, passives | ring bench | pump_dc bench | pump bench |
+|---|---|---|---|---|
+| ss_cold | ss, 1.14 V, -40 °C, wcs | f_min 95.7 MHz, f_max 1295.9 MHz, overlap 94.6%, narrowest band 282.0% | match 4.24% | hold 0.005 mV, pulse balance 8.47% |
+| ff_hot_low | ff, 1.14 V, 125 °C, bcs | f_min 460.8 MHz, f_max 2261.2 MHz, overlap 79.0%, narrowest band 50.2% | match 4.35% | hold 0.006 mV, pulse balance 12.51% (pump_pulse_balance missed) |
+| ss_passives_fast | ss, 1.14 V, 125 °C, bcs | f_min 255.6 MHz, f_max 1446.5 MHz, overlap 85.1%, narrowest band 76.6% | match 4.95% | hold 0.007 mV, pulse balance 10.48% (pump_pulse_balance missed) |
+| ff_passives_slow | ff, 1.26 V, -40 °C, wcs | f_min 216.7 MHz, f_max 2399.8 MHz, overlap 90.3%, narrowest band 160.7% | match 2.91% | hold 0.005 mV, pulse balance 1.07% |
 
 The duty, spe and loop benches were not run at the crossings.
 

@@ -22,3 +22,8 @@ C_i went from 20 to 28 units of 1.25 pF (35 pF), which lowers K_I·T by 0.71 at 
 ## Attempt 2: 30 pF
 
 C_i is 24 units of 1.25 pF (30 pF). The model on the parameters of run build/pre, with C_i scaled alone, gives 47.8° at ff and 4.93 MHz at ss.
+The model bench on that schematic gave 47.81° at ff and 4.927 MHz at ss (run build/pre5), but the loop bench at ss gave step_error_pct 20.46 (locked, run build/pre5), still beyond 20%.
+
+## Attempt 3: 27.5 pF
+
+C_i is 22 units of 1.25 pF (27.5 pF), the least that keeps the margin at ff with some room. The model bench gave pm_min_deg 46.13° at ff and bw_max_mhz 4.944 MHz at ss, and the loop bench at ss gave step_error_pct 16.87 (locked, spur -56.07 dBc), all met (run build/pre7, schematic and model). The agreement at ss does not move smoothly with C_i (18.21 at 25 pF, 16.87 at 27.5 pF, 20.46 at 30 pF, 20.89 at 35 pF), so its margin is uncertain. The trim lands 23 ps after the ring's own edge at ss in the transistor run (static_error_ps), where the pull-down barely acts, and a sampler decision point nearer the injected edge would give both rows more room (doc/failures/spe-residual-ss.md).
