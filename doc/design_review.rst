@@ -172,7 +172,7 @@ The landing that met every built row at tt, ss and ff was read once more against
      - high
      - At ff the fine trim spanned 223 ps against coarse steps of 219 to 247 ps, so an injected edge could fall between two coarse units.
      - The fine units hang on the coarse ramp, so both share one current and one trip point and their ratio is set by capacitors. The logic takes the lower coarse unit's top fine codes when the edge falls in a gap.
-     - Row fine_coarse_ratio (model bench, every corner, least fine range over every coarse step, at least 1.15). The four supply and temperature points of ss and ff were run outside CI (doc/failures/injector-fine-range.md). Logic-bench case dr19_coarse_gap.
+     - Row fine_coarse_ratio (model bench, every corner, least fine range over every coarse step, at least 1.15). The four supply and temperature points of ss and ff were run outside CI (doc/failures/injector-fine-range.md). Logic-bench case dr19_edge_in_coarse_gap, with a 24 ps gap between two coarse units.
    * - DR20
      - medium
      - The duty and spe benches held band codes from earlier schematic runs, which a changed or extracted ring would run below the target frequency.
@@ -181,7 +181,7 @@ The landing that met every built row at tt, ss and ff was read once more against
    * - DR21
      - high
      - The static phase error after trim was 20.1 ps at ss against -5.7 ps at tt, and 3 of 16 mismatch samples at ss passed 40 ps.
-     - The sampler clock's replica stage is widened so that it no longer runs late of the sharpened data path, the fine step no longer grows with the slow process, and the spe table reads each code in its second cycle. The spe bench walks in the band nearest 800 MHz, because the decision point follows the slope of the ring's edge.
+     - The sampler clock's replica stage is widened so that it no longer runs late of the sharpened data path at ss, the fine step is a share of the coarse step, and the spe table reads each code in its second cycle. The spe bench walks in the band nearest 800 MHz, because the decision point follows the slope of the ring's edge. On the final ring the nominal residual is -17.9 ps at tt, -12.9 ps at ss and -11.9 ps at ff, so tt still lies outside the ±15 ps wanted (doc/failures/spe-residual-ss.md).
      - Row static_phase_error_corners (spe bench, every corner) and static_phase_error (16 samples at tt). make mismatch-corners at ss and ff, recorded in the README.
    * - DR22
      - medium
