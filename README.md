@@ -125,7 +125,7 @@ In LOCKED, one cycle in 16 is a sampling cycle with the switch held off and the 
 
 State codes are 0 IDLE, 1 BIAS, 2 BAND, 3 PAIR, 4 COUNT_LOCK, 5 SETTLE, 6 COARSE, 7 FINE, 8 VERIFY, 9 LOCKED, 10 FAIL and 11 MANUAL. The reset values of CTRL, DIV, BAND, TRIM and ICP are parameters of `maupil_logic`, which the transistor loop bench uses to start in manual mode with the codes loaded.
 
-The ICP table holds 10 units at every N. The ring's gain scales with the band's frequency, so K_p·T is nearly flat over N, and 10 units is the highest code that keeps the bandwidth inside 5 MHz with margin at every corner on the model bench's parameters, which puts K_p·T at 0.066 at ss against the plan's 0.07.
+The ICP table holds 10 units at every N. The ring's gain scales with the band's frequency, so K_p·T is nearly flat over N. With 10 units the CI run's model bench gives K_p·T from 0.074 (ff, N = 10, the weakest) to 0.124 (ss, N = 7), and C_i of 27.5 pF keeps the margin at ff above 45° while the bandwidth at ss stays below 5 MHz (doc/failures/loop-margin-merged.md).
 
 ## Model
 
@@ -172,7 +172,7 @@ The range rows and the pump match run in CI at -40 and 125 °C and at 1.14 and 1
 
 The duty, spe and loop benches were not run at the crossings.
 
-The 16 mismatch samples of the duty and spe benches were run at ss and ff outside CI (`make mismatch-corners`, schematic, commit e0d7149, before the starving chain's change). The duty cycle stayed between 47.77% and 51.59% over the 32 samples. The spe bench gave after_trim_ps from -13.1 to 43.3 ps over 27 samples, with ss sample 10 at 43.3 ps beyond the 40 ps that the tt row allows, and no figure for five samples whose detector balance lay beyond the sweep then in use. The sweep was widened after that run (doc/failures/spe-detector-range.md), and the 32 samples were not run again.
+The 16 mismatch samples of the duty and spe benches were run at ss and ff outside CI on the circuits of this landing (schematic). The duty cycle came from `make mismatch-corners` with the buffer of commit 4721ad7: 46.83 to 51.99% over 16 of 16 samples at ss and 48.50 to 52.17% at ff. That run's spe part lost six samples, to a walk that stopped short of the samplers' decision point and a detector deck that found no operating point (doc/failures/spe-detector-range.md), so the spe samples were run again after both were mended, with the same bench (`signoff sim signoff/maupil.toml spe --corner ss,ff`): after_trim_ps from -37.01 to 8.59 ps over 16 of 16 samples at ss (samples 14 and 3 at -37.01 and -36.76 ps) and from -19.22 to 6.01 ps over 16 of 16 at ff. Every sample is within ±40 ps and 45 to 55%, with least margin at ss, where the samplers' early decision point pulls the residual negative (doc/failures/spe-residual-ss.md).
 
 ## Bring-up
 
