@@ -4,7 +4,7 @@ PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
-CELLS := pfd cp_int cp_prop ring injector div bias buf
+CELLS := pfd cp_int cp_prop ring injector div bias buf injected_ring
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG := signoff/maupil.toml
 
@@ -15,6 +15,8 @@ netlists: $(NETLISTS)
 
 # Netlist each leaf schematic as a subcircuit. xschem can exit 0 without a
 # netlist, so the rule checks for the closing .ends.
+# injected_ring's netlist holds ring and buf as well
+build/netlist/injected_ring.spice: cells/ring.sch cells/ring.sym cells/buf.sch cells/buf.sym
 build/netlist/%.spice: cells/%.sch
 	@mkdir -p build/netlist $(HOME)/.xschem
 	cd cells && xschem -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1' \

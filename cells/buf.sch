@@ -80,27 +80,3 @@ C {devices/lab_pin.sym} 1220 30 0 1 {name=l29 lab=out}
 C {devices/lab_pin.sym} 1180 60 0 0 {name=l30 lab=n3}
 C {devices/lab_pin.sym} 1220 90 0 1 {name=l31 lab=vss}
 C {devices/lab_pin.sym} 1220 60 0 1 {name=l32 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} -100 250 0 0 {name=C1 model=cparasitic C=1.6f spiceprefix=X}
-C {devices/lab_pin.sym} -100 220 0 1 {name=l33 lab=in}
-C {devices/lab_pin.sym} -100 280 0 1 {name=l34 lab=vss}
-T {2 terminals, 10 um route} -80 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 300 250 0 0 {name=C2 model=cparasitic C=2.2f spiceprefix=X}
-C {devices/lab_pin.sym} 300 220 0 1 {name=l35 lab=n1}
-C {devices/lab_pin.sym} 300 280 0 1 {name=l36 lab=vss}
-T {4 terminals, 10 um route} 320 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 700 250 0 0 {name=C3 model=cparasitic C=3.2f spiceprefix=X}
-C {devices/lab_pin.sym} 700 220 0 1 {name=l37 lab=n2}
-C {devices/lab_pin.sym} 700 280 0 1 {name=l38 lab=vss}
-T {4 terminals, 20 um route} 720 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1100 250 0 0 {name=C4 model=cparasitic C=4.2f spiceprefix=X}
-C {devices/lab_pin.sym} 1100 220 0 1 {name=l39 lab=n3}
-C {devices/lab_pin.sym} 1100 280 0 1 {name=l40 lab=vss}
-T {4 terminals, 30 um route} 1120 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1500 250 0 0 {name=C5 model=cparasitic C=4.6f spiceprefix=X}
-C {devices/lab_pin.sym} 1500 220 0 1 {name=l41 lab=out}
-C {devices/lab_pin.sym} 1500 280 0 1 {name=l42 lab=vss}
-T {2 terminals, 40 um route} 1520 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1700 250 0 0 {name=C6 model=cparasitic C=8.4f spiceprefix=X}
-C {devices/lab_pin.sym} 1700 220 0 1 {name=l43 lab=vdd}
-C {devices/lab_pin.sym} 1700 280 0 1 {name=l44 lab=vss}
-T {8 terminals, 60 um route} 1720 290 0 0 0.2 0.2 {}

@@ -505,12 +505,6 @@ C {devices/lab_pin.sym} -20 1800 0 0 {name=l901 lab=n_starve}
 C {devices/lab_pin.sym} 20 1830 0 1 {name=l902 lab=vss}
 C {devices/lab_pin.sym} 20 1800 0 1 {name=l903 lab=vss}
 T {limiter, W=0.7u L=0.26u, 0.07 of MNS: sinks that share of the stage current, which sets beta near 0.09} -60 1850 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 5120 1960 0 0 {name=CW33 model=cparasitic C=0.8f spiceprefix=X}
-C {devices/lab_pin.sym} 5120 1930 0 1 {name=l904 lab=sw_s}
-C {devices/lab_pin.sym} 5120 1990 0 1 {name=l905 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 5280 1960 0 0 {name=CW34 model=cparasitic C=3f spiceprefix=X}
-C {devices/lab_pin.sym} 5280 1930 0 1 {name=l916 lab=min_f}
-C {devices/lab_pin.sym} 5280 1990 0 1 {name=l917 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 420 1660 0 0 {name=MNSWD1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -565,100 +559,3 @@ C {devices/lab_pin.sym} 2500 1660 0 0 {name=l252 lab=x2}
 C {devices/lab_pin.sym} 2540 1690 0 1 {name=l253 lab=vss}
 C {devices/lab_pin.sym} 2540 1660 0 1 {name=l254 lab=vss}
 T {dummy of a dfrbp_1 D input} 2460 1710 0 0 0.2 0.2 {}
-T {Estimated wire loads} -60 1820 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 0 1960 0 0 {name=CW1 model=cparasitic C=0.8f spiceprefix=X}
-C {devices/lab_pin.sym} 0 1930 0 1 {name=l255 lab=dum0}
-C {devices/lab_pin.sym} 0 1990 0 1 {name=l256 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 160 1960 0 0 {name=CW2 model=cparasitic C=0.8f spiceprefix=X}
-C {devices/lab_pin.sym} 160 1930 0 1 {name=l257 lab=dum2}
-C {devices/lab_pin.sym} 160 1990 0 1 {name=l258 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 320 1960 0 0 {name=CW3 model=cparasitic C=2.9f spiceprefix=X}
-C {devices/lab_pin.sym} 320 1930 0 1 {name=l259 lab=i_min}
-C {devices/lab_pin.sym} 320 1990 0 1 {name=l260 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 480 1960 0 0 {name=CW4 model=cparasitic C=2.2f spiceprefix=X}
-C {devices/lab_pin.sym} 480 1930 0 1 {name=l261 lab=min_n}
-C {devices/lab_pin.sym} 480 1990 0 1 {name=l262 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 640 1960 0 0 {name=CW5 model=cparasitic C=7.5f spiceprefix=X}
-C {devices/lab_pin.sym} 640 1930 0 1 {name=l263 lab=n_starve}
-C {devices/lab_pin.sym} 640 1990 0 1 {name=l264 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 800 1960 0 0 {name=CW6 model=cparasitic C=11f spiceprefix=X}
-C {devices/lab_pin.sym} 800 1930 0 1 {name=l265 lab=pg}
-C {devices/lab_pin.sym} 800 1990 0 1 {name=l266 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 960 1960 0 0 {name=CW7 model=cparasitic C=1.3f spiceprefix=X}
-C {devices/lab_pin.sym} 960 1930 0 1 {name=l267 lab=pulse}
-C {devices/lab_pin.sym} 960 1990 0 1 {name=l268 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1120 1960 0 0 {name=CW8 model=cparasitic C=2.5f spiceprefix=X}
-C {devices/lab_pin.sym} 1120 1930 0 1 {name=l269 lab=s_int}
-C {devices/lab_pin.sym} 1120 1990 0 1 {name=l270 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1280 1960 0 0 {name=CW9 model=cparasitic C=2.5f spiceprefix=X}
-C {devices/lab_pin.sym} 1280 1930 0 1 {name=l271 lab=s_prop}
-C {devices/lab_pin.sym} 1280 1990 0 1 {name=l272 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1440 1960 0 0 {name=CW10 model=cparasitic C=1.1f spiceprefix=X}
-C {devices/lab_pin.sym} 1440 1930 0 1 {name=l273 lab=sn1}
-C {devices/lab_pin.sym} 1440 1990 0 1 {name=l274 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1600 1960 0 0 {name=CW11 model=cparasitic C=1.1f spiceprefix=X}
-C {devices/lab_pin.sym} 1600 1930 0 1 {name=l275 lab=sn2}
-C {devices/lab_pin.sym} 1600 1990 0 1 {name=l276 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1760 1960 0 0 {name=CW12 model=cparasitic C=1.1f spiceprefix=X}
-C {devices/lab_pin.sym} 1760 1930 0 1 {name=l277 lab=sn3}
-C {devices/lab_pin.sym} 1760 1990 0 1 {name=l278 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1920 1960 0 0 {name=CW13 model=cparasitic C=1.1f spiceprefix=X}
-C {devices/lab_pin.sym} 1920 1930 0 1 {name=l279 lab=sp1}
-C {devices/lab_pin.sym} 1920 1990 0 1 {name=l280 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2080 1960 0 0 {name=CW14 model=cparasitic C=1.1f spiceprefix=X}
-C {devices/lab_pin.sym} 2080 1930 0 1 {name=l281 lab=sp2}
-C {devices/lab_pin.sym} 2080 1990 0 1 {name=l282 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2240 1960 0 0 {name=CW15 model=cparasitic C=1.1f spiceprefix=X}
-C {devices/lab_pin.sym} 2240 1930 0 1 {name=l283 lab=sp3}
-C {devices/lab_pin.sym} 2240 1990 0 1 {name=l284 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2400 1960 0 0 {name=CW16 model=cparasitic C=2.3f spiceprefix=X}
-C {devices/lab_pin.sym} 2400 1930 0 1 {name=l285 lab=v_int}
-C {devices/lab_pin.sym} 2400 1990 0 1 {name=l286 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2560 1960 0 0 {name=CW17 model=cparasitic C=2.3f spiceprefix=X}
-C {devices/lab_pin.sym} 2560 1930 0 1 {name=l287 lab=v_prop}
-C {devices/lab_pin.sym} 2560 1990 0 1 {name=l288 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2720 1960 0 0 {name=CW18 model=cparasitic C=11.1f spiceprefix=X}
-C {devices/lab_pin.sym} 2720 1930 0 1 {name=l289 lab=x0}
-C {devices/lab_pin.sym} 2720 1990 0 1 {name=l290 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2880 1960 0 0 {name=CW19 model=cparasitic C=1.2f spiceprefix=X}
-C {devices/lab_pin.sym} 2880 1930 0 1 {name=l291 lab=x0_b0}
-C {devices/lab_pin.sym} 2880 1990 0 1 {name=l292 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 3040 1960 0 0 {name=CW20 model=cparasitic C=1.6f spiceprefix=X}
-C {devices/lab_pin.sym} 3040 1930 0 1 {name=l293 lab=x0_b1}
-C {devices/lab_pin.sym} 3040 1990 0 1 {name=l294 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 3200 1960 0 0 {name=CW21 model=cparasitic C=2.5f spiceprefix=X}
-C {devices/lab_pin.sym} 3200 1930 0 1 {name=l295 lab=x0_b2}
-C {devices/lab_pin.sym} 3200 1990 0 1 {name=l296 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 3360 1960 0 0 {name=CW22 model=cparasitic C=4.3f spiceprefix=X}
-C {devices/lab_pin.sym} 3360 1930 0 1 {name=l297 lab=x0_b3}
-C {devices/lab_pin.sym} 3360 1990 0 1 {name=l298 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 3520 1960 0 0 {name=CW23 model=cparasitic C=11.1f spiceprefix=X}
-C {devices/lab_pin.sym} 3520 1930 0 1 {name=l299 lab=x1}
-C {devices/lab_pin.sym} 3520 1990 0 1 {name=l300 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 3680 1960 0 0 {name=CW24 model=cparasitic C=1.2f spiceprefix=X}
-C {devices/lab_pin.sym} 3680 1930 0 1 {name=l301 lab=x1_b0}
-C {devices/lab_pin.sym} 3680 1990 0 1 {name=l302 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 3840 1960 0 0 {name=CW25 model=cparasitic C=1.6f spiceprefix=X}
-C {devices/lab_pin.sym} 3840 1930 0 1 {name=l303 lab=x1_b1}
-C {devices/lab_pin.sym} 3840 1990 0 1 {name=l304 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 4000 1960 0 0 {name=CW26 model=cparasitic C=2.5f spiceprefix=X}
-C {devices/lab_pin.sym} 4000 1930 0 1 {name=l305 lab=x1_b2}
-C {devices/lab_pin.sym} 4000 1990 0 1 {name=l306 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 4160 1960 0 0 {name=CW27 model=cparasitic C=4.3f spiceprefix=X}
-C {devices/lab_pin.sym} 4160 1930 0 1 {name=l307 lab=x1_b3}
-C {devices/lab_pin.sym} 4160 1990 0 1 {name=l308 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 4320 1960 0 0 {name=CW28 model=cparasitic C=11.1f spiceprefix=X}
-C {devices/lab_pin.sym} 4320 1930 0 1 {name=l309 lab=x2}
-C {devices/lab_pin.sym} 4320 1990 0 1 {name=l310 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 4480 1960 0 0 {name=CW29 model=cparasitic C=1.2f spiceprefix=X}
-C {devices/lab_pin.sym} 4480 1930 0 1 {name=l311 lab=x2_b0}
-C {devices/lab_pin.sym} 4480 1990 0 1 {name=l312 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 4640 1960 0 0 {name=CW30 model=cparasitic C=1.6f spiceprefix=X}
-C {devices/lab_pin.sym} 4640 1930 0 1 {name=l313 lab=x2_b1}
-C {devices/lab_pin.sym} 4640 1990 0 1 {name=l314 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 4800 1960 0 0 {name=CW31 model=cparasitic C=2.5f spiceprefix=X}
-C {devices/lab_pin.sym} 4800 1930 0 1 {name=l315 lab=x2_b2}
-C {devices/lab_pin.sym} 4800 1990 0 1 {name=l316 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 4960 1960 0 0 {name=CW32 model=cparasitic C=4.3f spiceprefix=X}
-C {devices/lab_pin.sym} 4960 1930 0 1 {name=l317 lab=x2_b3}
-C {devices/lab_pin.sym} 4960 1990 0 1 {name=l318 lab=vss}
