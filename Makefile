@@ -7,6 +7,18 @@ PYTHON := $(VENV)/bin/python
 CELLS := pfd cp_int cp_prop ring injector div bias buf injected_ring
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG := signoff/maupil.toml
+RING_CONFIG := signoff/maupil_ring.toml
+
+# Every bench simulates the drawn cell's extraction from this GDS. SCHEMATIC=1
+# runs the design targets below on the schematic instead, without the GDS.
+LAYOUT := build/gds/injected_ring.gds
+ifeq ($(SCHEMATIC),1)
+DRAWN :=
+SIM_FLAGS := --schematic
+else
+DRAWN := $(LAYOUT)
+SIM_FLAGS :=
+endif
 
 .PHONY: all netlists setup test unit typical plots bringup clean
 all: netlists
@@ -30,10 +42,16 @@ $(VENV)/.done: requirements.txt
 	$(VENV)/bin/pip install -q -r requirements.txt
 	touch $@
 
-# The whole sign-off run, then the unit tests
-test: setup netlists lint synth
-	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run $(CONFIG)
-	@echo "signoff/pending:"; cat signoff/pending
+# Both sign-off runs, the drawn cell's and the whole design's, then the unit
+# tests. The second configuration runs even when the first fails, so one CI run
+# reports both.
+test: setup netlists lint synth $(LAYOUT)
+	@status=0; \
+	for config in $(RING_CONFIG) $(CONFIG); do \
+		PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run $$config || status=1; \
+	done; \
+	echo "signoff/pending:"; cat signoff/pending; \
+	exit $$status
 	$(PYTHON) -m pytest -q tests
 
 unit: setup
@@ -44,11 +62,11 @@ unit: setup
 # pending model_agreement row; the loop's own locked = 1 decides here. The
 # committed plots are removed first, so the check shows this run made them.
 TYPICAL_LOG := build/typical/spec/loop/tt/command.log
-typical plots: setup netlists
+typical plots: setup netlists $(DRAWN)
 	@mkdir -p doc/plots
 	rm -f doc/plots/tuning_tt.png doc/plots/lock_tt.png
-	PATH=$(CURDIR)/$(VENV)/bin:$$PATH MAUPIL_PLOTS=$(CURDIR)/doc/plots signoff sim $(CONFIG) ring --corner tt
-	-PATH=$(CURDIR)/$(VENV)/bin:$$PATH MAUPIL_PLOTS=$(CURDIR)/doc/plots signoff sim $(CONFIG) loop --corner tt --out build/typical
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH MAUPIL_PLOTS=$(CURDIR)/doc/plots signoff sim $(CONFIG) ring --corner tt $(SIM_FLAGS)
+	-PATH=$(CURDIR)/$(VENV)/bin:$$PATH MAUPIL_PLOTS=$(CURDIR)/doc/plots signoff sim $(CONFIG) loop --corner tt $(SIM_FLAGS) --out build/typical
 	@grep -q '^locked = 1$$' $(TYPICAL_LOG) || { echo "typical: the loop failed or did not lock"; exit 1; }
 	@test -f doc/plots/tuning_tt.png && test -f doc/plots/lock_tt.png || { echo "typical: a plot is missing"; exit 1; }
 
@@ -56,8 +74,8 @@ typical plots: setup netlists
 # It prints none of the loop's rows, so signoff's verdict on those rows is not
 # the result here: each of the four steps must print its own locked = 1.
 BRINGUP_LOG := build/bringup/spec/loop/tt/command.log
-bringup: setup netlists
-	-PATH=$(CURDIR)/$(VENV)/bin:$$PATH MAUPIL_BRINGUP=1 signoff sim $(CONFIG) loop --corner tt --out build/bringup
+bringup: setup netlists $(DRAWN)
+	-PATH=$(CURDIR)/$(VENV)/bin:$$PATH MAUPIL_BRINGUP=1 signoff sim $(CONFIG) loop --corner tt $(SIM_FLAGS) --out build/bringup
 	@grep ' = ' $(BRINGUP_LOG)
 	@test "$$(grep -c '^[a-z]*_locked = 1$$' $(BRINGUP_LOG))" -eq 4 || { echo "bring-up: a step failed or did not lock"; exit 1; }
 
@@ -84,8 +102,8 @@ synth:
 .PHONY: mismatch-corners
 MISMATCH_CORNERS := build/mismatch_corners
 MISMATCH_JOBS ?= 2
-mismatch-corners: setup netlists
-	-PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim $(CONFIG) duty spe --corner ss,ff -j $(MISMATCH_JOBS) --out $(MISMATCH_CORNERS)
+mismatch-corners: setup netlists $(DRAWN)
+	-PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim $(CONFIG) duty spe --corner ss,ff -j $(MISMATCH_JOBS) $(SIM_FLAGS) --out $(MISMATCH_CORNERS)
 	@grep -H '^\(band\|band_n[0-9]*\|min_pct\|max_pct\|sampler_offset_ps\|after_trim_ps\|before_trim_ps\|cpu_s\) = ' $(MISMATCH_CORNERS)/spec/*/*/command.log
 
 # Each block's shortest bench at the corner crossings that the supply,
@@ -93,6 +111,6 @@ mismatch-corners: setup netlists
 # crossing rows is printed, and the figures are in each run's command.log.
 CROSSINGS := ss_cold,ff_hot_low,ss_passives_fast,ff_passives_slow
 .PHONY: crossings
-crossings: setup netlists
-	-PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim benches/crossings.toml ring pump pump_dc --corner $(CROSSINGS) -j 2 --out build/crossings
+crossings: setup netlists $(DRAWN)
+	-PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim benches/crossings.toml ring pump pump_dc --corner $(CROSSINGS) -j 2 $(SIM_FLAGS) --out build/crossings
 	@grep -H '^[a-z_]* = ' build/crossings/spec/*/*/command.log

@@ -32,6 +32,11 @@ PROBE = {0.3: dict(slow=0.3, fast=1.5, periods=2.2, skip=0.8, steps=10, edges=2)
 FINE = dict(slow=0.93, fast=1.07, periods=2.2, skip=1.0, steps=28, edges=2)
 MID = dict(slow=0.8, fast=1.25, periods=2.2, skip=1.0, steps=28, edges=2)
 
+# The drawn cell alone: its surroundings are the schematic netlists of the divider
+# and the bias, with the kit's cells for the divider's gates and the samplers
+SURROUNDINGS = ("div", "bias")
+STANDARD_CELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+
 # Longest time step. At ss and -40 C a slow band at 0.3 V stopped with a time step
 # too small at 340 ps (a band's point run after the others, not alone).
 LONGEST_STEP = 150e-12
@@ -54,11 +59,23 @@ class RingPoint(TuningPoint):
         return RingPoint(self.band, self.v_int, self.v_prop, self.guess * self.margins["slow"], **self.margins)
 
 
-def run_points(corner, name, points, first_file):
-    """Run the tuning deck over the points (N = 8, icp = 8) and return each point's
+def alone_includes():
+    """Include lines of the drawn cell's surroundings in the alone deck."""
+    paths = [ROOT / "build/netlist" / f"{cell}.spice" for cell in SURROUNDINGS]
+    paths.append(Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / STANDARD_CELLS)
+    missing = [str(path) for path in paths if not path.is_file()]
+    if missing:
+        raise spice.SimulationError(f"the alone deck needs {', '.join(missing)}")
+    return [f".include {path}" for path in paths]
+
+
+def run_points(corner, name, points, first_file, deck="loop_tuning"):
+    """Run a tuning deck over the points (N = 8, icp = 8) and return each point's
     output rate, None where its window holds fewer edges than the point needs, or
     FAILED where ngspice stopped inside the point."""
     params = tuning_params(corner, points, first_file)
+    if deck == "ring_alone":
+        params = alone_includes() + params
 
     # A failed run still counts its CPU time, and its whole points still count.
     # Old waves are removed first, so a point that wrote nothing can't read one.
@@ -66,7 +83,7 @@ def run_points(corner, name, points, first_file):
         (corner.folder / f"tuning_{first_file + index}.txt").unlink(missing_ok=True)
     before = os.times()
     try:
-        corner.run("loop_tuning", name, params)
+        corner.run(deck, name, params)
     except spice.SimulationError:
         after = os.times()
         corner.cpu[name] = (after.children_user - before.children_user) + (after.children_system
@@ -74,21 +91,23 @@ def run_points(corner, name, points, first_file):
         say("ring", f"{corner.name}: {name} stopped early, see {corner.folder / (name + '.log')}; its whole "
             f"points are kept")
 
-    rates = []
-    for index, point in enumerate(points):
-        try:
-            wave = spice.read_table(corner.folder / f"tuning_{first_file + index}.txt", ["time", "v(clk_out)"])
-        except spice.SimulationError:
-            rates.append(FAILED)
-            continue
-        if wave["time"][-1] < point.stop * 0.999:
-            rates.append(FAILED)
-            continue
-        trains = [measure.crossings(wave["time"], wave["v(clk_out)"], corner.vdd / 2, sense)
-                  for sense in ("rise", "fall")]
-        inside = [edges[(edges > point.settle) & (edges < point.stop)] for edges in trains]
-        rates.append(window_rate(inside, point.edges))
-    return rates
+    return [point_rate(corner.folder / f"tuning_{first_file + index}.txt", point, corner.vdd)
+            for index, point in enumerate(points)]
+
+
+def point_rate(path, point, vdd):
+    """Output rate of one point from the table that the deck wrote, None where its
+    window holds too few edges, or FAILED where the table is missing, cut short or
+    unreadable."""
+    try:
+        wave = spice.read_table(path, ["time", "v(clk_out)"])
+    except spice.SimulationError:
+        return FAILED
+    if wave["time"][-1] < point.stop * 0.999:
+        return FAILED
+    trains = [measure.crossings(wave["time"], wave["v(clk_out)"], vdd / 2, sense) for sense in ("rise", "fall")]
+    inside = [edges[(edges > point.settle) & (edges < point.stop)] for edges in trains]
+    return window_rate(inside, point.edges)
 
 
 def window_rate(trains, least):
@@ -103,14 +122,14 @@ def window_rate(trains, least):
     return periods / sum(edges[-1] - edges[0] for edges in trains)
 
 
-def measure_points(corner, name, points, first_file):
+def measure_points(corner, name, points, first_file, deck="loop_tuning"):
     """Rates of every point. A point with too few edges runs again at its slow margin,
     and a point inside which ngspice stopped runs again as it was, in a new run."""
     rates = [None] * len(points)
     pending = list(range(len(points)))
     for attempt in range(RETRIES + 1):
         found = run_points(corner, f"{name}_{attempt}" if attempt else name, [points[i] for i in pending],
-                           first_file + 100 * attempt)
+                           first_file + 100 * attempt, deck)
         for index, rate in zip(pending, found):
             rates[index] = rate
         pending = [index for index in pending if rates[index] is None or rates[index] is FAILED]
@@ -176,10 +195,33 @@ def plot_tuning(path, freq, name):
     figure.savefig(path)
 
 
+def alone(corner, typical, v_mid):
+    """f_max of the drawn cell alone: band 0 at the top of v_int, probed and then
+    run with the full bench's fine margins."""
+    control = CONTROLS[-1]
+    try:
+        probe = [RingPoint(END_BANDS[0], control, v_mid, typical.frequency(END_BANDS[0], control), **PROBE[control])]
+        rate = measure_points(corner, "alone_probe", probe, 1000, "ring_alone")[0]
+        say("ring", f"{corner.name}: probe of band {END_BANDS[0]} at v_int {control:.1f} V gives {rate / 1e6:.0f} MHz")
+        fine = [RingPoint(END_BANDS[0], control, v_mid, rate, **FINE)]
+        rate = measure_points(corner, "alone_fine", fine, 2000, "ring_alone")[0]
+    except (spice.SimulationError, measure.MeasureError, ValueError) as error:
+        raise SystemExit(f"ring bench failed: {error}")
+    say("ring", f"{corner.name}: drawn cell alone, band {END_BANDS[0]} at v_int {control:.1f} V: {rate / 1e6:.1f} MHz")
+    print(f"f_max_mhz = {rate / 1e6:.2f}")
+    print(f"cpu_s = {sum(corner.cpu.values()):.1f}")
+
+
 def main():
+    arguments = sys.argv[1:]
+    if arguments not in ([], ["--alone"]):
+        raise SystemExit("usage: ring.py [--alone]")
     corner = Corner("ring")
     typical = model.Params.typical()
     v_mid = corner.vdd / 2
+    if arguments:
+        alone(corner, typical, v_mid)
+        return
 
     # Probe bands 0 and 15 at both ends, then run every band at both ends and
     # bands 0 and 1 at v_mid, each timed from the probe

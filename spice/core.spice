@@ -1,12 +1,12 @@
 * Maupil analog core
 
-* Ring with its divider and output buffer
+* Drawn ring and buffer with the divider
 .subckt maupil_osc v_int v_prop i_ring band3 band2 band1 band0 n3 n2 n1 n0 pulse x0 x1 n_starve clk_out fb vdd vss
-xring v_int v_prop i_ring band3 band2 band1 band0 pulse x0 x1 x2 n_starve pg vdd vss ring
+xinjected_ring v_int v_prop i_ring band3 band2 band1 band0 pulse x0 x1 x2 n_starve pg clk_out vdd vss injected_ring
 xdiv x2 n3 n2 n1 n0 fb vdd vss div
-xbuf x1 clk_out vdd vss buf
 
-* estimated routing, equal on the three ring nodes
+* Estimated routing from the drawn cell to the divider and the injector. The
+* wiring inside the cell comes from its extraction.
 xw_pulse pulse vss cparasitic c=2f
 xw_x0 x0 vss cparasitic c=2f
 xw_x1 x1 vss cparasitic c=2f

@@ -57,17 +57,20 @@ The plots were not drawn again for this landing. The tuning and lock plots come 
 
 ## Requirements
 
-Sign-off needs the `signoff` command on your PATH. It is the project's sign-off tool: only a run whose last line reads SIGNOFF PASS is signed off, and SIGNOFF OPEN means that every failure is on the pending list. The build also needs ngspice 45 (with its d_cosim and ivlng libraries), xschem, Icarus Verilog, Verilator, Yosys with read_slang, make and Python 3.11 with venv, and the IHP SG13G2 PDK under `$PDK_ROOT` (default /opt/pdk). The Python packages (numpy, scipy, control, matplotlib, cocotb, pytest) are installed into build/venv by the make targets.
+Sign-off needs the `signoff` command on your PATH, with Magic, netgen and KLayout for the drawn cell's checks. It is the project's sign-off tool: only a run whose last line reads SIGNOFF PASS is signed off, and SIGNOFF OPEN means that every failure is on the pending list. The build also needs ngspice 45 (with its d_cosim and ivlng libraries), xschem, Icarus Verilog, Verilator, Yosys with read_slang, make and Python 3.11 with venv, and the IHP SG13G2 PDK under `$PDK_ROOT` (default /opt/pdk). The Python packages (numpy, scipy, control, matplotlib, cocotb, pytest) are installed into build/venv by the make targets.
 
 ## Commands
 
-Run the tests, which are the logic's lint and synthesis, the whole sign-off run on signoff/maupil.toml and the unit tests:
+Run the tests, which are the logic's lint and synthesis, the sign-off runs on signoff/maupil_ring.toml (the drawn cell) and signoff/maupil.toml (the whole design) and the unit tests:
 
     make test
 
+Every bench simulates the extraction of the drawn cell injected_ring, so `make test` needs build/gds/injected_ring.gds. While you design without it, run single benches with `signoff sim CONFIG BENCH --schematic`, or give the design targets below `SCHEMATIC=1` (for example `make typical SCHEMATIC=1`).
+
 | target | what it runs |
 |---|---|
-| `make test` | `make lint synth`, `signoff run signoff/maupil.toml`, then pytest on tests/ |
+| `make test` | `make lint synth`, `signoff run signoff/maupil_ring.toml`, `signoff run signoff/maupil.toml`, then pytest on tests/ |
+| `make unit` | pytest on tests/ alone |
 | `make lint`, `make synth` | Verilator lint with -Wall, Yosys synthesis with read_slang; both fail on a warning or a latch |
 | `make typical` | the ring and the loop at tt with their plots in doc/plots |
 | `make bringup` | the bring-up order at tt (see below) |
@@ -88,8 +91,9 @@ Run the tests, which are the logic's lint and synthesis, the whole sign-off run 
 | div | divider 4 to 15 | three TSPC 2/3 cells in a modulus chain with range extension, behind an input inverter on x2 |
 | bias | references | a constant-gm core with cascoded mirrors, icp-scaled outputs for both pumps, 20 µA for the ring and the injector, and v_mid from a 1 kΩ + 1 kΩ rppd divider with 6.2 pF, stiff enough that the proportional pump's current returns with a 3 ns time constant |
 | buf | output buffer | four tapered inverters from x1 into 200 fF |
+| injected_ring | the drawn cell | ring and buf, drawn together. Its ports are v_int v_prop i_ring band3 band2 band1 band0 pulse x0 x1 x2 n_starve pg clk_out vdd vss, in that order. The benches instantiate it in place of ring and buf and probe only its ports, so they run unchanged on its flat extraction. |
 
-The schematics are in cells/, one xschem file a cell with the reason for each size beside its device, edited in xschem or as text and netlisted by make. spice/core.spice connects the cells, and behav/ holds the behavioural stand-ins. The benches are ngspice decks in benches/, each run by a short script that writes its parameter file and measures what it wrote. maupil/ holds the measurement code and the model, and rtl/ the logic.
+The schematics are in cells/, one xschem file a cell with the reason for each size beside its device, edited in xschem or as text and netlisted by make. The ring and buffer schematics carry no estimated wire loads, because the drawn cell's extraction gives them. spice/core.spice connects the cells and holds the estimated wires between them, and behav/ holds the behavioural stand-ins. The benches are ngspice decks in benches/, each run by a short script that writes its parameter file and measures what it wrote. maupil/ holds the measurement code and the model, and rtl/ the logic.
 
 ### Ports
 
@@ -138,8 +142,9 @@ Every bench includes the corner's header and the netlist of its cells from signo
 | bench | what it runs | figures |
 |---|---|---|
 | ring | the ring with its divider, buffer, the injector's samplers and the bias, at -40 and 125 °C and 1.14 and 1.26 V at every corner: a probe of bands 0 and 15 times the points, then bands 0 and 1 at v_mid and every band at v_int = 0.3 and 0.9 V (benches/loop_tuning.cir, each point from its own operating point, its rate read from both edge senses over about two periods at 28 steps a period) | f_min_mhz, f_max_mhz, overlap_min_pct, band_width_min_pct, code0_step_pct |
+| ring, drawn cell alone (signoff/maupil_ring.toml, `ring.py --alone`) | the drawn cell in maupil_osc with the divider's and the bias's schematic netlists from build/netlist, the samplers' loads and the wires of spice/core.spice, as in the ring bench, at -40 and 125 °C and 1.14 and 1.26 V at every corner: band 0 at v_int = 0.9 V and v_prop at v_mid, probed and then run as the ring bench's fine points (benches/ring_alone.cir). On the schematic it gives the ring bench's f_max_mhz, so on the extraction the two differ by the cell's wiring alone. | f_max_mhz |
 | pump | bias, detector and both pumps with the ring as their load: the hold with loop_en low, and the charge of detector pulses at fb - ref of ±20 and ±40 ps, with the detector started from reset and steps of at most 5 ps | hold_mv, pulse_balance_pct |
-| pump_dc | bias, both pumps, the ring and the buffer, at -40 and 125 °C and 1.14 and 1.26 V at every corner: DC sweeps of both forced outputs from 0.3 to 0.9 V in 25 mV steps, idle, with up held and with dn held, at icp = 8 and 15 | match_pct |
+| pump_dc | bias, both pumps and the drawn ring, at -40 and 125 °C and 1.14 and 1.26 V at every corner: DC sweeps of both forced outputs from 0.3 to 0.9 V in 25 mV steps, idle, with up held and with dn held, at icp = 8 and 15 | match_pct |
 | model | the pumps, the ring's bands at v_mid and the tuning of the bands that N = 6 to 10 pick, the detector's charge balance, the injector's delay at every coarse code and at fine codes 31 and 255, the samplers' decision point in the band that N = 8 picks (the spe bench's own free run and walk), and the injection correction on transistors at 7 errors of both signs (benches/injection.py); then the model at every N, the logic's RTL around the plant from reset to LOCKED, and the jitter estimate (benches/jitter.py) | bw_min_mhz, bw_max_mhz, pm_min_deg, lock_us, jitter_ps, fine_coarse_ratio_min |
 | loop | the model bench's block runs, the settling run, the open-loop timing run, the logic's trim search, then the transistor loop with the logic in the run, and the model from the same start | locked, spur_dbc, power_mw, step_error_pct |
 | duty | the ring, injector and buffer with the bias and divider, in the bands that its own tuning run picks for N = 6, 8 and 10 (the logic's nearest-band rule), free-running first, then injected 40 ps before and after the ring's own edge, with every probe timed from the tuned period | min_pct, max_pct |
