@@ -205,6 +205,15 @@ def nearest_band(rates, target):
     return best, None
 
 
+def band_estimate(typical, rates, band, v_mid):
+    """A band's rate at v_mid: its measured rate, or the typical table's scaled by
+    the ratio of measured to typical at the nearest measured band."""
+    if band in rates:
+        return rates[band]
+    nearest = min(sorted(rates), key=lambda code: abs(code - band))
+    return typical.frequency(band, v_mid) * rates[nearest] / typical.frequency(nearest, v_mid)
+
+
 def pick_bands(corner, name, ratios, first_file=1000):
     """Band nearest N x REF_HZ at v_mid for each ratio, from the ring's own tuning,
     and the rates that were run by band."""
@@ -212,22 +221,26 @@ def pick_bands(corner, name, ratios, first_file=1000):
     v_mid = corner.vdd / 2
     targets = {ratio: ratio * REF_HZ for ratio in ratios}
     middle = sorted(ratios)[len(ratios) // 2]
-    wanted, rates, scale, margins = {model.pick_band(typical, middle)}, {}, 1.0, WIDE
+    wanted, rates, margins = {model.pick_band(typical, middle)}, {}, WIDE
     for round_index in range(SEARCH_ROUNDS):
         codes = sorted(wanted)
-        points = [TuningPoint(band, v_mid, v_mid, scale * typical.frequency(band, v_mid), **margins) for band in codes]
+        guesses = [band_estimate(typical, rates, band, v_mid) if rates else typical.frequency(band, v_mid)
+                   for band in codes]
+        points = [TuningPoint(band, v_mid, v_mid, guess, **margins) for band, guess in zip(codes, guesses)]
         measured, _ = run_tuning(corner, f"{name}_{round_index}", points, first_file + 100 * round_index)
         rates.update(zip(codes, (float(rate) for rate in measured)))
-        scale = float(np.median([rates[band] / typical.frequency(band, v_mid) for band in rates]))
         margins = AT_MID
 
-        # Run both bands around each target's guess first, then any neighbour still open
+        # Run the estimated nearest band of each target and its neighbour on the
+        # target's side. The estimate follows the nearest measured band, because the
+        # bank's share of a stage's load, and so the shape of the tuning, changes with
+        # the wiring and the corner.
         wanted = set()
         for target in targets.values():
-            if round_index == 0:
-                guess = min(range(model.BANDS), key=lambda band: abs(scale * typical.frequency(band, v_mid) - target))
-                step = 1 if scale * typical.frequency(guess, v_mid) > target else -1
-                wanted |= {band for band in (guess, guess + step) if 0 <= band < model.BANDS}
+            estimates = {band: band_estimate(typical, rates, band, v_mid) for band in range(model.BANDS)}
+            guess = min(estimates, key=lambda band: abs(estimates[band] - target))
+            step = 1 if estimates[guess] > target else -1
+            wanted |= {band for band in (guess, guess + step) if 0 <= band < model.BANDS}
             _, missing = nearest_band(rates, target)
             if missing is not None:
                 wanted.add(missing)

@@ -238,6 +238,40 @@ def test_nearest_band_refuses_rates_that_rise_or_are_missing():
             common.nearest_band(rates, 800e6)
 
 
+# Bands of a ring without wire loads at tt, whose bank is a larger share of each
+# stage's load than the typical table's (MHz at v_mid)
+UNLOADED = [2414.3, 2028.6, 1728.7, 1496.4, 1297.6, 1153.3, 1033.4, 935.6, 844.9, 776.7, 717.8, 667.1,
+            619.5, 581.0, 546.7, 516.3]
+
+
+def test_band_estimate_follows_the_nearest_measured_band():
+    print("band search: an unmeasured band is scaled by its nearest measured neighbour")
+    typical = common.model.Params.typical()
+    rates = {7: 935.6e6, 15: 516.3e6}
+    assert common.band_estimate(typical, rates, 7, 0.6) == 935.6e6
+    assert common.band_estimate(typical, rates, 6, 0.6) == pytest.approx(830.0e6 * 935.6 / 780.7, rel=1e-9)
+    assert common.band_estimate(typical, rates, 14, 0.6) == pytest.approx(530.1e6 * 516.3 / 509.4, rel=1e-9)
+
+
+@pytest.mark.parametrize("scale", [1.0, 0.5])
+def test_band_search_on_a_tuning_of_another_shape(monkeypatch, scale):
+    print(f"band search: the bands of an unloaded ring at {scale} of its rate, in few runs")
+    table = [scale * rate * 1e6 for rate in UNLOADED]
+    runs = []
+
+    def tuning(corner, name, points, first_file=1000):
+        runs.append([point.band for point in points])
+        return np.array([table[point.band] for point in points]), None
+
+    monkeypatch.setattr(common, "run_tuning", tuning)
+    corner = type("Corner", (), {"vdd": 1.2})()
+    picks, rates = common.pick_bands(corner, "search", (6, 8, 10))
+    expected = {ratio: min(range(16), key=lambda band: abs(table[band] - ratio * common.REF_HZ))
+                for ratio in (6, 8, 10)}
+    assert picks == expected
+    assert len(runs) <= 3 and all(rates[band] == table[band] for band in rates)
+
+
 # Shared parameter file
 
 class FakeCorner:
