@@ -96,3 +96,16 @@ CROSSINGS := ss_cold,ff_hot_low,ss_passives_fast,ff_passives_slow
 crossings: setup netlists
 	-PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim benches/crossings.toml ring pump pump_dc --corner $(CROSSINGS) -j 2 --out build/crossings
 	@grep -H '^[a-z_]* = ' build/crossings/spec/*/*/command.log
+
+# Layout of the drawn injected ring. Magic exits 0 after a failed script
+# line, so the rule also fails on an error in its log or on a missing GDS.
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+.PHONY: gds layout-png
+gds: build/gds/injected_ring.gds
+build/gds/injected_ring.gds: layout/injected_ring.tcl
+	@mkdir -p build/gds build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/injected_ring.tcl < /dev/null > build/layout/magic.log 2>&1
+	@! grep -iE "^error|unrecognized|couldn't|cannot|can't|not found" build/layout/magic.log || { echo "gds: Magic reported an error (build/layout/magic.log)"; rm -f $@; exit 1; }
+	@test -s $@ || { echo "gds: Magic wrote no GDS (build/layout/magic.log)"; exit 1; }
+	@echo "gds: wrote $@"

@@ -1,0 +1,539 @@
+# Injected ring layout
+
+units microns
+drc off
+snap internal
+
+# Drawing helpers
+
+proc rect {layer x1 y1 x2 y2} {
+    box values $x1 $y1 $x2 $y2
+    paint $layer
+}
+
+# Paint a square via centred on (x, y) with its metal pads. Metal1 pads are
+# 0.3 um; the upper pads are 0.4 um to meet the 0.144 um2 minimum area alone.
+proc via {name x y} {
+    set level [string index $name end]
+    set lower m$level
+    set upper m[expr {$level + 1}]
+    if {$level == 5} {
+        set cut 0.31; set lower_half 0.31; set upper_half 0.82
+    } else {
+        set cut 0.1
+        set lower_half [expr {$level == 1 ? 0.15 : 0.2}]
+        set upper_half 0.2
+    }
+    rect $lower [expr {$x - $lower_half}] [expr {$y - $lower_half}] [expr {$x + $lower_half}] [expr {$y + $lower_half}]
+    rect $upper [expr {$x - $upper_half}] [expr {$y - $upper_half}] [expr {$x + $upper_half}] [expr {$y + $upper_half}]
+    rect $name [expr {$x - $cut}] [expr {$y - $cut}] [expr {$x + $cut}] [expr {$y + $cut}]
+}
+
+# Stack vias from metal `from` up to metal `to` at one point
+proc stack {x y from to} {
+    for {set level $from} {$level < $to} {incr level} {
+        via via$level $x $y
+    }
+}
+
+# Generate a kit cell once for each parameter set, then place it by its origin
+array set generated {}
+proc kitcell {device params} {
+    global generated
+    set key "$device $params"
+    if {![info exists generated($key)]} {
+        set generated($key) [magic::gencell_makecell sg13g2::$device {*}$params doports 0]
+    }
+    return $generated($key)
+}
+
+proc place {name device x y params {orient {}}} {
+    set cell [kitcell $device $params]
+    box values $x $y $x $y
+    getcell $cell child 0 0 parent $x $y {*}$orient
+    identify $name
+}
+
+# Common MOS options: one gate contact row joined in Metal1, no gate via
+proc mos {name type x y w l nf gate srcvia drnvia} {
+    set params [list w $w l $l nf $nf conn_gates 1 viagate 0 \
+        topc [expr {$gate eq "top"}] botc [expr {$gate eq "bottom"}] \
+        viasrc $srcvia viadrn $drnvia]
+    place $name sg13_lv_$type $x $y $params
+}
+
+# Generator geometry: contact column pitch, diffusion edges and gate row
+proc pitch {l} { return [expr {$l + 0.38}] }
+proc column {x l nf i} { return [expr {$x + ($i - $nf / 2.0) * [pitch $l]}] }
+# Diffusion is offset by 0.095 away from the gate contact row
+proc diff_bottom {y w gate} {
+    return [expr {$gate eq "top" ? $y - $w / 2.0 - 0.095 : $y - $w / 2.0 + 0.095}]
+}
+proc origin_for_bottom {ybottom w gate} {
+    return [expr {$gate eq "top" ? $ybottom + $w / 2.0 + 0.095 : $ybottom + $w / 2.0 - 0.095}]
+}
+# Gate contact row centre, 0.22 beyond the diffusion edge
+proc gate_row {y w gate} {
+    return [expr {$gate eq "top" ? $y + $w / 2.0 - 0.095 + 0.22 : $y - $w / 2.0 + 0.095 - 0.22}]
+}
+
+# Substrate and well tie rows under a Metal1 strip
+proc ptap_row {x1 x2 yc} {
+    rect psd $x1 [expr {$yc - 0.2}] $x2 [expr {$yc + 0.2}]
+    rect psc [expr {$x1 + 0.12}] [expr {$yc - 0.08}] [expr {$x2 - 0.12}] [expr {$yc + 0.08}]
+    rect m1 $x1 [expr {$yc - 0.2}] $x2 [expr {$yc + 0.2}]
+}
+proc ntap_row {x1 x2 yc} {
+    rect nsd $x1 [expr {$yc - 0.2}] $x2 [expr {$yc + 0.2}]
+    rect nsc [expr {$x1 + 0.12}] [expr {$yc - 0.08}] [expr {$x2 - 0.12}] [expr {$yc + 0.08}]
+    rect m1 $x1 [expr {$yc - 0.2}] $x2 [expr {$yc + 0.2}]
+}
+
+# Floor plan of one stage (um, stage origin at the bank's lower-left)
+
+# Stage pitch leaves a tap zone right of the inverter
+set stage_pitch 19.5
+# Bank grid: 4 x 4 slots of 3.9 um, the kit's cap_cmim spacing
+set unit_pitch 3.9
+# Ring tracks in the channel over the bank. They are 3.3 um apart because
+# the coupling between two ring nodes acts twice (Miller) on the node.
+set track_y         {16.5 19.8 23.1}
+set track_width     0.24
+set channel_bottom  15.9
+set lift 3.3
+# Horizontal rails and lines
+set rail(vss_top)   [list [expr {20.9 + $lift}] [expr {22.4 + $lift}]]
+set rail(n_starve)  [list [expr {26.1 + $lift}] [expr {26.5 + $lift}]]
+set rail(pg)        [list [expr {26.85 + $lift}] [expr {27.25 + $lift}]]
+set rail(vdd)       [list [expr {35.7 + $lift}] [expr {37.7 + $lift}]]
+set rail(vss_bot)   {-5.0 -4.0}
+set rail(band3)     {-5.75 -5.45}
+set rail(band2)     {-6.55 -6.25}
+set rail(band1)     {-7.35 -7.05}
+set rail(band0)     {-8.15 -7.85}
+# Device rows: diffusion bottoms
+set nmos_bottom [expr {23.5 + $lift}]
+set pmos_bottom [expr {27.3 + $lift}]
+# Inverter column: the output runs straight down into the bank's free slot,
+# the input 1.65 um to its left to keep the two verticals apart
+set out_x 13.65
+set in_x 12.0
+set mns_x 10.0
+# Gap row for the input and output jumpers
+set out_stub_y [expr {25.7 + $lift}]
+
+proc mid {pair} { return [expr {([lindex $pair 0] + [lindex $pair 1]) / 2.0}] }
+
+# One ring stage: starved inverter and its switched MIM bank
+proc draw_stage {} {
+    global stage_pitch unit_pitch rail track_y channel_bottom
+    global nmos_bottom pmos_bottom out_x in_x out_stub_y
+    set width $stage_pitch
+
+    # Bank units: groups of 8, 4, 2 and 1 with slot (3,3) left for the output via
+    set groups {3 {0 0 0 1 0 2 0 3 1 0 1 1 1 2 1 3} 2 {2 0 2 1 2 2 2 3} 1 {3 0 3 1} 0 {3 2}}
+    set unit_cell [kitcell cap_cmim {w 2.1 l 2.1 bconnect 0 tconnect 0}]
+    set n 0
+    foreach {group slots} $groups {
+        foreach {col row} $slots {
+            set x [expr {1.95 + $col * $unit_pitch}]
+            set y [expr {1.95 + $row * $unit_pitch}]
+            box values $x $y $x $y
+            getcell $unit_cell child 0 0 parent $x $y
+            identify cb${group}_[incr n]
+        }
+    }
+
+    # Bottom plates merged over each group
+    rect m5 0.3 0.3 7.5 15.3
+    rect m5 8.1 0.3 11.4 15.3
+    rect m5 12.0 0.3 15.3 7.5
+    rect m5 12.0 8.1 15.3 11.4
+
+    # Top plates: one TopMetal1 strip a column, joined over the top row
+    foreach col {0 1 2 3} {
+        set x [expr {1.95 + $col * $unit_pitch}]
+        rect m6 [expr {$x - 0.82}] 1.1 [expr {$x + 0.82}] 14.47
+    }
+    rect m6 1.13 12.83 14.47 14.47
+    # Output node enters the bank through the free slot
+    rect m5 [expr {$out_x - 0.31}] [expr {13.65 - 0.31}] [expr {$out_x + 0.31}] [expr {13.65 + 0.31}]
+    via via5 $out_x 13.65
+    stack $out_x 13.65 2 5
+
+    # Band switches under the bank: band-node column and its via stack to the plate
+    # name type w nf band-column gate-via
+    set switches {
+        mnb3 2.0 2 3.9 2.7
+        mnb2 1.0 2 9.0 7.8
+        mnb0 0.5 1 11.7 10.5
+        mnb1 1.0 1 14.3 13.1
+    }
+    set stack_y -0.6
+    set sw_top -1.5
+    foreach {name w nf band_x gate_x} $switches {
+        set oy [origin_for_bottom [expr {$sw_top - $w}] $w bottom]
+        # Band node on the generator's middle (nf 2) or right (nf 1) column
+        set ox [expr {$nf == 2 ? $band_x : $band_x - 0.255}]
+        if {$nf == 2} {
+            mos $name nmos $ox $oy $w 0.13 $nf bottom 0 100
+            set vss_cols [list [expr {$ox - 0.51}] [expr {$ox + 0.51}]]
+        } else {
+            mos $name nmos $ox $oy $w 0.13 $nf bottom 0 100
+            set vss_cols [list [expr {$ox - 0.255}]]
+        }
+        # Plate tab and via stack down to the band-node column (b0 comes in on Metal4)
+        if {$name eq "mnb0"} {
+            stack $band_x $stack_y 1 4
+        } else {
+            rect m5 [expr {$band_x - 0.3}] [expr {$stack_y - 0.3}] [expr {$band_x + 0.3}] 0.6
+            stack $band_x $stack_y 1 5
+        }
+        rect m1 [expr {$band_x - 0.13}] [expr {$sw_top - 0.1}] [expr {$band_x + 0.13}] $stack_y
+        # Source columns down to the vss rail
+        foreach cx $vss_cols {
+            rect m2 [expr {$cx - 0.1}] [mid $rail(vss_bot)] [expr {$cx + 0.1}] [expr {$sw_top - 0.2}]
+            stack $cx [mid $rail(vss_bot)] 1 3
+        }
+        # Gate row out to its band line
+        set gy [gate_row $oy $w bottom]
+        rect m1 [expr {$gate_x - 0.15}] [expr {$gy - 0.08}] [expr {$ox}] [expr {$gy + 0.08}]
+        via via1 $gate_x $gy
+        set line [lindex {band0 band1 band2 band3} [string index $name end]]
+        rect m2 [expr {$gate_x - 0.1}] [mid $rail($line)] [expr {$gate_x + 0.1}] $gy
+        via via2 $gate_x [mid $rail($line)]
+    }
+    # b0 reaches its switch through Metal4 in the gap between columns 2 and 3.
+    # Via4 must keep 0.81 um from the MIM, so it sits on a tab into the free slot.
+    rect m5 12.0 11.4 12.6 12.6
+    via via4 12.3 12.3
+    rect m4 11.6 12.1 12.5 12.5
+    rect m4 11.6 -0.8 11.8 12.5
+
+    # Band-node names for the extraction
+    foreach {group x y} {b3 3.9 8.0 b2 9.75 8.0 b1 13.65 4.0 b0 13.65 11.2} {
+        box values $x $y $x $y
+        label $group c m5
+    }
+
+    # Starved inverter: MPS and MNS carry the bias, MPI and MNI switch
+    global mns_x
+    # MPS as 8 fingers of 7.5 um keeps its gate row clear of the input jumper
+    set mps_x 6.0
+    set mps_y [origin_for_bottom $pmos_bottom 7.5 bottom]
+    set mpi_y [origin_for_bottom $pmos_bottom 3.0 bottom]
+    set mni_y [origin_for_bottom $nmos_bottom 1.5 top]
+    set mns_y [origin_for_bottom $nmos_bottom 2.5 top]
+    # The inverter's output is the middle column (one drain for two fingers)
+    mos mps pmos $mps_x $mps_y 7.5 0.78 8 bottom 100 0
+    mos mpi pmos $out_x $mpi_y 3.0 0.13 2 bottom 100 0
+    mos mni nmos $out_x $mni_y 1.5 0.13 2 top 100 0
+    mos mns nmos $mns_x $mns_y 2.5 0.26 4 top 100 0
+
+    # sp: MPS drains and MPI outer columns up to a strap above MPS
+    set sp_y [expr {$pmos_bottom + 7.5 + 0.3}]
+    for {set i 0} {$i <= 8} {incr i 2} {
+        set cx [column $mps_x 0.78 8 $i]
+        rect m1 [expr {$cx - 0.13}] [expr {$pmos_bottom + 7.4}] [expr {$cx + 0.13}] [expr {$sp_y + 0.25}]
+    }
+    foreach i {0 2} {
+        set cx [column $out_x 0.13 2 $i]
+        rect m1 [expr {$cx - 0.13}] [expr {$pmos_bottom + 2.9}] [expr {$cx + 0.13}] [expr {$sp_y + 0.25}]
+    }
+    rect m1 [column $mps_x 0.78 8 0] $sp_y [expr {[column $out_x 0.13 2 2] + 0.13}] [expr {$sp_y + 0.25}]
+    # vdd: MPS sources up to the rail
+    for {set i 1} {$i < 8} {incr i 2} {
+        set cx [column $mps_x 0.78 8 $i]
+        rect m2 [expr {$cx - 0.1}] [expr {$pmos_bottom + 7.4}] [expr {$cx + 0.1}] [mid $rail(vdd)]
+        stack $cx [mid $rail(vdd)] 1 3
+    }
+    # pg: MPS gate row out to the left, up to its line
+    set gy [gate_row $mps_y 7.5 bottom]
+    # Via pad sits 0.1 um low to clear the first drain column
+    rect m1 0.35 [expr {$gy - 0.08}] [column $mps_x 0.78 8 0] [expr {$gy + 0.08}]
+    stack 0.5 [expr {$gy - 0.1}] 1 3
+
+    # sn: MNS drains and MNI outer columns down to a strap
+    set sn_y [expr {$nmos_bottom - 0.7}]
+    for {set i 0} {$i <= 4} {incr i 2} {
+        set cx [column $mns_x 0.26 4 $i]
+        rect m1 [expr {$cx - 0.13}] $sn_y [expr {$cx + 0.13}] [expr {$nmos_bottom + 0.1}]
+    }
+    foreach i {0 2} {
+        set cx [column $out_x 0.13 2 $i]
+        rect m1 [expr {$cx - 0.13}] $sn_y [expr {$cx + 0.13}] [expr {$nmos_bottom + 0.1}]
+    }
+    rect m1 [expr {[column $mns_x 0.26 4 0] - 0.13}] $sn_y [expr {[column $out_x 0.13 2 2] + 0.13}] [expr {$sn_y + 0.25}]
+    # vss: MNS sources down to the rail
+    foreach i {1 3} {
+        set cx [column $mns_x 0.26 4 $i]
+        rect m2 [expr {$cx - 0.1}] [mid $rail(vss_top)] [expr {$cx + 0.1}] [expr {$nmos_bottom + 0.1}]
+        stack $cx [mid $rail(vss_top)] 1 3
+    }
+    # n_starve: MNS gate row out to the left, up to its line
+    set gy [gate_row $mns_y 2.5 top]
+    set gx [expr {[column $mns_x 0.26 4 0] - 0.6}]
+    rect m1 [expr {$gx - 0.15}] [expr {$gy - 0.08}] [column $mns_x 0.26 4 0] [expr {$gy + 0.08}]
+    via via1 $gx $gy
+    rect m2 [expr {$gx - 0.15}] $gy [expr {$gx + 0.15}] [mid $rail(n_starve)]
+    via via2 $gx [mid $rail(n_starve)]
+
+    # Input: MPI and MNI gate rows joined left of the inverter, then down to the channel
+    set top_gate [gate_row $mpi_y 3.0 bottom]
+    set bottom_gate [gate_row $mni_y 1.5 top]
+    rect m1 [expr {$in_x - 0.15}] [expr {$top_gate - 0.08}] [column $out_x 0.13 2 0] [expr {$top_gate + 0.08}]
+    rect m1 [expr {$in_x - 0.15}] [expr {$bottom_gate - 0.08}] [column $out_x 0.13 2 0] [expr {$bottom_gate + 0.08}]
+    rect m1 [expr {$in_x - 0.15}] [expr {$bottom_gate - 0.08}] [expr {$in_x + 0.15}] [expr {$top_gate + 0.08}]
+    via via1 $in_x $out_stub_y
+    rect m2 [expr {$in_x - 0.1}] $channel_bottom [expr {$in_x + 0.1}] $out_stub_y
+
+    # Output: MPI and MNI middle columns straight down into the bank
+    rect m2 [expr {$out_x - 0.1}] 13.65 [expr {$out_x + 0.1}] [expr {$pmos_bottom + 2.9}]
+    via via1 $out_x $out_stub_y
+
+    # Rails and lines across the whole pitch, so that stages abut
+    foreach name {vdd pg n_starve vss_top vss_bot band3 band2 band1 band0} {
+        rect m3 0 [lindex $rail($name) 0] $width [lindex $rail($name) 1]
+    }
+
+    # Ties: substrate under both vss rails, n-well under vdd
+    set vss_y [mid $rail(vss_top)]
+    ptap_row 0 $width $vss_y
+    foreach x {1.0 3.5 6.0 8.5} { stack $x $vss_y 1 3 }
+    set vss_y [mid $rail(vss_bot)]
+    ptap_row 0 $width $vss_y
+    foreach x {1.0 6.0 16.5} { stack $x $vss_y 1 3 }
+    set vdd_y [mid $rail(vdd)]
+    rect nwell 0 [expr {$pmos_bottom - 0.6}] $width [lindex $rail(vdd) 1]
+    ntap_row 0.3 [expr {$width - 0.3}] $vdd_y
+    stack 16.5 $vdd_y 1 3
+}
+
+# Inverter in the device rows: PMOS gate row below it, NMOS gate row above,
+# the gates joined by a Metal1 jumper on the left and the drains by a Metal2
+# strap at join_y. Outputs take the columns with vias, sources run in Metal1
+# to the tie strips. Returns the jumper's x.
+set join_y [expr {26.35 + $lift}]
+proc inverter {pname nname x wp nfp wn nfn} {
+    global nmos_bottom pmos_bottom rail join_y
+    set py [origin_for_bottom $pmos_bottom $wp bottom]
+    set ny [origin_for_bottom $nmos_bottom $wn top]
+    set xs {}
+    foreach {name type y w nf gate} [list $pname pmos $py $wp $nfp bottom $nname nmos $ny $wn $nfn top] {
+        if {$nf == 1} {
+            mos $name $type $x $y $w 0.13 1 $gate 0 100
+            set outs {0}; set sources {1}
+        } else {
+            mos $name $type $x $y $w 0.13 $nf $gate 100 0
+            set outs {}; set sources {}
+            for {set i 0} {$i <= $nf} {incr i} {
+                if {$i % 2} {lappend outs $i} else {lappend sources $i}
+            }
+        }
+        set half($type) [expr {$nf * [pitch 0.13] / 2.0 + 0.15}]
+        set gy($type) [gate_row $y $w $gate]
+        set first($type) [column $x 0.13 $nf 0]
+        foreach i $sources {
+            set cx [column $x 0.13 $nf $i]
+            if {$type eq "pmos"} {
+                rect m1 [expr {$cx - 0.13}] [expr {$pmos_bottom + $w - 0.1}] [expr {$cx + 0.13}] [mid $rail(vdd)]
+            } else {
+                rect m1 [expr {$cx - 0.13}] [mid $rail(vss_top)] [expr {$cx + 0.13}] [expr {$nmos_bottom + 0.1}]
+            }
+        }
+        foreach i $outs {
+            set cx [column $x 0.13 $nf $i]
+            lappend xs $cx
+            # Metal1 past the diffusion on the side away from the gate row,
+            # for the 0.09 um2 minimum area of a narrow finger
+            if {$type eq "pmos"} {
+                rect m1 [expr {$cx - 0.15}] [expr {$pmos_bottom + 0.1}] [expr {$cx + 0.15}] [expr {$pmos_bottom + $w + 0.15}]
+            } else {
+                rect m1 [expr {$cx - 0.15}] [expr {$nmos_bottom - 0.15}] [expr {$cx + 0.15}] [expr {$nmos_bottom + $w - 0.1}]
+            }
+            if {$type eq "pmos"} {
+                rect m2 [expr {$cx - 0.1}] $join_y [expr {$cx + 0.1}] [expr {$pmos_bottom + 0.1}]
+            } else {
+                rect m2 [expr {$cx - 0.1}] [expr {$nmos_bottom + $w - 0.1}] [expr {$cx + 0.1}] $join_y
+            }
+        }
+    }
+    set xs [lsort -real $xs]
+    rect m2 [expr {[lindex $xs 0] - 0.1}] [expr {$join_y - 0.15}] [expr {[lindex $xs end] + 0.1}] [expr {$join_y + 0.15}]
+
+    # Gate jumper 0.45 um clear of the wider device
+    set gx [expr {$x - max($half(pmos), $half(nmos)) - 0.45}]
+    foreach type {pmos nmos} {
+        rect m1 [expr {$gx - 0.15}] [expr {$gy($type) - 0.08}] $first($type) [expr {$gy($type) + 0.08}]
+    }
+    rect m1 [expr {$gx - 0.15}] [expr {$gy(nmos) - 0.08}] [expr {$gx + 0.15}] [expr {$gy(pmos) + 0.08}]
+    return $gx
+}
+
+# Drive a gate jumper from an output strap ending at x_from
+proc drive {x_from gx} {
+    global join_y
+    rect m2 $x_from [expr {$join_y - 0.15}] $gx [expr {$join_y + 0.15}]
+    via via1 $gx $join_y
+}
+
+# Stage cell
+cellname create ring_stage
+load ring_stage
+draw_stage
+
+# Top cell
+cellname create injected_ring
+load injected_ring
+# Stage slots left to right: stage 3 drives x0, stage 2 x2, stage 1 x1
+set slot_stage {3 2 1}
+set slot 0
+foreach stage $slot_stage {
+    set x [expr {$slot * $stage_pitch}]
+    box values $x 0 $x 0
+    getcell ring_stage child 0 0 parent $x 0
+    identify xstage$stage
+    incr slot
+}
+
+# Ring tracks: every node gets its own track over the same span, so x0, x1
+# and x2 see equal wiring. Node of stage k's output, its slot, the next slot
+set track_left [expr {$in_x - 0.5}]
+set track_right [expr {2 * $stage_pitch + $out_x + 0.5}]
+set ring {x0 0 2 x2 1 0 x1 2 1}
+set track 0
+foreach {node from to} $ring {
+    set y [lindex $track_y $track]
+    set half [expr {$track_width / 2.0}]
+    rect m3 $track_left [expr {$y - $half}] $track_right [expr {$y + $half}]
+    via via2 [expr {$from * $stage_pitch + $out_x}] $y
+    via via2 [expr {$to * $stage_pitch + $in_x}] $y
+    set port_box($node) [list $track_left [expr {$y - $half}] [expr {$track_left + 0.3}] [expr {$y + $half}] m3]
+    incr track
+}
+
+# Taps on each ring node, drawn alike in every slot: a 1 um switch pulling
+# down the node, then a load inverter. Only the switch's source and gate
+# and the inverter's size differ between x0, x1 and x2.
+set top_y [expr {[lindex $rail(vdd) 1] + 0.5}]
+proc draw_taps {slot kind} {
+    global stage_pitch nmos_bottom out_x out_stub_y rail top_y port_box
+    set X [expr {$slot * $stage_pitch}]
+
+    # Load inverter: x1 drives the buffer, x0 has its copy, x2 a small one
+    switch $kind {
+        pulse  {set names {mpld0 mnld0}; set wp 1.2; set wn 0.5}
+        buffer {set names {mp1 mn1}; set wp 1.2; set wn 0.5}
+        load   {set names {mpld2 mnld2}; set wp 0.42; set wn 0.42}
+    }
+    set gx [inverter {*}$names [expr {$X + 15.6}] $wp 1 $wn 1]
+
+    # Switch with the node on its left column
+    set sw_x [expr {$X + 16.9}]
+    set sw_name [dict get {pulse mnsw buffer mnswd1 load mnswd2} $kind]
+    mos $sw_name nmos $sw_x [origin_for_bottom $nmos_bottom 1.0 bottom] 1.0 0.13 1 bottom 100 0
+    set node_col [expr {$sw_x - 0.255}]
+    set source_col [expr {$sw_x + 0.255}]
+    set gy [expr {$nmos_bottom - 0.22}]
+    rect m1 [expr {$node_col - 0.13}] [expr {$nmos_bottom + 0.9}] [expr {$node_col + 0.13}] $out_stub_y
+
+    # Node stub from the inverter's output column to the switch
+    rect m1 [expr {$X + $out_x - 0.15}] [expr {$out_stub_y - 0.15}] [expr {$node_col + 0.13}] [expr {$out_stub_y + 0.15}]
+
+    set vss_y [mid $rail(vss_top)]
+    if {$kind eq "pulse"} {
+        # Gate up to a Metal4 line to the top edge, clear of the node stub
+        set via_y [expr {$nmos_bottom - 0.6}]
+        rect m1 [expr {$node_col - 0.15}] [expr {$via_y - 0.15}] [expr {$node_col + 0.15}] [expr {$gy + 0.08}]
+        via via1 $node_col $via_y
+        set pulse_x [expr {$X + 17.6}]
+        rect m2 [expr {$node_col - 0.2}] [expr {$via_y - 0.2}] [expr {$pulse_x + 0.2}] [expr {$via_y + 0.2}]
+        stack $pulse_x [expr {$via_y + 0.1}] 2 4
+        rect m4 [expr {$pulse_x - 0.15}] [expr {$via_y + 0.1}] [expr {$pulse_x + 0.15}] $top_y
+        set port_box(pulse) [list [expr {$pulse_x - 0.15}] [expr {$top_y - 0.3}] [expr {$pulse_x + 0.15}] $top_y m4]
+
+        # Limiter in series to vss, gate on n_starve
+        set lim_x [expr {$X + 18.4}]
+        mos mnlim nmos $lim_x [origin_for_bottom $nmos_bottom 0.7 top] 0.7 0.26 1 top 0 0
+        set lim_d [expr {$lim_x - 0.32}]
+        set lim_s [expr {$lim_x + 0.32}]
+        rect m1 $source_col [expr {$nmos_bottom + 0.25}] $lim_d [expr {$nmos_bottom + 0.5}]
+        rect m1 [expr {$lim_s - 0.13}] $vss_y [expr {$lim_s + 0.13}] [expr {$nmos_bottom + 0.1}]
+        set lim_gy [gate_row [origin_for_bottom $nmos_bottom 0.7 top] 0.7 top]
+        set lim_gx [expr {$X + 19.2}]
+        rect m1 $lim_d [expr {$lim_gy - 0.08}] $lim_gx [expr {$lim_gy + 0.08}]
+        via via1 $lim_gx $lim_gy
+        rect m2 [expr {$lim_gx - 0.1}] $lim_gy [expr {$lim_gx + 0.1}] [mid $rail(n_starve)]
+        via via2 $lim_gx [mid $rail(n_starve)]
+    } else {
+        # Dummy: gate and source on vss
+        rect m1 [expr {$node_col - 0.15}] $vss_y [expr {$node_col + 0.15}] [expr {$gy + 0.08}]
+        rect m2 [expr {$source_col - 0.1}] $vss_y [expr {$source_col + 0.1}] [expr {$nmos_bottom + 0.1}]
+        stack $source_col $vss_y 1 3
+    }
+    return $gx
+}
+
+draw_taps 0 pulse
+draw_taps 1 load
+draw_taps 2 buffer
+
+# Output buffer right of the last slot, tapered 1 : 3 : 17 : 60 from x1.
+# Its first inverter is mp1/mn1 in slot 2's taps, whose output strap ends at
+# the column 15.345 um into the slot.
+set buffer_left [expr {3 * $stage_pitch}]
+set stages {
+    mp2 mn2 3.5 1 1.8 1
+    mp3 mn3 5.0 4 2.0 4
+    mp4 mn4 4.4 16 2.0 13
+}
+set from [expr {2 * $stage_pitch + 15.345 - 0.1}]
+set x [expr {$buffer_left + 0.6}]
+foreach {pname nname wp nfp wn nfn} $stages {
+    set half [expr {max($nfp, $nfn) * [pitch 0.13] / 2.0 + 0.15}]
+    set x [expr {$x + $half + 0.45}]
+    set gx [inverter $pname $nname $x $wp $nfp $wn $nfn]
+    drive $from $gx
+    set from [expr {[column $x 0.13 $nfp 1] - 0.1}]
+    set right [expr {$x + $half}]
+    set x [expr {$right + 0.5}]
+}
+set out_right [expr {[column [expr {$right - $half}] 0.13 16 15] + 0.1}]
+set port_box(clk_out) [list [expr {$out_right - 0.3}] [expr {$join_y - 0.15}] $out_right [expr {$join_y + 0.15}] m2]
+set buffer_right [expr {$right + 0.6}]
+
+# Ties, well and rails under the buffer
+set vss_y [mid $rail(vss_top)]
+set vdd_y [mid $rail(vdd)]
+ptap_row $buffer_left $buffer_right $vss_y
+rect nwell $buffer_left [expr {$pmos_bottom - 0.6}] $buffer_right [lindex $rail(vdd) 1]
+ntap_row $buffer_left [expr {$buffer_right - 0.3}] $vdd_y
+for {set x [expr {$buffer_left + 0.6}]} {$x < $buffer_right - 0.5} {set x [expr {$x + 1.5}]} {
+    stack $x $vss_y 1 3
+    stack $x $vdd_y 1 3
+}
+
+# Bias section
+# ring_bias is placed here, right of the buffer, once its procedures are
+# merged. Until then the rails stop at the buffer.
+set bias_left [expr {$buffer_right + 2.0}]
+foreach name {vdd vss_top pg n_starve} {
+    rect m3 0 [lindex $rail($name) 0] $bias_left [lindex $rail($name) 1]
+}
+
+# Ports on metal, in the schematic's order
+foreach {name line} {band3 band3 band2 band2 band1 band1 band0 band0 n_starve n_starve pg pg vdd vdd vss vss_top} {
+    set port_box($name) [list 0 [lindex $rail($line) 0] 0.3 [lindex $rail($line) 1] m3]
+}
+set index 0
+foreach name {v_int v_prop i_ring band3 band2 band1 band0 pulse x0 x1 x2 n_starve pg clk_out vdd vss} {
+    incr index
+    if {![info exists port_box($name)]} { continue }
+    lassign $port_box($name) x1 y1 x2 y2 layer
+    box values $x1 $y1 $x2 $y2
+    label $name c $layer
+    port make $index
+}
+
+gds write build/gds/injected_ring.gds
+quit -noprompt
