@@ -494,7 +494,7 @@ foreach {pname nname wp nfp wn nfn} $stages {
     set x [expr {$x + $half + 0.45}]
     set gx [inverter $pname $nname $x $wp $nfp $wn $nfn]
     drive $from $gx
-    set from [expr {[column $x 0.13 $nfp 1] - 0.1}]
+    set from [expr {[column $x 0.13 $nfp [expr {$nfp == 1 ? 0 : $nfp - 1}]] - 0.1}]
     set right [expr {$x + $half}]
     set x [expr {$right + 0.5}]
 }
@@ -511,6 +511,13 @@ ntap_row $buffer_left [expr {$buffer_right - 0.3}] $vdd_y
 for {set x [expr {$buffer_left + 0.6}]} {$x < $buffer_right - 0.5} {set x [expr {$x + 1.5}]} {
     stack $x $vss_y 1 3
     stack $x $vdd_y 1 3
+}
+
+# Join the two vss rails at both ends of the ring, outside the tracks' span,
+# so that the band switches' sources reach vss through metal
+foreach x [list 0.35 [expr {3 * $stage_pitch - 0.6}]] {
+    foreach y [list [mid $rail(vss_bot)] [mid $rail(vss_top)]] { stack $x $y 3 4 }
+    rect m4 [expr {$x - 0.2}] [mid $rail(vss_bot)] [expr {$x + 0.2}] [mid $rail(vss_top)]
 }
 
 # Bias section
