@@ -109,3 +109,11 @@ build/gds/injected_ring.gds: layout/injected_ring.tcl
 	@! grep -iE "^error|unrecognized|couldn't|cannot|can't|not found" build/layout/magic.log || { echo "gds: Magic reported an error (build/layout/magic.log)"; rm -f $@; exit 1; }
 	@test -s $@ || { echo "gds: Magic wrote no GDS (build/layout/magic.log)"; exit 1; }
 	@echo "gds: wrote $@"
+
+# Picture of the layout for the documents, kept under 200 kB. KLayout's
+# Python module is in the EDA tools' own Python.
+PYTHON_EXE ?= python3
+layout-png: build/gds/injected_ring.gds
+	@mkdir -p doc/plots
+	$(PYTHON_EXE) tools/layout_png.py $< doc/plots/injected_ring_layout.png --width 1000
+	@test "$$(stat -c %s doc/plots/injected_ring_layout.png)" -lt 204800 || { echo "layout-png: picture over 200 kB"; exit 1; }

@@ -100,7 +100,7 @@ set unit_pitch 3.9
 set track_y         {16.5 19.8 23.1}
 set track_width     0.24
 set channel_bottom  15.9
-set lift 3.3
+set lift 5.3
 # Horizontal rails and lines
 set rail(vss_top)   [list [expr {20.9 + $lift}] [expr {22.4 + $lift}]]
 set rail(n_starve)  [list [expr {26.1 + $lift}] [expr {26.5 + $lift}]]

@@ -37,11 +37,12 @@ def main():
     for node in view.each_layer():
         if (node.source_layer, node.source_datatype) in hidden:
             node.visible = False
-    view.zoom_fit()
-
-    # Keep the aspect ratio of the drawn cell
-    box = view.box()
-    height = max(1, int(args.width * box.height() / max(box.width(), 1e-9)))
+    # Frame the cell with a small margin and keep its aspect ratio
+    box = view.cellview(0).cell.dbbox()
+    margin = 0.02 * max(box.width(), box.height())
+    box = box.enlarged(margin, margin)
+    view.zoom_box(box)
+    height = max(1, int(args.width * box.height() / box.width()))
     print(f"layout_png: {args.gds} -> {args.png} ({args.width} x {height})")
     view.save_image(args.png, args.width, height)
     return 0
