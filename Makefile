@@ -99,7 +99,11 @@ crossings: setup netlists
 
 # Layout of the drawn injected ring. Magic exits 0 after a failed script
 # line, so the rule also fails on an error in its log or on a missing GDS.
+# Magic writes rppd and rhigh without EXTBlock and rhigh without nSD, which
+# the kit's DRC deck asks for, so a second step adds them.
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+# KLayout's Python module is in the EDA tools' own Python
+PYTHON_EXE ?= python3
 .PHONY: gds layout-png
 gds: build/gds/injected_ring.gds
 build/gds/injected_ring.gds: layout/injected_ring.tcl
@@ -108,11 +112,10 @@ build/gds/injected_ring.gds: layout/injected_ring.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/injected_ring.tcl < /dev/null > build/layout/magic.log 2>&1
 	@! grep -iE "^error|unrecognized|couldn't|cannot|can't|not found" build/layout/magic.log || { echo "gds: Magic reported an error (build/layout/magic.log)"; rm -f $@; exit 1; }
 	@test -s $@ || { echo "gds: Magic wrote no GDS (build/layout/magic.log)"; exit 1; }
+	$(PYTHON_EXE) tools/gds_resistor_layers.py $@ || { rm -f $@; exit 1; }
 	@echo "gds: wrote $@"
 
-# Picture of the layout for the documents, kept under 200 kB. KLayout's
-# Python module is in the EDA tools' own Python.
-PYTHON_EXE ?= python3
+# Picture of the layout for the documents, kept under 200 kB
 layout-png: build/gds/injected_ring.gds
 	@mkdir -p doc/plots
 	$(PYTHON_EXE) tools/layout_png.py $< doc/plots/injected_ring_layout.png --width 1000

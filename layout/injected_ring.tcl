@@ -521,11 +521,54 @@ foreach x [list 0.35 [expr {3 * $stage_pitch - 0.6}]] {
 }
 
 # Bias section
-# ring_bias is placed here, right of the buffer, once its procedures are
-# merged. Until then the rails stop at the buffer.
-set bias_left [expr {$buffer_right + 2.0}]
-foreach name {vdd vss_top pg n_starve} {
-    rect m3 0 [lindex $rail($name) 0] $bias_left [lindex $rail($name) 1]
+# ring_bias sits right of the buffer with its vdd pin on the vdd rail. A
+# line that meets its pin's height runs straight in on Metal3; the others
+# step through the gap on one Metal4 vertical each.
+set bias_left [expr {$buffer_right + 4.0}]
+if {[info procs draw_ring_bias] ne ""} {
+    draw_ring_bias
+    load injected_ring
+    set bias_y [expr {[lindex $rail(vdd) 0] - [lindex $bias_pin(vdd) 1]}]
+    box values $bias_left $bias_y $bias_left $bias_y
+    getcell ring_bias child 0 0 parent $bias_left $bias_y
+    identify xbias
+    foreach name [array names bias_pin] {
+        lassign $bias_pin($name) x1 y1 x2 y2
+        set pin($name) [list [expr {$bias_left + $x1}] [expr {$bias_y + $y1}] [expr {$bias_left + $x2}] [expr {$bias_y + $y2}]]
+    }
+
+    # Line, its rail, Metal4 width and distance of the step from the block
+    foreach {name line width step} {vdd vdd 2.0 1.0 pg pg 0.4 1.0 n_starve n_starve 0.4 1.0 vss vss_top 1.5 2.6} {
+        lassign $rail($line) ly1 ly2
+        lassign $pin($name) px1 py1 px2 py2
+        set into [expr {$bias_left + 0.3}]
+        if {min($ly2, $py2) - max($ly1, $py1) >= 0.3} {
+            rect m3 0 $ly1 $into $ly2
+            continue
+        }
+        set x [expr {$bias_left - $step}]
+        set half [expr {$width / 2.0}]
+        set y1 [mid $rail($line)]
+        set y2 [expr {($py1 + $py2) / 2.0}]
+        rect m3 0 $ly1 [expr {$x + $half}] $ly2
+        rect m3 [expr {$x - $half}] $py1 $into $py2
+        rect m4 [expr {$x - $half}] [expr {min($y1, $y2) - 0.2}] [expr {$x + $half}] [expr {max($y1, $y2) + 0.2}]
+        foreach {y h} [list $y1 [expr {($ly2 - $ly1) / 2.0}] $y2 [expr {($py2 - $py1) / 2.0}]] {
+            set h [expr {min($h, 1.0) - 0.05}]
+            rect via3 [expr {$x - $half + 0.05}] [expr {$y - $h}] [expr {$x + $half - 0.05}] [expr {$y + $h}]
+        }
+    }
+
+    # Ports over the block's own pins
+    foreach name {v_int v_prop i_ring} {
+        lassign $pin($name) x1 y1 x2 y2
+        rect m3 $x1 $y1 [expr {$x1 + 0.6}] $y2
+        set port_box($name) [list $x1 $y1 [expr {$x1 + 0.6}] $y2 m3]
+    }
+} else {
+    foreach name {vdd vss_top pg n_starve} {
+        rect m3 0 [lindex $rail($name) 0] $bias_left [lindex $rail($name) 1]
+    }
 }
 
 # Ports on metal, in the schematic's order
