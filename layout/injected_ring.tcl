@@ -100,27 +100,28 @@ set unit_pitch 3.9
 set track_y         {16.5 19.8 23.1}
 set track_width     0.24
 set channel_bottom  15.9
-set lift 5.3
-# Horizontal rails and lines
-set rail(vss_top)   [list [expr {20.9 + $lift}] [expr {22.4 + $lift}]]
-set rail(n_starve)  [list [expr {26.1 + $lift}] [expr {26.5 + $lift}]]
-set rail(pg)        [list [expr {26.85 + $lift}] [expr {27.25 + $lift}]]
-set rail(vdd)       [list [expr {35.7 + $lift}] [expr {37.7 + $lift}]]
+# Horizontal rails and lines. The vss rail clears the top track by 3 um, as
+# far as the bank lies under the bottom one, so the three tracks see alike.
+set rail(vss_top)   {26.2 27.7}
+set rail(n_starve)  {31.4 31.8}
+set rail(pg)        {32.15 32.55}
+set rail(vdd)       {41.0 43.0}
 set rail(vss_bot)   {-5.0 -4.0}
 set rail(band3)     {-5.75 -5.45}
 set rail(band2)     {-6.55 -6.25}
 set rail(band1)     {-7.35 -7.05}
 set rail(band0)     {-8.15 -7.85}
 # Device rows: diffusion bottoms
-set nmos_bottom [expr {23.5 + $lift}]
-set pmos_bottom [expr {27.3 + $lift}]
+set nmos_bottom 28.8
+set pmos_bottom 32.6
 # Inverter column: the output runs straight down into the bank's free slot,
 # the input 1.65 um to its left to keep the two verticals apart
 set out_x 13.65
 set in_x 12.0
 set mns_x 10.0
-# Gap row for the input and output jumpers
-set out_stub_y [expr {25.7 + $lift}]
+# Gap rows for the node jumpers and the inverter drain straps
+set out_stub_y 31.0
+set join_y 31.65
 
 proc mid {pair} { return [expr {([lindex $pair 0] + [lindex $pair 1]) / 2.0}] }
 
@@ -313,7 +314,6 @@ proc draw_stage {} {
 # the gates joined by a Metal1 jumper on the left and the drains by a Metal2
 # strap at join_y. Outputs take the columns with vias, sources run in Metal1
 # to the tie strips. Returns the jumper's x.
-set join_y [expr {26.35 + $lift}]
 proc inverter {pname nname x wp nfp wn nfn} {
     global nmos_bottom pmos_bottom rail join_y
     set py [origin_for_bottom $pmos_bottom $wp bottom]
