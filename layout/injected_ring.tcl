@@ -47,10 +47,10 @@ proc kitcell {device params} {
     return $generated($key)
 }
 
-proc place {name device x y params {orient {}}} {
+proc place {name device x y params} {
     set cell [kitcell $device $params]
     box values $x $y $x $y
-    getcell $cell child 0 0 parent $x $y {*}$orient
+    getcell $cell child 0 0 parent $x $y
     identify $name
 }
 
@@ -65,10 +65,7 @@ proc mos {name type x y w l nf gate srcvia drnvia} {
 # Generator geometry: contact column pitch, diffusion edges and gate row
 proc pitch {l} { return [expr {$l + 0.38}] }
 proc column {x l nf i} { return [expr {$x + ($i - $nf / 2.0) * [pitch $l]}] }
-# Diffusion is offset by 0.095 away from the gate contact row
-proc diff_bottom {y w gate} {
-    return [expr {$gate eq "top" ? $y - $w / 2.0 - 0.095 : $y - $w / 2.0 + 0.095}]
-}
+# The diffusion sits 0.095 um off the cell's origin, away from the gate row
 proc origin_for_bottom {ybottom w gate} {
     return [expr {$gate eq "top" ? $ybottom + $w / 2.0 + 0.095 : $ybottom + $w / 2.0 - 0.095}]
 }
@@ -127,8 +124,8 @@ proc mid {pair} { return [expr {([lindex $pair 0] + [lindex $pair 1]) / 2.0}] }
 
 # One ring stage: starved inverter and its switched MIM bank
 proc draw_stage {} {
-    global stage_pitch unit_pitch rail track_y channel_bottom
-    global nmos_bottom pmos_bottom out_x in_x out_stub_y
+    global stage_pitch unit_pitch rail channel_bottom
+    global nmos_bottom pmos_bottom out_x in_x mns_x out_stub_y
     set width $stage_pitch
 
     # Bank units: groups of 8, 4, 2 and 1 with slot (3,3) left for the output via
@@ -163,7 +160,7 @@ proc draw_stage {} {
     stack $out_x 13.65 2 5
 
     # Band switches under the bank: band-node column and its via stack to the plate
-    # name type w nf band-column gate-via
+    # Name, finger width, fingers, band-node column and gate via
     set switches {
         mnb3 2.0 2 3.9 2.7
         mnb2 1.0 2 9.0 7.8
@@ -176,11 +173,10 @@ proc draw_stage {} {
         set oy [origin_for_bottom [expr {$sw_top - $w}] $w bottom]
         # Band node on the generator's middle (nf 2) or right (nf 1) column
         set ox [expr {$nf == 2 ? $band_x : $band_x - 0.255}]
+        mos $name nmos $ox $oy $w 0.13 $nf bottom 0 100
         if {$nf == 2} {
-            mos $name nmos $ox $oy $w 0.13 $nf bottom 0 100
             set vss_cols [list [expr {$ox - 0.51}] [expr {$ox + 0.51}]]
         } else {
-            mos $name nmos $ox $oy $w 0.13 $nf bottom 0 100
             set vss_cols [list [expr {$ox - 0.255}]]
         }
         # Plate tab and via stack down to the band-node column (b0 comes in on Metal4)
@@ -211,14 +207,7 @@ proc draw_stage {} {
     rect m4 11.6 12.1 12.5 12.5
     rect m4 11.6 -0.8 11.8 12.5
 
-    # Band-node names for the extraction
-    foreach {group x y} {b3 3.9 8.0 b2 9.75 8.0 b1 13.65 4.0 b0 13.65 11.2} {
-        box values $x $y $x $y
-        label $group c m5
-    }
-
     # Starved inverter: MPS and MNS carry the bias, MPI and MNI switch
-    global mns_x
     # MPS as 8 fingers of 7.5 um keeps its gate row clear of the input jumper
     set mps_x 6.0
     set mps_y [origin_for_bottom $pmos_bottom 7.5 bottom]
@@ -344,16 +333,13 @@ proc inverter {pname nname x wp nfp wn nfn} {
         foreach i $outs {
             set cx [column $x 0.13 $nf $i]
             lappend xs $cx
-            # Metal1 past the diffusion on the side away from the gate row,
-            # for the 0.09 um2 minimum area of a narrow finger
+            # Metal1 runs past the diffusion away from the gate row, for the
+            # 0.09 um2 minimum area of a narrow finger
             if {$type eq "pmos"} {
                 rect m1 [expr {$cx - 0.15}] [expr {$pmos_bottom + 0.1}] [expr {$cx + 0.15}] [expr {$pmos_bottom + $w + 0.15}]
-            } else {
-                rect m1 [expr {$cx - 0.15}] [expr {$nmos_bottom - 0.15}] [expr {$cx + 0.15}] [expr {$nmos_bottom + $w - 0.1}]
-            }
-            if {$type eq "pmos"} {
                 rect m2 [expr {$cx - 0.1}] $join_y [expr {$cx + 0.1}] [expr {$pmos_bottom + 0.1}]
             } else {
+                rect m1 [expr {$cx - 0.15}] [expr {$nmos_bottom - 0.15}] [expr {$cx + 0.15}] [expr {$nmos_bottom + $w - 0.1}]
                 rect m2 [expr {$cx - 0.1}] [expr {$nmos_bottom + $w - 0.1}] [expr {$cx + 0.1}] $join_y
             }
         }
@@ -426,7 +412,7 @@ proc draw_taps {slot kind} {
         buffer {set names {mp1 mn1}; set wp 1.2; set wn 0.5}
         load   {set names {mpld2 mnld2}; set wp 0.42; set wn 0.42}
     }
-    set gx [inverter {*}$names [expr {$X + 15.6}] $wp 1 $wn 1]
+    inverter {*}$names [expr {$X + 15.6}] $wp 1 $wn 1
 
     # Switch with the node on its left column
     set sw_x [expr {$X + 16.9}]
@@ -471,7 +457,6 @@ proc draw_taps {slot kind} {
         rect m2 [expr {$source_col - 0.1}] $vss_y [expr {$source_col + 0.1}] [expr {$nmos_bottom + 0.1}]
         stack $source_col $vss_y 1 3
     }
-    return $gx
 }
 
 draw_taps 0 pulse
