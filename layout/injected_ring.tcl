@@ -92,9 +92,11 @@ proc ntap_row {x1 x2 yc} {
 set stage_pitch 19.5
 # Bank grid: 4 x 4 slots of 3.9 um, the kit's cap_cmim spacing
 set unit_pitch 3.9
-# Ring tracks in the channel over the bank. They are 3.3 um apart because
-# the coupling between two ring nodes acts twice (Miller) on the node.
-set track_y         {16.5 19.8 23.1}
+# Ring tracks in the channel over the bank, each between two vss shields
+# 1.5 um away, so that every track sees the same neighbours and no ring
+# node couples to another along its track (that coupling acts twice).
+set track_y         {17.8 20.8 23.8}
+set shield_y        {16.3 19.3 22.3 25.3}
 set track_width     0.24
 set channel_bottom  15.9
 # Horizontal rails and lines. The vss rail clears the top track by 3 um, as
@@ -386,16 +388,27 @@ foreach stage $slot_stage {
 # and x2 see equal wiring. Node of stage k's output, its slot, the next slot
 set track_left [expr {$in_x - 0.5}]
 set track_right [expr {2 * $stage_pitch + $out_x + 0.5}]
+set half [expr {$track_width / 2.0}]
 set ring {x0 0 2 x2 1 0 x1 2 1}
 set track 0
 foreach {node from to} $ring {
     set y [lindex $track_y $track]
-    set half [expr {$track_width / 2.0}]
     rect m3 $track_left [expr {$y - $half}] $track_right [expr {$y + $half}]
     via via2 [expr {$from * $stage_pitch + $out_x}] $y
     via via2 [expr {$to * $stage_pitch + $in_x}] $y
     set port_box($node) [list $track_left [expr {$y - $half}] [expr {$track_left + 0.3}] [expr {$y + $half}] m3]
     incr track
+}
+
+# Shields 0.5 um past the tracks' ends, tied to the vss rail on Metal4
+set vss_y [mid $rail(vss_top)]
+foreach x [list [expr {$track_left - 0.5}] [expr {$track_right + 0.5}]] {
+    rect m4 [expr {$x - 0.2}] [expr {[lindex $shield_y 0] - 0.2}] [expr {$x + 0.2}] [expr {$vss_y + 0.2}]
+    via via3 $x $vss_y
+}
+foreach y $shield_y {
+    rect m3 [expr {$track_left - 0.7}] [expr {$y - $half}] [expr {$track_right + 0.7}] [expr {$y + $half}]
+    foreach x [list [expr {$track_left - 0.5}] [expr {$track_right + 0.5}]] { via via3 $x $y }
 }
 
 # Taps on each ring node, drawn alike in every slot: a 1 um switch pulling
