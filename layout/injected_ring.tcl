@@ -365,6 +365,343 @@ proc drive {x_from gx} {
     via via1 $gx $join_y
 }
 
+# Bias section procedures: starving chain, V-to-I and floor
+
+# Paint one layer over a rectangle in um
+proc bias_paint {layer llx lly urx ury} {
+    box $llx $lly $urx $ury
+    paint $layer
+}
+
+# Draw a cut with both of its metals around it
+proc bias_via {cut llx lly urx ury} {
+    set metals [dict create via1 {metal1 metal2} via2 {metal2 metal3} \
+        via3 {metal3 metal4} via4 {metal4 metal5} via5 {metal5 metal6}]
+    foreach metal [dict get $metals $cut] {
+        set margin [expr {$metal eq "metal6" ? 0.42 : ($cut eq "via5" ? 0.1 : 0.05)}]
+        bias_paint $metal [expr {$llx - $margin}] [expr {$lly - $margin}] \
+            [expr {$urx + $margin}] [expr {$ury + $margin}]
+    }
+    bias_paint $cut $llx $lly $urx $ury
+}
+
+# Draw a stack of cuts from one metal to a higher one
+proc bias_stack {from to llx lly urx ury} {
+    for {set level $from} {$level < $to} {incr level} {
+        bias_via via$level $llx $lly $urx $ury
+    }
+}
+
+# Place a kit MOSFET by its lower-left corner and record its geometry
+# The device is drawn with gate contacts on top only, vias on the even
+# strips and none on the odd ones, so that the odd strips can run down in
+# Metal1 to a rail under the device while Metal2 joins the even strips.
+proc bias_mos {name type w l nf llx lly} {
+    global bias_dev
+    box $llx $lly $llx $lly
+    magic::gencell sg13g2::$type $name w $w l $l nf $nf doports 0 \
+        topc 1 botc 0 viasrc 0 viadrn 100 viagate 0
+    select cell $name
+    set bbox [select bbox]
+    select clear
+    lassign $bbox x0 y0 x1 y1
+    set pitch [expr {$l + 0.38}]
+    set center [expr {($x0 + $x1) / 2.0}]
+    set strips {}
+    for {set k 0} {$k <= $nf} {incr k} {
+        lappend strips [expr {$center + ($k - $nf / 2.0) * $pitch}]
+    }
+    set top [expr {$y1 - 0.37}]
+    set bias_dev($name,bbox) $bbox
+    set bias_dev($name,strips) $strips
+    set bias_dev($name,top) $top
+    set bias_dev($name,bottom) [expr {$top - $w}]
+    set bias_dev($name,mid) [expr {$top - $w / 2.0}]
+    set bias_dev($name,gate) [list [expr {$top + 0.115}] [expr {$top + 0.325}]]
+    set bias_dev($name,l) $l
+    set bias_dev($name,nf) $nf
+}
+
+# Join the gate contacts with a Metal1 bar, reaching from x0 to x1
+proc bias_gate_bar {name x0 x1} {
+    global bias_dev
+    lassign $bias_dev($name,gate) y0 y1
+    bias_paint metal1 $x0 $y0 $x1 $y1
+}
+
+# Join the even strips with a Metal2 bar, reaching from x0 to x1
+proc bias_even_bar {name x0 x1} {
+    global bias_dev
+    set y [expr {$bias_dev($name,mid)}]
+    bias_paint metal2 $x0 [expr {$y - 0.15}] $x1 [expr {$y + 0.15}]
+}
+
+# Run the odd strips down to a Metal1 rail, over a tap if one is named
+# The rail sits 0.3 um under the gate poly's end, which keeps the tap
+# 0.48 um from the channel (pSD.i and pSD.j ask for 0.33 um).
+proc bias_rail {name x0 x1 tap} {
+    global bias_dev
+    lassign $bias_dev($name,bbox) bx0 by0 bx1 by1
+    set railtop [expr {$by0 - 0.3}]
+    set railbottom [expr {$by0 - 0.75}]
+    set k 0
+    foreach x $bias_dev($name,strips) {
+        if {$k % 2 == 1} {
+            bias_paint metal1 [expr {$x - 0.13}] $railtop [expr {$x + 0.13}] \
+                [expr {$bias_dev($name,bottom) + 0.2}]
+        }
+        incr k
+    }
+    bias_paint metal1 $x0 $railbottom $x1 $railtop
+    if {$tap ne ""} {
+        set contact [dict get {psd psc nsd nsc} $tap]
+        bias_paint $tap $x0 $railbottom $x1 $railtop
+        bias_paint $contact [expr {$x0 + 0.07}] [expr {$railbottom + 0.07}] \
+            [expr {$x1 - 0.07}] [expr {$railtop - 0.07}]
+    }
+    set bias_dev($name,rail) [list $railbottom $railtop]
+}
+
+# Place a kit resistor or capacitor with its bounding box at llx lly
+proc bias_part {name type llx lly args} {
+    global bias_dev
+    box $llx $lly $llx $lly
+    eval [list magic::gencell sg13g2::$type $name] $args doports 0
+    select cell $name
+    lassign [select bbox] x0 y0 x1 y1
+    select clear
+    if {abs($x0 - $llx) > 0.001 || abs($y0 - $lly) > 0.001} {
+        select cell $name
+        move [expr {$llx - $x0}] [expr {$lly - $y0}]
+        select cell $name
+        lassign [select bbox] x0 y0 x1 y1
+        select clear
+    }
+    set bias_dev($name,bbox) [list $x0 $y0 $x1 $y1]
+}
+
+# Record one pin and label it
+proc bias_pin {net llx lly urx ury} {
+    global bias_pin
+    set bias_pin($net) {}
+    foreach value [list $llx $lly $urx $ury] {
+        lappend bias_pin($net) [format %.3f $value]
+    }
+    bias_paint metal3 $llx $lly $urx $ury
+    box $llx $lly $urx $ury
+    label $net FreeSans 0.4 0 0 0 c metal3
+}
+
+proc draw_ring_bias {} {
+    global bias_dev bias_pin
+    array unset bias_dev
+    array unset bias_pin
+    cellname create ring_bias
+    load ring_bias
+    set width 65.2
+
+    # Place the starving chain heads
+    # Four units of 12 fingers of 10 um at L 0.78 um in one row and one
+    # orientation: MPD is one unit and MPN three, so the 1:3 copy is made of
+    # identical fingers. A 1 um channel between units carries Metal2 down.
+    set pitch 15.84
+    for {set unit 0} {$unit < 4} {incr unit} {
+        set name [lindex {MPD MPN MPN1 MPN2} $unit]
+        bias_mos $name sg13_lv_pmos 10 0.78 12 [expr {1.0 + $unit * $pitch}] 56.5
+    }
+    set row_right [lindex $bias_dev(MPN2,bbox) 2]
+
+    # Join head gates, sources and well taps
+    bias_gate_bar MPD 0.2 [lindex $bias_dev(MPN2,strips) end]
+    foreach name {MPD MPN MPN1 MPN2} {
+        lassign $bias_dev($name,bbox) x0 y0 x1 y1
+        bias_rail $name [expr {$x0 + 0.3}] [expr {$x1 - 0.3}] nsd
+        bias_paint metal1 $x0 54.9 $x1 [lindex $bias_dev($name,rail) 0]
+        bias_stack 1 3 [expr {$x0 + 0.5}] 55.0 [expr {$x1 - 0.5}] 55.45
+    }
+    bias_paint metal1 1.0 55.3 $row_right 56.2
+    bias_paint nwell 0.7 55.4 [expr {$row_right + 0.3}] 66.8
+
+    # Join head drains
+    bias_even_bar MPD 0.2 [lindex $bias_dev(MPD,strips) end]
+    bias_even_bar MPN 16.19 [lindex $bias_dev(MPN2,strips) end]
+
+    # Draw the supply band
+    bias_pin vdd 0 53.0 $row_right 56.2
+
+    # Run pg down the left edge
+    lassign $bias_dev(MPD,gate) gate0 gate1
+    bias_paint metal2 0.2 20.95 0.5 $gate1
+    bias_via via1 0.25 $gate0 0.45 $gate1
+    bias_paint metal1 0.2 [expr {$gate0 - 0.05}] 0.6 [expr {$gate1 + 0.05}]
+
+    # Run n_starve down the channel after MPD
+    set ns_mid $bias_dev(MPN,mid)
+    bias_pin n_starve 0 [expr {$ns_mid - 0.3}] 16.49 [expr {$ns_mid + 0.3}]
+    bias_via via2 16.24 [expr {$ns_mid - 0.15}] 16.44 [expr {$ns_mid + 0.15}]
+
+    # Place the starving chain tail
+    # MND is 10 fingers of 6 um at L 0.26 um, close to square.
+    bias_mos MND sg13_lv_nmos 6 0.26 10 17.0 30.0
+    bias_rail MND 16.9 25.0 psd
+    bias_even_bar MND 16.19 [lindex $bias_dev(MND,strips) end]
+    bias_gate_bar MND 16.14 [lindex $bias_dev(MND,strips) end]
+    lassign $bias_dev(MND,gate) gate0 gate1
+    bias_paint metal2 16.19 $bias_dev(MND,mid) 16.49 $ns_mid
+    bias_via via1 16.24 $gate0 16.44 $gate1
+    lassign $bias_dev(MND,rail) rail0 rail1
+    bias_stack 1 4 24.3 [expr {$rail0 + 0.05}] 24.8 [expr {$rail1 - 0.05}]
+
+    # Draw the return band and drop MND's source into it
+    bias_pin vss 0 0 $width 3.7
+    bias_paint metal4 24.2 0.8 24.9 $rail1
+    bias_via via3 24.3 0.9 24.8 3.3
+
+    # Place the integral V-to-I
+    # MNINT is 6 fingers of 5 um, square; RINT sits under it so that s_int
+    # is a short Metal2 drop.
+    bias_part RINT rppd 14.5 4.5 w 12.5 l 10 bar 0
+    bias_mos MNINT sg13_lv_nmos 5 0.5 6 17.0 18.3
+    bias_rail MNINT 16.9 22.68 ""
+    bias_even_bar MNINT 0.2 [lindex $bias_dev(MNINT,strips) end]
+    bias_gate_bar MNINT 15.9 [lindex $bias_dev(MNINT,strips) end]
+    lassign $bias_dev(MNINT,gate) gate0 gate1
+    bias_paint metal1 15.9 [expr {$gate0 - 0.1}] 16.5 [expr {$gate1 + 0.1}]
+    bias_stack 1 3 16.0 [expr {$gate0 - 0.05}] 16.4 [expr {$gate1 + 0.05}]
+    bias_pin v_int 0 [expr {$gate0 - 0.2}] 16.45 [expr {$gate1 + 0.2}]
+
+    # Place the proportional V-to-I
+    # MNPROP is 2 fingers of 3.5 um above the top end of RPROP.
+    bias_part RPROP rppd 1.0 4.5 w 10 l 40 bar 0
+    bias_mos MNPROP sg13_lv_nmos 3.5 0.5 2 3.0 48.3
+    bias_rail MNPROP 2.9 5.16 ""
+    bias_even_bar MNPROP 0.2 [lindex $bias_dev(MNPROP,strips) end]
+    bias_gate_bar MNPROP 1.9 [lindex $bias_dev(MNPROP,strips) end]
+    lassign $bias_dev(MNPROP,gate) gate0 gate1
+    bias_paint metal1 1.9 [expr {$gate0 - 0.1}] 2.5 [expr {$gate1 + 0.1}]
+    bias_stack 1 3 2.0 [expr {$gate0 - 0.05}] 2.4 [expr {$gate1 + 0.05}]
+    bias_pin v_prop 0 [expr {$gate0 - 0.2}] 2.55 [expr {$gate1 + 0.2}]
+
+    # Return the resistors to vss
+    # The bottom heads of RINT and RPROP and their guard rings all go to
+    # vss, so one Metal1 and Metal2 plate joins them and drops into the band.
+    foreach name {RPROP RINT} {
+        lassign $bias_dev($name,bbox) x0 y0 x1 y1
+        set head [expr {$y0 + 1.395}]
+        bias_paint metal1 [expr {$x0 + 1.09}] 0.8 [expr {$x1 - 1.09}] $head
+        bias_paint metal2 [expr {$x0 + 1.09}] 0.8 [expr {$x1 - 1.09}] $head
+        bias_stack 1 3 [expr {$x0 + 1.2}] 0.9 [expr {$x1 - 1.2}] 3.4
+    }
+
+    # Drop s_prop and s_int
+    set head [expr {[lindex $bias_dev(RPROP,bbox) 3] - 1.395}]
+    lassign $bias_dev(MNPROP,rail) rail0 rail1
+    bias_paint metal2 3.2 $head 4.9 $rail1
+    bias_via via1 3.3 [expr {$rail0 + 0.05}] 4.8 [expr {$rail1 - 0.05}]
+    set head [expr {[lindex $bias_dev(RINT,bbox) 3] - 1.395}]
+    lassign $bias_dev(MNINT,rail) rail0 rail1
+    bias_paint metal2 17.2 $head 22.4 $rail1
+    bias_via via1 17.3 [expr {$rail0 + 0.05}] 22.3 [expr {$rail1 - 0.05}]
+
+    # Place the floor filter resistor
+    # RMINF is two 40.59 um segments in series, since the schematic's one
+    # bend (b=1) makes it 81.18 um long. The min_f half stands in the gap
+    # between the two columns of MIMs, under the TopMetal1 drop of min_f,
+    # with its guard ring tied to RINT's. The min_n half stands right of the
+    # floor pair, and the two meet at their feet on Metal3.
+    bias_part RMINF rhigh 31.33 4.5 w 0.5 l 40.59 bar 0
+    bias_part RMINF_N rhigh 47.8 4.5 w 0.5 l 40.59 bar 0
+    lassign $bias_dev(RMINF,bbox) x0 y0 x1 y1
+    set center [expr {($x0 + $x1) / 2.0}]
+    set ring [expr {[lindex $bias_dev(RINT,bbox) 2] - 0.54}]
+    bias_paint metal1 $ring 10.0 [expr {$center - 0.73}] 10.4
+    set top_head [expr {$y1 - 1.395}]
+    set bottom_head [expr {$y0 + 1.025}]
+
+    # Drop min_f from TopMetal1
+    bias_paint metal2 [expr {$center - 0.3}] $top_head [expr {$center + 0.3}] 48.8
+    bias_stack 2 6 [expr {$center - 0.35}] 47.85 [expr {$center + 0.35}] 48.55
+
+    # Place the floor sink
+    # MNMIN is drawn as 2 fingers of 2.5 um, the same total width as 5 of 1 um.
+    bias_mos MNMIN sg13_lv_nmos 2.5 0.5 2 34.8 43.0
+    bias_rail MNMIN 34.7 37.8 psd
+    lassign $bias_dev(MNMIN,rail) rail0 rail1
+    bias_stack 1 4 37.1 [expr {$rail0 + 0.05}] 37.6 [expr {$rail1 - 0.05}]
+    bias_paint metal4 37.0 0.8 37.7 $rail1
+    bias_via via3 37.1 0.9 37.6 3.3
+    bias_gate_bar MNMIN 33.95 [lindex $bias_dev(MNMIN,strips) end]
+    lassign $bias_dev(MNMIN,gate) gate0 gate1
+    bias_via via1 34.05 $gate0 34.3 $gate1
+    bias_paint metal2 [expr {$center - 0.3}] [expr {$gate0 - 0.05}] 34.35 $top_head
+    bias_even_bar MNMIN 34.2 [lindex $bias_dev(MNMIN,strips) end]
+    set mid $bias_dev(MNMIN,mid)
+    bias_via via2 34.3 [expr {$mid - 0.1}] 34.6 [expr {$mid + 0.1}]
+    bias_pin pg 0 [expr {$mid - 0.3}] 34.7 [expr {$mid + 0.3}]
+    bias_via via2 0.25 [expr {$mid - 0.15}] 0.45 [expr {$mid + 0.15}]
+
+    # Place the floor reference pair
+    # MPMIN and MPMINM are 2 fingers of 2 um each in one well.
+    bias_mos MPMIN sg13_lv_pmos 2 0.5 2 38.5 48.5
+    bias_mos MPMINM sg13_lv_pmos 2 0.5 2 41.5 48.5
+    bias_rail MPMIN 38.8 43.88 nsd
+    bias_rail MPMINM 38.8 47.3 ""
+    bias_paint nwell 38.5 47.4 44.18 [lindex $bias_dev(MPMIN,bbox) 3]
+    lassign $bias_dev(MPMIN,rail) rail0 rail1
+    bias_stack 1 3 46.6 [expr {$rail0 + 0.05}] 47.2 [expr {$rail1 - 0.05}]
+    bias_paint metal3 46.5 $rail0 47.3 53.2
+    bias_gate_bar MPMIN 37.45 [lindex $bias_dev(MPMINM,strips) end]
+    lassign $bias_dev(MPMIN,gate) gate0 gate1
+    bias_via via1 37.55 $gate0 37.75 $gate1
+    bias_even_bar MPMIN 37.5 [lindex $bias_dev(MPMIN,strips) end]
+    bias_paint metal2 37.5 46.3 37.8 $gate1
+    bias_via via2 37.55 46.4 37.75 46.8
+    bias_pin i_ring 0 46.3 37.85 46.9
+
+    # Wire min_n
+    lassign $bias_dev(RMINF_N,bbox) x0 y0 x1 y1
+    set center_n [expr {($x0 + $x1) / 2.0}]
+    bias_even_bar MPMINM [lindex $bias_dev(MPMINM,strips) 0] [expr {$center_n + 0.3}]
+    bias_paint metal2 [expr {$center_n - 0.3}] [expr {$y1 - 1.395}] [expr {$center_n + 0.3}] $bias_dev(MPMINM,mid)
+    bias_paint metal2 44.6 5.5 44.9 $bias_dev(MPMINM,mid)
+    bias_paint metal2 41.3 5.5 44.9 5.9
+
+    # Join the resistor's feet and tie the second guard ring to vss
+    foreach x [list $center $center_n] {
+        bias_paint metal2 [expr {$x - 0.3}] $bottom_head [expr {$x + 0.3}] 5.9
+        bias_via via2 [expr {$x - 0.2}] 5.5 [expr {$x + 0.2}] 5.9
+    }
+    bias_paint metal3 [expr {$center - 0.3}] 5.5 [expr {$center_n + 0.3}] 5.9
+    bias_paint metal1 $x0 0.8 $x1 [expr {$y0 + 0.4}]
+    bias_stack 1 3 [expr {$x0 + 0.1}] 0.9 [expr {$x1 - 0.1}] 3.3
+    bias_mos MNMIND sg13_lv_nmos 1 0.5 1 39.5 8.0
+    bias_rail MNMIND 39.4 40.9 psd
+    lassign $bias_dev(MNMIND,rail) rail0 rail1
+    bias_paint metal1 39.4 0.8 39.9 $rail1
+    bias_stack 1 3 39.45 0.9 39.85 3.4
+    bias_even_bar MNMIND [lindex $bias_dev(MNMIND,strips) 0] 41.6
+    bias_gate_bar MNMIND 40.0 41.6
+    lassign $bias_dev(MNMIND,gate) gate0 gate1
+    bias_via via1 41.35 $gate0 41.55 $gate1
+    bias_paint metal2 41.3 5.5 41.6 [expr {$gate1 + 0.05}]
+
+    # Place the floor filter MIMs
+    # Four 30 um MIMs cover the section. A 2 um gap between the columns
+    # leaves room for the min_f drop through Metal5.
+    set corners {0.4 4.0 33.6 4.0 0.4 35.6 33.6 35.6}
+    set index 0
+    foreach {x y} $corners {
+        bias_part CMINF$index cap_cmim $x $y w 30 l 30
+        incr index
+    }
+    bias_paint metal5 0.4 35.2 31.6 35.6
+    bias_paint metal5 33.6 35.2 64.8 35.6
+    bias_paint metal5 0.4 0.5 64.8 4.0
+    bias_stack 3 5 1.0 0.9 64.2 3.3
+    bias_paint metal6 1.0 4.6 64.2 66.2
+
+}
+
 # Stage cell
 cellname create ring_stage
 load ring_stage
@@ -523,50 +860,44 @@ foreach x [list 0.35 [expr {3 * $stage_pitch - 0.6}]] {
 # line that meets its pin's height runs straight in on Metal3; the others
 # step through the gap on one Metal4 vertical each.
 set bias_left [expr {$buffer_right + 4.0}]
-if {[info procs draw_ring_bias] ne ""} {
-    draw_ring_bias
-    load injected_ring
-    set bias_y [expr {[lindex $rail(vdd) 0] - [lindex $bias_pin(vdd) 1]}]
-    box values $bias_left $bias_y $bias_left $bias_y
-    getcell ring_bias child 0 0 parent $bias_left $bias_y
-    identify xbias
-    foreach name [array names bias_pin] {
-        lassign $bias_pin($name) x1 y1 x2 y2
-        set pin($name) [list [expr {$bias_left + $x1}] [expr {$bias_y + $y1}] [expr {$bias_left + $x2}] [expr {$bias_y + $y2}]]
-    }
+draw_ring_bias
+load injected_ring
+set bias_y [expr {[lindex $rail(vdd) 0] - [lindex $bias_pin(vdd) 1]}]
+box values $bias_left $bias_y $bias_left $bias_y
+getcell ring_bias child 0 0 parent $bias_left $bias_y
+identify xbias
+foreach name [array names bias_pin] {
+    lassign $bias_pin($name) x1 y1 x2 y2
+    set pin($name) [list [expr {$bias_left + $x1}] [expr {$bias_y + $y1}] [expr {$bias_left + $x2}] [expr {$bias_y + $y2}]]
+}
 
-    # Line, its rail, Metal4 width and distance of the step from the block
-    foreach {name line width step} {vdd vdd 2.0 1.0 pg pg 0.4 1.0 n_starve n_starve 0.4 1.0 vss vss_top 1.5 2.6} {
-        lassign $rail($line) ly1 ly2
-        lassign $pin($name) px1 py1 px2 py2
-        set into [expr {$bias_left + 0.3}]
-        if {min($ly2, $py2) - max($ly1, $py1) >= 0.3} {
-            rect m3 0 $ly1 $into $ly2
-            continue
-        }
-        set x [expr {$bias_left - $step}]
-        set half [expr {$width / 2.0}]
-        set y1 [mid $rail($line)]
-        set y2 [expr {($py1 + $py2) / 2.0}]
-        rect m3 0 $ly1 [expr {$x + $half}] $ly2
-        rect m3 [expr {$x - $half}] $py1 $into $py2
-        rect m4 [expr {$x - $half}] [expr {min($y1, $y2) - 0.2}] [expr {$x + $half}] [expr {max($y1, $y2) + 0.2}]
-        foreach {y h} [list $y1 [expr {($ly2 - $ly1) / 2.0}] $y2 [expr {($py2 - $py1) / 2.0}]] {
-            set h [expr {min($h, 1.0) - 0.05}]
-            rect via3 [expr {$x - $half + 0.05}] [expr {$y - $h}] [expr {$x + $half - 0.05}] [expr {$y + $h}]
-        }
+# Line, its rail, Metal4 width and distance of the step from the block
+foreach {name line width step} {vdd vdd 2.0 1.0 pg pg 0.4 1.0 n_starve n_starve 0.4 1.0 vss vss_top 1.5 2.6} {
+    lassign $rail($line) ly1 ly2
+    lassign $pin($name) px1 py1 px2 py2
+    set into [expr {$bias_left + 0.3}]
+    if {min($ly2, $py2) - max($ly1, $py1) >= 0.3} {
+        rect m3 0 $ly1 $into $ly2
+        continue
     }
+    set x [expr {$bias_left - $step}]
+    set half [expr {$width / 2.0}]
+    set y1 [mid $rail($line)]
+    set y2 [expr {($py1 + $py2) / 2.0}]
+    rect m3 0 $ly1 [expr {$x + $half}] $ly2
+    rect m3 [expr {$x - $half}] $py1 $into $py2
+    rect m4 [expr {$x - $half}] [expr {min($y1, $y2) - 0.2}] [expr {$x + $half}] [expr {max($y1, $y2) + 0.2}]
+    foreach {y h} [list $y1 [expr {($ly2 - $ly1) / 2.0}] $y2 [expr {($py2 - $py1) / 2.0}]] {
+        set h [expr {min($h, 1.0) - 0.05}]
+        rect via3 [expr {$x - $half + 0.05}] [expr {$y - $h}] [expr {$x + $half - 0.05}] [expr {$y + $h}]
+    }
+}
 
-    # Ports over the block's own pins
-    foreach name {v_int v_prop i_ring} {
-        lassign $pin($name) x1 y1 x2 y2
-        rect m3 $x1 $y1 [expr {$x1 + 0.6}] $y2
-        set port_box($name) [list $x1 $y1 [expr {$x1 + 0.6}] $y2 m3]
-    }
-} else {
-    foreach name {vdd vss_top pg n_starve} {
-        rect m3 0 [lindex $rail($name) 0] $bias_left [lindex $rail($name) 1]
-    }
+# Ports over the block's own pins
+foreach name {v_int v_prop i_ring} {
+    lassign $pin($name) x1 y1 x2 y2
+    rect m3 $x1 $y1 [expr {$x1 + 0.6}] $y2
+    set port_box($name) [list $x1 $y1 [expr {$x1 + 0.6}] $y2 m3]
 }
 
 # Ports on metal, in the schematic's order
