@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Ring bench figures"""
 
+import copy
 import os
 import sys
 from pathlib import Path
@@ -57,6 +58,13 @@ class RingPoint(TuningPoint):
     def slower(self):
         """The same point guessed at its slow margin, for a run that found too few edges."""
         return RingPoint(self.band, self.v_int, self.v_prop, self.guess * self.margins["slow"], **self.margins)
+
+    def finer(self):
+        """The same point at half its longest time step, for a run that stopped on a
+        time step too small (rerun as it was, it stops at the same instant)."""
+        point = copy.copy(self)
+        point.step = self.step / 2
+        return point
 
 
 def alone_includes():
@@ -124,7 +132,7 @@ def window_rate(trains, least):
 
 def measure_points(corner, name, points, first_file, deck="loop_tuning"):
     """Rates of every point. A point with too few edges runs again at its slow margin,
-    and a point inside which ngspice stopped runs again as it was, in a new run."""
+    and a point inside which ngspice stopped runs again at half its time step, in a new run."""
     rates = [None] * len(points)
     pending = list(range(len(points)))
     for attempt in range(RETRIES + 1):
@@ -139,7 +147,8 @@ def measure_points(corner, name, points, first_file, deck="loop_tuning"):
             point = points[index]
             if rates[index] is FAILED:
                 say("ring", f"{corner.name}: band {point.band} at v_int {point.v_int:.3f} V stopped, "
-                    f"running it again")
+                    f"running it again at half the time step")
+                points[index] = point.finer()
             else:
                 say("ring", f"{corner.name}: band {point.band} at v_int {point.v_int:.3f} V held too few "
                     f"edges, running it again slower")

@@ -42,10 +42,11 @@ set wr_vecnames
 let point = 0
 while point < points
   * Start each point from a freshly parsed circuit and set the options again,
-  * since reset drops them. Source stepping comes first and the 1 pS node shunt
-  * ties the nodes that only off devices reach, as in the full ring bench.
+  * since reset drops them. The operating point takes ngspice's own order and
+  * the 1 pS node shunt ties the nodes that only off devices reach, as in the
+  * full ring bench.
   reset
-  option gminsteps=0 noopiter itl1=1000 itl2=1000
+  option itl1=1000 itl2=1000
   option rshunt=1e12
   option numdgt=12
 

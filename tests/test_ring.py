@@ -67,6 +67,16 @@ def test_point_rate_of_a_slower_wave(tmp_path):
     assert ring.point_rate(tmp_path / "tuning_1.txt", point, VDD) == pytest.approx(600e6, rel=1e-6)
 
 
+def test_finer_point_halves_only_the_step():
+    print("ring: a stopped point runs again at half its time step")
+    point = fine_point(1e9)
+    finer = point.finer()
+    assert finer.step == pytest.approx(point.step / 2, rel=1e-12)
+    assert (finer.band, finer.v_int, finer.v_prop) == (point.band, point.v_int, point.v_prop)
+    assert (finer.settle, finer.stop, finer.guess) == (point.settle, point.stop, point.guess)
+    assert point.step == pytest.approx(2 * finer.step, rel=1e-12)
+
+
 def test_point_rate_with_too_few_edges(tmp_path):
     print("ring: a point whose window holds one period is run again")
     point = fine_point(2e9)
