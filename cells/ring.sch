@@ -240,6 +240,16 @@ C {devices/lab_pin.sym} 4640 -170 0 1 {name=l87 lab=vss}
 C {devices/lab_pin.sym} 4640 -200 0 1 {name=l88 lab=vss}
 T {MND/2, L=0.26u for flicker} 4560 -150 0 0 0.2 0.2 {}
 T {Band capacitors, code 0 is the fastest} -60 60 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cmim.sym} -300 200 0 0 {name=CFIX0 model=cap_cmim w=2.1e-6 l=2.1e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} -300 170 0 1 {name=l920 lab=x0}
+C {devices/lab_pin.sym} -300 230 0 1 {name=l921 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} -300 620 0 0 {name=CFIX1 model=cap_cmim w=2.1e-6 l=2.1e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} -300 590 0 1 {name=l922 lab=x1}
+C {devices/lab_pin.sym} -300 650 0 1 {name=l923 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} -300 1040 0 0 {name=CFIX2 model=cap_cmim w=2.1e-6 l=2.1e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} -300 1010 0 1 {name=l924 lab=x2}
+C {devices/lab_pin.sym} -300 1070 0 1 {name=l925 lab=vss}
+T {fixed unit, always on: the extracted ring has the top to spare, and this holds the code 0 to 1 step under 16% at ss and -40 C} -420 120 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 200 0 0 {name=CB1 model=cap_cmim w=2.1e-6 l=2.1e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 170 0 1 {name=l89 lab=x0}
 C {devices/lab_pin.sym} 0 230 0 1 {name=l90 lab=x0_b0}

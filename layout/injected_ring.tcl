@@ -156,6 +156,18 @@ proc draw_stage {} {
         rect m6 [expr {$x - 0.82}] 1.1 [expr {$x + 0.82}] 14.47
     }
     rect m6 1.13 12.83 14.47 14.47
+
+    # Fixed unit right of the bank, one pitch from its own and the next
+    # stage's units: top plate on the node, bottom plate down to vss_bot
+    set fixed_x [expr {1.95 + 4 * $unit_pitch}]
+    box values $fixed_x 1.95 $fixed_x 1.95
+    getcell $unit_cell child 0 0 parent $fixed_x 1.95
+    identify cfix
+    rect m6 [expr {$fixed_x - 0.82}] 1.1 [expr {$fixed_x + 0.82}] 14.47
+    rect m6 14.47 12.83 [expr {$fixed_x + 0.82}] 14.47
+    rect m5 [expr {$fixed_x - 1.65}] 0.3 [expr {$fixed_x + 1.65}] 3.6
+    rect m5 [expr {$fixed_x - 0.3}] [expr {[mid $rail(vss_bot)] - 0.3}] [expr {$fixed_x + 0.3}] 0.3
+    stack $fixed_x [mid $rail(vss_bot)] 3 5
     # Output node enters the bank through the free slot
     rect m5 [expr {$out_x - 0.31}] [expr {13.65 - 0.31}] [expr {$out_x + 0.31}] [expr {13.65 + 0.31}]
     via via5 $out_x 13.65
