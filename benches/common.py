@@ -156,12 +156,14 @@ def window_rates(edges, starts, windows):
     return np.array(rates)
 
 
-def tuning_params(corner, points, first_file):
+def tuning_params(corner, points, first_file, op_gmin=False):
     """Parameter lines of the tuning deck for the points, the divider at N = 8 and
-    the pumps' bias at icp = 8."""
+    the pumps' bias at icp = 8. op_gmin gives each point's operating point gmin
+    stepping in place of source stepping."""
     params = corner.includes()
     params += [f".csparam vdd_level = {corner.vdd:g}", f".csparam points = {len(points)}",
-               f".csparam first_file = {first_file}", ".csparam timed = 1"]
+               f".csparam first_file = {first_file}", ".csparam timed = 1",
+               f".csparam op_gmin = {int(bool(op_gmin))}"]
     for index, point in enumerate(points):
         params += [f".csparam band_{index} = {point.band}", f".csparam v_int_{index} = {point.v_int:.6f}",
                    f".csparam v_prop_{index} = {point.v_prop:.6f}", f".csparam stop_{index} = {point.stop:.6e}",
@@ -173,8 +175,11 @@ def tuning_params(corner, points, first_file):
 def run_tuning(corner, name, points, first_file=1000):
     """Run the tuning deck once over the points, the divider at N = 8 and the pumps'
     bias at icp = 8, and return each point's output frequency and wave."""
-    params = tuning_params(corner, points, first_file)
-    corner.run("loop_tuning", name, params)
+    try:
+        corner.run("loop_tuning", name, tuning_params(corner, points, first_file))
+    except spice.SimulationError as error:
+        say(corner.bench, f"{corner.name}: {name} failed ({error}); running it again with gmin stepping")
+        corner.run("loop_tuning", f"{name}_gmin", tuning_params(corner, points, first_file, op_gmin=True))
 
     rates, waves = [], []
     for index, point in enumerate(points):

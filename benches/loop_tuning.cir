@@ -39,10 +39,15 @@ while point < points
   * last point's state can stall in the transient operating point (seen at ff
   * with mismatch), and reset drops the options, so they are set here.
   reset
-  * Keep ngspice's own order (direct, gmin, then source stepping). Source
-  * stepping alone fails at -40 C on the extracted ring, where dynamic gmin
-  * stepping converges.
-  option itl1=1000 itl2=1000
+  * Go straight to source stepping, because the references and the pump
+  * followers make the direct and gmin-stepped operating points slow (about 50 s
+  * a point). Source stepping fails at -40 C on the extracted ring, where gmin
+  * stepping converges, so a run that failed is run again with op_gmin = 1.
+  if op_gmin > 0
+    option itl1=100 itl2=1000
+  else
+    option gminsteps=0 noopiter itl1=1000 itl2=1000
+  end
   * A 1 pS shunt on every node lets the solver find the operating point at ss
   * and -40 C, where the off devices' leakage alone does not tie their nodes
   option rshunt=1e12

@@ -107,7 +107,9 @@ alter rlink_dn = 1m
 alter rlink_dnb = 1m
 
 * Stop the ring for the pulse run to save time. The forced outputs don't see it.
-alter vsupply_ring dc = 0
+* The supply goes to 0.3 V, below threshold, because at 0 V no operating point
+* method converges on the extracted cell.
+alter vsupply_ring dc = 0.3
 
 * Read v_mid with the outputs open, because R_p loads it while v_prop is forced.
 op

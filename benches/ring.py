@@ -77,11 +77,11 @@ def alone_includes():
     return [f".include {path}" for path in paths]
 
 
-def run_points(corner, name, points, first_file, deck="loop_tuning"):
+def run_points(corner, name, points, first_file, deck="loop_tuning", op_gmin=False):
     """Run a tuning deck over the points (N = 8, icp = 8) and return each point's
     output rate, None where its window holds fewer edges than the point needs, or
     FAILED where ngspice stopped inside the point."""
-    params = tuning_params(corner, points, first_file)
+    params = tuning_params(corner, points, first_file, op_gmin)
     if deck == "ring_alone":
         params = alone_includes() + params
 
@@ -132,12 +132,14 @@ def window_rate(trains, least):
 
 def measure_points(corner, name, points, first_file, deck="loop_tuning"):
     """Rates of every point. A point with too few edges runs again at its slow margin,
-    and a point inside which ngspice stopped runs again at half its time step, in a new run."""
+    and a point inside which ngspice stopped runs again at half its time step, in a new
+    run whose operating points are gmin-stepped."""
     rates = [None] * len(points)
     pending = list(range(len(points)))
+    op_gmin = False
     for attempt in range(RETRIES + 1):
         found = run_points(corner, f"{name}_{attempt}" if attempt else name, [points[i] for i in pending],
-                           first_file + 100 * attempt, deck)
+                           first_file + 100 * attempt, deck, op_gmin)
         for index, rate in zip(pending, found):
             rates[index] = rate
         pending = [index for index in pending if rates[index] is None or rates[index] is FAILED]
@@ -147,8 +149,9 @@ def measure_points(corner, name, points, first_file, deck="loop_tuning"):
             point = points[index]
             if rates[index] is FAILED:
                 say("ring", f"{corner.name}: band {point.band} at v_int {point.v_int:.3f} V stopped, "
-                    f"running it again at half the time step")
+                    f"running it again at half the time step, from a gmin-stepped operating point")
                 points[index] = point.finer()
+                op_gmin = True
             else:
                 say("ring", f"{corner.name}: band {point.band} at v_int {point.v_int:.3f} V held too few "
                     f"edges, running it again slower")

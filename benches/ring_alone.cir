@@ -42,11 +42,14 @@ set wr_vecnames
 let point = 0
 while point < points
   * Start each point from a freshly parsed circuit and set the options again,
-  * since reset drops them. The operating point takes ngspice's own order and
-  * the 1 pS node shunt ties the nodes that only off devices reach, as in the
-  * full ring bench.
+  * since reset drops them. The operating point and the 1 pS node shunt are
+  * those of the full ring bench (benches/loop_tuning.cir).
   reset
-  option itl1=1000 itl2=1000
+  if op_gmin > 0
+    option itl1=100 itl2=1000
+  else
+    option gminsteps=0 noopiter itl1=1000 itl2=1000
+  end
   option rshunt=1e12
   option numdgt=12
 
