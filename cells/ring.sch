@@ -240,20 +240,20 @@ C {devices/lab_pin.sym} 4640 -170 0 1 {name=l87 lab=vss}
 C {devices/lab_pin.sym} 4640 -200 0 1 {name=l88 lab=vss}
 T {MND/2, L=0.26u for flicker} 4560 -150 0 0 0.2 0.2 {}
 T {Band capacitors, code 0 is the fastest} -60 60 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} -300 200 0 0 {name=CFIX0 model=cap_cmim w=2.1e-6 l=2.1e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -300 200 0 0 {name=CFIX0 model=cap_cmim w=1.8e-6 l=1.8e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} -300 170 0 1 {name=l920 lab=x0}
 C {devices/lab_pin.sym} -300 230 0 1 {name=l921 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} -300 620 0 0 {name=CFIX1 model=cap_cmim w=2.1e-6 l=2.1e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -300 620 0 0 {name=CFIX1 model=cap_cmim w=1.8e-6 l=1.8e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} -300 590 0 1 {name=l922 lab=x1}
 C {devices/lab_pin.sym} -300 650 0 1 {name=l923 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} -300 1040 0 0 {name=CFIX2 model=cap_cmim w=2.1e-6 l=2.1e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -300 1040 0 0 {name=CFIX2 model=cap_cmim w=1.8e-6 l=1.8e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} -300 1010 0 1 {name=l924 lab=x2}
 C {devices/lab_pin.sym} -300 1070 0 1 {name=l925 lab=vss}
-T {fixed unit, always on: the extracted ring has the top to spare, and this holds the code 0 to 1 step under 16% at ss and -40 C} -420 120 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 200 0 0 {name=CB1 model=cap_cmim w=2.1e-6 l=2.1e-6 m=1 spiceprefix=X}
+T {fixed 5.2 fF (1.8 um), always on: spends part of the extracted ring's spare top on the code 1 to 0 step} -420 120 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 200 0 0 {name=CB1 model=cap_cmim w=2.0e-6 l=2.0e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 170 0 1 {name=l89 lab=x0}
 C {devices/lab_pin.sym} 0 230 0 1 {name=l90 lab=x0_b0}
-T {unit 7.0 fF: code 0 to 1 step near 10%} -60 280 0 0 0.2 0.2 {}
+T {unit 6.3 fF (2 um): the widest step, code 1 to 0, under 16% on the extracted ring at ss and -40 C} -60 280 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 160 200 0 0 {name=MNB00 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -263,10 +263,10 @@ C {devices/lab_pin.sym} 140 200 0 0 {name=l92 lab=band0}
 C {devices/lab_pin.sym} 180 230 0 1 {name=l93 lab=vss}
 C {devices/lab_pin.sym} 180 200 0 1 {name=l94 lab=vss}
 T {W=0.5u: R_on*C well below a stage delay} 100 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 380 200 0 0 {name=CB2 model=cap_cmim w=2.1e-6 l=2.1e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 380 200 0 0 {name=CB2 model=cap_cmim w=2.0e-6 l=2.0e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 380 170 0 1 {name=l95 lab=x0}
 C {devices/lab_pin.sym} 380 230 0 1 {name=l96 lab=x0_b1}
-C {sg13g2_pr/cap_cmim.sym} 500 200 0 0 {name=CB3 model=cap_cmim w=2.1e-6 l=2.1e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 500 200 0 0 {name=CB3 model=cap_cmim w=2.0e-6 l=2.0e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 500 170 0 1 {name=l97 lab=x0}
 C {devices/lab_pin.sym} 500 230 0 1 {name=l98 lab=x0_b1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 660 200 0 0 {name=MNB01 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
@@ -278,16 +278,16 @@ C {devices/lab_pin.sym} 640 200 0 0 {name=l100 lab=band1}
 C {devices/lab_pin.sym} 680 230 0 1 {name=l101 lab=vss}
 C {devices/lab_pin.sym} 680 200 0 1 {name=l102 lab=vss}
 T {W=1u: R_on*C well below a stage delay} 600 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 880 200 0 0 {name=CB4 model=cap_cmim w=2.1e-6 l=2.1e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 880 200 0 0 {name=CB4 model=cap_cmim w=2.0e-6 l=2.0e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 880 170 0 1 {name=l103 lab=x0}
 C {devices/lab_pin.sym} 880 230 0 1 {name=l104 lab=x0_b2}
-C {sg13g2_pr/cap_cmim.sym} 1000 200 0 0 {name=CB5 model=cap_cmim w=2.1e-6 l=2.1e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1000 200 0 0 {name=CB5 model=cap_cmim w=2.0e-6 l=2.0e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1000 170 0 1 {name=l105 lab=x0}
 C {devices/lab_pin.sym} 1000 230 0 1 {name=l106 lab=x0_b2}
-C {sg13g2_pr/cap_cmim.sym} 1120 200 0 0 {name=CB6 model=cap_cmim w=2.1e-6 l=2.1e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1120 200 0 0 {name=CB6 model=cap_cmim w=2.0e-6 l=2.0e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1120 170 0 1 {name=l107 lab=x0}
 C {devices/lab_pin.sym} 1120 230 0 1 {name=l108 lab=x0_b2}
-C {sg13g2_pr/cap_cmim.sym} 1240 200 0 0 {name=CB7 model=cap_cmim w=2.1e-6 l=2.1e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1240 200 0 0 {name=CB7 model=cap_cmim w=2.0e-6 l=2.0e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1240 170 0 1 {name=l109 lab=x0}
 C {devices/lab_pin.sym} 1240 230 0 1 {name=l110 lab=x0_b2}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 200 0 0 {name=MNB02 l=0.13u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
@@ -299,28 +299,28 @@ C {devices/lab_pin.sym} 1380 200 0 0 {name=l112 lab=band2}
 C {devices/lab_pin.sym} 1420 230 0 1 {name=l113 lab=vss}
 C {devices/lab_pin.sym} 1420 200 0 1 {name=l114 lab=vss}
 T {W=2u: R_on*C well below a stage delay} 1340 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1620 200 0 0 {name=CB8 model=cap_cmim w=2.1e-6 l=2.1e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1620 200 0 0 {name=CB8 model=cap_cmim w=2.0e-6 l=2.0e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 170 0 1 {name=l115 lab=x0}
 C {devices/lab_pin.sym} 1620 230 0 1 {name=l116 lab=x0_b3}
-C {sg13g2_pr/cap_cmim.sym} 1740 200 0 0 {name=CB9 model=cap_cmim w=2.1e-6 l=2.1e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1740 200 0 0 {name=CB9 model=cap_cmim w=2.0e-6 l=2.0e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1740 170 0 1 {name=l117 lab=x0}
 C {devices/lab_pin.sym} 1740 230 0 1 {name=l118 lab=x0_b3}
-C {sg13g2_pr/cap_cmim.sym} 1860 200 0 0 {name=CB10 model=cap_cmim w=2.1e-6 l=2.1e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1860 200 0 0 {name=CB10 model=cap_cmim w=2.0e-6 l=2.0e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1860 170 0 1 {name=l119 lab=x0}
 C {devices/lab_pin.sym} 1860 230 0 1 {name=l120 lab=x0_b3}
-C {sg13g2_pr/cap_cmim.sym} 1980 200 0 0 {name=CB11 model=cap_cmim w=2.1e-6 l=2.1e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1980 200 0 0 {name=CB11 model=cap_cmim w=2.0e-6 l=2.0e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1980 170 0 1 {name=l121 lab=x0}
 C {devices/lab_pin.sym} 1980 230 0 1 {name=l122 lab=x0_b3}
-C {sg13g2_pr/cap_cmim.sym} 2100 200 0 0 {name=CB12 model=cap_cmim w=2.1e-6 l=2.1e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2100 200 0 0 {name=CB12 model=cap_cmim w=2.0e-6 l=2.0e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2100 170 0 1 {name=l123 lab=x0}
 C {devices/lab_pin.sym} 2100 230 0 1 {name=l124 lab=x0_b3}
-C {sg13g2_pr/cap_cmim.sym} 2220 200 0 0 {name=CB13 model=cap_cmim w=2.1e-6 l=2.1e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2220 200 0 0 {name=CB13 model=cap_cmim w=2.0e-6 l=2.0e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2220 170 0 1 {name=l125 lab=x0}
 C {devices/lab_pin.sym} 2220 230 0 1 {name=l126 lab=x0_b3}
-C {sg13g2_pr/cap_cmim.sym} 2340 200 0 0 {name=CB14 model=cap_cmim w=2.1e-6 l=2.1e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2340 200 0 0 {name=CB14 model=cap_cmim w=2.0e-6 l=2.0e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2340 170 0 1 {name=l127 lab=x0}
 C {devices/lab_pin.sym} 2340 230 0 1 {name=l128 lab=x0_b3}
-C {sg13g2_pr/cap_cmim.sym} 2460 200 0 0 {name=CB15 model=cap_cmim w=2.1e-6 l=2.1e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2460 200 0 0 {name=CB15 model=cap_cmim w=2.0e-6 l=2.0e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2460 170 0 1 {name=l129 lab=x0}
 C {devices/lab_pin.sym} 2460 230 0 1 {name=l130 lab=x0_b3}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2620 200 0 0 {name=MNB03 l=0.13u w=4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
@@ -332,10 +332,10 @@ C {devices/lab_pin.sym} 2600 200 0 0 {name=l132 lab=band3}
 C {devices/lab_pin.sym} 2640 230 0 1 {name=l133 lab=vss}
 C {devices/lab_pin.sym} 2640 200 0 1 {name=l134 lab=vss}
 T {W=4u: R_on*C well below a stage delay} 2560 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 620 0 0 {name=CB16 model=cap_cmim w=2.1e-6 l=2.1e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 620 0 0 {name=CB16 model=cap_cmim w=2.0e-6 l=2.0e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 590 0 1 {name=l135 lab=x1}
 C {devices/lab_pin.sym} 0 650 0 1 {name=l136 lab=x1_b0}
-T {unit 7.0 fF: code 0 to 1 step near 10%} -60 700 0 0 0.2 0.2 {}
+T {unit 6.3 fF (2 um): the widest step, code 1 to 0, under 16% on the extracted ring at ss and -40 C} -60 700 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 160 620 0 0 {name=MNB10 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -345,10 +345,10 @@ C {devices/lab_pin.sym} 140 620 0 0 {name=l138 lab=band0}
 C {devices/lab_pin.sym} 180 650 0 1 {name=l139 lab=vss}
 C {devices/lab_pin.sym} 180 620 0 1 {name=l140 lab=vss}
 T {W=0.5u: R_on*C well below a stage delay} 100 670 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 380 620 0 0 {name=CB17 model=cap_cmim w=2.1e-6 l=2.1e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 380 620 0 0 {name=CB17 model=cap_cmim w=2.0e-6 l=2.0e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 380 590 0 1 {name=l141 lab=x1}
 C {devices/lab_pin.sym} 380 650 0 1 {name=l142 lab=x1_b1}
-C {sg13g2_pr/cap_cmim.sym} 500 620 0 0 {name=CB18 model=cap_cmim w=2.1e-6 l=2.1e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 500 620 0 0 {name=CB18 model=cap_cmim w=2.0e-6 l=2.0e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 500 590 0 1 {name=l143 lab=x1}
 C {devices/lab_pin.sym} 500 650 0 1 {name=l144 lab=x1_b1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 660 620 0 0 {name=MNB11 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
@@ -360,16 +360,16 @@ C {devices/lab_pin.sym} 640 620 0 0 {name=l146 lab=band1}
 C {devices/lab_pin.sym} 680 650 0 1 {name=l147 lab=vss}
 C {devices/lab_pin.sym} 680 620 0 1 {name=l148 lab=vss}
 T {W=1u: R_on*C well below a stage delay} 600 670 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 880 620 0 0 {name=CB19 model=cap_cmim w=2.1e-6 l=2.1e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 880 620 0 0 {name=CB19 model=cap_cmim w=2.0e-6 l=2.0e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 880 590 0 1 {name=l149 lab=x1}
 C {devices/lab_pin.sym} 880 650 0 1 {name=l150 lab=x1_b2}
-C {sg13g2_pr/cap_cmim.sym} 1000 620 0 0 {name=CB20 model=cap_cmim w=2.1e-6 l=2.1e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1000 620 0 0 {name=CB20 model=cap_cmim w=2.0e-6 l=2.0e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1000 590 0 1 {name=l151 lab=x1}
 C {devices/lab_pin.sym} 1000 650 0 1 {name=l152 lab=x1_b2}
-C {sg13g2_pr/cap_cmim.sym} 1120 620 0 0 {name=CB21 model=cap_cmim w=2.1e-6 l=2.1e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1120 620 0 0 {name=CB21 model=cap_cmim w=2.0e-6 l=2.0e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1120 590 0 1 {name=l153 lab=x1}
 C {devices/lab_pin.sym} 1120 650 0 1 {name=l154 lab=x1_b2}
-C {sg13g2_pr/cap_cmim.sym} 1240 620 0 0 {name=CB22 model=cap_cmim w=2.1e-6 l=2.1e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1240 620 0 0 {name=CB22 model=cap_cmim w=2.0e-6 l=2.0e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1240 590 0 1 {name=l155 lab=x1}
 C {devices/lab_pin.sym} 1240 650 0 1 {name=l156 lab=x1_b2}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 620 0 0 {name=MNB12 l=0.13u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
@@ -381,28 +381,28 @@ C {devices/lab_pin.sym} 1380 620 0 0 {name=l158 lab=band2}
 C {devices/lab_pin.sym} 1420 650 0 1 {name=l159 lab=vss}
 C {devices/lab_pin.sym} 1420 620 0 1 {name=l160 lab=vss}
 T {W=2u: R_on*C well below a stage delay} 1340 670 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1620 620 0 0 {name=CB23 model=cap_cmim w=2.1e-6 l=2.1e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1620 620 0 0 {name=CB23 model=cap_cmim w=2.0e-6 l=2.0e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 590 0 1 {name=l161 lab=x1}
 C {devices/lab_pin.sym} 1620 650 0 1 {name=l162 lab=x1_b3}
-C {sg13g2_pr/cap_cmim.sym} 1740 620 0 0 {name=CB24 model=cap_cmim w=2.1e-6 l=2.1e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1740 620 0 0 {name=CB24 model=cap_cmim w=2.0e-6 l=2.0e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1740 590 0 1 {name=l163 lab=x1}
 C {devices/lab_pin.sym} 1740 650 0 1 {name=l164 lab=x1_b3}
-C {sg13g2_pr/cap_cmim.sym} 1860 620 0 0 {name=CB25 model=cap_cmim w=2.1e-6 l=2.1e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1860 620 0 0 {name=CB25 model=cap_cmim w=2.0e-6 l=2.0e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1860 590 0 1 {name=l165 lab=x1}
 C {devices/lab_pin.sym} 1860 650 0 1 {name=l166 lab=x1_b3}
-C {sg13g2_pr/cap_cmim.sym} 1980 620 0 0 {name=CB26 model=cap_cmim w=2.1e-6 l=2.1e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1980 620 0 0 {name=CB26 model=cap_cmim w=2.0e-6 l=2.0e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1980 590 0 1 {name=l167 lab=x1}
 C {devices/lab_pin.sym} 1980 650 0 1 {name=l168 lab=x1_b3}
-C {sg13g2_pr/cap_cmim.sym} 2100 620 0 0 {name=CB27 model=cap_cmim w=2.1e-6 l=2.1e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2100 620 0 0 {name=CB27 model=cap_cmim w=2.0e-6 l=2.0e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2100 590 0 1 {name=l169 lab=x1}
 C {devices/lab_pin.sym} 2100 650 0 1 {name=l170 lab=x1_b3}
-C {sg13g2_pr/cap_cmim.sym} 2220 620 0 0 {name=CB28 model=cap_cmim w=2.1e-6 l=2.1e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2220 620 0 0 {name=CB28 model=cap_cmim w=2.0e-6 l=2.0e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2220 590 0 1 {name=l171 lab=x1}
 C {devices/lab_pin.sym} 2220 650 0 1 {name=l172 lab=x1_b3}
-C {sg13g2_pr/cap_cmim.sym} 2340 620 0 0 {name=CB29 model=cap_cmim w=2.1e-6 l=2.1e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2340 620 0 0 {name=CB29 model=cap_cmim w=2.0e-6 l=2.0e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2340 590 0 1 {name=l173 lab=x1}
 C {devices/lab_pin.sym} 2340 650 0 1 {name=l174 lab=x1_b3}
-C {sg13g2_pr/cap_cmim.sym} 2460 620 0 0 {name=CB30 model=cap_cmim w=2.1e-6 l=2.1e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2460 620 0 0 {name=CB30 model=cap_cmim w=2.0e-6 l=2.0e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2460 590 0 1 {name=l175 lab=x1}
 C {devices/lab_pin.sym} 2460 650 0 1 {name=l176 lab=x1_b3}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2620 620 0 0 {name=MNB13 l=0.13u w=4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
@@ -414,10 +414,10 @@ C {devices/lab_pin.sym} 2600 620 0 0 {name=l178 lab=band3}
 C {devices/lab_pin.sym} 2640 650 0 1 {name=l179 lab=vss}
 C {devices/lab_pin.sym} 2640 620 0 1 {name=l180 lab=vss}
 T {W=4u: R_on*C well below a stage delay} 2560 670 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 1040 0 0 {name=CB31 model=cap_cmim w=2.1e-6 l=2.1e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 1040 0 0 {name=CB31 model=cap_cmim w=2.0e-6 l=2.0e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 1010 0 1 {name=l181 lab=x2}
 C {devices/lab_pin.sym} 0 1070 0 1 {name=l182 lab=x2_b0}
-T {unit 7.0 fF: code 0 to 1 step near 10%} -60 1120 0 0 0.2 0.2 {}
+T {unit 6.3 fF (2 um): the widest step, code 1 to 0, under 16% on the extracted ring at ss and -40 C} -60 1120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 160 1040 0 0 {name=MNB20 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -427,10 +427,10 @@ C {devices/lab_pin.sym} 140 1040 0 0 {name=l184 lab=band0}
 C {devices/lab_pin.sym} 180 1070 0 1 {name=l185 lab=vss}
 C {devices/lab_pin.sym} 180 1040 0 1 {name=l186 lab=vss}
 T {W=0.5u: R_on*C well below a stage delay} 100 1090 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 380 1040 0 0 {name=CB32 model=cap_cmim w=2.1e-6 l=2.1e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 380 1040 0 0 {name=CB32 model=cap_cmim w=2.0e-6 l=2.0e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 380 1010 0 1 {name=l187 lab=x2}
 C {devices/lab_pin.sym} 380 1070 0 1 {name=l188 lab=x2_b1}
-C {sg13g2_pr/cap_cmim.sym} 500 1040 0 0 {name=CB33 model=cap_cmim w=2.1e-6 l=2.1e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 500 1040 0 0 {name=CB33 model=cap_cmim w=2.0e-6 l=2.0e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 500 1010 0 1 {name=l189 lab=x2}
 C {devices/lab_pin.sym} 500 1070 0 1 {name=l190 lab=x2_b1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 660 1040 0 0 {name=MNB21 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
@@ -442,16 +442,16 @@ C {devices/lab_pin.sym} 640 1040 0 0 {name=l192 lab=band1}
 C {devices/lab_pin.sym} 680 1070 0 1 {name=l193 lab=vss}
 C {devices/lab_pin.sym} 680 1040 0 1 {name=l194 lab=vss}
 T {W=1u: R_on*C well below a stage delay} 600 1090 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 880 1040 0 0 {name=CB34 model=cap_cmim w=2.1e-6 l=2.1e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 880 1040 0 0 {name=CB34 model=cap_cmim w=2.0e-6 l=2.0e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 880 1010 0 1 {name=l195 lab=x2}
 C {devices/lab_pin.sym} 880 1070 0 1 {name=l196 lab=x2_b2}
-C {sg13g2_pr/cap_cmim.sym} 1000 1040 0 0 {name=CB35 model=cap_cmim w=2.1e-6 l=2.1e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1000 1040 0 0 {name=CB35 model=cap_cmim w=2.0e-6 l=2.0e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1000 1010 0 1 {name=l197 lab=x2}
 C {devices/lab_pin.sym} 1000 1070 0 1 {name=l198 lab=x2_b2}
-C {sg13g2_pr/cap_cmim.sym} 1120 1040 0 0 {name=CB36 model=cap_cmim w=2.1e-6 l=2.1e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1120 1040 0 0 {name=CB36 model=cap_cmim w=2.0e-6 l=2.0e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1120 1010 0 1 {name=l199 lab=x2}
 C {devices/lab_pin.sym} 1120 1070 0 1 {name=l200 lab=x2_b2}
-C {sg13g2_pr/cap_cmim.sym} 1240 1040 0 0 {name=CB37 model=cap_cmim w=2.1e-6 l=2.1e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1240 1040 0 0 {name=CB37 model=cap_cmim w=2.0e-6 l=2.0e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1240 1010 0 1 {name=l201 lab=x2}
 C {devices/lab_pin.sym} 1240 1070 0 1 {name=l202 lab=x2_b2}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1040 0 0 {name=MNB22 l=0.13u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
@@ -463,28 +463,28 @@ C {devices/lab_pin.sym} 1380 1040 0 0 {name=l204 lab=band2}
 C {devices/lab_pin.sym} 1420 1070 0 1 {name=l205 lab=vss}
 C {devices/lab_pin.sym} 1420 1040 0 1 {name=l206 lab=vss}
 T {W=2u: R_on*C well below a stage delay} 1340 1090 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1620 1040 0 0 {name=CB38 model=cap_cmim w=2.1e-6 l=2.1e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1620 1040 0 0 {name=CB38 model=cap_cmim w=2.0e-6 l=2.0e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 1010 0 1 {name=l207 lab=x2}
 C {devices/lab_pin.sym} 1620 1070 0 1 {name=l208 lab=x2_b3}
-C {sg13g2_pr/cap_cmim.sym} 1740 1040 0 0 {name=CB39 model=cap_cmim w=2.1e-6 l=2.1e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1740 1040 0 0 {name=CB39 model=cap_cmim w=2.0e-6 l=2.0e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1740 1010 0 1 {name=l209 lab=x2}
 C {devices/lab_pin.sym} 1740 1070 0 1 {name=l210 lab=x2_b3}
-C {sg13g2_pr/cap_cmim.sym} 1860 1040 0 0 {name=CB40 model=cap_cmim w=2.1e-6 l=2.1e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1860 1040 0 0 {name=CB40 model=cap_cmim w=2.0e-6 l=2.0e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1860 1010 0 1 {name=l211 lab=x2}
 C {devices/lab_pin.sym} 1860 1070 0 1 {name=l212 lab=x2_b3}
-C {sg13g2_pr/cap_cmim.sym} 1980 1040 0 0 {name=CB41 model=cap_cmim w=2.1e-6 l=2.1e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1980 1040 0 0 {name=CB41 model=cap_cmim w=2.0e-6 l=2.0e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1980 1010 0 1 {name=l213 lab=x2}
 C {devices/lab_pin.sym} 1980 1070 0 1 {name=l214 lab=x2_b3}
-C {sg13g2_pr/cap_cmim.sym} 2100 1040 0 0 {name=CB42 model=cap_cmim w=2.1e-6 l=2.1e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2100 1040 0 0 {name=CB42 model=cap_cmim w=2.0e-6 l=2.0e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2100 1010 0 1 {name=l215 lab=x2}
 C {devices/lab_pin.sym} 2100 1070 0 1 {name=l216 lab=x2_b3}
-C {sg13g2_pr/cap_cmim.sym} 2220 1040 0 0 {name=CB43 model=cap_cmim w=2.1e-6 l=2.1e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2220 1040 0 0 {name=CB43 model=cap_cmim w=2.0e-6 l=2.0e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2220 1010 0 1 {name=l217 lab=x2}
 C {devices/lab_pin.sym} 2220 1070 0 1 {name=l218 lab=x2_b3}
-C {sg13g2_pr/cap_cmim.sym} 2340 1040 0 0 {name=CB44 model=cap_cmim w=2.1e-6 l=2.1e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2340 1040 0 0 {name=CB44 model=cap_cmim w=2.0e-6 l=2.0e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2340 1010 0 1 {name=l219 lab=x2}
 C {devices/lab_pin.sym} 2340 1070 0 1 {name=l220 lab=x2_b3}
-C {sg13g2_pr/cap_cmim.sym} 2460 1040 0 0 {name=CB45 model=cap_cmim w=2.1e-6 l=2.1e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2460 1040 0 0 {name=CB45 model=cap_cmim w=2.0e-6 l=2.0e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2460 1010 0 1 {name=l221 lab=x2}
 C {devices/lab_pin.sym} 2460 1070 0 1 {name=l222 lab=x2_b3}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2620 1040 0 0 {name=MNB23 l=0.13u w=4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X

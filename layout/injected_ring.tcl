@@ -132,7 +132,7 @@ proc draw_stage {} {
 
     # Bank units: groups of 8, 4, 2 and 1 with slot (3,3) left for the output via
     set groups {3 {0 0 0 1 0 2 0 3 1 0 1 1 1 2 1 3} 2 {2 0 2 1 2 2 2 3} 1 {3 0 3 1} 0 {3 2}}
-    set unit_cell [kitcell cap_cmim {w 2.1 l 2.1 bconnect 0 tconnect 0}]
+    set unit_cell [kitcell cap_cmim {w 2.0 l 2.0 bconnect 0 tconnect 0}]
     set n 0
     foreach {group slots} $groups {
         foreach {col row} $slots {
@@ -161,7 +161,7 @@ proc draw_stage {} {
     # stage's units: top plate on the node, bottom plate down to vss_bot
     set fixed_x [expr {1.95 + 4 * $unit_pitch}]
     box values $fixed_x 1.95 $fixed_x 1.95
-    getcell $unit_cell child 0 0 parent $fixed_x 1.95
+    getcell [kitcell cap_cmim {w 1.8 l 1.8 bconnect 0 tconnect 0}] child 0 0 parent $fixed_x 1.95
     identify cfix
     rect m6 [expr {$fixed_x - 0.82}] 1.1 [expr {$fixed_x + 0.82}] 14.47
     rect m6 14.47 12.83 [expr {$fixed_x + 0.82}] 14.47
