@@ -57,15 +57,18 @@ test: setup netlists lint synth $(LAYOUT)
 unit: setup
 	$(PYTHON) -m pytest -q tests
 
-# The ring and the loop at the typical corner, with their plots. The loop
-# prints no step_error_pct until the model is built, so signoff sim fails the
-# pending model_agreement row; the loop's own locked = 1 decides here. The
-# committed plots are removed first, so the check shows this run made them.
+# The ring and the loop at the typical corner, with their plots: the ring's
+# tuning at 1.2 V and 25 C on the schematic and on the extraction, and the
+# loop's lock. The loop's own locked = 1 decides here. The committed plots are
+# removed first, so the check shows this run made them.
 TYPICAL_LOG := build/typical/spec/loop/tt/command.log
-typical plots: setup netlists $(DRAWN)
-	@mkdir -p doc/plots
-	rm -f doc/plots/tuning_tt.png doc/plots/lock_tt.png
-	PATH=$(CURDIR)/$(VENV)/bin:$$PATH MAUPIL_PLOTS=$(CURDIR)/doc/plots signoff sim $(CONFIG) ring --corner tt $(SIM_FLAGS)
+NOMINAL := --at vdd=1.2 --at temp=25
+typical plots: setup netlists $(LAYOUT)
+	@mkdir -p doc/plots build/plots/schematic build/plots/extracted
+	rm -f doc/plots/tuning_tt.png doc/plots/lock_tt.png build/plots/*/tuning_tt.json
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH MAUPIL_PLOTS=$(CURDIR)/build/plots/schematic signoff sim $(CONFIG) ring --corner tt $(NOMINAL) --schematic --out build/plots/schematic
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH MAUPIL_PLOTS=$(CURDIR)/build/plots/extracted signoff sim $(CONFIG) ring --corner tt $(NOMINAL) --out build/plots/extracted
+	$(PYTHON) tools/plot_tuning.py build/plots/schematic/tuning_tt.json build/plots/extracted/tuning_tt.json doc/plots/tuning_tt.png
 	-PATH=$(CURDIR)/$(VENV)/bin:$$PATH MAUPIL_PLOTS=$(CURDIR)/doc/plots signoff sim $(CONFIG) loop --corner tt $(SIM_FLAGS) --out build/typical
 	@grep -q '^locked = 1$$' $(TYPICAL_LOG) || { echo "typical: the loop failed or did not lock"; exit 1; }
 	@test -f doc/plots/tuning_tt.png && test -f doc/plots/lock_tt.png || { echo "typical: a plot is missing"; exit 1; }

@@ -2,6 +2,7 @@
 """Ring bench figures"""
 
 import copy
+import json
 import os
 import sys
 from pathlib import Path
@@ -192,19 +193,9 @@ def figures(freq, steps):
             "code0_step_pct": 100 * (steps[0] / steps[1] - 1)}
 
 
-def plot_tuning(path, freq, name):
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-    figure, axes = plt.subplots(figsize=(5, 3.6), dpi=100)
-    for band in range(freq.shape[0]):
-        axes.plot(CONTROLS, freq[band], marker=".", linewidth=1)
-    axes.axhspan(600, 1000, color="0.9")
-    axes.set_xlabel("v_int (V)")
-    axes.set_ylabel("output frequency (MHz)")
-    axes.set_title(f"Ring tuning, 16 bands, schematic, {name}", fontsize=9)
-    figure.tight_layout()
-    figure.savefig(path)
+def write_tuning(path, freq):
+    """Band table (MHz at each control) as JSON, for tools/plot_tuning.py."""
+    path.write_text(json.dumps({"controls": list(CONTROLS), "bands": freq.tolist()}) + "\n")
 
 
 def alone(corner, typical, v_mid):
@@ -259,7 +250,7 @@ def main():
 
     plots = os.environ.get("MAUPIL_PLOTS")
     if plots:
-        plot_tuning(Path(plots) / f"tuning_{corner.name}.png", freq, corner.name)
+        write_tuning(Path(plots) / f"tuning_{corner.name}.json", freq)
 
 
 if __name__ == "__main__":
