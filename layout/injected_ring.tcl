@@ -504,6 +504,20 @@ proc bias_pin {net llx lly urx ury} {
     label $net FreeSans 0.4 0 0 0 c metal3
 }
 
+# Place a V-to-I: its rppd, the NMOS above it, and the gate out to its pin
+proc bias_v_to_i {res res_x res_w res_l mos w nf mos_x mos_y rail_right gate_x pin} {
+    global bias_dev
+    bias_part $res rppd $res_x 4.5 w $res_w l $res_l bar 0
+    bias_mos $mos sg13_lv_nmos $w 0.5 $nf $mos_x $mos_y
+    bias_rail $mos [expr {$mos_x - 0.1}] $rail_right ""
+    bias_even_bar $mos 0.2 [lindex $bias_dev($mos,strips) end]
+    bias_gate_bar $mos $gate_x [lindex $bias_dev($mos,strips) end]
+    lassign $bias_dev($mos,gate) gate0 gate1
+    bias_paint metal1 $gate_x [expr {$gate0 - 0.1}] [expr {$gate_x + 0.6}] [expr {$gate1 + 0.1}]
+    bias_stack 1 3 [expr {$gate_x + 0.1}] [expr {$gate0 - 0.05}] [expr {$gate_x + 0.5}] [expr {$gate1 + 0.05}]
+    bias_pin $pin 0 [expr {$gate0 - 0.2}] [expr {$gate_x + 0.55}] [expr {$gate1 + 0.2}]
+}
+
 proc draw_ring_bias {} {
     global bias_dev bias_pin
     array unset bias_dev
@@ -572,27 +586,11 @@ proc draw_ring_bias {} {
     # Place the integral V-to-I
     # MNINT is 6 fingers of 5 um, square; RINT sits under it so that s_int
     # is a short Metal2 drop.
-    bias_part RINT rppd 14.5 4.5 w 12.5 l 10 bar 0
-    bias_mos MNINT sg13_lv_nmos 5 0.5 6 17.0 18.3
-    bias_rail MNINT 16.9 22.68 ""
-    bias_even_bar MNINT 0.2 [lindex $bias_dev(MNINT,strips) end]
-    bias_gate_bar MNINT 15.9 [lindex $bias_dev(MNINT,strips) end]
-    lassign $bias_dev(MNINT,gate) gate0 gate1
-    bias_paint metal1 15.9 [expr {$gate0 - 0.1}] 16.5 [expr {$gate1 + 0.1}]
-    bias_stack 1 3 16.0 [expr {$gate0 - 0.05}] 16.4 [expr {$gate1 + 0.05}]
-    bias_pin v_int 0 [expr {$gate0 - 0.2}] 16.45 [expr {$gate1 + 0.2}]
+    bias_v_to_i RINT 14.5 12.5 10 MNINT 5 6 17.0 18.3 22.68 15.9 v_int
 
     # Place the proportional V-to-I
     # MNPROP is 2 fingers of 3.5 um above the top end of RPROP.
-    bias_part RPROP rppd 1.0 4.5 w 10 l 40 bar 0
-    bias_mos MNPROP sg13_lv_nmos 3.5 0.5 2 3.0 48.3
-    bias_rail MNPROP 2.9 5.16 ""
-    bias_even_bar MNPROP 0.2 [lindex $bias_dev(MNPROP,strips) end]
-    bias_gate_bar MNPROP 1.9 [lindex $bias_dev(MNPROP,strips) end]
-    lassign $bias_dev(MNPROP,gate) gate0 gate1
-    bias_paint metal1 1.9 [expr {$gate0 - 0.1}] 2.5 [expr {$gate1 + 0.1}]
-    bias_stack 1 3 2.0 [expr {$gate0 - 0.05}] 2.4 [expr {$gate1 + 0.05}]
-    bias_pin v_prop 0 [expr {$gate0 - 0.2}] 2.55 [expr {$gate1 + 0.2}]
+    bias_v_to_i RPROP 1.0 10 40 MNPROP 3.5 2 3.0 48.3 5.16 1.9 v_prop
 
     # Return the resistors to vss
     # The bottom heads of RINT and RPROP and their guard rings all go to
