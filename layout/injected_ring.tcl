@@ -505,7 +505,7 @@ proc bias_pin {net llx lly urx ury} {
 }
 
 # Place a V-to-I: its rppd, the NMOS above it, and the gate out to its pin
-proc bias_v_to_i {res res_x res_w res_l mos w nf mos_x mos_y rail_right gate_x pin} {
+proc bias_v_to_i {res res_x res_w res_l mos w nf mos_x mos_y rail_right gate_x pin pin_right} {
     global bias_dev
     bias_part $res rppd $res_x 4.5 w $res_w l $res_l bar 0
     bias_mos $mos sg13_lv_nmos $w 0.5 $nf $mos_x $mos_y
@@ -515,7 +515,7 @@ proc bias_v_to_i {res res_x res_w res_l mos w nf mos_x mos_y rail_right gate_x p
     lassign $bias_dev($mos,gate) gate0 gate1
     bias_paint metal1 $gate_x [expr {$gate0 - 0.1}] [expr {$gate_x + 0.6}] [expr {$gate1 + 0.1}]
     bias_stack 1 3 [expr {$gate_x + 0.1}] [expr {$gate0 - 0.05}] [expr {$gate_x + 0.5}] [expr {$gate1 + 0.05}]
-    bias_pin $pin 0 [expr {$gate0 - 0.2}] [expr {$gate_x + 0.55}] [expr {$gate1 + 0.2}]
+    bias_pin $pin 0 [expr {$gate0 - 0.2}] $pin_right [expr {$gate1 + 0.2}]
 }
 
 proc draw_ring_bias {} {
@@ -586,11 +586,11 @@ proc draw_ring_bias {} {
     # Place the integral V-to-I
     # MNINT is 6 fingers of 5 um, square; RINT sits under it so that s_int
     # is a short Metal2 drop.
-    bias_v_to_i RINT 14.5 12.5 10 MNINT 5 6 17.0 18.3 22.68 15.9 v_int
+    bias_v_to_i RINT 14.5 12.5 10 MNINT 5 6 17.0 18.3 22.68 15.9 v_int 16.45
 
     # Place the proportional V-to-I
     # MNPROP is 2 fingers of 3.5 um above the top end of RPROP.
-    bias_v_to_i RPROP 1.0 10 40 MNPROP 3.5 2 3.0 48.3 5.16 1.9 v_prop
+    bias_v_to_i RPROP 1.0 10 40 MNPROP 3.5 2 3.0 48.3 5.16 1.9 v_prop 2.55
 
     # Return the resistors to vss
     # The bottom heads of RINT and RPROP and their guard rings all go to
