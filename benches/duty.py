@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from common import BAND, DIVIDE, EDGE, PUMP, TRIM, Corner, code_sources, pick_bands, say  # noqa: E402
+from common import BAND, DIVIDE, EDGE, PUMP, TRIM, Corner, code_sources, pick_bands  # noqa: E402
 from maupil import measure, spice  # noqa: E402
 
 RATIOS = (6, 8, 10)
@@ -83,8 +83,7 @@ def run(corner, ratio, deck, params, waves):
     try:
         corner.run(deck, f"n{ratio}_{deck}")
     except spice.SimulationError as error:
-        say("duty", f"{corner.name}: n{ratio}_{deck} failed ({error}); running it again with ngspice's own "
-            f"operating point order")
+        say(f"n{ratio}_{deck} failed ({error}); running it again with ngspice's own operating point order")
         (corner.folder / "duty_params.spice").write_text("\n".join(params + [".csparam op_retry = 1"]) + "\n")
         corner.run(deck, f"n{ratio}_{deck}_retry")
     for name in waves:
