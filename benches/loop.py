@@ -486,7 +486,9 @@ def report_loop(corner, ratio):
     print(f"cpu_blocks_s = {sum(value for name, value in corner.cpu.items() if name != 'loop'):.1f}")
     plots = os.environ.get("MAUPIL_PLOTS")
     if plots:
-        plot_lock(Path(plots) / f"lock_{corner.name}.png", ref, errors, time, wave["v(xcore.v_int)"], corner.name)
+        view = "extracted ring" if "extracted by Magic" in corner.cells else "schematic"
+        plot_lock(Path(plots) / f"lock_{corner.name}.png", ref, errors, time, wave["v(xcore.v_int)"],
+                  f"{view}, {corner.name}")
     return errors, counts, sampling
 
 
@@ -524,7 +526,7 @@ def plot_lock(path, ref, errors, time, v_int, name):
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(5, 4.2), dpi=100, sharex=True)
     top.plot(1e9 * ref, 1e12 * errors, marker=".")
     top.set_ylabel("fb - ref (ps)")
-    top.set_title(f"Transistor loop, {1e12 * PHASE_STEP:.0f} ps step, injection on, schematic, {name}", fontsize=9)
+    top.set_title(f"Transistor loop, {1e12 * PHASE_STEP:.0f} ps step, injection on, {name}", fontsize=9)
     bottom.plot(1e9 * time, v_int, linewidth=0.8)
     bottom.set_ylabel("v_int (V)")
     bottom.set_xlabel("time (ns)")

@@ -162,7 +162,7 @@ The landing that met every built row at tt, ss and ff was read once more against
      - high
      - Over supply and temperature the ring gave f_min 696.0 MHz at ff, 1.26 V and 125 °C and f_max 1123.9 MHz at ss, 1.14 V and -40 °C. The floor current, which follows the constant-gm bias, carried most of the ring's current at the bottom of every band (669 of 950 µA into pg at ff, 1.26 V, 125 °C and v_int = 0.3 V).
      - The floor is cut from 20 to 5 units of i_min, so the V-to-I sets the bottom of every band, and the V-to-I is 1.5 times stronger so that the top at ss, 1.14 V and -40 °C stays above 1150 MHz. The slowest band needed no more capacitance.
-     - Rows range_low, range_high and band_overlap, and the ring's own rows band_width, band_step, range_margin_low and range_margin_high, at -40 and 125 °C and 1.14 and 1.26 V at every corner (ring bench, schematic). range_high_drawn on the extraction is not built yet.
+     - Rows range_low, range_high and band_overlap, and the ring's own rows band_width, band_step, range_margin_low and range_margin_high, at -40 and 125 °C and 1.14 and 1.26 V at every corner (ring bench, on the extracted ring since the ring was drawn). range_high_drawn on the drawn cell alone (signoff/maupil_ring.toml, 1202.7 MHz at worst in the CI run of commit 49b04d9).
    * - DR18
      - high
      - The jitter estimate of 6.9 ps at tt held 6.2 ps from the ring's starving chain, and the noise decks read the bare ring's devices by name.
@@ -177,11 +177,11 @@ The landing that met every built row at tt, ss and ff was read once more against
      - medium
      - The duty and spe benches held band codes from earlier schematic runs, which a changed or extracted ring would run below the target frequency.
      - Each bench picks its band from its own tuning run with the logic's nearest-band rule and times its probes from the tuned period. The loop bench takes N as one parameter that its runs and the logic's search follow.
-     - Rows duty_low, duty_high, static_phase_error and their corner rows (schematic). The same benches on the extraction follow with the drawn ring.
+     - Rows duty_low, duty_high, static_phase_error and their corner rows, on the extracted ring.
    * - DR21
      - high
      - The static phase error after trim was 20.1 ps at ss against -5.7 ps at tt, and 3 of 16 mismatch samples at ss passed 40 ps.
-     - The sampler clock's replica stage is widened so that it no longer runs late of the sharpened data path at ss, the fine step is a share of the coarse step, and the spe table reads each code in its second cycle. The spe bench walks in the band nearest 800 MHz, because the decision point follows the slope of the ring's edge. On the final ring the nominal residual is -17.9 ps at tt, -12.9 ps at ss and -11.9 ps at ff, so tt still lies outside the ±15 ps wanted (doc/failures/spe-residual-ss.md).
+     - The sampler clock's replica stage is widened so that it no longer runs late of the sharpened data path at ss, the fine step is a share of the coarse step, and the spe table reads each code in its second cycle. The spe bench walks in the band nearest 800 MHz, because the decision point follows the slope of the ring's edge. On the schematic ring the nominal residual was -17.9 ps at tt, -12.9 ps at ss and -11.9 ps at ff. On the extracted ring it is -14.7 ps at tt, -16.4 ps at ss and -16.1 ps at ff (CI run of commit 49b04d9), so ss and ff now lie just outside the ±15 ps wanted (doc/failures/spe-residual-ss.md).
      - Row static_phase_error_corners (spe bench, every corner) and static_phase_error (16 samples at tt). make mismatch-corners at ss and ff, recorded in the README.
    * - DR22
      - medium

@@ -13,47 +13,48 @@ Maupil is the core clock multiplier of a many-core accelerator on IHP SG13G2. It
               └─► late0, late1 ──► logic (clk = ref) ◄── fb
 ```
 
-Every analog block exists as transistors, the logic as RTL, and the loop model in Python. The CI run of commit 4721ad7 ends SIGNOFF OPEN: every row of the specification that is built is met at tt, ss and ff, and the range rows and the pump match at -40 and 125 °C and 1.14 and 1.26 V at every corner. The open rows are the logic's OpenROAD flow and the C bring-up code, which are not built yet. The drawn injected ring and the datasheet are not built either.
+Every analog block exists as transistors, the logic as RTL, and the loop model in Python. The injected ring (the ring with its capacitor bank, the pull-down switch with its limiter, and the output buffer) is drawn in Magic, checked and extracted, and every bench simulates its extraction. The CI run of commit 49b04d9 ends SIGNOFF PASS on signoff/maupil_ring.toml (the drawn cell) and SIGNOFF OPEN on signoff/maupil.toml: every row of the specification that is built is met at tt, ss and ff, and the range rows and the pump match at -40 and 125 °C and 1.14 and 1.26 V at every corner. The open rows are the logic's OpenROAD flow and the C bring-up code, which are not built yet. The datasheet and the second circuit fault are not built either.
 
 ## Results
 
-Every figure below comes from the CI run of commit 4721ad7 (`.ci/run` on a clean clone, the whole `signoff run` on signoff/maupil.toml, on the schematic with estimated wire loads), at the corner that it names; tt is 1.2 V and 25 °C, and ss and ff are the corners of the specification. The rows marked "12 points" run at -40 and 125 °C and at 1.14 and 1.26 V at each of tt, ss and ff, and the figure is the worst of the 12. A row that is not met or not built stands in signoff/pending with its reason.
+Every figure below comes from the CI run of commit 49b04d9 (`.ci/run` on a clean clone, the whole `signoff run` on signoff/maupil_ring.toml and signoff/maupil.toml), at the corner that it names. In every bench the injected ring is its extracted layout (capacitance only) and the other blocks are their schematics with estimated wire loads, so "extracted ring" in the last column means both; tt is 1.2 V and 25 °C, and ss and ff are the corners of the specification. The rows marked "12 points" run at -40 and 125 °C and at 1.14 and 1.26 V at each of tt, ss and ff, and the figure is the worst of the 12. A row that is not met or not built stands in signoff/pending with its reason.
 
 | row | limit | figure | run | from |
 |---|---|---|---|---|
-| output range, low end (range_low) | at most 600 MHz, 12 points | 494.3 at ff, 1.26 V, 125 °C (tt 322.6, ss 211.7 at their worst points) | ring bench | schematic |
-| output range, high end (range_high) | at least 1000 MHz, 12 points | 1288.4 at ss, 1.14 V, 125 °C (tt 1708.3, ff 2256.7 at their worst points) | ring bench | schematic |
-| band overlap (band_overlap) | at least 10%, 12 points | 78.9 at ff, 1.14 V, 125 °C | ring bench | schematic |
-| narrowest band, own row (band_width) | at least 20%, 12 points | 50.2 at ff, 1.14 V, 125 °C | ring bench | schematic |
-| widest band step, own row (band_step) | at most 16%, 12 points | 12.8 at ss, 1.14 V, -40 °C | ring bench | schematic |
-| range with 15% to spare, own rows (range_margin_low, range_margin_high) | at most 522 MHz, at least 1150 MHz, 12 points | 494.3 and 1288.4 (the figures of range_low and range_high) | ring bench | schematic |
-| pump hold, own row (pump_hold) | at most 5 mV | 0.005 at tt, 0.007 at ss, 0.006 at ff | pump bench | schematic |
-| pump up/dn match over 0.3 to 0.9 V, own row (pump_match) | at most 5%, 12 points | 4.35 at ff, 1.14 V, 125 °C (tt 3.85, ss 4.31 at their worst points) | pump_dc bench | schematic |
-| pump pulse-mode balance, own row (pump_pulse_balance) | at most 10% | 5.79 at tt, 7.53 at ss, 0.78 at ff | pump bench | schematic |
-| bandwidth, least over N and both modes (bandwidth_low) | at least 0.7 MHz | 2.71 at tt, 3.15 at ss, 2.65 at ff | model bench | model |
-| bandwidth, greatest over N and both modes (bandwidth_high) | at most 5 MHz | 4.44 at tt, 4.94 at ss, 4.06 at ff | model bench | model |
-| phase margin, least over N and both modes (phase_margin) | at least 45° | 52.9 at tt, 59.8 at ss, 46.1 at ff | model bench | model |
-| lock time, greatest over N (lock_time) | at most 40 µs | 20.54 at tt, 20.22 at ss, 21.43 at ff | model bench, the logic's RTL around the plant | model |
-| jitter, 10 kHz to 50 MHz at 800 MHz (jitter, jitter_stretch) | at most 8 ps rms (6 stretch) | 4.35 at tt, 4.74 at ss, 4.14 at ff | model bench, estimate from simulated sensitivities and device noise | model |
-| fine trim range over the largest coarse step, own row (fine_coarse_ratio) | at least 1.15 | 1.62 at tt, 1.48 at ss, 1.56 at ff | model bench | schematic |
-| lock at tt (lock_typical) and at every corner (lock) | 1 | 1 at tt, 1 at ss, 1 at ff | loop bench, two-run form | schematic |
-| reference spur (reference_spur) | at most -30 dBc | -52.1 at tt, -56.1 at ss, -57.8 at ff | loop bench, last 8 transistor cycles | schematic |
-| power at 800 MHz (power) | at most 12 mW at tt | 5.21 at tt, without the logic | loop bench, last 8 transistor cycles | schematic |
-| model against transistors (model_agreement) | at most 20% | 13.7 at tt, 16.9 at ss, 11.0 at ff | loop bench | schematic and model |
-| duty cycle, shortest (duty_low) | at least 45% | 48.18 to 51.73 over 16 of 16 samples at tt | duty bench, mismatch | schematic |
-| duty cycle, longest (duty_high) | at most 55% | 48.96 to 52.33 over 16 of 16 samples at tt | duty bench, mismatch | schematic |
-| duty cycle, nominal devices (duty_low_corners, duty_high_corners) | 45 to 55% | 49.53 at tt, 48.39 at ss, 49.69 at ff (shortest); 50.02 at tt, 49.39 at ss, 50.15 at ff (longest) | duty bench | schematic |
-| static phase error after trim (static_phase_error) | within ±40 ps | -31.2 to 8.2 over 16 of 16 samples at tt | spe bench, mismatch, the logic's search | schematic |
-| static phase error after trim, nominal devices (static_phase_error_corners) | within ±40 ps | -17.9 at tt, -13.0 at ss, -12.5 at ff | spe bench, the logic's search | schematic |
+| output range, low end (range_low) | at most 600 MHz, 12 points | 470.3 at ff, 1.26 V, 125 °C (tt 318.9, ss 215.3 at their worst points) | ring bench | extracted ring |
+| output range, high end (range_high) | at least 1000 MHz, 12 points | 1202.7 at ss, 1.14 V, 125 °C (tt 1554.8, ff 2021.9 at their worst points) | ring bench | extracted ring |
+| drawn cell alone, high end (range_high_drawn) | at least 1000 MHz, 12 points | 1202.7 at ss, 1.14 V, 125 °C (tt 1554.8, ff 2021.9 at their worst points) | ring bench alone, signoff/maupil_ring.toml | extracted layout |
+| band overlap (band_overlap) | at least 10%, 12 points | 78.6 at ff, 1.14 V, 125 °C | ring bench | extracted ring |
+| narrowest band, own row (band_width) | at least 20%, 12 points | 54.0 at ff, 1.14 V, 125 °C | ring bench | extracted ring |
+| widest band step, own row (band_step) | at most 16%, 12 points | 13.9 at ss, 1.26 V, -40 °C | ring bench | extracted ring |
+| range with 15% to spare, own rows (range_margin_low, range_margin_high) | at most 522 MHz, at least 1150 MHz, 12 points | 470.3 and 1202.7 (the figures of range_low and range_high) | ring bench | extracted ring |
+| pump hold, own row (pump_hold) | at most 5 mV | 0.007 at tt, 0.008 at ss, 0.008 at ff | pump bench | extracted ring |
+| pump up/dn match over 0.3 to 0.9 V, own row (pump_match) | at most 5%, 12 points | 4.35 at ff, 1.14 V, 125 °C (tt 3.85, ss 4.31 at their worst points) | pump_dc bench | extracted ring |
+| pump pulse-mode balance, own row (pump_pulse_balance) | at most 10% | 5.79 at tt, 7.53 at ss, 0.78 at ff | pump bench | extracted ring |
+| bandwidth, least over N and both modes (bandwidth_low) | at least 0.7 MHz | 2.79 at tt, 2.81 at ss, 2.59 at ff | model bench | model |
+| bandwidth, greatest over N and both modes (bandwidth_high) | at most 5 MHz | 4.38 at tt, 4.76 at ss, 3.77 at ff | model bench | model |
+| phase margin, least over N and both modes (phase_margin) | at least 45° | 53.3 at tt, 59.0 at ss, 45.8 at ff | model bench | model |
+| lock time, greatest over N (lock_time) | at most 40 µs | 20.22 at tt, 20.16 at ss, 21.27 at ff | model bench, the logic's RTL around the plant | model |
+| jitter, 10 kHz to 50 MHz at 800 MHz (jitter, jitter_stretch) | at most 8 ps rms (6 stretch) | 4.45 at tt, 4.51 at ss, 4.21 at ff | model bench, estimate from simulated sensitivities and device noise | model |
+| fine trim range over the largest coarse step, own row (fine_coarse_ratio) | at least 1.15 | 1.62 at tt, 1.48 at ss, 1.55 at ff | model bench | extracted ring |
+| lock at tt (lock_typical) and at every corner (lock) | 1 | 1 at tt, 1 at ss, 1 at ff | loop bench, two-run form | extracted ring |
+| reference spur (reference_spur) | at most -30 dBc | -52.8 at tt, -52.0 at ss, -60.6 at ff | loop bench, last 8 transistor cycles | extracted ring |
+| power at 800 MHz (power) | at most 12 mW at tt | 5.52 at tt, without the logic | loop bench, last 8 transistor cycles | extracted ring |
+| model against transistors (model_agreement) | at most 20% | 14.5 at tt, 10.1 at ss, 16.3 at ff | loop bench | extracted ring and model |
+| duty cycle, shortest (duty_low) | at least 45% | 49.06 to 51.80 over 16 of 16 samples at tt | duty bench, mismatch | extracted ring |
+| duty cycle, longest (duty_high) | at most 55% | 49.68 to 52.32 over 16 of 16 samples at tt | duty bench, mismatch | extracted ring |
+| duty cycle, nominal devices (duty_low_corners, duty_high_corners) | 45 to 55% | 50.30 at tt, 49.29 at ss, 50.41 at ff (shortest); 50.81 at tt, 49.98 at ss, 50.77 at ff (longest) | duty bench | extracted ring |
+| static phase error after trim (static_phase_error) | within ±40 ps | -35.9 to -4.4 over 16 of 16 samples at tt | spe bench, mismatch, the logic's search | extracted ring |
+| static phase error after trim, nominal devices (static_phase_error_corners) | within ±40 ps | -14.7 at tt, -16.4 at ss, -16.1 at ff | spe bench, the logic's search | extracted ring |
 | logic bench failures (logic_bench) | 0 | 0 | logic bench | RTL around the model |
 | calibration failure flagged (calibration_failure_case) | 1 | 1 | logic bench | RTL around the model |
 | unknown outputs after reset (reset_unknowns) | 0 | 0 | reset test | RTL |
 
-The model's figures come from the model on parameters that the model bench measured on the schematic at the same corner. The jitter figure is an estimate: the ring's impulse sensitivity and device noise, the starving chain's and the pumps' noise are simulated, and the rest is estimated from them (see Model). Both planted circuit and logic faults of signoff/maupil.toml are caught in that run: R_p drawn ten times too long (tests/faults/cp_prop_rp_long.patch, the copy's netlists written again after the patch) fails bandwidth_high, and the count difference cleared in every window fails logic_bench.
+The model's figures come from the model on parameters that the model bench measured at the same corner, on the extracted ring and the other blocks' schematics. The jitter figure is an estimate: the ring's impulse sensitivity and device noise, the starving chain's and the pumps' noise are simulated, and the rest is estimated from them (see Model). The three planted faults are caught in that run. The layout fault (tests/faults/layout_open_via.patch, the bank's via stack starting one level too high, so the MIM top plates float off the ring nodes) fails lvs on signoff/maupil_ring.toml, and in signoff/maupil.toml R_p drawn ten times too long (tests/faults/cp_prop_rp_long.patch, the copy's netlists written again after the patch) fails bandwidth_high, and the count difference cleared in every window fails logic_bench.
 
-The plots were not drawn again for this landing. The tuning and lock plots come from the `make typical` run at tt on the schematic, on the circuits of commit 24b5c4d, and the phase noise plot from the model bench record of the CI run of commit 9d3a4a9, both before the ring's floor cut and quieter starving chain, so they show the earlier ring (its tuning, and a jitter estimate of 6.9 ps at tt against the 4.35 ps above).
+The tuning and lock plots come from `make typical` runs at tt on the circuits and layout of commit 49b04d9: the ring's tuning at 1.2 V and 25 °C on the schematic beside the extraction (the ring bench), and the transistor loop's lock (the loop bench, extracted ring). The phase noise plot is drawn by tools/plot_phase_noise.py from the model bench's record at tt in the CI run, and the layout plot by `make layout-png` from the GDS that `make gds` writes.
 
-![Ring tuning at tt](doc/plots/tuning_tt.png) ![Lock transient at tt](doc/plots/lock_tt.png) ![Phase noise by source at tt](doc/plots/phase_noise.png)
+![Ring tuning at tt](doc/plots/tuning_tt.png) ![Lock transient at tt](doc/plots/lock_tt.png) ![Phase noise by source at tt](doc/plots/phase_noise.png) ![Injected ring layout](doc/plots/injected_ring_layout.png)
 
 ## Requirements
 
@@ -86,7 +87,7 @@ Every bench simulates the extraction of the drawn cell injected_ring, so `make t
 | pfd | tristate phase-frequency detector | two sg13g2_dfrbp_1, a NAND and a reset delay; each output is gated by the shared reset. loop_en low holds both flops in reset. |
 | cp_int | integral pump and C_i | current steering into 30 pF of cap_cmim (1 µA a unit). The dump node follows v_int. loop_en low steers both currents into the dump and holds v_int at v_mid. The source and sink nodes carry 0.49 pF each, so the dump switch's hand-over doesn't pull them, and short pulses move the same charge either way. The dn copy and the up switches have the headroom for 25 µA at 125 °C, so the up and dn currents match within 5% from 0.3 to 0.9 V over the whole supply and temperature range. |
 | cp_prop | proportional pump and filter | current steering into R_p = 8 kΩ of rppd to v_mid with C_p = 1.5 pF across it (4 µA a unit). The switches are driven as cascodes through full-swing skewed gates and strong inverters, so a source or sink always has a path and short pulses move the same charge either way. The cascode levels sit at the diodes' own gate voltage, which keeps both current sources in saturation at 125 °C and 1.14 V. |
-| ring | oscillator, bank, injection switch | three current-starved inverters and a replica V-to-I (MNINT 30 µm / 0.5 µm on 0.8 square of rppd, MNPROP 7 µm / 0.5 µm on 4 squares). The floor current that lets the ring start is 5 units of i_min, filtered at about 120 kHz (0.25 MΩ of rhigh and 5.4 pF), so the V-to-I sets the bottom of every band and the range no longer follows the constant-gm bias. The starving chain's PMOS side is 0.78 µm long (MPD 120 µm, MPN 360 µm, heads 60 µm) and the n_starve branch carries three times pg's current, which keeps the chain's flicker noise low. A 4-bit binary cap_cmim bank sits on every node, and a 1 µm / 0.13 µm pull-down on x0 is in series with a 0.7 µm / 0.26 µm limiter whose gate is the ring's own NMOS starving bias (n_starve), so the injected charge follows the stage current. pg and n_starve are ports, so the noise bench can hold them. |
+| ring | oscillator, bank, injection switch | three current-starved inverters and a replica V-to-I (MNINT 30 µm / 0.5 µm on 0.8 square of rppd, MNPROP 7 µm / 0.5 µm on 4 squares). The floor current that lets the ring start is 5 units of i_min, filtered at about 120 kHz (0.25 MΩ of rhigh and 5.4 pF), so the V-to-I sets the bottom of every band and the range no longer follows the constant-gm bias. The starving chain's PMOS side is 0.78 µm long (MPD 120 µm, MPN 360 µm, heads 60 µm) and the n_starve branch carries three times pg's current, which keeps the chain's flicker noise low. A 4-bit binary bank of 2 µm cap_cmim units (6.3 fF) and a fixed 1.8 µm unit sit on every node, and a 1 µm / 0.13 µm pull-down on x0 is in series with a 0.7 µm / 0.26 µm limiter whose gate is the ring's own NMOS starving bias (n_starve), so the injected charge follows the stage current. pg and n_starve are ports, so the noise bench can hold them. |
 | injector | pulse generator, trim, samplers | a starved ramp with seven coarse units of about 0.25 ns (trim[7:5]) and 31 fine units (trim[4:0]) that hang on the same ramp, so the fine range is a fixed share of the coarse step (at least 1.15 times it) at every corner. The ramp's comparator trips near 0.45 V, so the fine switches keep their drive at ss, -40 °C and 1.14 V. An edge cutter whose width stage is a starved inverter on n_starve follows, with nine flops that retime trim and inj_en on the falling edge of ref, and two samplers that read sharpened copies of x0 and x1 (two inverters each, trip point at vdd/2) on a clock delayed by a copy of those inverters |
 | div | divider 4 to 15 | three TSPC 2/3 cells in a modulus chain with range extension, behind an input inverter on x2 |
 | bias | references | a constant-gm core with cascoded mirrors, icp-scaled outputs for both pumps, 20 µA for the ring and the injector, and v_mid from a 1 kΩ + 1 kΩ rppd divider with 6.2 pF, stiff enough that the proportional pump's current returns with a 3 ns time constant |
@@ -94,6 +95,21 @@ Every bench simulates the extraction of the drawn cell injected_ring, so `make t
 | injected_ring | the drawn cell | ring and buf, drawn together. Its ports are v_int v_prop i_ring band3 band2 band1 band0 pulse x0 x1 x2 n_starve pg clk_out vdd vss, in that order. The benches instantiate it in place of ring and buf and probe only its ports, so they run unchanged on its flat extraction. |
 
 The schematics are in cells/, one xschem file a cell with the reason for each size beside its device, edited in xschem or as text and netlisted by make. The ring and buffer schematics carry no estimated wire loads, because the drawn cell's extraction gives them. spice/core.spice connects the cells and holds the estimated wires between them, and behav/ holds the behavioural stand-ins. The benches are ngspice decks in benches/, each run by a short script that writes its parameter file and measures what it wrote. maupil/ holds the measurement code and the model, and rtl/ the logic.
+
+### Drawn cell
+
+injected_ring is drawn by one Magic Tcl script, layout/injected_ring.tcl, with the kit's device generators placed and wired by explicit coordinates (`make gds`, which also adds the resistor marker layers that Magic leaves out). doc/layout.md describes the floor plan. The three stages are one cell placed three times, each ring node has its own Metal3 track of the same length, and the switch, its dummies and the load inverters load x0, x1 and x2 alike. In the CI run of commit 49b04d9, signoff/maupil_ring.toml gives:
+
+| figure | value |
+|---|---|
+| area | 9600 µm² (142.9 × 67.2 µm) |
+| wiring capacitance, whole cell | 546.1 fF |
+| wiring capacitance on x0, x1, x2 | 21.4, 21.3, 21.7 fF (extracted netlist, coupling counted on both nets) |
+| drc | no violation in the kit's KLayout deck |
+| lvs | 104 devices and 16 ports match |
+| range_high_drawn, worst of 12 points | 1202.7 MHz at ss, 1.14 V, 125 °C |
+
+The extraction first missed the ring's own band_step row (17.3% at ss), because the drawn ring runs faster at its fastest band than the schematic with estimated wire loads. A fixed 1.8 µm MIM on each node and 2 µm bank units (2.1 µm before) spend part of the spare top on the step (doc/failures/ring-step-extracted.md).
 
 ### Ports
 
@@ -166,18 +182,18 @@ The loop counts as locked when the settling run's v_int moves by at most 0.5 mV 
 
 ## Corner crossings
 
-The range rows and the pump match run in CI at -40 and 125 °C and at 1.14 and 1.26 V at every corner. The crossings of the passives against the transistors, and the pump bench's hold and pulse balance beyond the corners, were run once outside CI (`make crossings`, benches/crossings.toml) with the ring, pump and pump_dc benches, from the schematic, on the ring, injector and pumps of this landing before C_i was enlarged, which none of these benches sees (they hold or force the pump outputs). The crossings are not met everywhere, and each miss is listed in signoff/pending.
+The range rows and the pump match run in CI at -40 and 125 °C and at 1.14 and 1.26 V at every corner. The crossings of the passives against the transistors, and the pump bench's hold and pulse balance beyond the corners, were run once outside CI (`make crossings`, benches/crossings.toml) with the ring, pump and pump_dc benches, on the extracted ring and the circuits of commit 49b04d9 (the pump_dc runs with the drawn ring on the common supply, before its supply was held at 0.3 V in that bench, which the forced outputs don't see). The crossings are not met everywhere, and each miss is listed in signoff/pending.
 
 | crossing | process, supply, temperature, passives | ring bench | pump_dc bench | pump bench |
 |---|---|---|---|---|
-| ss_cold | ss, 1.14 V, -40 °C, wcs | f_min 95.7 MHz, f_max 1295.9 MHz, overlap 94.6%, narrowest band 282.0% | match 4.24% | hold 0.005 mV, pulse balance 8.47% |
-| ff_hot_low | ff, 1.14 V, 125 °C, bcs | f_min 460.8 MHz, f_max 2261.2 MHz, overlap 79.0%, narrowest band 50.2% | match 4.35% | hold 0.006 mV, pulse balance 12.51% (pump_pulse_balance missed) |
-| ss_passives_fast | ss, 1.14 V, 125 °C, bcs | f_min 255.6 MHz, f_max 1446.5 MHz, overlap 85.1%, narrowest band 76.6% | match 4.95% | hold 0.007 mV, pulse balance 10.48% (pump_pulse_balance missed) |
-| ff_passives_slow | ff, 1.26 V, -40 °C, wcs | f_min 216.7 MHz, f_max 2399.8 MHz, overlap 90.3%, narrowest band 160.7% | match 2.91% | hold 0.005 mV, pulse balance 1.07% |
+| ss_cold | ss, 1.14 V, -40 °C, wcs | f_min 96.1 MHz, f_max 1204.8 MHz, overlap 94.7%, narrowest band 288.0% | match 4.24% | hold 0.007 mV, pulse balance 8.47% |
+| ff_hot_low | ff, 1.14 V, 125 °C, bcs | f_min 437.3 MHz, f_max 2021.9 MHz, overlap 78.6%, narrowest band 54.0% | match 4.35% | hold 0.007 mV, pulse balance 12.51% (pump_pulse_balance missed) |
+| ss_passives_fast | ss, 1.14 V, 125 °C, bcs | f_min 248.0 MHz, f_max 1270.5 MHz, overlap 84.9%, narrowest band 79.8% | match 4.95% | hold 0.009 mV, pulse balance 10.48% (pump_pulse_balance missed) |
+| ff_passives_slow | ff, 1.26 V, -40 °C, wcs | f_min 214.5 MHz, f_max 2269.2 MHz, overlap 89.8%, narrowest band 172.1% | match 2.91% | hold 0.007 mV, pulse balance 1.07% |
 
 The duty, spe and loop benches were not run at the crossings.
 
-The 16 mismatch samples of the duty and spe benches were run at ss and ff outside CI on the circuits of this landing (schematic). The duty cycle came from `make mismatch-corners` with the buffer of commit 4721ad7: 46.83 to 51.99% over 16 of 16 samples at ss and 48.50 to 52.17% at ff. That run's spe part lost six samples, to a walk that stopped short of the samplers' decision point and a detector deck that found no operating point (doc/failures/spe-detector-range.md), so the spe samples were run again after both were mended, with the same bench (`signoff sim signoff/maupil.toml spe --corner ss,ff`): after_trim_ps from -37.01 to 8.59 ps over 16 of 16 samples at ss (samples 14 and 3 at -37.01 and -36.76 ps) and from -19.22 to 6.01 ps over 16 of 16 at ff. Every sample is within ±40 ps and 45 to 55%, with least margin at ss, where the samplers' early decision point pulls the residual negative (doc/failures/spe-residual-ss.md).
+The 16 mismatch samples of the duty and spe benches were run at ss and ff outside CI on the schematic circuits of commit 4721ad7, before the ring was drawn, and were not run again on the extraction. The duty cycle came from `make mismatch-corners` with the buffer of commit 4721ad7: 46.83 to 51.99% over 16 of 16 samples at ss and 48.50 to 52.17% at ff. That run's spe part lost six samples, to a walk that stopped short of the samplers' decision point and a detector deck that found no operating point (doc/failures/spe-detector-range.md), so the spe samples were run again after both were mended, with the same bench (`signoff sim signoff/maupil.toml spe --corner ss,ff`): after_trim_ps from -37.01 to 8.59 ps over 16 of 16 samples at ss (samples 14 and 3 at -37.01 and -36.76 ps) and from -19.22 to 6.01 ps over 16 of 16 at ff. Every sample is within ±40 ps and 45 to 55%, with least margin at ss, where the samplers' early decision point pulls the residual negative (doc/failures/spe-residual-ss.md).
 
 ## Bring-up
 
@@ -192,22 +208,23 @@ The loop was first closed at tt on behavioural stand-ins of every block (behav/)
 
 ## CPU time
 
-The table gives the CPU seconds of each bench in the CI run of commit 4721ad7 (`.ci/run` on a clean clone with an empty HOME, 8 cores), one thread a run, as each bench prints them (cpu_s: ngspice's CPU time, and Icarus for the logic bench). Benches at different corners, points and samples run in parallel. The ring and pump_dc benches run at four supply and temperature points a corner, and their columns give the least and greatest of the four.
+The table gives the CPU seconds of each bench in the CI run of commit 49b04d9 (`.ci/run` on a clean clone with an empty HOME, 8 cores), one thread a run, as each bench prints them (cpu_s: ngspice's CPU time, and Icarus for the logic bench). Benches at different corners, points and samples run in parallel. The ring and pump_dc benches run at four supply and temperature points a corner, and their columns give the least and greatest of the four.
 
 | bench | tt | ss | ff | mismatch samples at tt |
 |---|---|---|---|---|
-| ring (4 points a corner) | 66 to 117 | 67 to 188 | 71 to 76 |  |
-| pump | 92 | 89 | 98 |  |
-| pump_dc (4 points a corner) | 3 to 9 | 2 to 11 | 3 to 6 |  |
-| model (block runs, sampler walk, jitter runs and the logic's lock run) | 480 | 398 | 426 |  |
-| loop | 946 | 822 | 970 |  |
-| loop, transistor runs | 376 | 311 | 444 |  |
-| duty | 120 | 111 | 121 | 91 to 140 a sample, 1691 for 16 |
-| spe | 212 | 200 | 226 | 175 to 224 a sample, 3138 for 16 |
-| logic | 124 |  |  |  |
+| ring (4 points a corner) | 92 to 188 | 93 to 359 | 97 to 101 |  |
+| ring, drawn cell alone (signoff/maupil_ring.toml, 12 points) | 5.5 to 13.5 a point, 90 in all |  |  |  |
+| pump | 109 | 112 | 109 |  |
+| pump_dc (4 points a corner) | 4 to 12 | 3 to 21 | 4 to 7 |  |
+| model (block runs, sampler walk, jitter runs and the logic's lock run) | 632 | 520 | 566 |  |
+| loop | 1050 | 900 | 1048 |  |
+| loop, transistor runs | 368 | 308 | 421 |  |
+| duty | 126 | 106 | 110 | 118 to 237 a sample, 2344 for 16 |
+| spe | 205 | 203 | 223 | 204 to 245 a sample, 3477 for 16 |
+| logic | 81 |  |  |  |
 | reset | 0 |  |  |  |
 
-The benches of the specification took about 11,400 CPU seconds, and the two planted faults add the model bench at every corner and the logic bench once, about 1,430 more. `/usr/bin/time` around the whole `.ci/run` gave 2183 s of wall time (36 minutes 23 seconds), 13,325 s of user time (3.7 CPU-hours) and 50 s of system time. The specification part of `signoff run` took 1531 s and the faults 605 s. The longest single ngspice run is the loop bench's transistor run at ff, under 8 minutes. The two mismatch benches are 42% of the benches' CPU time. A `make mismatch-corners` run at the lowest priority (nice 19) shared the machine during the CI run, so the wall time can read a little long, and the user time is the CI run's own.
+The benches of signoff/maupil.toml took about 13,600 CPU seconds (11,400 on the schematic ring), and its two planted faults add the model bench at every corner and the logic bench once. signoff/maupil_ring.toml (drc, lvs, pex, the alone bench and the layout fault) took under a minute. `/usr/bin/time` around the whole `.ci/run` gave 2522 s of wall time (42 minutes 2 seconds), 15,799 s of user time (4.4 CPU-hours) and 51 s of system time. The specification part of `signoff run` on signoff/maupil.toml took 1816 s and its faults 642 s. The longest single ngspice run is the loop bench's transistor run at ff, 7 minutes. The ring bench's cold points cost more than the others, because a tuning run whose source stepping fails there runs again with gmin stepping (doc/failures/tuning-deck-operating-point.md), and two duty samples at tt run one deck again the same way. A `make typical` run (the ring bench at tt twice, then the loop bench at tt, one process at a time) and two duty samples run by hand shared the machine during the CI run, so the wall time can read a little long, and the user time is the CI run's own.
 
 ## Open items
 
