@@ -73,7 +73,9 @@ Every bench simulates the extraction of the drawn cell injected_ring, so `make t
 | `make test` | `make lint synth`, `signoff run signoff/maupil_ring.toml`, `signoff run signoff/maupil.toml`, then pytest on tests/ |
 | `make unit` | pytest on tests/ alone |
 | `make lint`, `make synth` | Verilator lint with -Wall, Yosys synthesis with read_slang; both fail on a warning or a latch |
-| `make typical` | the ring and the loop at tt with their plots in doc/plots |
+| `make gds` | the drawn cell's GDS in build/gds from layout/injected_ring.tcl |
+| `make layout-png` | the layout plot in doc/plots from that GDS |
+| `make typical` | the ring at tt on the schematic and on the extraction, and the loop at tt, with their plots in doc/plots |
 | `make bringup` | the bring-up order at tt (see below) |
 | `make mismatch-corners` | the 16 mismatch samples of the duty and spe benches at ss and ff, outside CI |
 | `make crossings` | the ring and pump benches at the corner crossings, outside CI |
