@@ -379,22 +379,16 @@ proc drive {x_from gx} {
 
 # Bias section procedures: starving chain, V-to-I and floor
 
-# Paint one layer over a rectangle in um
-proc bias_paint {layer llx lly urx ury} {
-    box $llx $lly $urx $ury
-    paint $layer
-}
-
 # Draw a cut with both of its metals around it
 proc bias_via {cut llx lly urx ury} {
     set metals [dict create via1 {metal1 metal2} via2 {metal2 metal3} \
         via3 {metal3 metal4} via4 {metal4 metal5} via5 {metal5 metal6}]
     foreach metal [dict get $metals $cut] {
         set margin [expr {$metal eq "metal6" ? 0.42 : ($cut eq "via5" ? 0.1 : 0.05)}]
-        bias_paint $metal [expr {$llx - $margin}] [expr {$lly - $margin}] \
+        rect $metal [expr {$llx - $margin}] [expr {$lly - $margin}] \
             [expr {$urx + $margin}] [expr {$ury + $margin}]
     }
-    bias_paint $cut $llx $lly $urx $ury
+    rect $cut $llx $lly $urx $ury
 }
 
 # Draw a stack of cuts from one metal to a higher one
@@ -438,14 +432,14 @@ proc bias_mos {name type w l nf llx lly} {
 proc bias_gate_bar {name x0 x1} {
     global bias_dev
     lassign $bias_dev($name,gate) y0 y1
-    bias_paint metal1 $x0 $y0 $x1 $y1
+    rect metal1 $x0 $y0 $x1 $y1
 }
 
 # Join the even strips with a Metal2 bar, reaching from x0 to x1
 proc bias_even_bar {name x0 x1} {
     global bias_dev
     set y [expr {$bias_dev($name,mid)}]
-    bias_paint metal2 $x0 [expr {$y - 0.15}] $x1 [expr {$y + 0.15}]
+    rect metal2 $x0 [expr {$y - 0.15}] $x1 [expr {$y + 0.15}]
 }
 
 # Run the odd strips down to a Metal1 rail, over a tap if one is named
@@ -459,16 +453,16 @@ proc bias_rail {name x0 x1 tap} {
     set k 0
     foreach x $bias_dev($name,strips) {
         if {$k % 2 == 1} {
-            bias_paint metal1 [expr {$x - 0.13}] $railtop [expr {$x + 0.13}] \
+            rect metal1 [expr {$x - 0.13}] $railtop [expr {$x + 0.13}] \
                 [expr {$bias_dev($name,bottom) + 0.2}]
         }
         incr k
     }
-    bias_paint metal1 $x0 $railbottom $x1 $railtop
+    rect metal1 $x0 $railbottom $x1 $railtop
     if {$tap ne ""} {
         set contact [dict get {psd psc nsd nsc} $tap]
-        bias_paint $tap $x0 $railbottom $x1 $railtop
-        bias_paint $contact [expr {$x0 + 0.07}] [expr {$railbottom + 0.07}] \
+        rect $tap $x0 $railbottom $x1 $railtop
+        rect $contact [expr {$x0 + 0.07}] [expr {$railbottom + 0.07}] \
             [expr {$x1 - 0.07}] [expr {$railtop - 0.07}]
     }
     set bias_dev($name,rail) [list $railbottom $railtop]
@@ -499,7 +493,7 @@ proc bias_pin {net llx lly urx ury} {
     foreach value [list $llx $lly $urx $ury] {
         lappend bias_pin($net) [format %.3f $value]
     }
-    bias_paint metal3 $llx $lly $urx $ury
+    rect metal3 $llx $lly $urx $ury
     box $llx $lly $urx $ury
     label $net FreeSans 0.4 0 0 0 c metal3
 }
@@ -513,7 +507,7 @@ proc bias_v_to_i {res res_x res_w res_l mos w nf mos_x mos_y rail_right gate_x p
     bias_even_bar $mos 0.2 [lindex $bias_dev($mos,strips) end]
     bias_gate_bar $mos $gate_x [lindex $bias_dev($mos,strips) end]
     lassign $bias_dev($mos,gate) gate0 gate1
-    bias_paint metal1 $gate_x [expr {$gate0 - 0.1}] [expr {$gate_x + 0.6}] [expr {$gate1 + 0.1}]
+    rect metal1 $gate_x [expr {$gate0 - 0.1}] [expr {$gate_x + 0.6}] [expr {$gate1 + 0.1}]
     bias_stack 1 3 [expr {$gate_x + 0.1}] [expr {$gate0 - 0.05}] [expr {$gate_x + 0.5}] [expr {$gate1 + 0.05}]
     bias_pin $pin 0 [expr {$gate0 - 0.2}] $pin_right [expr {$gate1 + 0.2}]
 }
@@ -542,11 +536,11 @@ proc draw_ring_bias {} {
     foreach name {MPD MPN MPN1 MPN2} {
         lassign $bias_dev($name,bbox) x0 y0 x1 y1
         bias_rail $name [expr {$x0 + 0.3}] [expr {$x1 - 0.3}] nsd
-        bias_paint metal1 $x0 54.9 $x1 [lindex $bias_dev($name,rail) 0]
+        rect metal1 $x0 54.9 $x1 [lindex $bias_dev($name,rail) 0]
         bias_stack 1 3 [expr {$x0 + 0.5}] 55.0 [expr {$x1 - 0.5}] 55.45
     }
-    bias_paint metal1 1.0 55.3 $row_right 56.2
-    bias_paint nwell 0.7 55.4 [expr {$row_right + 0.3}] 66.8
+    rect metal1 1.0 55.3 $row_right 56.2
+    rect nwell 0.7 55.4 [expr {$row_right + 0.3}] 66.8
 
     # Join head drains
     bias_even_bar MPD 0.2 [lindex $bias_dev(MPD,strips) end]
@@ -557,9 +551,9 @@ proc draw_ring_bias {} {
 
     # Run pg down the left edge
     lassign $bias_dev(MPD,gate) gate0 gate1
-    bias_paint metal2 0.2 20.95 0.5 $gate1
+    rect metal2 0.2 20.95 0.5 $gate1
     bias_via via1 0.25 $gate0 0.45 $gate1
-    bias_paint metal1 0.2 [expr {$gate0 - 0.05}] 0.6 [expr {$gate1 + 0.05}]
+    rect metal1 0.2 [expr {$gate0 - 0.05}] 0.6 [expr {$gate1 + 0.05}]
 
     # Run n_starve down the channel after MPD
     set ns_mid $bias_dev(MPN,mid)
@@ -573,14 +567,14 @@ proc draw_ring_bias {} {
     bias_even_bar MND 16.19 [lindex $bias_dev(MND,strips) end]
     bias_gate_bar MND 16.14 [lindex $bias_dev(MND,strips) end]
     lassign $bias_dev(MND,gate) gate0 gate1
-    bias_paint metal2 16.19 $bias_dev(MND,mid) 16.49 $ns_mid
+    rect metal2 16.19 $bias_dev(MND,mid) 16.49 $ns_mid
     bias_via via1 16.24 $gate0 16.44 $gate1
     lassign $bias_dev(MND,rail) rail0 rail1
     bias_stack 1 4 24.3 [expr {$rail0 + 0.05}] 24.8 [expr {$rail1 - 0.05}]
 
     # Draw the return band and drop MND's source into it
     bias_pin vss 0 0 $width 3.7
-    bias_paint metal4 24.2 0.8 24.9 $rail1
+    rect metal4 24.2 0.8 24.9 $rail1
     bias_via via3 24.3 0.9 24.8 3.3
 
     # Place the integral V-to-I
@@ -598,19 +592,19 @@ proc draw_ring_bias {} {
     foreach name {RPROP RINT} {
         lassign $bias_dev($name,bbox) x0 y0 x1 y1
         set head [expr {$y0 + 1.395}]
-        bias_paint metal1 [expr {$x0 + 1.09}] 0.8 [expr {$x1 - 1.09}] $head
-        bias_paint metal2 [expr {$x0 + 1.09}] 0.8 [expr {$x1 - 1.09}] $head
+        rect metal1 [expr {$x0 + 1.09}] 0.8 [expr {$x1 - 1.09}] $head
+        rect metal2 [expr {$x0 + 1.09}] 0.8 [expr {$x1 - 1.09}] $head
         bias_stack 1 3 [expr {$x0 + 1.2}] 0.9 [expr {$x1 - 1.2}] 3.4
     }
 
     # Drop s_prop and s_int
     set head [expr {[lindex $bias_dev(RPROP,bbox) 3] - 1.395}]
     lassign $bias_dev(MNPROP,rail) rail0 rail1
-    bias_paint metal2 3.2 $head 4.9 $rail1
+    rect metal2 3.2 $head 4.9 $rail1
     bias_via via1 3.3 [expr {$rail0 + 0.05}] 4.8 [expr {$rail1 - 0.05}]
     set head [expr {[lindex $bias_dev(RINT,bbox) 3] - 1.395}]
     lassign $bias_dev(MNINT,rail) rail0 rail1
-    bias_paint metal2 17.2 $head 22.4 $rail1
+    rect metal2 17.2 $head 22.4 $rail1
     bias_via via1 17.3 [expr {$rail0 + 0.05}] 22.3 [expr {$rail1 - 0.05}]
 
     # Place the floor filter resistor
@@ -624,12 +618,12 @@ proc draw_ring_bias {} {
     lassign $bias_dev(RMINF,bbox) x0 y0 x1 y1
     set center [expr {($x0 + $x1) / 2.0}]
     set ring [expr {[lindex $bias_dev(RINT,bbox) 2] - 0.54}]
-    bias_paint metal1 $ring 10.0 [expr {$center - 0.73}] 10.4
+    rect metal1 $ring 10.0 [expr {$center - 0.73}] 10.4
     set top_head [expr {$y1 - 1.395}]
     set bottom_head [expr {$y0 + 1.025}]
 
     # Drop min_f from TopMetal1
-    bias_paint metal2 [expr {$center - 0.3}] $top_head [expr {$center + 0.3}] 48.8
+    rect metal2 [expr {$center - 0.3}] $top_head [expr {$center + 0.3}] 48.8
     bias_stack 2 6 [expr {$center - 0.35}] 47.85 [expr {$center + 0.35}] 48.55
 
     # Place the floor sink
@@ -638,12 +632,12 @@ proc draw_ring_bias {} {
     bias_rail MNMIN 34.7 37.8 psd
     lassign $bias_dev(MNMIN,rail) rail0 rail1
     bias_stack 1 4 37.1 [expr {$rail0 + 0.05}] 37.6 [expr {$rail1 - 0.05}]
-    bias_paint metal4 37.0 0.8 37.7 $rail1
+    rect metal4 37.0 0.8 37.7 $rail1
     bias_via via3 37.1 0.9 37.6 3.3
     bias_gate_bar MNMIN 33.95 [lindex $bias_dev(MNMIN,strips) end]
     lassign $bias_dev(MNMIN,gate) gate0 gate1
     bias_via via1 34.05 $gate0 34.3 $gate1
-    bias_paint metal2 [expr {$center - 0.3}] [expr {$gate0 - 0.05}] 34.35 $top_head
+    rect metal2 [expr {$center - 0.3}] [expr {$gate0 - 0.05}] 34.35 $top_head
     bias_even_bar MNMIN 34.2 [lindex $bias_dev(MNMIN,strips) end]
     set mid $bias_dev(MNMIN,mid)
     bias_via via2 34.3 [expr {$mid - 0.1}] 34.6 [expr {$mid + 0.1}]
@@ -656,15 +650,15 @@ proc draw_ring_bias {} {
     bias_mos MPMINM sg13_lv_pmos 2 0.5 2 41.5 48.5
     bias_rail MPMIN 38.8 43.88 nsd
     bias_rail MPMINM 38.8 47.3 ""
-    bias_paint nwell 38.5 47.4 44.18 [lindex $bias_dev(MPMIN,bbox) 3]
+    rect nwell 38.5 47.4 44.18 [lindex $bias_dev(MPMIN,bbox) 3]
     lassign $bias_dev(MPMIN,rail) rail0 rail1
     bias_stack 1 3 46.6 [expr {$rail0 + 0.05}] 47.2 [expr {$rail1 - 0.05}]
-    bias_paint metal3 46.5 $rail0 47.3 53.2
+    rect metal3 46.5 $rail0 47.3 53.2
     bias_gate_bar MPMIN 37.45 [lindex $bias_dev(MPMINM,strips) end]
     lassign $bias_dev(MPMIN,gate) gate0 gate1
     bias_via via1 37.55 $gate0 37.75 $gate1
     bias_even_bar MPMIN 37.5 [lindex $bias_dev(MPMIN,strips) end]
-    bias_paint metal2 37.5 46.3 37.8 $gate1
+    rect metal2 37.5 46.3 37.8 $gate1
     bias_via via2 37.55 46.4 37.75 46.8
     bias_pin i_ring 0 46.3 37.85 46.9
 
@@ -672,28 +666,28 @@ proc draw_ring_bias {} {
     lassign $bias_dev(RMINF_N,bbox) x0 y0 x1 y1
     set center_n [expr {($x0 + $x1) / 2.0}]
     bias_even_bar MPMINM [lindex $bias_dev(MPMINM,strips) 0] [expr {$center_n + 0.3}]
-    bias_paint metal2 [expr {$center_n - 0.3}] [expr {$y1 - 1.395}] [expr {$center_n + 0.3}] $bias_dev(MPMINM,mid)
-    bias_paint metal2 44.6 5.5 44.9 $bias_dev(MPMINM,mid)
-    bias_paint metal2 41.3 5.5 44.9 5.9
+    rect metal2 [expr {$center_n - 0.3}] [expr {$y1 - 1.395}] [expr {$center_n + 0.3}] $bias_dev(MPMINM,mid)
+    rect metal2 44.6 5.5 44.9 $bias_dev(MPMINM,mid)
+    rect metal2 41.3 5.5 44.9 5.9
 
     # Join the resistor's feet and tie the second guard ring to vss
     foreach x [list $center $center_n] {
-        bias_paint metal2 [expr {$x - 0.3}] $bottom_head [expr {$x + 0.3}] 5.9
+        rect metal2 [expr {$x - 0.3}] $bottom_head [expr {$x + 0.3}] 5.9
         bias_via via2 [expr {$x - 0.2}] 5.5 [expr {$x + 0.2}] 5.9
     }
-    bias_paint metal3 [expr {$center - 0.3}] 5.5 [expr {$center_n + 0.3}] 5.9
-    bias_paint metal1 $x0 0.8 $x1 [expr {$y0 + 0.4}]
+    rect metal3 [expr {$center - 0.3}] 5.5 [expr {$center_n + 0.3}] 5.9
+    rect metal1 $x0 0.8 $x1 [expr {$y0 + 0.4}]
     bias_stack 1 3 [expr {$x0 + 0.1}] 0.9 [expr {$x1 - 0.1}] 3.3
     bias_mos MNMIND sg13_lv_nmos 1 0.5 1 39.5 8.0
     bias_rail MNMIND 39.4 40.9 psd
     lassign $bias_dev(MNMIND,rail) rail0 rail1
-    bias_paint metal1 39.4 0.8 39.9 $rail1
+    rect metal1 39.4 0.8 39.9 $rail1
     bias_stack 1 3 39.45 0.9 39.85 3.4
     bias_even_bar MNMIND [lindex $bias_dev(MNMIND,strips) 0] 41.6
     bias_gate_bar MNMIND 40.0 41.6
     lassign $bias_dev(MNMIND,gate) gate0 gate1
     bias_via via1 41.35 $gate0 41.55 $gate1
-    bias_paint metal2 41.3 5.5 41.6 [expr {$gate1 + 0.05}]
+    rect metal2 41.3 5.5 41.6 [expr {$gate1 + 0.05}]
 
     # Place the floor filter MIMs
     # Four 30 um MIMs cover the section. A 2 um gap between the columns
@@ -704,11 +698,11 @@ proc draw_ring_bias {} {
         bias_part CMINF$index cap_cmim $x $y w 30 l 30
         incr index
     }
-    bias_paint metal5 0.4 35.2 31.6 35.6
-    bias_paint metal5 33.6 35.2 64.8 35.6
-    bias_paint metal5 0.4 0.5 64.8 4.0
+    rect metal5 0.4 35.2 31.6 35.6
+    rect metal5 33.6 35.2 64.8 35.6
+    rect metal5 0.4 0.5 64.8 4.0
     bias_stack 3 5 1.0 0.9 64.2 3.3
-    bias_paint metal6 1.0 4.6 64.2 66.2
+    rect metal6 1.0 4.6 64.2 66.2
 
 }
 
