@@ -82,6 +82,17 @@ bringup: setup netlists $(DRAWN)
 	@grep ' = ' $(BRINGUP_LOG)
 	@test "$$(grep -c '^[a-z]*_locked = 1$$' $(BRINGUP_LOG))" -eq 4 || { echo "bring-up: a step failed or did not lock"; exit 1; }
 
+# The bring-up program, with the register shim that speaks over a pipe. Its
+# bench runs it against the logic's RTL and the model (signoff bench bringup).
+BRINGUP_PROGRAM := build/bringup_code/maupil_bringup
+BRINGUP_SOURCES := bringup/main.c bringup/maupil_bringup.c bringup/maupil_shim_pipe.c
+BRINGUP_CFLAGS := -O2 -Wall -Wextra -Werror -std=c11
+.PHONY: bringup-code
+bringup-code: $(BRINGUP_PROGRAM)
+$(BRINGUP_PROGRAM): $(BRINGUP_SOURCES) $(wildcard bringup/*.h)
+	@mkdir -p $(dir $@)
+	gcc $(BRINGUP_CFLAGS) -o $@ $(BRINGUP_SOURCES)
+
 clean:
 	rm -rf build
 

@@ -1,0 +1,70 @@
+/* Maupil bring-up program */
+
+#include <stdio.h>
+#include <stdlib.h>
+
+#include "maupil_bringup.h"
+
+static int parse_ratio(const char *text, unsigned *ratio)
+{
+    char *end;
+    unsigned long value;
+
+    if (text[0] < '0' || text[0] > '9')
+        return 0;
+    value = strtoul(text, &end, 10);
+    if (*end != '\0' || value > 255)
+        return 0;
+    *ratio = (unsigned)value;
+    return 1;
+}
+
+static void report(const struct maupil_result *result)
+{
+    const unsigned ratio = result->ratio;
+
+    switch (result->outcome) {
+    case MAUPIL_LOCKED:
+        fprintf(stderr, "maupil: locked: N = %u, band = %u, trim = 0x%02x, polls = %u, restarts = %u\n",
+                ratio, result->band, result->trim, result->polls, result->restarts);
+        break;
+    case MAUPIL_REFUSED:
+        fprintf(stderr, "maupil: refused: N = %u, status = 0x%02x\n", ratio, result->status);
+        break;
+    case MAUPIL_READBACK:
+        fprintf(stderr, "maupil: readback: N = %u, DIV = %u, ICP = %u, ICP expected = %u\n",
+                ratio, result->ratio_read, result->icp, result->icp_expected);
+        break;
+    case MAUPIL_CAL_FAIL:
+        fprintf(stderr, "maupil: cal_fail: N = %u, status = 0x%02x, band = %u, trim = 0x%02x, "
+                "polls = %u, restarts = %u\n", ratio, result->status, result->band, result->trim,
+                result->polls, result->restarts);
+        break;
+    case MAUPIL_TIMEOUT:
+        fprintf(stderr, "maupil: time-out: N = %u, status = 0x%02x, polls = %u, restarts = %u\n",
+                ratio, result->status, result->polls, result->restarts);
+        break;
+    case MAUPIL_LOST:
+        fprintf(stderr, "maupil: lost: N = %u, status = 0x%02x, polls = %u, restarts = %u\n",
+                ratio, result->status, result->polls, result->restarts);
+        break;
+    default:
+        fprintf(stderr, "maupil: outcome %d\n", (int)result->outcome);
+        break;
+    }
+}
+
+int main(int argc, char **argv)
+{
+    struct maupil_result result;
+    unsigned ratio;
+
+    if (argc != 2 || !parse_ratio(argv[1], &ratio)) {
+        fprintf(stderr, "maupil: usage: %s N (0 to 255)\n", argc > 0 ? argv[0] : "maupil_bringup");
+        return MAUPIL_USAGE;
+    }
+
+    maupil_power_up(ratio, &result);
+    report(&result);
+    return (int)result.outcome;
+}

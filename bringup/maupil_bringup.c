@@ -1,0 +1,91 @@
+/* Maupil power-up sequence */
+
+#include "maupil_bringup.h"
+
+#include "maupil_regs.h"
+#include "maupil_shim.h"
+
+static const uint8_t icp_table[] = MAUPIL_ICP_TABLE;
+
+static unsigned state_of(uint8_t status)
+{
+    return status & MAUPIL_STATUS_STATE;
+}
+
+static int locked(uint8_t status)
+{
+    return state_of(status) == MAUPIL_STATE_LOCKED && (status & MAUPIL_STATUS_LOCK);
+}
+
+/* Poll until LOCKED holds, cal_fail, lost or the poll limit */
+static enum maupil_outcome poll_attempt(struct maupil_result *result)
+{
+    unsigned held = 0;
+
+    for (unsigned poll = 0; poll < MAUPIL_LOCK_POLLS; poll++) {
+        maupil_wait(MAUPIL_POLL_WAIT);
+        result->status = maupil_read(MAUPIL_STATUS);
+        result->polls++;
+
+        if (result->status & MAUPIL_STATUS_LOST)
+            return MAUPIL_LOST;
+        if (result->status & MAUPIL_STATUS_CAL_FAIL)
+            return MAUPIL_CAL_FAIL;
+
+        held = locked(result->status) ? held + 1 : 0;
+        if (held == MAUPIL_CONFIRM_POLLS)
+            return MAUPIL_LOCKED;
+    }
+    return MAUPIL_TIMEOUT;
+}
+
+void maupil_power_up(unsigned ratio, struct maupil_result *result)
+{
+    const uint8_t run = MAUPIL_CTRL_START | MAUPIL_CTRL_ALLOW_INJ | MAUPIL_CTRL_TRACK;
+    enum maupil_outcome outcome;
+
+    *result = (struct maupil_result){.ratio = ratio};
+
+    /* Stop the sequencer and clear the sticky flags */
+    maupil_write(MAUPIL_CTRL, 0);
+    maupil_write(MAUPIL_STATUS, MAUPIL_STATUS_LOST | MAUPIL_STATUS_ERR);
+
+    /* Wait for the bias */
+    maupil_wait(MAUPIL_BIAS_WAIT);
+
+    /* Set N; the logic refuses a ratio outside 6 to 10 with ERR */
+    maupil_write(MAUPIL_DIV, (uint8_t)ratio);
+    result->status = maupil_read(MAUPIL_STATUS);
+    if (result->status & MAUPIL_STATUS_ERR) {
+        result->outcome = MAUPIL_REFUSED;
+        return;
+    }
+
+    /* Check N and the pump units that the logic took from it */
+    result->ratio_read = maupil_read(MAUPIL_DIV);
+    result->icp = maupil_read(MAUPIL_ICP);
+    if (ratio >= MAUPIL_RATIO_MIN && ratio <= MAUPIL_RATIO_MAX)
+        result->icp_expected = icp_table[ratio - MAUPIL_RATIO_MIN];
+    if (result->ratio_read != ratio || result->icp != result->icp_expected) {
+        result->outcome = MAUPIL_READBACK;
+        return;
+    }
+
+    /* Start, then restart on lost a bounded number of times */
+    maupil_write(MAUPIL_CTRL, run);
+    for (;;) {
+        outcome = poll_attempt(result);
+        if (outcome != MAUPIL_LOST)
+            break;
+        if (result->restarts == MAUPIL_MAX_RESTARTS)
+            break;
+        result->restarts++;
+        maupil_write(MAUPIL_STATUS, MAUPIL_STATUS_LOST);
+        maupil_write(MAUPIL_CTRL, run | MAUPIL_CTRL_RESTART);
+    }
+
+    /* Read the codes that the sequencer holds */
+    result->band = maupil_read(MAUPIL_BAND);
+    result->trim = maupil_read(MAUPIL_TRIM);
+    result->outcome = outcome;
+}

@@ -1,0 +1,47 @@
+/* Maupil power-up sequence */
+
+#ifndef MAUPIL_BRINGUP_H
+#define MAUPIL_BRINGUP_H
+
+#include <stdint.h>
+
+/* Outcomes, which are also the program's exit codes */
+enum maupil_outcome {
+    MAUPIL_LOCKED = 0,
+    MAUPIL_LINK = 1,
+    MAUPIL_REFUSED = 2,
+    MAUPIL_CAL_FAIL = 3,
+    MAUPIL_TIMEOUT = 4,
+    MAUPIL_LOST = 5,
+    MAUPIL_READBACK = 6,
+    MAUPIL_USAGE = 7
+};
+
+/* Reference cycles at 100 MHz */
+#define MAUPIL_BIAS_WAIT 100u
+#define MAUPIL_POLL_WAIT 128u
+
+/* Polls for one attempt, about 83 us, twice the lock time allowed */
+#define MAUPIL_LOCK_POLLS 64u
+
+/* LOCKED must hold over this many polls in a row, about 10 us */
+#define MAUPIL_CONFIRM_POLLS 8u
+
+#define MAUPIL_MAX_RESTARTS 2u
+
+struct maupil_result {
+    enum maupil_outcome outcome;
+    unsigned ratio;
+    uint8_t status;
+    uint8_t band;
+    uint8_t trim;
+    uint8_t icp;
+    uint8_t icp_expected;
+    uint8_t ratio_read;
+    unsigned polls;
+    unsigned restarts;
+};
+
+void maupil_power_up(unsigned ratio, struct maupil_result *result);
+
+#endif

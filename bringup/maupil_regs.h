@@ -1,0 +1,43 @@
+/* Maupil register map */
+
+#ifndef MAUPIL_REGS_H
+#define MAUPIL_REGS_H
+
+/* Addresses */
+#define MAUPIL_CTRL 0u
+#define MAUPIL_DIV 1u
+#define MAUPIL_STATUS 2u
+#define MAUPIL_BAND 3u
+#define MAUPIL_TRIM 4u
+#define MAUPIL_ICP 5u
+#define MAUPIL_SETTLE 6u
+
+/* CTRL */
+#define MAUPIL_CTRL_START 0x01u
+#define MAUPIL_CTRL_RESTART 0x02u
+#define MAUPIL_CTRL_ALLOW_INJ 0x04u
+#define MAUPIL_CTRL_TRACK 0x08u
+#define MAUPIL_CTRL_MANUAL 0x10u
+
+/* STATUS; writing 1 to LOST or ERR clears it */
+#define MAUPIL_STATUS_STATE 0x0fu
+#define MAUPIL_STATUS_LOCK 0x10u
+#define MAUPIL_STATUS_LOST 0x20u
+#define MAUPIL_STATUS_CAL_FAIL 0x40u
+#define MAUPIL_STATUS_ERR 0x80u
+
+/* Sequencer states */
+#define MAUPIL_STATE_IDLE 0u
+#define MAUPIL_STATE_LOCKED 9u
+#define MAUPIL_STATE_FAIL 10u
+
+/* Ratios that DIV takes */
+#define MAUPIL_RATIO_MIN 6u
+#define MAUPIL_RATIO_MAX 10u
+
+/* Pump units that the logic sets for N = 6 to 10. Keep this in step with
+   ICP_TABLE in the sequencer's RTL, since the bring-up code checks ICP
+   against it. */
+#define MAUPIL_ICP_TABLE {10u, 10u, 10u, 10u, 10u}
+
+#endif

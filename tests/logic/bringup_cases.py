@@ -1,0 +1,212 @@
+"""Bring-up bench cases"""
+
+import json
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import cocotb
+
+from harness import FAIL, IDLE, LOCKED, STATE_NAMES, Harness
+from maupil.bringup import READ, WAIT, WRITE, LinkError, answer, parse_request
+
+REQUEST_LIMIT = 4000
+CYCLE_LIMIT = 40000
+FREQUENCY_ERROR = 0.02
+RESET_RATIO = 8
+LOCKED_REPORT = r"maupil: locked: N = {ratio}, band = (\d+), trim = 0x([0-9a-f]{{2}}), polls = \d+, restarts = {restarts}"
+
+
+def output_folder():
+    return Path(os.environ.get("MAUPIL_LOGIC_OUT", "."))
+
+
+class ServedHarness(Harness):
+    """The harness with a frequency error applied at the first LOCKED cycle and removed once lost is set."""
+
+    def __init__(self, dut, disturb=False):
+        super().__init__(dut)
+        self.disturb = disturb
+        self.disturbed_at = None
+        self.lost_at = None
+
+    async def cycle(self):
+        record = await super().cycle()
+        if self.disturb and self.disturbed_at is None and record.state == LOCKED and record.inj_en:
+            self.plant.frequency_error = FREQUENCY_ERROR
+            self.disturbed_at = record.index
+        elif self.disturbed_at is not None and self.lost_at is None and record.lost:
+            self.plant.frequency_error = None
+            self.lost_at = record.index
+        return record
+
+
+class Case:
+    def __init__(self, dut, name, ratio):
+        self.dut = dut
+        self.name = name
+        self.ratio = ratio
+        self.checks = []
+        self.exit_code = -1
+        self.report = ""
+        self.requests = 0
+
+    def check(self, what, passed):
+        self.checks.append({"what": what, "passed": bool(passed)})
+        self.dut._log.info(f"{'pass' if passed else 'FAIL'}: {what}")
+        return bool(passed)
+
+    def write(self, bench, locked):
+        result = {"case": self.name, "ratio": self.ratio, "exit_code": self.exit_code, "report": self.report,
+                  "cycles": bench.index, "requests": self.requests, "locked": bool(locked),
+                  "checks": self.checks}
+        (output_folder() / f"{self.name}.json").write_text(json.dumps(result, indent=1))
+
+
+async def serve(case, bench, process):
+    """Answer the program's requests until it closes its output; return a link error or None."""
+    while True:
+        line = process.stdout.readline()
+        if not line:
+            return None
+        case.requests += 1
+        if case.requests > REQUEST_LIMIT:
+            return f"more than {REQUEST_LIMIT} requests"
+        try:
+            request = parse_request(line)
+        except LinkError as error:
+            return str(error)
+
+        # Carry out the access or the wait on the RTL
+        if request.kind == READ:
+            value = await bench.read(request.address)
+        elif request.kind == WRITE:
+            await bench.write(request.address, request.value)
+            value = None
+        else:
+            if bench.index + request.value > CYCLE_LIMIT:
+                return f"wait beyond {CYCLE_LIMIT} reference cycles"
+            await bench.run(request.value)
+            value = None
+        if bench.index > CYCLE_LIMIT:
+            return f"more than {CYCLE_LIMIT} reference cycles"
+
+        try:
+            process.stdin.write(answer(request, value))
+            process.stdin.flush()
+        except BrokenPipeError:
+            return f"the program closed its input after {line.strip()!r}"
+
+
+async def run_program(case, bench):
+    """Run the program against the RTL; the report is its one line on stderr."""
+    program = os.environ["MAUPIL_BRINGUP_PROGRAM"]
+    report_path = output_folder() / f"{case.name}.report"
+    with open(report_path, "w") as report:
+        process = subprocess.Popen([program, str(case.ratio)], stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                                   stderr=report, text=True, bufsize=1)
+        error = "the bench stopped"
+        try:
+            error = await serve(case, bench, process)
+        finally:
+            # Kill the program only when it still waits for an answer
+            if error is not None and process.poll() is None:
+                process.kill()
+            process.stdin.close()
+            process.stdout.close()
+            case.exit_code = process.wait()
+    case.check(f"link served ({error})" if error else "link served", error is None)
+    lines = report_path.read_text().splitlines()
+    case.report = lines[0] if len(lines) == 1 else " | ".join(lines)
+    case.check("one report line", len(lines) == 1)
+    bench.dut._log.info(f"exit {case.exit_code} after {bench.index} cycles: {case.report}")
+
+
+def rtl_locked(bench, ratio):
+    dut = bench.dut
+    return bench.state() == LOCKED and int(dut.inj_en.value) == 1 and int(dut.n.value) == ratio
+
+
+def check_locked(case, bench, restarts):
+    dut = bench.dut
+    case.check("exit code 0", case.exit_code == 0)
+    match = re.fullmatch(LOCKED_REPORT.format(ratio=case.ratio, restarts=restarts), case.report)
+    case.check(f"locked report with {restarts} restarts", match)
+    case.check(f"RTL in LOCKED with injection on at N = {case.ratio}", rtl_locked(bench, case.ratio))
+    if match:
+        case.check("reported codes are the RTL's",
+                   int(match.group(1)) == int(dut.band.value) and int(match.group(2), 16) == int(dut.trim.value))
+    return case.exit_code == 0 and match is not None and rtl_locked(bench, case.ratio)
+
+
+async def lock_case(dut, name, ratio):
+    bench = ServedHarness(dut)
+    case = Case(dut, name, ratio)
+    await bench.reset()
+    await run_program(case, bench)
+    locked = check_locked(case, bench, 0)
+    case.write(bench, locked)
+
+
+@cocotb.test()
+async def lock_n6(dut):
+    """N = 6 from reset to LOCKED."""
+    await lock_case(dut, "lock_n6", 6)
+
+
+@cocotb.test()
+async def lock_n8(dut):
+    """N = 8 from reset to LOCKED."""
+    await lock_case(dut, "lock_n8", 8)
+
+
+@cocotb.test()
+async def lock_n10(dut):
+    """N = 10 from reset to LOCKED."""
+    await lock_case(dut, "lock_n10", 10)
+
+
+@cocotb.test()
+async def refused_n(dut):
+    """N = 11 sets ERR, is not taken, and the program stops with the sequencer idle."""
+    bench = ServedHarness(dut)
+    case = Case(dut, "refused_n", 11)
+    await bench.reset()
+    await run_program(case, bench)
+    case.check("exit code 2", case.exit_code == 2)
+    case.check("refused report", re.fullmatch(r"maupil: refused: N = 11, status = 0x[89a-f][0-9a-f]", case.report))
+    case.check("ERR set in the RTL", int(dut.regs.err.value) == 1)
+    case.check(f"N kept at {RESET_RATIO}", int(dut.n.value) == RESET_RATIO)
+    case.check("sequencer idle", bench.state() == IDLE)
+    case.write(bench, False)
+
+
+@cocotb.test()
+async def cal_fail(dut):
+    """A ring at 0.3 of its speed can't reach the target; the program reports cal_fail."""
+    bench = ServedHarness(dut)
+    bench.plant.ring_scale = 0.3
+    case = Case(dut, "cal_fail", 8)
+    await bench.reset()
+    await run_program(case, bench)
+    case.check("exit code 3", case.exit_code == 3)
+    case.check("cal_fail report", re.fullmatch(r"maupil: cal_fail: N = 8, status = 0x[4-7c-f][0-9a-f], band = \d+, "
+                                               r"trim = 0x[0-9a-f]{2}, polls = \d+, restarts = 0", case.report))
+    case.check(f"RTL in FAIL (state {STATE_NAMES[bench.state()]})", bench.state() == FAIL)
+    case.write(bench, False)
+
+
+@cocotb.test()
+async def restart_after_lost(dut):
+    """A 2% frequency error at the first LOCKED cycle sets lost; the program restarts and locks again."""
+    bench = ServedHarness(dut, disturb=True)
+    case = Case(dut, "restart_after_lost", 8)
+    await bench.reset()
+    await run_program(case, bench)
+    case.check("frequency error applied in LOCKED", bench.disturbed_at is not None)
+    case.check("lost set by the error", bench.lost_at is not None)
+    if bench.lost_at is not None:
+        dut._log.info(f"error applied at cycle {bench.disturbed_at}, lost at cycle {bench.lost_at}")
+    locked = check_locked(case, bench, 1)
+    case.write(bench, locked)
