@@ -18,8 +18,11 @@ enum maupil_outcome {
 };
 
 /* Reference cycles at 100 MHz */
-#define MAUPIL_BIAS_WAIT 100u
 #define MAUPIL_POLL_WAIT 128u
+
+/* Stopping the sequencer cuts its own 600-cycle bias wait short, and the
+   ring's floor filter needs about 6 us to settle, so wait as long here. */
+#define MAUPIL_BIAS_WAIT 600u
 
 /* Polls for one attempt, about 83 us, twice the lock time allowed */
 #define MAUPIL_LOCK_POLLS 64u

@@ -58,7 +58,7 @@ def parse_request(line):
 def answer(request, value=None):
     """The answer line to a request; a read answers with the register's value."""
     if request.kind == READ:
-        if value not in VALUES:
+        if not isinstance(value, int) or isinstance(value, bool) or value not in VALUES:
             raise LinkError(f"register value {value!r} out of range")
         return f"{value}\n"
     return "ok\n"
