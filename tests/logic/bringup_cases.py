@@ -8,7 +8,7 @@ from pathlib import Path
 
 import cocotb
 
-from harness import FAIL, IDLE, LOCKED, STATE_NAMES, Harness
+from harness import ADDR_BAND, ADDR_TRIM, FAIL, IDLE, LOCKED, STATE_NAMES, Harness
 from maupil.bringup import READ, WAIT, WRITE, LinkError, answer, parse_request
 
 REQUEST_LIMIT = 4000
@@ -51,6 +51,7 @@ class Case:
         self.exit_code = -1
         self.report = ""
         self.requests = 0
+        self.served = {}
 
     def check(self, what, passed):
         self.checks.append({"what": what, "passed": bool(passed)})
@@ -81,6 +82,7 @@ async def serve(case, bench, process):
         # Carry out the access or the wait on the RTL
         if request.kind == READ:
             value = await bench.read(request.address)
+            case.served[request.address] = value
         elif request.kind == WRITE:
             await bench.write(request.address, request.value)
             value = None
@@ -124,8 +126,10 @@ async def run_program(case, bench):
 
 
 def rtl_locked(bench, ratio):
-    dut = bench.dut
-    return bench.state() == LOCKED and int(dut.inj_en.value) == 1 and int(dut.n.value) == ratio
+    # Injection is held off in one sampling cycle of 16
+    last = bench.records[-16:]
+    return (bench.state() == LOCKED and len(last) == 16 and all(record.state == LOCKED for record in last)
+            and sum(record.inj_en for record in last) >= 15 and int(bench.dut.n.value) == ratio)
 
 
 def check_locked(case, bench, restarts):
@@ -134,9 +138,13 @@ def check_locked(case, bench, restarts):
     match = re.fullmatch(LOCKED_REPORT.format(ratio=case.ratio, restarts=restarts), case.report)
     case.check(f"locked report with {restarts} restarts", match)
     case.check(f"RTL in LOCKED with injection on at N = {case.ratio}", rtl_locked(bench, case.ratio))
+
+    # TRIM reads the live code, which moves in sampling cycles, so compare with the values served
     if match:
-        case.check("reported codes are the RTL's",
-                   int(match.group(1)) == int(dut.band.value) and int(match.group(2), 16) == int(dut.trim.value))
+        case.check("reported codes are those read",
+                   int(match.group(1)) == case.served.get(ADDR_BAND)
+                   and int(match.group(2), 16) == case.served.get(ADDR_TRIM))
+        case.check("reported band is the RTL's", int(match.group(1)) == int(dut.band.value))
     return case.exit_code == 0 and match is not None and rtl_locked(bench, case.ratio)
 
 
