@@ -9,7 +9,7 @@ from pathlib import Path
 import cocotb
 
 from harness import ADDR_BAND, ADDR_TRIM, FAIL, IDLE, LOCKED, STATE_NAMES, Harness
-from maupil.bringup import READ, WAIT, WRITE, LinkError, answer, parse_request
+from maupil.bringup import READ, WRITE, LinkError, answer, parse_request
 
 REQUEST_LIMIT = 4000
 CYCLE_LIMIT = 40000

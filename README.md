@@ -58,7 +58,7 @@ The tuning and lock plots come from `make typical` runs at tt on the circuits an
 
 ## Requirements
 
-Sign-off needs the `signoff` command on your PATH, with Magic, netgen and KLayout for the drawn cell's checks. It is the project's sign-off tool: only a run whose last line reads SIGNOFF PASS is signed off, and SIGNOFF OPEN means that every failure is on the pending list. The build also needs ngspice 45 (with its d_cosim and ivlng libraries), xschem, Icarus Verilog, Verilator, Yosys with read_slang, make and Python 3.11 with venv, and the IHP SG13G2 PDK under `$PDK_ROOT` (default /opt/pdk). The Python packages (numpy, scipy, control, matplotlib, cocotb, pytest) are installed into build/venv by the make targets.
+Sign-off needs the `signoff` command on your PATH, with Magic, netgen and KLayout for the drawn cell's checks. It is the project's sign-off tool: only a run whose last line reads SIGNOFF PASS is signed off, and SIGNOFF OPEN means that every failure is on the pending list. The build also needs ngspice 45 (with its d_cosim and ivlng libraries), xschem, Icarus Verilog, Verilator, Yosys with read_slang, gcc, make and Python 3.11 with venv, and the IHP SG13G2 PDK under `$PDK_ROOT` (default /opt/pdk). The Python packages (numpy, scipy, control, matplotlib, cocotb, pytest) are installed into build/venv by the make targets.
 
 ## Commands
 
@@ -77,6 +77,7 @@ Every bench simulates the extraction of the drawn cell injected_ring, so `make t
 | `make layout-png` | the layout plot in doc/plots from that GDS |
 | `make typical` | the ring at tt on the schematic and on the extraction, and the loop at tt, with their plots in doc/plots |
 | `make bringup` | the bring-up order at tt (see below) |
+| `make bringup-code` | the C bring-up program in build/bringup_code (see Bring-up code) |
 | `make mismatch-corners` | the 16 mismatch samples of the duty and spe benches at ss and ff, outside CI |
 | `make crossings` | the ring and pump benches at the corner crossings, outside CI |
 
@@ -169,6 +170,7 @@ Every bench includes the corner's header and the netlist of its cells from signo
 | spe | the band that its own tuning run picks for N = 8, the detector's charge balance, the divider delay, the injector's coarse codes and fine bits (each code held two cycles and read in the second), and the samplers' decision point from a walk of x0 past the pulse with the switch off; then the logic's RTL searches the trim on those tables | after_trim_ps, before_trim_ps |
 | logic | cocotb on Icarus: the RTL closed around the model's plant, one case for each review finding that the logic covers | failures, cal_fail_flagged |
 | reset | Icarus: every output of `maupil_logic` after reset, and after a preset start | unknown_outputs |
+| bringup | the C bring-up program against the RTL around the model's plant, over the pipe shim (see Bring-up code) | failures, locked, cases |
 
 ### Loop bench
 
@@ -207,6 +209,52 @@ The loop was first closed at tt on behavioural stand-ins of every block (behav/)
 | pfd | detector | 1 | 0.5816 | 0 | 193 |
 | pumps | detector, both pumps | 1 | 0.5820 | 4 | 351 |
 | bias | detector, both pumps, bias | 1 | 0.5820 | 3 | 485 |
+
+## Bring-up code
+
+bringup/ holds the C power-up sequence that the host runs on the logic's register bus. It reaches the hardware only through the three functions of bringup/maupil_shim.h, so a real bus replaces the pipe shim without a change to the sequence. The program takes N as its only argument and runs these steps:
+
+1. It writes CTRL = 0x00, which stops the sequencer with the loop open and injection off, and clears lost and err (STATUS = 0xA0).
+2. It waits 600 reference cycles for the bias. Stopping the sequencer cuts the logic's own bias wait short, so the program waits as long as the logic does.
+3. It writes DIV = N and reads STATUS. If err is set, N was refused and the program stops.
+4. It reads DIV and ICP back. The logic sets ICP from N, so the program checks it against its own copy of the logic's ICP table (10 units at every N, in bringup/maupil_regs.h), which must be changed together with the RTL.
+5. It writes CTRL = 0x0D (start, allow_inj and track).
+6. It polls STATUS after every 128 reference cycles. LOCKED (state 9 with lock set) must hold for 8 polls in a row, cal_fail ends the run, and lost (sticky) is cleared and followed by CTRL = 0x0F (restart) at most twice. 64 polls in one attempt without an outcome are a time-out.
+7. It reads BAND and TRIM for its report. TRIM is the live code, which is one or two fine steps later in a sampling cycle.
+
+Every outcome has its own exit code and one report line on stderr:
+
+| exit | outcome | report |
+|---|---|---|
+| 0 | locked | `maupil: locked: N = 8, band = 7, trim = 0x34, polls = 18, restarts = 0` |
+| 1 | link failure (garbled or missing answer) | `maupil: link: garbled answer "4x5" to "R 2"` |
+| 2 | N refused | `maupil: refused: N = 11, status = 0x80` |
+| 3 | cal_fail | `maupil: cal_fail: N = 8, status = 0x4a, band = 0, trim = 0x80, polls = 20, restarts = 0` |
+| 4 | time-out | `maupil: time-out: N = 8, status = 0x04, polls = 64, restarts = 0` |
+| 5 | lost beyond its restarts | `maupil: lost: N = 8, status = 0x39, polls = 3, restarts = 2` |
+| 6 | DIV or ICP read back wrong | `maupil: readback: N = 9, DIV = 9, ICP = 9, ICP expected = 10` |
+| 7 | bad argument | `maupil: usage: maupil_bringup N (0 to 255)` |
+
+The pipe shim (bringup/maupil_shim_pipe.c) writes one request line on stdout for each access and waits for one answer line on stdin. Numbers are decimal, and any other answer, or none, ends the program with exit 1.
+
+| request | meaning | answer |
+|---|---|---|
+| `R addr` | read a register | its value, 0 to 255 |
+| `W addr value` | write a register | `ok` |
+| `D cycles` | wait this many reference cycles | `ok`, once they have passed |
+
+You build the program with `make bringup-code` (gcc with -O2 -Wall -Wextra -Werror -std=c11) and run it as `build/bringup_code/maupil_bringup 8`, with something on the other end of the pipe that answers as above. The Python side of the protocol is maupil/bringup.py.
+
+The bringup bench (benches/bringup.py, cases in tests/logic/bringup_cases.py) builds the program, runs the logic's RTL in Icarus around the model's plant at its typical parameters, and serves the program's requests from a cocotb test. A read or a write takes two reference cycles, and a wait runs the RTL and the plant for its cycles. Each case checks the exit code, the report and the state that the RTL ends in.
+
+| case | set-up | expected |
+|---|---|---|
+| lock_n6, lock_n8, lock_n10 | N = 6, 8 and 10 | exit 0, no restart, RTL in LOCKED at that N |
+| refused_n | N = 11 | exit 2, err set, N kept at 8, sequencer idle |
+| cal_fail | ring at 0.3 of its speed, so no band reaches the target | exit 3, RTL in FAIL |
+| restart_after_lost | a 2% frequency error from the first LOCKED cycle until lost is set | exit 0 with one restart, RTL in LOCKED |
+
+The bench prints failures (failed checks over every case), locked (1 when the three lock cases and the restart case end locked), cases and cpu_s. The locked rows run it at tt, ss and ff, although no corner bears on it. In the run `signoff sim signoff/maupil.toml bringup` on commit df29a6f, every case passed at every corner (failures = 0, locked = 1), and the locked cases ended after 2958 to 3088 reference cycles (4522 with the restart). Each corner's run took 9.0 to 9.8 CPU seconds, 28 in all, and the whole run took 11 s of wall time. tests/test_bringup.py runs the program against a scripted register file for every outcome, and the protocol parser and the results reader against the inputs in tests/cases, in under a second.
 
 ## CPU time
 
