@@ -53,7 +53,7 @@ void maupil_power_up(unsigned ratio, struct maupil_result *result)
     /* Wait for the bias */
     maupil_wait(MAUPIL_BIAS_WAIT);
 
-    /* Set N; the logic refuses a ratio outside 6 to 10 with ERR */
+    /* Set N, which the logic refuses with ERR outside 6 to 10 */
     maupil_write(MAUPIL_DIV, (uint8_t)ratio);
     result->status = maupil_read(MAUPIL_STATUS);
     if (result->status & MAUPIL_STATUS_ERR) {

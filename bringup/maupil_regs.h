@@ -19,7 +19,7 @@
 #define MAUPIL_CTRL_TRACK 0x08u
 #define MAUPIL_CTRL_MANUAL 0x10u
 
-/* STATUS; writing 1 to LOST or ERR clears it */
+/* STATUS, where writing 1 to LOST or ERR clears it */
 #define MAUPIL_STATUS_STATE 0x0fu
 #define MAUPIL_STATUS_LOCK 0x10u
 #define MAUPIL_STATUS_LOST 0x20u
