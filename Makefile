@@ -141,3 +141,12 @@ layout-png: build/gds/injected_ring.gds
 	@mkdir -p doc/plots
 	$(PYTHON_EXE) tools/layout_png.py $< doc/plots/injected_ring_layout.png --width 1000
 	@test "$$(stat -c %s doc/plots/injected_ring_layout.png)" -lt 204800 || { echo "layout-png: picture over 200 kB"; exit 1; }
+
+# The datasheet from a finished sign-off run. DATASHEET_FROM is the run's
+# project root or build folder, and DATASHEET_RUN names the run in the tables
+# (for example "CI run of 49b04d9").
+DATASHEET_FROM ?= .
+DATASHEET_RUN ?=
+.PHONY: datasheet
+datasheet:
+	python3 doc/datasheet.py $(DATASHEET_FROM) $(if $(DATASHEET_RUN),--run-name "$(DATASHEET_RUN)")

@@ -1,0 +1,4 @@
+* The cells of bench spe
+* div
+.subckt div clk fb vdd vss
+.ends div

@@ -79,6 +79,7 @@ Every bench simulates the extraction of the drawn cell injected_ring, so `make t
 | `make bringup` | the bring-up order at tt (see below) |
 | `make mismatch-corners` | the 16 mismatch samples of the duty and spe benches at ss and ff, outside CI |
 | `make crossings` | the ring and pump benches at the corner crossings, outside CI |
+| `make datasheet` | doc/datasheet.md from a finished sign-off run, whose project root or build folder is DATASHEET_FROM (default this clone) and whose name in the tables is DATASHEET_RUN |
 
 `.ci/run` installs what it needs, builds from source and calls `make test`.
 
