@@ -27,8 +27,9 @@ NETLISTS = ("schematic", "configured", "layout")
 MODEL_FIGURES = {"model.bw_min_mhz", "model.bw_max_mhz", "model.pm_min_deg", "model.lock_us", "model.jitter_ps"}
 COMPARED_FIGURES = {"loop.step_error_pct"}
 
-# Benches that simulate no cell, by what they run
-NO_CELL_SOURCES = {
+# Benches whose figures come from the logic or the C code, even where they
+# measure some circuits first
+CODE_SOURCES = {
     "logic": "RTL around the model",
     "reset": "RTL",
     "flow": "logic layout from the flow",
@@ -352,21 +353,21 @@ def circuit_source(cells, extracted):
     return f"extracted {names}"
 
 
-# A row comes from the model when benches/model.py computes its figure from the
-# loop model, from the RTL, the flow or C when its bench simulates no cell, and
-# otherwise from the netlists that its runs' cells.spice hold, so the drawn cell
-# counts as extracted wherever the run simulated its extraction, whatever the
-# netlist column of values.csv says.
+# A row comes from the RTL, the flow or C when its bench runs the logic or the
+# bring-up code, from the model when benches/model.py computes its figure from
+# the loop model, and otherwise from the netlists that its runs' cells.spice
+# hold, so the drawn cell counts as extracted wherever the run simulated its
+# extraction, whatever the netlist column of values.csv says.
 def row_source(row, config, spec_folder, values):
     cells = config.benches.get(row.bench)
+    if row.bench in CODE_SOURCES:
+        return CODE_SOURCES[row.bench]
     if cells is None:
-        return NO_CELL_SOURCES.get(row.bench, "")
+        raise DatasheetError(f"row {row.name} has values, but {config.path.name} has no bench {row.bench}")
     if row.figure in MODEL_FIGURES:
         return "model"
     if not cells:
-        if row.bench not in NO_CELL_SOURCES:
-            raise DatasheetError(f"bench {row.bench} simulates no cell, and its source is not known")
-        return NO_CELL_SOURCES[row.bench]
+        raise DatasheetError(f"bench {row.bench} simulates no cell, and its source is not known")
     extracted = bench_cells(spec_folder / row.bench, cells)
     if not extracted and any(netlist == "layout" for _, _, netlist in values):
         raise DatasheetError(f"row {row.name} is marked layout, but its runs simulated no extraction")
@@ -395,7 +396,7 @@ def summarise(config, spec_folder, values, pending):
         order = {point: index for index, point in enumerate(summary.expected)}
         summary.values = sorted(((point, value) for point, value, _ in measured), key=lambda item: order[item[0]])
         summary.source = row_source(row, config, spec_folder, measured) if measured else \
-            NO_CELL_SOURCES.get(row.bench, "")
+            CODE_SOURCES.get(row.bench, "")
         summaries.append(summary)
     return summaries
 
@@ -499,14 +500,14 @@ def figures_table(configs, reports, build, run, pending):
     if flows:
         figures = flow_figures(build / flows[0].name / "spec")
         lines.append(f"| area of the logic | {figures['area_um2']:.0f} µm² in {figures['cells']:.0f} cells "
-                     f"| {run}, flow bench | {NO_CELL_SOURCES['flow']} |")
+                     f"| {run}, flow bench | {CODE_SOURCES['flow']} |")
     else:
         reasons = [pending_reason(pending[config.name], config.name, row.name)
                    for config in configs for row in config.rows.values() if row.bench == "flow"]
         reasons = [reason for reason in reasons if reason]
         if not reasons:
             raise DatasheetError("no flow bench, and signoff/pending gives no reason for its rows")
-        lines.append(f"| area of the logic | not measured ({reasons[0]}) | not run | {NO_CELL_SOURCES['flow']} |")
+        lines.append(f"| area of the logic | not measured ({reasons[0]}) | not run | {CODE_SOURCES['flow']} |")
     return "\n".join(lines)
 
 

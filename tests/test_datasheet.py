@@ -128,6 +128,15 @@ def test_sources_follow_the_runs(config, pending):
     assert datasheet.circuit_source(["injected_ring"], frozenset({"injected_ring"})) == "extracted layout"
 
 
+def test_bring_up_rows_come_from_the_code_whatever_their_cells(config):
+    row = datasheet.Row("tiny", "bringup", "bringup.failures", None, Decimal("0"), "", "", [], {}, 0, False, True)
+    config.benches["bringup"] = ["injected_ring", "div"]
+    assert datasheet.row_source(row, config, RESULTS / "tiny/spec", []) == "C on the RTL and the model"
+    row.figure = "stray.failures"
+    with pytest.raises(DatasheetError, match="no bench stray"):
+        datasheet.row_source(row, config, RESULTS / "tiny/spec", [])
+
+
 def test_missing_cells_netlist_fails(config, tmp_path):
     (tmp_path / "ring/tt").mkdir(parents=True)
     with pytest.raises(DatasheetError, match="no cells.spice"):
