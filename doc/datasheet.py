@@ -102,7 +102,6 @@ class Summary:
     values: list = field(default_factory=list)
     expected: list = field(default_factory=list)
     source: str = ""
-    bench_label: str = ""
     reason: str | None = None
 
 
