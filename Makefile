@@ -85,6 +85,13 @@ bringup: setup netlists $(DRAWN)
 clean:
 	rm -rf build
 
+# The logic through the OpenROAD flow into build/flow. The flow bench runs the
+# same script and judges the layout.
+FLOW_CORES ?= 3
+.PHONY: flow
+flow:
+	NUM_CORES=$(FLOW_CORES) flow/run.sh build/flow
+
 # Lint and synthesis of the logic, both failing on a warning or a latch
 RTL := $(sort $(wildcard rtl/*.sv))
 .PHONY: lint synth

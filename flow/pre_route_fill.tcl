@@ -1,0 +1,4 @@
+# Fill before detailed routing
+
+filler_placement $::env(FILL_CELLS)
+check_placement
