@@ -58,7 +58,7 @@ The tuning and lock plots come from `make typical` runs at tt on the circuits an
 
 ## Requirements
 
-Sign-off needs the `signoff` command on your PATH, with Magic, netgen and KLayout for the drawn cell's checks. It is the project's sign-off tool: only a run whose last line reads SIGNOFF PASS is signed off, and SIGNOFF OPEN means that every failure is on the pending list. The build also needs ngspice 45 (with its d_cosim and ivlng libraries), xschem, Icarus Verilog, Verilator, Yosys with read_slang, make and Python 3.11 with venv, and the IHP SG13G2 PDK under `$PDK_ROOT` (default /opt/pdk). The Python packages (numpy, scipy, control, matplotlib, cocotb, pytest) are installed into build/venv by the make targets.
+Sign-off needs the `signoff` command on your PATH, with Magic, netgen and KLayout for the drawn cell's checks. It is the project's sign-off tool: only a run whose last line reads SIGNOFF PASS is signed off, and SIGNOFF OPEN means that every failure is on the pending list. The build also needs ngspice 45 (with its d_cosim and ivlng libraries), xschem, Icarus Verilog, Verilator, Yosys with read_slang, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME` (their flow folder), make and Python 3.11 with venv, and the IHP SG13G2 PDK under `$PDK_ROOT` (default /opt/pdk). The Python packages (numpy, scipy, control, matplotlib, cocotb, pytest) are installed into build/venv by the make targets.
 
 ## Commands
 
@@ -72,6 +72,7 @@ Every bench simulates the extraction of the drawn cell injected_ring, so `make t
 |---|---|
 | `make test` | `make lint synth`, `signoff run signoff/maupil_ring.toml`, `signoff run signoff/maupil.toml`, then pytest on tests/ |
 | `make unit` | pytest on tests/ alone |
+| `make flow` | the logic through the OpenROAD flow into build/flow (`FLOW_CORES`, default 3) |
 | `make lint`, `make synth` | Verilator lint with -Wall, Yosys synthesis with read_slang; both fail on a warning or a latch |
 | `make gds` | the drawn cell's GDS in build/gds from layout/injected_ring.tcl |
 | `make layout-png` | the layout plot in doc/plots from that GDS |
@@ -148,6 +149,41 @@ In LOCKED, one cycle in 16 is a sampling cycle with the switch held off and the 
 State codes are 0 IDLE, 1 BIAS, 2 BAND, 3 PAIR, 4 COUNT_LOCK, 5 SETTLE, 6 COARSE, 7 FINE, 8 VERIFY, 9 LOCKED, 10 FAIL and 11 MANUAL. The reset values of CTRL, DIV, BAND, TRIM and ICP are parameters of `maupil_logic`, which the transistor loop bench uses to start in manual mode with the codes loaded.
 
 The ICP table holds 10 units at every N. The ring's gain scales with the band's frequency, so K_p·T is nearly flat over N. With 10 units the CI run's model bench gives K_p·T from 0.074 (ff, N = 10, the weakest) to 0.124 (ss, N = 7), and C_i of 27.5 pF keeps the margin at ff above 45° while the bandwidth at ss stays below 5 MHz (doc/failures/loop-margin-merged.md).
+
+## Logic flow
+
+The logic goes through the stock OpenROAD flow scripts in `$FLOW_HOME` on their ihp-sg13g2 platform, from synthesis to the final GDS. flow/run.sh runs them with flow/config.mk and flow/maupil.sdc, and every result goes under the work folder, so `$FLOW_HOME` is only read. ORFS reads the SystemVerilog through its slang frontend (`SYNTH_HDL_FRONTEND = slang`), which calls the read_slang built into Yosys. The flow's `make lvs` fails as installed, so it is not run.
+
+Run the flow by hand into build/flow with
+
+    make flow
+
+The flow bench (benches/flow.py, bench `flow` in signoff/maupil.toml) runs the same script in its own folder and then judges the finished layout. It reads the route violations from the detailed router's DRC report and checks them against the router's log, runs check_antennas on the final database, and times the final database with the flow's extracted parasitics in two openroad sessions, one with the slow Liberty alone and one with the fast Liberty alone. It measures the derate that the timer applied as the ratio of one register path's delay with and without the SDC's derates. Run it alone with
+
+    PATH=$PWD/build/venv/bin:$PATH signoff sim signoff/maupil.toml flow --out build/flowsim
+
+The flow repairs timing at both Liberty corners of the kit's standard cells, slow_1p08V_125C and fast_1p32V_m40C (`CORNERS = slow fast`), and synthesis maps to typ_1p20V_25C. Clock tree repair is replaced by a POST_CTS_TCL that reads the SDC again with the tree built, because the second fb clock can only be created then.
+
+| clock | port | period | use |
+|---|---|---|---|
+| clk | clk | 10 ns | the reference, every register but the fb counter. The Gray capture is on its falling edge. |
+| fb_lock | fb | 10 ns | fb in lock, in step with clk, so the Gray count has half a period to reach the capture flops |
+| fb_search | fb | 4.7 ns | fb running free during band search (f_max/6, about 212 MHz), asynchronous to clk and fb_lock, created once the tree is built |
+
+Every cell and net delay is derated by 5% early and late. The port delays follow the analog core and the host, and the SDC gives the reason for each. The samplers' late0 and late1 arrive up to 5 ns after the rising edge of clk, trim and inj_en must reach the injector's retiming flops 1 ns before the falling edge, and band, icp, n and loop_en must settle 2 ns before the next rising edge. The register bus has 3 ns on each side of the logic.
+
+| figure | value |
+|---|---|
+| cells (fill left out) | 2240, of which 255 are flops |
+| standard-cell area | 33,334 µm² |
+| core area | 101,352 µm² (30% utilisation) |
+| route violations, antenna violations | 0, 0 |
+| derate read back | 5.00% |
+| setup slack, slow and fast | 1.371 ns, 1.689 ns |
+| hold slack, slow and fast | 0.323 ns, 0.106 ns |
+| flow wall time and CPU time | 162 s and 270 s on 2 cores |
+
+The figures come from `signoff run --only spec` on a configuration that holds the locked limits and the flow bench alone, on commit 9107381. The same flow with 3 cores (`signoff sim`) took 144 s of wall time and 289 s of CPU time, with the same layout and slack. The bench gives the flow 2 cores (`MAUPIL_FLOW_CORES`), because in CI it runs beside the ngspice benches, and more threads only add CPU time in the detailed router, which takes three quarters of the flow. The worst setup path at the slow corner is the bus read from addr to rdata, and the worst hold path at the fast corner ends at a sequencer register.
 
 ## Model
 
