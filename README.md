@@ -13,11 +13,11 @@ Maupil is the core clock multiplier of a many-core accelerator on IHP SG13G2. It
               └─► late0, late1 ──► logic (clk = ref) ◄── fb
 ```
 
-Every analog block exists as transistors, the logic as RTL, and the loop model in Python. The injected ring (the ring with its capacitor bank, the pull-down switch with its limiter, and the output buffer) is drawn in Magic, checked and extracted, and every bench simulates its extraction. The CI run of commit 49b04d9 ends SIGNOFF PASS on signoff/maupil_ring.toml (the drawn cell) and SIGNOFF OPEN on signoff/maupil.toml: every row of the specification that is built is met at tt, ss and ff, and the range rows and the pump match at -40 and 125 °C and 1.14 and 1.26 V at every corner. The open rows are the logic's OpenROAD flow and the C bring-up code, which are not built yet. The datasheet and the second circuit fault are not built either.
+Every analog block exists as transistors, the logic as RTL, and the loop model in Python. The injected ring (the ring with its capacitor bank, the pull-down switch with its limiter, and the output buffer) is drawn in Magic, checked and extracted, and every bench simulates its extraction. The logic goes through the stock OpenROAD flow, C bring-up code runs the power-up sequence against the logic and the model, and doc/datasheet.md reports every row. The CI run of commit cb3b181 ends SIGNOFF PASS on both configurations, signoff/maupil_ring.toml (the drawn cell) and signoff/maupil.toml (every row of the specification at tt, ss and ff, the range rows and the pump match at -40 and 125 °C and 1.14 and 1.26 V at every corner, and the four planted faults caught). Two of the project's own rows at corner crossings outside CI stay unmet after three recorded attempts, and signoff/pending lists them with their best figures.
 
 ## Results
 
-Every figure below comes from the CI run of commit 49b04d9 (`.ci/run` on a clean clone, the whole `signoff run` on signoff/maupil_ring.toml and signoff/maupil.toml), at the corner that it names. In every bench the injected ring is its extracted layout (capacitance only) and the other blocks are their schematics with estimated wire loads, so "extracted ring" in the last column means both; tt is 1.2 V and 25 °C, and ss and ff are the corners of the specification. The rows marked "12 points" run at -40 and 125 °C and at 1.14 and 1.26 V at each of tt, ss and ff, and the figure is the worst of the 12. A row that is not met or not built stands in signoff/pending with its reason.
+Every figure below comes from the CI run of commit cb3b181 (`.ci/run` on a clean clone, the whole `signoff run` on signoff/maupil_ring.toml and signoff/maupil.toml), at the corner that it names. In every bench the injected ring is its extracted layout (capacitance only) and the other blocks are their schematics with estimated wire loads, so "extracted ring" in the last column means both; tt is 1.2 V and 25 °C, and ss and ff are the corners of the specification. The rows marked "12 points" run at -40 and 125 °C and at 1.14 and 1.26 V at each of tt, ss and ff, and the figure is the worst of the 12. A row that is not met or not built stands in signoff/pending with its reason.
 
 | row | limit | figure | run | from |
 |---|---|---|---|---|
@@ -49,10 +49,16 @@ Every figure below comes from the CI run of commit 49b04d9 (`.ci/run` on a clean
 | logic bench failures (logic_bench) | 0 | 0 | logic bench | RTL around the model |
 | calibration failure flagged (calibration_failure_case) | 1 | 1 | logic bench | RTL around the model |
 | unknown outputs after reset (reset_unknowns) | 0 | 0 | reset test | RTL |
+| route and antenna violations (flow_route, flow_antenna) | 0 | 0 and 0 | flow bench | logic layout from the flow |
+| derate (flow_derate) | at least 5% | 5.00, read back from the timer | flow bench | logic layout from the flow |
+| setup slack at slow and fast (setup_slack_slow, setup_slack_fast) | at least 0 ns | 1.371 and 1.689 | flow bench | logic layout from the flow |
+| hold slack at slow and fast (hold_slack_slow, hold_slack_fast) | at least 0 ns | 0.323 and 0.106 | flow bench | logic layout from the flow |
+| bring-up failures (bringup) | 0 | 0 at tt, ss and ff, 6 cases each | bringup bench | C on the RTL around the model |
+| bring-up ends locked (bringup_lock) | 1 | 1 at tt, ss and ff | bringup bench | C on the RTL around the model |
 
-The model's figures come from the model on parameters that the model bench measured at the same corner, on the extracted ring and the other blocks' schematics. The jitter figure is an estimate: the ring's impulse sensitivity and device noise, the starving chain's and the pumps' noise are simulated, and the rest is estimated from them (see Model). The three planted faults are caught in that run. The layout fault (tests/faults/layout_open_via.patch, the bank's via stack starting one level too high, so the MIM top plates float off the ring nodes) fails lvs on signoff/maupil_ring.toml, and in signoff/maupil.toml R_p drawn ten times too long (tests/faults/cp_prop_rp_long.patch, the copy's netlists written again after the patch) fails bandwidth_high, and the count difference cleared in every window fails logic_bench.
+The model's figures come from the model on parameters that the model bench measured at the same corner, on the extracted ring and the other blocks' schematics. The jitter figure is an estimate: the ring's impulse sensitivity and device noise, the starving chain's and the pumps' noise are simulated, and the rest is estimated from them (see Model). The four planted faults are caught in that run. The layout fault (tests/faults/layout_open_via.patch, the bank's via stack starting one level too high, so the MIM top plates float off the ring nodes) fails lvs on signoff/maupil_ring.toml, and in signoff/maupil.toml R_p drawn ten times too long (tests/faults/cp_prop_rp_long.patch, the copy's netlists written again after the patch) fails bandwidth_high (8.37 MHz at ff), the integrating pump's hold switch on the wrong phase of loop_en (tests/faults/cp_int_hold_phase.patch) fails pump_hold (393 mV at tt), and the count difference cleared in every window fails logic_bench.
 
-The tuning and lock plots come from `make typical` runs at tt on the circuits and layout of commit 49b04d9: the ring's tuning at 1.2 V and 25 °C on the schematic beside the extraction (the ring bench), and the transistor loop's lock (the loop bench, extracted ring). The phase noise plot is drawn by tools/plot_phase_noise.py from the model bench's record at tt in the CI run, and the layout plot by `make layout-png` from the GDS that `make gds` writes.
+The tuning and lock plots come from `make typical` runs at tt on the circuits and layout of commit 49b04d9: the ring's tuning at 1.2 V and 25 °C on the schematic beside the extraction (the ring bench), and the transistor loop's lock (the loop bench, extracted ring). The phase noise plot is drawn by tools/plot_phase_noise.py from the model bench's record at tt in the CI run of 49b04d9 (the CI run of cb3b181 gave the same model figures), and the layout plot by `make layout-png` from the GDS that `make gds` writes.
 
 ![Ring tuning at tt](doc/plots/tuning_tt.png) ![Lock transient at tt](doc/plots/lock_tt.png) ![Phase noise by source at tt](doc/plots/phase_noise.png) ![Injected ring layout](doc/plots/injected_ring_layout.png)
 
@@ -183,9 +189,9 @@ Every cell and net delay is derated by 5% early and late. The port delays follow
 | derate read back | 5.00% |
 | setup slack, slow and fast | 1.371 ns, 1.689 ns |
 | hold slack, slow and fast | 0.323 ns, 0.106 ns |
-| flow wall time and CPU time | 162 s and 270 s on 2 cores |
+| flow wall time and CPU time | 204 s and 309 s on 2 cores, in CI beside the other benches |
 
-The figures come from `signoff run --only spec` on a configuration that holds the locked limits and the flow bench alone, on commit 9107381. The same flow with 3 cores (`signoff sim`) took 144 s of wall time and 289 s of CPU time, with the same layout and slack. The bench gives the flow 2 cores (`MAUPIL_FLOW_CORES`), because in CI it runs beside the ngspice benches, and more threads only add CPU time in the detailed router, which takes three quarters of the flow. The worst setup path at the slow corner is the bus read from addr to rdata, and the worst hold path at the fast corner ends at a sequencer register.
+The figures come from the CI run of commit cb3b181, in which the flow took 204 s of wall time and 309 s of CPU time on 2 cores beside the ngspice benches. Run alone (`signoff run --only spec` on a configuration that holds the locked limits and the flow bench alone, commit 9107381) it took 162 s and 270 s, with the same figures. The same flow with 3 cores (`signoff sim`) took 144 s of wall time and 289 s of CPU time, with the same layout and slack. The bench gives the flow 2 cores (`MAUPIL_FLOW_CORES`), because in CI it runs beside the ngspice benches, and more threads only add CPU time in the detailed router, which takes three quarters of the flow. The worst setup path at the slow corner is the bus read from addr to rdata, and the worst hold path at the fast corner ends at a sequencer register.
 
 ## Model
 
@@ -232,7 +238,7 @@ The range rows and the pump match run in CI at -40 and 125 °C and at 1.14 and 1
 | ss_passives_fast | ss, 1.14 V, 125 °C, bcs | f_min 248.0 MHz, f_max 1270.5 MHz, overlap 84.9%, narrowest band 79.8% | match 4.95% | hold 0.009 mV, pulse balance 10.48% (pump_pulse_balance missed) |
 | ff_passives_slow | ff, 1.26 V, -40 °C, wcs | f_min 214.5 MHz, f_max 2269.2 MHz, overlap 89.8%, narrowest band 172.1% | match 2.91% | hold 0.007 mV, pulse balance 1.07% |
 
-The duty, spe and loop benches were not run at the crossings.
+The duty, spe and loop benches were not run at the crossings. Three attempts at cp_prop's pulse balance at the two hot crossings (stiffer cascode levels, wider dn drivers, stronger drivers) each broke another corner or made the crossing worse, and the pumps were left as they are (doc/failures/cp_prop-pulse-balance-crossings.md).
 
 The 16 mismatch samples of the duty and spe benches were run at ss and ff outside CI on the schematic circuits of commit 4721ad7, before the ring was drawn, and were not run again on the extraction. The duty cycle came from `make mismatch-corners` with the buffer of commit 4721ad7: 46.83 to 51.99% over 16 of 16 samples at ss and 48.50 to 52.17% at ff. That run's spe part lost six samples, to a walk that stopped short of the samplers' decision point and a detector deck that found no operating point (doc/failures/spe-detector-range.md), so the spe samples were run again after both were mended, with the same bench (`signoff sim signoff/maupil.toml spe --corner ss,ff`): after_trim_ps from -37.01 to 8.59 ps over 16 of 16 samples at ss (samples 14 and 3 at -37.01 and -36.76 ps) and from -19.22 to 6.01 ps over 16 of 16 at ff. Every sample is within ±40 ps and 45 to 55%, with least margin at ss, where the samplers' early decision point pulls the residual negative (doc/failures/spe-residual-ss.md).
 
@@ -291,27 +297,29 @@ The bringup bench (benches/bringup.py, cases in tests/logic/bringup_cases.py) bu
 | cal_fail | ring at 0.3 of its speed, so no band reaches the target | exit 3, RTL in FAIL |
 | restart_after_lost | a 2% frequency error from the first LOCKED cycle until lost is set | exit 0 with one restart, RTL in LOCKED |
 
-The bench prints failures (failed checks over every case), locked (1 when the three lock cases and the restart case end locked), cases and cpu_s. The locked rows run it at tt, ss and ff, although no corner bears on it. In the run `signoff sim signoff/maupil.toml bringup` on commit df29a6f, every case passed at every corner (failures = 0, locked = 1), and the locked cases ended after 2958 to 3088 reference cycles (4522 with the restart). Each corner's run took 9.0 to 9.8 CPU seconds, 28 in all, and the whole run took 11 s of wall time. tests/test_bringup.py runs the program against a scripted register file for every outcome, and the protocol parser and the results reader against the inputs in tests/cases, in under a second.
+The bench prints failures (failed checks over every case), locked (1 when the three lock cases and the restart case end locked), cases and cpu_s. The locked rows run it at tt, ss and ff, although no corner bears on it. In the CI run of commit cb3b181 every case passed at every corner (failures = 0, locked = 1), and each corner's run took 7.6 to 8.8 CPU seconds. In the run `signoff sim signoff/maupil.toml bringup` on commit df29a6f the locked cases ended after 2958 to 3088 reference cycles (4522 with the restart). tests/test_bringup.py runs the program against a scripted register file for every outcome, and the protocol parser and the results reader against the inputs in tests/cases, in under a second.
 
 ## CPU time
 
-The table gives the CPU seconds of each bench in the CI run of commit 49b04d9 (`.ci/run` on a clean clone with an empty HOME, 8 cores), one thread a run, as each bench prints them (cpu_s: ngspice's CPU time, and Icarus for the logic bench). Benches at different corners, points and samples run in parallel. The ring and pump_dc benches run at four supply and temperature points a corner, and their columns give the least and greatest of the four.
+The table gives the CPU seconds of each bench in the CI run of commit cb3b181 (`.ci/run` on a clean clone with an empty HOME, 8 cores), one thread a run, as each bench prints them (cpu_s: ngspice's CPU time, Icarus for the logic and bring-up benches, and OpenROAD and Yosys for the flow). Benches at different corners, points and samples run in parallel. The ring and pump_dc benches run at four supply and temperature points a corner, and their columns give the least and greatest of the four.
 
 | bench | tt | ss | ff | mismatch samples at tt |
 |---|---|---|---|---|
-| ring (4 points a corner) | 92 to 188 | 93 to 359 | 97 to 101 |  |
-| ring, drawn cell alone (signoff/maupil_ring.toml, 12 points) | 5.5 to 13.5 a point, 90 in all |  |  |  |
-| pump | 109 | 112 | 109 |  |
-| pump_dc (4 points a corner) | 4 to 12 | 3 to 21 | 4 to 7 |  |
-| model (block runs, sampler walk, jitter runs and the logic's lock run) | 632 | 520 | 566 |  |
-| loop | 1050 | 900 | 1048 |  |
-| loop, transistor runs | 368 | 308 | 421 |  |
-| duty | 126 | 106 | 110 | 118 to 237 a sample, 2344 for 16 |
-| spe | 205 | 203 | 223 | 204 to 245 a sample, 3477 for 16 |
-| logic | 81 |  |  |  |
+| ring (4 points a corner) | 69 to 124 | 69 to 254 | 66 to 73 |  |
+| ring, drawn cell alone (signoff/maupil_ring.toml, 12 points) | 3.9 to 10.1 a point, 68 in all |  |  |  |
+| pump | 90 | 92 | 93 |  |
+| pump_dc (4 points a corner) | 4 to 10 | 3 to 19 | 4 to 6 |  |
+| model (block runs, sampler walk, jitter runs and the logic's lock run) | 466 | 393 | 426 |  |
+| loop | 827 | 724 | 825 |  |
+| loop, transistor runs | 298 | 250 | 339 |  |
+| duty | 96 | 81 | 80 | 95 to 173 a sample, 1872 for 16 |
+| spe | 174 | 163 | 187 | 158 to 191 a sample, 2753 for 16 |
+| logic | 72 |  |  |  |
 | reset | 0 |  |  |  |
+| bringup | 9 | 8 | 8 |  |
+| flow (2 cores) | 309 |  |  |  |
 
-The benches of signoff/maupil.toml took about 13,600 CPU seconds (11,400 on the schematic ring), and its two planted faults add the model bench at every corner and the logic bench once. signoff/maupil_ring.toml (drc, lvs, pex, the alone bench and the layout fault) took under a minute. `/usr/bin/time` around the whole `.ci/run` gave 2522 s of wall time (42 minutes 2 seconds), 15,799 s of user time (4.4 CPU-hours) and 51 s of system time. The specification part of `signoff run` on signoff/maupil.toml took 1816 s and its faults 642 s. The longest single ngspice run is the loop bench's transistor run at ff, 7 minutes. The ring bench's cold points cost more than the others, because a tuning run whose source stepping fails there runs again with gmin stepping (doc/failures/tuning-deck-operating-point.md), and two duty samples at tt run one deck again the same way. A `make typical` run (the ring bench at tt twice, then the loop bench at tt, one process at a time) and two duty samples run by hand shared the machine during the CI run, so the wall time can read a little long, and the user time is the CI run's own.
+The benches of signoff/maupil.toml took about 11,000 CPU seconds, and its three planted faults add the model bench at every corner, the pump bench at every corner and the logic bench once. signoff/maupil_ring.toml (drc, lvs, pex, the alone bench and the layout fault) took under a minute. `/usr/bin/time` around the whole `.ci/run` gave 2383 s of wall time (39 minutes 43 seconds), 12,980 s of user time (3.6 CPU-hours) and 51 s of system time. The specification part of `signoff run` on signoff/maupil.toml took 1444 s and its faults 883 s. The longest single ngspice run is the loop bench's transistor run at ff, under 6 minutes. Nothing else ran on the machine during the CI run. The same benches took about a quarter more CPU time in the CI run of 49b04d9, which shared the machine with other runs, so a bench's CPU time can move by that much between runs. The ring bench's cold points cost more than the others, because a tuning run whose source stepping fails there runs again with gmin stepping (doc/failures/tuning-deck-operating-point.md).
 
 ## Open items
 
