@@ -321,6 +321,10 @@ The table gives the CPU seconds of each bench in the CI run of commit cb3b181 (`
 
 The benches of signoff/maupil.toml took about 11,000 CPU seconds, and its three planted faults add the model bench at every corner, the pump bench at every corner and the logic bench once. signoff/maupil_ring.toml (drc, lvs, pex, the alone bench and the layout fault) took under a minute. `/usr/bin/time` around the whole `.ci/run` gave 2383 s of wall time (39 minutes 43 seconds), 12,980 s of user time (3.6 CPU-hours) and 51 s of system time. The specification part of `signoff run` on signoff/maupil.toml took 1444 s and its faults 883 s. The longest single ngspice run is the loop bench's transistor run at ff, under 6 minutes. Nothing else ran on the machine during the CI run. The same benches took about a quarter more CPU time in the CI run of 49b04d9, which shared the machine with other runs, so a bench's CPU time can move by that much between runs. The ring bench's cold points cost more than the others, because a tuning run whose source stepping fails there runs again with gmin stepping (doc/failures/tuning-deck-operating-point.md).
 
+## Release check
+
+`signoff run --release` was run once on each configuration, in the clean clone of the CI run of commit cb3b181 after that run. signoff/maupil_ring.toml ended SIGNOFF PASS (drc, lvs, pex, spec and the layout fault, 16 s), and signoff/maupil.toml ended SIGNOFF PASS (spec 39 of 39 items in 1578 s, faults 3 of 3 caught in 984 s, 42 minutes 43 seconds of wall time in all). Both reports carry release = true.
+
 ## Open items
 
-Everything that is not met or not built yet is listed, with its reason, in signoff/pending, which CI prints.
+Everything that is not met or not built yet is listed, with its reason, in signoff/pending, which CI prints. It holds only the two crossing rows of cp_prop's pulse balance, which are run outside CI and stay unmet after three recorded attempts (see Corner crossings).
