@@ -137,7 +137,8 @@ def check_locked(case, bench, restarts):
     case.check("exit code 0", case.exit_code == 0)
     match = re.fullmatch(LOCKED_REPORT.format(ratio=case.ratio, restarts=restarts), case.report)
     case.check(f"locked report with {restarts} restarts", match)
-    case.check(f"RTL in LOCKED with injection on at N = {case.ratio}", rtl_locked(bench, case.ratio))
+    in_lock = rtl_locked(bench, case.ratio)
+    case.check(f"RTL in LOCKED with injection on at N = {case.ratio}", in_lock)
 
     # TRIM reads the live code, which moves in sampling cycles, so compare with the values served
     if match:
@@ -145,7 +146,7 @@ def check_locked(case, bench, restarts):
                    int(match.group(1)) == case.served.get(ADDR_BAND)
                    and int(match.group(2), 16) == case.served.get(ADDR_TRIM))
         case.check("reported band is the RTL's", int(match.group(1)) == int(dut.band.value))
-    return case.exit_code == 0 and match is not None and rtl_locked(bench, case.ratio)
+    return case.exit_code == 0 and match is not None and in_lock
 
 
 async def lock_case(dut, name, ratio):
