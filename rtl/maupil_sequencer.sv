@@ -65,6 +65,8 @@ module maupil_sequencer #(
     localparam logic [9:0] PAIR_TARGET = 10'd128;
     localparam logic [11:0] SAMPLE_WAIT = 12'd3;
     localparam logic [4:0] FINE_TOP = 5'd29;
+    localparam logic [4:0] SCAN_LAST = 5'd3;
+    localparam logic [4:0] JUMP_LAST = 5'd7;
     localparam logic [7:0] QUIET_CYCLES = 8'd200;
 
     function automatic logic [3:0] icp_for(input logic [3:0] ratio);
@@ -80,6 +82,23 @@ module maupil_sequencer #(
         if (flip == 5'd0) early_code = 5'd0;
         else if (flip - 5'd1 > FINE_TOP) early_code = FINE_TOP;
         else early_code = flip - 5'd1;
+    endfunction
+
+    // Codes to the nearer end of the whole trim range
+    function automatic logic [6:0] room(input logic [7:0] code);
+        room = code[7] ? ~code[6:0] : code[6:0];
+    endfunction
+
+    // Coarse unit with the most room to both ends, the lower of an equal pair first
+    function automatic logic [2:0] middle_unit(input logic [7:0] units);
+        if (units[3]) middle_unit = 3'd3;
+        else if (units[4]) middle_unit = 3'd4;
+        else if (units[2]) middle_unit = 3'd2;
+        else if (units[5]) middle_unit = 3'd5;
+        else if (units[1]) middle_unit = 3'd1;
+        else if (units[6]) middle_unit = 3'd6;
+        else if (units[0]) middle_unit = 3'd0;
+        else middle_unit = {3{units[7]}};
     endfunction
 
     logic [3:0] state_q;
@@ -110,6 +129,10 @@ module maupil_sequencer #(
     logic [1:0]  reruns;
     logic [7:0]  quiet;
     logic        inj_level_last;
+    logic [7:0]  found;
+    logic        partner_left;
+    logic        best_valid;
+    logic [7:0]  best_trim;
 
     logic [4:0]  near_votes;
     logic [4:0]  far_votes;
@@ -120,6 +143,11 @@ module maupil_sequencer #(
     logic [2:0]  probe_coarse;
     logic [4:0]  probe_acc;
     logic [2:0]  probe_bit;
+    logic        jumping;
+    logic        scanning;
+    logic        scan_up;
+    logic        scan_top;
+    logic        scan_seen;
 
     logic        ahead;
     logic [9:0]  count_total;
@@ -130,8 +158,12 @@ module maupil_sequencer #(
     logic [3:0]  band_kept;
     logic [4:0]  fine_bit;
     logic [4:0]  fine_kept;
+    logic [7:0]  units_found;
+    logic [2:0]  chosen;
+    logic [7:0]  verified;
     logic [4:0]  probe_trial;
     logic [4:0]  probe_kept;
+    logic [4:0]  probe_last;
     logic [4:0]  far_total;
     logic [4:0]  near_total;
     logic [5:0]  sample_fine;
@@ -144,6 +176,12 @@ module maupil_sequencer #(
     logic        far_earlier;
     logic [2:0]  run_coarse;
     logic [4:0]  run_fine;
+    logic        scan_ahead;
+    logic        scan_found;
+    logic        scan_gap;
+    logic        scan_end;
+    logic        look_above;
+    logic        look_below;
 
     assign band = band_q;
     assign trim = trim_q;
@@ -169,13 +207,21 @@ module maupil_sequencer #(
     assign fine_bit = 5'd1 << bit_index;
     assign fine_kept = majority ? trim_q[4:0] : fine_acc;
 
+    // search helpers
+    assign units_found = found
+                         | (second && !majority ? 8'd1 << coarse : 8'd0)
+                         | (!second && top_ahead ? 8'd1 << (coarse - 3'd1) : 8'd0);
+    assign chosen = middle_unit(units_found);
+    assign verified = {coarse, early_code(fine_acc)};
+
     // tracking helpers
     assign run_coarse = run_trim[7:5];
     assign run_fine = run_trim[4:0];
     assign tracking = track && (state_q == LOCKED || state_q == MANUAL);
     assign inj_level = inj_run && allow_inj;
     assign probe_trial = probe_acc | (5'd1 << probe_bit);
-    assign probe_kept = vote_total > 5'd8 ? probe_trial : probe_acc;
+    assign probe_last = jumping ? JUMP_LAST : 5'd15;
+    assign probe_kept = (jumping ? vote_total > 5'd4 : vote_total > 5'd8) ? probe_trial : probe_acc;
     assign far_total = far_votes + {4'd0, ahead};
     assign near_total = near_votes + {4'd0, ahead};
     assign near_later = near_votes > 5'd8;
@@ -183,8 +229,23 @@ module maupil_sequencer #(
     assign far_later = far_total > 5'd8;
     assign far_earlier = far_total < 5'd8;
     assign sample_fine = {1'b0, run_fine} + (far_sel ? 6'd2 : 6'd1);
-    assign sample_code = probing ? {probe_coarse, probe_trial}
-                                 : {run_coarse, sample_fine[5] ? 5'd31 : sample_fine[4:0]};
+    assign sample_code = scanning ? {probe_coarse, scan_top ? 5'd31 : 5'd0}
+                         : probing ? {probe_coarse, probe_trial}
+                         : {run_coarse, sample_fine[5] ? 5'd31 : sample_fine[4:0]};
+
+    // The scan for the edge one output period away steps up from above the bottom
+    // unit (bottom code, then top code) or down from below the top unit (bottom
+    // codes only, an edge counts after a code not ahead)
+    assign scan_ahead = vote_total > 5'd2;
+    assign scan_found = scan_up ? scan_top && !scan_ahead : scan_ahead && scan_seen;
+    assign scan_gap = scan_up && !scan_top && !scan_ahead && scan_seen;
+    assign scan_end = scan_up ? probe_coarse == 3'd7 : probe_coarse == 3'd0;
+
+    // The samples sit one and two steps above the running code, so the top code keeps a step less
+    // room than code 0, and the look below starts once the edge has passed the first sample there
+    assign look_above = run_coarse == 3'd0 && run_fine <= 5'd1 && near_earlier && far_earlier;
+    assign look_below = run_coarse == 3'd7 && near_later
+                        && (far_later ? run_fine >= FINE_TOP - 5'd1 : run_fine == FINE_TOP);
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -224,6 +285,15 @@ module maupil_sequencer #(
             probe_coarse <= '0;
             probe_acc <= '0;
             probe_bit <= '0;
+            found <= '0;
+            partner_left <= 1'b0;
+            best_valid <= 1'b0;
+            best_trim <= '0;
+            jumping <= 1'b0;
+            scanning <= 1'b0;
+            scan_up <= 1'b0;
+            scan_top <= 1'b0;
+            scan_seen <= 1'b0;
         end else begin
             arm_q <= 1'b0;
             late_q <= {late1, late0};
@@ -247,6 +317,8 @@ module maupil_sequencer #(
                 fail_q <= 1'b0;
                 arm_q <= 1'b1;
                 probing <= 1'b0;
+                scanning <= 1'b0;
+                jumping <= 1'b0;
                 sampled <= 1'b0;
                 track_count <= '0;
                 near_votes <= '0;
@@ -265,6 +337,8 @@ module maupil_sequencer #(
                 lock_q <= 1'b0;
                 fail_q <= 1'b0;
                 probing <= 1'b0;
+                scanning <= 1'b0;
+                jumping <= 1'b0;
             end else if (!manual && (restart || state_q == MANUAL
                                      || (lost && state_q != FAIL))) begin
                 // restart from band search with injection off
@@ -279,6 +353,8 @@ module maupil_sequencer #(
                 lock_q <= 1'b0;
                 fail_q <= 1'b0;
                 probing <= 1'b0;
+                scanning <= 1'b0;
+                jumping <= 1'b0;
             end else begin
                 case (state_q)
                     BIAS: begin
@@ -352,6 +428,7 @@ module maupil_sequencer #(
                         if (timer >= {settle, 4'd0}) begin
                             state_q <= COARSE;
                             coarse <= '0;
+                            found <= '0;
                             second <= 1'b0;
                             top_ahead <= 1'b0;
                             trim_q <= 8'd0;
@@ -376,32 +453,32 @@ module maupil_sequencer #(
                             samples <= '0;
                             case (state_q)
                                 COARSE: begin
-                                    // find the coarse unit whose fine range holds the falling edge of x0
+                                    // find every coarse unit whose fine range holds a falling edge of x0
                                     if (!second && majority) begin
                                         second <= 1'b1;
                                         trim_q <= {coarse, 5'd31};
-                                    end else if (second && !majority) begin
-                                        state_q <= FINE;
-                                        fine_acc <= '0;
-                                        bit_index <= 3'd4;
-                                        trim_q <= {coarse, 5'b10000};
-                                    end else if (top_ahead) begin
-                                        // The edge lies in a gap between the last unit's top fine
-                                        // code and this unit's first, so search the last unit
-                                        state_q <= FINE;
-                                        coarse <= coarse - 3'd1;
-                                        fine_acc <= '0;
-                                        bit_index <= 3'd4;
-                                        trim_q <= {coarse - 3'd1, 5'b10000};
-                                    end else if (coarse == 3'd7) begin
+                                    end else if (coarse != 3'd7) begin
+                                        // An edge in the gap between the last unit's top fine code
+                                        // and this unit's first counts for the last unit
+                                        found <= units_found;
+                                        coarse <= coarse + 3'd1;
+                                        second <= 1'b0;
+                                        top_ahead <= second && majority;
+                                        trim_q <= {coarse + 3'd1, 5'd0};
+                                    end else if (units_found == 8'd0) begin
                                         state_q <= FAIL;
                                         fail_q <= 1'b1;
                                         trim_q <= run_trim;
                                     end else begin
-                                        coarse <= coarse + 3'd1;
-                                        second <= 1'b0;
-                                        top_ahead <= second;
-                                        trim_q <= {coarse + 3'd1, 5'd0};
+                                        // search the edge with the most room to both ends
+                                        state_q <= FINE;
+                                        coarse <= chosen;
+                                        partner_left <= !chosen[2] && units_found[~chosen];
+                                        best_valid <= 1'b0;
+                                        reruns <= '0;
+                                        fine_acc <= '0;
+                                        bit_index <= 3'd4;
+                                        trim_q <= {chosen, 5'b10000};
                                     end
                                 end
                                 FINE: begin
@@ -421,13 +498,32 @@ module maupil_sequencer #(
                                     if (!second && majority) begin
                                         second <= 1'b1;
                                         trim_q <= {coarse, fine_acc == 5'd31 ? 5'd31 : fine_acc + 5'd1};
+                                    end else if (((second && (!majority || fine_acc == 5'd31)) || reruns == 2'd3)
+                                                 && partner_left) begin
+                                        // search the unit at the same distance from the other end
+                                        state_q <= FINE;
+                                        partner_left <= 1'b0;
+                                        best_valid <= 1'b1;
+                                        best_trim <= verified;
+                                        coarse <= ~coarse;
+                                        reruns <= '0;
+                                        fine_acc <= '0;
+                                        bit_index <= 3'd4;
+                                        trim_q <= {~coarse, 5'b10000};
                                     end else if ((second && (!majority || fine_acc == 5'd31)) || reruns == 2'd3) begin
                                         state_q <= LOCKED;
-                                        run_trim <= {coarse, early_code(fine_acc)};
-                                        trim_q <= {coarse, early_code(fine_acc)};
+                                        if (best_valid && room(best_trim) >= room(verified)) begin
+                                            run_trim <= best_trim;
+                                            trim_q <= best_trim;
+                                        end else begin
+                                            run_trim <= verified;
+                                            trim_q <= verified;
+                                        end
                                         inj_run <= 1'b1;
                                         inj_q <= allow_inj;
                                         probing <= 1'b0;
+                                        scanning <= 1'b0;
+                                        jumping <= 1'b0;
                                         sampled <= 1'b0;
                                         track_count <= '0;
                                         near_votes <= '0;
@@ -453,6 +549,8 @@ module maupil_sequencer #(
                             run_trim <= manual_trim;
                             trim_q <= manual_trim;
                             probing <= 1'b0;
+                            scanning <= 1'b0;
+                            jumping <= 1'b0;
                         end else if (tracking && phase == 4'd14) begin
                             // The injector retimes trim and inj_en on the falling edge of ref, so the
                             // codes set here apply to the cycle at phase 0, read back at phase 1
@@ -467,19 +565,48 @@ module maupil_sequencer #(
                                 far_votes <= '0;
                                 far_sel <= 1'b0;
                                 probing <= 1'b0;
+                                scanning <= 1'b0;
+                                jumping <= 1'b0;
+                            end else if (scanning) begin
+                                // The code waits at the end of the range meanwhile, so the scan
+                                // takes four samples a unit and its fine search eight a bit. A
+                                // wrong call next to an edge still lands on that edge, because the
+                                // fine ranges overlap, or a step from it, which tracking takes up.
+                                votes <= vote_total;
+                                samples <= samples + 5'd1;
+                                if (samples == SCAN_LAST) begin
+                                    votes <= '0;
+                                    samples <= '0;
+                                    if (scan_found || scan_gap) begin
+                                        // search the unit's fine codes for the hand-over
+                                        scanning <= 1'b0;
+                                        probing <= 1'b1;
+                                        jumping <= 1'b1;
+                                        if (scan_gap) probe_coarse <= probe_coarse - 3'd1;
+                                    end else if (scan_up && !scan_top && scan_ahead) begin
+                                        scan_top <= 1'b1;
+                                    end else if (scan_end) begin
+                                        scanning <= 1'b0;
+                                    end else begin
+                                        probe_coarse <= scan_up ? probe_coarse + 3'd1 : probe_coarse - 3'd1;
+                                        scan_top <= 1'b0;
+                                        scan_seen <= scan_up ? scan_top : scan_seen || !scan_ahead;
+                                    end
+                                end
                             end else if (probing) begin
                                 // search the neighbouring coarse unit for the hand-over
                                 votes <= vote_total;
                                 samples <= samples + 5'd1;
-                                if (samples == 5'd15) begin
+                                if (samples == probe_last) begin
                                     votes <= '0;
                                     samples <= '0;
                                     probe_acc <= probe_kept;
                                     if (probe_bit == 3'd0) begin
                                         probing <= 1'b0;
+                                        jumping <= 1'b0;
                                         // Keep the code when the unit above holds no code ahead
                                         // of the edge, which then lies in a gap above this unit
-                                        if (probe_kept != 5'd0 || probe_coarse < run_coarse) begin
+                                        if (jumping || probe_kept != 5'd0 || probe_coarse < run_coarse) begin
                                             run_trim <= {probe_coarse, early_code(probe_kept)};
                                             trim_q <= {probe_coarse, early_code(probe_kept)};
                                         end
@@ -518,6 +645,15 @@ module maupil_sequencer #(
                                             probing <= 1'b1;
                                             probe_coarse <= run_coarse - 3'd1;
                                         end
+                                    end
+
+                                    // look for the edge one output period away at either end
+                                    if (look_above || look_below) begin
+                                        scanning <= 1'b1;
+                                        scan_up <= look_above;
+                                        scan_top <= 1'b0;
+                                        scan_seen <= 1'b0;
+                                        probe_coarse <= look_above ? 3'd1 : 3'd6;
                                     end
                                     probe_acc <= '0;
                                     probe_bit <= 3'd4;

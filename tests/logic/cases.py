@@ -10,8 +10,8 @@ import cocotb
 
 from harness import (ADDR_BAND, ADDR_CTRL, ADDR_DIV, ADDR_ICP, ADDR_STATUS, ADDR_TRIM, BAND, BIAS,
                      COARSE, COUNT_LOCK, CTRL_ALLOW_INJ, CTRL_MANUAL, CTRL_START, CTRL_TRACK, FAIL,
-                     LOCKED, MANUAL, PAIR, STATUS_ERR, STATUS_LOST, Harness, check, fine_step,
-                     nearest_band)
+                     LOCKED, MANUAL, PAIR, STATUS_ERR, STATUS_LOST, Harness, check, edge_offset,
+                     fine_step, narrow_params, nearest_band, room)
 from maupil.model import ICP_TABLE, Params, Plant
 
 PS = 1e-12
@@ -433,3 +433,89 @@ async def dr19_edge_in_coarse_gap(dut):
     low, high = check_static(bench.injected(record.index), "edge in the gap")
     dut._log.info(f"static error {low / PS:.1f} to {high / PS:.1f} ps while tracking")
     check_no_lost(bench, record.index, "edge in the gap")
+
+
+async def drift_past_end(dut, ratio, bottom):
+    """Lock with the ring's edge within a fine step of one end of the trim range, then drift it
+    past that end at the rate of r22_dr13_fine_ends. The range holds one output period and half a
+    fine step, so the other edge lies at or past the other end, the search keeps the edge at this
+    end, and tracking must move to the edge one output period away with injection on."""
+    params = narrow_params(ratio)
+    delays = params.injector_delay
+    step = fine_step(params, 0)
+    if bottom:
+        target, start, other, rate = 0.8 * step, 0, 7, RAMP / RAMP_CYCLES
+    else:
+        target, start, other, rate = delays[-1] - delays[0] - 0.5 * step, 0xfd, 0, -RAMP / RAMP_CYCLES
+    extra = edge_offset(params, ratio, params.sampler_offset + target)
+    dut._log.info(f"N = {ratio}: range {(delays[-1] - delays[0]) / PS:.1f} ps, fine step {step / PS:.2f} ps, "
+                  f"edge {target / PS:.1f} ps after code 0's decision point")
+
+    bench, index = await locked_bench(dut, params=params, ratio=ratio, knobs={"detector_extra": extra})
+    trim = bench.records[index].trim
+    check(trim == start, f"the search ended at {trim:#04x}, not at {start:#04x}")
+
+    # Drift past the end until the trim has moved to the other end of the range
+    moved = None
+    for _ in range(20000):
+        bench.plant.delay_drift += rate
+        record = await bench.cycle()
+        if record.inj_en and record.trim >> 5 == other:
+            moved = record
+            break
+    check(moved is not None, "no move to the edge one output period away")
+    dut._log.info(f"moved to {moved.trim:#04x} after {(moved.index - index) * 0.01:.2f} us, "
+                  f"drift {bench.plant.delay_drift / PS:.1f} ps")
+    for _ in range(3000):
+        bench.plant.delay_drift += rate
+        await bench.cycle()
+    await bench.run(2000)
+    if os.environ.get("MAUPIL_LOGIC_DUMP"):
+        with open(output_folder() / f"past_end_{ratio}_{'bottom' if bottom else 'top'}.txt", "w") as dump:
+            for r in bench.since(index):
+                dump.write(f"{r.index} {r.state} {r.trim} {r.inj_en} {r.cycle.static_error / PS:.2f} "
+                           f"{r.cycle.late0}{r.cycle.late1} {int(r.lost)}\n")
+
+    low, high = check_static(bench.injected(index), "past the end")
+    dut._log.info(f"static error {low / PS:.1f} to {high / PS:.1f} ps")
+    check_no_lost(bench, index, "past the end")
+
+
+@cocotb.test()
+async def dr36_bottom_n10(dut):
+    """The edge within a fine step of trim code 0 at N = 10, drifting earlier past it."""
+    await drift_past_end(dut, 10, bottom=True)
+
+
+@cocotb.test()
+async def dr36_top_n10(dut):
+    """The edge within a fine step of trim code 255 at N = 10, drifting later past it."""
+    await drift_past_end(dut, 10, bottom=False)
+
+
+@cocotb.test()
+async def dr36_bottom_n6(dut):
+    """The edge within a fine step of trim code 0 at N = 6, drifting earlier past it."""
+    await drift_past_end(dut, 6, bottom=True)
+
+
+@cocotb.test()
+async def dr36_top_n6(dut):
+    """The edge within a fine step of trim code 255 at N = 6, drifting later past it."""
+    await drift_past_end(dut, 6, bottom=False)
+
+
+@cocotb.test()
+async def dr36_search_room(dut):
+    """The typical injector at N = 10 with a falling edge of x0 within a fine step of code 0: the search
+    must take the edge that leaves the most room to both ends of the range."""
+    params = Params.typical()
+    step = fine_step(params, 0)
+    extra = edge_offset(params, 10, params.sampler_offset + 0.5 * step)
+    bench, index = await locked_bench(dut, params=params, ratio=10, knobs={"detector_extra": extra})
+    trim = bench.records[index].trim
+    check(room(trim) >= 64, f"the search ended at {trim:#04x}, {room(trim)} codes from an end")
+    await bench.run(1000)
+    low, high = check_static(bench.injected(index), "most room")
+    dut._log.info(f"trim {trim:#04x}, static error {low / PS:.1f} to {high / PS:.1f} ps")
+    check_no_lost(bench, index, "most room")

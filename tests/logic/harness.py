@@ -1,11 +1,12 @@
 """Logic bench harness around the plant"""
 
+import dataclasses
 import math
 
 import numpy as np
 from cocotb.triggers import Timer
 
-from maupil.model import Params, Plant
+from maupil.model import ICP_TABLE, Params, Plant
 
 PERIOD_PS = 10_000
 FALL_PS = 5_000
@@ -234,3 +235,37 @@ def nearest_band(params, ratio, scale=1.0):
     target = ratio * params.f_ref
     distances = [abs(scale * params.frequency(band, params.v_mid) - target) for band in range(16)]
     return min(range(16), key=lambda band: distances[band]), distances
+
+
+def narrow_params(ratio):
+    """The typical injector scaled so that its whole range holds one output period and half a fine step."""
+    if ratio not in ICP_TABLE:
+        raise ValueError(f"N = {ratio!r} is outside 6 to 10")
+    typical = Params.typical()
+    delays = typical.injector_delay
+    fine = (delays[31] - delays[0]) / 31
+    scale = 1 / (ratio * typical.f_ref) / (delays[-1] - delays[0] - 0.5 * fine)
+    return dataclasses.replace(typical, injector_delay=[delays[0] + scale * (delay - delays[0]) for delay in delays])
+
+
+def edge_offset(params, ratio, target, cycles=3000):
+    """Detector offset that puts a falling edge of x0 target after trim code 0, with injection off."""
+    if ratio not in ICP_TABLE:
+        raise ValueError(f"N = {ratio!r} is outside 6 to 10")
+    period = 1 / (ratio * params.f_ref)
+    band, _ = nearest_band(params, ratio)
+    plant = Plant(params)
+    for _ in range(cycles):
+        cycle = plant.cycle(band, 0, ICP_TABLE[ratio], ratio, 1, 0)
+    extra = (target - cycle.static_error) % period
+
+    # Keep the offset below the divider delay, because the plant clamps a detector edge
+    # that would come before its x2 edge
+    if extra > 300e-12:
+        extra -= period
+    return extra
+
+
+def room(code):
+    """Codes from a trim code to the nearer end of the range."""
+    return min(code, 255 - code)

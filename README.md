@@ -140,9 +140,11 @@ The extraction first missed the ring's own band_step row (17.3% at ss), because 
 
 ## Logic
 
-The logic (rtl/, top module `maupil_logic`) runs on ref. After reset it waits 6 µs for the bias (the ring's floor filter), searches the band with loop_en low (a binary search of 8-cycle waits and 32-cycle counts, then the two neighbouring codes over 128 cycles each, keeping the one nearer to 128), closes the loop, declares count lock after 8 windows of 16 cycles with exactly 16 fb edges, waits SETTLE, trims the injection with the pulse running and the switch held off (coarse steps, then a binary fine search on 16-sample majorities, the last decision repeated) and sets inj_en. When the ring's edge falls in a gap between two coarse units, the search takes the top fine codes of the lower unit rather than ending in cal_fail. fb is counted by a Gray counter in the fb domain, captured on the falling edge of ref and synchronised by two flops.
+The logic (rtl/, top module `maupil_logic`) runs on ref. After reset it waits 6 µs for the bias (the ring's floor filter), searches the band with loop_en low (a binary search of 8-cycle waits and 32-cycle counts, then the two neighbouring codes over 128 cycles each, keeping the one nearer to 128), closes the loop, declares count lock after 8 windows of 16 cycles with exactly 16 fb edges, waits SETTLE, trims the injection with the pulse running and the switch held off, and sets inj_en. fb is counted by a Gray counter in the fb domain, captured on the falling edge of ref and synchronised by two flops.
 
-In LOCKED, one cycle in 16 is a sampling cycle with the switch held off and the trim one or two fine steps later. The fine code moves one step only when both majorities agree. When it nears either end, the neighbouring coarse unit is probed in the sampling cycles, and the trim hands over to it in one update with injection on. No trim decision is taken in the first 200 cycles after injection is turned off. The fb count difference is accumulated from lock, and lost is set when it reaches 2 or when one window is off by 2, which turns injection off and restarts the band search. The window in progress at reset or arming is skipped, so a preset start sets no false lost. A lock timeout of 2048 cycles from loop close sets cal_fail, and the loop stays closed with injection off.
+The coarse and fine delay together span more than one output period at every N, so one to three falling edges of x0 lie inside the trim range. The trim search steps through all eight coarse units on 16-sample majorities and notes each unit whose fine range holds an edge. An edge in a gap between two coarse units counts for the lower unit, which then ends on its top fine codes. The search then runs the binary fine search (the last decision repeated) in the noted unit nearest the middle of the range, and also in the unit at the same distance from the other end when that one holds an edge too, and keeps the code with the most room to both ends. When no unit holds an edge, the search sets cal_fail.
+
+In LOCKED, one cycle in 16 is a sampling cycle with the switch held off and the trim one or two fine steps later. The fine code moves one step only when both majorities agree. When it nears either end of its coarse unit, the neighbouring unit is probed in the sampling cycles, and the trim hands over to it in one update with injection on. At the ends of the whole range there is no neighbouring unit, so the trim moves to the same ring edge one output period away instead. The sampling cycles scan the coarse units upwards from unit 1 for the next edge when tracking moves the code onto fine code 0 of unit 0 or asks to go below it. They scan downwards from unit 6 for the previous edge when tracking moves the code onto fine code 29 of unit 7, or as soon as the edge lies past the first sampling point of that code, because the sampling points sit one and two steps above the running code and the top code keeps a fine step less room than code 0. The scan takes 4 samples a coarse unit and the fine search of the unit it finds 8 samples a bit, so that the code waits at the end for as short a time as possible, and the trim then hands over in one update with injection on. A scan that finds no edge leaves the code where it is, and the next tracking decision starts another. No trim decision is taken in the first 200 cycles after injection is turned off. The fb count difference is accumulated from lock, and lost is set when it reaches 2 or when one window is off by 2, which turns injection off and restarts the band search. The window in progress at reset or arming is skipped, so a preset start sets no false lost. A lock timeout of 2048 cycles from loop close sets cal_fail, and the loop stays closed with injection off.
 
 | addr | register | fields |
 |---|---|---|
