@@ -161,6 +161,7 @@ module maupil_sequencer #(
     logic [7:0]  units_found;
     logic [2:0]  chosen;
     logic [7:0]  verified;
+    logic        verify_done;
     logic [4:0]  probe_trial;
     logic [4:0]  probe_kept;
     logic [4:0]  probe_last;
@@ -213,6 +214,7 @@ module maupil_sequencer #(
                          | (!second && top_ahead ? 8'd1 << (coarse - 3'd1) : 8'd0);
     assign chosen = middle_unit(units_found);
     assign verified = {coarse, early_code(fine_acc)};
+    assign verify_done = (second && (!majority || fine_acc == 5'd31)) || reruns == 2'd3;
 
     // tracking helpers
     assign run_coarse = run_trim[7:5];
@@ -498,8 +500,7 @@ module maupil_sequencer #(
                                     if (!second && majority) begin
                                         second <= 1'b1;
                                         trim_q <= {coarse, fine_acc == 5'd31 ? 5'd31 : fine_acc + 5'd1};
-                                    end else if (((second && (!majority || fine_acc == 5'd31)) || reruns == 2'd3)
-                                                 && partner_left) begin
+                                    end else if (verify_done && partner_left) begin
                                         // search the unit at the same distance from the other end
                                         state_q <= FINE;
                                         partner_left <= 1'b0;
@@ -510,7 +511,7 @@ module maupil_sequencer #(
                                         fine_acc <= '0;
                                         bit_index <= 3'd4;
                                         trim_q <= {~coarse, 5'b10000};
-                                    end else if ((second && (!majority || fine_acc == 5'd31)) || reruns == 2'd3) begin
+                                    end else if (verify_done) begin
                                         state_q <= LOCKED;
                                         if (best_valid && room(best_trim) >= room(verified)) begin
                                             run_trim <= best_trim;

@@ -265,7 +265,7 @@ bringup/ holds the C power-up sequence that the host runs on the logic's registe
 4. It reads DIV and ICP back. The logic sets ICP from N, so the program checks it against its own copy of the logic's ICP table (10 units at every N, in bringup/maupil_regs.h), which must be changed together with the RTL.
 5. It writes CTRL = 0x0D (start, allow_inj and track).
 6. It polls STATUS after every 128 reference cycles. LOCKED (state 9 with lock set) must hold for 8 polls in a row, cal_fail ends the run, and lost (sticky) is cleared and followed by CTRL = 0x0F (restart) at most twice. 64 polls in one attempt without an outcome are a time-out.
-7. It reads BAND and TRIM for its report. TRIM is the live code, which is one or two fine steps later in a sampling cycle.
+7. It reads BAND and TRIM for its report. TRIM is the live code, which in a sampling cycle is the code being sampled rather than the running code.
 
 Every outcome has its own exit code and one report line on stderr:
 
