@@ -30,7 +30,7 @@ Three versions of the tracking move were run on dr36_top_n6, which has the least
 | 2 | at the top, scan as soon as the edge lies past the first sampling point of fine code 29 | 37.2 ps |
 | 3 | as 2, with the fine search of the move on 8-sample majorities | 32.8 ps |
 
-The figures come from the logic bench (model plant, uncommitted changes on commit e024558). With the third version every case passes:
+The attempts ran in the logic bench (model plant, uncommitted changes on commit e024558). With the third version every case passes (logic bench, model plant, commit 13f6097):
 
 | case | trim at lock | move | static error over the case |
 |---|---|---|---|
@@ -40,6 +40,8 @@ The figures come from the logic bench (model plant, uncommitted changes on commi
 | dr36_top_n6 | 0xfd | to 0x00, 16.0 µs after lock | 9.7 to 32.8 ps |
 | dr36_search_room | 0x80 | none | 5.5 to 12.5 ps |
 
-The same lock run on the ss parameters now ends at trim code 99 at N = 10 and 128 at N = 9. Lock takes longer, because the search reads every coarse unit and sometimes two fine ranges: the lock run on the typical parameters gave 19.65 to 20.41 µs over N = 6 to 10 before and 21.17 to 22.66 µs after, and on the ss parameters 19.65 to 20.16 µs before and 21.36 to 22.88 µs after.
+The same lock run on the ss parameters (commit 13f6097) now ends at trim code 99 at N = 10 and 128 at N = 9. Lock takes longer, because the search reads every coarse unit and sometimes two fine ranges: the lock run on the typical parameters gave 19.65 to 20.41 µs over N = 6 to 10 before and 21.17 to 22.66 µs after, and on the ss parameters 19.65 to 20.16 µs before and 21.36 to 22.88 µs after.
 
 When the range exceeds one period by less than about a fine step and the ring's edge does not drift, the trim can move between the two ends of the range, because each end then sees the other edge within its reach. The injector's range is narrowest at ff, where coarse steps of 197 to 223 ps and a fine range of 391 ps at coarse unit 7 (model bench at ff, commit 5241f0d, schematic) give about 1.86 ns against the longest period of 1.67 ns, some 15 fine steps to spare. At ss the model bench's parameters above give 2.6 ns. Only the narrow injector of these cases comes near that limit.
+
+The spe bench's search now often ends in another coarse unit than before, where the ring's edge lies in the overlap of two fine ranges, and the residual then moves within its fine step. The spe bench at tt (`--samples 0`, RTL of commit 13f6097, extracted ring) gave after_trim_ps = -18.41 at trim code 72, where the search of commit e024558 on the same tables gives -14.71 at code 59. On the tables of an earlier spe run at ss with mismatch seeds 20001 to 20008, the search alone (`benches/logic.py search` on each sample's parameter file, RTL of commits e024558 and 13f6097) moved the residual by -8.4 to +9.0 ps, from -48.02 to 12.18 ps before to -39.05 to 15.34 ps after. The 16 mismatch samples of the static phase error row at tt were not run again.
