@@ -9,6 +9,9 @@ xinjector ref inj_en trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 i_inj n_sta
 + vdd 0 injector
 xbias icp3 icp2 icp1 icp0 i_int i_prop i_ring i_inj v_mid vdd 0 bias
 
+* the logic's loads on the divider and the samplers
+xlogic fb late0 late1 0 logic_loads
+
 vv_prop v_prop 0 dc {v_prop_hold}
 
 .ic v(x0)=0 v(fb)={vdd}

@@ -15,6 +15,9 @@ xsample0 late0 late0b 0 x0 vdd vdd 0 sg13g2_dfrbp_1
 xsample1 late1 late1b 0 x1 vdd vdd 0 sg13g2_dfrbp_1
 rpulse pulse 0 1k
 
+* the logic's loads on the divider and the samplers
+xlogic fb late0 late1 0 logic_loads
+
 * controls and band code, altered point by point
 vv_int v_int 0 dc {vdd/2}
 vv_prop v_prop 0 dc {vdd/2}

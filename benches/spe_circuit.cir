@@ -9,8 +9,9 @@ xload clk_out 0 cparasitic c=200f
 xw_ref ref 0 cparasitic c=4f
 xw_i_ring i_ring 0 cparasitic c=4f
 xw_i_inj i_inj 0 cparasitic c=4f
-xw_late0 late0 0 cparasitic c=4f
-xw_late1 late1 0 cparasitic c=4f
+
+* the logic's loads on the divider and the samplers
+xlogic fb late0 late1 0 logic_loads
 
 * Ring controls held. The table run starves the ring to its floor current in
 * the slowest band, where it only loads the pulse and takes fewer time points.
