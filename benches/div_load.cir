@@ -1,0 +1,41 @@
+* Maupil divider output into its loads
+.include div_load_params.spice
+
+vsupply vdd 0 {vdd}
+
+* x2 as a clock through 200 Ohm at N times the reference
+vx2 x2_s 0 pulse(0 {vdd} {x2_first} {edge} {edge} {x2_high} {x2_period})
+rx2 x2_s x2 200
+xw_x2 x2 0 cparasitic c=3f
+
+* Divider into its loads in maupil_core: the detector, the wire to it, and the
+* logic's pins and wire. The detector's reference is held low, so fb sets dn
+* once and leaves it set.
+xdiv x2 n3 n2 n1 n0 fb vdd 0 div
+xpfd 0 fb loop_en up upb dn dnb vdd 0 pfd
+xw_fb fb 0 cparasitic c=4f
+xlogic fb late0 late1 0 logic_loads
+rlate0 late0 0 1meg
+rlate1 late1 0 1meg
+
+vloop_en loop_en 0 dc {vdd}
+
+* The fb source of the detector benches, 50 ps edges through 200 Ohm into a
+* second detector and the same wire, for comparison. Only its input loads the
+* source, so this detector is held in reset.
+vsource source_s 0 pulse(0 {vdd} {x2_first} {edge} {edge} {x2_high} {x2_period})
+rsource source_s source 200
+xpfd_source 0 source 0 up_s upb_s dn_s dnb_s vdd 0 pfd
+xw_source source 0 cparasitic c=4f
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+* gmin stepping fails at ss and -40 C, so go straight to source stepping
+option gminsteps=0 noopiter
+tran 2p $&stop 0 $&step_max
+wrdata div_load.txt v(x2) v(fb) v(source)
+.endc
+.end
