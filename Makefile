@@ -136,6 +136,17 @@ crossings: setup netlists $(DRAWN)
 	-PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim benches/crossings.toml ring pump pump_dc --corner $(CROSSINGS) -j 2 $(SIM_FLAGS) --out build/crossings
 	@grep -H '^[a-z_]* = ' build/crossings/spec/*/*/command.log
 
+# The divider's output into the logic's loads at tt and at ss and ff at both
+# ends of the temperature range, outside CI. The figures are in each run's
+# command.log.
+DIV_LOAD_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
+.PHONY: div-load
+div-load: setup netlists
+	rm -rf build/div_load
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim benches/loads.toml div_load --corner $(DIV_LOAD_CORNERS) -j 1 --out build/div_load
+	@grep -H '^[a-z_]* = ' build/div_load/spec/*/*/command.log
+	@test "$$(cat build/div_load/spec/div_load/*/command.log | grep -c '^fb_edge_ps = ')" -eq 5 || { echo "div-load: a corner gave no figures"; exit 1; }
+
 # Layout of the drawn injected ring. Magic exits 0 after a failed script
 # line, so the rule also fails on an error in its log or on a missing GDS.
 # Magic writes rppd and rhigh without EXTBlock and rhigh without nSD, which

@@ -76,7 +76,7 @@ def statements(text, section):
 
 def point(tokens, at, last):
     """A DEF point '( x y [ext] )' from tokens[at], with '*' for the last value."""
-    if tokens[at] != "(":
+    if at >= len(tokens) or tokens[at] != "(":
         raise ValueError(f"expected '(' at '{' '.join(tokens[at:at + 4])}'")
     try:
         close = tokens.index(")", at)
@@ -286,7 +286,7 @@ def load(design, liberty, rc, name, run_um, run_layer=RUN_LAYER):
         pins.append(f"{cell}/{pin}")
         pin_pf += liberty[cell][pin]
 
-    # Routed length on its most used layer, else the placement's half-perimeter
+    # Take the routed length on its most used layer, else the placement's half-perimeter
     routed = bool(net.lengths)
     if routed:
         length = sum(net.lengths.values()) / design.units

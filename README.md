@@ -87,6 +87,7 @@ Every bench simulates the extraction of the drawn cell injected_ring, so `make t
 | `make bringup-code` | the C bring-up program in build/bringup_code (see Bring-up code) |
 | `make mismatch-corners` | the 16 mismatch samples of the duty and spe benches at ss and ff, outside CI |
 | `make crossings` | the ring and pump benches at the corner crossings, outside CI |
+| `make div-load` | the divider into the logic's load on fb at tt and at ss and ff at -40 and 125 °C, outside CI (see Loads of the logic) |
 | `make datasheet` | doc/datasheet.md from a finished sign-off run, whose project root or build folder is DATASHEET_FROM (default this clone) and whose name in the tables is DATASHEET_RUN |
 
 `.ci/run` installs what it needs, builds from source and calls `make test`.
@@ -100,12 +101,53 @@ Every bench simulates the extraction of the drawn cell injected_ring, so `make t
 | cp_prop | proportional pump and filter | current steering into R_p = 8 kΩ of rppd to v_mid with C_p = 1.5 pF across it (4 µA a unit). The switches are driven as cascodes through full-swing skewed gates and strong inverters, so a source or sink always has a path and short pulses move the same charge either way. The cascode levels sit at the diodes' own gate voltage, which keeps both current sources in saturation at 125 °C and 1.14 V. |
 | ring | oscillator, bank, injection switch | three current-starved inverters and a replica V-to-I (MNINT 30 µm / 0.5 µm on 0.8 square of rppd, MNPROP 7 µm / 0.5 µm on 4 squares). The floor current that lets the ring start is 5 units of i_min, filtered at about 120 kHz (0.25 MΩ of rhigh and 5.4 pF), so the V-to-I sets the bottom of every band and the range no longer follows the constant-gm bias. The starving chain's PMOS side is 0.78 µm long (MPD 120 µm, MPN 360 µm, heads 60 µm) and the n_starve branch carries three times pg's current, which keeps the chain's flicker noise low. A 4-bit binary bank of 2 µm cap_cmim units (6.3 fF) and a fixed 1.8 µm unit sit on every node, and a 1 µm / 0.13 µm pull-down on x0 is in series with a 0.7 µm / 0.26 µm limiter whose gate is the ring's own NMOS starving bias (n_starve), so the injected charge follows the stage current. pg and n_starve are ports, so the noise bench can hold them. |
 | injector | pulse generator, trim, samplers | a starved ramp with seven coarse units of about 0.25 ns (trim[7:5]) and 31 fine units (trim[4:0]) that hang on the same ramp, so the fine range is a fixed share of the coarse step (at least 1.15 times it) at every corner. The ramp's comparator trips near 0.45 V, so the fine switches keep their drive at ss, -40 °C and 1.14 V. An edge cutter whose width stage is a starved inverter on n_starve follows, with nine flops that retime trim and inj_en on the falling edge of ref, and two samplers that read sharpened copies of x0 and x1 (two inverters each, trip point at vdd/2) on a clock delayed by a copy of those inverters |
-| div | divider 4 to 15 | three TSPC 2/3 cells in a modulus chain with range extension, behind an input inverter on x2 |
+| div | divider 4 to 15 | three TSPC 2/3 cells in a modulus chain with range extension, behind an input inverter on x2, and a 16 µm / 8 µm output stage for the logic's load on fb |
 | bias | references | a constant-gm core with cascoded mirrors, icp-scaled outputs for both pumps, 20 µA for the ring and the injector, and v_mid from a 1 kΩ + 1 kΩ rppd divider with 6.2 pF, stiff enough that the proportional pump's current returns with a 3 ns time constant |
 | buf | output buffer | four tapered inverters from x1 into 200 fF |
 | injected_ring | the drawn cell | ring and buf, drawn together. Its ports are v_int v_prop i_ring band3 band2 band1 band0 pulse x0 x1 x2 n_starve pg clk_out vdd vss, in that order. The benches instantiate it in place of ring and buf and probe only its ports, so they run unchanged on its flat extraction. |
 
 The schematics are in cells/, one xschem file a cell with the reason for each size beside its device, edited in xschem or as text and netlisted by make. The ring and buffer schematics carry no estimated wire loads, because the drawn cell's extraction gives them. spice/core.spice connects the cells and holds the estimated wires between them, and behav/ holds the behavioural stand-ins. The benches are ngspice decks in benches/, each run by a short script that writes its parameter file and measures what it wrote. maupil/ holds the measurement code and the model, and rtl/ the logic.
+
+### Loads of the logic
+
+fb, late0 and late1 leave the analog core for the logic, and spice/core.spice loads them with what the logic's layout puts on them (subcircuit logic_loads). maupil_core instantiates it, and so does every bench deck that runs the divider or the samplers outside maupil_core (the spe, tuning, drawn-cell and loop timing decks). Each net carries the input pins of the logic's cells on it, at their capacitance in the kit's typ_1p20V_25C Liberty, and its wire. The wire is the routed length inside the logic on its most used layer, plus a run from the logic's port to the analog core, which is assumed as long as one side of the logic's die until the floor plan exists. Both are turned into capacitance with the flow platform's wire figure for their layer (setRC.tcl, 0.169 fF/µm on Metal2 and 0.183 fF/µm on Metal3), and every load is the kit's cparasitic. The figures come from `make flow` on commit e024558:
+
+| net | input pins | pins | wire in the logic | run to the core | total |
+|---|---|---|---|---|---|
+| fb | sg13g2_buf_16 A, the root of fb's clock tree | 17.05 fF | 154.1 µm on Metal2, 26.06 fF | 354.8 µm on Metal3, 64.86 fF | 107.97 fF |
+| late0 | sg13g2_dlygate4sd3_1 A, a hold buffer | 1.50 fF | 20.3 µm on Metal3, 3.71 fF | 354.8 µm on Metal3, 64.86 fF | 70.07 fF |
+| late1 | sg13g2_dlygate4sd3_1 A, a hold buffer | 1.50 fF | 20.3 µm on Metal3, 3.71 fF | 354.8 µm on Metal3, 64.86 fF | 70.07 fF |
+
+The assumed run is most of every load. The flow's own extraction of the same run (6_final.spef) gives 13.9 fF for fb's wire inside the logic and 2.3 fF for late0's, about half the setRC figure, so the table errs on the heavy side. fb also carries 4 fF of wire to the detector in maupil_core.
+
+tools/logic_loads.py prints the table from a finished flow run, and with `--spice` the lines of logic_loads. Run it after `make flow` as `build/venv/bin/python tools/logic_loads.py`, and paste its lines into spice/core.spice whenever the logic or its flow changes. tests/test_logic_loads.py checks that core.spice holds exactly the lines that it prints for tests/fixtures/logic_loads.def, a cut of that run's DEF, so the fixture must be cut again from the new run too.
+
+The divider's output stage was resized for this load (doc/failures/div-output-logic-load.md). The div_load bench (benches/div_load.py, configuration benches/loads.toml, `make div-load`) drives the divider from x2 at 800 MHz with N = 8 into the detector and the logic's load, and prints fb's delay from x2 and its 20 to 80% edges beside those of the fb source of the detector benches (50 ps edges through 200 Ω). It took 60 to 90 CPU seconds a corner. On commit 32f22d5:
+
+| corner | fb delay from x2 | fb rise | fb fall | detector benches' source |
+|---|---|---|---|---|
+| tt | 313.4 ps | 48.3 ps | 51.4 ps | 30.2 ps |
+| ss, 1.14 V, -40 °C | 427.9 ps | 63.5 ps | 67.4 ps | 30.1 ps |
+| ss, 1.14 V, 125 °C | 446.1 ps | 72.0 ps | 77.0 ps | 30.1 ps |
+| ff, 1.26 V, -40 °C | 227.4 ps | 33.1 ps | 36.8 ps | 30.3 ps |
+| ff, 1.26 V, 125 °C | 245.1 ps | 38.6 ps | 44.9 ps | 30.3 ps |
+
+The samplers' flops (sg13g2_dfrbp_1) drive late0 and late1 into 71 fF with the injector's own wire. At a 0.1 ns clock edge the kit's slow Liberty (slow_1p08V_125C) gives 0.63 ns from clock to output at that load, against 0.35 ns at the 4.8 fF of the earlier estimate, and a 0.45 ns rise. The flow's SDC allows the samplers 5 ns from the rising edge of ref. In the spe bench at ss on commit 32f22d5 the injector's longest code (224 plus the fine range) comes to about 3.4 ns, and the samplers' clock follows the pulse by about 0.3 ns, so late0 and late1 arrive by about 4.3 ns and the samplers are unchanged.
+
+The spe and model benches at tt with nominal devices, on the extracted ring, before the loads (commit e024558) and after them with the resized stage (commit 32f22d5), and the spe bench at ss:
+
+| figure | tt before | tt after | ss after |
+|---|---|---|---|
+| divider_delay_ps (spe) | 348.4 | 403.2 | 550.3 |
+| x0_to_fb_ps (spe) | 115.6 | 170.4 | 307.0 |
+| sampler_offset_ps (spe) | -36.42 | -36.58 | -41.93 |
+| after_trim_ps (spe) | -14.71 | -22.41 | -13.98 (-16.4 in the CI run of cb3b181) |
+| divider delay from x2 (model, median of 7) | 367.2 ps | 421.2 ps | |
+| bw_min_mhz, bw_max_mhz (model) | 2.788, 4.382 | 2.789, 4.300 | |
+| pm_min_deg (model) | 53.31 | 53.30 | |
+| jitter_ps, lock_us (model) | 4.445, 20.22 | 4.476, 20.41 | |
+
+Before the loads fb carried only the divider's own 1.1 fF in the spe and tuning decks, so the divider delay there is the unloaded one. The residual after trim lies between the samplers' decision point plus one fine step and plus two (doc/failures/spe-residual-ss.md), about -24 to -11 ps at tt, and the longer divider delay moved it within that window. The spe runs took 466 and 338 CPU seconds (user time of `signoff sim`) at tt before and after and 308 at ss, and the model runs 1159 and 967, on a machine shared with other runs.
 
 ### Drawn cell
 
