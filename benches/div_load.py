@@ -75,6 +75,11 @@ def figures(wave, vdd, settle):
     return found
 
 
+def slower_edge(found, name):
+    """The slower of an output's rise and fall."""
+    return max(found[f"{name}_rise"], found[f"{name}_fall"])
+
+
 def main():
     corner = Corner("div_load")
     vdd = corner.vdd
@@ -98,8 +103,8 @@ def main():
     print(f"fb_delay_ps = {1e12 * found['delay']:.1f}")
     print(f"fb_rise_ps = {1e12 * found['fb_rise']:.1f}")
     print(f"fb_fall_ps = {1e12 * found['fb_fall']:.1f}")
-    print(f"fb_edge_ps = {1e12 * max(found['fb_rise'], found['fb_fall']):.1f}")
-    print(f"source_edge_ps = {1e12 * max(found['source_rise'], found['source_fall']):.1f}")
+    print(f"fb_edge_ps = {1e12 * slower_edge(found, 'fb'):.1f}")
+    print(f"source_edge_ps = {1e12 * slower_edge(found, 'source'):.1f}")
     print(f"cpu_s = {sum(corner.cpu.values()):.1f}")
 
 

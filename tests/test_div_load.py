@@ -100,3 +100,8 @@ def test_too_few_fb_edges_fail():
     fb = trapezoids(time, [0.8e-9], 150e-12, 4e-9, 150e-12)
     with pytest.raises(measure.MeasureError):
         div_load.figures({"time": time, "v(x2)": x2, "v(fb)": fb, "v(source)": x2}, VDD, 5e-9)
+
+
+@pytest.mark.parametrize("rise, fall", [(40e-12, 70e-12), (70e-12, 40e-12)])
+def test_slower_edge_in_both_orders(rise, fall):
+    assert div_load.slower_edge({"fb_rise": rise, "fb_fall": fall}, "fb") == 70e-12
