@@ -20,7 +20,7 @@ The stage was sized for an estimate made before the logic was placed. The flow p
 
 ## Fix
 
-The output stage is now 16 µm / 8 µm (four and two fingers) and its driver 4 µm / 2 µm, a taper of 4 (commit 32f22d5). The retimer's output rt carries the larger driver, which slows its weak fall and so the falling edge of fb, which the detector does not use.
+The output stage is now 16 µm / 8 µm (four and two fingers) and its driver 4 µm / 2 µm, a taper of 4 (commit 32f22d5). The retimer's output rt carries the larger driver, which slows its weak fall and so the falling edge of fb, which neither the detector nor the logic uses.
 
 | corner | delay | rise | fall |
 |---|---|---|---|
