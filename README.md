@@ -147,7 +147,7 @@ The spe and model benches at tt with nominal devices, on the extracted ring, bef
 | pm_min_deg (model) | 53.31 | 53.30 | |
 | jitter_ps, lock_us (model) | 4.445, 20.22 | 4.476, 20.41 | |
 
-Before the loads fb carried only the divider's own 1.1 fF in the spe and tuning decks, so the divider delay there is the unloaded one. The residual after trim lies between the samplers' decision point plus one fine step and plus two (doc/failures/spe-residual-ss.md), about -24 to -11 ps at tt, and the longer divider delay moved it within that window. The spe runs took 466 and 338 CPU seconds (user time of `signoff sim`) at tt before and after and 308 at ss, and the model runs 1159 and 967, on a machine shared with other runs.
+The loop bench at tt on the circuits of commit 32f22d5 locked (locked = 1), with a spur of -58.77 dBc, 5.542 mW and a model agreement of 6.38% (-52.8 dBc, 5.52 mW and 14.5% in the CI run of cb3b181), in 1769 CPU seconds on the shared machine. Before the loads fb carried only the divider's own 1.1 fF in the spe and tuning decks, so the divider delay there is the unloaded one. The residual after trim lies between the samplers' decision point plus one fine step and plus two (doc/failures/spe-residual-ss.md), about -24 to -11 ps at tt, and the longer divider delay moved it within that window. The spe runs took 466 and 338 CPU seconds (user time of `signoff sim`) at tt before and after and 308 at ss, and the model runs 1159 and 967, on a machine shared with other runs.
 
 ### Drawn cell
 
