@@ -132,7 +132,7 @@ The divider's output stage was resized for this load (doc/failures/div-output-lo
 | ff, 1.26 V, -40 °C | 227.4 ps | 33.1 ps | 36.8 ps | 30.3 ps |
 | ff, 1.26 V, 125 °C | 245.1 ps | 38.6 ps | 44.9 ps | 30.3 ps |
 
-The samplers' flops (sg13g2_dfrbp_1) drive late0 and late1 into 71 fF with the injector's own wire. At a 0.1 ns clock edge the kit's slow Liberty (slow_1p08V_125C) gives 0.63 ns from clock to output at that load, against 0.35 ns at the 4.8 fF of the earlier estimate, and a 0.45 ns rise. The flow's SDC allows the samplers 5 ns from the rising edge of ref. In the spe bench at ss on commit 32f22d5 the injector's longest code (224 plus the fine range) comes to about 3.4 ns, and the samplers' clock follows the pulse by about 0.3 ns, so late0 and late1 arrive by about 4.3 ns and the samplers are unchanged.
+The samplers' flops (sg13g2_dfrbp_1) drive late0 and late1 into 71 fF with the injector's own wire. At a 0.1 ns clock edge the kit's slow Liberty (slow_1p08V_125C) gives 0.63 ns from clock to output at that load, against 0.35 ns at the 4.8 fF of the earlier estimate, and a 0.45 ns rise. The flow's SDC allows the samplers 5 ns from the rising edge of ref. In the spe bench at ss on commit 32f22d5 the injector's longest code (224 plus the fine range) comes to about 3.4 ns, which leaves almost 1 ns for the samplers' clock after the pulse, so the samplers are unchanged.
 
 The spe and model benches at tt with nominal devices, on the extracted ring, before the loads (commit e024558) and after them with the resized stage (commit 32f22d5), and the spe bench at ss:
 
