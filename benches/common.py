@@ -61,16 +61,24 @@ class Corner:
         self.cells = self.netlist.read_text()
         self.cpu = {}
 
-    def run(self, deck, name, params=None):
+    def run(self, deck, name, params=None, way=None):
         """Write the parameter file, unless the caller has, then copy the deck from
-        benches/ beside it and run it."""
+        benches/ beside it and run it, bounded and tried again other ways by
+        spice.run. A given way runs alone."""
         if params is not None:
             (self.folder / f"{deck}_params.spice").write_text("\n".join(params) + "\n")
-        say(self.bench, f"{self.name}: running {name}")
-        log, cpu = spice.run((ROOT / "benches" / f"{deck}.cir").read_text(), self.folder, name)
+        self.report(f"running {name}")
+        try:
+            log, cpu = spice.run((ROOT / "benches" / f"{deck}.cir").read_text(), self.folder, name, way, self.report)
+        except spice.SimulationError as error:
+            self.cpu[name] = self.cpu.get(name, 0.0) + error.cpu
+            raise
         self.cpu[name] = self.cpu.get(name, 0.0) + cpu
-        say(self.bench, f"{self.name}: {name} took {cpu:.1f} CPU seconds")
+        self.report(f"{name} took {cpu:.1f} CPU seconds")
         return log
+
+    def report(self, text):
+        say(self.bench, f"{self.name}: {text}")
 
     def includes(self, cells=None, core=None):
         """Models, cells and the core; a run may give the last two in a changed form."""
@@ -156,14 +164,12 @@ def window_rates(edges, starts, windows):
     return np.array(rates)
 
 
-def tuning_params(corner, points, first_file, op_gmin=False):
+def tuning_params(corner, points, first_file):
     """Parameter lines of the tuning deck for the points, the divider at N = 8 and
-    the pumps' bias at icp = 8. op_gmin gives each point's operating point gmin
-    stepping in place of source stepping."""
+    the pumps' bias at icp = 8."""
     params = corner.includes()
     params += [f".csparam vdd_level = {corner.vdd:g}", f".csparam points = {len(points)}",
-               f".csparam first_file = {first_file}", ".csparam timed = 1",
-               f".csparam op_gmin = {int(bool(op_gmin))}"]
+               f".csparam first_file = {first_file}", ".csparam timed = 1"]
     for index, point in enumerate(points):
         params += [f".csparam band_{index} = {point.band}", f".csparam v_int_{index} = {point.v_int:.6f}",
                    f".csparam v_prop_{index} = {point.v_prop:.6f}", f".csparam stop_{index} = {point.stop:.6e}",
@@ -175,12 +181,7 @@ def tuning_params(corner, points, first_file, op_gmin=False):
 def run_tuning(corner, name, points, first_file=1000):
     """Run the tuning deck once over the points, the divider at N = 8 and the pumps'
     bias at icp = 8, and return each point's output frequency and wave."""
-    try:
-        corner.run("loop_tuning", name, tuning_params(corner, points, first_file))
-    except spice.SimulationError as error:
-        say(corner.bench, f"{corner.name}: {name} failed ({error}); running it again with gmin stepping")
-        corner.run("loop_tuning", f"{name}_gmin", tuning_params(corner, points, first_file, op_gmin=True))
-
+    corner.run("loop_tuning", name, tuning_params(corner, points, first_file))
     rates, waves = [], []
     for index, point in enumerate(points):
         wave = spice.read_table(corner.folder / f"tuning_{first_file + index}.txt",

@@ -79,13 +79,8 @@ def run(corner, ratio, deck, params, waves):
     """Write the parameter file beside the circuit, run one deck and keep its waves
     under the ratio's name."""
     shutil.copyfile(ROOT / "benches/duty_circuit.cir", corner.folder / "duty_circuit.cir")
-    (corner.folder / "duty_params.spice").write_text("\n".join(params + [".csparam op_retry = 0"]) + "\n")
-    try:
-        corner.run(deck, f"n{ratio}_{deck}")
-    except spice.SimulationError as error:
-        say(f"n{ratio}_{deck} failed ({error}); running it again with ngspice's own operating point order")
-        (corner.folder / "duty_params.spice").write_text("\n".join(params + [".csparam op_retry = 1"]) + "\n")
-        corner.run(deck, f"n{ratio}_{deck}_retry")
+    (corner.folder / "duty_params.spice").write_text("\n".join(params) + "\n")
+    corner.run(deck, f"n{ratio}_{deck}")
     for name in waves:
         (corner.folder / f"{name}.txt").replace(corner.folder / f"n{ratio}_{name}.txt")
 

@@ -1,5 +1,6 @@
 * Maupil injection bench
 .include injection_params.spice
+.include attempt.spice
 
 vsupply vdd 0 {vdd}
 xload clk_out 0 cparasitic c=200f
@@ -30,9 +31,28 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
+* Leave out ngspice's transient operating point, which is bounded in simulated
+* time only. An operating point that fails ends the run, and the runner tries
+* the next way of attempt.spice.
+optran 1 1 1 0 1n 0
 * gmin stepping fails here at every corner, so go straight to source stepping
-option gminsteps=0 noopiter
-run
+if op_way > 0
+  option noopiter=$&op_noopiter gminsteps=$&op_gminsteps srcsteps=$&op_srcsteps itl1=$&op_itl1 itl2=$&op_itl2
+  option rshunt=1e12
+else
+  option gminsteps=0 noopiter
+end
+if gear > 0
+  option method=gear
+end
+
+* the run, bounded by its time points
+let step = max_step * step_scale
+let points = floor(point_factor * stop_time / max_step)
+delete all
+stop after $&points
+tran 5p $&stop_time 0 $&step
 wrdata injection.txt v(ref) v(pulse) v(x0)
+echo table injection.txt stop $&stop_time limit $&points
 .endc
 .end

@@ -210,7 +210,7 @@ def run_deck(corner, name, band, control_int=None, control_prop=None, inject=Fal
     lines += code_lines(BAND, bits(band, 4), vdd) + code_lines(DIVIDE, bits(RATIO, 4), vdd)
     lines += code_lines(PUMP, bits(ICP, 4), vdd) + code_lines(["inj_en"], [int(enable)], vdd)
     lines += trim_lines(list(schedule), vdd, ref_delay, ref_period, change)
-    lines += [f".tran 5p {stop:.6e} 0 {STEP:g}"]
+    lines += [f".csparam stop_time={stop:.6e} max_step={STEP:g}"]
     (folder / "injection_params.spice").write_text("\n".join(lines) + "\n")
     shutil.copyfile(DECK, folder / "injection.cir")
     _, cpu = spice.run((folder / "injection.cir").read_text(), folder, name)

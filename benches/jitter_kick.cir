@@ -2,6 +2,7 @@
 * The parameter file holds the corner, the cells, the stop time, the band code,
 * v_int and v_prop at the lock point, and the kick source into x0.
 .include jitter_kick_params.spice
+.include attempt.spice
 
 vsupply vdd 0 {vdd}
 xload clk_out 0 cparasitic c=200f
@@ -22,8 +23,28 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-option gminsteps=20 noopiter
+* Leave out ngspice's transient operating point, which is bounded in simulated
+* time only. An operating point that fails ends the run, and the runner tries
+* the next way of attempt.spice.
+optran 1 1 1 0 1n 0
+if op_way > 0
+  option noopiter=$&op_noopiter gminsteps=$&op_gminsteps srcsteps=$&op_srcsteps itl1=$&op_itl1 itl2=$&op_itl2
+  option rshunt=1e12
+else
+  option gminsteps=20 noopiter
+end
+if gear > 0
+  option method=gear
+end
+
+* the kicked ring, bounded by its time points
+let max_step = step
+let step = max_step * step_scale
+let points = floor(point_factor * stop / max_step)
+delete all
+stop after $&points
 tran $&step $&stop 0 $&step
 wrdata jitter_kick.txt v(x0) v(xosc.x2)
+echo table jitter_kick.txt stop $&stop limit $&points
 .endc
 .end

@@ -7,6 +7,7 @@
 * bias run. The parameter file holds the corner, the cells, v_int, v_prop, the band
 * and pump codes, the number of points and the held levels x2_k and x0_k.
 .include jitter_noise_params.spice
+.include attempt.spice
 
 vsupply vdd 0 {vdd}
 vv_int v_int 0 dc {v_int} ac 1
@@ -46,7 +47,19 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-option gminsteps=20 noopiter
+* Leave out ngspice's transient operating point, which is bounded in simulated
+* time only. An operating point that fails ends the run, and the runner tries
+* the next way of attempt.spice.
+optran 1 1 1 0 1n 0
+if op_way > 0
+  option noopiter=$&op_noopiter gminsteps=$&op_gminsteps srcsteps=$&op_srcsteps itl1=$&op_itl1 itl2=$&op_itl2
+  option rshunt=1e12
+else
+  option gminsteps=20 noopiter
+end
+if gear > 0
+  option method=gear
+end
 
 * hold pg and n_starve at the free copy's levels
 op

@@ -5,6 +5,7 @@
 * bias is read at n_starve and referred to v_int. The parameter file holds the
 * corner, the cells, the codes, v_int, v_prop and v_inj.
 .include jitter_pump_params.spice
+.include attempt.spice
 
 vsupply vdd 0 {vdd}
 
@@ -29,7 +30,19 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-option gminsteps=20 noopiter
+* Leave out ngspice's transient operating point, which is bounded in simulated
+* time only. An operating point that fails ends the run, and the runner tries
+* the next way of attempt.spice.
+optran 1 1 1 0 1n 0
+if op_way > 0
+  option noopiter=$&op_noopiter gminsteps=$&op_gminsteps srcsteps=$&op_srcsteps itl1=$&op_itl1 itl2=$&op_itl2
+  option rshunt=1e12
+else
+  option gminsteps=20 noopiter
+end
+if gear > 0
+  option method=gear
+end
 op
 wrdata jitter_pump_op.txt i(vv_int) i(vv_prop) i(vv_inj)
 noise v(sense_int) vv_int dec 8 1k 1g

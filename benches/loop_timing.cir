@@ -1,5 +1,6 @@
 * Maupil loop bench, open-loop ring, divider and injector timing
 .include loop_timing_params.spice
+.include attempt.spice
 
 * supply, output load, oscillator, injector and bias
 vsupply vdd 0 {vdd}
@@ -18,8 +19,28 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-option gminsteps=20 noopiter
-tran 5p $&stop_time 0 25p
+* Leave out ngspice's transient operating point, which is bounded in simulated
+* time only. An operating point that fails ends the run, and the runner tries
+* the next way of attempt.spice.
+optran 1 1 1 0 1n 0
+if op_way > 0
+  option noopiter=$&op_noopiter gminsteps=$&op_gminsteps srcsteps=$&op_srcsteps itl1=$&op_itl1 itl2=$&op_itl2
+  option rshunt=1e12
+else
+  option gminsteps=20 noopiter
+end
+if gear > 0
+  option method=gear
+end
+
+* the timing run, bounded by its time points
+let max_step = 25e-12
+let step = max_step * step_scale
+let points = floor(point_factor * stop_time / max_step)
+delete all
+stop after $&points
+tran 5p $&stop_time 0 $&step
 wrdata timing.txt v(ref) v(fb) v(x0) v(pulse)
+echo table timing.txt stop $&stop_time limit $&points
 .endc
 .end

@@ -3,6 +3,7 @@
 * time step; without it a point runs 12 ns, or 20 ns in the slow half of the bank.
 .csparam timed = 0
 .include loop_tuning_params.spice
+.include attempt.spice
 
 * supply, output load and the oscillator
 vsupply vdd 0 {vdd}
@@ -33,6 +34,10 @@ rcode_band0 band0_s band0 1k
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+* Leave out ngspice's transient operating point, which is bounded in simulated
+* time only and ran for many minutes on mismatch samples. An operating point that
+* fails ends the run, and the runner tries the next way of attempt.spice.
+optran 1 1 1 0 1n 0
 let point = 0
 while point < points
   * Start every point from a freshly parsed circuit. A point searched from the
@@ -42,11 +47,14 @@ while point < points
   * Go straight to source stepping, because the references and the pump
   * followers make the direct and gmin-stepped operating points slow (about 50 s
   * a point). Source stepping fails at -40 C on the extracted ring, where gmin
-  * stepping converges, so a run that failed is run again with op_gmin = 1.
-  if op_gmin > 0
-    option itl1=100 itl2=1000
+  * stepping converges, so a run that failed runs again the next way.
+  if op_way > 0
+    option noopiter=$&op_noopiter gminsteps=$&op_gminsteps srcsteps=$&op_srcsteps itl1=$&op_itl1 itl2=$&op_itl2
   else
     option gminsteps=0 noopiter itl1=1000 itl2=1000
+  end
+  if gear > 0
+    option method=gear
   end
   * A 1 pS shunt on every node lets the solver find the operating point at ss
   * and -40 C, where the off devices' leakage alone does not tie their nodes
@@ -78,10 +86,17 @@ while point < points
     end
     let step = 12e-12
   end
+
+  * run the point, bounded by its time points
+  let points_limit = floor(point_factor * stop / step)
+  let step = step * step_scale
+  delete all
+  stop after $&points_limit
   tran 5p $&stop 0 $&step
   let name = point + first_file
   set file = tuning_{$&name}.txt
   wrdata $file v(clk_out) v(fb) v(xosc.x2)
+  echo table $file stop $&stop limit $&points_limit
   destroy all
   let point = point + 1
 end

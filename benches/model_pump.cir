@@ -3,6 +3,7 @@
 * own. The parameter file steps the detector outputs: none, up, then dn. The
 * small-signal run splits the v_prop load into R_p with C_p and the v_mid node.
 .include model_pump_params.spice
+.include attempt.spice
 
 vsupply vdd 0 {vdd}
 
@@ -22,10 +23,30 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-option gminsteps=20 noopiter
+* Leave out ngspice's transient operating point, which is bounded in simulated
+* time only. An operating point that fails ends the run, and the runner tries
+* the next way of attempt.spice.
+optran 1 1 1 0 1n 0
+if op_way > 0
+  option noopiter=$&op_noopiter gminsteps=$&op_gminsteps srcsteps=$&op_srcsteps itl1=$&op_itl1 itl2=$&op_itl2
+  option rshunt=1e12
+else
+  option gminsteps=20 noopiter
+end
+if gear > 0
+  option method=gear
+end
 ac lin 1 $&f_ac $&f_ac
 wrdata model_pump_ac.txt real(i(vv_int)) imag(i(vv_int)) real(i(vv_prop)) imag(i(vv_prop)) real(v(v_mid)) imag(v(v_mid))
-tran 20p $&stop 0 100p
+
+* the transient, bounded by its time points
+let max_step = 100e-12
+let step = max_step * step_scale
+let points = floor(point_factor * stop / max_step)
+delete all
+stop after $&points
+tran 20p $&stop 0 $&step
 wrdata model_pump.txt i(vv_int) i(vv_prop) v(v_mid)
+echo table model_pump.txt stop $&stop limit $&points
 .endc
 .end

@@ -1,5 +1,6 @@
 * Maupil pump match bench
 .include pump_dc_params.spice
+.include attempt.spice
 
 vsupply vdd 0 {vdd}
 .csparam supply={vdd}
@@ -56,10 +57,17 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
+* Leave out ngspice's transient operating point, which is bounded in simulated
+* time only. An operating point that fails ends the run, and the runner tries
+* the next way of attempt.spice.
+optran 1 1 1 0 1n 0
 * Keep ngspice's own dynamic gmin stepping, because the OSDI models ignore the
 * device gmin that gminsteps > 1 steps. The 1 pS shunt on every node ties the
 * nodes that only off devices reach, without which ss at -40 C can stall.
 option rshunt=1e12
+if op_way > 0
+  option noopiter=$&op_noopiter gminsteps=$&op_gminsteps srcsteps=$&op_srcsteps itl1=$&op_itl1 itl2=$&op_itl2
+end
 
 * idle, up and dn at icp = 15
 dc vforce 0.3 0.9 0.025

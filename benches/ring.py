@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Ring bench figures"""
 
-import copy
 import json
 import os
 import sys
@@ -60,13 +59,6 @@ class RingPoint(TuningPoint):
         """The same point guessed at its slow margin, for a run that found too few edges."""
         return RingPoint(self.band, self.v_int, self.v_prop, self.guess * self.margins["slow"], **self.margins)
 
-    def finer(self):
-        """The same point at half its longest time step, for a run that stopped on a
-        time step too small (rerun as it was, it stops at the same instant)."""
-        point = copy.copy(self)
-        point.step = self.step / 2
-        return point
-
 
 def alone_includes():
     """Include lines of the drawn cell's surroundings in the alone deck."""
@@ -78,11 +70,12 @@ def alone_includes():
     return [f".include {path}" for path in paths]
 
 
-def run_points(corner, name, points, first_file, deck="loop_tuning", op_gmin=False):
-    """Run a tuning deck over the points (N = 8, icp = 8) and return each point's
-    output rate, None where its window holds fewer edges than the point needs, or
-    FAILED where ngspice stopped inside the point."""
-    params = tuning_params(corner, points, first_file, op_gmin)
+def run_points(corner, name, points, first_file, deck="loop_tuning", way=spice.Way()):
+    """Run a tuning deck over the points (N = 8, icp = 8) the given way, and return
+    each point's output rate, None where its window holds fewer edges than the
+    point needs, or FAILED where ngspice stopped inside the point, with the part
+    of the run that failed (spice.OPERATING_POINT or spice.TRANSIENT) or None."""
+    params = tuning_params(corner, points, first_file)
     if deck == "ring_alone":
         params = alone_includes() + params
 
@@ -90,18 +83,17 @@ def run_points(corner, name, points, first_file, deck="loop_tuning", op_gmin=Fal
     # Old waves are removed first, so a point that wrote nothing can't read one.
     for index in range(len(points)):
         (corner.folder / f"tuning_{first_file + index}.txt").unlink(missing_ok=True)
-    before = os.times()
+    part = None
     try:
-        corner.run(deck, name, params)
-    except spice.SimulationError:
-        after = os.times()
-        corner.cpu[name] = (after.children_user - before.children_user) + (after.children_system
-                                                                            - before.children_system)
+        corner.run(deck, name, params, way=way)
+    except spice.Unfinished as error:
+        part = error.kind
         say("ring", f"{corner.name}: {name} stopped early, see {corner.folder / (name + '.log')}; its whole "
             f"points are kept")
 
-    return [point_rate(corner.folder / f"tuning_{first_file + index}.txt", point, corner.vdd)
-            for index, point in enumerate(points)]
+    rates = [point_rate(corner.folder / f"tuning_{first_file + index}.txt", point, corner.vdd)
+             for index, point in enumerate(points)]
+    return rates, part
 
 
 def point_rate(path, point, vdd):
@@ -133,14 +125,14 @@ def window_rate(trains, least):
 
 def measure_points(corner, name, points, first_file, deck="loop_tuning"):
     """Rates of every point. A point with too few edges runs again at its slow margin,
-    and a point inside which ngspice stopped runs again at half its time step, in a new
-    run whose operating points are gmin-stepped."""
+    and a point inside which ngspice stopped runs again the next way after the part
+    that failed (spice.Way.after)."""
     rates = [None] * len(points)
     pending = list(range(len(points)))
-    op_gmin = False
+    way = spice.Way()
     for attempt in range(RETRIES + 1):
-        found = run_points(corner, f"{name}_{attempt}" if attempt else name, [points[i] for i in pending],
-                           first_file + 100 * attempt, deck, op_gmin)
+        found, part = run_points(corner, f"{name}_{attempt}" if attempt else name, [points[i] for i in pending],
+                                 first_file + 100 * attempt, deck, way)
         for index, rate in zip(pending, found):
             rates[index] = rate
         pending = [index for index in pending if rates[index] is None or rates[index] is FAILED]
@@ -148,15 +140,16 @@ def measure_points(corner, name, points, first_file, deck="loop_tuning"):
             return np.array(rates)
         for index in pending:
             point = points[index]
-            if rates[index] is FAILED:
-                say("ring", f"{corner.name}: band {point.band} at v_int {point.v_int:.3f} V stopped, "
-                    f"running it again at half the time step, from a gmin-stepped operating point")
-                points[index] = point.finer()
-                op_gmin = True
-            else:
+            if rates[index] is not FAILED:
                 say("ring", f"{corner.name}: band {point.band} at v_int {point.v_int:.3f} V held too few "
                     f"edges, running it again slower")
                 points[index] = point.slower()
+        if any(rates[index] is FAILED for index in pending):
+            following = way.after(part or spice.TRANSIENT)
+            if following is None:
+                break
+            say("ring", f"{corner.name}: the points that stopped run again with {following}")
+            way = following
     point = points[pending[0]]
     raise measure.MeasureError(f"band {point.band} at v_int {point.v_int:.3f} V: no rate after {RETRIES} "
                                f"more runs")

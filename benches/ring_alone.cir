@@ -3,6 +3,7 @@
 * its surroundings, the divider and pump codes, and each point's band, controls,
 * stop time and time step.
 .include ring_alone_params.spice
+.include attempt.spice
 
 vsupply vdd 0 {vdd}
 xload clk_out 0 cparasitic c=200f
@@ -39,16 +40,23 @@ rcode_band0 band0_s band0 1k
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+* Leave out ngspice's transient operating point, which is bounded in simulated
+* time only. An operating point that fails ends the run, and the ring bench runs
+* the point again the next way of attempt.spice.
+optran 1 1 1 0 1n 0
 let point = 0
 while point < points
   * Start each point from a freshly parsed circuit and set the options again,
   * since reset drops them. The operating point and the 1 pS node shunt are
   * those of the full ring bench (benches/loop_tuning.cir).
   reset
-  if op_gmin > 0
-    option itl1=100 itl2=1000
+  if op_way > 0
+    option noopiter=$&op_noopiter gminsteps=$&op_gminsteps srcsteps=$&op_srcsteps itl1=$&op_itl1 itl2=$&op_itl2
   else
     option gminsteps=0 noopiter itl1=1000 itl2=1000
+  end
+  if gear > 0
+    option method=gear
   end
   option rshunt=1e12
   option numdgt=12
@@ -68,13 +76,18 @@ while point < points
   let control = v_prop_$&point
   alter vv_prop dc = $&control
 
-  * run the point and write its output
+  * run the point, bounded by its time points, and write its output
   let stop = stop_$&point
   let step = step_$&point
+  let points_limit = floor(point_factor * stop / step)
+  let step = step * step_scale
+  delete all
+  stop after $&points_limit
   tran 5p $&stop 0 $&step
   let name = point + first_file
   set file = tuning_{$&name}.txt
   wrdata $file v(clk_out) v(fb) v(xosc.x2)
+  echo table $file stop $&stop limit $&points_limit
   destroy all
   let point = point + 1
 end

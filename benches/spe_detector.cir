@@ -1,5 +1,6 @@
 * Maupil static phase error bench, detector and pump charge balance
 .include spe_detector_params.spice
+.include attempt.spice
 
 vsupply vdd 0 {vdd}
 
@@ -38,11 +39,29 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
+* Leave out ngspice's transient operating point, which is bounded in simulated
+* time only and ran for many minutes on mismatch samples. An operating point that
+* fails ends the run, and the runner tries the next way of attempt.spice.
+optran 1 1 1 0 1n 0
 * Leave gmin stepping at ngspice's dynamic default. A set gminsteps selects the
 * older form, which the compiled transistor models ignore, and at ff with
 * mismatch the transient operating point that followed it failed.
-option noopiter
-tran 5p $&detector_stop 0 $&detector_step
+if op_way > 0
+  option noopiter=$&op_noopiter gminsteps=$&op_gminsteps srcsteps=$&op_srcsteps itl1=$&op_itl1 itl2=$&op_itl2
+  option rshunt=1e12
+else
+  option noopiter
+end
+if gear > 0
+  option method=gear
+end
+
+* fb against ref, bounded by its time points
+let step = detector_step * step_scale
+let points = floor(point_factor * detector_stop / detector_step)
+stop after $&points
+tran 5p $&detector_stop 0 $&step
 wrdata detector.txt v(ref) v(fb) i(vhold)
+echo table detector.txt stop $&detector_stop limit $&points
 .endc
 .end

@@ -67,16 +67,6 @@ def test_point_rate_of_a_slower_wave(tmp_path):
     assert ring.point_rate(tmp_path / "tuning_1.txt", point, VDD) == pytest.approx(600e6, rel=1e-6)
 
 
-def test_finer_point_halves_only_the_step():
-    print("ring: a stopped point runs again at half its time step")
-    point = fine_point(1e9)
-    finer = point.finer()
-    assert finer.step == pytest.approx(point.step / 2, rel=1e-12)
-    assert (finer.band, finer.v_int, finer.v_prop) == (point.band, point.v_int, point.v_prop)
-    assert (finer.settle, finer.stop, finer.guess) == (point.settle, point.stop, point.guess)
-    assert point.step == pytest.approx(2 * finer.step, rel=1e-12)
-
-
 def test_point_rate_with_too_few_edges(tmp_path):
     print("ring: a point whose window holds one period is run again")
     point = fine_point(2e9)
@@ -111,13 +101,14 @@ class FakeCorner:
 
     def __init__(self, folder, rate, text=None):
         self.folder, self.rate, self.text = folder, rate, text
-        self.name, self.vdd, self.cpu, self.decks = "tt", VDD, {}, []
+        self.name, self.vdd, self.cpu, self.decks, self.ways = "tt", VDD, {}, [], []
 
     def includes(self):
         return []
 
-    def run(self, deck, name, params):
+    def run(self, deck, name, params, way=None):
         self.decks.append(deck)
+        self.ways.append(way)
         values = dict(re.findall(r"^\.csparam (\w+) = (\S+)$", "\n".join(params), re.M))
         for index in range(int(values["points"])):
             path = self.folder / f"tuning_{int(values['first_file']) + index}.txt"
@@ -155,3 +146,36 @@ def test_alone_needs_its_surroundings(monkeypatch, tmp_path):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
     with pytest.raises(spice.SimulationError):
         ring.alone_includes()
+
+
+class StoppingCorner(FakeCorner):
+    """A corner whose first runs stop inside their last point, as the part given."""
+
+    def __init__(self, folder, rate, parts):
+        super().__init__(folder, rate)
+        self.parts = list(parts)
+
+    def run(self, deck, name, params, way=None):
+        super().run(deck, name, params, way)
+        if self.parts:
+            part = self.parts.pop(0)
+            values = dict(re.findall(r"^\.csparam (\w+) = (\S+)$", "\n".join(params), re.M))
+            path = self.folder / f"tuning_{int(values['first_file']) + int(values['points']) - 1}.txt"
+            path.write_text(path.read_text().splitlines()[0] + "\n0 0\n")
+            raise spice.Unfinished(f"{name} stopped", part, way)
+
+
+def test_stopped_points_run_again_the_next_way(tmp_path):
+    print("ring: a point whose operating point failed, then whose transient stopped, takes the next ways")
+    corner = StoppingCorner(tmp_path, 1e9, [spice.OPERATING_POINT, spice.TRANSIENT])
+    points = [fine_point(1e9) for _ in range(3)]
+    rates = ring.measure_points(corner, "ring_fine", points, 2000)
+    assert rates == pytest.approx([1e9] * 3, rel=1e-3)
+    assert corner.ways == [spice.Way(0, 0), spice.Way(1, 0), spice.Way(1, 1)]
+
+
+def test_a_point_that_keeps_stopping_fails(tmp_path):
+    print("ring: a point that stops every way gives no rate")
+    corner = StoppingCorner(tmp_path, 1e9, [spice.TRANSIENT] * 5)
+    with pytest.raises(ring.measure.MeasureError):
+        ring.measure_points(corner, "ring_fine", [fine_point(1e9)] * 2, 2000)
