@@ -243,6 +243,11 @@ def run(deck, folder, name, way=None, report=None, launcher=launch):
             report(f"{label}: {error.kind} failed; running it again with {following}")
             current = following
 
+            # Remove the failed attempt's tables, so the next can't pass on them
+            failed_log = Path(folder) / f"{label}.log"
+            for found in TABLE.finditer(failed_log.read_text() if failed_log.is_file() else ""):
+                (Path(folder) / found.group(1)).unlink(missing_ok=True)
+
 
 def read_table(path, names):
     """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""

@@ -150,6 +150,20 @@ def test_retries_follow_the_failed_part(tmp_path):
     assert (tmp_path / "free_retry1.log").read_text().startswith(LIMIT_MET)
 
 
+def test_a_retry_does_not_pass_on_the_last_attempts_table(tmp_path):
+    print("runner: a retry that writes no table fails, although the attempt before wrote a whole one")
+
+    def launcher(deck, folder, name):
+        if name == "free":
+            write_wave(folder / "wave.txt", STOP)
+            return LIMIT_MET + echo(), 1.0, 0
+        return echo(), 1.0, 0
+
+    with pytest.raises(spice.SimulationError) as raised:
+        spice.run("* deck\n", tmp_path, "free", launcher=launcher, report=print)
+    assert "holds no time point" in str(raised.value)
+
+
 def test_every_way_failing_is_an_error_with_its_cpu(tmp_path):
     print("runner: when no way finishes, the run fails plainly after every transient setting")
     fake = FakeNgspice({Way(0, step): (TOO_SMALL, 0.5 * STOP, 0) for step in range(len(spice.TRANSIENTS))})

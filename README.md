@@ -215,6 +215,18 @@ Every bench includes the corner's header and the netlist of its cells from signo
 | reset | Icarus: every output of `maupil_logic` after reset, and after a preset start | unknown_outputs |
 | bringup | the C bring-up program against the RTL around the model's plant, over the pipe shim (see Bring-up code) | failures, locked, cases |
 
+### Bounded runs
+
+Every ngspice run of the benches goes through `run()` in maupil/spice.py, which bounds it by counts and runs it again another way when it does not finish. Each transient in a deck is preceded by `stop after N`, where N is ten times its stop time over its own step cap; the spe and duty decks take 1.04 to 1.2 times that ratio, so a run that reaches N is crawling, and ngspice ends it and reports the limit met. ngspice's fallback after a failed operating point, a transient operating point bounded in simulated time only, is left out of every deck (`optran 1 1 1 0 1n 0`), so an operating point either converges within its method's iteration counts or fails at once. A run is unfinished when its log shows the limit met or a numerical failure (an operating point that failed, a time step too small, a singular matrix, an iteration limit), or when a table that the deck names in its `echo table NAME stop T limit N` line ends before T. The runner then writes attempt.spice, which every deck includes, and runs the deck again. An operating point that failed moves to the next method and a transient that failed to the next setting, keeping the other part:
+
+| step | operating point | transient |
+|---|---|---|
+| 1 | the deck's own options | trap at the deck's step cap |
+| 2 | direct, then dynamic gmin and source stepping (itl1 = 100, itl2 = 1000), 1 pS on every node | trap at half the step cap |
+| 3 | source stepping alone (itl1 = itl2 = 1000), 1 pS on every node | gear at half the step cap |
+
+A run that no way finishes fails with SimulationError, which lists every attempt, and a deck error (an unknown subcircuit, a missing vector, a refused limit) fails at once. The tuning deck's gmin retry and the duty decks' own retry are the second operating point method, and the ring bench runs its stopped points again the next way. Each attempt's log is kept beside the first as NAME_retryK.log.
+
 ### Loop bench
 
 The loop bench uses the specification's two-run form at every corner, because the transistor loop needs about 110 reference cycles to settle from a phase step after the gain redesign (over 30 minutes a corner).
