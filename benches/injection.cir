@@ -19,8 +19,7 @@ rhold pulse_ring 0 {hold_ohms}
 vv_int v_int 0 dc {control_int}
 vv_prop v_prop 0 dc {control_prop}
 
-* reference through 200 Ohm
-vref ref_s 0 pulse(0 {vdd} {ref_delay} 50p 50p {ref_period / 2 - 50p} {ref_period})
+* reference through 200 Ohm, its source vref in the parameter file
 rref ref_s ref 200
 
 .ic v(x0)=0 v(fb)={vdd}
@@ -33,6 +32,6 @@ option numdgt=12
 * gmin stepping fails here at every corner, so go straight to source stepping
 option gminsteps=0 noopiter
 run
-wrdata injection.txt v(ref) v(pulse) v(x0)
+wrdata injection.txt v(ref) v(pulse) v(x0) v(xinjector.edge) v(xinjector.sample_edge)
 .endc
 .end

@@ -15,6 +15,7 @@ from common import BAND, CODE_OHMS, DIVIDE, EDGE, PUMP, TRIM, Corner, bits  # no
 from maupil import measure, spice  # noqa: E402
 
 DECK = ROOT / "benches/injection.cir"
+WAVES = ["time", "v(ref)", "v(pulse)", "v(x0)", "v(xinjector.edge)", "v(xinjector.sample_edge)"]
 TARGET_HZ = 800e6
 RATIO = 8
 ICP = 8
@@ -23,19 +24,38 @@ REF_DELAY = 1e-9
 STEP = 25e-12
 SETTLE = 3e-9
 FREE_STOP = 10e-9
-GAIN_STEP = 0.05
-# Trim codes of the retiming run, one a reference cycle: full swings, then the
-# coarse and fine hand-overs at both ends of a fine range
-TRIM_SCHEDULE = (0, 0, 255, 0, 63, 64, 32, 31, 0)
 BASE_TRIM = 0
 CHANGE_AFTER_FALL = 100e-12
-FIRST_ERROR = -70e-12
-ERROR_STEP = 30e-12
-PULSES = 7
-RING_CYCLES_PER_PULSE = 6
+
+# Sweep targets. Before the coarse run has measured any, each pulse is taken to
+# advance the ring by PRIOR_CORRECTION.
+FIRST_ERROR = -35e-12
+ERROR_STEP = 6e-12
+PULSES = 15
+COARSE_EVERY = 3
+FILL_RUNS = 2
+PRIOR_CORRECTION = 5e-12
+RING_CYCLES_PER_PULSE = 5
 SKIP_EDGES = 2
-LATE_WINDOW = (0.0, 80e-12)
-EARLY_WINDOW = (-80e-12, 0.0)
+GROUP_EDGES = 4
+
+# The ring's period still drifts by a picosecond in its first 8 ns from the
+# operating point, so every run's first pulse comes after that
+FIRST_PULSE = 10e-9
+
+# A first reference edge only retimes the enable, so each run's first pulse
+# follows the second edge
+RETIME_LEAD = 4e-9
+RETIME_HIGH = 1e-9
+PROBE_FIRST = 0.3e-9
+PROBE_STOP = 1.6e-9
+CUTTER_WINDOW = 0.4e-9
+
+# Least slope over the trim's residual and its mismatch spread
+SLOPE_LOW = -25e-12
+SLOPE_HIGH = 40e-12
+SLOPE_WINDOW = 24e-12
+SLOPE_POINTS = 3
 
 
 def say(text):
@@ -58,12 +78,17 @@ def ring_phase(edges, period):
     return float(np.angle(np.mean(np.exp(1j * angle))) / (2 * np.pi) * period) % period
 
 
-def injection_pairs(falls, pulses, period, skip=SKIP_EDGES):
+def injection_pairs(falls, pulses, period, skip=SKIP_EDGES, edges=GROUP_EDGES):
     """For each injected edge, the ring's own falling edge of x0 minus the injected
     edge (positive when the ring is late), and the advance of the ring's later
-    edges that the pulse gave. The ring's own phase comes from its edges between
-    the previous pulse and this one, and the advanced phase from the edges after
-    this pulse, each group leaving out the first skip edges after a pulse."""
+    edges that the pulse gave.
+
+    The last edges before the pulse and the first after it, each group leaving
+    out the first skip edges after a pulse and holding at most edges edges, are
+    fitted together by a line in the edge count with a step at the pulse. The
+    line's slope is the ring's own period there, so a ring whose period still
+    drifts from its start gives no offset, and the step is the advance.
+    """
     falls = np.asarray(falls, dtype=float)
     pulses = np.asarray(pulses, dtype=float)
     if pulses.size < 1:
@@ -72,16 +97,19 @@ def injection_pairs(falls, pulses, period, skip=SKIP_EDGES):
         raise measure.MeasureError("injected edges out of order")
     pairs = []
     for index, pulse in enumerate(pulses):
-        start = pulses[index - 1] + (skip + 0.5) * period if index else falls[0] - period / 2
+        start = pulses[index - 1] + (skip + 0.5) * period if index else -np.inf
         stop = pulses[index + 1] - period / 2 if index + 1 < pulses.size else np.inf
-        before = falls[(falls > start) & (falls < pulse - period / 2)]
-        after = falls[(falls > pulse + (skip - 0.5) * period) & (falls < stop)]
+        before = falls[(falls > start) & (falls < pulse - period / 2)][-edges:]
+        after = falls[(falls > pulse + (skip - 0.5) * period) & (falls < stop)][:edges]
         if before.size < 2 or after.size < 2:
             raise measure.MeasureError(f"too few ring edges around injected edge {index}")
-        own = ring_phase(before, period)
-        error = float(wrap(own - pulse, period))
-        correction = float(wrap(own - ring_phase(after, period), period))
-        pairs.append([error, correction])
+        times = np.concatenate([before, after])
+        count = np.round((times - before[0]) / period)
+        step = np.concatenate([np.zeros(before.size), np.ones(after.size)])
+        basis = np.column_stack([np.ones(times.size), count, step])
+        (origin, own_period, advance), *_ = np.linalg.lstsq(basis, times, rcond=None)
+        own = origin + own_period * np.round((pulse - origin) / own_period)
+        pairs.append([float(own - pulse), float(-advance)])
     return pairs
 
 
@@ -190,14 +218,37 @@ def trim_lines(schedule, vdd, ref_delay, ref_period, change=CHANGE_AFTER_FALL):
     return lines
 
 
+def reference_lines(rises, vdd, highs):
+    """The reference source, rising at the given times and high for the given times."""
+    rises = np.asarray(rises, dtype=float)
+    highs = np.broadcast_to(np.asarray(highs, dtype=float), rises.shape)
+    if rises.size == 0:
+        return ["vref ref_s 0 dc 0"]
+    falls = rises + highs
+    if rises[0] <= 0 or np.any(highs <= EDGE) or np.any(rises[1:] <= falls[:-1] + EDGE):
+        raise measure.MeasureError("reference edges must be positive, ascending and apart")
+    points = ["0 0"]
+    for rise, fall in zip(rises, falls):
+        points += [f"{rise:.6e} 0", f"{rise + EDGE:.6e} {vdd:g}", f"{fall:.6e} {vdd:g}", f"{fall + EDGE:.6e} 0"]
+    return [f"vref ref_s 0 pwl({' '.join(points)})"]
+
+
+def periodic(ref_delay, ref_period, stop):
+    return np.arange(ref_delay, stop, ref_period) if ref_delay < stop else np.array([])
+
+
 def run_deck(corner, name, band, control_int=None, control_prop=None, inject=False, enable=False,
              schedule=(BASE_TRIM,), ref_delay=REF_DELAY, ref_period=REF_PERIOD, stop=FREE_STOP,
-             change=CHANGE_AFTER_FALL):
-    """Write the parameter file, run the deck once and read its waves."""
+             change=CHANGE_AFTER_FALL, ref_rises=None, ref_highs=None):
+    """Write the parameter file, run the deck once and read its waves. The reference
+    rises every ref_period from ref_delay, high for half of it, or at ref_rises and
+    for ref_highs where they are given."""
     vdd = corner.vdd
     v_mid = vdd / 2
     control_int = v_mid if control_int is None else control_int
     control_prop = v_mid if control_prop is None else control_prop
+    rises = periodic(ref_delay, ref_period, stop) if ref_rises is None else ref_rises
+    highs = ref_period / 2 if ref_highs is None else ref_highs
     folder = Path(corner.folder)
     folder.mkdir(parents=True, exist_ok=True)
     lines = ["* injection bench parameters",
@@ -205,8 +256,8 @@ def run_deck(corner, name, band, control_int=None, control_prop=None, inject=Fal
              f".include {corner.netlist}",
              f".include {ROOT / 'spice/core.spice'}",
              f".param link_ohms={'1m' if inject else '1e12'} hold_ohms={'1e12' if inject else '1m'}",
-             f".param control_int={control_int:.6f} control_prop={control_prop:.6f}",
-             f".param ref_delay={ref_delay:.6e} ref_period={ref_period:.6e}"]
+             f".param control_int={control_int:.6f} control_prop={control_prop:.6f}"]
+    lines += reference_lines(rises, vdd, highs)
     lines += code_lines(BAND, bits(band, 4), vdd) + code_lines(DIVIDE, bits(RATIO, 4), vdd)
     lines += code_lines(PUMP, bits(ICP, 4), vdd) + code_lines(["inj_en"], [int(enable)], vdd)
     lines += trim_lines(list(schedule), vdd, ref_delay, ref_period, change)
@@ -214,7 +265,7 @@ def run_deck(corner, name, band, control_int=None, control_prop=None, inject=Fal
     (folder / "injection_params.spice").write_text("\n".join(lines) + "\n")
     shutil.copyfile(DECK, folder / "injection.cir")
     _, cpu = spice.run((folder / "injection.cir").read_text(), folder, name)
-    wave = spice.read_table(folder / "injection.txt", ["time", "v(ref)", "v(pulse)", "v(x0)"])
+    wave = spice.read_table(folder / "injection.txt", WAVES)
     (folder / "injection.txt").rename(folder / f"{name}.txt")
     return wave, cpu
 
@@ -223,6 +274,7 @@ class Bench:
     def __init__(self, corner):
         self.corner = corner
         self.cpu = {}
+        self.free = {}
 
     def run(self, name, **kwargs):
         wave, cpu = run_deck(self.corner, name, **kwargs)
@@ -238,7 +290,10 @@ class Bench:
         wave = self.run(name or f"free_band{band:02d}", band=band, control_int=control_int, control_prop=control_prop,
                         ref_delay=1.0)
         falls = self.falls(wave)
-        return measure.frequency(falls[falls > SETTLE])
+        falls = falls[falls > SETTLE]
+        if name is None:
+            self.free[band] = falls
+        return measure.frequency(falls)
 
     def pick_band(self):
         """Binary search for the band nearest the target at v_mid, as the band search does."""
@@ -259,44 +314,24 @@ class Bench:
         band = min((code for code in (low - 1, low) if 0 <= code <= 15), key=lambda code: abs(rate(code) - TARGET_HZ))
         return band, rate(band)
 
-    def gains(self, band):
-        v_mid = self.corner.vdd / 2
-        rates = [self.frequency(band, control_int=v_mid + sign * GAIN_STEP, name=f"gain_int{index}")
-                 for index, sign in enumerate((-1, 1))]
-        k_int = (rates[1] - rates[0]) / (2 * GAIN_STEP)
-        rates = [self.frequency(band, control_prop=v_mid + sign * GAIN_STEP, name=f"gain_prop{index}")
-                 for index, sign in enumerate((-1, 1))]
-        k_prop = (rates[1] - rates[0]) / (2 * GAIN_STEP)
-        return k_int, k_prop
-
-    def retiming(self, band):
-        """Free ring with the injector running and the switch open, the trim stepped
-        every cycle: the ring's period and phase, the injector's delay and pulse
-        width at the base code, and the count of unclean pulses."""
+    def probe(self, band):
+        """One injected pulse at the base code after a reference edge that only retimes
+        the enable: the delay from the reference source to the delay line's edge, the
+        delay on to the injected edge, and the pulse width (zero without a pulse)."""
         vdd = self.corner.vdd
-        stop = REF_DELAY + len(TRIM_SCHEDULE) * REF_PERIOD
-        wave = self.run("retime", band=band, enable=True, schedule=TRIM_SCHEDULE, stop=stop)
-        time = wave["time"]
-        falls = self.falls(wave)
-        falls = falls[falls > SETTLE]
-        period = 1 / measure.frequency(falls)
-        ref_rises = measure.crossings(time, wave["v(ref)"], vdd / 2, "rise")
-        counts = pulses_per_cycle(time, wave["v(pulse)"], ref_rises, vdd)
-        say("pulses by cycle (to 0.1 and 0.9 vdd): " + " ".join(f"{low}/{high}" for low, high in counts))
-
-        # Skip the first cycle, in which the enable is only being retimed
-        counts = counts[1:]
-        rises = measure.crossings(time, wave["v(pulse)"], vdd / 2, "rise")
-        drops = measure.crossings(time, wave["v(pulse)"], vdd / 2, "fall")
-        last = rises[rises > ref_rises[-1]]
-        if last.size != 1:
-            raise measure.MeasureError("no single pulse in the last reference cycle")
-        delay = last[0] - (REF_DELAY + (len(TRIM_SCHEDULE) - 1) * REF_PERIOD)
-        ends = drops[drops > last[0]]
-        if ends.size == 0:
-            raise measure.MeasureError("the last pulse does not end")
-        width = ends[0] - last[0]
-        return period, falls, delay, width, bad_cycles(counts)
+        rises = [PROBE_FIRST, PROBE_FIRST + RETIME_LEAD]
+        wave = self.run("probe", band=band, inject=True, enable=True, ref_rises=rises, ref_highs=RETIME_HIGH,
+                        stop=rises[-1] + PROBE_STOP)
+        line, lag, pulsed = injected_edges(wave, rises[1:], vdd)
+        width = 0.0
+        if pulsed:
+            rise = line[0] + lag
+            drops = measure.crossings(wave["time"], wave["v(pulse)"], vdd / 2, "fall")
+            ends = drops[drops > rise]
+            if ends.size == 0:
+                raise measure.MeasureError("the probe's pulse does not end")
+            width = float(ends[0] - rise)
+        return float(line[0] - rises[1]), lag, width
 
     def trim_delays(self, band, probes):
         """Injected ring with the trim stepped once a reference cycle: the delay from
@@ -314,33 +349,175 @@ class Bench:
         lag = float(ref_rises[1] - (REF_DELAY + REF_PERIOD))
         return probe_delays(ref_rises, pulses, schedule, REF_PERIOD), free_falls(self.falls(wave), pulses), lag
 
-    def sweep(self, band, period, falls, delay):
-        """Pulses placed so the ring's error starts near FIRST_ERROR and grows by
-        about ERROR_STEP a pulse, less each pulse's own correction."""
-        ref_period = RING_CYCLES_PER_PULSE * period - ERROR_STEP
-        # The first reference edge only retimes the enable and makes no pulse
-        own = next_edge(falls, period, 4e-9 + ref_period)
-        first_pulse = own - FIRST_ERROR
-        ref_delay = first_pulse - delay - ref_period
-        stop = first_pulse + (PULSES - 1) * ref_period + (RING_CYCLES_PER_PULSE - 0.5) * period
-        wave = self.run("sweep", band=band, inject=True, enable=True, ref_delay=ref_delay, ref_period=ref_period,
-                        stop=stop)
-        pulses = measure.crossings(wave["time"], wave["v(pulse)"], self.corner.vdd / 2, "rise")
-        if pulses.size != PULSES:
-            raise measure.MeasureError(f"{pulses.size} injected pulses in the sweep, {PULSES} expected")
+    def sweep_run(self, name, band, period, falls, delay, targets, predict, bias):
+        """One run of the sweep: pulses placed for the target errors from the free
+        ring's edges, every RING_CYCLES_PER_PULSE periods, with the predicted
+        corrections of the earlier pulses and the placement bias taken out. Returns
+        the pairs, the ring's period between pulses and the count of cycles without
+        one clean pulse."""
+        vdd = self.corner.vdd
+        start = max(FIRST_PULSE, delay + RETIME_LEAD + 1e-9)
+        own = next_edge(falls, 1 / measure.frequency(falls), start)
+        pulses = place_pulses(own, period, targets, predict) + bias
+        rises = np.concatenate([[pulses[0] - delay - RETIME_LEAD], pulses - delay])
 
-        # Take the ring's period from the sweep itself. The reference edges move it
-        # by a few tenths of a picosecond, and an error of that size offsets every
-        # correction by a picosecond or two.
-        falls = self.falls(wave)
-        return injection_pairs(falls, pulses, sweep_period(falls, pulses, period))
+        # End every reference cycle in the interval that the fits leave out, so its
+        # falling edge, which clocks the retiming flops, moves no fitted ring edge
+        highs = np.full(rises.size, delay + (SKIP_EDGES - 0.5) * period)
+        highs[0] = RETIME_HIGH
+        stop = pulses[-1] + (RING_CYCLES_PER_PULSE - 0.5) * period
+        wave = self.run(name, band=band, inject=True, enable=True, ref_rises=rises, ref_highs=highs, stop=stop)
+        line, lag, pulsed = injected_edges(wave, rises[1:], vdd)
+        if not pulsed:
+            say(f"{name}: no pulse reached the switch, so the injected edges are timed from the delay line "
+                "and the cutter's replica")
+        injected = line + lag
+        counts = pulses_per_cycle(wave["time"], wave["v(pulse)"], rises[1:], vdd)
+
+        # Fit the first pulse's own phase on edges clear of the retiming edge
+        ring = self.falls(wave)
+        ring = ring[ring > max(SETTLE, rises[0] + RETIME_HIGH + period / 2)]
+        own_period = sweep_period(ring, injected, period)
+        return injection_pairs(ring, injected, own_period), own_period, bad_cycles(counts)
+
+    def sweep(self, band, period, falls, delay):
+        """The correction of one pulse against the ring's error, at errors from
+        FIRST_ERROR in ERROR_STEP steps. A coarse run takes every COARSE_EVERY-th
+        target, and a second run the others, placed from the corrections that the
+        first measured and its bias. Up to FILL_RUNS runs then fill any window of
+        the least slope that holds too few points."""
+        targets = FIRST_ERROR + ERROR_STEP * np.arange(PULSES)
+        coarse = targets[::COARSE_EVERY]
+        plan = [coarse, np.setdiff1d(targets, coarse)]
+        pairs, bias, self.unclean = [], 0.0, 0
+        for index in range(len(plan) + FILL_RUNS):
+            if index >= len(plan):
+                wanted = sparse_targets(pairs)
+                if not wanted:
+                    break
+                say("filling at " + " ".join(f"{1e12 * target:+.1f}" for target in wanted) + " ps")
+                plan.append(np.array(wanted))
+            predict = predictor(pairs) if pairs else lambda error: PRIOR_CORRECTION
+            found, period, bad = self.sweep_run(f"sweep{index}", band, period, falls, delay, plan[index], predict,
+                                                bias)
+            if index == 0:
+                bias = found[0][0] - plan[0][0]
+            pairs += found
+            self.unclean += bad
+        return pairs
+
+
+# Placement
+
+def place_pulses(own, period, targets, predict, cycles=RING_CYCLES_PER_PULSE):
+    """Injected edge times for the target errors, from the ring's own edge at own and
+    every cycles periods after it, less the advance that predict gives each earlier pulse."""
+    times, advance = [], 0.0
+    for index, target in enumerate(targets):
+        times.append(own + index * cycles * period - advance - target)
+        advance += predict(target)
+    return np.array(times)
+
+
+def predictor(pairs):
+    """Correction against error from the pairs measured so far, held flat beyond them."""
+    if len(pairs) < 2:
+        raise measure.MeasureError("two measured pairs are needed to predict the correction")
+    errors, corrections = np.array(sorted(pairs)).T
+    return lambda error: float(np.interp(error, errors, corrections))
+
+
+def sparse_targets(pairs, low=SLOPE_LOW, high=SLOPE_HIGH, width=SLOPE_WINDOW, least_points=SLOPE_POINTS):
+    """Errors that would give every window of the least slope its points: the
+    middle of the widest gap in each window that holds too few, once each."""
+    errors = np.sort(np.array([error for error, _ in pairs], dtype=float))
+    wanted = []
+    for centre in np.arange(low, high + 0.5e-12, 1e-12):
+        edges = [centre - width / 2, centre + width / 2]
+        inside = errors[(errors >= edges[0]) & (errors <= edges[1])]
+        if inside.size >= least_points:
+            continue
+        bounds = np.concatenate([[edges[0]], inside, [edges[1]]])
+        widest = int(np.argmax(np.diff(bounds)))
+        target = float((bounds[widest] + bounds[widest + 1]) / 2)
+        if all(abs(target - other) > width / 4 for other in wanted):
+            wanted.append(target)
+            errors = np.sort(np.append(errors, target))
+    return wanted
+
+
+def injected_edges(wave, rises, vdd):
+    """The delay line's edge after each reference rise, the mean delay on from it to
+    the pulse, and whether any pulse came. Without a pulse the delay is taken to the
+    cutter's replica, so a pulse path held off still gives the injected edges."""
+    time = wave["time"]
+    lines = measure.crossings(time, wave["v(xinjector.edge)"], vdd / 2, "rise")
+    pulses = measure.crossings(time, wave["v(pulse)"], vdd / 2, "rise")
+    replicas = measure.crossings(time, wave["v(xinjector.sample_edge)"], vdd / 2, "rise")
+    line = []
+    for rise in rises:
+        found = lines[(lines > rise) & (lines < rise + REF_PERIOD / 2)]
+        if found.size == 0:
+            raise measure.MeasureError(f"no delay line edge after the reference edge at {1e9 * rise:.3f} ns")
+        line.append(found[0])
+    line = np.array(line)
+    lags = following(line, pulses, CUTTER_WINDOW)
+    if lags.size:
+        return line, float(np.mean(lags)), True
+    lags = following(line, replicas, CUTTER_WINDOW)
+    if lags.size < line.size:
+        raise measure.MeasureError("the cutter's replica missed a delay line edge")
+    return line, float(np.mean(lags)), False
+
+
+def following(starts, ends, window):
+    """For each start, the time to the first end within window after it, where there is one."""
+    lags = []
+    for start in starts:
+        found = ends[(ends > start) & (ends < start + window)]
+        if found.size:
+            lags.append(found[0] - start)
+    return np.array(lags)
+
+
+# Least slope
+
+def least_slope(pairs, low=SLOPE_LOW, high=SLOPE_HIGH, width=SLOPE_WINDOW, least_points=SLOPE_POINTS):
+    """Least slope of the correction against the error from low to high.
+
+    A straight line is fitted to the points of every window width wide whose
+    centre lies from low to high, in 1 ps steps of the centre, and the least of
+    the slopes is returned with its window's centre. The window is 24 ps wide,
+    four points at the sweep's 6 ps spacing: the measured points scatter by about
+    0.12 ps rms about a smooth curve (tt), which a 15 ps window of two or three
+    points turns into 0.02 to 0.03 of slope, while a correction that stays flat
+    or falls over 15 ps or more still gives a least slope under 0.03. Every
+    window must hold least_points points or more, so a curve that is too sparse
+    or does not reach width/2 beyond both ends fails rather than giving a figure.
+    """
+    curve = np.asarray(pairs, dtype=float)
+    if curve.ndim != 2 or curve.shape[1] != 2 or not np.all(np.isfinite(curve)):
+        raise measure.MeasureError("the curve must be finite [error, correction] pairs")
+    if not low < high or width <= 0:
+        raise measure.MeasureError("the slope range and window are empty")
+    curve = curve[np.argsort(curve[:, 0])]
+    least = None
+    for centre in np.arange(low, high + 0.5e-12, 1e-12):
+        inside = np.abs(curve[:, 0] - centre) <= width / 2
+        if inside.sum() < least_points:
+            raise measure.MeasureError(f"{inside.sum()} points within {1e12 * width / 2:.1f} ps of "
+                                       f"{1e12 * centre:+.0f} ps, {least_points} needed")
+        value = float(np.polyfit(curve[inside, 0], curve[inside, 1], 1)[0])
+        if least is None or value < least[0]:
+            least = (value, float(centre))
+    return least
 
 
 def beta_curve(bench, band, falls, delay):
     """Correction against the ring's error for one injected pulse, on transistors,
     from the free ring's falling edges of x0 and the delay from the reference
-    source to the pulse at the base code: [[error_s, correction_s], ...], sorted by
-    error."""
+    source to the injected edge at the base code: [[error_s, correction_s], ...],
+    sorted by error."""
     falls = np.asarray(falls, dtype=float)
     period = 1 / measure.frequency(falls)
     return sorted(bench.sweep(band, period, falls, delay))
@@ -352,29 +529,29 @@ def main():
     try:
         band, rate = bench.pick_band()
         say(f"{corner.name}: band {band} runs at {rate / 1e6:.1f} MHz at v_mid")
-        k_int, k_prop = bench.gains(band)
-        period, falls, delay, width, bad = bench.retiming(band)
-        say(f"{corner.name}: ring {1e-6 / period:.1f} MHz, injector delay {1e12 * delay:.1f} ps at trim {BASE_TRIM}, "
-            f"pulse {1e12 * width:.1f} ps wide")
-        pairs = sorted(bench.sweep(band, period, falls, delay))
+        falls = bench.free[band]
+        line, lag, width = bench.probe(band)
+        period = 1 / rate
+        say(f"{corner.name}: delay line {1e12 * line:.1f} ps from the reference source at trim {BASE_TRIM}, "
+            f"injected edge {1e12 * lag:.1f} ps later, pulse {1e12 * width:.1f} ps wide")
+        pairs = beta_curve(bench, band, falls, line + lag)
         for error, correction in pairs:
             say(f"{corner.name}: error {1e12 * error:+7.1f} ps, correction {1e12 * correction:+6.2f} ps")
-        late, offset = slope(pairs, LATE_WINDOW)
-        early, _ = slope(pairs, EARLY_WINDOW)
+        least, centre = least_slope(pairs)
+        _, offset = slope(pairs, (-15e-12, 15e-12))
     except (spice.SimulationError, measure.MeasureError) as error:
         raise SystemExit(f"injection bench failed: {error}")
+    say(f"{corner.name}: least slope {least:.4f} in the window centred at {1e12 * centre:+.0f} ps")
 
+    print(f"slope_min = {least:.4f}")
+    print(f"slope_min_at_ps = {1e12 * centre:.1f}")
+    print(f"correction_zero_ps = {1e12 * offset:.2f}")
     print(f"band = {band}")
     print(f"f_band_mhz = {rate / 1e6:.2f}")
-    print(f"k_int_mhz_per_v = {k_int / 1e6:.1f}")
-    print(f"k_prop_mhz_per_v = {k_prop / 1e6:.1f}")
     print(f"pulse_width_ps = {1e12 * width:.1f}")
     print(f"width_per_stage_delay = {width / (period / 6):.3f}")
-    print(f"injector_delay_ps = {1e12 * delay:.1f}")
-    print(f"unclean_pulses = {bad}")
-    print(f"beta_late = {late:.4f}")
-    print(f"beta_early = {early:.4f}")
-    print(f"correction_zero_ps = {1e12 * offset:.2f}")
+    print(f"injector_delay_ps = {1e12 * (line + lag):.1f}")
+    print(f"unclean_pulses = {bench.unclean}")
     for index, (error, correction) in enumerate(pairs):
         print(f"curve_{index}_error_ps = {1e12 * error:.2f}")
         print(f"curve_{index}_correction_ps = {1e12 * correction:.3f}")

@@ -146,6 +146,8 @@ def main():
     if arguments.entry == "lock":
         figures = entry("lock", arguments.params, range(6, 11))
         print(f"lock_us = {max(figure['lock_us'] for figure in figures):.3f}")
+        for ratio, figure in zip(range(6, 11), figures):
+            print(f"after_trim_ps_n{ratio} = {figure['after_trim_ps']:.2f}")
     else:
         ratios = [6, 8, 10] if arguments.n else [arguments.ratio]
         figures = entry("search", arguments.params, ratios)

@@ -356,7 +356,10 @@ def injection_curve(bench, band, falls, delay):
 
 # Lock time from the logic
 
-def lock_time(path):
+def lock_run(path, ratio=RATIO):
+    """The logic's RTL from reset to LOCKED at every N: the longest lock time, and the
+    plant's static error after the trim search at the ratio whose band the
+    correction was measured in."""
     if not LOGIC.is_file():
         raise SystemExit(f"model bench failed: {LOGIC.relative_to(ROOT)} is missing, so lock_us can't be measured")
     say(f"running the logic's RTL around the plant on {path.name}")
@@ -365,10 +368,36 @@ def lock_time(path):
     if done.returncode != 0:
         raise SystemExit(f"model bench failed: the logic's lock run exited {done.returncode}; "
                          f"see {path.parent / 'logic_lock.log'}")
-    for line in done.stdout.splitlines():
-        if line.startswith("lock_us ="):
-            return float(line.split("=")[1])
-    raise SystemExit("model bench failed: the logic's lock run printed no lock_us")
+    try:
+        lock_us, residuals = lock_figures(done.stdout)
+    except ValueError as error:
+        raise SystemExit(f"model bench failed: {error}") from None
+    if ratio not in residuals:
+        raise SystemExit(f"model bench failed: the logic's lock run gave no static error at N = {ratio}")
+    say("static error after trim " + " ".join(f"N {n}: {1e12 * value:+.2f} ps" for n, value in residuals.items()))
+    return lock_us, residuals[ratio]
+
+
+def lock_figures(text):
+    """lock_us and the static error after trim at every N (in seconds) from the
+    logic's lock run."""
+    lock_us, residuals = None, {}
+    for line in text.splitlines():
+        if line.startswith("lock_us =") or line.startswith("after_trim_ps_n"):
+            name, _, value = line.partition("=")
+            name = name.strip()
+            try:
+                number = float(value)
+                ratio = None if name == "lock_us" else int(name.removeprefix("after_trim_ps_n"))
+            except ValueError:
+                raise ValueError(f"the logic's lock run printed {line!r}") from None
+            if ratio is None:
+                lock_us = number
+            else:
+                residuals[ratio] = number * 1e-12
+    if lock_us is None or not residuals:
+        raise ValueError("the logic's lock run printed no lock_us or no static error after trim")
+    return lock_us, residuals
 
 
 def measure_params(corner, injector_delay=None, ratio=RATIO):
@@ -420,7 +449,13 @@ def measure_params(corner, injector_delay=None, ratio=RATIO):
 
 
 def report(corner, params, path):
-    """The sampled loop at every N in both modes, and the lock time from the logic."""
+    """The lock time and the trim's residual from the logic, then the sampled loop at
+    every N in both modes with the correction's slope taken at that residual."""
+    lock_us, residual = lock_run(path)
+    params = model.Params(**{**params.__dict__, "trim_residual": residual})
+    params.save(path)
+    say(f"{corner.name}: beta {model.beta_slope(params):.4f} at the trim's residual {residual * 1e12:+.2f} ps, "
+        f"{model.beta_slope(params, model.EARLY_TARGET):.4f} at {model.EARLY_TARGET * 1e12:+.0f} ps")
     summary = model.loop_summary(params)
     for row in summary["rows"]:
         say(f"{corner.name}: N {row['n']:2d} band {row['band']:2d} icp {row['icp']:2d} injection {row['inj_en']}: "
@@ -429,12 +464,13 @@ def report(corner, params, path):
     own = model.design_icp([params])
     say(f"{corner.name}: icp table in use " + " ".join(f"{n}:{model.ICP_TABLE[n]}" for n in model.RATIOS)
         + ", best for this corner alone " + " ".join(f"{n}:{own[n]}" for n in model.RATIOS))
+    print(f"trim_residual_ps = {residual * 1e12:.2f}")
     print(f"bw_min_mhz = {summary['bw_min'] / 1e6:.3f}")
     print(f"bw_max_mhz = {summary['bw_max'] / 1e6:.3f}")
     print(f"pm_min_deg = {summary['pm_min']:.2f}")
     from jitter import jitter_ps
     print(f"jitter_ps = {jitter_ps(corner, params):.3f}", flush=True)
-    print(f"lock_us = {lock_time(path):.2f}")
+    print(f"lock_us = {lock_us:.2f}")
 
 
 def main():

@@ -15,6 +15,13 @@ X1_RISE = 2 / 6
 X0_RISE = 4 / 6
 X1_FALL = 5 / 6
 
+# Residual, ring edge after the injected edge, that a parameter set without its
+# own trim residual is taken at
+EARLY_TARGET = 10e-12
+
+# Width of the straight-line fit that gives the correction's slope
+BETA_WINDOW = 18e-12
+
 
 @dataclass
 class Params:
@@ -36,6 +43,7 @@ class Params:
     sampler_offset: float
     r_mid: float = 0.0
     c_mid: float = 0.0
+    trim_residual: float = EARLY_TARGET
 
     def __post_init__(self):
         self.check()
@@ -62,7 +70,8 @@ class Params:
                 problems.append(f"{name} must be a positive number, not {value!r}")
         if self.r_mid < 0 or self.c_mid < 0 or (self.r_mid > 0) != (self.c_mid > 0):
             problems.append("r_mid and c_mid must both be positive, or both zero for a stiff v_mid")
-        numbers = [self.detector_offset, self.divider_delay, self.sampler_offset, *self.injector_delay]
+        numbers = [self.detector_offset, self.divider_delay, self.sampler_offset, self.trim_residual,
+                   *self.injector_delay]
         if not np.all(np.isfinite(np.asarray(numbers, dtype=float))):
             problems.append("a delay or offset is not a number")
         if problems:
@@ -75,7 +84,7 @@ class Params:
     def load(cls, path) -> "Params":
         data = json.loads(Path(path).read_text())
         names = set(cls.__dataclass_fields__)
-        optional = {"r_mid", "c_mid"}
+        optional = {"r_mid", "c_mid", "trim_residual"}
         if not names - optional <= set(data) <= names:
             missing = sorted(names - optional - set(data))
             extra = sorted(set(data) - names)
@@ -428,7 +437,6 @@ class Plant:
 # Sampled loop analysis
 
 RATIOS = (6, 7, 8, 9, 10)
-EARLY_TARGET = 10e-12
 BANDWIDTH_LIMITS = (0.7e6, 5e6)
 PHASE_MARGIN_LIMIT = 45.0
 
@@ -487,12 +495,23 @@ def lock_voltage(params, band, n):
     return (low + high) / 2
 
 
-def beta_slope(params, error=EARLY_TARGET):
-    """Small-signal slope of the measured correction at a static error."""
+def beta_slope(params, error=None):
+    """Small-signal slope of the measured correction at a static error, by default
+    the residual that the trim search ends on.
+
+    A straight line is fitted to the curve's points within BETA_WINDOW / 2 of the
+    error, or to the three points nearest it where fewer lie there.
+    """
+    error = params.trim_residual if error is None else error
     curve = np.asarray(params.beta_curve, dtype=float)
-    index = int(np.clip(np.searchsorted(curve[:, 0], error, side="right") - 1, 0, len(curve) - 2))
-    (e0, c0), (e1, c1) = curve[index], curve[index + 1]
-    return float((c1 - c0) / (e1 - e0))
+    distance = np.abs(curve[:, 0] - error)
+    inside = distance <= BETA_WINDOW / 2
+    if inside.sum() < 3:
+        inside = np.zeros(distance.size, dtype=bool)
+        inside[np.argsort(distance, kind="stable")[:3]] = True
+    if inside.sum() < 2:
+        raise ValueError("the correction's slope needs two or more points")
+    return float(np.polyfit(curve[inside, 0], curve[inside, 1], 1)[0])
 
 
 @dataclass

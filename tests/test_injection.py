@@ -145,3 +145,160 @@ def test_sweep_period_ignores_the_phase_steps():
     assert injection.sweep_period(falls, pulses, 0.9 * PERIOD) == pytest.approx(PERIOD, rel=1e-9)
     with pytest.raises(measure.MeasureError):
         injection.sweep_period(falls[:6], pulses, PERIOD)
+
+
+def test_pairs_follow_a_drifting_period():
+    print("injection: a ring still speeding up gives no offset to the correction")
+    errors, corrections = [-20e-12, 0.0, 25e-12], [3e-12, 4.5e-12, 6e-12]
+    marks = [4 + index * 5 for index in range(3)]
+    falls, time = [], 0.2e-9
+    for edge in range(20):
+        step = sum(correction for mark, correction in zip(marks, corrections) if mark == edge)
+        time += PERIOD - 0.3e-12 * (20 - edge) / 20 - step
+        falls.append(time)
+    falls = np.array(falls)
+    pulses = [falls[mark] + corrections[index] - errors[index] for index, mark in enumerate(marks)]
+    pairs = injection.injection_pairs(falls, pulses, PERIOD, edges=3)
+    assert [error for error, _ in pairs] == pytest.approx(errors, abs=0.1e-12)
+    assert [correction for _, correction in pairs] == pytest.approx(corrections, abs=0.1e-12)
+
+
+# Least slope
+
+SLOPE_ERRORS = np.arange(-35e-12, 52e-12, 6e-12)
+
+
+def line(slope, offset=4e-12, errors=SLOPE_ERRORS):
+    return [[float(error), float(offset + slope * error)] for error in errors]
+
+
+def test_least_slope_of_a_straight_line():
+    print("injection: a straight line gives its own slope")
+    least, _ = injection.least_slope(line(0.08))
+    assert least == pytest.approx(0.08)
+    least, _ = injection.least_slope(line(0.04)[::-1])
+    assert least == pytest.approx(0.04)
+    least, _ = injection.least_slope(line(-0.05))
+    assert least == pytest.approx(-0.05)
+
+
+def flattened(pairs, start, width, slope, base=0.08):
+    """Pairs on a line of slope base, with the slope from start to start + width changed to slope."""
+    changed = []
+    for error, correction in pairs:
+        inside = min(max(error - start, 0.0), width)
+        changed.append([error, correction - inside * (base - slope)])
+    return changed
+
+
+def test_least_slope_finds_a_dip():
+    print("injection: a correction that falls, or stays flat, over 20 ps is caught there")
+    least, centre = injection.least_slope(flattened(line(0.08), 0.0, 20e-12, -0.05))
+    assert least < -0.02
+    assert 0.0 <= centre <= 20e-12
+    least, centre = injection.least_slope(flattened(line(0.08), -20e-12, 20e-12, 0.0))
+    assert least < 0.01
+    assert -20e-12 <= centre <= 0.0
+
+
+NOISE = 0.12e-12
+
+
+def test_least_slope_holds_under_measured_noise():
+    print(f"injection: {1e12 * NOISE:.2f} ps rms on every point neither fails a sound curve nor hides a flat one")
+    rng = np.random.default_rng(7)
+    sound, flat = [], []
+    for _ in range(50):
+        errors = SLOPE_ERRORS + rng.normal(0, 1e-12, SLOPE_ERRORS.size)
+        jitter = [[error, correction + rng.normal(0, NOISE)] for error, correction in line(0.07, errors=errors)]
+        sound.append(injection.least_slope(jitter)[0])
+        flat.append(injection.least_slope(flattened(jitter, 0.0, 20e-12, 0.0, base=0.07))[0])
+    print(f"least slope of a 0.07 line: {min(sound):.4f} to {max(sound):.4f}, "
+          f"flat for 20 ps: {min(flat):.4f} to {max(flat):.4f}")
+    assert min(sound) > 0.03
+    assert max(flat) < 0.03
+
+
+def test_least_slope_fails_without_points():
+    print("injection: a sparse, short, empty or garbled curve gives no figure")
+    with pytest.raises(measure.MeasureError):
+        injection.least_slope([pair for pair in line(0.08) if not 0.0 < pair[0] < 20e-12])
+    with pytest.raises(measure.MeasureError):
+        injection.least_slope(line(0.08, errors=np.arange(-35e-12, 30e-12, 6e-12)))
+    with pytest.raises(measure.MeasureError):
+        injection.least_slope(line(0.08, errors=np.arange(-20e-12, 52e-12, 6e-12)))
+    with pytest.raises(measure.MeasureError):
+        injection.least_slope([])
+    with pytest.raises(measure.MeasureError):
+        injection.least_slope([[0.0, float("nan")]] + line(0.08))
+    with pytest.raises(measure.MeasureError):
+        injection.least_slope([[0.0, 1.0, 2.0]])
+
+
+def test_sparse_targets_fill_the_windows():
+    print("injection: a gap in the sweep gets a target in its middle")
+    assert injection.sparse_targets(line(0.08)) == []
+    holed = [pair for pair in line(0.08) if not 0.0 < pair[0] < 20e-12]
+    wanted = injection.sparse_targets(holed)
+    assert wanted and all(-5e-12 < target < 25e-12 for target in wanted)
+    injection.least_slope(holed + line(0.08, errors=np.array(wanted)))
+
+
+# Placement and the injected edges
+
+def test_pulses_placed_for_their_targets():
+    print("injection: each pulse sits its target before the ring's own edge, less the earlier advances")
+    times = injection.place_pulses(1e-9, PERIOD, [-10e-12, 20e-12, 0.0], lambda error: 5e-12, cycles=5)
+    assert times == pytest.approx([1.01e-9, 1e-9 + 5 * PERIOD - 25e-12, 1e-9 + 10 * PERIOD - 10e-12], abs=1e-16)
+
+
+def test_predictor_interpolates_and_holds():
+    predict = injection.predictor([[10e-12, 5e-12], [-10e-12, 3e-12]])
+    assert predict(0.0) == pytest.approx(4e-12)
+    assert predict(50e-12) == pytest.approx(5e-12)
+    with pytest.raises(measure.MeasureError):
+        injection.predictor([[0.0, 1e-12]])
+
+
+def edge_wave(lines, pulses, replicas, vdd=1.2, stop=30e-9):
+    """Square edges 100 ps wide at the given times on the three nodes."""
+    time = np.arange(0, stop, 2e-12)
+    wave = {"time": time}
+    for name, starts in (("v(xinjector.edge)", lines), ("v(pulse)", pulses), ("v(xinjector.sample_edge)", replicas)):
+        level = np.zeros_like(time)
+        for start in starts:
+            level[(time >= start) & (time < start + 100e-12)] = vdd
+        wave[name] = level
+    return wave
+
+
+def test_injected_edges_from_the_pulse_or_its_replica():
+    print("injection: injected edges from the pulse, or from the replica when no pulse comes")
+    rises = [2e-9, 12e-9]
+    lines = [2.5e-9, 12.5e-9]
+    wave = edge_wave(lines, [2.59e-9, 12.58e-9], [2.57e-9, 12.57e-9])
+    line, lag, pulsed = injection.injected_edges(wave, rises, 1.2)
+    assert line == pytest.approx(lines, abs=2e-12)
+    assert lag == pytest.approx(85e-12, abs=2e-12)
+    assert pulsed
+    line, lag, pulsed = injection.injected_edges(edge_wave(lines, [], [2.57e-9, 12.57e-9]), rises, 1.2)
+    assert lag == pytest.approx(70e-12, abs=2e-12)
+    assert not pulsed
+    with pytest.raises(measure.MeasureError):
+        injection.injected_edges(edge_wave(lines[:1], [], [2.57e-9]), rises, 1.2)
+    with pytest.raises(measure.MeasureError):
+        injection.injected_edges(edge_wave(lines, [], [2.57e-9]), rises, 1.2)
+
+
+def test_reference_source_edges():
+    print("injection: the reference rises where asked and stays high as long as asked")
+    text = injection.reference_lines([1e-9, 5e-9], 1.2, [2e-9, 1e-9])[0]
+    points = [float(value) for value in text[text.index("(") + 1:-1].split()]
+    times, levels = points[0::2], points[1::2]
+    assert times == pytest.approx([0, 1e-9, 1.05e-9, 3e-9, 3.05e-9, 5e-9, 5.05e-9, 6e-9, 6.05e-9])
+    assert levels == [0, 0, 1.2, 1.2, 0, 0, 1.2, 1.2, 0]
+    assert injection.reference_lines([], 1.2, 5e-9) == ["vref ref_s 0 dc 0"]
+    with pytest.raises(measure.MeasureError):
+        injection.reference_lines([5e-9, 1e-9], 1.2, 1e-9)
+    with pytest.raises(measure.MeasureError):
+        injection.reference_lines([1e-9, 2e-9], 1.2, 1.5e-9)

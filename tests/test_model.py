@@ -76,6 +76,60 @@ def test_garbled_parameters_fail(tmp_path):
         Params.load(tmp_path / "broken.json")
 
 
+def test_older_parameter_file_takes_the_early_target(tmp_path):
+    print("model: a parameter file without a trim residual loads with the early target")
+    data = json.loads(json.dumps(Params.typical().__dict__))
+    del data["trim_residual"]
+    (tmp_path / "old.json").write_text(json.dumps(data))
+    assert Params.load(tmp_path / "old.json").trim_residual == model.EARLY_TARGET
+    data["trim_residual"] = float("nan")
+    with pytest.raises(ValueError):
+        Params(**data)
+
+
+def kinked(residual):
+    """Dense curve of slope 0.1 below zero error and 0.02 above, at a given residual."""
+    errors = np.arange(-35e-12, 56e-12, 6e-12)
+    curve = [[float(error), float(4e-12 + (0.1 if error < 0 else 0.02) * error)] for error in errors]
+    return Params(**{**Params.typical().__dict__, "beta_curve": curve, "trim_residual": residual})
+
+
+def test_beta_taken_at_the_trim_residual():
+    print("model: beta is the curve's local slope at the trim's residual")
+    assert model.beta_slope(kinked(-20e-12)) == pytest.approx(0.1)
+    assert model.beta_slope(kinked(25e-12)) == pytest.approx(0.02)
+    assert model.beta_slope(kinked(25e-12), -20e-12) == pytest.approx(0.1)
+    assert 0.02 < model.beta_slope(kinked(0.0)) < 0.1
+
+
+def test_beta_on_a_sparse_curve_uses_the_three_nearest_points():
+    params = Params(**{**Params.typical().__dict__, "trim_residual": 50e-12})
+    assert model.beta_slope(params) == pytest.approx(0.11)
+
+
+def test_loop_gains_follow_the_trim_residual():
+    print("model: the injection mode's beta moves with the residual, the other mode has none")
+    band = model.pick_band(kinked(0.0), 8)
+    early = model.loop_gains(kinked(-20e-12), band, 10, 8, 1)
+    late = model.loop_gains(kinked(25e-12), band, 10, 8, 1)
+    assert early.beta == pytest.approx(0.1)
+    assert late.beta == pytest.approx(0.02)
+    assert model.loop_gains(kinked(-20e-12), band, 10, 8, 0).beta == 0.0
+
+
+def test_lock_run_figures_are_read():
+    print("model bench: lock time and static errors from the logic's lock run")
+    bench = bench_module()
+    lock_us, residuals = bench.lock_figures((ROOT / "tests/cases/logic_lock_known.txt").read_text())
+    assert lock_us == pytest.approx(20.22)
+    assert residuals[8] == pytest.approx(7.35e-12)
+    assert residuals[6] == pytest.approx(-14.1e-12)
+    assert sorted(residuals) == [6, 7, 8, 9, 10]
+    for name in ("logic_lock_garbled.txt", "logic_lock_missing.txt"):
+        with pytest.raises(ValueError):
+            bench.lock_figures((ROOT / "tests/cases" / name).read_text())
+
+
 # Open loop
 
 def test_free_running_fb_rate():

@@ -23,12 +23,13 @@ def write(folder, name, figures):
 
 @cocotb.test()
 async def lock(dut):
-    """Reset to LOCKED with injection on."""
+    """Reset to LOCKED with injection on; the static error that the trim search ends on."""
     bench, folder = setup(dut)
     write(folder, "lock", {"locked": 0})
     await bench.reset()
     index = await bench.until_locked(LIMIT)
     write(folder, "lock", {"locked": 1, "lock_us": index * 1e6 / bench.params.f_ref,
+                           "after_trim_ps": bench.records[index].cycle.static_error * 1e12,
                            "band": bench.records[index].band, "trim": bench.records[index].trim})
 
 
