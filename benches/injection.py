@@ -175,11 +175,12 @@ def free_falls(falls, pulses, skip=SETTLE):
 
 
 def sweep_period(falls, pulses, period, skip=SKIP_EDGES):
-    """Mean period of the ring's edges between pulses, from the first pulse on,
-    leaving out the first skip edges after each pulse."""
+    """Mean period of the ring's edges before and between pulses, leaving out the
+    first skip edges after each pulse."""
     falls = np.asarray(falls, dtype=float)
-    bounds = np.append(np.asarray(pulses, dtype=float), np.inf)
-    steps = []
+    pulses = np.asarray(pulses, dtype=float)
+    steps = list(np.diff(falls[falls < pulses[0] - period / 2])) if pulses.size else []
+    bounds = np.append(pulses, np.inf)
     for start, stop in zip(bounds[:-1], bounds[1:]):
         group = falls[(falls > start + (skip - 0.5) * period) & (falls < stop - period / 2)]
         steps.extend(np.diff(group))

@@ -145,6 +145,8 @@ def test_sweep_period_ignores_the_phase_steps():
     assert injection.sweep_period(falls, pulses, 0.9 * PERIOD) == pytest.approx(PERIOD, rel=1e-9)
     with pytest.raises(measure.MeasureError):
         injection.sweep_period(falls[:6], pulses, PERIOD)
+    alone, pulse = ring_with_pulses([20e-12], [4e-12], cycles=5)
+    assert injection.sweep_period(alone, pulse, PERIOD) == pytest.approx(PERIOD, rel=1e-9)
 
 
 def test_pairs_follow_a_drifting_period():

@@ -195,7 +195,7 @@ The figures come from the CI run of commit cb3b181, in which the flow took 204 s
 
 ## Model
 
-maupil/model.py holds the loop's parameters (`Params`, saved as JSON by the model bench), a plant stepped once a reference cycle (`Plant`, which the logic bench closes around the RTL) and the sampled loop in z. The plant carries the ring's tuning per band, the detector's lock point, both pumps with their pulse-mode currents, the proportional filter with the v_mid node, the divider delay, the injector's delay for every trim code, the samplers at the decision point that the model bench measures with the spe bench's walk in the band that N = 8 picks, and the measured one-sided injection correction. The z-domain loop gives the closed-loop bandwidth and the open-loop phase margin at every N in both modes: injection off, a type-II loop with shares K_p·T and K_I·T a cycle, and injection on, with the slope β of the measured correction at the trim's early target added. The bandwidth and margin rows take the worst of both modes over N = 6 to 10. maupil/noise.py holds the jitter estimate. The ring's impulse sensitivity comes from 20 charge kicks of 2 fC on x0 in one transient, and its device noise from .noise at frozen points along the cycle, with pg and n_starve of that ring held at a free copy's levels, so the stage noise leaves the starving chain out and no device is read by name. The starving chain's noise is counted once, from n_starve, and the pumps' output noise and the bias come from their own .noise runs. The divider and the detector are counted as ring-stage transitions, and the injector's delay line, the skipped reset of the sampling cycle and the trim moves are estimated from the measured bias noise and the loop model. The bench's log marks each of these as an estimate. Each source is folded through its own transfer in the sampled loop with injection on and integrated from 10 kHz to 50 MHz.
+maupil/model.py holds the loop's parameters (`Params`, saved as JSON by the model bench), a plant stepped once a reference cycle (`Plant`, which the logic bench closes around the RTL) and the sampled loop in z. The plant carries the ring's tuning per band, the detector's lock point, both pumps with their pulse-mode currents, the proportional filter with the v_mid node, the divider delay, the injector's delay for every trim code, the samplers at the decision point that the model bench measures with the spe bench's walk in the band that N = 8 picks, and the measured one-sided injection correction. The z-domain loop gives the closed-loop bandwidth and the open-loop phase margin at every N in both modes: injection off, a type-II loop with shares K_p·T and K_I·T a cycle, and injection on, with the slope β of the measured correction added. β is the slope of a straight line fitted to the curve's points within 9 ps of the residual that the logic's trim search ends on in the plant at N = 8 (`benches/logic.py lock`, stored as trim_residual in the parameters), so it is taken where the loop runs. A parameter file without trim_residual takes +10 ps. The bandwidth and margin rows take the worst of both modes over N = 6 to 10. maupil/noise.py holds the jitter estimate. The ring's impulse sensitivity comes from 20 charge kicks of 2 fC on x0 in one transient, and its device noise from .noise at frozen points along the cycle, with pg and n_starve of that ring held at a free copy's levels, so the stage noise leaves the starving chain out and no device is read by name. The starving chain's noise is counted once, from n_starve, and the pumps' output noise and the bias come from their own .noise runs. The divider and the detector are counted as ring-stage transitions, and the injector's delay line, the skipped reset of the sampling cycle and the trim moves are estimated from the measured bias noise and the loop model. The bench's log marks each of these as an estimate. Each source is folded through its own transfer in the sampled loop with injection on and integrated from 10 kHz to 50 MHz.
 
 ## Benches
 
@@ -207,13 +207,33 @@ Every bench includes the corner's header and the netlist of its cells from signo
 | ring, drawn cell alone (signoff/maupil_ring.toml, `ring.py --alone`) | the drawn cell in maupil_osc with the divider's and the bias's schematic netlists from build/netlist, the samplers' loads and the wires of spice/core.spice, as in the ring bench, at -40 and 125 °C and 1.14 and 1.26 V at every corner: band 0 at v_int = 0.9 V and v_prop at v_mid, probed and then run as the ring bench's fine points (benches/ring_alone.cir). On the schematic it gives the ring bench's f_max_mhz, so on the extraction the two differ by the cell's wiring alone. | f_max_mhz |
 | pump | bias, detector and both pumps with the ring as their load: the hold with loop_en low, and the charge of detector pulses at fb - ref of ±20 and ±40 ps, with the detector started from reset and steps of at most 5 ps | hold_mv, pulse_balance_pct |
 | pump_dc | bias, both pumps and the drawn ring, at -40 and 125 °C and 1.14 and 1.26 V at every corner: DC sweeps of both forced outputs from 0.3 to 0.9 V in 25 mV steps, idle, with up held and with dn held, at icp = 8 and 15 | match_pct |
-| model | the pumps, the ring's bands at v_mid and the tuning of the bands that N = 6 to 10 pick, the detector's charge balance, the injector's delay at every coarse code and at fine codes 31 and 255, the samplers' decision point in the band that N = 8 picks (the spe bench's own free run and walk), and the injection correction on transistors at 7 errors of both signs (benches/injection.py); then the model at every N, the logic's RTL around the plant from reset to LOCKED, and the jitter estimate (benches/jitter.py) | bw_min_mhz, bw_max_mhz, pm_min_deg, lock_us, jitter_ps, fine_coarse_ratio_min |
+| model | the pumps, the ring's bands at v_mid and the tuning of the bands that N = 6 to 10 pick, the detector's charge balance, the injector's delay at every coarse code and at fine codes 31 and 255, the samplers' decision point in the band that N = 8 picks (the spe bench's own free run and walk), and the injection correction on transistors with the injection bench's sweep (benches/injection.py); then the logic's RTL around the plant from reset to LOCKED at every N, which gives the lock time and the trim's residual, the model at every N with β at that residual, and the jitter estimate (benches/jitter.py) | bw_min_mhz, bw_max_mhz, pm_min_deg, lock_us, jitter_ps, fine_coarse_ratio_min, trim_residual_ps |
+| injection | the ring, injector, divider and bias in the band that a binary search picks for 800 MHz (free runs with ref held low), one probe pulse for the injector's delay and width, then the correction of one pulse against the ring's error from -35 to +50 ps in about 6 ps steps (see Injection bench) | slope_min, the curve, pulse_width_ps, injector_delay_ps, unclean_pulses |
 | loop | the model bench's block runs, the settling run, the open-loop timing run, the logic's trim search, then the transistor loop with the logic in the run, and the model from the same start | locked, spur_dbc, power_mw, step_error_pct |
 | duty | the ring, injector and buffer with the bias and divider, in the bands that its own tuning run picks for N = 6, 8 and 10 (the logic's nearest-band rule), free-running first, then injected 40 ps before and after the ring's own edge, with every probe timed from the tuned period | min_pct, max_pct |
 | spe | the band that its own tuning run picks for N = 8, the detector's charge balance, the divider delay, the injector's coarse codes and fine bits (each code held two cycles and read in the second), and the samplers' decision point from a walk of x0 past the pulse with the switch off; then the logic's RTL searches the trim on those tables | after_trim_ps, before_trim_ps |
 | logic | cocotb on Icarus: the RTL closed around the model's plant, one case for each review finding that the logic covers | failures, cal_fail_flagged |
 | reset | Icarus: every output of `maupil_logic` after reset, and after a preset start | unknown_outputs |
 | bringup | the C bring-up program against the RTL around the model's plant, over the pipe shim (see Bring-up code) | failures, locked, cases |
+
+### Injection bench
+
+The injection bench measures the advance (correction) that one injected pulse gives the ring against the ring's error, the ring's own falling edge of x0 minus the injected edge (positive when the ring is late). The model and loop benches run the same sweep for the model's curve.
+
+1. A binary search of free runs with ref held low picks the band nearest 800 MHz at v_mid, and its run gives the ring's own edges.
+2. A probe run gives the delay from the reference source to the delay line's edge and on to the pulse, and the pulse width.
+3. A coarse run places 5 pulses for errors of -35 to +37 ps, one every 5 ring periods, and a second run the other 10 targets, placed from the corrections that the first measured. A fill run adds points wherever a window of the least slope holds fewer than three. Each run's first pulse comes 10 ns after the start, because the ring's period still drifts before then.
+4. Each injected edge is timed from the delay line's edge plus the mean delay on to the pulse, or to the cutter's replica when no pulse comes, so a pulse path held off still gives a curve. Each correction is the step of a straight line fitted to the ring's edges before and after the pulse.
+
+slope_min is the least slope of straight-line fits over windows 24 ps wide, centred every 1 ps from -25 to +40 ps. The points scatter by about 0.12 ps rms, which a 15 ps window of two or three points would turn into 0.02 to 0.03 of slope. Its row (injection_slope) asks for at least 0.03 at every corner. These figures come from `signoff sim signoff/maupil.toml injection` at tt, ss and ff on commit 12f3609, extracted ring.
+
+| corner | band | pulse width | correction at -32, 0 and +50 ps | slope_min (window centre) | CPU s |
+|---|---|---|---|---|---|
+| tt | 5 | 158.6 ps | +3.0, +5.3, +8.8 ps | 0.061 (-22 ps) | 319 |
+| ss | 1 | 219.6 ps | +1.5, +3.5, +7.9 ps | 0.048 (-12 ps) | 340 |
+| ff | 12 | 111.6 ps | +3.1, +4.6, +6.8 ps | 0.034 (-10 ps) | 344 |
+
+The injector's arm gate planted on en_q in place of en_qn (tests/faults/injector_arm_phase.patch) leaves no pulse with injection on, and the bench then gives a least slope near zero at tt, which fails the row.
 
 ### Loop bench
 
