@@ -23,7 +23,8 @@ REF_PERIOD = 10e-9
 REF_DELAY = 1e-9
 STEP = 25e-12
 SETTLE = 3e-9
-FREE_STOP = 10e-9
+FREE_STOP = 7e-9
+FREE_SKIP = 1.5e-9
 BASE_TRIM = 0
 CHANGE_AFTER_FALL = 100e-12
 
@@ -34,9 +35,10 @@ ERROR_STEP = 6e-12
 PULSES = 15
 COARSE_EVERY = 3
 FILL_RUNS = 2
+MAX_GAP = 8e-12
 PRIOR_CORRECTION = 5e-12
-RING_CYCLES_PER_PULSE = 5
-SKIP_EDGES = 2
+RING_CYCLES_PER_PULSE = 4
+SKIP_EDGES = 1
 GROUP_EDGES = 4
 
 # The ring's period still drifts by a picosecond in its first 8 ns from the
@@ -290,11 +292,12 @@ class Bench:
         # Hold ref low, so the injector stays still and the run is short
         wave = self.run(name or f"free_band{band:02d}", band=band, control_int=control_int, control_prop=control_prop,
                         ref_delay=1.0)
+        # The first ring period is short by 1% and the next ones by 0.1%, which is
+        # no matter for the band, but the sweep is placed on the later edges alone
         falls = self.falls(wave)
-        falls = falls[falls > SETTLE]
         if name is None:
-            self.free[band] = falls
-        return measure.frequency(falls)
+            self.free[band] = falls[falls > SETTLE]
+        return measure.frequency(falls[falls > FREE_SKIP])
 
     def pick_band(self):
         """Binary search for the band nearest the target at v_mid, as the band search does."""
@@ -384,25 +387,26 @@ class Bench:
     def sweep(self, band, period, falls, delay):
         """The correction of one pulse against the ring's error, at errors from
         FIRST_ERROR in ERROR_STEP steps. A coarse run takes every COARSE_EVERY-th
-        target, and a second run the others, placed from the corrections that the
-        first measured and its bias. Up to FILL_RUNS runs then fill any window of
-        the least slope that holds too few points."""
-        targets = FIRST_ERROR + ERROR_STEP * np.arange(PULSES)
-        coarse = targets[::COARSE_EVERY]
-        plan = [coarse, np.setdiff1d(targets, coarse)]
+        target, and a second run the targets that it left more than half a step
+        from a measured error, placed from the corrections that the first measured
+        and its bias. Up to FILL_RUNS runs then fill every gap wider than MAX_GAP."""
+        grid = FIRST_ERROR + ERROR_STEP * np.arange(PULSES)
         pairs, bias, self.unclean = [], 0.0, 0
-        for index in range(len(plan) + FILL_RUNS):
-            if index >= len(plan):
-                wanted = sparse_targets(pairs)
-                if not wanted:
-                    break
-                say("filling at " + " ".join(f"{1e12 * target:+.1f}" for target in wanted) + " ps")
-                plan.append(np.array(wanted))
-            predict = predictor(pairs) if pairs else lambda error: PRIOR_CORRECTION
-            found, period, bad = self.sweep_run(f"sweep{index}", band, period, falls, delay, plan[index], predict,
-                                                bias)
+        for index in range(2 + FILL_RUNS):
             if index == 0:
-                bias = found[0][0] - plan[0][0]
+                targets = grid[::COARSE_EVERY]
+            elif index == 1:
+                targets = unmet_targets(pairs, grid, ERROR_STEP / 2)
+            else:
+                targets = gap_targets(pairs, grid[0], grid[-1], MAX_GAP, ERROR_STEP)
+                if targets:
+                    say("filling at " + " ".join(f"{1e12 * target:+.1f}" for target in targets) + " ps")
+            if len(targets) == 0:
+                continue
+            predict = predictor(pairs) if pairs else lambda error: PRIOR_CORRECTION
+            found, period, bad = self.sweep_run(f"sweep{index}", band, period, falls, delay, targets, predict, bias)
+            if index == 0:
+                bias = found[0][0] - targets[0]
             pairs += found
             self.unclean += bad
         return pairs
@@ -428,22 +432,21 @@ def predictor(pairs):
     return lambda error: float(np.interp(error, errors, corrections))
 
 
-def sparse_targets(pairs, low=SLOPE_LOW, high=SLOPE_HIGH, width=SLOPE_WINDOW, least_points=SLOPE_POINTS):
-    """Errors that would give every window of the least slope its points: the
-    middle of the widest gap in each window that holds too few, once each."""
-    errors = np.sort(np.array([error for error, _ in pairs], dtype=float))
+def unmet_targets(pairs, targets, distance):
+    """The targets farther than distance from every measured error."""
+    errors = np.array([error for error, _ in pairs], dtype=float)
+    return [float(target) for target in targets if errors.size == 0 or np.min(np.abs(errors - target)) > distance]
+
+
+def gap_targets(pairs, low, high, widest, step):
+    """Targets that split every gap wider than widest between the measured errors,
+    low and high counted as measured, into parts of at most step."""
+    errors = np.sort(np.array([low, high] + [error for error, _ in pairs if low < error < high], dtype=float))
     wanted = []
-    for centre in np.arange(low, high + 0.5e-12, 1e-12):
-        edges = [centre - width / 2, centre + width / 2]
-        inside = errors[(errors >= edges[0]) & (errors <= edges[1])]
-        if inside.size >= least_points:
-            continue
-        bounds = np.concatenate([[edges[0]], inside, [edges[1]]])
-        widest = int(np.argmax(np.diff(bounds)))
-        target = float((bounds[widest] + bounds[widest + 1]) / 2)
-        if all(abs(target - other) > width / 4 for other in wanted):
-            wanted.append(target)
-            errors = np.sort(np.append(errors, target))
+    for start, stop in zip(errors[:-1], errors[1:]):
+        if stop - start > widest:
+            parts = int(np.ceil((stop - start) / step))
+            wanted += [float(start + (stop - start) * part / parts) for part in range(1, parts)]
     return wanted
 
 
@@ -492,9 +495,10 @@ def least_slope(pairs, low=SLOPE_LOW, high=SLOPE_HIGH, width=SLOPE_WINDOW, least
     four points at the sweep's 6 ps spacing: the measured points scatter by about
     0.12 ps rms about a smooth curve (tt), which a 15 ps window of two or three
     points turns into 0.02 to 0.03 of slope, while a correction that stays flat
-    or falls over 15 ps or more still gives a least slope under 0.03. Every
-    window must hold least_points points or more, so a curve that is too sparse
-    or does not reach width/2 beyond both ends fails rather than giving a figure.
+    or falls over 20 ps still gives a least slope under 0.03. Every window must
+    hold least_points points or more, spread over a third of its width, so a
+    curve that is too sparse or does not reach width/2 beyond both ends fails
+    rather than giving a figure.
     """
     curve = np.asarray(pairs, dtype=float)
     if curve.ndim != 2 or curve.shape[1] != 2 or not np.all(np.isfinite(curve)):
@@ -505,9 +509,10 @@ def least_slope(pairs, low=SLOPE_LOW, high=SLOPE_HIGH, width=SLOPE_WINDOW, least
     least = None
     for centre in np.arange(low, high + 0.5e-12, 1e-12):
         inside = np.abs(curve[:, 0] - centre) <= width / 2
-        if inside.sum() < least_points:
+        if inside.sum() < least_points or np.ptp(curve[inside, 0]) < width / 3:
             raise measure.MeasureError(f"{inside.sum()} points within {1e12 * width / 2:.1f} ps of "
-                                       f"{1e12 * centre:+.0f} ps, {least_points} needed")
+                                       f"{1e12 * centre:+.0f} ps, {least_points} or more spanning a third of "
+                                       "the window needed")
         value = float(np.polyfit(curve[inside, 0], curve[inside, 1], 1)[0])
         if least is None or value < least[0]:
             least = (value, float(centre))

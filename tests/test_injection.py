@@ -144,7 +144,7 @@ def test_sweep_period_ignores_the_phase_steps():
     assert injection.sweep_period(falls, pulses, 1.1 * PERIOD) == pytest.approx(PERIOD, rel=1e-9)
     assert injection.sweep_period(falls, pulses, 0.9 * PERIOD) == pytest.approx(PERIOD, rel=1e-9)
     with pytest.raises(measure.MeasureError):
-        injection.sweep_period(falls[:6], pulses, PERIOD)
+        injection.sweep_period(falls[:5], pulses, PERIOD)
     alone, pulse = ring_with_pulses([20e-12], [4e-12], cycles=5)
     assert injection.sweep_period(alone, pulse, PERIOD) == pytest.approx(PERIOD, rel=1e-9)
 
@@ -237,13 +237,24 @@ def test_least_slope_fails_without_points():
         injection.least_slope([[0.0, 1.0, 2.0]])
 
 
-def test_sparse_targets_fill_the_windows():
-    print("injection: a gap in the sweep gets a target in its middle")
-    assert injection.sparse_targets(line(0.08)) == []
+def test_gap_and_unmet_targets_fill_the_sweep():
+    print("injection: a gap in the sweep gets targets that split it, and met targets are not run again")
+    assert injection.gap_targets(line(0.08), -35e-12, 49e-12, 8e-12, 6e-12) == []
     holed = [pair for pair in line(0.08) if not 0.0 < pair[0] < 20e-12]
-    wanted = injection.sparse_targets(holed)
-    assert wanted and all(-5e-12 < target < 25e-12 for target in wanted)
+    wanted = injection.gap_targets(holed, -35e-12, 49e-12, 8e-12, 6e-12)
+    assert wanted == pytest.approx([1e-12, 7e-12, 13e-12, 19e-12])
     injection.least_slope(holed + line(0.08, errors=np.array(wanted)))
+    assert injection.gap_targets([], -12e-12, 12e-12, 8e-12, 6e-12) == pytest.approx([-6e-12, 0.0, 6e-12])
+    assert injection.unmet_targets([[-34e-12, 0.0], [2e-12, 0.0]], [-35e-12, -29e-12, 1e-12, 7e-12], 3e-12) == \
+        pytest.approx([-29e-12, 7e-12])
+    assert injection.unmet_targets([], [1e-12], 3e-12) == [1e-12]
+
+
+def test_least_slope_refuses_bunched_points():
+    print("injection: three points within 6 ps do not make a window")
+    bunched = [pair for pair in line(0.08) if not -5e-12 < pair[0] < 25e-12] + line(0.08, errors=np.array([9e-12, 11e-12, 13e-12]))
+    with pytest.raises(measure.MeasureError):
+        injection.least_slope(bunched)
 
 
 # Placement and the injected edges
