@@ -53,6 +53,13 @@ PROBE_FIRST = 0.3e-9
 PROBE_STOP = 1.6e-9
 CUTTER_WINDOW = 0.4e-9
 
+# Time steps of at most FINE_STEP from FINE_FROM to FINE_TO about each planned
+# injected edge. With the run's 25 ps steps a pulse of about 110 ps (ff) got
+# its charge to the ring with an error that repeats every step or so of error.
+FINE_STEP = 10e-12
+FINE_FROM = -50e-12
+FINE_TO = 250e-12
+
 # Least slope over the trim's residual and its mismatch spread
 SLOPE_LOW = -25e-12
 SLOPE_HIGH = 40e-12
@@ -236,13 +243,25 @@ def reference_lines(rises, vdd, highs):
     return [f"vref ref_s 0 pwl({' '.join(points)})"]
 
 
+def fine_lines(times):
+    """A source with a corner every FINE_STEP around each given time, which holds
+    the time step there to FINE_STEP."""
+    if len(times) == 0:
+        return []
+    points = ["0 0"]
+    for time in sorted(times):
+        for index, at in enumerate(np.arange(time + FINE_FROM, time + FINE_TO, FINE_STEP)):
+            points.append(f"{at:.6e} {1e-6 * (index % 2):g}")
+    return [f"vfine fine 0 pwl({' '.join(points)})"]
+
+
 def periodic(ref_delay, ref_period, stop):
     return np.arange(ref_delay, stop, ref_period) if ref_delay < stop else np.array([])
 
 
 def run_deck(corner, name, band, control_int=None, control_prop=None, inject=False, enable=False,
              schedule=(BASE_TRIM,), ref_delay=REF_DELAY, ref_period=REF_PERIOD, stop=FREE_STOP,
-             change=CHANGE_AFTER_FALL, ref_rises=None, ref_highs=None):
+             change=CHANGE_AFTER_FALL, ref_rises=None, ref_highs=None, fine=()):
     """Write the parameter file, run the deck once and read its waves. The reference
     rises every ref_period from ref_delay, high for half of it, or at ref_rises and
     for ref_highs where they are given."""
@@ -264,6 +283,7 @@ def run_deck(corner, name, band, control_int=None, control_prop=None, inject=Fal
     lines += code_lines(BAND, bits(band, 4), vdd) + code_lines(DIVIDE, bits(RATIO, 4), vdd)
     lines += code_lines(PUMP, bits(ICP, 4), vdd) + code_lines(["inj_en"], [int(enable)], vdd)
     lines += trim_lines(list(schedule), vdd, ref_delay, ref_period, change)
+    lines += fine_lines(fine)
     lines += [f".tran 5p {stop:.6e} 0 {STEP:g}"]
     (folder / "injection_params.spice").write_text("\n".join(lines) + "\n")
     shutil.copyfile(DECK, folder / "injection.cir")
@@ -281,23 +301,26 @@ class Bench:
 
     def run(self, name, **kwargs):
         wave, cpu = run_deck(self.corner, name, **kwargs)
-        self.cpu[name] = cpu
+        self.cpu[name] = self.cpu.get(name, 0.0) + cpu
         say(f"{name} took {cpu:.1f} CPU seconds")
         return wave
 
     def falls(self, wave):
         return measure.crossings(wave["time"], wave["v(x0)"], self.corner.vdd / 2, "fall")
 
-    def frequency(self, band, control_int=None, control_prop=None, name=None):
-        # Hold ref low, so the injector stays still and the run is short
-        wave = self.run(name or f"free_band{band:02d}", band=band, control_int=control_int, control_prop=control_prop,
-                        ref_delay=1.0)
-        # The first ring period is short by 1% and the next ones by 0.1%, which is
-        # no matter for the band, but the sweep is placed on the later edges alone
-        falls = self.falls(wave)
-        if name is None:
-            self.free[band] = falls[falls > SETTLE]
-        return measure.frequency(falls[falls > FREE_SKIP])
+    def frequency(self, band):
+        """The band's rate at v_mid with ref held low, so the injector stays still
+        and the run is short. A slow band that shows too few edges runs again for
+        twice as long."""
+        for stop in (FREE_STOP, 2 * FREE_STOP):
+            falls = self.falls(self.run(f"free_band{band:02d}", band=band, ref_delay=1.0, stop=stop))
+
+            # The first ring period is short by 1% and the next ones by 0.1%, which is
+            # no matter for the band, but the sweep is placed on the later edges alone
+            if np.sum(falls > SETTLE) >= 3:
+                self.free[band] = falls[falls > SETTLE]
+                return measure.frequency(falls[falls > FREE_SKIP])
+        raise measure.MeasureError(f"band {band} gives {falls.size} ring edges in {1e9 * stop:.0f} ns")
 
     def pick_band(self):
         """Binary search for the band nearest the target at v_mid, as the band search does."""
@@ -370,7 +393,8 @@ class Bench:
         highs = np.full(rises.size, delay + (SKIP_EDGES - 0.5) * period)
         highs[0] = RETIME_HIGH
         stop = pulses[-1] + (RING_CYCLES_PER_PULSE - 0.5) * period
-        wave = self.run(name, band=band, inject=True, enable=True, ref_rises=rises, ref_highs=highs, stop=stop)
+        wave = self.run(name, band=band, inject=True, enable=True, ref_rises=rises, ref_highs=highs, stop=stop,
+                        fine=pulses)
         line, lag, pulsed = injected_edges(wave, rises[1:], vdd)
         if not pulsed:
             say(f"{name}: no pulse reached the switch, so the injected edges are timed from the delay line "

@@ -315,3 +315,16 @@ def test_reference_source_edges():
         injection.reference_lines([5e-9, 1e-9], 1.2, 1e-9)
     with pytest.raises(measure.MeasureError):
         injection.reference_lines([1e-9, 2e-9], 1.2, 1.5e-9)
+
+
+def test_fine_steps_around_each_edge():
+    print("injection: a corner every fine step around each planned edge, none elsewhere")
+    text = injection.fine_lines([2e-9, 1e-9])[0]
+    times = [float(value) for value in text[text.index("(") + 1:-1].split()[0::2]]
+    around = [time for time in times if time > 0]
+    steps = round((injection.FINE_TO - injection.FINE_FROM) / injection.FINE_STEP)
+    assert len(around) == 2 * steps
+    assert around[0] == pytest.approx(1e-9 + injection.FINE_FROM)
+    assert np.all(np.diff(around) > 0)
+    assert max(np.diff(around[:steps])) == pytest.approx(injection.FINE_STEP)
+    assert injection.fine_lines([]) == []
