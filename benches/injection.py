@@ -249,9 +249,10 @@ def fine_lines(times):
     if len(times) == 0:
         return []
     points = ["0 0"]
+    steps = round((FINE_TO - FINE_FROM) / FINE_STEP)
     for time in sorted(times):
-        for index, at in enumerate(np.arange(time + FINE_FROM, time + FINE_TO, FINE_STEP)):
-            points.append(f"{at:.6e} {1e-6 * (index % 2):g}")
+        for index in range(steps):
+            points.append(f"{time + FINE_FROM + index * FINE_STEP:.6e} {1e-6 * (index % 2):g}")
     return [f"vfine fine 0 pwl({' '.join(points)})"]
 
 
