@@ -54,8 +54,8 @@ PROBE_STOP = 1.6e-9
 CUTTER_WINDOW = 0.4e-9
 
 # Time steps of at most FINE_STEP from FINE_FROM to FINE_TO about each planned
-# injected edge. With the run's 25 ps steps a pulse of about 110 ps (ff) got
-# its charge to the ring with an error that repeats every step or so of error.
+# injected edge. With the deck's 25 ps steps alone, the correction of a 110 ps
+# pulse at ff moved by up to 0.5 ps.
 FINE_STEP = 10e-12
 FINE_FROM = -50e-12
 FINE_TO = 250e-12
@@ -348,8 +348,8 @@ class Bench:
         delay on to the injected edge, and the pulse width (zero without a pulse)."""
         vdd = self.corner.vdd
         rises = [PROBE_FIRST, PROBE_FIRST + RETIME_LEAD]
-        wave = self.run("probe", band=band, inject=True, enable=True, ref_rises=rises, ref_highs=RETIME_HIGH,
-                        stop=rises[-1] + PROBE_STOP)
+        wave = self.run("probe", band=band, inject=True, enable=True, ref_rises=rises,
+                        ref_highs=[RETIME_HIGH, PROBE_STOP], stop=rises[-1] + PROBE_STOP)
         line, lag, pulsed = injected_edges(wave, rises[1:], vdd)
         width = 0.0
         if pulsed:

@@ -20,4 +20,4 @@ Each pulse's correction is now the step of one straight line fitted to the two t
 | ss | +1.5 ps | +3.5 ps | +7.9 ps | 0.048 | injection bench, extracted ring, commit 12f3609 |
 | ff | +3.1 ps | +4.6 ps | +6.8 ps | 0.034 | injection bench, extracted ring, commit 12f3609 |
 
-No negative slope remains from -35 to +50 ps, so the injector was not changed. Note that ff has the least margin: its pulse is 112 ps wide (0.53 of a stage delay, against 0.76 at tt and 1.10 at ss), so its correction grows more slowly with the error, and the window centred at -10 ps gives 0.034. A wider pulse at ff would add margin, but it widens the pulse at ss as well, where the loop's bandwidth with injection is already near its 5 MHz row.
+No negative slope remains at tt and ss. The sweep's runs hold their time step to 25 ps, and at ff, with a pulse of 112 ps, that moved each correction by up to 0.5 ps against a run with 5 ps steps, so every run now holds its step to 10 ps from 50 ps before to 250 ps after each planned pulse. The ff curve still stalls over about 10 ps of error with any step, which "Injection correction stalls over 10 ps of error at ff" covers.
