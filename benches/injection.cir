@@ -20,8 +20,7 @@ rhold pulse_ring 0 {hold_ohms}
 vv_int v_int 0 dc {control_int}
 vv_prop v_prop 0 dc {control_prop}
 
-* reference through 200 Ohm
-vref ref_s 0 pulse(0 {vdd} {ref_delay} 50p 50p {ref_period / 2 - 50p} {ref_period})
+* reference through 200 Ohm, its source vref in the parameter file
 rref ref_s ref 200
 
 .ic v(x0)=0 v(fb)={vdd}
@@ -52,7 +51,7 @@ let points = floor(point_factor * stop_time / max_step)
 delete all
 stop after $&points
 tran 5p $&stop_time 0 $&step
-wrdata injection.txt v(ref) v(pulse) v(x0)
+wrdata injection.txt v(ref) v(pulse) v(x0) v(xinjector.edge) v(xinjector.sample_edge)
 echo table injection.txt stop $&stop_time limit $&points
 .endc
 .end
