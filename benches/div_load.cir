@@ -1,5 +1,6 @@
 * Maupil divider output into its loads
 .include div_load_params.spice
+.include attempt.spice
 
 vsupply vdd 0 {vdd}
 
@@ -33,9 +34,27 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
+* Leave out ngspice's transient operating point, which is bounded in simulated
+* time only. An operating point that fails ends the run, and the runner tries
+* the next way of attempt.spice.
+optran 1 1 1 0 1n 0
 * gmin stepping fails at ss and -40 C, so go straight to source stepping
-option gminsteps=0 noopiter
-tran 2p $&stop 0 $&step_max
+if op_way > 0
+  option noopiter=$&op_noopiter gminsteps=$&op_gminsteps srcsteps=$&op_srcsteps itl1=$&op_itl1 itl2=$&op_itl2
+  option rshunt=1e12
+else
+  option gminsteps=0 noopiter
+end
+if gear > 0
+  option method=gear
+end
+
+* the run, bounded by its time points
+let step = step_max * step_scale
+let points = floor(point_factor * stop / step_max)
+stop after $&points
+tran 2p $&stop 0 $&step
 wrdata div_load.txt v(x2) v(fb) v(source)
+echo table div_load.txt stop $&stop limit $&points
 .endc
 .end
