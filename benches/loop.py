@@ -13,7 +13,8 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import model as model_bench  # noqa: E402
-from common import (BAND, DIVIDE, EDGE, PUMP, REF_HZ, TRIM, WIDE, Corner, TuningPoint, bits,  # noqa: E402
+import spe  # noqa: E402
+from common import (BAND, DIVIDE, EDGE, PUMP, REF_HZ, SOURCE_OHMS, TRIM, WIDE, Corner, TuningPoint, bits,  # noqa: E402
                     code_sources, pick_bands, reference_source, run_tuning, say, step_source)
 from maupil import measure, model, spice  # noqa: E402
 
@@ -24,7 +25,6 @@ PHASE_STEP = 50e-12
 EARLY_TARGET = 10e-12
 SETTLING_CYCLES = 100
 SETTLING_CHECKS = 3
-TRANSISTOR_CYCLES = 17
 WINDOW = 16
 SETTLE_DRIFT = 0.5e-3
 TAIL = 8
@@ -34,6 +34,16 @@ BRINGUP_WINDOW = 20
 BRINGUP_SPREAD = 20e-12
 TIMING_CYCLES = 6
 GAIN_STEP = 0.02
+
+# Transistor runs. The start run holds two reference edges. The loop run places the
+# logic's window counter so that cycles 1 and 17 are sampling cycles, keeps the
+# reference in place through edge 18, which ends the second one, and brings edge
+# STEP_EDGE and the later ones PHASE_STEP early.
+START_EDGES = 2
+SETTLED_PHASE = 14
+STEP_EDGE = 19
+STEP_CYCLES = 10
+RUN_MARGIN = 0.2
 
 
 def report(name, text):
@@ -273,11 +283,12 @@ def logic_trim(corner, params, band, ratio, lock_point, x0_after_fb, ring_period
 
 
 def compile_logic(corner, band, trim, icp, ratio):
-    """The logic with its reset values loaded, compiled for d_cosim."""
+    """The logic with its reset values loaded and its window counter placed for the
+    settled part's sampling cycles, compiled for d_cosim."""
     target = corner.folder / "loop_logic.vvp"
     sources = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv")) + [str(ROOT / "benches/loop_logic.sv")]
     overrides = [f"-Ploop_logic.BAND={band}", f"-Ploop_logic.TRIM={trim}", f"-Ploop_logic.ICP={icp}",
-                 f"-Ploop_logic.DIV={ratio}"]
+                 f"-Ploop_logic.DIV={ratio}", f"-Ploop_logic.PHASE={SETTLED_PHASE}"]
     done = subprocess.run(["iverilog", "-g2012", "-s", "loop_logic", "-o", str(target), *overrides, *sources],
                           capture_output=True, text=True)
     if done.returncode != 0:
@@ -310,9 +321,21 @@ def preset_retimers(trim, vdd):
     return [".ic " + " ".join(levels)]
 
 
-def transistor_params(corner, logic, codes, v_int, v_prop, ref_delay, stop):
+def stepped_reference(vdd, delay, edges, step_edge=None, step=0.0):
+    """The reference of reference_source for the given number of edges, with edge
+    step_edge and every later one step early, through the source resistance."""
+    period = 1 / REF_HZ
+    points = ["0 0"]
+    for index in range(edges):
+        rise = delay + index * period - (step if step_edge is not None and index >= step_edge else 0.0)
+        points += [f"{rise:.6e} 0", f"{rise + EDGE:.6e} {vdd:g}", f"{rise + period / 2:.6e} {vdd:g}",
+                   f"{rise + period / 2 + EDGE:.6e} 0"]
+    return [f"vref ref_s 0 pwl({' '.join(points)})", f"rref ref_s ref {SOURCE_OHMS}"]
+
+
+def transistor_params(corner, logic, codes, v_int, v_prop, reference, stop):
     params = corner.includes()
-    params += reference_source(corner.vdd, ref_delay)
+    params += reference
     params += preset_codes(codes, corner.vdd)
     params += preset_retimers(dict((tuple(names), value) for names, value in codes)[tuple(TRIM)], corner.vdd)
     params += [f".param v_int_start = {v_int:.6f}", f".param v_prop_start = {v_prop:.6f}",
@@ -350,6 +373,47 @@ def own_edge_errors(ref, pulse_edges, x0_falls, sampling):
     return errors
 
 
+def start_drift(errors, lock_point, share):
+    """Drift a cycle of fb minus ref that the ring's frequency error gives, from the
+    first two cycles of a start at the lock point, and the first error's distance
+    from the lock point. The loop takes back share of that distance in the first
+    cycle, so that part of the change is not drift."""
+    if len(errors) < 2 or not np.all(np.isfinite(errors[:2])):
+        raise measure.MeasureError("the start run needs two phase errors")
+    if not 0 <= share < 1:
+        raise measure.MeasureError(f"a loop that takes back {share} of an error a cycle is no loop")
+    placed = float(errors[0] - lock_point)
+    return float(errors[1] - errors[0]) + share * placed, placed
+
+
+def pulse_corrections(errors, sampling):
+    """The pulse's own correction at each sampling cycle: the step of fb minus ref
+    across the cycle without a pulse, less the step across the cycle before it.
+    A ring that drifts by the same amount every cycle, as with no pulse at all,
+    gives zero."""
+    errors = np.asarray(errors, dtype=float)
+    found = []
+    for index in sampling:
+        if 1 <= index and index + 1 < errors.size:
+            found.append(float((errors[index + 1] - errors[index]) - (errors[index] - errors[index - 1])))
+    if not found:
+        raise measure.MeasureError("no sampling cycle with a cycle on each side")
+    if not np.all(np.isfinite(found)):
+        raise measure.MeasureError("a phase error around a sampling cycle is not a number")
+    return found
+
+
+def settled_static(static, count=2):
+    """The settled static error, the mean over the sampling cycles, and the change
+    from the first to the last, which a settled start keeps within a few ps."""
+    static = np.asarray(static, dtype=float)
+    if static.size < count:
+        raise measure.MeasureError(f"{static.size} sampling cycles in the settled part, {count} needed")
+    if not np.all(np.isfinite(static)):
+        raise measure.MeasureError("a static error is not a number")
+    return float(np.mean(static)), float(static[-1] - static[0])
+
+
 def step_error_pct(transistor, modelled, step):
     """Largest difference of the two phase-error sequences after the step, each taken
     from its own lock point, as a share of the step."""
@@ -373,12 +437,92 @@ def corrected(errors, lock_point, counts, ratio):
     return counted and bool(right_sign) and bool(held)
 
 
+class SpeRuns:
+    """The spe bench's free run with its whole trim table, and its walk, run once in
+    the model bench's block runs in place of its short sampler run."""
+
+    def __init__(self):
+        self.free = None
+
+    def sampler_offset(self, corner, band, rate):
+        self.band = band
+        self.free = spe.free_and_table(corner, band, rate)
+        self.sampler, step, self.divider_delay, _ = spe.walk(corner, band, self.free)
+        report(corner.name, f"sampler decision point {1e12 * self.sampler:.2f} ps, walk step {1e12 * step:.2f} ps, "
+               f"divider delay {1e12 * self.divider_delay:.1f} ps in the spe bench's walk")
+        return self.sampler
+
+
+def block_runs(corner, ratio, spe_runs):
+    """The model bench's block runs. With spe_runs, its sampler run is the spe
+    bench's whole free run and walk, kept for the spe figure."""
+    short = spe.sampler_offset
+    if spe_runs is not None:
+        spe.sampler_offset = spe_runs.sampler_offset
+    try:
+        return model_bench.measure_params(corner, model.Params.typical().injector_delay, ratio)
+    finally:
+        spe.sampler_offset = short
+
+
+def spe_figure(corner, spe_runs, band):
+    """The spe bench's nominal after-trim figure from its own detector run, its table
+    and walk, and the logic's search on them."""
+    if spe_runs.free is None:
+        raise SystemExit("the block runs made no spe walk, so there is no spe figure")
+    if spe_runs.band != band:
+        raise SystemExit(f"the spe walk ran in band {spe_runs.band}, the loop in band {band}")
+    offset = spe.detector(corner)
+    delays, _ = spe.injector_table(corner, spe_runs.free)
+    figures = spe.after_trim(corner, offset, spe_runs.divider_delay, delays, spe_runs.sampler)
+    report(corner.name, f"spe figure: detector balance {1e12 * offset:.2f} ps, divider delay "
+           f"{1e12 * spe_runs.divider_delay:.1f} ps, injector code 0 {1e12 * delays[0]:.1f} ps, after trim "
+           f"{figures['after_trim_ps']:.2f} ps")
+    return 1e-12 * figures["after_trim_ps"]
+
+
+def one_cycle_share(params, band, icp, ratio, trim):
+    """Share of a small phase error that the model's loop takes back in the first
+    cycle at the trim."""
+    probe = 10e-12
+    resting = model.step_response(params, band, icp, ratio, 1, 0.0, 2, trim=trim)
+    stepped = model.step_response(params, band, icp, ratio, 1, probe, 2, trim=trim)
+    first, second = stepped[0] - resting[0], stepped[1] - resting[1]
+    return float((first - second) / first)
+
+
+def start_run(corner, logic, codes, v_int, v_prop, ref_delay, lock_point, gain, share, ratio):
+    """Two reference cycles of the whole loop from the estimated start. The first
+    cycle's drift corrects v_int through the ring's gain, and the first error
+    moves the reference, so the next run starts settled."""
+    stop = ref_delay + (START_EDGES - 1 + RUN_MARGIN) / REF_HZ
+    reference = stepped_reference(corner.vdd, ref_delay, START_EDGES)
+    corner.run("loop_transistor", "start", transistor_params(corner, logic, codes, v_int, v_prop, reference, stop))
+    wave = spice.read_table(corner.folder / "loop.txt", ["time", "v(ref)", "v(fb)"])
+    half = corner.vdd / 2
+    errors = measure.phase_errors(measure.crossings(wave["time"], wave["v(ref)"], half, "rise"),
+                                  measure.crossings(wave["time"], wave["v(fb)"], half, "rise"))
+    drift, placed = start_drift(errors, lock_point, share)
+    target = ratio * REF_HZ
+    correction = drift * target * REF_HZ / gain
+
+    # A faster ring brings the first fb edge earlier by the same share
+    first = ref_delay + lock_point
+    moved = ref_delay + placed - first * drift * REF_HZ
+    report(corner.name, f"start run: fb minus ref {1e12 * errors[0]:.1f} and {1e12 * errors[1]:.1f} ps, so the ring "
+           f"drifts {1e12 * drift:+.2f} ps a cycle ({1e6 * drift * REF_HZ:+.0f} ppm) with the loop taking back "
+           f"{share:.3f} of the first error; v_int moves by {1e3 * correction:+.3f} mV and the reference by "
+           f"{1e12 * (moved - ref_delay):+.1f} ps")
+    return v_int + correction, moved
+
+
 def loop_bench(corner, ratio):
     target = ratio * REF_HZ
 
     # Measure the blocks and the model's parameters at this corner. The injector's
     # delays come from the timing run below, so the model's own run of it is left out.
-    params, path = model_bench.measure_params(corner, model.Params.typical().injector_delay, ratio)
+    spe_runs = SpeRuns() if ratio == spe.RATIO else None
+    params, path = block_runs(corner, ratio, spe_runs)
     icp = model.ICP_TABLE[ratio]
     band = model.pick_band(params, ratio)
     fit = measured_oscillator(params, band)
@@ -413,26 +557,61 @@ def loop_bench(corner, ratio):
     codes = [(BAND, band), (TRIM, trim), (PUMP, icp), (DIVIDE, ratio), (["loop_en"], 1), (["inj_en"], 1)]
     first = float(fb[0]) / (free_running * ring_period)
     report(corner.name, f"first fb edge expected at {1e9 * first:.3f} ns")
-    ref_delay = first - lock_point - PHASE_STEP - EDGE / 2
+    ref_delay = first - lock_point - EDGE / 2
     if ref_delay < 0.2e-9:
         raise SystemExit(f"first divider edge at {1e9 * first:.3f} ns leaves no room for the reference edge")
 
-    # Run the whole loop on transistors from the settled state, reference early by PHASE_STEP
-    stop = ref_delay + TRANSISTOR_CYCLES / REF_HZ
-    corner.run("loop_transistor", "loop", transistor_params(corner, logic, codes, v_int, v_prop, ref_delay, stop))
-    errors, counts, sampling = report_loop(corner, ratio)
+    # Correct the start on the transistors themselves: the timing deck's ring runs
+    # some 400 ppm from the loop deck's at the same controls, which would hold the
+    # phase some 20 ps off its lock point for the whole run
+    share = one_cycle_share(own, band, icp, ratio, trim)
+    v_int, ref_delay = start_run(corner, logic, codes, v_int, v_prop, ref_delay, lock_point, gain, share, ratio)
+
+    # Run the whole loop from the settled state through two sampling cycles, then
+    # bring the reference PHASE_STEP early
+    stop = ref_delay + (STEP_EDGE + STEP_CYCLES - 1 + RUN_MARGIN) / REF_HZ
+    reference = stepped_reference(corner.vdd, ref_delay, STEP_EDGE + STEP_CYCLES, STEP_EDGE, PHASE_STEP)
+    corner.run("loop_transistor", "loop", transistor_params(corner, logic, codes, v_int, v_prop, reference, stop))
+    errors, counts, sampling, static_errors = report_loop(corner, ratio)
+
+    # Judge the settled part: its static error, and the pulse's own correction
+    settled = [index for index in sampling if index < STEP_EDGE]
+    closed, change = settled_static([error for index, error in zip(sampling, static_errors) if index < STEP_EDGE])
+    pulses = pulse_corrections(errors[:STEP_EDGE], settled)
+    own_lock = float(np.mean([errors[index] for index in settled]))
+    predicted = float(params.correction(closed))
+    report(corner.name, f"settled part: static error {1e12 * closed:.1f} ps, {1e12 * change:+.1f} ps from the first "
+           f"sampling cycle to the second; fb minus ref {1e12 * own_lock:.1f} ps at the sampling cycles, "
+           f"{1e12 * (errors[settled[-1]] - errors[settled[0]]):+.1f} ps apart; pulse's own correction "
+           + " ".join(f"{1e12 * value:.2f}" for value in pulses)
+           + f" ps against {1e12 * predicted:.2f} ps that the injection curve gives at the static error")
+    print(f"closed_static_ps = {1e12 * closed:.2f}")
+    print(f"closed_change_ps = {1e12 * change:.2f}")
+    print(f"closed_fb_change_ps = {1e12 * (errors[settled[-1]] - errors[settled[0]]):.2f}")
+    print(f"pulse_correction_ps = {1e12 * float(np.mean(pulses)):.2f}")
+    print(f"pulse_predicted_ps = {1e12 * predicted:.2f}")
+
+    # Compare with the spe bench's nominal figure at N = 8
+    if spe_runs is None:
+        report(corner.name, f"the spe bench runs at N = {spe.RATIO} alone, so there is no spe figure at N = {ratio}")
+    else:
+        figure = spe_figure(corner, spe_runs, band)
+        print(f"spe_after_trim_ps = {1e12 * figure:.2f}")
+        print(f"closed_spe_difference_ps = {1e12 * abs(closed - figure):.2f}")
 
     # Judge lock by the two runs: the settling run settled, and the transistors
     # hold the count and correct the step with the right sign
-    locked = drift <= SETTLE_DRIFT and corrected(errors, lock_point, counts, ratio)
+    stepped = errors[STEP_EDGE:]
+    locked = drift <= SETTLE_DRIFT and corrected(stepped, lock_point, counts, ratio)
     print(f"locked = {int(locked)}")
-    compare_model(corner, own, band, icp, ratio, trim, errors, lock_point, sampling)
+    compare_model(corner, own, band, icp, ratio, trim, stepped, own_lock,
+                  [index - STEP_EDGE for index in sampling if index >= STEP_EDGE])
 
 
 def compare_model(corner, params, band, icp, ratio, trim, errors, lock_point, sampling):
-    """The model from the transistor run's own start: the same trim, step and
-    cycles without a pulse, and the frequency error that its first cycle shows.
-    Both sequences are taken from their own lock points, cycle for cycle."""
+    """The model from the transistor run's step: the same trim, step and cycles
+    without a pulse, and the frequency error that its first cycle shows. Both
+    sequences are taken from their own lock points, cycle for cycle."""
     ours = np.asarray(errors) - lock_point
     step = float(ours[0])
     if not 0 < step < 0.5 / (ratio * REF_HZ):
@@ -458,10 +637,12 @@ def report_loop(corner, ratio):
     fb = measure.crossings(time, wave["v(fb)"], half, "rise")
     out = measure.crossings(time, wave["v(clk_out)"], half, "rise")
     pulses = measure.crossings(time, wave["v(xcore.pulse)"], half, "rise")
+    if ref.size != STEP_EDGE + STEP_CYCLES:
+        raise measure.MeasureError(f"{ref.size} reference edges in the loop run, {STEP_EDGE + STEP_CYCLES} expected")
     errors = measure.phase_errors(ref, fb)
     counts = measure.cycle_counts(ref, out)
     sampling = skipped_pulses(ref, pulses)
-    report(corner.name, "phase error by cycle (ps): " + " ".join(f"{1e12 * e:.0f}" for e in errors))
+    report(corner.name, "phase error by cycle (ps): " + " ".join(f"{1e12 * e:.1f}" for e in errors))
     report(corner.name, "output cycles by reference cycle: " + " ".join(str(c) for c in counts))
     report(corner.name, "cycles without a pulse: " + " ".join(str(index) for index in sampling))
     report(corner.name, f"loop_en {wave['v(loop_en)'][1]:.2f} V and inj_en {wave['v(inj_en)'][1]:.2f} V "
@@ -470,26 +651,27 @@ def report_loop(corner, ratio):
     static = own_edge_errors(ref, pulses, x0_falls, sampling)
     report(corner.name, "ring's own edge after the injected one in the sampling cycles (ps): "
            + " ".join(f"{1e12 * e:.1f}" for e in static))
+    if len(static) != len(sampling):
+        raise measure.MeasureError("a sampling cycle without a pulse in the cycle before")
 
-    # Spur and power over the last TAIL cycles
-    stop = ref[-1]
+    # Spur and power over the last TAIL cycles before the step
+    stop = ref[STEP_EDGE - 1]
     start = stop - TAIL / REF_HZ
     power = measure.mean_power(time, -wave["i(vsupply)"], corner.vdd, start, stop)
     window = time <= stop
     spur = measure.spur_dbc(time[window], wave["v(clk_out)"][window], REF_HZ, ratio, TAIL)
     print(f"spur_dbc = {spur:.2f}")
     print(f"power_mw = {1e3 * power:.3f}")
-    print(f"phase_error_first_ps = {1e12 * errors[0]:.1f}")
+    print(f"phase_error_step_ps = {1e12 * errors[STEP_EDGE]:.1f}")
     print(f"phase_error_final_ps = {1e12 * errors[-1]:.1f}")
-    print(f"static_error_ps = {1e12 * static[-1]:.1f}")
-    print(f"cpu_transistor_s = {corner.cpu['loop']:.1f}")
-    print(f"cpu_blocks_s = {sum(value for name, value in corner.cpu.items() if name != 'loop'):.1f}")
+    print(f"cpu_transistor_s = {corner.cpu['start'] + corner.cpu['loop']:.1f}")
+    print(f"cpu_blocks_s = {sum(value for name, value in corner.cpu.items() if name not in ('start', 'loop')):.1f}")
     plots = os.environ.get("MAUPIL_PLOTS")
     if plots:
         view = "extracted ring" if "extracted by Magic" in corner.cells else "schematic"
         plot_lock(Path(plots) / f"lock_{corner.name}.png", ref, errors, time, wave["v(xcore.v_int)"],
                   f"{view}, {corner.name}")
-    return errors, counts, sampling
+    return errors, counts, sampling, static
 
 
 # Bring-up order
@@ -526,7 +708,7 @@ def plot_lock(path, ref, errors, time, v_int, name):
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(5, 4.2), dpi=100, sharex=True)
     top.plot(1e9 * ref, 1e12 * errors, marker=".")
     top.set_ylabel("fb - ref (ps)")
-    top.set_title(f"Transistor loop, {1e12 * PHASE_STEP:.0f} ps step, injection on, {name}", fontsize=9)
+    top.set_title(f"Transistor loop, settled, then a {1e12 * PHASE_STEP:.0f} ps step, injection on, {name}", fontsize=9)
     bottom.plot(1e9 * time, v_int, linewidth=0.8)
     bottom.set_ylabel("v_int (V)")
     bottom.set_xlabel("time (ns)")

@@ -5,7 +5,8 @@ module loop_logic #(
     parameter logic [3:0] BAND = 4'd8,
     parameter logic [7:0] TRIM = 8'h80,
     parameter logic [3:0] ICP = 4'd8,
-    parameter logic [3:0] DIV = 4'd8
+    parameter logic [3:0] DIV = 4'd8,
+    parameter logic [3:0] PHASE = 4'd0
 ) (
     input  logic start,
     input  logic clk,
@@ -32,10 +33,14 @@ module loop_logic #(
     logic [7:0] trim;
     logic       loop, inject;
 
-    // Reset from an unknown level, so the flops see a falling edge
+    // Reset from an unknown level, so the flops see a falling edge. Then place the
+    // window counter at PHASE for the first reference edge: at 14 the first sampling
+    // cycle is the second reference cycle. The logic's own reset value stays 0.
     initial begin
         rst_n = 1'b0;
         #1 rst_n = 1'b1;
+        force logic_core.monitor.phase = PHASE;
+        #1 release logic_core.monitor.phase;
     end
 
     maupil_logic #(

@@ -417,6 +417,28 @@ def search(corner, params):
     return figures
 
 
+def after_trim(corner, offset, divider_delay, delays, sampler):
+    """Keep the measured tables, then hand them to the logic's search through the
+    model's parameter file."""
+    measured = {"corner": corner.name, "detector_offset": offset, "divider_delay": divider_delay,
+                "injector_delay": delays, "sampler_offset": sampler}
+    (corner.folder / "measured.json").write_text(json.dumps(measured, indent=1) + "\n")
+    try:
+        from maupil.model import Params
+    except ImportError:
+        raise SystemExit("spe bench: maupil.model is missing, so the logic's search can't run")
+    params = Params.typical()
+    for name, value in measured.items():
+        setattr(params, name, value)
+    try:
+        params.check()
+    except ValueError as error:
+        raise SystemExit(f"spe bench: the measured tables make no parameter set: {error}")
+    path = corner.folder / "params.json"
+    params.save(path)
+    return search(corner, path)
+
+
 def main():
     corner = Corner("spe")
     try:
@@ -445,25 +467,7 @@ def main():
         raise SystemExit(f"spe bench failed: {error}")
     print(f"cpu_s = {sum(corner.cpu.values()):.1f}")
 
-    # Keep the measured tables, then hand them to the logic's search through the
-    # model's parameter file
-    measured = {"corner": corner.name, "detector_offset": offset, "divider_delay": from_x2,
-                "injector_delay": delays, "sampler_offset": sampler}
-    (corner.folder / "measured.json").write_text(json.dumps(measured, indent=1) + "\n")
-    try:
-        from maupil.model import Params
-    except ImportError:
-        raise SystemExit("spe bench: maupil.model is missing, so the logic's search can't run")
-    params = Params.typical()
-    for name, value in measured.items():
-        setattr(params, name, value)
-    try:
-        params.check()
-    except ValueError as error:
-        raise SystemExit(f"spe bench: the measured tables make no parameter set: {error}")
-    path = corner.folder / "params.json"
-    params.save(path)
-    figures = search(corner, path)
+    figures = after_trim(corner, offset, from_x2, delays, sampler)
     print(f"after_trim_ps = {figures['after_trim_ps']:.2f}")
     print(f"before_trim_ps = {figures['before_trim_ps']:.2f}")
     if "cpu_s" in figures:

@@ -150,6 +150,103 @@ def test_own_edge_error_needs_a_pulse_before():
         loop.own_edge_errors(np.arange(6) * 10e-9, np.array([]), np.array([1e-9]), [3])
 
 
+# The settled part of the transistor run
+
+def loop_errors(cycles, drift, sampling, jump, share=0.2, start=0.0):
+    """fb minus ref of a loop that takes back share of its error a cycle, with the
+    ring drifting by drift a cycle and each sampling cycle adding jump."""
+    errors = [start]
+    for index in range(cycles - 1):
+        errors.append(errors[-1] * (1 - share) + drift + (jump if index in sampling else 0.0))
+    return np.array(errors)
+
+
+@pytest.mark.parametrize("drift", [3e-12, -3e-12])
+def test_start_drift_of_a_start_at_the_lock_point(drift):
+    errors = -2e-12 + loop_errors(3, drift, [], 0.0)
+    found, placed = loop.start_drift(errors, -2e-12, 0.2)
+    assert found == pytest.approx(drift, abs=1e-16)
+    assert placed == pytest.approx(0, abs=1e-16)
+
+
+@pytest.mark.parametrize("placed", [4e-12, -4e-12])
+def test_start_drift_leaves_out_the_loop_taking_back_a_misplaced_start(placed):
+    errors = -2e-12 + loop_errors(3, 1.5e-12, [], 0.0, share=0.25, start=placed)
+    found, misplaced = loop.start_drift(errors, -2e-12, 0.25)
+    assert found == pytest.approx(1.5e-12, abs=1e-16)
+    assert misplaced == pytest.approx(placed, abs=1e-16)
+
+
+def test_start_drift_needs_two_errors_and_a_loop():
+    with pytest.raises(measure.MeasureError):
+        loop.start_drift([1e-12], 0.0, 0.2)
+    with pytest.raises(measure.MeasureError):
+        loop.start_drift([1e-12, float("nan")], 0.0, 0.2)
+    with pytest.raises(measure.MeasureError):
+        loop.start_drift([1e-12, 2e-12], 0.0, 1.0)
+
+
+@pytest.mark.parametrize("jump", [4e-12, -2.5e-12])
+def test_pulse_correction_is_the_jump_of_a_skipped_pulse(jump):
+    errors = loop_errors(20, 0.0, [1, 17], jump)
+    found = loop.pulse_corrections(errors, [1, 17])
+    # the first jump has nearly died away by the second sampling cycle
+    assert found == [pytest.approx(jump, rel=0.01)] * 2
+    assert found[0] == pytest.approx(jump, abs=1e-16)
+
+
+def test_pulse_correction_of_a_dead_pulse_is_near_zero():
+    # With no pulse the pumps alone hold the ring: it drifts every cycle alike,
+    # and the proportional path takes back a tenth of the error
+    errors = loop_errors(20, 3e-12, [], 0.0, share=0.1)
+    found = loop.pulse_corrections(errors, [1, 17])
+    assert max(abs(value) for value in found) < 0.35e-12
+    assert loop.pulse_corrections(loop_errors(20, 3e-12, [], 0.0, share=0.0), [1, 17]) == [
+        pytest.approx(0, abs=1e-16)] * 2
+
+
+def test_pulse_correction_needs_a_cycle_on_each_side():
+    with pytest.raises(measure.MeasureError):
+        loop.pulse_corrections(np.zeros(5), [0, 4])
+    with pytest.raises(measure.MeasureError):
+        loop.pulse_corrections(np.zeros(5), [])
+    with pytest.raises(measure.MeasureError):
+        loop.pulse_corrections(np.array([0.0, np.nan, 0.0]), [1])
+
+
+def test_settled_static_in_either_order():
+    assert loop.settled_static([-14e-12, -11e-12]) == (pytest.approx(-12.5e-12), pytest.approx(3e-12))
+    assert loop.settled_static([9e-12, 4e-12]) == (pytest.approx(6.5e-12), pytest.approx(-5e-12))
+
+
+def test_settled_static_needs_two_sampling_cycles():
+    with pytest.raises(measure.MeasureError):
+        loop.settled_static([-14e-12])
+    with pytest.raises(measure.MeasureError):
+        loop.settled_static([-14e-12, float("nan")])
+
+
+def reference_rises(lines, vdd):
+    """Mid-swing rising crossings of the reference PWL."""
+    text = lines[0]
+    values = [float(value) for value in text[text.index("pwl(") + 4:text.rindex(")")].split()]
+    times, levels = np.array(values[0::2]), np.array(values[1::2])
+    return measure.crossings(times, levels, vdd / 2, "rise")
+
+
+def test_stepped_reference_brings_its_later_edges_early():
+    lines = loop.stepped_reference(1.2, 1.5e-9, 6, 4, 50e-12)
+    rises = reference_rises(lines, 1.2)
+    expected = 1.5e-9 + common.EDGE / 2 + np.arange(6) * 10e-9 - np.where(np.arange(6) >= 4, 50e-12, 0.0)
+    assert rises == pytest.approx(expected, abs=1e-15)
+    assert lines[1].split()[1:] == ["ref_s", "ref", str(common.SOURCE_OHMS)]
+
+
+def test_stepped_reference_without_a_step_is_the_plain_reference():
+    rises = reference_rises(loop.stepped_reference(1.2, 2e-9, 3), 1.2)
+    assert rises == pytest.approx(2e-9 + common.EDGE / 2 + np.arange(3) * 10e-9, abs=1e-15)
+
+
 def test_preset_codes_put_each_bit_on_both_sides():
     line = loop.preset_codes([(["band1", "band0"], 2), (["loop_en"], 1)], 1.2)[0]
     assert line.startswith(".ic ")
