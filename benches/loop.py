@@ -124,11 +124,12 @@ def settling_params(corner, band, fit, start, cycles, icp, ratio, advance=0.0, b
 
 def settle(corner, band, fit, advance, icp, ratio):
     """Settling run from the v_int that the fit puts at the target. Returns the
-    settled v_int and v_prop, and the drift of v_int over its last cycles."""
+    settled v_int, v_prop over the last cycle and at the last reference edge, the
+    drift of v_int over its last cycles and the lock point."""
     controls, curve = fit[0], fit[1]
     start = float(np.interp(ratio * REF_HZ / (1 + advance * REF_HZ), curve, controls))
     corner.run("loop_settle", "settle", settling_params(corner, band, fit, start, SETTLING_CYCLES, icp, ratio, advance))
-    wave = spice.read_table(corner.folder / "settle.txt", ["time", "v(xcore.v_int)", "v(xcore.v_prop)"])
+    wave = spice.read_table(corner.folder / "settle.txt", ["time", "v(xcore.v_int)", "v(xcore.v_prop)", "v(ref)", "v(fb)"])
     time = wave["time"]
     period = 1 / REF_HZ
     ends = [time[-1] - k * 20 * period for k in range(SETTLING_CHECKS + 1)]
@@ -136,14 +137,23 @@ def settle(corner, band, fit, advance, icp, ratio):
     drift = max(means) - min(means)
     report(corner.name, f"settle run v_int {means[0]:.4f} V, drift {1e3 * drift:.3f} mV over the last "
            f"{SETTLING_CHECKS * 20} cycles")
-    v_prop = measure.average(time, wave["v(xcore.v_prop)"], time[-1] - period, time[-1])
-    wave = spice.read_table(corner.folder / "settle.txt", ["time", "v(ref)", "v(fb)"])
     half = corner.vdd / 2
-    errors = measure.phase_errors(measure.crossings(time, wave["v(ref)"], half, "rise"),
-                                  measure.crossings(time, wave["v(fb)"], half, "rise"))
+    ref = measure.crossings(time, wave["v(ref)"], half, "rise")
+    errors = measure.phase_errors(ref, measure.crossings(time, wave["v(fb)"], half, "rise"))
     lock_point = float(np.mean(errors[-20:]))
-    report(corner.name, f"settle run lock point {1e12 * lock_point:.1f} ps (fb minus ref)")
-    return means[0], v_prop, drift, lock_point
+    v_prop = measure.average(time, wave["v(xcore.v_prop)"], time[-1] - period, time[-1])
+    v_prop_edge = float(np.interp(ref[-1], time, wave["v(xcore.v_prop)"]))
+    report(corner.name, f"settle run lock point {1e12 * lock_point:.1f} ps (fb minus ref), v_prop {1e3 * v_prop:.2f} mV "
+           f"over the last cycle and {1e3 * v_prop_edge:.2f} mV at its last reference edge")
+    return means[0], v_prop, v_prop_edge, drift, lock_point
+
+
+def prop_start(params, v_prop_edge, ref_delay):
+    """v_prop at the start of the transistor deck. No pump acts before the first
+    reference edge, and R_p relaxes v_prop towards v_mid meanwhile, so it starts
+    where it reaches the settling run's level at that edge."""
+    first = ref_delay + EDGE / 2
+    return params.v_mid + (v_prop_edge - params.v_mid) * float(np.exp(first / (params.r_prop * params.c_prop)))
 
 
 # Open-loop timing
@@ -530,7 +540,7 @@ def loop_bench(corner, ratio):
     # Settle on the behavioural ring and divider, with the injection's advance a cycle
     advance = float(params.correction(EARLY_TARGET))
     report(corner.name, f"injection advances the ring {1e12 * advance:.2f} ps a cycle at the early target")
-    v_int, v_prop, drift, lock_point = settle(corner, band, fit, advance, icp, ratio)
+    v_int, v_prop, v_prop_edge, drift, lock_point = settle(corner, band, fit, advance, icp, ratio)
     print(f"settle_v_int = {v_int:.4f}")
     print(f"settle_drift_mv = {1e3 * drift:.3f}")
 
@@ -561,11 +571,13 @@ def loop_bench(corner, ratio):
     if ref_delay < 0.2e-9:
         raise SystemExit(f"first divider edge at {1e9 * first:.3f} ns leaves no room for the reference edge")
 
-    # Correct the start on the transistors themselves: the timing deck's ring runs
-    # some 400 ppm from the loop deck's at the same controls, which would hold the
-    # phase some 20 ps off its lock point for the whole run
+    # Correct the start on the transistors themselves, because the loop deck's ring
+    # ran some 400 ppm from the timing deck's at the same controls, which would hold
+    # the phase some 20 ps off its lock point for the whole run
     share = one_cycle_share(own, band, icp, ratio, trim)
-    v_int, ref_delay = start_run(corner, logic, codes, v_int, v_prop, ref_delay, lock_point, gain, share, ratio)
+    v_int, ref_delay = start_run(corner, logic, codes, v_int, prop_start(params, v_prop_edge, ref_delay), ref_delay,
+                                 lock_point, gain, share, ratio)
+    v_prop = prop_start(params, v_prop_edge, ref_delay)
 
     # Run the whole loop from the settled state through two sampling cycles, then
     # bring the reference PHASE_STEP early

@@ -2,6 +2,7 @@
 
 import sys
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -224,6 +225,17 @@ def test_settled_static_needs_two_sampling_cycles():
         loop.settled_static([-14e-12])
     with pytest.raises(measure.MeasureError):
         loop.settled_static([-14e-12, float("nan")])
+
+
+@pytest.mark.parametrize("edge_level", [0.5994, 0.6007])
+def test_prop_start_relaxes_to_the_settled_level_at_the_first_edge(edge_level):
+    params = SimpleNamespace(v_mid=0.6, r_prop=8e3, c_prop=1.5e-12)
+    ref_delay = 11e-9
+    start = loop.prop_start(params, edge_level, ref_delay)
+    first = ref_delay + common.EDGE / 2
+    reached = params.v_mid + (start - params.v_mid) * np.exp(-first / (params.r_prop * params.c_prop))
+    assert reached == pytest.approx(edge_level, abs=1e-12)
+    assert abs(start - params.v_mid) == pytest.approx(abs(edge_level - params.v_mid) * np.exp(first / 12e-9), rel=1e-9)
 
 
 def reference_rises(lines, vdd):
