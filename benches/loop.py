@@ -36,12 +36,11 @@ TIMING_CYCLES = 6
 GAIN_STEP = 0.02
 
 # Transistor runs. The start run holds two reference edges. The loop run places the
-# logic's window counter so that cycles 1 and 17 are sampling cycles, keeps the
-# reference in place through edge 18, which ends the second one, and brings edge
-# STEP_EDGE and the later ones PHASE_STEP early.
+# logic's window counter so that cycles 1 and 17 are sampling cycles, and brings
+# edge STEP_EDGE, which ends the second one, and every later edge PHASE_STEP early.
 START_EDGES = 2
 SETTLED_PHASE = 14
-STEP_EDGE = 19
+STEP_EDGE = 18
 STEP_CYCLES = 10
 RUN_MARGIN = 0.2
 
@@ -586,10 +585,12 @@ def loop_bench(corner, ratio):
     corner.run("loop_transistor", "loop", transistor_params(corner, logic, codes, v_int, v_prop, reference, stop))
     errors, counts, sampling, static_errors = report_loop(corner, ratio)
 
-    # Judge the settled part: its static error, and the pulse's own correction
+    # Judge the settled part: its static error, and the pulse's own correction. The
+    # step moves the reference by exactly PHASE_STEP, so the error at its edge less
+    # the step closes the second sampling cycle.
     settled = [index for index in sampling if index < STEP_EDGE]
     closed, change = settled_static([error for index, error in zip(sampling, static_errors) if index < STEP_EDGE])
-    pulses = pulse_corrections(errors[:STEP_EDGE], settled)
+    pulses = pulse_corrections(np.append(errors[:STEP_EDGE], errors[STEP_EDGE] - PHASE_STEP), settled)
     own_lock = float(np.mean([errors[index] for index in settled]))
     predicted = float(params.correction(closed))
     report(corner.name, f"settled part: static error {1e12 * closed:.1f} ps, {1e12 * change:+.1f} ps from the first "
@@ -667,7 +668,7 @@ def report_loop(corner, ratio):
         raise measure.MeasureError("a sampling cycle without a pulse in the cycle before")
 
     # Spur and power over the last TAIL cycles before the step
-    stop = ref[STEP_EDGE - 1]
+    stop = ref[STEP_EDGE]
     start = stop - TAIL / REF_HZ
     power = measure.mean_power(time, -wave["i(vsupply)"], corner.vdd, start, stop)
     window = time <= stop
