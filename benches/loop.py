@@ -465,6 +465,8 @@ class SpeRuns:
 def block_runs(corner, ratio, spe_runs):
     """The model bench's block runs. With spe_runs, its sampler run is the spe
     bench's whole free run and walk, kept for the spe figure."""
+    # Swap the model bench's sampler run for the whole one while it measures, since
+    # measure_params takes no sampler run from its caller
     short = spe.sampler_offset
     if spe_runs is not None:
         spe.sampler_offset = spe_runs.sampler_offset

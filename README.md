@@ -208,7 +208,7 @@ Every bench includes the corner's header and the netlist of its cells from signo
 | pump | bias, detector and both pumps with the ring as their load: the hold with loop_en low, and the charge of detector pulses at fb - ref of ±20 and ±40 ps, with the detector started from reset and steps of at most 5 ps | hold_mv, pulse_balance_pct |
 | pump_dc | bias, both pumps and the drawn ring, at -40 and 125 °C and 1.14 and 1.26 V at every corner: DC sweeps of both forced outputs from 0.3 to 0.9 V in 25 mV steps, idle, with up held and with dn held, at icp = 8 and 15 | match_pct |
 | model | the pumps, the ring's bands at v_mid and the tuning of the bands that N = 6 to 10 pick, the detector's charge balance, the injector's delay at every coarse code and at fine codes 31 and 255, the samplers' decision point in the band that N = 8 picks (the spe bench's own free run and walk), and the injection correction on transistors at 7 errors of both signs (benches/injection.py); then the model at every N, the logic's RTL around the plant from reset to LOCKED, and the jitter estimate (benches/jitter.py) | bw_min_mhz, bw_max_mhz, pm_min_deg, lock_us, jitter_ps, fine_coarse_ratio_min |
-| loop | the model bench's block runs, the settling run, the open-loop timing run, the logic's trim search, then the transistor loop with the logic in the run, and the model from the same start | locked, spur_dbc, power_mw, step_error_pct |
+| loop | the model bench's block runs, the settling run, the open-loop timing run, the logic's trim search, a start run and then the transistor loop with the logic in the run, settled through two sampling cycles and then stepped, the model from the step, and the spe bench's figure from its own functions | locked, spur_dbc, power_mw, step_error_pct, closed_static_ps, closed_spe_difference_ps, pulse_correction_ps |
 | duty | the ring, injector and buffer with the bias and divider, in the bands that its own tuning run picks for N = 6, 8 and 10 (the logic's nearest-band rule), free-running first, then injected 40 ps before and after the ring's own edge, with every probe timed from the tuned period | min_pct, max_pct |
 | spe | the band that its own tuning run picks for N = 8, the detector's charge balance, the divider delay, the injector's coarse codes and fine bits (each code held two cycles and read in the second), and the samplers' decision point from a walk of x0 past the pulse with the switch off; then the logic's RTL searches the trim on those tables | after_trim_ps, before_trim_ps |
 | logic | cocotb on Icarus: the RTL closed around the model's plant, one case for each review finding that the logic covers | failures, cal_fail_flagged |
@@ -219,13 +219,40 @@ Every bench includes the corner's header and the netlist of its cells from signo
 
 The loop bench uses the specification's two-run form at every corner, because the transistor loop needs about 110 reference cycles to settle from a phase step after the gain redesign (over 30 minutes a corner).
 
-1. It takes the corner's parameters from the model bench's block runs and the band that N picks. N is one parameter of the bench (8 in CI), which every run and the logic's search follow.
-2. The settling run puts a behavioural ring and divider (behav/osc.spice, the band's measured tuning and divider delay) in place of the transistor ring, divider and buffer, keeps the detector, the pumps and the bias on transistors, and runs 100 reference cycles. The injection's measured advance a cycle at the early target enters as the matching rise of the behavioural ring's frequency, so the settled state is one that injection doesn't move.
-3. The open-loop timing run holds the settled controls on the transistor ring, divider and injector, measures the ring's frequency and its gain over a 20 mV step of v_int, the time from fb to the ring's own x0 edge, and the injector's delay for each coarse code and each fine bit. v_int is moved by the frequency error over the measured gain.
+1. It takes the corner's parameters from the model bench's block runs and the band that N picks. N is one parameter of the bench (8 in CI), which every run and the logic's search follow. At N = 8 the spe bench's free run with its whole trim table, and its walk, take the place of the model bench's short sampler run, so one walk gives the model's decision point and the spe figure below.
+2. The settling run puts a behavioural ring and divider (behav/osc.spice, the band's measured tuning and divider delay) in place of the transistor ring, divider and buffer, keeps the detector, the pumps and the bias on transistors, and runs 100 reference cycles. The injection's measured advance a cycle at the early target enters as the matching rise of the behavioural ring's frequency, so the settled state is one that injection doesn't move. It gives the lock point (fb minus ref), v_int, and v_prop both over the last cycle and at the last reference edge.
+3. The open-loop timing run holds the settled controls on the transistor ring, divider and injector, measures the ring's frequency and its gain over a 20 mV step of v_int, the time from fb to the ring's own x0 edge, and the injector's delay for each coarse code and each fine bit. v_int is moved by the frequency error over the measured gain, and then set for the injection's advance at the logic's static error.
 4. The logic's own search (`benches/logic.py search`) runs on those tables at the settling run's lock point and gives the band and trim codes.
-5. The transistor run starts the logic in manual mode with allow_inj and track set and every code loaded by reset (benches/loop_logic.sv through d_cosim), with the code nets preset in the operating point, both detector flops cleared and the injector's retiming flops preset to inj_en high and the loaded trim, so the first cycle has its pulse. v_int is set for the injection's advance at the logic's static error, and the reference is placed 50 ps early against the timing run's first fb edge. The run lasts 17 reference cycles, so it holds one sampling cycle, in which the ring's own edge is measured against the injected edge.
+5. The start run is the whole transistor loop for two reference edges. The logic runs in manual mode with allow_inj and track set and every code loaded by reset (benches/loop_logic.sv through d_cosim), with the code nets preset in the operating point, both detector flops cleared and the injector's retiming flops preset to inj_en high and the loaded trim, so the first cycle has its pulse. The reference is placed at the lock point against the timing run's first fb edge. No pump acts before that edge, and R_p relaxes v_prop towards v_mid meanwhile, so v_prop starts where it reaches the settling run's level at a reference edge. The first cycle's change of fb minus ref, less the share of the first error that the model's loop takes back in one cycle, is the ring's drift. v_int moves by that drift over the timing run's gain, and the reference by the first error's distance from the lock point.
+6. The loop run starts again from that corrected state, with the logic's window counter placed by the wrapper (parameter PHASE = 14), so reference cycles 1 and 17 are sampling cycles. Reference edge 18, which ends the second one, and every later edge come 50 ps early, and the run ends after edge 27.
 
-The loop counts as locked when the settling run's v_int moves by at most 0.5 mV over its last 60 cycles, every transistor cycle holds exactly 8 output cycles, the first correction moves the phase error towards the settling run's lock point, and the last error is no farther from that lock point than the first. The spur and the power are taken over the last 8 reference cycles. The model then runs from the same start (the logic's trim, the same held-off cycles and the same step, with its start frequency error fitted from the first transistor cycle), and step_error_pct is the largest difference between the two phase-error sequences, cycle for cycle, as a share of the step.
+The settled part (edges 0 to 17) gives the closed-loop static error, the mean of the ring's own x0 falling edge less the injected edge over the two sampling cycles, and the pulse's own correction. A skipped pulse leaves out the advance that the pulse gives, so fb minus ref steps by that advance across a sampling cycle. pulse_correction_ps is that step less the step across the cycle before, the mean of both sampling cycles (the step of edge 18 less the 50 ps). A ring that drifts alike in every cycle gives zero, and so does a pulse that never reaches the switch. The bench prints beside it the correction that the measured injection curve gives at the static error (pulse_predicted_ps), and shows that the start was settled by the change of the static error and of fb minus ref from the first sampling cycle to the second (closed_change_ps, closed_fb_change_ps).
+
+At N = 8 the bench then computes the spe bench's nominal figure with the spe bench's own functions: its detector run, the injector table and walk of step 1, and the logic's search on them (spe_after_trim_ps). closed_spe_difference_ps is the magnitude of the closed-loop static error less that figure.
+
+The loop counts as locked when the settling run's v_int moves by at most 0.5 mV over its last 60 cycles, every transistor cycle holds exactly 8 output cycles, and from edge 18 on the first correction moves the phase error towards the settling run's lock point and the last error is no farther from that lock point than the first. The spur and the power are taken over the last 8 reference cycles before the step. The model then runs from the step (the logic's trim, the same held-off cycles and the same step, with its start frequency error fitted from the first cycle after the step), and step_error_pct is the largest difference between the two phase-error sequences over the 10 cycles from the step, cycle for cycle, each from its own lock point, as a share of the step. The transistors' own lock point is fb minus ref at the two sampling cycles.
+
+The loop bench at N = 8 on commit f001091 (`signoff sim signoff/maupil.toml loop --corner tt,ss,ff`, extracted ring, spe figure from the spe bench's functions in the same run) gave these figures.
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| static error at cycles 1 and 17 (ps) | -6.1, -6.1 | -24.7, -26.3 | -26.8, -28.2 |
+| closed_static_ps (row closed_static, within ±40 ps) | -6.06 | -25.48 | -27.49 |
+| fb minus ref at cycles 1 and 17 (ps) | 7.1, 8.4 | 16.7, 15.4 | 7.2, 10.6 |
+| spe_after_trim_ps | -14.92 | -16.39 | -16.07 |
+| closed_spe_difference_ps (row closed_spe_difference, at most 10 ps) | 8.86 | 9.09 | 11.42, missed |
+| pulse correction at cycles 1 and 17 (ps) | 5.16, 5.05 | 4.61, 1.78 | 4.18, 2.13 |
+| pulse_correction_ps (row pulse_correction, at least 2 ps) | 5.10 | 3.20 | 3.16 |
+| pulse_predicted_ps | 4.18 | 4.17 | 3.01 |
+| step_error_pct (model_agreement) | 1.99 | 10.59 | 4.70 |
+| start offset of the model (ppm) | +16 | +6 | -10 |
+| spur_dbc, power_mw | -48.22, 5.515 | -58.08, 4.695 | -51.61, 7.459 |
+
+Before this form the only closed-loop reading was the sampling cycle at cycle 15 of the step, 29.2, 1.9 and 46.9 ps before the injected edge at tt, ss and ff (CI run of e024558), and the model's start offset was +397 ppm at tt. After the skipped pulse fb minus ref climbs a few ps further for some cycles before the loop takes it back, up to 14.4 ps at tt, 24.1 ps at ss and 12.1 ps at ff, so the settled part is judged at its two sampling cycles.
+
+The spe figure misses the closed loop by 11.42 ps at ff. The model's plant places x0's falling edge a sixth of a period after x2 rises, where the spe bench's walk shows it 23 to 27 ps later at every corner, and the spe bench hands the plant its divider delay from x2 (doc/failures/loop-closed-static.md). signoff/pending holds the row.
+
+The row pulse_correction takes the least correction of the three corners' injection curves within the static error's ±40 ps (2.0 ps, tt at -38 ps). With the pulse held off the switch (tests/faults/pulse_off_switch.patch on a copy, run by hand, because the loop bench costs too much for a [[fault]] at every corner) the figure was 0.94 ps at tt, and lock, the spur and the power were still met (doc/failures/loop-dead-injection.md).
 
 ## Corner crossings
 
@@ -319,6 +346,8 @@ The table gives the CPU seconds of each bench in the CI run of commit cb3b181 (`
 | bringup | 9 | 8 | 8 |  |
 | flow (2 cores) | 309 |  |  |  |
 
+The loop bench's rows above are those of commit cb3b181. From commit f001091 on, the loop bench adds the start run, runs its loop deck over 28 reference edges in place of 17, runs the spe bench's whole trim table in place of the model bench's short one and adds the spe bench's detector run. In `signoff sim` runs on a machine shared with other benches (the same deck's CPU time moved by up to 1.6 times between runs), the loop bench took 2143 CPU seconds at tt before (commit e024558, transistor run 627 s) and 2283, 1955 and 2794 s at tt, ss and ff after (start and loop runs 1071, 870 and 1182 s). The transistor decks now simulate 1.7 times the cycles, and the extra table and detector runs come to about 170 s at tt on that machine, so in CI the bench should take about 1120, 980 and 1150 s at tt, ss and ff, some 870 CPU seconds more over the three corners. The longest single ngspice run is then the loop bench's loop run at ff, 1086 s on that machine, about 9 minutes in CI.
+
 The benches of signoff/maupil.toml took about 11,000 CPU seconds, and its three planted faults add the model bench at every corner, the pump bench at every corner and the logic bench once. signoff/maupil_ring.toml (drc, lvs, pex, the alone bench and the layout fault) took under a minute. `/usr/bin/time` around the whole `.ci/run` gave 2383 s of wall time (39 minutes 43 seconds), 12,980 s of user time (3.6 CPU-hours) and 51 s of system time. The specification part of `signoff run` on signoff/maupil.toml took 1444 s and its faults 883 s. The longest single ngspice run is the loop bench's transistor run at ff, under 6 minutes. Nothing else ran on the machine during the CI run. The same benches took about a quarter more CPU time in the CI run of 49b04d9, which shared the machine with other runs, so a bench's CPU time can move by that much between runs. The ring bench's cold points cost more than the others, because a tuning run whose source stepping fails there runs again with gmin stepping (doc/failures/tuning-deck-operating-point.md).
 
 ## Release check
@@ -327,4 +356,4 @@ The benches of signoff/maupil.toml took about 11,000 CPU seconds, and its three 
 
 ## Open items
 
-Everything that is not met or not built yet is listed, with its reason, in signoff/pending, which CI prints. It holds only the two crossing rows of cp_prop's pulse balance, which are run outside CI and stay unmet after three recorded attempts (see Corner crossings).
+Everything that is not met or not built yet is listed, with its reason, in signoff/pending, which CI prints. It holds the two crossing rows of cp_prop's pulse balance, which are run outside CI and stay unmet after three recorded attempts (see Corner crossings), and closed_spe_difference at ff, whose fix lies in the spe bench's divider delay (see Loop bench).

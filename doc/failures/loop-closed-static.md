@@ -1,0 +1,36 @@
+# Loop: the closed-loop static error read during the step
+
+## What failed
+
+Until commit e024558 the loop bench read the static phase error in a closed loop only once, in the sampling cycle of its transistor run, which was reference cycle 15 of a 50 ps step. At tt that reading put the ring's own x0 edge 29.2 ps before the injected edge (loop bench, tt, commit e024558, extracted ring), where the spe bench gives -14.7 ps (CI run of cb3b181) and the logic's search on the loop bench's own tables -8.1 ps. The phase error then lay 19 ps below the settling run's lock point of 7.4 ps (fb minus ref 57, 47, 37 ... -14, -12 ps), so the reading neither confirmed nor refuted the spe figure. The CI run of e024558 gave 29.2, 1.9 and 46.9 ps before the injected edge at tt, ss and ff.
+
+## Cause
+
+The step had not died away by cycle 15, and the transistor loop never started settled. The model, fitted to the first cycle of that run, put the start's frequency error at +397 ppm (4 ps a reference cycle). The loop holds such a drift as a phase offset of about the drift over the share of an error that it takes back a cycle (0.14 at tt in the model), up to some 28 ps, and the integral path removes it over hundreds of cycles. The timing run's rate alone can't set v_int that closely, because the loop deck's ring runs some 400 ppm from the timing deck's at the same controls.
+
+## Fix
+
+The bench now runs the whole transistor loop twice. A start run of two reference edges gives the first cycle's drift, which moves v_int through the timing run's gain, and the first error, which moves the reference. The loop run then starts settled, with the logic's window counter placed so that cycles 1 and 17 are sampling cycles, and takes its 50 ps step only at edge 18.
+
+| attempt | start | drift in the start run | fb minus ref at cycles 1 and 17 | static error at cycles 1 and 17 | run |
+|---|---|---|---|---|---|
+| 1 | v_int from the start run, v_prop at the settling run's mean over its last cycle | -3.96 ps a cycle | 7.4 and 10.1 ps | -5.6 and -4.4 ps | loop bench, tt, commit 98112d3 |
+| 2 | as 1, v_prop started where R_p relaxes it to the settling run's level at a reference edge | -3.48 ps a cycle | 7.1 and 8.4 ps | -6.1 and -6.1 ps | loop bench, tt, commit 5432292 (the block, settling and timing runs of attempt 1 reused) |
+
+Both runs are on the extracted ring. In attempt 1 the error climbed to 16.2 ps after the first sampling cycle, about 9 ps above the lock point, before it came back. The deck runs 11 ns before its first reference edge with no pump acting, and R_p relaxes v_prop towards v_mid meanwhile, from 599.03 mV to 599.63 mV at tt against 599.35 mV at the settling run's reference edges. The start run read the faster ring as drift, so v_int came out low. In attempt 2 the excursion is 7.3 ps, the skipped pulse's 5.2 ps and about 2 ps more before the loop takes it back, and the two sampling cycles agree within 1.3 ps. The same run with the pulse held off the switch drifts about 2 ps a cycle from the first sampling cycle on (loop-dead-injection.md), so part of that excursion is the start's own drift, which the start run's single cycle does not read.
+
+With the reference step moved to edge 18 (commit f001091) the bench ran at every corner (loop bench, tt, ss and ff, extracted ring):
+
+| corner | drift in the start run | fb minus ref at cycles 1 and 17 | static error at cycles 1 and 17 | closed_static_ps | spe figure | difference |
+|---|---|---|---|---|---|---|
+| tt | -3.48 ps a cycle | 7.1 and 8.4 ps | -6.1 and -6.1 ps | -6.06 | -14.92 | 8.86 |
+| ss | +5.32 ps a cycle | 16.7 and 15.4 ps | -24.7 and -26.3 ps | -25.48 | -16.39 | 9.09 |
+| ff | -2.37 ps a cycle | 7.2 and 10.6 ps | -26.8 and -28.2 ps | -27.49 | -16.07 | 11.42 |
+
+The sampling cycles agree within 1.6 ps at every corner, and fb minus ref within 3.4 ps. The closed-loop static error is within ±40 ps everywhere, but the spe figure misses it by 11.42 ps at ff.
+
+## The spe figure
+
+The spe bench's nominal figure differs from the closed loop by 9 to 11 ps, with the sign changing between the corners. Most of that comes from the model's plant, which places x0's falling edge a sixth of a period after x2 rises. In the spe bench's walk x0 falls 23 to 27 ps later than that (233, 244 and 239 ps after x2 at tt, ss and ff, against 209, 221 and 212 ps), so the spe bench's tables put the ring's edge that much early, and the searches land on codes one to three fine steps apart (59, 17 and 114 in the spe bench, 60, 19 and 117 in the loop bench). The detector's balance adds up to 6 ps (the spe bench's detector at icp 8 against the settling run's lock point at icp 10: 8.91 and 7.37 ps at tt, 11.78 and 17.58 ps at ss, 10.20 and 7.21 ps at ff). The walk also measures fb against x0 directly (x0_to_fb_ps), and a divider delay taken from it, a sixth of the period plus that time, lies within 0.8 to 4.4 ps of the one that the loop bench's timing run gives.
+
+The fix is open, because it lies in the spe bench and the model's plant: the spe bench should hand the plant the divider delay that puts its x0 edge where the walk finds it, as the loop bench does with its timing run. The row closed_spe_difference stands in signoff/pending until then.
