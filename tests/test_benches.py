@@ -259,6 +259,32 @@ def test_stepped_reference_without_a_step_is_the_plain_reference():
     assert rises == pytest.approx(2e-9 + common.EDGE / 2 + np.arange(3) * 10e-9, abs=1e-15)
 
 
+def test_block_runs_take_the_whole_spe_walk_and_put_the_short_one_back(monkeypatch):
+    short = loop.spe.sampler_offset
+    runs = loop.SpeRuns()
+    calls = []
+    monkeypatch.setattr(runs, "sampler_offset", lambda corner, band, rate: calls.append(band) or -35e-12)
+
+    def measure_params(corner, delays, ratio):
+        assert loop.spe.sampler_offset(corner, 5, 800e6) == -35e-12
+        raise SystemExit("a block run failed")
+
+    monkeypatch.setattr(loop.model_bench, "measure_params", measure_params)
+    with pytest.raises(SystemExit):
+        loop.block_runs(None, 8, runs)
+    assert calls == [5]
+    assert loop.spe.sampler_offset is short
+
+
+def test_spe_figure_needs_the_walk_in_the_loop_band():
+    runs = loop.SpeRuns()
+    with pytest.raises(SystemExit):
+        loop.spe_figure(None, runs, 5)
+    runs.free, runs.band = object(), 6
+    with pytest.raises(SystemExit):
+        loop.spe_figure(None, runs, 5)
+
+
 def test_preset_codes_put_each_bit_on_both_sides():
     line = loop.preset_codes([(["band1", "band0"], 2), (["loop_en"], 1)], 1.2)[0]
     assert line.startswith(".ic ")

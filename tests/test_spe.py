@@ -211,3 +211,30 @@ def test_probe_points_refuse_a_missing_rate():
     for rate in (0.0, -800e6, float("nan")):
         with pytest.raises(measure.MeasureError):
             spe.probe_points(rate)
+
+
+# The measured tables handed to the logic's search
+
+def test_after_trim_hands_the_measured_tables_to_the_search(tmp_path, monkeypatch):
+    import json
+    from types import SimpleNamespace
+    from maupil.model import Params
+    corner = SimpleNamespace(name="tt", folder=tmp_path)
+    handed = []
+    monkeypatch.setattr(spe, "search", lambda corner, path: handed.append(path) or {"after_trim_ps": -3.0})
+    delays = [0.6e-9 + code * 10e-12 for code in range(256)]
+    figures = spe.after_trim(corner, 8e-12, 350e-12, delays, -35e-12)
+    assert figures == {"after_trim_ps": -3.0}
+    params = Params.load(handed[0])
+    assert params.detector_offset == pytest.approx(8e-12)
+    assert params.divider_delay == pytest.approx(350e-12)
+    assert params.sampler_offset == pytest.approx(-35e-12)
+    assert params.injector_delay == pytest.approx(delays)
+    assert json.loads((tmp_path / "measured.json").read_text())["corner"] == "tt"
+
+
+def test_after_trim_refuses_a_short_table(tmp_path, monkeypatch):
+    from types import SimpleNamespace
+    monkeypatch.setattr(spe, "search", lambda corner, path: pytest.fail("searched on a broken table"))
+    with pytest.raises(SystemExit):
+        spe.after_trim(SimpleNamespace(name="tt", folder=tmp_path), 8e-12, 350e-12, [0.6e-9] * 10, -35e-12)
