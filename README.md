@@ -221,12 +221,12 @@ The loop bench uses the specification's two-run form at every corner, because th
 
 1. It takes the corner's parameters from the model bench's block runs and the band that N picks. N is one parameter of the bench (8 in CI), which every run and the logic's search follow. At N = 8 the spe bench's free run with its whole trim table, and its walk, take the place of the model bench's short sampler run, so one walk gives the model's decision point and the spe figure below.
 2. The settling run puts a behavioural ring and divider (behav/osc.spice, the band's measured tuning and divider delay) in place of the transistor ring, divider and buffer, keeps the detector, the pumps and the bias on transistors, and runs 100 reference cycles. The injection's measured advance a cycle at the early target enters as the matching rise of the behavioural ring's frequency, so the settled state is one that injection doesn't move. It gives the lock point (fb minus ref), v_int, and v_prop both over the last cycle and at the last reference edge.
-3. The open-loop timing run holds the settled controls on the transistor ring, divider and injector, measures the ring's frequency and its gain over a 20 mV step of v_int, the time from fb to the ring's own x0 edge, and the injector's delay for each coarse code and each fine bit. v_int is moved by the frequency error over the measured gain, and then set for the injection's advance at the logic's static error.
+3. The open-loop timing run holds the settled controls on the transistor ring, divider and injector, measures the ring's frequency and its gain over a 20 mV step of v_int, the time from fb to the ring's own x0 edge, and the injector's delay for each coarse code and each fine bit. v_int is then moved by the frequency error over the measured gain, so that the ring runs slow by the injection's advance at the logic's static error.
 4. The logic's own search (`benches/logic.py search`) runs on those tables at the settling run's lock point and gives the band and trim codes.
 5. The start run is the whole transistor loop for two reference edges. The logic runs in manual mode with allow_inj and track set and every code loaded by reset (benches/loop_logic.sv through d_cosim), with the code nets preset in the operating point, both detector flops cleared and the injector's retiming flops preset to inj_en high and the loaded trim, so the first cycle has its pulse. The reference is placed at the lock point against the timing run's first fb edge. No pump acts before that edge, and R_p relaxes v_prop towards v_mid meanwhile, so v_prop starts where it reaches the settling run's level at a reference edge. The first cycle's change of fb minus ref, less the share of the first error that the model's loop takes back in one cycle, is the ring's drift. v_int moves by that drift over the timing run's gain, and the reference by the first error's distance from the lock point.
 6. The loop run starts again from that corrected state, with the logic's window counter placed by the wrapper (parameter PHASE = 14), so reference cycles 1 and 17 are sampling cycles. Reference edge 18, which ends the second one, and every later edge come 50 ps early, and the run ends after edge 27.
 
-The settled part (edges 0 to 17) gives the closed-loop static error, the mean of the ring's own x0 falling edge less the injected edge over the two sampling cycles, and the pulse's own correction. A skipped pulse leaves out the advance that the pulse gives, so fb minus ref steps by that advance across a sampling cycle. pulse_correction_ps is that step less the step across the cycle before, the mean of both sampling cycles (the step of edge 18 less the 50 ps). A ring that drifts alike in every cycle gives zero, and so does a pulse that never reaches the switch. The bench prints beside it the correction that the measured injection curve gives at the static error (pulse_predicted_ps), and shows that the start was settled by the change of the static error and of fb minus ref from the first sampling cycle to the second (closed_change_ps, closed_fb_change_ps).
+The settled part (edges 0 to 17) gives the closed-loop static error, the mean of the ring's own x0 falling edge less the injected edge over the two sampling cycles, and the pulse's own correction. A skipped pulse leaves out the advance that the pulse gives, so fb minus ref steps by that advance across a sampling cycle. pulse_correction_ps is that step less the step across the cycle before, the mean of both sampling cycles (the step of edge 18 less the 50 ps). A ring that drifts alike in every cycle gives zero, as a loop whose pulse never reaches the switch would, apart from the start's own drift (below). The bench prints beside it the correction that the measured injection curve gives at the static error (pulse_predicted_ps), and shows that the start was settled by the change of the static error and of fb minus ref from the first sampling cycle to the second (closed_change_ps, closed_fb_change_ps).
 
 At N = 8 the bench then computes the spe bench's nominal figure with the spe bench's own functions: its detector run, the injector table and walk of step 1, and the logic's search on them (spe_after_trim_ps). closed_spe_difference_ps is the magnitude of the closed-loop static error less that figure.
 
@@ -248,7 +248,7 @@ The loop bench at N = 8 on commit f001091 (`signoff sim signoff/maupil.toml loop
 | start offset of the model (ppm) | +16 | +6 | -10 |
 | spur_dbc, power_mw | -48.22, 5.515 | -58.08, 4.695 | -51.61, 7.459 |
 
-Before this form the only closed-loop reading was the sampling cycle at cycle 15 of the step, 29.2, 1.9 and 46.9 ps before the injected edge at tt, ss and ff (CI run of e024558), and the model's start offset was +397 ppm at tt. After the skipped pulse fb minus ref climbs a few ps further for some cycles before the loop takes it back, up to 14.4 ps at tt, 24.1 ps at ss and 12.1 ps at ff, so the settled part is judged at its two sampling cycles.
+Before this form the only closed-loop reading was the sampling cycle at cycle 15 of the step, 29.2, 1.9 and 46.9 ps before the injected edge at tt, ss and ff (CI run of e024558), and the model's start offset was +397 ppm at tt. After the skipped pulse fb minus ref climbs a few ps further for some cycles before the loop takes it back, up to 14.4 ps at tt, 24.1 ps at ss and 12.1 ps at ff, so the settled part is judged at its two sampling cycles. The start run reads a single cycle while the ring and v_prop are still leaving their operating point, and the loop run drifts by up to about 2 ps a cycle over its first cycles (plain with the pulse off the switch, below). A start run read after a few cycles would remove that, and is not built.
 
 The spe figure misses the closed loop by 11.42 ps at ff. The model's plant places x0's falling edge a sixth of a period after x2 rises, where the spe bench's walk shows it 23 to 27 ps later at every corner, and the spe bench hands the plant its divider delay from x2 (doc/failures/loop-closed-static.md). signoff/pending holds the row.
 
