@@ -456,7 +456,8 @@ class SpeRuns:
     def sampler_offset(self, corner, band, rate):
         self.band = band
         self.free = spe.free_and_table(corner, band, rate)
-        self.sampler, step, self.divider_delay, _ = spe.walk(corner, band, self.free)
+        self.sampler, step, _, from_x0 = spe.walk(corner, band, self.free)
+        self.divider_delay = spe.plant_divider_delay(self.free.period, from_x0)
         report(corner.name, f"sampler decision point {1e12 * self.sampler:.2f} ps, walk step {1e12 * step:.2f} ps, "
                f"divider delay {1e12 * self.divider_delay:.1f} ps in the spe bench's walk")
         return self.sampler

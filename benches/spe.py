@@ -14,7 +14,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from maupil import measure, spice  # noqa: E402
+from maupil import measure, model, spice  # noqa: E402
 from common import CODE_OHMS, DIVIDE, EDGE, PUMP, REF_HZ, Corner, bits, code_sources, pick_bands  # noqa: E402
 from pump import cycle_charges  # noqa: E402
 
@@ -388,6 +388,15 @@ def walk(corner, band, free):
     return sampler, step, from_x2, from_x0
 
 
+def plant_divider_delay(period, from_x0):
+    """The divider delay that puts the plant's x0 edge where the walk found it. The
+    plant places x0's falling edge a sixth of a ring period after x2 rises, while
+    the extracted ring's x0 falls some 25 ps later than that."""
+    if not period > 0:
+        raise measure.MeasureError(f"no divider delay for a ring period of {period}")
+    return period * model.X0_FALL + from_x0
+
+
 def sampler_offset(corner, band, rate):
     """The samplers' decision point alone, for the model bench: a free run with a
     short table for the cutter's delay, then the walk."""
@@ -467,7 +476,9 @@ def main():
         raise SystemExit(f"spe bench failed: {error}")
     print(f"cpu_s = {sum(corner.cpu.values()):.1f}")
 
-    figures = after_trim(corner, offset, from_x2, delays, sampler)
+    divider_delay = plant_divider_delay(free.period, from_x0)
+    print(f"plant_divider_delay_ps = {1e12 * divider_delay:.1f}")
+    figures = after_trim(corner, offset, divider_delay, delays, sampler)
     print(f"after_trim_ps = {figures['after_trim_ps']:.2f}")
     print(f"before_trim_ps = {figures['before_trim_ps']:.2f}")
     if "cpu_s" in figures:

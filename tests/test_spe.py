@@ -238,3 +238,12 @@ def test_after_trim_refuses_a_short_table(tmp_path, monkeypatch):
     monkeypatch.setattr(spe, "search", lambda corner, path: pytest.fail("searched on a broken table"))
     with pytest.raises(SystemExit):
         spe.after_trim(SimpleNamespace(name="tt", folder=tmp_path), 8e-12, 350e-12, [0.6e-9] * 10, -35e-12)
+
+
+def test_plant_divider_delay_puts_x0_where_the_walk_found_it():
+    print("spe: plant divider delay from the ring period and x0 to fb")
+    period = 1.25e-9
+    assert spe.plant_divider_delay(period, 170e-12) == pytest.approx(period / 6 + 170e-12, abs=1e-15)
+    assert spe.plant_divider_delay(period, -20e-12) == pytest.approx(period / 6 - 20e-12, abs=1e-15)
+    with pytest.raises(measure.MeasureError):
+        spe.plant_divider_delay(0.0, 170e-12)
