@@ -64,13 +64,13 @@ TABLE_HIGH = 3.4e-9
 # The walk is aimed at the first ring edge after the aim point, which the free
 # run makes before its reference starts at the probe point; both are set from
 # the ring's tuned period after SETTLED. It starts WALK_START above the injected
-# edge and walks down past it to about 80 ps below, since the samplers decide 25
-# to 40 ps before the injected edge at tt, ss and ff and mismatch moves that by
-# 15 ps or more.
+# edge and walks down past it to about 55 ps below, since the samplers decide
+# about 10 ps before the injected edge at tt, ss and ff and mismatch moves that
+# by up to 20 ps.
 WALK_RATIO = 3
 WALK_OFFSET = 2.7e-3
 WALK_START = 30e-12
-WALK_CYCLES = 14
+WALK_CYCLES = 10
 AIM_PERIODS = 0.8
 PROBE_PERIODS = 1.1
 LOADED_CYCLES = 1

@@ -2,11 +2,9 @@
 .include spe_walk_params.spice
 .include spe_circuit.cir
 
-* Start the x0 sampler at late0 = 1 (its slave node high), as the walk comes
-* down from above the decision point. For ring edges within some tens of ps of
-* that point the flop repeats its last reading, so a walk that starts at 0 can
-* read 0 throughout.
-.ic v(xinjector.xs0.net5)={vdd}
+* Start the x0 sampler's slave latch at late0 = 1, as the walk comes down from
+* above the decision point.
+.ic v(xinjector.xs0.qint)={vdd}
 
 .control
 set num_threads=1
