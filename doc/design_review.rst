@@ -193,3 +193,53 @@ The landing that met every built row at tt, ss and ff was read once more against
      - A whole CI run took 47 minutes on another machine of the same kind, and the range over supply and temperature adds nine ring runs.
      - The ring bench times its points from a probe of bands 0 and 15 and reads the rate over fewer periods, the spe detector sweep and walk are shorter, and the pump match is a DC bench of a few CPU seconds a point.
      - The README's table of CPU time per bench, and the whole run's wall, user and system time.
+
+Fifth review
+------------
+
+After the whole specification was built, the design was read again as before tape-out, on a whole CI run on a clean clone (commit e024558), its logs and netlists, and the plan for the modes, the aim and the ICP table was worked through by hand. The findings below are those that this landing covers. DR26, DR27, DR29 to DR32, DR34 and DR35 belong to later work on the ICP table, the modes and frequency hops.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 28 28
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - DR24
+     - high
+     - The trim left the injected edge after the ring's own edge at every corner (nominal residual -14.7, -16.4 and -16.1 ps at tt, ss and ff), because the samplers decided 31 to 41 ps before the injected edge, and the model took beta at a fixed +10 ps.
+     - The samplers are latch pairs whose masters close on a clock delayed by an rppd and cap_cmim stage, so they decide near the injected edge and the search's rule of one fine step early leaves the ring's edge 0 to 15 ps late. The model takes beta at the residual that the logic's search ends on around the plant.
+     - Own row static_phase_error_aim (spe bench, nominal, 0 to +15 ps at tt, ss and ff) and injection_slope (injection bench, least slope of the correction from -25 to +40 ps at least 0.03 at every corner). Rows static_phase_error and static_phase_error_corners.
+   * - DR25
+     - medium
+     - The loop bench's transistor check passed with the pulse never reaching the switch, since the pumps alone hold the count and correct a step.
+     - The loop bench runs the transistor loop settled through two sampling cycles and reads the phase step that the skipped pulse leaves out. The injection bench times its injected edges from the delay line, so a pulse path held off still gives a curve, with a slope near zero.
+     - Own row pulse_correction (loop bench, at least 2 ps at every corner). Fault tests/faults/injector_arm_phase.patch (the arm gate on en_q) fails injection_slope. tests/faults/pulse_off_switch.patch fails pulse_correction when run by hand (0.94 ps at tt), and is not a CI fault because it reruns the loop bench at every corner.
+   * - DR28
+     - medium
+     - fb carried 4 fF and late0 and late1 their schematic estimate, while the logic puts a clock buffer and some 500 µm of wire on them.
+     - tools/logic_loads.py prints the logic's input pins and wire on fb, late0 and late1 from the flow's DEF and Liberty, and spice/core.spice carries them (108 fF on fb, 70 fF on late0 and late1). The divider's output stage is four times wider.
+     - The model, loop, spe, duty and ring benches, which include the loads through spice/core.spice. make div-load checks the divider's edge into the load outside CI.
+   * - DR33
+     - high
+     - The samplers' decision point moved by up to 25 ps between mismatch samples at ss, so a nominal residual of 15 to 25 ps would put samples past 40 ps.
+     - The nominal residual lies 0 to 15 ps, and the samplers' input stages are latches with twice the kit flop's input stage, whose output no longer depends on the last reading.
+     - Row static_phase_error (16 samples at tt). make mismatch-corners at ss and ff, recorded in the README.
+   * - DR36
+     - medium
+     - The trim search took the first ring edge after the injector's base delay and ended at code 1 of 255 at ss with N = 10, where tracking can't follow a drift past the end of the range.
+     - The search keeps the ring edge with the most room to both ends of the range, and tracking at an end moves to the same ring edge one output period away.
+     - Logic-bench cases dr36_bottom_n10, dr36_top_n10, dr36_bottom_n6, dr36_top_n6 and dr36_search_room.
+   * - DR37
+     - high
+     - No closed-loop run confirmed the static phase error. The loop bench's one sampling cycle came at cycle 15 of a 50 ps step, 16 to 21 ps from the settled lock point.
+     - A start run of two reference edges corrects v_int and the reference's place, the transistor loop then runs settled through two sampling cycles before its step, and the loop bench computes the spe bench's figure with the spe bench's own functions. The spe bench hands the plant the divider delay that puts x0's edge where its walk finds it.
+     - Own rows closed_static (within ±40 ps) and closed_spe_difference (at most 10 ps) on the loop bench at every corner.
+   * - DR38
+     - medium
+     - On other mismatch seed draws the spe and duty benches stalled or lost their operating point in some samples and gave no figure.
+     - Every ngspice run is bounded by a count of time points, and a run that stops early or fails runs again with another operating-point method or transient setting before it fails.
+     - tests/test_runner.py. Other seed draws of the spe and duty benches at ss and ff, recorded in the README.
