@@ -430,6 +430,20 @@ The benches of signoff/maupil.toml took about 11,000 CPU seconds, and its three 
 
 `signoff run --release` was run once on each configuration, in the clean clone of the CI run of commit cb3b181 after that run. signoff/maupil_ring.toml ended SIGNOFF PASS (drc, lvs, pex, spec and the layout fault, 16 s), and signoff/maupil.toml ended SIGNOFF PASS (spec 39 of 39 items in 1578 s, faults 3 of 3 caught in 984 s, 42 minutes 43 seconds of wall time in all). Both reports carry release = true.
 
+## Injection aim
+
+The samplers are latch pairs (sg13g2_dlhq_1 masters and slaves) whose masters close on a clock delayed by an rppd and cap_cmim stage, so they decide near the injected edge. The logic's search keeps its rule of one fine step before the flip, which leaves the ring's own edge after the injected edge. The spe bench hands the model's plant the divider delay that puts x0's falling edge where its own walk finds it (a sixth of the ring period plus the measured x0 to fb time), because the extracted ring's x0 falls some 25 ps later than a sixth of a period after x2 rises.
+
+The spe bench on commit d3cc256 (`signoff sim signoff/maupil.toml spe --corner tt,ss,ff --samples 0`, extracted ring, nominal devices) gives:
+
+| corner | samplers' decision point | fine step | after_trim_ps |
+|---|---|---|---|
+| tt | -15.54 ps | 12.80 ps | 2.88 |
+| ss | -9.55 ps | 15.86 ps | 14.17 |
+| ff | -8.23 ps | 11.23 ps | 4.92 |
+
+The residual only takes values on the grid of fine steps, so it moves by whole steps as the decision point moves. The logic's search run again on those tables with the decision point shifted gives the same residuals for shifts from -4 to +2 ps at every corner, so the aim holds within that margin. Three mismatch samples at tt of the same circuits (an interrupted run of the 16-sample row) gave 11.91, -6.63 and 1.31 ps. An earlier form of the samplers (the same latch pairs, before the logic's loads and the spe bench's divider delay were in) gave 5.88 to 50.57 ps over 12 of 16 samples at ss, so the spread at ss still exceeds the +/-20 ps wanted; make mismatch-corners was not run on the final circuits.
+
 ## Open items
 
-Everything that is not met or not built yet is listed, with its reason, in signoff/pending, which CI prints. It holds the two crossing rows of cp_prop's pulse balance, which are run outside CI and stay unmet after three recorded attempts (see Corner crossings), and closed_spe_difference at ff, whose fix lies in the spe bench's divider delay (see Loop bench).
+Everything that is not met or not built yet is listed, with its reason, in signoff/pending, which CI prints. It holds the two crossing rows of cp_prop's pulse balance, which are run outside CI and stay unmet after three recorded attempts (see Corner crossings).
