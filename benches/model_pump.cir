@@ -39,7 +39,9 @@ end
 ac lin 1 $&f_ac $&f_ac
 wrdata model_pump_ac.txt real(i(vv_int)) imag(i(vv_int)) real(i(vv_prop)) imag(i(vv_prop)) real(v(v_mid)) imag(v(v_mid))
 
-* the transient, bounded by its time points
+* the transient, bounded by its time points, its counts kept in the const plot
+* so that neither the ac plot nor delete all takes them
+setplot const
 let max_step = 100e-12
 let step = max_step * step_scale
 let points = floor(point_factor * stop / max_step)
