@@ -530,18 +530,28 @@ def least_slope(pairs, low=SLOPE_LOW, high=SLOPE_HIGH, width=SLOPE_WINDOW, least
         raise measure.MeasureError("the curve must be finite [error, correction] pairs")
     if not low < high or width <= 0:
         raise measure.MeasureError("the slope range and window are empty")
-    curve = curve[np.argsort(curve[:, 0])]
     least = None
     for centre in np.arange(low, high + 0.5e-12, 1e-12):
-        inside = np.abs(curve[:, 0] - centre) <= width / 2
-        if inside.sum() < least_points or np.ptp(curve[inside, 0]) < width / 3:
-            raise measure.MeasureError(f"{inside.sum()} points within {1e12 * width / 2:.1f} ps of "
-                                       f"{1e12 * centre:+.0f} ps, {least_points} or more spanning a third of "
-                                       "the window needed")
-        value = float(np.polyfit(curve[inside, 0], curve[inside, 1], 1)[0])
+        value, _ = window_fit(curve, centre, width, least_points)
         if least is None or value < least[0]:
             least = (value, float(centre))
     return least
+
+
+def window_fit(pairs, centre, width=SLOPE_WINDOW, least_points=SLOPE_POINTS):
+    """Straight line through the points of the window width wide about centre, as
+    least_slope fits it: its slope and its correction at the centre. The window
+    must hold least_points points or more, spread over a third of its width."""
+    curve = np.asarray(pairs, dtype=float)
+    if curve.ndim != 2 or curve.shape[1] != 2 or not np.all(np.isfinite(curve)):
+        raise measure.MeasureError("the curve must be finite [error, correction] pairs")
+    inside = np.abs(curve[:, 0] - centre) <= width / 2
+    if inside.sum() < least_points or np.ptp(curve[inside, 0]) < width / 3:
+        raise measure.MeasureError(f"{inside.sum()} points within {1e12 * width / 2:.1f} ps of "
+                                   f"{1e12 * centre:+.0f} ps, {least_points} or more spanning a third of "
+                                   "the window needed")
+    gain, offset = np.polyfit(curve[inside, 0] - centre, curve[inside, 1], 1)
+    return float(gain), float(offset)
 
 
 def beta_curve(bench, band, falls, delay):
@@ -569,7 +579,10 @@ def main():
         for error, correction in pairs:
             say(f"{corner.name}: error {1e12 * error:+7.1f} ps, correction {1e12 * correction:+6.2f} ps")
         least, centre = least_slope(pairs)
-        _, offset = slope(pairs, (-15e-12, 15e-12))
+        # The correction at zero error, from least_slope's own window there: a
+        # fixed +/-15 ps window held too few distinct errors for a fit when the
+        # pulses fell unevenly about zero, and the bench then gave no figure.
+        _, offset = window_fit(pairs, 0.0)
     except (spice.SimulationError, measure.MeasureError) as error:
         raise SystemExit(f"injection bench failed: {error}")
     say(f"{corner.name}: least slope {least:.4f} in the window centred at {1e12 * centre:+.0f} ps")

@@ -328,3 +328,27 @@ def test_fine_steps_around_each_edge():
     assert np.all(np.diff(around) > 0)
     assert max(np.diff(around[:steps])) == pytest.approx(injection.FINE_STEP)
     assert injection.fine_lines([]) == []
+
+
+def test_window_fit_gives_the_correction_at_the_centre():
+    print("injection: the window fit gives the line's slope and its value at the centre")
+    gain, at_zero = injection.window_fit(line(0.08, offset=4e-12), 0.0)
+    assert gain == pytest.approx(0.08)
+    assert at_zero == pytest.approx(4e-12)
+    gain, at_ten = injection.window_fit(line(-0.05, offset=-3e-12)[::-1], 10e-12)
+    assert gain == pytest.approx(-0.05)
+    assert at_ten == pytest.approx(-3e-12 - 0.05 * 10e-12)
+    # Points bunched on one side of zero, as the arm-phase fault left them at ss,
+    # still give a fit where the window holds three spread points
+    bunched = [[e, 1e-12 + 0.01 * e] for e in (-12e-12, -5e-12, 6.2e-12, 7.8e-12, 10.7e-12)]
+    assert injection.window_fit(bunched, 0.0)[1] == pytest.approx(1e-12)
+
+
+def test_window_fit_refuses_a_sparse_or_garbled_window():
+    print("injection: too few points, or a garbled curve, give no fit")
+    with pytest.raises(injection.measure.MeasureError):
+        injection.window_fit([[10e-12, 1e-12], [11e-12, 1e-12], [12e-12, 1e-12]], 0.0)
+    with pytest.raises(injection.measure.MeasureError):
+        injection.window_fit([[0.0, float("nan")]] * 4, 0.0)
+    with pytest.raises(injection.measure.MeasureError):
+        injection.window_fit([1e-12, 2e-12, 3e-12], 0.0)
