@@ -56,7 +56,7 @@ Every figure below comes from the CI run of commit cb3b181 (`.ci/run` on a clean
 | bring-up failures (bringup) | 0 | 0 at tt, ss and ff, 6 cases each | bringup bench | C on the RTL around the model |
 | bring-up ends locked (bringup_lock) | 1 | 1 at tt, ss and ff | bringup bench | C on the RTL around the model |
 
-The model's figures come from the model on parameters that the model bench measured at the same corner, on the extracted ring and the other blocks' schematics. The jitter figure is an estimate: the ring's impulse sensitivity and device noise, the starving chain's and the pumps' noise are simulated, and the rest is estimated from them (see Model). The four planted faults are caught in that run. The layout fault (tests/faults/layout_open_via.patch, the bank's via stack starting one level too high, so the MIM top plates float off the ring nodes) fails lvs on signoff/maupil_ring.toml, and in signoff/maupil.toml R_p drawn ten times too long (tests/faults/cp_prop_rp_long.patch, the copy's netlists written again after the patch) fails bandwidth_high (8.37 MHz at ff), the integrating pump's hold switch on the wrong phase of loop_en (tests/faults/cp_int_hold_phase.patch) fails pump_hold (393 mV at tt), and the count difference cleared in every window fails logic_bench.
+The model's figures come from the model on parameters that the model bench measured at the same corner, on the extracted ring and the other blocks' schematics. The jitter figure is an estimate: the ring's impulse sensitivity and device noise, the starving chain's and the pumps' noise are simulated, and the rest is estimated from them (see Model). The four planted faults are caught in that run. The layout fault (tests/faults/layout_open_via.patch, the bank's via stack starting one level too high, so the MIM top plates float off the ring nodes) fails lvs on signoff/maupil_ring.toml, and in signoff/maupil.toml R_p drawn ten times too long (tests/faults/cp_prop_rp_long.patch, the copy's netlists written again after the patch) failed bandwidth_high (8.37 MHz at ff) in that run; it is now aimed at the filter bench's prop_resistor row, which it fails at 70.1 to 88.7 kΩ against 6 to 10 kΩ (`signoff sim signoff/maupil.toml filter --corner tt,ss,ff --samples 0` on a patched copy of commit fefd38b, schematic; 5 s in all), the integrating pump's hold switch on the wrong phase of loop_en (tests/faults/cp_int_hold_phase.patch) fails pump_hold (393 mV at tt), and the count difference cleared in every window fails logic_bench.
 
 The tuning and lock plots come from `make typical` runs at tt on the circuits and layout of commit 49b04d9: the ring's tuning at 1.2 V and 25 °C on the schematic beside the extraction (the ring bench), and the transistor loop's lock (the loop bench, extracted ring). The phase noise plot is drawn by tools/plot_phase_noise.py from the model bench's record at tt in the CI run of 49b04d9 (the CI run of cb3b181 gave the same model figures), and the layout plot by `make layout-png` from the GDS that `make gds` writes.
 
@@ -252,6 +252,7 @@ Every bench includes the corner's header and the netlist of its cells from signo
 | pump | bias, detector and both pumps with the ring as their load: the hold with loop_en low, and the charge of detector pulses at fb - ref of ±20 and ±40 ps, with the detector started from reset and steps of at most 5 ps | hold_mv, pulse_balance_pct |
 | pump_dc | bias, both pumps and the drawn ring, at -40 and 125 °C and 1.14 and 1.26 V at every corner: DC sweeps of both forced outputs from 0.3 to 0.9 V in 25 mV steps, idle, with up held and with dn held, at icp = 8 and 15 | match_pct |
 | model | the pumps, the ring's bands at v_mid and the tuning of the bands that N = 6 to 10 pick, the detector's charge balance, the injector's delay at every coarse code and at fine codes 31 and 255, the samplers' decision point in the band that N = 8 picks (the spe bench's own free run and walk), and the injection correction on transistors with the injection bench's sweep (benches/injection.py); then the logic's RTL around the plant from reset to LOCKED at every N, which gives the lock time and the trim's residual, the model at every N with β at that residual, and the jitter estimate (benches/jitter.py) | bw_min_mhz, bw_max_mhz, pm_min_deg, lock_us, jitter_ps, fine_coarse_ratio_min, trim_residual_ps |
+| filter | the model bench's pump deck alone (benches/model_pump.cir): both pumps' unit currents at icp = 8 and the filter's R_p, C_p and C_i from the admittances of v_prop and v_int at 10 MHz with the pumps off, in seconds a corner | r_prop_kohm, c_prop_pf, c_int_pf, i_int_unit_ua, i_prop_unit_ua, prop_step_mv |
 | injection | the ring, injector, divider and bias in the band that a binary search picks for 800 MHz (free runs with ref held low), one probe pulse for the injector's delay and width, then the correction of one pulse against the ring's error from -35 to +50 ps in about 6 ps steps (see Injection bench) | slope_min, the curve, pulse_width_ps, injector_delay_ps, unclean_pulses |
 | loop | the model bench's block runs, the settling run, the open-loop timing run, the logic's trim search, a start run and then the transistor loop with the logic in the run, settled through two sampling cycles and then stepped, the model from the step, and the spe bench's figure from its own functions | locked, spur_dbc, power_mw, step_error_pct, closed_static_ps, closed_spe_difference_ps, pulse_correction_ps |
 | duty | the ring, injector and buffer with the bias and divider, in the bands that its own tuning run picks for N = 6, 8 and 10 (the logic's nearest-band rule), free-running first, then injected 40 ps before and after the ring's own edge, with every probe timed from the tuned period | min_pct, max_pct |
@@ -426,6 +427,8 @@ The loop bench's rows above are those of commit cb3b181. From commit f001091 on,
 
 The benches of signoff/maupil.toml took about 11,000 CPU seconds, and its three planted faults add the model bench at every corner, the pump bench at every corner and the logic bench once. signoff/maupil_ring.toml (drc, lvs, pex, the alone bench and the layout fault) took under a minute. `/usr/bin/time` around the whole `.ci/run` gave 2383 s of wall time (39 minutes 43 seconds), 12,980 s of user time (3.6 CPU-hours) and 51 s of system time. The specification part of `signoff run` on signoff/maupil.toml took 1444 s and its faults 883 s. The longest single ngspice run is the loop bench's transistor run at ff, under 6 minutes. Nothing else ran on the machine during the CI run. The same benches took about a quarter more CPU time in the CI run of 49b04d9, which shared the machine with other runs, so a bench's CPU time can move by that much between runs. The ring bench's cold points cost more than the others, because a tuning run whose source stepping fails there runs again with gmin stepping (doc/failures/tuning-deck-operating-point.md).
 
+The table above is out of date. On commit b73b56e, on the machine that this project now runs on, the benches at tt alone took 504 (spe), 350 (duty), 1230 (ring, four points), 488 (injection) and 1645 CPU seconds (model), and the loop bench had not finished after 2653; the CI run of commit d3cc256 took 1:21:01 of wall time and failed. doc/failures/ci-time.md gives the measurements and what is still to be done about the CI time.
+
 ## Release check
 
 `signoff run --release` was run once on each configuration, in the clean clone of the CI run of commit cb3b181 after that run. signoff/maupil_ring.toml ended SIGNOFF PASS (drc, lvs, pex, spec and the layout fault, 16 s), and signoff/maupil.toml ended SIGNOFF PASS (spec 39 of 39 items in 1578 s, faults 3 of 3 caught in 984 s, 42 minutes 43 seconds of wall time in all). Both reports carry release = true.
@@ -446,4 +449,4 @@ The residual only takes values on the grid of fine steps, so it moves by whole s
 
 ## Open items
 
-Everything that is not met or not built yet is listed, with its reason, in signoff/pending, which CI prints. It holds the two crossing rows of cp_prop's pulse balance, which are run outside CI and stay unmet after three recorded attempts (see Corner crossings).
+The whole CI run takes far longer than 40 minutes (doc/failures/ci-time.md), and the spe bench's injector table moves by 7 to 15 ps when its time step is halved, so its time-step convergence is still to be shown. Everything that is not met or not built yet is listed, with its reason, in signoff/pending, which CI prints. It holds the two crossing rows of cp_prop's pulse balance, which are run outside CI and stay unmet after three recorded attempts (see Corner crossings).
