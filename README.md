@@ -290,7 +290,7 @@ slope_min is the least slope of straight-line fits over windows 24 ps wide, cent
 | ss | 1 | 219.6 ps | +1.5, +3.5, +7.9 ps | 0.048 (-12 ps) | 340 |
 | ff | 12 | 111.6 ps | +3.1, +4.6, +6.8 ps | 0.034 (-10 ps) | 344 |
 
-The injector's arm gate planted on en_q in place of en_qn (tests/faults/injector_arm_phase.patch) leaves no pulse with injection on, and the bench then gives a least slope near zero at tt, which fails the row.
+The injector's arm gate planted on en_q in place of en_qn (tests/faults/injector_arm_phase.patch) leaves no pulse with injection on, and the bench then gives a least slope near zero at tt, which fails the row. In the CI run of commit d3cc256 the faulted bench gave no figure at ss and one more corner, because its correction at zero error came from a fixed ±15 ps window that held too few distinct errors; it now comes from the least slope's own window at zero, and the curves logged in that run give least slopes of -0.022, -0.033 and -0.032 at tt, ss and ff under the fault. The bench without the fault on commit 4a5ef76 (`signoff sim signoff/maupil.toml injection --corner tt,ss,ff --samples 0`, extracted ring) gives slope_min 0.0656, 0.0415 and 0.0559 and a correction at zero error of 3.86, 2.35 and 5.11 ps at tt, ss and ff, with pulses 250, 327 and 192 ps wide, 920 CPU s for the three corners.
 
 ### Loop bench
 
