@@ -532,7 +532,7 @@ def least_slope(pairs, low=SLOPE_LOW, high=SLOPE_HIGH, width=SLOPE_WINDOW, least
         raise measure.MeasureError("the slope range and window are empty")
     least = None
     for centre in np.arange(low, high + 0.5e-12, 1e-12):
-        value, _ = window_fit(curve, centre, width, least_points)
+        value, _ = window_line(curve, centre, width, least_points)
         if least is None or value < least[0]:
             least = (value, float(centre))
     return least
@@ -545,6 +545,11 @@ def window_fit(pairs, centre, width=SLOPE_WINDOW, least_points=SLOPE_POINTS):
     curve = np.asarray(pairs, dtype=float)
     if curve.ndim != 2 or curve.shape[1] != 2 or not np.all(np.isfinite(curve)):
         raise measure.MeasureError("the curve must be finite [error, correction] pairs")
+    return window_line(curve, centre, width, least_points)
+
+
+def window_line(curve, centre, width, least_points):
+    """window_fit on a curve already checked to be finite [error, correction] pairs."""
     inside = np.abs(curve[:, 0] - centre) <= width / 2
     if inside.sum() < least_points or np.ptp(curve[inside, 0]) < width / 3:
         raise measure.MeasureError(f"{inside.sum()} points within {1e12 * width / 2:.1f} ps of "
