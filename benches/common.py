@@ -1,7 +1,9 @@
 """Shared parts of the command benches"""
 
+import copy
 import os
 import sys
+import threading
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -9,7 +11,7 @@ sys.path.insert(0, str(ROOT))
 
 import numpy as np  # noqa: E402
 
-from maupil import measure, model, spice  # noqa: E402
+from maupil import measure, model, runcache, spice  # noqa: E402
 
 REF_HZ = 100e6
 EDGE = 50e-12
@@ -35,6 +37,7 @@ TUNING_STEPS = 50
 WIDE = dict(slow=0.6, fast=1.5)
 AT_MID = dict(slow=0.9, fast=1.1)
 SEARCH_ROUNDS = 4
+CPU_LOCK = threading.Lock()
 
 
 def say(bench, text):
@@ -74,7 +77,15 @@ class Corner:
             self.cpu[name] = self.cpu.get(name, 0.0) + error.cpu
             raise
         self.cpu[name] = self.cpu.get(name, 0.0) + cpu
-        self.report(f"{name} took {cpu:.1f} CPU seconds")
+        stored = [hit for (folder, label), hit in list(runcache.HITS.items())
+                  if folder == str(self.folder) and (label == name or label.startswith(f"{name}_retry"))]
+        if stored:
+            self.report(f"{name} took {cpu:.1f} CPU seconds: the same run, {stored[-1][0][:12]}, was in the run store "
+                        f"from another bench, where it took {stored[-1][1]:.1f}")
+        else:
+            self.report(f"{name} took {cpu:.1f} CPU seconds")
+        for label in [label for folder, label in list(runcache.HITS) if folder == str(self.folder)]:
+            runcache.HITS.pop((str(self.folder), label), None)
         return log
 
     def report(self, text):
@@ -91,6 +102,38 @@ class Corner:
                 path.write_text(text)
                 lines.append(f".include {path}")
         return lines
+
+
+def side_by_side(corner, jobs):
+    """Run each (name, job) as job(part) at once, each in a thread and a run folder
+    of its own under the corner's, so that no two runs share a file, and return
+    their results in order. Each ngspice run still has one thread. The parts' CPU
+    seconds join the corner's under their names; the first failure is raised once
+    all have ended."""
+    results, failures = [None] * len(jobs), [None] * len(jobs)
+
+    def work(index, name, job):
+        part = copy.copy(corner)
+        part.folder = corner.folder / name
+        part.folder.mkdir(exist_ok=True)
+        part.cpu = {}
+        try:
+            results[index] = job(part)
+        except BaseException as error:  # noqa: B036 - a SystemExit in a thread must reach the bench
+            failures[index] = error
+        finally:
+            with CPU_LOCK:
+                corner.cpu.update({f"{name}_{key}": value for key, value in part.cpu.items()})
+
+    threads = [threading.Thread(target=work, args=(index, name, job)) for index, (name, job) in enumerate(jobs)]
+    for thread in threads:
+        thread.start()
+    for thread in threads:
+        thread.join()
+    for failure in failures:
+        if failure is not None:
+            raise failure
+    return results
 
 
 def parameter_file(corner, name, params, sources):

@@ -569,18 +569,24 @@ def beta_curve(bench, band, falls, delay):
     return sorted(bench.sweep(band, period, falls, delay))
 
 
+def bench_curve(bench):
+    """The bench's own band pick, probe and sweep: the band, its rate, the delay
+    line's delay, the lag on to the injected edge, the pulse width and the curve.
+    The model bench takes the same runs, which the run store keeps once."""
+    band, rate = bench.pick_band()
+    say(f"{bench.corner.name}: band {band} runs at {rate / 1e6:.1f} MHz at v_mid")
+    line, lag, width = bench.probe(band)
+    say(f"{bench.corner.name}: delay line {1e12 * line:.1f} ps from the reference source at trim {BASE_TRIM}, "
+        f"injected edge {1e12 * lag:.1f} ps later, pulse {1e12 * width:.1f} ps wide")
+    return band, rate, line, lag, width, beta_curve(bench, band, bench.free[band], line + lag)
+
+
 def main():
     corner = Corner("injection")
     bench = Bench(corner)
     try:
-        band, rate = bench.pick_band()
-        say(f"{corner.name}: band {band} runs at {rate / 1e6:.1f} MHz at v_mid")
-        falls = bench.free[band]
-        line, lag, width = bench.probe(band)
+        band, rate, line, lag, width, pairs = bench_curve(bench)
         period = 1 / rate
-        say(f"{corner.name}: delay line {1e12 * line:.1f} ps from the reference source at trim {BASE_TRIM}, "
-            f"injected edge {1e12 * lag:.1f} ps later, pulse {1e12 * width:.1f} ps wide")
-        pairs = beta_curve(bench, band, falls, line + lag)
         for error, correction in pairs:
             say(f"{corner.name}: error {1e12 * error:+7.1f} ps, correction {1e12 * correction:+6.2f} ps")
         least, centre = least_slope(pairs)

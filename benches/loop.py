@@ -15,7 +15,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import model as model_bench  # noqa: E402
 import spe  # noqa: E402
 from common import (BAND, DIVIDE, EDGE, PUMP, REF_HZ, SOURCE_OHMS, TRIM, WIDE, Corner, TuningPoint, bits,  # noqa: E402
-                    code_sources, pick_bands, reference_source, run_tuning, say, step_source)
+                    code_sources, pick_bands, reference_source, run_tuning, say, side_by_side, step_source)
 from maupil import measure, model, spice  # noqa: E402
 
 RATIO = 8
@@ -446,44 +446,11 @@ def corrected(errors, lock_point, counts, ratio):
     return counted and bool(right_sign) and bool(held)
 
 
-class SpeRuns:
-    """The spe bench's free run with its whole trim table, and its walk, run once in
-    the model bench's block runs in place of its short sampler run."""
-
-    def __init__(self):
-        self.free = None
-
-    def sampler_offset(self, corner, band, rate):
-        self.band = band
-        self.free = spe.free_and_table(corner, band, rate)
-        self.sampler, step, _, from_x0 = spe.walk(corner, band, self.free)
-        self.divider_delay = spe.plant_divider_delay(self.free.period, from_x0)
-        report(corner.name, f"sampler decision point {1e12 * self.sampler:.2f} ps, walk step {1e12 * step:.2f} ps, "
-               f"divider delay {1e12 * self.divider_delay:.1f} ps in the spe bench's walk")
-        return self.sampler
-
-
-def block_runs(corner, ratio, spe_runs):
-    """The model bench's block runs. With spe_runs, its sampler run is the spe
-    bench's whole free run and walk, kept for the spe figure."""
-    # Swap the model bench's sampler run for the whole one while it measures, since
-    # measure_params takes no sampler run from its caller
-    short = spe.sampler_offset
-    if spe_runs is not None:
-        spe.sampler_offset = spe_runs.sampler_offset
-    try:
-        return model_bench.measure_params(corner, model.Params.typical().injector_delay, ratio)
-    finally:
-        spe.sampler_offset = short
-
-
 def spe_figure(corner, spe_runs, band):
     """The spe bench's nominal after-trim figure from its own detector run, its table
     and walk, and the logic's search on them."""
-    if spe_runs.free is None:
-        raise SystemExit("the block runs made no spe walk, so there is no spe figure")
     if spe_runs.band != band:
-        raise SystemExit(f"the spe walk ran in band {spe_runs.band}, the loop in band {band}")
+        report(corner.name, f"the spe bench runs in band {spe_runs.band}, the loop in band {band}")
     offset = spe.detector(corner)
     delays, _ = spe.injector_table(corner, spe_runs.free)
     figures = spe.after_trim(corner, offset, spe_runs.divider_delay, delays, spe_runs.sampler)
@@ -528,13 +495,34 @@ def start_run(corner, logic, codes, v_int, v_prop, ref_delay, lock_point, gain, 
     return v_int + correction, moved
 
 
+def injection_curve(part):
+    """The injection bench's own curve, with its runs' CPU seconds."""
+    bench = model_bench.injection.Bench(part)
+    try:
+        return model_bench.injection.bench_curve(bench)
+    finally:
+        part.cpu.update(bench.cpu)
+
+
 def loop_bench(corner, ratio):
     target = ratio * REF_HZ
 
-    # Measure the blocks and the model's parameters at this corner. The injector's
-    # delays come from the timing run below, so the model's own run of it is left out.
-    spe_runs = SpeRuns() if ratio == spe.RATIO else None
-    params, path = block_runs(corner, ratio, spe_runs)
+    # The spe bench's runs, the injection bench's curve and the model bench's block
+    # runs side by side: the same runs as those benches make at this corner, which
+    # the run store keeps once. The block runs take the other two's runs from the
+    # store, and a model bench that runs beside this one makes the block runs that
+    # it reaches first. The injector's delays come from the timing run below.
+    if ratio == spe.RATIO:
+        spe_runs, _, (params, path) = side_by_side(corner, [
+            ("spe", spe.nominal_runs),
+            ("injection", lambda part: injection_curve(part)),
+            ("blocks", lambda part: model_bench.measure_params(part, None, ratio))])
+        report(corner.name, f"sampler decision point {1e12 * spe_runs.sampler:.2f} ps, walk step "
+               f"{1e12 * spe_runs.step:.2f} ps, divider delay {1e12 * spe_runs.divider_delay:.1f} ps in the spe "
+               "bench's walk")
+    else:
+        spe_runs = None
+        params, path = model_bench.measure_params(corner, None, ratio)
     icp = model.ICP_TABLE[ratio]
     band = model.pick_band(params, ratio)
     fit = measured_oscillator(params, band)

@@ -347,9 +347,19 @@ def fine_coarse(corner, measured):
 # Injection strength
 
 def injection_curve(bench, band, falls, delay):
-    """The one-sided correction measured on transistors in the N = 8 band."""
-    curve = [[float(error), float(correction)] for error, correction in injection.beta_curve(bench, band, falls, delay)]
-    say(f"{bench.corner.name}: beta curve in band {band}, {len(curve)} points: "
+    """The one-sided correction measured on transistors in the N = 8 band: the
+    injection bench's own curve when its band pick is this band, else a sweep in
+    this band from the trim run's edges and delay."""
+    picked, rate = bench.pick_band()
+    if picked == band:
+        curve = injection.bench_curve(bench)[-1]
+        source = "the injection bench's own runs"
+    else:
+        say(f"{bench.corner.name}: the injection bench picks band {picked}, so the curve is swept in band {band}")
+        curve = injection.beta_curve(bench, band, falls, delay)
+        source = "the trim run's edges"
+    curve = [[float(error), float(correction)] for error, correction in curve]
+    say(f"{bench.corner.name}: beta curve in band {band} from {source}, {len(curve)} points: "
         + " ".join(f"{error * 1e12:+.0f}:{correction * 1e12:+.1f}" for error, correction in curve) + " ps")
     return curve
 
@@ -400,6 +410,16 @@ def lock_figures(text):
     return lock_us, residuals
 
 
+def take_sampler(corner, centre, ratio, rate):
+    """The samplers' decision point: the spe bench's own walk when its band pick is
+    centre, else a short walk in centre at rate."""
+    runs = spe.nominal_runs(corner) if ratio == spe.RATIO else None
+    if runs is not None and runs.band == centre:
+        return runs.sampler
+    say(f"{getattr(corner, 'name', 'corner')}: the spe bench's walk is not in band {centre}, so a short walk runs in it")
+    return spe.sampler_offset(corner, centre, rate)
+
+
 def measure_params(corner, injector_delay=None, ratio=RATIO):
     """The corner's loop parameters from its block runs, saved beside the runs. A
     caller that measures the injector's delays itself gives them, and the injector
@@ -430,8 +450,11 @@ def measure_params(corner, injector_delay=None, ratio=RATIO):
         curve = injection_curve(bench, centre, falls, measured[0] + lag)
         corner.cpu.update({f"injection_{name}": cpu for name, cpu in bench.cpu.items()})
 
-        # Take the samplers' decision point from the spe bench's walk in the same band
-        sampler = spe.sampler_offset(corner, centre, draft.frequency(centre, held["v_mid"]))
+        # Take the samplers' decision point from the spe bench's own walk when its band
+        # pick is this one, as it is when both search alike; else from a short walk
+        # in this band. The run store keeps the spe bench's runs once for the spe,
+        # model and loop benches.
+        sampler = take_sampler(corner, centre, ratio, draft.frequency(centre, held["v_mid"]))
     except (spice.SimulationError, measure.MeasureError, ValueError) as error:
         raise SystemExit(f"model bench failed: {error}")
 

@@ -397,6 +397,35 @@ def plant_divider_delay(period, from_x0):
     return period * model.X0_FALL + from_x0
 
 
+@dataclass
+class NominalRuns:
+    """The bench's band pick, its free run with the whole table, and its walk, at
+    N = RATIO. The model and loop benches take the same runs, which the run store
+    keeps once for all three."""
+    band: int
+    rate: float
+    free: FreeRing
+    sampler: float
+    step: float
+    from_x2: float
+    from_x0: float
+
+    @property
+    def divider_delay(self):
+        return plant_divider_delay(self.free.period, self.from_x0)
+
+
+def nominal_runs(corner):
+    """Pick the band from the ring's own tuning at v_mid, then run the free ring with
+    the whole table and the walk in it."""
+    bands, rates = pick_bands(corner, "spe_tuning", [RATIO])
+    band = bands[RATIO]
+    say(f"{corner.name}: band {band} runs at {rates[band] / 1e6:.1f} MHz at v_mid in the tuning run")
+    free = free_and_table(corner, band, rates[band])
+    sampler, step, from_x2, from_x0 = walk(corner, band, free)
+    return NominalRuns(band, rates[band], free, sampler, step, from_x2, from_x0)
+
+
 def sampler_offset(corner, band, rate):
     """The samplers' decision point alone, for the model bench: a free run with a
     short table for the cutter's delay, then the walk."""
@@ -451,15 +480,11 @@ def after_trim(corner, offset, divider_delay, delays, sampler):
 def main():
     corner = Corner("spe")
     try:
-        # Pick the band from the ring's own tuning at v_mid
-        bands, rates = pick_bands(corner, "spe_tuning", [RATIO])
-        band = bands[RATIO]
-        say(f"{corner.name}: band {band} runs at {rates[band] / 1e6:.1f} MHz at v_mid in the tuning run")
-        print(f"band = {band}")
-
+        runs = nominal_runs(corner)
+        print(f"band = {runs.band}")
         offset = detector(corner)
         print(f"detector_offset_ps = {1e12 * offset:.2f}")
-        free = free_and_table(corner, band, rates[band])
+        free = runs.free
         delays, drift = injector_table(corner, free)
         print(f"ring_mhz = {1e-6 / free.period:.2f}")
         print(f"injector_code0_ps = {1e12 * delays[0]:.1f}")
@@ -467,18 +492,17 @@ def main():
         print(f"injector_coarse_step_ps = {1e12 * (delays[224] - delays[0]) / 7:.1f}")
         print(f"injector_fine_coarse_ratio = {fine_coarse_ratio(delays):.3f}")
         print(f"injector_drift_ps = {1e12 * drift:.1f}")
-        sampler, step, from_x2, from_x0 = walk(corner, band, free)
-        print(f"walk_step_ps = {1e12 * step:.2f}")
-        print(f"sampler_offset_ps = {1e12 * sampler:.2f}")
-        print(f"divider_delay_ps = {1e12 * from_x2:.1f}")
-        print(f"x0_to_fb_ps = {1e12 * from_x0:.1f}")
+        print(f"walk_step_ps = {1e12 * runs.step:.2f}")
+        print(f"sampler_offset_ps = {1e12 * runs.sampler:.2f}")
+        print(f"divider_delay_ps = {1e12 * runs.from_x2:.1f}")
+        print(f"x0_to_fb_ps = {1e12 * runs.from_x0:.1f}")
     except (spice.SimulationError, measure.MeasureError) as error:
         raise SystemExit(f"spe bench failed: {error}")
     print(f"cpu_s = {sum(corner.cpu.values()):.1f}")
 
-    divider_delay = plant_divider_delay(free.period, from_x0)
+    divider_delay = runs.divider_delay
     print(f"plant_divider_delay_ps = {1e12 * divider_delay:.1f}")
-    figures = after_trim(corner, offset, divider_delay, delays, sampler)
+    figures = after_trim(corner, offset, divider_delay, delays, runs.sampler)
     print(f"after_trim_ps = {figures['after_trim_ps']:.2f}")
     print(f"before_trim_ps = {figures['before_trim_ps']:.2f}")
     if "cpu_s" in figures:

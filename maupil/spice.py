@@ -140,6 +140,14 @@ def spiceinit(folder):
 
 
 def launch(deck, folder, name):
+    """Run one deck in batch mode in folder, or take the same run that another
+    bench made from the run store (maupil.runcache); returns its log, the child
+    CPU seconds spent here and ngspice's exit code."""
+    from . import runcache
+    return runcache.launch(deck, folder, name, launch_ngspice)
+
+
+def launch_ngspice(deck, folder, name):
     """Run one deck in batch mode in folder; returns its log, the child CPU seconds
     and ngspice's exit code."""
     folder = Path(folder)

@@ -259,30 +259,16 @@ def test_stepped_reference_without_a_step_is_the_plain_reference():
     assert rises == pytest.approx(2e-9 + common.EDGE / 2 + np.arange(3) * 10e-9, abs=1e-15)
 
 
-def test_block_runs_take_the_whole_spe_walk_and_put_the_short_one_back(monkeypatch):
-    short = loop.spe.sampler_offset
-    runs = loop.SpeRuns()
-    calls = []
-    monkeypatch.setattr(runs, "sampler_offset", lambda corner, band, rate: calls.append(band) or -35e-12)
-
-    def measure_params(corner, delays, ratio):
-        assert loop.spe.sampler_offset(corner, 5, 800e6) == -35e-12
-        raise SystemExit("a block run failed")
-
-    monkeypatch.setattr(loop.model_bench, "measure_params", measure_params)
-    with pytest.raises(SystemExit):
-        loop.block_runs(None, 8, runs)
-    assert calls == [5]
-    assert loop.spe.sampler_offset is short
-
-
-def test_spe_figure_needs_the_walk_in_the_loop_band():
-    runs = loop.SpeRuns()
-    with pytest.raises(SystemExit):
-        loop.spe_figure(None, runs, 5)
-    runs.free, runs.band = object(), 6
-    with pytest.raises(SystemExit):
-        loop.spe_figure(None, runs, 5)
+def test_model_takes_the_spe_walk_in_its_own_band_and_a_short_one_elsewhere(monkeypatch):
+    print("model: the samplers from the spe bench's walk when its band is the model's, else from a short walk")
+    for spe_band, expected, short_calls in ((5, -35e-12, []), (6, -20e-12, [5])):
+        calls = []
+        runs = SimpleNamespace(band=spe_band, sampler=-35e-12)
+        monkeypatch.setattr(model_bench.spe, "nominal_runs", lambda corner: runs)
+        monkeypatch.setattr(model_bench.spe, "sampler_offset",
+                            lambda corner, band, rate: calls.append(band) or -20e-12)
+        assert model_bench.take_sampler(None, 5, 8, 800e6) == expected
+        assert calls == short_calls
 
 
 def test_preset_codes_put_each_bit_on_both_sides():
@@ -425,3 +411,36 @@ def test_parameter_file_lists_includes_values_and_sources(tmp_path):
     assert lines[3].endswith("spice/core.spice")
     assert lines[4:8] == [".param stop=2.5e-09", ".csparam stop=2.5e-09", ".param v_hold=0.6", ".csparam v_hold=0.6"]
     assert lines[8:] == ["vx x 0 dc 1"]
+
+
+def test_model_takes_the_injection_benchs_curve_in_its_own_band_and_sweeps_elsewhere(monkeypatch):
+    print("model: the beta curve from the injection bench's runs when its band is the model's, else swept in it")
+    own, swept = [[-10e-12, 4e-12], [10e-12, 2e-12]], [[0.0, 3e-12]]
+    monkeypatch.setattr(model_bench.injection, "bench_curve", lambda bench: (5, 8e8, 0.0, 0.0, 0.0, own))
+    monkeypatch.setattr(model_bench.injection, "beta_curve", lambda bench, band, falls, delay: swept)
+    for picked, expected in ((5, own), (6, swept)):
+        bench = SimpleNamespace(corner=SimpleNamespace(name="tt"), pick_band=lambda: (picked, 8e8))
+        assert model_bench.injection_curve(bench, 5, [], 1e-9) == expected
+
+
+def test_side_by_side_gives_each_job_its_own_folder_and_raises_a_failure(tmp_path):
+    print("side_by_side: results in order, a folder a job, CPU under the job's name, a failure raised")
+    corner = SimpleNamespace(folder=tmp_path, cpu={"first": 1.0})
+
+    def job(value):
+        def run(part):
+            part.cpu["deck"] = value
+            (part.folder / "out.txt").write_text(str(value))
+            return value
+        return run
+
+    assert common.side_by_side(corner, [("a", job(3.0)), ("b", job(5.0))]) == [3.0, 5.0]
+    assert (tmp_path / "a/out.txt").read_text() == "3.0" and (tmp_path / "b/out.txt").read_text() == "5.0"
+    assert corner.cpu == {"first": 1.0, "a_deck": 3.0, "b_deck": 5.0}
+
+    def fails(part):
+        raise SystemExit("a run failed")
+
+    with pytest.raises(SystemExit, match="a run failed"):
+        common.side_by_side(corner, [("c", job(1.0)), ("d", fails)])
+    assert corner.cpu["c_deck"] == 1.0
