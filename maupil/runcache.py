@@ -23,6 +23,7 @@ from pathlib import Path
 VERSION = "1"
 STORE = Path(__file__).resolve().parents[1] / "build" / "run_cache"
 INCLUDE = re.compile(r"(?im)^\s*\.(include|inc|lib)\s+(\"[^\"]+\"|'[^']+'|\S+)(.*)$")
+QUOTED = re.compile(r'"([^"\s]+)"')
 KEPT_OUT = {".spiceinit"}
 HITS = {}
 
@@ -50,10 +51,10 @@ def _read(path, folder, digest, seen):
         return
     if not path.is_file():
         raise CacheError(f"{path} is named by a deck and missing")
-    text = path.read_text(errors="replace")
-    digest.update(f"file {len(text)}\n".encode())
-    digest.update(text.encode())
-    _names(text, path.parent, digest, seen)
+    data = path.read_bytes()
+    digest.update(f"file {len(data)}\n".encode())
+    digest.update(data)
+    _names(data.decode(errors="replace"), path.parent, digest, seen)
 
 
 def _names(text, folder, digest, seen):
@@ -61,6 +62,14 @@ def _names(text, folder, digest, seen):
         name = found.group(2).strip("\"'")
         digest.update(f"{found.group(1).lower()} {found.group(3).strip()}\n".encode())
         _read(name, folder, digest, seen)
+    # A file that a model reads, such as the compiled logic that d_cosim loads,
+    # is named in quotes
+    for found in QUOTED.finditer(text):
+        path = Path(found.group(1))
+        path = path if path.is_absolute() else Path(folder) / path
+        if path.is_file():
+            digest.update(f"quoted {found.group(1)}\n".encode())
+            _read(path, folder, digest, seen)
 
 
 def key(deck, folder):

@@ -71,3 +71,14 @@ def test_a_garbled_or_short_entry_fails(tmp_path):
     with pytest.raises(runcache.CacheError):
         runcache.launch(DECK, bench_folder(tmp_path, "c"), "run", fake(calls), store)
     assert len(calls) == 1
+
+
+def test_a_file_that_a_model_reads_in_quotes_is_read(tmp_path):
+    print("runcache: the compiled logic that d_cosim loads names the run")
+    calls, store = [], tmp_path / "store"
+    for name, logic in (("a", b"logic 1"), ("b", b"logic 2"), ("c", b"logic 2")):
+        folder = bench_folder(tmp_path, name)
+        (folder / "logic.vvp").write_bytes(logic)
+        deck = DECK + '.model logic d_cosim simulation="ivlng" sim_args=["logic.vvp"]\n'
+        runcache.launch(deck, folder, "run", fake(calls), store)
+    assert len(calls) == 2
