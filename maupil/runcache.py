@@ -52,8 +52,11 @@ def _read(path, folder, digest, seen):
     if not path.is_file():
         raise CacheError(f"{path} is named by a deck and missing")
     data = path.read_bytes()
-    digest.update(f"file {len(data)}\n".encode())
-    digest.update(data)
+    # Comment lines change no run, and the cell files that signoff writes for each
+    # bench differ only in the comment that names the bench
+    kept = b"\n".join(line for line in data.split(b"\n") if not line.lstrip().startswith(b"*"))
+    digest.update(f"file {len(kept)}\n".encode())
+    digest.update(kept)
     _names(data.decode(errors="replace"), path.parent, digest, seen)
 
 

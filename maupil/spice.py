@@ -155,12 +155,17 @@ def launch_ngspice(deck, folder, name):
     (folder / f"{name}.sp").write_text(deck)
     environment = dict(os.environ, PDK=KIT)
     environment.setdefault("PDK_ROOT", "/opt/pdk")
-    before = os.times()
-    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=environment,
-                          capture_output=True, text=True)
-    after = os.times()
-    cpu = (after.children_user - before.children_user) + (after.children_system - before.children_system)
-    return done.stdout + done.stderr, cpu, done.returncode
+    # The child's own CPU time from wait4, since a bench may run decks side by
+    # side and the process's children's times would add them up
+    with open(folder / f"{name}.out", "w+") as output:
+        child = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=environment,
+                                 stdout=output, stderr=subprocess.STDOUT, text=True)
+        _, status, usage = os.wait4(child.pid, 0)
+        child.returncode = os.waitstatus_to_exitcode(status)
+        output.seek(0)
+        log = output.read()
+    (folder / f"{name}.out").unlink()
+    return log, usage.ru_utime + usage.ru_stime, child.returncode
 
 
 def table_end(path):

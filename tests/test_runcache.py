@@ -82,3 +82,14 @@ def test_a_file_that_a_model_reads_in_quotes_is_read(tmp_path):
         deck = DECK + '.model logic d_cosim simulation="ivlng" sim_args=["logic.vvp"]\n'
         runcache.launch(deck, folder, "run", fake(calls), store)
     assert len(calls) == 2
+
+
+def test_comment_lines_do_not_name_a_run(tmp_path):
+    print("runcache: cell files that differ in their comment alone give the same run")
+    calls, store = [], tmp_path / "store"
+    for name, cells in (("a", "* The cells of bench loop\nr1 a b 1\n"), ("b", "* The cells of bench model\nr1 a b 1\n"),
+                        ("c", "* The cells of bench model\nr1 a b 2\n")):
+        folder = bench_folder(tmp_path, name, ".include cells.spice\n")
+        (folder / "cells.spice").write_text(cells)
+        runcache.launch(DECK, folder, "run", fake(calls), store)
+    assert len(calls) == 2
