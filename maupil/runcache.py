@@ -52,12 +52,19 @@ def _read(path, folder, digest, seen):
     if not path.is_file():
         raise CacheError(f"{path} is named by a deck and missing")
     data = path.read_bytes()
-    # Comment lines change no run, and the cell files that signoff writes for each
-    # bench differ only in the comment that names the bench
-    kept = b"\n".join(line for line in data.split(b"\n") if not line.lstrip().startswith(b"*"))
-    digest.update(f"file {len(kept)}\n".encode())
-    digest.update(kept)
-    _names(data.decode(errors="replace"), path.parent, digest, seen)
+    text = data.decode(errors="replace")
+    digest.update(f"file {len(_own_lines(text))}\n".encode())
+    digest.update(_own_lines(text).encode())
+    _names(text, path.parent, digest, seen)
+
+
+def _own_lines(text):
+    """A file's text without its comment lines, which change no run (the cell files
+    that signoff writes for each bench differ only in the comment that names the
+    bench), and without its include lines, whose files are read in their place
+    (each bench's folder has its own copy of the same header and cells)."""
+    return "\n".join(line for line in text.split("\n")
+                     if not line.lstrip().startswith("*") and not INCLUDE.match(line))
 
 
 def _names(text, folder, digest, seen):
@@ -78,7 +85,7 @@ def _names(text, folder, digest, seen):
 def key(deck, folder):
     """The name of a run: a hash of the deck and of all that it reads."""
     digest = hashlib.sha256(f"maupil run {VERSION}\n".encode())
-    digest.update(deck.encode())
+    digest.update(_own_lines(deck).encode())
     _names(deck, Path(folder), digest, set())
     return digest.hexdigest()
 

@@ -40,13 +40,13 @@ def test_a_changed_include_or_deck_runs_again(tmp_path):
     calls, store = [], tmp_path / "store"
     runcache.launch(DECK, bench_folder(tmp_path, "a"), "run", fake(calls), store)
     runcache.launch(DECK, bench_folder(tmp_path, "b", "* params\n.param a=2\n"), "run", fake(calls), store)
-    runcache.launch(DECK + "* other\n", bench_folder(tmp_path, "c"), "run", fake(calls), store)
+    runcache.launch(DECK + ".param other=1\n", bench_folder(tmp_path, "c"), "run", fake(calls), store)
     assert len(calls) == 3
 
 
 def test_a_file_named_twice_deep_is_read(tmp_path):
     calls, store = [], tmp_path / "store"
-    for name, cells in (("a", "* cells 1\n"), ("b", "* cells 2\n")):
+    for name, cells in (("a", "r1 a b 1\n"), ("b", "r1 a b 2\n")):
         folder = bench_folder(tmp_path, name, f".include {tmp_path / name / 'cells.spice'}\n")
         (folder / "cells.spice").write_text(cells)
         runcache.launch(DECK, folder, "run", fake(calls), store)
@@ -91,5 +91,18 @@ def test_comment_lines_do_not_name_a_run(tmp_path):
                         ("c", "* The cells of bench model\nr1 a b 2\n")):
         folder = bench_folder(tmp_path, name, ".include cells.spice\n")
         (folder / "cells.spice").write_text(cells)
+        runcache.launch(DECK, folder, "run", fake(calls), store)
+    assert len(calls) == 2
+
+
+def test_the_same_files_in_two_bench_folders_give_the_same_run(tmp_path):
+    print("runcache: params that include each bench's own copy of the same header share the run")
+    calls, store = [], tmp_path / "store"
+    for name, header in (("model", "* tt\n.temp 25\n"), ("loop", "* tt\n.temp 25\n"), ("spe", "* ss\n.temp 125\n")):
+        folder = tmp_path / name
+        folder.mkdir()
+        (folder / "header.spice").write_text(header)
+        (folder / "params.spice").write_text(f"* params\n.include {folder / 'header.spice'}\n.param a=1\n")
+        (folder / "attempt.spice").write_text("* way 0\n")
         runcache.launch(DECK, folder, "run", fake(calls), store)
     assert len(calls) == 2
