@@ -35,14 +35,22 @@ BRINGUP_SPREAD = 20e-12
 TIMING_CYCLES = 6
 GAIN_STEP = 0.02
 
-# Transistor runs. The start run holds two reference edges. The loop run places the
-# logic's window counter so that cycles 1 and 17 are sampling cycles, and brings
-# edge STEP_EDGE, which ends the second one, and every later edge PHASE_STEP early.
+# Transistor runs. The start run holds two reference edges. The loop runs place the
+# logic's window counter so that cycles 1 and 17 are sampling cycles. The settled
+# run ends on edge STEP_EDGE, which ends the second one. The step run, the same run
+# up to edge STEP_AT, which ends the first, brings that edge and every later one
+# PHASE_STEP early. The two run side by side, which takes 19 reference cycles of
+# wall time where one run of both parts took 28.
 START_EDGES = 2
 SETTLED_PHASE = 14
 STEP_EDGE = 18
+SETTLED_EDGES = STEP_EDGE + 1
+STEP_AT = 2
 STEP_CYCLES = 10
 RUN_MARGIN = 0.2
+LOOP_WAVES = ["time", "v(ref)", "v(fb)", "v(clk_out)", "i(vsupply)", "v(xcore.v_int)", "v(xcore.pulse)",
+              "v(xcore.x0)", "v(loop_en)", "v(inj_en)"]
+TRANSISTOR_RUNS = ("start", "settled_loop", "step_loop")
 
 
 def report(name, text):
@@ -569,19 +577,24 @@ def loop_bench(corner, ratio):
                                  lock_point, gain, share, ratio)
     v_prop = prop_start(params, v_prop_edge, ref_delay)
 
-    # Run the whole loop from the settled state through two sampling cycles, then
-    # bring the reference PHASE_STEP early
-    stop = ref_delay + (STEP_EDGE + STEP_CYCLES - 1 + RUN_MARGIN) / REF_HZ
-    reference = stepped_reference(corner.vdd, ref_delay, STEP_EDGE + STEP_CYCLES, STEP_EDGE, PHASE_STEP)
-    corner.run("loop_transistor", "loop", transistor_params(corner, logic, codes, v_int, v_prop, reference, stop))
-    errors, counts, sampling, static_errors = report_loop(corner, ratio)
+    # Two runs of the whole loop from the settled state, side by side, and the spe
+    # figure beside them. The settled run holds two sampling cycles and the edge that
+    # closes the second. The step run brings the reference PHASE_STEP early from
+    # the edge that closes the first sampling cycle on; up to that edge the two
+    # runs are the same run, so the step follows a sampling cycle in both.
+    jobs = [("settled", lambda part: loop_run(part, logic, codes, v_int, v_prop, ref_delay, SETTLED_EDGES)),
+            ("step", lambda part: loop_run(part, logic, codes, v_int, v_prop, ref_delay, STEP_AT + STEP_CYCLES,
+                                           STEP_AT))]
+    if spe_runs is not None:
+        jobs.append(("spe", lambda part: spe_figure(part, spe_runs, band)))
+    settled_run, step_run, *figure = side_by_side(corner, jobs)
+    errors, counts, sampling, static_errors = report_loop(corner, ratio, settled_run)
+    stepped, step_counts, step_sampling = report_step(corner, step_run)
 
-    # Judge the settled part: its static error, and the pulse's own correction. The
-    # step moves the reference by exactly PHASE_STEP, so the error at its edge less
-    # the step closes the second sampling cycle.
+    # Judge the settled part: its static error, and the pulse's own correction
     settled = [index for index in sampling if index < STEP_EDGE]
     closed, change = settled_static([error for index, error in zip(sampling, static_errors) if index < STEP_EDGE])
-    pulses = pulse_corrections(np.append(errors[:STEP_EDGE], errors[STEP_EDGE] - PHASE_STEP), settled)
+    pulses = pulse_corrections(errors, settled)
     own_lock = float(np.mean([errors[index] for index in settled]))
     predicted = float(params.correction(closed))
     report(corner.name, f"settled part: static error {1e12 * closed:.1f} ps, {1e12 * change:+.1f} ps from the first "
@@ -594,22 +607,45 @@ def loop_bench(corner, ratio):
     print(f"closed_fb_change_ps = {1e12 * (errors[settled[-1]] - errors[settled[0]]):.2f}")
     print(f"pulse_correction_ps = {1e12 * float(np.mean(pulses)):.2f}")
     print(f"pulse_predicted_ps = {1e12 * predicted:.2f}")
+    print(f"cpu_transistor_s = {corner.cpu['start'] + corner.cpu['settled_loop'] + corner.cpu['step_loop']:.1f}")
+    print(f"cpu_blocks_s = {sum(value for name, value in corner.cpu.items() if name not in TRANSISTOR_RUNS):.1f}")
 
     # Compare with the spe bench's nominal figure at N = 8
     if spe_runs is None:
         report(corner.name, f"the spe bench runs at N = {spe.RATIO} alone, so there is no spe figure at N = {ratio}")
     else:
-        figure = spe_figure(corner, spe_runs, band)
-        print(f"spe_after_trim_ps = {1e12 * figure:.2f}")
-        print(f"closed_spe_difference_ps = {1e12 * abs(closed - figure):.2f}")
+        print(f"spe_after_trim_ps = {1e12 * figure[0]:.2f}")
+        print(f"closed_spe_difference_ps = {1e12 * abs(closed - figure[0]):.2f}")
 
-    # Judge lock by the two runs: the settling run settled, and the transistors
-    # hold the count and correct the step with the right sign
-    stepped = errors[STEP_EDGE:]
-    locked = drift <= SETTLE_DRIFT and corrected(stepped, lock_point, counts, ratio)
+    # Judge lock by the runs: the settling run settled, and the transistors hold
+    # the count and correct the step with the right sign
+    locked = drift <= SETTLE_DRIFT and corrected(stepped, lock_point, np.append(counts, step_counts), ratio)
     print(f"locked = {int(locked)}")
-    compare_model(corner, own, band, icp, ratio, trim, stepped, own_lock,
-                  [index - STEP_EDGE for index in sampling if index >= STEP_EDGE])
+    compare_model(corner, own, band, icp, ratio, trim, stepped, own_lock, step_sampling)
+
+    plots = os.environ.get("MAUPIL_PLOTS")
+    if plots:
+        view = "extracted ring" if "extracted by Magic" in corner.cells else "schematic"
+        plot_lock(Path(plots) / f"lock_{corner.name}.png", settled_run, step_run, errors,
+                  np.append(errors[:STEP_AT], stepped), f"{view}, {corner.name}")
+
+
+def loop_run(part, logic, codes, v_int, v_prop, ref_delay, edges, step_at=None):
+    """One run of the whole transistor loop over the given reference edges, the
+    reference PHASE_STEP early from edge step_at on, and its waves."""
+    stop = ref_delay + (edges - 1 + RUN_MARGIN) / REF_HZ
+    reference = stepped_reference(part.vdd, ref_delay, edges, step_at, PHASE_STEP if step_at is not None else 0.0)
+    part.run("loop_transistor", "loop", transistor_params(part, logic, codes, v_int, v_prop, reference, stop))
+    wave = spice.read_table(part.folder / "loop.txt", LOOP_WAVES)
+    half = part.vdd / 2
+    time = wave["time"]
+    edges_of = {name: measure.crossings(time, wave[f"v({name})"], half, "rise") for name in ("ref", "fb", "clk_out")}
+    if edges_of["ref"].size != edges:
+        raise measure.MeasureError(f"{edges_of['ref'].size} reference edges in the {part.folder.name} run, "
+                                   f"{edges} expected")
+    return dict(wave=wave, ref=edges_of["ref"], fb=edges_of["fb"], out=edges_of["clk_out"],
+                pulses=measure.crossings(time, wave["v(xcore.pulse)"], half, "rise"),
+                x0_falls=measure.crossings(time, wave["v(xcore.x0)"], half, "fall"))
 
 
 def compare_model(corner, params, band, icp, ratio, trim, errors, lock_point, sampling):
@@ -631,34 +667,27 @@ def compare_model(corner, params, band, icp, ratio, trim, errors, lock_point, sa
     print(f"step_error_pct = {step_error_pct(ours, modelled, step):.2f}")
 
 
-def report_loop(corner, ratio):
-    names = ["time", "v(ref)", "v(fb)", "v(clk_out)", "i(vsupply)", "v(xcore.v_int)", "v(xcore.pulse)",
-             "v(xcore.x0)", "v(loop_en)", "v(inj_en)"]
-    wave = spice.read_table(corner.folder / "loop.txt", names)
-    half = corner.vdd / 2
-    time = wave["time"]
-    ref = measure.crossings(time, wave["v(ref)"], half, "rise")
-    fb = measure.crossings(time, wave["v(fb)"], half, "rise")
-    out = measure.crossings(time, wave["v(clk_out)"], half, "rise")
-    pulses = measure.crossings(time, wave["v(xcore.pulse)"], half, "rise")
-    if ref.size != STEP_EDGE + STEP_CYCLES:
-        raise measure.MeasureError(f"{ref.size} reference edges in the loop run, {STEP_EDGE + STEP_CYCLES} expected")
-    errors = measure.phase_errors(ref, fb)
-    counts = measure.cycle_counts(ref, out)
-    sampling = skipped_pulses(ref, pulses)
-    report(corner.name, "phase error by cycle (ps): " + " ".join(f"{1e12 * e:.1f}" for e in errors))
+def report_loop(corner, ratio, run):
+    """The settled run's phase errors, output cycles, sampling cycles and static
+    errors, with the spur and power over its last TAIL cycles."""
+    wave, ref = run["wave"], run["ref"]
+    errors = measure.phase_errors(ref, run["fb"])
+    counts = measure.cycle_counts(ref, run["out"])
+    sampling = skipped_pulses(ref, run["pulses"])
+    report(corner.name, "settled run, phase error by cycle (ps): " + " ".join(f"{1e12 * e:.1f}" for e in errors))
     report(corner.name, "output cycles by reference cycle: " + " ".join(str(c) for c in counts))
     report(corner.name, "cycles without a pulse: " + " ".join(str(index) for index in sampling))
     report(corner.name, f"loop_en {wave['v(loop_en)'][1]:.2f} V and inj_en {wave['v(inj_en)'][1]:.2f} V "
            "at the first time point after start")
-    x0_falls = measure.crossings(time, wave["v(xcore.x0)"], half, "fall")
-    static = own_edge_errors(ref, pulses, x0_falls, sampling)
+    static = own_edge_errors(ref, run["pulses"], run["x0_falls"], sampling)
     report(corner.name, "ring's own edge after the injected one in the sampling cycles (ps): "
            + " ".join(f"{1e12 * e:.1f}" for e in static))
     if len(static) != len(sampling):
         raise measure.MeasureError("a sampling cycle without a pulse in the cycle before")
 
-    # Spur and power over the last TAIL cycles before the step
+    # Spur and power over the last TAIL cycles up to the edge that closes the
+    # second sampling cycle
+    time = wave["time"]
     stop = ref[STEP_EDGE]
     start = stop - TAIL / REF_HZ
     power = measure.mean_power(time, -wave["i(vsupply)"], corner.vdd, start, stop)
@@ -666,16 +695,21 @@ def report_loop(corner, ratio):
     spur = measure.spur_dbc(time[window], wave["v(clk_out)"][window], REF_HZ, ratio, TAIL)
     print(f"spur_dbc = {spur:.2f}")
     print(f"power_mw = {1e3 * power:.3f}")
-    print(f"phase_error_step_ps = {1e12 * errors[STEP_EDGE]:.1f}")
-    print(f"phase_error_final_ps = {1e12 * errors[-1]:.1f}")
-    print(f"cpu_transistor_s = {corner.cpu['start'] + corner.cpu['loop']:.1f}")
-    print(f"cpu_blocks_s = {sum(value for name, value in corner.cpu.items() if name not in ('start', 'loop')):.1f}")
-    plots = os.environ.get("MAUPIL_PLOTS")
-    if plots:
-        view = "extracted ring" if "extracted by Magic" in corner.cells else "schematic"
-        plot_lock(Path(plots) / f"lock_{corner.name}.png", ref, errors, time, wave["v(xcore.v_int)"],
-                  f"{view}, {corner.name}")
     return errors, counts, sampling, static
+
+
+def report_step(corner, run):
+    """The step run's phase errors from the step on, its output cycles from there,
+    and its sampling cycles counted from the step."""
+    ref = run["ref"]
+    errors = measure.phase_errors(ref, run["fb"])
+    counts = measure.cycle_counts(ref, run["out"])
+    sampling = skipped_pulses(ref, run["pulses"])
+    report(corner.name, "step run, phase error by cycle (ps): " + " ".join(f"{1e12 * e:.1f}" for e in errors))
+    report(corner.name, "step run, output cycles by reference cycle: " + " ".join(str(c) for c in counts))
+    print(f"phase_error_step_ps = {1e12 * errors[STEP_AT]:.1f}")
+    print(f"phase_error_final_ps = {1e12 * errors[-1]:.1f}")
+    return errors[STEP_AT:], counts[STEP_AT:], [index - STEP_AT for index in sampling if index >= STEP_AT]
 
 
 # Bring-up order
@@ -705,15 +739,18 @@ def bringup_bench(corner, ratio):
 
 # Plots
 
-def plot_lock(path, ref, errors, time, v_int, name):
+def plot_lock(path, settled, step, settled_errors, step_errors, name):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(5, 4.2), dpi=100, sharex=True)
-    top.plot(1e9 * ref, 1e12 * errors, marker=".")
+    for run, errors, label in ((settled, settled_errors, "settled run"), (step, step_errors, "step run")):
+        top.plot(1e9 * run["ref"][:len(errors)], 1e12 * np.asarray(errors), marker=".", label=label)
+        bottom.plot(1e9 * run["wave"]["time"], run["wave"]["v(xcore.v_int)"], linewidth=0.8, label=label)
     top.set_ylabel("fb - ref (ps)")
-    top.set_title(f"Transistor loop, settled, then a {1e12 * PHASE_STEP:.0f} ps step, injection on, {name}", fontsize=9)
-    bottom.plot(1e9 * time, v_int, linewidth=0.8)
+    top.set_title(f"Transistor loop, settled, and a {1e12 * PHASE_STEP:.0f} ps step after the first sampling cycle, "
+                  f"injection on, {name}", fontsize=8)
+    top.legend(fontsize=7)
     bottom.set_ylabel("v_int (V)")
     bottom.set_xlabel("time (ns)")
     figure.tight_layout()
