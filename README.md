@@ -254,7 +254,7 @@ Every bench includes the corner's header and the netlist of its cells from signo
 | model | the pumps, the ring's bands at v_mid and the tuning of the bands that N = 6 to 10 pick, the detector's charge balance, the injector's delay at every coarse code and at fine codes 31 and 255, the samplers' decision point in the band that N = 8 picks (the spe bench's own free run and walk), and the injection correction on transistors with the injection bench's sweep (benches/injection.py); then the logic's RTL around the plant from reset to LOCKED at every N, which gives the lock time and the trim's residual, the model at every N with β at that residual, and the jitter estimate (benches/jitter.py) | bw_min_mhz, bw_max_mhz, pm_min_deg, lock_us, jitter_ps, fine_coarse_ratio_min, trim_residual_ps |
 | filter | the model bench's pump deck alone (benches/model_pump.cir): both pumps' unit currents at icp = 8 and the filter's R_p, C_p and C_i from the admittances of v_prop and v_int at 10 MHz with the pumps off, in seconds a corner | r_prop_kohm, c_prop_pf, c_int_pf, i_int_unit_ua, i_prop_unit_ua, prop_step_mv |
 | injection | the ring, injector, divider and bias in the band that a binary search picks for 800 MHz (free runs with ref held low), one probe pulse for the injector's delay and width, then the correction of one pulse against the ring's error from -35 to +50 ps in about 6 ps steps (see Injection bench) | slope_min, the curve, pulse_width_ps, injector_delay_ps, unclean_pulses |
-| loop | the model bench's block runs, the settling run, the open-loop timing run, the logic's trim search, a start run and then the transistor loop with the logic in the run, settled through two sampling cycles and then stepped, the model from the step, and the spe bench's figure from its own functions | locked, spur_dbc, power_mw, step_error_pct, closed_static_ps, closed_spe_difference_ps, pulse_correction_ps |
+| loop | the model bench's block runs, the settling run, the open-loop timing run, the logic's trim search, a start run and then two runs of the transistor loop with the logic in the run side by side, one settled through two sampling cycles and one stepped after the first, the model from the step, and the spe bench's figure from its own functions | locked, spur_dbc, power_mw, step_error_pct, closed_static_ps, closed_spe_difference_ps, pulse_correction_ps |
 | duty | the ring, injector and buffer with the bias and divider, in the bands that its own tuning run picks for N = 6, 8 and 10 (the logic's nearest-band rule), free-running first, then injected 40 ps before and after the ring's own edge, with every probe timed from the tuned period | min_pct, max_pct |
 | spe | the band that its own tuning run picks for N = 8, the detector's charge balance, the divider delay, the injector's coarse codes and fine bits (each code held two cycles and read in the second), and the samplers' decision point from a walk of x0 past the pulse with the switch off; then the logic's RTL searches the trim on those tables | after_trim_ps, before_trim_ps |
 | logic | cocotb on Icarus: the RTL closed around the model's plant, one case for each review finding that the logic covers | failures, cal_fail_flagged |
@@ -296,18 +296,18 @@ The injector's arm gate planted on en_q in place of en_qn (tests/faults/injector
 
 The loop bench uses the specification's two-run form at every corner, because the transistor loop needs about 110 reference cycles to settle from a phase step after the gain redesign (over 30 minutes a corner).
 
-1. It takes the corner's parameters from the model bench's block runs and the band that N picks. N is one parameter of the bench (8 in CI), which every run and the logic's search follow. At N = 8 the spe bench's free run with its whole trim table, and its walk, take the place of the model bench's short sampler run, so one walk gives the model's decision point and the spe figure below.
+1. It takes the corner's parameters from the model bench's block runs and the band that N picks. N is one parameter of the bench (8 in CI), which every run and the logic's search follow. At N = 8 three parts run side by side, each in a folder and a thread of its own: the spe bench's band pick, free run with its whole trim table and walk; the injection bench's band pick, probe and sweep; and the model bench's block runs, which take their samplers' decision point from that walk and their injection curve from that sweep when the bands agree. These are the same runs, deck for deck, as the spe, injection and model benches make at the corner, so the run store (below) keeps each once.
 2. The settling run puts a behavioural ring and divider (behav/osc.spice, the band's measured tuning and divider delay) in place of the transistor ring, divider and buffer, keeps the detector, the pumps and the bias on transistors, and runs 100 reference cycles. The injection's measured advance a cycle at the early target enters as the matching rise of the behavioural ring's frequency, so the settled state is one that injection doesn't move. It gives the lock point (fb minus ref), v_int, and v_prop both over the last cycle and at the last reference edge.
 3. The open-loop timing run holds the settled controls on the transistor ring, divider and injector, measures the ring's frequency and its gain over a 20 mV step of v_int, the time from fb to the ring's own x0 edge, and the injector's delay for each coarse code and each fine bit. v_int is then moved by the frequency error over the measured gain, so that the ring runs slow by the injection's advance at the logic's static error.
 4. The logic's own search (`benches/logic.py search`) runs on those tables at the settling run's lock point and gives the band and trim codes.
 5. The start run is the whole transistor loop for two reference edges. The logic runs in manual mode with allow_inj and track set and every code loaded by reset (benches/loop_logic.sv through d_cosim), with the code nets preset in the operating point, both detector flops cleared and the injector's retiming flops preset to inj_en high and the loaded trim, so the first cycle has its pulse. The reference is placed at the lock point against the timing run's first fb edge. No pump acts before that edge, and R_p relaxes v_prop towards v_mid meanwhile, so v_prop starts where it reaches the settling run's level at a reference edge. The first cycle's change of fb minus ref, less the share of the first error that the model's loop takes back in one cycle, is the ring's drift. v_int moves by that drift over the timing run's gain, and the reference by the first error's distance from the lock point.
-6. The loop run starts again from that corrected state, with the logic's window counter placed by the wrapper (parameter PHASE = 14), so reference cycles 1 and 17 are sampling cycles. Reference edge 18, which ends the second one, and every later edge come 50 ps early, and the run ends after edge 27.
+6. Two loop runs start again from that corrected state, side by side, with the logic's window counter placed by the wrapper (parameter PHASE = 14), so reference cycles 1 and 17 are sampling cycles. The settled run ends after edge 18, which ends the second sampling cycle. The step run is the same run up to edge 2, which ends the first sampling cycle; that edge and every later one come 50 ps early, and it ends after edge 11. Up to edge 2 the two runs are one run, so in both the step follows a sampling cycle, as it did in the single run of 28 edges, with the step at edge 18, that the bench made before commit c0ca315; the two take 19 reference cycles of wall time.
 
-The settled part (edges 0 to 17) gives the closed-loop static error, the mean of the ring's own x0 falling edge less the injected edge over the two sampling cycles, and the pulse's own correction. A skipped pulse leaves out the advance that the pulse gives, so fb minus ref steps by that advance across a sampling cycle. pulse_correction_ps is that step less the step across the cycle before, the mean of both sampling cycles (the step of edge 18 less the 50 ps). A ring that drifts alike in every cycle gives zero, as a loop whose pulse never reaches the switch would, apart from the start's own drift (below). The bench prints beside it the correction that the measured injection curve gives at the static error (pulse_predicted_ps), and shows that the start was settled by the change of the static error and of fb minus ref from the first sampling cycle to the second (closed_change_ps, closed_fb_change_ps).
+The settled run gives the closed-loop static error, the mean of the ring's own x0 falling edge less the injected edge over the two sampling cycles, and the pulse's own correction. A skipped pulse leaves out the advance that the pulse gives, so fb minus ref steps by that advance across a sampling cycle. pulse_correction_ps is that step less the step across the cycle before, the mean of both sampling cycles. A ring that drifts alike in every cycle gives zero, as a loop whose pulse never reaches the switch would, apart from the start's own drift (below). The bench prints beside it the correction that the measured injection curve gives at the static error (pulse_predicted_ps), and shows that the start was settled by the change of the static error and of fb minus ref from the first sampling cycle to the second (closed_change_ps, closed_fb_change_ps).
 
-At N = 8 the bench then computes the spe bench's nominal figure with the spe bench's own functions: its detector run, the injector table and walk of step 1, and the logic's search on them (spe_after_trim_ps). closed_spe_difference_ps is the magnitude of the closed-loop static error less that figure.
+At N = 8 the bench computes the spe bench's nominal figure beside the loop runs with the spe bench's own functions: its detector run, the injector table and walk of step 1, and the logic's search on them (spe_after_trim_ps), the same figure as the spe bench's own. closed_spe_difference_ps is the magnitude of the closed-loop static error less that figure.
 
-The loop counts as locked when the settling run's v_int moves by at most 0.5 mV over its last 60 cycles, every transistor cycle holds exactly 8 output cycles, and from edge 18 on the first correction moves the phase error towards the settling run's lock point and the last error is no farther from that lock point than the first. The spur and the power are taken over the last 8 reference cycles before the step. The model then runs from the step (the logic's trim, the same held-off cycles and the same step, with its start frequency error fitted from the first cycle after the step), and step_error_pct is the largest difference between the two phase-error sequences over the 10 cycles from the step, cycle for cycle, each from its own lock point, as a share of the step. The transistors' own lock point is fb minus ref at the two sampling cycles.
+The loop counts as locked when the settling run's v_int moves by at most 0.5 mV over its last 60 cycles, every transistor cycle holds exactly 8 output cycles, and from the step run's edge 2 on the first correction moves the phase error towards the settling run's lock point and the last error is no farther from that lock point than the first. The spur and the power are taken over the settled run's last 8 reference cycles. The model then runs from the step (the logic's trim, the same held-off cycles and the same step, with its start frequency error fitted from the first cycle after the step), and step_error_pct is the largest difference between the two phase-error sequences over the 10 cycles from the step, cycle for cycle, each from its own lock point, as a share of the step. The transistors' own lock point is fb minus ref at the two sampling cycles.
 
 The loop bench at N = 8 on commit f001091 (`signoff sim signoff/maupil.toml loop --corner tt,ss,ff`, extracted ring, spe figure from the spe bench's functions in the same run) gave these figures.
 
@@ -404,6 +404,11 @@ The bringup bench (benches/bringup.py, cases in tests/logic/bringup_cases.py) bu
 The bench prints failures (failed checks over every case), locked (1 when the three lock cases and the restart case end locked), cases and cpu_s. The locked rows run it at tt, ss and ff, although no corner bears on it. In the CI run of commit cb3b181 every case passed at every corner (failures = 0, locked = 1), and each corner's run took 7.6 to 8.8 CPU seconds. In the run `signoff sim signoff/maupil.toml bringup` on commit df29a6f the locked cases ended after 2958 to 3088 reference cycles (4522 with the restart). tests/test_bringup.py runs the program against a scripted register file for every outcome, and the protocol parser and the results reader against the inputs in tests/cases, in under a second.
 
 ## CPU time
+
+### Run store
+
+The model, loop, spe and injection benches make some of the same ngspice runs at a corner: the loop bench takes the model bench's block runs, the spe bench's free run, walk and detector run, and the injection bench's sweep, and the model bench takes its samplers from the spe bench's walk and its injection curve from the injection bench's sweep. maupil/runcache.py keeps such a run once, under build/run_cache. A run is named by a hash of its deck and of every file that the deck names, read again (include lines, and quoted paths such as the compiled logic that d_cosim loads), without comment lines and with each include line's file read in its place, so each bench's own copy of the same header and cells gives the same name; kit files are named by their path. A bench that makes a run that is in the store takes its log and tables, and its log says so with the store's name and the first run's CPU time; a bench that asks for a run that another is making waits for it. The corner, supply, temperature and mismatch seed are in the header, so a mismatch sample or another corner is another run, and a planted fault, which runs in a copy of the project, has a store of its own. tests/test_runcache.py checks that a second bench takes the first one's run and files, that a changed include, deck, quoted file or cell makes a new run, that comment lines and each bench's own copy of the same files do not, and that a missing include or a garbled or short entry fails.
+
 
 The table gives the CPU seconds of each bench in the CI run of commit cb3b181 (`.ci/run` on a clean clone with an empty HOME, 8 cores), one thread a run, as each bench prints them (cpu_s: ngspice's CPU time, Icarus for the logic and bring-up benches, and OpenROAD and Yosys for the flow). Benches at different corners, points and samples run in parallel. The ring and pump_dc benches run at four supply and temperature points a corner, and their columns give the least and greatest of the four.
 
