@@ -12,7 +12,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 from common import BAND, CODE_OHMS, DIVIDE, EDGE, PUMP, TRIM, Corner, bits  # noqa: E402
-from maupil import measure, spice  # noqa: E402
+from maupil import measure, runcache, spice  # noqa: E402
 
 DECK = ROOT / "benches/injection.cir"
 WAVES = ["time", "v(ref)", "v(pulse)", "v(x0)", "v(xinjector.edge)", "v(xinjector.sample_edge)"]
@@ -303,7 +303,12 @@ class Bench:
     def run(self, name, **kwargs):
         wave, cpu = run_deck(self.corner, name, **kwargs)
         self.cpu[name] = self.cpu.get(name, 0.0) + cpu
-        say(f"{name} took {cpu:.1f} CPU seconds")
+        stored = runcache.HITS.pop((str(self.corner.folder), name), None)
+        if stored:
+            say(f"{name} took {cpu:.1f} CPU seconds: the same run, {stored[0][:12]}, was in the run store from "
+                f"another bench, where it took {stored[1]:.1f}")
+        else:
+            say(f"{name} took {cpu:.1f} CPU seconds")
         return wave
 
     def falls(self, wave):
