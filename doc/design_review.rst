@@ -236,7 +236,7 @@ After the whole specification was built, the design was read again as before tap
    * - DR37
      - high
      - No closed-loop run confirmed the static phase error. The loop bench's one sampling cycle came at cycle 15 of a 50 ps step, 16 to 21 ps from the settled lock point.
-     - A start run of two reference edges corrects v_int and the reference's place, the transistor loop then runs settled through two sampling cycles before its step, and the loop bench computes the spe bench's figure with the spe bench's own functions. The spe bench hands the plant the divider delay that puts x0's edge where its walk finds it.
+     - A start run of two reference edges corrects v_int and the reference's place, the transistor loop then runs settled through two sampling cycles, beside a second run that steps the reference after the first sampling cycle, and the loop bench computes the spe bench's figure with the spe bench's own functions. The spe bench hands the plant the divider delay that puts x0's edge where its walk finds it.
      - Own rows closed_static (within ±40 ps) and closed_spe_difference (at most 10 ps) on the loop bench at every corner.
    * - DR38
      - medium
