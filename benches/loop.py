@@ -621,13 +621,25 @@ def loop_bench(corner, ratio):
     # the count and correct the step with the right sign
     locked = drift <= SETTLE_DRIFT and corrected(stepped, lock_point, np.append(counts, step_counts), ratio)
     print(f"locked = {int(locked)}")
-    compare_model(corner, own, band, icp, ratio, trim, stepped, own_lock, step_sampling)
+    compare_model(corner, own, band, icp, ratio, trim, step_response(stepped, errors), 0.0, step_sampling)
 
     plots = os.environ.get("MAUPIL_PLOTS")
     if plots:
         view = "extracted ring" if "extracted by Magic" in corner.cells else "schematic"
         plot_lock(Path(plots) / f"lock_{corner.name}.png", settled_run, step_run, errors,
                   np.append(errors[:STEP_AT], stepped), f"{view}, {corner.name}")
+
+
+def step_response(stepped, settled):
+    """The step's own response: the step run less the settled run, cycle for cycle
+    from the step. The two are the same run up to the step, so the start's own
+    settling, which both carry, drops out."""
+    stepped = np.asarray(stepped, dtype=float)
+    settled = np.asarray(settled, dtype=float)
+    if settled.size < STEP_AT + stepped.size:
+        raise measure.MeasureError(f"the settled run holds {settled.size} cycles, {STEP_AT + stepped.size} needed "
+                                   "to take it from the step run")
+    return stepped - settled[STEP_AT:STEP_AT + stepped.size]
 
 
 def loop_run(part, logic, codes, v_int, v_prop, ref_delay, edges, step_at=None):

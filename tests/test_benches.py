@@ -444,3 +444,13 @@ def test_side_by_side_gives_each_job_its_own_folder_and_raises_a_failure(tmp_pat
     with pytest.raises(SystemExit, match="a run failed"):
         common.side_by_side(corner, [("c", job(1.0)), ("d", fails)])
     assert corner.cpu["c_deck"] == 1.0
+
+
+def test_step_response_takes_the_settled_run_out_cycle_for_cycle():
+    print("loop: the step's own response is the step run less the settled run from the step on")
+    settled = [7e-12, 8e-12, 13e-12, 14e-12, 12e-12, 10e-12]
+    stepped = [63e-12, 50e-12, 30e-12]
+    response = loop.step_response(stepped, settled)
+    assert response == pytest.approx([50e-12, 36e-12, 18e-12], abs=1e-15)
+    with pytest.raises(measure.MeasureError):
+        loop.step_response(stepped + [1e-12, 2e-12], settled)

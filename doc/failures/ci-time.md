@@ -50,7 +50,7 @@ The time-step cap is not a free lever. The spe bench's free run with its step ca
 The project now runs on another machine of 8 cores (AMD EPYC, one thread a core), where the same benches run about twice as fast: on commit 304847f, `signoff sim signoff/maupil.toml BENCH --corner tt --samples 0`, up to six benches at a time, took 226 s (spe, of which spe_free 142), 168 s (duty), 456 s (ring, four points run side by side), 185 s (injection), 739 s (model: ring tuning 159, injector trims 122, injection sweeps 155, jitter runs 107, the short sampler run 64) and 1608 s (loop: the model's block runs 520, the spe bench's free run and walk 165, settle 96, timing 177, start 61, loop run 625) of user time. The loop bench, which had started some 150 to 300 s after the others in CI, would alone have taken some 30 minutes a corner.
 
 - A run store (maupil/runcache.py) keeps once each ngspice run that two benches make alike, named by a hash of the deck and of every file that it reads. The model, loop, spe and injection benches now make the same runs at a corner: the model bench takes its samplers' decision point from the spe bench's own walk and its injection curve from the injection bench's own sweep when their band picks are its own, and the loop bench runs the spe bench's runs, the injection bench's sweep and the model bench's block runs side by side in three threads, each in a folder of its own, before its own runs. With the loop, model, spe and injection benches run at once at tt on commit 7a32f8c (`signoff sim`, four commands side by side), the model bench took 276 s of user time where it took 739 alone, and its figures moved by little: sampler decision point -15.54 against -13.84 ps (the spe bench's walk in place of the short one), bandwidth_high 4.401 against 4.451 MHz, lock time 24.02 against 22.69 µs, jitter 4.378 against 4.364 ps, the rest the same. The spe bench's figure was the same, 2.88 ps. The injection bench, whose cell list then differed from the others', shared nothing; its cell list is now theirs.
-- The loop bench's transistor loop runs as two runs side by side: a settled run through two sampling cycles (19 edges) and a step run that is the same run up to the edge that closes the first sampling cycle and then steps (12 edges), in place of one run of 28 edges; the spe figure's detector run and search run beside them. The loop bench alone at tt on commit c0ca315 (it made every run itself, up to three at a time) took 1205 s of wall time where the single run took 1614 s, and 1889 s of user time. closed_static_ps 10.13 (10.09 in the single run), pulse_correction_ps 4.33 (4.51), closed_spe_difference_ps 7.25 (7.30), spur -50.13 dBc (-49.98), power 5.579 mW (5.578). step_error_pct rose from 3.64 to 8.16% (row at most 20%): the step now follows the first sampling cycle, where fb minus ref is still 8.2 ps on its way from the start (it falls from 14 to 4 ps over the settled run's window), and the model's fitted start offset is -180 ppm against +124 ppm.
+- The loop bench's transistor loop runs as two runs side by side: a settled run through two sampling cycles (19 edges) and a step run that is the same run up to the edge that closes the first sampling cycle and then steps (12 edges), in place of one run of 28 edges; the spe figure's detector run and search run beside them. The loop bench alone at tt on commit c0ca315 (it made every run itself, up to three at a time) took 1205 s of wall time where the single run took 1614 s, and 1889 s of user time. closed_static_ps 10.13 (10.09 in the single run), pulse_correction_ps 4.33 (4.51), closed_spe_difference_ps 7.25 (7.30), spur -50.13 dBc (-49.98), power 5.579 mW (5.578). step_error_pct rose from 3.64 to 8.16% (row at most 20%): the step now follows the first sampling cycle, where fb minus ref is still 8.2 ps on its way from the start (it falls from 14 to 4 ps over the settled run's window), and the model's fitted start offset is -180 ppm against +124 ppm. The bench now takes the step's own response as the step run less the settled run, cycle for cycle, since the two are the same run up to the step: on the same runs that gives 4.18% with a start offset of -44 ppm (the bench's compare_model run by hand on the logged phase errors and the run's loop_params.json).
 
 The time step of the spe bench's table run was measured again on this machine (the tt deck of the spe bench run by hand in a copy of its folder): with the step cap at 25 ps in place of 50 ps the delay line's delays of the 14 read cycles moved by -4.5 to -16.4 ps (about -9 ps in common) and the run took 172 s in place of 142 s; at 100 ps they moved by -7.6 to +26.0 ps and it took 111 s. The table run is bound by its step cap (about 21 time points a ns, one per 48 ps), and each time point costs some 30 ms on the whole circuit, so neither a longer cap nor a shorter table is free. Nothing was changed there.
 
