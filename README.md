@@ -307,7 +307,7 @@ The settled run gives the closed-loop static error, the mean of the ring's own x
 
 At N = 8 the bench computes the spe bench's nominal figure beside the loop runs with the spe bench's own functions: its detector run, the injector table and walk of step 1, and the logic's search on them (spe_after_trim_ps), the same figure as the spe bench's own. closed_spe_difference_ps is the magnitude of the closed-loop static error less that figure.
 
-The loop counts as locked when the settling run's v_int moves by at most 0.5 mV over its last 60 cycles, every transistor cycle holds exactly 8 output cycles, and from the step run's edge 2 on the first correction moves the phase error towards the settling run's lock point and the last error is no farther from that lock point than the first. The spur and the power are taken over the settled run's last 8 reference cycles. The model then runs from the step (the logic's trim, the same held-off cycles and the same step, with its start frequency error fitted from the first cycle after the step), and step_error_pct is the largest difference between the two phase-error sequences over the 10 cycles from the step, cycle for cycle, as a share of the step. The transistors' sequence is the step run less the settled run, cycle for cycle: the two are the same run up to the step, so the start's own settling, which both carry, drops out. On the tt runs of commit c0ca315 that gives 4.18% (model start offset -44 ppm), where the step run taken from the settled run's lock point gave 8.29% (-181 ppm), the start's settling then still under way (fb minus ref falls from 14 to 4 ps over the settled run's window). The single run of 28 edges before it gave 3.64%.
+The loop counts as locked when the settling run's v_int moves by at most 0.5 mV over its last 60 cycles, every transistor cycle holds exactly 8 output cycles, and from the step run's edge 2 on the first correction moves the phase error towards the settling run's lock point and the last error is no farther from that lock point than the first. The spur and the power are taken over the settled run's last 8 reference cycles. The model then runs from the step (the logic's trim, the same held-off cycles and the same step, with its start frequency error fitted from the first cycle after the step), and step_error_pct is the largest difference between the two phase-error sequences over the 10 cycles from the step, cycle for cycle, as a share of the step. The transistors' sequence is the step run less the settled run, cycle for cycle: the two are the same run up to the step, so the start's own settling, which both carry, drops out. On the tt runs of commit c0ca315 that gives 4.18% (model start offset -44 ppm; the bench's compare_model run by hand on the logged phase errors), where the step run taken from the settled run's lock point gave 8.16% in the run (-180 ppm), the start's settling then still under way (fb minus ref falls from 14 to 4 ps over the settled run's window). The single run of 28 edges before it gave 3.64%.
 
 The loop bench at N = 8 on commit f001091 (`signoff sim signoff/maupil.toml loop --corner tt,ss,ff`, extracted ring, spe figure from the spe bench's functions in the same run) gave these figures.
 
