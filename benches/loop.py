@@ -760,8 +760,8 @@ def plot_lock(path, settled, step, settled_errors, step_errors, name):
         top.plot(1e9 * run["ref"][:len(errors)], 1e12 * np.asarray(errors), marker=".", label=label)
         bottom.plot(1e9 * run["wave"]["time"], run["wave"]["v(xcore.v_int)"], linewidth=0.8, label=label)
     top.set_ylabel("fb - ref (ps)")
-    top.set_title(f"Transistor loop, settled, and a {1e12 * PHASE_STEP:.0f} ps step after the first sampling cycle, "
-                  f"injection on, {name}", fontsize=8)
+    top.set_title(f"Transistor loop, injection on, {name}:\nsettled, and a {1e12 * PHASE_STEP:.0f} ps step "
+                  "after the first sampling cycle", fontsize=9)
     top.legend(fontsize=7)
     bottom.set_ylabel("v_int (V)")
     bottom.set_xlabel("time (ns)")

@@ -58,7 +58,7 @@ Every figure below comes from the CI run of commit cb3b181 (`.ci/run` on a clean
 
 The model's figures come from the model on parameters that the model bench measured at the same corner, on the extracted ring and the other blocks' schematics. The jitter figure is an estimate: the ring's impulse sensitivity and device noise, the starving chain's and the pumps' noise are simulated, and the rest is estimated from them (see Model). The four planted faults are caught in that run. The layout fault (tests/faults/layout_open_via.patch, the bank's via stack starting one level too high, so the MIM top plates float off the ring nodes) fails lvs on signoff/maupil_ring.toml, and in signoff/maupil.toml R_p drawn ten times too long (tests/faults/cp_prop_rp_long.patch, the copy's netlists written again after the patch) failed bandwidth_high (8.37 MHz at ff) in that run; it is now aimed at the filter bench's prop_resistor row, which it fails at 70.1 to 88.7 kΩ against 6 to 10 kΩ (`signoff sim signoff/maupil.toml filter --corner tt,ss,ff --samples 0` on a patched copy of commit fefd38b, schematic; 5 s in all), the integrating pump's hold switch on the wrong phase of loop_en (tests/faults/cp_int_hold_phase.patch) fails pump_hold (393 mV at tt), and the count difference cleared in every window fails logic_bench.
 
-The tuning and lock plots come from `make typical` runs at tt on the circuits and layout of commit 49b04d9: the ring's tuning at 1.2 V and 25 °C on the schematic beside the extraction (the ring bench), and the transistor loop's lock (the loop bench, extracted ring). The phase noise plot is drawn by tools/plot_phase_noise.py from the model bench's record at tt in the CI run of 49b04d9 (the CI run of cb3b181 gave the same model figures), and the layout plot by `make layout-png` from the GDS that `make gds` writes.
+The tuning plot comes from a `make typical` run at tt on the circuits and layout of commit 49b04d9: the ring's tuning at 1.2 V and 25 °C on the schematic beside the extraction (the ring bench). The lock plot comes from the loop bench at tt on commit c0ca315 (`signoff sim signoff/maupil.toml loop --corner tt --samples 0` with MAUPIL_PLOTS set, extracted ring): its settled run and its step run. It was drawn again from that run's waves by the bench's own plot_lock after its title was shortened, so the curves are that run's. The phase noise plot is drawn by tools/plot_phase_noise.py from the model bench's record at tt in the CI run of 49b04d9 (the CI run of cb3b181 gave the same model figures), and the layout plot by `make layout-png` from the GDS that `make gds` writes.
 
 ![Ring tuning at tt](doc/plots/tuning_tt.png) ![Lock transient at tt](doc/plots/lock_tt.png) ![Phase noise by source at tt](doc/plots/phase_noise.png) ![Injected ring layout](doc/plots/injected_ring_layout.png)
 
