@@ -344,7 +344,16 @@ The range rows and the pump match run in CI at -40 and 125 °C and at 1.14 and 1
 
 The duty, spe and loop benches were not run at the crossings. Three attempts at cp_prop's pulse balance at the two hot crossings (stiffer cascode levels, wider dn drivers, stronger drivers) each broke another corner or made the crossing worse, and the pumps were left as they are (doc/failures/cp_prop-pulse-balance-crossings.md).
 
-The 16 mismatch samples of the duty and spe benches were run at ss and ff outside CI on the schematic circuits of commit 4721ad7, before the ring was drawn, and were not run again on the extraction. The duty cycle came from `make mismatch-corners` with the buffer of commit 4721ad7: 46.83 to 51.99% over 16 of 16 samples at ss and 48.50 to 52.17% at ff. That run's spe part lost six samples, to a walk that stopped short of the samplers' decision point and a detector deck that found no operating point (doc/failures/spe-detector-range.md), so the spe samples were run again after both were mended, with the same bench (`signoff sim signoff/maupil.toml spe --corner ss,ff`): after_trim_ps from -37.01 to 8.59 ps over 16 of 16 samples at ss (samples 14 and 3 at -37.01 and -36.76 ps) and from -19.22 to 6.01 ps over 16 of 16 at ff. Every sample is within ±40 ps and 45 to 55%, with least margin at ss, where the samplers' early decision point pulls the residual negative (doc/failures/spe-residual-ss.md).
+The 16 mismatch samples of the duty and spe benches were run at ss and ff on the extracted ring, on commit c0ca315, for two draws of seeds: the draw that CI uses at tt (`make mismatch-corners`, that is `signoff sim signoff/maupil.toml duty spe --corner ss,ff --seed 0`, seeds 1 to 16) and another (`--seed 1`, seeds 10001 to 10016), each with `-j 4`, the two side by side. Every one of the 128 samples gave a figure:
+
+| draw | corner | after_trim_ps (spe) | duty cycle, shortest and longest | runs run again another way |
+|---|---|---|---|---|
+| seed 0 | ss | 10.13 to 26.13 ps, 16 of 16 | 47.878 to 51.366%, 16 of 16 | 8 |
+| seed 0 | ff | -12.20 to 14.62 ps, 16 of 16 | 49.357 to 52.259%, 16 of 16 | 4 |
+| seed 1 | ss | 6.92 to 32.12 ps, 16 of 16 | 47.597 to 51.003%, 16 of 16 | 0 |
+| seed 1 | ff | -17.96 to 13.85 ps, 16 of 16 | 48.752 to 52.051%, 16 of 16 | 0 |
+
+Every sample is within ±40 ps and 45 to 55%. The nominal figures in the same runs were 14.17 ps (ss) and 4.92 ps (ff), so mismatch moved the residual by -7 to +18 ps at ss and by -23 to +10 ps at ff. The runs that ran again were duty runs whose operating point failed (n10_duty_free at ss, duty_tuning_0 at ff) and that found it with the runner's next way. The longest bench took 587 CPU seconds (a duty sample at ff). The seed 0 command took 3439 s of wall time and 13,111 s of user time, the seed 1 command 2831 s and 11,121 s. A third draw is in Open items.
 
 ## Bring-up
 
