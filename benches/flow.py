@@ -20,8 +20,10 @@ LIBERTY = {
     "fast": "sg13g2_stdcell_fast_1p32V_m40C.lib",
 }
 
-# The flow runs beside ngspice benches in CI, so it takes few threads
-CORES = os.environ.get("MAUPIL_FLOW_CORES", "2")
+# The flow's rows come late in the sign-off's order, so in CI it runs in the
+# tail, where most cores are idle: in the CI run of commit 4407d02 it started
+# 1734 s into the 1989 s of the specification part and ended it, on 2 threads
+CORES = os.environ.get("MAUPIL_FLOW_CORES", "4")
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 

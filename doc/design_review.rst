@@ -217,7 +217,7 @@ After the whole specification was built, the design was read again as before tap
      - medium
      - The loop bench's transistor check passed with the pulse never reaching the switch, since the pumps alone hold the count and correct a step.
      - The loop bench runs the transistor loop settled through two sampling cycles and reads the phase step that the skipped pulse leaves out. The injection bench times its injected edges from the delay line, so a pulse path held off still gives a curve, with a slope near zero.
-     - Own row pulse_correction (loop bench, at least 2 ps at every corner). Fault tests/faults/injector_arm_phase.patch (the arm gate on en_q) fails injection_slope. tests/faults/pulse_off_switch.patch fails pulse_correction when run by hand (0.94 ps at tt), and is not a CI fault because it reruns the loop bench at every corner.
+     - Own row pulse_correction (loop bench, at least 2 ps at every corner). Fault tests/faults/injector_arm_phase.patch (the arm gate on en_q) fails the own row pulse_width of the short pulse bench (0 ps against at least 80), and gives a least slope near zero in the injection bench. tests/faults/pulse_off_switch.patch fails pulse_correction when run by hand (0.94 ps at tt), and is not a CI fault because it reruns the loop bench at every corner.
    * - DR28
      - medium
      - fb carried 4 fF and late0 and late1 their schematic estimate, while the logic puts a clock buffer and some 500 µm of wire on them.

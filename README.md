@@ -235,7 +235,7 @@ Every cell and net delay is derated by 5% early and late. The port delays follow
 | hold slack, slow and fast | 0.323 ns, 0.106 ns |
 | flow wall time and CPU time | 204 s and 309 s on 2 cores, in CI beside the other benches |
 
-The figures come from the CI run of commit cb3b181, in which the flow took 204 s of wall time and 309 s of CPU time on 2 cores beside the ngspice benches. Run alone (`signoff run --only spec` on a configuration that holds the locked limits and the flow bench alone, commit 9107381) it took 162 s and 270 s, with the same figures. The same flow with 3 cores (`signoff sim`) took 144 s of wall time and 289 s of CPU time, with the same layout and slack. The bench gives the flow 2 cores (`MAUPIL_FLOW_CORES`), because in CI it runs beside the ngspice benches, and more threads only add CPU time in the detailed router, which takes three quarters of the flow. The worst setup path at the slow corner is the bus read from addr to rdata, and the worst hold path at the fast corner ends at a sequencer register.
+The figures come from the CI run of commit cb3b181, in which the flow took 204 s of wall time and 309 s of CPU time on 2 cores beside the ngspice benches. Run alone (`signoff run --only spec` on a configuration that holds the locked limits and the flow bench alone, commit 9107381) it took 162 s and 270 s, with the same figures. The same flow with 3 cores (`signoff sim`) took 144 s of wall time and 289 s of CPU time, with the same layout and slack. The bench gave the flow 2 cores (`MAUPIL_FLOW_CORES`) while it ran beside the ngspice benches, because more threads only add CPU time in the detailed router, which takes three quarters of the flow. In the CI run of commit 4407d02 its rows came last in the sign-off's order, and it started 1734 s into the 1989 s of the specification part, with most cores idle, and ended it; it now takes 4. The worst setup path at the slow corner is the bus read from addr to rdata, and the worst hold path at the fast corner ends at a sequencer register.
 
 ## Model
 
@@ -253,6 +253,7 @@ Every bench includes the corner's header and the netlist of its cells from signo
 | pump_dc | bias, both pumps and the drawn ring, at -40 and 125 °C and 1.14 and 1.26 V at every corner: DC sweeps of both forced outputs from 0.3 to 0.9 V in 25 mV steps, idle, with up held and with dn held, at icp = 8 and 15 | match_pct |
 | model | the pumps, the ring's bands at v_mid and the tuning of the bands that N = 6 to 10 pick, the detector's charge balance, the injector's delay at every coarse code and at fine codes 31 and 255, the samplers' decision point in the band that N = 8 picks (the spe bench's own free run and walk), and the injection correction on transistors with the injection bench's sweep (benches/injection.py); then the logic's RTL around the plant from reset to LOCKED at every N, which gives the lock time and the trim's residual, the model at every N with β at that residual, and the jitter estimate (benches/jitter.py) | bw_min_mhz, bw_max_mhz, pm_min_deg, lock_us, jitter_ps, fine_coarse_ratio_min, trim_residual_ps |
 | filter | the model bench's pump deck alone (benches/model_pump.cir): both pumps' unit currents at icp = 8 and the filter's R_p, C_p and C_i from the admittances of v_prop and v_int at 10 MHz with the pumps off, in seconds a corner | r_prop_kohm, c_prop_pf, c_int_pf, i_int_unit_ua, i_prop_unit_ua, prop_step_mv |
+| pulse | the injection bench's band pick and probe alone: one injected pulse at the base trim code after a reference edge that only retimes the enable, about 50 CPU s a corner; its runs are the injection bench's in the run store | width_ps (row pulse_width, at least 80 ps, the lower end of the architecture's 80 to 150 ps at 800 MHz), width_per_stage_delay, injector_delay_ps |
 | injection | the ring, injector, divider and bias in the band that a binary search picks for 800 MHz (free runs with ref held low), one probe pulse for the injector's delay and width, then the correction of one pulse against the ring's error from -35 to +50 ps in about 6 ps steps (see Injection bench) | slope_min, the curve, pulse_width_ps, injector_delay_ps, unclean_pulses |
 | loop | the model bench's block runs, the settling run, the open-loop timing run, the logic's trim search, a start run and then two runs of the transistor loop with the logic in the run side by side, one settled through two sampling cycles and one stepped after the first, the model from the step, and the spe bench's figure from its own functions | locked, spur_dbc, power_mw, step_error_pct, closed_static_ps, closed_spe_difference_ps, pulse_correction_ps |
 | duty | the ring, injector and buffer with the bias and divider, in the bands that its own tuning run picks for N = 6, 8 and 10 (the logic's nearest-band rule), free-running first, then injected 40 ps before and after the ring's own edge, with every probe timed from the tuned period | min_pct, max_pct |
@@ -290,7 +291,7 @@ slope_min is the least slope of straight-line fits over windows 24 ps wide, cent
 | ss | 1 | 219.6 ps | +1.5, +3.5, +7.9 ps | 0.048 (-12 ps) | 340 |
 | ff | 12 | 111.6 ps | +3.1, +4.6, +6.8 ps | 0.034 (-10 ps) | 344 |
 
-The injector's arm gate planted on en_q in place of en_qn (tests/faults/injector_arm_phase.patch) leaves no pulse with injection on, and the bench then gives a least slope near zero at tt, which fails the row. In the CI run of commit d3cc256 the faulted bench gave no figure at ss and one more corner, because its correction at zero error came from a fixed ±15 ps window that held too few distinct errors; it now comes from the least slope's own window at zero, and the curves logged in that run give least slopes of -0.022, -0.033 and -0.032 at tt, ss and ff under the fault. The bench without the fault on commit 4a5ef76 (`signoff sim signoff/maupil.toml injection --corner tt,ss,ff --samples 0`, extracted ring) gives slope_min 0.0656, 0.0415 and 0.0559 and a correction at zero error of 3.86, 2.35 and 5.11 ps at tt, ss and ff, with pulses 250, 327 and 192 ps wide, 920 CPU s for the three corners.
+The injector's arm gate planted on en_q in place of en_qn (tests/faults/injector_arm_phase.patch) leaves no pulse with injection on. The CI fault aims it at the pulse bench's row pulse_width (below), which catches it in about a minute a corner: on a patched copy of commit 4407d02 the pulse bench at tt gave a width of 0 ps against at least 80 ps (`signoff sim signoff/maupil.toml pulse --corner tt --samples 0`), and 250.0, 326.9 and 192.3 ps at tt, ss and ff without it (44.8, 55.1 and 48.5 CPU s). The fault was aimed at injection_slope before, where the injection bench under it gives a least slope near zero; in the CI run of commit 4407d02 that fault took 403 s of the faults' 409, the injection bench at three corners twice over on the two cores that each fault's run is given. In the CI run of commit d3cc256 the faulted bench gave no figure at ss and one more corner, because its correction at zero error came from a fixed ±15 ps window that held too few distinct errors; it now comes from the least slope's own window at zero, and the curves logged in that run give least slopes of -0.022, -0.033 and -0.032 at tt, ss and ff under the fault. The bench without the fault on commit 4a5ef76 (`signoff sim signoff/maupil.toml injection --corner tt,ss,ff --samples 0`, extracted ring) gives slope_min 0.0656, 0.0415 and 0.0559 and a correction at zero error of 3.86, 2.35 and 5.11 ps at tt, ss and ff, with pulses 250, 327 and 192 ps wide, 920 CPU s for the three corners.
 
 ### Loop bench
 
