@@ -17,46 +17,53 @@ Every analog block exists as transistors, the logic as RTL, and the loop model i
 
 ## Results
 
-Every figure below comes from the CI run of commit cb3b181 (`.ci/run` on a clean clone, the whole `signoff run` on signoff/maupil_ring.toml and signoff/maupil.toml), at the corner that it names. In every bench the injected ring is its extracted layout (capacitance only) and the other blocks are their schematics with estimated wire loads, so "extracted ring" in the last column means both; tt is 1.2 V and 25 °C, and ss and ff are the corners of the specification. The rows marked "12 points" run at -40 and 125 °C and at 1.14 and 1.26 V at each of tt, ss and ff, and the figure is the worst of the 12. A row that is not met or not built stands in signoff/pending with its reason.
+Every figure below comes from the CI run of commit 230bfc6 (`.ci/run` on a clean clone, the whole `signoff run` on signoff/maupil_ring.toml and signoff/maupil.toml), at the corner that it names. In every bench the injected ring is its extracted layout (capacitance only) and the other blocks are their schematics with estimated wire loads, so "extracted ring" in the last column means both; tt is 1.2 V and 25 °C, and ss and ff are the corners of the specification. The rows marked "12 points" run at -40 and 125 °C and at 1.14 and 1.26 V at each of tt, ss and ff, and the figure is the worst of the 12. A row that is not met or not built stands in signoff/pending with its reason.
 
 | row | limit | figure | run | from |
 |---|---|---|---|---|
-| output range, low end (range_low) | at most 600 MHz, 12 points | 470.3 at ff, 1.26 V, 125 °C (tt 318.9, ss 215.3 at their worst points) | ring bench | extracted ring |
-| output range, high end (range_high) | at least 1000 MHz, 12 points | 1202.7 at ss, 1.14 V, 125 °C (tt 1554.8, ff 2021.9 at their worst points) | ring bench | extracted ring |
-| drawn cell alone, high end (range_high_drawn) | at least 1000 MHz, 12 points | 1202.7 at ss, 1.14 V, 125 °C (tt 1554.8, ff 2021.9 at their worst points) | ring bench alone, signoff/maupil_ring.toml | extracted layout |
-| band overlap (band_overlap) | at least 10%, 12 points | 78.6 at ff, 1.14 V, 125 °C | ring bench | extracted ring |
-| narrowest band, own row (band_width) | at least 20%, 12 points | 54.0 at ff, 1.14 V, 125 °C | ring bench | extracted ring |
+| output range, low end (range_low) | at most 600 MHz, 12 points | 470.7 at ff, 1.26 V, 125 °C (tt 318.6, ss 214.5 at their worst points) | ring bench | extracted ring |
+| output range, high end (range_high) | at least 1000 MHz, 12 points | 1202.7 at ss, 1.14 V, 125 °C (tt 1554.8, ff 2021.3 at their worst points) | ring bench | extracted ring |
+| drawn cell alone, high end (range_high_drawn) | at least 1000 MHz, 12 points | 1202.7 at ss, 1.14 V, 125 °C | ring bench alone, signoff/maupil_ring.toml | extracted layout |
+| band overlap (band_overlap) | at least 10%, 12 points | 78.5 at ff, 1.14 V, 125 °C (tt 81.5, ss 84.6) | ring bench | extracted ring |
+| narrowest band, own row (band_width) | at least 20%, 12 points | 53.8 at ff, 1.14 V, 125 °C | ring bench | extracted ring |
 | widest band step, own row (band_step) | at most 16%, 12 points | 13.9 at ss, 1.26 V, -40 °C | ring bench | extracted ring |
-| range with 15% to spare, own rows (range_margin_low, range_margin_high) | at most 522 MHz, at least 1150 MHz, 12 points | 470.3 and 1202.7 (the figures of range_low and range_high) | ring bench | extracted ring |
+| range with 15% to spare, own rows (range_margin_low, range_margin_high) | at most 522 MHz, at least 1150 MHz, 12 points | 470.7 and 1202.7 (the figures of range_low and range_high) | ring bench | extracted ring |
 | pump hold, own row (pump_hold) | at most 5 mV | 0.007 at tt, 0.008 at ss, 0.008 at ff | pump bench | extracted ring |
 | pump up/dn match over 0.3 to 0.9 V, own row (pump_match) | at most 5%, 12 points | 4.35 at ff, 1.14 V, 125 °C (tt 3.85, ss 4.31 at their worst points) | pump_dc bench | extracted ring |
 | pump pulse-mode balance, own row (pump_pulse_balance) | at most 10% | 5.79 at tt, 7.53 at ss, 0.78 at ff | pump bench | extracted ring |
 | bandwidth, least over N and both modes (bandwidth_low) | at least 0.7 MHz | 2.79 at tt, 2.81 at ss, 2.59 at ff | model bench | model |
-| bandwidth, greatest over N and both modes (bandwidth_high) | at most 5 MHz | 4.38 at tt, 4.76 at ss, 3.77 at ff | model bench | model |
-| phase margin, least over N and both modes (phase_margin) | at least 45° | 53.3 at tt, 59.0 at ss, 45.8 at ff | model bench | model |
-| lock time, greatest over N (lock_time) | at most 40 µs | 20.22 at tt, 20.16 at ss, 21.27 at ff | model bench, the logic's RTL around the plant | model |
-| jitter, 10 kHz to 50 MHz at 800 MHz (jitter, jitter_stretch) | at most 8 ps rms (6 stretch) | 4.45 at tt, 4.51 at ss, 4.21 at ff | model bench, estimate from simulated sensitivities and device noise | model |
-| fine trim range over the largest coarse step, own row (fine_coarse_ratio) | at least 1.15 | 1.62 at tt, 1.48 at ss, 1.55 at ff | model bench | extracted ring |
+| bandwidth, greatest over N and both modes (bandwidth_high) | at most 5 MHz | 4.40 at tt, 4.33 at ss, 4.18 at ff | model bench | model |
+| phase margin, least over N and both modes (phase_margin) | at least 45° | 53.3 at tt, 59.0 at ss, 45.7 at ff | model bench | model |
+| lock time, greatest over N (lock_time) | at most 40 µs | 24.02 at tt, 21.68 at ss, 21.71 at ff | model bench, the logic's RTL around the plant | model |
+| jitter, 10 kHz to 50 MHz at 800 MHz (jitter, jitter_stretch) | at most 8 ps rms (6 stretch) | 4.38 at tt, 4.59 at ss, 3.96 at ff | model bench, estimate from simulated sensitivities and device noise | model |
+| fine trim range over the largest coarse step, own row (fine_coarse_ratio) | at least 1.15 | 1.61 at tt, 1.48 at ss, 1.56 at ff | model bench | extracted ring |
 | lock at tt (lock_typical) and at every corner (lock) | 1 | 1 at tt, 1 at ss, 1 at ff | loop bench, two-run form | extracted ring |
-| reference spur (reference_spur) | at most -30 dBc | -52.8 at tt, -52.0 at ss, -60.6 at ff | loop bench, last 8 transistor cycles | extracted ring |
-| power at 800 MHz (power) | at most 12 mW at tt | 5.52 at tt, without the logic | loop bench, last 8 transistor cycles | extracted ring |
-| model against transistors (model_agreement) | at most 20% | 14.5 at tt, 10.1 at ss, 16.3 at ff | loop bench | extracted ring and model |
-| duty cycle, shortest (duty_low) | at least 45% | 49.06 to 51.80 over 16 of 16 samples at tt | duty bench, mismatch | extracted ring |
-| duty cycle, longest (duty_high) | at most 55% | 49.68 to 52.32 over 16 of 16 samples at tt | duty bench, mismatch | extracted ring |
-| duty cycle, nominal devices (duty_low_corners, duty_high_corners) | 45 to 55% | 50.30 at tt, 49.29 at ss, 50.41 at ff (shortest); 50.81 at tt, 49.98 at ss, 50.77 at ff (longest) | duty bench | extracted ring |
-| static phase error after trim (static_phase_error) | within ±40 ps | -35.9 to -4.4 over 16 of 16 samples at tt | spe bench, mismatch, the logic's search | extracted ring |
-| static phase error after trim, nominal devices (static_phase_error_corners) | within ±40 ps | -14.7 at tt, -16.4 at ss, -16.1 at ff | spe bench, the logic's search | extracted ring |
+| reference spur (reference_spur) | at most -30 dBc | -50.1 at tt, -52.1 at ss, -48.2 at ff | loop bench, last 8 transistor cycles | extracted ring |
+| power at 800 MHz (power) | at most 12 mW at tt | 5.58 at tt, without the logic | loop bench, last 8 transistor cycles | extracted ring |
+| model against transistors (model_agreement) | at most 20% | 3.84 at tt, 1.72 at ss, 10.35 at ff | loop bench | extracted ring and model |
+| duty cycle, shortest (duty_low) | at least 45% | 49.05 to 51.79 over 16 of 16 samples at tt | duty bench, mismatch | extracted ring |
+| duty cycle, longest (duty_high) | at most 55% | 49.68 to 52.22 over 16 of 16 samples at tt | duty bench, mismatch | extracted ring |
+| duty cycle, nominal devices (duty_low_corners, duty_high_corners) | 45 to 55% | 50.32 at tt, 49.36 at ss, 50.40 at ff (shortest); 50.80 at tt, 49.97 at ss, 50.89 at ff (longest) | duty bench | extracted ring |
+| static phase error after trim (static_phase_error) | within ±40 ps | -6.63 to 14.74 over 16 of 16 samples at tt | spe bench, mismatch, the logic's search | extracted ring |
+| static phase error after trim, nominal devices (static_phase_error_corners) | within ±40 ps | 2.88 at tt, 14.17 at ss, 4.92 at ff | spe bench, the logic's search | extracted ring |
 | logic bench failures (logic_bench) | 0 | 0 | logic bench | RTL around the model |
 | calibration failure flagged (calibration_failure_case) | 1 | 1 | logic bench | RTL around the model |
 | unknown outputs after reset (reset_unknowns) | 0 | 0 | reset test | RTL |
 | route and antenna violations (flow_route, flow_antenna) | 0 | 0 and 0 | flow bench | logic layout from the flow |
 | derate (flow_derate) | at least 5% | 5.00, read back from the timer | flow bench | logic layout from the flow |
-| setup slack at slow and fast (setup_slack_slow, setup_slack_fast) | at least 0 ns | 1.371 and 1.689 | flow bench | logic layout from the flow |
-| hold slack at slow and fast (hold_slack_slow, hold_slack_fast) | at least 0 ns | 0.323 and 0.106 | flow bench | logic layout from the flow |
+| setup slack at slow and fast (setup_slack_slow, setup_slack_fast) | at least 0 ns | 1.235 and 1.693 | flow bench | logic layout from the flow |
+| hold slack at slow and fast (hold_slack_slow, hold_slack_fast) | at least 0 ns | 0.255 and 0.101 | flow bench | logic layout from the flow |
 | bring-up failures (bringup) | 0 | 0 at tt, ss and ff, 6 cases each | bringup bench | C on the RTL around the model |
 | bring-up ends locked (bringup_lock) | 1 | 1 at tt, ss and ff | bringup bench | C on the RTL around the model |
+| nominal static phase error after trim, own row (static_phase_error_aim) | 0 to +15 ps | 2.88 at tt, 14.17 at ss, 4.92 at ff | spe bench, the logic's search | extracted ring |
+| least slope of the injection's correction from -25 to +40 ps, own row (injection_slope) | at least 0.03 | 0.0656 at tt, 0.0415 at ss, 0.0559 at ff | injection bench (its runs from the run store, made by the loop bench) | extracted ring |
+| injected pulse width, own row (pulse_width) | at least 80 ps | 250.0 at tt, 326.9 at ss, 192.3 at ff | pulse bench (its runs from the run store) | extracted ring |
+| proportional resistor R_p, own row (prop_resistor) | 6 to 10 kΩ | 7.88 at tt, 8.84 at ss, 7.04 at ff | filter bench | schematic |
+| settled closed-loop static error, own row (closed_static) | within ±40 ps | 10.13 at tt, 18.25 at ss, 8.45 at ff | loop bench, settled run | extracted ring |
+| closed loop against the spe bench's figure, own row (closed_spe_difference) | at most 10 ps | 7.25 at tt, 4.08 at ss, 3.53 at ff | loop bench | extracted ring |
+| the pulse's own correction in the transistor loop, own row (pulse_correction) | at least 2 ps | 4.33 at tt, 4.21 at ss, 4.65 at ff | loop bench, settled run | extracted ring |
 
-The model's figures come from the model on parameters that the model bench measured at the same corner, on the extracted ring and the other blocks' schematics. The jitter figure is an estimate: the ring's impulse sensitivity and device noise, the starving chain's and the pumps' noise are simulated, and the rest is estimated from them (see Model). The four planted faults are caught in that run. The layout fault (tests/faults/layout_open_via.patch, the bank's via stack starting one level too high, so the MIM top plates float off the ring nodes) fails lvs on signoff/maupil_ring.toml, and in signoff/maupil.toml R_p drawn ten times too long (tests/faults/cp_prop_rp_long.patch, the copy's netlists written again after the patch) failed bandwidth_high (8.37 MHz at ff) in that run; it is now aimed at the filter bench's prop_resistor row, which it fails at 70.1 to 88.7 kΩ against 6 to 10 kΩ (`signoff sim signoff/maupil.toml filter --corner tt,ss,ff --samples 0` on a patched copy of commit fefd38b, schematic; 5 s in all), the integrating pump's hold switch on the wrong phase of loop_en (tests/faults/cp_int_hold_phase.patch) fails pump_hold (393 mV at tt), and the count difference cleared in every window fails logic_bench.
+The model's figures come from the model on parameters that the model bench measured at the same corner, on the extracted ring and the other blocks' schematics. The jitter figure is an estimate: the ring's impulse sensitivity and device noise, the starving chain's and the pumps' noise are simulated, and the rest is estimated from them (see Model). The five planted faults are caught in that run (faults 4 of 4 on signoff/maupil.toml in 209 s, 1 of 1 on signoff/maupil_ring.toml). The layout fault (tests/faults/layout_open_via.patch, the bank's via stack starting one level too high, so the MIM top plates float off the ring nodes) fails lvs on signoff/maupil_ring.toml. In signoff/maupil.toml the injector's arm gate on the wrong phase of the enable (tests/faults/injector_arm_phase.patch) fails the pulse bench's pulse_width (Injection bench, below). R_p drawn ten times too long (tests/faults/cp_prop_rp_long.patch, the copy's netlists written again after the patch) failed bandwidth_high (8.37 MHz at ff) in the CI run of cb3b181; it is now aimed at the filter bench's prop_resistor row, which it fails at 70.1 to 88.7 kΩ against 6 to 10 kΩ (`signoff sim signoff/maupil.toml filter --corner tt,ss,ff --samples 0` on a patched copy of commit fefd38b, schematic; 5 s in all), the integrating pump's hold switch on the wrong phase of loop_en (tests/faults/cp_int_hold_phase.patch) fails pump_hold (393 mV at tt), and the count difference cleared in every window fails logic_bench.
 
 The tuning plot comes from a `make typical` run at tt on the circuits and layout of commit 49b04d9: the ring's tuning at 1.2 V and 25 °C on the schematic beside the extraction (the ring bench). The lock plot comes from the loop bench at tt on commit c0ca315 (`signoff sim signoff/maupil.toml loop --corner tt --samples 0` with MAUPIL_PLOTS set, extracted ring): its settled run and its step run. It was drawn again from that run's waves by the bench's own plot_lock after its title was shortened, so the curves are that run's. The phase noise plot is drawn by tools/plot_phase_noise.py from the model bench's record at tt in the CI run of 49b04d9 (the CI run of cb3b181 gave the same model figures), and the layout plot by `make layout-png` from the GDS that `make gds` writes.
 
@@ -420,29 +427,30 @@ The bench prints failures (failed checks over every case), locked (1 when the th
 The model, loop, spe and injection benches make some of the same ngspice runs at a corner: the loop bench takes the model bench's block runs, the spe bench's free run, walk and detector run, and the injection bench's sweep, and the model bench takes its samplers from the spe bench's walk and its injection curve from the injection bench's sweep. maupil/runcache.py keeps such a run once, under build/run_cache. A run is named by a hash of its deck and of every file that the deck names, read again (include lines, and quoted paths such as the compiled logic that d_cosim loads), without comment lines and with each include line's file read in its place, so each bench's own copy of the same header and cells gives the same name; kit files are named by their path. A bench that makes a run that is in the store takes its log and tables, and its log says so with the store's name and the first run's CPU time; a bench that asks for a run that another is making waits for it. The corner, supply, temperature and mismatch seed are in the header, so a mismatch sample or another corner is another run, and a planted fault, which runs in a copy of the project, has a store of its own. tests/test_runcache.py checks that a second bench takes the first one's run and files, that a changed include, deck, quoted file or cell makes a new run, that comment lines and each bench's own copy of the same files do not, and that a missing include or a garbled or short entry fails.
 
 
-The table gives the CPU seconds of each bench in the CI run of commit cb3b181 (`.ci/run` on a clean clone with an empty HOME, 8 cores), one thread a run, as each bench prints them (cpu_s: ngspice's CPU time, Icarus for the logic and bring-up benches, and OpenROAD and Yosys for the flow). Benches at different corners, points and samples run in parallel. The ring and pump_dc benches run at four supply and temperature points a corner, and their columns give the least and greatest of the four.
+The table gives the CPU seconds of each bench in the CI run of commit 230bfc6 (`.ci/run` on a clean clone with an empty HOME, 8 cores of an AMD EPYC, one thread a core), as each bench prints them (cpu_s: ngspice's CPU time of the runs that the bench made itself, Icarus for the logic and bring-up benches, and OpenROAD and Yosys for the flow). A run that a bench took from the run store counts 0 there and counts in the bench that made it, so the spe, injection and pulse benches at the corners, whose runs the loop bench had made, show 0, and the model and loop benches split their shared block runs by which reached each first. Benches at different corners, points and samples run in parallel; the loop bench runs up to three decks at a time in threads of its own. The ring and pump_dc benches run at four supply and temperature points a corner, and their columns give the least and greatest of the four.
 
 | bench | tt | ss | ff | mismatch samples at tt |
 |---|---|---|---|---|
-| ring (4 points a corner) | 69 to 124 | 69 to 254 | 66 to 73 |  |
-| ring, drawn cell alone (signoff/maupil_ring.toml, 12 points) | 3.9 to 10.1 a point, 68 in all |  |  |  |
-| pump | 90 | 92 | 93 |  |
-| pump_dc (4 points a corner) | 4 to 10 | 3 to 19 | 4 to 6 |  |
-| model (block runs, sampler walk, jitter runs and the logic's lock run) | 466 | 393 | 426 |  |
-| loop | 827 | 724 | 825 |  |
-| loop, transistor runs | 298 | 250 | 339 |  |
-| duty | 96 | 81 | 80 | 95 to 173 a sample, 1872 for 16 |
-| spe | 174 | 163 | 187 | 158 to 191 a sample, 2753 for 16 |
-| logic | 72 |  |  |  |
+| ring (4 points a corner) | 107 to 196, 530 in all | 108 to 347, 763 in all | 105 to 120, 457 in all |  |
+| ring, drawn cell alone (signoff/maupil_ring.toml, 12 points) | 5.8 to 12.9 a point, 91 in all |  |  |  |
+| pump | 133 | 132 | 134 |  |
+| pump_dc (4 points a corner) | 5 to 17 | 3 to 109 | 6 to 10 |  |
+| filter | 2 | 2 | 2 |  |
+| model | 310 | 168 | 305 |  |
+| loop (its own runs, the spe runs, the injection sweep and the block runs that it made first) | 1600 | 1476 | 1748 |  |
+| loop, transistor runs (start, settled and step) | 775 | 635 | 970 |  |
+| duty | 148 | 120 | 115 | 112 to 720 a sample, 2925 for 16 |
+| spe | 0 (run store) | 0 | 0 | 193 to 304 a sample, 3534 for 16 |
+| injection | 0 (run store) | 0 | 0 |  |
+| pulse | 0 (run store) | 0 | 0 |  |
+| logic | 145 |  |  |  |
 | reset | 0 |  |  |  |
-| bringup | 9 | 8 | 8 |  |
-| flow (2 cores) | 309 |  |  |  |
+| bringup | 15 | 15 | 15 |  |
+| flow (4 threads) | 494 (240 s of wall time) |  |  |  |
 
-The loop bench's rows above are those of commit cb3b181. From commit f001091 on, the loop bench adds the start run, runs its loop deck over 28 reference edges in place of 17, runs the spe bench's whole trim table in place of the model bench's short one and adds the spe bench's detector run. In `signoff sim` runs on a machine shared with other benches (the same deck's CPU time moved by up to 1.6 times between runs), the loop bench took 2143 CPU seconds at tt before (commit e024558, transistor run 627 s) and 2283, 1955 and 2794 s at tt, ss and ff after (start and loop runs 1071, 870 and 1182 s). The transistor decks now simulate 1.7 times the cycles, and the extra table and detector runs come to about 170 s at tt on that machine, so in CI the bench should take about 1120, 980 and 1150 s at tt, ss and ff, some 870 CPU seconds more over the three corners. The longest single ngspice run is then the loop bench's loop run at ff, 1086 s on that machine, about 9 minutes in CI.
+The benches of signoff/maupil.toml printed 15,498 CPU seconds in all. `/usr/bin/time -v` around the whole `.ci/run` gave 2320 s of wall time (38 minutes 40 seconds), 16,328 s of user time (4.5 CPU-hours) and 105 s of system time. The build took about 45 s, signoff/maupil_ring.toml about 25 s (spec 18 s, faults 3 s), the specification part of `signoff run` on signoff/maupil.toml 2044 s and its four faults 209 s, and the unit tests 21 s. The longest single ngspice run is the loop bench's settled run at ff, under 10 minutes; the longest bench is the loop bench at ff, 1348 s of wall time from its start 209 s into the specification part. The duty sample that took 720 CPU seconds is sample 12, whose tuning runs are slow on this draw (duty_tuning_1 took 307 s); it ran past signoff's 30 minutes in the CI run of d3cc256. Nothing else ran on the machine during the CI run.
 
-The benches of signoff/maupil.toml took about 11,000 CPU seconds, and its three planted faults add the model bench at every corner, the pump bench at every corner and the logic bench once. signoff/maupil_ring.toml (drc, lvs, pex, the alone bench and the layout fault) took under a minute. `/usr/bin/time` around the whole `.ci/run` gave 2383 s of wall time (39 minutes 43 seconds), 12,980 s of user time (3.6 CPU-hours) and 51 s of system time. The specification part of `signoff run` on signoff/maupil.toml took 1444 s and its faults 883 s. The longest single ngspice run is the loop bench's transistor run at ff, under 6 minutes. Nothing else ran on the machine during the CI run. The same benches took about a quarter more CPU time in the CI run of 49b04d9, which shared the machine with other runs, so a bench's CPU time can move by that much between runs. The ring bench's cold points cost more than the others, because a tuning run whose source stepping fails there runs again with gmin stepping (doc/failures/tuning-deck-operating-point.md).
-
-The table above is out of date. On commit b73b56e, on the machine that this project now runs on, the benches at tt alone took 504 (spe), 350 (duty), 1230 (ring, four points), 488 (injection) and 1645 CPU seconds (model), and the loop bench had not finished after 2653; the CI run of commit d3cc256 took 1:21:01 of wall time and failed. doc/failures/ci-time.md gives the measurements and what is still to be done about the CI time.
+The CI run of commit 4407d02 just before, the same but for the pulse bench and the flow's threads, took 2483 s of wall time (41 minutes 23 seconds), 16,020 s of user time and 100 s of system time, with the specification part in 1991 s and the faults in 409 s: the injector arm-phase fault, then aimed at injection_slope, ran the injection bench at three corners twice over on the two cores that each fault's run is given, and the flow, whose rows come late in the sign-off's order, ended the specification part 255 s after it started. doc/failures/ci-time.md gives the measurements behind the CI time.
 
 ## Release check
 
@@ -464,4 +472,4 @@ The residual only takes values on the grid of fine steps, so it moves by whole s
 
 ## Open items
 
-The whole CI run takes far longer than 40 minutes (doc/failures/ci-time.md), and the spe bench's injector table moves by 7 to 15 ps when its time step is halved, so its time-step convergence is still to be shown. Everything that is not met or not built yet is listed, with its reason, in signoff/pending, which CI prints. It holds the two crossing rows of cp_prop's pulse balance, which are run outside CI and stay unmet after three recorded attempts (see Corner crossings).
+The whole CI run took 38 minutes 40 seconds on commit 230bfc6, 80 s inside its 40 minutes, so a bench that grows by a few percent or a slower machine takes it over (doc/failures/ci-time.md). The spe bench's injector table moves by about -9 ps in common (-4.5 to -16.4 ps) when its time step is halved, so its time-step convergence is still to be shown. Everything that is not met or not built yet is listed, with its reason, in signoff/pending, which CI prints. It holds the two crossing rows of cp_prop's pulse balance, which are run outside CI and stay unmet after three recorded attempts (see Corner crossings).

@@ -54,6 +54,12 @@ The project now runs on another machine of 8 cores (AMD EPYC, one thread a core)
 
 The time step of the spe bench's table run was measured again on this machine (the tt deck of the spe bench run by hand in a copy of its folder): with the step cap at 25 ps in place of 50 ps the delay line's delays of the 14 read cycles moved by -4.5 to -16.4 ps (about -9 ps in common) and the run took 172 s in place of 142 s; at 100 ps they moved by -7.6 to +26.0 ps and it took 111 s. The table run is bound by its step cap (about 21 time points a ns, one per 48 ps), and each time point costs some 30 ms on the whole circuit, so neither a longer cap nor a shorter table is free. Nothing was changed there.
 
+- The injector arm-phase fault is aimed at a short pulse bench (the injection bench's band pick and probe alone, about 50 CPU s a corner) and its own row pulse_width, and the flow takes 4 threads, since its rows come last in the sign-off's order and it runs in the idle tail.
+
+## Result
+
+`.ci/run` on a clean clone of commit 4407d02 (empty HOME, `/usr/bin/time -v`, nothing else on the machine) ended SIGNOFF PASS on both configurations in 2483 s of wall time, 16,020 s of user time and 100 s of system time: the specification part took 1991 s and the faults 409 s, of which the arm-phase fault, then aimed at injection_slope, took 403 s (the injection bench at three corners twice over on the two cores that each fault's run is given). On commit 230bfc6, with the pulse bench and the flow's 4 threads, it ended SIGNOFF PASS on both in 2320 s (38 minutes 40 seconds), 16,328 s of user time and 105 s of system time: specification part 2044 s, faults 209 s. The loop benches started 204 to 209 s into the specification part and ended after 1102 to 1348 s. The benches printed 15,498 CPU seconds in all, of which the 32 mismatch samples of the duty and spe benches took 6459.
+
 ## Still open
 
-The CI time is not fixed. The next steps, in order of the time they save: run the model bench's block runs once a corner for both the model and loop benches (about 1,300 CPU seconds a corner run twice now), take the model's samplers and injection curve from shorter runs, shorten the spe bench's injector table (about 230 of its 280 s, times 19 runs) and check its time-step convergence, and bound the slow mismatch sample's tuning runs.
+The margin is 80 s. The largest parts left are the mismatch samples (6459 CPU s) and the loop bench (about 4800 CPU s over three corners with the runs that it makes for the others). The spe bench's table run is bound by its step cap, so a shorter table or fewer cycles a code is the next saving, once its time-step convergence is settled.
