@@ -360,8 +360,10 @@ The 16 mismatch samples of the duty and spe benches were run at ss and ff on the
 | seed 0 | ff | -12.20 to 14.62 ps, 16 of 16 | 49.357 to 52.259%, 16 of 16 | 4 |
 | seed 1 | ss | 6.92 to 32.12 ps, 16 of 16 | 47.597 to 51.003%, 16 of 16 | 0 |
 | seed 1 | ff | -17.96 to 13.85 ps, 16 of 16 | 48.752 to 52.051%, 16 of 16 | 0 |
+| seed 2 | ss | 2.11 to 44.88 ps, 15 of 16 | 47.871 to 51.358%, 16 of 16 | 4 |
+| seed 2 | ff | -15.91 to 18.88 ps, 16 of 16 | 49.443 to 52.468%, 16 of 16 | 0 |
 
-Every sample is within ±40 ps and 45 to 55%. The nominal figures in the same runs were 14.17 ps (ss) and 4.92 ps (ff), so mismatch moved the residual by -7 to +18 ps at ss and by -23 to +10 ps at ff. The runs that ran again were duty runs whose operating point failed (n10_duty_free at ss, duty_tuning_0 at ff) and that found it with the runner's next way. The longest bench took 587 CPU seconds (a duty sample at ff). The seed 0 command took 3439 s of wall time and 13,111 s of user time, the seed 1 command 2831 s and 11,121 s. A third draw is in Open items.
+A third draw (`--seed 2`, seeds 20001 to 20016) was run on commit 230bfc6 with `-j 8` (1546 s of wall time, 11,619 s of user time). Two of its spe samples at ss miss: sample 20003 gave no figure, its spe_free run failing its transient with a singular matrix at a node of the extracted ring in all three ways that the runner tries, and sample 20012 gave 44.88 ps, its samplers deciding at +15.51 ps, 25 ps from the nominal -9.55 ps. Both stand in signoff/pending (doc/failures/spe-mismatch-ss-seed2.md); the rows with samples hold at tt, so neither fails a CI row. In the draws of seed 0 and seed 1 every sample is within ±40 ps and 45 to 55%. The nominal figures in the same runs were 14.17 ps (ss) and 4.92 ps (ff), so mismatch moved the residual by -7 to +18 ps at ss and by -23 to +10 ps at ff. In the draws of seed 0 and seed 1 the runs that ran again were duty runs whose operating point failed (n10_duty_free at ss, duty_tuning_0 at ff) and that found it with the runner's next way. The longest bench took 587 CPU seconds (a duty sample at ff). The seed 0 command took 3439 s of wall time and 13,111 s of user time, the seed 1 command 2831 s and 11,121 s.
 
 ## Bring-up
 
@@ -472,4 +474,4 @@ The residual only takes values on the grid of fine steps, so it moves by whole s
 
 ## Open items
 
-The whole CI run took 38 minutes 40 seconds on commit 230bfc6, 80 s inside its 40 minutes, so a bench that grows by a few percent or a slower machine takes it over (doc/failures/ci-time.md). The spe bench's injector table moves by about -9 ps in common (-4.5 to -16.4 ps) when its time step is halved, so its time-step convergence is still to be shown. Everything that is not met or not built yet is listed, with its reason, in signoff/pending, which CI prints. It holds the two crossing rows of cp_prop's pulse balance, which are run outside CI and stay unmet after three recorded attempts (see Corner crossings).
+The whole CI run took 38 minutes 40 seconds on commit 230bfc6, 80 s inside its 40 minutes, so a bench that grows by a few percent or a slower machine takes it over (doc/failures/ci-time.md). On a third seed draw at ss one spe sample gave no figure and one gave 44.88 ps, its samplers deciding 25 ps from nominal (Corner crossings; doc/failures/spe-mismatch-ss-seed2.md). The spe bench's injector table moves by about -9 ps in common (-4.5 to -16.4 ps) when its time step is halved, so its time-step convergence is still to be shown. Everything that is not met or not built yet is listed, with its reason, in signoff/pending, which CI prints. It holds the two crossing rows of cp_prop's pulse balance, which are run outside CI and stay unmet after three recorded attempts (see Corner crossings). It also holds the two spe samples of the third seed draw at ss.
