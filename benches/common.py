@@ -77,15 +77,7 @@ class Corner:
             self.cpu[name] = self.cpu.get(name, 0.0) + error.cpu
             raise
         self.cpu[name] = self.cpu.get(name, 0.0) + cpu
-        stored = [hit for (folder, label), hit in list(runcache.HITS.items())
-                  if folder == str(self.folder) and (label == name or label.startswith(f"{name}_retry"))]
-        if stored:
-            self.report(f"{name} took {cpu:.1f} CPU seconds: the same run, {stored[-1][0][:12]}, was in the run store "
-                        f"from another bench, where it took {stored[-1][1]:.1f}")
-        else:
-            self.report(f"{name} took {cpu:.1f} CPU seconds")
-        for label in [label for folder, label in list(runcache.HITS) if folder == str(self.folder)]:
-            runcache.HITS.pop((str(self.folder), label), None)
+        self.report(runcache.took(self.folder, name, cpu))
         return log
 
     def report(self, text):

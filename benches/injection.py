@@ -303,12 +303,7 @@ class Bench:
     def run(self, name, **kwargs):
         wave, cpu = run_deck(self.corner, name, **kwargs)
         self.cpu[name] = self.cpu.get(name, 0.0) + cpu
-        stored = runcache.HITS.pop((str(self.corner.folder), name), None)
-        if stored:
-            say(f"{name} took {cpu:.1f} CPU seconds: the same run, {stored[0][:12]}, was in the run store from "
-                f"another bench, where it took {stored[1]:.1f}")
-        else:
-            say(f"{name} took {cpu:.1f} CPU seconds")
+        say(runcache.took(self.corner.folder, name, cpu))
         return wave
 
     def falls(self, wave):
@@ -574,11 +569,12 @@ def beta_curve(bench, band, falls, delay):
     return sorted(bench.sweep(band, period, falls, delay))
 
 
-def bench_curve(bench):
+def bench_curve(bench, picked=None):
     """The bench's own band pick, probe and sweep: the band, its rate, the delay
     line's delay, the lag on to the injected edge, the pulse width and the curve.
-    The model bench takes the same runs, which the run store keeps once."""
-    band, rate = bench.pick_band()
+    A caller that has made the band pick gives it as (band, rate). The model bench
+    takes the same runs, which the run store keeps once."""
+    band, rate = picked or bench.pick_band()
     say(f"{bench.corner.name}: band {band} runs at {rate / 1e6:.1f} MHz at v_mid")
     line, lag, width = bench.probe(band)
     say(f"{bench.corner.name}: delay line {1e12 * line:.1f} ps from the reference source at trim {BASE_TRIM}, "

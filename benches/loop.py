@@ -523,7 +523,7 @@ def loop_bench(corner, ratio):
     if ratio == spe.RATIO:
         spe_runs, _, (params, path) = side_by_side(corner, [
             ("spe", spe.nominal_runs),
-            ("injection", lambda part: injection_curve(part)),
+            ("injection", injection_curve),
             ("blocks", lambda part: model_bench.measure_params(part, None, ratio))])
         report(corner.name, f"sampler decision point {1e12 * spe_runs.sampler:.2f} ps, walk step "
                f"{1e12 * spe_runs.step:.2f} ps, divider delay {1e12 * spe_runs.divider_delay:.1f} ps in the spe "

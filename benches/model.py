@@ -352,7 +352,7 @@ def injection_curve(bench, band, falls, delay):
     this band from the trim run's edges and delay."""
     picked, rate = bench.pick_band()
     if picked == band:
-        curve = injection.bench_curve(bench)[-1]
+        curve = injection.bench_curve(bench, (picked, rate))[-1]
         source = "the injection bench's own runs"
     else:
         say(f"{bench.corner.name}: the injection bench picks band {picked}, so the curve is swept in band {band}")

@@ -53,8 +53,9 @@ def _read(path, folder, digest, seen):
         raise CacheError(f"{path} is named by a deck and missing")
     data = path.read_bytes()
     text = data.decode(errors="replace")
-    digest.update(f"file {len(_own_lines(text))}\n".encode())
-    digest.update(_own_lines(text).encode())
+    own = _own_lines(text)
+    digest.update(f"file {len(own)}\n".encode())
+    digest.update(own.encode())
     _names(text, path.parent, digest, seen)
 
 
@@ -88,6 +89,19 @@ def key(deck, folder):
     digest.update(_own_lines(deck).encode())
     _names(deck, Path(folder), digest, set())
     return digest.hexdigest()
+
+
+def took(folder, name, cpu):
+    """The line that a bench logs for a finished run: its CPU seconds, and where the
+    run came from the store, the store's name and the first run's CPU seconds. The
+    store's notes of the run and its retries in folder are taken out."""
+    labels = [label for place, label in list(HITS)
+              if place == str(folder) and (label == name or label.startswith(f"{name}_retry"))]
+    stored = [HITS.pop((str(folder), label)) for label in labels]
+    if stored:
+        return (f"{name} took {cpu:.1f} CPU seconds: the same run, {stored[-1][0][:12]}, was in the run store "
+                f"from another bench, where it took {stored[-1][1]:.1f}")
+    return f"{name} took {cpu:.1f} CPU seconds"
 
 
 def _snapshot(folder):

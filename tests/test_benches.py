@@ -416,7 +416,7 @@ def test_parameter_file_lists_includes_values_and_sources(tmp_path):
 def test_model_takes_the_injection_benchs_curve_in_its_own_band_and_sweeps_elsewhere(monkeypatch):
     print("model: the beta curve from the injection bench's runs when its band is the model's, else swept in it")
     own, swept = [[-10e-12, 4e-12], [10e-12, 2e-12]], [[0.0, 3e-12]]
-    monkeypatch.setattr(model_bench.injection, "bench_curve", lambda bench: (5, 8e8, 0.0, 0.0, 0.0, own))
+    monkeypatch.setattr(model_bench.injection, "bench_curve", lambda bench, picked: (5, 8e8, 0.0, 0.0, 0.0, own))
     monkeypatch.setattr(model_bench.injection, "beta_curve", lambda bench, band, falls, delay: swept)
     for picked, expected in ((5, own), (6, swept)):
         bench = SimpleNamespace(corner=SimpleNamespace(name="tt"), pick_band=lambda: (picked, 8e8))

@@ -106,3 +106,15 @@ def test_the_same_files_in_two_bench_folders_give_the_same_run(tmp_path):
         (folder / "attempt.spice").write_text("* way 0\n")
         runcache.launch(DECK, folder, "run", fake(calls), store)
     assert len(calls) == 2
+
+
+def test_took_names_the_stored_run_and_clears_its_notes(tmp_path):
+    print("runcache: a stored run's log line names the store and the first run's CPU time, once")
+    runcache.HITS[(str(tmp_path), "walk_retry1")] = ("abcdef0123456789", 40.2)
+    runcache.HITS[(str(tmp_path), "other")] = ("ffff", 1.0)
+    line = runcache.took(tmp_path, "walk", 0.0)
+    assert line == ("walk took 0.0 CPU seconds: the same run, abcdef012345, was in the run store from another "
+                    "bench, where it took 40.2")
+    assert runcache.took(tmp_path, "walk", 3.5) == "walk took 3.5 CPU seconds"
+    assert (str(tmp_path), "other") in runcache.HITS
+    runcache.HITS.pop((str(tmp_path), "other"))
