@@ -452,7 +452,7 @@ The table gives the CPU seconds of each bench in the CI run of commit 230bfc6 (`
 
 The benches of signoff/maupil.toml printed 15,498 CPU seconds in all. `/usr/bin/time -v` around the whole `.ci/run` gave 2320 s of wall time (38 minutes 40 seconds), 16,328 s of user time (4.5 CPU-hours) and 105 s of system time. The build took about 45 s, signoff/maupil_ring.toml about 25 s (spec 18 s, faults 3 s), the specification part of `signoff run` on signoff/maupil.toml 2044 s and its four faults 209 s, and the unit tests 21 s. The longest single ngspice run is the loop bench's settled run at ff, under 10 minutes; the longest bench is the loop bench at ff, 1348 s of wall time from its start 209 s into the specification part. The duty sample that took 720 CPU seconds is sample 12, whose tuning runs are slow on this draw (duty_tuning_1 took 307 s); it ran past signoff's 30 minutes in the CI run of d3cc256. Nothing else ran on the machine during the CI run.
 
-The CI run of commit 4407d02 just before, the same but for the pulse bench and the flow's threads, took 2483 s of wall time (41 minutes 23 seconds), 16,020 s of user time and 100 s of system time, with the specification part in 1991 s and the faults in 409 s: the injector arm-phase fault, then aimed at injection_slope, ran the injection bench at three corners twice over on the two cores that each fault's run is given, and the flow, whose rows come late in the sign-off's order, ended the specification part 255 s after it started. doc/failures/ci-time.md gives the measurements behind the CI time.
+The CI run of commit da32d88, which follows 230bfc6 with a review's clean-up of the bench runners (the run store's log line in one place, the model bench's band pick handed to the injection curve), ended SIGNOFF PASS on both configurations in 2304 s of wall time (38 minutes 24 seconds), 15,914 s of user time and 101 s of system time, with the specification part in 1984 s (46 of 46 items) and the faults in 245 s; the table's figures and CPU times are those of 230bfc6. The CI run of commit 4407d02 just before 230bfc6, the same but for the pulse bench and the flow's threads, took 2483 s of wall time (41 minutes 23 seconds), 16,020 s of user time and 100 s of system time, with the specification part in 1991 s and the faults in 409 s: the injector arm-phase fault, then aimed at injection_slope, ran the injection bench at three corners twice over on the two cores that each fault's run is given, and the flow, whose rows come late in the sign-off's order, ended the specification part 255 s after it started. doc/failures/ci-time.md gives the measurements behind the CI time.
 
 ## Release check
 
