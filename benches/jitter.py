@@ -69,7 +69,7 @@ def kicks(corner, params, band, v_lock):
     times = KICK_START + period * (0.1 + KICK_SPACING * np.arange(KICKS))
     stop = times[-1] + (KICK_SPACING + 0.5) * period
     sources = code_sources(BAND, band, vdd) + code_sources(DIVIDE, RATIO, vdd)
-    sources += code_sources(PUMP, model.ICP_TABLE[RATIO], vdd)
+    sources += code_sources(PUMP, model.icp_code(RATIO, band), vdd)
     sources += [f"vv_int v_int 0 dc {v_lock:.6g}", f"vv_prop v_prop 0 dc {params.v_mid:.6g}",
                 kick_source(times, KICK_CHARGE, KICK_WIDTH)]
     parameter_file(corner, "jitter_kick", dict(stop=stop, step=period / STEPS_PER_CYCLE), sources)
@@ -104,7 +104,7 @@ def node_noise(corner, params, band, v_lock, levels):
     """Noise current into x0 at each held point, with pg and n_starve held, so only the
     stage devices and x0's own loads count. No device is read by name."""
     vdd = corner.vdd
-    sources = code_sources(BAND, band, vdd) + code_sources(PUMP, model.ICP_TABLE[RATIO], vdd)
+    sources = code_sources(BAND, band, vdd) + code_sources(PUMP, model.icp_code(RATIO, band), vdd)
     values = dict(v_int=v_lock, v_prop=params.v_mid, points=len(levels))
     for index, (x2, x0) in enumerate(levels, start=1):
         values[f"x2_{index}"] = float(x2)
@@ -134,7 +134,7 @@ def node_noise(corner, params, band, v_lock, levels):
 
 def pump_noise(corner, params, band, v_lock):
     vdd = corner.vdd
-    sources = code_sources(PUMP, model.ICP_TABLE[RATIO], vdd) + code_sources(BAND, band, vdd)
+    sources = code_sources(PUMP, model.icp_code(RATIO, band), vdd) + code_sources(BAND, band, vdd)
     for name, level in (("up", 1), ("upb", 0), ("dn", 1), ("dnb", 0), ("loop_en", 1)):
         sources += [f"vcode_{name} {name}_s 0 dc {vdd * level:g}", f"rcode_{name} {name}_s {name} 1000"]
     parameter_file(corner, "jitter_pump", dict(v_int=v_lock, v_prop=params.v_mid, v_inj=vdd / 2), sources)
@@ -159,7 +159,7 @@ def lock_trim(params, band, n):
     """Trim code the loop settles on, as the model's step response picks it."""
     plant = model.Plant(params)
     plant.v_int = model.lock_voltage(params, band, n)
-    icp = model.ICP_TABLE[n]
+    icp = model.icp_code(n, band)
     for _ in range(300):
         cycle = plant.cycle(band, 0, icp, n, 1, 0)
     own_edge = params.injector_delay[0] + cycle.static_error
@@ -199,7 +199,7 @@ def trim_moves(step, sigma):
 
 def estimate(corner, params):
     band, v_lock = lock_point(params)
-    icp = model.ICP_TABLE[RATIO]
+    icp = model.icp_code(RATIO, band)
     f0 = RATIO * params.f_ref
     f = FREQUENCIES
     kicked = kicks(corner, params, band, v_lock)

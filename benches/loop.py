@@ -531,8 +531,8 @@ def loop_bench(corner, ratio):
     else:
         spe_runs = None
         params, path = model_bench.measure_params(corner, None, ratio)
-    icp = model.ICP_TABLE[ratio]
     band = model.pick_band(params, ratio)
+    icp = model.icp_code(ratio, band)
     fit = measured_oscillator(params, band)
 
     # Settle on the behavioural ring and divider, with the injection's advance a cycle

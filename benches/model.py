@@ -485,9 +485,15 @@ def report(corner, params, path):
             f"K_int {row['gain'] / 1e6:.0f} MHz/V, K_p*T {row['kp_t']:.4f}, K_I*T {row['ki_t']:.5f}, "
             f"beta {row['beta']:.3f}, bandwidth {row['bandwidth'] / 1e6:.2f} MHz, margin {row['margin']:.1f} deg")
     own = model.design_icp([params])
-    say(f"{corner.name}: icp table in use " + " ".join(f"{n}:{model.ICP_TABLE[n]}" for n in model.RATIOS)
+    say(f"{corner.name}: icp from the table at the band picked " + " ".join(
+        f"{row['n']}:{row['icp']}" for row in summary["rows"] if row["inj_en"])
         + ", best for this corner alone " + " ".join(f"{n}:{own[n]}" for n in model.RATIOS))
+    spur = model.sampling_spur(params, RATIO)
+    say(f"{corner.name}: sampling-cycle sidebands at N {RATIO}, band {spur['band']}: "
+        + " ".join(f"{m}:{spur['sidebands'][m]:.1f}" for m in range(1, 9))
+        + f" dBc at multiples of f_ref/16, reference spur {spur['reference_dbc']:.1f} dBc in the model")
     print(f"trim_residual_ps = {residual * 1e12:.2f}")
+    print(f"sampling_spur_dbc = {spur['worst_dbc']:.2f}")
     print(f"bw_min_mhz = {summary['bw_min'] / 1e6:.3f}")
     print(f"bw_max_mhz = {summary['bw_max'] / 1e6:.3f}")
     print(f"pm_min_deg = {summary['pm_min']:.2f}")

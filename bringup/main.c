@@ -32,8 +32,8 @@ static void report(const struct maupil_result *result)
         fprintf(stderr, "maupil: refused: N = %u, status = 0x%02x\n", ratio, result->status);
         break;
     case MAUPIL_READBACK:
-        fprintf(stderr, "maupil: readback: N = %u, DIV = %u, ICP = %u, ICP expected = %u\n",
-                ratio, result->ratio_read, result->icp, result->icp_expected);
+        fprintf(stderr, "maupil: readback: N = %u, DIV = %u, band = %u, ICP = %u, ICP expected = %u\n",
+                ratio, result->ratio_read, result->band, result->icp, result->icp_expected);
         break;
     case MAUPIL_CAL_FAIL:
         fprintf(stderr, "maupil: cal_fail: N = %u, status = 0x%02x, band = %u, trim = 0x%02x, "

@@ -5,7 +5,7 @@
 #include "maupil_regs.h"
 #include "maupil_shim.h"
 
-static const uint8_t icp_table[] = MAUPIL_ICP_TABLE;
+static const uint8_t icp_table[][MAUPIL_BANDS] = MAUPIL_ICP_TABLE;
 
 static unsigned state_of(uint8_t status)
 {
@@ -61,12 +61,9 @@ void maupil_power_up(unsigned ratio, struct maupil_result *result)
         return;
     }
 
-    /* Check N and the pump units that the logic took from it */
+    /* Check N */
     result->ratio_read = maupil_read(MAUPIL_DIV);
-    result->icp = maupil_read(MAUPIL_ICP);
-    if (ratio >= MAUPIL_RATIO_MIN && ratio <= MAUPIL_RATIO_MAX)
-        result->icp_expected = icp_table[ratio - MAUPIL_RATIO_MIN];
-    if (result->ratio_read != ratio || result->icp != result->icp_expected) {
+    if (result->ratio_read != ratio) {
         result->outcome = MAUPIL_READBACK;
         return;
     }
@@ -87,5 +84,14 @@ void maupil_power_up(unsigned ratio, struct maupil_result *result)
     /* Read the codes that the sequencer holds */
     result->band = maupil_read(MAUPIL_BAND);
     result->trim = maupil_read(MAUPIL_TRIM);
+    result->icp = maupil_read(MAUPIL_ICP);
     result->outcome = outcome;
+
+    /* Once locked the band is fixed, so ICP must be the table's entry for it */
+    if (outcome == MAUPIL_LOCKED) {
+        if (ratio >= MAUPIL_RATIO_MIN && ratio <= MAUPIL_RATIO_MAX)
+            result->icp_expected = icp_table[ratio - MAUPIL_RATIO_MIN][result->band & (MAUPIL_BANDS - 1u)];
+        if (result->icp != result->icp_expected)
+            result->outcome = MAUPIL_READBACK;
+    }
 }

@@ -35,9 +35,16 @@
 #define MAUPIL_RATIO_MIN 6u
 #define MAUPIL_RATIO_MAX 10u
 
-/* Pump units that the logic sets for N = 6 to 10. Keep this in step with
-   ICP_TABLE in the sequencer's RTL, since the bring-up code checks ICP
-   against it. */
-#define MAUPIL_ICP_TABLE {10u, 10u, 10u, 10u, 10u}
+/* Pump units that the logic sets for N = 6 to 10 (rows) and band 0 to 15.
+   Written by tools/icp_table.py, the same table as the sequencer's RTL,
+   since the bring-up code checks ICP against it once locked. */
+#define MAUPIL_BANDS 16u
+#define MAUPIL_ICP_TABLE { \
+    {7u, 7u, 7u, 7u, 7u, 7u, 7u, 8u, 8u, 8u, 9u, 9u, 10u, 10u, 11u, 11u}, \
+    {7u, 7u, 7u, 7u, 8u, 8u, 9u, 9u, 10u, 10u, 11u, 11u, 12u, 12u, 13u, 13u}, \
+    {8u, 8u, 8u, 8u, 9u, 9u, 10u, 10u, 11u, 11u, 12u, 12u, 13u, 13u, 13u, 13u}, \
+    {8u, 8u, 9u, 9u, 10u, 11u, 11u, 12u, 13u, 13u, 14u, 14u, 14u, 14u, 14u, 14u}, \
+    {8u, 9u, 9u, 10u, 11u, 12u, 12u, 13u, 14u, 14u, 14u, 14u, 14u, 14u, 14u, 14u} \
+}
 
 #endif

@@ -240,6 +240,11 @@ class Plant:
         self.cycles = 0
         self.shortening = 0.0
 
+        # Whole ring cycles and time since the start, and the phase trace when one is kept
+        self.turns = 0
+        self.elapsed = 0.0
+        self.trace = None
+
     def step_reference(self, step):
         """Bring the next reference edge step seconds early, so fb minus ref rises by step."""
         if not 0 <= step < 0.5 * self.period:
@@ -311,10 +316,13 @@ class Plant:
             self.phase = (self.phase + gained) % 1.0
             self.v_int, self.v_filter, self.v_shift = v1, c1, m1
             t += h
+            if self.trace is not None:
+                self.trace.append((self.elapsed + t, self.turns + self.phase))
 
     def _x2_edge(self, time, n, fb_delay, seen_delay, loop_en, fb_edges):
         """Count an x2 rising edge in the divider; the n-th makes an fb edge."""
         self.count += 1
+        self.turns += 1
         if self.count >= n:
             self.count = 0
             edge = time + max(fb_delay, 0.0)
@@ -383,6 +391,7 @@ class Plant:
         edges = [edge for edge in fb_edges if edge < period]
         phase_error = self._phase_error(edges, period)
         self.cycles += 1
+        self.elapsed += period
         return Cycle(fb_edges=edges, sample_time=sample_at, late0=late0, late1=late1, phase_error=phase_error,
                      static_error=static_error, v_int=self.v_int)
 
@@ -400,6 +409,9 @@ class Plant:
             shift = params.correction(static_error) * frequency
             # The pull-down only moves the edge ahead; a retard never undoes an x2 edge
             moved = max(self.phase + shift, 0.0)
+            if self.trace is not None:
+                self.trace.append((self.elapsed + inject_at, self.turns + self.phase))
+                self.trace.append((self.elapsed + inject_at, self.turns + moved))
             if moved >= 1:
                 fb_delay = params.divider_delay + self.delay_drift
                 seen_delay = fb_delay - params.detector_offset - self.detector_extra
@@ -440,12 +452,30 @@ RATIOS = (6, 7, 8, 9, 10)
 BANDWIDTH_LIMITS = (0.7e6, 5e6)
 PHASE_MARGIN_LIMIT = 45.0
 
-# Pump units for each N, taken by the logic as its ICP table. The measured gain
-# K_int scales with the band's frequency, so K_p*T is nearly flat over N and one
-# code serves every N. Code 10 is the highest that keeps the bandwidth inside
-# 5 MHz at every corner with margin, which puts K_p*T nearest its 0.07 target at
-# the weakest corner (0.066 at ss) on the model bench's parameters.
-ICP_TABLE = {6: 10, 7: 10, 8: 10, 9: 10, 10: 10}
+# The project's own design rows, inside the specification's, that the ICP table aims at
+DESIGN_BANDWIDTH = (1.0e6, 4.5e6)
+DESIGN_MARGIN = 50.0
+
+# Pump units by N and by the band that the search ends on, band 0 first. At a
+# given N the band marks the corner (ss ends low, ff high), and the pump current
+# and R_p that set K_p*T follow the corner, so the code rises with the band.
+# Written by tools/icp_table.py from the model bench's parameters at tt, ss and
+# ff of the CI run of da32d88 (tests/cases/icp_design); the logic's RTL and the
+# bring-up code hold the same table.
+ICP_TABLE = {
+    6: (7, 7, 7, 7, 7, 7, 7, 8, 8, 8, 9, 9, 10, 10, 11, 11),
+    7: (7, 7, 7, 7, 8, 8, 9, 9, 10, 10, 11, 11, 12, 12, 13, 13),
+    8: (8, 8, 8, 8, 9, 9, 10, 10, 11, 11, 12, 12, 13, 13, 13, 13),
+    9: (8, 8, 9, 9, 10, 11, 11, 12, 13, 13, 14, 14, 14, 14, 14, 14),
+    10: (8, 9, 9, 10, 11, 12, 12, 13, 14, 14, 14, 14, 14, 14, 14, 14),
+}
+
+
+def icp_code(n, band):
+    """Pump units that the logic takes at a divide ratio and band."""
+    if n not in ICP_TABLE or not 0 <= band < BANDS:
+        raise ValueError(f"no ICP entry for N = {n}, band {band}")
+    return ICP_TABLE[n][band]
 
 
 def fine_coarse_ratio(delays):
@@ -606,46 +636,154 @@ def gain_figures(gains, f_ref):
 
 
 def loop_summary(params, table=None):
-    """Bandwidth and phase margin at every N in both modes, with the worst of each."""
+    """Bandwidth and phase margin at every N in both modes, with the worst of each,
+    at the band that the search ends on and the table's code there."""
     table = ICP_TABLE if table is None else table
     rows = []
     for n in RATIOS:
         band = pick_band(params, n)
+        icp = table[n][band]
         for inj_en in (0, 1):
-            bandwidth, margin = loop_figures(params, band, table[n], n, inj_en)
-            gains = loop_gains(params, band, table[n], n, inj_en)
-            rows.append(dict(n=n, band=band, icp=table[n], inj_en=inj_en, bandwidth=bandwidth, margin=margin,
+            gains = loop_gains(params, band, icp, n, inj_en)
+            bandwidth, margin = gain_figures(gains, params.f_ref)
+            rows.append(dict(n=n, band=band, icp=icp, inj_en=inj_en, bandwidth=bandwidth, margin=margin,
                              kp_t=gains.kp_t, ki_t=gains.ki_t, beta=gains.beta, gain=gains.gain))
     return dict(rows=rows, bw_min=min(row["bandwidth"] for row in rows),
                 bw_max=max(row["bandwidth"] for row in rows), pm_min=min(row["margin"] for row in rows))
 
 
 def icp_score(figures):
-    """Worst distance from the rows, in decades of bandwidth and in 45ths of margin."""
-    low, high = BANDWIDTH_LIMITS
+    """Worst distance from the design rows, in decades of bandwidth and in fiftieths of margin."""
+    low, high = DESIGN_BANDWIDTH
     scores = []
     for bandwidth, margin in figures:
         scores.append(np.log10(max(bandwidth, 1.0) / low))
         scores.append(np.log10(high / max(bandwidth, 1.0)))
-        scores.append((margin - PHASE_MARGIN_LIMIT) / PHASE_MARGIN_LIMIT)
+        scores.append((margin - DESIGN_MARGIN) / DESIGN_MARGIN)
     return min(scores)
 
 
+def best_icp(corners, n, bands=None):
+    """The code at N that keeps the corners' figures, both modes, farthest inside the
+    design rows, each corner at the band given for it or else its own pick."""
+    bands = [pick_band(params, n) for params in corners] if bands is None else bands
+    best = None
+    for icp in range(1, 16):
+        figures = []
+        for params, band in zip(corners, bands):
+            figures += [loop_figures(params, band, icp, n, inj_en) for inj_en in (0, 1)]
+        score = icp_score(figures)
+        if best is None or score > best[1]:
+            best = (icp, score)
+    return best[0]
+
+
 def design_icp(corners):
-    """The icp code for each N that keeps every corner's figures farthest inside the rows."""
+    """The one code for each N that suits every corner at its own band."""
+    return {n: best_icp(corners, n) for n in RATIOS}
+
+
+def design_icp_table(corners):
+    """ICP by N and band from the corners' parameters.
+
+    The band that a corner's search ends on gets the code that suits every corner
+    ending there. Bands between those are interpolated along the band code and
+    rounded, and bands beyond the outermost hold its code.
+    """
+    if not corners:
+        raise ValueError("the ICP table needs the parameters of one corner or more")
     table = {}
     for n in RATIOS:
-        best = None
-        for icp in range(1, 16):
-            figures = []
-            for params in corners:
-                band = pick_band(params, n)
-                figures += [loop_figures(params, band, icp, n, inj_en) for inj_en in (0, 1)]
-            score = icp_score(figures)
-            if best is None or score > best[1]:
-                best = (icp, score)
-        table[n] = best[0]
+        picks = [pick_band(params, n) for params in corners]
+        fixed = {band: best_icp([params for params, pick in zip(corners, picks) if pick == band], n)
+                 for band in set(picks)}
+        known = sorted(fixed)
+        codes = np.interp(range(BANDS), known, [fixed[band] for band in known])
+        table[n] = tuple(int(np.floor(code + 0.5)) for code in codes)
     return table
+
+
+def trim_for(params, n, running, static_error, target):
+    """The trim code whose injected edge lies nearest target before the ring's own
+    edge, from the static error seen at the running code."""
+    own_edge = params.injector_delay[running] + static_error
+    lateness = own_edge - np.asarray(params.injector_delay)
+    period = 1 / (n * params.f_ref)
+    lateness = (lateness + period / 2) % period - period / 2
+    return int(np.argmin(np.abs(lateness - target)))
+
+
+# One reference cycle in this many is a sampling cycle, with the pull-down held off
+SAMPLING_EVERY = 16
+
+
+def sampling_sidebands(params, band, icp, n, settle=640, periods=4, points=64, offsets=4, skip=True):
+    """Sidebands of the output at multiples of f_ref / 16 from the skipped pulse.
+
+    The plant settles with injection off, takes the trim whose injected edge lies
+    at the trim search's residual, and settles again with the pull-down held off
+    in one cycle of 16 (every cycle on with skip false), as in LOCKED. The ring's
+    excess phase is then traced over whole periods of 16 cycles. Returns dBc by
+    the offset's multiple of f_ref / 16, up to offsets times f_ref; multiples of
+    16 are the reference spur's own family.
+    """
+    if settle % SAMPLING_EVERY or periods < 1:
+        raise ValueError("settle must be whole periods of 16 cycles, with one period or more traced")
+    plant = Plant(params)
+    plant.v_int = lock_voltage(params, band, n)
+    for _ in range(settle):
+        cycle = plant.cycle(band, 0, icp, n, 1, 0)
+    trim = trim_for(params, n, 0, cycle.static_error, params.trim_residual)
+
+    def run(cycles):
+        for index in range(cycles):
+            held = skip and index % SAMPLING_EVERY == SAMPLING_EVERY - 1
+            plant.cycle(band, trim, icp, n, 1, 0 if held else 1)
+
+    run(settle)
+    plant.trace = [(plant.elapsed, plant.turns + plant.phase)]
+    run(SAMPLING_EVERY * periods)
+    times, turns = zip(*plant.trace)
+    plant.trace = None
+    levels = phase_sidebands(times, turns, n * params.f_ref, SAMPLING_EVERY * periods, points)
+    return {m: levels[m * periods] for m in range(1, SAMPLING_EVERY * offsets + 1)}
+
+
+def phase_sidebands(times, turns, carrier, bins, points):
+    """Sidebands in dBc of a clock whose cycle count at each time is given, over a window
+    taken as one period of its modulation, at each multiple of the window's own rate.
+
+    The count is sampled on a grid of points per bin, less the carrier's own
+    count and less the line from its start to its end, so a frequency offset is not
+    a sideband. Each level is the magnitude of the phase's Fourier coefficient in
+    radians. Returns a list by multiple, from 0 to half the grid.
+    """
+    times = np.asarray(times, dtype=float)
+    turns = np.asarray(turns, dtype=float)
+    if times.ndim != 1 or times.shape != turns.shape or times.size < 2 or bins < 1 or points < 4:
+        raise ValueError("the trace needs two or more times and counts, and the grid one bin of four points or more")
+    if not np.all(np.isfinite(times)) or not np.all(np.isfinite(turns)) or np.any(np.diff(times) < 0):
+        raise ValueError("the trace's times must rise and its counts be numbers")
+    span = times[-1] - times[0]
+    if span <= 0:
+        raise ValueError("the trace spans no time")
+    grid = np.arange(bins * points) * span / (bins * points)
+    excess = np.interp(times[0] + grid, times, turns) - turns[0] - carrier * grid
+    end = turns[-1] - turns[0] - carrier * span
+    excess -= end * grid / span
+    coefficients = 2 * np.pi * np.abs(np.fft.rfft(excess)) / excess.size
+    return [float(20 * np.log10(max(value, 1e-15))) for value in coefficients]
+
+
+def sampling_spur(params, n=8):
+    """Largest sideband of the f_ref / 16 family and the reference spur, in dBc, at the
+    band that the search ends on and the table's ICP there."""
+    band = pick_band(params, n)
+    sidebands = sampling_sidebands(params, band, icp_code(n, band), n)
+    family = {m: level for m, level in sidebands.items() if m % SAMPLING_EVERY}
+    worst = max(family, key=family.get)
+    return dict(band=band, worst_multiple=worst, worst_dbc=family[worst], reference_dbc=sidebands[SAMPLING_EVERY],
+                sidebands=sidebands)
 
 
 def step_response(params, band, icp, n, inj_en, step_s, cycles, settle=600, trim=None, held_off=(), offset=0.0):
@@ -665,11 +803,7 @@ def step_response(params, band, icp, n, inj_en, step_s, cycles, settle=600, trim
     for _ in range(settle):
         cycle = plant.cycle(band, running, icp, n, 1, 0)
     if trim is None:
-        own_edge = params.injector_delay[running] + cycle.static_error
-        lateness = own_edge - np.asarray(params.injector_delay)
-        period = 1 / (n * params.f_ref)
-        lateness = (lateness + period / 2) % period - period / 2
-        running = int(np.argmin(np.abs(lateness - EARLY_TARGET)))
+        running = trim_for(params, n, running, cycle.static_error, EARLY_TARGET)
     for _ in range(settle):
         plant.cycle(band, running, icp, n, 1, inj_en)
 

@@ -55,8 +55,13 @@ module maupil_sequencer #(
     localparam logic [3:0] FAIL = 4'd10;
     localparam logic [3:0] MANUAL = 4'd11;
 
-    // Pump units by N from 6 to 10, lowest N in the lowest nibble
-    localparam logic [19:0] ICP_TABLE = {4'd10, 4'd10, 4'd10, 4'd10, 4'd10};
+    // Pump units by N and by band, band 0 in the lowest nibble. Written by
+    // tools/icp_table.py, the same table as the model's ICP_TABLE.
+    localparam logic [63:0] ICP_N6 = {4'd11, 4'd11, 4'd10, 4'd10, 4'd9, 4'd9, 4'd8, 4'd8, 4'd8, 4'd7, 4'd7, 4'd7, 4'd7, 4'd7, 4'd7, 4'd7};
+    localparam logic [63:0] ICP_N7 = {4'd13, 4'd13, 4'd12, 4'd12, 4'd11, 4'd11, 4'd10, 4'd10, 4'd9, 4'd9, 4'd8, 4'd8, 4'd7, 4'd7, 4'd7, 4'd7};
+    localparam logic [63:0] ICP_N8 = {4'd13, 4'd13, 4'd13, 4'd13, 4'd12, 4'd12, 4'd11, 4'd11, 4'd10, 4'd10, 4'd9, 4'd9, 4'd8, 4'd8, 4'd8, 4'd8};
+    localparam logic [63:0] ICP_N9 = {4'd14, 4'd14, 4'd14, 4'd14, 4'd14, 4'd14, 4'd13, 4'd13, 4'd12, 4'd11, 4'd11, 4'd10, 4'd9, 4'd9, 4'd8, 4'd8};
+    localparam logic [63:0] ICP_N10 = {4'd14, 4'd14, 4'd14, 4'd14, 4'd14, 4'd14, 4'd14, 4'd14, 4'd13, 4'd12, 4'd12, 4'd11, 4'd10, 4'd9, 4'd9, 4'd8};
 
     localparam logic [11:0] SEARCH_WAIT = 12'd8;
     localparam logic [11:0] BAND_END = SEARCH_WAIT + 12'd31;
@@ -69,9 +74,15 @@ module maupil_sequencer #(
     localparam logic [4:0] JUMP_LAST = 5'd7;
     localparam logic [7:0] QUIET_CYCLES = 8'd200;
 
-    function automatic logic [3:0] icp_for(input logic [3:0] ratio);
-        if (ratio >= 4'd6 && ratio <= 4'd10) icp_for = ICP_TABLE[4 * (ratio - 4'd6) +: 4];
-        else icp_for = ratio;
+    function automatic logic [3:0] icp_for(input logic [3:0] ratio, input logic [3:0] code);
+        case (ratio)
+            4'd6: icp_for = ICP_N6[4 * code +: 4];
+            4'd7: icp_for = ICP_N7[4 * code +: 4];
+            4'd8: icp_for = ICP_N8[4 * code +: 4];
+            4'd9: icp_for = ICP_N9[4 * code +: 4];
+            4'd10: icp_for = ICP_N10[4 * code +: 4];
+            default: icp_for = ICP_RESET;
+        endcase
     endfunction
 
     function automatic logic [9:0] distance(input logic [9:0] count);
@@ -255,7 +266,7 @@ module maupil_sequencer #(
             band_q <= BAND_RESET;
             trim_q <= TRIM_RESET;
             run_trim <= TRIM_RESET;
-            icp_q <= CTRL_RESET[4] ? ICP_RESET : icp_for(DIV_RESET);
+            icp_q <= CTRL_RESET[4] ? ICP_RESET : icp_for(DIV_RESET, BAND_RESET);
             loop_q <= CTRL_RESET[4];
             inj_run <= CTRL_RESET[4];
             inj_q <= CTRL_RESET[4] && CTRL_RESET[2];
@@ -299,7 +310,7 @@ module maupil_sequencer #(
         end else begin
             arm_q <= 1'b0;
             late_q <= {late1, late0};
-            icp_q <= manual ? manual_icp : icp_for(n);
+            icp_q <= manual ? manual_icp : icp_for(n, band_q);
 
             // hold off trim decisions after injection turns off
             inj_level_last <= inj_level;

@@ -1,6 +1,7 @@
 """Bring-up link, results and program against inputs with known answers"""
 
 import copy
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -11,6 +12,7 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests/cases"
 sys.path.insert(0, str(ROOT))
 
+from maupil.model import ICP_TABLE  # noqa: E402
 from maupil.bringup import (CASES as BENCH_CASES, READ, WAIT, WRITE, LinkError, Request, answer,  # noqa: E402
                             failed_checks, parse_request, read_case, summary)
 
@@ -135,9 +137,10 @@ def program(tmp_path_factory):
 
 
 class Registers:
-    """DIV takes 6 to 10 or sets ERR; STATUS after start reads the script, its last entry repeated."""
+    """DIV takes 6 to 10 or sets ERR; STATUS after start reads the script, its last entry repeated;
+    BAND reads 7 and ICP the table's code for N at band 7 unless one is given."""
 
-    def __init__(self, script=(), icp=10, garble=None, cut_after=None):
+    def __init__(self, script=(), icp=None, garble=None, cut_after=None):
         self.script = list(script)
         self.icp = icp
         self.garble = garble
@@ -153,7 +156,7 @@ class Registers:
         if address == 1:
             return self.n
         if address == 5:
-            return self.icp
+            return ICP_TABLE[self.n][7] if self.icp is None else self.icp
         if address == 3:
             return 7
         if address == 4:
@@ -260,9 +263,25 @@ def test_lost_beyond_restarts(program):
 
 
 def test_icp_readback(program):
-    code, report = run(program, 9, Registers([LOCKED_STATUS], icp=9))
+    code, report = run(program, 9, Registers([LOCKED_STATUS], icp=ICP_TABLE[9][7] - 1))
     assert code == 6
-    assert report == "maupil: readback: N = 9, DIV = 9, ICP = 9, ICP expected = 10"
+    assert report == (f"maupil: readback: N = 9, DIV = 9, band = 7, ICP = {ICP_TABLE[9][7] - 1}, "
+                      f"ICP expected = {ICP_TABLE[9][7]}")
+
+
+@pytest.mark.parametrize("ratio", [6, 10])
+def test_icp_taken_at_the_locked_band(program, ratio):
+    code, report = run(program, ratio, Registers([LOCKED_STATUS], icp=ICP_TABLE[ratio][7]))
+    assert code == 0, report
+    assert report.startswith(f"maupil: locked: N = {ratio}, band = 7")
+
+
+def test_bringup_table_is_the_model_table():
+    text = (ROOT / "bringup/maupil_regs.h").read_text()
+    start = text.index("#define MAUPIL_ICP_TABLE")
+    rows = re.findall(r"\{([0-9u, ]+)\}", text[start:text.index("\n\n", start)])
+    assert [tuple(int(code.strip().rstrip("u")) for code in row.split(",")) for row in rows] == \
+        [ICP_TABLE[n] for n in sorted(ICP_TABLE)]
 
 
 @pytest.mark.parametrize("garble", ["4x5\n", "256\n", "-1\n", "ok\n", "\n", "45"])

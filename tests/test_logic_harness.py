@@ -54,7 +54,7 @@ def test_edge_offset_places_the_edge(target):
     plant.detector_extra = edge_offset(params, 8, target, cycles=800)
     assert plant.detector_extra <= 300e-12
     for _ in range(800):
-        cycle = plant.cycle(7, 0, ICP_TABLE[8], 8, 1, 0)
+        cycle = plant.cycle(7, 0, ICP_TABLE[8][7], 8, 1, 0)
     assert cycle.static_error == pytest.approx(target, abs=1e-12)
 
 
@@ -63,27 +63,36 @@ def test_room_to_the_nearer_end():
 
 
 def rtl_icp_table(text):
-    """The sequencer's ICP table by N, read from its localparam (lowest N last in the concatenation)."""
-    match = re.search(r"localparam logic \[19:0\] ICP_TABLE = \{([^}]*)\};", text)
-    if match is None:
-        raise ValueError("no ICP_TABLE localparam")
-    units = [int(value.split("'d")[1]) for value in match.group(1).split(",")]
-    if len(units) != 5:
-        raise ValueError("ICP_TABLE must hold five entries")
-    return dict(zip(range(10, 5, -1), units))
+    """The sequencer's ICP table by N and band, read from its localparams (band 15 first in each)."""
+    table = {}
+    for n in range(6, 11):
+        match = re.search(rf"localparam logic \[63:0\] ICP_N{n} = \{{([^}}]*)\}};", text)
+        if match is None:
+            raise ValueError(f"no ICP_N{n} localparam")
+        units = [int(value.split("'d")[1]) for value in match.group(1).split(",")]
+        if len(units) != 16:
+            raise ValueError(f"ICP_N{n} must hold 16 entries")
+        table[n] = tuple(reversed(units))
+    return table
 
 
-def test_rtl_icp_table_is_the_model_design():
+def sv_row(n, codes):
+    units = ", ".join(f"4'd{code}" for code in codes)
+    return f"localparam logic [63:0] ICP_N{n} = {{{units}}};"
+
+
+def test_rtl_icp_table_is_the_model_table():
     text = (ROOT / "rtl" / "maupil_sequencer.sv").read_text()
     assert rtl_icp_table(text) == ICP_TABLE
 
 
 def test_icp_table_reader_keeps_the_order():
-    text = "localparam logic [19:0] ICP_TABLE = {4'd10, 4'd9, 4'd8, 4'd7, 4'd6};"
-    assert rtl_icp_table(text) == {6: 6, 7: 7, 8: 8, 9: 9, 10: 10}
+    text = "\n".join(sv_row(n, range(15, -1, -1)) for n in range(6, 11))
+    assert rtl_icp_table(text) == {n: tuple(range(16)) for n in range(6, 11)}
 
 
-@pytest.mark.parametrize("text", ["", "localparam logic [19:0] ICP_TABLE = {4'd8, 4'd8};"])
+@pytest.mark.parametrize("text", ["", sv_row(6, [8] * 16),
+                                  "\n".join(sv_row(n, [8] * (15 if n == 9 else 16)) for n in range(6, 11))])
 def test_icp_table_reader_refuses_a_bad_table(text):
     with pytest.raises(ValueError):
         rtl_icp_table(text)

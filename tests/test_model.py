@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from maupil import model  # noqa: E402
-from maupil.model import Params, Plant  # noqa: E402
+from maupil.model import Params, Plant, phase_sidebands  # noqa: E402
 
 PERIOD = 10e-9
 
@@ -285,8 +285,8 @@ def test_band_search_picks_the_nearest_band():
 
 def test_summary_takes_the_worst_over_n():
     params = Params.typical()
-    table = {n: 4 for n in model.RATIOS}
-    table[8] = 1
+    table = {n: (4,) * model.BANDS for n in model.RATIOS}
+    table[8] = (1,) * model.BANDS
     summary = model.loop_summary(params, table)
     bandwidths = [row["bandwidth"] for row in summary["rows"]]
     assert summary["bw_min"] == min(bandwidths) < summary["bw_max"] == max(bandwidths)
@@ -296,9 +296,67 @@ def test_summary_takes_the_worst_over_n():
 
 def test_icp_design_ignores_the_order_of_corners():
     fast = Params.typical()
-    slow = Params(**{**fast.__dict__, "corner": "slow", "i_int_unit": 0.6e-6, "i_prop_unit": 4.8e-6})
+    slow = Params(**{**fast.__dict__, "corner": "slow", "i_int_unit": 0.6e-6, "i_prop_unit": 2e-6})
     assert model.design_icp([fast, slow]) == model.design_icp([slow, fast])
     assert model.design_icp([slow])[8] > model.design_icp([fast])[8]
+
+
+def recorded(name):
+    """Model bench parameters of one corner, recorded for the ICP table's design."""
+    return Params.load(ROOT / "tests/cases/icp_design" / f"params_{name}.json")
+
+
+def test_icp_table_takes_each_corner_at_its_band():
+    slow, fast = recorded("ss"), recorded("ff")
+    table = model.design_icp_table([slow, fast])
+    for n in model.RATIOS:
+        low, high = model.pick_band(slow, n), model.pick_band(fast, n)
+        print(f"N {n}: bands {low} and {high}, codes {table[n]}")
+        assert low < high
+        assert table[n][low] == model.best_icp([slow], n)
+        assert table[n][high] == model.best_icp([fast], n)
+        assert set(table[n][:low + 1]) == {table[n][low]} and set(table[n][high:]) == {table[n][high]}
+        inside = table[n][low:high + 1]
+        assert list(inside) == sorted(inside)
+
+
+def test_icp_table_interpolates_between_bands():
+    slow, fast = recorded("ss"), recorded("ff")
+    table = model.design_icp_table([slow, fast])
+    n = 8
+    low, high = model.pick_band(slow, n), model.pick_band(fast, n)
+    a, b = table[n][low], table[n][high]
+    assert b - a >= 3
+    for band in range(low + 1, high):
+        assert table[n][band] == int(np.floor(a + (b - a) * (band - low) / (high - low) + 0.5))
+
+
+def test_icp_table_ignores_the_order_of_corners():
+    corners = [recorded(name) for name in ("tt", "ss", "ff")]
+    assert model.design_icp_table(corners) == model.design_icp_table(corners[::-1])
+
+
+def test_icp_table_needs_a_corner():
+    with pytest.raises(ValueError):
+        model.design_icp_table([])
+
+
+@pytest.mark.parametrize("n, band", [(5, 0), (11, 0), (8, -1), (8, 16)])
+def test_icp_code_refuses_a_code_outside_the_table(n, band):
+    with pytest.raises(ValueError):
+        model.icp_code(n, band)
+
+
+def test_icp_table_is_the_design_from_its_parameters():
+    """The committed table is what tools/icp_table.py makes from its recorded parameters."""
+    corners = [recorded(name) for name in ("tt", "ss", "ff")]
+    assert model.design_icp_table(corners) == model.ICP_TABLE
+    for params in corners:
+        summary = model.loop_summary(params)
+        print(f"{params.corner}: {summary['bw_min'] / 1e6:.2f} to {summary['bw_max'] / 1e6:.2f} MHz, "
+              f"{summary['pm_min']:.1f} deg")
+        assert summary["pm_min"] >= model.DESIGN_MARGIN
+        assert model.DESIGN_BANDWIDTH[0] <= summary["bw_min"] <= summary["bw_max"] <= model.DESIGN_BANDWIDTH[1]
 
 
 def test_step_response_starts_at_the_step():
@@ -480,3 +538,56 @@ def test_fine_coarse_ratio_refuses_missing_or_garbled_delays():
         model.fine_coarse_ratio({**good, 64: good[32] - 1e-12})
     with pytest.raises(ValueError):
         model.fine_coarse_ratio({**good, 31: good[0] - 1e-12})
+
+
+def modulated_clock(carrier, rate, amplitudes, span, steps=5000):
+    """Cycle counts of a clock whose phase carries sines at multiples of rate, in cycles."""
+    times = np.linspace(0.0, span, steps + 1)
+    turns = carrier * times
+    for multiple, amplitude in amplitudes.items():
+        turns = turns + amplitude * np.sin(2 * np.pi * multiple * rate * times)
+    return times, turns
+
+
+def test_phase_sidebands_of_known_modulation():
+    """Sines of 2 and 0.5 milli-cycles give 20*log10(pi*A) at their own multiples."""
+    rate, span = 100e6 / 16, 4 * 16 / 100e6
+    times, turns = modulated_clock(800e6, rate, {1: 2e-3, 3: 0.5e-3}, span)
+    levels = phase_sidebands(times, turns, 800e6, 64, 64)
+    assert levels[4] == pytest.approx(20 * np.log10(np.pi * 2e-3), abs=0.1)
+    assert levels[12] == pytest.approx(20 * np.log10(np.pi * 0.5e-3), abs=0.1)
+    assert max(levels[8], levels[16], levels[2]) < levels[12] - 40
+
+
+def test_phase_sidebands_drop_a_frequency_offset():
+    span = 4 * 16 / 100e6
+    times, turns = modulated_clock(800.1e6, 100e6 / 16, {1: 1e-3}, span)
+    levels = phase_sidebands(times, turns, 800e6, 64, 64)
+    assert levels[4] == pytest.approx(20 * np.log10(np.pi * 1e-3), abs=0.3)
+
+
+@pytest.mark.parametrize("times, turns", [([0.0], [0.0]), ([0.0, 1e-9], [0.0]), ([1e-9, 0.0, 2e-9], [0, 1, 2]),
+                                          ([0.0, 1e-9, 2e-9], [0.0, float("nan"), 2.0]), ([1e-9, 1e-9], [0, 1])])
+def test_phase_sidebands_refuse_a_garbled_trace(times, turns):
+    with pytest.raises(ValueError):
+        phase_sidebands(times, turns, 800e6, 64, 64)
+
+
+def test_sampling_cycle_makes_the_sixteenth_family():
+    params = recorded("tt")
+    band = model.pick_band(params, 8)
+    skipped = model.sampling_sidebands(params, band, 9, 8)
+    every = model.sampling_sidebands(params, band, 9, 8, skip=False)
+    print(f"first sideband {skipped[1]:.1f} dBc with the skip, {every[1]:.1f} dBc without")
+    assert -70 < skipped[1] < -30
+    assert every[1] < skipped[1] - 30
+    assert abs(every[16] - skipped[16]) < 6
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_sampling_spur_keeps_the_largest_of_the_family(monkeypatch, order):
+    levels = {1: -52.0, 2: -47.5, 3: -60.0, 16: -41.0, 17: -70.0}
+    items = list(levels.items())[::order]
+    monkeypatch.setattr(model, "sampling_sidebands", lambda *args, **kwargs: dict(items))
+    spur = model.sampling_spur(recorded("tt"))
+    assert (spur["worst_multiple"], spur["worst_dbc"], spur["reference_dbc"]) == (2, -47.5, -41.0)

@@ -78,6 +78,19 @@ def running_trims(records):
     return [record.trim for record in records if record.inj_en]
 
 
+def check_icp_table(records, what):
+    """ICP is the table's entry for the N and band of the cycle before, outside manual mode."""
+    pairs = [(before, after) for before, after in zip(records, records[1:])
+             if MANUAL not in (before.state, after.state)]
+    check(pairs, f"{what}: no cycles")
+    wrong = [(before, after) for before, after in pairs if after.icp != ICP_TABLE[before.n][before.band]]
+    if wrong:
+        before, after = wrong[0]
+        check(False, f"{what}: ICP {after.icp} at N = {before.n}, band {before.band}, "
+                     f"the table holds {ICP_TABLE[before.n][before.band]}")
+    return {(before.n, before.band) for before, _ in pairs}
+
+
 @cocotb.test()
 async def dr1_live_offset(dut):
     """A large detector offset while the band search runs; loop_en must hold the detector."""
@@ -104,6 +117,7 @@ async def dr3_beyond_mid_code0(dut):
     check(record.band == 0, f"band {record.band}, expected 0")
     check(record.cycle.v_int > bench.params.v_mid, "v_int did not go above v_mid")
     check(not record.cal_fail, "cal_fail set")
+    check(record.icp == ICP_TABLE[10][0], f"ICP {record.icp} at band 0, the table holds {ICP_TABLE[10][0]}")
 
 
 @cocotb.test()
@@ -114,6 +128,7 @@ async def dr3_beyond_mid_code15(dut):
     check(record.band == 15, f"band {record.band}, expected 15")
     check(record.cycle.v_int < bench.params.v_mid, "v_int did not go below v_mid")
     check(not record.cal_fail, "cal_fail set")
+    check(record.icp == ICP_TABLE[6][15], f"ICP {record.icp} at band 15, the table holds {ICP_TABLE[6][15]}")
 
 
 @cocotb.test()
@@ -354,10 +369,32 @@ async def div_write_mid_search(dut):
     await bench.run(1)
     restarted = int(dut.sequencer.bit_index.value) == 3 and int(dut.sequencer.timer.value) < 3
     check(bench.state() == BAND and int(dut.band.value) == 8 and restarted, "band search not restarted")
-    check(int(dut.n.value) == 9 and int(dut.icp.value) == ICP_TABLE[9], "N or ICP not taken")
+    check(int(dut.n.value) == 9, "N not taken")
+
+    # ICP is registered from N and the band a cycle later
+    await bench.run(1)
+    check(int(dut.icp.value) == ICP_TABLE[9][8], "ICP not taken")
     index = await bench.until_locked()
     check_band_search(bench, 9)
     check(bench.records[index].n == 9, "locked at the wrong N")
+
+
+@cocotb.test()
+async def icp_from_band(dut):
+    """ICP follows the table through the band search at every N, and holds at the band kept."""
+    bench = Harness(dut)
+    await bench.reset()
+    seen = set()
+    for ratio in (6, 7, 8, 9, 10):
+        start = len(bench.records)
+        await bench.write(ADDR_DIV, ratio)
+        await bench.run_until(lambda record: record.state == COUNT_LOCK, 2000, f"band search at N = {ratio}")
+        await bench.run(50)
+        seen |= check_icp_table(bench.records[start + 2:], f"N = {ratio}")
+        kept = bench.records[-1]
+        check(kept.icp == ICP_TABLE[ratio][kept.band], f"N = {ratio}: ICP {kept.icp} at band {kept.band}")
+        check(await bench.read(ADDR_ICP) == ICP_TABLE[ratio][kept.band], f"N = {ratio}: ICP read back wrong")
+    dut._log.info(f"ICP checked at {len(seen)} entries of N and band")
 
 
 @cocotb.test()

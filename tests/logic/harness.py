@@ -256,7 +256,7 @@ def edge_offset(params, ratio, target, cycles=3000):
     band, _ = nearest_band(params, ratio)
     plant = Plant(params)
     for _ in range(cycles):
-        cycle = plant.cycle(band, 0, ICP_TABLE[ratio], ratio, 1, 0)
+        cycle = plant.cycle(band, 0, ICP_TABLE[ratio][band], ratio, 1, 0)
     extra = (target - cycle.static_error) % period
 
     # Keep the offset below the divider delay, because the plant clamps a detector edge
