@@ -531,9 +531,28 @@ def rtl_parameter(root, module, name):
     raise DatasheetError(f"{path}: can't read the value {literal!r} of {name}")
 
 
+def icp_after_reset(root):
+    """What a read of ICP returns after reset: the manual code in manual mode, else
+    the sequencer's table entry for the reset N and band."""
+    if int(rtl_parameter(root, "maupil_logic", "CTRL_RESET"), 0) & 0x10:
+        return rtl_parameter(root, "maupil_logic", "ICP_RESET")
+    ratio = int(rtl_parameter(root, "maupil_logic", "DIV_RESET"), 0)
+    band = int(rtl_parameter(root, "maupil_logic", "BAND_RESET"), 0)
+    path = root / "rtl" / "maupil_sequencer.sv"
+    match = re.search(rf"localparam\s+logic\s*\[63:0\]\s*ICP_N{ratio}\s*=\s*\{{([^}}]*)\}}", path.read_text())
+    if not match:
+        raise DatasheetError(f"{path} has no ICP table row for N = {ratio}")
+    codes = [re.fullmatch(r"\s*4'd(\d+)\s*", code) for code in match.group(1).split(",")]
+    if len(codes) != 16 or not all(codes):
+        raise DatasheetError(f"{path}: the ICP table row for N = {ratio} is not 16 codes")
+    return codes[15 - band].group(1)
+
+
 def fill(template, parts, root):
     def replace(match):
         words = match.group(1).split()
+        if words == ["rtl", "icp", "after", "reset"]:
+            return icp_after_reset(root)
         if words[0] == "rtl" and len(words) == 3:
             return rtl_parameter(root, words[1], words[2])
         if words[0] == "rtl" and len(words) == 4 and words[3] == "us":

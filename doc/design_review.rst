@@ -197,7 +197,7 @@ The landing that met every built row at tt, ss and ff was read once more against
 Fifth review
 ------------
 
-After the whole specification was built, the design was read again as before tape-out, on a whole CI run on a clean clone (commit e024558), its logs and netlists, and the plan for the modes, the aim and the ICP table was worked through by hand. The findings below are those that this landing covers. DR26, DR27, DR29 to DR32, DR34 and DR35 belong to later work on the ICP table, the modes and frequency hops.
+After the whole specification was built, the design was read again as before tape-out, on a whole CI run on a clean clone (commit e024558), its logs and netlists, and the plan for the modes, the aim and the ICP table was worked through by hand. The findings below are those that the design covers. DR27, DR31, DR32, DR34 and DR35 belong to later work on the modes and frequency hops.
 
 .. list-table::
    :header-rows: 1
@@ -218,11 +218,26 @@ After the whole specification was built, the design was read again as before tap
      - The loop bench's transistor check passed with the pulse never reaching the switch, since the pumps alone hold the count and correct a step.
      - The loop bench runs the transistor loop settled through two sampling cycles and reads the phase step that the skipped pulse leaves out. The injection bench times its injected edges from the delay line, so a pulse path held off still gives a curve, with a slope near zero.
      - Own row pulse_correction (loop bench, at least 2 ps at every corner). Fault tests/faults/injector_arm_phase.patch (the arm gate on en_q) fails the own row pulse_width of the short pulse bench (0 ps against at least 80), and gives a least slope near zero in the injection bench. tests/faults/pulse_off_switch.patch fails pulse_correction when run by hand (0.94 ps at tt), and is not a CI fault because it reruns the loop bench at every corner.
+   * - DR26
+     - medium
+     - One reference cycle in 16 is a sampling cycle without a pulse, and the skipped reset drifts the phase by about 5 ps, which makes a family of sidebands at multiples of f_ref/16 that no run measured.
+     - The model runs the plant locked with the pull-down held off in one cycle of 16, traces the ring's excess phase over whole periods of 16 cycles, and takes each sideband from its Fourier coefficient (maupil/model.py, sampling_sidebands).
+     - Own row sampling_spur (model bench, largest sideband of the family at 800 MHz, at most -40 dBc at tt, ss and ff). tests/test_model.py checks the sideband reading on known phase modulation and the family's absence without the skip.
    * - DR28
      - medium
      - fb carried 4 fF and late0 and late1 their schematic estimate, while the logic puts a clock buffer and some 500 µm of wire on them.
      - tools/logic_loads.py prints the logic's input pins and wire on fb, late0 and late1 from the flow's DEF and Liberty, and spice/core.spice carries them (108 fF on fb, 70 fF on late0 and late1). The divider's output stage is four times wider.
      - The model, loop, spe, duty and ring benches, which include the loads through spice/core.spice. make div-load checks the divider's edge into the load outside CI.
+   * - DR29
+     - medium
+     - ICP was 10 units at every corner, so K_p·T spread with the corner: 45.7° of margin at ff and N = 9 without injection, while the best code for ff alone was 13 and for ss 7.
+     - The logic takes ICP from a table by N and by the band that the search ends on, which marks the corner at a given N. tools/icp_table.py designs it from the model bench's parameters at tt, ss and ff, giving each corner's band the code that keeps its margin and bandwidth farthest inside the design rows and interpolating between. The model, the RTL and the bring-up code hold the same table, and ICP reads the live code.
+     - Own rows phase_margin_design (at least 50°), bandwidth_design_low and bandwidth_design_high (1.0 to 4.5 MHz) on the model bench, over N and both modes at tt, ss and ff. Logic-bench case icp_from_band and the table checks in dr3_beyond_mid_code0 and dr3_beyond_mid_code15 (bands 0 and 15). make crossings runs the model bench at the four crossings; the band does not see temperature, and the misses there are recorded in doc/failures/icp-table-crossings.md and signoff/pending.
+   * - DR30
+     - medium
+     - The proportional pump's pulse balance at ff, 1.14 V, 125 °C and at ss with fast passives stayed above its own 10% row after three attempts, and the recorded next step, a pump bias whose current rises less with temperature, was not tried.
+     - A fourth attempt tried that bias (doc/failures/cp_prop-pulse-balance-crossings.md).
+     - make crossings with the pump bench; the two crossing rows stay in signoff/pending with their best figures.
    * - DR33
      - high
      - The samplers' decision point moved by up to 25 ps between mismatch samples at ss, so a nominal residual of 15 to 25 ps would put samples past 40 ps.

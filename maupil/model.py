@@ -1,6 +1,7 @@
 """Maupil loop model"""
 
 import json
+import weakref
 from dataclasses import asdict, dataclass
 from pathlib import Path
 
@@ -112,11 +113,11 @@ class Params:
 
     def frequency(self, band, v_control):
         """Ring frequency of a band at a control voltage (v_int plus the folded v_prop)."""
-        return Tuning(self).frequency(band, v_control)
+        return tuning_of(self).frequency(band, v_control)
 
     def gain(self, band, v_control):
         """Ring gain dF/dv_int in Hz/V."""
-        return Tuning(self).gain(band, v_control)
+        return tuning_of(self).gain(band, v_control)
 
     def correction(self, error):
         """Advance of the ring's edge for a static error, from the measured one-sided curve."""
@@ -173,6 +174,23 @@ class Tuning:
     def gain(self, band, v_control):
         x = min(max(float(v_control) - self.centre, self.low), self.high)
         return self._slope(band, x)
+
+
+# Fitted tuning by parameter set, kept while the set's table is unchanged
+_TUNINGS = {}
+
+
+def tuning_of(params):
+    """The Tuning of a parameter set, fitted once while its table stays the same."""
+    state = (tuple(params.v_points), tuple(tuple(row) for row in params.band_freq), params.v_mid)
+    entry = _TUNINGS.get(id(params))
+    if entry is not None and entry[0]() is params and entry[1] == state:
+        return entry[2]
+    if len(_TUNINGS) > 64:
+        _TUNINGS.clear()
+    tuning = Tuning(params)
+    _TUNINGS[id(params)] = (weakref.ref(params), state, tuning)
+    return tuning
 
 
 def _relax(value, target, time, tau):
@@ -505,13 +523,13 @@ def fine_coarse_ratio(delays):
 def pick_band(params, n):
     """The band whose frequency at v_mid lies nearest n times the reference, as the band search ends."""
     target = n * params.f_ref
-    tuning = Tuning(params)
+    tuning = tuning_of(params)
     return min(range(BANDS), key=lambda band: abs(tuning.frequency(band, params.v_mid) - target))
 
 
 def lock_voltage(params, band, n):
     """v_int at which the band runs at n times the reference, with v_prop at v_mid."""
-    tuning = Tuning(params)
+    tuning = tuning_of(params)
     target = n * params.f_ref
     low, high = 0.0, 2 * params.v_mid
     if not tuning.frequency(band, low) <= target <= tuning.frequency(band, high):
@@ -561,7 +579,7 @@ def loop_gains(params, band, icp, n, inj_en):
     f_out = n * params.f_ref
     period = 1 / params.f_ref
     v_lock = lock_voltage(params, band, n)
-    k_int = Tuning(params).gain(band, v_lock)
+    k_int = tuning_of(params).gain(band, v_lock)
     kp_t = params.k_prop_ratio * k_int * icp * params.i_prop_unit * params.r_prop / f_out
     ki_t = k_int * icp * params.i_int_unit * period / (params.c_int * f_out)
     beta = beta_slope(params) if inj_en else 0.0

@@ -249,3 +249,29 @@ def test_command_line_fails_on_a_missing_run(tmp_path, capsys):
                            "--output", str(tmp_path / "out.md")]) == 1
     assert "holds no sign-off results" in capsys.readouterr().err
     assert not (tmp_path / "out.md").exists()
+
+
+def test_icp_after_reset_is_the_table_entry():
+    sys.path.insert(0, str(ROOT))
+    from maupil.model import ICP_TABLE
+    ratio = int(datasheet.rtl_parameter(ROOT, "maupil_logic", "DIV_RESET"))
+    band = int(datasheet.rtl_parameter(ROOT, "maupil_logic", "BAND_RESET"))
+    assert datasheet.fill("{{ rtl icp after reset }}", {}, ROOT) == str(ICP_TABLE[ratio][band])
+
+
+def test_icp_after_reset_in_manual_mode_is_the_manual_code(tmp_path):
+    (tmp_path / "rtl").mkdir()
+    text = (ROOT / "rtl" / "maupil_logic.sv").read_text()
+    assert "CTRL_RESET = 8'h0d" in text
+    (tmp_path / "rtl" / "maupil_logic.sv").write_text(text.replace("CTRL_RESET = 8'h0d", "CTRL_RESET = 8'h1d"))
+    assert datasheet.icp_after_reset(tmp_path) == datasheet.rtl_parameter(ROOT, "maupil_logic", "ICP_RESET")
+
+
+@pytest.mark.parametrize("old, new", [("ICP_N8", "ICP_X8"), ("4'd", "4'h")])
+def test_icp_after_reset_fails_without_its_table(tmp_path, old, new):
+    (tmp_path / "rtl").mkdir()
+    (tmp_path / "rtl" / "maupil_logic.sv").write_text((ROOT / "rtl" / "maupil_logic.sv").read_text())
+    text = (ROOT / "rtl" / "maupil_sequencer.sv").read_text()
+    (tmp_path / "rtl" / "maupil_sequencer.sv").write_text(text.replace(old, new))
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.icp_after_reset(tmp_path)

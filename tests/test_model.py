@@ -1,5 +1,6 @@
 """Loop model against cases with known answers"""
 
+import functools
 import json
 import sys
 from pathlib import Path
@@ -306,9 +307,15 @@ def recorded(name):
     return Params.load(ROOT / "tests/cases/icp_design" / f"params_{name}.json")
 
 
+@functools.lru_cache(maxsize=None)
+def designed(names):
+    """The ICP table designed from the recorded corners named, in that order."""
+    return model.design_icp_table([recorded(name) for name in names])
+
+
 def test_icp_table_takes_each_corner_at_its_band():
     slow, fast = recorded("ss"), recorded("ff")
-    table = model.design_icp_table([slow, fast])
+    table = designed(("ss", "ff"))
     for n in model.RATIOS:
         low, high = model.pick_band(slow, n), model.pick_band(fast, n)
         print(f"N {n}: bands {low} and {high}, codes {table[n]}")
@@ -322,7 +329,7 @@ def test_icp_table_takes_each_corner_at_its_band():
 
 def test_icp_table_interpolates_between_bands():
     slow, fast = recorded("ss"), recorded("ff")
-    table = model.design_icp_table([slow, fast])
+    table = designed(("ss", "ff"))
     n = 8
     low, high = model.pick_band(slow, n), model.pick_band(fast, n)
     a, b = table[n][low], table[n][high]
@@ -332,8 +339,7 @@ def test_icp_table_interpolates_between_bands():
 
 
 def test_icp_table_ignores_the_order_of_corners():
-    corners = [recorded(name) for name in ("tt", "ss", "ff")]
-    assert model.design_icp_table(corners) == model.design_icp_table(corners[::-1])
+    assert designed(("ss", "ff")) == designed(("ff", "ss"))
 
 
 def test_icp_table_needs_a_corner():
@@ -349,9 +355,8 @@ def test_icp_code_refuses_a_code_outside_the_table(n, band):
 
 def test_icp_table_is_the_design_from_its_parameters():
     """The committed table is what tools/icp_table.py makes from its recorded parameters."""
-    corners = [recorded(name) for name in ("tt", "ss", "ff")]
-    assert model.design_icp_table(corners) == model.ICP_TABLE
-    for params in corners:
+    assert designed(("tt", "ss", "ff")) == model.ICP_TABLE
+    for params in map(recorded, ("tt", "ss", "ff")):
         summary = model.loop_summary(params)
         print(f"{params.corner}: {summary['bw_min'] / 1e6:.2f} to {summary['bw_max'] / 1e6:.2f} MHz, "
               f"{summary['pm_min']:.1f} deg")
@@ -591,3 +596,10 @@ def test_sampling_spur_keeps_the_largest_of_the_family(monkeypatch, order):
     monkeypatch.setattr(model, "sampling_sidebands", lambda *args, **kwargs: dict(items))
     spur = model.sampling_spur(recorded("tt"))
     assert (spur["worst_multiple"], spur["worst_dbc"], spur["reference_dbc"]) == (2, -47.5, -41.0)
+
+
+def test_tuning_is_fitted_again_after_a_change():
+    params = Params.typical()
+    before = params.frequency(8, 0.6)
+    params.band_freq = [[2 * value for value in row] for row in params.band_freq]
+    assert params.frequency(8, 0.6) == pytest.approx(2 * before)

@@ -202,12 +202,22 @@ In LOCKED, one cycle in 16 is a sampling cycle with the switch held off and the 
 | 2 | STATUS | [3:0] state, [4] lock, [5] lost (sticky, write 1 to clear), [6] cal_fail, [7] err (sticky, write 1 to clear) |
 | 3 | BAND | band code; written value used in manual mode, reads the live code |
 | 4 | TRIM | trim code; as BAND |
-| 5 | ICP | pump units; as BAND. The sequencer takes 10 units at every N. |
+| 5 | ICP | pump units; written value used in manual mode, reads the live code, which outside manual mode is the ICP table's entry for N and the band one reference cycle earlier (after reset 8, from N = 8 and band 8) |
 | 6 | SETTLE | wait after count lock in units of 16 cycles, reset 40 |
 
 State codes are 0 IDLE, 1 BIAS, 2 BAND, 3 PAIR, 4 COUNT_LOCK, 5 SETTLE, 6 COARSE, 7 FINE, 8 VERIFY, 9 LOCKED, 10 FAIL and 11 MANUAL. The reset values of CTRL, DIV, BAND, TRIM and ICP are parameters of `maupil_logic`, which the transistor loop bench uses to start in manual mode with the codes loaded.
 
-The ICP table holds 10 units at every N. The ring's gain scales with the band's frequency, so K_p·T is nearly flat over N. With 10 units the CI run's model bench gives K_p·T from 0.074 (ff, N = 10, the weakest) to 0.124 (ss, N = 7), and C_i of 27.5 pF keeps the margin at ff above 45° while the bandwidth at ss stays below 5 MHz (doc/failures/loop-margin-merged.md).
+ICP comes from a table indexed by N and by the band code. At a given N the band that the search ends on marks the corner (at N = 8 band 2 at ss, 5 at tt and 12 at ff), and K_p·T follows the corner through the proportional pump's current and R_p: with 10 units at every corner it ran from 0.074 at ff to 0.101 at ss at N = 8, which left 45.7° of margin at ff. The table gives each corner's own band the code that keeps that corner's margin and bandwidth, both modes, farthest inside the project's design rows (at least 50° and 1.0 to 4.5 MHz), and interpolates along the band code between those bands, holding the end codes beyond them. tools/icp_table.py designs it from the model bench's parameters at tt, ss and ff and prints it for the model (maupil/model.py), the RTL (rtl/maupil_sequencer.sv) and the bring-up code (bringup/maupil_regs.h); the tests hold all three to the design from the recorded parameters in tests/cases/icp_design (model bench, CI run of da32d88, extracted ring).
+
+| N | band 0 to 15 |
+|---|---|
+| 6 | 7 7 7 7 7 7 7 8 8 8 9 9 10 10 11 11 |
+| 7 | 7 7 7 7 8 8 9 9 10 10 11 11 12 12 13 13 |
+| 8 | 8 8 8 8 9 9 10 10 11 11 12 12 13 13 13 13 |
+| 9 | 8 8 9 9 10 11 11 12 13 13 14 14 14 14 14 14 |
+| 10 | 8 9 9 10 11 12 12 13 14 14 14 14 14 14 14 14 |
+
+On those parameters the model gives 2.63 to 4.01 MHz and 52.3° at tt, 2.31 to 3.30 MHz and 56.7° at ss, and 3.23 to 4.46 MHz and 50.2° at ff, over N and both modes. ff is the narrow corner: its integral share K_I·T is high against (K_p·T)², so the code that brings its margin to 50° brings its bandwidth with injection near 4.5 MHz, and no code gives both more room.
 
 ## Logic flow
 
@@ -383,10 +393,10 @@ bringup/ holds the C power-up sequence that the host runs on the logic's registe
 1. It writes CTRL = 0x00, which stops the sequencer with the loop open and injection off, and clears lost and err (STATUS = 0xA0).
 2. It waits 600 reference cycles for the bias. Stopping the sequencer cuts the logic's own bias wait short, so the program waits as long as the logic does.
 3. It writes DIV = N and reads STATUS. If err is set, N was refused and the program stops.
-4. It reads DIV and ICP back. The logic sets ICP from N, so the program checks it against its own copy of the logic's ICP table (10 units at every N, in bringup/maupil_regs.h), which must be changed together with the RTL.
+4. It reads DIV back.
 5. It writes CTRL = 0x0D (start, allow_inj and track).
 6. It polls STATUS after every 128 reference cycles. LOCKED (state 9 with lock set) must hold for 8 polls in a row, cal_fail ends the run, and lost (sticky) is cleared and followed by CTRL = 0x0F (restart) at most twice. 64 polls in one attempt without an outcome are a time-out.
-7. It reads BAND and TRIM for its report. TRIM is the live code, which in a sampling cycle is the code being sampled rather than the running code.
+7. It reads BAND, TRIM and ICP. TRIM is the live code, which in a sampling cycle is the code being sampled rather than the running code. Once locked, ICP must be the ICP table's entry for N and the band read, from the program's own copy of the table in bringup/maupil_regs.h, which tools/icp_table.py writes with the RTL's.
 
 Every outcome has its own exit code and one report line on stderr:
 
@@ -398,7 +408,7 @@ Every outcome has its own exit code and one report line on stderr:
 | 3 | cal_fail | `maupil: cal_fail: N = 8, status = 0x4a, band = 0, trim = 0x80, polls = 20, restarts = 0` |
 | 4 | time-out | `maupil: time-out: N = 8, status = 0x04, polls = 64, restarts = 0` |
 | 5 | lost beyond its restarts | `maupil: lost: N = 8, status = 0x39, polls = 3, restarts = 2` |
-| 6 | DIV or ICP read back wrong | `maupil: readback: N = 9, DIV = 9, ICP = 9, ICP expected = 10` |
+| 6 | DIV read back wrong, or ICP once locked not the table's entry | `maupil: readback: N = 9, DIV = 9, band = 7, ICP = 11, ICP expected = 12` |
 | 7 | bad argument | `maupil: usage: maupil_bringup N (0 to 255)` |
 
 The pipe shim (bringup/maupil_shim_pipe.c) writes one request line on stdout for each access and waits for one answer line on stdin. Numbers are decimal, and any other answer, or none, ends the program with exit 1.

@@ -90,7 +90,7 @@ Addresses 7 to 15 read 0 and ignore writes. Reset values below are those of the 
 | 2 | STATUS | [3:0] state, [4] lock, [5] lost, [6] cal_fail, [7] err | 0x01 | lost and err are sticky, and a write of 1 to the bit clears them. state is BIAS after reset with the default CTRL. |
 | 3 | BAND | [3:0] band | {{ rtl maupil_logic BAND_RESET }} | Reads the live band code. A written value is used in manual mode. |
 | 4 | TRIM | [7:0] trim | {{ rtl maupil_logic TRIM_RESET }} | As BAND, for the trim code |
-| 5 | ICP | [3:0] icp | {{ rtl maupil_logic ICP_RESET }} | As BAND, for the pump units. The sequencer uses 10 units at every N, so the live code reads 10 outside manual mode. |
+| 5 | ICP | [3:0] icp | {{ rtl icp after reset }} | Reads the live pump units. A written value is used in manual mode. Outside manual mode the sequencer takes the ICP table's entry for N and the band of the cycle before, so after reset the read gives the entry for the reset N and band. |
 | 6 | SETTLE | [7:0] settle | {{ rtl maupil_logic SETTLE_RESET }} | wait after count lock, in units of 16 reference cycles |
 
 The state codes are 0 IDLE, 1 BIAS, 2 BAND, 3 PAIR, 4 COUNT_LOCK, 5 SETTLE, 6 COARSE, 7 FINE, 8 VERIFY, 9 LOCKED, 10 FAIL and 11 MANUAL.
