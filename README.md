@@ -13,7 +13,7 @@ Maupil is the core clock multiplier of a many-core accelerator on IHP SG13G2. It
               └─► late0, late1 ──► logic (clk = ref) ◄── fb
 ```
 
-Every analog block exists as transistors, the logic as RTL, and the loop model in Python. The injected ring (the ring with its capacitor bank, the pull-down switch with its limiter, and the output buffer) is drawn in Magic, checked and extracted, and every bench simulates its extraction. The logic goes through the stock OpenROAD flow, C bring-up code runs the power-up sequence against the logic and the model, and doc/datasheet.md reports every row. The CI run of commit cb3b181 ends SIGNOFF PASS on both configurations, signoff/maupil_ring.toml (the drawn cell) and signoff/maupil.toml (every row of the specification at tt, ss and ff, the range rows and the pump match at -40 and 125 °C and 1.14 and 1.26 V at every corner, and the four planted faults caught). Two of the project's own rows at corner crossings outside CI stay unmet after three recorded attempts, and signoff/pending lists them with their best figures.
+Every analog block exists as transistors, the logic as RTL, and the loop model in Python. The injected ring (the ring with its capacitor bank, the pull-down switch with its limiter, and the output buffer) is drawn in Magic, checked and extracted, and every bench simulates its extraction. The logic goes through the stock OpenROAD flow, C bring-up code runs the power-up sequence against the logic and the model, and doc/datasheet.md reports every row. The CI run of commit cb3b181 ends SIGNOFF PASS on both configurations, signoff/maupil_ring.toml (the drawn cell) and signoff/maupil.toml (every row of the specification at tt, ss and ff, the range rows and the pump match at -40 and 125 °C and 1.14 and 1.26 V at every corner, and the four planted faults caught). Two of the project's own rows at corner crossings outside CI stay unmet after four recorded attempts, and signoff/pending lists them with their best figures.
 
 ## Results
 
@@ -360,7 +360,7 @@ The range rows and the pump match run in CI at -40 and 125 °C and at 1.14 and 1
 | ss_passives_fast | ss, 1.14 V, 125 °C, bcs | f_min 248.0 MHz, f_max 1270.5 MHz, overlap 84.9%, narrowest band 79.8% | match 4.95% | hold 0.009 mV, pulse balance 10.48% (pump_pulse_balance missed) |
 | ff_passives_slow | ff, 1.26 V, -40 °C, wcs | f_min 214.5 MHz, f_max 2269.2 MHz, overlap 89.8%, narrowest band 172.1% | match 2.91% | hold 0.007 mV, pulse balance 1.07% |
 
-The duty, spe and loop benches were not run at the crossings. Three attempts at cp_prop's pulse balance at the two hot crossings (stiffer cascode levels, wider dn drivers, stronger drivers) each broke another corner or made the crossing worse, and the pumps were left as they are (doc/failures/cp_prop-pulse-balance-crossings.md).
+The duty, spe and loop benches were not run at the crossings. Three attempts at cp_prop's pulse balance at the two hot crossings (stiffer cascode levels, wider dn drivers, stronger drivers) each broke another corner or made the crossing worse. A fourth, a bias for cp_prop whose current rises less with temperature, met ff_hot_low (6.34%) but left ss_passives_fast at 10.16% and pump_match at 4.999% at ss and -40 °C. The pumps and the bias were left as they are (doc/failures/cp_prop-pulse-balance-crossings.md).
 
 The 16 mismatch samples of the duty and spe benches were run at ss and ff on the extracted ring, on commit c0ca315, for two draws of seeds: the draw that CI uses at tt (`make mismatch-corners`, that is `signoff sim signoff/maupil.toml duty spe --corner ss,ff --seed 0`, seeds 1 to 16) and another (`--seed 1`, seeds 10001 to 10016), each with `-j 4`, the two side by side. Every one of the 128 samples gave a figure:
 
@@ -484,4 +484,4 @@ The residual only takes values on the grid of fine steps, so it moves by whole s
 
 ## Open items
 
-The whole CI run took 38 minutes 40 seconds on commit 230bfc6, 80 s inside its 40 minutes, so a bench that grows by a few percent or a slower machine takes it over (doc/failures/ci-time.md). On a third seed draw at ss one spe sample gave no figure and one gave 44.88 ps, its samplers deciding 25 ps from nominal (Corner crossings; doc/failures/spe-mismatch-ss-seed2.md). The spe bench's injector table moves by about -9 ps in common (-4.5 to -16.4 ps) when its time step is halved, so its time-step convergence is still to be shown. Everything that is not met or not built yet is listed, with its reason, in signoff/pending, which CI prints. It holds the two crossing rows of cp_prop's pulse balance, which are run outside CI and stay unmet after three recorded attempts (see Corner crossings). It also holds the two spe samples of the third seed draw at ss.
+The whole CI run took 38 minutes 40 seconds on commit 230bfc6, 80 s inside its 40 minutes, so a bench that grows by a few percent or a slower machine takes it over (doc/failures/ci-time.md). On a third seed draw at ss one spe sample gave no figure and one gave 44.88 ps, its samplers deciding 25 ps from nominal (Corner crossings; doc/failures/spe-mismatch-ss-seed2.md). The spe bench's injector table moves by about -9 ps in common (-4.5 to -16.4 ps) when its time step is halved, so its time-step convergence is still to be shown. Everything that is not met or not built yet is listed, with its reason, in signoff/pending, which CI prints. It holds the two crossing rows of cp_prop's pulse balance, which are run outside CI and stay unmet after four recorded attempts (see Corner crossings). It also holds the two spe samples of the third seed draw at ss.
