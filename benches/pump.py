@@ -106,7 +106,7 @@ def balance_pct(early, late):
     return float(200 * abs(early - late) / (early + late))
 
 
-def main():
+def signoff_environment():
     try:
         header = Path(os.environ["SIGNOFF_HEADER"])
         netlist = Path(os.environ["SIGNOFF_NETLIST"])
@@ -117,26 +117,48 @@ def main():
     for path in (header, netlist):
         if not path.is_file():
             raise SystemExit(f"{path} is missing")
+    return header, netlist, folder, vdd
 
-    # Write the parameters and copy the deck
+
+def prepare(folder, deck, lines):
+    """Write the parameter file and copy the deck and its circuit beside it."""
     folder.mkdir(parents=True, exist_ok=True)
+    (folder / "pump_params.spice").write_text("\n".join(lines) + "\n")
+    for name in (deck, "pump_circuit.cir"):
+        shutil.copyfile(ROOT / "benches" / name, folder / name)
+
+
+def hold_bench():
+    """v_int and v_prop against v_mid with loop_en low, up held high and icp = 15."""
+    header, netlist, folder, vdd = signoff_environment()
+    prepare(folder, "pump_hold.cir", ["* pump hold bench parameters", f".include {header}", f".include {netlist}"])
+    say("running pump_hold.cir")
+    try:
+        _, cpu = spice.run((folder / "pump_hold.cir").read_text(), folder, "pump_hold")
+        say(f"pump_hold.cir took {cpu:.1f} CPU seconds")
+        hold = spice.read_table(folder / "pump_hold.txt", ["time", "v(v_int)", "v(v_prop)", "v(v_mid)"])
+        offsets = hold_offsets(hold["time"], hold["v(v_int)"], hold["v(v_prop)"], hold["v(v_mid)"])
+    except (spice.SimulationError, measure.MeasureError) as error:
+        raise SystemExit(f"pump hold bench failed: {error}")
+    print(f"hold_int_mv = {1e3 * offsets[0]:.3f}")
+    print(f"hold_prop_mv = {1e3 * offsets[1]:.3f}")
+    print(f"hold_mv = {1e3 * max(offsets):.3f}")
+    print(f"cpu_s = {cpu:.1f}")
+
+
+def pulse_bench():
+    """Charge slopes of both pumps with fb early and late, driven by the detector."""
+    header, netlist, folder, vdd = signoff_environment()
     schedule = pulse_schedule()
     period = 1 / REF_HZ
-    lines = ["* pump bench parameters", f".include {header}", f".include {netlist}",
-             f".csparam pulse_stop={START + (len(schedule) - 0.2) * period:.6e}",
-             f".csparam pulse_step={PULSE_STEP:g}", *pulse_sources(vdd, schedule), *pfd_enable(vdd)]
-    (folder / "pump_params.spice").write_text("\n".join(lines) + "\n")
-    shutil.copyfile(DECK, folder / "pump.cir")
-
-    # Run the hold and the pulse run
+    prepare(folder, "pump.cir", ["* pump bench parameters", f".include {header}", f".include {netlist}",
+                                 f".csparam pulse_stop={START + (len(schedule) - 0.2) * period:.6e}",
+                                 f".csparam pulse_step={PULSE_STEP:g}", *pulse_sources(vdd, schedule),
+                                 *pfd_enable(vdd)])
     say("running pump.cir")
     try:
         _, cpu = spice.run((folder / "pump.cir").read_text(), folder, "pump")
         say(f"pump.cir took {cpu:.1f} CPU seconds")
-
-        # Judge the hold
-        hold = spice.read_table(folder / "pump_hold.txt", ["time", "v(v_int)", "v(v_prop)", "v(v_mid)"])
-        offsets = hold_offsets(hold["time"], hold["v(v_int)"], hold["v(v_prop)"], hold["v(v_mid)"])
 
         # Charge slopes on each side of zero in pulse mode
         pulse = spice.read_table(folder / "pump_pulse.txt",
@@ -157,9 +179,6 @@ def main():
     except (spice.SimulationError, measure.MeasureError) as error:
         raise SystemExit(f"pump bench failed: {error}")
 
-    print(f"hold_int_mv = {1e3 * offsets[0]:.3f}")
-    print(f"hold_prop_mv = {1e3 * offsets[1]:.3f}")
-    print(f"hold_mv = {1e3 * max(offsets):.3f}")
     for pump in PUMPS:
         early, late, balance = slopes[pump]
         print(f"pulse_{pump}_early_ua = {1e6 * early:.3f}")
@@ -167,6 +186,15 @@ def main():
         print(f"pulse_balance_{pump}_pct = {balance:.3f}")
     print(f"pulse_balance_pct = {max(slope[2] for slope in slopes.values()):.3f}")
     print(f"cpu_s = {cpu:.1f}")
+
+
+def main():
+    if sys.argv[1:] == ["hold"]:
+        hold_bench()
+    elif sys.argv[1:] == []:
+        pulse_bench()
+    else:
+        raise SystemExit("usage: pump.py [hold]")
 
 
 if __name__ == "__main__":
