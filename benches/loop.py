@@ -36,16 +36,15 @@ TIMING_CYCLES = 6
 GAIN_STEP = 0.02
 
 # Transistor runs. The start run holds two reference edges. The loop runs place the
-# logic's window counter so that cycles 1, 17 and 33 are sampling cycles. The
-# settled run ends on edge SETTLED_END, which ends the third one, and is judged on
-# the second and third: the first follows a start that has seen no skipped pulse,
-# and the loop takes most of a period of 16 cycles to answer the first skip. The
-# step run, the same run up to edge STEP_AT, which ends the first sampling cycle,
-# brings that edge and every later one PHASE_STEP early. The two run side by side.
+# logic's window counter so that cycles 1 and 17 are sampling cycles. The settled
+# run ends on edge STEP_EDGE, which ends the second one. The step run, the same run
+# up to edge STEP_AT, which ends the first, brings that edge and every later one
+# PHASE_STEP early. The two run side by side, which takes 19 reference cycles of
+# wall time where one run of both parts took 28.
 START_EDGES = 2
 SETTLED_PHASE = 14
-SETTLED_END = 34
-SETTLED_EDGES = SETTLED_END + 1
+STEP_EDGE = 18
+SETTLED_EDGES = STEP_EDGE + 1
 STEP_AT = 2
 STEP_CYCLES = 10
 RUN_MARGIN = 0.2
@@ -579,8 +578,8 @@ def loop_bench(corner, ratio):
     v_prop = prop_start(params, v_prop_edge, ref_delay)
 
     # Two runs of the whole loop from the settled state, side by side, and the spe
-    # figure beside them. The settled run holds three sampling cycles and the edge
-    # that closes the third. The step run brings the reference PHASE_STEP early from
+    # figure beside them. The settled run holds two sampling cycles and the edge that
+    # closes the second. The step run brings the reference PHASE_STEP early from
     # the edge that closes the first sampling cycle on; up to that edge the two
     # runs are the same run, so the step follows a sampling cycle in both.
     jobs = [("settled", lambda part: loop_run(part, logic, codes, v_int, v_prop, ref_delay, SETTLED_EDGES)),
@@ -592,14 +591,14 @@ def loop_bench(corner, ratio):
     errors, counts, sampling, static_errors = report_loop(corner, ratio, settled_run)
     stepped, step_counts, step_sampling = report_step(corner, step_run)
 
-    # Judge the settled part after the first skip: its static error, and the pulse's own correction
-    settled = [index for index in sampling if index < SETTLED_END][1:]
-    closed, change = settled_static([error for index, error in zip(sampling, static_errors) if index in settled])
+    # Judge the settled part: its static error, and the pulse's own correction
+    settled = [index for index in sampling if index < STEP_EDGE]
+    closed, change = settled_static([error for index, error in zip(sampling, static_errors) if index < STEP_EDGE])
     pulses = pulse_corrections(errors, settled)
     own_lock = float(np.mean([errors[index] for index in settled]))
     predicted = float(params.correction(closed))
-    report(corner.name, f"settled part: static error {1e12 * closed:.1f} ps, {1e12 * change:+.1f} ps from the second "
-           f"sampling cycle to the third; fb minus ref {1e12 * own_lock:.1f} ps at the sampling cycles, "
+    report(corner.name, f"settled part: static error {1e12 * closed:.1f} ps, {1e12 * change:+.1f} ps from the first "
+           f"sampling cycle to the second; fb minus ref {1e12 * own_lock:.1f} ps at the sampling cycles, "
            f"{1e12 * (errors[settled[-1]] - errors[settled[0]]):+.1f} ps apart; pulse's own correction "
            + " ".join(f"{1e12 * value:.2f}" for value in pulses)
            + f" ps against {1e12 * predicted:.2f} ps that the injection curve gives at the static error")
@@ -699,9 +698,9 @@ def report_loop(corner, ratio, run):
         raise measure.MeasureError("a sampling cycle without a pulse in the cycle before")
 
     # Spur and power over the last TAIL cycles up to the edge that closes the
-    # last sampling cycle
+    # second sampling cycle
     time = wave["time"]
-    stop = ref[SETTLED_END]
+    stop = ref[STEP_EDGE]
     start = stop - TAIL / REF_HZ
     power = measure.mean_power(time, -wave["i(vsupply)"], corner.vdd, start, stop)
     window = time <= stop

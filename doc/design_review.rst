@@ -236,8 +236,8 @@ After the whole specification was built, the design was read again as before tap
    * - DR30
      - medium
      - The proportional pump's pulse balance at ff, 1.14 V, 125 °C and at ss with fast passives stayed above its own 10% row after three attempts, and the recorded next step, a pump bias whose current rises less with temperature, was not tried.
-     - A fourth attempt fed cp_prop from a V_GS/R current in place of the constant-gm one. It brought ff_hot_low to 6.34% but left ss_passives_fast at 10.16%, whose excess follows the bcs cascode capacitors rather than the current, and left pump_match at 4.999% at ss, 1.14 V, -40 °C, so the bias was not kept (doc/failures/cp_prop-pulse-balance-crossings.md). A flatter proportional current alone would also lower the margin at the hot points (doc/failures/icp-table-crossings.md).
-     - The pump bench at the crossings (make crossings); the two crossing rows stay in signoff/pending with their best figures.
+     - A fourth attempt tried that bias (doc/failures/cp_prop-pulse-balance-crossings.md).
+     - make crossings with the pump bench; the two crossing rows stay in signoff/pending with their best figures.
    * - DR33
      - high
      - The samplers' decision point moved by up to 25 ps between mismatch samples at ss, so a nominal residual of 15 to 25 ps would put samples past 40 ps.

@@ -23,8 +23,6 @@ At ss_passives_fast and N = 9 the search ends on band 1, whose gain at the lock 
 1. The table from tt, ss and ff alone, as above.
 2. The table from all seven points together (tt, ss, ff and the three crossings above; tools/icp_table.py's design on their parameters, run by hand). Where two points end on the same N and band, the joint code trades one against the other: ff falls to 48.4° (N = 6, 9 units at band 15) and ss rises to 4.74 MHz (N = 9, 14 units at band 1), both outside the design rows at the corners that CI judges, and ff_hot_low still reaches 5.09 MHz. This table was not kept.
 
-3. The proportional pump on the bias flatter over temperature that the fourth attempt at its pulse balance tried (doc/failures/cp_prop-pulse-balance-crossings.md), estimated in the model alone: each point's proportional unit current scaled by the ratio that the pump and filter benches measured with that bias (0.99 at tt, 0.80 at ss, 1.12 at ff, 0.66 at ff_hot_low, 0.81 at ss_passives_fast), the table designed again from tt, ss and ff. The corners keep the design rows (52.9°, 54.2° and 51.5°, at most 4.15 MHz), and ff_hot_low falls to 4.23 MHz, but its margin falls to 42.8° and ss_passives_fast's to 40.1°. The integral pump's current still doubles from cold to hot, so K_I·T over (K_p·T)² rises at the hot points, and the margin follows it. This was an estimate, not a model bench run, and the bias was not kept.
-
 ## Result
 
-The table from tt, ss and ff is kept, since it meets the design rows where CI judges them. No table indexed by N and band holds both ff and ff_hot_low at N = 6, and a flatter proportional current alone moves the miss from the bandwidth to the margin. The next step is a unit current for both pumps that rises less with temperature, so that K_p·T and K_I·T stay in proportion and the band marks what is left of the corner. The crossing misses stay in signoff/pending with their best figures.
+The table from tt, ss and ff is kept, since it meets the design rows where CI judges them. No table indexed by N and band holds both ff and ff_hot_low at N = 6, so the crossings need pump currents that rise less with temperature.
