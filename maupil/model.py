@@ -481,12 +481,19 @@ DESIGN_MARGIN = 50.0
 # ff of the CI run of da32d88 (tests/cases/icp_design); the logic's RTL and the
 # bring-up code hold the same table.
 ICP_TABLE = {
-    6: (7, 7, 7, 7, 7, 7, 7, 8, 8, 8, 9, 9, 10, 10, 11, 11),
-    7: (7, 7, 7, 7, 8, 8, 9, 9, 10, 10, 11, 11, 12, 12, 13, 13),
-    8: (8, 8, 8, 8, 9, 9, 10, 10, 11, 11, 12, 12, 13, 13, 13, 13),
-    9: (8, 8, 9, 9, 10, 11, 11, 12, 13, 13, 14, 14, 14, 14, 14, 14),
-    10: (8, 9, 9, 10, 11, 12, 12, 13, 14, 14, 14, 14, 14, 14, 14, 14),
+    6: (10, 10, 10, 10, 10, 10, 10, 10, 10, 10, 10, 10, 11, 11, 11, 11),
+    7: (10, 10, 10, 10, 10, 10, 10, 10, 10, 11, 11, 12, 12, 12, 13, 13),
+    8: (10, 10, 10, 10, 10, 10, 10, 11, 11, 12, 12, 13, 13, 13, 13, 13),
+    9: (10, 10, 10, 10, 10, 11, 11, 12, 13, 13, 14, 14, 14, 14, 14, 14),
+    10: (10, 10, 10, 10, 11, 12, 12, 13, 14, 14, 14, 14, 14, 14, 14, 14),
 }
+
+
+# The least code in the table. The integral node's leakage at ss and 125 C needs
+# a net pump charge a cycle, which moves the lock point by its charge over the
+# pump current: fb minus ref settled at 22.9 ps with 8 units against 18.8 ps with
+# 10 in the loop bench's settling runs at ss, and the static phase error follows.
+ICP_LEAST = 10
 
 
 def icp_code(n, band):
@@ -681,12 +688,12 @@ def icp_score(figures):
     return min(scores)
 
 
-def best_icp(corners, n, bands=None):
-    """The code at N that keeps the corners' figures, both modes, farthest inside the
-    design rows, each corner at the band given for it or else its own pick."""
+def best_icp(corners, n, bands=None, least=1):
+    """The code from least up at N that keeps the corners' figures, both modes, farthest
+    inside the design rows, each corner at the band given for it or else its own pick."""
     bands = [pick_band(params, n) for params in corners] if bands is None else bands
     best = None
-    for icp in range(1, 16):
+    for icp in range(least, 16):
         figures = []
         for params, band in zip(corners, bands):
             figures += [loop_figures(params, band, icp, n, inj_en) for inj_en in (0, 1)]
@@ -701,19 +708,19 @@ def design_icp(corners):
     return {n: best_icp(corners, n) for n in RATIOS}
 
 
-def design_icp_table(corners):
+def design_icp_table(corners, least=ICP_LEAST):
     """ICP by N and band from the corners' parameters.
 
-    The band that a corner's search ends on gets the code that suits every corner
-    ending there. Bands between those are interpolated along the band code and
-    rounded, and bands beyond the outermost hold its code.
+    The band that a corner's search ends on gets the code from least up that suits
+    every corner ending there. Bands between those are interpolated along the band
+    code and rounded, and bands beyond the outermost hold its code.
     """
     if not corners:
         raise ValueError("the ICP table needs the parameters of one corner or more")
     table = {}
     for n in RATIOS:
         picks = [pick_band(params, n) for params in corners]
-        fixed = {band: best_icp([params for params, pick in zip(corners, picks) if pick == band], n)
+        fixed = {band: best_icp([params for params, pick in zip(corners, picks) if pick == band], n, least=least)
                  for band in set(picks)}
         known = sorted(fixed)
         codes = np.interp(range(BANDS), known, [fixed[band] for band in known])

@@ -308,14 +308,14 @@ def recorded(name):
 
 
 @functools.lru_cache(maxsize=None)
-def designed(names):
+def designed(names, least=model.ICP_LEAST):
     """The ICP table designed from the recorded corners named, in that order."""
-    return model.design_icp_table([recorded(name) for name in names])
+    return model.design_icp_table([recorded(name) for name in names], least)
 
 
 def test_icp_table_takes_each_corner_at_its_band():
     slow, fast = recorded("ss"), recorded("ff")
-    table = designed(("ss", "ff"))
+    table = designed(("ss", "ff"), 1)
     for n in model.RATIOS:
         low, high = model.pick_band(slow, n), model.pick_band(fast, n)
         print(f"N {n}: bands {low} and {high}, codes {table[n]}")
@@ -329,13 +329,23 @@ def test_icp_table_takes_each_corner_at_its_band():
 
 def test_icp_table_interpolates_between_bands():
     slow, fast = recorded("ss"), recorded("ff")
-    table = designed(("ss", "ff"))
+    table = designed(("ss", "ff"), 1)
     n = 8
     low, high = model.pick_band(slow, n), model.pick_band(fast, n)
     a, b = table[n][low], table[n][high]
     assert b - a >= 3
     for band in range(low + 1, high):
         assert table[n][band] == int(np.floor(a + (b - a) * (band - low) / (high - low) + 0.5))
+
+
+def test_icp_table_holds_its_least_code():
+    table = designed(("ss", "ff"))
+    free = designed(("ss", "ff"), 1)
+    for n in model.RATIOS:
+        band = model.pick_band(recorded("ss"), n)
+        assert min(table[n]) == model.ICP_LEAST
+        assert free[n][band] < model.ICP_LEAST
+        assert table[n][band] == model.ICP_LEAST
 
 
 def test_icp_table_ignores_the_order_of_corners():

@@ -211,11 +211,11 @@ ICP comes from a table indexed by N and by the band code. At a given N the band 
 
 | N | band 0 to 15 |
 |---|---|
-| 6 | 7 7 7 7 7 7 7 8 8 8 9 9 10 10 11 11 |
-| 7 | 7 7 7 7 8 8 9 9 10 10 11 11 12 12 13 13 |
-| 8 | 8 8 8 8 9 9 10 10 11 11 12 12 13 13 13 13 |
-| 9 | 8 8 9 9 10 11 11 12 13 13 14 14 14 14 14 14 |
-| 10 | 8 9 9 10 11 12 12 13 14 14 14 14 14 14 14 14 |
+| 6 | 10 10 10 10 10 10 10 10 10 10 10 10 11 11 11 11 |
+| 7 | 10 10 10 10 10 10 10 10 10 11 11 12 12 12 13 13 |
+| 8 | 10 10 10 10 10 10 10 11 11 12 12 13 13 13 13 13 |
+| 9 | 10 10 10 10 10 11 11 12 13 13 14 14 14 14 14 14 |
+| 10 | 10 10 10 10 11 12 12 13 14 14 14 14 14 14 14 14 |
 
 On those parameters the model gives 2.63 to 4.01 MHz and 52.3° at tt, 2.31 to 3.30 MHz and 56.7° at ss, and 3.23 to 4.46 MHz and 50.2° at ff, over N and both modes. ff is the narrow corner: its integral share K_I·T is high against (K_p·T)², so the code that brings its margin to 50° brings its bandwidth with injection near 4.5 MHz, and no code gives both more room.
 
@@ -266,9 +266,10 @@ Every bench includes the corner's header and the netlist of its cells from signo
 |---|---|---|
 | ring | the ring with its divider, buffer, the injector's samplers and the bias, at -40 and 125 °C and 1.14 and 1.26 V at every corner: a probe of bands 0 and 15 times the points, then bands 0 and 1 at v_mid and every band at v_int = 0.3 and 0.9 V (benches/loop_tuning.cir, each point from its own operating point, its rate read from both edge senses over about two periods at 28 steps a period) | f_min_mhz, f_max_mhz, overlap_min_pct, band_width_min_pct, code0_step_pct |
 | ring, drawn cell alone (signoff/maupil_ring.toml, `ring.py --alone`) | the drawn cell in maupil_osc with the divider's and the bias's schematic netlists from build/netlist, the samplers' loads and the wires of spice/core.spice, as in the ring bench, at -40 and 125 °C and 1.14 and 1.26 V at every corner: band 0 at v_int = 0.9 V and v_prop at v_mid, probed and then run as the ring bench's fine points (benches/ring_alone.cir). On the schematic it gives the ring bench's f_max_mhz, so on the extraction the two differ by the cell's wiring alone. | f_max_mhz |
-| pump | bias, detector and both pumps with the ring as their load: the hold with loop_en low, and the charge of detector pulses at fb - ref of ±20 and ±40 ps, with the detector started from reset and steps of at most 5 ps | hold_mv, pulse_balance_pct |
+| pump | bias, detector and both pumps with the ring as their load (benches/pump_circuit.cir): the charge of detector pulses at fb - ref of ±20 and ±40 ps, with the detector started from reset and steps of at most 5 ps | pulse_balance_pct |
+| pump_hold | the same circuit with loop_en low, up held high and icp = 15 for 100 ns (benches/pump_hold.cir, `benches/pump.py hold`) | hold_mv |
 | pump_dc | bias, both pumps and the drawn ring, at -40 and 125 °C and 1.14 and 1.26 V at every corner: DC sweeps of both forced outputs from 0.3 to 0.9 V in 25 mV steps, idle, with up held and with dn held, at icp = 8 and 15 | match_pct |
-| model | the pumps, the ring's bands at v_mid and the tuning of the bands that N = 6 to 10 pick, the detector's charge balance, the injector's delay at every coarse code and at fine codes 31 and 255, the samplers' decision point in the band that N = 8 picks (the spe bench's own free run and walk), and the injection correction on transistors with the injection bench's sweep (benches/injection.py); then the logic's RTL around the plant from reset to LOCKED at every N, which gives the lock time and the trim's residual, the model at every N with β at that residual, and the jitter estimate (benches/jitter.py) | bw_min_mhz, bw_max_mhz, pm_min_deg, lock_us, jitter_ps, fine_coarse_ratio_min, trim_residual_ps |
+| model | the pumps, the ring's bands at v_mid and the tuning of the bands that N = 6 to 10 pick, the detector's charge balance, the injector's delay at every coarse code and at fine codes 31 and 255, the samplers' decision point in the band that N = 8 picks (the spe bench's own free run and walk), and the injection correction on transistors with the injection bench's sweep (benches/injection.py); then the logic's RTL around the plant from reset to LOCKED at every N, which gives the lock time and the trim's residual, the model at every N in both modes with β at that residual and ICP from the table at the band picked, the sidebands of the sampling cycle, and the jitter estimate (benches/jitter.py) | bw_min_mhz, bw_max_mhz, pm_min_deg, lock_us, jitter_ps, fine_coarse_ratio_min, trim_residual_ps, sampling_spur_dbc |
 | filter | the model bench's pump deck alone (benches/model_pump.cir): both pumps' unit currents at icp = 8 and the filter's R_p, C_p and C_i from the admittances of v_prop and v_int at 10 MHz with the pumps off, in seconds a corner | r_prop_kohm, c_prop_pf, c_int_pf, i_int_unit_ua, i_prop_unit_ua, prop_step_mv |
 | pulse | the injection bench's band pick and probe alone: one injected pulse at the base trim code after a reference edge that only retimes the enable, about 50 CPU s a corner; its runs are the injection bench's in the run store | width_ps (row pulse_width, at least 80 ps, the lower end of the architecture's 80 to 150 ps at 800 MHz), width_per_stage_delay, injector_delay_ps |
 | injection | the ring, injector, divider and bias in the band that a binary search picks for 800 MHz (free runs with ref held low), one probe pulse for the injector's delay and width, then the correction of one pulse against the ring's error from -35 to +50 ps in about 6 ps steps (see Injection bench) | slope_min, the curve, pulse_width_ps, injector_delay_ps, unclean_pulses |
@@ -276,6 +277,7 @@ Every bench includes the corner's header and the netlist of its cells from signo
 | duty | the ring, injector and buffer with the bias and divider, in the bands that its own tuning run picks for N = 6, 8 and 10 (the logic's nearest-band rule), free-running first, then injected 40 ps before and after the ring's own edge, with every probe timed from the tuned period | min_pct, max_pct |
 | spe | the band that its own tuning run picks for N = 8, the detector's charge balance, the divider delay, the injector's coarse codes and fine bits (each code held two cycles and read in the second), and the samplers' decision point from a walk of x0 past the pulse with the switch off; then the logic's RTL searches the trim on those tables | after_trim_ps, before_trim_ps |
 | logic | cocotb on Icarus: the RTL closed around the model's plant, one case for each review finding that the logic covers | failures, cal_fail_flagged |
+| loss | the logic bench's case r23_frequency_error alone (`benches/logic.py --case r23_frequency_error`) | failures |
 | reset | Icarus: every output of `maupil_logic` after reset, and after a preset start | unknown_outputs |
 | bringup | the C bring-up program against the RTL around the model's plant, over the pipe shim (see Bring-up code) | failures, locked, cases |
 
