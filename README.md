@@ -207,7 +207,7 @@ In LOCKED, one cycle in 16 is a sampling cycle with the switch held off and the 
 
 State codes are 0 IDLE, 1 BIAS, 2 BAND, 3 PAIR, 4 COUNT_LOCK, 5 SETTLE, 6 COARSE, 7 FINE, 8 VERIFY, 9 LOCKED, 10 FAIL and 11 MANUAL. The reset values of CTRL, DIV, BAND, TRIM and ICP are parameters of `maupil_logic`, which the transistor loop bench uses to start in manual mode with the codes loaded.
 
-ICP comes from a table indexed by N and by the band code. At a given N the band that the search ends on marks the corner (at N = 8 band 2 at ss, 5 at tt and 12 at ff), and K_p·T follows the corner through the proportional pump's current and R_p: with 10 units at every corner it ran from 0.074 at ff to 0.101 at ss at N = 8, which left 45.7° of margin at ff. The table gives each corner's own band the code that keeps that corner's margin and bandwidth, both modes, farthest inside the project's design rows (at least 50° and 1.0 to 4.5 MHz), and interpolates along the band code between those bands, holding the end codes beyond them. tools/icp_table.py designs it from the model bench's parameters at tt, ss and ff and prints it for the model (maupil/model.py), the RTL (rtl/maupil_sequencer.sv) and the bring-up code (bringup/maupil_regs.h); the tests hold all three to the design from the recorded parameters in tests/cases/icp_design (model bench, CI run of da32d88, extracted ring).
+ICP comes from a table indexed by N and by the band code. At a given N the band that the search ends on marks the corner (at N = 8 band 2 at ss, 5 at tt and 12 at ff), and K_p·T follows the corner through the proportional pump's current and R_p: with 10 units at every corner it ran from 0.074 at ff to 0.101 at ss at N = 8, which left 45.7° of margin at ff. The table gives each corner's own band the code from 10 units up that keeps that corner's margin and bandwidth, both modes, farthest inside the project's design rows (at least 50° and 1.0 to 4.5 MHz), and interpolates along the band code between those bands, holding the end codes beyond them. It never goes below 10 units, because the integral node's leakage at ss and 125 °C needs a net pump charge a cycle: with 8 units the loop bench's settling run put the lock point 4.1 ps later than with 10, and the static phase error with it (doc/failures/loop-closed-static.md). tools/icp_table.py designs the table from the model bench's parameters at tt, ss and ff and prints it for the model (maupil/model.py), the RTL (rtl/maupil_sequencer.sv) and the bring-up code (bringup/maupil_regs.h); the tests hold all three to the design from the recorded parameters in tests/cases/icp_design (model bench, CI run of da32d88, extracted ring).
 
 | N | band 0 to 15 |
 |---|---|
@@ -217,7 +217,7 @@ ICP comes from a table indexed by N and by the band code. At a given N the band 
 | 9 | 10 10 10 10 10 11 11 12 13 13 14 14 14 14 14 14 |
 | 10 | 10 10 10 10 11 12 12 13 14 14 14 14 14 14 14 14 |
 
-On those parameters the model gives 2.63 to 4.01 MHz and 52.3° at tt, 2.31 to 3.30 MHz and 56.7° at ss, and 3.23 to 4.46 MHz and 50.2° at ff, over N and both modes. ff is the narrow corner: its integral share K_I·T is high against (K_p·T)², so the code that brings its margin to 50° brings its bandwidth with injection near 4.5 MHz, and no code gives both more room.
+On those parameters the model gives 2.79 to 4.40 MHz and 53.3° at tt, 2.80 to 4.33 MHz and 59.0° at ss, and 3.23 to 4.46 MHz and 50.2° at ff, over N and both modes. ff is the narrow corner: its integral share K_I·T is high against (K_p·T)², so the code that brings its margin to 50° brings its bandwidth with injection near 4.5 MHz, and no code gives both more room. The band does not see temperature, while both pumps' currents about double from -40 to 125 °C, so at the crossings outside CI the table does not hold every row (Corner crossings).
 
 ## Logic flow
 
@@ -361,6 +361,17 @@ The range rows and the pump match run in CI at -40 and 125 °C and at 1.14 and 1
 | ff_hot_low | ff, 1.14 V, 125 °C, bcs | f_min 437.3 MHz, f_max 2021.9 MHz, overlap 78.6%, narrowest band 54.0% | match 4.35% | hold 0.007 mV, pulse balance 12.51% (pump_pulse_balance missed) |
 | ss_passives_fast | ss, 1.14 V, 125 °C, bcs | f_min 248.0 MHz, f_max 1270.5 MHz, overlap 84.9%, narrowest band 79.8% | match 4.95% | hold 0.009 mV, pulse balance 10.48% (pump_pulse_balance missed) |
 | ff_passives_slow | ff, 1.26 V, -40 °C, wcs | f_min 214.5 MHz, f_max 2269.2 MHz, overlap 89.8%, narrowest band 172.1% | match 2.91% | hold 0.007 mV, pulse balance 1.07% |
+
+The model bench runs at the crossings too, with the ICP table (`signoff sim benches/crossings.toml model --corner ss_cold,ff_hot_low,ss_passives_fast,ff_passives_slow -j 4`, commit 54f7320, extracted ring; model figures on parameters measured at the crossing):
+
+| crossing | bandwidth, both modes and every N | phase margin | jitter | sampling-cycle sideband | lock time | trim's residual |
+|---|---|---|---|---|---|---|
+| ss_cold | no figure: the spe free run found no pulse in the reference cycle of trim code 24 (commit e602534) | | | | | |
+| ff_hot_low | 3.60 to 5.86 MHz (bandwidth_high and the design row missed) | 58.2° | 3.53 ps | -45.96 dBc | 22.69 µs | 10.79 ps |
+| ss_passives_fast | 2.20 to 4.77 MHz (the design row missed) | 44.4° at N = 9 (phase_margin and the design row missed) | 3.90 ps | -51.72 dBc | 22.69 µs | -1.75 ps |
+| ff_passives_slow | 2.75 to 4.06 MHz | 56.0° | 4.13 ps | -45.19 dBc | 22.88 µs | 22.21 ps |
+
+The band that the search ends on does not see temperature, and both pumps' unit currents about double from -40 to 125 °C (the proportional unit is 3.03 µA at ff and 6.81 µA at ff_hot_low), so at ff_hot_low the table's code is too high and at ss_passives_fast, where N = 9 ends on a band whose gain at its lock voltage is low, too low. With 10 units everywhere the same parameters give 5.47 MHz and 44.4°, so neither crossing held before the table either. Three attempts are recorded in doc/failures/icp-table-crossings.md, and the misses stay in signoff/pending. The next step is a unit current for both pumps that rises less with temperature.
 
 The duty, spe and loop benches were not run at the crossings. Three attempts at cp_prop's pulse balance at the two hot crossings (stiffer cascode levels, wider dn drivers, stronger drivers) each broke another corner or made the crossing worse. A fourth, a bias for cp_prop whose current rises less with temperature, met ff_hot_low (6.34%) but left ss_passives_fast at 10.16% and pump_match at 4.999% at ss and -40 °C. The pumps and the bias were left as they are (doc/failures/cp_prop-pulse-balance-crossings.md).
 

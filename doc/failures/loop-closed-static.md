@@ -38,3 +38,11 @@ The fix is open, because it lies in the spe bench and the model's plant: the spe
 ## Since the fix
 
 The spe bench now hands the plant the divider delay that puts its x0 edge where the walk finds it (commit 33e7760). The project's CI run of commit d2c032b ran the loop bench at tt, ss and ff and reported that nothing failed under the pending row closed_spe_difference, so the row met its 10 ps at every corner and came out of signoff/pending. The part of that run's output on record gives no figures; the README's results table gives them from the final CI run.
+
+## With the ICP table
+
+The first ICP table by N and band gave 8 units at ss, where the bench had run with 10. The loop bench at ss on commit e602534 (`signoff sim signoff/maupil.toml loop model --corner ss,ff -j 4`, extracted ring) then gave closed_static_ps 24.61 and closed_spe_difference_ps 10.44, over the row's 10 ps. The settling run's lock point moved from 18.8 ps (CI run of da32d88, 10 units) to 22.9 ps, and the static error at the two sampling cycles from 24.9 and 11.6 ps to 28.9 and 20.3 ps. The shift follows the pump current as 1/ICP: the integral node needs a net charge a cycle at ss and 125 °C (leakage, about 27 nA by that reading), which the spe bench's detector run does not see, because it holds v_int with a source.
+
+A longer settled run with a third sampling cycle at cycle 33 (commit 2e527ff, loop bench at tt, ss and ff) showed that the loop has not settled by cycle 17. fb minus ref falls from 22.6 ps to 4.1 ps over 33 cycles at ss and from 8.5 to -3.0 ps at tt, and the static error at the three sampling cycles is 28.9, 20.3 and 5.0 ps at ss and 14.0, 8.5 and 1.2 ps at tt. The pulse at the first sampling cycle corrects more than the held frequency offset that the start assumes, and the integral path takes some hundreds of cycles to bring fb minus ref back to its lock point. Judged on cycles 17 and 33 the difference came to 1.53 ps at ss and 1.93 ps at tt, but with the static error moving by 15.3 and 7.3 ps between them, so that form was not kept. The static error less fb minus ref is 0.6 and 0.9 ps at cycles 17 and 33 at ss, so a loop settled at the settling run's lock point would sit near 23.7 ps at ss, about 9.5 ps from the spe figure, and near 12 ps at tt, about 9.2 ps from it.
+
+The ICP table now holds 10 units or more, so tt and ss run as before and the row is met as in the CI run of da32d88. The spe bench's detector run with v_int held, which leaves out the integral node's own load, and a transistor loop run long enough to settle are open.
