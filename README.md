@@ -13,11 +13,11 @@ Maupil is the core clock multiplier of a many-core accelerator on IHP SG13G2. It
               └─► late0, late1 ──► logic (clk = ref) ◄── fb
 ```
 
-Every analog block exists as transistors, the logic as RTL, and the loop model in Python. The injected ring (the ring with its capacitor bank, the pull-down switch with its limiter, and the output buffer) is drawn in Magic, checked and extracted, and every bench simulates its extraction. The logic goes through the stock OpenROAD flow, C bring-up code runs the power-up sequence against the logic and the model, and doc/datasheet.md reports every row. The CI run of commit cb3b181 ends SIGNOFF PASS on both configurations, signoff/maupil_ring.toml (the drawn cell) and signoff/maupil.toml (every row of the specification at tt, ss and ff, the range rows and the pump match at -40 and 125 °C and 1.14 and 1.26 V at every corner, and the four planted faults caught). Two of the project's own rows at corner crossings outside CI stay unmet after four recorded attempts, and signoff/pending lists them with their best figures.
+Every analog block exists as transistors, the logic as RTL, and the loop model in Python. The injected ring (the ring with its capacitor bank, the pull-down switch with its limiter, and the output buffer) is drawn in Magic, checked and extracted, and every bench simulates its extraction. The logic goes through the stock OpenROAD flow, C bring-up code runs the power-up sequence against the logic and the model, and doc/datasheet.md reports every row. The CI run of commit 9b1ef4e ends SIGNOFF PASS on both configurations, signoff/maupil_ring.toml (the drawn cell) and signoff/maupil.toml (every row of the specification at tt, ss and ff, the range rows and the pump match at -40 and 125 °C and 1.14 and 1.26 V at every corner, and the four planted faults caught). The pump current comes from a table by N and band (Logic). At the corner crossings outside CI, cp_prop's pulse balance and the loop model's bandwidth and margin miss rows at two crossings, and the model bench gives no figure at a third; signoff/pending lists them with their best figures.
 
 ## Results
 
-Every figure below comes from the CI run of commit 230bfc6 (`.ci/run` on a clean clone, the whole `signoff run` on signoff/maupil_ring.toml and signoff/maupil.toml), at the corner that it names. In every bench the injected ring is its extracted layout (capacitance only) and the other blocks are their schematics with estimated wire loads, so "extracted ring" in the last column means both; tt is 1.2 V and 25 °C, and ss and ff are the corners of the specification. The rows marked "12 points" run at -40 and 125 °C and at 1.14 and 1.26 V at each of tt, ss and ff, and the figure is the worst of the 12. A row that is not met or not built stands in signoff/pending with its reason.
+Every figure below comes from the CI run of commit 9b1ef4e (`.ci/run` on a clean clone, the whole `signoff run` on signoff/maupil_ring.toml and signoff/maupil.toml), at the corner that it names. In every bench the injected ring is its extracted layout (capacitance only) and the other blocks are their schematics with estimated wire loads, so "extracted ring" in the last column means both; tt is 1.2 V and 25 °C, and ss and ff are the corners of the specification. The rows marked "12 points" run at -40 and 125 °C and at 1.14 and 1.26 V at each of tt, ss and ff, and the figure is the worst of the 12. A row that is not met or not built stands in signoff/pending with its reason.
 
 | row | limit | figure | run | from |
 |---|---|---|---|---|
@@ -28,42 +28,45 @@ Every figure below comes from the CI run of commit 230bfc6 (`.ci/run` on a clean
 | narrowest band, own row (band_width) | at least 20%, 12 points | 53.8 at ff, 1.14 V, 125 °C | ring bench | extracted ring |
 | widest band step, own row (band_step) | at most 16%, 12 points | 13.9 at ss, 1.26 V, -40 °C | ring bench | extracted ring |
 | range with 15% to spare, own rows (range_margin_low, range_margin_high) | at most 522 MHz, at least 1150 MHz, 12 points | 470.7 and 1202.7 (the figures of range_low and range_high) | ring bench | extracted ring |
-| pump hold, own row (pump_hold) | at most 5 mV | 0.007 at tt, 0.008 at ss, 0.008 at ff | pump bench | extracted ring |
+| pump hold, own row (pump_hold) | at most 5 mV | 0.007 at tt, 0.008 at ss, 0.008 at ff | pump_hold bench | extracted ring |
 | pump up/dn match over 0.3 to 0.9 V, own row (pump_match) | at most 5%, 12 points | 4.35 at ff, 1.14 V, 125 °C (tt 3.85, ss 4.31 at their worst points) | pump_dc bench | extracted ring |
 | pump pulse-mode balance, own row (pump_pulse_balance) | at most 10% | 5.79 at tt, 7.53 at ss, 0.78 at ff | pump bench | extracted ring |
-| bandwidth, least over N and both modes (bandwidth_low) | at least 0.7 MHz | 2.79 at tt, 2.81 at ss, 2.59 at ff | model bench | model |
-| bandwidth, greatest over N and both modes (bandwidth_high) | at most 5 MHz | 4.40 at tt, 4.33 at ss, 4.18 at ff | model bench | model |
-| phase margin, least over N and both modes (phase_margin) | at least 45° | 53.3 at tt, 59.0 at ss, 45.7 at ff | model bench | model |
-| lock time, greatest over N (lock_time) | at most 40 µs | 24.02 at tt, 21.68 at ss, 21.71 at ff | model bench, the logic's RTL around the plant | model |
-| jitter, 10 kHz to 50 MHz at 800 MHz (jitter, jitter_stretch) | at most 8 ps rms (6 stretch) | 4.38 at tt, 4.59 at ss, 3.96 at ff | model bench, estimate from simulated sensitivities and device noise | model |
+| bandwidth, least over N and both modes (bandwidth_low) | at least 0.7 MHz | 2.79 at tt, 2.81 at ss, 3.23 at ff | model bench, ICP from the table | model |
+| bandwidth, greatest over N and both modes (bandwidth_high) | at most 5 MHz | 4.40 at tt, 4.33 at ss, 4.46 at ff | model bench, ICP from the table | model |
+| phase margin, least over N and both modes (phase_margin) | at least 45° | 53.3 at tt, 59.0 at ss, 50.2 at ff | model bench, ICP from the table | model |
+| design rows of the ICP table, own rows (phase_margin_design; bandwidth_design_low, bandwidth_design_high) | at least 50°; 1.0 to 4.5 MHz | the figures of the three rows above | model bench | model |
+| sampling-cycle sideband at a multiple of f_ref/16, own row (sampling_spur) | at most -40 dBc | -49.38 at tt, -49.73 at ss, -45.22 at ff | model bench, the plant locked with one pulse in 16 held off | model |
+| lock time, greatest over N (lock_time) | at most 40 µs | 24.02 at tt, 21.68 at ss, 21.84 at ff | model bench, the logic's RTL around the plant | model |
+| jitter, 10 kHz to 50 MHz at 800 MHz (jitter, jitter_stretch) | at most 8 ps rms (6 stretch) | 4.38 at tt, 4.59 at ss, 3.64 at ff | model bench, estimate from simulated sensitivities and device noise | model |
 | fine trim range over the largest coarse step, own row (fine_coarse_ratio) | at least 1.15 | 1.61 at tt, 1.48 at ss, 1.56 at ff | model bench | extracted ring |
 | lock at tt (lock_typical) and at every corner (lock) | 1 | 1 at tt, 1 at ss, 1 at ff | loop bench, two-run form | extracted ring |
-| reference spur (reference_spur) | at most -30 dBc | -50.1 at tt, -52.1 at ss, -48.2 at ff | loop bench, last 8 transistor cycles | extracted ring |
+| reference spur (reference_spur) | at most -30 dBc | -50.1 at tt, -52.1 at ss, -49.2 at ff | loop bench, last 8 transistor cycles | extracted ring |
 | power at 800 MHz (power) | at most 12 mW at tt | 5.58 at tt, without the logic | loop bench, last 8 transistor cycles | extracted ring |
-| model against transistors (model_agreement) | at most 20% | 3.84 at tt, 1.72 at ss, 10.35 at ff | loop bench | extracted ring and model |
+| model against transistors (model_agreement) | at most 20% | 3.84 at tt, 1.72 at ss, 9.00 at ff | loop bench | extracted ring and model |
 | duty cycle, shortest (duty_low) | at least 45% | 49.05 to 51.79 over 16 of 16 samples at tt | duty bench, mismatch | extracted ring |
 | duty cycle, longest (duty_high) | at most 55% | 49.68 to 52.22 over 16 of 16 samples at tt | duty bench, mismatch | extracted ring |
 | duty cycle, nominal devices (duty_low_corners, duty_high_corners) | 45 to 55% | 50.32 at tt, 49.36 at ss, 50.40 at ff (shortest); 50.80 at tt, 49.97 at ss, 50.89 at ff (longest) | duty bench | extracted ring |
-| static phase error after trim (static_phase_error) | within ±40 ps | -6.63 to 14.74 over 16 of 16 samples at tt | spe bench, mismatch, the logic's search | extracted ring |
-| static phase error after trim, nominal devices (static_phase_error_corners) | within ±40 ps | 2.88 at tt, 14.17 at ss, 4.92 at ff | spe bench, the logic's search | extracted ring |
+| static phase error after trim (static_phase_error) | within ±40 ps | -6.64 to 14.73 over 16 of 16 samples at tt | spe bench, mismatch, the logic's search | extracted ring |
+| static phase error after trim, nominal devices (static_phase_error_corners) | within ±40 ps | 2.86 at tt, 14.15 at ss, 4.90 at ff | spe bench, the logic's search | extracted ring |
 | logic bench failures (logic_bench) | 0 | 0 | logic bench | RTL around the model |
+| loss-of-lock case failures, own row (loss_detection) | 0 | 0 | loss bench | RTL around the model |
 | calibration failure flagged (calibration_failure_case) | 1 | 1 | logic bench | RTL around the model |
 | unknown outputs after reset (reset_unknowns) | 0 | 0 | reset test | RTL |
 | route and antenna violations (flow_route, flow_antenna) | 0 | 0 and 0 | flow bench | logic layout from the flow |
 | derate (flow_derate) | at least 5% | 5.00, read back from the timer | flow bench | logic layout from the flow |
-| setup slack at slow and fast (setup_slack_slow, setup_slack_fast) | at least 0 ns | 1.235 and 1.693 | flow bench | logic layout from the flow |
-| hold slack at slow and fast (hold_slack_slow, hold_slack_fast) | at least 0 ns | 0.255 and 0.101 | flow bench | logic layout from the flow |
+| setup slack at slow and fast (setup_slack_slow, setup_slack_fast) | at least 0 ns | 1.430 and 1.667 | flow bench | logic layout from the flow |
+| hold slack at slow and fast (hold_slack_slow, hold_slack_fast) | at least 0 ns | 0.304 and 0.098 | flow bench | logic layout from the flow |
 | bring-up failures (bringup) | 0 | 0 at tt, ss and ff, 6 cases each | bringup bench | C on the RTL around the model |
 | bring-up ends locked (bringup_lock) | 1 | 1 at tt, ss and ff | bringup bench | C on the RTL around the model |
-| nominal static phase error after trim, own row (static_phase_error_aim) | 0 to +15 ps | 2.88 at tt, 14.17 at ss, 4.92 at ff | spe bench, the logic's search | extracted ring |
+| nominal static phase error after trim, own row (static_phase_error_aim) | 0 to +15 ps | 2.86 at tt, 14.15 at ss, 4.90 at ff | spe bench, the logic's search | extracted ring |
 | least slope of the injection's correction from -25 to +40 ps, own row (injection_slope) | at least 0.03 | 0.0656 at tt, 0.0415 at ss, 0.0559 at ff | injection bench (its runs from the run store, made by the loop bench) | extracted ring |
 | injected pulse width, own row (pulse_width) | at least 80 ps | 250.0 at tt, 326.9 at ss, 192.3 at ff | pulse bench (its runs from the run store) | extracted ring |
 | proportional resistor R_p, own row (prop_resistor) | 6 to 10 kΩ | 7.88 at tt, 8.84 at ss, 7.04 at ff | filter bench | schematic |
-| settled closed-loop static error, own row (closed_static) | within ±40 ps | 10.13 at tt, 18.25 at ss, 8.45 at ff | loop bench, settled run | extracted ring |
-| closed loop against the spe bench's figure, own row (closed_spe_difference) | at most 10 ps | 7.25 at tt, 4.08 at ss, 3.53 at ff | loop bench | extracted ring |
-| the pulse's own correction in the transistor loop, own row (pulse_correction) | at least 2 ps | 4.33 at tt, 4.21 at ss, 4.65 at ff | loop bench, settled run | extracted ring |
+| settled closed-loop static error, own row (closed_static) | within ±40 ps | 10.13 at tt, 18.25 at ss, 0.53 at ff | loop bench, settled run | extracted ring |
+| closed loop against the spe bench's figure, own row (closed_spe_difference) | at most 10 ps | 7.27 at tt, 4.10 at ss, 4.37 at ff | loop bench | extracted ring |
+| the pulse's own correction in the transistor loop, own row (pulse_correction) | at least 2 ps | 4.33 at tt, 4.21 at ss, 3.86 at ff | loop bench, settled run | extracted ring |
 
-The model's figures come from the model on parameters that the model bench measured at the same corner, on the extracted ring and the other blocks' schematics. The jitter figure is an estimate: the ring's impulse sensitivity and device noise, the starving chain's and the pumps' noise are simulated, and the rest is estimated from them (see Model). The five planted faults are caught in that run (faults 4 of 4 on signoff/maupil.toml in 209 s, 1 of 1 on signoff/maupil_ring.toml). The layout fault (tests/faults/layout_open_via.patch, the bank's via stack starting one level too high, so the MIM top plates float off the ring nodes) fails lvs on signoff/maupil_ring.toml. In signoff/maupil.toml the injector's arm gate on the wrong phase of the enable (tests/faults/injector_arm_phase.patch) fails the pulse bench's pulse_width (Injection bench, below). R_p drawn ten times too long (tests/faults/cp_prop_rp_long.patch, the copy's netlists written again after the patch) failed bandwidth_high (8.37 MHz at ff) in the CI run of cb3b181; it is now aimed at the filter bench's prop_resistor row, which it fails at 70.1 to 88.7 kΩ against 6 to 10 kΩ (`signoff sim signoff/maupil.toml filter --corner tt,ss,ff --samples 0` on a patched copy of commit fefd38b, schematic; 5 s in all), the integrating pump's hold switch on the wrong phase of loop_en (tests/faults/cp_int_hold_phase.patch) fails pump_hold (393 mV at tt), and the count difference cleared in every window fails logic_bench.
+The model's figures come from the model on parameters that the model bench measured at the same corner, on the extracted ring and the other blocks' schematics. The jitter figure is an estimate: the ring's impulse sensitivity and device noise, the starving chain's and the pumps' noise are simulated, and the rest is estimated from them (see Model). The five planted faults are caught in that run (faults 4 of 4 on signoff/maupil.toml in 96 s, 1 of 1 on signoff/maupil_ring.toml). The layout fault (tests/faults/layout_open_via.patch, the bank's via stack starting one level too high, so the MIM top plates float off the ring nodes) fails lvs on signoff/maupil_ring.toml. In signoff/maupil.toml the injector's arm gate on the wrong phase of the enable (tests/faults/injector_arm_phase.patch) fails the pulse bench's pulse_width (Injection bench, below). R_p drawn ten times too long (tests/faults/cp_prop_rp_long.patch, the copy's netlists written again after the patch) failed bandwidth_high (8.37 MHz at ff) in the CI run of cb3b181; it is now aimed at the filter bench's prop_resistor row, which it fails at 70.1 to 88.7 kΩ against 6 to 10 kΩ (`signoff sim signoff/maupil.toml filter --corner tt,ss,ff --samples 0` on a patched copy of commit fefd38b, schematic; 5 s in all), the integrating pump's hold switch on the wrong phase of loop_en (tests/faults/cp_int_hold_phase.patch) fails pump_hold (393 mV at tt), and the count difference cleared in every window (tests/faults/logic_difference_cleared.patch) fails loss_detection. The last two are aimed at short benches of their own: pump_hold is the pump deck's hold run alone (the pump_hold bench, about 20 CPU s a corner, where the whole pump bench took 107 to 135 CPU s a corner under the fault and 4 minutes on the fault's two cores in the CI run of da32d88), and loss_detection is the logic bench's loss case alone (the loss bench, about 6 CPU s, where the whole logic bench took 149 CPU s under the fault). On patched copies of commit d7ca24f the pump_hold bench at tt, ss and ff gave 393.4 mV at worst in 46 s of wall time on two cores, and the loss bench gave one failure in 6 s. No fault reruns the model bench.
 
 The tuning plot comes from a `make typical` run at tt on the circuits and layout of commit 49b04d9: the ring's tuning at 1.2 V and 25 °C on the schematic beside the extraction (the ring bench). The lock plot comes from the loop bench at tt on commit c0ca315 (`signoff sim signoff/maupil.toml loop --corner tt --samples 0` with MAUPIL_PLOTS set, extracted ring): its settled run and its step run. It was drawn again from that run's waves by the bench's own plot_lock after its title was shortened, so the curves are that run's. The phase noise plot is drawn by tools/plot_phase_noise.py from the model bench's record at tt in the CI run of 49b04d9 (the CI run of cb3b181 gave the same model figures), and the layout plot by `make layout-png` from the GDS that `make gds` writes.
 
@@ -452,30 +455,32 @@ The bench prints failures (failed checks over every case), locked (1 when the th
 The model, loop, spe and injection benches make some of the same ngspice runs at a corner: the loop bench takes the model bench's block runs, the spe bench's free run, walk and detector run, and the injection bench's sweep, and the model bench takes its samplers from the spe bench's walk and its injection curve from the injection bench's sweep. maupil/runcache.py keeps such a run once, under build/run_cache. A run is named by a hash of its deck and of every file that the deck names, read again (include lines, and quoted paths such as the compiled logic that d_cosim loads), without comment lines and with each include line's file read in its place, so each bench's own copy of the same header and cells gives the same name; kit files are named by their path. A bench that makes a run that is in the store takes its log and tables, and its log says so with the store's name and the first run's CPU time; a bench that asks for a run that another is making waits for it. The corner, supply, temperature and mismatch seed are in the header, so a mismatch sample or another corner is another run, and a planted fault, which runs in a copy of the project, has a store of its own. tests/test_runcache.py checks that a second bench takes the first one's run and files, that a changed include, deck, quoted file or cell makes a new run, that comment lines and each bench's own copy of the same files do not, and that a missing include or a garbled or short entry fails.
 
 
-The table gives the CPU seconds of each bench in the CI run of commit 230bfc6 (`.ci/run` on a clean clone with an empty HOME, 8 cores of an AMD EPYC, one thread a core), as each bench prints them (cpu_s: ngspice's CPU time of the runs that the bench made itself, Icarus for the logic and bring-up benches, and OpenROAD and Yosys for the flow). A run that a bench took from the run store counts 0 there and counts in the bench that made it, so the spe, injection and pulse benches at the corners, whose runs the loop bench had made, show 0, and the model and loop benches split their shared block runs by which reached each first. Benches at different corners, points and samples run in parallel; the loop bench runs up to three decks at a time in threads of its own. The ring and pump_dc benches run at four supply and temperature points a corner, and their columns give the least and greatest of the four.
+The table gives the CPU seconds of each bench in the CI run of commit 9b1ef4e (`.ci/run` on a clean clone with an empty HOME, 8 cores of an AMD EPYC, one thread a core), as each bench prints them (cpu_s: ngspice's CPU time of the runs that the bench made itself, Icarus for the logic, loss and bring-up benches, and OpenROAD and Yosys for the flow). A run that a bench took from the run store counts 0 there and counts in the bench that made it, so the spe, injection and pulse benches at the corners, whose runs the loop bench had made, show 0, and the model and loop benches split their shared block runs by which reached each first. Benches at different corners, points and samples run in parallel; the loop bench runs up to three decks at a time in threads of its own. The ring and pump_dc benches run at four supply and temperature points a corner, and their columns give the least and greatest of the four.
 
 | bench | tt | ss | ff | mismatch samples at tt |
 |---|---|---|---|---|
-| ring (4 points a corner) | 107 to 196, 530 in all | 108 to 347, 763 in all | 105 to 120, 457 in all |  |
-| ring, drawn cell alone (signoff/maupil_ring.toml, 12 points) | 5.8 to 12.9 a point, 91 in all |  |  |  |
-| pump | 133 | 132 | 134 |  |
-| pump_dc (4 points a corner) | 5 to 17 | 3 to 109 | 6 to 10 |  |
-| filter | 2 | 2 | 2 |  |
-| model | 310 | 168 | 305 |  |
-| loop (its own runs, the spe runs, the injection sweep and the block runs that it made first) | 1600 | 1476 | 1748 |  |
-| loop, transistor runs (start, settled and step) | 775 | 635 | 970 |  |
-| duty | 148 | 120 | 115 | 112 to 720 a sample, 2925 for 16 |
-| spe | 0 (run store) | 0 | 0 | 193 to 304 a sample, 3534 for 16 |
+| ring (4 points a corner) | 87 to 155, 428 in all | 90 to 298, 644 in all | 85 to 92, 356 in all |  |
+| ring, drawn cell alone (signoff/maupil_ring.toml, 12 points) | 91 in all |  |  |  |
+| pump | 104 | 97 | 105 |  |
+| pump_hold | 30 | 29 | 41 |  |
+| pump_dc (4 points a corner) | 5 to 19 | 4 to 115 | 5 to 10 |  |
+| filter | 3 | 3 | 3 |  |
+| model | 454 | 356 | 379 |  |
+| loop (its own runs, the spe runs, the injection sweep and the block runs that it made first) | 1331 | 1190 | 1528 |  |
+| loop, transistor runs (start, settled and step) | 920 | 619 | 753 |  |
+| duty | 152 | 118 | 116 | 108 to 677 a sample, 2816 for 16 |
+| spe | 0 (run store) | 0 | 0 | 183 to 304 a sample, 3246 for 16 |
 | injection | 0 (run store) | 0 | 0 |  |
 | pulse | 0 (run store) | 0 | 0 |  |
-| logic | 145 |  |  |  |
+| logic | 159 |  |  |  |
+| loss | 7 |  |  |  |
 | reset | 0 |  |  |  |
-| bringup | 15 | 15 | 15 |  |
-| flow (4 threads) | 494 (240 s of wall time) |  |  |  |
+| bringup | 17 | 18 | 18 |  |
+| flow (4 threads) | 591 |  |  |  |
 
-The benches of signoff/maupil.toml printed 15,498 CPU seconds in all. `/usr/bin/time -v` around the whole `.ci/run` gave 2320 s of wall time (38 minutes 40 seconds), 16,328 s of user time (4.5 CPU-hours) and 105 s of system time. The build took about 45 s, signoff/maupil_ring.toml about 25 s (spec 18 s, faults 3 s), the specification part of `signoff run` on signoff/maupil.toml 2044 s and its four faults 209 s, and the unit tests 21 s. The longest single ngspice run is the loop bench's settled run at ff, under 10 minutes; the longest bench is the loop bench at ff, 1348 s of wall time from its start 209 s into the specification part. The duty sample that took 720 CPU seconds is sample 12, whose tuning runs are slow on this draw (duty_tuning_1 took 307 s); it ran past signoff's 30 minutes in the CI run of d3cc256. Nothing else ran on the machine during the CI run.
+The benches of signoff/maupil.toml printed 14,556 CPU seconds in all. `/usr/bin/time -v` around the whole `.ci/run` gave 2097 s of wall time (34 minutes 57 seconds), 14,977 s of user time (4.2 CPU-hours) and 98 s of system time. signoff/maupil_ring.toml took about 25 s (spec 17 s, faults 3 s), the specification part of `signoff run` on signoff/maupil.toml 1942 s (51 of 51 items) and its four faults 96 s, and the unit tests 12 s. The longest bench is the loop bench at ff, 1271 s of wall time. The faults took 245 s in the CI run of da32d88, when the pump-hold fault ran the whole pump bench (107 to 135 CPU s a corner under the fault, 4 minutes on the fault's two cores) and the loss-monitor fault the whole logic bench (149 CPU s); both now run short benches of their own (Results). The duty sample that took 677 CPU seconds is sample 12, whose operating points fail the deck's own method and run again with gmin stepping. Nothing else ran on the machine during the CI run.
 
-The CI run of commit da32d88, which follows 230bfc6 with a review's clean-up of the bench runners (the run store's log line in one place, the model bench's band pick handed to the injection curve), ended SIGNOFF PASS on both configurations in 2304 s of wall time (38 minutes 24 seconds), 15,914 s of user time and 101 s of system time, with the specification part in 1984 s (46 of 46 items) and the faults in 245 s; the table's figures and CPU times are those of 230bfc6. The CI run of commit 4407d02 just before 230bfc6, the same but for the pulse bench and the flow's threads, took 2483 s of wall time (41 minutes 23 seconds), 16,020 s of user time and 100 s of system time, with the specification part in 1991 s and the faults in 409 s: the injector arm-phase fault, then aimed at injection_slope, ran the injection bench at three corners twice over on the two cores that each fault's run is given, and the flow, whose rows come late in the sign-off's order, ended the specification part 255 s after it started. doc/failures/ci-time.md gives the measurements behind the CI time.
+The CI runs before this one: commit da32d88 took 2304 s of wall time (38 minutes 24 seconds), 15,914 s of user time and 101 s of system time, with the specification part in 1984 s and the faults in 245 s; commit 230bfc6 2320 s; commit 4407d02 2483 s (41 minutes 23 seconds), when the injector arm-phase fault, then aimed at injection_slope, ran the injection bench at three corners twice over. doc/failures/ci-time.md gives the measurements behind the CI time.
 
 ## Release check
 
@@ -497,4 +502,4 @@ The residual only takes values on the grid of fine steps, so it moves by whole s
 
 ## Open items
 
-The whole CI run took 38 minutes 40 seconds on commit 230bfc6, 80 s inside its 40 minutes, so a bench that grows by a few percent or a slower machine takes it over (doc/failures/ci-time.md). On a third seed draw at ss one spe sample gave no figure and one gave 44.88 ps, its samplers deciding 25 ps from nominal (Corner crossings; doc/failures/spe-mismatch-ss-seed2.md). The spe bench's injector table moves by about -9 ps in common (-4.5 to -16.4 ps) when its time step is halved, so its time-step convergence is still to be shown. Everything that is not met or not built yet is listed, with its reason, in signoff/pending, which CI prints. It holds the two crossing rows of cp_prop's pulse balance, which are run outside CI and stay unmet after four recorded attempts (see Corner crossings). It also holds the two spe samples of the third seed draw at ss.
+The whole CI run took 34 minutes 57 seconds on commit 9b1ef4e, 5 minutes inside its 40 (doc/failures/ci-time.md). On a third seed draw at ss one spe sample gave no figure and one gave 44.88 ps, its samplers deciding 25 ps from nominal (Corner crossings; doc/failures/spe-mismatch-ss-seed2.md). The spe bench's injector table moves by about -9 ps in common (-4.5 to -16.4 ps) when its time step is halved, so its time-step convergence is still to be shown. Everything that is not met or not built yet is listed, with its reason, in signoff/pending, which CI prints. It holds the two crossing rows of cp_prop's pulse balance, which are run outside CI and stay unmet after four recorded attempts, and the loop model's misses at ff_hot_low and ss_passives_fast with the ICP table and its missing figure at ss_cold (see Corner crossings). It also holds the two spe samples of the third seed draw at ss. The transistor loop's static error is not settled by its second sampling cycle: a longer run at ss fell from 28.9 to 5.0 ps over three sampling cycles, and a loop settled at its lock point would sit about 9.5 ps from the spe figure at ss, because the spe bench's detector run holds v_int with a source and so leaves out the integral node's leakage (doc/failures/loop-closed-static.md).

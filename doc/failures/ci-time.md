@@ -60,6 +60,10 @@ The time step of the spe bench's table run was measured again on this machine (t
 
 `.ci/run` on a clean clone of commit 4407d02 (empty HOME, `/usr/bin/time -v`, nothing else on the machine) ended SIGNOFF PASS on both configurations in 2483 s of wall time, 16,020 s of user time and 100 s of system time: the specification part took 1991 s and the faults 409 s, of which the arm-phase fault, then aimed at injection_slope, took 403 s (the injection bench at three corners twice over on the two cores that each fault's run is given). On commit 230bfc6, with the pulse bench and the flow's 4 threads, it ended SIGNOFF PASS on both in 2320 s (38 minutes 40 seconds), 16,328 s of user time and 105 s of system time: specification part 2044 s, faults 209 s. The loop benches started 204 to 209 s into the specification part and ended after 1102 to 1348 s. The benches printed 15,498 CPU seconds in all, of which the 32 mismatch samples of the duty and spe benches took 6459.
 
+## Faults on short benches
+
+The pump-hold fault ran the whole pump bench, whose pulse run took 107 to 135 CPU s a corner under the fault, so the fault took 4 minutes on its two cores and was the faults' longest (CI run of da32d88, faults 245 s). The loss-monitor fault ran the whole logic bench (149 CPU s on one core). Each is now aimed at a short bench of its own: pump_hold, the pump deck's hold run alone (about 20 CPU s a corner), and loss, the logic bench's loss case alone (about 6 CPU s). The pump bench's pulse run gives the same balances without the hold run before it (5.79, 7.526 and 0.777% at tt, ss and ff). The model bench's own Python got faster too: each parameter set's tuning is fitted once (tools/icp_table.py designs the ICP table in 5 s, and the unit tests went from 49 s to 12 s). `.ci/run` on a clean clone of commit 9b1ef4e ended SIGNOFF PASS on both configurations in 2097 s (34 minutes 57 seconds), 14,977 s of user time and 98 s of system time: specification part 1942 s, faults 96 s.
+
 ## Still open
 
-The margin is 80 s. The largest parts left are the mismatch samples (6459 CPU s) and the loop bench (about 4800 CPU s over three corners with the runs that it makes for the others). The spe bench's table run is bound by its step cap, so a shorter table or fewer cycles a code is the next saving, once its time-step convergence is settled.
+The margin was 80 s before the faults moved to short benches, and is 5 minutes in the CI run of 9b1ef4e. The largest parts left are the mismatch samples (6459 CPU s) and the loop bench (about 4800 CPU s over three corners with the runs that it makes for the others). The spe bench's table run is bound by its step cap, so a shorter table or fewer cycles a code is the next saving, once its time-step convergence is settled.
