@@ -134,7 +134,7 @@ CROSSINGS := ss_cold,ff_hot_low,ss_passives_fast,ff_passives_slow
 CROSSINGS_JOBS ?= 4
 .PHONY: crossings
 crossings: setup netlists $(DRAWN)
-	-PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim benches/crossings.toml ring pump pump_dc model --corner $(CROSSINGS) -j $(CROSSINGS_JOBS) $(SIM_FLAGS) --out build/crossings
+	-PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim benches/crossings.toml ring pump pump_hold pump_dc model --corner $(CROSSINGS) -j $(CROSSINGS_JOBS) $(SIM_FLAGS) --out build/crossings
 	@grep -H '^[a-z_]* = ' build/crossings/spec/*/*/command.log
 
 # The divider's output into the logic's loads at tt and at ss and ff at both

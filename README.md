@@ -96,7 +96,7 @@ Every bench simulates the extraction of the drawn cell injected_ring, so `make t
 | `make bringup` | the bring-up order at tt (see below) |
 | `make bringup-code` | the C bring-up program in build/bringup_code (see Bring-up code) |
 | `make mismatch-corners` | the 16 mismatch samples of the duty and spe benches at ss and ff, outside CI |
-| `make crossings` | the ring and pump benches at the corner crossings, outside CI |
+| `make crossings` | the ring, pump, pump_hold, pump_dc and model benches at the corner crossings, outside CI (`CROSSINGS_JOBS`, default 4) |
 | `make div-load` | the divider into the logic's load on fb at tt and at ss and ff at -40 and 125 °C, outside CI (see Loads of the logic) |
 | `make datasheet` | doc/datasheet.md from a finished sign-off run, whose project root or build folder is DATASHEET_FROM (default this clone) and whose name in the tables is DATASHEET_RUN |
 
