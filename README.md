@@ -205,7 +205,7 @@ In LOCKED, one cycle in 16 is a sampling cycle with the switch held off and the 
 | 2 | STATUS | [3:0] state, [4] lock, [5] lost (sticky, write 1 to clear), [6] cal_fail, [7] err (sticky, write 1 to clear) |
 | 3 | BAND | band code; written value used in manual mode, reads the live code |
 | 4 | TRIM | trim code; as BAND |
-| 5 | ICP | pump units; written value used in manual mode, reads the live code, which outside manual mode is the ICP table's entry for N and the band one reference cycle earlier (after reset 8, from N = 8 and band 8) |
+| 5 | ICP | pump units; written value used in manual mode, reads the live code, which outside manual mode is the ICP table's entry for N and the band one reference cycle earlier (after reset 11, the entry for N = 8 and band 8) |
 | 6 | SETTLE | wait after count lock in units of 16 cycles, reset 40 |
 
 State codes are 0 IDLE, 1 BIAS, 2 BAND, 3 PAIR, 4 COUNT_LOCK, 5 SETTLE, 6 COARSE, 7 FINE, 8 VERIFY, 9 LOCKED, 10 FAIL and 11 MANUAL. The reset values of CTRL, DIV, BAND, TRIM and ICP are parameters of `maupil_logic`, which the transistor loop bench uses to start in manual mode with the codes loaded.
