@@ -162,10 +162,7 @@ def lock_trim(params, band, n):
     icp = model.icp_code(n, band)
     for _ in range(300):
         cycle = plant.cycle(band, 0, icp, n, 1, 0)
-    own_edge = params.injector_delay[0] + cycle.static_error
-    period = 1 / (n * params.f_ref)
-    lateness = (own_edge - np.asarray(params.injector_delay) + period / 2) % period - period / 2
-    return int(np.argmin(np.abs(lateness - model.EARLY_TARGET)))
+    return model.trim_for(params, n, 0, cycle.static_error, model.EARLY_TARGET)
 
 
 def skipped_reset(params, g):
