@@ -480,7 +480,7 @@ The table gives the CPU seconds of each bench in the CI run of commit 9b1ef4e (`
 
 The benches of signoff/maupil.toml printed 14,556 CPU seconds in all. `/usr/bin/time -v` around the whole `.ci/run` gave 2097 s of wall time (34 minutes 57 seconds), 14,977 s of user time (4.2 CPU-hours) and 98 s of system time. signoff/maupil_ring.toml took about 25 s (spec 17 s, faults 3 s), the specification part of `signoff run` on signoff/maupil.toml 1942 s (51 of 51 items) and its four faults 96 s, and the unit tests 12 s. The longest bench is the loop bench at ff, 1271 s of wall time. The faults took 245 s in the CI run of da32d88, when the pump-hold fault ran the whole pump bench (107 to 135 CPU s a corner under the fault, 4 minutes on the fault's two cores) and the loss-monitor fault the whole logic bench (149 CPU s); both now run short benches of their own (Results). The duty sample that took 677 CPU seconds is sample 12, whose operating points fail the deck's own method and run again with gmin stepping. Nothing else ran on the machine during the CI run.
 
-The final commit of this work, 56ed0a7, which after 9b1ef4e changes only the documents, the datasheet generator's list of model figures and bench sources, and the crossings target, ran `.ci/run` twice on clean clones. The first ended SIGNOFF PASS on both configurations but took 2770 s of wall time (46 minutes 10 seconds) and 20,074 s of user time: every bench printed about a third more CPU time than in the run of 9b1ef4e (the loop bench 2424 s at tt against 1331), while a short bench run alone afterwards gave its usual time, so the machine itself ran slower during that run. The second, with nothing else running, ended SIGNOFF PASS on both in 2205 s (36 minutes 45 seconds), 16,000 s of user time and 102 s of system time (specification part 2050 s, faults 90 s), with every figure of report.json the same as in the run of 9b1ef4e.
+The final commit of this work, 56ed0a7, which after 9b1ef4e changes only the documents, the datasheet generator's list of model figures and bench sources, and the crossings target, ran `.ci/run` twice on clean clones. The first ended SIGNOFF PASS on both configurations but took 2770 s of wall time (46 minutes 10 seconds) and 20,074 s of user time: every bench printed about a third more CPU time than in the run of 9b1ef4e (the loop bench 2424 s at tt against 1331), while a short bench run alone afterwards gave its usual time, so the machine itself ran slower during that run. The second, with nothing else running, ended SIGNOFF PASS on both in 2205 s (36 minutes 45 seconds), 16,000 s of user time and 102 s of system time (specification part 2050 s, faults 90 s), with every figure of report.json the same as in the run of 9b1ef4e. Commit 5ad2119, which after it only has the jitter bench take its lock trim from the model's own function (the same codes on the recorded parameters), ran `.ci/run` once more on a clean clone: SIGNOFF PASS on both configurations, every figure the same, but 2404 s of wall time (40 minutes 4 seconds, 4 s over the 40 minutes), 17,083 s of user time and 111 s of system time (specification part 2211 s, faults 137 s). The loop bench printed 1924, 1486 and 1743 CPU s at ff, ss and tt against 1528, 1190 and 1331 in the run of 9b1ef4e for the same runs, so the machine ran slower again; the CI time stays within 40 minutes only on a machine as fast as the one of the 9b1ef4e run.
 
 The CI runs before this one: commit da32d88 took 2304 s of wall time (38 minutes 24 seconds), 15,914 s of user time and 101 s of system time, with the specification part in 1984 s and the faults in 245 s; commit 230bfc6 2320 s; commit 4407d02 2483 s (41 minutes 23 seconds), when the injector arm-phase fault, then aimed at injection_slope, ran the injection bench at three corners twice over. doc/failures/ci-time.md gives the measurements behind the CI time.
 
