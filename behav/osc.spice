@@ -4,7 +4,7 @@
 * ratio of the two measured gains. Injection is not modelled, and the ring
 * taps and the output stay still, so the run steps at the reference rate.
 
-.subckt maupil_osc v_int v_prop i_ring band3 band2 band1 band0 n3 n2 n1 n0 pulse x0 x1 n_starve clk_out fb vdd vss
+.subckt maupil_osc v_int v_prop i_ring band3 band2 band1 band0 n3 n2 n1 n0 pulse x0 x1 n_starve clk_out fb pd vdd vss
 bcontrol control vss v = v(v_int, vss) + @KRATIO@ * (v(v_prop, vss) - @VMID@)
 aoscillator control ring_d tuning
 .model tuning d_osc(cntl_array = [@CONTROL@] freq_array = [@FREQUENCY@]
@@ -22,4 +22,5 @@ rstarve n_starve vss 100k
 rout clk_out vss 10k
 rring vdd i_ring 20k
 rpulse pulse vss 100k
+rpd pd vss 1meg
 .ends maupil_osc

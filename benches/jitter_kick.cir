@@ -8,8 +8,8 @@ vsupply vdd 0 {vdd}
 xload clk_out 0 cparasitic c=200f
 
 * ring with its divider and buffer, and the bias
-xosc v_int v_prop i_ring band3 band2 band1 band0 n3 n2 n1 n0 pulse x0 x1 n_starve clk_out fb vdd 0 maupil_osc
-xbias icp3 icp2 icp1 icp0 i_int i_prop i_ring i_inj v_mid vdd 0 bias
+xosc v_int v_prop i_ring band3 band2 band1 band0 n3 n2 n1 n0 pulse x0 x1 n_starve clk_out fb 0 vdd 0 maupil_osc
+xbias icp3 icp2 icp1 icp0 i_int i_prop i_ring i_inj v_mid 0 vdd 0 bias
 
 * injector loads with the injector off: both samplers and the held pulse driver
 xsample0 late0 late0b 0 x0 vdd vdd 0 sg13g2_dfrbp_1

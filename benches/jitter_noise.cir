@@ -14,16 +14,16 @@ vv_int v_int 0 dc {v_int} ac 1
 vv_prop v_prop 0 dc {v_prop}
 
 * free copy, for the levels of pg and n_starve
-xbias_free icp3 icp2 icp1 icp0 i_int_free i_prop_free i_ring_free i_inj_free v_mid_free vdd 0 bias
+xbias_free icp3 icp2 icp1 icp0 i_int_free i_prop_free i_ring_free i_inj_free v_mid_free 0 vdd 0 bias
 xring_free v_int v_prop i_ring_free band3 band2 band1 band0 pulse_free x0_free x1_free x2_free n_starve_free
-+ pg_free clk_out_free vdd 0 injected_ring
++ pg_free clk_out_free 0 vdd 0 injected_ring
 xload_free clk_out_free 0 cparasitic c=200f
 rpulse_free pulse_free 0 1k
 
 * held copy
-xbias_held icp3 icp2 icp1 icp0 i_int_held i_prop_held i_ring_held i_inj_held v_mid_held vdd 0 bias
+xbias_held icp3 icp2 icp1 icp0 i_int_held i_prop_held i_ring_held i_inj_held v_mid_held 0 vdd 0 bias
 xring_held v_int v_prop i_ring_held band3 band2 band1 band0 pulse_held x0_held x1_held x2_held n_starve_held
-+ pg_held clk_out_held vdd 0 injected_ring
++ pg_held clk_out_held 0 vdd 0 injected_ring
 xload_held clk_out_held 0 cparasitic c=200f
 rpulse_held pulse_held 0 1k
 vpg pg_held 0 dc {vdd/2}
@@ -33,8 +33,8 @@ vx0 x0_held 0 dc {vdd/2}
 hsense sense 0 vx0 1
 
 * node capacitance of x0 with the stage resting low
-xbias_c icp3 icp2 icp1 icp0 i_int_c i_prop_c i_ring_c i_inj_c v_mid_c vdd 0 bias
-xring_c v_int v_prop i_ring_c band3 band2 band1 band0 pulse_c x0_c x1_c x2_c n_starve_c pg_c clk_out_c vdd 0
+xbias_c icp3 icp2 icp1 icp0 i_int_c i_prop_c i_ring_c i_inj_c v_mid_c 0 vdd 0 bias
+xring_c v_int v_prop i_ring_c band3 band2 band1 band0 pulse_c x0_c x1_c x2_c n_starve_c pg_c clk_out_c 0 vdd 0
 + injected_ring
 xload_c clk_out_c 0 cparasitic c=200f
 rpulse_c pulse_c 0 1k

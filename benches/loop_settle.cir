@@ -6,7 +6,7 @@
 vsupply vdd 0 {vdd}
 xload clk_out 0 cparasitic c=200f
 xcore ref clk_out fb late0 late1 n3 n2 n1 n0 band3 band2 band1 band0
-+ trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 icp3 icp2 icp1 icp0 loop_en inj_en vdd 0 maupil_core
++ trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 icp3 icp2 icp1 icp0 loop_en inj_en 0 vdd 0 maupil_core
 
 .ic v(xcore.v_int)={v_start} v(xcore.v_prop)={vdd/2}
 

@@ -8,7 +8,7 @@
 vsupply vdd 0 {vdd}
 
 * bias and both pumps
-xbias icp3 icp2 icp1 icp0 i_int i_prop i_ring i_inj v_mid vdd 0 bias
+xbias icp3 icp2 icp1 icp0 i_int i_prop i_ring i_inj v_mid 0 vdd 0 bias
 xcp_int up upb dn dnb loop_en i_int v_mid v_int vdd 0 cp_int
 xcp_prop up upb dn dnb loop_en i_prop v_mid v_prop vdd 0 cp_prop
 rring vdd i_ring 20k

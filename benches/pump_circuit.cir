@@ -4,10 +4,10 @@ vsupply_ring vdd_ring 0 {vdd}
 .csparam supply={vdd}
 
 * references, both pumps and the drawn ring as their load
-xbias icp3 icp2 icp1 icp0 i_int i_prop i_ring i_inj v_mid vdd 0 bias
+xbias icp3 icp2 icp1 icp0 i_int i_prop i_ring i_inj v_mid 0 vdd 0 bias
 xcp_int up upb dn dnb loop_en i_int v_mid v_int vdd 0 cp_int
 xcp_prop up upb dn dnb loop_en i_prop v_mid v_prop vdd 0 cp_prop
-xinjected_ring v_int v_prop i_ring band3 band2 band1 band0 pulse x0 x1 x2 n_starve pg clk_out vdd_ring 0
+xinjected_ring v_int v_prop i_ring band3 band2 band1 band0 pulse x0 x1 x2 n_starve pg clk_out 0 vdd_ring 0
 + injected_ring
 xw_pulse pulse 0 cparasitic c=2f
 rpulse pulse 0 1k

@@ -9,11 +9,11 @@ vsupply vdd 0 {vdd}
 * is held at 0.3 V, below threshold: with the ring at its metastable point the
 * first point of a sweep found a wrong solution at tt, 1.14 V and -40 C on the
 * extraction. The forced outputs don't see the ring either way.
-xbias icp3 icp2 icp1 icp0 i_int i_prop i_ring i_inj v_mid vdd 0 bias
+xbias icp3 icp2 icp1 icp0 i_int i_prop i_ring i_inj v_mid 0 vdd 0 bias
 xcp_int up upb dn dnb loop_en i_int v_mid v_int vdd 0 cp_int
 xcp_prop up upb dn dnb loop_en i_prop v_mid v_prop vdd 0 cp_prop
 vsupply_ring vdd_ring 0 0.3
-xinjected_ring v_int v_prop i_ring band3 band2 band1 band0 pulse x0 x1 x2 n_starve pg clk_out vdd_ring 0 injected_ring
+xinjected_ring v_int v_prop i_ring band3 band2 band1 band0 pulse x0 x1 x2 n_starve pg clk_out 0 vdd_ring 0 injected_ring
 xw_pulse pulse 0 cparasitic c=2f
 rpulse pulse 0 1k
 xload clk_out 0 cparasitic c=200f

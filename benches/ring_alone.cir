@@ -16,8 +16,8 @@ xload clk_out 0 cparasitic c=200f
 * swing, and the bias sets the ring's floor current at each corner and temperature.
 * On the schematic this bench gives the full bench's figure, so on the extraction
 * the two differ by the cell's own wiring alone.
-xosc v_int v_prop i_ring band3 band2 band1 band0 n3 n2 n1 n0 pulse x0 x1 n_starve clk_out fb vdd 0 maupil_osc
-xbias icp3 icp2 icp1 icp0 i_int i_prop i_ring i_inj v_mid vdd 0 bias
+xosc v_int v_prop i_ring band3 band2 band1 band0 n3 n2 n1 n0 pulse x0 x1 n_starve clk_out fb 0 vdd 0 maupil_osc
+xbias icp3 icp2 icp1 icp0 i_int i_prop i_ring i_inj v_mid 0 vdd 0 bias
 xsample0 late0 late0b 0 x0 vdd vdd 0 sg13g2_dfrbp_1
 xsample1 late1 late1b 0 x1 vdd vdd 0 sg13g2_dfrbp_1
 rpulse pulse 0 1k

@@ -8,7 +8,7 @@ vsupply vdd 0 {vdd}
 xpfd ref fb loop_en up upb dn dnb vdd 0 pfd
 xcp_int up upb dn dnb loop_en i_int v_mid v_int vdd 0 cp_int
 xcp_prop up upb dn dnb loop_en i_prop v_mid v_prop vdd 0 cp_prop
-xbias icp3 icp2 icp1 icp0 i_int i_prop i_ring i_inj v_mid vdd 0 bias
+xbias icp3 icp2 icp1 icp0 i_int i_prop i_ring i_inj v_mid 0 vdd 0 bias
 xw_up up 0 cparasitic c=3f
 xw_upb upb 0 cparasitic c=3f
 xw_dn dn 0 cparasitic c=3f

@@ -18,6 +18,7 @@ C {devices/opin.sym} -400 -100 0 0 {name=p11 lab=x2}
 C {devices/opin.sym} -400 -70 0 0 {name=p12 lab=n_starve}
 C {devices/opin.sym} -400 -40 0 0 {name=p13 lab=pg}
 C {devices/opin.sym} -400 -10 0 0 {name=p14 lab=clk_out}
+C {devices/ipin.sym} -400 80 0 0 {name=p17 lab=pd}
 C {devices/iopin.sym} -400 20 0 0 {name=p15 lab=vdd}
 C {devices/iopin.sym} -400 50 0 0 {name=p16 lab=vss}
 T {ring with its bank, pull-down switch and limiter; the drawn cell's wiring comes from extraction} -120 -460 0 0 0.2 0.2 {}
@@ -35,6 +36,7 @@ C {devices/lab_pin.sym} 80 -320 0 1 {name=l10 lab=x1}
 C {devices/lab_pin.sym} 80 -300 0 1 {name=l11 lab=x2}
 C {devices/lab_pin.sym} 80 -260 0 1 {name=l12 lab=n_starve}
 C {devices/lab_pin.sym} 80 -240 0 1 {name=l13 lab=pg}
+C {devices/lab_pin.sym} -80 -120 0 0 {name=l20 lab=pd}
 C {devices/lab_pin.sym} 0 -360 0 0 {name=l14 lab=vdd}
 C {devices/lab_pin.sym} 0 -40 0 0 {name=l15 lab=vss}
 T {output buffer, driven from x1} 200 -100 0 0 0.2 0.2 {}

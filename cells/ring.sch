@@ -17,6 +17,7 @@ C {devices/opin.sym} -400 -330 0 0 {name=p10 lab=x1}
 C {devices/opin.sym} -400 -300 0 0 {name=p11 lab=x2}
 C {devices/opin.sym} -400 -285 0 0 {name=p14 lab=n_starve}
 C {devices/opin.sym} -400 -278 0 0 {name=p15 lab=pg}
+C {devices/ipin.sym} -400 -210 0 0 {name=p16 lab=pd}
 C {devices/iopin.sym} -400 -270 0 0 {name=p12 lab=vdd}
 C {devices/iopin.sym} -400 -240 0 0 {name=p13 lab=vss}
 T {Current-starved three-stage ring} -400 -800 0 0 0.5 0.5 {}

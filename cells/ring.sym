@@ -23,6 +23,7 @@ B 5 77.5 -122.5 82.5 -117.5 {name=x1 dir=out}
 B 5 77.5 -102.5 82.5 -97.5 {name=x2 dir=out}
 B 5 77.5 -62.5 82.5 -57.5 {name=n_starve dir=out}
 B 5 77.5 -42.5 82.5 -37.5 {name=pg dir=out}
+B 5 -82.5 77.5 -77.5 82.5 {name=pd dir=in}
 B 5 -2.5 -162.5 2.5 -157.5 {name=vdd dir=inout}
 B 5 -2.5 157.5 2.5 162.5 {name=vss dir=inout}
 T {@symname} -30 -10 0 0 0.3 0.3 {}

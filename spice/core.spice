@@ -1,8 +1,8 @@
 * Maupil analog core
 
 * Drawn ring and buffer with the divider
-.subckt maupil_osc v_int v_prop i_ring band3 band2 band1 band0 n3 n2 n1 n0 pulse x0 x1 n_starve clk_out fb vdd vss
-xinjected_ring v_int v_prop i_ring band3 band2 band1 band0 pulse x0 x1 x2 n_starve pg clk_out vdd vss injected_ring
+.subckt maupil_osc v_int v_prop i_ring band3 band2 band1 band0 n3 n2 n1 n0 pulse x0 x1 n_starve clk_out fb pd vdd vss
+xinjected_ring v_int v_prop i_ring band3 band2 band1 band0 pulse x0 x1 x2 n_starve pg clk_out pd vdd vss injected_ring
 xdiv x2 n3 n2 n1 n0 fb vdd vss div
 
 * Estimated routing from the drawn cell to the divider and the injector. The
@@ -39,7 +39,7 @@ xw_late1 late1 vss cparasitic c=68.57f
 
 * Whole analog core
 .subckt maupil_core ref clk_out fb late0 late1 n3 n2 n1 n0 band3 band2 band1 band0
-+ trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 icp3 icp2 icp1 icp0 loop_en inj_en vdd vss
++ trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 icp3 icp2 icp1 icp0 loop_en inj_en pd vdd vss
 
 * detector and pumps
 xpfd ref fb loop_en up upb dn dnb vdd vss pfd
@@ -47,12 +47,12 @@ xcp_int up upb dn dnb loop_en i_int v_mid v_int vdd vss cp_int
 xcp_prop up upb dn dnb loop_en i_prop v_mid v_prop vdd vss cp_prop
 
 * references
-xbias icp3 icp2 icp1 icp0 i_int i_prop i_ring i_inj v_mid vdd vss bias
+xbias icp3 icp2 icp1 icp0 i_int i_prop i_ring i_inj v_mid pd vdd vss bias
 
 * injection, oscillator and divider
 xinjector ref inj_en trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 i_inj n_starve x0 x1 pulse
 + late0 late1 vdd vss injector
-xosc v_int v_prop i_ring band3 band2 band1 band0 n3 n2 n1 n0 pulse x0 x1 n_starve clk_out fb vdd vss
+xosc v_int v_prop i_ring band3 band2 band1 band0 n3 n2 n1 n0 pulse x0 x1 n_starve clk_out fb pd vdd vss
 + maupil_osc
 
 * estimated routing between blocks
