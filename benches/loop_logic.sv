@@ -33,6 +33,9 @@ module loop_logic #(
     logic [7:0] trim;
     logic       loop, inject;
 
+    // The loop decks tie the core's pd low, so the logic's pd stays inside
+    logic       power_down;
+
     // Reset from an unknown level, so the flops see a falling edge. Then place the
     // window counter at PHASE for the first reference edge: at 14 the first sampling
     // cycle is the second reference cycle. The logic's own reset value stays 0.
@@ -65,7 +68,8 @@ module loop_logic #(
         .icp,
         .n,
         .loop_en(loop),
-        .inj_en(inject)
+        .inj_en(inject),
+        .pd(power_down)
     );
 
     assign {band3, band2, band1, band0} = start ? band : 4'd0;

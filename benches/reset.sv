@@ -20,15 +20,16 @@ module reset_tb;
     logic [3:0] n [2];
     logic       loop_en [2];
     logic       inj_en [2];
+    logic       pd [2];
 
-    int unknown [2][7];
+    int unknown [2][8];
     int preset_mismatches = 0;
 
     // Sequencer mode, the defaults
     maupil_logic sequencer_mode (
         .clk, .rst_n, .fb, .late0, .late1, .sel, .wr, .addr, .wdata,
         .rdata(rdata[0]), .band(band[0]), .trim(trim[0]), .icp(icp[0]), .n(n[0]),
-        .loop_en(loop_en[0]), .inj_en(inj_en[0])
+        .loop_en(loop_en[0]), .inj_en(inj_en[0]), .pd(pd[0])
     );
 
     // Manual mode preset for a transistor bench: manual, track, allow_inj, start
@@ -41,7 +42,7 @@ module reset_tb;
     ) manual_mode (
         .clk, .rst_n, .fb, .late0, .late1, .sel, .wr, .addr, .wdata,
         .rdata(rdata[1]), .band(band[1]), .trim(trim[1]), .icp(icp[1]), .n(n[1]),
-        .loop_en(loop_en[1]), .inj_en(inj_en[1])
+        .loop_en(loop_en[1]), .inj_en(inj_en[1]), .pd(pd[1])
     );
 
     always #5 clk = !clk;
@@ -55,6 +56,7 @@ module reset_tb;
             if ($isunknown(n[i])) unknown[i][4]++;
             if ($isunknown(loop_en[i])) unknown[i][5]++;
             if ($isunknown(inj_en[i])) unknown[i][6]++;
+            if ($isunknown(pd[i])) unknown[i][7]++;
         end
     endtask
 
@@ -77,19 +79,19 @@ module reset_tb;
 
     task automatic check_preset;
         if (loop_en[1] !== 1'b1 || inj_en[1] !== 1'b1 || band[1] !== 4'd5 || trim[1] !== 8'h4b
-            || icp[1] !== 4'd7 || n[1] !== 4'd9) begin
+            || icp[1] !== 4'd7 || n[1] !== 4'd9 || pd[1] !== 1'b0) begin
             preset_mismatches++;
-            $display("preset mismatch at %0t: loop_en %b inj_en %b band %0d trim %h icp %0d n %0d",
-                     $time, loop_en[1], inj_en[1], band[1], trim[1], icp[1], n[1]);
+            $display("preset mismatch at %0t: loop_en %b inj_en %b band %0d trim %h icp %0d n %0d pd %b",
+                     $time, loop_en[1], inj_en[1], band[1], trim[1], icp[1], n[1], pd[1]);
         end
     endtask
 
-    string names [7] = '{"rdata", "band", "trim", "icp", "n", "loop_en", "inj_en"};
+    string names [8] = '{"rdata", "band", "trim", "icp", "n", "loop_en", "inj_en", "pd"};
     string instances [2] = '{"sequencer_mode", "manual_mode"};
 
     initial begin
         // check in reset with the inputs low, then high
-        for (int i = 0; i < 2; i++) for (int j = 0; j < 7; j++) unknown[i][j] = 0;
+        for (int i = 0; i < 2; i++) for (int j = 0; j < 8; j++) unknown[i][j] = 0;
         drive_inputs(1'b0, 1'b0);
         #12 check_outputs();
         check_preset();
@@ -135,7 +137,7 @@ module reset_tb;
         disable fork;
 
         for (int i = 0; i < 2; i++)
-            for (int j = 0; j < 7; j++)
+            for (int j = 0; j < 8; j++)
                 if (unknown[i][j] != 0) $display("unknown %s.%s", instances[i], names[j]);
         $display("preset_mismatches %0d", preset_mismatches);
         $display("checks done");

@@ -67,7 +67,8 @@ set_output_delay -clock clk -clock_fall -min -0.5 $retimed
 # Codes that act on the next rising edge of ref. The PFD's flops see
 # loop_en's release as a reset at that edge, the divider loads n there, and
 # the bank and pump switches must settle by then. 2 ns covers the flops'
-# recovery time and the wiring.
-set next_edge [get_ports {band[*] icp[*] n[*] loop_en}]
+# recovery time and the wiring. pd is timed with them, though the core takes
+# microseconds to follow it.
+set next_edge [get_ports {band[*] icp[*] n[*] loop_en pd}]
 set_output_delay -clock clk -max 2.0 $next_edge
 set_output_delay -clock clk -min 0.0 $next_edge

@@ -16,6 +16,9 @@ X1_RISE = 2 / 6
 X0_RISE = 4 / 6
 X1_FALL = 5 / 6
 
+# Time constant of the ring's floor filter, which starts from zero after power-down
+FLOOR_TAU = 1.35e-6
+
 # Residual, ring edge after the injected edge, that a parameter set without its
 # own trim residual is taken at
 EARLY_TARGET = 10e-12
@@ -222,6 +225,10 @@ class Plant:
 
     With edge_pin set, the running code is the trim of the last cycle with
     inj_en high, or the first trim seen if there was none.
+
+    In power-down the ring is parked and gives no fb or sampler edges, and the
+    pumps are off. With floor_tau set, the ring's frequency after power-down
+    rises with its floor filter, as 1 - exp(-t / floor_tau).
     """
 
     SUBSTEP = 200e-12
@@ -242,6 +249,7 @@ class Plant:
         self.ring_scale = 1.0
         self.edge_pin = None
         self.detector_extra = 0.0
+        self.floor_tau = 0.0
 
         # Loop state
         self.v_int = params.v_mid
@@ -257,6 +265,9 @@ class Plant:
         self.running_trim = None
         self.cycles = 0
         self.shortening = 0.0
+        self.powered_down = False
+        self.woke_at = None
+        self.floor = 1.0
 
         # Whole ring cycles and time since the start, and the phase trace when one is kept
         self.turns = 0
@@ -274,7 +285,7 @@ class Plant:
         if self.frequency_error is not None:
             return n * self.params.f_ref * (1 + self.frequency_error)
         v_control = v_int + self.params.k_prop_ratio * v_filter
-        return self.ring_scale * self.tuning.frequency(band, v_control)
+        return self.floor * self.ring_scale * self.tuning.frequency(band, v_control)
 
     def _rails(self, value):
         return min(max(value, 0.0), 2 * self.params.v_mid)
@@ -358,13 +369,19 @@ class Plant:
         x1 = int(X1_RISE <= phase < X1_FALL)
         return x0, x1
 
-    def cycle(self, band: int, trim: int, icp: int, n: int, loop_en: int, inj_en: int) -> Cycle:
+    def cycle(self, band: int, trim: int, icp: int, n: int, loop_en: int, inj_en: int, pd: int = 0) -> Cycle:
         params = self.params
         if not (0 <= band < BANDS and 0 <= trim < TRIM_CODES and 0 <= icp < 16 and n >= 1):
             raise ValueError(f"code out of range: band {band}, trim {trim}, icp {icp}, n {n}")
         # A reference step shortens the cycle that ends in the step
         period = self.period - self.shortening
         self.shortening = 0.0
+        if pd:
+            return self._parked(trim, loop_en, period)
+        if self.powered_down:
+            self.powered_down = False
+            self.woke_at = self.elapsed
+        self._settle_floor()
         fb_edges = self.carried
         self.carried = []
 
@@ -412,6 +429,35 @@ class Plant:
         self.elapsed += period
         return Cycle(fb_edges=edges, sample_time=sample_at, late0=late0, late1=late1, phase_error=phase_error,
                      static_error=static_error, v_int=self.v_int)
+
+    def _parked(self, trim, loop_en, period):
+        """One cycle in power-down: the ring parked with x0, x1 and x2 low, the
+        pumps off, and v_int at v_mid while loop_en is low."""
+        params = self.params
+        self.powered_down = True
+        self.phase = 0.0
+        self.up = self.down = False
+        self.pending = []
+        self.carried = []
+        self.last_fb = None
+        if not loop_en:
+            self.v_int = params.v_mid
+            self.v_filter = 0.0
+            self.v_shift = 0.0
+        inject_at = min(max(params.injector_delay[trim] + self.delay_drift, 0.0), 0.999 * self.period)
+        sample_at = min(max(inject_at + params.sampler_offset, 0.0), 0.9995 * self.period)
+        self.cycles += 1
+        self.elapsed += period
+        return Cycle(fb_edges=[], sample_time=sample_at, late0=0, late1=0, phase_error=float("nan"),
+                     static_error=float("nan"), v_int=self.v_int)
+
+    def _settle_floor(self):
+        """The floor's share of the ring current for this cycle, after a power-down."""
+        if self.woke_at is None or self.floor_tau <= 0:
+            self.floor = 1.0
+            return
+        since = self.elapsed - self.woke_at + 0.5 * self.period
+        self.floor = 1.0 - float(np.exp(-since / self.floor_tau))
 
     def _inject(self, band, n, inject_at, inj_en, fb_edges):
         params = self.params

@@ -23,7 +23,8 @@ module maupil_logic #(
     output logic [3:0] icp,
     output logic [3:0] n,
     output logic       loop_en,
-    output logic       inj_en
+    output logic       inj_en,
+    output logic       pd
 );
 
     logic [7:0] edges;
@@ -37,6 +38,7 @@ module maupil_logic #(
     logic       allow_inj;
     logic       track;
     logic       manual;
+    logic       power_down;
     logic [7:0] settle;
     logic [3:0] manual_band;
     logic [7:0] manual_trim;
@@ -92,6 +94,7 @@ module maupil_logic #(
         .allow_inj,
         .track,
         .manual,
+        .pd(power_down),
         .n,
         .settle,
         .manual_band,
@@ -114,6 +117,7 @@ module maupil_logic #(
         .allow_inj,
         .track,
         .manual,
+        .power_down,
         .n,
         .settle,
         .manual_band,
@@ -133,6 +137,7 @@ module maupil_logic #(
         .icp,
         .loop_en,
         .inj_en,
+        .pd,
         .state,
         .lock,
         .cal_fail,

@@ -26,6 +26,7 @@ module maupil_regs #(
     output logic       allow_inj,
     output logic       track,
     output logic       manual,
+    output logic       pd,
     output logic [3:0] n,
     output logic [7:0] settle,
     output logic [3:0] manual_band,
@@ -58,6 +59,7 @@ module maupil_regs #(
             allow_inj <= CTRL_RESET[2];
             track <= CTRL_RESET[3];
             manual <= CTRL_RESET[4];
+            pd <= CTRL_RESET[5];
             n <= DIV_RESET;
             settle <= SETTLE_RESET;
             manual_band <= BAND_RESET;
@@ -79,6 +81,7 @@ module maupil_regs #(
                         allow_inj <= wdata[2];
                         track <= wdata[3];
                         manual <= wdata[4];
+                        pd <= wdata[5];
                     end
                     ADDR_DIV: begin
                         if (ratio_valid) begin
@@ -116,7 +119,7 @@ module maupil_regs #(
         rdata = 8'd0;
         if (sel) begin
             case (addr)
-                ADDR_CTRL: rdata = {3'd0, manual, track, allow_inj, 1'b0, start};
+                ADDR_CTRL: rdata = {2'd0, pd, manual, track, allow_inj, 1'b0, start};
                 ADDR_DIV: rdata = {4'd0, n};
                 ADDR_STATUS: rdata = {err, cal_fail, lost_sticky, lock, state};
                 ADDR_BAND: rdata = {4'd0, band};

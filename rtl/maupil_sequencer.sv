@@ -16,6 +16,7 @@ module maupil_sequencer #(
     input  logic       allow_inj,
     input  logic       track,
     input  logic       manual,
+    input  logic       power_down,
     input  logic [3:0] n,
     input  logic [7:0] settle,
     input  logic [3:0] manual_band,
@@ -35,6 +36,7 @@ module maupil_sequencer #(
     output logic [3:0] icp,
     output logic       loop_en,
     output logic       inj_en,
+    output logic       pd,
     output logic [3:0] state,
     output logic       lock,
     output logic       cal_fail,
@@ -54,6 +56,7 @@ module maupil_sequencer #(
     localparam logic [3:0] LOCKED = 4'd9;
     localparam logic [3:0] FAIL = 4'd10;
     localparam logic [3:0] MANUAL = 4'd11;
+    localparam logic [3:0] PD = 4'd12;
 
     // Pump units by N and by band, band 0 in the lowest nibble. Written by
     // tools/icp_table.py, the same table as the model's ICP_TABLE.
@@ -119,6 +122,9 @@ module maupil_sequencer #(
     logic [3:0] icp_q;
     logic       loop_q;
     logic       inj_q;
+    logic       pd_q;
+    logic       waking;
+    logic       holding;
     logic       inj_run;
     logic       lock_q;
     logic       fail_q;
@@ -200,11 +206,15 @@ module maupil_sequencer #(
     assign icp = icp_q;
     assign loop_en = loop_q;
     assign inj_en = inj_q;
+    assign pd = pd_q;
     assign state = state_q;
     assign lock = lock_q;
     assign cal_fail = fail_q;
     assign arm = arm_q;
     assign watch = lock_q || (state_q == MANUAL && track);
+
+    // The bias wait after power-down runs to its end before start, manual or a restart act
+    assign holding = state_q == BIAS && waking;
 
     // A sample is ahead of the falling edge of x0 while x0 is high and x1 low
     assign ahead = late_q[0] && !late_q[1];
@@ -270,6 +280,8 @@ module maupil_sequencer #(
             loop_q <= CTRL_RESET[4];
             inj_run <= CTRL_RESET[4];
             inj_q <= CTRL_RESET[4] && CTRL_RESET[2];
+            pd_q <= 1'b0;
+            waking <= 1'b0;
             lock_q <= 1'b0;
             fail_q <= 1'b0;
             arm_q <= 1'b0;
@@ -310,14 +322,35 @@ module maupil_sequencer #(
         end else begin
             arm_q <= 1'b0;
             late_q <= {late1, late0};
-            icp_q <= manual ? manual_icp : icp_for(n, band_q);
+            if (state_q != PD) icp_q <= manual ? manual_icp : icp_for(n, band_q);
 
             // hold off trim decisions after injection turns off
             inj_level_last <= inj_level;
             if (inj_level_last && !inj_level) quiet <= QUIET_CYCLES;
             else if (quiet != 8'd0) quiet <= quiet - 8'd1;
 
-            if (manual && state_q != MANUAL) begin
+            if (power_down) begin
+                // power down with the codes held and the lock monitor disarmed
+                state_q <= PD;
+                pd_q <= 1'b1;
+                waking <= 1'b0;
+                loop_q <= 1'b0;
+                inj_run <= 1'b0;
+                inj_q <= 1'b0;
+                lock_q <= 1'b0;
+                fail_q <= 1'b0;
+                timer <= '0;
+                probing <= 1'b0;
+                scanning <= 1'b0;
+                jumping <= 1'b0;
+                sampled <= 1'b0;
+            end else if (state_q == PD) begin
+                // wake through the whole bias wait
+                state_q <= BIAS;
+                pd_q <= 1'b0;
+                waking <= 1'b1;
+                timer <= '0;
+            end else if (!holding && manual && state_q != MANUAL) begin
                 // enter manual mode with the written codes
                 state_q <= MANUAL;
                 band_q <= manual_band;
@@ -337,7 +370,7 @@ module maupil_sequencer #(
                 near_votes <= '0;
                 far_votes <= '0;
                 far_sel <= 1'b0;
-            end else if (!manual && (!start || (state_q == IDLE && start))) begin
+            end else if (!holding && !manual && (!start || (state_q == IDLE && start))) begin
                 // stop, or start from band search
                 state_q <= start ? BAND : IDLE;
                 band_q <= 4'b1000;
@@ -352,8 +385,8 @@ module maupil_sequencer #(
                 probing <= 1'b0;
                 scanning <= 1'b0;
                 jumping <= 1'b0;
-            end else if (!manual && (restart || state_q == MANUAL
-                                     || (lost && state_q != FAIL))) begin
+            end else if (!holding && !manual && (restart || state_q == MANUAL
+                                                 || (lost && state_q != FAIL))) begin
                 // restart from band search with injection off
                 state_q <= BAND;
                 band_q <= 4'b1000;
@@ -371,8 +404,13 @@ module maupil_sequencer #(
             end else begin
                 case (state_q)
                     BIAS: begin
-                        timer <= timer + 12'd1;
-                        if (timer == BIAS_CYCLES - 12'd1) begin
+                        if (timer != BIAS_CYCLES - 12'd1) begin
+                            timer <= timer + 12'd1;
+                        end else if (waking) begin
+                            // Hold the last count for one cycle, so that a start or manual
+                            // setting written during the wait acts before band search
+                            waking <= 1'b0;
+                        end else begin
                             state_q <= BAND;
                             band_q <= 4'b1000;
                             bit_index <= 3'd3;

@@ -142,6 +142,39 @@ def test_free_running_fb_rate():
         assert all(cycle.v_int == params.v_mid for cycle in cycles)
 
 
+def test_power_down_parks_the_ring():
+    params = Params.typical()
+    plant = Plant(params)
+    run(plant, 200, band=3, loop_en=1)
+    print("power-down: no fb or sampler edges, v_int held, then the free-running rate again")
+    held = plant.v_int
+    for loop_en in (1, 0):
+        for _ in range(50):
+            cycle = plant.cycle(3, 56, 8, 8, loop_en, 0, pd=1)
+            assert cycle.fb_edges == [] and (cycle.late0, cycle.late1) == (0, 0)
+            assert cycle.v_int == (held if loop_en else params.v_mid)
+    cycles, edges = run(plant, 120, band=3, loop_en=0)
+    assert rate(edges) == pytest.approx(params.band_freq[3][1] / 8, rel=2e-4)
+
+
+def test_floor_settles_after_power_down():
+    params = Params.typical()
+    plant = Plant(params)
+    plant.floor_tau = model.FLOOR_TAU
+    for _ in range(20):
+        plant.cycle(3, 56, 8, 8, 0, 0, pd=1)
+
+    # Count fb edges in the first time constant, 1/e of the free-running count, and in the sixth
+    _, early = run(plant, 135, band=3, loop_en=0)
+    run(plant, 540, band=3, loop_en=0)
+    _, late = run(plant, 135, band=3, loop_en=0)
+    free = params.band_freq[3][1] / 8 * model.FLOOR_TAU
+    print(f"floor: {early.size} fb edges in the first 1.35 us, {late.size} in the sixth, {free:.1f} free-running")
+    assert early.size == pytest.approx(free * np.exp(-1), abs=2)
+    assert late.size == pytest.approx(free, abs=2)
+    assert plant.floor > 0.98
+
+
 def test_samplers_read_the_ring_edge():
     params = Params.typical()
     for error, expected in ((50e-12, (1, 0)), (-50e-12, (0, 0)), (-400e-12, (0, 1))):

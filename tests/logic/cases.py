@@ -9,15 +9,23 @@ from pathlib import Path
 import cocotb
 
 from harness import (ADDR_BAND, ADDR_CTRL, ADDR_DIV, ADDR_ICP, ADDR_STATUS, ADDR_TRIM, BAND, BIAS,
-                     COARSE, COUNT_LOCK, CTRL_ALLOW_INJ, CTRL_MANUAL, CTRL_START, CTRL_TRACK, FAIL,
-                     LOCKED, MANUAL, PAIR, STATUS_ERR, STATUS_LOST, Harness, check, edge_offset,
-                     fine_step, narrow_params, nearest_band, room)
-from maupil.model import ICP_TABLE, Params, Plant
+                     COARSE, COUNT_LOCK, CTRL_ALLOW_INJ, CTRL_MANUAL, CTRL_PD, CTRL_SEQUENCER, CTRL_START,
+                     CTRL_TRACK, FAIL, LOCKED, MANUAL, PAIR, PD, STATE_NAMES, STATUS_ERR, STATUS_LOST, Harness,
+                     check, edge_offset, fine_step, narrow_params, nearest_band, room)
+from maupil.model import FLOOR_TAU, ICP_TABLE, Params, Plant
 
 PS = 1e-12
 STATIC_LIMIT = 40 * PS
 RAMP = 54 * PS
 RAMP_CYCLES = 20000
+
+# Power-down: the write reaches the sequencer's state two cycles after the bus cycle
+PD_CYCLES = 500
+PD_ENTRY = 3
+BIAS_CYCLES = 600
+WAKE_LIMIT = 6000
+STATUS_LOCK = 0x10
+STATUS_CAL_FAIL = 0x40
 
 
 def output_folder():
@@ -42,18 +50,19 @@ async def locked_bench(dut, params=None, ratio=8, knobs=None, limit=8000):
     return bench, index
 
 
-def band_at_close(bench):
-    for record in bench.records:
+def band_at_close(bench, records=None):
+    for record in bench.records if records is None else records:
         if record.state == COUNT_LOCK:
             return record.band
     raise AssertionError("the loop was never closed")
 
 
-def check_band_search(bench, ratio, scale=1.0):
+def check_band_search(bench, ratio, scale=1.0, records=None):
     """The search held loop_en low and ended on the band nearest the target."""
-    opened = [record for record in bench.records if record.state in (BAND, PAIR)]
+    records = bench.records if records is None else records
+    opened = [record for record in records if record.state in (BAND, PAIR)]
     check(opened and all(record.loop_en == 0 for record in opened), "loop_en was high during band search")
-    chosen = band_at_close(bench)
+    chosen = band_at_close(bench, records)
     best, distances = nearest_band(bench.params, ratio, scale)
     tolerance = 2 / 128 * ratio * bench.params.f_ref
     check(distances[chosen] <= distances[best] + tolerance,
@@ -556,3 +565,165 @@ async def dr36_search_room(dut):
     low, high = check_static(bench.injected(index), "most room")
     dut._log.info(f"trim {trim:#04x}, static error {low / PS:.1f} to {high / PS:.1f} ps")
     check_no_lost(bench, index, "most room")
+
+
+# Power-down
+
+def states_of(records):
+    """The run of states that the records pass through, each state once a run."""
+    runs = []
+    for record in records:
+        if not runs or runs[-1] != record.state:
+            runs.append(record.state)
+    return " ".join(STATE_NAMES[state] for state in runs)
+
+
+async def pd_bench(dut, ratio=8):
+    """A harness whose ring rises with its floor filter after each power-down."""
+    bench = Harness(dut)
+    bench.plant.floor_tau = FLOOR_TAU
+    await bench.reset()
+    if ratio != 8:
+        await bench.write(ADDR_DIV, ratio)
+    return bench
+
+
+async def power_down(bench, cycles=PD_CYCLES, during=None):
+    """Hold CTRL.pd for cycles, calling during(bench) midway; check PD on the way and return
+    the index of the first cycle in PD."""
+    start = bench.index
+    entry = bench.records[-1].state
+    await bench.write(ADDR_CTRL, CTRL_SEQUENCER | CTRL_PD)
+    await bench.run(cycles // 2)
+    if during is not None:
+        await during(bench)
+    await bench.run(cycles - cycles // 2)
+    first = start + PD_ENTRY
+    before = [record for record in bench.since(start) if record.index < first]
+    held = bench.since(first)
+    check(all(record.state != PD and not record.pd for record in before), "PD entered before the write arrived")
+    check(all(record.state == PD and record.pd for record in held),
+          f"PD not held from cycle {PD_ENTRY} after the write: {states_of(held)}")
+    check(all(not record.loop_en and not record.inj_en for record in held), "loop_en or inj_en high in PD")
+    check(all(not record.lock and not record.cal_fail and not record.lost for record in held),
+          "lock, cal_fail or lost set in PD")
+    codes = (bench.records[first - 1].band, bench.records[first - 1].trim, bench.records[first - 1].icp)
+    check(all((record.band, record.trim, record.icp) == codes for record in held),
+          f"band, trim or ICP moved in PD from {codes}")
+    check(all(not record.cycle.fb_edges for record in held[1:]), "fb ran in PD")
+    bench.log.info(f"PD from {STATE_NAMES[entry]} for {len(held)} cycles with band {codes[0]}, "
+                   f"trim {codes[1]:#04x}, ICP {codes[2]}")
+    return first
+
+
+async def wake(bench, ratio, during=None, after=0):
+    """Clear CTRL.pd, calling during(bench) after cycles into the bias wait; check the
+    wait and the sequence to LOCKED, and return the index of the locked cycle."""
+    start = bench.index
+    await bench.write(ADDR_CTRL, CTRL_SEQUENCER)
+    if during is not None:
+        await bench.run(after)
+        await during(bench)
+    index = await bench.until_locked(WAKE_LIMIT)
+    released = start + PD_ENTRY
+    span = bench.since(released)
+    check(all(record.state == PD and record.pd for record in bench.since(start) if record.index < released),
+          "PD left before the write arrived")
+    check(all(not record.pd for record in span), "pd high after the release")
+    waiting = []
+    for record in span:
+        if record.state != BIAS:
+            break
+        waiting.append(record)
+    check(len(waiting) >= BIAS_CYCLES, f"the bias wait lasted {len(waiting)} cycles, not {BIAS_CYCLES}")
+    check(all(not record.loop_en and not record.inj_en for record in waiting), "loop_en or inj_en high in BIAS")
+    check(span[len(waiting)].state == BAND, f"{STATE_NAMES[span[len(waiting)].state]} after the bias wait")
+    check(not any(record.cal_fail for record in span), "cal_fail set after the wake")
+    check(bench.records[index].n == ratio, f"locked at N = {bench.records[index].n}, not {ratio}")
+    check_band_search(bench, ratio, records=span)
+    bench.log.info(f"woke through {states_of(span)}: LOCKED {(index - released) * 0.01:.2f} us after pd fell, "
+                   f"band {bench.records[index].band}, trim {bench.records[index].trim:#04x}")
+    return index
+
+
+async def check_clear(bench, index, what):
+    """No lost and no cal_fail over the whole case, and LOCKED held once locked again."""
+    await bench.run(500)
+    check_no_lost(bench, index, what)
+    check(not any(record.lost for record in bench.records), f"{what}: lost set")
+    status = await bench.read(ADDR_STATUS)
+    check(status & 0x0f == LOCKED and status & STATUS_LOCK, f"{what}: STATUS reads {status:#04x}, not LOCKED")
+    check(not status & (STATUS_LOST | STATUS_CAL_FAIL), f"{what}: STATUS reads {status:#04x}, lost or cal_fail set")
+
+
+@cocotb.test()
+async def pd_locked(dut):
+    """pd while LOCKED: PD read back in STATUS and CTRL, no lost, and LOCKED again after the wake."""
+    bench = await pd_bench(dut)
+    await bench.until_locked()
+    await bench.run(500)
+
+    async def read_back(bench):
+        status = await bench.read(ADDR_STATUS)
+        control = await bench.read(ADDR_CTRL)
+        check(status & 0x0f == PD and not status & STATUS_LOCK, f"STATUS reads {status:#04x} in PD")
+        check(control == CTRL_SEQUENCER | CTRL_PD, f"CTRL reads {control:#04x} in PD")
+
+    await power_down(bench, during=read_back)
+    index = await wake(bench, 8)
+    await check_clear(bench, index, "pd while locked")
+
+
+@cocotb.test()
+async def pd_coarse(dut):
+    """pd during the coarse trim search, and LOCKED after the wake."""
+    bench = await pd_bench(dut)
+    await bench.run_until(lambda record: record.state == COARSE and record.trim >> 5 == 3, 6000, "COARSE")
+    await power_down(bench, 300)
+    index = await wake(bench, 8)
+    await check_clear(bench, index, "pd during COARSE")
+
+
+@cocotb.test()
+async def pd_band_search(dut):
+    """pd in the middle of band search at N = 10, and LOCKED at 10 after the wake."""
+    bench = await pd_bench(dut, ratio=10)
+    await bench.run_until(lambda record: record.state == BAND and record.band == 4, 1000, "band search")
+    await power_down(bench, 300)
+    index = await wake(bench, 10)
+    await check_clear(bench, index, "pd during band search")
+
+
+@cocotb.test()
+async def pd_div_write(dut):
+    """A DIV write in PD latches N without a restart; the wake locks at the new N."""
+    bench = await pd_bench(dut)
+    await bench.until_locked()
+
+    async def divide(bench):
+        await bench.write(ADDR_DIV, 10)
+        await bench.run(2)
+        check(bench.state() == PD, f"the DIV write left PD for {STATE_NAMES[bench.state()]}")
+        check(int(bench.dut.n.value) == 10, "N not latched in PD")
+
+    await power_down(bench, during=divide)
+    index = await wake(bench, 10)
+    await check_clear(bench, index, "DIV write in PD")
+
+
+@cocotb.test()
+async def pd_wake_div_write(dut):
+    """A DIV write in the bias wait after PD latches N and does not cut the wait."""
+    bench = await pd_bench(dut)
+    await bench.until_locked()
+    await power_down(bench, 200)
+
+    async def divide(bench):
+        check(bench.state() == BIAS, f"{STATE_NAMES[bench.state()]} at the DIV write, not BIAS")
+        await bench.write(ADDR_DIV, 6)
+        await bench.run(2)
+        check(bench.state() == BIAS, f"the DIV write cut the bias wait for {STATE_NAMES[bench.state()]}")
+        check(int(bench.dut.n.value) == 6, "N not latched in the bias wait")
+
+    index = await wake(bench, 6, during=divide, after=100)
+    await check_clear(bench, index, "DIV write in the bias wait")

@@ -25,14 +25,15 @@ CTRL_RESTART = 0x02
 CTRL_ALLOW_INJ = 0x04
 CTRL_TRACK = 0x08
 CTRL_MANUAL = 0x10
+CTRL_PD = 0x20
 CTRL_SEQUENCER = CTRL_START | CTRL_ALLOW_INJ | CTRL_TRACK
 
 STATUS_LOST = 0x20
 STATUS_ERR = 0x80
 
-IDLE, BIAS, BAND, PAIR, COUNT_LOCK, SETTLE, COARSE, FINE, VERIFY, LOCKED, FAIL, MANUAL = range(12)
+IDLE, BIAS, BAND, PAIR, COUNT_LOCK, SETTLE, COARSE, FINE, VERIFY, LOCKED, FAIL, MANUAL, PD = range(13)
 STATE_NAMES = ["IDLE", "BIAS", "BAND", "PAIR", "COUNT_LOCK", "SETTLE", "COARSE", "FINE", "VERIFY",
-               "LOCKED", "FAIL", "MANUAL"]
+               "LOCKED", "FAIL", "MANUAL", "PD"]
 
 
 class CaseFailure(AssertionError):
@@ -47,13 +48,13 @@ def check(condition, message):
 class Record:
     """What one reference cycle did: the codes that applied and the plant's answer."""
 
-    __slots__ = ("index", "state", "band", "trim", "icp", "n", "loop_en", "inj_en", "lock", "lost",
+    __slots__ = ("index", "state", "band", "trim", "icp", "n", "loop_en", "inj_en", "pd", "lock", "lost",
                  "cal_fail", "cycle")
 
     def __init__(self, index, state, codes, lock, lost, cal_fail, cycle):
         self.index = index
         self.state = state
-        self.band, self.trim, self.icp, self.n, self.loop_en, self.inj_en = codes
+        self.band, self.trim, self.icp, self.n, self.loop_en, self.inj_en, self.pd = codes
         self.lock = lock
         self.lost = lost
         self.cal_fail = cal_fail
@@ -104,7 +105,7 @@ class Harness:
     def codes(self):
         dut = self.dut
         return (int(dut.band.value), int(dut.trim.value), int(dut.icp.value), int(dut.n.value),
-                int(dut.loop_en.value), int(dut.inj_en.value))
+                int(dut.loop_en.value), int(dut.inj_en.value), int(dut.pd.value))
 
     def state(self):
         return int(self.dut.sequencer.state_q.value)
@@ -122,8 +123,8 @@ class Harness:
         state, lock, lost, cal_fail = self.peek()
         if self.driven is not None and self.driven[0] == "read":
             self.read_value = int(dut.rdata.value)
-        band, trim, icp, n, loop_en, inj_en = codes
-        result = self.plant.cycle(band, trim, icp, n, loop_en, inj_en)
+        band, trim, icp, n, loop_en, inj_en, pd = codes
+        result = self.plant.cycle(band, trim, icp, n, loop_en, inj_en, pd)
         if self.keep:
             self.records.append(Record(self.index, state, codes, lock, lost, cal_fail, result))
 
