@@ -117,6 +117,8 @@ def entry(kind, params_path, ratios):
             raise SystemExit(f"logic {kind} run could not run at N = {ratio}: {error}")
         if failed or not figure.get("locked"):
             raise SystemExit(f"the RTL did not reach LOCKED at N = {ratio}")
+        if kind == "lock" and "wake_us" not in figure:
+            raise SystemExit(f"the RTL did not reach LOCKED after power-down at N = {ratio}")
         say(" ".join(f"{name} {value}" for name, value in figure.items()))
         figures.append(figure)
     return figures
@@ -146,6 +148,7 @@ def main():
     if arguments.entry == "lock":
         figures = entry("lock", arguments.params, range(6, 11))
         print(f"lock_us = {max(figure['lock_us'] for figure in figures):.3f}")
+        print(f"wake_us = {max(figure['wake_us'] for figure in figures):.3f}")
         for ratio, figure in zip(range(6, 11), figures):
             print(f"after_trim_ps_n{ratio} = {figure['after_trim_ps']:.2f}")
     else:

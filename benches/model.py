@@ -367,9 +367,9 @@ def injection_curve(bench, band, falls, delay):
 # Lock time from the logic
 
 def lock_run(path, ratio=RATIO):
-    """The logic's RTL from reset to LOCKED at every N: the longest lock time, and the
-    plant's static error after the trim search at the ratio whose band the
-    correction was measured in."""
+    """The logic's RTL from reset to LOCKED at every N, then through power-down and
+    the wake to LOCKED again: the longest lock and wake times, and the plant's static
+    error after the trim search at the ratio whose band the correction was measured in."""
     if not LOGIC.is_file():
         raise SystemExit(f"model bench failed: {LOGIC.relative_to(ROOT)} is missing, so lock_us can't be measured")
     say(f"running the logic's RTL around the plant on {path.name}")
@@ -379,35 +379,40 @@ def lock_run(path, ratio=RATIO):
         raise SystemExit(f"model bench failed: the logic's lock run exited {done.returncode}; "
                          f"see {path.parent / 'logic_lock.log'}")
     try:
-        lock_us, residuals = lock_figures(done.stdout)
+        lock_us, wake_us, residuals = lock_figures(done.stdout)
     except ValueError as error:
         raise SystemExit(f"model bench failed: {error}") from None
     if ratio not in residuals:
         raise SystemExit(f"model bench failed: the logic's lock run gave no static error at N = {ratio}")
     say("static error after trim " + " ".join(f"N {n}: {1e12 * value:+.2f} ps" for n, value in residuals.items()))
-    return lock_us, residuals[ratio]
+    say(f"wake from power-down to LOCKED in at most {wake_us:.2f} us")
+    return lock_us, wake_us, residuals[ratio]
 
 
 def lock_figures(text):
-    """lock_us and the static error after trim at every N (in seconds) from the
-    logic's lock run."""
-    lock_us, residuals = None, {}
+    """lock_us, wake_us and the static error after trim at every N (in seconds) from
+    the logic's lock run."""
+    lock_us, wake_us, residuals = None, None, {}
     for line in text.splitlines():
-        if line.startswith("lock_us =") or line.startswith("after_trim_ps_n"):
+        if line.startswith(("lock_us =", "wake_us =", "after_trim_ps_n")):
             name, _, value = line.partition("=")
             name = name.strip()
             try:
                 number = float(value)
-                ratio = None if name == "lock_us" else int(name.removeprefix("after_trim_ps_n"))
+                ratio = None if name.endswith("_us") else int(name.removeprefix("after_trim_ps_n"))
             except ValueError:
                 raise ValueError(f"the logic's lock run printed {line!r}") from None
-            if ratio is None:
+            if name == "lock_us":
                 lock_us = number
+            elif name == "wake_us":
+                wake_us = number
             else:
                 residuals[ratio] = number * 1e-12
     if lock_us is None or not residuals:
         raise ValueError("the logic's lock run printed no lock_us or no static error after trim")
-    return lock_us, residuals
+    if wake_us is None or not 0 < wake_us < float("inf"):
+        raise ValueError(f"the logic's lock run printed no wake time from power-down (wake_us {wake_us})")
+    return lock_us, wake_us, residuals
 
 
 def take_sampler(corner, centre, ratio, rate):
@@ -474,7 +479,7 @@ def measure_params(corner, injector_delay=None, ratio=RATIO):
 def report(corner, params, path):
     """The lock time and the trim's residual from the logic, then the sampled loop at
     every N in both modes with the correction's slope taken at that residual."""
-    lock_us, residual = lock_run(path)
+    lock_us, wake_us, residual = lock_run(path)
     params = model.Params(**{**params.__dict__, "trim_residual": residual})
     params.save(path)
     say(f"{corner.name}: beta {model.beta_slope(params):.4f} at the trim's residual {residual * 1e12:+.2f} ps, "
@@ -500,6 +505,7 @@ def report(corner, params, path):
     from jitter import jitter_ps
     print(f"jitter_ps = {jitter_ps(corner, params):.3f}", flush=True)
     print(f"lock_us = {lock_us:.2f}")
+    print(f"wake_us = {wake_us:.2f}")
 
 
 def main():

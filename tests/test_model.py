@@ -119,14 +119,16 @@ def test_loop_gains_follow_the_trim_residual():
 
 
 def test_lock_run_figures_are_read():
-    print("model bench: lock time and static errors from the logic's lock run")
+    print("model bench: lock time, wake time and static errors from the logic's lock run")
     bench = bench_module()
-    lock_us, residuals = bench.lock_figures((ROOT / "tests/cases/logic_lock_known.txt").read_text())
+    lock_us, wake_us, residuals = bench.lock_figures((ROOT / "tests/cases/logic_lock_known.txt").read_text())
     assert lock_us == pytest.approx(20.22)
+    assert wake_us == pytest.approx(26.35)
     assert residuals[8] == pytest.approx(7.35e-12)
     assert residuals[6] == pytest.approx(-14.1e-12)
     assert sorted(residuals) == [6, 7, 8, 9, 10]
-    for name in ("logic_lock_garbled.txt", "logic_lock_missing.txt"):
+    for name in ("logic_lock_garbled.txt", "logic_lock_missing.txt", "logic_wake_garbled.txt",
+                 "logic_wake_missing.txt", "logic_wake_nan.txt"):
         with pytest.raises(ValueError):
             bench.lock_figures((ROOT / "tests/cases" / name).read_text())
 
