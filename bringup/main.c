@@ -2,6 +2,7 @@
 
 #include <stdio.h>
 #include <stdlib.h>
+#include <string.h>
 
 #include "maupil_bringup.h"
 
@@ -48,6 +49,9 @@ static void report(const struct maupil_result *result)
         fprintf(stderr, "maupil: lost: N = %u, status = 0x%02x, polls = %u, restarts = %u\n",
                 ratio, result->status, result->polls, result->restarts);
         break;
+    case MAUPIL_POWERED_DOWN:
+        fprintf(stderr, "maupil: powered down: N = %u, status = 0x%02x\n", ratio, result->status);
+        break;
     default:
         fprintf(stderr, "maupil: outcome %d\n", (int)result->outcome);
         break;
@@ -59,12 +63,18 @@ int main(int argc, char **argv)
     struct maupil_result result;
     unsigned ratio;
 
-    if (argc != 2 || !parse_ratio(argv[1], &ratio)) {
-        fprintf(stderr, "maupil: usage: %s N (0 to 255)\n", argc > 0 ? argv[0] : "maupil_bringup");
+    /* Power up at N, or power down, or wake at the N latched */
+    if (argc == 2 && strcmp(argv[1], "down") == 0) {
+        maupil_power_down(&result);
+    } else if (argc == 2 && strcmp(argv[1], "wake") == 0) {
+        maupil_wake(&result);
+    } else if (argc == 2 && parse_ratio(argv[1], &ratio)) {
+        maupil_power_up(ratio, &result);
+    } else {
+        fprintf(stderr, "maupil: usage: %s N (0 to 255) | down | wake\n", argc > 0 ? argv[0] : "maupil_bringup");
         return MAUPIL_USAGE;
     }
 
-    maupil_power_up(ratio, &result);
     report(&result);
-    return (int)result.outcome;
+    return result.outcome == MAUPIL_POWERED_DOWN ? 0 : (int)result.outcome;
 }

@@ -1,4 +1,4 @@
-/* Maupil power-up sequence */
+/* Maupil power-up, power-down and wake */
 
 #include "maupil_bringup.h"
 
@@ -6,6 +6,8 @@
 #include "maupil_shim.h"
 
 static const uint8_t icp_table[][MAUPIL_BANDS] = MAUPIL_ICP_TABLE;
+
+static const uint8_t run = MAUPIL_CTRL_START | MAUPIL_CTRL_ALLOW_INJ | MAUPIL_CTRL_TRACK;
 
 static unsigned state_of(uint8_t status)
 {
@@ -39,9 +41,27 @@ static enum maupil_outcome poll_attempt(struct maupil_result *result)
     return MAUPIL_TIMEOUT;
 }
 
+/* Read the codes that the sequencer holds and check ICP once locked */
+static void finish(enum maupil_outcome outcome, struct maupil_result *result)
+{
+    const unsigned ratio = result->ratio;
+
+    result->band = maupil_read(MAUPIL_BAND);
+    result->trim = maupil_read(MAUPIL_TRIM);
+    result->icp = maupil_read(MAUPIL_ICP);
+    result->outcome = outcome;
+
+    /* Once locked the band is fixed, so ICP must be the table's entry for it */
+    if (outcome == MAUPIL_LOCKED) {
+        if (ratio >= MAUPIL_RATIO_MIN && ratio <= MAUPIL_RATIO_MAX)
+            result->icp_expected = icp_table[ratio - MAUPIL_RATIO_MIN][result->band & (MAUPIL_BANDS - 1u)];
+        if (result->icp != result->icp_expected)
+            result->outcome = MAUPIL_READBACK;
+    }
+}
+
 void maupil_power_up(unsigned ratio, struct maupil_result *result)
 {
-    const uint8_t run = MAUPIL_CTRL_START | MAUPIL_CTRL_ALLOW_INJ | MAUPIL_CTRL_TRACK;
     enum maupil_outcome outcome;
 
     *result = (struct maupil_result){.ratio = ratio};
@@ -81,17 +101,40 @@ void maupil_power_up(unsigned ratio, struct maupil_result *result)
         maupil_write(MAUPIL_CTRL, run | MAUPIL_CTRL_RESTART);
     }
 
-    /* Read the codes that the sequencer holds */
-    result->band = maupil_read(MAUPIL_BAND);
-    result->trim = maupil_read(MAUPIL_TRIM);
-    result->icp = maupil_read(MAUPIL_ICP);
-    result->outcome = outcome;
+    finish(outcome, result);
+}
 
-    /* Once locked the band is fixed, so ICP must be the table's entry for it */
-    if (outcome == MAUPIL_LOCKED) {
-        if (ratio >= MAUPIL_RATIO_MIN && ratio <= MAUPIL_RATIO_MAX)
-            result->icp_expected = icp_table[ratio - MAUPIL_RATIO_MIN][result->band & (MAUPIL_BANDS - 1u)];
-        if (result->icp != result->icp_expected)
-            result->outcome = MAUPIL_READBACK;
-    }
+void maupil_power_down(struct maupil_result *result)
+{
+    uint8_t control;
+
+    *result = (struct maupil_result){.outcome = MAUPIL_POWERED_DOWN};
+
+    /* Set pd and keep the other controls */
+    control = maupil_read(MAUPIL_CTRL);
+    maupil_write(MAUPIL_CTRL, control | MAUPIL_CTRL_PD);
+    maupil_wait(MAUPIL_PD_WAIT);
+
+    /* Check PD with the lock flag cleared */
+    result->status = maupil_read(MAUPIL_STATUS);
+    result->ratio_read = maupil_read(MAUPIL_DIV);
+    result->ratio = result->ratio_read;
+    if (state_of(result->status) != MAUPIL_STATE_PD || (result->status & MAUPIL_STATUS_LOCK))
+        result->outcome = MAUPIL_READBACK;
+}
+
+void maupil_wake(struct maupil_result *result)
+{
+    *result = (struct maupil_result){0};
+
+    /* The sequencer keeps the N latched in power-down */
+    result->ratio_read = maupil_read(MAUPIL_DIV);
+    result->ratio = result->ratio_read;
+
+    /* Clear a lost flag from before the power-down, then release pd with the
+       sequencer running, so it takes its bias wait and the whole sequence */
+    maupil_write(MAUPIL_STATUS, MAUPIL_STATUS_LOST);
+    maupil_write(MAUPIL_CTRL, run);
+
+    finish(poll_attempt(result), result);
 }

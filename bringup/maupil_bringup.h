@@ -1,11 +1,12 @@
-/* Maupil power-up sequence */
+/* Maupil power-up, power-down and wake */
 
 #ifndef MAUPIL_BRINGUP_H
 #define MAUPIL_BRINGUP_H
 
 #include <stdint.h>
 
-/* Outcomes, which are also the program's exit codes */
+/* Outcomes, which are also the program's exit codes, except that a power-down
+   that took (MAUPIL_POWERED_DOWN) exits 0 */
 enum maupil_outcome {
     MAUPIL_LOCKED = 0,
     MAUPIL_LINK = 1,
@@ -14,7 +15,8 @@ enum maupil_outcome {
     MAUPIL_TIMEOUT = 4,
     MAUPIL_LOST = 5,
     MAUPIL_READBACK = 6,
-    MAUPIL_USAGE = 7
+    MAUPIL_USAGE = 7,
+    MAUPIL_POWERED_DOWN = 8
 };
 
 /* Reference cycles at 100 MHz */
@@ -24,13 +26,17 @@ enum maupil_outcome {
    ring's floor filter needs about 6 us to settle, so wait as long here. */
 #define MAUPIL_BIAS_WAIT 600u
 
-/* Polls for one attempt, about 83 us, twice the lock time allowed */
+/* Polls for one attempt, about 83 us, twice the lock time allowed. A wake
+   takes the sequencer's own 6 us bias wait first, so the same count serves. */
 #define MAUPIL_LOCK_POLLS 64u
 
 /* LOCKED must hold over this many polls in a row, about 10 us */
 #define MAUPIL_CONFIRM_POLLS 8u
 
 #define MAUPIL_MAX_RESTARTS 2u
+
+/* The sequencer enters PD two cycles after the CTRL write */
+#define MAUPIL_PD_WAIT 4u
 
 struct maupil_result {
     enum maupil_outcome outcome;
@@ -46,5 +52,7 @@ struct maupil_result {
 };
 
 void maupil_power_up(unsigned ratio, struct maupil_result *result);
+void maupil_power_down(struct maupil_result *result);
+void maupil_wake(struct maupil_result *result);
 
 #endif

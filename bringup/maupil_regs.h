@@ -18,6 +18,7 @@
 #define MAUPIL_CTRL_ALLOW_INJ 0x04u
 #define MAUPIL_CTRL_TRACK 0x08u
 #define MAUPIL_CTRL_MANUAL 0x10u
+#define MAUPIL_CTRL_PD 0x20u
 
 /* STATUS, where writing 1 to LOST or ERR clears it */
 #define MAUPIL_STATUS_STATE 0x0fu
@@ -28,8 +29,10 @@
 
 /* Sequencer states */
 #define MAUPIL_STATE_IDLE 0u
+#define MAUPIL_STATE_BIAS 1u
 #define MAUPIL_STATE_LOCKED 9u
 #define MAUPIL_STATE_FAIL 10u
+#define MAUPIL_STATE_PD 12u
 
 /* Ratios that DIV takes */
 #define MAUPIL_RATIO_MIN 6u

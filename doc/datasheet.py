@@ -24,8 +24,8 @@ NETLISTS = ("schematic", "configured", "layout")
 
 # Figures that benches/model.py computes from the loop model. Its other figure,
 # fine_coarse_ratio_min, comes straight from the injector's simulated delays.
-MODEL_FIGURES = {"model.bw_min_mhz", "model.bw_max_mhz", "model.pm_min_deg", "model.lock_us", "model.jitter_ps",
-                 "model.sampling_spur_dbc"}
+MODEL_FIGURES = {"model.bw_min_mhz", "model.bw_max_mhz", "model.pm_min_deg", "model.lock_us", "model.wake_us",
+                 "model.jitter_ps", "model.sampling_spur_dbc"}
 COMPARED_FIGURES = {"loop.step_error_pct"}
 
 # Benches whose figures come from the logic or the C code, even where they

@@ -5,8 +5,9 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-CASES = ["lock_n6", "lock_n8", "lock_n10", "refused_n", "cal_fail", "restart_after_lost"]
-LOCK_CASES = ["lock_n6", "lock_n8", "lock_n10", "restart_after_lost"]
+CASES = ["lock_n6", "lock_n8", "lock_n10", "refused_n", "cal_fail", "restart_after_lost", "power_down_locked",
+         "wake_locked"]
+LOCK_CASES = ["lock_n6", "lock_n8", "lock_n10", "restart_after_lost", "wake_locked"]
 
 READ, WRITE, WAIT = "read", "write", "wait"
 

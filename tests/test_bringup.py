@@ -124,6 +124,9 @@ LOCKED_STATUS = 0x19
 RUNNING = 0x04
 LOST_STATUS = 0x39
 CAL_FAIL_STATUS = 0x4a
+PD_STATUS = 0x0c
+BIAS_STATUS = 0x01
+SEQUENCER = 0x0d
 
 
 @pytest.fixture(scope="module")
@@ -138,21 +141,24 @@ def program(tmp_path_factory):
 
 class Registers:
     """DIV takes 6 to 10 or sets ERR; STATUS after start reads the script, its last entry repeated;
-    BAND reads 7 and ICP the table's code for N at band 7 unless one is given."""
+    CTRL reads as written, BAND reads 7 and ICP the table's code for N at band 7 unless one is given."""
 
-    def __init__(self, script=(), icp=None, garble=None, cut_after=None):
+    def __init__(self, script=(), icp=None, garble=None, cut_after=None, control=0):
         self.script = list(script)
         self.icp = icp
         self.garble = garble
         self.cut_after = cut_after
         self.n = 8
         self.err = False
-        self.started = False
+        self.control = control
+        self.started = bool(control & 0x01)
         self.writes = []
         self.waits = []
         self.polls = 0
 
     def read(self, address):
+        if address == 0:
+            return self.control
         if address == 1:
             return self.n
         if address == 5:
@@ -175,6 +181,7 @@ class Registers:
             else:
                 self.err = True
         elif address == 0:
+            self.control = value
             self.started = bool(value & 0x01)
 
 
@@ -299,6 +306,59 @@ def test_missing_answer_fails(program):
 
 @pytest.mark.parametrize("arguments", [[], ["8x"], ["-8"], ["256"], ["8", "9"]])
 def test_usage(program, arguments):
+    done = subprocess.run([str(program), *arguments], capture_output=True, text=True, input="")
+    assert done.returncode == 7
+    assert done.stderr.startswith("maupil: usage: ")
+
+
+# Power-down and wake against the same register file
+
+def test_power_down(program):
+    registers = Registers([PD_STATUS], control=SEQUENCER)
+    code, report = run(program, "down", registers)
+    assert code == 0
+    assert report == "maupil: powered down: N = 8, status = 0x0c"
+    assert registers.writes == [(0, 0x2d)]
+    assert registers.waits == [4]
+
+
+@pytest.mark.parametrize("status", [LOCKED_STATUS, 0x1c, BIAS_STATUS])
+def test_power_down_not_taken(program, status):
+    code, report = run(program, "down", Registers([status], control=SEQUENCER))
+    assert code == 6
+    assert report.startswith("maupil: readback: N = 8, DIV = 8")
+
+
+def test_wake(program):
+    registers = Registers([BIAS_STATUS] * 3 + [LOCKED_STATUS], control=SEQUENCER | 0x20)
+    registers.n = 10
+    code, report = run(program, "wake", registers)
+    assert code == 0
+    assert report == "maupil: locked: N = 10, band = 7, trim = 0x34, polls = 11, restarts = 0"
+    assert registers.writes == [(2, 0x20), (0, 0x0d)]
+    assert set(registers.waits) == {128}
+
+
+def test_wake_cal_fail(program):
+    code, report = run(program, "wake", Registers([BIAS_STATUS, CAL_FAIL_STATUS], control=SEQUENCER | 0x20))
+    assert code == 3
+    assert report == "maupil: cal_fail: N = 8, status = 0x4a, band = 7, trim = 0x34, polls = 2, restarts = 0"
+
+
+def test_wake_time_out(program):
+    code, report = run(program, "wake", Registers([PD_STATUS], control=SEQUENCER | 0x20))
+    assert code == 4
+    assert report == "maupil: time-out: N = 8, status = 0x0c, polls = 64, restarts = 0"
+
+
+def test_wake_icp_readback(program):
+    code, report = run(program, "wake", Registers([LOCKED_STATUS], icp=ICP_TABLE[8][7] + 1, control=SEQUENCER))
+    assert code == 6
+    assert report.endswith(f"ICP = {ICP_TABLE[8][7] + 1}, ICP expected = {ICP_TABLE[8][7]}")
+
+
+@pytest.mark.parametrize("arguments", [["down", "8"], ["Down"], ["sleep"], ["wake", "wake"]])
+def test_command_usage(program, arguments):
     done = subprocess.run([str(program), *arguments], capture_output=True, text=True, input="")
     assert done.returncode == 7
     assert done.stderr.startswith("maupil: usage: ")

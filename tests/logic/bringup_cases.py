@@ -8,7 +8,7 @@ from pathlib import Path
 
 import cocotb
 
-from harness import ADDR_BAND, ADDR_TRIM, FAIL, IDLE, LOCKED, STATE_NAMES, Harness
+from harness import ADDR_BAND, ADDR_TRIM, FAIL, IDLE, LOCKED, PD, STATE_NAMES, Harness
 from maupil.bringup import READ, WRITE, LinkError, answer, parse_request
 
 REQUEST_LIMIT = 4000
@@ -16,6 +16,7 @@ CYCLE_LIMIT = 40000
 FREQUENCY_ERROR = 0.02
 RESET_RATIO = 8
 LOCKED_REPORT = r"maupil: locked: N = {ratio}, band = (\d+), trim = 0x([0-9a-f]{{2}}), polls = \d+, restarts = {restarts}"
+PD_CYCLES = 500
 
 
 def output_folder():
@@ -101,12 +102,14 @@ async def serve(case, bench, process):
             return f"the program closed its input after {line.strip()!r}"
 
 
-async def run_program(case, bench):
-    """Run the program against the RTL; the report is its one line on stderr."""
+async def run_program(case, bench, command=None):
+    """Run the program against the RTL, at the case's N or with a command; the report is
+    its one line on stderr."""
     program = os.environ["MAUPIL_BRINGUP_PROGRAM"]
-    report_path = output_folder() / f"{case.name}.report"
+    argument = command or str(case.ratio)
+    report_path = output_folder() / (f"{case.name}_{command}.report" if command else f"{case.name}.report")
     with open(report_path, "w") as report:
-        process = subprocess.Popen([program, str(case.ratio)], stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+        process = subprocess.Popen([program, argument], stdin=subprocess.PIPE, stdout=subprocess.PIPE,
                                    stderr=report, text=True, bufsize=1)
         error = "the bench stopped"
         try:
@@ -118,10 +121,11 @@ async def run_program(case, bench):
             process.stdin.close()
             process.stdout.close()
             case.exit_code = process.wait()
-    case.check(f"link served ({error})" if error else "link served", error is None)
+    label = f"{command}: " if command else ""
+    case.check(f"{label}link served ({error})" if error else f"{label}link served", error is None)
     lines = report_path.read_text().splitlines()
     case.report = lines[0] if len(lines) == 1 else " | ".join(lines)
-    case.check("one report line", len(lines) == 1)
+    case.check(f"{label}one report line", len(lines) == 1)
     bench.dut._log.info(f"exit {case.exit_code} after {bench.index} cycles: {case.report}")
 
 
@@ -218,4 +222,54 @@ async def restart_after_lost(dut):
     if bench.lost_at is not None:
         dut._log.info(f"error applied at cycle {bench.disturbed_at}, lost at cycle {bench.lost_at}")
     locked = check_locked(case, bench, 1)
+    case.write(bench, locked)
+
+
+async def power_down_case(case, bench):
+    """Power up at the case's N, then power down; check PD in the RTL for PD_CYCLES."""
+    await run_program(case, bench)
+    check_locked(case, bench, 0)
+    await run_program(case, bench, "down")
+    start = bench.index
+    await bench.run(PD_CYCLES)
+    held = bench.since(start)
+    dut = bench.dut
+    case.check("down: exit code 0", case.exit_code == 0)
+    case.check("down: powered-down report",
+               re.fullmatch(rf"maupil: powered down: N = {case.ratio}, status = 0x0c", case.report))
+    case.check(f"RTL in PD (state {STATE_NAMES[bench.state()]})", bench.state() == PD)
+    case.check("pd held high, loop_en and inj_en low",
+               all(record.pd and not record.loop_en and not record.inj_en for record in held))
+    case.check("lock low and lost clear in PD", all(not record.lock and not record.lost for record in held))
+    case.check("lost never set", int(dut.regs.lost_sticky.value) == 0
+               and not any(record.lost for record in bench.records))
+
+
+@cocotb.test()
+async def power_down_locked(dut):
+    """Power-down while locked: STATUS reads PD, lock low and no lost."""
+    bench = ServedHarness(dut)
+    case = Case(dut, "power_down_locked", 8)
+    await bench.reset()
+    await power_down_case(case, bench)
+    case.write(bench, False)
+
+
+@cocotb.test()
+async def wake_locked(dut):
+    """Power-down while locked, then the wake back to LOCKED at the same N."""
+    bench = ServedHarness(dut)
+    case = Case(dut, "wake_locked", 8)
+    await bench.reset()
+    await power_down_case(case, bench)
+    start = bench.index
+    await run_program(case, bench, "wake")
+    locked = check_locked(case, bench, 0)
+    case.check("lost never set", not any(record.lost for record in bench.records))
+    woke = [record for record in bench.since(start) if not record.pd]
+    case.check("pd released", bool(woke))
+    if woke:
+        first = next((record for record in woke if record.state == LOCKED), None)
+        if first is not None:
+            dut._log.info(f"LOCKED {(first.index - woke[0].index) * 0.01:.2f} us after pd fell")
     case.write(bench, locked)

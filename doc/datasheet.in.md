@@ -67,6 +67,7 @@ The logic is the SystemVerilog module `maupil_logic` in rtl/. It runs on the ris
 | rdata[7:0] | out | read data, combinational from addr while sel is high and 0 otherwise |
 | band[3:0], trim[7:0], icp[3:0], n[3:0] | out | codes to the analog core |
 | loop_en, inj_en | out | loop and injection enables to the analog core |
+| pd | out | power-down to the analog core, high in the sequencer's PD state |
 
 The reset values of the registers are parameters of `maupil_logic`:
 
@@ -85,7 +86,7 @@ Addresses 7 to 15 read 0 and ignore writes. Reset values below are those of the 
 
 | addr | name | bits | reset | description |
 |---|---|---|---|---|
-| 0 | CTRL | [0] start, [1] restart, [2] allow_inj, [3] track, [4] manual | {{ rtl maupil_logic CTRL_RESET }} | Setting start runs the sequencer, and clearing it stops the sequencer. restart is a strobe that restarts band search and reads 0. allow_inj lets injection on, track keeps the trim tracking and the loss detection running, and manual bypasses the sequencer. |
+| 0 | CTRL | [0] start, [1] restart, [2] allow_inj, [3] track, [4] manual, [5] pd | {{ rtl maupil_logic CTRL_RESET }} | Setting start runs the sequencer, and clearing it stops the sequencer. restart is a strobe that restarts band search and reads 0. allow_inj lets injection on, track keeps the trim tracking and the loss detection running, and manual bypasses the sequencer. pd powers the block down. |
 | 1 | DIV | [3:0] N | {{ rtl maupil_logic DIV_RESET }} | A write of 6 to 10 is taken and restarts the sequence from band search. Any other value sets STATUS.err and is not taken. |
 | 2 | STATUS | [3:0] state, [4] lock, [5] lost, [6] cal_fail, [7] err | 0x01 | lost and err are sticky, and a write of 1 to the bit clears them. state is BIAS after reset with the default CTRL. |
 | 3 | BAND | [3:0] band | {{ rtl maupil_logic BAND_RESET }} | Reads the live band code. A written value is used in manual mode. |
@@ -93,7 +94,7 @@ Addresses 7 to 15 read 0 and ignore writes. Reset values below are those of the 
 | 5 | ICP | [3:0] icp | {{ rtl icp after reset }} | Reads the live pump units. A written value is used in manual mode. Outside manual mode the sequencer takes the ICP table's entry for N and the band of the cycle before, so after reset the read gives the entry for the reset N and band. |
 | 6 | SETTLE | [7:0] settle | {{ rtl maupil_logic SETTLE_RESET }} | wait after count lock, in units of 16 reference cycles |
 
-The state codes are 0 IDLE, 1 BIAS, 2 BAND, 3 PAIR, 4 COUNT_LOCK, 5 SETTLE, 6 COARSE, 7 FINE, 8 VERIFY, 9 LOCKED, 10 FAIL and 11 MANUAL.
+The state codes are 0 IDLE, 1 BIAS, 2 BAND, 3 PAIR, 4 COUNT_LOCK, 5 SETTLE, 6 COARSE, 7 FINE, 8 VERIFY, 9 LOCKED, 10 FAIL, 11 MANUAL and 12 PD.
 
 ## Operation
 
@@ -114,6 +115,12 @@ The bring-up code starts the block in this order:
 5. Write CTRL with start, allow_inj and track set (0x0D).
 6. Poll STATUS until the state reads LOCKED (9), or until cal_fail is set. The lock bit is set from count lock onwards, before the trim, so it is not enough on its own. Bound the number of polls so that they cover at least 40 µs, the lock time that the specification allows, and treat the end of the count as a failure.
 7. While the block runs, read STATUS from time to time. If lost is set, the logic has already turned injection off and restarted band search. Clear lost by writing 0x20 to STATUS and poll again as in step 6. After cal_fail, write CTRL with restart set (0x0F) to try again.
+
+### Power-down and wake
+
+To power the block down, set pd in CTRL and keep its other bits (0x2D while running). The sequencer enters PD (12) two cycles after the write from any state, and pd takes priority over start, manual, restart and lost. In PD the pd output is high, loop_en and inj_en are low, and lock and cal_fail read 0. band, trim and ICP keep their last codes, and v_int and v_prop are held at v_mid. The lock monitor is off, so lost is not set while the ring is stopped. A write to DIV in PD sets the new N without a restart.
+
+To wake the block, clear pd (write 0x0D). The sequencer then waits {{ rtl maupil_sequencer BIAS_CYCLES }} reference cycles ({{ rtl maupil_sequencer BIAS_CYCLES us }}) in BIAS for the bias core, v_mid and the ring's floor filter. Neither a DIV write nor a restart ends this wait early, and a change of start or manual made during it acts when it ends. The whole sequence then runs as after reset, so you poll for LOCKED as in step 6 of the power-up, with the bound counted from the write that clears pd. The wake time is a row of the results below.
 
 ## Plots
 
