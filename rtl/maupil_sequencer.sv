@@ -213,7 +213,7 @@ module maupil_sequencer #(
     assign arm = arm_q;
     assign watch = lock_q || (state_q == MANUAL && track);
 
-    // The bias wait after power-down runs to its end before start, manual or a restart act
+    // Neither start, manual nor a restart cuts the bias wait after power-down
     assign holding = state_q == BIAS && waking;
 
     // A sample is ahead of the falling edge of x0 while x0 is high and x1 low
