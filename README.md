@@ -273,6 +273,8 @@ Every cell and net delay is derated by 5% early and late. The port delays follow
 
 The figures come from the CI run of commit cb3b181, in which the flow took 204 s of wall time and 309 s of CPU time on 2 cores beside the ngspice benches. Run alone (`signoff run --only spec` on a configuration that holds the locked limits and the flow bench alone, commit 9107381) it took 162 s and 270 s, with the same figures. The same flow with 3 cores (`signoff sim`) took 144 s of wall time and 289 s of CPU time, with the same layout and slack. The bench gave the flow 2 cores (`MAUPIL_FLOW_CORES`) while it ran beside the ngspice benches, because more threads only add CPU time in the detailed router, which takes three quarters of the flow. In the CI run of commit 4407d02 its rows came last in the sign-off's order, and it started 1734 s into the 1989 s of the specification part, with most cores idle, and ended it; it now takes 4. The worst setup path at the slow corner is the bus read from addr to rdata, and the worst hold path at the fast corner ends at a sequencer register.
 
+pd leaves the logic with band, icp, n and loop_en and is timed as they are. With power-down added (commit 0d0345b, `signoff sim signoff/maupil.toml flow` with MAUPIL_FLOW_CORES=2 on an otherwise busy machine), the flow gave 2806 cells and 39,977 µm² of standard cells in a core of 122,356 µm², 0 route and antenna violations, setup slack of 1.454 and 1.677 ns and hold slack of 0.335 and 0.130 ns at slow and fast, in 304 s of wall time and 511 s of CPU time.
+
 ## Model
 
 maupil/model.py holds the loop's parameters (`Params`, saved as JSON by the model bench), a plant stepped once a reference cycle (`Plant`, which the logic bench closes around the RTL) and the sampled loop in z. The plant carries the ring's tuning per band, the detector's lock point, both pumps with their pulse-mode currents, the proportional filter with the v_mid node, the divider delay, the injector's delay for every trim code, the samplers at the decision point that the model bench measures with the spe bench's walk in the band that N = 8 picks, and the measured one-sided injection correction. The z-domain loop gives the closed-loop bandwidth and the open-loop phase margin at every N in both modes: injection off, a type-II loop with shares K_p·T and K_I·T a cycle, and injection on, with the slope β of the measured correction added. β is the slope of a straight line fitted to the curve's points within 9 ps of the residual that the logic's trim search ends on in the plant at N = 8 (`benches/logic.py lock`, stored as trim_residual in the parameters), so it is taken where the loop runs. A parameter file without trim_residual takes +10 ps. The bandwidth and margin rows take the worst of both modes over N = 6 to 10. maupil/noise.py holds the jitter estimate. The ring's impulse sensitivity comes from 20 charge kicks of 2 fC on x0 in one transient, and its device noise from .noise at frozen points along the cycle, with pg and n_starve of that ring held at a free copy's levels, so the stage noise leaves the starving chain out and no device is read by name. The starving chain's noise is counted once, from n_starve, and the pumps' output noise and the bias come from their own .noise runs. The divider and the detector are counted as ring-stage transitions, and the injector's delay line, the skipped reset of the sampling cycle and the trim moves are estimated from the measured bias noise and the loop model. The bench's log marks each of these as an estimate. Each source is folded through its own transfer in the sampled loop with injection on and integrated from 10 kHz to 50 MHz.
