@@ -108,6 +108,11 @@ def test_unlocked_refusal_keeps_locked():
     assert summary(results_with(unlocked="refused_n")) == (0, 1)
 
 
+def test_power_down_counts_apart_from_the_wake():
+    assert summary(results_with(unlocked="power_down_locked")) == (0, 1)
+    assert summary(results_with(unlocked="wake_locked")) == (0, 0)
+
+
 @pytest.mark.parametrize("case", ["lock_n6", "cal_fail"])
 def test_failed_checks_are_counted(case):
     assert summary(results_with(failing=case)) == (3, 1)
