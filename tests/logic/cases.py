@@ -19,7 +19,7 @@ STATIC_LIMIT = 40 * PS
 RAMP = 54 * PS
 RAMP_CYCLES = 20000
 
-# Power-down: the write reaches the sequencer's state two cycles after the bus cycle
+# The sequencer's state follows a CTRL write three cycles after its bus cycle
 PD_CYCLES = 500
 PD_ENTRY = 3
 BIAS_CYCLES = 600

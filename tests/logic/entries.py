@@ -11,7 +11,7 @@ from maupil.model import FLOOR_TAU, Params
 
 LIMIT = 10000
 
-# Power-down after lock, long enough for the core's nodes to discharge
+# Cycles in LOCKED and in power-down before the wake
 LOCKED_CYCLES = 100
 PD_CYCLES = 300
 
