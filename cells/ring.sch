@@ -87,7 +87,7 @@ C {devices/lab_pin.sym} 1700 -600 0 1 {name=l20 lab=vss}
 T {W/L=30u/0.5u: sets K_int, 30 x the unit V-to-I, so the top of band 0 at ss, 1.14 V, -40 C keeps its current without the floor} 1620 -550 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1700 -440 0 0 {name=RINT w=12.5e-6 l=10e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1700 -470 0 1 {name=l21 lab=s_int}
-C {devices/lab_pin.sym} 1700 -410 0 1 {name=l22 lab=vss}
+C {devices/lab_pin.sym} 1700 -410 0 1 {name=l22 lab=foot_int}
 T {0.8 sq: linearizes K_int, and holds it a tenth below 2/3 sq for the integral path's phase margin at ff} 1640 -390 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 -600 0 0 {name=MNPROP l=0.5u w=7u ng=14 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -100,7 +100,7 @@ C {devices/lab_pin.sym} 2120 -600 0 1 {name=l26 lab=vss}
 T {W/L=7u/0.5u: K_prop about 0.3 K_int, so K_p*T stays near 0.1 without the floor's current} 2040 -550 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2120 -440 0 0 {name=RPROP w=10e-6 l=40e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 2120 -470 0 1 {name=l27 lab=s_prop}
-C {devices/lab_pin.sym} 2120 -410 0 1 {name=l28 lab=vss}
+C {devices/lab_pin.sym} 2120 -410 0 1 {name=l28 lab=foot_prop}
 T {4 sq, unit/14: linearizes K_prop} 2060 -390 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2520 -600 0 0 {name=MPD l=0.78u w=120u ng=60 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -570,3 +570,95 @@ C {devices/lab_pin.sym} 2500 1660 0 0 {name=l252 lab=x2}
 C {devices/lab_pin.sym} 2540 1690 0 1 {name=l253 lab=vss}
 C {devices/lab_pin.sym} 2540 1660 0 1 {name=l254 lab=vss}
 T {dummy of a dfrbp_1 D input} 2460 1710 0 0 0.2 0.2 {}
+T {Power-down} -60 2000 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2140 0 0 {name=MPPDB l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.34p ad=0.34p ps=2.68u pd=2.68u
+}
+C {devices/lab_pin.sym} 20 2110 0 1 {name=l300 lab=vdd}
+C {devices/lab_pin.sym} -20 2140 0 0 {name=l301 lab=pd}
+C {devices/lab_pin.sym} 20 2170 0 1 {name=l302 lab=pd_b}
+C {devices/lab_pin.sym} 20 2140 0 1 {name=l303 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2260 0 0 {name=MNPDB l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.17p ad=0.17p ps=1.68u pd=1.68u
+}
+C {devices/lab_pin.sym} 20 2230 0 1 {name=l304 lab=pd_b}
+C {devices/lab_pin.sym} -20 2260 0 0 {name=l305 lab=pd}
+C {devices/lab_pin.sym} 20 2290 0 1 {name=l306 lab=vss}
+C {devices/lab_pin.sym} 20 2260 0 1 {name=l307 lab=vss}
+T {pd_b inverter, W=1u/0.5u: charges the switch gates (about 0.3 pF) in about 1 ns} -60 2310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 2140 0 0 {name=MPPGOFF l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.34p ad=0.34p ps=2.68u pd=2.68u
+}
+C {devices/lab_pin.sym} 440 2110 0 1 {name=l308 lab=vdd}
+C {devices/lab_pin.sym} 400 2140 0 0 {name=l309 lab=pd_b}
+C {devices/lab_pin.sym} 440 2170 0 1 {name=l310 lab=pg}
+C {devices/lab_pin.sym} 440 2140 0 1 {name=l311 lab=vdd}
+T {W=1u: holds pg at vdd against leakage once the sinks are cut, and lifts pg's 5 pF in about 10 ns.
+Off, it leaks 15 nA into pg at ff and 125 C, against 0.9 mA in MPD.} 360 2190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 2140 0 0 {name=MNNSOFF l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.34p ad=0.34p ps=2.68u pd=2.68u
+}
+C {devices/lab_pin.sym} 860 2110 0 1 {name=l312 lab=n_starve}
+C {devices/lab_pin.sym} 820 2140 0 0 {name=l313 lab=pd}
+C {devices/lab_pin.sym} 860 2170 0 1 {name=l314 lab=vss}
+C {devices/lab_pin.sym} 860 2140 0 1 {name=l315 lab=vss}
+T {W=1u: holds n_starve at vss against MPN's leakage} 780 2190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1260 2140 0 0 {name=MNINTSW l=0.13u w=120u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=24.3p ad=22.8p ps=139.72u pd=129.12u
+}
+C {devices/lab_pin.sym} 1280 2110 0 1 {name=l316 lab=foot_int}
+C {devices/lab_pin.sym} 1240 2140 0 0 {name=l317 lab=pd_b}
+C {devices/lab_pin.sym} 1280 2170 0 1 {name=l318 lab=vss}
+C {devices/lab_pin.sym} 1280 2140 0 1 {name=l319 lab=vss}
+T {W=120u: cuts MNINT in pd, since v_int is held near mid-rail. About 7.7 Ohm at ss, 125 C
+and 1 mA, 3% of RINT's 240 Ohm, which takes 1% off the top of the range.} 1200 2190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1680 2140 0 0 {name=MNPROPSW l=0.13u w=30u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=7.2p ad=5.7p ps=42.88u pd=32.28u
+}
+C {devices/lab_pin.sym} 1700 2110 0 1 {name=l320 lab=foot_prop}
+C {devices/lab_pin.sym} 1660 2140 0 0 {name=l321 lab=pd_b}
+C {devices/lab_pin.sym} 1700 2170 0 1 {name=l322 lab=vss}
+C {devices/lab_pin.sym} 1700 2140 0 1 {name=l323 lab=vss}
+T {W=30u: cuts MNPROP in pd. About 31 Ohm at ss and 125 C, under 3% of RPROP's 1.17 kOhm} 1620 2190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 2140 0 0 {name=MNMINOFF l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.17p ad=0.17p ps=1.68u pd=1.68u
+}
+C {devices/lab_pin.sym} 2120 2110 0 1 {name=l324 lab=min_f}
+C {devices/lab_pin.sym} 2080 2140 0 0 {name=l325 lab=pd}
+C {devices/lab_pin.sym} 2120 2170 0 1 {name=l326 lab=vss}
+C {devices/lab_pin.sym} 2120 2140 0 1 {name=l327 lab=vss}
+T {pulls MNMIN's gate to vss in pd. L=0.5u keeps its leakage off the filtered node.
+On power-up min_f recovers through RMINF, 4.4 time constants within the 6 us bias wait.} 2040 2190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2520 2140 0 0 {name=MNXOFF0 l=0.13u w=0.42u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.1428p ad=0.1428p ps=1.52u pd=1.52u
+}
+C {devices/lab_pin.sym} 2540 2110 0 1 {name=l328 lab=x0}
+C {devices/lab_pin.sym} 2500 2140 0 0 {name=l329 lab=pd}
+C {devices/lab_pin.sym} 2540 2170 0 1 {name=l330 lab=vss}
+C {devices/lab_pin.sym} 2540 2140 0 1 {name=l331 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2940 2140 0 0 {name=MNXOFF1 l=0.13u w=0.42u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.1428p ad=0.1428p ps=1.52u pd=1.52u
+}
+C {devices/lab_pin.sym} 2960 2110 0 1 {name=l332 lab=x1}
+C {devices/lab_pin.sym} 2920 2140 0 0 {name=l333 lab=pd}
+C {devices/lab_pin.sym} 2960 2170 0 1 {name=l334 lab=vss}
+C {devices/lab_pin.sym} 2960 2140 0 1 {name=l335 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3360 2140 0 0 {name=MNXOFF2 l=0.13u w=0.42u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.1428p ad=0.1428p ps=1.52u pd=1.52u
+}
+C {devices/lab_pin.sym} 3380 2110 0 1 {name=l336 lab=x2}
+C {devices/lab_pin.sym} 3340 2140 0 0 {name=l337 lab=pd}
+C {devices/lab_pin.sym} 3380 2170 0 1 {name=l338 lab=vss}
+C {devices/lab_pin.sym} 3380 2140 0 1 {name=l339 lab=vss}
+T {node pull-downs, alike on x0, x1 and x2, W=0.42u as the smallest load device on the nodes.
+Each holds its node within a few mV of vss against the off MPS at ff, 1.26 V and 125 C.} 2460 2190 0 0 0.2 0.2 {}
