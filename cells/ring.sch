@@ -607,16 +607,16 @@ C {devices/lab_pin.sym} 820 2140 0 0 {name=l313 lab=pd}
 C {devices/lab_pin.sym} 860 2170 0 1 {name=l314 lab=vss}
 C {devices/lab_pin.sym} 860 2140 0 1 {name=l315 lab=vss}
 T {W=1u: holds n_starve at vss against MPN's leakage} 780 2190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1260 2140 0 0 {name=MNINTSW l=0.13u w=120u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 1260 2140 0 0 {name=MNINTSW l=0.13u w=240u ng=48 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=24.3p ad=22.8p ps=139.72u pd=129.12u
+as=47.1p ad=45.6p ps=268.84u pd=258.24u
 }
 C {devices/lab_pin.sym} 1280 2110 0 1 {name=l316 lab=foot_int}
 C {devices/lab_pin.sym} 1240 2140 0 0 {name=l317 lab=pd_b}
 C {devices/lab_pin.sym} 1280 2170 0 1 {name=l318 lab=vss}
 C {devices/lab_pin.sym} 1280 2140 0 1 {name=l319 lab=vss}
-T {W=120u: cuts MNINT in pd, since v_int is held near mid-rail. About 7.7 Ohm at ss, 125 C
-and 1 mA, 3% of RINT's 240 Ohm, which takes 1% off the top of the range.} 1200 2190 0 0 0.2 0.2 {}
+T {W=240u: cuts MNINT in pd, since v_int is held near mid-rail. About 3.9 Ohm at ss, 125 C
+and 1 mA, 1.6% of RINT's 240 Ohm, so the top of the range loses about 0.5%.} 1200 2190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1680 2140 0 0 {name=MNPROPSW l=0.13u w=30u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=7.2p ad=5.7p ps=42.88u pd=32.28u
@@ -636,29 +636,29 @@ C {devices/lab_pin.sym} 2120 2170 0 1 {name=l326 lab=vss}
 C {devices/lab_pin.sym} 2120 2140 0 1 {name=l327 lab=vss}
 T {pulls MNMIN's gate to vss in pd. L=0.5u keeps its leakage off the filtered node.
 On power-up min_f recovers through RMINF, 4.4 time constants within the 6 us bias wait.} 2040 2190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2520 2140 0 0 {name=MNXOFF0 l=0.13u w=0.42u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 2520 2140 0 0 {name=MNXOFF0 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.1428p ad=0.1428p ps=1.52u pd=1.52u
+as=0.102p ad=0.102p ps=1.28u pd=1.28u
 }
 C {devices/lab_pin.sym} 2540 2110 0 1 {name=l328 lab=x0}
 C {devices/lab_pin.sym} 2500 2140 0 0 {name=l329 lab=pd}
 C {devices/lab_pin.sym} 2540 2170 0 1 {name=l330 lab=vss}
 C {devices/lab_pin.sym} 2540 2140 0 1 {name=l331 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2940 2140 0 0 {name=MNXOFF1 l=0.13u w=0.42u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 2940 2140 0 0 {name=MNXOFF1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.1428p ad=0.1428p ps=1.52u pd=1.52u
+as=0.102p ad=0.102p ps=1.28u pd=1.28u
 }
 C {devices/lab_pin.sym} 2960 2110 0 1 {name=l332 lab=x1}
 C {devices/lab_pin.sym} 2920 2140 0 0 {name=l333 lab=pd}
 C {devices/lab_pin.sym} 2960 2170 0 1 {name=l334 lab=vss}
 C {devices/lab_pin.sym} 2960 2140 0 1 {name=l335 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3360 2140 0 0 {name=MNXOFF2 l=0.13u w=0.42u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 3360 2140 0 0 {name=MNXOFF2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.1428p ad=0.1428p ps=1.52u pd=1.52u
+as=0.102p ad=0.102p ps=1.28u pd=1.28u
 }
 C {devices/lab_pin.sym} 3380 2110 0 1 {name=l336 lab=x2}
 C {devices/lab_pin.sym} 3340 2140 0 0 {name=l337 lab=pd}
 C {devices/lab_pin.sym} 3380 2170 0 1 {name=l338 lab=vss}
 C {devices/lab_pin.sym} 3380 2140 0 1 {name=l339 lab=vss}
-T {node pull-downs, alike on x0, x1 and x2, W=0.42u as the smallest load device on the nodes.
-Each holds its node within a few mV of vss against the off MPS at ff, 1.26 V and 125 C.} 2460 2190 0 0 0.2 0.2 {}
+T {node pull-downs, alike on x0, x1 and x2. W=0.3u adds about 0.3 fF to a node and still
+holds it within 1 mV of vss against the off MPS at ff, 1.26 V and 125 C.} 2460 2190 0 0 0.2 0.2 {}
