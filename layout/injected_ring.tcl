@@ -110,6 +110,11 @@ set rail(band3)     {-5.75 -5.45}
 set rail(band2)     {-6.55 -6.25}
 set rail(band1)     {-7.35 -7.05}
 set rail(band0)     {-8.15 -7.85}
+# Power-down lines between the vss rail and n_starve, clear of the devices'
+# gate rows: pd runs the whole width into the bias section, pd_b from its
+# inverter right of the buffer into the gap before the bias section
+set rail(pd)        {29.35 29.65}
+set rail(pd_b)      {28.5 28.8}
 # Device rows: diffusion bottoms
 set nmos_bottom 28.8
 set pmos_bottom 32.6
@@ -121,13 +126,15 @@ set mns_x 10.0
 # Gap rows for the node jumpers and the inverter drain straps
 set out_stub_y 31.0
 set join_y 31.65
+# Metal4 jumper from each node's pull-down to its column
+set jumper_y 28.65
 
 proc mid {pair} { return [expr {([lindex $pair 0] + [lindex $pair 1]) / 2.0}] }
 
 # One ring stage: starved inverter and its switched MIM bank
 proc draw_stage {} {
     global stage_pitch unit_pitch rail channel_bottom
-    global nmos_bottom pmos_bottom out_x in_x mns_x out_stub_y
+    global nmos_bottom pmos_bottom out_x in_x mns_x out_stub_y jumper_y
     set width $stage_pitch
 
     # Bank units: groups of 8, 4, 2 and 1 with slot (3,3) left for the output via
@@ -294,6 +301,25 @@ proc draw_stage {} {
     # Output: MPI and MNI middle columns straight down into the bank
     rect m2 [expr {$out_x - 0.1}] 13.65 [expr {$out_x + 0.1}] [expr {$pmos_bottom + 2.9}]
     via via1 $out_x $out_stub_y
+
+    # Power-down pull-down on the input node, left of MNS. Its drain reaches
+    # the input column on a short Metal4 jumper, and its gate meets the pd line.
+    set pd_x 7.6
+    set pd_y [origin_for_bottom $nmos_bottom 0.3 top]
+    mos mnxoff nmos $pd_x $pd_y 0.3 0.13 1 top 0 100
+    set drain_x [column $pd_x 0.13 1 0]
+    set source_x [column $pd_x 0.13 1 1]
+    rect m1 [expr {$drain_x - 0.15}] [expr {$nmos_bottom - 0.15}] [expr {$drain_x + 0.15}] [expr {$nmos_bottom + 0.2}]
+    rect m2 [expr {$drain_x - 0.1}] $jumper_y [expr {$drain_x + 0.1}] [expr {$nmos_bottom + 0.2}]
+    stack $drain_x $jumper_y 2 4
+    rect m4 [expr {$drain_x - 0.2}] [expr {$jumper_y - 0.1}] [expr {$in_x + 0.2}] [expr {$jumper_y + 0.1}]
+    stack $in_x $jumper_y 2 4
+    rect m1 [expr {$source_x - 0.13}] [mid $rail(vss_top)] [expr {$source_x + 0.13}] [expr {$nmos_bottom + 0.1}]
+    set gy [gate_row $pd_y 0.3 top]
+    set gx [expr {$pd_x - 0.855}]
+    rect m1 [expr {$gx - 0.15}] [expr {$gy - 0.08}] $drain_x [expr {$gy + 0.08}]
+    rect m1 [expr {$gx - 0.15}] [expr {$gy - 0.08}] [expr {$gx + 0.15}] [mid $rail(pd)]
+    stack $gx [mid $rail(pd)] 1 3
 
     # Rails and lines across the whole pitch, so that stages abut
     foreach name {vdd pg n_starve vss_top vss_bot band3 band2 band1 band0} {
@@ -586,16 +612,44 @@ proc draw_ring_bias {} {
     # MNPROP is 2 fingers of 3.5 um above the top end of RPROP.
     bias_v_to_i RPROP 1.0 10 40 MNPROP 3.5 2 3.0 48.3 5.16 1.9 v_prop 2.55
 
-    # Return the resistors to vss
-    # The bottom heads of RINT and RPROP and their guard rings all go to
-    # vss, so one Metal1 and Metal2 plate joins them and drops into the band.
-    foreach name {RPROP RINT} {
+    # Return the resistors to vss through their power-down switches
+    # Each switch stands under the band, below its resistor. The resistor's
+    # bottom head drops to the switch's drains on a Metal2 plate that leaves
+    # the left end of the band to the guard ring's own tie. The sources run
+    # on Metal3 up the switch's right side into the band.
+    set switch_bottom -6.6
+    foreach {name switch nf sw_x} {RPROP MNPROPSW 6 5.0 RINT MNINTSW 48 17.3} {
         lassign $bias_dev($name,bbox) x0 y0 x1 y1
         set head [expr {$y0 + 1.395}]
-        rect metal1 [expr {$x0 + 1.09}] 0.8 [expr {$x1 - 1.09}] $head
-        rect metal2 [expr {$x0 + 1.09}] 0.8 [expr {$x1 - 1.09}] $head
-        bias_stack 1 3 [expr {$x0 + 1.2}] 0.9 [expr {$x1 - 1.2}] 3.4
+        rect metal1 [expr {$x0 + 1.09}] 0.8 [expr {$x1 - 1.09}] 5.04
+        bias_stack 1 3 [expr {$x0 + 1.2}] 0.9 [expr {$x0 + 2.2}] 3.4
+        bias_mos $switch sg13_lv_nmos 5 0.13 $nf $sw_x $switch_bottom
+        set strips $bias_dev($switch,strips)
+        lassign $bias_dev($switch,bbox) bx0 by0 bx1 by1
+        lassign $bias_dev($switch,gate) gate0 gate1
+
+        # Foot: head to the even strips
+        bias_even_bar $switch [lindex $strips 0] [lindex $strips end]
+        rect metal2 [expr {$x0 + 1.09}] 3.7 [expr {$x1 - 1.09}] $head
+        rect metal2 [expr {$sw_x - 0.15}] [expr {$bias_dev($switch,mid) - 0.15}] [expr {$x1 - 1.09}] 3.9
+
+        # Sources: a wide rail, then Metal3 up into the band
+        bias_rail $switch [expr {$bx0 + 0.05}] [expr {$bx1 - 0.05}] psd
+        lassign $bias_dev($switch,rail) rail0 rail1
+        rect metal1 [expr {$bx0 + 0.05}] [expr {$rail0 - 1.05}] [expr {$bx1 - 0.05}] $rail0
+        bias_stack 1 3 [expr {$bx0 + 0.15}] [expr {$rail0 - 0.95}] [expr {$bx1 - 0.15}] [expr {$rail1 - 0.05}]
+        rect metal3 [expr {$bx0 + 0.05}] [expr {$rail0 - 1.05}] [expr {$bx1 + 1.8}] $rail1
+        rect metal3 [expr {$bx1 + 0.3}] [expr {$rail0 - 1.05}] [expr {$bx1 + 1.8}] 0.5
+
+        # Gate: contact row out to a stack on the left
+        set gate_x [expr {$sw_x - 0.55}]
+        bias_gate_bar $switch [expr {$gate_x - 0.5}] [lindex $strips end]
+        bias_stack 1 4 [expr {$gate_x - 0.45}] $gate0 [expr {$gate_x + 0.1}] $gate1
     }
+
+    # Join the switches' gates on Metal4 to the left edge, where pd_b comes down
+    rect metal4 -0.7 [expr {$gate0 - 0.05}] [expr {$gate_x + 0.15}] [expr {$gate1 + 0.05}]
+    set bias_pin(pd_b) [list -0.7 [expr {$gate0 - 0.05}] -0.3 [expr {$gate1 + 0.05}]]
 
     # Drop s_prop and s_int
     set head [expr {[lindex $bias_dev(RPROP,bbox) 3] - 1.395}]
@@ -688,6 +742,24 @@ proc draw_ring_bias {} {
     lassign $bias_dev(MNMIND,gate) gate0 gate1
     bias_via via1 41.35 $gate0 41.55 $gate1
     rect metal2 41.3 5.5 41.6 [expr {$gate1 + 0.05}]
+
+    # Place the floor's power-down pull-down
+    # MNMINOFF shares MNMIN's tie rail. Its drain reaches min_f on MNMIN's gate
+    # row, and its gate drops to the pd line coming in from the left edge.
+    bias_mos MNMINOFF sg13_lv_nmos 0.5 0.5 1 38.3 43.0
+    bias_rail MNMINOFF 37.8 39.6 psd
+    set drain [lindex $bias_dev(MNMINOFF,strips) 0]
+    lassign $bias_dev(MNMIN,gate) gate0 gate1
+    rect metal1 [lindex $bias_dev(MNMIN,strips) end] $gate0 [expr {$drain + 0.15}] $gate1
+    bias_even_bar MNMINOFF [expr {$drain - 0.15}] [expr {$drain + 0.15}]
+    rect metal2 [expr {$drain - 0.15}] $bias_dev(MNMINOFF,mid) [expr {$drain + 0.15}] [expr {$gate1 + 0.05}]
+    bias_via via1 [expr {$drain - 0.1}] $gate0 [expr {$drain + 0.1}] $gate1
+    lassign $bias_dev(MNMINOFF,gate) gate0 gate1
+    bias_gate_bar MNMINOFF $drain 40.15
+    bias_via via1 39.9 $gate0 40.1 $gate1
+    rect metal2 39.85 41.35 40.15 [expr {$gate1 + 0.05}]
+    bias_via via2 39.9 41.4 40.1 41.6
+    set bias_pin(pd) {39.85 41.35 40.15 41.65}
 
     # Place the floor filter MIMs
     # Four 30 um MIMs cover the section. A 2 um gap between the columns
@@ -839,7 +911,45 @@ foreach {pname nname wp nfp wn nfn} $stages {
 }
 set out_right [expr {[column [expr {$right - $half}] 0.13 16 15] + 0.1}]
 set port_box(clk_out) [list [expr {$out_right - 0.3}] [expr {$join_y - 0.15}] $out_right [expr {$join_y + 0.15}] m2]
-set buffer_right [expr {$right + 0.6}]
+
+# Power-down block right of the buffer: the pd_b inverter, then the pg
+# pull-up over the n_starve pull-down, both gated from one jumper column
+set x [expr {$right + 0.5 + 0.405 + 0.45}]
+set gx [inverter mppdb mnpdb $x 1.0 1 0.5 1]
+stack $gx [mid $rail(pd)] 1 3
+set pd_b_x [column $x 0.13 1 0]
+rect m2 [expr {$pd_b_x - 0.1}] [mid $rail(pd_b)] [expr {$pd_b_x + 0.1}] [expr {$nmos_bottom + 0.4}]
+via via2 $pd_b_x [mid $rail(pd_b)]
+set x [expr {$x + 0.405 + 0.6 + 0.45 + 0.405}]
+mos mppgoff pmos $x [origin_for_bottom $pmos_bottom 1.0 bottom] 1.0 0.13 1 bottom 0 100
+mos mnnsoff nmos $x [origin_for_bottom $nmos_bottom 1.0 top] 1.0 0.13 1 top 0 100
+set drain_x [column $x 0.13 1 0]
+set source_x [column $x 0.13 1 1]
+set gx [expr {$x - 0.955}]
+
+# Sources to the rails, drains to pg and n_starve
+rect m1 [expr {$source_x - 0.13}] [expr {$pmos_bottom + 0.9}] [expr {$source_x + 0.13}] [mid $rail(vdd)]
+rect m1 [expr {$source_x - 0.13}] $vss_y [expr {$source_x + 0.13}] [expr {$nmos_bottom + 0.1}]
+rect m1 [expr {$drain_x - 0.15}] [expr {$pmos_bottom + 0.1}] [expr {$drain_x + 0.15}] [expr {$pmos_bottom + 1.15}]
+rect m2 [expr {$drain_x - 0.1}] [mid $rail(pg)] [expr {$drain_x + 0.1}] [expr {$pmos_bottom + 0.1}]
+via via2 $drain_x [mid $rail(pg)]
+rect m1 [expr {$drain_x - 0.15}] [expr {$nmos_bottom - 0.15}] [expr {$drain_x + 0.15}] [expr {$nmos_bottom + 0.9}]
+rect m2 [expr {$drain_x - 0.1}] [expr {$nmos_bottom + 0.9}] [expr {$drain_x + 0.1}] [mid $rail(n_starve)]
+via via2 $drain_x [mid $rail(n_starve)]
+
+# pd_b from the inverter's strap up to the pull-up's gate row
+set gy [gate_row [origin_for_bottom $pmos_bottom 1.0 bottom] 1.0 bottom]
+rect m2 $pd_b_x [expr {$join_y - 0.15}] $gx [expr {$join_y + 0.15}]
+via via1 $gx $join_y
+rect m1 [expr {$gx - 0.15}] [expr {$join_y - 0.15}] [expr {$gx + 0.15}] [expr {$gy + 0.08}]
+rect m1 [expr {$gx - 0.15}] [expr {$gy - 0.08}] $drain_x [expr {$gy + 0.08}]
+
+# pd from its line down to the pull-down's gate row
+set gy [gate_row [origin_for_bottom $nmos_bottom 1.0 top] 1.0 top]
+stack $gx [mid $rail(pd)] 1 3
+rect m1 [expr {$gx - 0.15}] [expr {[mid $rail(pd)] - 0.15}] [expr {$gx + 0.15}] [expr {$gy + 0.08}]
+rect m1 [expr {$gx - 0.15}] [expr {$gy - 0.08}] $drain_x [expr {$gy + 0.08}]
+set buffer_right [expr {$x + 0.405 + 0.6}]
 
 # Ties, well and rails under the buffer
 set vss_y [mid $rail(vss_top)]
@@ -897,6 +1007,17 @@ foreach {name line width step} {vdd vdd 2.0 1.0 pg pg 0.4 1.0 n_starve n_starve 
     }
 }
 
+# pd across the whole cell into the bias section. pd_b from its inverter
+# steps down the gap to the power-down switches under the bias section.
+lassign $pin(pd) px1 py1 px2 py2
+rect m3 0 [lindex $rail(pd) 0] $px2 [lindex $rail(pd) 1]
+set port_box(pd) [list 0 [lindex $rail(pd) 0] 0.3 [lindex $rail(pd) 1] m3]
+set x [expr {$bias_left - 0.5}]
+rect m3 $pd_b_x [lindex $rail(pd_b) 0] [expr {$x + 0.2}] [lindex $rail(pd_b) 1]
+via via3 $x [mid $rail(pd_b)]
+lassign $pin(pd_b) px1 py1 px2 py2
+rect m4 [expr {$x - 0.2}] $py1 [expr {$x + 0.2}] [expr {[mid $rail(pd_b)] + 0.2}]
+
 # Ports over the block's own pins
 foreach name {v_int v_prop i_ring} {
     lassign $pin($name) x1 y1 x2 y2
@@ -909,7 +1030,7 @@ foreach {name line} {band3 band3 band2 band2 band1 band1 band0 band0 n_starve n_
     set port_box($name) [list 0 [lindex $rail($line) 0] 0.3 [lindex $rail($line) 1] m3]
 }
 set index 0
-foreach name {v_int v_prop i_ring band3 band2 band1 band0 pulse x0 x1 x2 n_starve pg clk_out vdd vss} {
+foreach name {v_int v_prop i_ring band3 band2 band1 band0 pulse x0 x1 x2 n_starve pg clk_out pd vdd vss} {
     incr index
     if {![info exists port_box($name)]} { continue }
     lassign $port_box($name) x1 y1 x2 y2 layer

@@ -50,6 +50,7 @@ The ring with its capacitor bank, the pull-down switch with its limiter, and the
 | n_starve | out | the ring's NMOS starving gate, which sets the injector's pulse width |
 | pg | out | the ring's PMOS starving gate |
 | clk_out | out | buffered x1, rated into 200 fF |
+| pd | in | power-down, high asserted: pg goes to vdd, n_starve to vss, the control transconductors and the floor are cut and x0, x1 and x2 are pulled low |
 | vdd, vss | supply | as the core |
 
 ### Logic
