@@ -587,7 +587,7 @@ C {devices/lab_pin.sym} 20 2230 0 1 {name=l304 lab=pd_b}
 C {devices/lab_pin.sym} -20 2260 0 0 {name=l305 lab=pd}
 C {devices/lab_pin.sym} 20 2290 0 1 {name=l306 lab=vss}
 C {devices/lab_pin.sym} 20 2260 0 1 {name=l307 lab=vss}
-T {pd_b inverter, W=1u/0.5u: charges the switch gates (about 0.3 pF) in about 1 ns} -60 2310 0 0 0.2 0.2 {}
+T {pd_b inverter, W=1u/0.5u: charges the switch gates (about 0.6 pF) in a few ns} -60 2310 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 420 2140 0 0 {name=MPPGOFF l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -615,7 +615,7 @@ C {devices/lab_pin.sym} 1280 2110 0 1 {name=l316 lab=foot_int}
 C {devices/lab_pin.sym} 1240 2140 0 0 {name=l317 lab=pd_b}
 C {devices/lab_pin.sym} 1280 2170 0 1 {name=l318 lab=vss}
 C {devices/lab_pin.sym} 1280 2140 0 1 {name=l319 lab=vss}
-T {W=240u: cuts MNINT in pd, since v_int is held near mid-rail. About 3.9 Ohm at ss, 125 C
+T {W=240u: cuts MNINT in pd, since v_int is held near mid-rail. About 3.8 Ohm at ss, 125 C
 and 1 mA, 1.6% of RINT's 240 Ohm, so the top of the range loses about 0.5%.} 1200 2190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1680 2140 0 0 {name=MNPROPSW l=0.13u w=30u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
