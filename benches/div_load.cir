@@ -12,7 +12,7 @@ xw_x2 x2 0 cparasitic c=3f
 * Divider into its loads in maupil_core: the detector, the wire to it, and the
 * logic's pins and wire. The detector's reference is held low, so fb sets dn
 * once and leaves it set.
-xdiv x2 n3 n2 n1 n0 fb vdd 0 div
+xdiv x2 n3 n2 n1 n0 fb 0 vdd 0 div
 xpfd 0 fb loop_en up upb dn dnb vdd 0 pfd
 xw_fb fb 0 cparasitic c=4f
 xlogic fb late0 late1 0 logic_loads

@@ -3,7 +3,7 @@ vsupply vdd 0 {vdd}
 
 * ring with divider and buffer, injector, references
 xosc v_int v_prop i_ring band3 band2 band1 band0 n3 n2 n1 n0 pulse x0 x1 n_starve clk_out fb 0 vdd 0 maupil_osc
-xinjector ref inj_en trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 i_inj n_starve x0 x1 pulse late0 late1 vdd 0 injector
+xinjector ref inj_en trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 i_inj n_starve x0 x1 pulse late0 late1 0 vdd 0 injector
 xbias icp3 icp2 icp1 icp0 i_int i_prop i_ring i_inj v_mid 0 vdd 0 bias
 xload clk_out 0 cparasitic c=200f
 xw_ref ref 0 cparasitic c=4f

@@ -3,7 +3,7 @@
 * Drawn ring and buffer with the divider
 .subckt maupil_osc v_int v_prop i_ring band3 band2 band1 band0 n3 n2 n1 n0 pulse x0 x1 n_starve clk_out fb pd vdd vss
 xinjected_ring v_int v_prop i_ring band3 band2 band1 band0 pulse x0 x1 x2 n_starve pg clk_out pd vdd vss injected_ring
-xdiv x2 n3 n2 n1 n0 fb vdd vss div
+xdiv x2 n3 n2 n1 n0 fb pd vdd vss div
 
 * Estimated routing from the drawn cell to the divider and the injector. The
 * wiring inside the cell comes from its extraction.
@@ -51,7 +51,7 @@ xbias icp3 icp2 icp1 icp0 i_int i_prop i_ring i_inj v_mid pd vdd vss bias
 
 * injection, oscillator and divider
 xinjector ref inj_en trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 i_inj n_starve x0 x1 pulse
-+ late0 late1 vdd vss injector
++ late0 late1 pd vdd vss injector
 xosc v_int v_prop i_ring band3 band2 band1 band0 n3 n2 n1 n0 pulse x0 x1 n_starve clk_out fb pd vdd vss
 + maupil_osc
 
