@@ -127,14 +127,14 @@ mismatch-corners: setup netlists $(DRAWN)
 	-PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim $(CONFIG) duty spe --corner ss,ff -j $(MISMATCH_JOBS) $(SIM_FLAGS) --out $(MISMATCH_CORNERS)
 	@grep -H '^\(band\|band_n[0-9]*\|min_pct\|max_pct\|sampler_offset_ps\|after_trim_ps\|before_trim_ps\|cpu_s\) = ' $(MISMATCH_CORNERS)/spec/*/*/command.log
 
-# Each block's shortest bench and the loop model at the corner crossings that
+# Each block's shortest bench, the power-up bench and the loop model at the corner crossings that
 # the supply, temperature and passive ranges allow, outside CI. signoff's verdict on the
 # crossing rows is printed, and the figures are in each run's command.log.
 CROSSINGS := ss_cold,ff_hot_low,ss_passives_fast,ff_passives_slow
 CROSSINGS_JOBS ?= 4
 .PHONY: crossings
 crossings: setup netlists $(DRAWN)
-	-PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim benches/crossings.toml ring pump pump_hold pump_dc model --corner $(CROSSINGS) -j $(CROSSINGS_JOBS) $(SIM_FLAGS) --out build/crossings
+	-PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim benches/crossings.toml ring pump pump_hold pump_dc model power_up --corner $(CROSSINGS) -j $(CROSSINGS_JOBS) $(SIM_FLAGS) --out build/crossings
 	@grep -H '^[a-z_]* = ' build/crossings/spec/*/*/command.log
 
 # The divider's output into the logic's loads at tt and at ss and ff at both

@@ -1,0 +1,47 @@
+* Maupil power-down bench
+* The parameter file holds the corner, the cells, spice/core.spice, and the
+* codes, enables and pd from the logic, each through 1 kOhm.
+.include power_down_params.spice
+.include attempt.spice
+
+* supply, output load and the whole core with the logic's loads
+vsupply vdd 0 {vdd}
+xload clk_out 0 cparasitic c=200f
+xcore ref clk_out fb late0 late1 n3 n2 n1 n0 band3 band2 band1 band0
++ trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 icp3 icp2 icp1 icp0 loop_en inj_en pd vdd 0 maupil_core
+
+* reference at 100 MHz with real edges through 200 Ohm
+vref ref_s 0 pulse(0 {vdd} {ref_delay} 50p 50p {ref_high} {ref_period})
+rref ref_s ref 200
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+* Leave out ngspice's transient operating point, which is bounded in simulated
+* time only. An operating point that fails ends the run, and the runner tries
+* the next way of attempt.spice.
+optran 1 1 1 0 1n 0
+option rshunt=1e12
+if op_way > 0
+  option noopiter=$&op_noopiter gminsteps=$&op_gminsteps srcsteps=$&op_srcsteps itl1=$&op_itl1 itl2=$&op_itl2
+end
+if gear > 0
+  option method=gear
+end
+
+* operating point with ref low
+op
+wrdata power_down_op.txt i(vsupply) v(xcore.x0) v(xcore.x1) v(xcore.xosc.x2) v(clk_out) v(fb) v(xcore.v_mid)
+destroy all
+
+* the reference running, bounded by its time points
+let step = max_step * step_scale
+let points = floor(point_factor * stop_time / max_step)
+stop after $&points
+tran 10p $&stop_time 0 $&step
+wrdata power_down.txt i(vsupply) v(ref) v(xcore.x0) v(xcore.x1) v(xcore.xosc.x2) v(clk_out) v(fb) v(xcore.v_mid)
+echo table power_down.txt stop $&stop_time limit $&points
+.endc
+.end
