@@ -142,12 +142,13 @@ UP_COLUMNS = ["time", "v(vdd)", "v(pd)", "i(vsense_inj)", "v(v_mid)", "v(v_int)"
 
 # Settled: the bias current within CURRENT_TOLERANCE of its value at the end of
 # the run, v_mid over the supply within MID_TOLERANCE of its ratio there, and the
-# mean period of each window of WINDOW_PERIODS periods of x1 within
-# PERIOD_TOLERANCE of the next window's
+# mean period of x1 in each PERIOD_SPAN within PERIOD_TOLERANCE of the next span's.
+# The band search counts over 32 and 128 reference cycles, and reads the ring
+# within 1% only while it moves by less than about 1% a microsecond.
 CURRENT_TOLERANCE = 0.05
 MID_TOLERANCE = 0.01
-PERIOD_TOLERANCE = 0.01
-WINDOW_PERIODS = 16
+PERIOD_TOLERANCE = 0.002
+PERIOD_SPAN = 0.2e-6
 FINAL_SPAN = 0.1e-6
 MARGIN = 0.3e-6
 
@@ -169,27 +170,32 @@ def final_value(time, values, span=FINAL_SPAN):
     return measure.average(time, values, time[-1] - span, time[-1])
 
 
-def ring_steady(time, x1, vdd, start, periods=WINDOW_PERIODS, tolerance=PERIOD_TOLERANCE):
-    """Time from which x1 toggles at a steady period: the end of the last window of
-    periods whose mean differs from the next window's by more than tolerance. The
-    ring must toggle to the end of the run, and the steady part must hold three
-    windows or more. Returns that time and the last window's mean period."""
+def ring_steady(time, x1, vdd, start, span=PERIOD_SPAN, tolerance=PERIOD_TOLERANCE):
+    """Time from which x1 toggles at a steady period: the end of the last span whose
+    mean period differs from the next span's by more than tolerance. The ring must
+    toggle to the end of the run, and the steady part must hold two spans or more.
+    Returns that time and the last span's mean period."""
     time, x1, vdd = (np.asarray(values, dtype=float) for values in (time, x1, vdd))
     edges = measure.crossings(time, x1 - vdd / 2, 0.0, "rise")
     edges = edges[edges >= start]
-    count = (edges.size - 1) // periods
-    if count < 4:
-        raise measure.MeasureError(f"x1 makes {edges.size} rising edges after the start, too few windows of {periods}")
-    ends = edges[::periods][:count + 1]
-    means = np.diff(ends) / periods
+    count = int((time[-1] - start) // span)
+    if count < 3 or edges.size < 2:
+        raise measure.MeasureError(f"x1 makes {edges.size} rising edges in {count} spans of {span:.1e} s after the start")
+    means = []
+    for index in range(count):
+        inside = edges[(edges >= start + index * span) & (edges < start + (index + 1) * span)]
+        if inside.size < 3:
+            raise measure.MeasureError(f"x1 makes {inside.size} rising edges in span {index} after the start")
+        means.append((inside[-1] - inside[0]) / (inside.size - 1))
+    means = np.array(means)
     if time[-1] - edges[-1] > 3 * means[-1]:
         raise measure.MeasureError("x1 stops toggling before the end of the run")
     change = np.abs(means[1:] / means[:-1] - 1)
     moving = np.nonzero(change > tolerance)[0]
     first = 0 if moving.size == 0 else moving[-1] + 1
-    if count - first < 3:
-        raise measure.MeasureError("x1's period is still moving in the last windows of the run")
-    return float(ends[first]) if first else start, float(means[-1])
+    if count - first < 2:
+        raise measure.MeasureError(f"x1's period still moves by {100 * change[-1]:.2f}% a span at the end of the run")
+    return start + first * span, float(means[-1])
 
 
 def settle_figures(wave, start, margin=MARGIN):

@@ -55,6 +55,11 @@ end
 * the run, bounded by its time points
 let step = max_step * step_scale
 let points = floor(point_factor * stop_time / max_step)
+* ngspice reads a limit of a million points or more in exponent form and
+* refuses it, so the bound stops just short
+if points > 999999
+  let points = 999999
+end
 stop after $&points
 tran 10p $&stop_time 0 $&step
 wrdata power_up.txt v(vdd) v(pd) i(vsense_inj) v(v_mid) v(v_int) v(x1)

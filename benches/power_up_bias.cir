@@ -42,6 +42,11 @@ end
 * the ramp, bounded by its time points, then every node at its end
 let step = max_step * step_scale
 let points = floor(point_factor * stop_time / max_step)
+* ngspice reads a limit of a million points or more in exponent form and
+* refuses it, so the bound stops just short
+if points > 999999
+  let points = 999999
+end
 stop after $&points
 tran 1n $&stop_time 0 $&step
 wrdata power_up_bias.txt v(vdd) v(pd) i(vsense_inj) v(v_mid) v(v_int)

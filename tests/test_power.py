@@ -119,7 +119,7 @@ def test_settling_times_of_each_part():
     figures = power.settle_figures(up_wave(), 0.1e-6)
     assert figures["bias_us"] == pytest.approx(0.3, abs=0.001)
     assert figures["mid_us"] == pytest.approx(0.1, abs=0.001)
-    assert figures["ring_us"] == pytest.approx(0.5, abs=0.03)
+    assert figures["ring_us"] == pytest.approx(0.6, abs=0.001)
     assert figures["period_ps"] == pytest.approx(1250, rel=1e-3)
     assert figures["current_ua"] == pytest.approx(20.0)
 
@@ -128,7 +128,7 @@ def test_settling_takes_the_latest_in_either_order():
     late_bias = power.settle_figures(up_wave(bias_at=1.0e-6, ring_at=0.3e-6), 0.1e-6)
     assert late_bias["settle_us"] == pytest.approx(0.9, abs=0.001)
     late_ring = power.settle_figures(up_wave(bias_at=0.3e-6, ring_at=1.0e-6), 0.1e-6)
-    assert late_ring["settle_us"] == pytest.approx(0.9, abs=0.03)
+    assert late_ring["settle_us"] == pytest.approx(1.0, abs=0.001)
     late_mid = power.settle_figures(up_wave(mid_at=1.2e-6), 0.1e-6)
     assert late_mid["settle_us"] == pytest.approx(1.1, abs=0.001)
 
@@ -146,6 +146,22 @@ def test_unsettled_or_stopped_runs_fail():
         power.settle_figures(up_wave(stops_at=1.5e-6), 0.1e-6)
     with pytest.raises(measure.MeasureError):
         power.settle_figures(up_wave(ring_at=1.85e-6), 0.1e-6)
+
+
+def drifting_ring(rate, stop=2e-6):
+    """x1 whose period falls steadily by rate a second, from 1.25 ns."""
+    time = np.linspace(0, stop, 400001)
+    period = 1.25e-9 * (1 - rate * time)
+    phase = np.cumsum(np.gradient(time) / period)
+    return time, np.where(np.sin(2 * np.pi * phase) > 0, VDD, 0.0), np.full_like(time, VDD)
+
+
+def test_slow_drift_is_steady_and_fast_drift_is_not():
+    settled, period = power.ring_steady(*drifting_ring(0.5e4), 0.1e-6)
+    assert settled == pytest.approx(0.1e-6)
+    assert period == pytest.approx(1.25e-9 * (1 - 0.5e4 * 1.9e-6), rel=2e-3)
+    with pytest.raises(measure.MeasureError):
+        power.ring_steady(*drifting_ring(2e4), 0.1e-6)
 
 
 def test_supply_codes_follow_the_supply():

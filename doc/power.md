@@ -1,0 +1,59 @@
+# Power-down and power-up
+
+The core has one power-down input, `pd`, which is high in power-down. The logic drives it from its PD state, in which it also holds loop_en and inj_en low and keeps the band and trim codes. The reference keeps running. Each block that takes pd makes its own pd_b.
+
+| Block | In power-down |
+| --- | --- |
+| bias | pgate is pulled to vdd and nbias to vss, so the constant-gm core and every output leg are off. The start-up pull-up MSU has its gate on pd, and nstart is held low, so MSI stays off. Both sides of the v_mid divider open. |
+| injected_ring | pg goes to vdd, n_starve to vss, and x0, x1 and x2 are held low, so clk_out rests low. |
+| injector | ref_n is held high, the state of ref low, so the ramp stays cleared and nothing behind the input switches with the reference. |
+| div | The output of every clocked cell is held low. With x2 low the cells' clocks are low, so fb rests low. |
+| cp_int, cp_prop, pfd | No pd input. With loop_en low the pumps' hold switches tie v_int and v_prop to v_mid, and the three float together once the divider is open. |
+
+With pd low the bias gives its former currents within 0.1% at every corner (0.09% at ff, 1.26 V and 125 °C, bias alone against its former netlist), and v_mid moves by less than 2 mV, because the divider's switches are matched at about 15 Ω each. The pump match bench's unit currents moved by 0.03% at most (tt, schematic). The injector's gated input moves its delay by -3.4 ps at tt, and the divider's pull-downs delay fb by 0.6 ps rising and 1.8 ps falling, both from the blocks alone against their former netlists.
+
+The PFD keeps no pd input. Its reference buffer and flip-flop clock draw 3.4 µA at tt, most of what is left in power-down.
+
+## Power-down bench
+
+The power_down bench (`python3 benches/power.py down`, deck benches/power_down.cir) runs the whole maupil_core with the logic's loads in power-down, with the reset codes (band 8, trim 128, ICP 11, N = 8) and the reference at 100 MHz through 200 Ω. It takes an operating point and then 1 µs of the reference running.
+
+| Figure | Meaning |
+| --- | --- |
+| supply_ua | supply current, the larger of its mean over the transient (supply_mean_ua) and its value at the operating point (supply_op_ua) |
+| node_max_mv | largest magnitude of x0, x1 or x2 over both |
+| output_swing_mv | larger swing of clk_out or fb over both, with their edge counts beside |
+
+The supply current must be at most 10 µA at tt, 1.2 V and 25 °C and at most 100 µA at every corner, supply and temperature. The nodes must stay within 50 mV of vss, and clk_out and fb must swing by less than 50 mV.
+
+| Point (schematic, commit 883b645) | supply_ua | node_max_mv | output_swing_mv |
+| --- | --- | --- | --- |
+| tt, 1.2 V, 25 °C | 3.97 | 0.0009 | 0 |
+| tt, 1.14 V, -40 °C | 3.72 | 0.0006 | 0 |
+| tt, 1.26 V, -40 °C | 4.09 | 0.0006 | 0 |
+| tt, 1.14 V, 125 °C | 7.41 | 0.054 | 0 |
+| tt, 1.26 V, 125 °C | 8.13 | 0.049 | 0 |
+
+A run takes about 100 CPU seconds, most of it in the 200 reference edges, at each of which the whole core is evaluated some 20 times.
+
+## Power-up bench
+
+The power_up bench (`python3 benches/power.py up`) makes three runs and reports the worst as settle_us:
+
+| Run | Stimulus | Timed from |
+| --- | --- | --- |
+| ramp_1us | vdd from 0 to its value in 1 µs, pd low | vdd at 90% |
+| ramp_100us | vdd from 0 to its value in 100 µs, pd low | vdd at 90% |
+| wake | vdd up, pd from high at the operating point to low at 0.1 µs | pd falling |
+
+A run has settled when the bias current is within 5% of its value at the end of the run, v_mid over vdd is within 1% of its ratio there, and x1 toggles at a steady period: the mean period in each 0.2 µs span is within 0.2% of the next span's. The band search counts the ring over 32 and 128 reference cycles, and reads it within 1% only while it moves by less than about 1% a microsecond. settle_us must be at most 6 µs, the logic's 600-cycle bias wait, at ss, 1.14 V, -40 °C and at ff, 1.26 V, 125 °C. make crossings runs it at the other supply and temperature points.
+
+The circuit is the core as the logic holds it in BIAS: the bias, both pumps and the drawn ring with its buffer, loop_en and inj_en low, band 8 and ICP 11, with the codes following the supply. The detector, the divider and the injector are left out, because they are static or only load the ring and the bias in this state, and each block costs time at every step of the ring. The injector's bias leg sinks through a sensing source, which gives the bias current.
+
+The ring runs for most of a 100 µs ramp, and to follow it would take hours. The slow ramp therefore runs in two parts. benches/power_up_bias.cir ramps the bias and the pumps alone to 90% with a large time step, and every node voltage at its end is carried as an initial condition into benches/power_up.cir, where the ring starts from its operating point and the supply goes on to its final value. Each ring run lasts 1.2 µs past its start, and runs again for 6.5 µs when it has not settled 0.3 µs before its end. A short run takes about 150 CPU seconds and a long one about 10 minutes, so a point takes from 8 to some 30 CPU minutes, more than the few minutes that were aimed at.
+
+## Power-up results
+
+At tt, 1.26 V and 125 °C (schematic, before the ring's pd devices were redrawn, and with a looser rule of 1% between windows of 16 periods) the three runs settled in 0.32, 0.02 and 0.38 µs, but under the rule above the ring's period still moved by 0.5 to 1.3% a span at the end of the 1.2 µs runs.
+
+At ss, 1.14 V and -40 °C (schematic) the 1 µs ramp does not settle within 6.5 µs. The bias current is within 5% at 90% of the supply and v_mid within 1% 0.3 µs later, but v_int is still 0.33 V below v_mid at 90% and closes on it with a time constant of about 3.4 µs through cp_int's hold switch and its 27.5 pF. At 6.5 µs past 90% v_int is 21 mV below v_mid, the ring's period is 2.76 ns and still falls by 0.8% a span, about 4% a microsecond. See doc/failures/power-up-vint-hold.md.
