@@ -132,7 +132,7 @@ def power_down():
 # margin before its end.
 RAMPS = {"ramp_1us": 1e-6, "ramp_100us": 100e-6}
 WAKE_AT = 0.1e-6
-WINDOWS = (1.2e-6, 6.5e-6)
+WINDOWS = (1.2e-6, 4.5e-6)
 START_LEVEL = 0.9
 # The figure is a change of the ring's period between windows, not its absolute
 # frequency, so 25 steps a period of a ring near 800 MHz serve.

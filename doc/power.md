@@ -26,13 +26,17 @@ The power_down bench (`python3 benches/power.py down`, deck benches/power_down.c
 
 The supply current must be at most 10 µA at tt, 1.2 V and 25 °C and at most 100 µA at every corner, supply and temperature. The nodes must stay within 50 mV of vss, and clk_out and fb must swing by less than 50 mV.
 
-| Point (schematic, commit 883b645) | supply_ua | node_max_mv | output_swing_mv |
-| --- | --- | --- | --- |
-| tt, 1.2 V, 25 °C | 3.97 | 0.0009 | 0 |
-| tt, 1.14 V, -40 °C | 3.72 | 0.0006 | 0 |
-| tt, 1.26 V, -40 °C | 4.09 | 0.0006 | 0 |
-| tt, 1.14 V, 125 °C | 7.41 | 0.054 | 0 |
-| tt, 1.26 V, 125 °C | 8.13 | 0.049 | 0 |
+| Point | Netlist | supply_ua | node_max_mv | output_swing_mv |
+| --- | --- | --- | --- | --- |
+| tt, 1.2 V, 25 °C | extracted ring | 3.98 | 0.001 | 0.0001 |
+| ss, 1.14 V, 125 °C | extracted ring | 4.68 | 0.039 | 0.0001 |
+| ff, 1.26 V, -40 °C | extracted ring | 4.12 | 0.0009 | 0.0001 |
+| tt, 1.14 V, -40 °C | schematic | 3.72 | 0.0006 | 0 |
+| tt, 1.26 V, -40 °C | schematic | 4.09 | 0.0006 | 0 |
+| tt, 1.14 V, 125 °C | schematic | 7.41 | 0.054 | 0 |
+| tt, 1.26 V, 125 °C | schematic | 8.13 | 0.049 | 0 |
+
+The extracted rows come from signoff sim runs of commit 8085a69, the schematic rows from commit 883b645. At ff, 1.26 V and 125 °C on the extracted ring the bench found no operating point in any of its three ways, so that point has no figure yet (doc/failures/power-down-ff-hot-op.md).
 
 A run takes about 100 CPU seconds, most of it in the 200 reference edges, at each of which the whole core is evaluated some 20 times.
 
@@ -50,10 +54,10 @@ A run has settled when the bias current is within 5% of its value at the end of 
 
 The circuit is the core as the logic holds it in BIAS: the bias, both pumps and the drawn ring with its buffer, loop_en and inj_en low, band 8 and ICP 11, with the codes following the supply. The detector, the divider and the injector are left out, because they are static or only load the ring and the bias in this state, and each block costs time at every step of the ring. The injector's bias leg sinks through a sensing source, which gives the bias current.
 
-The ring runs for most of a 100 µs ramp, and to follow it would take hours. The slow ramp therefore runs in two parts. benches/power_up_bias.cir ramps the bias and the pumps alone to 90% with a large time step, and every node voltage at its end is carried as an initial condition into benches/power_up.cir, where the ring starts from its operating point and the supply goes on to its final value. Each ring run lasts 1.2 µs past its start, and runs again for 6.5 µs when it has not settled 0.3 µs before its end. A short run takes about 150 CPU seconds and a long one about 10 minutes, so a point takes from 8 to some 30 CPU minutes, more than the few minutes that were aimed at.
+The ring runs for most of a 100 µs ramp, and to follow it would take hours. The slow ramp therefore runs in two parts. benches/power_up_bias.cir ramps the bias and the pumps alone to 90% with a large time step, and every node voltage at its end is carried as an initial condition into benches/power_up.cir, where the ring starts from its operating point and the supply goes on to its final value. Each ring run lasts 1.2 µs past its start, and runs again for 4.5 µs when it has not settled 0.3 µs before its end. A run that has not settled by then fails, so the bench can show settling within about 4.2 µs and not up to the full 6 µs. A short run takes about 150 to 250 CPU seconds on the extracted ring, and a 6.5 µs run took more than 14 CPU minutes, so a point takes from 8 to some 40 CPU minutes, far more than the few minutes that were aimed at.
 
 ## Power-up results
 
-At tt, 1.26 V and 125 °C (schematic, before the ring's pd devices were redrawn, and with a looser rule of 1% between windows of 16 periods) the three runs settled in 0.32, 0.02 and 0.38 µs, but under the rule above the ring's period still moved by 0.5 to 1.3% a span at the end of the 1.2 µs runs.
+At tt, 1.26 V and 125 °C (schematic, commit 883b645, with a looser rule of 1% between windows of 16 periods) the three runs settled in 0.32, 0.02 and 0.38 µs, but under the rule above the ring's period still moved by 0.5 to 1.3% a span at the end of the 1.2 µs runs.
 
-At ss, 1.14 V and -40 °C (schematic) the 1 µs ramp does not settle within 6.5 µs. The bias current is within 5% at 90% of the supply and v_mid within 1% 0.3 µs later, but v_int is still 0.33 V below v_mid at 90% and closes on it with a time constant of about 3.4 µs through cp_int's hold switch and its 27.5 pF. At 6.5 µs past 90% v_int is 21 mV below v_mid, the ring's period is 2.76 ns and still falls by 0.8% a span, about 4% a microsecond. See doc/failures/power-up-vint-hold.md.
+At ss, 1.14 V and -40 °C (extracted ring, commit 8085a69) the 1 µs ramp does not settle. The bias current is within 5% at 90% of the supply and v_mid within 1% 0.29 µs later, but v_int is 0.17 V at 90% against v_mid's 0.57 V and closes on it with a time constant of about 3.4 µs through cp_int's hold switch and its 27.5 pF. 6.5 µs past 90% v_int is 21 mV below v_mid, and the ring's period is 3.37 ns and still moves by 0.79% a span, about 4% a microsecond (6.27 ns at 1.1 µs, 4.26 ns at 3.1 µs). That run took 1036 CPU seconds. See doc/failures/power-up-vint-hold.md.
