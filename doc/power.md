@@ -61,3 +61,5 @@ The ring runs for most of a 100 µs ramp, and to follow it would take hours. The
 At tt, 1.26 V and 125 °C (schematic, commit 883b645, with a looser rule of 1% between windows of 16 periods) the three runs settled in 0.32, 0.02 and 0.38 µs, but under the rule above the ring's period still moved by 0.5 to 1.3% a span at the end of the 1.2 µs runs.
 
 At ss, 1.14 V and -40 °C (extracted ring, commit 8085a69) the 1 µs ramp does not settle. The bias current is within 5% at 90% of the supply and v_mid within 1% 0.29 µs later, but v_int is 0.17 V at 90% against v_mid's 0.57 V and closes on it with a time constant of about 3.4 µs through cp_int's hold switch and its 27.5 pF. 6.5 µs past 90% v_int is 21 mV below v_mid, and the ring's period is 3.37 ns and still moves by 0.79% a span, about 4% a microsecond (6.27 ns at 1.1 µs, 4.26 ns at 3.1 µs). That run took 1036 CPU seconds. See doc/failures/power-up-vint-hold.md.
+
+At ff, 1.26 V and 125 °C (extracted ring, commit 8085a69) the 1 µs ramp's period still moved by 0.75% a span at the end of its 1.2 µs run, and its 6.5 µs rerun was stopped after 19.6 CPU minutes, so that point has no figure yet. The long run is now bounded at 4.5 µs.
