@@ -35,26 +35,14 @@ def say(text):
     print(f"[power] {text}", flush=True)
 
 
-def read_point(path, names):
-    """One operating point that a deck wrote with wrdata: a header line and one row."""
-    path = Path(path)
-    if not path.is_file():
-        raise spice.SimulationError(f"{path} was not written")
-    lines = [line for line in path.read_text().splitlines() if line.strip()]
-    if len(lines) != 2:
-        raise spice.SimulationError(f"{path} holds {len(lines) - 1} rows, one operating point expected")
-    header, row = lines[0].split(), lines[1].split()
-    if len(row) != len(header):
-        raise spice.SimulationError(f"{path} has a row of another length than its header")
-    missing = [name for name in names if name not in header]
-    if missing:
-        raise spice.SimulationError(f"{path} lacks {', '.join(missing)}")
-    try:
-        values = {name: float(row[header.index(name)]) for name in names}
-    except ValueError as error:
-        raise spice.SimulationError(f"{path} holds a field that is not a number: {error}") from None
+def operating_point(wave, names):
+    """The operating point from the first row of the transient, which ngspice
+    solves at time 0 before the reference's first edge."""
+    if wave["time"].size < 2 or wave["time"][0] != 0.0:
+        raise measure.MeasureError("the transient does not start at its operating point")
+    values = {name: float(wave[name][0]) for name in names}
     if not all(np.isfinite(list(values.values()))):
-        raise spice.SimulationError(f"{path} holds a value that is not a number")
+        raise measure.MeasureError("the operating point holds a value that is not a number")
     return values
 
 
@@ -77,8 +65,9 @@ def edge_count(time, wave, vdd):
     return int(measure.crossings(time, wave, vdd / 2, "rise").size + measure.crossings(time, wave, vdd / 2, "fall").size)
 
 
-def down_figures(point, wave, vdd, stop=DOWN_STOP):
+def down_figures(wave, vdd, stop=DOWN_STOP):
     """Figures of the power-down run from its operating point and its transient."""
+    point = operating_point(wave, OP_COLUMNS)
     time = wave["time"]
     if time[-1] < stop * (1 - 1e-6):
         raise measure.MeasureError(f"the transient ends at {time[-1]:.4e} s, short of {stop:.4e} s")
@@ -109,15 +98,13 @@ def down_params(corner):
 
 def power_down():
     corner = Corner("power_down")
-    for name in ("power_down.txt", "power_down_op.txt"):
-        (corner.folder / name).unlink(missing_ok=True)
+    (corner.folder / "power_down.txt").unlink(missing_ok=True)
 
-    # Run the operating point and the transient in power-down
+    # Run the transient in power-down from its operating point
     try:
         corner.run("power_down", "power_down", down_params(corner))
-        point = read_point(corner.folder / "power_down_op.txt", OP_COLUMNS)
         wave = spice.read_table(corner.folder / "power_down.txt", DOWN_COLUMNS)
-        figures = down_figures(point, wave, corner.vdd)
+        figures = down_figures(wave, corner.vdd)
     except (spice.SimulationError, measure.MeasureError) as error:
         raise SystemExit(f"power_down bench failed: {error}")
 

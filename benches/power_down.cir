@@ -23,7 +23,12 @@ option numdgt=12
 * time only. An operating point that fails ends the run, and the runner tries
 * the next way of attempt.spice.
 optran 1 1 1 0 1n 0
-option rshunt=1e12
+* In power-down v_mid, v_int, v_prop and the pumps' inner nodes are held by
+* leakage alone, and at ff, 1.26 V and 125 C no operating point was found with
+* a 1 TOhm shunt on each node (doc/failures/power-down-ff-hot-op.md). 10 GOhm
+* converges there. The core has fewer than 2,000 nodes, so the shunts can add
+* at most 0.25 uA to the supply current, and only ever add to it.
+option rshunt=1e10
 if op_way > 0
   option noopiter=$&op_noopiter gminsteps=$&op_gminsteps srcsteps=$&op_srcsteps itl1=$&op_itl1 itl2=$&op_itl2
 end
@@ -31,12 +36,8 @@ if gear > 0
   option method=gear
 end
 
-* operating point with ref low
-op
-wrdata power_down_op.txt i(vsupply) v(xcore.x0) v(xcore.x1) v(xcore.xosc.x2) v(clk_out) v(fb) v(xcore.v_mid)
-destroy all
-
-* the reference running, bounded by its time points
+* the reference running, bounded by its time points. The first point is the
+* operating point, solved with the reference low before its first edge.
 let step = max_step * step_scale
 let points = floor(point_factor * stop_time / max_step)
 stop after $&points

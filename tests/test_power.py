@@ -17,85 +17,87 @@ CASES = ROOT / "tests/cases"
 VDD = 1.2
 
 
-def down_wave(current=-4e-6, spike=0.0, x1_peak=0.0, fb_peak=0.0, ref=True, stop=power.DOWN_STOP):
+def down_wave(current=-4e-6, spike=0.0, x1_peak=0.0, fb_peak=0.0, ref=True, stop=power.DOWN_STOP,
+              op_current=None, op_x2=0.0, op_clk_out=0.0):
     """A power-down transient: a steady supply current with a spike at every
-    reference edge, the nodes and outputs still unless told."""
+    reference edge, the nodes and outputs still unless told. Its first row is the
+    operating point."""
     time = np.linspace(0, stop, 20001)
     phase = (time * power.REF_HZ) % 1
     supply = np.full_like(time, current) + np.where(phase < 0.1, spike, 0.0)
     zero = np.zeros_like(time)
-    return {"time": time, "i(vsupply)": supply, "v(ref)": VDD * (phase < 0.5) if ref else zero,
-            "v(xcore.x0)": zero, "v(xcore.x1)": x1_peak * (phase < 0.5), "v(xcore.xosc.x2)": zero,
-            "v(clk_out)": zero, "v(fb)": fb_peak * (phase < 0.5)}
+    wave = {"time": time, "i(vsupply)": supply, "v(ref)": VDD * (phase < 0.5) if ref else zero,
+            "v(xcore.x0)": zero, "v(xcore.x1)": x1_peak * (phase < 0.5), "v(xcore.xosc.x2)": zero.copy(),
+            "v(clk_out)": zero.copy(), "v(fb)": fb_peak * (phase < 0.5)}
+    if op_current is not None:
+        wave["i(vsupply)"][0] = op_current
+    wave["v(xcore.xosc.x2)"][0] = op_x2
+    wave["v(clk_out)"][0] = op_clk_out
+    return wave
 
 
-def test_operating_point_read_by_name():
-    point = power.read_point(CASES / "power_down_op.txt", power.OP_COLUMNS)
+def test_operating_point_is_the_first_row():
+    point = power.operating_point(down_wave(op_current=-3.5e-6, op_x2=-4e-3), power.OP_COLUMNS)
     assert point["i(vsupply)"] == pytest.approx(-3.5e-6)
-    assert point["v(xcore.x1)"] == pytest.approx(2e-3)
     assert point["v(xcore.xosc.x2)"] == pytest.approx(-4e-3)
+    assert point["v(xcore.x1)"] == 0.0
 
 
-@pytest.mark.parametrize("name", ["power_down_op_garbled.txt", "power_down_op_two_rows.txt", "power_down_op_missing.txt"])
-def test_bad_operating_point_fails(name):
-    with pytest.raises(spice.SimulationError):
-        power.read_point(CASES / name, power.OP_COLUMNS)
-
-
-def test_operating_point_lacking_a_column_fails():
-    with pytest.raises(spice.SimulationError):
-        power.read_point(CASES / "power_down_op.txt", power.OP_COLUMNS + ["v(late0)"])
+def test_bad_operating_point_fails():
+    late = down_wave()
+    late["time"] = late["time"] + 1e-9
+    with pytest.raises(measure.MeasureError):
+        power.operating_point(late, power.OP_COLUMNS)
+    garbled = down_wave(op_current=float("nan"))
+    with pytest.raises(measure.MeasureError):
+        power.operating_point(garbled, power.OP_COLUMNS)
+    with pytest.raises(KeyError):
+        power.operating_point(down_wave(), power.OP_COLUMNS + ["v(late0)"])
 
 
 def test_supply_current_is_drawn_current():
-    point = power.read_point(CASES / "power_down_op.txt", power.OP_COLUMNS)
-    figures = power.down_figures(point, down_wave(current=-4e-6), VDD)
+    figures = power.down_figures(down_wave(current=-4e-6), VDD)
     assert figures["supply_mean_ua"] == pytest.approx(4.0, rel=1e-3)
-    assert figures["supply_op_ua"] == pytest.approx(3.5)
+    assert figures["supply_op_ua"] == pytest.approx(4.0)
     assert figures["supply_ua"] == pytest.approx(4.0, rel=1e-3)
-    doubled = power.down_figures(point, down_wave(current=-8e-6), VDD)
+    doubled = power.down_figures(down_wave(current=-8e-6), VDD)
     assert doubled["supply_mean_ua"] == pytest.approx(8.0, rel=1e-3)
 
 
 def test_supply_current_counts_the_edges():
-    point = power.read_point(CASES / "power_down_op.txt", power.OP_COLUMNS)
-    figures = power.down_figures(point, down_wave(current=-1e-6, spike=-10e-6), VDD)
+    figures = power.down_figures(down_wave(current=-1e-6, spike=-10e-6, op_current=-1e-6), VDD)
     assert figures["supply_mean_ua"] == pytest.approx(2.0, rel=0.02)
 
 
 def test_supply_takes_the_larger_of_mean_and_point():
-    point = power.read_point(CASES / "power_down_op.txt", power.OP_COLUMNS)
-    assert power.down_figures(point, down_wave(current=-1e-6), VDD)["supply_ua"] == pytest.approx(3.5)
-    assert power.down_figures(point, down_wave(current=-6e-6), VDD)["supply_ua"] == pytest.approx(6.0, rel=1e-3)
+    assert power.down_figures(down_wave(current=-1e-6, op_current=-3.5e-6), VDD)["supply_ua"] == pytest.approx(3.5)
+    assert power.down_figures(down_wave(current=-6e-6, op_current=-3.5e-6), VDD)["supply_ua"] == pytest.approx(6.0, rel=1e-3)
 
 
 def test_nodes_take_the_largest_magnitude():
-    point = power.read_point(CASES / "power_down_op.txt", power.OP_COLUMNS)
-    figures = power.down_figures(point, down_wave(), VDD)
+    figures = power.down_figures(down_wave(op_x2=-4e-3), VDD)
     assert figures["x2_max_mv"] == pytest.approx(4.0)
     assert figures["node_max_mv"] == pytest.approx(4.0)
-    running = power.down_figures(point, down_wave(x1_peak=0.3), VDD)
+    running = power.down_figures(down_wave(x1_peak=0.3, op_x2=-4e-3), VDD)
     assert running["x1_max_mv"] == pytest.approx(300.0)
     assert running["node_max_mv"] == pytest.approx(300.0)
 
 
 def test_outputs_swing_and_edges():
-    point = power.read_point(CASES / "power_down_op.txt", power.OP_COLUMNS)
-    still = power.down_figures(point, down_wave(), VDD)
+    still = power.down_figures(down_wave(op_clk_out=1e-4), VDD)
     assert still["clk_out_swing_mv"] == pytest.approx(0.1)
     assert still["fb_edges"] == 0
-    toggling = power.down_figures(point, down_wave(fb_peak=VDD), VDD)
+    toggling = power.down_figures(down_wave(fb_peak=VDD), VDD)
     assert toggling["fb_swing_mv"] == pytest.approx(1200.0)
     assert toggling["fb_edges"] == 200
     assert toggling["output_swing_mv"] == pytest.approx(1200.0)
 
 
 def test_stopped_reference_or_short_run_fails():
-    point = power.read_point(CASES / "power_down_op.txt", power.OP_COLUMNS)
     with pytest.raises(measure.MeasureError):
-        power.down_figures(point, down_wave(ref=False), VDD)
+        power.down_figures(down_wave(ref=False), VDD)
     with pytest.raises(measure.MeasureError):
-        power.down_figures(point, down_wave(stop=0.5e-6), VDD)
+        power.down_figures(down_wave(stop=0.5e-6), VDD)
 
 
 def up_wave(bias_at=0.4e-6, mid_at=0.2e-6, ring_at=0.6e-6, stop=2e-6, start=0.1e-6, stops_at=None):
