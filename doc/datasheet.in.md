@@ -34,6 +34,7 @@ The analog core is the subcircuit `maupil_core` in spice/core.spice. Its codes a
 | icp3 to icp0 | in | pump current in units |
 | loop_en | in | 0 holds the detector in reset and v_int and v_prop at v_mid |
 | inj_en | in | 1 lets the injection pulses reach the pull-down switch |
+| pd | in | 1 powers the core down: the bias, the v_mid divider and the ring stop, x0, x1 and x2 are held low, the injector and the divider hold their inputs low, and clk_out and fb rest low |
 
 ### Drawn cell
 
@@ -122,6 +123,8 @@ The bring-up code starts the block in this order:
 To power the block down, set pd in CTRL and keep its other bits (0x2D while running). The sequencer enters PD (12) two cycles after the write from any state, and pd takes priority over start, manual, restart and lost. In PD the pd output is high, loop_en and inj_en are low, and lock and cal_fail read 0. band, trim and ICP keep their last codes, and v_int and v_prop are held at v_mid. The lock monitor is off, so lost is not set while the ring is stopped. A write to DIV in PD sets the new N without a restart.
 
 To wake the block, clear pd (write 0x0D). The sequencer then waits {{ rtl maupil_sequencer BIAS_CYCLES }} reference cycles ({{ rtl maupil_sequencer BIAS_CYCLES us }}) in BIAS for the bias core, v_mid and the ring's floor filter. Neither a DIV write nor a restart ends this wait early, and a change of start or manual made during it acts when it ends. The whole sequence then runs as after reset, so you poll for LOCKED as in step 6 of the power-up, with the bound counted from the write that clears pd. The wake time is a row of the results below.
+
+In power-down the bias core and its start-up branch are off, the v_mid divider is open, the ring's starving gates are driven off and its floor is cut, and x0, x1 and x2 are held low, so clk_out and fb rest low. The injector holds its reference input low and the divider holds its cells' outputs low, so the running reference reaches only the detector's input. The supply current, the levels of x0 to x2, the rest of clk_out and fb, and the bias, v_mid and the ring coming up after a supply ramp or a wake are rows of the results below (power_down_* and power_up_*). v_int and v_prop float with v_mid while the divider is open, so after a long power-down they may start from a level away from v_mid and close on it through the integrating pump's hold switch during the bias wait and the band search.
 
 ## Plots
 
