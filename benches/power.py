@@ -127,36 +127,43 @@ def power_down():
 
 
 # Power-up runs: the supply ramps from 0 in each of RAMPS, or stands while pd
-# falls at WAKE_AT. Each run lasts the first of WINDOWS past its start, 90% of the
-# supply or pd falling, and runs again for the second when it has not settled a
-# margin before its end.
+# falls at WAKE_AT. Each ring run lasts the first of WINDOWS past its start, 90%
+# of the supply or pd falling, and runs again for the second when it has not
+# settled a margin before its end.
 RAMPS = {"ramp_1us": 1e-6, "ramp_100us": 100e-6}
 WAKE_AT = 0.1e-6
-WINDOWS = (1.2e-6, 4.5e-6)
+WINDOWS = (0.6e-6, 3.2e-6)
 START_LEVEL = 0.9
-# The figure is a change of the ring's period between windows, not its absolute
-# frequency, so 25 steps a period of a ring near 800 MHz serve.
 RING_STEP = 50e-12
 BIAS_STEP = 50e-9
 UP_COLUMNS = ["time", "v(vdd)", "v(pd)", "i(vsense_inj)", "v(v_mid)", "v(v_int)", "v(x1)"]
+BIAS_COLUMNS = ["time", "v(vdd)", "v(pd)", "i(vsense_inj)", "v(v_mid)", "v(v_int)"]
 
-# Settled: the bias current within CURRENT_TOLERANCE of its value at the end of
-# the run, v_mid over the supply within MID_TOLERANCE of its ratio there, and the
-# mean period of x1 in each PERIOD_SPAN within PERIOD_TOLERANCE of the next span's.
-# The band search counts over 32 and 128 reference cycles, and reads the ring
-# within 1% only while it moves by less than about 1% a microsecond.
+# The final bias current and v_mid come from the bias and the pumps alone, ramped
+# in 1 us and held at the full supply to FINAL_STOP, where v_int has closed on
+# v_mid too. Their mean over FINAL_SPAN at its end is the final value.
+FINAL_STOP = 40e-6
+FINAL_STEP = 20e-9
+FINAL_SPAN = 1e-6
+
+# Settled: the bias current within CURRENT_TOLERANCE of its final value, v_mid
+# over the supply within MID_TOLERANCE of its final ratio, and x1 swinging below
+# SWING_LOW and above SWING_HIGH of the supply in every RUN_SPAN to the end.
 CURRENT_TOLERANCE = 0.05
 MID_TOLERANCE = 0.01
-PERIOD_TOLERANCE = 0.002
-PERIOD_SPAN = 0.2e-6
-FINAL_SPAN = 0.1e-6
-MARGIN = 0.3e-6
+SWING_LOW = 0.1
+SWING_HIGH = 0.9
+RUN_SPAN = 0.1e-6
+MARGIN = 0.2e-6
+VINT_TOLERANCE = 10e-3
 
 
 def last_outside(time, values, final, tolerance, start):
     """Time after start from which values stay within tolerance of final, or start
     when they never leave it."""
     time, values = np.asarray(time, dtype=float), np.asarray(values, dtype=float)
+    if time.size < 2 or time.size != values.size or not np.all(np.isfinite(values)) or not np.isfinite(final):
+        raise measure.MeasureError("a level needs two finite points or more and a finite final value")
     outside = np.nonzero((time >= start) & (np.abs(values - final) > tolerance * abs(final)))[0]
     if outside.size == 0:
         return start
@@ -165,54 +172,73 @@ def last_outside(time, values, final, tolerance, start):
     return float(time[outside[-1] + 1])
 
 
-def final_value(time, values, span=FINAL_SPAN):
-    """Mean over the last span of the run."""
-    return measure.average(time, values, time[-1] - span, time[-1])
-
-
-def ring_steady(time, x1, vdd, start, span=PERIOD_SPAN, tolerance=PERIOD_TOLERANCE):
-    """Time from which x1 toggles at a steady period: the end of the last span whose
-    mean period differs from the next span's by more than tolerance. The ring must
-    toggle to the end of the run, and the steady part must hold two spans or more.
-    Returns that time and the last span's mean period."""
+def full_swings(time, x1, vdd):
+    """Times at which x1 completes a full swing, rising above SWING_HIGH of the
+    supply after being below SWING_LOW (+1) or the reverse (-1), and their senses."""
     time, x1, vdd = (np.asarray(values, dtype=float) for values in (time, x1, vdd))
-    edges = measure.crossings(time, x1 - vdd / 2, 0.0, "rise")
-    edges = edges[edges >= start]
-    count = int((time[-1] - start) // span)
-    if count < 3 or edges.size < 2:
-        raise measure.MeasureError(f"x1 makes {edges.size} rising edges in {count} spans of {span:.1e} s after the start")
-    means = []
-    for index in range(count):
-        inside = edges[(edges >= start + index * span) & (edges < start + (index + 1) * span)]
-        if inside.size < 3:
-            raise measure.MeasureError(f"x1 makes {inside.size} rising edges in span {index} after the start")
-        means.append((inside[-1] - inside[0]) / (inside.size - 1))
-    means = np.array(means)
-    if time[-1] - edges[-1] > 3 * means[-1]:
-        raise measure.MeasureError("x1 stops toggling before the end of the run")
-    change = np.abs(means[1:] / means[:-1] - 1)
-    moving = np.nonzero(change > tolerance)[0]
-    first = 0 if moving.size == 0 else moving[-1] + 1
-    if count - first < 2:
-        raise measure.MeasureError(f"x1's period still moves by {100 * change[-1]:.2f}% a span at the end of the run")
-    return start + first * span, float(means[-1])
+    if time.size < 2 or not (time.size == x1.size == vdd.size) or not np.all(np.isfinite(x1)):
+        raise measure.MeasureError("x1 needs two finite points or more")
+    level = np.where(x1 > SWING_HIGH * vdd, 1, np.where(x1 < SWING_LOW * vdd, -1, 0))
+    index = np.nonzero(level)[0]
+    if index.size == 0:
+        return np.array([]), np.array([], dtype=int)
+    sense = level[index]
+    changed = np.nonzero(sense[1:] != sense[:-1])[0] + 1
+    return time[index[changed]], sense[changed]
 
 
-def settle_figures(wave, start, margin=MARGIN):
-    """Settling times after start of the bias current, of v_mid and of the ring, and
-    the worst of them. Each must come a margin before the end of the run."""
-    time = wave["time"]
-    current = wave["i(vsense_inj)"]
+def ring_running(time, x1, vdd, start, span=RUN_SPAN):
+    """Time from start on which x1 makes a full rising and a full falling swing in
+    every span to the end of the run."""
+    time = np.asarray(time, dtype=float)
+    edges, sense = full_swings(time, x1, vdd)
+    since = start
+    for direction, name in ((1, "rising"), (-1, "falling")):
+        times = edges[sense == direction]
+        if times.size < 2:
+            raise measure.MeasureError(f"x1 makes {times.size} full {name} swings in the run")
+        if time[-1] - times[-1] > span:
+            raise measure.MeasureError(f"x1 stops swinging {1e6 * (time[-1] - times[-1]):.3f} us before the end of the run")
+        gaps = np.nonzero(np.diff(times) > span)[0]
+        first = times[0] if gaps.size == 0 else times[gaps[-1] + 1]
+        since = max(since, float(first))
+    return since
+
+
+def settle_figures(wave, start, final_current, final_ratio, margin=MARGIN):
+    """Times after start by which the bias current, v_mid and the ring have settled,
+    and the latest of them, which must come a margin before the end of the run."""
+    time = np.asarray(wave["time"], dtype=float)
     ratio = wave["v(v_mid)"] / np.maximum(wave["v(vdd)"], 1e-3)
-    bias = last_outside(time, current, final_value(time, current), CURRENT_TOLERANCE, start)
-    mid = last_outside(time, ratio, final_value(time, ratio), MID_TOLERANCE, start)
-    ring, period = ring_steady(time, wave["v(x1)"], wave["v(vdd)"], start)
+    bias = last_outside(time, wave["i(vsense_inj)"], final_current, CURRENT_TOLERANCE, start)
+    mid = last_outside(time, ratio, final_ratio, MID_TOLERANCE, start)
+    ring = ring_running(time, wave["v(x1)"], wave["v(vdd)"], start)
     settled = max(bias, mid, ring)
     if time[-1] - settled < margin:
         raise measure.MeasureError(f"settled at {settled:.4e} s, less than {margin:.1e} s before the end of the run")
     return {"bias_us": 1e6 * (bias - start), "mid_us": 1e6 * (mid - start), "ring_us": 1e6 * (ring - start),
-            "settle_us": 1e6 * (settled - start), "period_ps": 1e12 * period,
-            "current_ua": 1e6 * final_value(time, current)}
+            "settle_us": 1e6 * (settled - start)}
+
+
+def final_figures(wave, start, span=FINAL_SPAN, tolerance=VINT_TOLERANCE):
+    """Final bias current and v_mid over vdd from the end of a long bias run, and
+    the time after start from which v_int stays within tolerance of v_mid."""
+    time = np.asarray(wave["time"], dtype=float)
+    if time.size < 2 or time[-1] - span <= start:
+        raise measure.MeasureError("the bias run is too short for its final span")
+    current = measure.average(time, wave["i(vsense_inj)"], time[-1] - span, time[-1])
+    mid = measure.average(time, wave["v(v_mid)"], time[-1] - span, time[-1])
+    vdd = measure.average(time, wave["v(vdd)"], time[-1] - span, time[-1])
+    if not all(np.isfinite([current, mid, vdd])) or current <= 0 or vdd <= 0:
+        raise measure.MeasureError(f"the bias run ends at {1e6 * current:.3f} uA and v_mid {mid:.4f} V")
+    gap = np.asarray(wave["v(v_int)"], dtype=float) - np.asarray(wave["v(v_mid)"], dtype=float)
+    offset = float(np.interp(start, time, gap))
+    outside = np.nonzero((time >= start) & (np.abs(gap) > tolerance))[0]
+    if outside.size and outside[-1] + 1 >= time.size:
+        raise measure.MeasureError(f"v_int is still {1e3 * gap[-1]:.1f} mV from v_mid at the end of the bias run")
+    vint = start if outside.size == 0 else float(time[outside[-1] + 1])
+    return {"current_ua": 1e6 * current, "mid_v": mid, "ratio": mid / vdd, "vint_offset_mv": 1e3 * offset,
+            "vint_settle_us": 1e6 * (vint - start)}
 
 
 def supply_codes(names, value):
@@ -306,12 +332,24 @@ def power_up_run(corner, name, window):
     return spice.read_table(run.folder / "power_up.txt", UP_COLUMNS), start
 
 
-def settled_run(corner, name):
+def final_run(corner):
+    """The bias and the pumps ramped in 1 us and held at the full supply."""
+    run = part(corner, "final")
+    for name in ("power_up_bias.txt", "power_up_state.txt"):
+        (run.folder / name).unlink(missing_ok=True)
+    ramp = RAMPS["ramp_1us"]
+    supply = f"vsupply vdd 0 pwl(0 0 {ramp:.6e} {corner.vdd:g})"
+    run.run("power_up_bias", "final", up_params(run, supply, "vpd pd_s 0 dc 0", FINAL_STOP, FINAL_STEP))
+    (run.folder / "power_up_state.txt").unlink(missing_ok=True)
+    return final_figures(spice.read_table(run.folder / "power_up_bias.txt", BIAS_COLUMNS), START_LEVEL * ramp)
+
+
+def settled_run(corner, name, final):
     """Settling figures of one run, from the short window or else the long one."""
     for window in WINDOWS:
         wave, start = power_up_run(corner, name, window)
         try:
-            return settle_figures(wave, start)
+            return settle_figures(wave, start, final["current_ua"] * 1e-6, final["ratio"])
         except measure.MeasureError as error:
             if window == WINDOWS[-1]:
                 raise measure.MeasureError(f"{name}: {error}") from None
@@ -320,10 +358,15 @@ def settled_run(corner, name):
 
 def power_up():
     corner = Corner("power_up")
+    runs = ("ramp_1us", "ramp_100us", "wake")
     figures = {}
     try:
-        for name in ("ramp_1us", "ramp_100us", "wake"):
-            found = settled_run(corner, name)
+        final = final_run(corner)
+        corner.report("final: " + ", ".join(f"{key} {value:.4f}" for key, value in final.items()))
+        figures.update({f"final_{key}": value for key, value in final.items() if not key.startswith("vint")})
+        figures.update({key: value for key, value in final.items() if key.startswith("vint")})
+        for name in runs:
+            found = settled_run(corner, name, final)
             corner.report(f"{name}: " + ", ".join(f"{key} {value:.3f}" for key, value in found.items()))
             figures.update({f"{name}_{key}": value for key, value in found.items()})
     except (spice.SimulationError, measure.MeasureError) as error:
@@ -331,7 +374,7 @@ def power_up():
 
     for name, value in figures.items():
         print(f"{name} = {value:.4f}")
-    print(f"settle_us = {max(figures[f'{name}_settle_us'] for name in ('ramp_1us', 'ramp_100us', 'wake')):.4f}")
+    print(f"settle_us = {max(figures[f'{name}_settle_us'] for name in runs):.4f}")
     for name, seconds in corner.cpu.items():
         print(f"{name}_cpu_s = {seconds:.1f}")
     print(f"cpu_s = {sum(corner.cpu.values()):.1f}")

@@ -98,16 +98,16 @@ def test_stopped_reference_or_short_run_fails():
         power.down_figures(point, down_wave(stop=0.5e-6), VDD)
 
 
-def up_wave(bias_at=0.4e-6, mid_at=0.2e-6, ring_at=0.6e-6, stop=2e-6, start=0.1e-6, stops_at=None):
-    """A power-up run: the bias current steps to 20 uA, v_mid to half the supply and
-    the ring's period settles from 2 ns to 1.25 ns, each at its own time."""
-    time = np.linspace(0, stop, 400001)
+def up_wave(bias_at=0.4e-6, mid_at=0.2e-6, ring_at=0.6e-6, stop=1.2e-6, start=0.1e-6, stops_at=None, peak=VDD):
+    """A power-up run: the bias current steps to 20 uA and v_mid to half the supply,
+    each at its own time, and x1 swings at 1.25 ns between 0.3 and 0.8 V until
+    ring_at and from 0 to peak after."""
+    time = np.linspace(0, stop, 240001)
     vdd = np.full_like(time, VDD)
     current = np.where(time < bias_at, 5e-6, 20e-6)
     v_mid = np.where(time < mid_at, 0.3, 0.6)
-    period = np.where(time < ring_at, 2e-9, 1.25e-9)
-    phase = np.cumsum(np.gradient(time) / period)
-    x1 = np.where(np.sin(2 * np.pi * phase) > 0, VDD, 0.0)
+    high = np.sin(2 * np.pi * time / 1.25e-9) > 0
+    x1 = np.where(time < ring_at, np.where(high, 0.8, 0.3), np.where(high, peak, 0.0))
     x1[time < start] = 0.0
     if stops_at is not None:
         x1[time > stops_at] = 0.0
@@ -115,53 +115,126 @@ def up_wave(bias_at=0.4e-6, mid_at=0.2e-6, ring_at=0.6e-6, stop=2e-6, start=0.1e
             "v(v_mid)": v_mid, "v(v_int)": v_mid, "v(x1)": x1}
 
 
+def settle(wave, start=0.1e-6):
+    return power.settle_figures(wave, start, 20e-6, 0.5)
+
+
 def test_settling_times_of_each_part():
-    figures = power.settle_figures(up_wave(), 0.1e-6)
+    figures = settle(up_wave())
     assert figures["bias_us"] == pytest.approx(0.3, abs=0.001)
     assert figures["mid_us"] == pytest.approx(0.1, abs=0.001)
-    assert figures["ring_us"] == pytest.approx(0.6, abs=0.001)
-    assert figures["period_ps"] == pytest.approx(1250, rel=1e-3)
-    assert figures["current_ua"] == pytest.approx(20.0)
+    assert figures["ring_us"] == pytest.approx(0.5, abs=0.002)
+    assert figures["settle_us"] == pytest.approx(0.5, abs=0.002)
 
 
 def test_settling_takes_the_latest_in_either_order():
-    late_bias = power.settle_figures(up_wave(bias_at=1.0e-6, ring_at=0.3e-6), 0.1e-6)
-    assert late_bias["settle_us"] == pytest.approx(0.9, abs=0.001)
-    late_ring = power.settle_figures(up_wave(bias_at=0.3e-6, ring_at=1.0e-6), 0.1e-6)
-    assert late_ring["settle_us"] == pytest.approx(1.0, abs=0.001)
-    late_mid = power.settle_figures(up_wave(mid_at=1.2e-6), 0.1e-6)
-    assert late_mid["settle_us"] == pytest.approx(1.1, abs=0.001)
+    late_bias = settle(up_wave(bias_at=0.9e-6, ring_at=0.3e-6))
+    assert late_bias["settle_us"] == pytest.approx(0.8, abs=0.001)
+    assert late_bias["ring_us"] == pytest.approx(0.2, abs=0.002)
+    late_ring = settle(up_wave(bias_at=0.3e-6, ring_at=0.9e-6))
+    assert late_ring["settle_us"] == pytest.approx(0.8, abs=0.002)
+    assert late_ring["bias_us"] == pytest.approx(0.2, abs=0.001)
+    late_mid = settle(up_wave(mid_at=0.95e-6, ring_at=0.3e-6))
+    assert late_mid["settle_us"] == pytest.approx(0.85, abs=0.001)
 
 
-def test_small_steps_count_as_settled():
+def test_values_are_judged_against_the_given_final():
     wave = up_wave()
     wave["i(vsense_inj)"] = np.where(wave["time"] < 0.4e-6, 19.5e-6, 20e-6)
-    assert power.settle_figures(wave, 0.1e-6)["bias_us"] == pytest.approx(0.0)
-
-
-def test_unsettled_or_stopped_runs_fail():
+    assert settle(wave)["bias_us"] == pytest.approx(0.0)
     with pytest.raises(measure.MeasureError):
-        power.settle_figures(up_wave(bias_at=1.9e-6), 0.1e-6)
+        power.settle_figures(up_wave(), 0.1e-6, 10e-6, 0.5)
     with pytest.raises(measure.MeasureError):
-        power.settle_figures(up_wave(stops_at=1.5e-6), 0.1e-6)
+        power.settle_figures(up_wave(), 0.1e-6, 20e-6, 0.25)
+
+
+def test_ring_that_starts_at_a_known_time():
+    wave = up_wave(ring_at=0.5e-6)
+    running = power.ring_running(wave["time"], wave["v(x1)"], wave["v(vdd)"], 0.1e-6)
+    assert running == pytest.approx(0.5e-6, abs=2e-9)
+
+
+def test_ring_with_a_pause_runs_from_its_restart():
+    wave = up_wave(ring_at=0.2e-6)
+    pause = (wave["time"] > 0.4e-6) & (wave["time"] < 0.55e-6)
+    wave["v(x1)"][pause] = 0.0
+    running = power.ring_running(wave["time"], wave["v(x1)"], wave["v(vdd)"], 0.1e-6)
+    assert running == pytest.approx(0.55e-6, abs=2e-9)
+
+
+def test_short_pause_keeps_the_ring_running():
+    wave = up_wave(ring_at=0.2e-6)
+    pause = (wave["time"] > 0.4e-6) & (wave["time"] < 0.45e-6)
+    wave["v(x1)"][pause] = 0.0
+    assert power.ring_running(wave["time"], wave["v(x1)"], wave["v(vdd)"], 0.1e-6) == pytest.approx(0.2e-6, abs=2e-9)
+
+
+def test_ring_that_stops_or_never_swings_fully_fails():
     with pytest.raises(measure.MeasureError):
-        power.settle_figures(up_wave(ring_at=1.85e-6), 0.1e-6)
-
-
-def drifting_ring(rate, stop=2e-6):
-    """x1 whose period falls steadily by rate a second, from 1.25 ns."""
-    time = np.linspace(0, stop, 400001)
-    period = 1.25e-9 * (1 - rate * time)
-    phase = np.cumsum(np.gradient(time) / period)
-    return time, np.where(np.sin(2 * np.pi * phase) > 0, VDD, 0.0), np.full_like(time, VDD)
-
-
-def test_slow_drift_is_steady_and_fast_drift_is_not():
-    settled, period = power.ring_steady(*drifting_ring(0.5e4), 0.1e-6)
-    assert settled == pytest.approx(0.1e-6)
-    assert period == pytest.approx(1.25e-9 * (1 - 0.5e4 * 1.9e-6), rel=2e-3)
+        settle(up_wave(stops_at=1.0e-6))
     with pytest.raises(measure.MeasureError):
-        power.ring_steady(*drifting_ring(2e4), 0.1e-6)
+        settle(up_wave(peak=0.9 * VDD * 0.99))
+    with pytest.raises(measure.MeasureError):
+        settle(up_wave(ring_at=2e-6))
+
+
+def test_unsettled_runs_fail():
+    with pytest.raises(measure.MeasureError):
+        settle(up_wave(bias_at=1.15e-6))
+    with pytest.raises(measure.MeasureError):
+        settle(up_wave(ring_at=1.05e-6))
+
+
+def test_garbled_wave_fails():
+    wave = up_wave()
+    wave["v(x1)"][1000] = np.nan
+    with pytest.raises(measure.MeasureError):
+        settle(wave)
+    wave = up_wave()
+    wave["i(vsense_inj)"][-5] = np.nan
+    with pytest.raises(measure.MeasureError):
+        settle(wave)
+
+
+def test_final_values_and_vint_from_the_bias_run():
+    wave = spice.read_table(CASES / "power_up_bias_known.txt", power.BIAS_COLUMNS)
+    final = power.final_figures(wave, 0.9e-6)
+    assert final["current_ua"] == pytest.approx(14.0)
+    assert final["mid_v"] == pytest.approx(0.57)
+    assert final["ratio"] == pytest.approx(0.5)
+    assert final["vint_offset_mv"] == pytest.approx(-300.0)
+    assert final["vint_settle_us"] == pytest.approx(7.1)
+
+
+def vint_wave(tau, stop=40e-6):
+    """v_int closing on v_mid from 0.4 V below with a time constant, from 0.9 us."""
+    time = np.linspace(0, stop, 40001)
+    gap = -0.4 * np.exp(-np.maximum(time - 0.9e-6, 0) / tau)
+    mid = np.full_like(time, 0.57)
+    return {"time": time, "v(vdd)": np.full_like(time, 1.14), "v(pd)": np.zeros_like(time),
+            "i(vsense_inj)": np.full_like(time, 14e-6), "v(v_mid)": mid, "v(v_int)": mid + gap}
+
+
+def test_vint_settles_after_its_time_constant():
+    assert power.final_figures(vint_wave(3.4e-6), 0.9e-6)["vint_settle_us"] == pytest.approx(3.4 * np.log(40), abs=0.01)
+    assert power.final_figures(vint_wave(1.7e-6), 0.9e-6)["vint_settle_us"] == pytest.approx(1.7 * np.log(40), abs=0.01)
+
+
+def test_bad_bias_run_fails():
+    with pytest.raises(measure.MeasureError):
+        power.final_figures(vint_wave(12e-6), 0.9e-6)
+    dead = vint_wave(1e-6)
+    dead["i(vsense_inj)"] = np.zeros_like(dead["time"])
+    with pytest.raises(measure.MeasureError):
+        power.final_figures(dead, 0.9e-6)
+    with pytest.raises(measure.MeasureError):
+        power.final_figures(vint_wave(1e-6, stop=1.5e-6), 0.9e-6)
+
+
+@pytest.mark.parametrize("name", ["power_up_bias_garbled.txt", "power_up_bias_missing.txt"])
+def test_bad_bias_table_fails(name):
+    with pytest.raises(spice.SimulationError):
+        spice.read_table(CASES / name, power.BIAS_COLUMNS)
 
 
 def test_supply_codes_follow_the_supply():
