@@ -132,9 +132,12 @@ def power_down():
 # settled a margin before its end.
 RAMPS = {"ramp_1us": 1e-6, "ramp_100us": 100e-6}
 WAKE_AT = 0.1e-6
-WINDOWS = (0.6e-6, 3.2e-6)
+WINDOWS = (0.6e-6, 4.5e-6)
 START_LEVEL = 0.9
-RING_STEP = 50e-12
+# The ring is judged by its swing, not its period, so 100 ps serves. Against
+# 50 ps it moved x1's period by 1.2% and its swing by under 1 mV at ff and 125 C,
+# and took 28% less time.
+RING_STEP = 100e-12
 BIAS_STEP = 50e-9
 UP_COLUMNS = ["time", "v(vdd)", "v(pd)", "i(vsense_inj)", "v(v_mid)", "v(v_int)", "v(x1)"]
 BIAS_COLUMNS = ["time", "v(vdd)", "v(pd)", "i(vsense_inj)", "v(v_mid)", "v(v_int)"]
@@ -145,6 +148,9 @@ BIAS_COLUMNS = ["time", "v(vdd)", "v(pd)", "i(vsense_inj)", "v(v_mid)", "v(v_int
 FINAL_STOP = 40e-6
 FINAL_STEP = 20e-9
 FINAL_SPAN = 1e-6
+# The bias core's zero-current state draws leakage only, some nA, against 14 to
+# 34 uA when it runs, so a final current below this is a failed start.
+FINAL_CURRENT_MIN = 1e-6
 
 # Settled: the bias current within CURRENT_TOLERANCE of its final value, v_mid
 # over the supply within MID_TOLERANCE of its final ratio, and x1 swinging below
@@ -229,7 +235,7 @@ def final_figures(wave, start, span=FINAL_SPAN, tolerance=VINT_TOLERANCE):
     current = measure.average(time, wave["i(vsense_inj)"], time[-1] - span, time[-1])
     mid = measure.average(time, wave["v(v_mid)"], time[-1] - span, time[-1])
     vdd = measure.average(time, wave["v(vdd)"], time[-1] - span, time[-1])
-    if not all(np.isfinite([current, mid, vdd])) or current <= 0 or vdd <= 0:
+    if not all(np.isfinite([current, mid, vdd])) or current < FINAL_CURRENT_MIN or vdd <= 0:
         raise measure.MeasureError(f"the bias run ends at {1e6 * current:.3f} uA and v_mid {mid:.4f} V")
     gap = np.asarray(wave["v(v_int)"], dtype=float) - np.asarray(wave["v(v_mid)"], dtype=float)
     offset = float(np.interp(start, time, gap))

@@ -2,7 +2,8 @@
 * The parameter file holds the corner, the cells, the supply and pd sources of
 * the run, its .ic lines if it continues an earlier part, and the band and pump
 * codes. The core is as the logic holds it in its BIAS state: loop_en and inj_en
-* low, band 8, the pumps' bias at icp 11.
+* low, band 8, the pumps' bias at icp 11. The bias current and v_mid are judged
+* against the end of a 40 us run of power_up_bias.cir at the full supply.
 .include power_up_params.spice
 .include attempt.spice
 

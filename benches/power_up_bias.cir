@@ -1,9 +1,12 @@
-* Maupil power-up bench, the slow ramp up to 90% of the supply
+* Maupil power-up bench, the bias and the pumps alone
 * The ring runs for most of a 100 us ramp, and to run it at its own time step
-* would take hours, so this part leaves it out. Nothing here moves faster than
-* the ramp, apart from the bias core's start, so the step can be large. The
-* final state of every node is carried into power_up.cir, where the ring starts
-* from its operating point at 90% of the supply.
+* would take hours, so this deck leaves it out. Nothing here moves faster than
+* the ramp, apart from the bias core's start, so the step can be large. It serves
+* twice. Up to 90% of the slow ramp, every node at its end is carried into
+* power_up.cir, where the ring starts from its operating point. Ramped in 1 us and
+* held at the full supply for 40 us, its end gives the final bias current and
+* v_mid that the ring runs are judged against, and the time v_int takes to close
+* on v_mid.
 .include power_up_bias_params.spice
 .include attempt.spice
 

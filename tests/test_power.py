@@ -224,7 +224,7 @@ def test_bad_bias_run_fails():
     with pytest.raises(measure.MeasureError):
         power.final_figures(vint_wave(12e-6), 0.9e-6)
     dead = vint_wave(1e-6)
-    dead["i(vsense_inj)"] = np.zeros_like(dead["time"])
+    dead["i(vsense_inj)"] = np.full_like(dead["time"], 5e-9)
     with pytest.raises(measure.MeasureError):
         power.final_figures(dead, 0.9e-6)
     with pytest.raises(measure.MeasureError):
