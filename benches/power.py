@@ -127,12 +127,14 @@ def power_down():
 
 
 # Power-up runs: the supply ramps from 0 in each of RAMPS, or stands while pd
-# falls at WAKE_AT. Each ring run lasts the first of WINDOWS past its start, 90%
-# of the supply or pd falling, and runs again for the second when it has not
-# settled a margin before its end.
+# falls at WAKE_AT. Each ring run lasts its WINDOWS time past its start, 90% of
+# the supply or pd falling, and runs again for LONG_WINDOW when it has not
+# settled a margin before its end. After a wake v_mid takes 0.2 to 0.5 us to
+# come within 1%, so the wake's window is the longest.
 RAMPS = {"ramp_1us": 1e-6, "ramp_100us": 100e-6}
 WAKE_AT = 0.1e-6
-WINDOWS = (0.6e-6, 4.5e-6)
+WINDOWS = {"ramp_1us": 0.6e-6, "ramp_100us": 0.4e-6, "wake": 0.9e-6}
+LONG_WINDOW = 4.5e-6
 START_LEVEL = 0.9
 # The ring is judged by its swing, not its period, so 100 ps serves. Against
 # 50 ps it moved x1's period by 1.2% and its swing by under 1 mV at ff and 125 C,
@@ -304,7 +306,7 @@ def part(corner, name):
     return copied
 
 
-def power_up_run(corner, name, window):
+def power_up_run(corner, name, window, first=True):
     """One power-up run; returns its wave and the start from which it is timed."""
     vdd = corner.vdd
     run = part(corner, name)
@@ -323,7 +325,7 @@ def power_up_run(corner, name, window):
         # Ramp the bias and the pumps to 90%, then go on with the ring from there
         ramp = RAMPS[name]
         state_file = run.folder / "power_up_state.txt"
-        if window == WINDOWS[0]:
+        if first:
             supply = f"vsupply vdd 0 pwl(0 0 {ramp:.6e} {vdd:g})"
             state_file.unlink(missing_ok=True)
             run.run("power_up_bias", f"{name}_bias",
@@ -352,14 +354,14 @@ def final_run(corner):
 
 def settled_run(corner, name, final):
     """Settling figures of one run, from the short window or else the long one."""
-    for window in WINDOWS:
-        wave, start = power_up_run(corner, name, window)
+    for window in (WINDOWS[name], LONG_WINDOW):
+        wave, start = power_up_run(corner, name, window, window == WINDOWS[name])
         try:
             return settle_figures(wave, start, final["current_ua"] * 1e-6, final["ratio"])
         except measure.MeasureError as error:
-            if window == WINDOWS[-1]:
+            if window == LONG_WINDOW:
                 raise measure.MeasureError(f"{name}: {error}") from None
-            corner.report(f"{name}: {error}; running {1e6 * WINDOWS[-1]:.1f} us")
+            corner.report(f"{name}: {error}; running {1e6 * LONG_WINDOW:.1f} us")
 
 
 def power_up():
