@@ -71,8 +71,23 @@ settle_us must be at most 6 µs, the logic's 600-cycle bias wait, at ss, 1.14 V,
 
 The circuit is the core as the logic holds it in BIAS: the bias, both pumps and the drawn ring with its buffer, loop_en and inj_en low, band 8 and ICP 11, with the codes following the supply. The detector, the divider and the injector are left out, because they are static or only load the ring and the bias in this state, and each block costs time at every step of the ring. The injector's bias leg sinks through a sensing source, which gives the bias current.
 
-The 1 µs ramp runs the whole circuit from vdd = 0, so the start-up branch and the ring's floor behind its 1.35 µs filter are in it. The ring runs for most of a 100 µs ramp, and to follow it would take hours, so the slow ramp runs in two parts. benches/power_up_bias.cir ramps the bias and the pumps alone to 90% with a 50 ns step, and every node voltage at its end is carried as an initial condition into benches/power_up.cir, where the ring starts from its operating point and the supply goes on to its final value. Each ring run lasts 0.6 µs past its start with a 100 ps step, and runs again for 4.5 µs when it has not settled 0.2 µs before its end. A run that has not settled by then fails, so the bench can show settling within about 4.3 µs and not up to the full 6 µs. The bench prints each run's CPU seconds and their sum (cpu_s).
+The 1 µs ramp runs the whole circuit from vdd = 0, so the start-up branch and the ring's floor behind its 1.35 µs filter are in it. The ring runs for most of a 100 µs ramp, and to follow it would take hours, so the slow ramp runs in two parts. benches/power_up_bias.cir ramps the bias and the pumps alone to 90% with a 50 ns step, and every node voltage at its end is carried as an initial condition into benches/power_up.cir, where the ring starts from its operating point and the supply goes on to its final value. Each ring run has a 100 ps step and lasts 0.6 µs past its start for the 1 µs ramp, 0.4 µs for the 100 µs ramp and 0.9 µs for the wake, whose v_mid takes up to 0.5 µs. A run that has not settled 0.2 µs before its end runs again for 4.5 µs. A run that has not settled by then fails, so the bench can show settling within about 4.3 µs and not up to the full 6 µs. The bench prints each run's CPU seconds and their sum (cpu_s). A run already in signoff's run store counts as 0 s.
 
 ## Power-up results
 
-RESULTS_HERE
+The figures below come from signoff sim runs of the bench at commit 1b447c2 (0.6 µs first windows for all three runs, 100 ps step) on the extracted ring with the schematic bias and pumps. The ss and ff rows were run again at commit 0ecc60d with the present windows and gave the same settle_us.
+
+| Point | ramp_1us | ramp_100us | wake | settle_us | vint_settle_us | cpu_s |
+| --- | --- | --- | --- | --- | --- | --- |
+| ss, 1.14 V, -40 °C (row) | 0.294 | 0.037 | 0.203 | 0.294 | 10.3 | 190 |
+| ff, 1.26 V, 125 °C (row) | 0.181 | 0.008 | FF_WAKE | FF_SETTLE | 0.45 | FF_CPU |
+| ss_cold, 1.14 V, -40 °C | 0.294 | 0.037 | 0.203 | 0.294 | 10.3 | 192 |
+| ff_hot_low, 1.14 V, 125 °C | 0.201 | 0.009 | 0.329 | 0.329 | 0.61 | 351 |
+| ss_passives_fast, 1.14 V, 125 °C | 0.222 | 0.013 | 0.309 | 0.309 | 1.85 | 274 |
+| ff_passives_slow, 1.26 V, -40 °C | 0.277 | 0.009 | 0.397 | 0.397 | 0.81 | 348 |
+
+The crossing rows come from `signoff sim benches/crossings.toml power_up`, the row points from `signoff sim signoff/maupil.toml power_up` at each row's corner, supply and temperature. cpu_s here adds the time of the runs that signoff's run store served. The bias current is within 5% of its final value at 90% of the supply in every ramp but the 1 µs ramp at ss_passives_fast (0.128 µs), and the ring runs within 0.06 µs. v_mid sets settle_us everywhere.
+
+At ss and -40 °C v_int is still 326 mV below v_mid at 90% of the supply and takes 10.3 µs to come within 10 mV, so the ring runs at the bias wait's end but its frequency still drifts. This binds no row (doc/failures/power-up-vint-hold.md).
+
+At ff, 1.26 V and 125 °C x1's top is close to the 90% bound once the ring's floor filter has charged. A 4.5 µs wake run (an extra run at commit 1b447c2 when the 0.6 µs window was too short for the wake's v_mid) showed x1 between 0.09 and 1.131 to 1.134 V from 1.25 µs after pd falling on, against 1.134 V for 90% of the supply, while the 0.6 µs and 0.9 µs runs still see 1.15 V (91.8% at the end of the 1 µs ramp's run). The ring keeps running, but a run long enough for the floor to settle finds no full swing by this rule, so the row's margin at this point is nil.

@@ -1,0 +1,13 @@
+# x1's top at the 90% bound at ff and 125 °C
+
+## What failed
+
+The power-up bench judges the ring as running when x1 swings below 10% and above 90% of vdd in every 0.1 µs. At ff, 1.26 V and 125 °C (extracted ring, commit 1b447c2) a wake run of 4.5 µs, made because its first 0.6 µs window was too short for v_mid, failed that test: from 1.25 µs after pd fell, x1 swung between 0.09 V and 1.131 to 1.134 V against 1.134 V for 90% of the supply. The ring kept running at the same period. The bench's own windows (0.6 µs for the ramps, 0.9 µs for the wake) end before this and still see about 1.15 V, so the row is met there with no margin left.
+
+## Cause
+
+Not analysed yet. x1 is a starved node of the ring, and its top falls as the ring's floor current rises behind its 1.35 µs filter, which has not charged by the end of the short windows. The 100 ps step reads x1's peak within about 1 mV of a 50 ps step.
+
+## Fix
+
+Not fixed yet. The ring's steady swing at ff and 125 °C has to be raised in the ring's design, because the power-up rows judge x1 itself. Until then a ring run at this point that lasts past about 1.2 µs fails the row.
