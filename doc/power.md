@@ -75,19 +75,19 @@ The 1 µs ramp runs the whole circuit from vdd = 0, so the start-up branch and t
 
 ## Power-up results
 
-The figures below come from signoff sim runs of the bench at commit 1b447c2 (0.6 µs first windows for all three runs, 100 ps step) on the extracted ring with the schematic bias and pumps. The ss and ff rows were run again at commit 0ecc60d with the present windows and gave the same settle_us.
+The figures below come from signoff sim runs on the extracted ring with the schematic bias and pumps, with a 100 ps step. The ff row is from commit 0ecc60d with the present windows. The other points are from commit 1b447c2, whose first windows were 0.6 µs for all three runs, and the ss row gave the same figures again at commit 0ecc60d in 198 CPU seconds.
 
 | Point | ramp_1us | ramp_100us | wake | settle_us | vint_settle_us | cpu_s |
 | --- | --- | --- | --- | --- | --- | --- |
 | ss, 1.14 V, -40 °C (row) | 0.294 | 0.037 | 0.203 | 0.294 | 10.3 | 190 |
-| ff, 1.26 V, 125 °C (row) | 0.181 | 0.008 | FF_WAKE | FF_SETTLE | 0.45 | FF_CPU |
+| ff, 1.26 V, 125 °C (row) | 0.181 | 0.008 | 0.521 | 0.521 | 0.45 | 367 |
 | ss_cold, 1.14 V, -40 °C | 0.294 | 0.037 | 0.203 | 0.294 | 10.3 | 192 |
 | ff_hot_low, 1.14 V, 125 °C | 0.201 | 0.009 | 0.329 | 0.329 | 0.61 | 351 |
 | ss_passives_fast, 1.14 V, 125 °C | 0.222 | 0.013 | 0.309 | 0.309 | 1.85 | 274 |
 | ff_passives_slow, 1.26 V, -40 °C | 0.277 | 0.009 | 0.397 | 0.397 | 0.81 | 348 |
 
-The crossing rows come from `signoff sim benches/crossings.toml power_up`, the row points from `signoff sim signoff/maupil.toml power_up` at each row's corner, supply and temperature. cpu_s here adds the time of the runs that signoff's run store served. The bias current is within 5% of its final value at 90% of the supply in every ramp but the 1 µs ramp at ss_passives_fast (0.128 µs), and the ring runs within 0.06 µs. v_mid sets settle_us everywhere.
+The crossing rows come from `signoff sim benches/crossings.toml power_up`, the row points from `signoff sim signoff/maupil.toml power_up` at each row's corner, supply and temperature. cpu_s here adds the time of the runs that signoff's run store served. The bias current is within 5% of its final value at 90% of the supply in every ramp but the 1 µs ramp at ss_passives_fast (0.128 µs), and the ring runs within 0.06 µs in every run but the ff row's wake. v_mid sets settle_us everywhere but at the ff row, where x1's top stays under 90% of the supply for more than 0.1 µs about 0.5 µs after the wake (90.1% at most in that span).
 
 At ss and -40 °C v_int is still 326 mV below v_mid at 90% of the supply and takes 10.3 µs to come within 10 mV, so the ring runs at the bias wait's end but its frequency still drifts. This binds no row (doc/failures/power-up-vint-hold.md).
 
-At ff, 1.26 V and 125 °C x1's top is close to the 90% bound once the ring's floor filter has charged. A 4.5 µs wake run (an extra run at commit 1b447c2 when the 0.6 µs window was too short for the wake's v_mid) showed x1 between 0.09 and 1.131 to 1.134 V from 1.25 µs after pd falling on, against 1.134 V for 90% of the supply, while the 0.6 µs and 0.9 µs runs still see 1.15 V (91.8% at the end of the 1 µs ramp's run). The ring keeps running, but a run long enough for the floor to settle finds no full swing by this rule, so the row's margin at this point is nil.
+At ff, 1.26 V and 125 °C x1's top is close to the 90% bound once the ring's floor filter has charged. A 4.5 µs wake run (the rerun at commit 1b447c2, because the wake had not settled 0.2 µs before the end of its 0.6 µs window) showed x1 between 0.09 and 1.131 to 1.134 V from 1.25 µs after pd falling on, against 1.134 V for 90% of the supply, while the 0.6 µs and 0.9 µs runs still see 1.15 V (91.8% at the end of the 1 µs ramp's run). The ring keeps running, but a run long enough for the floor to settle finds no full swing by this rule, so the row's margin at this point is nil.
