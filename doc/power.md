@@ -58,7 +58,7 @@ A run has settled when three things hold from then to the end of the run:
 | mid_us | v_mid over vdd is within 1% of its final ratio |
 | ring_us | x1 swings below 10% and above 90% of vdd, both ways, in every 0.1 µs, and does not stop |
 
-v_mid is judged as a fraction of the supply, because in the 100 µs ramp vdd still rises by a tenth for 10 µs after its 90% point, and the divider follows it. The ring is judged by its swing and not by a steady period. The band search that follows the bias wait measures the ring's frequency itself and does not rely on it being steady.
+v_mid is judged as a fraction of the supply, because in the 100 µs ramp vdd still rises by a tenth for 10 µs after its 90% point, and the divider follows it. The ring is judged by its swing and not by a steady period, as the architecture (Modes) and the design review (DR27) ask. The band search counts the ring over 32 and 128 reference cycles and reads it within 1% only while it moves by less than about 1% a microsecond, so a drifting ring still matters there (doc/failures/power-up-vint-hold.md).
 
 The final values come from a separate run of benches/power_up_bias.cir, the bias and both pumps alone, ramped in 1 µs and held at the full supply to 40 µs with a 20 ns step. The bias current and v_mid averaged over its last microsecond are the final values (final_current_ua, final_mid_v and final_ratio). Because that run starts from no supply too, a bias core left in its zero-current state gives a final current below 1 µA, which fails the bench. The same run gives v_int's settling, which binds no row:
 
