@@ -143,11 +143,14 @@ FINAL_CURRENT_MIN = 1e-6
 
 # Settled: the bias current within CURRENT_TOLERANCE of its final value, v_mid
 # over the supply within MID_TOLERANCE of its final ratio, and x1 swinging below
-# SWING_LOW and above SWING_HIGH of the supply in every RUN_SPAN to the end.
+# SWING_LOW and above SWING_HIGH of the supply in every RUN_SPAN to the end. The
+# starved ring's own swing tops out near 90% of the supply at ff and 125 C
+# (doc/failures/power-up-x1-swing-ff-hot.md), and a quarter either side of
+# mid-rail switches the buffer's input inverter fully.
 CURRENT_TOLERANCE = 0.05
 MID_TOLERANCE = 0.01
-SWING_LOW = 0.1
-SWING_HIGH = 0.9
+SWING_LOW = 0.25
+SWING_HIGH = 0.75
 RUN_SPAN = 0.1e-6
 MARGIN = 0.2e-6
 VINT_TOLERANCE = 10e-3

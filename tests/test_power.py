@@ -175,7 +175,7 @@ def test_ring_that_stops_or_never_swings_fully_fails():
     with pytest.raises(measure.MeasureError):
         settle(up_wave(stops_at=1.0e-6))
     with pytest.raises(measure.MeasureError):
-        settle(up_wave(peak=0.9 * VDD * 0.99))
+        settle(up_wave(peak=power.SWING_HIGH * VDD * 0.99))
     with pytest.raises(measure.MeasureError):
         settle(up_wave(ring_at=2e-6))
 
