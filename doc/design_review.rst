@@ -223,6 +223,11 @@ After the whole specification was built, the design was read again as before tap
      - One reference cycle in 16 is a sampling cycle without a pulse, and the skipped reset drifts the phase by about 5 ps, which makes a family of sidebands at multiples of f_ref/16 that no run measured.
      - The model runs the plant locked with the pull-down held off in one cycle of 16, traces the ring's excess phase over whole periods of 16 cycles, and takes each sideband from its Fourier coefficient (maupil/model.py, sampling_sidebands).
      - Own row sampling_spur (model bench, largest sideband of the family at 800 MHz, at most -40 dBc at tt, ss and ff). tests/test_model.py checks the sideband reading on known phase modulation and the family's absence without the skip.
+   * - DR27
+     - medium
+     - No bench powered the core up. Every deck started from an operating point with vdd at its final value, so the constant-gm bias's zero-current state, its start-up branch and the ring's floor behind its 1.35 µs filter were never exercised.
+     - The power_up bench ramps vdd from 0 in 1 µs and in 100 µs and wakes the core from power-down, and times the bias current, v_mid and the ring running from 90% of the supply or pd falling.
+     - Own rows power_up_ss_cold and power_up_ff_hot (at most 6 µs, the logic's 600-cycle bias wait). make crossings runs the bench at the four crossings. v_int's slow approach to v_mid after a cold ramp at ss and -40 °C binds no row and is recorded in doc/failures/power-up-vint-hold.md.
    * - DR28
      - medium
      - fb carried 4 fF and late0 and late1 their schematic estimate, while the logic puts a clock buffer and some 500 µm of wire on them.
@@ -238,11 +243,21 @@ After the whole specification was built, the design was read again as before tap
      - The proportional pump's pulse balance at ff, 1.14 V, 125 °C and at ss with fast passives stayed above its own 10% row after three attempts, and the recorded next step, a pump bias whose current rises less with temperature, was not tried.
      - A fourth attempt tried that bias (doc/failures/cp_prop-pulse-balance-crossings.md).
      - make crossings with the pump bench; the two crossing rows stay in signoff/pending with their best figures.
+   * - DR31
+     - high
+     - With pg at vdd and n_starve at vss a three-stage ring has no static state and keeps running on leakage, so the buffer, the divider and the samplers conduct through their mid-rail crossings.
+     - In power-down the ring's starving gates are driven off, its control transconductors and floor are cut, and a small pull-down alike on x0, x1 and x2 parks the ring low. The divider holds its cells' outputs low and the injector its reference input.
+     - Own rows power_down_supply_typical (at most 10 µA at tt), power_down_supply_range (at most 100 µA), power_down_nodes and power_down_outputs with their range rows, on the power_down bench at every corner at -40 and 125 °C and 1.14 and 1.26 V. The fault bias_divider_switch_phase.patch fails power_down_supply_typical.
    * - DR33
      - high
      - The samplers' decision point moved by up to 25 ps between mismatch samples at ss, so a nominal residual of 15 to 25 ps would put samples past 40 ps.
      - The nominal residual lies 0 to 15 ps, and the samplers' input stages are latches with twice the kit flop's input stage, whose output no longer depends on the last reading.
      - Row static_phase_error (16 samples at tt). make mismatch-corners at ss and ff, recorded in the README.
+   * - DR35
+     - medium
+     - pd set while LOCKED stops fb, so lost fired, band search ran on a stopped ring and the sequencer ended in FAIL when pd was released. A DIV write during pd did the same.
+     - PD is a sequencer state entered from any state, in which lost is disarmed and a DIV write only latches N. Leaving it goes to BIAS, whose wait neither a DIV write nor a restart cuts.
+     - Logic-bench cases pd_locked, pd_coarse, pd_band_search, pd_div_write and pd_wake_div_write. The case of pd during a frequency hop waits for the hop, which is not built yet. Row wake_time on the model bench, bring-up cases power_down_locked and wake_locked.
    * - DR36
      - medium
      - The trim search took the first ring edge after the injector's base delay and ended at code 1 of 255 at ss with N = 10, where tracking can't follow a drift past the end of the range.
