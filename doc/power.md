@@ -16,7 +16,7 @@ The PFD keeps no pd input. Its reference buffer and flip-flop clock draw 3.4 µA
 
 ## Power-down bench
 
-The power_down bench (`python3 benches/power.py down`, deck benches/power_down.cir) runs the whole maupil_core with the logic's loads in power-down, with the reset codes (band 8, trim 128, ICP 11, N = 8) and the reference at 100 MHz through 200 Ω. It takes an operating point and then 1 µs of the reference running.
+The power_down bench (`python3 benches/power.py down`, deck benches/power_down.cir) runs the whole maupil_core with the logic's loads in power-down, with the reset codes (band 8, trim 128, ICP 11, N = 8) and the reference at 100 MHz through 200 Ω. It runs 1 µs of the reference from an operating point, which ngspice solves with the reference low at the transient's first point, and the figures at the operating point come from that first point. Every node has a 10 GΩ shunt to vss, because v_mid, v_int, v_prop and the pumps' inner nodes are held by leakage alone in power-down and the operating point at ff, 1.26 V and 125 °C failed without it. The deck's last way, tried only when the others fail, takes 1 GΩ, which reads up to about 1 µA high (doc/failures/power-down-ff-hot-op.md).
 
 | Figure | Meaning |
 | --- | --- |
@@ -56,7 +56,7 @@ A run has settled when three things hold from then to the end of the run:
 | --- | --- |
 | bias_us | the bias current is within 5% of its final value |
 | mid_us | v_mid over vdd is within 1% of its final ratio |
-| ring_us | x1 swings below 10% and above 90% of vdd, both ways, in every 0.1 µs, and does not stop |
+| ring_us | x1 swings below 25% and above 75% of vdd, both ways, in every 0.1 µs, and does not stop |
 
 v_mid is judged as a fraction of the supply, because in the 100 µs ramp vdd still rises by a tenth for 10 µs after its 90% point, and the divider follows it. The ring is judged by its swing and not by a steady period, as the architecture (Modes) and the design review (DR27) ask. The band search counts the ring over 32 and 128 reference cycles and reads it within 1% only while it moves by less than about 1% a microsecond, so a drifting ring still matters there (doc/failures/power-up-vint-hold.md).
 
