@@ -189,6 +189,15 @@ The extraction first missed the ring's own band_step row (17.3% at ss), because 
 | icp[3:0] | in | pump current in units |
 | loop_en | in | 0 holds the detector in reset and v_int and v_prop at v_mid |
 | inj_en | in | 1 lets pulses reach the pull-down switch |
+| pd | in | 1 powers the core down |
+
+### Power-down
+
+When the logic's pd output is high the analog core stops drawing current. The bias core is held off with pgate at vdd and nbias at vss, its start-up branch is cut, and both sides of the v_mid divider open. In the drawn cell pg goes to vdd and n_starve to vss, switches under RINT and RPROP cut the control transconductors, the floor's gate is pulled low, and a small pull-down alike on x0, x1 and x2 parks the ring low, because a three-stage ring with its starvers off keeps running on leakage. The divider holds its cells' outputs low and the injector its reference input, so clk_out and fb rest low and the running reference reaches only the detector's input. The pumps lose their current with the bias, and with loop_en low their hold switches tie v_int and v_prop to v_mid, so the three float together. doc/power.md and doc/ring_power_down.md give each device and its size.
+
+With pd low the bias gives its former currents within 0.1% and v_mid moves by less than 2 mV. The node pull-downs and their wiring add about 1.3 fF to each ring node, so the ring runs about 2.5% slower at the top of its range (range_high at ss 1172.5 MHz against 1202.7 MHz before), and at ss and ff the band search ends one band faster. That moved the nominal static phase error at ss out of its own 0 to 15 ps (Open items).
+
+Two benches cover it. The power_down bench runs the whole core in power-down with the reference running, an operating point and 1 µs, at every corner at -40 and 125 °C and 1.14 and 1.26 V and at tt's own point. The power_up bench ramps vdd from 0 in 1 µs and in 100 µs and wakes the core from power-down, and times the bias current, v_mid and the ring running from 90% of the supply or pd falling, at ss, 1.14 V, -40 °C and ff, 1.26 V, 125 °C in CI and at the four crossings with `make crossings`. Their figures are in Results. After a cold ramp at ss and -40 °C v_int starts 326 mV below v_mid and takes 10.3 µs to come within 10 mV of it through the integrating pump's hold switch, so the ring is still speeding up when band search starts. No row binds this, and the power_up bench prints it as vint_settle_us (doc/failures/power-up-vint-hold.md).
 
 ## Logic
 
@@ -393,6 +402,15 @@ The model bench runs at the crossings too, with the ICP table (`signoff sim benc
 | ff_passives_slow | 2.75 to 4.06 MHz | 56.0° | 4.13 ps | -45.19 dBc | 22.88 µs | 22.21 ps |
 
 The band that the search ends on does not see temperature, and both pumps' unit currents about double from -40 to 125 °C (the proportional unit is 3.03 µA at ff and 6.81 µA at ff_hot_low), so at ff_hot_low the table's code is too high and at ss_passives_fast, where N = 9 ends on a band whose gain at its lock voltage is low, too low. With 10 units everywhere the same parameters give 5.47 MHz and 44.4°, so neither crossing held before the table either. Three attempts are recorded in doc/failures/icp-table-crossings.md, and the misses stay in signoff/pending. The next step is a unit current for both pumps that rises less with temperature.
+
+The power_up bench runs at the crossings as well (`signoff sim benches/crossings.toml power_up`, commit 1b447c2, extracted ring, first windows of 0.6 µs and the rule of x1 below 10% and above 90% of the supply, which the bench has since eased to 25% and 75% because the starved node need not reach the rails). Each figure is the time from 90% of the supply, or pd falling, to the bias current within 5%, v_mid within 1% and the ring running, against 6 µs:
+
+| crossing | 1 µs ramp | 100 µs ramp | wake | v_int within 10 mV of v_mid |
+|---|---|---|---|---|
+| ss_cold | 0.294 µs | 0.037 µs | 0.203 µs | 10.3 µs |
+| ff_hot_low | 0.201 µs | 0.009 µs | 0.329 µs | 0.61 µs |
+| ss_passives_fast | 0.222 µs | 0.013 µs | 0.309 µs | 1.85 µs |
+| ff_passives_slow | 0.277 µs | 0.009 µs | 0.397 µs | 0.81 µs |
 
 The duty, spe and loop benches were not run at the crossings. Three attempts at cp_prop's pulse balance at the two hot crossings (stiffer cascode levels, wider dn drivers, stronger drivers) each broke another corner or made the crossing worse. A fourth, a bias for cp_prop whose current rises less with temperature, met ff_hot_low (6.34%) but left ss_passives_fast at 10.16% and pump_match at 4.999% at ss and -40 °C. The pumps and the bias were left as they are (doc/failures/cp_prop-pulse-balance-crossings.md).
 
