@@ -32,7 +32,11 @@ BRINGUP_OFFSET = 0.02
 BRINGUP_CYCLES = 300
 BRINGUP_WINDOW = 20
 BRINGUP_SPREAD = 20e-12
-TIMING_CYCLES = 6
+# The open-loop timing run's quiet cycles. Its first half, from 3 ns to 2 ns
+# before the v_int step, must hold two fb edges at any band pick: 8 cycles give
+# 28.5 ns, two fb periods down to 70 MHz. With 6 (18.5 ns) an fb period of
+# 10.1 ns at ss put the second edge 6 ps past the window.
+TIMING_CYCLES = 8
 GAIN_STEP = 0.02
 
 # Transistor runs. The start run holds two reference edges. The loop runs place the
