@@ -27,10 +27,11 @@ optran 1 1 1 0 1n 0
 * leakage alone, and at ff, 1.26 V and 125 C no operating point was found with
 * a 1 TOhm shunt on each node (doc/failures/power-down-ff-hot-op.md). 10 GOhm
 * converges there. The core has fewer than 2,000 nodes, so the shunts can add
-* at most 0.25 uA to the supply current, and only ever add to it. At ff,
-* 1.14 V and 125 C even that failed in the first two ways, so the last way
-* takes 1 GOhm, which added 0.33 uA to the mean and 0.78 uA at the operating
-* point at tt, 1.2 V and 25 C.
+* at most 0.25 uA to the supply current, and only ever add to it. The last
+* way takes 1 GOhm, which added 0.33 uA to the mean and 0.78 uA at the
+* operating point at tt, 1.2 V and 25 C; it was needed at ff, 1.14 V and 125 C
+* while the injector's retiming flops had no reset in power-down
+* (doc/failures/power-down-metastable-flops.md).
 option rshunt=1e10
 if op_way > 0
   option noopiter=$&op_noopiter gminsteps=$&op_gminsteps srcsteps=$&op_srcsteps itl1=$&op_itl1 itl2=$&op_itl2
