@@ -241,16 +241,17 @@ C {devices/lab_pin.sym} 4640 -170 0 1 {name=l87 lab=vss}
 C {devices/lab_pin.sym} 4640 -200 0 1 {name=l88 lab=vss}
 T {MND/2, L=0.26u for flicker} 4560 -150 0 0 0.2 0.2 {}
 T {Band capacitors, code 0 is the fastest} -60 60 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} -300 200 0 0 {name=CFIX0 model=cap_cmim w=1.8e-6 l=1.8e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -300 200 0 0 {name=CFIX0 model=cap_cmim w=1.56e-6 l=1.56e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} -300 170 0 1 {name=l920 lab=x0}
 C {devices/lab_pin.sym} -300 230 0 1 {name=l921 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} -300 620 0 0 {name=CFIX1 model=cap_cmim w=1.8e-6 l=1.8e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -300 620 0 0 {name=CFIX1 model=cap_cmim w=1.56e-6 l=1.56e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} -300 590 0 1 {name=l922 lab=x1}
 C {devices/lab_pin.sym} -300 650 0 1 {name=l923 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} -300 1040 0 0 {name=CFIX2 model=cap_cmim w=1.8e-6 l=1.8e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -300 1040 0 0 {name=CFIX2 model=cap_cmim w=1.56e-6 l=1.56e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} -300 1010 0 1 {name=l924 lab=x2}
 C {devices/lab_pin.sym} -300 1070 0 1 {name=l925 lab=vss}
-T {fixed 5.2 fF (1.8 um), always on: spends part of the extracted ring's spare top on the code 1 to 0 step} -420 120 0 0 0.2 0.2 {}
+T {fixed 3.9 fF (1.56 um), always on: spends part of the extracted ring's spare top on the code 1 to 0 step;
+1.56 rather than 1.8 um gives back the 1.3 fF that each node's power-down pull-down and its wiring add} -420 120 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 200 0 0 {name=CB1 model=cap_cmim w=2.0e-6 l=2.0e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 170 0 1 {name=l89 lab=x0}
 C {devices/lab_pin.sym} 0 230 0 1 {name=l90 lab=x0_b0}

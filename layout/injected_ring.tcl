@@ -168,7 +168,7 @@ proc draw_stage {} {
     # stage's units: top plate on the node, bottom plate down to vss_bot
     set fixed_x [expr {1.95 + 4 * $unit_pitch}]
     box values $fixed_x 1.95 $fixed_x 1.95
-    getcell [kitcell cap_cmim {w 1.8 l 1.8 bconnect 0 tconnect 0}] child 0 0 parent $fixed_x 1.95
+    getcell [kitcell cap_cmim {w 1.56 l 1.56 bconnect 0 tconnect 0}] child 0 0 parent $fixed_x 1.95
     identify cfix
     rect m6 [expr {$fixed_x - 0.82}] 1.1 [expr {$fixed_x + 0.82}] 14.47
     rect m6 14.47 12.83 [expr {$fixed_x + 0.82}] 14.47

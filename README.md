@@ -109,7 +109,7 @@ Every bench simulates the extraction of the drawn cell injected_ring, so `make t
 | pfd | tristate phase-frequency detector | two sg13g2_dfrbp_1, a NAND and a reset delay; each output is gated by the shared reset. loop_en low holds both flops in reset. |
 | cp_int | integral pump and C_i | current steering into 30 pF of cap_cmim (1 µA a unit). The dump node follows v_int. loop_en low steers both currents into the dump and holds v_int at v_mid. The source and sink nodes carry 0.49 pF each, so the dump switch's hand-over doesn't pull them, and short pulses move the same charge either way. The dn copy and the up switches have the headroom for 25 µA at 125 °C, so the up and dn currents match within 5% from 0.3 to 0.9 V over the whole supply and temperature range. |
 | cp_prop | proportional pump and filter | current steering into R_p = 8 kΩ of rppd to v_mid with C_p = 1.5 pF across it (4 µA a unit). The switches are driven as cascodes through full-swing skewed gates and strong inverters, so a source or sink always has a path and short pulses move the same charge either way. The cascode levels sit at the diodes' own gate voltage, which keeps both current sources in saturation at 125 °C and 1.14 V. |
-| ring | oscillator, bank, injection switch | three current-starved inverters and a replica V-to-I (MNINT 30 µm / 0.5 µm on 0.8 square of rppd, MNPROP 7 µm / 0.5 µm on 4 squares). The floor current that lets the ring start is 5 units of i_min, filtered at about 120 kHz (0.25 MΩ of rhigh and 5.4 pF), so the V-to-I sets the bottom of every band and the range no longer follows the constant-gm bias. The starving chain's PMOS side is 0.78 µm long (MPD 120 µm, MPN 360 µm, heads 60 µm) and the n_starve branch carries three times pg's current, which keeps the chain's flicker noise low. A 4-bit binary bank of 2 µm cap_cmim units (6.3 fF) and a fixed 1.8 µm unit sit on every node, and a 1 µm / 0.13 µm pull-down on x0 is in series with a 0.7 µm / 0.26 µm limiter whose gate is the ring's own NMOS starving bias (n_starve), so the injected charge follows the stage current. pg and n_starve are ports, so the noise bench can hold them. |
+| ring | oscillator, bank, injection switch | three current-starved inverters and a replica V-to-I (MNINT 30 µm / 0.5 µm on 0.8 square of rppd, MNPROP 7 µm / 0.5 µm on 4 squares). The floor current that lets the ring start is 5 units of i_min, filtered at about 120 kHz (0.25 MΩ of rhigh and 5.4 pF), so the V-to-I sets the bottom of every band and the range no longer follows the constant-gm bias. The starving chain's PMOS side is 0.78 µm long (MPD 120 µm, MPN 360 µm, heads 60 µm) and the n_starve branch carries three times pg's current, which keeps the chain's flicker noise low. A 4-bit binary bank of 2 µm cap_cmim units (6.3 fF) and a fixed 1.56 µm unit sit on every node, and a 1 µm / 0.13 µm pull-down on x0 is in series with a 0.7 µm / 0.26 µm limiter whose gate is the ring's own NMOS starving bias (n_starve), so the injected charge follows the stage current. pg and n_starve are ports, so the noise bench can hold them. |
 | injector | pulse generator, trim, samplers | a starved ramp with seven coarse units of about 0.25 ns (trim[7:5]) and 31 fine units (trim[4:0]) that hang on the same ramp, so the fine range is a fixed share of the coarse step (at least 1.15 times it) at every corner. The ramp's comparator trips near 0.45 V, so the fine switches keep their drive at ss, -40 °C and 1.14 V. An edge cutter whose width stage is a starved inverter on n_starve follows, with nine flops that retime trim and inj_en on the falling edge of ref, and two samplers that read sharpened copies of x0 and x1 (two inverters each, trip point at vdd/2) on a clock delayed by a copy of those inverters |
 | div | divider 4 to 15 | three TSPC 2/3 cells in a modulus chain with range extension, behind an input inverter on x2, and a 16 µm / 8 µm output stage for the logic's load on fb |
 | bias | references | a constant-gm core with cascoded mirrors, icp-scaled outputs for both pumps, 20 µA for the ring and the injector, and v_mid from a 1 kΩ + 1 kΩ rppd divider with 6.2 pF, stiff enough that the proportional pump's current returns with a 3 ns time constant |
@@ -172,7 +172,7 @@ injected_ring is drawn by one Magic Tcl script, layout/injected_ring.tcl, with t
 | lvs | 104 devices and 16 ports match |
 | range_high_drawn, worst of 12 points | 1202.7 MHz at ss, 1.14 V, 125 °C |
 
-The extraction first missed the ring's own band_step row (17.3% at ss), because the drawn ring runs faster at its fastest band than the schematic with estimated wire loads. A fixed 1.8 µm MIM on each node and 2 µm bank units (2.1 µm before) spend part of the spare top on the step (doc/failures/ring-step-extracted.md).
+The extraction first missed the ring's own band_step row (17.3% at ss), because the drawn ring runs faster at its fastest band than the schematic with estimated wire loads. A fixed MIM on each node (1.8 µm then, 1.56 µm since the power-down devices added 1.3 fF to each node) and 2 µm bank units (2.1 µm before) spend part of the spare top on the step (doc/failures/ring-step-extracted.md).
 
 ### Ports
 

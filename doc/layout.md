@@ -6,7 +6,7 @@ The drawn block `injected_ring` is one Magic Tcl script, layout/injected_ring.tc
 
 ## Floor plan
 
-The three ring stages are one cell, `ring_stage`, placed three times in a row at a pitch of 19.5 µm, so x0, x1 and x2 are driven through identical geometry. From the bottom, a stage holds its four band switches, the 4 × 4 grid of 2 µm cap_cmim units on a 3.9 µm pitch (groups of 8, 4, 2 and 1 on merged Metal5 bottom plates, one slot left free) with a fixed 1.8 µm unit to vss one pitch to its right, a channel for the ring tracks, the vss rail, the NMOS row (MNS, MNI), the pg and n_starve lines, the PMOS row (MPS, MPI) and the vdd rail. The inverter's output column runs straight down into the bank's free slot, where a via stack reaches the TopMetal1 strips that join the top plates over the bank.
+The three ring stages are one cell, `ring_stage`, placed three times in a row at a pitch of 19.5 µm, so x0, x1 and x2 are driven through identical geometry. From the bottom, a stage holds its four band switches, the 4 × 4 grid of 2 µm cap_cmim units on a 3.9 µm pitch (groups of 8, 4, 2 and 1 on merged Metal5 bottom plates, one slot left free) with a fixed 1.56 µm unit to vss one pitch to its right, a channel for the ring tracks, the vss rail, the NMOS row (MNS, MNI), the pg and n_starve lines, the PMOS row (MPS, MPI) and the vdd rail. The inverter's output column runs straight down into the bank's free slot, where a via stack reaches the TopMetal1 strips that join the top plates over the bank.
 
 Slot by slot, left to right, the stages are stage 3 (drives x0), stage 2 (x2) and stage 1 (x1). Each ring node has its own Metal3 track in the channel, and all three tracks span the same length, so every node carries the same wire and the same crossings. The tracks are 3.3 µm apart, because a coupling between two ring nodes acts about twice on the node.
 
@@ -18,7 +18,7 @@ The power-down devices are drawn where their nets already run. Each stage holds 
 | --- | --- |
 | Rails | vdd 2 µm and vss 1.5 µm of Metal3 over the whole block, a second 1 µm vss rail under the band switches, joined at both ends of the ring |
 | Ring tracks | Metal3, 0.24 µm wide, 3.3 µm apart |
-| Bank | 15 units of 2 µm a node and a fixed 1.8 µm unit, top plates on TopMetal1, b0 reaches its switch on Metal4 |
+| Bank | 15 units of 2 µm a node and a fixed 1.56 µm unit, top plates on TopMetal1, b0 reaches its switch on Metal4 |
 | Ties | a substrate tie under each vss rail, an n-well tie under vdd |
 | Power-down lines | pd on Metal3 at 29.35 to 29.65 µm over the whole width, pd_b on Metal3 at 28.5 to 28.8 µm from its inverter to the gap, then Metal4 |
 
