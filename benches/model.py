@@ -172,6 +172,35 @@ def point_delays(corner, points, waves):
     return delays
 
 
+# The logic's search keeps, of two neighbouring bands, the one whose fb count over
+# 128 cycles lies nearer 128, and the count is a whole number, so where N times
+# f_ref lies near the middle of two bands it can end on either. At ff on commit
+# 0424d65 with the node capacitors restored, N = 9 ended on band 9 (925.2 MHz at
+# v_mid) where band 10 (875.3 MHz) lay 0.5 MHz nearer, and band 9's gain came from
+# the scaled typical table, far off. A neighbour whose distance from N f_ref
+# exceeds the nearest band's by less than BAND_TIE of their spacing is swept too.
+BAND_TIE = 0.2
+
+
+def swept_bands(at_mid, ratios, f_ref, tie=BAND_TIE):
+    """Bands to sweep along v_int: for each N the band whose frequency at v_mid lies
+    nearest N f_ref, and a neighbour that lies nearly as near."""
+    at_mid = [float(value) for value in at_mid]
+    if len(at_mid) < 2 or not all(np.isfinite(at_mid)) or min(at_mid) <= 0:
+        raise measure.MeasureError("the bands at v_mid need two or more positive frequencies")
+    bands = set()
+    for n in ratios:
+        target = n * f_ref
+        distance = [abs(value - target) for value in at_mid]
+        nearest = min(range(len(at_mid)), key=lambda band: distance[band])
+        bands.add(nearest)
+        for band in (nearest - 1, nearest + 1):
+            if 0 <= band < len(at_mid) and \
+                    distance[band] - distance[nearest] <= tie * abs(at_mid[band] - at_mid[nearest]):
+                bands.add(band)
+    return sorted(bands)
+
+
 def ring(corner, v_mid, ratio=RATIO):
     """Every band at v_mid, then the bands that the search picks at N = 6 to 10 along
     v_int, and the proportional input of the band that the ratio picks."""
@@ -191,7 +220,7 @@ def ring(corner, v_mid, ratio=RATIO):
     # Bands that the search picks, along v_int, and the proportional input of the
     # ratio's band. The divider's first fb edge comes about eight periods after the
     # start, so only these two points run long enough to give the divider delay.
-    picked = sorted({min(range(model.BANDS), key=lambda band: abs(at_mid[band] - n * REF_HZ)) for n in model.RATIOS})
+    picked = swept_bands(at_mid, model.RATIOS, REF_HZ)
     v_points = [v_mid if v is None else v for v in V_POINTS]
     centre = min(range(model.BANDS), key=lambda band: abs(at_mid[band] - ratio * REF_HZ))
     points = []

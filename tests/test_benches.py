@@ -454,3 +454,35 @@ def test_step_response_takes_the_settled_run_out_cycle_for_cycle():
     assert response == pytest.approx([50e-12, 36e-12, 18e-12], abs=1e-15)
     with pytest.raises(measure.MeasureError):
         loop.step_response(stepped + [1e-12, 2e-12], settled)
+
+
+# Bands that the model bench sweeps along v_int
+
+FF_AT_MID = [1894.9e6, 1705.6e6, 1557.2e6, 1434.4e6, 1281.8e6, 1199.9e6, 1117.7e6, 1061.4e6,
+             986.6e6, 925.2e6, 875.3e6, 830.0e6, 787.8e6, 750.0e6, 720.0e6, 695.1e6]
+
+
+def test_swept_bands_take_both_of_two_nearly_equal_bands():
+    # N = 9 lies 25.2 MHz from band 9 and 24.7 MHz from band 10 (ff, node capacitors restored)
+    assert model_bench.swept_bands(FF_AT_MID, [9], 100e6) == [9, 10]
+
+
+def test_swept_bands_take_the_nearest_alone_when_it_is_clearly_nearer():
+    # N = 10 lies 13.4 MHz from band 8 and 61.4 MHz from band 7, with 75 MHz between them
+    assert model_bench.swept_bands(FF_AT_MID, [10], 100e6) == [8]
+
+
+@pytest.mark.parametrize("step", [+1, -1])
+def test_swept_bands_find_the_neighbour_on_either_side(step):
+    bands = [1000e6 - 50e6 * band for band in range(4)]
+    # a target 1% of the spacing nearer band 1 than its neighbour 1 + step
+    target = (bands[1] + bands[1 + step]) / 2 + 0.01 * (bands[1] - bands[1 + step])
+    assert model_bench.swept_bands(bands, [1], target) == sorted({1, 1 + step})
+    # far from the middle: band 1 alone
+    assert model_bench.swept_bands(bands, [1], bands[1] + 0.1 * (bands[1 + step] - bands[1])) == [1]
+
+
+@pytest.mark.parametrize("at_mid", [[], [900e6], [900e6, float("nan")], [900e6, -1.0]])
+def test_swept_bands_refuse_a_garbled_table(at_mid):
+    with pytest.raises(measure.MeasureError):
+        model_bench.swept_bands(at_mid, [9], 100e6)
