@@ -299,7 +299,7 @@ Every bench includes the corner's header and the netlist of its cells from signo
 | pump | bias, detector and both pumps with the ring as their load (benches/pump_circuit.cir): the charge of detector pulses at fb - ref of ±20 and ±40 ps, with the detector started from reset and steps of at most 5 ps | pulse_balance_pct |
 | pump_hold | the same circuit with loop_en low, up held high and icp = 15 for 100 ns (benches/pump_hold.cir, `benches/pump.py hold`) | hold_mv |
 | pump_dc | bias, both pumps and the drawn ring, at -40 and 125 °C and 1.14 and 1.26 V at every corner: DC sweeps of both forced outputs from 0.3 to 0.9 V in 25 mV steps, idle, with up held and with dn held, at icp = 8 and 15 | match_pct |
-| model | the pumps, the ring's bands at v_mid and the tuning of the bands that N = 6 to 10 pick, the detector's charge balance, the injector's delay at every coarse code and at fine codes 31 and 255, the samplers' decision point in the band that N = 8 picks (the spe bench's own free run and walk), and the injection correction on transistors with the injection bench's sweep (benches/injection.py); then the logic's RTL around the plant from reset to LOCKED at every N, which gives the lock time and the trim's residual, and on to 3 µs of power-down and the wake to LOCKED again, which gives the wake time; the model at every N in both modes with β at that residual and ICP from the table at the band picked, the sidebands of the sampling cycle, and the jitter estimate (benches/jitter.py) | bw_min_mhz, bw_max_mhz, pm_min_deg, lock_us, wake_us, jitter_ps, fine_coarse_ratio_min, trim_residual_ps, sampling_spur_dbc |
+| model | the pumps, the ring's bands at v_mid and the tuning of the bands that N = 6 to 10 pick and of a neighbour that lies nearly as near N f_ref (doc/failures/model-band-tie.md), the detector's charge balance, the injector's delay at every coarse code and at fine codes 31 and 255, the samplers' decision point in the band that N = 8 picks (the spe bench's own free run and walk), and the injection correction on transistors with the injection bench's sweep (benches/injection.py); then the logic's RTL around the plant from reset to LOCKED at every N, which gives the lock time and the trim's residual, and on to 3 µs of power-down and the wake to LOCKED again, which gives the wake time; the model at every N in both modes with β at that residual and ICP from the table at the band picked, the sidebands of the sampling cycle, and the jitter estimate (benches/jitter.py) | bw_min_mhz, bw_max_mhz, pm_min_deg, lock_us, wake_us, jitter_ps, fine_coarse_ratio_min, trim_residual_ps, sampling_spur_dbc |
 | filter | the model bench's pump deck alone (benches/model_pump.cir): both pumps' unit currents at icp = 8 and the filter's R_p, C_p and C_i from the admittances of v_prop and v_int at 10 MHz with the pumps off, in seconds a corner | r_prop_kohm, c_prop_pf, c_int_pf, i_int_unit_ua, i_prop_unit_ua, prop_step_mv |
 | pulse | the injection bench's band pick and probe alone: one injected pulse at the base trim code after a reference edge that only retimes the enable, about 50 CPU s a corner; its runs are the injection bench's in the run store | width_ps (row pulse_width, at least 80 ps, the lower end of the architecture's 80 to 150 ps at 800 MHz), width_per_stage_delay, injector_delay_ps |
 | injection | the ring, injector, divider and bias in the band that a binary search picks for 800 MHz (free runs with ref held low), one probe pulse for the injector's delay and width, then the correction of one pulse against the ring's error from -35 to +50 ps in about 6 ps steps (see Injection bench) | slope_min, the curve, pulse_width_ps, injector_delay_ps, unclean_pulses |
