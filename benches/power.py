@@ -13,7 +13,8 @@ sys.path.insert(0, str(ROOT))
 from maupil import measure, spice  # noqa: E402
 
 sys.path.insert(0, str(ROOT / "benches"))
-from common import BAND, CODE_OHMS, DIVIDE, EDGE, PUMP, REF_HZ, TRIM, Corner, bits, code_sources  # noqa: E402
+from common import (BAND, CODE_OHMS, DIVIDE, EDGE, PUMP, REF_HZ, TRIM, Corner, bits, code_sources,  # noqa: E402
+                    side_by_side)
 
 # Reset codes of the logic
 RESET_BAND = 8
@@ -23,6 +24,9 @@ RESET_RATIO = 8
 
 DOWN_STOP = 1e-6
 DOWN_STEP = 1e-9
+# The short run: the same deck's operating point and its first two reference
+# cycles, so that a fault in power-down shows in seconds
+SHORT_STOP = 20e-9
 REF_DELAY = 2e-9
 DOWN_COLUMNS = ["time", "i(vsupply)", "v(ref)", "v(xcore.x0)", "v(xcore.x1)", "v(xcore.xosc.x2)",
                 "v(clk_out)", "v(fb)"]
@@ -86,25 +90,25 @@ def down_figures(wave, vdd, stop=DOWN_STOP):
     return figures
 
 
-def down_params(corner):
+def down_params(corner, stop=DOWN_STOP):
     lines = ["* power-down bench parameters", *corner.includes(),
              f".param ref_delay={REF_DELAY:.6e} ref_high={1 / REF_HZ / 2 - EDGE:.6e} ref_period={1 / REF_HZ:.6e}",
-             f".csparam stop_time={DOWN_STOP:.6e}", f".csparam max_step={DOWN_STEP:.6e}"]
+             f".csparam stop_time={stop:.6e}", f".csparam max_step={DOWN_STEP:.6e}"]
     lines += code_sources(BAND, RESET_BAND, corner.vdd) + code_sources(TRIM, RESET_TRIM, corner.vdd)
     lines += code_sources(PUMP, RESET_ICP, corner.vdd) + code_sources(DIVIDE, RESET_RATIO, corner.vdd)
     lines += code_sources(["loop_en", "inj_en"], 0, corner.vdd) + code_sources(["pd"], 1, corner.vdd)
     return lines
 
 
-def power_down():
+def power_down(stop=DOWN_STOP):
     corner = Corner("power_down")
     (corner.folder / "power_down.txt").unlink(missing_ok=True)
 
     # Run the transient in power-down from its operating point
     try:
-        corner.run("power_down", "power_down", down_params(corner))
+        corner.run("power_down", "power_down", down_params(corner, stop))
         wave = spice.read_table(corner.folder / "power_down.txt", DOWN_COLUMNS)
-        figures = down_figures(wave, corner.vdd)
+        figures = down_figures(wave, corner.vdd, stop)
     except (spice.SimulationError, measure.MeasureError) as error:
         raise SystemExit(f"power_down bench failed: {error}")
 
@@ -363,8 +367,10 @@ def power_up():
         corner.report("final: " + ", ".join(f"{key} {value:.4f}" for key, value in final.items()))
         figures.update({f"final_{key}": value for key, value in final.items() if not key.startswith("vint")})
         figures.update({key: value for key, value in final.items() if key.startswith("vint")})
-        for name in runs:
-            found = settled_run(corner, name, final)
+        # The three runs side by side, each in its own folder, so that the corner's
+        # wall time is its longest run's
+        jobs = [(name, lambda _, name=name: settled_run(corner, name, final)) for name in runs]
+        for name, found in zip(runs, side_by_side(corner, jobs)):
             corner.report(f"{name}: " + ", ".join(f"{key} {value:.3f}" for key, value in found.items()))
             figures.update({f"{name}_{key}": value for key, value in found.items()})
     except (spice.SimulationError, measure.MeasureError) as error:
@@ -381,10 +387,12 @@ def power_up():
 def main():
     if sys.argv[1:] == ["down"]:
         power_down()
+    elif sys.argv[1:] == ["down", "short"]:
+        power_down(SHORT_STOP)
     elif sys.argv[1:] == ["up"]:
         power_up()
     else:
-        raise SystemExit("usage: power.py down | up")
+        raise SystemExit("usage: power.py down [short] | up")
 
 
 if __name__ == "__main__":

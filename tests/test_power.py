@@ -100,6 +100,15 @@ def test_stopped_reference_or_short_run_fails():
         power.down_figures(down_wave(stop=0.5e-6), VDD)
 
 
+def test_short_run_is_judged_to_its_own_end():
+    # the short run's two cycles give the same steady figure as the long run
+    figures = power.down_figures(down_wave(current=-4e-6, stop=power.SHORT_STOP), VDD, power.SHORT_STOP)
+    assert figures["supply_ua"] == pytest.approx(4.0, rel=1e-3)
+    # and a run that ends before its own stop fails
+    with pytest.raises(measure.MeasureError):
+        power.down_figures(down_wave(stop=power.SHORT_STOP / 2), VDD, power.SHORT_STOP)
+
+
 def up_wave(bias_at=0.4e-6, mid_at=0.2e-6, ring_at=0.6e-6, stop=1.2e-6, start=0.1e-6, stops_at=None, peak=VDD):
     """A power-up run: the bias current steps to 20 uA and v_mid to half the supply,
     each at its own time, and x1 swings at 1.25 ns between 0.3 and 0.8 V until

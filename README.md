@@ -306,6 +306,9 @@ Every bench includes the corner's header and the netlist of its cells from signo
 | loop | the model bench's block runs, the settling run, the open-loop timing run, the logic's trim search, a start run and then two runs of the transistor loop with the logic in the run side by side, one settled through two sampling cycles and one stepped after the first, the model from the step, and the spe bench's figure from its own functions | locked, spur_dbc, power_mw, step_error_pct, closed_static_ps, closed_spe_difference_ps, pulse_correction_ps |
 | duty | the ring, injector and buffer with the bias and divider, in the bands that its own tuning run picks for N = 6, 8 and 10 (the logic's nearest-band rule), free-running first, then injected 40 ps before and after the ring's own edge, with every probe timed from the tuned period | min_pct, max_pct |
 | spe | the band that its own tuning run picks for N = 8, the detector's charge balance, the divider delay, the injector's coarse codes and fine bits (each code held two cycles and read in the second), and the samplers' decision point from a walk of x0 past the pulse with the switch off; then the logic's RTL searches the trim on those tables | after_trim_ps, before_trim_ps |
+| power_down | the whole core with the logic's loads in power-down (benches/power_down.cir, `benches/power.py down`): the operating point and 1 µs with the reference running at 100 MHz, at -40 and 125 °C and 1.14 and 1.26 V at every corner and at tt's own point (doc/power.md) | supply_ua, node_max_mv, output_swing_mv |
+| power_down_short | the same deck's operating point and first two reference cycles alone, at tt (`benches/power.py down short`), about 15 CPU s, aimed at by the divider-switch fault | supply_ua |
+| power_up | the bias, both pumps and the drawn ring ramped from no supply in 1 µs and in 100 µs and woken from power-down, the three runs side by side after a 40 µs run of the bias for its final values (benches/power_up.cir, benches/power_up_bias.cir, `benches/power.py up`), at ss, 1.14 V, -40 °C and ff, 1.26 V, 125 °C | settle_us, vint_settle_us |
 | logic | cocotb on Icarus: the RTL closed around the model's plant, one case for each review finding that the logic covers | failures, cal_fail_flagged |
 | loss | the logic bench's case r23_frequency_error alone (`benches/logic.py --case r23_frequency_error`) | failures |
 | reset | Icarus: every output of `maupil_logic` after reset, and after a preset start | unknown_outputs |
@@ -403,7 +406,7 @@ The model bench runs at the crossings too, with the ICP table (`signoff sim benc
 
 The band that the search ends on does not see temperature, and both pumps' unit currents about double from -40 to 125 °C (the proportional unit is 3.03 µA at ff and 6.81 µA at ff_hot_low), so at ff_hot_low the table's code is too high and at ss_passives_fast, where N = 9 ends on a band whose gain at its lock voltage is low, too low. With 10 units everywhere the same parameters give 5.47 MHz and 44.4°, so neither crossing held before the table either. Three attempts are recorded in doc/failures/icp-table-crossings.md, and the misses stay in signoff/pending. The next step is a unit current for both pumps that rises less with temperature.
 
-The power_up bench runs at the crossings as well (`signoff sim benches/crossings.toml power_up`, commit 1b447c2, extracted ring, first windows of 0.6 µs and the rule of x1 below 10% and above 90% of the supply, which the bench has since eased to 25% and 75% because the starved node need not reach the rails). Each figure is the time from 90% of the supply, or pd falling, to the bias current within 5%, v_mid within 1% and the ring running, against 6 µs:
+The power_up bench runs at the crossings as well (`signoff sim benches/crossings.toml power_up`, commit 1b447c2, extracted ring, first windows of 0.6 µs and the rule of x1 below 10% and above 90% of the supply; the bench now asks for 25% and 75%, the swing on which the buffer's input switches fully, because the starved node need not reach the rails, doc/failures/power-up-x1-swing-ff-hot.md). Each figure is the time from 90% of the supply, or pd falling, to the bias current within 5%, v_mid within 1% and the ring running, against 6 µs:
 
 | crossing | 1 µs ramp | 100 µs ramp | wake | v_int within 10 mV of v_mid |
 |---|---|---|---|---|

@@ -6,7 +6,7 @@ The core has one power-down input, `pd`, which is high in power-down. The logic 
 | --- | --- |
 | bias | pgate is pulled to vdd and nbias to vss, so the constant-gm core and every output leg are off. The start-up pull-up MSU has its gate on pd, and nstart is held low, so MSI stays off. Both sides of the v_mid divider open. |
 | injected_ring | pg goes to vdd, n_starve to vss, and x0, x1 and x2 are held low, so clk_out rests low. |
-| injector | ref_n is held high, the state of ref low, so the ramp stays cleared and nothing behind the input switches with the reference. |
+| injector | ref_n is held high, the state of ref low, so the ramp stays cleared and nothing behind the input switches with the reference. The nine retiming flops of the trim and inj_en are held cleared through their RESET_B, because with ref_clk still no edge sets them (doc/failures/power-down-metastable-flops.md); the first reference edge after the wake loads the codes again. |
 | div | The output of every clocked cell is held low. With x2 low the cells' clocks are low, so fb rests low. |
 | cp_int, cp_prop, pfd | No pd input. With loop_en low the pumps' hold switches tie v_int and v_prop to v_mid, and the three float together once the divider is open. |
 
@@ -38,7 +38,9 @@ The supply current must be at most 10 µA at tt, 1.2 V and 25 °C and at most 10
 
 The extracted rows come from signoff sim runs of commit 8085a69, the schematic rows from commit 883b645. At ff, 1.26 V and 125 °C on the extracted ring the bench found no operating point in any of its three ways, so that point has no figure yet (doc/failures/power-down-ff-hot-op.md).
 
-A run takes about 100 CPU seconds, most of it in the 200 reference edges, at each of which the whole core is evaluated some 20 times.
+A run takes about 100 CPU seconds, most of it in the 200 reference edges, at each of which the whole core is evaluated some 20 times. A larger step cap does not help: with 5 ns the run reached its point limit halfway, since every edge's breakpoints cut the step, and a reference without breakpoints (a steep function of a sine) gave 1.17 µA against 4.04 µA at tt, its edges stepped over.
+
+The power_down_short bench (`python3 benches/power.py down short`) runs the same deck for its operating point and the first two reference cycles, 20 ns, at tt alone, in about 15 CPU seconds, with its own row power_down_short_supply at 10 µA. The planted divider-switch fault (tests/faults/bias_divider_switch_phase.patch) is aimed at it, and gave 577.1 µA there (`signoff sim signoff/maupil.toml power_down_short --corner tt` on a patched copy, schematic).
 
 ## Power-up bench
 
@@ -71,7 +73,7 @@ settle_us must be at most 6 µs, the logic's 600-cycle bias wait, at ss, 1.14 V,
 
 The circuit is the core as the logic holds it in BIAS: the bias, both pumps and the drawn ring with its buffer, loop_en and inj_en low, band 8 and ICP 11, with the codes following the supply. The detector, the divider and the injector are left out, because they are static or only load the ring and the bias in this state, and each block costs time at every step of the ring. The injector's bias leg sinks through a sensing source, which gives the bias current.
 
-The 1 µs ramp runs the whole circuit from vdd = 0, so the start-up branch and the ring's floor behind its 1.35 µs filter are in it. The ring runs for most of a 100 µs ramp, and to follow it would take hours, so the slow ramp runs in two parts. benches/power_up_bias.cir ramps the bias and the pumps alone to 90% with a 50 ns step, and every node voltage at its end is carried as an initial condition into benches/power_up.cir, where the ring starts from its operating point and the supply goes on to its final value. Each ring run has a 100 ps step and lasts 0.6 µs past its start for the 1 µs ramp, 0.4 µs for the 100 µs ramp and 0.9 µs for the wake, whose v_mid takes up to 0.5 µs. A run that has not settled 0.2 µs before its end runs again for 4.5 µs. A run that has not settled by then fails, so the bench can show settling within about 4.3 µs and not up to the full 6 µs. The bench prints each run's CPU seconds and their sum (cpu_s). A run already in signoff's run store counts as 0 s.
+The 1 µs ramp runs the whole circuit from vdd = 0, so the start-up branch and the ring's floor behind its 1.35 µs filter are in it. The ring runs for most of a 100 µs ramp, and to follow it would take hours, so the slow ramp runs in two parts. benches/power_up_bias.cir ramps the bias and the pumps alone to 90% with a 50 ns step, and every node voltage at its end is carried as an initial condition into benches/power_up.cir, where the ring starts from its operating point and the supply goes on to its final value. Each ring run has a 100 ps step and lasts 0.6 µs past its start for the 1 µs ramp, 0.4 µs for the 100 µs ramp and 0.9 µs for the wake, whose v_mid takes up to 0.5 µs. A run that has not settled 0.2 µs before its end runs again for 4.5 µs. A run that has not settled by then fails, so the bench can show settling within about 4.3 µs and not up to the full 6 µs. The bench prints each run's CPU seconds and their sum (cpu_s). A run already in signoff's run store counts as 0 s. After the final run the three runs go side by side, each in a thread of the bench and a folder of its own, so a point's wall time is its longest run's: at ff, 1.26 V and 125 °C 177 s against 386 s one after another, with the same figures (settle_us 0.311, 413 CPU seconds; `signoff sim signoff/maupil.toml power_up --corner ff --at temp=125 --at vdd=1.26` on the circuits of commit 34ee6f7 with the change, extracted ring, against the CI run of commit 6f5bc8c).
 
 ## Power-up results
 
