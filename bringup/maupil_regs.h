@@ -43,11 +43,11 @@
    since the bring-up code checks ICP against it once locked. */
 #define MAUPIL_BANDS 16u
 #define MAUPIL_ICP_TABLE { \
-    {10u, 10u, 10u, 10u, 10u, 10u, 10u, 10u, 10u, 10u, 10u, 10u, 11u, 11u, 11u, 11u}, \
-    {10u, 10u, 10u, 10u, 10u, 10u, 10u, 10u, 10u, 11u, 11u, 12u, 12u, 12u, 13u, 13u}, \
-    {10u, 10u, 10u, 10u, 10u, 10u, 10u, 11u, 11u, 12u, 12u, 13u, 13u, 13u, 13u, 13u}, \
-    {10u, 10u, 10u, 10u, 10u, 11u, 11u, 12u, 13u, 13u, 14u, 14u, 14u, 14u, 14u, 14u}, \
-    {10u, 10u, 10u, 10u, 11u, 12u, 12u, 13u, 14u, 14u, 14u, 14u, 14u, 14u, 14u, 14u} \
+    {7u, 7u, 7u, 7u, 7u, 7u, 8u, 8u, 9u, 9u, 9u, 10u, 10u, 10u, 11u, 11u}, \
+    {7u, 7u, 7u, 7u, 8u, 8u, 9u, 9u, 10u, 10u, 11u, 11u, 12u, 12u, 13u, 13u}, \
+    {7u, 7u, 7u, 8u, 8u, 9u, 10u, 10u, 11u, 12u, 13u, 13u, 14u, 14u, 14u, 14u}, \
+    {7u, 7u, 8u, 9u, 10u, 11u, 11u, 12u, 12u, 13u, 13u, 13u, 13u, 13u, 13u, 13u}, \
+    {7u, 8u, 9u, 10u, 11u, 12u, 12u, 13u, 14u, 14u, 14u, 14u, 14u, 14u, 14u, 14u} \
 }
 
 #endif

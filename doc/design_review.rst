@@ -236,7 +236,7 @@ After the whole specification was built, the design was read again as before tap
    * - DR29
      - medium
      - ICP was 10 units at every corner, so K_p·T spread with the corner: 45.7° of margin at ff and N = 9 without injection, while the best code for ff alone was 13 and for ss 7.
-     - The logic takes ICP from a table by N and by the band that the search ends on, which marks the corner at a given N. tools/icp_table.py designs it from the model bench's parameters at tt, ss and ff, giving each corner's band the code from 10 units up that keeps its margin and bandwidth farthest inside the design rows and interpolating between; 10 units is the floor because the integral node's leakage at ss moves the lock point by its charge over the pump current. The model, the RTL and the bring-up code hold the same table, and ICP reads the live code.
+     - The logic takes ICP from a table by N and by the band that the search ends on, which marks the corner at a given N. tools/icp_table.py designs it from the model bench's parameters at tt, ss and ff, giving each corner's band the code from 7 units up that keeps its margin and bandwidth farthest inside the design rows and interpolating between; 7 units is the floor because the integral node's leakage at ss moves the lock point by its charge over the pump current (10 units until the power-down devices moved the trim's residual at ss to where the injection's correction is steeper). The model, the RTL and the bring-up code hold the same table, and ICP reads the live code.
      - Own rows phase_margin_design (at least 50°), bandwidth_design_low and bandwidth_design_high (1.0 to 4.5 MHz) on the model bench, over N and both modes at tt, ss and ff. Logic-bench case icp_from_band and the table checks in dr3_beyond_mid_code0 and dr3_beyond_mid_code15 (bands 0 and 15). make crossings runs the model bench at the four crossings; the band does not see temperature, and the misses there are recorded in doc/failures/icp-table-crossings.md and signoff/pending.
    * - DR30
      - medium

@@ -524,14 +524,14 @@ DESIGN_MARGIN = 50.0
 # given N the band marks the corner (ss ends low, ff high), and the pump current
 # and R_p that set K_p*T follow the corner, so the code rises with the band.
 # Written by tools/icp_table.py from the model bench's parameters at tt, ss and
-# ff of the CI run of da32d88 (tests/cases/icp_design); the logic's RTL and the
-# bring-up code hold the same table.
+# ff of signoff sim runs on the circuits of commit 0e10e45 (tests/cases/icp_design);
+# the logic's RTL and the bring-up code hold the same table.
 ICP_TABLE = {
-    6: (10, 10, 10, 10, 10, 10, 10, 10, 10, 10, 10, 10, 11, 11, 11, 11),
-    7: (10, 10, 10, 10, 10, 10, 10, 10, 10, 11, 11, 12, 12, 12, 13, 13),
-    8: (10, 10, 10, 10, 10, 10, 10, 11, 11, 12, 12, 13, 13, 13, 13, 13),
-    9: (10, 10, 10, 10, 10, 11, 11, 12, 13, 13, 14, 14, 14, 14, 14, 14),
-    10: (10, 10, 10, 10, 11, 12, 12, 13, 14, 14, 14, 14, 14, 14, 14, 14),
+    6: (7, 7, 7, 7, 7, 7, 8, 8, 9, 9, 9, 10, 10, 10, 11, 11),
+    7: (7, 7, 7, 7, 8, 8, 9, 9, 10, 10, 11, 11, 12, 12, 13, 13),
+    8: (7, 7, 7, 8, 8, 9, 10, 10, 11, 12, 13, 13, 14, 14, 14, 14),
+    9: (7, 7, 8, 9, 10, 11, 11, 12, 12, 13, 13, 13, 13, 13, 13, 13),
+    10: (7, 8, 9, 10, 11, 12, 12, 13, 14, 14, 14, 14, 14, 14, 14, 14),
 }
 
 
@@ -539,7 +539,12 @@ ICP_TABLE = {
 # a net pump charge a cycle, which moves the lock point by its charge over the
 # pump current: fb minus ref settled at 22.9 ps with 8 units against 18.8 ps with
 # 10 in the loop bench's settling runs at ss, and the static phase error follows.
-ICP_LEAST = 10
+# The table held 10 units until the ring gained its power-down devices. Since
+# then the trim's residual at ss lies at about +21 ps, where the injection's
+# correction is steeper (beta 0.106), and 10 units gave 5.28 MHz with injection
+# at N = 6 against the specification's 5 MHz; 7 units keep every corner inside
+# the design rows (doc/failures/icp-table-ss-bandwidth.md).
+ICP_LEAST = 7
 
 
 def icp_code(n, band):

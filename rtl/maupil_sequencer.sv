@@ -60,11 +60,11 @@ module maupil_sequencer #(
 
     // Pump units by N and by band, band 0 in the lowest nibble. Written by
     // tools/icp_table.py, the same table as the model's ICP_TABLE.
-    localparam logic [63:0] ICP_N6 = {4'd11, 4'd11, 4'd11, 4'd11, 4'd10, 4'd10, 4'd10, 4'd10, 4'd10, 4'd10, 4'd10, 4'd10, 4'd10, 4'd10, 4'd10, 4'd10};
-    localparam logic [63:0] ICP_N7 = {4'd13, 4'd13, 4'd12, 4'd12, 4'd12, 4'd11, 4'd11, 4'd10, 4'd10, 4'd10, 4'd10, 4'd10, 4'd10, 4'd10, 4'd10, 4'd10};
-    localparam logic [63:0] ICP_N8 = {4'd13, 4'd13, 4'd13, 4'd13, 4'd13, 4'd12, 4'd12, 4'd11, 4'd11, 4'd10, 4'd10, 4'd10, 4'd10, 4'd10, 4'd10, 4'd10};
-    localparam logic [63:0] ICP_N9 = {4'd14, 4'd14, 4'd14, 4'd14, 4'd14, 4'd14, 4'd13, 4'd13, 4'd12, 4'd11, 4'd11, 4'd10, 4'd10, 4'd10, 4'd10, 4'd10};
-    localparam logic [63:0] ICP_N10 = {4'd14, 4'd14, 4'd14, 4'd14, 4'd14, 4'd14, 4'd14, 4'd14, 4'd13, 4'd12, 4'd12, 4'd11, 4'd10, 4'd10, 4'd10, 4'd10};
+    localparam logic [63:0] ICP_N6 = {4'd11, 4'd11, 4'd10, 4'd10, 4'd10, 4'd9, 4'd9, 4'd9, 4'd8, 4'd8, 4'd7, 4'd7, 4'd7, 4'd7, 4'd7, 4'd7};
+    localparam logic [63:0] ICP_N7 = {4'd13, 4'd13, 4'd12, 4'd12, 4'd11, 4'd11, 4'd10, 4'd10, 4'd9, 4'd9, 4'd8, 4'd8, 4'd7, 4'd7, 4'd7, 4'd7};
+    localparam logic [63:0] ICP_N8 = {4'd14, 4'd14, 4'd14, 4'd14, 4'd13, 4'd13, 4'd12, 4'd11, 4'd10, 4'd10, 4'd9, 4'd8, 4'd8, 4'd7, 4'd7, 4'd7};
+    localparam logic [63:0] ICP_N9 = {4'd13, 4'd13, 4'd13, 4'd13, 4'd13, 4'd13, 4'd13, 4'd12, 4'd12, 4'd11, 4'd11, 4'd10, 4'd9, 4'd8, 4'd7, 4'd7};
+    localparam logic [63:0] ICP_N10 = {4'd14, 4'd14, 4'd14, 4'd14, 4'd14, 4'd14, 4'd14, 4'd14, 4'd13, 4'd12, 4'd12, 4'd11, 4'd10, 4'd9, 4'd8, 4'd7};
 
     localparam logic [11:0] SEARCH_WAIT = 12'd8;
     localparam logic [11:0] BAND_END = SEARCH_WAIT + 12'd31;

@@ -376,11 +376,14 @@ def test_icp_table_interpolates_between_bands():
 def test_icp_table_holds_its_least_code():
     table = designed(("ss", "ff"))
     free = designed(("ss", "ff"), 1)
+    held = 0
     for n in model.RATIOS:
         band = model.pick_band(recorded("ss"), n)
         assert min(table[n]) == model.ICP_LEAST
-        assert free[n][band] < model.ICP_LEAST
-        assert table[n][band] == model.ICP_LEAST
+        assert table[n][band] == max(free[n][band], model.ICP_LEAST)
+        held += free[n][band] < model.ICP_LEAST
+    # the least code binds at ss for some N
+    assert held > 0
 
 
 def test_icp_table_ignores_the_order_of_corners():

@@ -235,7 +235,7 @@ The logic bench covers power-down with these cases. Each ends LOCKED with no cal
 
 The model bench's RTL run goes on after lock at every N to 3 µs of power-down and the wake, and wake_us is the longest time from pd falling to LOCKED with injection on (row wake_time, at most 40 µs, the specification's lock time). On the model bench's recorded parameters in tests/cases/icp_design (CI run of da32d88, extracted ring), `benches/logic.py lock` gave 26.35 µs at tt (N = 6), 21.86 µs at ss and 21.86 µs at ff, against lock times from reset of 24.02, 21.68 and 21.84 µs. The whole model bench at tt (`signoff sim signoff/maupil.toml model --corner tt` on commit bcac695, extracted ring) gave the same 26.35 µs for wake_us and 24.02 µs for lock_us. The wake adds about 5 CPU seconds a corner to the RTL run's 14.
 
-ICP comes from a table indexed by N and by the band code. At a given N the band that the search ends on marks the corner (at N = 8 band 2 at ss, 5 at tt and 12 at ff), and K_p·T follows the corner through the proportional pump's current and R_p: with 10 units at every corner it ran from 0.074 at ff to 0.101 at ss at N = 8, which left 45.7° of margin at ff. The table gives each corner's own band the code from 10 units up that keeps that corner's margin and bandwidth, both modes, farthest inside the project's design rows (at least 50° and 1.0 to 4.5 MHz), and interpolates along the band code between those bands, holding the end codes beyond them. It never goes below 10 units, because the integral node's leakage at ss and 125 °C needs a net pump charge a cycle: with 8 units the loop bench's settling run put the lock point 4.1 ps later than with 10, and the static phase error with it (doc/failures/loop-closed-static.md). tools/icp_table.py designs the table from the model bench's parameters at tt, ss and ff and prints it for the model (maupil/model.py), the RTL (rtl/maupil_sequencer.sv) and the bring-up code (bringup/maupil_regs.h); the tests hold all three to the design from the recorded parameters in tests/cases/icp_design (model bench, CI run of da32d88, extracted ring).
+ICP comes from a table indexed by N and by the band code. At a given N the band that the search ends on marks the corner (at N = 8 band 2 at ss, 5 at tt and 12 at ff), and K_p·T follows the corner through the proportional pump's current and R_p: with 10 units at every corner it ran from 0.074 at ff to 0.101 at ss at N = 8, which left 45.7° of margin at ff. The table gives each corner's own band the code from 7 units up that keeps that corner's margin and bandwidth, both modes, farthest inside the project's design rows (at least 50° and 1.0 to 4.5 MHz), and interpolates along the band code between those bands, holding the end codes beyond them. It never goes below 7 units, because the integral node's leakage at ss and 125 °C needs a net pump charge a cycle, which moves the lock point by that charge over the pump current: with 8 units the loop bench's settling run put the lock point 4.1 ps later than with 10, and the static phase error with it (doc/failures/loop-closed-static.md). The floor was 10 units until the ring gained its power-down devices; since then the trim's residual at ss lies at about +21 ps, where the injection's correction is steeper, and 10 units gave 5.28 MHz with injection at ss and N = 6 against the specification's 5 MHz (doc/failures/icp-table-ss-bandwidth.md). tools/icp_table.py designs the table from the model bench's parameters at tt, ss and ff and prints it for the model (maupil/model.py), the RTL (rtl/maupil_sequencer.sv) and the bring-up code (bringup/maupil_regs.h); the tests hold all three to the design from the recorded parameters in tests/cases/icp_design (model bench, signoff sim runs on the circuits of commit 0e10e45, extracted ring).
 
 | N | band 0 to 15 |
 |---|---|
