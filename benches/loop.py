@@ -38,6 +38,11 @@ BRINGUP_SPREAD = 20e-12
 # 10.1 ns at ss put the second edge 6 ps past the window.
 TIMING_CYCLES = 8
 GAIN_STEP = 0.02
+# The timing run holds each probed trim code two cycles and reads it in the
+# second: the first cycle after a change ran 5 to 16 ps off the later ones
+# (doc/failures/spe-residual-ss.md), and at ff the search on tables read in it
+# ended two fine steps from the spe bench's (doc/failures/loop-trim-table-hold.md).
+PROBE_HOLD = 2
 
 # Transistor runs. The start run holds two reference edges. The loop runs place the
 # logic's window counter so that cycles 1 and 17 are sampling cycles. The settled
@@ -208,9 +213,10 @@ def circular_mean(values, period):
 
 def open_loop_timing(corner, band, icp, ratio, v_int, v_prop):
     """Ring and divider timing with injection off, at v_int and GAIN_STEP above it,
-    then the injector delay for each coarse code and for each fine bit alone."""
+    then the injector delay for each coarse code and for each fine bit alone, each
+    code held PROBE_HOLD cycles and read in the last, as the spe bench's table is."""
     probes = [coarse << 5 for coarse in range(8)] + [1 << bit for bit in range(5)]
-    schedule = [0] * TIMING_CYCLES + probes
+    schedule = [0] * TIMING_CYCLES + [code for code in probes for _ in range(PROBE_HOLD)]
     corner.run("loop_timing", "timing", timing_params(corner, band, icp, ratio, v_int, v_prop, schedule, TIMING_CYCLES))
     wave = spice.read_table(corner.folder / "timing.txt", ["time", "v(ref)", "v(fb)", "v(x0)", "v(pulse)"])
     half = corner.vdd / 2
@@ -237,7 +243,7 @@ def open_loop_timing(corner, band, icp, ratio, v_int, v_prop):
            f"first fb edge at {1e9 * fb[0]:.3f} ns, x0 falls {1e12 * x0_after_fb:.1f} ps after each fb edge (mod T)")
     if gain <= 0:
         raise measure.MeasureError("the ring did not speed up when v_int rose")
-    measured = injector_delays(time, wave, ref, half, TIMING_CYCLES, probes)
+    measured = injector_delays(time, wave, ref, half, TIMING_CYCLES, probes, PROBE_HOLD)
     return fb, ring_period, gain, x0_after_fb, trim_table(measured)
 
 
@@ -250,11 +256,15 @@ def trim_table(measured):
             for coarse in range(8) for fine in range(32)}
 
 
-def injector_delays(time, wave, ref, half, first_cycle, codes):
+def injector_delays(time, wave, ref, half, first_cycle, codes, hold=1):
+    """Delay from the reference edge to the pulse for each code, which starts at
+    cycle first_cycle and is held for hold cycles, read in its last cycle."""
     pulse = measure.crossings(time, wave["v(pulse)"], half, "rise")
+    if hold < 1 or ref.size < first_cycle + hold * len(codes):
+        raise SystemExit(f"{ref.size} reference edges in the timing run, {first_cycle + hold * len(codes)} needed")
     delays = {}
     for offset, code in enumerate(codes):
-        start = ref[first_cycle + offset]
+        start = ref[first_cycle + hold * offset + hold - 1]
         found = pulse[(pulse > start) & (pulse < start + 1 / REF_HZ / 2)]
         if found.size != 1:
             raise SystemExit(f"trim code {code}: {found.size} pulses in its reference cycle")

@@ -486,3 +486,42 @@ def test_swept_bands_find_the_neighbour_on_either_side(step):
 def test_swept_bands_refuse_a_garbled_table(at_mid):
     with pytest.raises(measure.MeasureError):
         model_bench.swept_bands(at_mid, [9], 100e6)
+
+
+# Injector delays of the loop bench's timing run
+
+def timing_wave(delays, hold, first_cycle=2, first_error=10e-12):
+    """Reference edges every 10 ns from 1 ns, and a pulse in every cycle from
+    first_cycle on: each code's delay, held for hold cycles, with its first cycle
+    first_error late."""
+    period = 1 / loop.REF_HZ
+    ref = 1e-9 + period * np.arange(first_cycle + hold * len(delays) + 1)
+    edges = []
+    for index, delay in enumerate(delays):
+        for cycle in range(hold):
+            at = ref[first_cycle + hold * index + cycle] + delay + (first_error if cycle == 0 else 0.0)
+            edges.append(at)
+    time = np.arange(0, ref[-1] + period, 1e-12)
+    pulse = np.zeros_like(time)
+    for at in edges:
+        pulse[(time >= at) & (time < at + 200e-12)] = 1.2
+    return time, {"v(pulse)": pulse}, ref
+
+
+def test_injector_delays_read_each_code_in_its_last_held_cycle():
+    delays = [400e-12, 620e-12, 410e-12]
+    time, wave, ref = timing_wave(delays, 2)
+    found = loop.injector_delays(time, wave, ref, 0.6, 2, [0, 32, 1], hold=2)
+    assert [found[code] for code in (0, 32, 1)] == pytest.approx(delays, abs=2e-12)
+    # read in the first cycle, every code comes out first_error late
+    early = loop.injector_delays(time, wave, ref, 0.6, 2, [0, 32, 1], hold=1)
+    assert early[0] == pytest.approx(delays[0] + 10e-12, abs=2e-12)
+
+
+def test_injector_delays_need_every_code_cycle_and_a_pulse():
+    time, wave, ref = timing_wave([400e-12, 620e-12], 2)
+    with pytest.raises(SystemExit):
+        loop.injector_delays(time, wave, ref[:4], 0.6, 2, [0, 32], hold=2)
+    wave["v(pulse)"][:] = 0.0
+    with pytest.raises(SystemExit):
+        loop.injector_delays(time, wave, ref, 0.6, 2, [0, 32], hold=2)
