@@ -18,4 +18,4 @@ With injection on, the loop's gain a cycle is the proportional path's K_p·T plu
 
 ## Fix
 
-The table's floor is 7 units (maupil/model.py, ICP_LEAST), and tools/icp_table.py wrote the table again for the model, the RTL and the bring-up code from the parameters of attempt 3, which are now the recorded ones in tests/cases/icp_design. At ss the bands that the search ends on get 7 units at every N; with 10 units the floor held them above their best codes for ss alone (5, 6, 7, 7 and 7 at N = 6 to 10). The floor was 10 because the integral node's leakage at ss and 125 °C moves the lock point by its charge over the pump current (4.1 ps later at 8 units than at 10 in the loop bench's settling run, doc/failures/loop-closed-static.md); the loop bench's closed_static and closed_spe_difference at ss hold that shift.
+The table's floor is 7 units (maupil/model.py, ICP_LEAST), and tools/icp_table.py wrote the table again for the model, the RTL and the bring-up code from the parameters of attempt 3, which are now the recorded ones in tests/cases/icp_design. At ss the bands that the search ends on get 7 units at every N; with 10 units the floor held them above their best codes for ss alone (5, 6, 7, 7 and 7 at N = 6 to 10). The floor was 10 because the integral node's leakage at ss and 125 °C moves the lock point by its charge over the pump current (4.1 ps later at 8 units than at 10 in the loop bench's settling run, doc/failures/loop-closed-static.md). That shift stays: at ss the loop bench's settling run locks at 23.4 ps (fb minus ref) with 7 units, against 18.8 ps with 10 units before power-down, and the closed loop settles 31.62 ps after the injected edge, within closed_static's ±40 ps but 11.92 ps from the spe bench's figure against closed_spe_difference's 10 ps (doc/failures/loop-closed-spe-ss.md).
