@@ -10,6 +10,15 @@ xload clk_out 0 cparasitic c=200f
 xcore ref clk_out fb late0 late1 n3 n2 n1 n0 band3 band2 band1 band0
 + trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 icp3 icp2 icp1 icp0 loop_en inj_en pd vdd 0 maupil_core
 
+* The injector's sampler latches hold what they last sampled. In power-down
+* sample_delay stands high and sample_clk low, so XM0 and XM1 pass the low of the
+* parked ring and XS0 and XS1 are closed. The operating point is solved with all
+* four holding that low: at ff, 1.26 V and 125 C source stepping had ended on XS1
+* balanced at mid-rail, drawing 111.5 uA (doc/failures/power-down-sampler-latch.md).
+* The latch's internal node is named as in the kit's sg13g2_dlhq_1.
+.ic v(xcore.xinjector.xm0.qint)=0 v(xcore.xinjector.xs0.qint)=0
+.ic v(xcore.xinjector.xm1.qint)=0 v(xcore.xinjector.xs1.qint)=0
+
 * reference at 100 MHz with real edges through 200 Ohm
 vref ref_s 0 pulse(0 {vdd} {ref_delay} 50p 50p {ref_high} {ref_period})
 rref ref_s ref 200
