@@ -13,58 +13,65 @@ Maupil is the core clock multiplier of a many-core accelerator on IHP SG13G2. It
               └─► late0, late1 ──► logic (clk = ref) ◄── fb
 ```
 
-Every analog block exists as transistors, the logic as RTL, and the loop model in Python. The injected ring (the ring with its capacitor bank, the pull-down switch with its limiter, and the output buffer) is drawn in Magic, checked and extracted, and every bench simulates its extraction. The logic goes through the stock OpenROAD flow, C bring-up code runs the power-up sequence against the logic and the model, and doc/datasheet.md reports every row. The CI run of commit 9b1ef4e ends SIGNOFF PASS on both configurations, signoff/maupil_ring.toml (the drawn cell) and signoff/maupil.toml (every row of the specification at tt, ss and ff, the range rows and the pump match at -40 and 125 °C and 1.14 and 1.26 V at every corner, and the four planted faults caught). The pump current comes from a table by N and band (Logic). At the corner crossings outside CI, cp_prop's pulse balance and the loop model's bandwidth and margin miss rows at two crossings, and the model bench gives no figure at a third; signoff/pending lists them with their best figures.
+Every analog block exists as transistors, the logic as RTL, and the loop model in Python. The injected ring (the ring with its capacitor bank, the pull-down switch with its limiter, and the output buffer) is drawn in Magic, checked and extracted, and every bench simulates its extraction. The logic goes through the stock OpenROAD flow, C bring-up code runs the power-up sequence against the logic and the model, and doc/datasheet.md reports every row. The CI run of commit c4be7a9, the first with power-down, ends SIGNOFF PASS on signoff/maupil_ring.toml (the drawn cell) and SIGNOFF FAIL on signoff/maupil.toml (every row of the specification at tt, ss and ff, the range rows, the pump match and the power-down supply at -40 and 125 °C and 1.14 and 1.26 V at every corner, and the five planted faults, all caught), and it took 45 minutes 22 seconds, over the project's 40. It failed power_down_supply_range at one point, from a sampler latch balanced at mid-rail in the operating point, which the deck now avoids (Power-down), and static_phase_error, whose mismatch sample 12 gave no figure; the own rows closed_spe_difference and static_phase_error_aim miss at ss and ff and stand in signoff/pending with their attempts (Open items). The CI run of commit 9b1ef4e, before power-down, ended SIGNOFF PASS on both. The pump current comes from a table by N and band (Logic). At the corner crossings outside CI, cp_prop's pulse balance and the loop model's bandwidth and margin miss rows at two crossings, and the model bench gives no figure at a third; signoff/pending lists them with their best figures.
 
 ## Results
 
-Every figure below comes from the CI run of commit 9b1ef4e (`.ci/run` on a clean clone, the whole `signoff run` on signoff/maupil_ring.toml and signoff/maupil.toml), at the corner that it names. In every bench the injected ring is its extracted layout (capacitance only) and the other blocks are their schematics with estimated wire loads, so "extracted ring" in the last column means both; tt is 1.2 V and 25 °C, and ss and ff are the corners of the specification. The rows marked "12 points" run at -40 and 125 °C and at 1.14 and 1.26 V at each of tt, ss and ff, and the figure is the worst of the 12. A row that is not met or not built stands in signoff/pending with its reason.
+Every figure below comes from the CI run of commit c4be7a9 (`.ci/run` on a clean clone, the whole `signoff run` on signoff/maupil_ring.toml and signoff/maupil.toml, which ended SIGNOFF FAIL on the latter), at the corner that it names; a row not met there says so. In every bench the injected ring is its extracted layout (capacitance only) and the other blocks are their schematics with estimated wire loads, so "extracted ring" in the last column means both; tt is 1.2 V and 25 °C, and ss and ff are the corners of the specification. The rows marked "12 points" run at -40 and 125 °C and at 1.14 and 1.26 V at each of tt, ss and ff, and the figure is the worst of the 12. A row that is not met or not built stands in signoff/pending with its reason.
 
 | row | limit | figure | run | from |
 |---|---|---|---|---|
-| output range, low end (range_low) | at most 600 MHz, 12 points | 470.7 at ff, 1.26 V, 125 °C (tt 318.6, ss 214.5 at their worst points) | ring bench | extracted ring |
-| output range, high end (range_high) | at least 1000 MHz, 12 points | 1202.7 at ss, 1.14 V, 125 °C (tt 1554.8, ff 2021.3 at their worst points) | ring bench | extracted ring |
-| drawn cell alone, high end (range_high_drawn) | at least 1000 MHz, 12 points | 1202.7 at ss, 1.14 V, 125 °C | ring bench alone, signoff/maupil_ring.toml | extracted layout |
-| band overlap (band_overlap) | at least 10%, 12 points | 78.5 at ff, 1.14 V, 125 °C (tt 81.5, ss 84.6) | ring bench | extracted ring |
-| narrowest band, own row (band_width) | at least 20%, 12 points | 53.8 at ff, 1.14 V, 125 °C | ring bench | extracted ring |
+| output range, low end (range_low) | at most 600 MHz, 12 points | 467.1 at ff, 1.26 V, 125 °C (tt 317.4, ss 214.6 at their worst points) | ring bench | extracted ring |
+| output range, high end (range_high) | at least 1000 MHz, 12 points | 1203.3 at ss, 1.14 V, 125 °C (tt 1551.7, ff 2013.7 at their worst points) | ring bench | extracted ring |
+| drawn cell alone, high end (range_high_drawn) | at least 1000 MHz, 12 points | 1203.3 at ss, 1.14 V, 125 °C | ring bench alone, signoff/maupil_ring.toml | extracted layout |
+| band overlap (band_overlap) | at least 10%, 12 points | 78.5 at ff, 1.14 V, 125 °C (tt 81.4, ss 84.4) | ring bench | extracted ring |
+| narrowest band, own row (band_width) | at least 20%, 12 points | 54.3 at ff, 1.14 V, 125 °C | ring bench | extracted ring |
 | widest band step, own row (band_step) | at most 16%, 12 points | 13.9 at ss, 1.26 V, -40 °C | ring bench | extracted ring |
-| range with 15% to spare, own rows (range_margin_low, range_margin_high) | at most 522 MHz, at least 1150 MHz, 12 points | 470.7 and 1202.7 (the figures of range_low and range_high) | ring bench | extracted ring |
+| range with 15% to spare, own rows (range_margin_low, range_margin_high) | at most 522 MHz, at least 1150 MHz, 12 points | 467.1 and 1203.3 (the figures of range_low and range_high) | ring bench | extracted ring |
 | pump hold, own row (pump_hold) | at most 5 mV | 0.007 at tt, 0.008 at ss, 0.008 at ff | pump_hold bench | extracted ring |
 | pump up/dn match over 0.3 to 0.9 V, own row (pump_match) | at most 5%, 12 points | 4.35 at ff, 1.14 V, 125 °C (tt 3.85, ss 4.31 at their worst points) | pump_dc bench | extracted ring |
-| pump pulse-mode balance, own row (pump_pulse_balance) | at most 10% | 5.79 at tt, 7.53 at ss, 0.78 at ff | pump bench | extracted ring |
-| bandwidth, least over N and both modes (bandwidth_low) | at least 0.7 MHz | 2.79 at tt, 2.81 at ss, 3.23 at ff | model bench, ICP from the table | model |
-| bandwidth, greatest over N and both modes (bandwidth_high) | at most 5 MHz | 4.40 at tt, 4.33 at ss, 4.46 at ff | model bench, ICP from the table | model |
-| phase margin, least over N and both modes (phase_margin) | at least 45° | 53.3 at tt, 59.0 at ss, 50.2 at ff | model bench, ICP from the table | model |
+| pump pulse-mode balance, own row (pump_pulse_balance) | at most 10% | 5.79 at tt, 7.53 at ss, 0.77 at ff | pump bench | extracted ring |
+| bandwidth, least over N and both modes (bandwidth_low) | at least 0.7 MHz | 2.74 at tt, 2.07 at ss, 3.28 at ff | model bench, ICP from the table | model |
+| bandwidth, greatest over N and both modes (bandwidth_high) | at most 5 MHz | 4.08 at tt, 4.21 at ss, 4.34 at ff | model bench, ICP from the table | model |
+| phase margin, least over N and both modes (phase_margin) | at least 45° | 52.9 at tt, 54.9 at ss, 50.4 at ff | model bench, ICP from the table | model |
 | design rows of the ICP table, own rows (phase_margin_design; bandwidth_design_low, bandwidth_design_high) | at least 50°; 1.0 to 4.5 MHz | the figures of the three rows above | model bench | model |
-| sampling-cycle sideband at a multiple of f_ref/16, own row (sampling_spur) | at most -40 dBc | -49.38 at tt, -49.73 at ss, -45.22 at ff | model bench, the plant locked with one pulse in 16 held off | model |
-| lock time, greatest over N (lock_time) | at most 40 µs | 24.02 at tt, 21.68 at ss, 21.84 at ff | model bench, the logic's RTL around the plant | model |
-| jitter, 10 kHz to 50 MHz at 800 MHz (jitter, jitter_stretch) | at most 8 ps rms (6 stretch) | 4.38 at tt, 4.59 at ss, 3.64 at ff | model bench, estimate from simulated sensitivities and device noise | model |
+| sampling-cycle sideband at a multiple of f_ref/16, own row (sampling_spur) | at most -40 dBc | -49.13 at tt, -49.19 at ss, -47.77 at ff | model bench, the plant locked with one pulse in 16 held off | model |
+| lock time, greatest over N (lock_time) | at most 40 µs | 23.01 at tt, 21.87 at ss, 21.84 at ff | model bench, the logic's RTL around the plant | model |
+| jitter, 10 kHz to 50 MHz at 800 MHz (jitter, jitter_stretch) | at most 8 ps rms (6 stretch) | 4.56 at tt, 4.67 at ss, 3.59 at ff | model bench, estimate from simulated sensitivities and device noise | model |
 | fine trim range over the largest coarse step, own row (fine_coarse_ratio) | at least 1.15 | 1.61 at tt, 1.48 at ss, 1.56 at ff | model bench | extracted ring |
 | lock at tt (lock_typical) and at every corner (lock) | 1 | 1 at tt, 1 at ss, 1 at ff | loop bench, two-run form | extracted ring |
-| reference spur (reference_spur) | at most -30 dBc | -50.1 at tt, -52.1 at ss, -49.2 at ff | loop bench, last 8 transistor cycles | extracted ring |
-| power at 800 MHz (power) | at most 12 mW at tt | 5.58 at tt, without the logic | loop bench, last 8 transistor cycles | extracted ring |
-| model against transistors (model_agreement) | at most 20% | 3.84 at tt, 1.72 at ss, 9.00 at ff | loop bench | extracted ring and model |
-| duty cycle, shortest (duty_low) | at least 45% | 49.05 to 51.79 over 16 of 16 samples at tt | duty bench, mismatch | extracted ring |
-| duty cycle, longest (duty_high) | at most 55% | 49.68 to 52.22 over 16 of 16 samples at tt | duty bench, mismatch | extracted ring |
-| duty cycle, nominal devices (duty_low_corners, duty_high_corners) | 45 to 55% | 50.32 at tt, 49.36 at ss, 50.40 at ff (shortest); 50.80 at tt, 49.97 at ss, 50.89 at ff (longest) | duty bench | extracted ring |
-| static phase error after trim (static_phase_error) | within ±40 ps | -6.64 to 14.73 over 16 of 16 samples at tt | spe bench, mismatch, the logic's search | extracted ring |
-| static phase error after trim, nominal devices (static_phase_error_corners) | within ±40 ps | 2.86 at tt, 14.15 at ss, 4.90 at ff | spe bench, the logic's search | extracted ring |
+| reference spur (reference_spur) | at most -30 dBc | -51.5 at tt, -48.9 at ss, -51.0 at ff | loop bench, last 8 transistor cycles | extracted ring |
+| power at 800 MHz (power) | at most 12 mW at tt | 5.54 at tt, without the logic | loop bench, last 8 transistor cycles | extracted ring |
+| model against transistors (model_agreement) | at most 20% | 4.70 at tt, 0.69 at ss, 3.12 at ff | loop bench | extracted ring and model |
+| duty cycle, shortest (duty_low) | at least 45% | 49.55 to 51.19 over 16 of 16 samples at tt | duty bench, mismatch | extracted ring |
+| duty cycle, longest (duty_high) | at most 55% | 50.10 to 51.63 over 16 of 16 samples at tt | duty bench, mismatch | extracted ring |
+| duty cycle, nominal devices (duty_low_corners, duty_high_corners) | 45 to 55% | 50.34 at tt, 49.38 at ss, 50.47 at ff (shortest); 50.80 at tt, 49.99 at ss, 50.90 at ff (longest) | duty bench | extracted ring |
+| static phase error after trim (static_phase_error) | within ±40 ps | -9.92 to 18.82 over 15 of 16 samples at tt; sample 12 gave no figure (not met, Open items) | spe bench, mismatch, the logic's search | extracted ring |
+| static phase error after trim, nominal devices (static_phase_error_corners) | within ±40 ps | 2.74 at tt, 19.70 at ss, -7.24 at ff | spe bench, the logic's search | extracted ring |
 | logic bench failures (logic_bench) | 0 | 0 | logic bench | RTL around the model |
 | loss-of-lock case failures, own row (loss_detection) | 0 | 0 | loss bench | RTL around the model |
 | calibration failure flagged (calibration_failure_case) | 1 | 1 | logic bench | RTL around the model |
 | unknown outputs after reset (reset_unknowns) | 0 | 0 | reset test | RTL |
 | route and antenna violations (flow_route, flow_antenna) | 0 | 0 and 0 | flow bench | logic layout from the flow |
 | derate (flow_derate) | at least 5% | 5.00, read back from the timer | flow bench | logic layout from the flow |
-| setup slack at slow and fast (setup_slack_slow, setup_slack_fast) | at least 0 ns | 1.430 and 1.667 | flow bench | logic layout from the flow |
-| hold slack at slow and fast (hold_slack_slow, hold_slack_fast) | at least 0 ns | 0.304 and 0.098 | flow bench | logic layout from the flow |
+| setup slack at slow and fast (setup_slack_slow, setup_slack_fast) | at least 0 ns | 1.311 and 1.625 | flow bench | logic layout from the flow |
+| hold slack at slow and fast (hold_slack_slow, hold_slack_fast) | at least 0 ns | 0.259 and 0.108 | flow bench | logic layout from the flow |
 | bring-up failures (bringup) | 0 | 0 at tt, ss and ff, 6 cases each | bringup bench | C on the RTL around the model |
 | bring-up ends locked (bringup_lock) | 1 | 1 at tt, ss and ff | bringup bench | C on the RTL around the model |
-| nominal static phase error after trim, own row (static_phase_error_aim) | 0 to +15 ps | 2.86 at tt, 14.15 at ss, 4.90 at ff | spe bench, the logic's search | extracted ring |
-| least slope of the injection's correction from -25 to +40 ps, own row (injection_slope) | at least 0.03 | 0.0656 at tt, 0.0415 at ss, 0.0559 at ff | injection bench (its runs from the run store, made by the loop bench) | extracted ring |
-| injected pulse width, own row (pulse_width) | at least 80 ps | 250.0 at tt, 326.9 at ss, 192.3 at ff | pulse bench (its runs from the run store) | extracted ring |
+| nominal static phase error after trim, own row (static_phase_error_aim) | 0 to +15 ps | 2.74 at tt, 19.70 at ss, -7.24 at ff (not met at ss and ff, Open items) | spe bench, the logic's search | extracted ring |
+| least slope of the injection's correction from -25 to +40 ps, own row (injection_slope) | at least 0.03 | 0.0690 at tt, 0.0553 at ss, 0.0599 at ff | injection bench (its runs from the run store, made by the loop bench) | extracted ring |
+| injected pulse width, own row (pulse_width) | at least 80 ps | 251.2 at tt, 326.0 at ss, 192.4 at ff | pulse bench (its runs from the run store) | extracted ring |
 | proportional resistor R_p, own row (prop_resistor) | 6 to 10 kΩ | 7.88 at tt, 8.84 at ss, 7.04 at ff | filter bench | schematic |
-| settled closed-loop static error, own row (closed_static) | within ±40 ps | 10.13 at tt, 18.25 at ss, 0.53 at ff | loop bench, settled run | extracted ring |
-| closed loop against the spe bench's figure, own row (closed_spe_difference) | at most 10 ps | 7.27 at tt, 4.10 at ss, 4.37 at ff | loop bench | extracted ring |
-| the pulse's own correction in the transistor loop, own row (pulse_correction) | at least 2 ps | 4.33 at tt, 4.21 at ss, 3.86 at ff | loop bench, settled run | extracted ring |
+| settled closed-loop static error, own row (closed_static) | within ±40 ps | 1.40 at tt, 31.62 at ss, -13.21 at ff | loop bench, settled run | extracted ring |
+| closed loop against the spe bench's figure, own row (closed_spe_difference) | at most 10 ps | 1.34 at tt, 11.92 at ss, 5.97 at ff (not met at ss, Open items) | loop bench | extracted ring |
+| the pulse's own correction in the transistor loop, own row (pulse_correction) | at least 2 ps | 3.79 at tt, 5.58 at ss, 3.37 at ff | loop bench, settled run | extracted ring |
+| power-down supply current at tt, own row (power_down_supply_typical) | at most 10 µA | 4.04 at tt | power_down bench, the larger of the mean over 1 µs and the operating point | extracted ring |
+| power-down supply current, own row (power_down_supply_range) | at most 100 µA, 12 points | 111.53 at ff, 1.26 V, 125 °C, the operating point's, with an injector sampler latch balanced at mid-rail, and 18.99 as the mean over 1 µs there (not met in this run; the deck now solves the operating point with the latches holding, Power-down); next 16.90 at ff, 1.14 V, 125 °C | power_down bench | extracted ring |
+| power-down short run, own row (power_down_short_supply) | at most 10 µA | 3.70 at tt | power_down_short bench | extracted ring |
+| ring nodes in power-down, own rows (power_down_nodes, power_down_nodes_range) | at most 50 mV | 0.0007 at tt; 0.176 at ff, 1.14 V, 125 °C over 12 points | power_down bench | extracted ring |
+| clk_out and fb in power-down, own rows (power_down_outputs, power_down_outputs_range) | swing at most 50 mV | 0.0000 at tt and at every point | power_down bench | extracted ring |
+| power-up, own rows (power_up_ss_cold, power_up_ff_hot) | at most 6 µs | 0.294 at ss, 1.14 V, -40 °C; 0.311 at ff, 1.26 V, 125 °C | power_up bench | extracted ring |
+| wake from power-down to LOCKED, own row (wake_time) | at most 40 µs | 22.98 at tt, 21.86 at ss, 21.86 at ff | model bench, the logic's RTL around the plant | model |
 
 The model's figures come from the model on parameters that the model bench measured at the same corner, on the extracted ring and the other blocks' schematics. The jitter figure is an estimate: the ring's impulse sensitivity and device noise, the starving chain's and the pumps' noise are simulated, and the rest is estimated from them (see Model). The five planted faults are caught in that run (faults 4 of 4 on signoff/maupil.toml in 96 s, 1 of 1 on signoff/maupil_ring.toml). The layout fault (tests/faults/layout_open_via.patch, the bank's via stack starting one level too high, so the MIM top plates float off the ring nodes) fails lvs on signoff/maupil_ring.toml. In signoff/maupil.toml the injector's arm gate on the wrong phase of the enable (tests/faults/injector_arm_phase.patch) fails the pulse bench's pulse_width (Injection bench, below). R_p drawn ten times too long (tests/faults/cp_prop_rp_long.patch, the copy's netlists written again after the patch) failed bandwidth_high (8.37 MHz at ff) in the CI run of cb3b181; it is now aimed at the filter bench's prop_resistor row, which it fails at 70.1 to 88.7 kΩ against 6 to 10 kΩ (`signoff sim signoff/maupil.toml filter --corner tt,ss,ff --samples 0` on a patched copy of commit fefd38b, schematic; 5 s in all), the integrating pump's hold switch on the wrong phase of loop_en (tests/faults/cp_int_hold_phase.patch) fails pump_hold (393 mV at tt), and the count difference cleared in every window (tests/faults/logic_difference_cleared.patch) fails loss_detection. The last two are aimed at short benches of their own: pump_hold is the pump deck's hold run alone (the pump_hold bench, about 20 CPU s a corner, where the whole pump bench took 107 to 135 CPU s a corner under the fault and 4 minutes on the fault's two cores in the CI run of da32d88), and loss_detection is the logic bench's loss case alone (the loss bench, about 6 CPU s, where the whole logic bench took 149 CPU s under the fault). On patched copies of commit d7ca24f the pump_hold bench at tt, ss and ff gave 393.4 mV at worst in 46 s of wall time on two cores, and the loss bench gave one failure in 6 s. No fault reruns the model bench.
 
@@ -195,9 +202,9 @@ The extraction first missed the ring's own band_step row (17.3% at ss), because 
 
 When the logic's pd output is high the analog core stops drawing current. The bias core is held off with pgate at vdd and nbias at vss, its start-up branch is cut, and both sides of the v_mid divider open. In the drawn cell pg goes to vdd and n_starve to vss, switches under RINT and RPROP cut the control transconductors, the floor's gate is pulled low, and a small pull-down alike on x0, x1 and x2 parks the ring low, because a three-stage ring with its starvers off keeps running on leakage. The divider holds its cells' outputs low and the injector its reference input, so clk_out and fb rest low and the running reference reaches only the detector's input. The pumps lose their current with the bias, and with loop_en low their hold switches tie v_int and v_prop to v_mid, so the three float together. doc/power.md and doc/ring_power_down.md give each device and its size.
 
-With pd low the bias gives its former currents within 0.1% and v_mid moves by less than 2 mV. The node pull-downs and their wiring add about 1.3 fF to each ring node, so the ring runs about 2.5% slower at the top of its range (range_high at ss 1172.5 MHz against 1202.7 MHz before), and at ss and ff the band search ends one band faster. That moved the nominal static phase error at ss out of its own 0 to 15 ps (Open items).
+With pd low the bias gives its former currents within 0.1% and v_mid moves by less than 2 mV. The node pull-downs and their wiring add about 1.3 fF to each ring node, which made the ring about 2.5% slower at the top of its range and moved the band search one band faster at ss and ff, away from the bands that the ICP table and the trim were centred on. The fixed capacitor on each node is therefore 1.56 µm where it was 1.8 µm, which gives the 1.3 fF back: range_high at ss, 1.14 V and 125 °C is 1203.3 MHz in the CI run of c4be7a9 (1202.7 MHz before power-down, 1172.5 MHz with the pull-downs alone). The injector's nine retiming flops are cleared in power-down, because with ref_clk still no edge sets them and the power-down bench's operating point had found them balanced at mid-rail (doc/failures/power-down-metastable-flops.md). The trim's residual at ss still lies at about +20 ps, where the injection's correction is steeper, so the ICP table's floor is 7 units where it was 10 (Logic), and the nominal residual misses its own 0 to 15 ps at ss and ff (Open items).
 
-Two benches cover it. The power_down bench runs the whole core in power-down with the reference running, an operating point and 1 µs, at every corner at -40 and 125 °C and 1.14 and 1.26 V and at tt's own point. The power_up bench ramps vdd from 0 in 1 µs and in 100 µs and wakes the core from power-down, and times the bias current, v_mid and the ring running from 90% of the supply or pd falling, at ss, 1.14 V, -40 °C and ff, 1.26 V, 125 °C in CI and at the four crossings with `make crossings`. Their figures are in Results. After a cold ramp at ss and -40 °C v_int starts 326 mV below v_mid and takes 10.3 µs to come within 10 mV of it through the integrating pump's hold switch, so the ring is still speeding up when band search starts. No row binds this, and the power_up bench prints it as vint_settle_us (doc/failures/power-up-vint-hold.md).
+Two benches cover it. The power_down bench runs the whole core in power-down with the reference running, an operating point and 1 µs, at every corner at -40 and 125 °C and 1.14 and 1.26 V and at tt's own point. The power_up bench ramps vdd from 0 in 1 µs and in 100 µs and wakes the core from power-down, and times the bias current, v_mid and the ring running from 90% of the supply or pd falling, at ss, 1.14 V, -40 °C and ff, 1.26 V, 125 °C in CI and at the four crossings with `make crossings`. Their figures are in Results. After a cold ramp at ss and -40 °C v_int starts 326 mV below v_mid and takes 10.3 µs to come within 10 mV of it through the integrating pump's hold switch, so the ring is still speeding up when band search starts. No row binds this, and the power_up bench prints it as vint_settle_us (doc/failures/power-up-vint-hold.md). The power_down_short bench runs the same deck's operating point and first two reference cycles at tt in about 15 CPU seconds, and the planted divider-switch fault is aimed at it. In the CI run of c4be7a9 the supply current was 4.04 µA at tt, 1.2 V and 25 °C and at most 16.90 µA at the other points but one: at ff, 1.26 V and 125 °C the operating point, found only in the deck's last way, held the injector's sampler latch XS1 balanced at mid-rail and read 111.53 µA (18.99 µA as the mean), so power_down_supply_range failed. The deck now solves its operating point with the four sampler latches holding the low of the parked ring, and that point gave 17.96 µA (`signoff sim signoff/maupil.toml power_down --corner ff --at temp=125 --at vdd=1.26`, commit 0afa1e9; doc/failures/power-down-sampler-latch.md). The ring nodes stayed within 0.18 mV of vss and clk_out and fb did not move at any point. The power-up figures were 0.294 µs at ss, 1.14 V, -40 °C and 0.311 µs at ff, 1.26 V, 125 °C against the 6 µs bias wait, and the model's wake from power-down to LOCKED 22.98, 21.86 and 21.86 µs at tt, ss and ff (Results).
 
 ## Logic
 
@@ -499,30 +506,33 @@ The bench prints failures (failed checks over every case), locked (1 when the th
 The model, loop, spe and injection benches make some of the same ngspice runs at a corner: the loop bench takes the model bench's block runs, the spe bench's free run, walk and detector run, and the injection bench's sweep, and the model bench takes its samplers from the spe bench's walk and its injection curve from the injection bench's sweep. maupil/runcache.py keeps such a run once, under build/run_cache. A run is named by a hash of its deck and of every file that the deck names, read again (include lines, and quoted paths such as the compiled logic that d_cosim loads), without comment lines and with each include line's file read in its place, so each bench's own copy of the same header and cells gives the same name; kit files are named by their path. A bench that makes a run that is in the store takes its log and tables, and its log says so with the store's name and the first run's CPU time; a bench that asks for a run that another is making waits for it. The corner, supply, temperature and mismatch seed are in the header, so a mismatch sample or another corner is another run, and a planted fault, which runs in a copy of the project, has a store of its own. tests/test_runcache.py checks that a second bench takes the first one's run and files, that a changed include, deck, quoted file or cell makes a new run, that comment lines and each bench's own copy of the same files do not, and that a missing include or a garbled or short entry fails.
 
 
-The table gives the CPU seconds of each bench in the CI run of commit 9b1ef4e (`.ci/run` on a clean clone with an empty HOME, 8 cores of an AMD EPYC, one thread a core), as each bench prints them (cpu_s: ngspice's CPU time of the runs that the bench made itself, Icarus for the logic, loss and bring-up benches, and OpenROAD and Yosys for the flow). A run that a bench took from the run store counts 0 there and counts in the bench that made it, so the spe, injection and pulse benches at the corners, whose runs the loop bench had made, show 0, and the model and loop benches split their shared block runs by which reached each first. Benches at different corners, points and samples run in parallel; the loop bench runs up to three decks at a time in threads of its own. The ring and pump_dc benches run at four supply and temperature points a corner, and their columns give the least and greatest of the four.
+The table gives the CPU seconds of each bench in the CI run of commit c4be7a9 (`.ci/run` on a clean clone with an empty HOME, 8 cores of an AMD EPYC, one thread a core), as each bench prints them (cpu_s: ngspice's CPU time of the runs that the bench made itself, Icarus for the logic, loss and bring-up benches, and OpenROAD and Yosys for the flow). A run that a bench took from the run store counts 0 there and counts in the bench that made it, so the spe, injection and pulse benches at the corners, whose runs the loop bench had made, show 0, and the model and loop benches split their shared block runs by which reached each first. Benches at different corners, points and samples run in parallel; the loop bench runs up to three decks at a time in threads of its own. The ring and pump_dc benches run at four supply and temperature points a corner, and their columns give the least and greatest of the four.
 
 | bench | tt | ss | ff | mismatch samples at tt |
 |---|---|---|---|---|
-| ring (4 points a corner) | 87 to 155, 428 in all | 90 to 298, 644 in all | 85 to 92, 356 in all |  |
-| ring, drawn cell alone (signoff/maupil_ring.toml, 12 points) | 91 in all |  |  |  |
-| pump | 104 | 97 | 105 |  |
-| pump_hold | 30 | 29 | 41 |  |
-| pump_dc (4 points a corner) | 5 to 19 | 4 to 115 | 5 to 10 |  |
-| filter | 3 | 3 | 3 |  |
-| model | 454 | 356 | 379 |  |
-| loop (its own runs, the spe runs, the injection sweep and the block runs that it made first) | 1331 | 1190 | 1528 |  |
-| loop, transistor runs (start, settled and step) | 920 | 619 | 753 |  |
-| duty | 152 | 118 | 116 | 108 to 677 a sample, 2816 for 16 |
-| spe | 0 (run store) | 0 | 0 | 183 to 304 a sample, 3246 for 16 |
+| ring (4 points a corner) | 100 to 239, 557 in all | 106 to 203, 618 in all | 107 to 114, 441 in all |  |
+| ring, drawn cell alone (signoff/maupil_ring.toml, 12 points) | 107 in all |  |  |  |
+| pump | 99 | 111 | 97 |  |
+| pump_hold | 31 | 30 | 33 |  |
+| pump_dc (4 points a corner) | 6 to 13 | 7 to 153 | 7 to 10 |  |
+| filter | 2 | 2 | 3 |  |
+| model | 552 | 179 | 363 |  |
+| loop (its own runs, the spe runs, the injection sweep and the block runs that it made first) | 1596 | 1835 | 1916 |  |
+| loop, transistor runs (start, settled and step) | 812 | 637 | 968 |  |
+| duty | 138 | 122 | 127 | 116 to 166 a sample, 2384 for 16 |
+| spe | 0 (run store) | 0 | 0 | 192 to 217 a sample, 3072 for 16 (sample 12 stopped after its table run) |
 | injection | 0 (run store) | 0 | 0 |  |
 | pulse | 0 (run store) | 0 | 0 |  |
-| logic | 159 |  |  |  |
+| power_down (tt's own point and 4 points a corner) | 113 to 133, 624 in all | 116 to 127, 496 in all | 115 to 336, 693 in all |  |
+| power_down_short | 17 |  |  |  |
+| power_up (one point a corner) |  | 250 | 437 |  |
+| logic | 150 |  |  |  |
 | loss | 7 |  |  |  |
 | reset | 0 |  |  |  |
-| bringup | 17 | 18 | 18 |  |
-| flow (4 threads) | 591 |  |  |  |
+| bringup | 22 | 22 | 21 |  |
+| flow (4 threads) | 581 |  |  |  |
 
-The benches of signoff/maupil.toml printed 14,556 CPU seconds in all. `/usr/bin/time -v` around the whole `.ci/run` gave 2097 s of wall time (34 minutes 57 seconds), 14,977 s of user time (4.2 CPU-hours) and 98 s of system time. signoff/maupil_ring.toml took about 25 s (spec 17 s, faults 3 s), the specification part of `signoff run` on signoff/maupil.toml 1942 s (51 of 51 items) and its four faults 96 s, and the unit tests 12 s. The longest bench is the loop bench at ff, 1271 s of wall time. The faults took 245 s in the CI run of da32d88, when the pump-hold fault ran the whole pump bench (107 to 135 CPU s a corner under the fault, 4 minutes on the fault's two cores) and the loss-monitor fault the whole logic bench (149 CPU s); both now run short benches of their own (Results). The duty sample that took 677 CPU seconds is sample 12, whose operating points fail the deck's own method and run again with gmin stepping. Nothing else ran on the machine during the CI run.
+The benches of signoff/maupil.toml printed 17,886 CPU seconds in all. `/usr/bin/time -v` around the whole `.ci/run` gave 2722 s of wall time (45 minutes 22 seconds), 18,560 s of user time and 125 s of system time: over the project's 40 minutes. The specification part of `signoff run` on signoff/maupil.toml took 2503 s (57 of 61 items) and its five faults 174 s, and signoff/maupil_ring.toml 18 s and 3 s. Against the run of 9b1ef4e (14,556 CPU s) the power benches add 1830 (power_down, 13 points, one of which, at ff, 1.26 V and 125 °C, ran its operating point three ways in 336 s and ended the specification part), 687 (power_up) and 17, and the loop bench's three corners 1300 more, of which the open-loop timing run's two added quiet cycles and each probed trim code held for two cycles (doc/failures/loop-timing-window.md, doc/failures/loop-trim-table-hold.md) and the runs that it now makes before the model bench are part. In that run the benches started in the order of their rows and filled the 8 cores until about 2160 s into the 2503 s. The run of 6f5bc8c, before this work on the loop and the power benches' order, took 44 minutes 48 seconds with the loop bench stopping early at ss and ff; there the power-up runs came last and alone ended the specification part. Ways to bring the whole run back inside 40 minutes are not chosen yet (doc/failures/ci-time.md).
 
 The final commit of this work, 56ed0a7, which after 9b1ef4e changes only the documents, the datasheet generator's list of model figures and bench sources, and the crossings target, ran `.ci/run` twice on clean clones. The first ended SIGNOFF PASS on both configurations but took 2770 s of wall time (46 minutes 10 seconds) and 20,074 s of user time: every bench printed about a third more CPU time than in the run of 9b1ef4e (the loop bench 2424 s at tt against 1331), while a short bench run alone afterwards gave its usual time, so the machine itself ran slower during that run. The second, with nothing else running, ended SIGNOFF PASS on both in 2205 s (36 minutes 45 seconds), 16,000 s of user time and 102 s of system time (specification part 2050 s, faults 90 s), with every figure of report.json the same as in the run of 9b1ef4e. Commit 5ad2119, which after it only has the jitter bench take its lock trim from the model's own function (the same codes on the recorded parameters), ran `.ci/run` once more on a clean clone: SIGNOFF PASS on both configurations, every figure the same, but 2404 s of wall time (40 minutes 4 seconds, 4 s over the 40 minutes), 17,083 s of user time and 111 s of system time (specification part 2211 s, faults 137 s). The loop bench printed 1924, 1486 and 1743 CPU s at ff, ss and tt against 1528, 1190 and 1331 in the run of 9b1ef4e for the same runs, so the machine ran slower again; the CI time stays within 40 minutes only on a machine as fast as the one of the 9b1ef4e run.
 
@@ -548,4 +558,4 @@ The residual only takes values on the grid of fine steps, so it moves by whole s
 
 ## Open items
 
-The whole CI run took 34 minutes 57 seconds on commit 9b1ef4e, 5 minutes inside its 40 (doc/failures/ci-time.md). On a third seed draw at ss one spe sample gave no figure and one gave 44.88 ps, its samplers deciding 25 ps from nominal (Corner crossings; doc/failures/spe-mismatch-ss-seed2.md). The spe bench's injector table moves by about -9 ps in common (-4.5 to -16.4 ps) when its time step is halved, so its time-step convergence is still to be shown. Everything that is not met or not built yet is listed, with its reason, in signoff/pending, which CI prints. It holds the two crossing rows of cp_prop's pulse balance, which are run outside CI and stay unmet after four recorded attempts, and the loop model's misses at ff_hot_low and ss_passives_fast with the ICP table and its missing figure at ss_cold (see Corner crossings). It also holds the two spe samples of the third seed draw at ss. The transistor loop's static error is not settled by its second sampling cycle: a longer run at ss fell from 28.9 to 5.0 ps over three sampling cycles, and a loop settled at its lock point would sit about 9.5 ps from the spe figure at ss, because the spe bench's detector run holds v_int with a source and so leaves out the integral node's leakage (doc/failures/loop-closed-static.md).
+The whole CI run took 45 minutes 22 seconds on commit c4be7a9, 5 minutes 22 seconds over its 40, where the run of 9b1ef4e before power-down took 34 minutes 57 seconds (CPU time; doc/failures/ci-time.md). That run also failed power_down_supply_range at ff, 1.26 V and 125 °C, since fixed in the deck and run again at that point alone (Power-down), and static_phase_error, whose mismatch sample 12 at tt gave no figure because the spe bench read fine bit 1 below bit 0 (signoff/pending, no attempt yet; doc/failures/spe-sample12-fine-step.md). The own rows static_phase_error_aim (19.70 ps at ss, -7.24 ps at ff) and closed_spe_difference (11.92 ps at ss) miss after their recorded attempts and stand in signoff/pending; the second is the price of the ICP table's floor of 7 units, which keeps bandwidth_high at ss within the specification (doc/failures/loop-closed-spe-ss.md). A DR35 case for pd arriving during a hop waits for the hop mode. After a cold ramp at ss and -40 °C v_int takes 10.3 µs to close on v_mid, which no row binds. On a third seed draw at ss one spe sample gave no figure and one gave 44.88 ps, its samplers deciding 25 ps from nominal (Corner crossings; doc/failures/spe-mismatch-ss-seed2.md). The spe bench's injector table moves by about -9 ps in common (-4.5 to -16.4 ps) when its time step is halved, so its time-step convergence is still to be shown. Everything that is not met or not built yet is listed, with its reason, in signoff/pending, which CI prints. It holds the two crossing rows of cp_prop's pulse balance, which are run outside CI and stay unmet after four recorded attempts, and the loop model's misses at ff_hot_low and ss_passives_fast with the ICP table and its missing figure at ss_cold (see Corner crossings). It also holds the two spe samples of the third seed draw at ss. The transistor loop's static error is not settled by its second sampling cycle: a longer run at ss fell from 28.9 to 5.0 ps over three sampling cycles, and a loop settled at its lock point would sit about 9.5 ps from the spe figure at ss, because the spe bench's detector run holds v_int with a source and so leaves out the integral node's leakage (doc/failures/loop-closed-static.md).

@@ -26,17 +26,23 @@ The power_down bench (`python3 benches/power.py down`, deck benches/power_down.c
 
 The supply current must be at most 10 µA at tt, 1.2 V and 25 °C and at most 100 µA at every corner, supply and temperature. The nodes must stay within 50 mV of vss, and clk_out and fb must swing by less than 50 mV.
 
-| Point | Netlist | supply_ua | node_max_mv | output_swing_mv |
-| --- | --- | --- | --- | --- |
-| tt, 1.2 V, 25 °C | extracted ring | 3.98 | 0.001 | 0.0001 |
-| ss, 1.14 V, 125 °C | extracted ring | 4.68 | 0.039 | 0.0001 |
-| ff, 1.26 V, -40 °C | extracted ring | 4.12 | 0.0009 | 0.0001 |
-| tt, 1.14 V, -40 °C | schematic | 3.72 | 0.0006 | 0 |
-| tt, 1.26 V, -40 °C | schematic | 4.09 | 0.0006 | 0 |
-| tt, 1.14 V, 125 °C | schematic | 7.41 | 0.054 | 0 |
-| tt, 1.26 V, 125 °C | schematic | 8.13 | 0.049 | 0 |
+| Point | supply_ua | node_max_mv | output_swing_mv |
+| --- | --- | --- | --- |
+| tt, 1.2 V, 25 °C | 4.04 | 0.0007 | 0.0000 |
+| tt, 1.14 V, -40 °C | 3.80 | 0.0003 | 0.0000 |
+| tt, 1.26 V, -40 °C | 4.17 | 0.0004 | 0.0000 |
+| tt, 1.14 V, 125 °C | 7.73 | 0.070 | 0.0000 |
+| tt, 1.26 V, 125 °C | 8.47 | 0.063 | 0.0000 |
+| ss, 1.14 V, -40 °C | 3.55 | 0.0003 | 0.0000 |
+| ss, 1.26 V, -40 °C | 3.77 | 0.0003 | 0.0000 |
+| ss, 1.14 V, 125 °C | 4.75 | 0.039 | 0.0000 |
+| ss, 1.26 V, 125 °C | 5.27 | 0.035 | 0.0000 |
+| ff, 1.14 V, -40 °C | 3.70 | 0.0005 | 0.0000 |
+| ff, 1.26 V, -40 °C | 4.19 | 0.0006 | 0.0000 |
+| ff, 1.14 V, 125 °C | 16.90 | 0.176 | 0.0000 |
+| ff, 1.26 V, 125 °C | 111.53 (operating point; 18.99 as the mean) | 0.159 | 0.0000 |
 
-The extracted rows come from signoff sim runs of commit 8085a69, the schematic rows from commit 883b645. At ff, 1.26 V and 125 °C on the extracted ring the bench found no operating point in any of its three ways, so that point has no figure yet (doc/failures/power-down-ff-hot-op.md).
+Every row comes from the CI run of commit c4be7a9, on the extracted ring with the other blocks' schematics. At ff, 1.26 V and 125 °C the operating point, found only in the deck's third way, held the injector's sampler latch XS1 balanced at mid-rail, so the row power_down_supply_range failed there. The deck now solves its operating point with the four sampler latches holding the low of the parked ring, and the same point gave 17.96 µA (13.98 µA at the operating point) and nodes within 0.16 mV (`signoff sim signoff/maupil.toml power_down --corner ff --at temp=125 --at vdd=1.26`, commit 0afa1e9; doc/failures/power-down-sampler-latch.md). The short run at tt gave 3.70 µA.
 
 A run takes about 100 CPU seconds, most of it in the 200 reference edges, at each of which the whole core is evaluated some 20 times. A larger step cap does not help: with 5 ns the run reached its point limit halfway, since every edge's breakpoints cut the step, and a reference without breakpoints (a steep function of a sine) gave 1.17 µA against 4.04 µA at tt, its edges stepped over.
 
@@ -88,7 +94,7 @@ The figures below come from signoff sim runs on the extracted ring with the sche
 | ss_passives_fast, 1.14 V, 125 °C | 0.222 | 0.013 | 0.309 | 0.309 | 1.85 | 274 |
 | ff_passives_slow, 1.26 V, -40 °C | 0.277 | 0.009 | 0.397 | 0.397 | 0.81 | 348 |
 
-The crossing rows come from `signoff sim benches/crossings.toml power_up`, the row points from `signoff sim signoff/maupil.toml power_up` at each row's corner, supply and temperature. cpu_s here adds the time of the runs that signoff's run store served. The bias current is within 5% of its final value at 90% of the supply in every ramp but the 1 µs ramp at ss_passives_fast (0.128 µs), and the ring runs within 0.06 µs in every run but the ff row's wake. v_mid sets settle_us everywhere but at the ff row, where x1's top stays under 90% of the supply for more than 0.1 µs about 0.5 µs after the wake (90.1% at most in that span).
+In the CI run of commit c4be7a9, with the three runs side by side, the row points gave settle_us 0.294 µs at ss, 1.14 V, -40 °C and 0.311 µs at ff, 1.26 V, 125 °C, in 250 and 437 CPU seconds. The crossing rows come from `signoff sim benches/crossings.toml power_up`, the row points from `signoff sim signoff/maupil.toml power_up` at each row's corner, supply and temperature. cpu_s here adds the time of the runs that signoff's run store served. The bias current is within 5% of its final value at 90% of the supply in every ramp but the 1 µs ramp at ss_passives_fast (0.128 µs), and the ring runs within 0.06 µs in every run but the ff row's wake. v_mid sets settle_us everywhere but at the ff row, where x1's top stays under 90% of the supply for more than 0.1 µs about 0.5 µs after the wake (90.1% at most in that span).
 
 At ss and -40 °C v_int is still 326 mV below v_mid at 90% of the supply and takes 10.3 µs to come within 10 mV, so the ring runs at the bias wait's end but its frequency still drifts. This binds no row (doc/failures/power-up-vint-hold.md).
 

@@ -40,6 +40,8 @@ range_margin_high (at least 1150 MHz) takes the figure of range_high, so its mar
 
 The top of the range falls by 2.5% at every corner, and the bottom by 0.8 to 1.9%. band_width and band_step do not get worse (54.9% and 13.5% at their worst points, against 53.8% and 13.9%).
 
+The fixed capacitor on each node (CFIX0 to CFIX2) is now 1.56 µm where it was 1.8 µm, about 3.9 fF in place of 5.2 fF, which gives back the 1.3 fF that the pull-down and its wiring add, so the bands are again those that the ICP table and the trim were centred on. In the CI run of commit c4be7a9 range_high gave 1203.3 MHz at ss, 1.14 V and 125 °C (1551.7 at tt and 2013.7 at ff at their worst points), range_low 467.1 MHz at ff, 1.26 V and 125 °C, band_overlap 78.5% and band_step 13.9% at their worst points, and the drawn cell alone in signoff/maupil_ring.toml 1203.3 MHz; drc and lvs pass. The gain table below is from before the capacitors changed.
+
 The tuning gain falls by less than the frequency, because most of the change is the added node load, which scales a whole band, and the switch under RINT takes only about 0.5% off the current at the top. The table gives the gain over v_int from 0.3 to 0.9 V from the ring bench's band tables at 1.14 V and 125 °C on the extracted cell, before (commit b87ac9c, `signoff sim signoff/maupil.toml ring --corner tt,ss --at vdd=1.14 --at temp=125`) and after (the run of commit ee6688c above). The loop and model benches take the gain from their own measurements.
 
 | corner | band 0 (MHz/V) | band 7 (MHz/V) | band 15 (MHz/V) |

@@ -67,3 +67,18 @@ The pump-hold fault ran the whole pump bench, whose pulse run took 107 to 135 CP
 ## Still open
 
 The margin was 80 s before the faults moved to short benches, and is 5 minutes in the CI run of 9b1ef4e. The largest parts left are the mismatch samples (6459 CPU s) and the loop bench (about 4800 CPU s over three corners with the runs that it makes for the others). The spe bench's table run is bound by its step cap, so a shorter table or fewer cycles a code is the next saving, once its time-step convergence is settled.
+
+## Power-down
+
+The CI run of commit c4be7a9, the first to run the power benches and every loop corner through, took 2722 s of wall time (45 minutes 22 seconds) and 18,560 s of user time, 5 minutes 22 seconds over the 40. The benches printed 17,886 CPU s against 14,556 in the run of 9b1ef4e: power_down 1813 (13 points of about 120 s each, one of 336 s), power_up 687, power_down_short 17, and the loop bench 5347 over its three corners against 4049, with the model bench about the same.
+
+What was tried in this work, with the run of 6f5bc8c (44 minutes 48 seconds) as the start:
+
+- The power-up bench's three runs go side by side in threads, so a point's wall time is its longest run's (177 s against 386 s at ff, 1.26 V and 125 °C, same figures), and the power rows stand first among the project's own rows, so their runs start before the short ones.
+- The divider-switch fault runs a 20 ns power-down run at tt (17 CPU s) in place of the whole 1 µs bench (112 CPU s): the faults took 174 s against 189 s.
+- The power-down operating point at ff, 1.14 V and 125 °C no longer needs its second and third ways (114 against 344 CPU s) since the retiming flops are cleared in power-down; the one at ff, 1.26 V and 125 °C still does (336 s in CI, 275 s through the bench with the sampler latches held).
+- A longer step cap for the power-down transient does not help: every reference edge's breakpoints cut the step, and at 5 ns the run met its point limit halfway. A reference with no breakpoints (a steep function of a sine) stepped over edges and gave 1.17 µA against 4.04 µA at tt. Neither was kept.
+
+Against that, the loop bench now runs through at ss and ff, and its timing run is 15 cycles longer (two quiet cycles and each probed code held two cycles). The cores were filled until about 2160 s into the 2503 s specification part; after that the power-down point at ff, 1.26 V and 125 °C ran alone.
+
+Still open: about 2000 CPU s has to go for the run to end inside 40 minutes with some margin on this machine. The largest parts are the loop bench (5347 CPU s), the mismatch samples (5456 CPU s for spe and duty) and the power-down bench (1813 CPU s, 13 points that the specification asks for); none of them was cut here.

@@ -10,4 +10,4 @@ The operating point printed with every node showed the injector's slave sampler 
 
 ## Fix
 
-The power-down deck solves its operating point with the four sampler latches holding a low (`.ic` on each latch's qint, released for the transient), the state that the parked ring gives, with which no driver fights. The same deck by hand at that point, in its third way as in CI, gave 14.79 µA at the operating point and 18.76 µA as the mean (run folder of the CI run copied, the `.ic` lines added). The deck's first two ways still fail there, as they did in that CI run; the third way's 1 GΩ shunts read up to about 1 µA high (doc/failures/power-down-ff-hot-op.md).
+The power-down deck solves its operating point with the four sampler latches holding a low (`.ic` on each latch's qint, released for the transient), the state that the parked ring gives, with which no driver fights. The same deck by hand at that point, in its third way as in CI, gave 14.79 µA at the operating point and 18.76 µA as the mean (run folder of the CI run copied, the `.ic` lines added). Through the bench (`signoff sim signoff/maupil.toml power_down --corner ff --at temp=125 --at vdd=1.26` on commit 0afa1e9, extracted ring) the operating point failed in the deck's own way and was found in the second, direct with gmin and source stepping and the 10 GΩ shunts, and the point gave 17.96 µA (13.98 µA at the operating point) and nodes within 0.16 mV of vss, in 274.8 CPU seconds. A full CI run has not been made since.
