@@ -182,6 +182,11 @@ def point_delays(corner, points, waves):
 BAND_TIE = 0.2
 
 
+def nearest_band(at_mid, target):
+    """The band whose frequency at v_mid lies nearest the target."""
+    return min(range(len(at_mid)), key=lambda band: abs(at_mid[band] - target))
+
+
 def swept_bands(at_mid, ratios, f_ref, tie=BAND_TIE):
     """Bands to sweep along v_int: for each N the band whose frequency at v_mid lies
     nearest N f_ref, and a neighbour that lies nearly as near."""
@@ -192,7 +197,7 @@ def swept_bands(at_mid, ratios, f_ref, tie=BAND_TIE):
     for n in ratios:
         target = n * f_ref
         distance = [abs(value - target) for value in at_mid]
-        nearest = min(range(len(at_mid)), key=lambda band: distance[band])
+        nearest = nearest_band(at_mid, target)
         bands.add(nearest)
         for band in (nearest - 1, nearest + 1):
             if 0 <= band < len(at_mid) and \
@@ -222,7 +227,7 @@ def ring(corner, v_mid, ratio=RATIO):
     # start, so only these two points run long enough to give the divider delay.
     picked = swept_bands(at_mid, model.RATIOS, REF_HZ)
     v_points = [v_mid if v is None else v for v in V_POINTS]
-    centre = min(range(model.BANDS), key=lambda band: abs(at_mid[band] - ratio * REF_HZ))
+    centre = nearest_band(at_mid, ratio * REF_HZ)
     points = []
     for band in picked:
         share = at_mid[band] / typical.frequency(band, v_mid)
