@@ -202,7 +202,7 @@ The extraction first missed the ring's own band_step row (17.3% at ss), because 
 
 When the logic's pd output is high the analog core stops drawing current. The bias core is held off with pgate at vdd and nbias at vss, its start-up branch is cut, and both sides of the v_mid divider open. In the drawn cell pg goes to vdd and n_starve to vss, switches under RINT and RPROP cut the control transconductors, the floor's gate is pulled low, and a small pull-down alike on x0, x1 and x2 parks the ring low, because a three-stage ring with its starvers off keeps running on leakage. The divider holds its cells' outputs low and the injector its reference input, so clk_out and fb rest low and the running reference reaches only the detector's input. The pumps lose their current with the bias, and with loop_en low their hold switches tie v_int and v_prop to v_mid, so the three float together. doc/power.md and doc/ring_power_down.md give each device and its size.
 
-With pd low the bias gives its former currents within 0.1% and v_mid moves by less than 2 mV. The node pull-downs and their wiring add about 1.3 fF to each ring node, which made the ring about 2.5% slower at the top of its range and moved the band search one band faster at ss and ff, away from the bands that the ICP table and the trim were centred on. The fixed capacitor on each node is therefore 1.56 µm where it was 1.8 µm, which gives the 1.3 fF back: range_high at ss, 1.14 V and 125 °C is 1203.3 MHz in the CI run of c4be7a9 (1202.7 MHz before power-down, 1172.5 MHz with the pull-downs alone). The injector's nine retiming flops are cleared in power-down, because with ref_clk still no edge sets them and the power-down bench's operating point had found them balanced at mid-rail (doc/failures/power-down-metastable-flops.md). The trim's residual at ss still lies at about +20 ps, where the injection's correction is steeper, so the ICP table's floor is 7 units where it was 10 (Logic), and the nominal residual misses its own 0 to 15 ps at ss and ff (Open items).
+With pd low the bias gives its former currents within 0.1% and v_mid moves by less than 2 mV. The node pull-downs and their wiring add about 1.3 fF to each ring node, which made the ring about 2.5% slower at the top of its range and moved the band search one band faster at ss and ff, away from the bands that the ICP table and the trim were centred on. The fixed capacitor on each node is therefore 1.56 µm where it was 1.8 µm, which gives the 1.3 fF back: range_high at ss, 1.14 V and 125 °C is 1203.3 MHz in the CI run of c4be7a9 (1202.7 MHz before power-down in the CI run of 9b1ef4e, 1172.5 MHz with the pull-downs alone in the CI run of 6f5bc8c; ring bench, extracted ring). The injector's nine retiming flops are cleared in power-down, because with ref_clk still no edge sets them and the power-down bench's operating point had found them balanced at mid-rail (doc/failures/power-down-metastable-flops.md). The trim's residual at ss still lies at about +20 ps, where the injection's correction is steeper, so the ICP table's floor is 7 units where it was 10 (Logic), and the nominal residual misses its own 0 to 15 ps at ss and ff (Open items).
 
 Two benches cover it. The power_down bench runs the whole core in power-down with the reference running, an operating point and 1 µs, at every corner at -40 and 125 °C and 1.14 and 1.26 V and at tt's own point. The power_up bench ramps vdd from 0 in 1 µs and in 100 µs and wakes the core from power-down, and times the bias current, v_mid and the ring running from 90% of the supply or pd falling, at ss, 1.14 V, -40 °C and ff, 1.26 V, 125 °C in CI and at the four crossings with `make crossings`. Their figures are in Results. After a cold ramp at ss and -40 °C v_int starts 326 mV below v_mid and takes 10.3 µs to come within 10 mV of it through the integrating pump's hold switch, so the ring is still speeding up when band search starts. No row binds this, and the power_up bench prints it as vint_settle_us (doc/failures/power-up-vint-hold.md). The power_down_short bench runs the same deck's operating point and first two reference cycles at tt in about 15 CPU seconds, and the planted divider-switch fault is aimed at it. In the CI run of c4be7a9 the supply current was 4.04 µA at tt, 1.2 V and 25 °C and at most 16.90 µA at the other points but one: at ff, 1.26 V and 125 °C the operating point, found only in the deck's last way, held the injector's sampler latch XS1 balanced at mid-rail and read 111.53 µA (18.99 µA as the mean), so power_down_supply_range failed. The deck now solves its operating point with the four sampler latches holding the low of the parked ring, and that point gave 17.96 µA (`signoff sim signoff/maupil.toml power_down --corner ff --at temp=125 --at vdd=1.26`, commit 0afa1e9; doc/failures/power-down-sampler-latch.md). The ring nodes stayed within 0.18 mV of vss and clk_out and fb did not move at any point. The power-up figures were 0.294 µs at ss, 1.14 V, -40 °C and 0.311 µs at ff, 1.26 V, 125 °C against the 6 µs bias wait, and the model's wake from power-down to LOCKED 22.98, 21.86 and 21.86 µs at tt, ss and ff (Results).
 
