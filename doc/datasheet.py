@@ -421,11 +421,16 @@ def spread_cell(summary):
     return f"{min(numbers)} to {max(numbers)} over {len(numbers)} of {len(summary.expected)} {kind}"
 
 
+def known_unmet(summary):
+    """A row whose signoff/pending reason says that it is unmet, from runs that the reason names."""
+    return bool(summary.reason) and summary.reason.startswith("unmet")
+
+
 def status_cell(summary):
     row = summary.row
     reason = f" ({summary.reason})" if summary.reason else ""
     if not summary.values:
-        return f"not measured{reason}"
+        return f"unmet{reason}" if known_unmet(summary) else f"not measured{reason}"
     if len(summary.values) < len(summary.expected):
         return f"unmet, {len(summary.values)} of {len(summary.expected)} measured{reason}"
     met = margin(row, worst(row, summary.values)[1]) >= 0
@@ -453,6 +458,8 @@ def results_table(summaries, corners, run, shared_benches):
         if summary.values:
             bench = f"{row.bench} bench of {row.config}" if row.bench in shared_benches else f"{row.bench} bench"
             made = f"{run}, {bench}"
+        elif known_unmet(summary):
+            made = f"no figure in the {run}"
         else:
             made = "not run"
         cells = [row_cell(row), limit_text(row), *(corner_cell(summary, corner) for corner in corners),

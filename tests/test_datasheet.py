@@ -117,6 +117,24 @@ def test_status_of_unmet_and_pending_rows(config, pending):
     assert datasheet.margin_cell(found["power"]) == "-0.5 mW at tt"
 
 
+
+def test_row_known_unmet_without_a_figure_is_not_called_unmeasured(config, pending):
+    found = summaries(config, pending, RESULTS / "tiny/spec/values.csv")
+    row = found["flow_route"]
+    assert not row.values
+    table = datasheet.results_table([row], config.corners, "CI run of test", set())
+    assert row_line(table, "flow_route")[7:9] == ["not measured (the logic's flow is not built)", "not run"]
+    row.reason = "unmet, no attempt yet: 3 route violations in a run outside CI"
+    table = datasheet.results_table([row], config.corners, "CI run of test", set())
+    assert row_line(table, "flow_route")[7:9] == [
+        "unmet (unmet, no attempt yet: 3 route violations in a run outside CI)", "no figure in the CI run of test"]
+    # Only a reason that starts with the word marks the row unmet
+    row.reason = "open: not unmet in any run yet"
+    assert datasheet.status_cell(row) == "not measured (open: not unmet in any run yet)"
+    row.reason = None
+    assert datasheet.status_cell(row) == "not measured"
+
+
 # Sources
 
 def test_sources_follow_the_runs(config, pending):

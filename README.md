@@ -13,7 +13,7 @@ Maupil is the core clock multiplier of a many-core accelerator on IHP SG13G2. It
               └─► late0, late1 ──► logic (clk = ref) ◄── fb
 ```
 
-Every analog block exists as transistors, the logic as RTL, and the loop model in Python. The injected ring (the ring with its capacitor bank, the pull-down switch with its limiter, and the output buffer) is drawn in Magic, checked and extracted, and every bench simulates its extraction. The logic goes through the stock OpenROAD flow, C bring-up code runs the power-up sequence against the logic and the model, and doc/datasheet.md reports every row. The CI run of commit c4be7a9, the first with power-down, ends SIGNOFF PASS on signoff/maupil_ring.toml (the drawn cell) and SIGNOFF FAIL on signoff/maupil.toml (every row of the specification at tt, ss and ff, the range rows, the pump match and the power-down supply at -40 and 125 °C and 1.14 and 1.26 V at every corner, and the five planted faults, all caught), and it took 45 minutes 22 seconds, over the project's 40. It failed power_down_supply_range at one point, from a sampler latch balanced at mid-rail in the operating point, which the deck now avoids (Power-down), and static_phase_error, whose mismatch sample 12 gave no figure; the own rows closed_spe_difference and static_phase_error_aim miss at ss and ff and stand in signoff/pending with their attempts (Open items). The CI run of commit 9b1ef4e, before power-down, ended SIGNOFF PASS on both. The pump current comes from a table by N and band (Logic). At the corner crossings outside CI, cp_prop's pulse balance and the loop model's bandwidth and margin miss rows at two crossings, and the model bench gives no figure at a third; signoff/pending lists them with their best figures.
+Every analog block exists as transistors, the logic as RTL, and the loop model in Python. The injected ring (the ring with its capacitor bank, the pull-down switch with its limiter, and the output buffer) is drawn in Magic, checked and extracted, and every bench simulates its extraction. The logic goes through the stock OpenROAD flow, C bring-up code runs the power-up sequence against the logic and the model, and doc/datasheet.md reports every row. The CI run of commit c4be7a9, the first with power-down, ends SIGNOFF PASS on signoff/maupil_ring.toml (the drawn cell) and SIGNOFF FAIL on signoff/maupil.toml (every row of the specification at tt, ss and ff, the range rows, the pump match and the power-down supply at -40 and 125 °C and 1.14 and 1.26 V at every corner, and the five planted faults, all caught), and it took 45 minutes 22 seconds, over the project's 40. It failed power_down_supply_range at one point, from a sampler latch balanced at mid-rail in the operating point, which the deck now avoids (Power-down), and static_phase_error, whose mismatch sample 12 gave no figure; the own rows closed_spe_difference and static_phase_error_aim miss at ss and ff and stand in signoff/pending with their attempts (Open items). The CI run of commit 9b1ef4e, before power-down, ended SIGNOFF PASS on both. The pump current comes from a table by N and band (Logic). Outside CI, cp_prop's pulse balance misses its own row at two corner crossings; static_phase_error fails at ss with mismatch; and with the ICP table as shipped the loop model fails bandwidth_high at ff and 125 °C at both supplies and the phase margin at ss, 1.14 V and -40 °C for N = 8 to 10 (Corner crossings). signoff/pending lists them.
 
 ## Results
 
@@ -46,7 +46,7 @@ Every figure below comes from the CI run of commit c4be7a9 (`.ci/run` on a clean
 | duty cycle, shortest (duty_low) | at least 45% | 49.55 to 51.19 over 16 of 16 samples at tt | duty bench, mismatch | extracted ring |
 | duty cycle, longest (duty_high) | at most 55% | 50.10 to 51.63 over 16 of 16 samples at tt | duty bench, mismatch | extracted ring |
 | duty cycle, nominal devices (duty_low_corners, duty_high_corners) | 45 to 55% | 50.34 at tt, 49.38 at ss, 50.47 at ff (shortest); 50.80 at tt, 49.99 at ss, 50.90 at ff (longest) | duty bench | extracted ring |
-| static phase error after trim (static_phase_error) | within ±40 ps | -9.92 to 18.82 over 15 of 16 samples at tt; sample 12 gave no figure (not met, Open items) | spe bench, mismatch, the logic's search | extracted ring |
+| static phase error after trim (static_phase_error) | within ±40 ps | -9.92 to 18.82 over 15 of 16 samples at tt; sample 12 gave no figure (not met, Open items); the row also fails at ss with mismatch, outside CI (Corner crossings) | spe bench, mismatch, the logic's search | extracted ring |
 | static phase error after trim, nominal devices (static_phase_error_corners) | within ±40 ps | 2.74 at tt, 19.70 at ss, -7.24 at ff | spe bench, the logic's search | extracted ring |
 | logic bench failures (logic_bench) | 0 | 0 | logic bench | RTL around the model |
 | loss-of-lock case failures, own row (loss_detection) | 0 | 0 | loss bench | RTL around the model |
@@ -244,15 +244,17 @@ The model bench's RTL run goes on after lock at every N to 3 µs of power-down a
 
 ICP comes from a table indexed by N and by the band code. At a given N the band that the search ends on marks the corner (at N = 8 band 2 at ss, 5 at tt and 12 at ff), and K_p·T follows the corner through the proportional pump's current and R_p: with 10 units at every corner it ran from 0.074 at ff to 0.101 at ss at N = 8, which left 45.7° of margin at ff. The table gives each corner's own band the code from 7 units up that keeps that corner's margin and bandwidth, both modes, farthest inside the project's design rows (at least 50° and 1.0 to 4.5 MHz), and interpolates along the band code between those bands, holding the end codes beyond them. It never goes below 7 units, because the integral node's leakage at ss and 125 °C needs a net pump charge a cycle, which moves the lock point by that charge over the pump current: with 8 units the loop bench's settling run put the lock point 4.1 ps later than with 10, and the static phase error with it (doc/failures/loop-closed-static.md). The floor was 10 units until the ring gained its power-down devices; since then the trim's residual at ss lies at about +21 ps, where the injection's correction is steeper, and 10 units gave 5.28 MHz with injection at ss and N = 6 against the specification's 5 MHz (doc/failures/icp-table-ss-bandwidth.md). tools/icp_table.py designs the table from the model bench's parameters at tt, ss and ff and prints it for the model (maupil/model.py), the RTL (rtl/maupil_sequencer.sv) and the bring-up code (bringup/maupil_regs.h); the tests hold all three to the design from the recorded parameters in tests/cases/icp_design (model bench, signoff sim runs on the circuits of commit 0e10e45, extracted ring).
 
+The table in pump units, as `python3 tools/icp_table.py tests/cases/icp_design/params_{tt,ss,ff}.json` prints it and as the model, the RTL and the bring-up code hold it:
+
 | N | band 0 to 15 |
 |---|---|
-| 6 | 10 10 10 10 10 10 10 10 10 10 10 10 11 11 11 11 |
-| 7 | 10 10 10 10 10 10 10 10 10 11 11 12 12 12 13 13 |
-| 8 | 10 10 10 10 10 10 10 11 11 12 12 13 13 13 13 13 |
-| 9 | 10 10 10 10 10 11 11 12 13 13 14 14 14 14 14 14 |
-| 10 | 10 10 10 10 11 12 12 13 14 14 14 14 14 14 14 14 |
+| 6 | 7 7 7 7 7 7 8 8 9 9 9 10 10 10 11 11 |
+| 7 | 7 7 7 7 8 8 9 9 10 10 11 11 12 12 13 13 |
+| 8 | 7 7 7 8 8 9 10 10 11 12 13 13 14 14 14 14 |
+| 9 | 7 7 8 9 10 11 11 12 12 13 13 13 13 13 13 13 |
+| 10 | 7 8 9 10 11 12 12 13 14 14 14 14 14 14 14 14 |
 
-On those parameters the model gives 2.79 to 4.40 MHz and 53.3° at tt, 2.80 to 4.33 MHz and 59.0° at ss, and 3.23 to 4.46 MHz and 50.2° at ff, over N and both modes. ff is the narrow corner: its integral share K_I·T is high against (K_p·T)², so the code that brings its margin to 50° brings its bandwidth with injection near 4.5 MHz, and no code gives both more room. The band does not see temperature, while both pumps' currents about double from -40 to 125 °C, so at the crossings outside CI the table does not hold every row (Corner crossings).
+On those parameters the same run of the tool gives, from the model, 2.74 to 4.08 MHz and 52.9° at tt, 2.07 to 4.21 MHz and 54.9° at ss, and 3.28 to 4.34 MHz and 50.4° at ff, over N and both modes; the model bench gave the same figures in the CI run of c4be7a9 (Results). ff is the narrow corner: its integral share K_I·T is high against (K_p·T)², so the code that brings its margin to 50° brings its bandwidth with injection near 4.5 MHz, and no code gives both more room. The band does not see temperature, while both pumps' currents about double from -40 to 125 °C, so at supply and temperature points outside CI the table does not hold every row (Corner crossings).
 
 ## Logic flow
 
@@ -402,7 +404,7 @@ The range rows and the pump match run in CI at -40 and 125 °C and at 1.14 and 1
 | ss_passives_fast | ss, 1.14 V, 125 °C, bcs | f_min 248.0 MHz, f_max 1270.5 MHz, overlap 84.9%, narrowest band 79.8% | match 4.95% | hold 0.009 mV, pulse balance 10.48% (pump_pulse_balance missed) |
 | ff_passives_slow | ff, 1.26 V, -40 °C, wcs | f_min 214.5 MHz, f_max 2269.2 MHz, overlap 89.8%, narrowest band 172.1% | match 2.91% | hold 0.007 mV, pulse balance 1.07% |
 
-The model bench runs at the crossings too, with the ICP table (`signoff sim benches/crossings.toml model --corner ss_cold,ff_hot_low,ss_passives_fast,ff_passives_slow -j 4`, commit 54f7320, extracted ring; model figures on parameters measured at the crossing):
+The model bench ran at the crossings with the ICP table of commit 54f7320, which held 10 units or more where the table as shipped holds 7 or more (`signoff sim benches/crossings.toml model --corner ss_cold,ff_hot_low,ss_passives_fast,ff_passives_slow -j 4`, commit 54f7320, extracted ring; model figures on parameters measured at the crossing):
 
 | crossing | bandwidth, both modes and every N | phase margin | jitter | sampling-cycle sideband | lock time | trim's residual |
 |---|---|---|---|---|---|---|
@@ -412,6 +414,8 @@ The model bench runs at the crossings too, with the ICP table (`signoff sim benc
 | ff_passives_slow | 2.75 to 4.06 MHz | 56.0° | 4.13 ps | -45.19 dBc | 22.88 µs | 22.21 ps |
 
 The band that the search ends on does not see temperature, and both pumps' unit currents about double from -40 to 125 °C (the proportional unit is 3.03 µA at ff and 6.81 µA at ff_hot_low), so at ff_hot_low the table's code is too high and at ss_passives_fast, where N = 9 ends on a band whose gain at its lock voltage is low, too low. With 10 units everywhere the same parameters give 5.47 MHz and 44.4°, so neither crossing held before the table either. Three attempts are recorded in doc/failures/icp-table-crossings.md, and the misses stay in signoff/pending. The next step is a unit current for both pumps that rises less with temperature.
+
+With the ICP table as shipped the loop model fails two rows of the specification at points of supply and temperature outside CI. bandwidth_high fails at ff and 125 °C at both supplies, 1.14 V (ff_hot_low) and 1.26 V, and at tt, 1.26 V and 125 °C the bandwidth with injection reaches the 5 MHz limit. phase_margin fails at ss, 1.14 V and -40 °C with injection off for N = 8 to 10, where the model bench itself gives no figure (ss_cold above), and the table was designed at tt, ss and ff alone. doc/failures/icp-table-crossings.md gives the cases and their causes, and both stand in signoff/pending.
 
 The power_up bench runs at the crossings as well (`signoff sim benches/crossings.toml power_up`, commit 1b447c2, extracted ring, first windows of 0.6 µs and the rule of x1 below 10% and above 90% of the supply; the bench now asks for 25% and 75%, the swing on which the buffer's input switches fully, because the starved node need not reach the rails, doc/failures/power-up-x1-swing-ff-hot.md). Each figure is the time from 90% of the supply, or pd falling, to the bias current within 5%, v_mid within 1% and the ring running, against 6 µs:
 
@@ -435,7 +439,7 @@ The 16 mismatch samples of the duty and spe benches were run at ss and ff on the
 | seed 2 | ss | 2.11 to 44.88 ps, 15 of 16 | 47.871 to 51.358%, 16 of 16 | 4 |
 | seed 2 | ff | -15.91 to 18.88 ps, 16 of 16 | 49.443 to 52.468%, 16 of 16 | 0 |
 
-A third draw (`--seed 2`, seeds 20001 to 20016) was run on commit 230bfc6 with `-j 8` (1546 s of wall time, 11,619 s of user time). Two of its spe samples at ss miss: sample 20003 gave no figure, its spe_free run failing its transient with a singular matrix at a node of the extracted ring in all three ways that the runner tries, and sample 20012 gave 44.88 ps, its samplers deciding at +15.51 ps, 25 ps from the nominal -9.55 ps. Both stand in signoff/pending (doc/failures/spe-mismatch-ss-seed2.md); the rows with samples hold at tt, so neither fails a CI row. In the draws of seed 0 and seed 1 every sample is within ±40 ps and 45 to 55%. The nominal figures in the same runs were 14.17 ps (ss) and 4.92 ps (ff), so mismatch moved the residual by -7 to +18 ps at ss and by -23 to +10 ps at ff. In the draws of seed 0 and seed 1 the runs that ran again were duty runs whose operating point failed (n10_duty_free at ss, duty_tuning_0 at ff) and that found it with the runner's next way. The longest bench took 587 CPU seconds (a duty sample at ff). The seed 0 command took 3439 s of wall time and 13,111 s of user time, the seed 1 command 2831 s and 11,121 s.
+A third draw (`--seed 2`, seeds 20001 to 20016) was run on commit 230bfc6 with `-j 8` (1546 s of wall time, 11,619 s of user time). Two of its spe samples at ss miss: sample 20003 gave no figure, its spe_free run failing its transient with a singular matrix at a node of the extracted ring in all three ways that the runner tries, and sample 20012 gave 44.88 ps, its samplers deciding at +15.51 ps, 25 ps from the nominal -9.55 ps. So static_phase_error (within ±40 ps with mismatch) is not met at ss. CI runs the row's samples at tt alone, so neither sample fails there; both stand in signoff/pending, the second under static_phase_error itself (doc/failures/spe-mismatch-ss-seed2.md). In the draws of seed 0 and seed 1 every sample is within ±40 ps and 45 to 55%. The nominal figures in the same runs were 14.17 ps (ss) and 4.92 ps (ff), so mismatch moved the residual by -7 to +18 ps at ss and by -23 to +10 ps at ff. In the draws of seed 0 and seed 1 the runs that ran again were duty runs whose operating point failed (n10_duty_free at ss, duty_tuning_0 at ff) and that found it with the runner's next way. The longest bench took 587 CPU seconds (a duty sample at ff). The seed 0 command took 3439 s of wall time and 13,111 s of user time, the seed 1 command 2831 s and 11,121 s.
 
 ## Bring-up
 
@@ -558,4 +562,4 @@ The residual only takes values on the grid of fine steps, so it moves by whole s
 
 ## Open items
 
-The whole CI run took 45 minutes 22 seconds on commit c4be7a9, 5 minutes 22 seconds over its 40, where the run of 9b1ef4e before power-down took 34 minutes 57 seconds (CPU time; doc/failures/ci-time.md). That run also failed power_down_supply_range at ff, 1.26 V and 125 °C, since fixed in the deck and run again at that point alone (Power-down), and static_phase_error, whose mismatch sample 12 at tt gave no figure because the spe bench read fine bit 1 below bit 0 (signoff/pending, no attempt yet; doc/failures/spe-sample12-fine-step.md). The own rows static_phase_error_aim (19.70 ps at ss, -7.24 ps at ff) and closed_spe_difference (11.92 ps at ss) miss after their recorded attempts and stand in signoff/pending; the second is the price of the ICP table's floor of 7 units, which keeps bandwidth_high at ss within the specification (doc/failures/loop-closed-spe-ss.md). A DR35 case for pd arriving during a hop waits for the hop mode. After a cold ramp at ss and -40 °C v_int takes 10.3 µs to close on v_mid, which no row binds. On a third seed draw at ss one spe sample gave no figure and one gave 44.88 ps, its samplers deciding 25 ps from nominal (Corner crossings; doc/failures/spe-mismatch-ss-seed2.md). The spe bench's injector table moves by about -9 ps in common (-4.5 to -16.4 ps) when its time step is halved, so its time-step convergence is still to be shown. Everything that is not met or not built yet is listed, with its reason, in signoff/pending, which CI prints. It holds the two crossing rows of cp_prop's pulse balance, which are run outside CI and stay unmet after four recorded attempts, and the loop model's misses at ff_hot_low and ss_passives_fast with the ICP table and its missing figure at ss_cold (see Corner crossings). It also holds the two spe samples of the third seed draw at ss. The transistor loop's static error is not settled by its second sampling cycle: a longer run at ss fell from 28.9 to 5.0 ps over three sampling cycles, and a loop settled at its lock point would sit about 9.5 ps from the spe figure at ss, because the spe bench's detector run holds v_int with a source and so leaves out the integral node's leakage (doc/failures/loop-closed-static.md).
+The whole CI run took 45 minutes 22 seconds on commit c4be7a9, 5 minutes 22 seconds over its 40, where the run of 9b1ef4e before power-down took 34 minutes 57 seconds (CPU time; doc/failures/ci-time.md). That run also failed power_down_supply_range at ff, 1.26 V and 125 °C, since fixed in the deck and run again at that point alone (Power-down), and static_phase_error, whose mismatch sample 12 at tt gave no figure because the spe bench read fine bit 1 below bit 0 (signoff/pending, no attempt yet; doc/failures/spe-sample12-fine-step.md). The own rows static_phase_error_aim (19.70 ps at ss, -7.24 ps at ff) and closed_spe_difference (11.92 ps at ss) miss after their recorded attempts and stand in signoff/pending; the second is the price of the ICP table's floor of 7 units, which keeps bandwidth_high at ss within the specification (doc/failures/loop-closed-spe-ss.md). A DR35 case for pd arriving during a hop waits for the hop mode. After a cold ramp at ss and -40 °C v_int takes 10.3 µs to close on v_mid, which no row binds. static_phase_error is not met at ss with mismatch: on a third seed draw at ss one spe sample gave 44.88 ps, its samplers deciding 25 ps from nominal, and another gave no figure (Corner crossings; doc/failures/spe-mismatch-ss-seed2.md). The spe bench's injector table moves by about -9 ps in common (-4.5 to -16.4 ps) when its time step is halved, so its time-step convergence is still to be shown. Everything that is not met or not built yet is listed, with its reason, in signoff/pending, which CI prints. It holds the two crossing rows of cp_prop's pulse balance, which are run outside CI and stay unmet after four recorded attempts, and the loop model's misses: with the ICP table as shipped bandwidth_high at ff and 125 °C at both supplies and the phase margin at ss, 1.14 V and -40 °C for N = 8 to 10, where the model bench gives no figure, and with the table of commit 54f7320 the phase margin at ss_passives_fast (see Corner crossings). It also holds the spe sample of the third seed draw at ss that gave no figure. The transistor loop's static error is not settled by its second sampling cycle: a longer run at ss fell from 28.9 to 5.0 ps over three sampling cycles, and a loop settled at its lock point would sit about 9.5 ps from the spe figure at ss, because the spe bench's detector run holds v_int with a source and so leaves out the integral node's leakage (doc/failures/loop-closed-static.md).

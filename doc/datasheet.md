@@ -172,7 +172,7 @@ The last column gives where each figure comes from. A figure that benches/model.
 | model_agreement (largest difference of model and transistor phase-step responses, as a share of the step) | at most 20% | 4.7 | 0.69 | 3.12 | 0.69 to 4.7 over 3 of 3 corners | 15.3% at tt | met | CI run of c4be7a9, loop bench | extracted ring and model |
 | duty_low (shortest high time of any cycle at the buffer output, injected cycle included) | at least 45% | 49.546 at sample 16 |  |  | 49.546 to 51.194 over 16 of 16 samples | 4.546% at tt, sample 16 | met | CI run of c4be7a9, duty bench | extracted ring |
 | duty_high (longest high time of any cycle at the buffer output, injected cycle included) | at most 55% | 51.633 at sample 14 |  |  | 50.096 to 51.633 over 16 of 16 samples | 3.367% at tt, sample 14 | met | CI run of c4be7a9, duty bench | extracted ring |
-| static_phase_error (injected edge against the ring's own edge after the injection trim) | within ±40 ps |  |  |  |  |  | not measured (open, no attempt yet: at tt mismatch sample 12 the spe bench read fine bit 1 at 20 ps against bit 0 at 21 ps and stopped, so the row has 15 figures of 16 (-9.92 to 18.82 ps, within ±40 ps); the same sample read 16 and 33 ps in the CI run of 6f5bc8c with the same injector (CI run of c4be7a9; doc/failures/spe-sample12-fine-step.md)) | not run |  |
+| static_phase_error (injected edge against the ring's own edge after the injection trim) | within ±40 ps |  |  |  |  |  | unmet (unmet, no attempt yet: at ss with mismatch, seed draw 2 (seeds 20001 to 20016) gave sample 20012 at 44.88 ps against ±40 ps, its samplers deciding at +15.51 ps, 25 ps from the nominal -9.55 ps where ±20 ps is the aim (signoff sim ... duty spe --corner ss,ff --seed 2 on commit 230bfc6, outside CI; doc/failures/spe-mismatch-ss-seed2.md); at tt the row has 15 figures of 16 (-9.92 to 18.82 ps, within ±40 ps), because mismatch sample 12 read fine bit 1 at 20 ps against bit 0 at 21 ps and stopped; the same sample read 16 and 33 ps in the CI run of 6f5bc8c, whose injector differs only in its retiming flops' reset pin (CI run of c4be7a9; doc/failures/spe-sample12-fine-step.md)) | no figure in the CI run of c4be7a9 |  |
 | duty_low_corners (shortest high time of any cycle at the buffer output, injected cycle included, nominal devices) | at least 45% | 50.337 | 49.384 | 50.472 | 49.384 to 50.472 over 3 of 3 corners | 4.384% at ss | met | CI run of c4be7a9, duty bench | extracted ring |
 | duty_high_corners (longest high time of any cycle at the buffer output, injected cycle included, nominal devices) | at most 55% | 50.797 | 49.991 | 50.903 | 49.991 to 50.903 over 3 of 3 corners | 4.097% at ff | met | CI run of c4be7a9, duty bench | extracted ring |
 | static_phase_error_corners (injected edge against the ring's own edge after the injection trim, nominal devices) | within ±40 ps | 2.74 | 19.7 | -7.24 | -7.24 to 19.7 over 3 of 3 corners | 20.3 ps at ss | met | CI run of c4be7a9, spe bench | extracted ring |

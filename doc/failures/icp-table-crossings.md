@@ -27,4 +27,13 @@ At ss_passives_fast and N = 9 the search ends on band 1, whose gain at the lock 
 
 ## Result
 
-The table from tt, ss and ff with its floor of 10 units is kept, since it meets the design rows where CI judges them. No table indexed by N and band holds both ff and ff_hot_low at N = 6, and a flatter proportional current alone moves the miss from the bandwidth to the margin. The next step is a unit current for both pumps that rises less with temperature, so that K_p·T and K_I·T stay in proportion and the band marks what is left of the corner. The crossing misses stay in signoff/pending with their best figures.
+The table from tt, ss and ff with its floor of 10 units was kept, since it met the design rows where CI judges them; its floor is now 7 units (icp-table-ss-bandwidth.md). No table indexed by N and band holds both ff and ff_hot_low at N = 6, and a flatter proportional current alone moves the miss from the bandwidth to the margin. The next step is a unit current for both pumps that rises less with temperature, so that K_p·T and K_I·T stay in proportion and the band marks what is left of the corner. The crossing misses stay in signoff/pending with their best figures.
+
+## With the table as shipped
+
+The table as shipped, with its floor at 7 units, fails two rows of the specification in the sampled loop model on block figures taken at points of supply and temperature outside CI (the pumps' pulse-mode units, K_VCO at the lock point of the band picked with v_int at v_mid, the filter from its admittances):
+
+- bandwidth_high fails at ff and 125 °C at both supplies with injection at N = 6, and at 1.26 V without injection too; at tt, 1.26 V and 125 °C the bandwidth with injection reaches 5 MHz at N = 10. The cause is the one above.
+- phase_margin fails at ss, 1.14 V and -40 °C with injection off at N = 8 to 10, worst at N = 10; N = 6 and 7 hold. The proportional pump's unit in pulse mode is much smaller there than with its output held, a far wider gap than at tt; N = 10 locks band 0 low on v_int, where K_VCO is small; and the table gives band 0 its floor of 7 units. So K_p·T is small against K_I·T. The table was designed at tt, ss (1.14 V, 125 °C) and ff (1.26 V, -40 °C), and the model bench gives no figure at this point, so no bench showed it.
+
+No attempt has been made at either yet; both stand in signoff/pending.
