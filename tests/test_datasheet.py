@@ -117,7 +117,6 @@ def test_status_of_unmet_and_pending_rows(config, pending):
     assert datasheet.margin_cell(found["power"]) == "-0.5 mW at tt"
 
 
-
 def test_row_known_unmet_without_a_figure_is_not_called_unmeasured(config, pending):
     found = summaries(config, pending, RESULTS / "tiny/spec/values.csv")
     row = found["flow_route"]
